@@ -1,0 +1,69 @@
+# runtilesynth build
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+RTL := $(wildcard rtl/*.sv)
+CORNER ?= tt
+
+.PHONY: all build netlist rtl test pytest signoff loop loop-slice loop-nodac dev-loop clean
+
+all: build
+
+build: netlist rtl
+
+# LEAF NETLISTS
+netlist: $(NETLISTS)
+
+# xschem wants a home folder of its own; undo in memory lets several netlists start at once
+$(BUILD)/netlist/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/netlist $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $< > $(BUILD)/netlist/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# LOGIC
+rtl: $(BUILD)/rtl/cancel_path.vvp
+
+$(BUILD)/rtl/cancel_path.vvp: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s cancel_path -o $@ $(RTL)
+
+include tb/Makefile.inc
+
+# TESTS
+test: pytest rtl-test
+
+pytest:
+	python3 -m pytest -q tests
+
+# SIGN-OFF
+signoff: build
+	signoff run signoff/runtilesynth.toml
+
+# CLOSED LOOP BY HAND
+loop: build
+	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
+	python3 benches/plot_loop.py $(BUILD)/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+
+loop-nodac: build
+	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel
+
+loop-slice: build
+	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_slice --stop 300e-9
+
+DEV_CANCEL ?= 1
+dev-loop: rtl
+	@mkdir -p $(BUILD)/dev/cancel$(DEV_CANCEL)
+	iverilog -g2012 -s behavioural_loop -Pbehavioural_loop.CANCEL_EN=$(DEV_CANCEL) \
+	  -o $(BUILD)/dev/cancel$(DEV_CANCEL)/behavioural_loop benches/dev/behavioural_loop.sv $(RTL)
+	cd $(BUILD)/dev/cancel$(DEV_CANCEL) && ngspice -b $(abspath benches/dev/loop_behavioural.sp) > loop_behavioural.log 2>&1
+	grep -E '^(f_mean|lock_ppm)' $(BUILD)/dev/cancel$(DEV_CANCEL)/loop_behavioural.log
+	python3 benches/dev/pump_residue.py $(BUILD)/dev/cancel$(DEV_CANCEL)/loop_behavioural.dat
+
+clean:
+	rm -rf $(BUILD)
