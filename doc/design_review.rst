@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading and by closed-form calculation, with nothing simulated. Each finding below keeps the failing case, its severity, the fix and what covers it. A finding whose part is not built yet names that part, and the part stands in ``signoff/pending`` until it lands.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The sign-LMS trim correlated ``lead`` with sign(c). The PFD still sees the divider's timing offset of hundreds of ps, so the product is about +1 whatever the DAC gain, and the trim ran to an end in 40 us.
+     - blocks dac_gain_error
+     - An auto-zeroed comparator (``chargesense``) gives the sign of each cycle's net charge on ``vcp``, correlated with sign(c) per polarity.
+     - To come with ``chargesense`` and the LMS: logic-bench cases at -20 %, 0 and +20 % gain error, and the ``cpdac`` bench's converged trim.
+   * - DR2
+     - A 64-cycle lock window counts 63, 64 or 65 divider edges in fractional lock, so half the windows failed.
+     - blocks relock, frequency_step
+     - Lock is a running edge-count difference kept from loop closure, within ±1 for 64 cycles; loss is a slip.
+     - To come with the sequencer: a logic-bench case holding a fractional channel for 1000 windows.
+   * - DR3
+     - In standby the detector saw reference edges against a stopped divider and restarted the search.
+     - blocks relock
+     - The detector is frozen and cleared in standby and re-armed after wake.
+     - To come with the sequencer: a logic-bench case with 1 ms of standby, and the relock row.
+   * - DR4
+     - Counting divider edges at N_int over 32 cycles could end a search 13 % from the target.
+     - blocks frequency_step, lock
+     - Count VCO cycles against 32·N with the fraction, keep the nearer of the last two bands, six band bits.
+     - To come with band search: logic-bench and model cases at fractions +0.49 and -0.5 near N = 10 and 19.2.
+   * - DR5
+     - A beta-multiplier pump current against R1 moved the loop gain by ×0.6 to ×2.5 over corners and crossings.
+     - blocks bandwidth, phase_margin
+     - Pump reference k·VDD/R_ref with R_ref matched to R1, and a Kvco count after each band search that sets ``icp``.
+     - ``bias`` carries the k·VDD/R_ref reference now. The loop bench measures Kvco and the pump current at its corner and sets ``icp`` the same way. The bandwidth and margin rows come with the model.
+   * - DR6
+     - A square-law V-to-I made Kvco vary by ×0.53 to ×1.34 across the control window.
+     - blocks bandwidth
+     - An rhigh-degenerated V-to-I, Kvco flat within ±10 % over the window.
+     - The ``vco`` schematic and its design bench (``benches/vco_tb.sp``). The ``vco`` bench of the specification comes later.
+   * - DR7
+     - A 420 to 1150 MHz typical range left 500 and 960 MHz uncovered at the speed corners.
+     - blocks range_high, range_low
+     - Range sized from corner runs of the ring, 390 to 1250 MHz at tt or more, six-bit bank with steps at or below 3.5 %.
+     - The ``vco`` design bench at tt, ss_hot and ff_cold. The range rows come with the ``vco`` bench.
+   * - DR8
+     - Sinks mirrored from DN cancelled UP charge, so an UP/DN mismatch left a residue that no single trim removes.
+     - erodes jitter
+     - Sinks are biased from a copy of UP and sources from a copy of DN, with one trim per polarity.
+     - The ``cpdac`` schematic and its design bench (``benches/cpdac_tb.sp``), which gives the gain of each polarity.
+   * - DR9
+     - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
+     - blocks lock_corners
+     - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``). The corner runs and the overspeed check come later.
+   * - DR10
+     - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
+     - blocks requant_psd
+     - Exponent 2·3 for a third-order requantizer of the accumulated error.
+     - To come with the model: the requant_psd row.
+   * - DR11
+     - Phase margin was stated without the R3-C3 pole.
+     - margin
+     - The loop table carries 61° and 2.03 MHz with R3-C3, and the gain budget of DR5.
+     - ``loopfilter`` is built to the loop table. The phase-margin row comes with the model.
+   * - DR12
+     - The transistor loop may need 13 to 40 minutes a corner.
+     - CI time
+     - Time a short slice first and keep the two-run form ready.
+     - ``make loop-slice`` and the recorded CPU time of the full run in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Ratios 14 to 18 around N = 16: the bypassed fourth 2/3 cell keeps counting, so a 16 that follows a run of 15 can end after 8 VCO periods.
+     - blocks lock at 675 to 875 MHz
+     - A set input holds the fourth cell at the start of a full cycle while it is bypassed.
+     - The divider crossing row, run at every corner, and a planted fault that removes the set.
+   * - SR2
+     - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
+     - blocks dac_gain_error
+     - Switches isolate R1 and R3 from ``vcp`` from before the first PFD edge until the strobe, so C2 holds the net charge.
+     - To come with ``chargesense``: the trim bench includes the comparator and the filter.
+   * - SR3
+     - Opposite gain errors of the two trims leave a residue 0.1(|s| - 1/3) that the type-II loop's phase shift hides from both.
+     - blocks dac_gain_error
+     - Each update is also multiplied by sign(|s| - 0.29), the median of |s|.
+     - To come with the LMS: a closed-loop trim test from opposite errors.
+   * - SR4
+     - After a long standby at 125 °C, 1 nA of leakage moves ``vctrl`` by 1.9 % in frequency, which takes longer than 2 us to settle.
+     - blocks relock
+     - The locked ``vctrl`` is stored as a tap code and the filter is driven to that tap throughout standby.
+     - To come with standby: relock measured after the leakage has reached its final effect.
+   * - SR5
+     - At a zero fraction ``s`` stays near zero while ``c`` still toggles, so residue·sign(c) is -1 whatever the gain and both trims run to their lower end.
+     - blocks dac_gain_error, sets cal_fail on a good part
+     - The update's polarity is taken from s instead of c, and both trims hold while the fraction is zero.
+     - To come with the LMS: an integer-to-fractional frequency change in the logic bench.
+   * - SR6
+     - After a two-cycle slip the running edge-count difference stays at 2, so lock is never declared again.
+     - blocks status
+     - While unlocked, the difference is reset and the 64-cycle window restarts whenever it leaves ±1; ``lock_lost`` stays sticky.
+     - To come with lock detection: recovery from slips in both directions in the logic bench.
