@@ -10,11 +10,19 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all build netlist rtl test pytest signoff loop loop-slice loop-nodac dev-loop clean
+.PHONY: all setup build netlist rtl test pytest signoff loop loop-slice loop-nodac dev-loop clean
 
 all: build
 
-build: netlist rtl
+# PYTHON PACKAGES
+setup: $(BUILD)/.setup
+
+$(BUILD)/.setup: requirements.txt
+	@mkdir -p $(BUILD)
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+build: setup netlist rtl
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)
@@ -38,7 +46,7 @@ include tb/Makefile.inc
 # TESTS
 test: pytest rtl-test
 
-pytest:
+pytest: setup
 	python3 -m pytest -q tests
 
 # SIGN-OFF

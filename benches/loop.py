@@ -33,8 +33,8 @@ ICP_UNIT = 3.125e-6
 ICP_NOMINAL_CODE = 16
 KVCO_NOMINAL = 0.31 * F_TARGET
 
-# divider start, in VCO periods from the fall of rst to the first div edge (on top of the ratio)
-DIVIDER_LATENCY = 2
+# the divider's first edge comes with the first VCO edge after rst falls
+DIVIDER_FIRST_EDGE = 1
 
 T_START = 100e-9
 PHASE_ERROR = 2e-9
@@ -251,7 +251,7 @@ def compile_logic(setup, cancel):
 def loop_deck(setup, band, icp, vctrl, stop):
     """Preset codes and control voltage, and the divider released so that its first edge lands 2 ns after the reference's."""
     period = 1 / F_TARGET
-    release = T_START + PHASE_ERROR - (N_INT + DIVIDER_LATENCY) * period
+    release = T_START + PHASE_ERROR - DIVIDER_FIRST_EDGE * period
     logic_outputs = [f"p{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(7)] + ["sign"]
     buffers = "\n".join(f"xlb{index} {name} d_{name} vddd vss sg13g2_buf_1" for index, name in enumerate(logic_outputs))
     digital = " ".join(f"d_{name}" for name in logic_outputs)
@@ -327,6 +327,7 @@ def loop_figures(data, vdd, stop):
         "lock_ppm": abs(measure.ppm(f_vco, F_TARGET)),
         "f_vco_mhz": f_vco / 1e6,
         "power_mw": measure.average_power(data["time"], data["supply"], vdd, start, stop) * 1e3,
+        "phase_error_start_ns": float(errors[0] * 1e9),
         "phase_error_mean_ps": float(errors[late].mean() * 1e12),
         "phase_error_rms_ps": float(errors[late].std() * 1e12),
         "vctrl_ripple_mv": measure.peak_to_peak(data["time"], data["vctrl"], start, stop) * 1e3,

@@ -1,0 +1,210 @@
+divider testbench, ratio sequence at 1.40 GHz, corner tt
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/netlist/tspc_dff.spice
+.include ../build/netlist/div23.spice
+.include ../build/netlist/div23_first.spice
+.include ../netlist/divider.spice
+.option method=trap
+.temp 27
+
+* SUPPLIES
+Vdd vdd 0 1.2
+Vss vss 0 0
+
+* VCO STAND-IN
+* The ring is replaced by a square wave through kit buffers sized like its level restorer.
+Vclk clk_src 0 pulse(0 1.2 0.00000n 40p 40p 0.31714n 0.71429n)
+Rclk clk_src clk_r 200
+Xclk1 clk_b clk_r vdd vss sg13g2_buf_2
+Xclk2 vco_out clk_b vdd vss sg13g2_buf_8
+
+* CONTROLS FROM LOGIC
+Vrst rst_src 0 pwl(0 1.2 20.332n 1.2 20.382n 0)
+Xbrst rst rst_src vdd vss sg13g2_buf_1
+Vm4 m4_src 0 0
+Xbm4 mdac4 m4_src vdd vss sg13g2_buf_1
+Vp0 p0_src 0 pwl(
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 1.200 49.0214n 1.200 49.0714n 1.200 61.1643n 1.200 61.2143n 0.000 76.1643n 0.000
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
++ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
++ 157.6429n 1.200 169.0214n 1.200 169.0714n 0.000 175.4500n 0.000 175.5000n 1.200 182.5929n 1.200
++ 182.6429n 0.000 190.4500n 0.000 190.5000n 0.000 201.8786n 0.000 201.9286n 1.200 210.4500n 1.200
++ 210.5000n 0.000 219.7357n 0.000 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
++ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
++ 276.9286n 0.000 299.0214n 0.000 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
++ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
+Xbp0 p0 p0_src vdd vss sg13g2_buf_1
+Vp1 p1_src 0 pwl(
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 0.000 49.0214n 0.000 49.0714n 0.000 61.1643n 0.000 61.2143n 1.200 76.1643n 1.200
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
++ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
++ 157.6429n 0.000 169.0214n 0.000 169.0714n 1.200 175.4500n 1.200 175.5000n 1.200 182.5929n 1.200
++ 182.6429n 0.000 190.4500n 0.000 190.5000n 0.000 201.8786n 0.000 201.9286n 0.000 210.4500n 0.000
++ 210.5000n 0.000 219.7357n 0.000 219.7857n 0.000 228.3071n 0.000 228.3571n 0.000 237.5929n 0.000
++ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
++ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
++ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
+Xbp1 p1 p1_src vdd vss sg13g2_buf_1
+Vp2 p2_src 0 pwl(
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 0.000 49.0214n 0.000 49.0714n 1.200 61.1643n 1.200 61.2143n 1.200 76.1643n 1.200
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
++ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
++ 157.6429n 0.000 169.0214n 0.000 169.0714n 0.000 175.4500n 0.000 175.5000n 0.000 182.5929n 0.000
++ 182.6429n 0.000 190.4500n 0.000 190.5000n 1.200 201.8786n 1.200 201.9286n 1.200 210.4500n 1.200
++ 210.5000n 1.200 219.7357n 1.200 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
++ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
++ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 1.200 320.4500n 1.200
++ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
+Xbp2 p2 p2_src vdd vss sg13g2_buf_1
+Vp3 p3_src 0 pwl(
++ 0.0000n 1.200 21.1643n 1.200 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 0.000 49.0214n 0.000 49.0714n 0.000 61.1643n 0.000 61.2143n 0.000 76.1643n 0.000
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
++ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
++ 157.6429n 1.200 169.0214n 1.200 169.0714n 1.200 175.4500n 1.200 175.5000n 1.200 182.5929n 1.200
++ 182.6429n 0.000 190.4500n 0.000 190.5000n 1.200 201.8786n 1.200 201.9286n 1.200 210.4500n 1.200
++ 210.5000n 1.200 219.7357n 1.200 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
++ 237.6429n 1.200 249.0214n 1.200 249.0714n 1.200 271.1643n 1.200 271.2143n 1.200 276.8786n 1.200
++ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
++ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 1.200)
+Xbp3 p3 p3_src vdd vss sg13g2_buf_1
+Vp4 p4_src 0 pwl(
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 0.000 26.8786n 0.000 26.9286n 1.200 37.5929n 1.200
++ 37.6429n 1.200 49.0214n 1.200 49.0714n 1.200 61.1643n 1.200 61.2143n 1.200 76.1643n 1.200
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 0.000 114.0214n 0.000 114.0714n 1.200 124.7357n 1.200
++ 124.7857n 0.000 136.1643n 0.000 136.2143n 0.000 146.8786n 0.000 146.9286n 1.200 157.5929n 1.200
++ 157.6429n 0.000 169.0214n 0.000 169.0714n 0.000 175.4500n 0.000 175.5000n 0.000 182.5929n 0.000
++ 182.6429n 1.200 190.4500n 1.200 190.5000n 0.000 201.8786n 0.000 201.9286n 0.000 210.4500n 0.000
++ 210.5000n 0.000 219.7357n 0.000 219.7857n 0.000 228.3071n 0.000 228.3571n 1.200 237.5929n 1.200
++ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
++ 276.9286n 0.000 299.0214n 0.000 299.0714n 1.200 309.0214n 1.200 309.0714n 1.200 320.4500n 1.200
++ 320.5000n 0.000 334.7357n 0.000 334.7857n 0.000 345.4500n 0.000 345.5000n 0.000 356.1643n 0.000
++ 356.2143n 1.200 366.8786n 1.200 366.9286n 0.000)
+Xbp4 p4 p4_src vdd vss sg13g2_buf_1
+
+* DEVICE UNDER TEST AND LOADS
+Xdut vco_out rst p0 p1 p2 p3 p4 mdac4 div dac_pulse vdd vss divider
+Xpfd_in pfd_div div vdd vss sg13g2_buf_1
+Cdiv div 0 10f
+Xdrv_in drv_pulse dac_pulse vdd vss sg13g2_inv_2
+Cpulse dac_pulse 0 10f
+
+.control
+set num_threads=1
+set nomoremode
+tran 5p 386.571n
+compose ratio values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8
+let nper = length(ratio)
+
+* PERIOD OF THE CLOCK AT THE DIVIDER INPUT
+meas tran tclk1 when v(vco_out)=0.6 rise=20
+meas tran tclk2 when v(vco_out)=0.6 rise=60
+let tvco = (tclk2 - tclk1) / 40
+
+* OUTPUT PERIODS IN VCO CYCLES
+let tdiv = vector(nper + 1)
+let k = 0
+while k < nper + 1
+  let n = k + 1
+  let tedge = -1
+  meas tran tedge when v(div)=0.6 rise=$&n
+  let tdiv[k] = tedge
+  let k = k + 1
+end
+let errors = 0
+let k = 0
+while k < nper
+  let cycles = floor((tdiv[k+1] - tdiv[k]) / tvco + 0.5)
+  if tdiv[k] < 0 | tdiv[k+1] < 0 | cycles ne ratio[k]
+    let errors = errors + 1
+    let expect = ratio[k]
+    echo "period $&k: expected $&expect, counted $&cycles"
+  end
+  let k = k + 1
+end
+
+* FIRST EDGE AFTER RESET
+meas tran trst when v(rst)=0.6 fall=1
+meas tran tvco_after when v(vco_out)=0.6 rise=1 from=$&trst
+let first = floor((tdiv[0] - tvco_after) / tvco + 0.5) + 1
+
+* DAC PULSE, M_DAC = 2
+let wmin = 1e9
+let wmax = -1
+let k = 2
+while k < 12
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(dac_pulse)=0.6 rise=$&k
+  meas tran tf when v(dac_pulse)=0.6 fall=$&k
+  let w = (tf - tr) / tvco
+  if tr < 0 | tf < tr
+    let w = -1
+  end
+  if w < wmin
+    let wmin = w
+  end
+  if w > wmax
+    let wmax = w
+  end
+  let k = k + 1
+end
+meas tran tpulse3 when v(dac_pulse)=0.6 rise=3
+let skew = (tpulse3 - tdiv[2]) * 1e12
+let tend = tdiv[nper]
+meas tran idd avg i(Vdd) from=$&trst to=$&tend
+let power_mw = -idd * 1.2 * 1e3
+
+let clock_ghz = 1e-9 / tvco
+echo "clock_ghz = $&clock_ghz"
+echo "periods_checked = $&nper"
+echo "period_errors = $&errors"
+echo "first_edge_vco_periods = $&first"
+echo "pulse_width_m2_min_periods = $&wmin"
+echo "pulse_width_m2_max_periods = $&wmax"
+echo "pulse_after_div_ps = $&skew"
+echo "power_mw = $&power_mw"
+
+alter Vm4 dc=1.2
+tran 5p 90.357n
+
+* DAC PULSE, M_DAC = 4
+meas tran tclk1 when v(vco_out)=0.6 rise=20
+meas tran tclk2 when v(vco_out)=0.6 rise=60
+let tvco = (tclk2 - tclk1) / 40
+let wmin = 1e9
+let wmax = -1
+let k = 2
+while k < 6
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(dac_pulse)=0.6 rise=$&k
+  meas tran tf when v(dac_pulse)=0.6 fall=$&k
+  let w = (tf - tr) / tvco
+  if tr < 0 | tf < tr
+    let w = -1
+  end
+  if w < wmin
+    let wmin = w
+  end
+  if w > wmax
+    let wmax = w
+  end
+  let k = k + 1
+end
+echo "pulse_width_m4_min_periods = $&wmin"
+echo "pulse_width_m4_max_periods = $&wmax"
+
+.endc
+.end
