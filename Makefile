@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist rtl test pytest signoff loop loop-slice loop-nodac dev-loop clean
+.PHONY: all setup build netlist rtl test pytest signoff loop loop-nodac dev-loop clean
 
 all: build
 
@@ -54,15 +54,14 @@ signoff: build
 	signoff run signoff/runtilesynth.toml
 
 # CLOSED LOOP BY HAND
+# two-run form: settling run with the ring and divider behavioural, then ten reference cycles on transistors
 loop: build
-	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)
-	python3 benches/plot_loop.py $(BUILD)/loop/$(CORNER) doc/plots/lock_$(CORNER).png
+	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).figures
+	python3 benches/plot_loop.py $(BUILD)/loop/$(CORNER) $(BUILD)/loop/lock_$(CORNER).png \
+	  "make loop CORNER=$(CORNER): settling run (ring and divider behavioural) and transistor run, schematic"
 
 loop-nodac: build
-	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel
-
-loop-slice: build
-	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_slice --stop 300e-9
+	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel | tee $(BUILD)/loop/$(CORNER)_nodac.figures
 
 DEV_CANCEL ?= 1
 dev-loop: rtl

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at one corner: the ring's gain and the pump current first, then the whole loop at 960 MHz.
+"""Closed loop at 960 MHz at one corner, in the two-run form: a settling run and ten reference cycles on transistors.
 
 Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here.
 """
@@ -14,6 +14,8 @@ import sys
 import time
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -40,6 +42,11 @@ T_START = 100e-9
 PHASE_ERROR = 2e-9
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
+M_DAC = 2
+
+# the transistor run starts in lock with the divider's first edge 0.3 to 1.3 ns late
+CHECK_CYCLES = 10
+CHECK_DELAY = 0.3e-9
 
 
 class BenchError(Exception):
@@ -120,10 +127,26 @@ def run_spice(setup, name, body):
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)
+           and not REVERSAL.search(line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return text
+
+
+# When ngspice rejects a time step just after the logic scheduled an output, Icarus can't go back and says so.
+# This is harmless only while no input edge of the logic falls in the interval given back; reversals() checks that.
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+
+
+def reversals(text, input_edges):
+    """Count the cosimulation's time reversals, and fail on any that gave back an input edge of the logic."""
+    found = [(float(later), float(earlier)) for later, earlier in REVERSAL.findall(text)]
+    for later, earlier in found:
+        inside = [edge for edge in input_edges if earlier <= edge <= later]
+        if inside:
+            raise BenchError(f"the logic lost an input edge at {inside[0]:.6g} s to a time reversal of the cosimulation")
+    return len(found)
 
 
 def printed(text, name):
@@ -151,17 +174,20 @@ vctl vctrl vss {vctrl}
 ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
-xbias en vdd ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
 xvco vctrl en {bits(band, 6)} ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cload clk_out vss 200f
-xdivider vco_out vss {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
+* the divider is held until the ring runs, so that no TSPC node floats at the operating point
+vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
+xrst rst rstraw vdd vss sg13g2_buf_2
+xdivider vco_out rst {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
 .tran {period / 50:.4g} 45n 0 {period / 50:.4g}
 .control
 run
-meas tran t1 when v(clk_out)={{vdd/2}} rise=15
-meas tran t2 when v(clk_out)={{vdd/2}} rise=35
-let ring_hz = 20/(t2-t1)
+meas tran t1 when v(clk_out)={{vdd/2}} rise=1 td=12n
+meas tran t2 when v(clk_out)={{vdd/2}} rise=11 td=12n
+let ring_hz = 10/(t2-t1)
 print ring_hz
 .endc
 """
@@ -201,11 +227,36 @@ def ring_gain(setup):
     step = 0.1
     f_up = ring_frequency(setup, band, middle + step)
     f_down = ring_frequency(setup, band, middle - step)
-    kvco = (f_up - f_down) / (2 * step)
-    if kvco <= 0:
-        raise BenchError(f"the ring's gain at band {band} is {kvco:.3g} Hz/V, not positive")
-    vctrl = middle + (F_TARGET - measured[band]) / kvco
-    return band, kvco, vctrl, measured[band]
+    return band, RingFit(middle, step, f_down, measured[band], f_up)
+
+
+class RingFit:
+    """The ring's frequency against vctrl at one band: a parabola through three measured points."""
+
+    def __init__(self, middle, step, f_down, f_middle, f_up):
+        self.middle, self.f0 = middle, f_middle
+        self.k1 = (f_up - f_down) / (2 * step)
+        self.k2 = (f_up - 2 * f_middle + f_down) / (2 * step ** 2)
+        if self.k1 <= 0:
+            raise BenchError(f"the ring's gain is {self.k1:.3g} Hz/V, not positive")
+
+    def frequency(self, vctrl):
+        offset = vctrl - self.middle
+        return self.f0 + self.k1 * offset + self.k2 * offset ** 2
+
+    def gain(self, vctrl):
+        return self.k1 + 2 * self.k2 * (vctrl - self.middle)
+
+    def vctrl_for(self, frequency):
+        vctrl = self.middle + (frequency - self.f0) / self.k1
+        for _ in range(20):
+            vctrl -= (self.frequency(vctrl) - frequency) / self.gain(vctrl)
+        return vctrl
+
+    def expression(self, node):
+        """The fit as an ngspice expression of a node voltage."""
+        offset = f"(v({node}) - {self.middle:.6g})"
+        return f"{self.f0:.9g} + {self.k1:.9g}*{offset} + {self.k2:.9g}*{offset}*{offset}"
 
 
 # PUMP CURRENT AT THE CORNER
@@ -228,19 +279,25 @@ print pump_a
 
 
 def pump_current(setup, vcp, code):
-    """UP and DN currents into and out of vcp, held at the control voltage."""
+    """UP current into vcp and DN current out of it, with vcp held at the control voltage.
+
+    ngspice gives a source's current from its + node through the source, so current pushed into vcp reads positive.
+    """
     up = printed(run_spice(setup, f"pump_up_{code}", pump_deck(setup, vcp, code, True)), "pump_a")
     down = printed(run_spice(setup, f"pump_dn_{code}", pump_deck(setup, vcp, code, False)), "pump_a")
-    return -up, down
+    if up <= 0 or down >= 0:
+        raise BenchError(f"the pump gives {up * 1e6:.3g} uA with UP and {down * 1e6:.3g} uA with DN, not a source and a sink")
+    return up, -down
 
 
-# CLOSED LOOP
+# LOGIC
 
-def compile_logic(setup, cancel):
-    out = setup.folder / "loop_cosim"
-    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/loop_cosim.sv"]
-    command = ["iverilog", "-g2012", "-o", str(out), "-s", "loop_cosim",
-               f"-Ploop_cosim.N_INT={N_INT}", f"-Ploop_cosim.FRACTION={FRACTION}", f"-Ploop_cosim.CANCEL_EN={int(cancel)}",
+def compile_logic(setup, top, cancel, **parameters):
+    """The loop logic and its cosimulation wrapper, compiled into the run folder under the name d_cosim loads."""
+    out = setup.folder / top
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/loop_cosim.sv", ROOT / "benches/cosim/settle_cosim.sv"]
+    values = {"N_INT": N_INT, "FRACTION": FRACTION, "CANCEL_EN": int(cancel), **parameters}
+    command = ["iverilog", "-g2012", "-o", str(out), "-s", top, *(f"-P{top}.{name}={value}" for name, value in values.items()),
                *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
@@ -248,15 +305,121 @@ def compile_logic(setup, cancel):
     return out
 
 
-def loop_deck(setup, band, icp, vctrl, stop):
-    """Preset codes and control voltage, and the divider released so that its first edge lands 2 ns after the reference's."""
+def logic_interface(names, supply="vddd"):
+    """Bridges from the cosimulated logic, each output through a kit buffer as the synthesised logic would drive it."""
+    raw = " ".join(f"o_{name}" for name in names)
+    bridged = " ".join(f"d_{name}" for name in names)
+    buffers = "\n".join(f"xlb{index} {name} d_{name} {supply} vss sg13g2_buf_1" for index, name in enumerate(names))
+    return raw, bridged, buffers
+
+
+LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(7)] + ["sign"]
+REFERENCE = f"""vref refraw vss pulse(0 {{vdd}} {T_START - 50e-12:.6g} 100p 100p {0.5 / F_REF - 100e-12:.6g} {1 / F_REF:.6g})
+xrefbuf ref refraw vddd vss sg13g2_buf_2"""
+BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p)
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)"""
+
+
+# SETTLING RUN
+# Ring and divider are behavioural in the phase domain, fitted to the ring at this corner; the divider counts exactly.
+# Bias, PFD, pump with DAC, DAC drive and filter are transistors.
+
+def settle_deck(setup, fit, icp, vctrl, stop):
+    first = math.ceil(fit.frequency(vctrl) * (T_START + PHASE_ERROR))
+    raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
+    threshold_bits = [f"k{bit}" for bit in range(14)]
+    threshold = " + ".join(f"{2 ** bit}*v({name})" for bit, name in enumerate(threshold_bits))
+    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("vcp", "vctrl", "xfilter.n1"))
+    return first, f"""
+* gear takes half the Newton iterations of trap here; the ring's phase is a straight ramp to either method
+.option method=gear
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+
+* STIMULI WITH REAL EDGES
+{REFERENCE}
+
+* RING AND DIVIDER IN THE PHASE DOMAIN
+* v(ph) counts ring cycles; the divider edge comes where it reaches the threshold that the logic accumulates
+cph ph vss 1
+bph vss ph i = {fit.expression("vctrl")}
+cvco_in vctrl vss 50f
+bthreshold threshold vss v = {threshold}
+* both are held low for the first nanosecond, until the threshold from the logic is valid
+bready ready vss v = 0.5*(1 + tanh((time - 1n)/50p))
+bdiv divraw vss v = {{vdd}}*v(ready)*0.5*(1 + tanh(40*(v(ph) - v(threshold))))
+bpulse pulseraw vss v = {{vdd}}*v(ready)*0.5*(tanh(40*(v(ph) - v(threshold))) - tanh(40*(v(ph) - v(threshold) - {M_DAC})))
+xdivbuf div divraw vddd vss sg13g2_buf_2
+xpulsebuf dac_pulse pulseraw vddd vss sg13g2_buf_2
+
+* TRANSISTOR BLOCKS
+xbias vdda iref_cp ib_amp ib_vco ib_cmp vdda vss bias
+xpfd ref div vdda up upb dn dnb lead vdda vss pfd
+xpump vcp vrep {bits(icp, 5, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss up upb dn dnb
++ src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdda vss cpdac
+xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
++ src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdda vss dacdrv
+xfilter vcp vctrl vss vss vdda vss loopfilter
+
+* LOGIC IN COSIMULATION
+vrstn rstn vss {{vdd}}
+abridge_in [div rstn] [d_div d_rstn] to_logic
+alogic [d_div d_rstn] [{raw} {" ".join("o_" + name for name in threshold_bits)}] logic
+.model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=1p
+abridge_out [{raw}] [{bridged}] from_logic
+abridge_threshold [{" ".join("o_" + name for name in threshold_bits)}] [{" ".join(threshold_bits)}] threshold_levels
+.model threshold_levels dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
+{BRIDGES}
+{buffers}
+
+.ic {filter_nodes} v(ph)=0
+.tran 20p {stop:.6g} 0 200p
+.control
+run
+wrdata settle.dat v(ph) v(ref) v(div) v(vctrl)
+.endc
+"""
+
+
+SETTLE_COLUMNS = ["cycles", "ref", "div", "vctrl"]
+
+
+def settle_figures(data, vdd, stop):
+    start = stop - WINDOW
+    f_vco = measure.phase_frequency(data["time"], data["cycles"], start, stop)
+    reference = measure.crossings(data["time"], data["ref"], vdd / 2)
+    divider = measure.crossings(data["time"], data["div"], vdd / 2)
+    errors = measure.phase_errors(reference, divider)
+    late = divider >= start
+    if late.sum() < 10:
+        raise BenchError("fewer than ten divider edges in the last microsecond of the settling run")
+    offset = errors[late].mean()
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    return {
+        "lock_ppm": abs(measure.ppm(f_vco, F_TARGET)),
+        "settle_f_vco_mhz": f_vco / 1e6,
+        "settle_phase_error_start_ns": float(errors[0] * 1e9),
+        "settle_phase_error_mean_ps": float(offset * 1e12),
+        "settle_phase_error_rms_ps": float(errors[late].std() * 1e12),
+        "settle_vctrl_ripple_mv": measure.peak_to_peak(data["time"], data["vctrl"], start, stop) * 1e3,
+        "settle_vctrl_v": float(data["vctrl"][window].mean()),
+        "settle_us": (measure.settled_time(divider, errors - offset, 100e-12) - T_START) * 1e6,
+    }
+
+
+# TRANSISTOR RUN
+# Every analog block as transistors, started in lock with the divider's first edge a little late, for ten reference cycles.
+
+def release_time():
+    return T_START + CHECK_DELAY - DIVIDER_FIRST_EDGE / F_TARGET
+
+
+def transistor_deck(setup, band, icp, vctrl, stop):
     period = 1 / F_TARGET
-    release = T_START + PHASE_ERROR - DIVIDER_FIRST_EDGE * period
-    logic_outputs = [f"p{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(7)] + ["sign"]
-    buffers = "\n".join(f"xlb{index} {name} d_{name} vddd vss sg13g2_buf_1" for index, name in enumerate(logic_outputs))
-    digital = " ".join(f"d_{name}" for name in logic_outputs)
-    raw = " ".join(f"o_{name}" for name in logic_outputs)
-    filter_nodes = " ".join(f"v(xcore.{node})={vctrl:.5f}" for node in ("vcp", "vctrl", "xfilter.n1"))
+    release = release_time()
+    raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
+    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("xcore.vcp", "vctrl", "xcore.xfilter.n1"))
     return f"""
 .option method=trap
 vdda vdda 0 {{vdd}}
@@ -264,104 +427,122 @@ vddd vddd 0 {{vdd}}
 vss vss 0 0
 
 * STIMULI WITH REAL EDGES
-vref refraw vss pulse(0 {{vdd}} {T_START - 50e-12:.6g} 100p 100p {0.5 / F_REF - 100e-12:.6g} {1 / F_REF:.6g})
-xrefbuf ref refraw vddd vss sg13g2_buf_2
+{REFERENCE}
 ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
 xenbuf en enraw vddd vss sg13g2_buf_2
 vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrstbuf rst rstraw vddd vss sg13g2_buf_2
 
 * CORE
-xcore ref en rst vss vss {bits(band, 6, 'vdda')} {bits(icp, 5, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
-+ p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign vss vss
+xcore ref vdda en rst vss vss {bits(band, 6, 'vdda')} {bits(icp, 5, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
++ p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign vss vdda
 + clk_out div lead vctrl cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vdda vss synth_core
 cload clk_out vss 200f
 
 * LOGIC IN COSIMULATION
-abridge_in [div rstnraw] [d_div d_rstn] to_logic
-.model to_logic adc_bridge(in_low={{vdd*0.4}} in_high={{vdd*0.6}} rise_delay=1p fall_delay=1p)
 vrstn rstnraw vss pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
+abridge_in [div rstnraw] [d_div d_rstn] to_logic
 alogic [d_div d_rstn] [{raw}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=1p
-abridge_out [{raw}] [{digital}] from_logic
-.model from_logic dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+abridge_out [{raw}] [{bridged}] from_logic
+{BRIDGES}
 {buffers}
 
 .ic {filter_nodes}
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 run
-wrdata loop.dat v(clk_out) v(ref) v(div) v(vctrl) i(vdda)
+wrdata transistors.dat v(xcore.vco_out) v(ref) v(div) v(vctrl) i(vdda) v(p0) v(p1) v(p2) v(p3) v(p4)
 .endc
 """
 
 
-COLUMNS = ["clk_out", "ref", "div", "vctrl", "supply"]
+TRANSISTOR_COLUMNS = ["vco", "ref", "div", "vctrl", "supply", "p0", "p1", "p2", "p3", "p4"]
 
 
-def read_loop(setup):
+def transistor_figures(data, vdd, stop):
+    time = data["time"]
+    clock = measure.crossings(time, data["vco"], vdd / 2)
+    reference = measure.crossings(time, data["ref"], vdd / 2)
+    divider = measure.crossings(time, data["div"], vdd / 2)
+    divider = divider[divider >= T_START - 1e-9]
+    if len(divider) < CHECK_CYCLES - 1:
+        raise BenchError(f"the transistor run gave {len(divider)} divider edges for {CHECK_CYCLES} reference cycles")
+    counts = measure.period_counts(clock, divider)
+    ratios = measure.levels_at(time, [data[f"p{bit}"] for bit in range(5)], divider[:-1] - 20e-12, vdd / 2)
+    errors = measure.phase_errors(reference, divider)
+    first, last = np.interp(divider[0], time, data["vctrl"]), np.interp(divider[-1], time, data["vctrl"])
+    correction = (last - first) * np.sign(errors[:3].mean())
+    return {
+        "check_periods": len(counts),
+        "check_count_errors": int(np.sum(counts != ratios)),
+        "check_phase_error_start_ps": float(errors[0] * 1e12),
+        "check_phase_error_end_ps": float(errors[-1] * 1e12),
+        "check_vctrl_change_mv": float((last - first) * 1e3),
+        "check_correction_right": int(correction > 0),
+        "power_mw": measure.average_power(time, data["supply"], vdd, T_START, stop) * 1e3,
+    }
+
+
+def read_table(setup, name, columns):
     """ngspice's wrdata repeats time before each vector; keep the first time column and the values."""
-    raw = setup.folder / "loop.dat"
+    raw = setup.folder / f"{name}.dat"
     if not raw.is_file():
         raise BenchError(f"{raw} is missing")
-    clean = setup.folder / "loop.table"
+    clean = setup.folder / f"{name}.table"
     with open(raw) as source, open(clean, "w") as target:
         for line in source:
             words = line.split()
             if words:
                 target.write(" ".join([words[0], *words[1::2]]) + "\n")
-    return measure.read_wrdata(clean, COLUMNS)
+    return measure.read_wrdata(clean, columns)
 
 
-def loop_figures(data, vdd, stop):
-    start = stop - WINDOW
-    clock = measure.crossings(data["time"], data["clk_out"], vdd / 2)
-    f_vco = measure.mean_frequency(clock, start, stop)
-    reference = measure.crossings(data["time"], data["ref"], vdd / 2)
-    divider = measure.crossings(data["time"], data["div"], vdd / 2)
-    errors = measure.phase_errors(reference, divider)
-    late = divider >= start
-    if late.sum() < 10:
-        raise BenchError("fewer than ten divider edges in the last microsecond")
-    return {
-        "lock_ppm": abs(measure.ppm(f_vco, F_TARGET)),
-        "f_vco_mhz": f_vco / 1e6,
-        "power_mw": measure.average_power(data["time"], data["supply"], vdd, start, stop) * 1e3,
-        "phase_error_start_ns": float(errors[0] * 1e9),
-        "phase_error_mean_ps": float(errors[late].mean() * 1e12),
-        "phase_error_rms_ps": float(errors[late].std() * 1e12),
-        "vctrl_ripple_mv": measure.peak_to_peak(data["time"], data["vctrl"], start, stop) * 1e3,
-        "settle_us": (measure.settled_time(divider, errors - errors[late].mean(), 100e-12) - T_START) * 1e6,
-    }
+def timed(setup, name, deck):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = run_spice(setup, name, deck)
+    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
-    parser.add_argument("--stop", type=float, default=T_START + SETTLE + WINDOW, help="end of the loop run, s")
     parser.add_argument("--no-cancel", action="store_true", help="hold the DAC at zero")
+    parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the transistor run")
     args = parser.parse_args()
     setup = Setup(args)
 
-    band, kvco, vctrl, f_band = ring_gain(setup)
+    # PRESETS MEASURED AT THIS CORNER
+    band, fit = ring_gain(setup)
+    vctrl = fit.vctrl_for(F_TARGET)
+    kvco = fit.gain(vctrl)
     up, down = pump_current(setup, vctrl, ICP_NOMINAL_CODE)
     unit = (up + down) / 2 / ICP_NOMINAL_CODE
     icp = max(1, min(31, round(ICP_NOMINAL_CODE * (ICP_UNIT / unit) * (KVCO_NOMINAL / kvco))))
     print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}\nvctrl_preset = {vctrl:.4f}")
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
 
-    compile_logic(setup, cancel=not args.no_cancel)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    wall = time.monotonic()
-    run_spice(setup, "loop", loop_deck(setup, band, icp, vctrl, args.stop))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    print(f"loop_cpu_s = {cpu:.0f}\nloop_wall_s = {time.monotonic() - wall:.0f}")
+    # SETTLING RUN
+    stop = T_START + SETTLE + WINDOW
+    first, deck = settle_deck(setup, fit, icp, vctrl, stop)
+    compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
+    text, cpu = timed(setup, "settle", deck)
+    data = read_table(setup, "settle", SETTLE_COLUMNS)
+    print(f"settle_cpu_s = {cpu:.0f}")
+    print(f"settle_time_reversals = {reversals(text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
+    for name, value in settle_figures(data, setup.vdd, stop).items():
+        print(f"{name} = {value:.6g}")
 
-    if args.stop < T_START + 2 * WINDOW:
-        print(f"slice_stop_ns = {args.stop * 1e9:.0f}")
-        return
-    for name, value in loop_figures(read_loop(setup), setup.vdd, args.stop).items():
+    # TRANSISTOR RUN
+    stop = T_START + args.cycles / F_REF
+    compile_logic(setup, "loop_cosim", not args.no_cancel)
+    text, cpu = timed(setup, "transistors", transistor_deck(setup, band, icp, vctrl, stop))
+    data = read_table(setup, "transistors", TRANSISTOR_COLUMNS)
+    print(f"check_cpu_s = {cpu:.0f}")
+    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time()]
+    print(f"check_time_reversals = {reversals(text, inputs)}")
+    for name, value in transistor_figures(data, setup.vdd, stop).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -108,3 +108,28 @@ def charge_per_cycle(time, current, edges, before, after):
             raise MeasureError(f"no samples around the edge at {edge:.4g} s")
         charges.append(float(np.trapezoid(current[window], time[window])))
     return np.array(charges)
+
+
+def phase_frequency(time, cycles, start, stop):
+    """Mean frequency from a phase given in cycles, over [start, stop]."""
+    time, cycles = np.asarray(time), np.asarray(cycles)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3g} to {stop:.3g} s lies outside the run, {time[0]:.3g} to {time[-1]:.3g} s")
+    return float((np.interp(stop, time, cycles) - np.interp(start, time, cycles)) / (stop - start))
+
+
+def period_counts(clock_edges, divider_edges):
+    """Clock edges in (divider edge k, divider edge k+1], one count for each divider period."""
+    clock_edges, divider_edges = np.asarray(clock_edges), np.asarray(divider_edges)
+    if len(divider_edges) < 2:
+        raise MeasureError("fewer than two divider edges")
+    counts = np.searchsorted(clock_edges, divider_edges[1:], side="right") - np.searchsorted(clock_edges, divider_edges[:-1], side="right")
+    return counts.astype(int)
+
+
+def levels_at(time, values, moments, threshold):
+    """Logic levels of several waveforms at given moments, as integers with the first waveform as bit 0."""
+    words = np.zeros(len(moments), dtype=int)
+    for bit, value in enumerate(values):
+        words |= (np.interp(moments, time, value) > threshold).astype(int) << bit
+    return words

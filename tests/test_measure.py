@@ -125,3 +125,36 @@ def test_charge_around_an_edge_outside_the_run_fails():
     time = np.arange(0, 10e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
         measure.charge_per_cycle(time, np.zeros_like(time), [100e-9], 5e-9, 15e-9)
+
+
+# PHASE, COUNTS AND LEVELS
+
+def test_frequency_from_a_phase_ramp():
+    time = np.linspace(0, 2e-6, 2001)
+    cycles = 960e6 * time + 3.0
+    assert measure.phase_frequency(time, cycles, 1e-6, 2e-6) == pytest.approx(960e6, rel=1e-9)
+    assert measure.phase_frequency(time, cycles / 2, 1e-6, 2e-6) == pytest.approx(480e6, rel=1e-9)
+
+
+def test_phase_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_frequency(time, time, 0.5e-6, 1.5e-6)
+
+
+def test_period_counts_of_a_known_divider():
+    clock = np.arange(1, 100) * 1e-9
+    divider = clock[[0, 19, 38, 58]] + 0.25e-9
+    assert list(measure.period_counts(clock, divider)) == [19, 19, 20]
+
+
+def test_period_counts_need_two_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.period_counts(np.arange(10.0), np.array([3.5]))
+
+
+def test_levels_read_lsb_first():
+    time = np.array([0.0, 1.0, 2.0])
+    bit0 = np.array([1.2, 0.0, 0.0])
+    bit1 = np.array([0.0, 0.0, 1.2])
+    assert list(measure.levels_at(time, [bit0, bit1], [0.0, 2.0], 0.6)) == [1, 2]
