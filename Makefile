@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist rtl test pytest signoff loop loop-nodac dev-loop clean
+.PHONY: all setup build netlist rtl test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
 
 all: build
 
@@ -62,6 +62,19 @@ loop: build
 
 loop-nodac: build
 	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel | tee $(BUILD)/loop/$(CORNER)_nodac.figures
+
+tuning: build
+	python3 benches/tuning.py --corner $(CORNER) --dir $(BUILD)/tuning/$(CORNER) --plot $(BUILD)/tuning/tuning_$(CORNER).png
+
+# ngspice start-up file for decks run by hand: the kit's compiled models, one thread
+$(BUILD)/spice/.spiceinit:
+	@mkdir -p $(@D)
+	{ echo "set num_threads=1"; for model in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$model"; done; } > $@
+
+# ratio sequence across 15/16 and the pulse widths, at 1.4 GHz, tt
+divider-run: build $(BUILD)/spice/.spiceinit
+	cd benches && SPICE_USERINIT_DIR=$(abspath $(BUILD)/spice) ngspice -b divider_tb.sp > $(abspath $(BUILD))/divider_tb.log 2>&1
+	grep -E '^(clock_ghz|periods_checked|period_errors|first_edge|pulse_width|power_mw)' $(BUILD)/divider_tb.log
 
 DEV_CANCEL ?= 1
 dev-loop: rtl
