@@ -35,8 +35,6 @@ ICP_UNIT = 3.125e-6
 ICP_NOMINAL_CODE = 16
 KVCO_NOMINAL = 0.31 * F_TARGET
 
-# the divider's first edge comes with the first VCO edge after rst falls
-DIVIDER_FIRST_EDGE = 1
 
 T_START = 100e-9
 PHASE_ERROR = 2e-9
@@ -44,7 +42,11 @@ SETTLE = 1.5e-6
 WINDOW = 1.0e-6
 M_DAC = 2
 
-# the transistor run starts in lock with the divider's first edge 0.3 to 1.3 ns late
+# settled: the ring's time error stays within this of its mean over the last microsecond
+SETTLED = 50e-12
+
+# the transistor run starts in lock; the divider's first edge comes with the first ring edge after rst falls,
+# so it is 0.3 ns plus up to one ring period late
 CHECK_CYCLES = 10
 CHECK_DELAY = 0.3e-9
 
@@ -182,11 +184,12 @@ cload clk_out vss 200f
 vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
 xdivider vco_out rst {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
-.tran {period / 50:.4g} 45n 0 {period / 50:.4g}
+.tran {period / 50:.4g} 55n 0 {period / 50:.4g}
 .control
 run
-meas tran t1 when v(clk_out)={{vdd/2}} rise=1 td=12n
-meas tran t2 when v(clk_out)={{vdd/2}} rise=11 td=12n
+* the ring's starving lines take about 20 ns to settle after en
+meas tran t1 when v(clk_out)={{vdd/2}} rise=1 td=25n
+meas tran t2 when v(clk_out)={{vdd/2}} rise=11 td=25n
 let ring_hz = 10/(t2-t1)
 print ring_hz
 .endc
@@ -386,25 +389,26 @@ SETTLE_COLUMNS = ["cycles", "ref", "div", "vctrl"]
 
 
 def settle_figures(data, vdd, stop):
+    """Lock from the ring's mean frequency; cancellation from the ring's time error at the reference edges."""
     start = stop - WINDOW
     f_vco = measure.phase_frequency(data["time"], data["cycles"], start, stop)
     reference = measure.crossings(data["time"], data["ref"], vdd / 2)
     divider = measure.crossings(data["time"], data["div"], vdd / 2)
-    errors = measure.phase_errors(reference, divider)
-    late = divider >= start
-    if late.sum() < 10:
+    if (divider >= start).sum() < 10:
         raise BenchError("fewer than ten divider edges in the last microsecond of the settling run")
-    offset = errors[late].mean()
+    errors = measure.ring_time_error(data["time"], data["cycles"], reference, F_TARGET)
+    late = reference >= start
+    final = errors[late].mean()
     window = (data["time"] >= start) & (data["time"] <= stop)
     return {
         "lock_ppm": abs(measure.ppm(f_vco, F_TARGET)),
         "settle_f_vco_mhz": f_vco / 1e6,
-        "settle_phase_error_start_ns": float(errors[0] * 1e9),
-        "settle_phase_error_mean_ps": float(offset * 1e12),
-        "settle_phase_error_rms_ps": float(errors[late].std() * 1e12),
+        "settle_phase_error_start_ns": float(measure.phase_errors(reference, divider)[0] * 1e9),
+        "settle_us": (measure.settled_time(reference, errors - final, SETTLED) - T_START) * 1e6,
+        "settle_wander_ps": measure.detrended_rms(reference[late], errors[late]) * 1e12,
+        "settle_cycle_wander_ps": float(np.diff(errors[late]).std() * 1e12),
         "settle_vctrl_ripple_mv": measure.peak_to_peak(data["time"], data["vctrl"], start, stop) * 1e3,
         "settle_vctrl_v": float(data["vctrl"][window].mean()),
-        "settle_us": (measure.settled_time(divider, errors - offset, 100e-12) - T_START) * 1e6,
     }
 
 
@@ -412,7 +416,7 @@ def settle_figures(data, vdd, stop):
 # Every analog block as transistors, started in lock with the divider's first edge a little late, for ten reference cycles.
 
 def release_time():
-    return T_START + CHECK_DELAY - DIVIDER_FIRST_EDGE / F_TARGET
+    return T_START + CHECK_DELAY
 
 
 def transistor_deck(setup, band, icp, vctrl, stop):
@@ -472,12 +476,13 @@ def transistor_figures(data, vdd, stop):
     ratios = measure.levels_at(time, [data[f"p{bit}"] for bit in range(5)], divider[:-1] - 20e-12, vdd / 2)
     errors = measure.phase_errors(reference, divider)
     first, last = np.interp(divider[0], time, data["vctrl"]), np.interp(divider[-1], time, data["vctrl"])
-    correction = (last - first) * np.sign(errors[:3].mean())
+    # a late divider on average must raise vctrl; the modulator's share of each error averages out over the run
+    correction = (last - first) * np.sign(errors.mean())
     return {
         "check_periods": len(counts),
         "check_count_errors": int(np.sum(counts != ratios)),
         "check_phase_error_start_ps": float(errors[0] * 1e12),
-        "check_phase_error_end_ps": float(errors[-1] * 1e12),
+        "check_phase_error_mean_ps": float(errors.mean() * 1e12),
         "check_vctrl_change_mv": float((last - first) * 1e3),
         "check_correction_right": int(correction > 0),
         "power_mw": measure.average_power(time, data["supply"], vdd, T_START, stop) * 1e3,

@@ -133,3 +133,17 @@ def levels_at(time, values, moments, threshold):
     for bit, value in enumerate(values):
         words |= (np.interp(moments, time, value) > threshold).astype(int) << bit
     return words
+
+
+def ring_time_error(time, cycles, moments, frequency):
+    """How far the ring's phase is ahead of an ideal clock at the target frequency, in seconds, at each moment."""
+    return np.interp(moments, time, cycles) / frequency - np.asarray(moments)
+
+
+def detrended_rms(x, y, order=2):
+    """RMS of y about a polynomial fit in x, which takes out a slow settling tail."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < order + 3:
+        raise MeasureError(f"{len(x)} points are too few for a fit of order {order}")
+    scale = x - x.mean()
+    return float(np.std(y - np.polyval(np.polyfit(scale, y, order), scale)))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient of a loop bench run: ring frequency and phase error by reference cycle, and the control voltage."""
+"""Lock transient of a loop bench run: ring frequency and time error by reference cycle, and the control voltage."""
 
 import sys
 from pathlib import Path
@@ -21,17 +21,18 @@ def main(folder, target, title):
     check = measure.read_wrdata(folder / "transistors.table", TRANSISTOR_COLUMNS)
     vdd = float(np.max(settle["ref"]))
     reference = measure.crossings(settle["time"], settle["ref"], vdd / 2)
-    divider = measure.crossings(settle["time"], settle["div"], vdd / 2)
     starts = reference[reference < settle["time"][-1] - 1 / F_REF]
     frequency = [measure.phase_frequency(settle["time"], settle["cycles"], start, start + 1 / F_REF) for start in starts]
-    errors = measure.phase_errors(reference, divider)
+    errors = measure.ring_time_error(settle["time"], settle["cycles"], reference, F_TARGET)
+    errors = errors - errors[reference >= reference[-1] - 1e-6].mean()
 
     figure, axes = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
     axes[0].plot(starts * 1e6, (np.array(frequency) / F_TARGET - 1) * 1e6, ".-", markersize=3)
     axes[0].axhspan(-100, 100, color="0.9")
     axes[0].set_ylabel("ring error (ppm)")
-    axes[1].plot(divider * 1e6, errors * 1e12, ".", markersize=3)
-    axes[1].set_ylabel("div - ref (ps)")
+    axes[1].plot(reference * 1e6, errors * 1e12, ".", markersize=3)
+    axes[1].set_ylabel("ring time error (ps)")
+    axes[1].set_ylim(-150, 350)
     axes[2].plot(settle["time"] * 1e6, settle["vctrl"], linewidth=0.6, label="settling run")
     axes[2].plot(check["time"] * 1e6, check["vctrl"], linewidth=0.6, label="transistor run")
     axes[2].set_ylabel("vctrl (V)")

@@ -92,7 +92,7 @@ Second review
      - Ratios 14 to 18 around N = 16: the bypassed fourth 2/3 cell keeps counting, so a 16 that follows a run of 15 can end after 8 VCO periods.
      - blocks lock at 675 to 875 MHz
      - A set input holds the fourth cell at the start of a full cycle while it is bypassed.
-     - The divider crossing row, run at every corner, and a planted fault that removes the set.
+     - ``make divider-run`` at tt and 1.4 GHz: 0 of 32 periods wrong, with 15 to 16 after 1, 2, 3 and 4 bypassed periods. The case as a row of the project's configuration at every corner, and a planted fault that removes the set, come with the divider's corner runs.
    * - SR2
      - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
      - blocks dac_gain_error

@@ -68,3 +68,66 @@ def test_next_band_works_for_a_falling_code_too():
 def test_bits_are_lsb_first():
     assert loop.bits(6, 4) == "vss vdd vdd vss"
     assert loop.bits(1, 3, "vdda") == "vdda vss vss"
+
+
+# TRANSISTOR RUN FIGURES
+
+def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None):
+    """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn."""
+    step = 5e-12
+    time = np.arange(0, 320e-9, step)
+    vdd = 1.2
+    ring = np.where(((time * 960e6) % 1.0) < 0.5, vdd, 0.0)
+    reference = np.where(time >= loop.T_START, np.where((((time - loop.T_START) * 50e6) % 1.0) < 0.5, vdd, 0.0), 0.0)
+    ring_edges = np.arange(1, 400) / 960e6
+    start = np.searchsorted(ring_edges, loop.T_START + late)
+    edges, index = [], start
+    for ratio in ratios:
+        edges.append(ring_edges[index] + 0.25e-9)
+        index += ratio
+    edges.append(ring_edges[index] + 0.25e-9)
+    divider = np.zeros_like(time)
+    words = np.full_like(time, ratios[0])
+    for k, edge in enumerate(edges):
+        divider[(time >= edge) & (time < edge + 5e-9)] = vdd
+        if k + 1 < len(ratios):
+            word = ratios[k + 1] + (1 if wrong_ratio_at == k + 1 else 0)
+            words[time >= edge + 0.2e-9] = word
+    data = {"time": time, "vco": ring, "ref": reference, "div": divider,
+            "vctrl": 0.6 + vctrl_slope * (time - loop.T_START).clip(0), "supply": np.full_like(time, -1e-3)}
+    for bit in range(5):
+        data[f"p{bit}"] = ((words.astype(int) >> bit) & 1) * vdd
+    return data, time[-1]
+
+
+def test_transistor_figures_of_a_right_divider_and_a_rising_vctrl():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19])
+    figures = loop.transistor_figures(data, 1.2, stop)
+    assert figures["check_count_errors"] == 0
+    assert figures["check_periods"] >= 9
+    assert figures["check_correction_right"] == 1
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_transistor_figures_catch_a_wrong_count():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], wrong_ratio_at=3)
+    assert loop.transistor_figures(data, 1.2, stop)["check_count_errors"] == 1
+
+
+def test_transistor_figures_catch_a_correction_of_the_wrong_sign():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], vctrl_slope=-1e5)
+    assert loop.transistor_figures(data, 1.2, stop)["check_correction_right"] == 0
+
+
+# SETTLING RUN FIGURES
+
+def test_settle_figures_give_the_ring_error_in_ppm_both_ways():
+    time = np.arange(0, 2.6e-6, 20e-12)
+    reference = np.where((((time - loop.T_START) * 50e6) % 1.0) < 0.5, 1.2, 0.0) * (time >= loop.T_START)
+    divider = np.roll(reference, 100)
+    for error in (+50e-6, -30e-6):
+        data = {"time": time, "cycles": 960e6 * (1 + error) * time, "ref": reference, "div": divider,
+                "vctrl": np.full_like(time, 0.61)}
+        figures = loop.settle_figures(data, 1.2, time[-1])
+        assert figures["lock_ppm"] == pytest.approx(abs(error) * 1e6, rel=1e-3)
+        assert figures["settle_wander_ps"] < 0.1

@@ -158,3 +158,25 @@ def test_levels_read_lsb_first():
     bit0 = np.array([1.2, 0.0, 0.0])
     bit1 = np.array([0.0, 0.0, 1.2])
     assert list(measure.levels_at(time, [bit0, bit1], [0.0, 2.0], 0.6)) == [1, 2]
+
+
+# RING TIME ERROR
+
+def test_ring_time_error_of_a_fast_ring_grows():
+    time = np.linspace(0, 1e-6, 1001)
+    cycles = 960e6 * (1 + 100e-6) * time
+    errors = measure.ring_time_error(time, cycles, [0.5e-6, 1e-6], 960e6)
+    assert errors == pytest.approx([50e-12, 100e-12], rel=1e-6)
+
+
+def test_detrended_rms_ignores_a_tail_and_keeps_a_ripple():
+    x = np.linspace(0, 1e-6, 51)
+    ripple = 3e-12 * np.where(np.arange(51) % 2, 1.0, -1.0)
+    tail = 40e-12 * np.exp(-x / 1e-6)
+    assert measure.detrended_rms(x, tail, order=2) < 0.2e-12
+    assert measure.detrended_rms(x, tail + ripple, order=2) == pytest.approx(3e-12, rel=0.05)
+
+
+def test_detrended_rms_needs_points():
+    with pytest.raises(measure.MeasureError):
+        measure.detrended_rms([0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
