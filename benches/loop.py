@@ -537,7 +537,8 @@ def main():
     print(f"settle_cpu_s = {cpu:.0f}")
     print(f"settle_time_reversals = {reversals(text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
     for name, value in settle_figures(data, setup.vdd, stop).items():
-        print(f"{name} = {value:.6g}")
+        # a run that never settles gives no settling time, and says so
+        print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name}_never = 1")
 
     # TRANSISTOR RUN
     stop = T_START + args.cycles / F_REF

@@ -2,7 +2,7 @@ BUILD ?= build
 RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
 RTL_BENCHES := $(basename $(notdir $(wildcard tb/tb_*.sv)))
 COSIM_WRAPPER := benches/cosim/loop_cosim.sv
-IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale
+IVERILOG_FLAGS := -g2012 -Wall -Wno-timescale -Itb
 
 # Fixed at compile time. FRACTION is signed, alpha = FRACTION / 65536.
 COSIM_N_INT ?= 16
@@ -27,7 +27,7 @@ rtl-test: $(RTL_BENCHES:%=$(BUILD)/tb/%.vvp)
 	echo "rtl-test: $$failures bench(es) failed"; \
 	test $$failures -eq 0
 
-$(BUILD)/tb/%.vvp: tb/%.sv $(RTL_SOURCES) $(COSIM_WRAPPER)
+$(BUILD)/tb/%.vvp: tb/%.sv tb/check.svh $(RTL_SOURCES) $(COSIM_WRAPPER)
 	@mkdir -p $(BUILD)/tb
 	iverilog $(IVERILOG_FLAGS) -o $@ -s $* $(RTL_SOURCES) $(COSIM_WRAPPER) $<
 

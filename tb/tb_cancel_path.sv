@@ -13,8 +13,7 @@ module tb_cancel_path;
     logic [6:0] code;
     logic sign;
 
-    int passed = 0;
-    int failed = 0;
+    `include "check.svh"
     int recorded [32];  // first ratios of the last channel
 
     cancel_path dut (
@@ -24,13 +23,6 @@ module tb_cancel_path;
 
     always #5 div = ~div;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     function automatic int signed_code(input logic [6:0] cells, input logic negative);
         int magnitude;
@@ -175,7 +167,6 @@ module tb_cancel_path;
         @(posedge div);
         #1 check(signed_code(code, sign) == value, "first code after cancel_en rises");
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        finish_report();
     end
 endmodule

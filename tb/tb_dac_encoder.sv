@@ -9,20 +9,12 @@ module tb_dac_encoder;
     logic sign;
 
     int seed = 5;
-    int passed = 0;
-    int failed = 0;
+    `include "check.svh"
 
     dac_encoder dut (.div(div), .rst_n(rst_n), .cancel_en(cancel_en), .c(c), .code(code), .sign(sign));
 
     always #5 div = ~div;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     function automatic int weight(input logic [6:0] cells);
         return 8 * $countones(cells[3:0]) + 4 * cells[4] + 2 * cells[5] + cells[6];
@@ -108,7 +100,6 @@ module tb_dac_encoder;
         end
         check(sum_ok, "cancel_en = 0 does not force code 0");
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        finish_report();
     end
 endmodule

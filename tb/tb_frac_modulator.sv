@@ -11,20 +11,12 @@ module tb_frac_modulator;
     logic signed [20:0] excess;
 
     int seed = 7;
-    int passed = 0;
-    int failed = 0;
+    `include "check.svh"
 
     frac_modulator dut (.div(div), .rst_n(rst_n), .fraction(fraction), .y(y), .excess(excess));
 
     always #5 div = ~div;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     // RUN ONE FRACTION
     // s is the running sum of y - u and its own sum is the second-order state,
@@ -125,7 +117,6 @@ module tb_frac_modulator;
         run_fraction(32767);
         run_random();
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        finish_report();
     end
 endmodule

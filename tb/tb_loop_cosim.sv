@@ -14,8 +14,7 @@ module tb_loop_cosim;
     logic [6:0] code;
     logic sign;
 
-    int passed = 0;
-    int failed = 0;
+    `include "check.svh"
 
     loop_cosim #(.N_INT(19), .FRACTION(13107), .CANCEL_EN(1)) dut (.in({div_pin, rst_n}), .out(out));
 
@@ -26,13 +25,6 @@ module tb_loop_cosim;
         .p(p), .code(code), .sign(sign)
     );
 
-    task automatic check(input bit ok, input string what);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     // Every edge of div reaches the wrapper through an unknown level, as from adc_bridge.
     always @(div) begin
@@ -75,7 +67,6 @@ module tb_loop_cosim;
         rst_n = 1'b0;
         #200 check(word == {8'b0, 5'd19}, "reset word while rst_n is low");
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        finish_report();
     end
 endmodule

@@ -12,21 +12,13 @@ module tb_requantizer;
     logic signed [6:0] c;
 
     int seed = 11;
-    int passed = 0;
-    int failed = 0;
+    `include "check.svh"
 
     frac_modulator modulator (.div(div), .rst_n(rst_n), .fraction(fraction), .y(y), .excess(excess));
     requantizer dut (.div(div), .rst_n(rst_n), .excess(excess), .c(c));
 
     always #5 div = ~div;
 
-    task automatic check(input bit ok, input string what);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     // RUN ONE CASE
     // d = c - 32*s is -(1 - z^-1)^3 e with e in [0, 1), so its first, second and
@@ -104,7 +96,6 @@ module tb_requantizer;
         run_case(32767, 1'b0);
         run_case(0, 1'b1);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
+        finish_report();
     end
 endmodule
