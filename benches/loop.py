@@ -475,14 +475,18 @@ def transistor_figures(data, vdd, stop):
     counts = measure.period_counts(clock, divider)
     ratios = measure.levels_at(time, [data[f"p{bit}"] for bit in range(5)], divider[:-1] - 20e-12, vdd / 2)
     errors = measure.phase_errors(reference, divider)
+
+    # The modulator moves each divider edge by s[k] ring periods, which the DAC cancels at the pump, so the ring's
+    # own error is what the loop corrects: a ring that lags on average must raise vctrl.
+    modulation = np.concatenate([[0.0], np.cumsum(counts - RATIO)]) / F_TARGET
+    lag = errors - modulation
     first, last = np.interp(divider[0], time, data["vctrl"]), np.interp(divider[-1], time, data["vctrl"])
-    # a late divider on average must raise vctrl; the modulator's share of each error averages out over the run
-    correction = (last - first) * np.sign(errors.mean())
+    correction = (last - first) * np.sign(lag.mean())
     return {
         "check_periods": len(counts),
         "check_count_errors": int(np.sum(counts != ratios)),
         "check_phase_error_start_ps": float(errors[0] * 1e12),
-        "check_phase_error_mean_ps": float(errors.mean() * 1e12),
+        "check_ring_lag_mean_ps": float(lag.mean() * 1e12),
         "check_vctrl_change_mv": float((last - first) * 1e3),
         "check_correction_right": int(correction > 0),
         "power_mw": measure.average_power(time, data["supply"], vdd, T_START, stop) * 1e3,

@@ -131,3 +131,11 @@ def test_settle_figures_give_the_ring_error_in_ppm_both_ways():
         figures = loop.settle_figures(data, 1.2, time[-1])
         assert figures["lock_ppm"] == pytest.approx(abs(error) * 1e6, rel=1e-3)
         assert figures["settle_wander_ps"] < 0.1
+
+
+def test_correction_sign_looks_through_the_modulation():
+    # short ratios first put every divider edge early, but the ring itself lags by the initial 0.5 ns
+    data, stop = synthetic_run([18, 18, 18, 18, 21, 21, 21, 21, 18, 21])
+    figures = loop.transistor_figures(data, 1.2, stop)
+    assert figures["check_ring_lag_mean_ps"] > 0
+    assert figures["check_correction_right"] == 1
