@@ -53,5 +53,5 @@ The RTL (`rtl/cancel_path.sv`), the behavioural development loop and the transis
 | Quantity | Plan | First cut at tt (schematic) |
 |---|---|---|
 | Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 10.80 kΩ, C1 52.8 pF, C2 2.2 pF, R3 17.02 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`) |
-| Pump current | 50 µA at code 16 | 53.6 µA UP and 53.9 µA DN at code 16 (loop bench, pump measurement) |
-| Ring gain at 960 MHz | 300 MHz/V | about 390 MHz/V at band 48 (loop bench, ring measurement), so the pump code is set to 11 |
+| Pump current | 50 µA at code 16 | 53.6 µA UP and 53.9 µA DN at code 16 (`make loop`, pump measurement) |
+| Ring gain at 960 MHz | 300 MHz/V | 453 MHz/V at band 49 (`make loop`, ring measurement), so the pump code is set to 10 |

@@ -4,7 +4,7 @@ The plan was a single 4 us run of the whole transistor loop at each corner. The 
 
 ## Cause
 
-About 830 PSP transistors are simulated at every time step, at 50 steps a ring period. The first-cut cells came out well over their device budgets (the pump and DAC 135 against 80, the DAC drive 126 against 90, the divider 264 against 150, the counter 170 against 70). The timed 300 ns took about 14 minutes of CPU, so the 2.6 us run would take about two hours a corner.
+About 830 PSP transistors are simulated at every time step, at 50 steps a ring period. The first-cut cells came out well over their device budgets (the pump and DAC 135 against 80, the DAC drive 126 against 90, the divider 264 against 150, the counter 170 against 70). The first 300 ns of the transistor loop (100 ns of start-up and ten reference cycles) took 811 s of CPU at tt (`make loop`, transistor run, `check_cpu_s`), so the 2.6 us run would take about two hours a corner.
 
 ## Fix
 
