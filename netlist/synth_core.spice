@@ -1,6 +1,6 @@
 * runtilesynth analog core
 * The logic (modulators, encoder, ratio decode) sits outside this level and drives p, code and sign.
-.subckt synth_core ref en rst pre tap band0 band1 band2 band3 band4 band5
+.subckt synth_core ref bias_en en rst pre tap band0 band1 band2 band3 band4 band5
 + icp0 icp1 icp2 icp3 icp4 trim_up0 trim_up1 trim_up2 trim_up3 trim_up4 trim_up5
 + trim_dn0 trim_dn1 trim_dn2 trim_dn3 trim_dn4 trim_dn5 mdac4 p0 p1 p2 p3 p4
 + code0 code1 code2 code3 code4 code5 code6 sign win clr
@@ -8,7 +8,7 @@
 
 * BIAS
 * ib_cmp feeds the charge comparator, which is not in this level yet
-xbias en iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias bias_en iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 
 * PHASE DETECTOR AND PUMP
 xpfd ref div en up upb dn dnb lead vdd vss pfd

@@ -46,7 +46,7 @@ Every figure below comes from the schematic (no layout exists yet), with the kit
 
 The loop bench (`benches/loop.py`, bench `loop` of `signoff/runtilesynth.toml`) runs in the specification's two-run form, because a single transistor run of 2.6 us would take about two hours a corner (see `doc/notes/loop-run-time.md`):
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors. The ring and the divider are behavioural in the phase domain. The ring is a parabola fitted to three transistor runs of the ring at the preset band, under its real load, at the same corner. The divider edge comes where the ring's phase reaches the cycle count that the logic accumulates from the ratios it issues, so it counts exactly. The run starts from the preset band, pump code, trims and `vctrl` with the divider's first edge 2 to 3 ns late, settles for 1.5 us and is measured over the last 1 us.
-- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles. It starts in lock with the divider's first edge 0.3 to 1.3 ns late, and shows that every divider period counts the ratio that the logic issued and that `vctrl` moves the way that removes the error.
+- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles. It starts in lock with the divider's first edge 0.5 to 1.6 ns late (0.9 ns in the run at tt), and shows that every divider period counts the ratio that the logic issued and that `vctrl` moves the way that removes the error.
 - Before either run the bench finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 16, and sets the pump code so that Icp·Kvco/N matches the plan's 50 uA and 300 MHz/V.
 
 Lock transient at tt (`make loop`, settling run and transistor run, schematic):
