@@ -1,0 +1,451 @@
+"""Sampled loop: the filter advanced exactly between events, the ring's phase, the PFD, the pump and the DAC."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.modulators import CancelPath, code_value
+
+PUMP_HEADROOM = 0.3     # the pump and DAC output stage need this much at each rail
+PRECHARGE_TAU = 50e-9   # tap ladder switches against C1, when the parameters give no switch resistance
+VCP, NODE_1, VCTRL = 0, 1, 2
+
+
+# FILTER
+
+class FilterMode:
+    """x' = A x + B u for x = (vcp, R1-C1 node, vctrl) and u = (current into vcp, leakage into C1, tap voltage).
+
+    A is diagonalised once, so a step of any length with constant inputs costs a few vector operations.
+    """
+
+    def __init__(self, params, precharge):
+        r1, c1, c2, r3, c3 = params.r1, params.c1, params.c2, params.r3, params.c3
+        g1, g3 = 1 / r1, 1 / r3
+        switch = getattr(params, "pre_switch_ohm", None) or PRECHARGE_TAU / c1
+        gs = 1 / switch if precharge else 0.0
+        a = np.array([[-(g1 + g3 + gs) / c2, g1 / c2, g3 / c2],
+                      [g1 / c1, -(g1 + gs) / c1, 0.0],
+                      [g3 / c3, 0.0, -g3 / c3]])
+        b = np.array([[1 / c2, 0.0, gs / c2],
+                      [0.0, 1 / c1, gs / c1],
+                      [0.0, 0.0, 0.0]])
+        self.c2 = c2
+        self.lam, self.v = np.linalg.eig(a)
+        if np.abs(self.lam.imag).max() > 0:
+            raise ValueError("an RC filter must have real poles")
+        self.lam, self.v = self.lam.real, self.v.real
+        self.v_inv = np.linalg.inv(self.v)
+        self.b = self.v_inv @ b
+
+    @staticmethod
+    def _phi(lam, t):
+        """(e^(lam t) - 1)/lam and (e^(lam t) - 1 - lam t)/lam^2, with their limits at lam t -> 0."""
+        z = lam * t
+        small = np.abs(z) < 1e-5
+        safe = np.where(small, 1.0, lam)
+        phi1 = np.where(small, t * (1 + z / 2 + z * z / 6), np.expm1(z) / safe)
+        phi2 = np.where(small, t * t * (0.5 + z / 6 + z * z / 24), (np.expm1(z) - z) / (safe * safe))
+        return phi1, phi2
+
+    def step(self, x, u, t):
+        """State after t, and the integral of the state over [0, t]."""
+        z0 = self.v_inv @ x
+        drive = self.b @ u
+        phi1, phi2 = self._phi(self.lam, t)
+        z = np.exp(self.lam * t) * z0 + phi1 * drive
+        area = phi1 * z0 + phi2 * drive
+        return self.v @ z, self.v @ area
+
+
+# RING
+
+class Ring:
+    """Frequency of a band against vctrl from the corner's table, flat beyond the measured points."""
+
+    def __init__(self, params):
+        self.points = np.asarray(params.vctrl_points, dtype=float)
+        self.table = np.asarray(params.ring_hz, dtype=float)
+        self.slopes = np.diff(self.table, axis=1) / np.diff(self.points)
+        self.scale = 1.0
+        self.cap_hz = math.inf
+
+    def frequency(self, band, vctrl):
+        """Frequency and its slope in vctrl."""
+        points = self.points
+        if vctrl <= points[0] or vctrl >= points[-1]:
+            frequency, slope = self.table[band][0 if vctrl <= points[0] else -1], 0.0
+        else:
+            index = int(np.searchsorted(points, vctrl)) - 1
+            slope = self.slopes[band, index]
+            frequency = self.table[band, index] + slope * (vctrl - points[index])
+        frequency, slope = frequency * self.scale, slope * self.scale
+        if frequency >= self.cap_hz:
+            return self.cap_hz, 0.0
+        return frequency, slope
+
+
+# LOOP
+
+@dataclass
+class Pair:
+    """One PFD comparison: the pump pulse between a reference edge and its divider edge, and that edge's DAC pulse."""
+
+    reference_time: float = math.nan
+    divider_time: float = math.nan
+    sample: bool = False
+    s: float = math.nan
+    code: int = 0
+    charge: float = 0.0
+    pulse_done: bool = False
+    dac_done: bool = False
+
+
+@dataclass
+class Loop:
+    """The analog half of the loop between events. Inputs are attributes that the caller sets between events."""
+
+    params: object
+    band: int
+    icp: int
+    trim_up: int = 32
+    trim_dn: int = 32
+    vctrl: float = None
+    m_dac: int = None
+
+    # inputs from the logic
+    ring_on: bool = True
+    pump_on: bool = True
+    pfd_on: bool = True
+    precharge: bool = False
+    tap: int = 128
+    divider_held: bool = False
+    p: int = 16
+    code: int = 0
+
+    # state
+    t: float = 0.0
+    phase: float = 0.0
+    threshold: float = math.inf
+    pfd_state: int = 0
+    dac_current: float = 0.0
+    dac_end: float = math.inf
+    s: float = 0.0
+    nominal_ratio: float = 16.0  # N with its fraction, for s
+
+    divider_edges: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
+    residue: int = 0
+    residue_time: float = -math.inf
+
+    def __post_init__(self):
+        params = self.params
+        self.m_dac = self.m_dac or params.m_dac
+        if self.vctrl is None:
+            self.vctrl = params.vdd / 2
+        self.x = np.full(3, float(self.vctrl))
+        self.modes = {False: FilterMode(params, False), True: FilterMode(params, True)}
+        self.ring = Ring(params)
+        self.pair = None
+        self.dac_pair = None
+        self.window_start = None
+        self.window_cycles = 0
+
+    # CURRENTS
+
+    def pump_current(self):
+        if not (self.pump_on and self.pfd_on) or self.pfd_state == 0:
+            return 0.0
+        if self.pfd_state > 0:
+            return self.icp * self.params.icp_unit_up
+        return -self.icp * self.params.icp_unit_dn
+
+    def dac_lsb(self, code):
+        """Current of one LSB of the cells that a code uses, with their polarity's gain and trim, into vcp."""
+        params = self.params
+        if code > 0:
+            gain = params.dac_gain_up * (1 + params.trim_step * (self.trim_up - 32))
+            return -self.icp * params.icp_unit_up * gain / (32 * self.m_dac)
+        gain = params.dac_gain_dn * (1 + params.trim_step * (self.trim_dn - 32))
+        return -self.icp * params.icp_unit_dn * gain / (32 * self.m_dac)
+
+    def inputs(self):
+        current = self.pump_current() + (self.dac_current if self.pump_on else 0.0)
+        vcp = self.x[VCP]
+        if (current > 0 and vcp >= self.params.vdd - PUMP_HEADROOM) or (current < 0 and vcp <= PUMP_HEADROOM):
+            current = 0.0
+        return np.array([current, self.params.leak_a, self.params.taps[self.tap]])
+
+    # TIME AND PHASE
+
+    def frequency(self, vctrl=None):
+        if not self.ring_on:
+            return 0.0, 0.0
+        return self.ring.frequency(self.band, self.x[VCTRL] if vctrl is None else vctrl)
+
+    def _span(self, t):
+        """Filter state, phase advance and charge into vcp after t with the present inputs."""
+        mode = self.modes[self.precharge]
+        u = self.inputs()
+        x, area = mode.step(self.x, u, t)
+        f0, slope = self.frequency()
+        return x, f0 * t + slope * (area[VCTRL] - self.x[VCTRL] * t), u[0] * t
+
+    def _time_to(self, target, horizon):
+        """Time until the phase reaches target, or None if not within horizon."""
+        f0, _ = self.frequency()
+        remaining = target - self.phase
+        if f0 <= 0:
+            return None
+        if remaining <= 0:
+            return 0.0
+        if self._span(horizon)[1] < remaining:
+            return None
+        t = min(remaining / f0, horizon)
+        for _ in range(30):
+            x, advance, _ = self._span(t)
+            f, _ = self.frequency(x[VCTRL])
+            step = (advance - remaining) / max(f, 1e3)
+            t = min(max(t - step, 0.0), horizon)
+            if abs(step) < 1e-16:
+                break
+        return t
+
+    def _move(self, t):
+        """Advance by t with constant inputs."""
+        if t <= 0:
+            return
+        x, advance, charge = self._span(t)
+        if self.pair is not None and self.pfd_state != 0:
+            self.pair.charge += self.pump_current() * t
+        if self.dac_pair is not None and self.dac_current != 0:
+            self.dac_pair.charge += self.dac_current * t
+        self.x, self.phase, self.t = x, self.phase + advance, self.t + t
+
+    # EVENTS
+
+    def next_event(self):
+        """Phase and kind of the next internal event."""
+        events = []
+        if not self.divider_held and self.threshold < math.inf:
+            events.append((self.threshold, "divider"))
+        if self.dac_end < math.inf:
+            events.append((self.dac_end, "dac_end"))
+        return min(events) if events else (math.inf, None)
+
+    def next_divider_time(self, horizon=1e-6):
+        """Time of the next divider edge with the present inputs held, or inf."""
+        saved = self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair
+        try:
+            self.pair = self.dac_pair = None
+            end = self.t + horizon
+            while True:
+                target, kind = self.next_event()
+                step = None if kind is None else self._time_to(target, end - self.t)
+                if step is None:
+                    return math.inf
+                if kind == "divider":
+                    return self.t + step
+                self._move(step)
+                self.phase = target
+                self.dac_current, self.dac_end = 0.0, math.inf
+        finally:
+            self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair = saved
+
+    def advance(self, t_end, stop_at_divider=False):
+        """Run to t_end, taking the divider edges and DAC pulse ends on the way; returns the divider edge times.
+
+        With stop_at_divider the run stops just after the first divider edge, so that the caller can change the
+        ratio and code before the next one.
+        """
+        edges = []
+        while self.t < t_end:
+            target, kind = self.next_event()
+            step = None if kind is None else self._time_to(target, t_end - self.t)
+            if step is None:
+                self._move(t_end - self.t)
+                self.t = t_end
+                break
+            self._move(step)
+            self.phase = target
+            if kind == "divider":
+                self._divider_edge()
+                edges.append(self.t)
+                if stop_at_divider:
+                    break
+            else:
+                self._dac_end()
+        return edges
+
+    def _divider_edge(self):
+        self.divider_edges.append(self.t)
+        if self.dac_end < math.inf:
+            self._dac_end()
+        pair = None
+        if self.pfd_on:
+            if self.pfd_state == 0:
+                self._open_pair()
+            pair = self.pair
+            if math.isnan(pair.divider_time):
+                pair.divider_time, pair.s, pair.code = self.t, self.s, self.code
+            else:
+                pair = None
+        self.dac_pair = pair
+        if self.code != 0:
+            self.dac_current = self.code * self.dac_lsb(self.code)
+            self.dac_end = self.phase + self.m_dac
+        elif pair is not None:
+            pair.dac_done = True
+        if self.pfd_on:
+            self._pfd(-1)
+        self.s += self.p - self.nominal_ratio
+        self.threshold = self.phase + self.p
+
+    def _dac_end(self):
+        self.dac_current, self.dac_end = 0.0, math.inf
+        if self.dac_pair is not None:
+            self.dac_pair.dac_done = True
+            self._close(self.dac_pair)
+            self.dac_pair = None
+
+    def reference_edge(self, sample=False):
+        if not self.pfd_on:
+            return
+        if self.pfd_state == 0:
+            self._open_pair()
+        if math.isnan(self.pair.reference_time):
+            self.pair.reference_time = self.t
+            self.pair.sample = bool(sample)
+        self._pfd(+1)
+
+    def _open_pair(self):
+        self.pair = Pair()
+        self.pairs.append(self.pair)
+        return self.pair
+
+    def _pfd(self, direction):
+        before = self.pfd_state
+        self.pfd_state = max(-1, min(1, before + direction))
+        if before != 0 and self.pfd_state == 0:
+            self._reset_pulse()
+            self.pair.pulse_done = True
+            self._close(self.pair)
+            self.pair = None
+
+    def _reset_pulse(self):
+        """Both currents on for the PFD's reset time; only their difference reaches vcp."""
+        params = self.params
+        charge = self.icp * (params.icp_unit_up - params.icp_unit_dn) * getattr(params, "pump_on_s", 0.0)
+        if charge and self.pump_on:
+            self.x = self.x + np.array([charge / self.modes[self.precharge].c2, 0.0, 0.0])
+            self.pair.charge += charge
+
+    def _close(self, pair):
+        if pair.pulse_done and pair.dac_done and pair.sample:
+            self.residue = int(pair.charge > 0)
+            self.residue_time = self.t
+
+    # CONTROLS
+
+    def release_divider(self, first_ratio=None):
+        """Divider leaves reset: its first edge comes a whole ratio of ring cycles later."""
+        self.divider_held = False
+        self.threshold = math.floor(self.phase) + 1 + (first_ratio or self.p)
+
+    def hold_divider(self):
+        self.divider_held = True
+        self.threshold = math.inf
+        self.dac_current, self.dac_end = 0.0, math.inf
+        self.pfd_state = 0
+        self.pair = self.dac_pair = None
+
+    def open_window(self):
+        self.window_start = self.phase
+
+    def close_window(self):
+        if self.window_start is not None:
+            self.window_cycles += math.floor(self.phase) - math.floor(self.window_start)
+            self.window_start = None
+        return self.window_cycles % 4096
+
+    def clear_count(self):
+        self.window_cycles = 0
+
+
+# RUN FROM A PRESET
+
+@dataclass
+class Run:
+    """Per reference cycle: edge time, vctrl, PFD phase error, ring frequency and ring phase at the edge,
+    and of the comparison that the edge starts or ends: s, code and net charge into vcp."""
+
+    time: np.ndarray
+    vctrl: np.ndarray
+    phase_error: np.ndarray
+    ring_hz: np.ndarray
+    ring_phase: np.ndarray
+    s: np.ndarray
+    code: np.ndarray
+    charge: np.ndarray
+    dense_time: np.ndarray = None
+    dense_vctrl: np.ndarray = None
+
+
+def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vctrl=None, late=0.0,
+        cancel=True, m_dac=None, dense_times=None, first_edge=None):
+    """Run `cycles` reference cycles from a preset, with the first divider edge `late` after the first reference edge.
+
+    The filter starts at vctrl on every node; the ring's phase is set so that the first divider edge comes `late`
+    after the first reference edge (at one reference period) at the starting frequency.
+    """
+    if cycles < 1:
+        raise ValueError("a run needs at least one reference cycle")
+    period = 1 / params.f_ref
+    logic = CancelPath(n_int, fraction, cancel)
+    for _ in range(3):
+        logic.clock(reset=True)
+    loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=logic.p, code=0)
+    loop.nominal_ratio = n_int + fraction / 65536
+    first = first_edge if first_edge is not None else period
+    f0, _ = loop.frequency()
+    loop.threshold = logic.p
+    loop.phase = loop.threshold - f0 * (first + late)
+
+    probes = np.sort(np.asarray(dense_times, dtype=float)) if dense_times is not None else np.array([])
+    probed = []
+    references = []
+    for k in range(cycles):
+        t_ref = first + k * period
+        for t_probe in probes[len(probed):]:
+            if t_probe > t_ref:
+                break
+            _follow(loop, logic, t_probe)
+            probed.append(loop.x[VCTRL])
+        _follow(loop, logic, t_ref)
+        f, _ = loop.frequency()
+        references.append((loop.t, loop.x[VCTRL], f, loop.phase))
+        loop.reference_edge()
+    _follow(loop, logic, first + cycles * period - period / 2)
+    for t_probe in probes[len(probed):]:
+        _follow(loop, logic, t_probe)
+        probed.append(loop.x[VCTRL])
+
+    pairs = [pair for pair in loop.pairs if not math.isnan(pair.reference_time) and not math.isnan(pair.divider_time)]
+    pairs = pairs[:len(references)]
+    count = len(pairs)
+    references = np.array(references[:count])
+    return Run(time=references[:, 0], vctrl=references[:, 1], ring_hz=references[:, 2], ring_phase=references[:, 3],
+               phase_error=np.array([pair.divider_time - pair.reference_time for pair in pairs]),
+               s=np.array([pair.s for pair in pairs]), code=np.array([pair.code for pair in pairs]),
+               charge=np.array([pair.charge for pair in pairs]),
+               dense_time=probes if len(probes) else None, dense_vctrl=np.array(probed) if len(probes) else None)
+
+
+def _follow(loop, logic, t_end):
+    """Advance the loop, clocking the logic copy at each divider edge."""
+    while loop.t < t_end:
+        if not loop.advance(t_end, stop_at_divider=True):
+            break
+        p, code, sign = logic.clock()
+        loop.p, loop.code = p, code_value(code, sign)
