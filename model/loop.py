@@ -393,23 +393,24 @@ class Run:
 
 
 def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vctrl=None, late=0.0,
-        cancel=True, m_dac=None, dense_times=None, first_edge=None):
+        cancel=True, m_dac=None, dense_times=None, first_edge=None, modulation=True):
     """Run `cycles` reference cycles from a preset, with the first divider edge `late` after the first reference edge.
 
     The filter starts at vctrl on every node; the ring's phase is set so that the first divider edge comes `late`
-    after the first reference edge (at one reference period) at the starting frequency.
+    after the first reference edge (at one reference period) at the starting frequency. Without modulation the
+    divider counts n_int every period and the DAC stays at zero.
     """
     if cycles < 1:
         raise ValueError("a run needs at least one reference cycle")
     period = 1 / params.f_ref
-    logic = CancelPath(n_int, fraction, cancel)
-    for _ in range(3):
+    logic = CancelPath(n_int, fraction, cancel) if modulation else None
+    for _ in range(3 if modulation else 0):
         logic.clock(reset=True)
-    loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=logic.p, code=0)
-    loop.nominal_ratio = n_int + fraction / 65536
+    loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=n_int, code=0)
+    loop.nominal_ratio = n_int + (fraction / 65536 if modulation else 0)
     first = first_edge if first_edge is not None else period
     f0, _ = loop.frequency()
-    loop.threshold = logic.p
+    loop.threshold = n_int
     loop.phase = loop.threshold - f0 * (first + late)
 
     probes = np.sort(np.asarray(dense_times, dtype=float)) if dense_times is not None else np.array([])
@@ -447,5 +448,7 @@ def _follow(loop, logic, t_end):
     while loop.t < t_end:
         if not loop.advance(t_end, stop_at_divider=True):
             break
+        if logic is None:
+            continue
         p, code, sign = logic.clock()
         loop.p, loop.code = p, code_value(code, sign)

@@ -1,0 +1,138 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import loop  # noqa: E402
+from model.params import CornerParams  # noqa: E402
+
+TARGET = 960e6
+
+
+@pytest.fixture(scope="module")
+def plan():
+    params = CornerParams.plan()
+    band = params.best_band(TARGET)
+    return params, band, params.vctrl_for(band, TARGET)
+
+
+@pytest.fixture(scope="module")
+def integer():
+    """N = 19 exactly, with vctrl where the ring runs at 950 MHz."""
+    params = CornerParams.plan()
+    band = params.best_band(950e6)
+    return params, band, params.vctrl_for(band, 950e6)
+
+
+def continuous_vctrl(params, icp, kvco, f_vco, late, times):
+    """vctrl of the continuous-time type-II loop after a divider late by `late`: the averaged pump current
+    I f_ref dt into the filter, and dt shrinking as the ring runs fast."""
+    g1, g3 = 1 / params.r1, 1 / params.r3
+    current = icp * params.icp_unit_up * params.f_ref
+    a = np.array([[-(g1 + g3) / params.c2, g1 / params.c2, g3 / params.c2, current / params.c2],
+                  [g1 / params.c1, -g1 / params.c1, 0, 0],
+                  [g3 / params.c3, 0, -g3 / params.c3, 0],
+                  [0, 0, -kvco / f_vco, 0]])
+    start = np.array([0, 0, 0, late])
+    return np.array([(expm(a * t) @ start)[2] for t in times])
+
+
+def test_filter_step_is_exact():
+    params = CornerParams.plan()
+    mode = loop.FilterMode(params, precharge=True)
+    x = np.array([0.5, 0.6, 0.55])
+    u = np.array([20e-6, 1e-9, 0.7])
+    state, area = mode.step(x, u, 7e-9)
+    a = mode.v @ np.diag(mode.lam) @ mode.v_inv
+    b = mode.v @ mode.b
+    augmented = np.zeros((8, 8))
+    augmented[:3, :3], augmented[:3, 3:6], augmented[6:, :3] = a, b, 0
+    big = np.zeros((7, 7))
+    big[:3, :3], big[:3, 3:6] = a, b
+    exact = expm(big * 7e-9) @ np.concatenate([x, u, [0]])
+    assert np.allclose(state, exact[:3], rtol=0, atol=1e-12)
+    # the area of a constant state is that state times the time
+    still = loop.FilterMode(params, precharge=False)
+    level = np.full(3, 0.6)
+    _, area = still.step(level, np.zeros(3), 5e-9)
+    assert np.allclose(area, level * 5e-9, rtol=1e-9)
+
+
+def test_phase_step_matches_continuous_loop(integer):
+    params, band, vctrl = integer
+    icp, late = 8, 500e-12
+    cycles = 150
+    result = loop.run(params, cycles, band, icp, 19, vctrl=vctrl, late=late, modulation=False)
+    f_vco = params.ring_frequency(band, vctrl)
+    expected = vctrl + continuous_vctrl(params, icp, params.kvco(band, vctrl), f_vco, late,
+                                        result.time - result.time[0])
+    excursion = np.abs(expected - vctrl).max()
+    error = np.sqrt(np.mean((result.vctrl - expected) ** 2)) / excursion
+    assert excursion > 1e-3
+    assert error < 0.05
+
+
+def test_late_divider_raises_vctrl_and_early_lowers_it(integer):
+    params, band, vctrl = integer
+    late = loop.run(params, 5, band, 32, 19, vctrl=vctrl, late=200e-12, modulation=False)
+    early = loop.run(params, 5, band, 32, 19, vctrl=vctrl, late=-200e-12, modulation=False)
+    assert late.vctrl[-1] - vctrl > 1e-3
+    assert vctrl - early.vctrl[-1] > 1e-3
+    assert late.phase_error[0] == pytest.approx(200e-12, abs=2e-12)
+    assert early.phase_error[0] == pytest.approx(-200e-12, abs=2e-12)
+
+
+def test_settles_to_the_target_frequency(plan):
+    params, band, vctrl = plan
+    result = loop.run(params, 200, band, 32, 19, 13107, vctrl=vctrl - 0.01, late=1e-9)
+    mean_hz = np.diff(result.ring_phase[-50:]).mean() * params.f_ref
+    assert abs(mean_hz / (19.2 * params.f_ref) - 1) < 100e-6
+
+
+def ring_wander(params, band, vctrl, cancel):
+    result = loop.run(params, 300, band, 32, 19, 13107, vctrl=vctrl, late=1e-9, cancel=cancel)
+    error = result.phase_error - result.s / TARGET
+    return np.diff(error[-150:]).std()
+
+
+def test_dac_cancels_the_modulation(plan):
+    params, band, vctrl = plan
+    with_dac, without = ring_wander(params, band, vctrl, True), ring_wander(params, band, vctrl, False)
+    assert without > 5 * with_dac
+
+
+def test_dense_trajectory_follows_the_edges(integer):
+    params, band, vctrl = integer
+    result = loop.run(params, 20, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False,
+                      dense_times=[30e-9, 100e-9, 250e-9])
+    assert len(result.dense_vctrl) == 3
+    assert result.dense_vctrl[0] > vctrl
+    assert result.dense_vctrl[-1] == pytest.approx(np.interp(250e-9, result.time, result.vctrl), abs=2e-3)
+
+
+def test_residue_follows_the_dac_gain(plan):
+    params, band, vctrl = plan
+    for gain, positive in [(0.7, True), (1.3, False)]:
+        weak = CornerParams.plan()
+        weak.dac_gain_up = weak.dac_gain_dn = gain
+        result = loop.run(weak, 80, band, 32, 19, 13107, vctrl=vctrl, late=0.0)
+        big = np.abs(result.s) > 0.5
+        signs = np.sign(result.charge[big]) * np.sign(result.s[big])
+        assert (signs.mean() > 0.5) == positive and abs(signs.mean()) > 0.5
+
+
+def test_bad_inputs_fail(plan):
+    params, band, vctrl = plan
+    with pytest.raises(ValueError):
+        loop.run(params, 0, band, 32, 19)
+    broken = CornerParams.plan()
+    broken.ring_hz = None
+    with pytest.raises((TypeError, ValueError)):
+        loop.run(broken, 10, band, 32, 19)
+    with pytest.raises(AttributeError):
+        loop.run(object(), 10, band, 32, 19)
