@@ -1,5 +1,6 @@
 """Sampled loop: the filter advanced exactly between events, the ring's phase, the PFD, the pump and the DAC."""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -39,24 +40,32 @@ class FilterMode:
         self.v_inv = np.linalg.inv(self.v)
         self.b = self.v_inv @ b
 
+        self._v = self.v.tolist()
+        self._v_inv = self.v_inv.tolist()
+        self._b = self.b.tolist()
+        self._lam = self.lam.tolist()
+
     @staticmethod
     def _phi(lam, t):
         """(e^(lam t) - 1)/lam and (e^(lam t) - 1 - lam t)/lam^2, with their limits at lam t -> 0."""
         z = lam * t
-        small = np.abs(z) < 1e-5
-        safe = np.where(small, 1.0, lam)
-        phi1 = np.where(small, t * (1 + z / 2 + z * z / 6), np.expm1(z) / safe)
-        phi2 = np.where(small, t * t * (0.5 + z / 6 + z * z / 24), (np.expm1(z) - z) / (safe * safe))
-        return phi1, phi2
+        if abs(z) < 1e-5:
+            return t * (1 + z / 2 + z * z / 6), t * t * (0.5 + z / 6 + z * z / 24)
+        grown = math.expm1(z)
+        return grown / lam, (grown - z) / (lam * lam)
 
     def step(self, x, u, t):
         """State after t, and the integral of the state over [0, t]."""
-        z0 = self.v_inv @ x
-        drive = self.b @ u
-        phi1, phi2 = self._phi(self.lam, t)
-        z = np.exp(self.lam * t) * z0 + phi1 * drive
-        area = phi1 * z0 + phi2 * drive
-        return self.v @ z, self.v @ area
+        v, v_inv, b = self._v, self._v_inv, self._b
+        z, area = [], []
+        for row, lam, b_row in zip(v_inv, self._lam, b):
+            z0 = row[0] * x[0] + row[1] * x[1] + row[2] * x[2]
+            drive = b_row[0] * u[0] + b_row[1] * u[1] + b_row[2] * u[2]
+            phi1, phi2 = self._phi(lam, t)
+            z.append(math.exp(lam * t) * z0 + phi1 * drive)
+            area.append(phi1 * z0 + phi2 * drive)
+        return ([row[0] * z[0] + row[1] * z[1] + row[2] * z[2] for row in v],
+                [row[0] * area[0] + row[1] * area[1] + row[2] * area[2] for row in v])
 
 
 # RING
@@ -65,10 +74,15 @@ class Ring:
     """Frequency of a band against vctrl from the corner's table, flat beyond the measured points."""
 
     def __init__(self, params):
-        self.points = np.asarray(params.vctrl_points, dtype=float)
-        self.table = np.asarray(params.ring_hz, dtype=float)
-        self.slopes = np.diff(self.table, axis=1) / np.diff(self.points)
+        points = np.asarray(params.vctrl_points, dtype=float)
+        table = np.asarray(params.ring_hz, dtype=float)
+        if table.ndim != 2 or table.shape[1] != len(points) or not np.all(np.diff(points) > 0):
+            raise ValueError("the ring table does not match its control voltages")
+        self.points = points.tolist()
+        self.table = table.tolist()
+        self.slopes = (np.diff(table, axis=1) / np.diff(points)).tolist()
         self.scale = 1.0
+        self.offset_hz = 0.0
         self.cap_hz = math.inf
 
     def frequency(self, band, vctrl):
@@ -77,13 +91,13 @@ class Ring:
         if vctrl <= points[0] or vctrl >= points[-1]:
             frequency, slope = self.table[band][0 if vctrl <= points[0] else -1], 0.0
         else:
-            index = int(np.searchsorted(points, vctrl)) - 1
-            slope = self.slopes[band, index]
-            frequency = self.table[band, index] + slope * (vctrl - points[index])
+            index = bisect.bisect_left(points, vctrl) - 1
+            slope = self.slopes[band][index]
+            frequency = self.table[band][index] + slope * (vctrl - points[index])
         frequency, slope = frequency * self.scale, slope * self.scale
         if frequency >= self.cap_hz:
-            return self.cap_hz, 0.0
-        return frequency, slope
+            frequency, slope = self.cap_hz, 0.0
+        return max(frequency + self.offset_hz, 0.0), slope
 
 
 # LOOP
@@ -144,7 +158,7 @@ class Loop:
         self.m_dac = self.m_dac or params.m_dac
         if self.vctrl is None:
             self.vctrl = params.vdd / 2
-        self.x = np.full(3, float(self.vctrl))
+        self.x = [float(self.vctrl)] * 3
         self.modes = {False: FilterMode(params, False), True: FilterMode(params, True)}
         self.ring = Ring(params)
         self.pair = None
@@ -175,7 +189,7 @@ class Loop:
         vcp = self.x[VCP]
         if (current > 0 and vcp >= self.params.vdd - PUMP_HEADROOM) or (current < 0 and vcp <= PUMP_HEADROOM):
             current = 0.0
-        return np.array([current, self.params.leak_a, self.params.taps[self.tap]])
+        return current, self.params.leak_a, float(self.params.taps[self.tap])
 
     # TIME AND PHASE
 
@@ -338,7 +352,7 @@ class Loop:
         params = self.params
         charge = self.icp * (params.icp_unit_up - params.icp_unit_dn) * getattr(params, "pump_on_s", 0.0)
         if charge and self.pump_on:
-            self.x = self.x + np.array([charge / self.modes[self.precharge].c2, 0.0, 0.0])
+            self.x = [self.x[VCP] + charge / self.modes[self.precharge].c2, self.x[NODE_1], self.x[VCTRL]]
             self.pair.charge += charge
 
     def _close(self, pair):
