@@ -67,10 +67,12 @@ class AnalogHalf:
         if now.get("clr", 0) and not now.get("win", 0):
             self.count = 0
 
-    def divider_inputs(self, p, code, sign):
-        """Ratio and DAC code that the divider and the DAC drive latch at the coming edge."""
+    def divider_inputs(self, p, code, sign, sample):
+        """Ratio, DAC code and sample flag that the divider, the DAC drive and the comparator take at the coming
+        edge."""
         self.loop.p = int(p)
         self.loop.code = code_value(int(code), int(sign))
+        self.loop.sample = bool(int(sample))
 
     # TIME
 
@@ -106,8 +108,8 @@ class AnalogHalf:
         edge = self.loop.next_divider_time(min(horizon, scheduled - self.loop.t) if scheduled < math.inf else horizon)
         return min(edge, scheduled)
 
-    def reference_edge(self, sample):
-        self.loop.reference_edge(sample)
+    def reference_edge(self):
+        self.loop.reference_edge()
 
     def schedule(self, t, action):
         self.scheduled.append((t, action))

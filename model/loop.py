@@ -137,6 +137,7 @@ class Loop:
     divider_held: bool = False
     p: int = 16
     code: int = 0
+    sample: bool = False    # this divider edge's comparison is a sample cycle
 
     # state
     t: float = 0.0
@@ -302,7 +303,7 @@ class Loop:
                 self._open_pair()
             pair = self.pair
             if math.isnan(pair.divider_time):
-                pair.divider_time, pair.s, pair.code = self.t, self.s, self.code
+                pair.divider_time, pair.s, pair.code, pair.sample = self.t, self.s, self.code, bool(self.sample)
             else:
                 pair = None
         self.dac_pair = pair
@@ -323,14 +324,13 @@ class Loop:
             self._close(self.dac_pair)
             self.dac_pair = None
 
-    def reference_edge(self, sample=False):
+    def reference_edge(self):
         if not self.pfd_on:
             return
         if self.pfd_state == 0:
             self._open_pair()
         if math.isnan(self.pair.reference_time):
             self.pair.reference_time = self.t
-            self.pair.sample = bool(sample)
         self._pfd(+1)
 
     def _open_pair(self):
