@@ -24,12 +24,14 @@ class AnalogHalf:
         self.outputs = {}
         self.count = 0
         self.scheduled = []
+        self.wake = None        # next_wake's answer while nothing has moved since
 
     # LOGIC OUTPUTS
 
     def apply(self, outputs):
         """Take the logic's outputs (a dict of integers by port name) at the present time."""
         loop = self.loop
+        self.wake = None
         before = self.outputs
         changed = {name for name, value in outputs.items() if before.get(name) != value}
         self.outputs = dict(before, **outputs)
@@ -56,20 +58,23 @@ class AnalogHalf:
                 loop.hold_divider()
             else:
                 loop.release_divider()
-        if "clr" in changed and now["clr"]:
+        # COUNTER
+        # The window closes before a clear that comes with it, so an aborted window leaves nothing behind; the
+        # counter holds zero while clr is high and counts from the moment both clr is low and win is high.
+        window, clear = bool(now.get("win", 0)), bool(now.get("clr", 0))
+        if "win" in changed and not window:
+            self.count = loop.close_window()
+        if clear:
             loop.clear_count()
+            loop.window_start = None
             self.count = 0
-        if "win" in changed:
-            if now["win"]:
-                loop.open_window()
-            else:
-                self.count = loop.close_window()
-        if now.get("clr", 0) and not now.get("win", 0):
-            self.count = 0
+        if window and not clear and loop.window_start is None:
+            loop.open_window()
 
     def divider_inputs(self, p, code, sign, sample):
         """Ratio, DAC code and sample flag that the divider, the DAC drive and the comparator take at the coming
         edge."""
+        self.wake = None
         self.loop.p = int(p)
         self.loop.code = code_value(int(code), int(sign))
         self.loop.sample = bool(int(sample))
@@ -78,6 +83,7 @@ class AnalogHalf:
 
     def advance(self, t):
         """Run to t; returns the divider edge times on the way."""
+        self.wake = None
         edges = []
         while True:
             due = [item for item in self.scheduled if item[0] <= t]
@@ -93,6 +99,7 @@ class AnalogHalf:
     def advance_to_divider(self, t):
         """Run to t, stopping after a divider edge if one comes first; returns that edge's time or None."""
         loop = self.loop
+        self.wake = None
         due = [item for item in self.scheduled if item[0] <= t]
         if due:
             t = min(item[0] for item in due)
@@ -104,14 +111,18 @@ class AnalogHalf:
 
     def next_wake(self, horizon=2e-6):
         """Time of the next divider edge or scheduled change, whichever comes first, or inf."""
-        scheduled = min((item[0] for item in self.scheduled), default=math.inf)
-        edge = self.loop.next_divider_time(min(horizon, scheduled - self.loop.t) if scheduled < math.inf else horizon)
-        return min(edge, scheduled)
+        if self.wake is None:
+            scheduled = min((item[0] for item in self.scheduled), default=math.inf)
+            reach = min(horizon, scheduled - self.loop.t) if scheduled < math.inf else horizon
+            self.wake = min(self.loop.next_divider_time(reach), scheduled)
+        return self.wake
 
     def reference_edge(self):
+        self.wake = None
         self.loop.reference_edge()
 
     def schedule(self, t, action):
+        self.wake = None
         self.scheduled.append((t, action))
 
     # READBACK
@@ -130,15 +141,23 @@ class AnalogHalf:
 
     # DISTURBANCES
 
-    def slip(self, cycles, duration):
-        """Move the ring's phase by `cycles` over `duration`, by a frequency offset from now."""
-        ring = self.loop.ring
-        offset = cycles / duration
-        ring.offset_hz += offset
-        self.schedule(self.loop.t + duration, lambda: setattr(ring, "offset_hz", ring.offset_hz - offset))
+    def slip(self, cycles, start, steps=4, spacing=3.5e-9):
+        """Move the ring's phase by `cycles`, in `steps` jumps `spacing` apart from start.
+
+        Each jump is kept below one divide ratio, so the divider never owes two edges at once.
+        """
+        loop = self.loop
+
+        def jump():
+            loop.phase += cycles / steps
+
+        for index in range(steps):
+            self.schedule(max(start, loop.t) + index * spacing, jump)
 
     def set_scale(self, scale):
+        self.wake = None
         self.loop.ring.scale = scale
 
     def set_cap(self, cap_hz):
+        self.wake = None
         self.loop.ring.cap_hz = cap_hz

@@ -208,24 +208,28 @@ class Loop:
         return x, f0 * t + slope * (area[VCTRL] - self.x[VCTRL] * t), u[0] * t
 
     def _time_to(self, target, horizon):
-        """Time until the phase reaches target, or None if not within horizon."""
+        """Time until the phase reaches target, or None if not within horizon.
+
+        Newton steps on the exact filter solution; a target that the present frequency would need more than
+        twice the horizon for is taken as out of reach, because the ring cannot double its speed within a step.
+        """
         f0, _ = self.frequency()
         remaining = target - self.phase
         if f0 <= 0:
             return None
         if remaining <= 0:
             return 0.0
-        if self._span(horizon)[1] < remaining:
+        t = remaining / f0
+        if t > 2 * horizon:
             return None
-        t = min(remaining / f0, horizon)
         for _ in range(30):
             x, advance, _ = self._span(t)
             f, _ = self.frequency(x[VCTRL])
             step = (advance - remaining) / max(f, 1e3)
-            t = min(max(t - step, 0.0), horizon)
-            if abs(step) < 1e-16:
+            t = max(t - step, 0.0)
+            if abs(step) < 1e-15:
                 break
-        return t
+        return None if t > horizon else t
 
     def _move(self, t):
         """Advance by t with constant inputs."""
@@ -263,7 +267,8 @@ class Loop:
                 if kind == "divider":
                     return self.t + step
                 self._move(step)
-                self.phase = target
+                if step > 0:
+                    self.phase = target
                 self.dac_current, self.dac_end = 0.0, math.inf
         finally:
             self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair = saved
@@ -283,7 +288,8 @@ class Loop:
                 self.t = t_end
                 break
             self._move(step)
-            self.phase = target
+            if step > 0:
+                self.phase = target
             if kind == "divider":
                 self._divider_edge()
                 edges.append(self.t)
@@ -307,15 +313,17 @@ class Loop:
             else:
                 pair = None
         self.dac_pair = pair
+        # the divider and the pulse counter count ring cycles from the threshold, even after a phase jump
+        edge = self.threshold
         if self.code != 0:
             self.dac_current = self.code * self.dac_lsb(self.code)
-            self.dac_end = self.phase + self.m_dac
+            self.dac_end = edge + self.m_dac
         elif pair is not None:
             pair.dac_done = True
         if self.pfd_on:
             self._pfd(-1)
         self.s += self.p - self.nominal_ratio
-        self.threshold = self.phase + self.p
+        self.threshold = edge + self.p
 
     def _dac_end(self):
         self.dac_current, self.dac_end = 0.0, math.inf

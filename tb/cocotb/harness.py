@@ -148,9 +148,11 @@ class Bench:
                     self.edges += 1
                     self.div_fall_ps = now_ps + DIV_HIGH_PS
             if now_ps == next_read:
-                analog.advance((now_ps - 1) * 1e-12)
+                missed = analog.advance((now_ps - 1) * 1e-12)
                 analog.reference_edge()
-                analog.advance(now_ps * 1e-12)
+                missed += analog.advance(now_ps * 1e-12)
+                if missed:
+                    raise CaseFailure(f"the model gave a divider edge at {missed[0] * 1e6:.4f} us that was not driven")
                 analog.apply(self.outputs())
                 self.phases.append((analog.loop.t, analog.loop.phase))
                 dut.count.value = analog.count
@@ -186,6 +188,23 @@ class Bench:
             raise CaseFailure("the analog process gave no phase record for the frequency measurement")
         frequency = (end_phase - start_phase) / (end_time - start_time)
         return (frequency / (ratio * self.params.f_ref) - 1) * 1e6
+
+    def slip(self, cycles):
+        """Move the ring's phase by `cycles` from just after the next reference edge.
+
+        The analog process plans at most one reference period ahead, so a change planned further out is seen in
+        time and no divider edge is lost.
+        """
+        self.analog.slip(cycles, self.now() + REF_PS * 1.05e-12)
+
+    def set_ring(self, scale=None, cap_hz=None):
+        """Scale the ring's frequency or cap it, from just after the next reference edge."""
+        analog = self.analog
+        when = self.now() + REF_PS * 1.05e-12
+        if scale is not None:
+            analog.schedule(when, lambda: analog.set_scale(scale))
+        if cap_hz is not None:
+            analog.schedule(when, lambda: analog.set_cap(cap_hz))
 
     def status(self):
         dut = self.dut
