@@ -136,3 +136,65 @@ def test_bad_inputs_fail(plan):
         loop.run(broken, 10, band, 32, 19)
     with pytest.raises(AttributeError):
         loop.run(object(), 10, band, 32, 19)
+
+
+# ANALOG HALF
+
+def running(analog, **extra):
+    outputs = dict(bias_en=1, en=1, pfd_en=0, pre=1, tap=128, div_rst=1, win=0, clr=1, band=40, icp=32,
+                   trim_up=32, trim_dn=32, mdac4=0)
+    outputs.update(extra)
+    analog.apply(outputs)
+
+
+def test_count_over_a_window():
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    analog = AnalogHalf(params)
+    running(analog)
+    analog.advance(1e-6)
+    running(analog, clr=0, win=1)
+    analog.advance(1e-6 + 32 / params.f_ref)
+    running(analog, clr=0, win=0)
+    expected = params.ring_frequency(40, params.taps[128]) * 32 / params.f_ref
+    assert abs(analog.count - expected) <= 1
+
+
+def test_aborted_window_leaves_no_count():
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    analog = AnalogHalf(params)
+    running(analog, clr=0, win=1)
+    analog.advance(0.5e-6)
+    running(analog, clr=1, win=0)
+    assert analog.count == 0
+    running(analog, clr=0, win=1)
+    analog.advance(0.5e-6 + 16 / params.f_ref)
+    running(analog, clr=0, win=0)
+    expected = params.ring_frequency(40, params.taps[128]) * 16 / params.f_ref
+    assert abs(analog.count - expected) <= 1
+
+
+def test_precharge_takes_the_filter_to_the_tap():
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    analog = AnalogHalf(params, vctrl=0.5)
+    running(analog, tap=255)
+    analog.advance(1e-6)
+    assert analog.vctrl == pytest.approx(params.taps[255], abs=1e-3)
+
+
+@pytest.mark.parametrize("cycles", [38.4, -38.4])
+def test_slip_moves_the_divider_count(integer, cycles):
+    params, band, vctrl = integer
+    ahead = loop.Loop(params, band, 32, vctrl=vctrl, p=19, nominal_ratio=19)
+    still = loop.Loop(params, band, 32, vctrl=vctrl, p=19, nominal_ratio=19)
+    for model in (ahead, still):
+        model.pfd_on = False
+        model.release_divider()
+    for step in range(4):
+        ahead.advance(step * 3.5e-9)
+        ahead.phase += cycles / 4
+    ahead.advance(400e-9)
+    still.advance(400e-9)
+    assert len(ahead.divider_edges) - len(still.divider_edges) == round(cycles / 19.2)
