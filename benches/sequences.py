@@ -1,5 +1,3 @@
-"""Relock and frequency-step times of the logic in Icarus with the model as its analog half."""
-
 import json
 import math
 import sys
@@ -79,8 +77,8 @@ def run_sequences(params, build, relock_ratio=19.2, step_from=19.2 / 1.1, step_t
     failed = [name for name, passed in verdicts.items() if not passed]
     if failed:
         raise SequenceError(f"sequence {', '.join(failed)} failed; see {build / 'sim/test.log'}")
-    return {"relock_us": _record(out / "relock.json") * 1e6,
-            "step_settle_us": _record(out / "frequency_step.json") * 1e6}
+    return {"relock_us": float(_record(out / "relock.json")) * 1e6,
+            "step_settle_us": float(_record(out / "frequency_step.json")) * 1e6}
 
 
 def relock_us(params, build, ratio=19.2):

@@ -1,5 +1,3 @@
-"""The analog half that the logic drives in the logic bench: ring, divider, PFD, pump, DAC, filter and counter."""
-
 import math
 
 from model.loop import VCTRL, Loop

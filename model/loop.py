@@ -1,5 +1,3 @@
-"""Sampled loop: the filter advanced exactly between events, the ring's phase, the PFD, the pump and the DAC."""
-
 import bisect
 import math
 from dataclasses import dataclass, field

@@ -1,5 +1,3 @@
-"""Bit-exact copies of the divider-clock logic: modulator, ratio decode, requantizer and DAC encoder."""
-
 SEED = 0x2C5A31
 HALF = 1 << 17  # 0.5 in units of 2^-18 ring periods
 

@@ -2,7 +2,6 @@
 """Build the logic top in Icarus and run the cocotb cases around the model."""
 
 import argparse
-import os
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree

@@ -1,12 +1,11 @@
 import cocotb
 from cocotb.triggers import Timer
 
-from harness import (BAD_WRITE, CAL_FAIL, CANCEL_EN, CTRL, DIVIDE, ENABLE, LMS, LMS_EN, LOCK_LOST, LOCKED,
-                     REF_PS, SEARCH_FAIL, STANDBY, STATUS, TRIM, Bench, CaseFailure, divide_word)
+from harness import (BAD_WRITE, CAL_FAIL, CANCEL_EN, CTRL, DIVIDE, ENABLE, LMS_EN, LOCK_LOST, LOCKED, REF_PS,
+                     STANDBY, STATUS, TRIM, Bench, CaseFailure, divide_word, params_for_bench)
 
 LOCK_LIMIT = 2500             # reference cycles from enable or a DIVIDE write to lock: search, gain, closure
 HOLD_WINDOWS = 1000
-CLOSED, LOCKED_STATE, STANDBY_STATE = 6, 7, 9
 
 
 def check(condition, message):
@@ -14,7 +13,7 @@ def check(condition, message):
         raise CaseFailure(message)
 
 
-async def locked_bench(dut, ratio, params=None, seeds=None, step_shift=None):
+async def locked_bench(dut, ratio, params=None, seeds=None):
     """Enable at a ratio and wait for lock."""
     bench = Bench(dut, params)
     await bench.start()
@@ -22,8 +21,6 @@ async def locked_bench(dut, ratio, params=None, seeds=None, step_shift=None):
         await bench.write(DIVIDE, divide_word(ratio))
     if seeds:
         await bench.write(TRIM, seeds[0] | seeds[1] << 8)
-    if step_shift is not None:
-        await bench.write(LMS, step_shift)
     bench.analog.loop.nominal_ratio = ratio
     await bench.write(CTRL, ENABLE | CANCEL_EN | LMS_EN)
     await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT, f"lock at N = {ratio}")
@@ -50,7 +47,6 @@ async def trims(bench):
 
 
 def params_with(**changes):
-    from harness import params_for_bench
     params = params_for_bench()
     for name, value in changes.items():
         setattr(params, name, value)
