@@ -21,12 +21,13 @@ Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 Xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * STATIC CODES
-* icp=16, trim_up=trim_dn=32, M_DAC=2; the control block alters them
+* icp=32, trim_up=trim_dn=32, M_DAC=2; the control block alters them
 Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
 Vicp3 icp3 0 0
-Vicp4 icp4 0 {vsup}
+Vicp4 icp4 0 0
+Vicp5 icp5 0 {vsup}
 Vtu5 tu5 0 {vsup}
 Vtd5 td5 0 {vsup}
 Vmd mdac4 0 0
@@ -40,7 +41,7 @@ Vdnb dnb 0 {vsup}
 Vvcp vcp 0 0.6
 
 * DEVICE UNDER TEST
-Xdut vcp vrep icp0 icp1 icp2 icp3 icp4 0 0 0 0 0 tu5 0 0 0 0 0 td5 mdac4 up upb dn dnb
+Xdut vcp vrep icp0 icp1 icp2 icp3 icp4 icp5 0 0 0 0 0 tu5 0 0 0 0 0 td5 mdac4 up upb dn dnb
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdd 0 cpdac
 
 * DAC DRIVER NEIGHBOUR
@@ -83,16 +84,15 @@ set vbot = "$&vbot"
 set vtop = "$&vtop"
 
 * PUMP CURRENTS OVER THE WINDOW
-foreach code 16 31
-  if $code = 16
-    set lsb = 0
-  else
-    set lsb = $vs
+foreach code 16 32 63
+  let bit = 0
+  let rest = $code
+  while bit < 6
+    let level = (rest - 2*floor(rest/2))*$vs
+    alter Vicp$&bit dc=$&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
   end
-  alter Vicp0 dc=$lsb
-  alter Vicp1 dc=$lsb
-  alter Vicp2 dc=$lsb
-  alter Vicp3 dc=$lsb
   alter Vup dc=$vs
   alter Vupb dc=0
   dc Vvcp 0.2 1.0 0.005
@@ -134,18 +134,18 @@ foreach code 16 31
   echo "idn_window_change_pct_icp$code = $&dnspan"
   echo "iup_change_at_vdd_minus_0v3_pct_icp$code = $&uphead"
   echo "idn_change_at_0v3_pct_icp$code = $&dnhead"
-  if $code = 16
-    set iup16 = "$&iup_mid"
-    set idn16 = "$&idn_mid"
+  if $code = 32
+    set iup32 = "$&iup_mid"
+    set idn32 = "$&idn_mid"
   end
 end
 
-* REPLICA BUFFER WITH THE PUMP IDLE AT ICP=16
+* REPLICA BUFFER WITH THE PUMP IDLE AT ICP=32
 * with one pump branch on vcp the other pushes its whole current into vrep, beyond the buffer's 20 uA
-alter Vicp0 dc=0
-alter Vicp1 dc=0
-alter Vicp2 dc=0
-alter Vicp3 dc=0
+foreach bit 0 1 2 3 4
+  alter Vicp$bit dc=0
+end
+alter Vicp5 dc=$vs
 dc Vvcp 0.2 1.0 0.005
 let rerr = 1e3*(v(vrep) - v(vcp))
 meas dc rerr_lo find rerr at=$vlo
@@ -155,7 +155,7 @@ echo "vrep_follow_error_low_mv = $&rerr_lo"
 echo "vrep_follow_error_mid_mv = $&rerr_mid"
 echo "vrep_follow_error_high_mv = $&rerr_hi"
 
-* DAC CHARGE PER PULSE AT ICP=16
+* DAC CHARGE PER PULSE AT ICP=32
 alter Vvcp dc=$vmid
 tran 5p 100n 0 5p
 meas tran q1 integ i(Vvcp) from=5n to=13n
@@ -171,8 +171,8 @@ let qs8 = -(q1 - q0)
 let qr8 = q2 - q0
 let qs39 = -(q3 - q0)
 let qr39 = q4 - q0
-let ref_up = $iup16*tv/32
-let ref_dn = $idn16*tv/32
+let ref_up = $iup32*tv/32
+let ref_dn = $idn32*tv/32
 let e_s8 = 100*(qs8/(8*ref_up) - 1)
 let e_r8 = 100*(qr8/(8*ref_dn) - 1)
 let e_s39 = 100*(qs39/(39*ref_up) - 1)

@@ -31,9 +31,12 @@ F_TARGET = F_REF * RATIO
 N_INT, FRACTION = 19, round(0.2 * 65536)
 
 # nominal loop gain of the plan: 50 uA into 300 MHz/V
-ICP_UNIT = 3.125e-6
-ICP_NOMINAL_CODE = 16
+ICP_UNIT = 50e-6 / 32
+ICP_NOMINAL_CODE = 32
 KVCO_NOMINAL = 0.31 * F_TARGET
+
+# the filter's ladder code while pre is low; any code serves, the ladder is idle then
+TAP_MIDDLE = 128
 
 
 T_START = 100e-9
@@ -271,7 +274,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 vcp vcp vss {vcp}
 xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
-xpump vcp vrep {bits(code, 5)} {bits(32, 6)} {bits(32, 6)} vss {switched}
+xpump vcp vrep {bits(code, 6)} {bits(32, 6)} {bits(32, 6)} vss {switched}
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss iref_cp ib_amp vdd vss cpdac
 .control
 op
@@ -359,11 +362,11 @@ xpulsebuf dac_pulse pulseraw vddd vss sg13g2_buf_2
 * TRANSISTOR BLOCKS
 xbias vdda iref_cp ib_amp ib_vco ib_cmp vdda vss bias
 xpfd ref div vdda up upb dn dnb lead vdda vss pfd
-xpump vcp vrep {bits(icp, 5, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss up upb dn dnb
+xpump vcp vrep {bits(icp, 6, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss up upb dn dnb
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdda vss cpdac
 xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdda vss dacdrv
-xfilter vcp vctrl vss vss vdda vss loopfilter
+xfilter vcp vctrl vss {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
 
 * LOGIC IN COSIMULATION
 vrstn rstn vss {{vdd}}
@@ -438,9 +441,10 @@ vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrstbuf rst rstraw vddd vss sg13g2_buf_2
 
 * CORE
-xcore ref vdda en rst vss vss {bits(band, 6, 'vdda')} {bits(icp, 5, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
+xcore ref vdda en en rst vss {bits(TAP_MIDDLE, 8, 'vdda')} {bits(band, 6, 'vdda')} {bits(icp, 6, 'vdda')}
++ {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
 + p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign vss vdda
-+ clk_out div lead vctrl cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vdda vss synth_core
++ clk_out div lead vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core
 cload clk_out vss 200f
 
 * LOGIC IN COSIMULATION
@@ -528,7 +532,7 @@ def main():
     kvco = fit.gain(vctrl)
     up, down = pump_current(setup, vctrl, ICP_NOMINAL_CODE)
     unit = (up + down) / 2 / ICP_NOMINAL_CODE
-    icp = max(1, min(31, round(ICP_NOMINAL_CODE * (ICP_UNIT / unit) * (KVCO_NOMINAL / kvco))))
+    icp = max(1, min(63, round(ICP_NOMINAL_CODE * (ICP_UNIT / unit) * (KVCO_NOMINAL / kvco))))
     print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}\nvctrl_preset = {vctrl:.4f}")
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
 

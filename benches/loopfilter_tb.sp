@@ -1,4 +1,4 @@
-loopfilter testbench: R1 and R3, impedance at vcp, precharge settling, standby leakage
+loopfilter testbench: R1 and R3, impedance at vcp, tap ladder, precharge settling, standby hold and leakage
 
 * CORNER
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -13,28 +13,49 @@ loopfilter testbench: R1 and R3, impedance at vcp, precharge settling, standby l
 .option method=trap
 
 * SUPPLY AND CONTROLS
-* pre and tap come from kit buffers, as from the logic.
+* pre and the tap bits come from kit buffers, as from the logic.
 vdd vdd 0 {supply}
-vpre presrc 0 pwl(0 0 1 0)
-vtap tapsrc 0 pwl(0 0 1 0)
+vpre presrc 0 pwl(0 {supply} 1 {supply})
 xbpre pre presrc vdd 0 sg13g2_buf_1
-xbtap tap tapsrc vdd 0 sg13g2_buf_1
+vtap0 tapsrc0 0 0
+vtap1 tapsrc1 0 0
+vtap2 tapsrc2 0 0
+vtap3 tapsrc3 0 0
+vtap4 tapsrc4 0 0
+vtap5 tapsrc5 0 0
+vtap6 tapsrc6 0 0
+vtap7 tapsrc7 0 0
+xbtap0 tap0 tapsrc0 vdd 0 sg13g2_buf_1
+xbtap1 tap1 tapsrc1 vdd 0 sg13g2_buf_1
+xbtap2 tap2 tapsrc2 vdd 0 sg13g2_buf_1
+xbtap3 tap3 tapsrc3 vdd 0 sg13g2_buf_1
+xbtap4 tap4 tapsrc4 vdd 0 sg13g2_buf_1
+xbtap5 tap5 tapsrc5 vdd 0 sg13g2_buf_1
+xbtap6 tap6 tapsrc6 vdd 0 sg13g2_buf_1
+xbtap7 tap7 tapsrc7 vdd 0 sg13g2_buf_1
 
 * FILTER UNDER TEST
 * The pump output is a current source with 50 fF. vctrl sees the VCO input (50 fF).
 iin 0 vcp dc 0 ac 0
 cpump vcp 0 50f
 cvco vctrl 0 50f
-xlf vcp vctrl pre tap vdd 0 loopfilter
+xlf vcp vctrl pre tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
+
+* PRECHARGE FROM THE UPPER RAIL
+* A second filter starts with its nodes at the supply and precharges to tap 0 on the same pre edge.
+vddh vddh 0 {supply}
+cpumph vcph 0 50f
+cvcoh vctrlh 0 50f
+xlfh vcph vctrlh pre 0 0 0 0 0 0 0 0 vddh 0 loopfilter
+.ic v(vcph)={supply} v(vctrlh)={supply} v(xlfh.n1)={supply}
+.ic v(vcp)=0 v(vctrl)=0 v(xlf.n1)=0
 
 * STANDBY COPY
-* A second filter, held in standby, has both ends forced for the resistor and leakage runs.
+* A third filter, held in standby, has both ends forced for the resistor and leakage runs.
 vcpforce vcpr 0 {supply / 2} ac 1
 vctrlforce vctrlr 0 {supply / 2 - 0.1}
 vddr vddr 0 {supply}
-vprer prer 0 0
-vtapr tapr 0 0
-xlfr vcpr vctrlr prer tapr vddr 0 loopfilter
+xlfr vcpr vctrlr 0 0 0 0 0 0 0 0 0 vddr 0 loopfilter
 
 .control
 set num_threads=1
@@ -43,9 +64,11 @@ let c2n = 2.2e-12
 let c3n = 0.55e-12
 let r1n = 10.8e3
 let r3n = 17e3
+let vsup = 1.2
 
 * R3 AND R1 IN THE CELL
 * R3 from the DC current between vcp and vctrl. R1 from the real part of the admittance at 20 MHz, where C1 is 0.3 percent of R1.
+alter @vpre[pwl] = [ 0 0 1 0 ]
 op
 let r3 = 0.1 / abs(i(vctrlforce))
 let r3k = r3 / 1e3
@@ -87,44 +110,77 @@ echo "z_over_ideal_1mhz = $&rat1m"
 echo "z_over_ideal_10mhz = $&rat10m"
 alter iin ac = 0
 
-* PRECHARGE FROM ZERO, BOTH TAPS
-* Every node starts at 0 V. pre rises at 20 ns, and the settling time counts from there.
-foreach t 0 1
-  let level = $t * 1.14
-  alter @vtap[pwl] = [ 0 $&level 3u $&level ]
-  alter @vpre[pwl] = [ 0 0 20n 0 20.05n 1.14 3u 1.14 ]
-  tran 0.5n 3u 0 1n uic
-  let vdd0 = mean(v(vdd))
-  meas tran vfin find v(vctrl) at=2.99u
-  let lo = vfin - 0.005
-  meas tran tcross when v(vctrl)=lo cross=last
-  meas tran istring avg i(vdd) from=2.5u to=2.99u
-  let tset = (tcross - 20e-9) * 1e9
-  let ratio = vfin / vdd0
-  let pmw = -istring * vdd0 * 1e3
-  echo "settle_ns_tap$t = $&tset"
-  echo "ratio_of_vdd_tap$t = $&ratio"
-  echo "precharge_mw_tap$t = $&pmw"
-  if $t eq 0
-    set ratio0 = "$&ratio"
-  else
-    let tapstep = (ratio - $ratio0) * 8
-    echo "tap_step_over_vdd_by_8 = $&tapstep"
+* LADDER, ALL 256 CODES
+* With pre high the filter holds every node at the ladder output, so vctrl is the tap voltage.
+* The sweep's vectors live in the constants plot, which every op result can see.
+alter @vpre[pwl] = [ 0 $&vsup 1 $&vsup ]
+setplot const
+let ladder_ma = 0
+let taps = vector(256)
+let code = 0
+while code < 256
+  let bit = 0
+  let rest = code
+  while bit < 8
+    let level = (rest - 2 * floor(rest / 2)) * vsup
+    alter vtap$&bit dc = $&level
+    let rest = floor(rest / 2)
+    let bit = bit + 1
   end
+  op
+  let taps[code] = v(vctrl)
+  if code eq 128
+    let ladder_ma = -i(vdd) * 1e3
+  end
+  let code = code + 1
 end
+let ideal = vsup * (0.3125 + 0.375 * vector(256) / 256)
+let steps = (taps[1,255] - taps[0,254]) * 1e3
+let error = (taps - ideal) * 1e3
+foreach k 0 1 64 127 128 129 192 254 255
+  let tap = taps[$k]
+  echo "tap_v_$k = $&tap"
+end
+let step_mean = mean(steps)
+let step_max = maximum(steps)
+let step_min = minimum(steps)
+let error_max = maximum(abs(error))
+let falling = mean(steps le 0) * length(steps)
+let ladder_mw = ladder_ma * vsup
+echo "tap_step_mean_mv = $&step_mean"
+echo "tap_step_max_mv = $&step_max"
+echo "tap_step_min_mv = $&step_min"
+echo "tap_nonmonotonic_steps = $&falling"
+echo "tap_error_max_mv = $&error_max"
+echo "ladder_mw_pre_high = $&ladder_mw"
+let carry = taps[128] - taps[127]
+let carry_mv = carry * 1e3
+echo "tap_step_127_128_mv = $&carry_mv"
 
-* TAP CHANGE WHILE PRECHARGED
-alter @vpre[pwl] = [ 0 0 20n 0 20.05n 1.14 3u 1.14 ]
-alter @vtap[pwl] = [ 0 0 1u 0 1.00005u 1.14 3u 1.14 ]
-tran 0.5n 3u 0 1n uic
-meas tran vfin find v(vctrl) at=2.99u
-let hi = vfin - 0.005
-meas tran tcross when v(vctrl)=hi cross=last
-let tset = (tcross - 1e-6) * 1e9
-echo "tap_change_settle_ns = $&tset"
+* PRECHARGE FROM EITHER RAIL
+* xlf starts at 0 V and goes to tap 255, xlfh starts at the supply and goes to tap 0. pre rises at 20 ns.
+* The starting voltages come from .ic through the initial operating point, because uic would leave the
+* capacitors' inner nodes at zero.
+alter @vpre[pwl] = [ 0 0 20n 0 20.05n $&vsup 3u $&vsup ]
+foreach bit 0 1 2 3 4 5 6 7
+  alter vtap$bit dc = $&vsup
+end
+tran 0.5n 1.5u 0 1n
+meas tran vlow find v(vctrl) at=1.49u
+meas tran vhigh find v(vctrlh) at=1.49u
+let lo = vlow - 0.0025
+let hi = vhigh + 0.0025
+meas tran tlow when v(vctrl)=lo cross=last
+meas tran thigh when v(vctrlh)=hi cross=last
+let settle_up = (tlow - 20e-9) * 1e9
+let settle_down = (thigh - 20e-9) * 1e9
+echo "settle_ns_from_0v_to_tap255 = $&settle_up"
+echo "settle_ns_from_vdd_to_tap0 = $&settle_down"
 
-* STANDBY LEAKAGE AT 125 C
-* vcp and vctrl are held in turn at the bottom, middle and top of the control window. The droop is the leakage over C1 + C2 + C3.
+* STANDBY AT 125 C
+* Forced ends with pre low give the leakage out of the filter. Then 1 ms of standby at tap 128, once with pre
+* held high and once with pre falling at 3 us, gives what the leakage does to vctrl. Each run precharges
+* from the .ic state first, so the 1 ms counts from 3 us.
 option temp=125
 alter vcpforce ac = 0
 foreach mv 375 600 825
@@ -133,9 +189,25 @@ foreach mv 375 600 825
   alter vctrlforce dc = $&vw
   op
   let ileak = -(i(vcpforce) + i(vctrlforce)) * 1e12
-  let droop = abs(ileak) * 1e-12 / (c1n + c2n + c3n) * 1e3 * 1e-3
+  let drift = ileak * 1e-12 / (c1n + c2n + c3n) * 1e3 * 1e-3
   echo "leak_pa_vcp_$mv = $&ileak"
-  echo "droop_mv_per_ms_vcp_$mv = $&droop"
+  echo "drift_mv_per_ms_vcp_$mv = $&drift"
 end
+foreach bit 0 1 2 3 4 5 6
+  alter vtap$bit dc = 0
+end
+alter vtap7 dc = $&vsup
+alter @vpre[pwl] = [ 0 $&vsup 1 $&vsup ]
+tran 10n 1.003m 0 1u
+meas tran vstart find v(vctrl) at=3u
+meas tran vend find v(vctrl) at=1.003m
+let hold_high = (vend - vstart) * 1e3
+echo "standby_1ms_vctrl_change_mv_pre_high = $&hold_high"
+alter @vpre[pwl] = [ 0 $&vsup 3u $&vsup 3.05u 0 1 0 ]
+tran 10n 1.003m 0 1u
+meas tran vstart find v(vctrl) at=3u
+meas tran vend find v(vctrl) at=1.003m
+let hold_low = (vend - vstart) * 1e3
+echo "standby_1ms_vctrl_change_mv_pre_low = $&hold_low"
 .endc
 .end

@@ -1,5 +1,5 @@
-* vcocount: 10-bit TSPC ripple counter on vco_out, gated by win
-.subckt vcocount vco_out win clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 vdd vss
+* vcocount: 12-bit TSPC ripple counter on vco_out, gated by win
+.subckt vcocount vco_out win clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 cnt11 vdd vss
 
 * CLOCK GATE
 * The kit's latch-based gate opens only while vco_out is low, so a window edge never makes a runt pulse.
@@ -27,4 +27,8 @@ Xbit8 cnt7_n cnt8_n clr cnt8 vdd vss tspc_dff
 Xinv8 cnt8_n cnt8 vdd vss sg13g2_inv_1
 Xbit9 cnt8_n cnt9_n clr cnt9 vdd vss tspc_dff
 Xinv9 cnt9_n cnt9 vdd vss sg13g2_inv_1
+Xbit10 cnt9_n cnt10_n clr cnt10 vdd vss tspc_dff
+Xinv10 cnt10_n cnt10 vdd vss sg13g2_inv_1
+Xbit11 cnt10_n cnt11_n clr cnt11 vdd vss tspc_dff
+Xinv11 cnt11_n cnt11 vdd vss sg13g2_inv_1
 .ends
