@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist rtl test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
+.PHONY: all setup build netlist rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
 
 all: build
 
@@ -35,11 +35,19 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 # LOGIC
-rtl: $(BUILD)/rtl/cancel_path.vvp
+rtl: $(BUILD)/rtl/cancel_path.vvp $(BUILD)/rtl/synth_logic.vvp
 
-$(BUILD)/rtl/cancel_path.vvp: $(RTL)
+$(BUILD)/rtl/%.vvp: $(RTL)
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -s cancel_path -o $@ $(RTL)
+	iverilog -g2012 -Wall -Wno-timescale -s $* -o $@ $(RTL)
+
+# generic synthesis of the logic top, for its cell and flop count
+rtl-synth: $(BUILD)/rtl/synth_logic.stat
+
+$(BUILD)/rtl/synth_logic.stat: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $(BUILD)/rtl/synth_logic.yosys.log \
+	  -p "read_slang $(RTL) --top synth_logic; synth -top synth_logic; tee -o $@ stat"
 
 include tb/Makefile.inc
 

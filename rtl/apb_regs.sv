@@ -191,7 +191,7 @@ module apb_regs (
             if (slip_while_locked) lock_lost <= 1'b1;
             else if (write && !refused && paddr == STATUS && pwdata[1]) lock_lost <= 1'b0;
 
-            if (write && refused && paddr == DIVIDE) bad_write <= 1'b1;
+            if (write && refused && mapped) bad_write <= 1'b1;
             else if (write && !refused && paddr == STATUS && pwdata[4]) bad_write <= 1'b0;
         end
     end

@@ -10,7 +10,7 @@ module lock_detect (
     output logic       slip_while_locked,  // one cycle, the slip that ends a lock
     output logic       research            // one cycle, second slip the same way within 1024 cycles
 );
-    localparam int SETTLE = 4;        // cycles for the synchronized count to follow release
+    localparam int SETTLE = 4;        // cycles for the synchronized count to follow a release or a slip
     localparam int SLIP_MEMORY = 1024;
 
     logic [7:0] gray_first, gray_synced;
@@ -89,7 +89,9 @@ module lock_detect (
                     settle_timer <= settle_timer - 3'd1;
                     baseline <= raw;
                 end else if (outside) begin
-                    // SLIP: restart the difference and the window
+                    // SLIP: restart the difference and the window. The baseline follows
+                    // for a few cycles, so a slip of several cycles in a row counts once.
+                    settle_timer <= 3'(SETTLE);
                     baseline <= raw;
                     in_window <= '0;
                     locked <= 1'b0;

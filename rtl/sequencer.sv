@@ -58,8 +58,9 @@ module sequencer (
     localparam logic [4:0] BIAS_CYCLES = 5'd16;      // bias start-up, about 0.1 us
     localparam logic [4:0] PRECHARGE_CYCLES = 5'd16; // 0.3 us ladder settling to VDD/2
     localparam logic [4:0] WAKE_CYCLES = 5'd4;       // ring restart, under 10 ns
-    localparam logic [3:0] BAND_SETTLE = 4'd4;
-    localparam logic [3:0] GAIN_SETTLE = 4'd15;      // a step across the whole window
+    localparam logic [4:0] RETURN_CYCLES = 5'd12;    // tap 255 back to 128
+    localparam logic [3:0] BAND_SETTLE = 4'd3;
+    localparam logic [3:0] GAIN_SETTLE = 4'd10;      // 0.45 V ladder step to within 2 mV
     localparam logic [3:0] TAP_SETTLE = 4'd12;       // a tap step of up to 0.11 V
     localparam logic [2:0] COARSE_LENGTH = 3'd4;     // 16 cycles, band bits 5 to 2
     localparam logic [2:0] FINE_LENGTH = 3'd5;       // 32 cycles, band bits 1 and 0
@@ -269,7 +270,7 @@ module sequencer (
                             end else begin
                                 divide_start <= 1'b1;
                                 tap <= 8'd128;
-                                timer <= PRECHARGE_CYCLES;
+                                timer <= RETURN_CYCLES;
                                 state <= CLOSE;
                             end
                         end

@@ -27,7 +27,7 @@ rtl-test: $(RTL_BENCHES:%=$(BUILD)/tb/%.vvp)
 	echo "rtl-test: $$failures bench(es) failed"; \
 	test $$failures -eq 0
 
-$(BUILD)/tb/%.vvp: tb/%.sv tb/check.svh $(RTL_SOURCES) $(COSIM_WRAPPER)
+$(BUILD)/tb/%.vvp: tb/%.sv $(wildcard tb/*.svh) $(RTL_SOURCES) $(COSIM_WRAPPER)
 	@mkdir -p $(BUILD)/tb
 	iverilog $(IVERILOG_FLAGS) -o $@ -s $* $(RTL_SOURCES) $(COSIM_WRAPPER) $<
 

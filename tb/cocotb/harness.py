@@ -153,6 +153,10 @@ class Bench:
                 missed += analog.advance(now_ps * 1e-12)
                 if missed:
                     raise CaseFailure(f"the model gave a divider edge at {missed[0] * 1e6:.4f} us that was not driven")
+                # the divider's first period after a release takes the ratio that stands then
+                latched = dut.p.value, dut.code.value, dut.sign.value, dut.sample.value
+                if all(value.is_resolvable for value in latched):
+                    analog.divider_inputs(*latched)
                 analog.apply(self.outputs())
                 self.phases.append((analog.loop.t, analog.loop.phase))
                 dut.count.value = analog.count
