@@ -51,6 +51,7 @@ class Bench:
         self.analog = AnalogHalf(self.params, vctrl=vctrl)
         self.div_fall_ps = None
         self.edges = 0
+        self.references = 0
         self.phases = collections.deque(maxlen=1 << 17)  # ring phase just after each reference edge
         self.log = dut._log
 
@@ -158,6 +159,7 @@ class Bench:
                 if all(value.is_resolvable for value in latched):
                     analog.divider_inputs(*latched)
                 analog.apply(self.outputs())
+                self.references += 1
                 self.phases.append((analog.loop.t, analog.loop.phase))
                 dut.count.value = analog.count
                 dut.residue.value = analog.residue

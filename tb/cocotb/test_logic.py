@@ -131,12 +131,31 @@ async def standby_and_wake(dut):
 # SLIPS
 
 async def slip_case(dut, cycles):
+    """A phase jump of `cycles` reference periods, which the divider's edge count must show as a slip.
+
+    The tri-state PFD holds one pending edge, so the loop wins one period back while it slews; the case checks
+    that the count was `cycles` edges off before that.
+    """
     ratio = 19.2
     bench = await locked_bench(dut, ratio)
     await bench.cycles(100)
     band = int(dut.band.value)
+
+    # counted half a period after the reference edge, where no divider edge is near
+    await bench.cycles(1)
+    await Timer(REF_PS // 2, unit="ps")
+    before = bench.edges - bench.references
     bench.slip(cycles * ratio)
-    await bench.wait_for(lambda: int(dut.lock_lost.value), 50, "lock_lost after the slip")
+    peak = 0
+    for _ in range(50):
+        await bench.cycles(1)
+        await Timer(REF_PS // 2, unit="ps")
+        offset = bench.edges - bench.references - before
+        peak = offset if abs(offset) > abs(peak) else peak
+        if int(dut.lock_lost.value):
+            break
+    check(peak == cycles, f"the divider count was at most {peak} edges off, not {cycles}")
+    check(int(dut.lock_lost.value), "lock_lost not within 50 reference cycles of the slip")
     check(not int(dut.locked.value), "locked still high after the slip")
     await bench.wait_for(lambda: int(dut.locked.value), 400, "lock after the slip")
     check(int(dut.band.value) == band and not researching(dut), "a single slip started a re-search")
