@@ -59,8 +59,11 @@ module divider_logic (
     );
 
     // TRIM
-    // The tag is also taken on the edges seen in reset, so a release never reloads the seeds.
-    always_ff @(posedge div) last_tag <= seed_tag;
+    // The tag is taken on the edges seen in reset, so a release never reloads the seeds.
+    always_ff @(posedge div) begin
+        if (!div_rst_n) last_tag <= seed_tag;
+        else if (seed_tag != last_tag) last_tag <= seed_tag;
+    end
 
     lms_trim trim (
         .div(div), .rst_n(div_rst_n), .run(lms_run), .fraction_zero(fraction == '0),

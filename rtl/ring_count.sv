@@ -67,19 +67,16 @@ module ring_count (
                 WINDOW: begin
                     if (timer == '0) begin
                         phase <= READ;
-                        timer <= 7'd1;
                         win <= 1'b0;
                     end else timer <= timer - 7'd1;
                 end
                 READ: begin
-                    // The ripple counter settles within the first cycle after win falls.
-                    if (timer == '0) begin
-                        phase <= IDLE;
-                        value <= count;
-                        error <= wrapped;
-                        done <= 1'b1;
-                        clr <= 1'b1;
-                    end else timer <= timer - 7'd1;
+                    // The ripple counter has settled one cycle after win falls.
+                    phase <= IDLE;
+                    value <= count;
+                    error <= wrapped;
+                    done <= 1'b1;
+                    clr <= 1'b1;
                 end
                 default: phase <= IDLE;
             endcase

@@ -86,7 +86,7 @@ module sequencer (
     logic [11:0] low_count;
     logic code_ready;
 
-    // count engine
+    // count engine; a step that follows another starts in the cycle its count is done
     logic count_abort, count_start, count_busy, count_done;
     logic [3:0] count_settle;
     logic [2:0] count_length;
@@ -146,16 +146,16 @@ module sequencer (
         count_length = COARSE_LENGTH;
         case (state)
             BAND_SEARCH: begin
-                count_start = !measuring;
+                count_start = !measuring || (count_done && !finished);
                 count_length = (bit_mask >= 8'd4 && !zero_step) ? COARSE_LENGTH : FINE_LENGTH;
             end
             GAIN: begin
-                count_start = !measuring;
+                count_start = !measuring || (count_done && !gain_high_tap);
                 count_settle = GAIN_SETTLE;
                 count_length = GAIN_LENGTH;
             end
             TAP_SEARCH: begin
-                count_start = !measuring;
+                count_start = !measuring || (count_done && !finished);
                 count_settle = TAP_SETTLE;
                 count_length = TAP_LENGTH;
             end
@@ -249,8 +249,8 @@ module sequencer (
                         if (!measuring) begin
                             measuring <= 1'b1;
                         end else if (count_done) begin
-                            measuring <= 1'b0;
                             if (finished) begin
+                                measuring <= 1'b0;
                                 band <= chosen[5:0];
                                 search_fail <= !low_valid || !high_valid;
                                 start_gain();
@@ -262,12 +262,12 @@ module sequencer (
                         if (!measuring) begin
                             measuring <= 1'b1;
                         end else if (count_done) begin
-                            measuring <= 1'b0;
                             if (!gain_high_tap) begin
                                 low_count <= count_value;
                                 gain_high_tap <= 1'b1;
                                 tap <= 8'd255;
                             end else begin
+                                measuring <= 1'b0;
                                 divide_start <= 1'b1;
                                 tap <= 8'd128;
                                 timer <= RETURN_CYCLES;
@@ -306,8 +306,8 @@ module sequencer (
                         if (!measuring) begin
                             measuring <= 1'b1;
                         end else if (count_done) begin
-                            measuring <= 1'b0;
                             if (finished) begin
+                                measuring <= 1'b0;
                                 standby_tap <= chosen;
                                 tap <= chosen;
                                 en <= 1'b0;
