@@ -17,17 +17,21 @@ def ladder(vdd):
 
 @dataclass
 class RingNoise:
-    """Noise inputs of the ring at one band, from the kick transient and .noise."""
+    """Ring noise at one band: impulse sensitivity from charge kicks, weighted by the node's current noise at the
+    bias point of each kick. Free-running phase noise, one-sided: stages * (white + flicker/f) / (2 pi f)^2."""
 
     band: int
     f_hz: float
-    q_max: float            # charge swing of a stage output, C
-    isf_rms: float          # impulse sensitivity function, RMS over a cycle
-    isf_dc: float           # its mean, which up-converts flicker noise
-    in2_white: float        # stage current noise, white part (A^2/Hz)
-    in2_flicker: float      # stage current noise at 1 Hz, falling as 1/f (A^2/Hz)
+    isf_rms: float          # phase per charge at a stage node, RMS over the cycle (rad/C)
+    isf_dc: float           # its mean (rad/C), which turns flicker noise into 1/f^3 phase noise
+    white: float            # mean of isf^2 times the node's white current noise (rad^2/s^2/Hz)
+    flicker: float          # square of the mean of isf times the root of the flicker coefficient (rad^2/s^2)
     stages: int = 3
     measured: bool = False
+
+    def phase_psd(self, f):
+        f = np.asarray(f, dtype=float)
+        return self.stages * (self.white + self.flicker / f) / (2 * np.pi * f) ** 2
 
 
 @dataclass
@@ -61,18 +65,18 @@ class CornerParams:
 
     # noise
     ring_noise: list = field(default_factory=list)    # RingNoise by band
-    pump_in2: float = 0.0                     # pump output noise current while on (A^2/Hz), white part
-    pump_in2_flicker: float = 0.0             # the same at 1 Hz, 1/f part
-    dac_in2: float = 0.0                      # DAC output noise current of one LSB while on (A^2/Hz)
-    pump_on_s: float = 0.0                    # reset pulse width of the PFD, both currents on
-    bias_in2_rel: float = 0.0                 # relative noise of the pump reference current (1/Hz), white
+    noise_f: np.ndarray = None                # frequencies of the current noise spectra below
+    pump_in2: np.ndarray = None               # UP and DN branches together, while on (A^2/Hz, one-sided)
+    dac_in2: np.ndarray = None                # one LSB of the DAC while on (A^2/Hz)
+    pump_on_s: float = 300e-12                # reset pulse of the PFD, both branches on
     source: dict = field(default_factory=dict)   # what was measured and what was assumed
 
     def __post_init__(self):
         if self.vctrl_points is not None:
             self.vctrl_points = np.asarray(self.vctrl_points, dtype=float)
-        if self.ring_hz is not None:
-            self.ring_hz = np.asarray(self.ring_hz, dtype=float)
+        for name in ("ring_hz", "noise_f", "pump_in2", "dac_in2"):
+            if getattr(self, name) is not None:
+                setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         self.taps = ladder(self.vdd) if self.taps is None else np.asarray(self.taps, dtype=float)
         self.ring_noise = [item if isinstance(item, RingNoise) else RingNoise(**item) for item in self.ring_noise]
 
@@ -109,16 +113,17 @@ class CornerParams:
 
     @classmethod
     def plan(cls, corner="plan", vdd=1.2, temp=27.0):
-        """The plan's values: filter, 50 uA at code 32, ring gain 0.31 f per volt, bands 3.5 % apart at most."""
+        """The plan's values: filter, 50 uA at code 32, ring gain 0.31 f per volt, bands 3.5 % apart at most, ring
+        noise of -95 dBc/Hz at 1 MHz with its 1/f^3 corner at 1 MHz."""
         middle = vdd / 2
         points = np.array([middle - WINDOW_HALF, middle, middle + WINDOW_HALF])
         centre = 440e6 * (1060e6 / 440e6) ** (np.arange(BANDS) / (BANDS - 1))
         ring = centre[:, None] * (1 + 0.31 * (points[None, :] - middle))
-        noise = [RingNoise(band=band, f_hz=float(centre[band]), q_max=vdd * 15e-15, isf_rms=0.4, isf_dc=0.05,
-                           in2_white=1e-23, in2_flicker=1e-17) for band in (5, 58)]
+        noise = [RingNoise(band=band, f_hz=float(centre[band]), isf_rms=1e13, isf_dc=1e12, white=4.16e3, flicker=4.16e9)
+                 for band in (5, 58)]
         return cls(corner=corner, vdd=vdd, temp=temp, vctrl_points=points, ring_hz=ring, leak_a=-1e-9,
-                   ring_noise=noise, pump_in2=1e-24, dac_in2=1e-26, pump_on_s=300e-12, bias_in2_rel=1e-16,
-                   source={"all": "plan"})
+                   ring_noise=noise, noise_f=np.logspace(3, 10, 36), pump_in2=np.full(36, 2e-23),
+                   dac_in2=np.full(36, 2e-25), source={"all": "plan"})
 
     # JSON
 

@@ -1,0 +1,100 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import noise  # noqa: E402
+from model.params import CornerParams  # noqa: E402
+
+F = np.logspace(4, math.log10(25e6), 800)
+
+
+# INTEGRATION
+
+def test_flat_density_integrates_to_its_width():
+    assert noise.integrate(F, np.full_like(F, 1e-12)) == pytest.approx(1e-12 * (25e6 - 1e4), rel=1e-4)
+
+
+def test_falling_density_integrates_to_its_closed_form():
+    a = 1e-3
+    assert noise.integrate(F, a / F ** 2) == pytest.approx(a * (1 / 1e4 - 1 / 25e6), rel=1e-4)
+
+
+def test_jitter_of_a_known_density():
+    # flat -110 dBc/Hz, one-sided 2e-11 rad^2/Hz, over 10 kHz to 25 MHz at 1 GHz
+    density = np.full_like(F, 2 * 10 ** -11)
+    expected = math.sqrt(2e-11 * (25e6 - 1e4)) / (2 * math.pi * 1e9)
+    assert noise.jitter_s(F, density, 1e9) == pytest.approx(expected, rel=1e-4)
+
+
+def test_double_density_and_double_frequency():
+    density = 1e-3 / F ** 2
+    single = noise.jitter_s(F, density, 1e9)
+    assert noise.jitter_s(F, 2 * density, 1e9) == pytest.approx(math.sqrt(2) * single, rel=1e-9)
+    assert noise.jitter_s(F, density, 2e9) == pytest.approx(single / 2, rel=1e-9)
+
+
+def test_garbled_density_fails():
+    with pytest.raises(ValueError):
+        noise.integrate(F, np.full(10, 1.0))
+    with pytest.raises(ValueError):
+        noise.integrate(F, np.where(F > 1e6, np.nan, 1.0))
+    with pytest.raises(ValueError):
+        noise.integrate(F[::-1], np.ones_like(F))
+
+
+# CANCELLATION TERMS
+
+def test_plan_budget_of_the_cancellation_terms():
+    # architecture, budgets: residue 2.5 and 1.3 ps, pulse width 4.3 and 1.2 ps, requantization 1.6 and 0.8 ps
+    plan = CornerParams.plan()
+    low, _ = noise.jitter_by_source(plan, 500e6)
+    high, _ = noise.jitter_by_source(plan, 960e6)
+    assert low["residue"] * 1e12 == pytest.approx(2.5, abs=0.15)
+    assert high["residue"] * 1e12 == pytest.approx(1.3, abs=0.1)
+    assert low["pulse_width"] * 1e12 == pytest.approx(4.3, abs=0.2)
+    assert high["pulse_width"] * 1e12 == pytest.approx(1.2, abs=0.1)
+    assert low["requantization"] * 1e12 == pytest.approx(1.6, abs=0.1)
+    assert high["requantization"] * 1e12 == pytest.approx(0.8, abs=0.1)
+
+
+def test_requantization_uses_third_order():
+    f = np.array([1e6])
+    density = noise.requant_density(f, 50e6, 1.0)
+    expected = 2 * (1 / 32) ** 2 * (2 * math.pi) ** 2 / (12 * 50e6) * (2 * math.sin(math.pi * 1e6 / 50e6)) ** 6
+    assert density[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_trim_reaches_a_small_gain_error():
+    plan = CornerParams.plan()
+    plan.dac_gain_up, plan.dac_gain_dn = 1.03, 0.97
+    assert noise.trimmed_gain_error(plan) < 0.005
+
+
+def test_worse_polarity_is_taken_in_both_orders():
+    plan = CornerParams.plan()
+    plan.dac_gain_up, plan.dac_gain_dn = 1.0, 1.5
+    one = noise.trimmed_gain_error(plan)
+    plan.dac_gain_up, plan.dac_gain_dn = 1.5, 1.0
+    assert noise.trimmed_gain_error(plan) == pytest.approx(one)
+    assert one > 0.1
+
+
+def test_dac_of_the_wrong_sign_cannot_be_trimmed():
+    plan = CornerParams.plan()
+    plan.dac_gain_up = -1.0
+    assert noise.trimmed_gain_error(plan) > 1.7
+    parts, info = noise.jitter_by_source(plan, 960e6)
+    assert info["beta"] > 1.7
+    assert parts["residue"] > 20 * noise.jitter_by_source(CornerParams.plan(), 960e6)[0]["residue"]
+
+
+def test_ring_noise_goes_through_the_high_pass():
+    plan = CornerParams.plan()
+    f, densities, info = noise.budget(plan, 960e6)
+    free = noise.ring_density(plan, 960e6, f)
+    assert densities["ring"][0] < 0.01 * free[0]
+    assert densities["ring"][-1] == pytest.approx(free[-1], rel=0.1)
