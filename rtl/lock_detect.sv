@@ -28,16 +28,18 @@ module lock_detect (
     logic outside, up;
 
     // GRAY CROSSING
-    // One bit changes per divider edge, so a sample taken during a change reads
-    // either neighbour and the difference below moves by one at most.
+    // In lock the divider edges fall within a few ns of the reference edges, so the
+    // count is taken half a period away, on the falling edge, and reads the same
+    // value every time. One bit changes per divider edge, so a sample taken during a
+    // change, as in acquisition, reads either neighbour.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) gray_first <= '0;
+        else        gray_first <= div_gray;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            gray_first <= '0;
-            gray_synced <= '0;
-        end else begin
-            gray_first <= div_gray;
-            gray_synced <= gray_first;
-        end
+        if (!rst_n) gray_synced <= '0;
+        else        gray_synced <= gray_first;
     end
 
     for (genvar i = 0; i < 8; i++) begin : gray_to_binary

@@ -24,6 +24,7 @@ module analog_model (
     real dither = 1.6;        // divider edge offset spread in lock, ns peak
     real v_filter = 0.6;
     real phase = 0.0;         // divider lag behind the reference, ns
+    real closure_phase = 0.0; // lag when the loop closes
     real count_phase = 0.0;
     real t_open;
     int seed = 11;
@@ -84,7 +85,7 @@ module analog_model (
         real offset, error;
         if (div_rst || !pfd_en || !en) begin
             closed = 1'b0;
-            phase = 0.0;
+            phase = closure_phase;
             edges = 0;
             skip = 0;
         end else begin

@@ -83,6 +83,38 @@ module tb_lock_detect;
         single_slip(-2, "slip of two cycles, divider ahead");
         single_slip(3, "slip of three cycles, divider behind");
 
+        // A SLIP OF TWO THAT THE LOOP HALF WINS BACK
+        // The pump wins one period back within a few cycles, so the divider is two
+        // edges behind for only a short time.
+        core.slip(2);
+        repeat (7) @(posedge ref_clk);
+        core.slip(-1);
+        watch(300, unlocked, researches);
+        check(lock_lost && unlocked > 0, "a slip of two held for seven cycles is seen");
+        check(researches == 0 && locked, "lock returns after the short slip");
+        clear_lock_lost();
+        repeat (1100) @(posedge ref_clk);
+
+        // BASELINE TAKEN WITH THE EDGES JUST BEHIND, SLIP WITH THEM JUST AHEAD
+        // A count sampled on the rising reference edge would gain an edge from the
+        // 4 ns move, and a slip of two behind would then read as one.
+        core.dither = 0.2;
+        core.closure_phase = 2.0;
+        write_register(CTRL, RUN | 32'h4);
+        relock("edges 2 ns behind at closure");
+        core.phase = -2.0;
+        watch(100, unlocked, researches);
+        check(unlocked == 0, "a move of 4 ns within the cycle keeps lock");
+        core.slip(2);
+        repeat (7) @(posedge ref_clk);
+        core.slip(-1);
+        watch(300, unlocked, researches);
+        check(lock_lost, "slip of two seen after the edges moved across the reference edge");
+        clear_lock_lost();
+        core.dither = 1.6;
+        core.closure_phase = 0.0;
+        repeat (1100) @(posedge ref_clk);
+
         // OPPOSITE SLIPS CLOSE TOGETHER DO NOT SEARCH
         core.slip(2);
         watch(300, unlocked, researches);

@@ -6,7 +6,7 @@ In `tb_lock_detect` (RTL in Icarus, behavioural divider) a slip of three cycles 
 
 ## Cause
 
-After the first slip the detector took the present difference as its new baseline at once. The third dropped edge and the ±1 ambiguity of a Gray count sampled next to a divider edge then put the difference at 2 again, in the same direction and within 1024 cycles, which is the rule for a re-search.
+After the first slip the detector took the present difference as its new baseline at once. The divider's count was then still moving (the third dropped edge, and at that time a sample on the rising reference edge that could read either neighbour), so the difference reached 2 again, in the same direction and within 1024 cycles, which is the rule for a re-search.
 
 ## Fix
 

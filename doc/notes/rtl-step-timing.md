@@ -15,4 +15,4 @@ Each count waited two cycles after the window before reading the counter and one
 - Band steps wait three cycles for the ring.
 - The gain counts wait ten cycles, and the return to tap 128 twelve. The ladder settles with a time constant of about 53 ns (310 ns from 0 V to tap 255 within 2.5 mV, at tt). The 10 mV left at the start of a gain count after a 0.45 V step adds about 0.4 mV to the count's average over 1.28 µs.
 
-Closure now comes 342 cycles (6.8 µs) after the start. We kept 64-cycle gain counts, because at 32 cycles a count difference of about 45 at 500 MHz gives only ±2 % from quantization alone.
+Closure now comes 342 cycles (6.8 µs) after the start. We kept 64-cycle gain counts. At 32 cycles the count difference is about 45 at 500 MHz, and the quantization of the two counts alone gives up to ±2.2 %, more than half of the ±4 % share of the gain budget.
