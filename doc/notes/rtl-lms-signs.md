@@ -14,6 +14,10 @@ A weak DAC (g < 1) leaves charge of the sign of s, so residue·sign(s) is positi
 
 with a higher trim code giving a stronger cell. `trim_up` serves the sink cells (c > 0) and `trim_dn` the source cells (c < 0). Cycles whose code and s differ in sign belong to neither polarity and are skipped, and both trims hold while the fraction is zero.
 
+## Sample timing
+
+Sample cycles are one divider period in 32, at a position drawn for each block of 32 from a 16-bit LFSR, and only while the LMS runs (locked, `lms_en`, `cancel_en` and a non-zero fraction). `sample` is registered on divider edge E, as `p` and the code are, and marks the cycle that starts at edge E+1, whose pump and DAC charge are those of the code issued at E. `residue` is taken at edge E+2, so the update uses s and the code polarity captured at E.
+
 ## Fixed median failed
 
 We first split at the fixed 0.29. With an exact DAC and a constant charge q0 of +0.03 I_CP·T_VCO on every cycle, `tb_lms_trim` (RTL in Icarus, fraction 0.2) left the trims at 37 and 50 instead of 32, and at 27 and 14 for -0.03. The median of |s| is not 0.29 for each polarity. At a fraction of 0.2 it is 0.265 for s > 0 and 0.330 for s < 0 (bit-exact modulator of `model/modulators.py`, 40,000 cycles), so the halves are unequal and q0 leaks through. At dyadic fractions |s| takes a few discrete values (0.25, 0.5 and 0.75 at a fraction of 0.25, and almost only 0.5 at -0.5).
@@ -30,6 +34,8 @@ We now track the median of each polarity with a sign step of 2^-12 VCO periods o
 | Exact gain, q0 = -0.03 | 32 | 33 |
 
 The testbench's residue carries Gaussian noise of 0.02 I_CP·T_VCO. The sign-sign update needs that noise, or some spread of the residue, because a large gain error makes residue equal to sign(s) on nearly every cycle, and the two halves then cancel. Near the ends of a large error the drift is therefore slow.
+
+The same holds at fractions where |s| takes only a few values. At a fraction of 0.25 with both polarities 15 % weak (trim 54 ideal), the sources reached 54 and 57 in 60,000 cycles but the sinks stayed between 30 and 40, because every cycle of |s| = 0.25, 0.5 or 0.75 gives the same residue. At -0.5 the sinks hold, since |s| is 0.5 on every sink cycle and all of them fall in the dead zone. These runs were made with `tb_lms_trim` changed by hand and are not part of the testbench.
 
 ## End count
 
