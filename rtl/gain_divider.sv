@@ -16,12 +16,15 @@ module gain_divider (
 
     phase_t phase;
     logic [4:0] step;
-    logic [37:0] product;     // G*N, units of 2^-16
-    logic [37:0] multiplicand;
+    // The accumulator holds the product G*N and then the remainder of the division.
+    // The operand is first the shifted ratio and then the shifted divisor.
+    logic [37:0] accumulator;
+    logic [37:0] operand;
     logic [15:0] multiplier;
-    logic [37:0] remainder;
-    logic [37:0] divisor;     // delta in units of 2^-16, shifted to the quotient bit
     logic [6:0] quotient;
+    logic [37:0] dividend;
+
+    assign dividend = accumulator + 38'(delta) * 38'd32768;
 
     // Rounding adds half of the divisor to the dividend; a quotient of 128 or
     // more, or a count difference that is not positive, clamps to 63.
@@ -29,11 +32,9 @@ module gain_divider (
         if (!rst_n) begin
             phase <= IDLE;
             step <= '0;
-            product <= '0;
-            multiplicand <= '0;
+            accumulator <= '0;
+            operand <= '0;
             multiplier <= '0;
-            remainder <= '0;
-            divisor <= '0;
             quotient <= '0;
             done <= 1'b0;
             code <= 6'd32;
@@ -47,21 +48,21 @@ module gain_divider (
                     if (start_product) begin
                         phase <= PRODUCT;
                         step <= 5'd16;
-                        product <= '0;
-                        multiplicand <= 38'(ratio);
+                        accumulator <= '0;
+                        operand <= 38'(ratio);
                         multiplier <= gain;
                     end else if (start_divide) begin
                         if (delta <= 0) begin
                             code <= 6'd63;
                             done <= 1'b1;
-                        end else if (product + 38'(delta) * 38'd32768 >= 38'(delta) << 23) begin
+                        end else if (dividend >= 38'(delta) << 23) begin
                             code <= 6'd63;
                             done <= 1'b1;
                         end else begin
                             phase <= DIVIDE;
                             step <= 5'd7;
-                            remainder <= product + 38'(delta) * 38'd32768;
-                            divisor <= 38'(delta) << 22;
+                            accumulator <= dividend;
+                            operand <= 38'(delta) << 22;
                             quotient <= '0;
                         end
                     end
@@ -69,8 +70,8 @@ module gain_divider (
 
                 // PRODUCT BY SHIFT AND ADD
                 PRODUCT: begin
-                    if (multiplier[0]) product <= product + multiplicand;
-                    multiplicand <= multiplicand << 1;
+                    if (multiplier[0]) accumulator <= accumulator + operand;
+                    operand <= operand << 1;
                     multiplier <= multiplier >> 1;
                     step <= step - 5'd1;
                     if (step == 5'd1) phase <= IDLE;
@@ -78,16 +79,16 @@ module gain_divider (
 
                 // RESTORING DIVISION, SEVEN QUOTIENT BITS
                 DIVIDE: begin
-                    if (remainder >= divisor) begin
-                        remainder <= remainder - divisor;
+                    if (accumulator >= operand) begin
+                        accumulator <= accumulator - operand;
                         quotient <= {quotient[5:0], 1'b1};
                     end else quotient <= {quotient[5:0], 1'b0};
-                    divisor <= divisor >> 1;
+                    operand <= operand >> 1;
                     step <= step - 5'd1;
                     if (step == 5'd1) begin
                         phase <= IDLE;
                         done <= 1'b1;
-                        if (remainder >= divisor) code <= clamp({quotient[5:0], 1'b1});
+                        if (accumulator >= operand) code <= clamp({quotient[5:0], 1'b1});
                         else code <= clamp({quotient[5:0], 1'b0});
                     end
                 end
