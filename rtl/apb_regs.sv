@@ -47,8 +47,7 @@ module apb_regs (
     input  logic [7:0]  standby_tap,
     input  logic [5:0]  trim_up,
     input  logic [5:0]  trim_dn,
-    output logic        lock_lost,
-    output logic        bad_write
+    output logic        lock_lost
 );
     localparam logic [7:0] CTRL = 8'h00, DIVIDE = 8'h04, BAND = 8'h08, TRIM = 8'h0C;
     localparam logic [7:0] ICP_FIRST = 8'h10, ICP_LAST = 8'h4C;
@@ -70,6 +69,7 @@ module apb_regs (
     localparam logic [20:0] RATIO_HIGH = 21'd1258291;
 
     logic [5:0] icp_table [64];
+    logic bad_write;
 
     logic write, read, mapped, reserved, icp_address;
     logic [31:0] writable;

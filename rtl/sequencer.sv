@@ -94,7 +94,7 @@ module sequencer (
     logic signed [23:0] count_error;
 
     // gain divider
-    logic product_start, divide_start, divider_busy, divider_done;
+    logic product_start, divide_start, divider_done;
     logic signed [11:0] delta;
     logic [5:0] divider_code;
 
@@ -113,7 +113,7 @@ module sequencer (
     gain_divider divider (
         .clk(clk), .rst_n(rst_n), .abort(count_abort), .start_product(product_start),
         .gain(gain_target), .ratio(ratio), .start_divide(divide_start), .delta(delta),
-        .busy(divider_busy), .done(divider_done), .code(divider_code)
+        .busy(), .done(divider_done), .code(divider_code)
     );
 
     assign restart = go || divide_written;

@@ -37,10 +37,9 @@ module synth_logic (
     logic [11:0] overspeed;
     logic [3:0] step_shift;
     logic [15:0] gain_target;
-    logic bad_write;
 
     // sequencer and lock detector
-    logic armed, research, slip, slip_while_locked;
+    logic armed, research, slip_while_locked;
     logic icp_write;
     logic [5:0] icp_code;
     logic search_start;
@@ -54,9 +53,9 @@ module synth_logic (
     logic cal_fail_ref;
 
     // crossings
-    logic [CONFIG_WIDTH-1:0] config_ref, config_held, config_div;
-    logic [TRIM_WIDTH-1:0] trims_div, trims_held, trims_ref;
-    logic trims_loaded, config_loaded;
+    logic [CONFIG_WIDTH-1:0] config_ref, config_div;
+    logic [TRIM_WIDTH-1:0] trims_div, trims_ref;
+    logic trims_loaded;
     logic div_rst_n;
     logic [4:0] n_int_div;
     logic [15:0] fraction_div;
@@ -84,7 +83,7 @@ module synth_logic (
         .band(band), .icp(icp), .icp_write(icp_write), .icp_write_band(band), .icp_write_code(icp_code),
         .locked(locked), .slip_while_locked(slip_while_locked), .cal_fail(cal_fail_ref),
         .search_fail(search_fail), .state(state_code), .standby_tap(standby_tap),
-        .trim_up(trim_up_ref), .trim_dn(trim_dn_ref), .lock_lost(lock_lost), .bad_write(bad_write)
+        .trim_up(trim_up_ref), .trim_dn(trim_dn_ref), .lock_lost(lock_lost)
     );
 
     // SEQUENCER
@@ -103,7 +102,7 @@ module synth_logic (
     // LOCK DETECTION
     lock_detect detector (
         .clk(ref_clk), .rst_n(ref_rst_n), .armed(armed), .div_gray(edge_gray), .window(lock_window),
-        .locked(locked), .slip(slip), .slip_while_locked(slip_while_locked), .research(research)
+        .locked(locked), .slip(), .slip_while_locked(slip_while_locked), .research(research)
     );
 
     // TRIMS ON THE REFERENCE SIDE
@@ -151,9 +150,9 @@ module synth_logic (
 
     word_handshake #(.WIDTH(CONFIG_WIDTH)) config_crossing (
         .source_clk(ref_clk), .source_rst_n(ref_rst_n), .source_word(config_ref), .bypass(div_rst),
-        .held(config_held),
+        .held(),
         .destination_clk(div), .destination_rst_n(div_rst_n), .destination_word(config_div),
-        .loaded(config_loaded)
+        .loaded()
     );
 
     assign {n_int_div, fraction_div, cancel_en_div, lms_run_div, step_shift_div,
@@ -163,7 +162,7 @@ module synth_logic (
 
     word_handshake #(.WIDTH(TRIM_WIDTH), .RESET_VALUE({6'd32, 6'd32, 1'b0})) trim_crossing (
         .source_clk(div), .source_rst_n(div_rst_n), .source_word(trims_div), .bypass(1'b0),
-        .held(trims_held),
+        .held(),
         .destination_clk(ref_clk), .destination_rst_n(ref_rst_n), .destination_word(trims_ref),
         .loaded(trims_loaded)
     );
