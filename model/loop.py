@@ -225,7 +225,7 @@ class Loop:
             f, _ = self.frequency(x[VCTRL])
             step = (advance - remaining) / max(f, 1e3)
             t = max(t - step, 0.0)
-            if abs(step) < 1e-15:
+            if abs(step) < 1e-14:
                 break
         return None if t > horizon else t
 

@@ -54,6 +54,7 @@ class Bench:
         self.references = 0
         self.phases = collections.deque(maxlen=1 << 17)  # ring phase just after each reference edge
         self.log = dut._log
+        self.handles = [(name, getattr(dut, name)) for name in OUTPUTS]
 
     # START
 
@@ -112,7 +113,7 @@ class Bench:
         return get_sim_time("ps") * 1e-12
 
     def outputs(self):
-        return {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+        return {name: int(handle.value) for name, handle in self.handles}
 
     async def _analog_process(self):
         """Wakes just after every reference edge, at divider edges and at the end of each divider pulse.
