@@ -1,0 +1,645 @@
+"""Block measurements at one corner that fill CornerParams: ring table, pump, DAC, filter, ladder, leakage, noise."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from .params import BANDS, TAPS, WINDOW_HALF, CornerParams, RingNoise
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop as loop_bench  # noqa: E402
+
+PDK_ROOT = loop_bench.PDK_ROOT
+STDCELLS = loop_bench.STDCELLS
+WORKERS = 2
+BOLTZMANN = 1.380649e-23
+
+VCTRL_OFFSETS = [-WINDOW_HALF, 0.0, WINDOW_HALF]
+START = 25e-9            # the ring's starving lines settle after en
+SWEPT_BANDS = [0, 16, 32, 48, 63]
+LOAD_RATIO = 19          # the divider runs under the ring at this ratio
+
+DAC_CODE = 8             # one unary cell
+TRIM_PROBE = 40          # trim code of the second DAC run, for the step
+KICKS = 24
+KICK_CHARGE = 1e-15
+KICK_SPACING = 8         # ring periods between kicks
+KICK_LEAD = 24           # ring periods before the first
+GOLDEN = (math.sqrt(5) - 1) / 2
+NOISE_POINTS = 5         # bias points of the pinned-node .noise over the swing
+
+
+class BlockError(Exception):
+    pass
+
+
+# RUNS
+
+class Bench:
+    """Folder, header and leaf netlists of one corner, as the loop bench sets them up (from $SIGNOFF_* under signoff)."""
+
+    def __init__(self, corner=None, folder=None):
+        try:
+            self.setup = loop_bench.Setup(SimpleNamespace(corner=corner, dir=folder or ROOT / "build/model" / str(corner)))
+        except loop_bench.BenchError as error:
+            raise BlockError(str(error)) from None
+        setup = self.setup
+        self.folder, self.header, self.netlist = setup.folder, setup.header, setup.netlist
+        self.corner, self.vdd = setup.corner, setup.vdd
+        if os.environ.get("SIGNOFF_DIR"):
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            spiceinit = self.folder / ".spiceinit"
+            if not spiceinit.is_file() or "num_threads=1" not in spiceinit.read_text():
+                setup.environment = loop_bench.own_spiceinit(self.folder)
+        else:
+            self.temp = float(loop_bench.corner_from_limits(corner)["temp"])
+        self.environment = setup.environment
+        self.divider = ROOT / "netlist/divider.spice"
+        self.text = self.netlist.read_text() + self.divider.read_text()
+        self.cpu_s = 0.0
+
+    def includes(self):
+        return "\n".join(f'.include "{path}"' for path in [self.header, self.netlist, self.divider, STDCELLS])
+
+    def run(self, name, body):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(f"* runtilesynth model block {name} at {self.corner}\n{self.includes()}\n"
+                        f"vdd vdd 0 {{vdd}}\nvss vss 0 0\n{body}\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=os.environ | self.environment,
+                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open"
+                            r"|no such vector|failed", line)]
+        if done.returncode != 0 or bad:
+            raise BlockError(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        return text
+
+    def parallel(self, jobs):
+        """Run (name, body) decks two at a time; every one must succeed."""
+        started = time.process_time()
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(lambda job: self.run(*job), jobs))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s += after.ru_utime + after.ru_stime - usage.ru_utime - usage.ru_stime
+        self.cpu_s += time.process_time() - started
+        return results
+
+    def table(self, name):
+        """wrdata output: the first time column and every vector's value column."""
+        path = self.folder / f"{name}.dat"
+        if not path.is_file():
+            raise BlockError(f"{path} is missing")
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        try:
+            data = np.array([[float(words[0]), *map(float, words[1::2])] for words in rows])
+        except ValueError as error:
+            raise BlockError(f"{path}: {error}") from None
+        if data.ndim != 2 or len(data) < 2:
+            raise BlockError(f"{path} holds no table")
+        return data
+
+    # PORTS
+
+    def ports(self, cell):
+        found = re.search(rf"(?im)^\.subckt\s+{cell}\s+((?:.*\n)(?:\+.*\n)*)", self.text)
+        if not found:
+            raise BlockError(f"no .subckt {cell} in the netlists")
+        return found.group(1).replace("\n+", " ").split()
+
+    def width(self, cell, prefix):
+        return sum(1 for port in self.ports(cell) if re.fullmatch(rf"{prefix}\d+", port))
+
+    def instance(self, name, cell, **nets):
+        """An instance wired by port name; a port left unnamed stops the run."""
+        buses = {key: value for key, value in nets.items() if isinstance(value, tuple)}
+        wiring = []
+        for port in self.ports(cell):
+            bus = re.fullmatch(r"([a-z_]+?)(\d+)", port)
+            if port in nets and not isinstance(nets[port], tuple):
+                wiring.append(nets[port])
+            elif bus and bus.group(1) in buses:
+                value, high = buses[bus.group(1)]
+                wiring.append(high if value >> int(bus.group(2)) & 1 else "vss")
+            elif port in ("vdd", "vss"):
+                wiring.append(port)
+            else:
+                raise BlockError(f"port {port} of {cell} is not wired by the model's decks")
+        return f"{name} {' '.join(wiring)} {cell}"
+
+
+def printed(text, name):
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise BlockError(f"the log gives no {name}")
+    return float(found[-1])
+
+
+def crossings(time_s, wave, level):
+    above = wave > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+# RING TABLE
+
+def ring_table(bench):
+    """Frequency of every band at the ends and the middle of the window, from the vco bench's stepped-band sweep.
+
+    Only SWEPT_BANDS are run. The bank's capacitance is linear in the code, so 1/f is too, and the sweep
+    interpolates the other bands in 1/f.
+    """
+    import vco as vco_bench
+    middle = bench.vdd / 2
+    points = np.array([middle + offset for offset in VCTRL_OFFSETS])
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        table = vco_bench.band_sweep(bench.setup, points, codes=SWEPT_BANDS, jobs=WORKERS)
+    except (loop_bench.BenchError, loop_bench.measure.MeasureError) as error:
+        raise BlockError(f"ring sweep: {error}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    bench.cpu_s += after.ru_utime + after.ru_stime - started.ru_utime - started.ru_stime
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, len(points)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise BlockError(f"the ring sweep gives a table of shape {table.shape} with missing frequencies")
+    return points, table
+
+
+# PUMP
+
+def pump_code(bench):
+    """The middle code of the pump's icp bus, which the plan sets to 50 uA."""
+    width = bench.width("cpdac", "icp")
+    if width < 5:
+        raise BlockError(f"the cpdac has {width} icp bits")
+    return 1 << (width - 1)
+
+
+def pump_deck(bench, vcp, code, up):
+    on, off = ("vdd", "vss")
+    return f"""
+vcp vcp vss {vcp:.5f}
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+{bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(code, 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
+                mdac4='vss', up=on if up else off, upb=off if up else on, dn=off if up else on, dnb=on if up else off,
+                src=(0, 'vdd'), snk=(0, 'vdd'), iref_cp='iref_cp', ib_amp='ib_amp')}
+.control
+op
+let pump_a = i(vcp)
+print pump_a
+.endc
+"""
+
+
+# DAC
+
+def dac_deck(bench, vcp, code, period):
+    """One unary cell, latched at the divider edges at 5, 25, 45, 65 and 85 ns: a positive code (sign low, sinks),
+    a negative one (sign high, sources) and zero at trim 32, then the same two at trim TRIM_PROBE. Code and sign
+    change 250 ps after the edge that latched the previous ones; the trim changes between the zero and the next."""
+    width = 2 * period
+    trim = {f"trim_up{bit}": ("vdd" if 32 >> bit & 1 else "vss") for bit in range(6)}
+    changed = [bit for bit in range(6) if (32 ^ TRIM_PROBE) >> bit & 1]
+    for bit in changed:
+        trim[f"trim_up{bit}"] = f"tr{bit}"
+    trim |= {name.replace("up", "dn"): net for name, net in trim.items()}
+    trims = "\n".join(f"vtr{bit} tr{bit}_in vss pwl(0 {{vdd*{32 >> bit & 1}}} 50n {{vdd*{32 >> bit & 1}}} "
+                      f"50.05n {{vdd*{TRIM_PROBE >> bit & 1}}})\nxbt{bit} tr{bit} tr{bit}_in vdd vss sg13g2_buf_1"
+                      for bit in changed)
+    return f"""
+.option method=trap
+vcp vcp vss {vcp:.5f}
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+{bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(code, 'vdd'), **trim, mdac4='vss', up='vss',
+                upb='vdd', dn='vss', dnb='vdd', **{f'src{bit}': f'src{bit}' for bit in range(7)},
+                **{f'snk{bit}': f'snk{bit}' for bit in range(7)}, iref_cp='iref_cp', ib_amp='ib_amp')}
+{bench.instance('xdrv', 'dacdrv', **{f'code{bit}': (f'c{bit}' if bit == 0 else 'vss') for bit in range(7)},
+                sign='sg', dac_pulse='pulse', div='div', **{f'src{bit}': f'src{bit}' for bit in range(7)},
+                **{f'snk{bit}': f'snk{bit}' for bit in range(7)})}
+{trims}
+vc0 c0_in vss pwl(0 0 1n 0 1.05n {{vdd}} 25.2n {{vdd}} 25.25n 0 45.2n 0 45.25n {{vdd}})
+vsg sg_in vss pwl(0 0 5.2n 0 5.25n {{vdd}} 25.2n {{vdd}} 25.25n 0 65.2n 0 65.25n {{vdd}})
+vdiv div_in vss pulse(0 {{vdd}} 5n 30p 30p 10n 20n)
+vpul pulse_in vss pulse(0 {{vdd}} 5.02n 30p 30p {width - 30e-12:.5g} 20n)
+xb0 c0 c0_in vdd vss sg13g2_buf_1
+xbs sg sg_in vdd vss sg13g2_buf_1
+xbd div div_in vdd vss sg13g2_buf_2
+xbp pulse pulse_in vdd vss sg13g2_buf_2
+.tran 10p 95n 0 10p
+.control
+run
+meas tran q_positive integ i(vcp) from=5n to=13n
+meas tran q_negative integ i(vcp) from=25n to=33n
+meas tran q_idle integ i(vcp) from=45n to=53n
+meas tran q_positive_probe integ i(vcp) from=65n to=73n
+meas tran q_negative_probe integ i(vcp) from=85n to=93n
+meas tran t_on when v(pulse)={{vdd/2}} rise=1
+meas tran t_off when v(pulse)={{vdd/2}} fall=1
+let width_s = t_off - t_on
+print q_positive q_negative q_idle q_positive_probe q_negative_probe width_s
+.endc
+"""
+
+
+def dac_gains(bench, vcp, up, down, code):
+    """Charge of a positive and a negative code's pulse against the pump's charge over the same pulse width.
+
+    A positive code must sink (take charge out of vcp, which cancels UP), a negative one source; both gains read
+    +1 for a right DAC. i(vcp) is the current the holding source takes from vcp, so a sink reads negative.
+    """
+    text = bench.parallel([("dac", dac_deck(bench, vcp, code, 1 / 960e6))])[0]
+    width = printed(text, "width_s")
+    idle = printed(text, "q_idle")
+    ideal_up = DAC_CODE * up * width / (32 * 2)
+    ideal_dn = DAC_CODE * down * width / (32 * 2)
+    gain_up = -(printed(text, "q_positive") - idle) / ideal_up
+    gain_dn = (printed(text, "q_negative") - idle) / ideal_dn
+    probe_up = -(printed(text, "q_positive_probe") - idle) / ideal_up
+    probe_dn = (printed(text, "q_negative_probe") - idle) / ideal_dn
+    step = ((probe_up / gain_up - 1) + (probe_dn / gain_dn - 1)) / (2 * (TRIM_PROBE - 32))
+    return gain_up, gain_dn, step
+
+
+# FILTER
+
+def filter_deck(bench):
+    taps = bench.width("loopfilter", "tap")
+    tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
+    node = resistor_node(bench)
+    return f"""
+vcp vcp vss dc {{vdd/2}} ac 1
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', **tap)}
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
+.control
+ac lin 20 1e5 2e6
+let y = -i(vcp)
+wrdata filter_ac.dat real(y) imag(y) real(v(vctrl)) imag(v(vctrl)) real(v(xfilter.{node})) imag(v(xfilter.{node}))
+.endc
+"""
+
+
+def resistor_node(bench):
+    """The R1-C1 node: R1 is the filter's first resistor from vcp whose far end is not vctrl."""
+    body = re.search(r"(?ims)^\.subckt\s+loopfilter\b(.*?)^\.ends", bench.text)
+    if not body:
+        raise BlockError("no loopfilter in the netlists")
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0].upper().startswith("XR") and "rhigh" in words and "vcp" in words[1:3]:
+            other = words[2] if words[1] == "vcp" else words[1]
+            if other != "vctrl":
+                return other
+    raise BlockError("the loopfilter has no resistor from vcp to an R1-C1 node")
+
+
+def filter_values(bench):
+    """R1, C1, C2, R3, C3 from the AC admittance at vcp and the transfer to the R1-C1 node and vctrl.
+
+    With vcp driven by 1 V, I = s C2 + (1 - V1)/R1 + (1 - V3)/R3 is linear in C2, 1/R1 and 1/R3, and each
+    far node gives its RC product; C3 carries the ring's input.
+    """
+    bench.parallel([("filter_ac", filter_deck(bench))])
+    data = bench.table("filter_ac")
+    f = data[:, 0]
+    current = data[:, 1] + 1j * data[:, 2]
+    vctrl = data[:, 3] + 1j * data[:, 4]
+    node = data[:, 5] + 1j * data[:, 6]
+    s = 2j * np.pi * f
+    columns = np.stack([s, 1 - node, 1 - vctrl], axis=1)
+    matrix = np.concatenate([columns.real, columns.imag])
+    target = np.concatenate([current.real, current.imag])
+    (c2, g1, g3), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    tau1 = np.median(((1 / node) - 1).imag / (2 * np.pi * f))
+    tau3 = np.median(((1 / vctrl) - 1).imag / (2 * np.pi * f))
+    r1, r3 = 1 / g1, 1 / g3
+    values = dict(r1=r1, c1=tau1 / r1, c2=c2, r3=r3, c3=tau3 / r3)
+    if not all(value > 0 and math.isfinite(value) for value in values.values()):
+        raise BlockError(f"the filter's values do not come out positive: {values}")
+    return values
+
+
+def ladder_deck(bench, codes):
+    lines = []
+    for code in codes:
+        lines += [f"alter vt{bit} dc={bench.vdd if code >> bit & 1 else 0}" for bit in range(8)]
+        lines += ["op", f"let tap{code} = v(vcp)", f"print tap{code}"]
+    sources = "\n".join(f"vt{bit} t{bit} vss 0" for bit in range(8))
+    return f"""
+{sources}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', **{f'tap{bit}': f't{bit}' for bit in range(8)})}
+.control
+{chr(10).join(lines)}
+.endc
+"""
+
+
+def ladder(bench):
+    """Ladder voltage at every 16th code and the top one; the ladder is resistive, so the codes between are
+    interpolated linearly."""
+    if bench.width("loopfilter", "tap") != 8:
+        raise BlockError("the loopfilter has no 8-bit tap ladder (tap0..tap7)")
+    codes = [*range(0, TAPS, 16), TAPS - 1]
+    text = bench.parallel([("ladder", ladder_deck(bench, codes))])[0]
+    return np.interp(np.arange(TAPS), codes, [printed(text, f"tap{code}") for code in codes])
+
+
+def leak_deck(bench, vcp):
+    """Pump idle, PFD off and pre low: what the R1-C1 node loses with the loop held open."""
+    taps = bench.width("loopfilter", "tap")
+    tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
+    return f"""
+vcp vcp vss {vcp:.5f}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', **tap)}
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xvco', 'vco', vctrl='vctrl', en='vss', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
+{bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
+                mdac4='vss', up='vss', upb='vdd', dn='vss', dnb='vdd', src=(0, 'vdd'), snk=(0, 'vdd'),
+                iref_cp='iref_cp', ib_amp='ib_amp')}
+.control
+op
+let leak_a = i(vcp)
+print leak_a
+.endc
+"""
+
+
+# RING NOISE
+
+def ring_body(bench):
+    body = re.search(r"(?ims)^\.subckt\s+vco\b.*?^\.ends", bench.text)
+    if not body or not all(re.search(rf"\s{node}\s", body.group(0)) for node in ("n1", "n2", "n3")):
+        raise BlockError("the vco has no stage nodes n1, n2, n3")
+    return body.group(0)
+
+
+def kick_times(period):
+    """Kicks a golden fraction of a period apart beyond whole periods, so that their phases cover the cycle
+    evenly even where the ring's period differs from the one assumed here."""
+    first = START + KICK_LEAD * period
+    spacing = (KICK_SPACING + GOLDEN) * period
+    return [first + index * spacing for index in range(KICKS)], first + KICKS * spacing
+
+
+def kick_deck(bench, band, vctrl, period, name):
+    """Charge kicks into stage node n1, one every KICK_SPACING ring periods at a phase stepped by 1/KICKS."""
+    kicks, stop = kick_times(period)
+    width = 10e-12
+    points = " ".join(f"{t0:.10g} 0 {t0 + 1e-12:.10g} {{amp}} {t0 + 1e-12 + width:.10g} {{amp}} "
+                      f"{t0 + 2e-12 + width:.10g} 0" for t0 in kicks)
+    step = period / 100
+    return f"""
+.param amp={KICK_CHARGE / (width + 1e-12):.6g}
+.option method=trap
+vctl vctrl vss {vctrl:.5f}
+ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
+xen en enraw vdd vss sg13g2_buf_2
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xvco', 'vco', vctrl='vctrl', en='en', band=(band, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
+{bench.instance('xoutbuf', 'outbuf', **{'in': 'vco_out'}, en='en', out='clk_out')}
+cload clk_out vss 200f
+ikick vss xvco.n1 pwl(0 0 {points})
+.save v(xvco.n1) v(xvco.n3)
+.tran {step:.4g} {stop + 6 * period:.4g} 0 {step:.4g}
+.control
+run
+wrdata {name}.dat v(xvco.n1) v(xvco.n3)
+.endc
+"""
+
+
+def kick_response(bench, name, period, vdd):
+    """Phase shift per charge of each kick (rad/C), the kick's phase in the cycle of n1 (0 at its rising
+    crossing), and the stage's output and input voltages at the kick.
+
+    The ring's period still drifts slowly after start-up, so each shift is the step between two lines of one
+    common slope, fitted to the settled edges before the kick and to those from three periods after it.
+    """
+    data = bench.table(name)
+    edges = crossings(data[:, 0], data[:, 1], vdd / 2)
+    kicks, _ = kick_times(period)
+    sensitivity, phase, output, stage_input = [], [], [], []
+    for index, t0 in enumerate(kicks):
+        after_end = kicks[index + 1] if index + 1 < len(kicks) else t0 + KICK_SPACING * period
+        previous = edges[edges <= t0]
+        if len(previous) == 0:
+            raise BlockError(f"{name}: no ring edge before the kick at {t0:.4g} s")
+        before = np.nonzero((edges > t0 - (KICK_SPACING - 3) * period) & (edges < t0 - 0.2 * period))[0]
+        after = np.nonzero((edges > t0 + 3 * period) & (edges < after_end - 0.2 * period))[0]
+        if len(before) < 2 or len(after) < 2:
+            raise BlockError(f"{name}: too few ring edges around the kick at {t0:.4g} s")
+        rows = np.concatenate([before, after])
+        columns = np.stack([rows.astype(float), (rows >= after[0]).astype(float), np.ones(len(rows))], axis=1)
+        (slope, step, _), *_ = np.linalg.lstsq(columns, edges[rows], rcond=None)
+        sensitivity.append(-2 * np.pi * step / slope / KICK_CHARGE)
+        phase.append(((t0 - previous[-1]) / slope) % 1.0)
+        output.append(np.interp(t0, data[:, 0], data[:, 1]))
+        stage_input.append(np.interp(t0, data[:, 0], data[:, 2]))
+    return np.array(sensitivity), np.array(phase), np.array(output), np.array(stage_input), 1 / slope
+
+
+def cycle_mean(phase, values):
+    """Mean over one cycle of values known at scattered phases, trapezoidal and periodic."""
+    order = np.argsort(phase)
+    phase, values = np.asarray(phase)[order], np.asarray(values)[order]
+    phase = np.concatenate([phase, [phase[0] + 1.0]])
+    values = np.concatenate([values, [values[0]]])
+    widths = np.diff(phase)
+    if np.any(widths > 0.25):
+        raise BlockError(f"the kicks leave a gap of {widths.max():.2f} of a cycle")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * widths))
+
+
+def opened_ring(bench):
+    """The vco with the gates of the stage that drives n1 brought out as g1 and n1 as a port, which breaks the
+    ring, so that .noise can read n1's short-circuit current at a bias point of the cycle."""
+    text = ring_body(bench)
+    lines, opened = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 4 and words[0].upper().startswith("XM") and words[1] == "n1" and words[2] == "n3":
+            words[2] = "g1"
+            opened += 1
+            line = " ".join(words)
+        lines.append(line)
+    if opened < 2:
+        raise BlockError("no stage of the vco drives n1 from n3")
+    header = re.match(r"(?i)\.subckt\s+vco\b", lines[0])
+    lines[0] = ".subckt vco_opened g1 n1" + lines[0][header.end():]
+    return "\n".join(lines)
+
+
+def node_noise_deck(bench, band, vctrl, points, name):
+    """n1 held through a sense source at each bias point, with g1 at that point's stage input; a noiseless
+    CCVS turns the sense current into the output voltage."""
+    wiring = []
+    for port in bench.ports("vco"):
+        bus = re.fullmatch(r"band(\d)", port)
+        known = {"en": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "vco_out": "vco_out", "vdd": "vdd", "vss": "vss"}
+        if port in known:
+            wiring.append(known[port])
+        elif bus:
+            wiring.append("vdd" if band >> int(bus.group(1)) & 1 else "vss")
+        else:
+            raise BlockError(f"port {port} of the vco is not wired by the noise deck")
+    runs = []
+    for index, (output, stage_input) in enumerate(points):
+        runs += [f"alter vg dc={stage_input:.5f}", f"alter vpin dc={output:.5f}",
+                 "noise v(sense) vg dec 5 1e3 1e10", "setplot noise1",
+                 f"wrdata {name}_{index}.dat onoise_spectrum", "destroy all"]
+    return f"""
+{opened_ring(bench)}
+vctl vctrl vss {vctrl:.5f}
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xvco g1 n1 {' '.join(wiring)} vco_opened
+vg g1 vss 0 ac 1
+vpin hold vss 0
+vsense hold n1 0
+hsense sense vss vsense 1
+.control
+{chr(10).join(runs)}
+.endc
+"""
+
+
+def spectrum(bench, name):
+    """Frequency and one-sided density (unit^2/Hz) of an onoise_spectrum written by wrdata."""
+    data = bench.table(name)
+    return data[:, 0], data[:, 1] ** 2
+
+
+def white_and_flicker(f, density, f_ring):
+    """White density at the ring's frequency, where it is turned into phase noise, and the 1/f coefficient from
+    the excess over it at 1 to 10 kHz."""
+    white = float(np.interp(math.log(f_ring), np.log(f), density))
+    low = (f >= 1e3) & (f <= 1e4)
+    if not np.isfinite(white) or white <= 0 or not low.any():
+        raise BlockError(f"the node noise spectrum has no white density at {f_ring:.3g} Hz")
+    return white, float(max(0.0, np.median((density[low] - white) * f[low])))
+
+
+def ring_noise(bench, targets):
+    jobs = []
+    for band, vctrl, f_hz in targets:
+        jobs.append((f"kick_b{band}", kick_deck(bench, band, vctrl, 1 / f_hz, f"kick_b{band}")))
+    bench.parallel(jobs)
+    responses = [kick_response(bench, f"kick_b{band}", 1 / f_hz, bench.vdd) for band, vctrl, f_hz in targets]
+
+    jobs = []
+    for (band, vctrl, f_hz), (sensitivity, _, output, stage_input, _) in zip(targets, responses):
+        jobs.append((f"node_noise_b{band}", node_noise_deck(bench, band, vctrl, list(zip(output, stage_input)),
+                                                            f"node_noise_b{band}")))
+    bench.parallel(jobs)
+
+    noise = []
+    for (band, vctrl, f_hz), (sensitivity, phase, output, stage_input, measured) in zip(targets, responses):
+        fits = np.array([white_and_flicker(*spectrum(bench, f"node_noise_b{band}_{index}"), measured)
+                         for index in range(len(sensitivity))])
+        white, flicker = fits[:, 0], fits[:, 1]
+        noise.append(RingNoise(band=band, f_hz=float(measured),
+                               isf_rms=math.sqrt(cycle_mean(phase, sensitivity ** 2)),
+                               isf_dc=cycle_mean(phase, sensitivity),
+                               white=cycle_mean(phase, sensitivity ** 2 * white),
+                               flicker=cycle_mean(phase, sensitivity * np.sqrt(flicker)) ** 2, measured=True))
+    return noise
+
+
+# PUMP AND DAC NOISE
+
+def current_noise_deck(bench, vcp, side, name):
+    """One pump branch on, or one unary DAC cell; vcp held through a sense source, read by a noiseless CCVS."""
+    up, down, sink = side == "up", side == "dn", 1 if side == "dac" else 0
+    return f"""
+vcp hold vss {vcp:.5f} ac 1
+vsense hold vcp 0
+hsense sense vss vsense 1
+{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+{bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
+                mdac4='vss', up='vdd' if up else 'vss', upb='vss' if up else 'vdd', dn='vdd' if down else 'vss',
+                dnb='vss' if down else 'vdd', src=(0, 'vdd'), snk=(sink, 'vdd'), iref_cp='iref_cp', ib_amp='ib_amp')}
+.control
+noise v(sense) vcp dec 5 1e3 1e10
+setplot noise1
+wrdata {name}.dat onoise_spectrum
+.endc
+"""
+
+
+def output_noise(bench, vcp):
+    """Spectra of the pump's two branches and of one DAC LSB, each while on."""
+    names = {"up": "pump_up_noise", "dn": "pump_dn_noise", "dac": "dac_noise"}
+    bench.parallel([(name, current_noise_deck(bench, vcp, side, name)) for side, name in names.items()])
+    return {side: spectrum(bench, name) for side, name in names.items()}
+
+
+# ALL
+
+def measure(corner=None, folder=None, progress=print):
+    bench = Bench(corner, folder)
+    started = time.process_time()
+    params = CornerParams(corner=bench.corner, vdd=bench.vdd, temp=bench.temp)
+    middle = bench.vdd / 2
+
+    params.vctrl_points, params.ring_hz = ring_table(bench)
+    params.ring_measured_bands = list(SWEPT_BANDS)
+    progress(f"ring table: bands {SWEPT_BANDS} at {len(params.vctrl_points)} vctrl points, "
+             f"{params.ring_hz.min() / 1e6:.0f} to {params.ring_hz.max() / 1e6:.0f} MHz")
+
+    code = pump_code(bench)
+    texts = bench.parallel([("pump_up", pump_deck(bench, middle, code, True)),
+                            ("pump_dn", pump_deck(bench, middle, code, False))])
+    up, down = printed(texts[0], "pump_a"), -printed(texts[1], "pump_a")
+    if up <= 0 or down <= 0:
+        raise BlockError(f"the pump gives {up * 1e6:.3g} uA with UP and {-down * 1e6:.3g} uA with DN")
+    params.icp_unit_up, params.icp_unit_dn = up / code, down / code
+
+    params.dac_gain_up, params.dac_gain_dn, params.trim_step = dac_gains(bench, middle, up, down, code)
+    progress(f"pump {up * 1e6:.2f} and {down * 1e6:.2f} uA at code {code}, DAC gain {params.dac_gain_up:.4f} "
+             f"sinks and {params.dac_gain_dn:.4f} sources, trim step {params.trim_step:.5f}")
+
+    for name, value in filter_values(bench).items():
+        setattr(params, name, float(value))
+    params.taps = ladder(bench)
+    params.leak_a = printed(bench.parallel([("leak", leak_deck(bench, middle))])[0], "leak_a")
+    progress(f"filter R1 {params.r1:.4g} C1 {params.c1:.4g} C2 {params.c2:.4g} R3 {params.r3:.4g} C3 {params.c3:.4g}, "
+             f"taps {params.taps[0]:.4f} to {params.taps[-1]:.4f} V, leakage {params.leak_a:.3g} A")
+
+    ring_body(bench)
+    targets = []
+    for f_out in (960e6, 500e6):
+        band = params.best_band(f_out)
+        targets.append((band, params.vctrl_for(band, f_out) if np.all(np.diff(params.ring_hz[band]) > 0) else middle,
+                        f_out))
+    params.ring_noise = ring_noise(bench, targets)
+    currents = output_noise(bench, middle)
+    params.noise_f = currents["up"][0]
+    params.pump_in2 = currents["up"][1] + currents["dn"][1]
+    params.dac_in2 = currents["dac"][1] / DAC_CODE
+    at_1mhz = np.interp(1e6, params.noise_f, params.pump_in2)
+    progress(f"ring noise at bands {[item.band for item in params.ring_noise]}, pump {at_1mhz:.3g} A^2/Hz at 1 MHz "
+             f"both branches")
+    params.source = {
+        "measured": "ring table, pump currents, DAC gains and trim step, filter values with the ring's input, tap "
+                    "ladder, leakage, ring impulse sensitivity, node, pump and DAC current noise",
+        "assumed": "ideal reference; three equal ring stages; PFD reset width",
+    }
+    bench.cpu_s += time.process_time() - started
+    return params, bench
