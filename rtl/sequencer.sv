@@ -119,7 +119,7 @@ module sequencer (
     assign restart = go || divide_written;
     assign leave = !enable;
     assign running = state == PRECHARGE || state == BAND_SEARCH || state == GAIN
-                  || state == CLOSE || state == CLOSED;
+                  || state == CLOSE || state == CLOSED || state == WAKE;
     assign held = state == TAP_SEARCH || state == STANDBY;
     assign count_abort = leave || (restart && running) || (research && state == CLOSED)
                       || (standby && state == CLOSED);
