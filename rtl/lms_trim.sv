@@ -104,8 +104,10 @@ module lms_trim (
 
     // INTEGRATORS
     // A positive code sinks against UP charge. A weak DAC leaves charge of the sign
-    // of s, so residue equal to sign(s) strengthens the cells of that polarity; the
-    // factor sign(|s| - 0.29) takes out a charge that is constant within a polarity.
+    // of s, so residue equal to sign(s) strengthens the cells of that polarity. The
+    // factor sign(|s| - median) takes out a charge that is constant within a polarity.
+    // Every update counts towards the time a trim has spent at an end, whichever
+    // polarity it moved.
     always_ff @(posedge div) begin
         if (!rst_n) begin
             integrator_up <= {seed_up, 6'd32};
@@ -119,13 +121,10 @@ module lms_trim (
             end_count_up <= '0;
             end_count_dn <= '0;
         end else if (pending_valid && run) begin
-            if (pending_sink) begin
-                integrator_up <= update(integrator_up, increase, step);
-                end_count_up <= tally(end_count_up, at_end(integrator_up));
-            end else begin
-                integrator_dn <= update(integrator_dn, increase, step);
-                end_count_dn <= tally(end_count_dn, at_end(integrator_dn));
-            end
+            if (pending_sink) integrator_up <= update(integrator_up, increase, step);
+            else              integrator_dn <= update(integrator_dn, increase, step);
+            end_count_up <= tally(end_count_up, at_end(integrator_up));
+            end_count_dn <= tally(end_count_dn, at_end(integrator_dn));
             if (end_count_up == END_LIMIT || end_count_dn == END_LIMIT) cal_fail <= 1'b1;
         end
     end

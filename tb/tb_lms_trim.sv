@@ -89,7 +89,7 @@ module tb_lms_trim;
     endtask
 
     initial begin
-        int sample_count, gap, gap_low, gap_high, last;
+        int sample_count, gap, gap_low, gap_high, last, cycles;
         bit sample_while_chosen;
 
         repeat (2) @(posedge div);
@@ -181,15 +181,15 @@ module tb_lms_trim;
         noise = 0.1;
         step_shift = 4'd5;
         restart();
-        run(250000);
-        $display("sinks 40 %% weak: trim_up %0d, cal_fail %b", trim_up, cal_fail);
+        for (cycles = 0; cycles < 250000 && !cal_fail; cycles++) @(posedge div);
+        $display("sinks 40 %% weak: trim_up %0d, cal_fail %b after %0d cycles", trim_up, cal_fail, cycles);
         check(trim_up == 6'd63 && cal_fail, "sinks out of reach set cal_fail");
         gain_up = 1.0;
         gain_dn = 1.6;
         restart();
         check(!cal_fail, "cal_fail clears on restart of the divider domain");
-        run(250000);
-        $display("sources 60 %% strong: trim_dn %0d, cal_fail %b", trim_dn, cal_fail);
+        for (cycles = 0; cycles < 250000 && !cal_fail; cycles++) @(posedge div);
+        $display("sources 60 %% strong: trim_dn %0d, cal_fail %b after %0d cycles", trim_dn, cal_fail, cycles);
         check(trim_dn == 6'd0 && cal_fail, "sources out of reach set cal_fail");
 
         finish_report();

@@ -39,4 +39,4 @@ The same holds at fractions where |s| takes only a few values. At a fraction of 
 
 ## End count
 
-A trim held at 0 or 63 for 1024 updates sets `cal_fail`. We first restarted the count whenever the trim left the end. With sinks 40 % weak the trim stepped between 62 and 63 and `cal_fail` never set in 250,000 cycles. The count now rises on an update at the end and falls on an update away from it, and the same case sets `cal_fail`, as does sources 60 % strong at trim 0.
+A trim held at 0 or 63 for 1024 updates sets `cal_fail`. We first counted only the updates of the trim's own polarity and restarted the count whenever the trim left the end. With sinks 40 % weak the trim stepped between 62 and 63 and `cal_fail` never set in 250,000 cycles. Each trim's count now rises on every update, of either polarity, while the trim is at an end, and falls on every update while it is not. With a residue noise of 0.1 I_CP·T_VCO and a step of 2^5, `cal_fail` set after 121,709 cycles for sinks 40 % weak and after 133,383 cycles for sources 60 % strong (`tb_lms_trim`, RTL in Icarus). 1024 updates take at least 32,768 reference cycles, so a bench must allow for that.
