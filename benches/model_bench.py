@@ -96,14 +96,11 @@ def main():
     report("jitter_ps", max(jitters))
 
     # SPECTRA AGAINST THE CLOSED FORMS
-    f, model, closed = spectra.mismatch_spectra(params)
-    error, where = spectra.largest_error_db(f, model, closed)
-    report("mismatch_psd_error_db", abs(error), 3)
-    report("mismatch_psd_error_at_mhz", where / 1e6, 3)
-    f, model, closed = spectra.requant_spectra(params)
-    error, where = spectra.largest_error_db(f, model, closed)
-    report("requant_psd_error_db", abs(error), 3)
-    report("requant_psd_error_at_mhz", where / 1e6, 3)
+    for name, spectrum in (("mismatch", spectra.mismatch_spectra), ("requant", spectra.requant_spectra)):
+        error, where, spread = spectra.ensemble_error_db(*spectrum(params))
+        report(f"{name}_psd_error_db", abs(error), 3)
+        report(f"{name}_psd_error_at_mhz", where / 1e6, 3)
+        report(f"{name}_psd_spread_db", spread, 3)
     report("frac_spur_dbc", spectra.frac_spur(params), 4)
 
     # SEQUENCES IN THE RTL

@@ -14,7 +14,8 @@ SEGMENT = 4096           # reference cycles a Welch segment
 CYCLES = 131072          # reference cycles of a spectrum run
 SETTLE = 1024            # reference cycles dropped at the start of a run
 BETA = 0.05              # cancellation gain error of the mismatch comparison
-BAND = (200e3, 20e6)     # comparison band
+BAND = (500e3, 20e6)     # comparison band, see the note on the mismatch band
+FRACTIONS = (13107, 12452, 11796, 11141)   # 0.20, 0.19, 0.18, 0.17 below the top ratio of 19.2
 SPUR_FRACTION = 1024     # 1/64: spurs at multiples of 781 kHz, inside the loop's bandwidth
 SPUR_INTEGER = 19
 EXCESS_LSB = 2.0 ** -18
@@ -96,19 +97,34 @@ def with_gains(params, up, down):
     return changed
 
 
-def mismatch_spectra(params, n_int=19, fraction=round(0.2 * 65536), beta=BETA, cycles=CYCLES):
+def mismatch_spectra(params, n_int=19, fractions=FRACTIONS, beta=BETA, cycles=CYCLES // 4):
     """Output phase of the time-domain model with a DAC gain of 1 - beta, less that with a gain of 1.
 
     Both runs see the same modulator sequence, so the difference is the gain error's part alone, which equation
-    (3) gives.
+    (3) gives. Each fraction gives an independent sequence, and the densities are averaged over them.
     """
-    operating = Operating(params, n_int, fraction)
-    exact = output_phase(with_gains(params, 1.0, 1.0), operating, cycles)
-    short = output_phase(with_gains(params, 1 - beta, 1 - beta), operating, cycles)
-    f, model = welch(short - exact, params.f_ref)
-    closed = 0.5 * residue_density(np.maximum(f, 1.0), params.f_ref, operating.loop.closed_loop(np.maximum(f, 1.0)),
-                                   beta)
-    return f, model, closed
+    models, closed_forms = [], []
+    for fraction in fractions:
+        operating = Operating(params, n_int, fraction)
+        exact = output_phase(with_gains(params, 1.0, 1.0), operating, cycles)
+        short = output_phase(with_gains(params, 1 - beta, 1 - beta), operating, cycles)
+        f, model = welch(short - exact, params.f_ref)
+        f_safe = np.maximum(f, 1.0)
+        models.append(model)
+        closed_forms.append(0.5 * residue_density(f_safe, params.f_ref, operating.loop.closed_loop(f_safe), beta))
+    return f, np.array(models), np.array(closed_forms)
+
+
+def ensemble_error_db(f, models, closed_forms, low=BAND[0], high=BAND[1]):
+    """Largest error of the ensemble's mean density, its frequency, and the spread of that mean: the standard
+    deviation of the members' band errors over the root of their number, largest over the bands."""
+    error, where = largest_error_db(f, models.mean(axis=0), closed_forms.mean(axis=0), low, high)
+    members = []
+    for model, closed in zip(models, closed_forms):
+        centres, model_bands = bands(f, model, low, high)
+        members.append(10 * np.log10(model_bands / bands(f, closed, low, high)[1]))
+    spread = np.std(np.array(members), axis=0, ddof=1) / math.sqrt(len(members))
+    return error, where, float(spread.max())
 
 
 def requant_sequence(n_int, fraction, cycles=CYCLES):
@@ -125,18 +141,21 @@ def requant_sequence(n_int, fraction, cycles=CYCLES):
     return np.array(error[SETTLE:])
 
 
-def requant_spectra(params, n_int=19, fraction=round(0.2 * 65536), cycles=CYCLES):
-    """The requantization error of the bit-exact sequence as output phase through the loop's transfer.
+def requant_spectra(params, n_int=19, fractions=FRACTIONS, cycles=CYCLES):
+    """The requantization error of the bit-exact sequences as output phase through the loop's transfer.
 
     The error charge (s - c/32) I_CP T_VCO enters where the pump's does, so the output phase is
     2 pi (s - c/32) A_phi; equation (6) with the exponent 2*3 gives the same.
     """
-    operating = Operating(params, n_int, fraction)
-    f, density = welch(2 * np.pi * requant_sequence(n_int, fraction, cycles), params.f_ref)
-    f_safe = np.maximum(f, 1.0)
-    transfer = np.abs(operating.loop.closed_loop(f_safe)) ** 2
-    closed = 0.5 * requant_density(f_safe, params.f_ref, 1.0) * transfer
-    return f, density * transfer, closed
+    models, closed_forms = [], []
+    for fraction in fractions:
+        operating = Operating(params, n_int, fraction)
+        f, density = welch(2 * np.pi * requant_sequence(n_int, fraction, cycles), params.f_ref)
+        f_safe = np.maximum(f, 1.0)
+        transfer = np.abs(operating.loop.closed_loop(f_safe)) ** 2
+        models.append(density * transfer)
+        closed_forms.append(0.5 * requant_density(f_safe, params.f_ref, 1.0) * transfer)
+    return f, np.array(models), np.array(closed_forms)
 
 
 # FRACTIONAL SPUR

@@ -115,3 +115,21 @@ def test_requantization_error_stays_within_its_lsb_range():
     error = spectra.requant_sequence(19, round(0.2 * 65536), cycles=8192)
     assert np.abs(error).max() < 4 / 32
     assert np.std(error) > 0.1 / 32
+
+
+# ENSEMBLE
+
+def test_ensemble_of_equal_members_has_no_spread():
+    f = np.linspace(0, RATE / 2, 4097)
+    closed = np.full((4, len(f)), 1e-10)
+    error, _, spread = spectra.ensemble_error_db(f, 2 * closed, closed, LOW, HIGH)
+    assert error == pytest.approx(10 * math.log10(2), abs=1e-9) and spread == pytest.approx(0, abs=1e-12)
+
+
+def test_ensemble_spread_of_members_one_db_apart():
+    f = np.linspace(0, RATE / 2, 4097)
+    closed = np.full((2, len(f)), 1e-10)
+    models = closed * np.array([[10 ** 0.05], [10 ** -0.05]])
+    _, _, spread = spectra.ensemble_error_db(f, models, closed, LOW, HIGH)
+    # two members at +0.5 and -0.5 dB: standard deviation 0.707 dB, over the root of two
+    assert spread == pytest.approx(0.5, abs=1e-9)
