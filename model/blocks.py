@@ -36,6 +36,7 @@ KICK_CHARGE = 1e-15
 KICK_SPACING = 8         # ring periods between kicks
 KICK_LEAD = 24           # ring periods before the first
 GOLDEN = (math.sqrt(5) - 1) / 2
+MAX_GAP = 0.2            # of a cycle, between the phases of neighbouring kicks
 NOISE_POINTS = 5         # bias points of the pinned-node .noise over the swing
 
 
@@ -462,7 +463,7 @@ def cycle_mean(phase, values):
     phase = np.concatenate([phase, [phase[0] + 1.0]])
     values = np.concatenate([values, [values[0]]])
     widths = np.diff(phase)
-    if np.any(widths > 0.25):
+    if np.any(widths > MAX_GAP):
         raise BlockError(f"the kicks leave a gap of {widths.max():.2f} of a cycle")
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * widths))
 
@@ -535,12 +536,29 @@ def white_and_flicker(f, density, f_ring):
     return white, float(max(0.0, np.median((density[low] - white) * f[low])))
 
 
+def largest_gap(phase):
+    ordered = np.sort(np.asarray(phase))
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
+
+
 def ring_noise(bench, targets):
-    jobs = []
-    for band, vctrl, f_hz in targets:
-        jobs.append((f"kick_b{band}", kick_deck(bench, band, vctrl, 1 / f_hz, f"kick_b{band}")))
-    bench.parallel(jobs)
-    responses = [kick_response(bench, f"kick_b{band}", 1 / f_hz, bench.vdd) for band, vctrl, f_hz in targets]
+    """The kicks are timed from the table's frequency. Where the ring runs off it far enough that the kicks
+    bunch in one part of the cycle, the transient is run again timed from the frequency it measured."""
+    names = [f"kick_b{band}" for band, _, _ in targets]
+    bench.parallel([(name, kick_deck(bench, band, vctrl, 1 / f_hz, name))
+                    for name, (band, vctrl, f_hz) in zip(names, targets)])
+    responses = [kick_response(bench, name, 1 / f_hz, bench.vdd) for name, (_, _, f_hz) in zip(names, targets)]
+    again = [index for index, response in enumerate(responses) if largest_gap(response[1]) > MAX_GAP]
+    if again:
+        jobs = []
+        for index in again:
+            band, vctrl, _ = targets[index]
+            targets[index] = (band, vctrl, responses[index][4])
+            names[index] = f"kick_b{band}_again"
+            jobs.append((names[index], kick_deck(bench, band, vctrl, 1 / targets[index][2], names[index])))
+        bench.parallel(jobs)
+        for index in again:
+            responses[index] = kick_response(bench, names[index], 1 / targets[index][2], bench.vdd)
 
     jobs = []
     for (band, vctrl, f_hz), (sensitivity, _, output, stage_input, _) in zip(targets, responses):
