@@ -319,10 +319,12 @@ def filter_values(bench):
     """
     bench.parallel([("filter_ac", filter_deck(bench))])
     data = bench.table("filter_ac")
-    f = data[:, 0]
-    current = data[:, 1] + 1j * data[:, 2]
-    vctrl = data[:, 3] + 1j * data[:, 4]
-    node = data[:, 5] + 1j * data[:, 6]
+    return filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4],
+                      data[:, 5] + 1j * data[:, 6])
+
+
+def filter_fit(f, current, vctrl, node):
+    """R1, C1, C2, R3, C3 from the current into vcp at 1 V and the voltages of vctrl and the R1-C1 node."""
     s = 2j * np.pi * f
     columns = np.stack([s, 1 - node, 1 - vctrl], axis=1)
     matrix = np.concatenate([columns.real, columns.imag])
@@ -334,7 +336,7 @@ def filter_values(bench):
     values = dict(r1=r1, c1=tau1 / r1, c2=c2, r3=r3, c3=tau3 / r3)
     if not all(value > 0 and math.isfinite(value) for value in values.values()):
         raise BlockError(f"the filter's values do not come out positive: {values}")
-    return values
+    return {name: float(value) for name, value in values.items()}
 
 
 def ladder_deck(bench, codes):
@@ -430,30 +432,39 @@ def kick_response(bench, name, period, vdd):
     """Phase shift per charge of each kick (rad/C), the kick's phase in the cycle of n1 (0 at its rising
     crossing), and the stage's output and input voltages at the kick.
 
-    The ring's period still drifts slowly after start-up, so each shift is the step between two lines of one
-    common slope, fitted to the settled edges before the kick and to those from three periods after it.
+    Each shift is read from the settled edges before the kick and those from three periods after it.
     """
     data = bench.table(name)
     edges = crossings(data[:, 0], data[:, 1], vdd / 2)
     kicks, _ = kick_times(period)
-    sensitivity, phase, output, stage_input = [], [], [], []
+    steps, phase, measured = kick_steps(edges, kicks, period, name)
+    output = np.interp(kicks, data[:, 0], data[:, 1])
+    stage_input = np.interp(kicks, data[:, 0], data[:, 2])
+    return -2 * np.pi * steps * measured / KICK_CHARGE, phase, output, stage_input, measured
+
+
+def kick_steps(edges, kicks, period, name="kicks"):
+    """Time step of the edges at each kick (positive when they come later), the kick's phase after the last
+    edge before it, and the ring's frequency.
+
+    The period still drifts after start-up, so the edges on both sides share one slope and one curvature, and
+    the kick only moves their offset.
+    """
+    steps, phase = [], []
     for index, t0 in enumerate(kicks):
         after_end = kicks[index + 1] if index + 1 < len(kicks) else t0 + KICK_SPACING * period
         previous = edges[edges <= t0]
-        if len(previous) == 0:
-            raise BlockError(f"{name}: no ring edge before the kick at {t0:.4g} s")
         before = np.nonzero((edges > t0 - (KICK_SPACING - 3) * period) & (edges < t0 - 0.2 * period))[0]
         after = np.nonzero((edges > t0 + 3 * period) & (edges < after_end - 0.2 * period))[0]
-        if len(before) < 2 or len(after) < 2:
+        if len(previous) == 0 or len(before) < 2 or len(after) < 2:
             raise BlockError(f"{name}: too few ring edges around the kick at {t0:.4g} s")
         rows = np.concatenate([before, after])
-        columns = np.stack([rows.astype(float), (rows >= after[0]).astype(float), np.ones(len(rows))], axis=1)
-        (slope, step, _), *_ = np.linalg.lstsq(columns, edges[rows], rcond=None)
-        sensitivity.append(-2 * np.pi * step / slope / KICK_CHARGE)
+        cycles = (rows - before[-1]).astype(float)
+        columns = np.stack([cycles, cycles ** 2, (rows >= after[0]).astype(float), np.ones(len(rows))], axis=1)
+        (slope, curve, step, _), *_ = np.linalg.lstsq(columns, edges[rows], rcond=None)
+        steps.append(step)
         phase.append(((t0 - previous[-1]) / slope) % 1.0)
-        output.append(np.interp(t0, data[:, 0], data[:, 1]))
-        stage_input.append(np.interp(t0, data[:, 0], data[:, 2]))
-    return np.array(sensitivity), np.array(phase), np.array(output), np.array(stage_input), 1 / slope
+    return np.array(steps), np.array(phase), 1 / slope
 
 
 def cycle_mean(phase, values):
