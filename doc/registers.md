@@ -37,6 +37,14 @@ The DIVIDE ratio N = integer + fraction/65536 must lie in 10.0 to 19 + 13107/655
 
 An overspeed limit of 800 corresponds to 1.25 GHz. It must sit above the fastest ring frequency reached in acquisition at the highest ratio and below the speed at which the divider drops cycles.
 
+## Operation
+
+Setting CTRL.enable starts the bias, precharges the filter, searches the band, measures the ring's gain and closes the loop. With band_manual set the search is skipped and BAND's value is used, but the gain is still measured. A DIVIDE write or `go` while the logic runs starts again from precharge.
+
+Standby is entered from the closed loop. The logic first opens the loop and searches the tap whose ladder voltage gives the locked frequency, then stops the ring, the pump and the divider and holds the filter at that tap. Band, pump codes and trims are kept. Clearing standby restarts the ring and closes the loop again without a search, unless DIVIDE or `go` was written in standby, in which case a full search follows.
+
+Lock is declared when the running difference of reference and divider edge counts stays within ±1 for LOCK.window cycles. A difference of 2 or more is a slip, which clears `locked` and sets `lock_lost` if lock was declared. A second slip in the same direction within 1024 reference cycles starts a new search, as does a ring count above LOCK.overspeed in closed loop.
+
 ## Sequencer states
 
 | STATUS[11:8] | State | Outputs |
