@@ -60,8 +60,11 @@ class Bench:
         if os.environ.get("SIGNOFF_DIR"):
             self.temp = float(os.environ["SIGNOFF_TEMP"])
             spiceinit = self.folder / ".spiceinit"
-            if not spiceinit.is_file() or "num_threads=1" not in spiceinit.read_text():
+            if not spiceinit.is_file():
                 setup.environment = loop_bench.own_spiceinit(self.folder)
+            elif "num_threads=1" not in spiceinit.read_text():
+                with open(spiceinit, "a") as stream:
+                    stream.write("set num_threads=1\n")
         else:
             self.temp = float(loop_bench.corner_from_limits(corner)["temp"])
         self.environment = setup.environment
