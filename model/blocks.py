@@ -664,7 +664,7 @@ def measure(corner=None, folder=None, progress=print):
     currents = output_noise(bench, middle)
     params.noise_f = currents["up"][0]
     params.pump_in2 = currents["up"][1] + currents["dn"][1]
-    params.dac_in2 = currents["dac"][1] / DAC_CODE
+    params.dac_in2 = currents["dac"][1]
     at_1mhz = np.interp(1e6, params.noise_f, params.pump_in2)
     progress(f"ring noise at bands {[item.band for item in params.ring_noise]}, pump {at_1mhz:.3g} A^2/Hz at 1 MHz "
              f"both branches")

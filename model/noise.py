@@ -21,6 +21,7 @@ REQUANT_LSB = 1 / 32     # of a ring period
 GAIN_ERROR = 0.05        # cancellation gain error left after the trim
 EXCESS_LSB = 2.0 ** -18  # the modulator's excess in ring periods
 SEQUENCE = 4096
+UNARY_LSB = 8
 
 
 # INTEGRATION
@@ -109,10 +110,12 @@ def pulsed_current(f, grid, density, duty):
     return duty ** 2 * slow + duty * density[-1]
 
 
-def dac_current(f, grid, lsb_density, duty, mean_code):
-    """The DAC's cells share their bias, so their slow noise adds in amplitude and their fast floor in power."""
-    slow = np.exp(np.interp(np.log(f), np.log(grid), np.log(lsb_density)))
-    return (duty * mean_code) ** 2 * slow + duty * mean_code * lsb_density[-1]
+def dac_current(f, grid, cell_density, duty, mean_code):
+    """The DAC's cells share their bias, so their slow noise adds in amplitude; their fast floor adds in power.
+    cell_density is that of one unary cell of UNARY_LSB."""
+    cells = mean_code / UNARY_LSB
+    slow = np.exp(np.interp(np.log(f), np.log(grid), np.log(cell_density)))
+    return (duty * cells) ** 2 * slow + duty * cells * cell_density[-1]
 
 
 def budget(params, f_out, fraction=0.2, cancel_gain_error=None):

@@ -67,7 +67,7 @@ class CornerParams:
     ring_noise: list = field(default_factory=list)    # RingNoise by band
     noise_f: np.ndarray = None                # frequencies of the current noise spectra below
     pump_in2: np.ndarray = None               # UP and DN branches together, while on (A^2/Hz, one-sided)
-    dac_in2: np.ndarray = None                # one LSB of the DAC while on (A^2/Hz)
+    dac_in2: np.ndarray = None                # one unary cell of the DAC (8 LSB) while on (A^2/Hz)
     pump_on_s: float = 300e-12                # reset pulse of the PFD, both branches on
     source: dict = field(default_factory=dict)   # what was measured and what was assumed
 
@@ -123,7 +123,7 @@ class CornerParams:
                  for band in (5, 58)]
         return cls(corner=corner, vdd=vdd, temp=temp, vctrl_points=points, ring_hz=ring, leak_a=-1e-9,
                    ring_noise=noise, noise_f=np.logspace(3, 10, 36), pump_in2=np.full(36, 2e-23),
-                   dac_in2=np.full(36, 2e-25), source={"all": "plan"})
+                   dac_in2=np.full(36, 1.6e-24), source={"all": "plan"})
 
     # JSON
 

@@ -98,3 +98,14 @@ def test_ring_noise_goes_through_the_high_pass():
     free = noise.ring_density(plan, 960e6, f)
     assert densities["ring"][0] < 0.01 * free[0]
     assert densities["ring"][-1] == pytest.approx(free[-1], rel=0.1)
+
+
+def test_dac_slow_noise_adds_in_amplitude_and_fast_in_power():
+    grid = np.logspace(3, 10, 36)
+    slow_only = np.where(grid < 1e9, 1e-20, 0.0) + 1e-30
+    fast_only = np.full_like(grid, 1e-22)
+    f = np.array([1e5])
+    one = noise.dac_current(f, grid, slow_only, 0.1, 8)
+    assert noise.dac_current(f, grid, slow_only, 0.1, 16) == pytest.approx(4 * one, rel=1e-6)
+    one = noise.dac_current(f, grid, fast_only, 0.1, 8) - 0.01 * 1e-22
+    assert noise.dac_current(f, grid, fast_only, 0.1, 16) - 0.04 * 1e-22 == pytest.approx(2 * one, rel=1e-6)
