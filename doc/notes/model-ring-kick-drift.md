@@ -11,3 +11,7 @@ The ring's period still drifts for about a hundred periods after `en` (1489.6 ps
 ## Fix
 
 Each kick is now read from its own neighbourhood: one line of a common slope is fitted to the settled edges before the kick and to those from three periods after it, with a separate offset on each side, and the step between the offsets is the kick's phase shift. The kicks are 8 periods apart so that each side has enough edges, and the first comes 24 periods after the start.
+
+## Kicks bunched in one part of the cycle
+
+A second run, against a ring table measured on an earlier netlist, placed its 24 kicks between 0.28 and 0.73 of the cycle only, because the kicks were stepped by a fixed fraction of a period that the ring no longer had. The kicks now fall a golden fraction of a period apart beyond whole periods, each kick's phase is read from the edge before it, and the means over the cycle are trapezoidal in that phase. Where the phases still leave a gap above 0.2 of a cycle, the bench runs the transient again, timed from the period it measured.
