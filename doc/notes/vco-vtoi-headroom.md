@@ -16,3 +16,7 @@ A gate input at VDD/2 - 0.225 V leaves about 0.1 V below the source of a low-Vgs
 - The follower's gm rises with its current, so its slope grows about 10 % across the window. This offsets the compression of the ring, and the fastest band now holds Kvco within a few per cent.
 
 Note that the Kvco per hertz of this cell now depends on the ratio of ib_vco to RS and Vgs rather than on VDD. The loop measures Kvco after each band search, which absorbs the difference.
+
+## Later change
+
+The follower now drives a rppd resistor and is 30 µm by 0.5 µm, and the fixed part comes from the ring's own Vth-over-rppd reference instead of `ib_vco`, so that the ring's frequency follows R·C over temperature (see the note on range at the temperature ends). The follower still needs no tail.
