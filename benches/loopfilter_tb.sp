@@ -13,18 +13,19 @@ loopfilter testbench: R1 and R3, impedance at vcp, tap ladder, precharge settlin
 .option method=trap
 
 * SUPPLY AND CONTROLS
-* pre and the tap bits come from kit buffers, as from the logic.
+* pre and the tap bits come from kit buffers, as from the logic. vstep moves every tap bit at once.
 vdd vdd 0 {supply}
+vstep step 0 pwl(0 0 1 0)
 vpre presrc 0 pwl(0 {supply} 1 {supply})
 xbpre pre presrc vdd 0 sg13g2_buf_1
-vtap0 tapsrc0 0 0
-vtap1 tapsrc1 0 0
-vtap2 tapsrc2 0 0
-vtap3 tapsrc3 0 0
-vtap4 tapsrc4 0 0
-vtap5 tapsrc5 0 0
-vtap6 tapsrc6 0 0
-vtap7 tapsrc7 0 0
+vtap0 tapsrc0 step 0
+vtap1 tapsrc1 step 0
+vtap2 tapsrc2 step 0
+vtap3 tapsrc3 step 0
+vtap4 tapsrc4 step 0
+vtap5 tapsrc5 step 0
+vtap6 tapsrc6 step 0
+vtap7 tapsrc7 step 0
 xbtap0 tap0 tapsrc0 vdd 0 sg13g2_buf_1
 xbtap1 tap1 tapsrc1 vdd 0 sg13g2_buf_1
 xbtap2 tap2 tapsrc2 vdd 0 sg13g2_buf_1
@@ -177,6 +178,25 @@ let settle_down = (thigh - 20e-9) * 1e9
 echo "settle_ns_from_0v_to_tap255 = $&settle_up"
 echo "settle_ns_from_vdd_to_tap0 = $&settle_down"
 
+* TAP 0 TO 255 AND BACK WHILE PRECHARGED
+* This is the step of the gain measurement. The code changes at 20 ns and at 1.52 us.
+foreach bit 0 1 2 3 4 5 6 7
+  alter vtap$bit dc = 0
+end
+alter @vstep[pwl] = [ 0 0 20n 0 20.05n $&vsup 1.52u $&vsup 1.52005u 0 3u 0 ]
+alter @vpre[pwl] = [ 0 $&vsup 1 $&vsup ]
+tran 0.5n 3u 0 1n
+meas tran vtop find v(vctrl) at=1.51u
+meas tran vbottom find v(vctrl) at=2.99u
+let hi = vtop - 0.0025
+let lo = vbottom + 0.0025
+meas tran tup when v(vctrl)=hi cross=last from=20n to=1.51u
+meas tran tdown when v(vctrl)=lo cross=last from=1.52u to=2.99u
+let step_up = (tup - 20e-9) * 1e9
+let step_down = (tdown - 1.52e-6) * 1e9
+echo "settle_ns_tap0_to_tap255 = $&step_up"
+echo "settle_ns_tap255_to_tap0 = $&step_down"
+
 * STANDBY AT 125 C
 * Forced ends with pre low give the leakage out of the filter. Then 1 ms of standby at tap 128, once with pre
 * held high and once with pre falling at 3 us, gives what the leakage does to vctrl. Each run precharges
@@ -193,9 +213,7 @@ foreach mv 375 600 825
   echo "leak_pa_vcp_$mv = $&ileak"
   echo "drift_mv_per_ms_vcp_$mv = $&drift"
 end
-foreach bit 0 1 2 3 4 5 6
-  alter vtap$bit dc = 0
-end
+alter @vstep[pwl] = [ 0 0 1 0 ]
 alter vtap7 dc = $&vsup
 alter @vpre[pwl] = [ 0 $&vsup 1 $&vsup ]
 tran 10n 1.003m 0 1u

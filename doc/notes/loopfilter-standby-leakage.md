@@ -18,4 +18,4 @@ The leakage comes from the PMOS half of the n1 pass gate. With its gate at vdd a
 
 ## Status
 
-This is open. The candidates are a shorter standby in the sequencer, a smaller PMOS that only serves the upper tap with a longer settling allowance, or a series pair whose middle node is held by a guard driven from the tap divider. Each one trades settling time against hold time, and the choice belongs with the standby requirement.
+The tap ladder closed this. Standby now keeps `pre` high, so the ladder holds the filter at the stored tap and the leakage only moves `vctrl` by its product with the ladder's source resistance. With `pre` low, as in closed-loop operation, the pass devices reach the ladder through nodes of their own that are pulled to the rails, and the PMOS pass devices are smaller. The figures are in the note on the tap ladder.

@@ -11,3 +11,7 @@ With all three string resistors built from the same unit segment, the ideal rati
 ## Fix
 
 RB2, the segment that the upper tap adds, is drawn 3.8 um long instead of 3.4 um. At tt the step is now 1.004 of VDD/8. The step still moves with the switch resistance over the corners, so it is measured at each corner and the logic should use the measured step if the spread exceeds the budget.
+
+## Status
+
+The 8-bit tap ladder replaced the two-tap divider. The gain measurement now counts at taps 0 and 255, which are 0.375 VDD apart, and the ladder's span is ratiometric (0.4476 V against 0.4482 V at tt, schematic, `benches/loopfilter_tb.sp`).

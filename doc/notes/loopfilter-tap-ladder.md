@@ -1,0 +1,17 @@
+# Loop filter tap ladder
+
+## Design
+
+The two-tap precharge divider is replaced by an 8-bit ladder across the control window, V(k) = VDD (0.3125 + 0.375 k/256). An R-2R ladder of rppd (2R = 2.25k) is driven from the rails by one CMOS driver a bit, so its output is VDD k/256 behind about 1.15k. Two rppd resistors of 1.2 times that source resistance, one to each rail, give the offset and the scale in one node, and that node has a source resistance of about 0.43k. Each driver sits at vdd only when its tap bit and `pre` are both high, and the two offset resistors are cut with `pre` low, so the ladder draws current only while `pre` is high (0.84 mW at tt). The logic holds `pre` high through standby, so the ladder holds `vctrl` there.
+
+## Lower bits too heavy
+
+With the drivers sized for about 30 Ohm and every R drawn at half a 2R leg, our hand model of the ladder gave a falling step at the half-scale carry once the driver resistance reached 40 Ohm. The driver adds to every leg but not to the series resistors, so each stage passes slightly more than half of what it receives and the lower bits together outweigh the bit above them. We drew the series units 2.3 % longer than the legs, which is half the driver resistance plus a margin. A stage then passes slightly less than half, every carry steps up, and the worst step is the half-scale carry. At tt (schematic, `benches/loopfilter_tb.sp`, all 256 codes) the steps run from 1.71 to 3.19 mV with a mean of 1.76 mV, none falls, and no tap is more than 1.8 mV from V(k).
+
+## Pass gates leaking into the idle ladder
+
+The first schematic with the ladder in place leaked 26 to 45 nA out of C1 at 125 C with `pre` low (tt, vcp held at 0.375 to 0.825 V), which is 450 to 800 mV in 1 ms. With `pre` low every leg sits at vss, so the ladder output is at 0 V and the NMOS half of each pass gate sees the whole of `vcp` or n1 across it with no reverse gate drive. We gave the NMOS and the PMOS pass devices a node each on the ladder side, joined to the ladder output by transmission gates, and pull the NMOS side to vdd and the PMOS side to vss while `pre` is low. Both pass devices then have reverse gate drive.
+
+## PMOS drain junction
+
+After that change the leakage at 125 C was 1.4 to 2.9 nA into the filter, and it did not move when we lowered the PMOS gate from 1.2 to 0.9 V. It is the reverse current of the 30 um PMOS drain junction on n1 towards its n-well at vdd. We cut the PMOS pass devices to 10 um on n1 and 2 um on `vcp`, which brings the leakage to 0.46 to 1.0 nA at tt. The slower PMOS raised the settling from 0 V to tap 255 from 303 to 356 ns, and we won most of it back by lowering every ladder resistor by a quarter (ladder power 0.63 to 0.84 mW). At tt the precharge now settles to within 2.5 mV in 310 ns from 0 V to tap 255 and in 222 ns from vdd to tap 0.
