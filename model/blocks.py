@@ -168,7 +168,10 @@ def ring_table(bench):
     Only SWEPT_BANDS are run. The bank's capacitance is linear in the code, so 1/f is too, and the sweep
     interpolates the other bands in 1/f.
     """
-    import vco as vco_bench
+    try:
+        import vco as vco_bench
+    except ImportError as error:
+        raise BlockError(f"the vco bench's band sweep is missing: {error}") from None
     middle = bench.vdd / 2
     points = np.array([middle + offset for offset in VCTRL_OFFSETS])
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
