@@ -198,9 +198,9 @@ echo "settle_ns_tap0_to_tap255 = $&step_up"
 echo "settle_ns_tap255_to_tap0 = $&step_down"
 
 * STANDBY AT 125 C
-* Forced ends with pre low give the leakage out of the filter. Then 1 ms of standby at tap 128, once with pre
-* held high and once with pre falling at 3 us, gives what the leakage does to vctrl. Each run precharges
-* from the .ic state first, so the 1 ms counts from 3 us.
+* Forced ends with pre low give the leakage into the filter, positive where it raises vctrl. Then 1 ms of
+* standby at tap 128, once with pre held high and once with pre falling at 3 us, gives what the leakage does
+* to vctrl. Each run precharges from the .ic state first, so the 1 ms counts from 3 us.
 option temp=125
 alter vcpforce ac = 0
 foreach mv 375 600 825
@@ -208,10 +208,10 @@ foreach mv 375 600 825
   alter vcpforce dc = $&vw
   alter vctrlforce dc = $&vw
   op
-  let ileak = -(i(vcpforce) + i(vctrlforce)) * 1e12
+  let ileak = (i(vcpforce) + i(vctrlforce)) * 1e12
   let drift = ileak * 1e-12 / (c1n + c2n + c3n) * 1e3 * 1e-3
-  echo "leak_pa_vcp_$mv = $&ileak"
-  echo "drift_mv_per_ms_vcp_$mv = $&drift"
+  echo "leak_pa_into_filter_vcp_$mv = $&ileak"
+  echo "vctrl_drift_mv_per_ms_vcp_$mv = $&drift"
 end
 alter @vstep[pwl] = [ 0 0 1 0 ]
 alter vtap7 dc = $&vsup

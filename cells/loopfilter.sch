@@ -457,12 +457,12 @@ C {devices/lab_pin.sym} 20 2110 0 1 {name=l276 sig_type=std_logic lab=node7}
 C {devices/lab_pin.sym} -20 2080 0 0 {name=l277 sig_type=std_logic lab=prei}
 C {devices/lab_pin.sym} 20 2080 0 1 {name=l278 sig_type=std_logic lab=vss}
 T {ladder to the PMOS side} 30 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 2080 0 0 {name=MPB l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2080 0 0 {name=MPB l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 2050 0 1 {name=l279 sig_type=std_logic lab=passp}
 C {devices/lab_pin.sym} 380 2110 0 1 {name=l280 sig_type=std_logic lab=node7}
 C {devices/lab_pin.sym} 340 2080 0 0 {name=l281 sig_type=std_logic lab=preb}
 C {devices/lab_pin.sym} 380 2080 0 1 {name=l282 sig_type=std_logic lab=vdd}
-T {pairs with MNB} 390 2120 0 0 0.2 0.2 {}
+T {40u: the high taps pass here, its leakage goes to a rail} 390 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 2080 0 0 {name=MPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 2050 0 1 {name=l283 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 740 2110 0 1 {name=l284 sig_type=std_logic lab=passn}
@@ -481,12 +481,12 @@ C {devices/lab_pin.sym} 1460 2110 0 1 {name=l292 sig_type=std_logic lab=passn}
 C {devices/lab_pin.sym} 1420 2080 0 0 {name=l293 sig_type=std_logic lab=prei}
 C {devices/lab_pin.sym} 1460 2080 0 1 {name=l294 sig_type=std_logic lab=vss}
 T {30u: 300 ns settling on C1 at the low taps} 1470 2120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2080 0 0 {name=MP6 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2080 0 0 {name=MP6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2050 0 1 {name=l295 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1820 2110 0 1 {name=l296 sig_type=std_logic lab=passp}
 C {devices/lab_pin.sym} 1780 2080 0 0 {name=l297 sig_type=std_logic lab=preb}
 C {devices/lab_pin.sym} 1820 2080 0 1 {name=l298 sig_type=std_logic lab=vdd}
-T {10u: finishes the high taps; its drain junction is most of the leakage with pre low} 1830 2120 0 0 0.2 0.2 {}
+T {20u: finishes the high taps; its drain junction is most of the leakage with pre low} 1830 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2080 0 0 {name=MN7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 2050 0 1 {name=l299 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2180 2110 0 1 {name=l300 sig_type=std_logic lab=passn}

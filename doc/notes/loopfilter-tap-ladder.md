@@ -14,4 +14,9 @@ The first schematic with the ladder in place leaked 26 to 45 nA out of C1 at 125
 
 ## PMOS drain junction
 
-After that change the leakage at 125 C was 1.4 to 2.9 nA into the filter, and it did not move when we lowered the PMOS gate from 1.2 to 0.9 V. It is the reverse current of the 30 um PMOS drain junction on n1 towards its n-well at vdd. We cut the PMOS pass devices to 10 um on n1 and 2 um on `vcp`, which brings the leakage to 0.46 to 1.0 nA at tt. The slower PMOS raised the settling from 0 V to tap 255 from 303 to 356 ns, and we won most of it back by lowering every ladder resistor by a quarter (ladder power 0.63 to 0.84 mW). At tt the precharge now settles to within 2.5 mV in 310 ns from 0 V to tap 255 and in 222 ns from vdd to tap 0.
+After that change the leakage at 125 C was 1.4 to 2.9 nA into the filter, and it did not move when we lowered the PMOS gate from 1.2 to 0.9 V. It is the reverse current of the 30 um PMOS drain junction on n1 towards its n-well at vdd, so it scales with the PMOS width on n1 and `vcp`. The settling time at the high taps scales the other way, because the NMOS pass device has little gate drive there.
+
+- With 10 um on n1 and 2 um on `vcp` the leakage fell to 0.46 to 1.0 nA at tt, but the precharge from 0 V to tap 255 took 356 ns at tt. Lowering every ladder resistor by a quarter (ladder power 0.63 to 0.84 mW) brought it to 310 ns at tt, but it was still 431 ns at ss_hot.
+- We settled on 20 um on n1 and 2 um on `vcp`, and doubled the PMOS of the transmission gate on the PMOS side, whose leakage goes to a rail. At ss_hot the precharge from 0 V to tap 255 then settles in 334 ns, with 0.69 to 1.6 nA of leakage at 125 C (schematic, quick run of `benches/loopfilter_tb.sp` without the ladder sweep).
+
+The leakage only matters with `pre` low, that is in closed-loop operation, where the pump takes it up as a static offset of a fraction of a picosecond. In standby `pre` stays high and the ladder holds the filter.
