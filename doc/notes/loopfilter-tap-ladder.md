@@ -19,4 +19,21 @@ After that change the leakage at 125 C was 1.4 to 2.9 nA into the filter, and it
 - With 10 um on n1 and 2 um on `vcp` the leakage fell to 0.46 to 1.0 nA at tt, but the precharge from 0 V to tap 255 took 356 ns at tt. Lowering every ladder resistor by a quarter (ladder power 0.63 to 0.84 mW) brought it to 310 ns at tt, but it was still 431 ns at ss_hot.
 - We settled on 20 um on n1 and 2 um on `vcp`, and doubled the PMOS of the transmission gate on the PMOS side, whose leakage goes to a rail. At ss_hot the precharge from 0 V to tap 255 then settles in 334 ns, with 0.69 to 1.6 nA of leakage at 125 C (schematic, quick run of `benches/loopfilter_tb.sp` without the ladder sweep).
 
+## Figures at the three corners
+
+All from `benches/loopfilter_tb.sp` on the schematic. ss_hot and ff_cold are the same deck with that corner's libraries, supply and temperature, and the leakage runs are at 125 C with that corner's MOS models and supply.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Tap 0, 128 and 255 | 0.3743, 0.5997, 0.8220 V | 0.3556, 0.5694, 0.7806 V | 0.3937, 0.6308, 0.8643 V |
+| Step mean, smallest, largest (at 127 to 128) | 1.76, 1.71, 3.19 mV | 1.67, 1.63, 2.66 mV | 1.85, 1.80, 3.62 mV |
+| Falling steps over 256 codes | 0 | 0 | 0 |
+| Largest distance from V(k) | 1.8 mV | 1.6 mV | 1.0 mV |
+| Ladder power with `pre` high | 0.84 mW | 0.68 mW | 1.03 mW |
+| Settling to 2.5 mV, 0 V to tap 255 and vdd to tap 0 | 247 and 211 ns | 334 and 277 ns | 179 and 160 ns |
+| Settling to 2.5 mV, tap 0 to 255 and back | 240 and 187 ns | 326 and 243 ns | 172 and 143 ns |
+| Leakage into the filter with `pre` low, 125 C, `vcp` at 0.825 to 0.375 V | 0.87 to 1.90 nA | 0.69 to 1.62 nA | 1.04 to 2.28 nA |
+| `vctrl` change over 1 ms of standby at tap 128, 125 C, `pre` high | −0.003 mV | −0.0002 mV | +0.008 mV |
+| The same with `pre` low | +24 mV | +20 mV | +30 mV |
+
 The leakage only matters with `pre` low, that is in closed-loop operation, where the pump takes it up as a static offset of a fraction of a picosecond. In standby `pre` stays high and the ladder holds the filter.
