@@ -1,0 +1,187 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import vco  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# the stepped waveform of the cases: 500 MHz, then 1 GHz, then 250 MHz, each band from the ns given
+STEPPED_WINDOWS = [(1e-9, 12e-9), (13e-9, 24e-9), (25e-9, 40e-9)]
+
+
+# FREQUENCY OF EACH BAND
+
+def test_stepped_waveform_gives_each_band():
+    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, STEPPED_WINDOWS)
+    assert found == pytest.approx([500e6, 1000e6, 250e6], rel=1e-6)
+
+
+def test_bands_keep_the_order_of_their_windows():
+    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, STEPPED_WINDOWS[::-1])
+    assert found == pytest.approx([250e6, 1000e6, 500e6], rel=1e-6)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(CASES / "vco_bands_garbled.table", ["clk"])
+
+
+def test_band_with_too_few_edges_fails():
+    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
+    with pytest.raises(measure.MeasureError):
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(25e-9, 33e-9)])
+
+
+def test_window_outside_the_run_fails():
+    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
+    with pytest.raises(measure.MeasureError):
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(50e-9, 60e-9)])
+
+
+def test_schedule_gives_slow_bands_longer_windows():
+    moments, windows = vco.schedule([0, 63])
+    assert moments[0] == vco.START and moments[1] == windows[0][1]
+    assert windows[0][1] - windows[0][0] > 2 * (windows[1][1] - windows[1][0])
+
+
+# BUFFER AND DIVIDER CHECK
+
+def test_delayed_copy_misses_no_edge():
+    clock = np.arange(100) * 0.4e-9
+    assert vco.missed_edges(clock, clock + 0.1e-9, 2e-9, 38e-9) == 0
+
+
+def test_dropped_edges_are_counted():
+    clock = np.arange(100) * 0.4e-9
+    buffered = np.delete(clock + 0.3e-9, [20, 21, 60])
+    assert vco.missed_edges(clock, buffered, 2e-9, 38e-9) == 3
+
+
+def test_copy_at_half_the_rate_misses_half():
+    clock = np.arange(100) * 0.4e-9
+    # 91 edges from 2 to 38 ns, of which the even ones from 6 to 94 are copied
+    assert vco.missed_edges(clock, clock[::2] + 0.1e-9, 2e-9, 38e-9) == 46
+
+
+def test_no_clock_fails():
+    with pytest.raises(measure.MeasureError):
+        vco.missed_edges(np.array([]), np.arange(10) * 1e-9, 0, 10e-9)
+
+
+# OVERLAP
+
+def test_overlap_known_answer_worst_last():
+    # 120/110 - 1 = 9.09 %, 130/125 - 1 = 4.0 %
+    assert vco.overlap_pct([100, 110, 125], [120, 130, 140]) == pytest.approx(4.0)
+
+
+def test_overlap_known_answer_worst_first():
+    # 130/125 - 1 = 4.0 %, 140/135 - 1 = 3.70 %
+    assert vco.overlap_pct([100, 125, 135], [130, 140, 150]) == pytest.approx(100 * (140 / 135 - 1))
+
+
+def test_overlap_gap_is_negative():
+    assert vco.overlap_pct([100, 120], [110, 130]) == pytest.approx(100 * (110 / 120 - 1))
+
+
+def test_overlap_with_low_and_high_swapped_is_told_apart():
+    low, high = [100, 110, 121], [115, 126.5, 139.15]
+    assert vco.overlap_pct(low, high) == pytest.approx(100 * (115 / 110 - 1))
+    assert vco.overlap_pct(high, low) < 0
+
+
+def test_overlap_counts_only_adjacent_codes():
+    # codes 1 and 40 are not neighbours, so their gap does not count
+    low, high = [100, 110, 300, 330], [115, 125, 350, 360]
+    assert vco.overlap_pct(low, high, [0, 1, 40, 41]) == pytest.approx(100 * (115 / 110 - 1))
+
+
+@pytest.mark.parametrize("low, high, codes", [
+    ([100, 110], [120], None),
+    ([100], [120], None),
+    ([100, float("nan")], [120, 130], None),
+    ([100, 0], [120, 130], None),
+    ([100, 110, 120], [120, 130, 140], [0, 5, 9]),
+    ([100, 110, 120], [120, 130, 140], [0, 1]),
+])
+def test_overlap_of_bad_input_fails(low, high, codes):
+    with pytest.raises(measure.MeasureError):
+        vco.overlap_pct(low, high, codes)
+
+
+# KVCO SPREAD
+
+def test_straight_tuning_has_no_spread():
+    points = [0.375, 0.6, 0.825]
+    table = [[500e6, 550e6, 600e6], [900e6, 990e6, 1080e6]]
+    assert vco.kvco_spread_pct(points, table) == pytest.approx(0, abs=1e-9)
+
+
+def test_spread_known_answer():
+    # gains 10 and 20 per volt against a mean of 15: one third off
+    assert vco.kvco_spread_pct([0, 1, 2], [[100, 110, 130]]) == pytest.approx(100 / 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_takes_the_worst_band_in_either_order(order):
+    table = [[100, 110, 130], [100, 104, 108]][::order]
+    assert vco.kvco_spread_pct([0, 1, 2], table) == pytest.approx(100 / 3)
+
+
+def test_spread_of_unequal_steps_uses_the_volts():
+    # 10 MHz over 0.1 V and 20 MHz over 0.2 V is straight
+    assert vco.kvco_spread_pct([0.4, 0.5, 0.7], [[500e6, 510e6, 530e6]]) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("points, table", [
+    ([0, 1], [[100, 110]]),
+    ([0, 2, 1], [[100, 110, 120]]),
+    ([0, 1, 2], [[100, 110]]),
+    ([0, 1, 2], [[100, float("nan"), 120]]),
+    ([0, 1, 2], [[120, 110, 100]]),
+])
+def test_spread_of_bad_input_fails(points, table):
+    with pytest.raises(measure.MeasureError):
+        vco.kvco_spread_pct(points, table)
+
+
+# FILLING THE BANDS
+
+def test_fill_is_linear_in_period():
+    filled = vco.fill_bands([0, 63], [1e9, 0.5e9])
+    assert filled[0] == pytest.approx(1e9) and filled[63] == pytest.approx(0.5e9)
+    assert 1 / filled[21] == pytest.approx(1e-9 + 21 / 63 * 1e-9)
+
+
+def test_fill_keeps_measured_bands():
+    codes = [0, 1, 31, 32, 62, 63]
+    measured = [400e6, 405e6, 700e6, 720e6, 1500e6, 1550e6]
+    assert vco.fill_bands(codes, measured)[codes] == pytest.approx(measured)
+
+
+@pytest.mark.parametrize("codes", [[0, 32], [1, 63], [0, 40, 20, 63]])
+def test_fill_needs_both_ends_in_order(codes):
+    with pytest.raises(measure.MeasureError):
+        vco.fill_bands(codes, np.linspace(400e6, 1500e6, len(codes)))
+
+
+# STEP AND TUNING
+
+def test_step_known_answer_and_only_adjacent_codes():
+    assert vco.step_pct([100, 103, 200, 207], [0, 1, 40, 41]) == pytest.approx(3.5)
+
+
+def test_step_without_adjacent_codes_fails():
+    with pytest.raises(measure.MeasureError):
+        vco.step_pct([100, 200], [0, 40])
+
+
+def test_tuning_known_answer():
+    assert vco.tuning_pct([100, 200], [115, 226]) == pytest.approx(13.0)
