@@ -118,3 +118,58 @@ Second review
      - blocks status
      - While unlocked, the difference is reset and the 64-cycle window restarts whenever it leaves ±1; ``lock_lost`` stays sticky.
      - To come with lock detection: recovery from slips in both directions in the logic bench.
+
+Review of the first loop
+------------------------
+
+The first loop was rerun on a clean clone at its three corners and its ring deck at the temperature ends and passive crossings. The plan was then changed and reviewed once more by reading and closed-form calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - Band 63 reached only 784 MHz at ss, 1.14 V, -40 °C, wcs, and band 0 started at 919 MHz at ff, 1.26 V, 125 °C, bcs. The ring's current came from rhigh in the V-to-I and the bias, so the frequency moved 4.6 times over temperature and passives.
+     - blocks range_low, range_high
+     - Ring current from rppd (a Vgs over rppd for the fixed part, a wide follower over rppd for the tuning part), stronger starving, bank sized from the temperature ends.
+     - The ``vco`` bench at every corner and at -40 and 125 °C (rows range_low, range_high, band_overlap). RANGE_RESULT
+   * - DR14
+     - ``icp`` sat at 6 to 15 for Kvco of 310 to 600 MHz/V, so one step moved the loop gain by up to 17 %.
+     - blocks bandwidth
+     - ``icp`` is 6 bits with 50 uA at code 32, so the highest Kvco lands at 16 or more and the lowest below 63.
+     - ``benches/cpdac_tb.sp`` at codes 16, 32 and 63. The model bench's bandwidth rows with the code that the logic's gain measurement picks.
+   * - DR15
+     - The count and the correction sign of the ten transistor cycles were printed but held by no row.
+     - a miscounting divider would pass
+     - Rows ``lock_count`` and ``lock_correction`` at every corner.
+     - The loop bench at every corner.
+   * - DR16
+     - ``iso`` on every cycle raises the proportional gain by about 1.6 and takes the margin to about 47° at 500 MHz.
+     - blocks bandwidth, phase_margin
+     - ``iso`` on one reference cycle in 32, chosen pseudo-randomly; the LMS updates only on those.
+     - The logic drives ``sample`` one cycle in 32 from a pseudo-random sequence (``tb_lms_trim``). The ``iso`` switches and their effect in the model come with ``chargesense``.
+   * - DR17
+     - Kvco counted at taps VDD/8 apart over 32 cycles was uncertain by ±14 %.
+     - blocks bandwidth
+     - Count at the two ends of the control window (taps 0 and 255 of the ladder) over 64 cycles.
+     - ``tb_gain_divider`` and ``tb_sequencer``. The model bench's bandwidth rows mirror the logic's rule.
+   * - DR18
+     - A 10 mV standby tap could leave 0.6 % of frequency error at the fast corner, more than 2 us of relock.
+     - blocks relock
+     - An 8-bit tap ladder of 1.76 mV steps across the control window, and a binary search of the tap by 128-cycle counts before standby.
+     - ``benches/loopfilter_tb.sp`` (ladder steps), the logic bench's standby case, and the relock row of the model bench at every corner.
+   * - DR19
+     - With the difference reset while unlocked, a loop with the ring 1 % off was declared locked again after every slip.
+     - wrong status, missed recovery
+     - A second slip in the same direction within 1024 reference cycles keeps ``locked`` low and forces a re-search.
+     - ``tb_lock_detect`` and the logic bench's ring_held_off case.
+   * - DR20
+     - The settling run and the transistor run started from different phase errors and neither could be set against the model.
+     - blocks step_agreement
+     - The model runs each run's own preset and first phase error, and the larger RMS difference of the ``vctrl`` trajectories is the figure.
+     - The loop bench's ``step_error_pct`` at every corner.

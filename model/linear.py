@@ -14,7 +14,7 @@ from .params import CornerParams
 # N_COUNT / 50e6 = 2.7*N_COUNT at 1.2 V, and icp = 32 gives G = 32 * delta_count / 19.2 = 4.5*N_COUNT.
 # With a pump unit of 50 uA/32 at the corner this code gives the plan's gain exactly. VDD cancels because the
 # pump unit follows VDD/R.
-N_COUNT = 128
+N_COUNT = 64
 PLAN_ICP = 50e-6
 PLAN_KVCO = 300e6
 PLAN_RATIO = 19.2
@@ -32,12 +32,21 @@ def delta_count(params, band, counts=N_COUNT):
     return cycles[1] - cycles[0]
 
 
+def gain_code(target, ratio, count):
+    """The logic's division, bit for bit: N in units of 2^-16, rounding half up, seven quotient bits, then the clamp."""
+    if count <= 0:
+        return 63
+    quotient = (target * round(ratio * 65536) + count * 32768) // (count * 65536)
+    if quotient >= 128:
+        return 63
+    return int(min(63, max(1, quotient)))
+
+
 def icp_code(params, band, ratio, counts=N_COUNT):
-    target = round(gain_target(1.2, params.f_ref, counts))
     count = delta_count(params, band, counts)
     if count <= 0:
         raise ValueError(f"band {band} does not rise over the window ({count} counts)")
-    return int(min(63, max(1, round(target * ratio / count))))
+    return gain_code(round(gain_target(1.2, params.f_ref, counts)), ratio, count)
 
 
 # FILTER

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.linear import Loop, delta_count, gain_target, icp_code, loop_at  # noqa: E402
+from model.linear import Loop, delta_count, gain_code, gain_target, icp_code, loop_at  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 
 
@@ -72,7 +72,7 @@ def test_sampled_phase_lags_continuous_at_high_offset():
 def test_plan_gain_measurement_picks_code_32():
     params = CornerParams.plan()
     band = params.best_band(960e6)
-    assert gain_target() == pytest.approx(576)
+    assert gain_target() == pytest.approx(288)
     assert icp_code(params, band, 19.2) in (31, 32, 33)
 
 
@@ -98,3 +98,12 @@ def test_flat_band_fails():
     params.ring_hz = np.repeat(params.ring_hz[:, 1:2], 3, axis=1)
     with pytest.raises(ValueError):
         loop_at(params, 960e6)
+
+
+def test_gain_code_rounds_and_clamps_as_the_logic():
+    # 288 * 19.2 / 173 = 31.96 rounds up; 288 * 19.2 / 176 = 31.42 rounds down
+    assert gain_code(288, 19.2, 173) == 32
+    assert gain_code(288, 19.2, 176) == 31
+    assert gain_code(288, 19.2, 0) == 63
+    assert gain_code(288, 19.2, 40) == 63
+    assert gain_code(288, 10.0, 100000) == 1
