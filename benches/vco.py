@@ -316,18 +316,22 @@ def speed_check(setup, fmax):
     return {"check_mhz": measure.mean_frequency(clock, CHECK_START, CHECK_STOP) / 1e6,
             "divider_errors": int(np.count_nonzero(counts != RATIO)), "divider_periods": len(counts),
             "counter_error": abs(counted - expected) if abs(counted - expected) > 1 else 0,
-            "outbuf_missed": missed_edges(clock, buffered, CHECK_START + 1e-9, CHECK_STOP)}
+            "outbuf_missed": missed_edges(clock, buffered, CHECK_START + 1e-9, CHECK_STOP - 2e-9)}
 
 
 def missed_edges(clock, buffered, start, stop):
-    """Clock edges in [start, stop] with no buffered edge after them within one clock period, the buffer's delay being
-    shorter than a period."""
+    """Clock edges in [start, stop] that the buffered copy lacks. The buffer's delay is the median time from a clock
+    edge to the next buffered edge, and each copy is looked for within half a period of that delay."""
     clock, buffered = np.asarray(clock, float), np.asarray(buffered, float)
     inside = clock[(clock >= start) & (clock <= stop)]
     if len(inside) < 2:
         raise measure.MeasureError(f"only {len(inside)} clock edges between {start:.3g} and {stop:.3g} s")
     period = (inside[-1] - inside[0]) / (len(inside) - 1)
-    copied = np.count_nonzero((buffered >= inside[0]) & (buffered < inside[-1] + period))
+    following = np.searchsorted(buffered, inside)
+    if np.all(following >= len(buffered)):
+        return len(inside)
+    delay = float(np.median(buffered[following[following < len(buffered)]] - inside[following < len(buffered)]))
+    copied = np.count_nonzero((buffered >= inside[0] + delay - period / 2) & (buffered < inside[-1] + delay + period / 2))
     return max(0, len(inside) - copied)
 
 
