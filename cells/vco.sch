@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l54 lab=vctrl}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 lab=src1}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 lab=vss}
 T {wide, so Vgs stays low at the bottom of the window} 30 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=30u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l57 lab=src1}
 C {devices/lab_pin.sym} 250 -90 0 0 {name=l58 lab=vss}
 T {sets Kvco near 0.31 f per volt} 280 -80 0 0 0.25 0.25 {}
