@@ -98,9 +98,11 @@ T {sets the fixed current, +170 ppm/K} 1530 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -600 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l49 lab=nref}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l50 lab=vss}
+T {estimated route} 30 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 250 -600 0 0 {name=Cw2 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 250 -630 0 0 {name=l51 lab=og}
 C {devices/lab_pin.sym} 250 -570 0 0 {name=l52 lab=vss}
+T {estimated route} 280 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,6 +118,7 @@ T {sets Kvco near 0.31 f per volt} 280 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 500 -150 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l60 lab=vss}
+T {estimated route} 530 -80 0 0 0.25 0.25 {}
 T {STARVING BIAS} 0 160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPD l=0.5u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l61 lab=vbp0}
@@ -158,6 +161,7 @@ T {line to three stages} 1530 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 580 0 0 {name=Cw6 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l85 lab=vbp0}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l86 lab=vss}
+T {estimated route} 30 620 0 0 0.25 0.25 {}
 T {ENABLE} 0 860 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l87 lab=enb}
@@ -278,12 +282,15 @@ T {fixed load, keeps the top band starved} 30 2100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 250 2060 0 0 {name=Cw7 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 250 2030 0 0 {name=l161 lab=n1}
 C {devices/lab_pin.sym} 250 2090 0 0 {name=l162 lab=vss}
+T {estimated route} 280 2100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 2060 0 0 {name=Cw8 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 500 2030 0 0 {name=l163 lab=n2}
 C {devices/lab_pin.sym} 500 2090 0 0 {name=l164 lab=vss}
+T {estimated route} 530 2100 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 750 2060 0 0 {name=Cw9 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 750 2030 0 0 {name=l165 lab=n3}
 C {devices/lab_pin.sym} 750 2090 0 0 {name=l166 lab=vss}
+T {estimated route} 780 2100 0 0 0.25 0.25 {}
 T {BAND BANK} 0 2340 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2460 0 0 {name=CB03 model=cap_cmim w=1.32u l=1.32u m=3 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2430 0 0 {name=l167 lab=n3}
@@ -454,6 +461,7 @@ T {as MRP2} 780 3880 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 3840 0 0 {name=Cw10 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 3810 0 0 {name=l267 lab=rs}
 C {devices/lab_pin.sym} 1000 3870 0 0 {name=l268 lab=vss}
+T {estimated route} 1030 3880 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 3840 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1250 3810 0 0 {name=l269 lab=vco_out}
 C {devices/lab_pin.sym} 1250 3870 0 0 {name=l270 lab=vss}
