@@ -54,7 +54,7 @@ def main():
                 for vctrl, frequency in zip(volts, frequencies):
                     out.write(f"{corner},{'' if temp is None else f'{temp:g}'},{band},{vctrl:.4f},{frequency / 1e6:.2f}\n")
 
-    figure, axes = plt.subplots(1, len(cases), figsize=(2.2 * len(cases) + 1, 3.4), sharey=True, squeeze=False)
+    figure, axes = plt.subplots(1, len(cases), figsize=(max(5.0, 2.2 * len(cases) + 1), 3.4), sharey=True, squeeze=False)
     for axis, (corner, temp), (volts, table) in zip(axes[0], cases, results):
         for band, frequencies in zip(BANDS, table):
             axis.plot(volts, frequencies / 1e6, "o-", markersize=3, label=f"band {band}")
