@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first ring missed 500 to 960 MHz at the temperature ends. Band 63 at VDD/2 + 0.225 V reached only 784 MHz at ss, 1.14 V, −40 °C, wcs, and band 0 at VDD/2 − 0.225 V started at 919 MHz at ff, 1.26 V, 125 °C, bcs. At the fast corners the top band even fell as the current rose (2480, 1696 and 1326 MHz), because the ring ran faster than its output stage and buffer could follow.
+The first ring missed 500 to 960 MHz at the temperature ends. Band 63 at VDD/2 + 0.225 V reached only 784 MHz at ss, 1.14 V, −40 °C, wcs, and band 0 at VDD/2 − 0.225 V started at 919 MHz at ff, 1.26 V, 125 °C, bcs. At the fast corners the top band even fell as the current rose (2480, 1696 and 1326 MHz), so something between the ring and `clk_out` no longer followed it. We did not trace which stage, because the new ring's top band stays below 2.31 GHz and the output buffer follows 2.58 GHz at that corner (table below).
 
 ## Cause
 
@@ -10,14 +10,14 @@ Both parts of the ring current came from rhigh (−2300 ppm/K). The V-to-I was d
 
 While we moved the current to rppd we found two more faults behind the first one:
 - The ring was hardly starved. At its trip point the starving devices sat in triode (16 mV across the N starving device at tt, 3 mV at ss −40 °C), so the inverters and not the current set the delay. The frequency then followed device speed, and Kvco shrank to 0.13 of f per volt at ff 125 °C.
-- A strongly starved stage switches when its input has moved by about a threshold, so its delay goes as C·Vth/I. With the current set by k·VDD over rppd, the ring still moved by 1.37 beyond the passives between ss −40 °C and ff 125 °C, which is about the ratio of the thresholds.
+- A strongly starved stage switches when its input has moved by about a threshold, so its delay goes as C·Vth/I. With the current set by k·VDD over rppd, the ring still moved by 1.37 beyond the passives and the supply between ss −40 °C and ff 125 °C, which is about the ratio of the thresholds.
 
 ## Fix
 
 - The fixed current is the Vgs of a diode (MVT, 1 µm by 0.13 µm at about 5 µA) over rppd. An amplifier with a P input pair forces it onto RF through MF, so I = Vgs/R and the stage delay C·Vth/I follows R·C.
 - The tuning current comes from a wide follower (M1, 30 µm by 0.5 µm) with rppd to ground. Its Vgs stays near 0.3 V down to the bottom of the window at ss −40 °C, so the follower does not cut off there.
-- rppd moves by only 2.5 % from −40 to 125 °C, so what is left of the temperature drift is 2 to 4 %.
-- The inverters grew to 6 µm and 3 µm and the starving devices shrank to nine fingers, so the current sets the delay. We kept the inverters at 0.13 µm. At 0.26 µm the inverters' own delay set the top band, and the top band at ss −40 °C fell to about 800 MHz while the fast corner still ran above 2 GHz. Flicker noise of the starving devices at 0.5 µm is expected to dominate the ring's phase noise, but no noise was simulated for this note.
+- rppd moves by only 2.5 % from −40 to 125 °C, so what is left of the temperature drift is 1 to 6 %.
+- The inverters grew to 6 µm and 3 µm and the starving devices shrank to nine fingers, so the current sets the delay. We kept the inverters at 0.13 µm. With the earlier sizes and 0.26 µm the top band at ss −40 °C reached only about 800 MHz, against 1.1 to 1.3 GHz at 0.13 µm with everything else the same. We did not try 0.26 µm again with the final sizes. Flicker noise of the starving devices at 0.5 µm is expected to dominate the ring's phase noise, but no noise was simulated for this note.
 - A fixed cmim load of five minimum caps on each node keeps the top band starved, and the bank unit grew to 1.32 µm square so that the range covers the corner spread.
 - The amplifier's tail has a resistor (RTA) beside the `ib_vco` mirror. In the bench's transient operating point at ss −40 °C the beta multiplier stayed in its zero-current state, and without RTA the ring then ran at 35 MHz (see the reference start-up note).
 
@@ -25,7 +25,7 @@ The port list of `vco` is unchanged. `ib_vco` now only biases the amplifier.
 
 ## Results
 
-Every figure below comes from the schematic under its real load (`bias`, the output buffer into 200 fF, the divider's and counter's cells on `vco_out`, `vctrl` through R3 and C3), from `python3 benches/vco.py --corner CORNER --temp T`. Frequencies are taken at `clk_out` at VDD/2 − 0.225 V, VDD/2 and VDD/2 + 0.225 V, on bands 0, 1, 31, 32, 47, 48, 61, 62 and 63. Overlap is high(b)/low(b+1) − 1 over the measured adjacent pairs, and the Kvco spread is the largest departure of a half-window's gain from the band's mean gain.
+Every figure below comes from the schematic under its real load (`bias`, the output buffer into 200 fF, the divider's and counter's cells on `vco_out`, `vctrl` through R3 and C3), from `python3 benches/vco.py --corner CORNER --temp T`. Frequencies are taken at `clk_out` at VDD/2 − 0.225 V, VDD/2 and VDD/2 + 0.225 V, on bands 0, 1, 31, 32, 47, 48, 61, 62 and 63. Overlap is high(b)/low(b+1) − 1 over the measured adjacent pairs, the Kvco spread is the largest departure of a half-window's gain from the band's mean gain, and the Kvco near 960 MHz is the mean gain of the measured band whose middle lies nearest 960 MHz.
 
 | Corner | Temp (°C) | fmin (MHz) | fmax (MHz) | overlap (%) | Kvco spread (%) | top step (%) | least tuning (%) | Kvco near 960 MHz (MHz/V) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic under its real load (`bias`, the out
 | ff, 1.14 V, bcs (crossing) | 125 | 399 | 1979 | 6.0 | 17.2 | 4.5 | 10.4 | 321 | 200 |
 | ff, 1.14 V, typical (crossing) | 125 | 338 | 1862 | 7.3 | 14.5 | 4.8 | 12.2 | 346 | 203 |
 
-The CPU times include an earlier, shorter divider check. The lowest band starts 13 % below 500 MHz at the fastest case and the highest band ends 21 % above 960 MHz at the slowest, and the drift from −40 to 125 °C is now 1 to 5 % at a fixed band and `vctrl`. What is left is process, supply and passives together: the slow and the fast corner differ by about 2.0, of which 1.49 is R·C at wcs against bcs. The ring gain near 960 MHz spans 249 to 395 MHz/V over the six cases, against 310 to 600 MHz/V before.
+The CPU times of the six cases include an earlier, shorter divider check, and the crossings ran without one. The final bench took 314 and 318 s at tt, −40 and 125 °C, under `signoff sim`, with the same figures. The lowest band starts 13 % below 500 MHz at the fastest case and the highest band ends 21 % above 960 MHz at the slowest, and the drift from −40 to 125 °C is now 1 to 6 % at a fixed band and `vctrl`. What is left is process, supply and passives together: the slow and the fast corner differ by about 2.0, of which 1.49 is R·C at wcs against bcs. The ring gain near 960 MHz spans 249 to 395 MHz/V over the six cases, against 310 to 600 MHz/V before.
 
 The divider, the counter and the output buffer were checked on a kit buffer's clock 12 % above each case's top band (`speed_check` of the bench, ratio 11):
 
