@@ -67,9 +67,6 @@ class Setup(loop.Setup):
             if getattr(args, "passives", None):
                 corner.update(res=args.passives, cap=args.passives, hbt=args.passives)
             self.header.write_text(loop.own_header(corner))
-            self.temp = corner["temp"]
-        else:
-            self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
 
 
 # MEASUREMENTS
@@ -348,7 +345,7 @@ def main():
     parser.add_argument("--passives", choices=["typ", "bcs", "wcs"], help="resistor, capacitor and HBT corner by hand")
     parser.add_argument("--dir")
     parser.add_argument("--points", type=int, default=POINTS, help="control voltages across the window")
-    parser.add_argument("--bands", help="band codes to measure, comma-separated, default both sides of every carry")
+    parser.add_argument("--bands", help="band codes to measure, comma-separated, default MEASURED")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--no-speed", action="store_true", help="leave out the divider and counter check")
     args = parser.parse_args()
