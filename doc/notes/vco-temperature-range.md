@@ -38,7 +38,7 @@ Every figure below comes from the schematic under its real load (`bias`, the out
 | ff, 1.14 V, bcs (crossing) | 125 | 399 | 1979 | 6.0 | 17.2 | 4.5 | 10.4 | 321 | 200 |
 | ff, 1.14 V, typical (crossing) | 125 | 338 | 1862 | 7.3 | 14.5 | 4.8 | 12.2 | 346 | 203 |
 
-The CPU times of the six cases include an earlier, shorter divider check, and the crossings ran without one. The final bench took 314 and 318 s at tt, −40 and 125 °C, under `signoff sim`, with the same figures. The lowest band starts 13 % below 500 MHz at the fastest case and the highest band ends 21 % above 960 MHz at the slowest, and the drift from −40 to 125 °C is now 1 to 6 % at a fixed band and `vctrl`. What is left is process, supply and passives together: the slow and the fast corner differ by about 2.0, of which 1.49 is R·C at wcs against bcs. The ring gain near 960 MHz spans 249 to 395 MHz/V over the six cases, against 310 to 600 MHz/V before.
+The CPU times of the six cases include an earlier, shorter divider check, and the crossings ran without one. The final bench gave the same figures under `signoff sim signoff/runtilesynth.toml vco` at tt, ss_hot and ff_cold, and took 263 to 421 s of CPU a case. The lowest band starts 13 % below 500 MHz at the fastest case and the highest band ends 21 % above 960 MHz at the slowest, and the drift from −40 to 125 °C is now 1 to 6 % at a fixed band and `vctrl`. What is left is process, supply and passives together: the slow and the fast corner differ by about 2.0, of which 1.49 is R·C at wcs against bcs. The ring gain near 960 MHz spans 249 to 395 MHz/V over the six cases, against 310 to 600 MHz/V before.
 
 The divider, the counter and the output buffer were checked on a kit buffer's clock 12 % above each case's top band (`speed_check` of the bench, ratio 11):
 
