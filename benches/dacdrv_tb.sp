@@ -15,12 +15,12 @@ dacdrv_tb: code latching, pulse gating and output skew into cpdac
 
 Vsup vdd 0 {vsup}
 
-* LOAD: CPDAC WITH ITS BIAS, ICP=16, TRIM 32
+* LOAD: CPDAC WITH ITS BIAS, ICP=32, TRIM 32
 Xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 Xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 Vvcp vcp 0 {vsup/2}
-Xload vcp vrep 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 vdd 0 vdd
+Xload vcp vrep 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 0 0 0 vdd 0 0 vdd 0 vdd
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdd 0 cpdac
 
 * DEVICE UNDER TEST

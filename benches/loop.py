@@ -20,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import step_agreement  # noqa: E402
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -167,8 +168,11 @@ def bits(value, width, high="vdd"):
 
 
 # RING GAIN AT THE CORNER
+# ten periods after 25 ns of start-up; band 0 runs below 250 MHz at the slow corner, so it gets longer
+RING_STOP = 55e-9
+RING_STOP_SLOWEST = 100e-9
 
-def ring_deck(setup, band, vctrl):
+def ring_deck(setup, band, vctrl, stop=RING_STOP):
     """The ring under its real load: the divider running at the ratio, the output buffer into 200 fF, and the bias."""
     period = 1 / F_TARGET
     return f"""
@@ -187,7 +191,7 @@ cload clk_out vss 200f
 vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
 xdivider vco_out rst {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
-.tran {period / 50:.4g} 55n 0 {period / 50:.4g}
+.tran {period / 50:.4g} {stop:.4g} 0 {period / 50:.4g}
 .control
 run
 * the ring's starving lines take about 20 ns to settle after en
@@ -200,7 +204,8 @@ print ring_hz
 
 
 def ring_frequency(setup, band, vctrl):
-    text = run_spice(setup, f"ring_b{band}_{vctrl * 1000:.0f}mv", ring_deck(setup, band, vctrl))
+    stop = RING_STOP_SLOWEST if band == 0 else RING_STOP
+    text = run_spice(setup, f"ring_b{band}_{vctrl * 1000:.0f}mv", ring_deck(setup, band, vctrl, stop))
     return printed(text, "ring_hz")
 
 
@@ -511,6 +516,48 @@ def read_table(setup, name, columns):
     return measure.read_wrdata(clean, columns)
 
 
+# MODEL AGAINST THE TRANSISTORS
+# The model takes the ring and pump that this bench measured, and the filter and the DAC from the model's own block
+# decks at the same corner, and starts from each run's own preset and first phase error.
+
+COMPARE_STEP = 1e-9
+
+
+def model_params(setup, fit, up, down):
+    from model import blocks
+
+    try:
+        return model_measured(blocks, setup, fit, up, down)
+    except blocks.BlockError as error:
+        raise BenchError(f"model comparison: {error}") from None
+
+
+def model_measured(blocks, setup, fit, up, down):
+    from model.params import BANDS, CornerParams
+
+    bench = blocks.Bench(setup.corner, setup.folder / "blocks")
+    middle = setup.vdd / 2
+    points = middle + np.linspace(-0.2, 0.2, 9)
+    row = np.array([fit.frequency(point) for point in points])
+    params = CornerParams(corner=setup.corner, vdd=setup.vdd, temp=bench.temp, vctrl_points=points,
+                          ring_hz=np.tile(row, (BANDS, 1)))
+    params.icp_unit_up, params.icp_unit_dn = up / ICP_NOMINAL_CODE, down / ICP_NOMINAL_CODE
+    params.dac_gain_up, params.dac_gain_dn, params.trim_step = blocks.dac_gains(bench, middle, up, down, ICP_NOMINAL_CODE)
+    for name, value in blocks.filter_values(bench).items():
+        setattr(params, name, float(value))
+    params.source = {"measured": "ring fit and pump of the loop bench, DAC gains and filter values at the corner",
+                     "assumed": "every band takes the preset band's fit; PFD reset width"}
+    return params
+
+
+def trajectory(name, data, band, icp, vctrl, late):
+    """vctrl from the first reference edge on, on an even grid, with the run's preset."""
+    time = np.arange(T_START, data["time"][-1], COMPARE_STEP)
+    preset = {"band": band, "icp": icp, "trim_up": 32, "trim_dn": 32, "vctrl": vctrl, "n_int": N_INT,
+              "fraction": FRACTION, "first_reference_s": T_START, "late_s": late}
+    return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
+
+
 def timed(setup, name, deck):
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = run_spice(setup, name, deck)
@@ -542,6 +589,7 @@ def main():
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
     text, cpu = timed(setup, "settle", deck)
     data = read_table(setup, "settle", SETTLE_COLUMNS)
+    runs = [trajectory("settle", data, band, icp, vctrl, first / fit.frequency(vctrl) - T_START)]
     print(f"settle_cpu_s = {cpu:.0f}")
     print(f"settle_time_reversals = {reversals(text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
     for name, value in settle_figures(data, setup.vdd, stop).items():
@@ -556,13 +604,22 @@ def main():
     print(f"check_cpu_s = {cpu:.0f}")
     inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time()]
     print(f"check_time_reversals = {reversals(text, inputs)}")
-    for name, value in transistor_figures(data, setup.vdd, stop).items():
+    figures = transistor_figures(data, setup.vdd, stop)
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12))
+
+    # MODEL AGAINST THE TRANSISTORS
+    params = model_params(setup, fit, up, down)
+    worst, each = step_agreement.step_error_pct(params, runs)
+    for name, value in each.items():
+        print(f"step_error_{name}_pct = {value:.4g}")
+    print(f"step_error_pct = {worst:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, step_agreement.AgreementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -139,3 +139,22 @@ def test_correction_sign_looks_through_the_modulation():
     figures = loop.transistor_figures(data, 1.2, stop)
     assert figures["check_ring_lag_mean_ps"] > 0
     assert figures["check_correction_right"] == 1
+
+
+# MODEL COMPARISON INPUT
+
+def test_trajectory_starts_at_the_first_reference_edge_on_an_even_grid():
+    time = np.linspace(0, 400e-9, 4001)
+    data = {"time": time, "vctrl": 0.6 + 1e5 * time}
+    run = loop.trajectory("settle", data, 40, 30, 0.6, 2e-9)
+    assert run.time_s[0] == pytest.approx(loop.T_START)
+    assert np.allclose(np.diff(run.time_s), loop.COMPARE_STEP)
+    # vctrl is interpolated, not shifted: at 200 ns the ramp reads 0.62 V
+    assert run.vctrl[np.argmin(abs(run.time_s - 200e-9))] == pytest.approx(0.62, abs=1e-6)
+    assert run.preset["late_s"] == 2e-9 and run.preset["n_int"] == loop.N_INT
+
+
+def test_trajectory_of_a_run_too_short_fails():
+    time = np.linspace(0, 105e-9, 50)
+    with pytest.raises(loop.step_agreement.AgreementError):
+        loop.trajectory("check", {"time": time, "vctrl": np.full(50, 0.6)}, 40, 30, 0.6, 1e-9)
