@@ -8,11 +8,11 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
-import time
+import resource
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -124,20 +124,27 @@ class Setup:
 
 def run_spice(setup, name, body):
     """Run a deck in the bench folder; any error in its log stops the bench."""
+    return run_timed(setup, name, body)[0]
+
+
+def run_timed(setup, name, body):
+    """run_spice, with the CPU seconds of this ngspice process alone, so that two runs may share the bench."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     deck.write_text(f"* runtilesynth {name} at {setup.corner}\n{setup.includes()}\n{body}\n.end\n")
     environment = os.environ | setup.environment
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=setup.folder, env=environment, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=setup.folder, env=environment, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)
            and not REVERSAL.search(line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % done.returncode])[0]}")
-    return text
+    if process.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck.name}: {(bad or ['exit code %d' % process.returncode])[0]}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 # When ngspice rejects a time step just after the logic scheduled an output, Icarus can't go back and says so.
@@ -558,12 +565,6 @@ def trajectory(name, data, band, icp, vctrl, late):
     return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
 
 
-def timed(setup, name, deck):
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    text = run_spice(setup, name, deck)
-    return text, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -583,28 +584,31 @@ def main():
     print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}\nvctrl_preset = {vctrl:.4f}")
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
 
-    # SETTLING RUN
-    stop = T_START + SETTLE + WINDOW
-    first, deck = settle_deck(setup, fit, icp, vctrl, stop)
+    # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE
+    settle_stop = T_START + SETTLE + WINDOW
+    first, settle = settle_deck(setup, fit, icp, vctrl, settle_stop)
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
-    text, cpu = timed(setup, "settle", deck)
+    check_stop = T_START + args.cycles / F_REF
+    compile_logic(setup, "loop_cosim", not args.no_cancel)
+    with ThreadPoolExecutor(2) as pool:
+        settle_job = pool.submit(run_timed, setup, "settle", settle)
+        check_job = pool.submit(run_timed, setup, "transistors", transistor_deck(setup, band, icp, vctrl, check_stop))
+        settle_text, settle_cpu = settle_job.result()
+        check_text, check_cpu = check_job.result()
+
     data = read_table(setup, "settle", SETTLE_COLUMNS)
     runs = [trajectory("settle", data, band, icp, vctrl, first / fit.frequency(vctrl) - T_START)]
-    print(f"settle_cpu_s = {cpu:.0f}")
-    print(f"settle_time_reversals = {reversals(text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
-    for name, value in settle_figures(data, setup.vdd, stop).items():
+    print(f"settle_cpu_s = {settle_cpu:.0f}")
+    print(f"settle_time_reversals = {reversals(settle_text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
+    for name, value in settle_figures(data, setup.vdd, settle_stop).items():
         # a run that never settles gives no settling time, and says so
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name}_never = 1")
 
-    # TRANSISTOR RUN
-    stop = T_START + args.cycles / F_REF
-    compile_logic(setup, "loop_cosim", not args.no_cancel)
-    text, cpu = timed(setup, "transistors", transistor_deck(setup, band, icp, vctrl, stop))
     data = read_table(setup, "transistors", TRANSISTOR_COLUMNS)
-    print(f"check_cpu_s = {cpu:.0f}")
+    print(f"check_cpu_s = {check_cpu:.0f}")
     inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time()]
-    print(f"check_time_reversals = {reversals(text, inputs)}")
-    figures = transistor_figures(data, setup.vdd, stop)
+    print(f"check_time_reversals = {reversals(check_text, inputs)}")
+    figures = transistor_figures(data, setup.vdd, check_stop)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12))
@@ -615,6 +619,8 @@ def main():
     for name, value in each.items():
         print(f"step_error_{name}_pct = {value:.4g}")
     print(f"step_error_pct = {worst:.4g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")
 
 
 if __name__ == "__main__":
