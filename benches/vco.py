@@ -48,8 +48,10 @@ VCTRL_C = "0.55p"  # C3 of the filter
 SPEED_MARGIN = 1.12
 RATIO = 11
 CHECK_START = 2e-9
-CHECK_STOP = 60e-9
-COUNT_WINDOW = (10e-9, 50e-9)
+# A divider too slow for its clock miscounts from its first periods on, so a short run decides it. The run
+# holds three divider periods at tt and -40 C and four at ff_cold, and fewer than two divider edges fail the bench.
+CHECK_STOP = 28e-9
+COUNT_WINDOW = (8e-9, 24e-9)
 
 
 class Setup(loop.Setup):

@@ -53,6 +53,10 @@ def test_schedule_gives_slow_bands_longer_windows():
 
 # BUFFER AND DIVIDER CHECK
 
+def test_count_window_lies_inside_the_check():
+    assert vco.CHECK_START < vco.COUNT_WINDOW[0] < vco.COUNT_WINDOW[1] < vco.CHECK_STOP - 2e-9
+
+
 def test_delayed_copy_misses_no_edge():
     clock = np.arange(100) * 0.4e-9
     assert vco.missed_edges(clock, clock + 0.1e-9, 2e-9, 38e-9) == 0
