@@ -26,17 +26,34 @@ POINTS = 3
 # steps are largest. The others are interpolated in 1/f, which the bank makes nearly linear in the code.
 MEASURED = [0, 1, 31, 32, 47, 48, 61, 62, 63]
 
-# band stepping: each band holds for SETTLE and then PERIODS periods of a ring slower than any corner's
-START = 25e-9
-SETTLE = 1.0e-9
-PERIODS = 3.2
-T_TOP = 1 / 700e6  # period of band 63 at its slowest
-BANK_STEP = 0.034  # period added by one band code, relative to band 63
+# Band stepping. A band switch moves the frequency by about 1 % for three periods, 0.1 % for the next three and
+# 0.03 % for three more, and the loads repeat every three periods, so each band waits SETTLE_PERIODS of its own
+# periods after the switch edge and its frequency is taken over whole multiples of PATTERN periods. The ring is
+# enabled at ENABLE and its first band measured from its run's start, when band 47 is within 0.012 % of its
+# final frequency and band 0 within 0.003 %.
+ENABLE = 1e-9
+START = 20e-9
+START_SLOW = 15e-9
+SWITCH = 0.3e-9  # band edge through the kit buffer into the bank
+SETTLE_PERIODS = 6
+PATTERN = 3
 EDGE = 50e-12
 
-# steps of the transient, per period at 1.8 GHz; the top bands of the fast corner get about 40
-F_CEILING = 1.8e9
-STEPS = 50
+# Before any frequency is known, a band's period is bounded by that of a ring slower than any corner's.
+T_TOP = 1 / 650e6  # period of band 63 at its slowest
+BANK_STEP = 0.034  # period added by one band code, relative to band 63
+
+# The slow and the fast bands run as separate transients, each stepped for its own fastest band. At the lowest
+# control voltage the fast bands' periods are extrapolated from the slow ones, linearly in the code, which
+# undershoots them by about 10 %, so they get MARGIN more. Each later control voltage takes its periods from the
+# one below, since the frequency rises with vctrl, and its fastest band from TUNING above it.
+SPLIT = 40  # first code of the fast transient
+SLOW_CEILING = 0.8e9  # band 32 at the lowest control voltage, fastest corner
+F_CEILING = 2.4e9
+MARGIN = 1.3
+TUNING = 1.2
+STEPS = 50  # steps per period of the fastest band in a transient
+ATTEMPTS = 3
 
 # loads of the ring as in the core: output buffer into the pad, the divider and counter cells on vco_out
 CLOCK_PAD = "200f"
@@ -73,27 +90,48 @@ class Setup(loop.Setup):
 
 # MEASUREMENTS
 
-def schedule(codes, start=START):
-    """Start of each band of a stepped sweep and the window (from, to) in which its frequency is taken."""
+def slowest_periods(codes):
+    return [T_TOP * (1 + BANK_STEP * (BANDS - 1 - code)) for code in codes]
+
+
+def schedule(codes, periods, start=START):
+    """Switch moment of each band of a stepped sweep and the window (from, to) in which its frequency is taken.
+
+    periods bounds each band's period from above. The window opens SETTLE_PERIODS after the switch edge and holds
+    PATTERN + 1 periods, so that it spans PATTERN periods from whichever phase the ring has. The first band runs
+    from the ring's start-up on, has no switch moment, and its window opens at start.
+    """
     moments, windows = [], []
-    for code in codes:
-        dwell = SETTLE + PERIODS * T_TOP * (1 + BANK_STEP * (BANDS - 1 - code))
-        moments.append(start)
-        windows.append((start + SETTLE, start + dwell))
-        start += dwell
+    for index, period in enumerate(periods):
+        settled = start + SWITCH + SETTLE_PERIODS * period if index else start
+        moments.append(start if index else None)
+        windows.append((settled, settled + (PATTERN + 1) * period))
+        start = windows[-1][1]
     return moments, windows
 
 
-def band_frequencies(time, value, level, windows):
-    """Frequency in each window from the rising crossings of level inside it: (edges - 1) over their span."""
+def band_frequencies(time, value, level, windows, moments):
+    """Frequency in each window over the most whole multiples of PATTERN periods between its last rising crossings.
+
+    Each band must have run SETTLE_PERIODS of its own periods from its switch moment to the start of its window.
+    A band without a switch moment is the first of its run, settled by the start-up.
+    """
     edges = measure.crossings(time, value, level)
+    if len(moments) != len(windows):
+        raise measure.MeasureError("a switch moment is needed for each window")
     frequencies = []
-    for start, stop in windows:
+    for moment, (start, stop) in zip(moments, windows):
         inside = edges[(edges >= start) & (edges <= stop)]
-        if len(inside) < 3:
+        cycles = (len(inside) - 1) // PATTERN * PATTERN
+        if cycles < PATTERN:
             raise measure.MeasureError(f"{len(inside)} rising edges between {start * 1e9:.4g} and {stop * 1e9:.4g} ns, "
-                                       "too few for a frequency")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+                                       f"too few for {PATTERN} periods")
+        used = inside[-cycles - 1:]
+        period = (used[-1] - used[0]) / cycles
+        if moment is not None and start - moment < SETTLE_PERIODS * period:
+            raise measure.MeasureError(f"band switched at {moment * 1e9:.4g} ns is measured after "
+                                       f"{(start - moment) / period:.3g} of its periods, fewer than {SETTLE_PERIODS}")
+        frequencies.append(1 / period)
     return np.array(frequencies)
 
 
@@ -185,9 +223,10 @@ xload4 vco_out s2 rst s3 vdd vss tspc_dff
 xload5 gclk vco_out vss vdd vss sg13g2_lgcp_1"""
 
 
-def ring_deck(setup, vctrl, codes, moments, stop, save=("clk_out",)):
-    """The ring with the bias, the output buffer into the pad and the divider's and counter's load, vctrl through R3 and C3."""
-    step = 1 / (F_CEILING * STEPS)
+def ring_deck(setup, vctrl, codes, moments, stop, top, save=("clk_out",)):
+    """The ring with the bias, the output buffer into the pad and the divider's and counter's load, vctrl through R3
+    and C3, stepped STEPS times a period at top, the fastest frequency expected."""
+    step = 1 / (top * STEPS)
     return f"""
 .option method=trap
 vdd vdd 0 {{vdd}}
@@ -195,7 +234,7 @@ vss vss 0 0
 vsrc vcsrc vss {vctrl:.6g}
 rr3 vcsrc vctrl {VCTRL_R}
 cc3 vctrl vss {VCTRL_C}
-ven enraw vss pwl(0 0 1n 0 1.05n {{vdd}})
+ven enraw vss pwl(0 0 {ENABLE:.6g} 0 {ENABLE + EDGE:.6g} {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 {chr(10).join(band_pwl(bit, codes, moments) for bit in range(6))}
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
@@ -227,12 +266,72 @@ def window_points(vdd, count=POINTS):
     return np.linspace(vdd / 2 - WINDOW, vdd / 2 + WINDOW, count)
 
 
-def measure_bands(setup, name, vctrl, codes):
-    """Frequency of each band of codes at one control voltage, from one transient that steps through them."""
-    moments, windows = schedule(codes)
-    deck = ring_deck(setup, vctrl, codes, moments, windows[-1][1])
-    data = run_ring(setup, name, deck, ["clk_out"])
-    return band_frequencies(data["time"], data["clk_out"], setup.vdd / 2, windows)
+def measure_bands(setup, name, vctrl, codes, periods, top, start=START):
+    """Frequency of each band of codes at one control voltage, from one transient that steps through them.
+
+    periods and top bound the bands' periods and the fastest frequency. A band without its periods in its window
+    is run again on the slowest ring's periods, and a band faster than top again with a finer step.
+    """
+    for attempt in range(ATTEMPTS):
+        moments, windows = schedule(codes, periods, start)
+        deck = ring_deck(setup, vctrl, codes, moments, windows[-1][1], top)
+        data = run_ring(setup, f"{name}_{attempt}" if attempt else name, deck, ["clk_out"])
+        try:
+            frequencies = band_frequencies(data["time"], data["clk_out"], setup.vdd / 2, windows, moments)
+        except measure.MeasureError:
+            if attempt == ATTEMPTS - 1:
+                raise
+            periods = [max(bound, slow) for bound, slow in zip(periods, slowest_periods(codes))]
+            continue
+        if frequencies.max() <= top:
+            return frequencies
+        top = 1.05 * frequencies.max()
+    raise loop.BenchError(f"{name}: no schedule gave every band its periods at {STEPS} steps each "
+                          f"in {ATTEMPTS} transients")
+
+
+def extrapolated_periods(codes, known, frequencies):
+    """Periods of the bands of codes, linear against the code through those measured at the codes of known, with
+    MARGIN, and the fastest frequency they imply; the slowest ring's periods and F_CEILING where the measured
+    ones give no falling line."""
+    if len(known) >= 2:
+        slope, offset = np.polyfit(known, 1 / np.asarray(frequencies, float), 1)
+        periods = slope * np.asarray(codes, float) + offset
+        if slope < 0 and np.all(periods > 0):
+            return list(MARGIN * periods), 1 / periods.min()
+    return slowest_periods(codes), F_CEILING
+
+
+def sweep_point(setup, index, vctrl, codes, below, jobs):
+    """Frequencies of codes at one control voltage, from a slow and a fast transient.
+
+    below holds the frequencies of codes at the control voltage below, or None at the first one.
+    """
+    slow = [code for code in codes if code < SPLIT]
+    fast = [code for code in codes if code >= SPLIT]
+    found = {}
+
+    if below is None:
+        if slow:
+            found.update(zip(slow, measure_bands(setup, f"bands_{index}_slow", vctrl, slow, slowest_periods(slow),
+                                                 SLOW_CEILING, START_SLOW)))
+        if fast:
+            periods, top = extrapolated_periods(fast, slow, [found[code] for code in slow])
+            found.update(zip(fast, measure_bands(setup, f"bands_{index}_fast", vctrl, fast, periods, top)))
+        return np.array([found[code] for code in codes])
+
+    previous = dict(zip(codes, below))
+
+    def one(group):
+        name, start = ("slow", START_SLOW) if group[0] < SPLIT else ("fast", START)
+        periods = [1 / previous[code] for code in group]
+        top = TUNING * max(previous[code] for code in group)
+        return dict(zip(group, measure_bands(setup, f"bands_{index}_{name}", vctrl, group, periods, top, start)))
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+        for result in pool.map(one, [group for group in (slow, fast) if group]):
+            found.update(result)
+    return np.array([found[code] for code in codes])
 
 
 def fill_bands(codes, frequencies):
@@ -244,19 +343,26 @@ def fill_bands(codes, frequencies):
 
 
 def measured_sweep(setup, points, codes=MEASURED, jobs=1):
-    """Frequency of each band of codes at each control voltage, as an array [len(codes), len(points)] in Hz."""
-    def one(index):
-        return measure_bands(setup, f"bands_{index}", points[index], codes)
+    """Frequency of each band of codes at each control voltage, as an array [len(codes), len(points)] in Hz.
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return np.array(list(pool.map(one, range(len(points))))).T
+    The control voltages run from the lowest up, each bounding the next, so only the two transients of one
+    voltage run at once.
+    """
+    points, codes = np.asarray(points, float), list(codes)
+    if np.any(np.diff(points) <= 0) or np.any(np.diff(codes) <= 0):
+        raise measure.MeasureError("control voltages and band codes must rise")
+    columns, below = [], None
+    for index, vctrl in enumerate(points):
+        below = sweep_point(setup, index, vctrl, codes, below, jobs)
+        columns.append(below)
+    return np.array(columns).T
 
 
 def band_sweep(setup, points, codes=MEASURED, jobs=1):
     """Frequency of every band at each control voltage, as an array [64, len(points)] in Hz.
 
-    One transient for each control voltage steps through the bands of codes; bands not in codes are interpolated
-    linearly in 1/f against the code.
+    Two transients for each control voltage step through the slow and the fast bands of codes; bands not in codes
+    are interpolated linearly in 1/f against the code.
     """
     measured = measured_sweep(setup, points, codes, jobs)
     return np.array([fill_bands(codes, column) for column in measured.T]).T

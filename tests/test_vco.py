@@ -10,22 +10,50 @@ import vco  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
-# the stepped waveform of the cases: 500 MHz, then 1 GHz, then 250 MHz, each band from the ns given
-STEPPED_WINDOWS = [(1e-9, 12e-9), (13e-9, 24e-9), (25e-9, 40e-9)]
+# the switch case: 1 GHz until a band switch at 19.5 ns, three recovering periods, then 2 GHz; both bands repeat
+# a three-period pattern of about 0.1 %
+SWITCH_CASE = CASES / "vco_switch_pattern.table"
+FIRST = (0.0, (7e-9, 16e-9))
+SECOND = (19.5e-9, (22.6e-9, 24.8e-9))
+
+
+def switch_case():
+    return measure.read_wrdata(SWITCH_CASE, ["clk"])
 
 
 # FREQUENCY OF EACH BAND
 
-def test_stepped_waveform_gives_each_band():
-    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
-    found = vco.band_frequencies(data["time"], data["clk"], 0.6, STEPPED_WINDOWS)
-    assert found == pytest.approx([500e6, 1000e6, 250e6], rel=1e-6)
+def naive(data, window):
+    edges = measure.crossings(data["time"], data["clk"], 0.6)
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    return (len(inside) - 1) / (inside[-1] - inside[0])
 
 
-def test_bands_keep_the_order_of_their_windows():
-    data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
-    found = vco.band_frequencies(data["time"], data["clk"], 0.6, STEPPED_WINDOWS[::-1])
-    assert found == pytest.approx([250e6, 1000e6, 500e6], rel=1e-6)
+def test_settled_band_gives_its_frequency_through_the_pattern():
+    data = switch_case()
+    windows = [SECOND[1], (22.6e-9, 27.8e-9)]
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, windows, [SECOND[0]] * 2)
+    assert found == pytest.approx([2e9] * 2, rel=1e-9)
+    # four periods of the pattern read 0.04 % fast
+    assert naive(data, SECOND[1]) / 2e9 - 1 == pytest.approx(3.75e-4, abs=5e-5)
+
+
+def test_window_soon_after_the_switch_reads_the_transient():
+    assert naive(switch_case(), (20.0e-9, 23.5e-9)) / 2e9 - 1 < -0.005
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bands_keep_the_order_of_their_windows(order):
+    data = switch_case()
+    moments, windows = zip(*[FIRST, SECOND][::order])
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, windows, moments)
+    assert found == pytest.approx([1e9, 2e9][::order], rel=1e-9)
+
+
+def test_window_before_the_settling_periods_fails():
+    data = switch_case()
+    with pytest.raises(measure.MeasureError):
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(22.0e-9, 24.3e-9)], [SECOND[0]])
 
 
 def test_garbled_waveform_fails():
@@ -36,19 +64,51 @@ def test_garbled_waveform_fails():
 def test_band_with_too_few_edges_fails():
     data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
     with pytest.raises(measure.MeasureError):
-        vco.band_frequencies(data["time"], data["clk"], 0.6, [(25e-9, 33e-9)])
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(25e-9, 33e-9)], [0.0])
 
 
 def test_window_outside_the_run_fails():
     data = measure.read_wrdata(CASES / "vco_bands_good.table", ["clk"])
     with pytest.raises(measure.MeasureError):
-        vco.band_frequencies(data["time"], data["clk"], 0.6, [(50e-9, 60e-9)])
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(50e-9, 60e-9)], [0.0])
 
 
-def test_schedule_gives_slow_bands_longer_windows():
-    moments, windows = vco.schedule([0, 63])
-    assert moments[0] == vco.START and moments[1] == windows[0][1]
-    assert windows[0][1] - windows[0][0] > 2 * (windows[1][1] - windows[1][0])
+def test_first_band_of_a_run_needs_no_switch_moment():
+    data = switch_case()
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, [(2e-9, 6.5e-9), SECOND[1]], [None, SECOND[0]])
+    assert found == pytest.approx([1e9, 2e9], rel=1e-9)
+
+
+def test_window_without_its_moment_fails():
+    data = switch_case()
+    with pytest.raises(measure.MeasureError):
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [FIRST[1], SECOND[1]], [FIRST[0]])
+
+
+def test_schedule_settles_each_band_on_its_own_period():
+    moments, windows = vco.schedule([0, 32, 63], [2e-9, 1e-9, 0.5e-9], start=10e-9)
+    assert moments == [None, windows[0][1], windows[1][1]]
+    assert windows[0][0] == 10e-9
+    assert windows[1][0] - moments[1] == pytest.approx(vco.SWITCH + vco.SETTLE_PERIODS * 1e-9)
+    assert windows[2][0] - moments[2] == pytest.approx(vco.SWITCH + vco.SETTLE_PERIODS * 0.5e-9)
+    assert [stop - start for start, stop in windows] == pytest.approx([8e-9, 4e-9, 2e-9])
+
+
+def test_slowest_periods_fall_with_the_code():
+    periods = vco.slowest_periods([0, 32, 63])
+    assert periods[0] > periods[1] > periods[2] == pytest.approx(vco.T_TOP)
+
+
+def test_extrapolation_gives_margin_and_fastest_band():
+    periods, top = vco.extrapolated_periods([47, 63], [0, 32], [1 / 4e-9, 1 / 2.4e-9])
+    # 4 ns at code 0 and 2.4 ns at 32 run on to 1.65 ns at 47 and 0.85 ns at 63
+    assert periods == pytest.approx([vco.MARGIN * 1.65e-9, vco.MARGIN * 0.85e-9])
+    assert top == pytest.approx(1 / 0.85e-9)
+
+
+def test_extrapolation_of_rising_periods_falls_back_to_the_slowest_ring():
+    periods, top = vco.extrapolated_periods([47, 63], [0, 32], [1 / 2e-9, 1 / 4e-9])
+    assert periods == vco.slowest_periods([47, 63]) and top == vco.F_CEILING
 
 
 # BUFFER AND DIVIDER CHECK
