@@ -95,16 +95,21 @@ def main():
     report("pm_deg", min(margins))
     report("jitter_ps", max(jitters))
 
+    report("loop_cpu_s", cpu_seconds() - bench.cpu_s, 3)
+
     # SPECTRA AGAINST THE CLOSED FORMS
+    started = cpu_seconds()
     for name, spectrum in (("mismatch", spectra.mismatch_spectra), ("requant", spectra.requant_spectra)):
         error, where, spread = spectra.ensemble_error_db(*spectrum(params))
         report(f"{name}_psd_error_db", abs(error), 3)
         report(f"{name}_psd_error_at_mhz", where / 1e6, 3)
         report(f"{name}_psd_spread_db", spread, 3)
     report("frac_spur_dbc", spectra.frac_spur(params), 4)
+    report("spectra_cpu_s", cpu_seconds() - started, 3)
 
     # SEQUENCES IN THE RTL
     if not args.no_sequences:
+        started = cpu_seconds()
         import sequences
         try:
             figures = sequences.run_sequences(params, bench.folder / "sequences")
@@ -113,6 +118,7 @@ def main():
         for name, value in figures.items():
             # a sequence that never settles gives no time, and says so
             print(f"{name} = {value:.4g}" if math.isfinite(value) else f"{name}_never = 1", flush=True)
+        report("sequences_cpu_s", cpu_seconds() - started, 3)
 
     report("cpu_s", cpu_seconds(), 4)
 

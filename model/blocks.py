@@ -31,7 +31,7 @@ LOAD_RATIO = 19          # the divider runs under the ring at this ratio
 
 DAC_CODE = 8             # one unary cell
 TRIM_PROBE = 40          # trim code of the second DAC run, for the step
-KICKS = 24
+KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_SPACING = 8         # ring periods between kicks
 KICK_LEAD = 24           # ring periods before the first
@@ -71,6 +71,7 @@ class Bench:
         self.divider = ROOT / "netlist/divider.spice"
         self.text = self.netlist.read_text() + self.divider.read_text()
         self.cpu_s = 0.0
+        self.deck_cpu = {}
 
     def includes(self):
         return "\n".join(f'.include "{path}"' for path in [self.header, self.netlist, self.divider, STDCELLS])
@@ -80,10 +81,13 @@ class Bench:
         log = self.folder / f"{name}.log"
         deck.write_text(f"* runtilesynth model block {name} at {self.corner}\n{self.includes()}\n"
                         f"vdd vdd 0 {{vdd}}\nvss vss 0 0\n{body}\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=os.environ | self.environment,
-                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            done = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, env=os.environ | self.environment,
+                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            # wait4 gives this run's own CPU time, which the shared children's total cannot while two decks run
+            _, status, usage = os.wait4(done.pid, 0)
+            done.returncode = os.waitstatus_to_exitcode(status)
+        self.deck_cpu[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
         bad = [line for line in text.splitlines()
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open"
@@ -181,6 +185,7 @@ def ring_table(bench):
         raise BlockError(f"ring sweep: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     bench.cpu_s += after.ru_utime + after.ru_stime - started.ru_utime - started.ru_stime
+    bench.deck_cpu["ring_table"] = after.ru_utime + after.ru_stime - started.ru_utime - started.ru_stime
     table = np.asarray(table, dtype=float)
     if table.shape != (BANDS, len(points)) or not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise BlockError(f"the ring sweep gives a table of shape {table.shape} with missing frequencies")
@@ -677,4 +682,5 @@ def measure(corner=None, folder=None, progress=print):
         "assumed": "ideal reference; three equal ring stages; PFD reset width",
     }
     bench.cpu_s += time.process_time() - started
+    progress("ngspice CPU s: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in bench.deck_cpu.items()))
     return params, bench
