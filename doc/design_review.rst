@@ -44,12 +44,12 @@ First review
      - A square-law V-to-I made Kvco vary by ×0.53 to ×1.34 across the control window.
      - blocks bandwidth
      - An rhigh-degenerated V-to-I, Kvco flat within ±10 % over the window.
-     - The ``vco`` schematic and its design bench (``benches/vco_tb.sp``). The ``vco`` bench of the specification comes later.
+     - The ``vco`` bench prints ``kvco_spread_pct`` at every corner and temperature end. It reaches 15.8 % at ss_hot and 125 °C, so the ±10 % aim is not met and stands in ``signoff/pending``.
    * - DR7
      - A 420 to 1150 MHz typical range left 500 and 960 MHz uncovered at the speed corners.
      - blocks range_high, range_low
      - Range sized from corner runs of the ring, 390 to 1250 MHz at tt or more, six-bit bank with steps at or below 3.5 %.
-     - The ``vco`` design bench at tt, ss_hot and ff_cold. The range rows come with the ``vco`` bench.
+     - The range rows of the ``vco`` bench at every corner and at -40 and 125 °C.
    * - DR8
      - Sinks mirrored from DN cancelled UP charge, so an UP/DN mismatch left a residue that no single trim removes.
      - erodes jitter
@@ -59,7 +59,7 @@ First review
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
      - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
-     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``). The corner runs and the overspeed check come later.
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there, which stands in ``signoff/pending``.
    * - DR10
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd
@@ -137,7 +137,7 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
      - Band 63 reached only 784 MHz at ss, 1.14 V, -40 °C, wcs, and band 0 started at 919 MHz at ff, 1.26 V, 125 °C, bcs. The ring's current came from rhigh in the V-to-I and the bias, so the frequency moved 4.6 times over temperature and passives.
      - blocks range_low, range_high
      - Ring current from rppd (a Vgs over rppd for the fixed part, a wide follower over rppd for the tuning part), stronger starving, bank sized from the temperature ends.
-     - The ``vco`` bench at every corner and at -40 and 125 °C (rows range_low, range_high, band_overlap). RANGE_RESULT
+     - The ``vco`` bench at every corner and at -40 and 125 °C (rows range_low, range_high, band_overlap). All six cases pass: band 0 starts at 217 to 435 MHz and band 63 ends at 1166 to 2303 MHz, with at least 6.0 % overlap.
    * - DR14
      - ``icp`` sat at 6 to 15 for Kvco of 310 to 600 MHz/V, so one step moved the loop gain by up to 17 %.
      - blocks bandwidth

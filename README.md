@@ -2,7 +2,7 @@
 
 runtilesynth is the clock synthesizer of one tile of a many-tile accelerator. It is a delta-sigma fractional-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, -40 to 125 °C) that multiplies a 50 MHz reference by 10.0 to 19.2 to give 500 to 960 MHz from a banded three-stage ring. The fractional modulator's accumulated quantization error is requantized to 1/32 of a ring period and cancelled by a segmented current DAC on the pump node, which lets the loop run at 2 MHz bandwidth.
 
-This is the first closed loop. Every analog block exists at first-cut transistor level, the divider-clock logic runs in the loop through ngspice's d_cosim, and the loop locks at the typical corner. The sequencer, band search, lock detection, registers, the sign-LMS trim, the model, the layout of the pump and the logic's flow come later, and `signoff/pending` lists them.
+The analog core is at schematic level and locks in ngspice at the three corners. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock and slips, trims the DAC gain by sign-LMS and holds the filter at a stored tap in standby. The sampled model takes its parameters from block simulations at each corner and gives the loop's bandwidth, margin, jitter, relock and frequency-step figures. Still to come, and listed in `signoff/pending`: the charge comparator and the trim on transistors, the drawn pump, the logic's routed netlist and the divider's crossing row.
 
 ```
  ref ──►┌─────┐ up,dn ┌──────────────────┐ vcp ┌────────────┐ vctrl ┌───────────┐  ┌────────┐
@@ -17,49 +17,77 @@ This is the first closed loop. Every analog block exists at first-cut transistor
            │  └────────────┼───────┼──── divider (4 TSPC 2/3, 8..31) ◄────┤
            │               │ code  │             ▲ p[4:0]     vcocount ◄──┘
         ┌──┴───────────────┴───────┴─────────────┴──┐
-        │ logic: modulator, requantizer, encoder,   │
-        │ ratio decode (built); sequencer, search,  │
-        │ lock detect, LMS, registers (to come)     │
+        │ logic: modulators, encoder, sequencer,    │◄── APB (ref)
+        │ band search, gain measurement, lock       │
+        │ detect, sign-LMS, registers               │
         └───────────────────────────────────────────┘
  bias (beta multiplier, k·VDD/R_ref pump reference) feeds cpdac and vco.
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), with the kit's junction areas and estimated wire loads. None is an extracted figure and none comes from the model, which is not built yet. Noise is not simulated anywhere yet, so no random jitter or phase noise is given.
+Every figure comes from the schematic (no layout exists yet), with the kit's junction areas and estimated wire loads, or from the model with parameters measured on the schematic at the same corner. None is an extracted figure. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Frequency error over the last us, 960 MHz (`lock_typical`) | 29 ppm | 100 ppm | `make loop`, settling run, tt | schematic, ring and divider behavioural |
-| The same at ss_hot and ff_cold (`lock_corners`) | 37 and 18 ppm | 100 ppm | `signoff sim ... loop --corner ss_hot` and `--corner ff_cold`, settling runs | schematic, ring and divider behavioural |
-| Divider periods that differ from the issued ratio | 0 of 9 | none | `make loop`, transistor run, tt | schematic |
-| `vctrl` moves against the ring's mean lag | yes (+2.6 mV for 462 ps of lag) | must | `make loop`, transistor run, tt | schematic |
-| Analog supply power locked at 960 MHz (`power`) | 1.65 mW | 22 mW with the logic | `make loop`, transistor run, tt | schematic, logic not included |
-| Settling of a 2.1 ns phase error to within 50 ps | 1.16 us | none | `make loop`, settling run, tt | schematic, ring and divider behavioural |
-| Ring range over the control window, bands 0 to 63 | 359 to 1587 MHz | 500 to 960 MHz | `make tuning`, tt | schematic |
-| Ring range at ss_hot and ff_cold | 317 to 1324 and 439 to 2140 MHz | 500 to 960 MHz | `benches/vco_ss_hot.sp`, `benches/vco_ff_cold.sp`, with an ideal 20 uA for `ib_vco` | schematic |
-| Ring gain at 960 MHz | 453 MHz/V (band 49) | plan 300 MHz/V | `make loop`, ring measurement, tt | schematic |
-| Pump current at code 16, UP and DN | 53.6 and 53.9 uA | plan 50 uA | `make loop`, pump measurement, tt | schematic |
-| DAC gain against the pump at trim 32, sinks and sources | +3.1 to +4.1 % and +2.2 to +3.7 % | 5 % after the trim (row not built) | `benches/cpdac_tb.sp`, tt | schematic |
-| Divider ratio sequence at 1.4 GHz, across 15/16 after 1 to 4 bypassed periods | 0 of 32 periods wrong | none | `make divider-run`, tt | schematic |
-| CPU time at tt: ring and pump measurements, settling run, transistor run | about 5, 20 and 14 minutes | CI aims at 30 minutes a run | `make loop`, tt | |
+| Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 305 / 321 MHz | 217 / 230 MHz | 421 / 435 MHz | 500 MHz at most | `signoff sim ... vco` | schematic |
+| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1642 / 1661 MHz | 1166 / 1177 MHz | 2279 / 2303 MHz | 960 MHz at least | `signoff sim ... vco` | schematic |
+| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.6 / 6.6 % | 12.7 / 6.6 % | 13.3 / 6.0 % | 5 % at least | `signoff sim ... vco` | schematic |
+| Kvco departure over the window at -40 / 125 °C | 10.1 / 13.1 % | 9.9 / 15.8 % | 9.9 / 14.8 % | plan ±10 % | `signoff sim ... vco` | schematic |
+| Closed-loop bandwidth, lowest to highest of 500, 730, 960 MHz (`bandwidth`) | 1.88 to 2.35 MHz | 1.71 to 2.45 MHz | 2.08 to 2.44 MHz | 1.4 to 2.6 MHz | `signoff sim ... model` | model |
+| Phase margin, lowest (`phase_margin`) | 59.9° | 59.0° | 60.7° | 55° at least | `signoff sim ... model` | model |
+| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.76 ps | 7.93 ps | 9.27 ps | 15 ps at most | `signoff sim ... model` | model, estimate |
+| Relock after 1 ms of standby (`relock`) | 0.50 us | 0.52 us | 0.48 us | 2 us at most | `signoff sim ... model` | model and RTL |
+| 10 % frequency step with re-search (`frequency_step`) | 8.0 us | 8.8 us | 7.98 us | 10 us at most | `signoff sim ... model` | model and RTL |
+| Fractional spur (`fractional_spur`, stretch) | -60.2 dBc | -60.0 dBc | -57.1 dBc | -40 dBc at most | `signoff sim ... model` | model |
+| Mismatch spectrum against its closed form (`mismatch_psd`) | 0.91 dB | 0.92 dB | 0.84 dB | 2 dB at most | `signoff sim ... model` | model |
+| Requantization spectrum against its closed form (`requant_psd`) | 0.20 dB | 0.20 dB | 0.20 dB | 2 dB at most | `signoff sim ... model` | model |
+| Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 29 ppm | 42 ppm | 17 ppm | 100 ppm at most | `python3 benches/loop.py --corner ...` | schematic, ring and divider behavioural |
+| Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 10 | 0 of 9 | 0 | `python3 benches/loop.py --corner ...` | schematic |
+| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+7.2 mV) | no (-0.6 mV) | yes (+1.0 mV) | must | `python3 benches/loop.py --corner ...` | schematic |
+| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 13.3 % (2.6 and 13.3) | 35.7 % (2.7 and 35.7) | 28.5 % (3.6 and 28.5) | 20 % at most | `python3 benches/loop.py --corner ...` | model against schematic |
+| Analog supply power locked at 960 MHz (`power`) | 1.89 mW | 1.69 mW | 2.35 mW | 22 mW at tt with the logic | `python3 benches/loop.py --corner ...`, transistor run | schematic, logic not included |
+| Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | `python3 benches/logic.py` | RTL around the model, plan parameters |
+| Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | `signoff sim ... reset` | RTL |
+| Tap ladder step, mean and largest | 1.76 and 3.19 mV | 1.67 and 2.66 mV | 1.85 and 3.62 mV | plan about 2.5 mV, monotonic | `benches/loopfilter_tb.sp`, all 256 codes | schematic |
+| Pump current at code 32, UP and DN | 50.9 and 51.1 uA | 46.9 and 47.4 uA | 63.7 and 63.1 uA | plan 50 uA at tt | `benches/cpdac_tb.sp` | schematic |
+| DAC gain against the pump at trim 32, sinks and sources (8 / 39 LSB) | +3.3 / +4.3 and +3.7 / +2.1 % | -0.1 / +0.9 and +3.4 / +2.0 % | +6.0 / +6.9 and +4.5 / +2.8 % | 5 % after the trim (row not built) | `benches/cpdac_tb.sp` | schematic |
 
-The loop bench (`benches/loop.py`, bench `loop` of `signoff/runtilesynth.toml`) runs in the specification's two-run form, because a single transistor run of 2.6 us would take about two hours a corner (see `doc/notes/loop-run-time.md`):
-- The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors. The ring and the divider are behavioural in the phase domain. The ring is a parabola fitted to three transistor runs of the ring at the preset band, under its real load, at the same corner. The divider edge comes where the ring's phase reaches the cycle count that the logic accumulates from the ratios it issues, so it counts exactly. The run starts from the preset band, pump code, trims and `vctrl` with the divider's first edge 2 to 3 ns late, settles for 1.5 us and is measured over the last 1 us.
-- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles. It starts in lock with the divider's first edge 0.5 to 1.6 ns late (0.9 ns in the run at tt), and shows that every divider period counts the ratio that the logic issued and that `vctrl` moves the way that removes the error.
-- Before either run the bench finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 16, and sets the pump code so that Icp·Kvco/N matches the plan's 50 uA and 300 MHz/V.
+The vco bench runs each corner at -40 and 125 °C. The model bench measures the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby leakage, the ring's impulse sensitivity from 24 charge kicks and the device noise of ring, pump and DAC by `.noise`, all at the corner. It assumes a PFD reset pulse of 300 ps, three equal ring stages, and a DAC gain error of 5 % after the trim. ss_hot and ff_cold figures of the ladder and the pump come from the same decks run with that corner's models, supply and temperature.
 
-Lock transient at tt (`make loop`, settling run and transistor run, schematic):
+Jitter by source at tt (`signoff sim ... model`, model, estimate from simulated sensitivities and device noise):
+
+| Source | 500 MHz | 730 MHz | 960 MHz |
+|---|---|---|---|
+| Ring | 4.93 ps | 4.67 ps | 4.33 ps |
+| DAC pulse width | 4.94 | 1.85 | 1.32 |
+| DAC device noise | 3.64 | 2.63 | 2.40 |
+| Modulator residue after cancellation, 5 % gain error | 2.83 | 1.56 | 1.45 |
+| Pump device noise | 1.92 | 1.46 | 1.40 |
+| Requantization | 1.79 | 0.99 | 0.92 |
+| Total | 8.76 | 6.14 | 5.58 |
+
+Phase noise by source at 960 MHz, tt (`signoff sim ... model`, model, estimate from simulated sensitivities and device noise):
+
+![phase noise](doc/plots/phase_noise_960_tt.png)
+
+Ring tuning at the three corners and both temperature ends (`benches/tuning.py`, schematic):
+
+![tuning](doc/plots/tuning_corners.png)
+
+The loop bench (`benches/loop.py`, bench `loop`) runs in the specification's two-run form, because a single transistor run of 2.6 us would take about two hours a corner (see `doc/notes/loop-run-time.md`). Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 uA and 300 MHz/V (26, 47 and 16 at tt, ss_hot and ff_cold).
+- The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 us (1.14 to 1.30 us to within 50 ps) and is measured over the last 1 us.
+- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.9 to 1.6 ns late. The two runs go side by side.
+- The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner, and `step_error_pct` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion.
+
+The transistor run misses at ss_hot and ff_cold for one cause. The ring's reference is still settling 100 ns after `en`, so the ring drifts by up to 0.3 % during the run and the loop pulls `vctrl` after it (`doc/notes/vco-reference-settling.md`). The figures in the loop rows come from hand runs of the bench at its present form, each taking 37 to 45 CPU minutes a corner.
+
+Lock transient at tt (`python3 benches/loop.py --corner tt`, settling run and transistor run, schematic):
 
 ![lock transient](doc/plots/lock_tt.png)
-
-Ring tuning at tt under its real load (`make tuning`, schematic):
-
-![tuning](doc/plots/tuning_tt.png)
-
 ### Cancellation on transistors
 
-`make loop-nodac` runs the same loop with the DAC held at zero (`cancel_en` low in the logic). Both runs below are the settling runs of `make loop` and `make loop-nodac` at tt, so the pump, the DAC and the filter are transistors. The ring's time error is taken at each reference edge over the last microsecond, after a quadratic fit has taken out the settling tail. These are noiseless runs, so the figures are the deterministic quantization residue, not random jitter.
+`make loop-nodac` runs the same loop with the DAC held at zero (`cancel_en` low in the logic). The runs below were made on the first ring, before the ring's current was moved to rppd, and have not been repeated since. Both are the settling runs of `make loop` and `make loop-nodac` at tt, so the pump, the DAC and the filter are transistors. The ring's time error is taken at each reference edge over the last microsecond, after a quadratic fit has taken out the settling tail. These are noiseless runs, so the figures are the deterministic quantization residue, not random jitter.
 
 | Settling run at tt | DAC acting (`make loop`) | DAC held at zero (`make loop-nodac`) |
 |---|---|---|
@@ -79,15 +107,16 @@ Two commands on a fresh machine of this kind do all the set-up:
 
 Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
 
-Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
+Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 
 ## Tools
 
 The project needs these tools, which this kind of machine carries:
-- `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where this first loop stands.
+- `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where the design stands now.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, and d_cosim with Icarus Verilog.
 - xschem with the kit's xschemrc, for the leaf netlists.
-- Icarus Verilog for the RTL testbenches, and Python 3.11 with numpy, matplotlib and pytest.
+- Icarus Verilog for the RTL testbenches, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed from `requirements.txt`).
+- Yosys for a synthesis check of the logic (`make rtl-synth`).
 
 ## Files
 
@@ -95,9 +124,10 @@ The project needs these tools, which this kind of machine carries:
 |---|---|
 | `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, loopfilter, vco, outbuf, div23, div23_first, tspc_dff |
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
-| `rtl/` | loop logic in SystemVerilog: modulator, requantizer, DAC encoder, ratio decode and their top |
-| `benches/` | block testbenches, the loop bench and its measurements, cosimulation wrappers, the development loop in `dev/` |
-| `tb/` | self-checking RTL testbenches |
-| `tests/` | pytest of the bench measurements, with inputs in `cases/` |
+| `rtl/` | loop logic in SystemVerilog: registers, sequencer, ring counts, gain division, lock detection, sign-LMS, modulators, encoder, ratio decode, domain crossings and the top `synth_logic` |
+| `model/` | the sampled loop model in Python: parameters, block measurements, bit-exact modulators, the loop between events, the analog half for cocotb, loop gain, noise and spectra |
+| `benches/` | the benches of the configuration (`vco.py`, `model_bench.py`, `loop.py`, `logic.py`, `reset.py`), block testbenches, cosimulation wrappers, the development loop in `dev/` |
+| `tb/` | self-checking RTL testbenches, and the cocotb bench of the whole logic around the model in `cocotb/` |
+| `tests/` | pytest of the measurements and the model, with inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and plots |
+| `doc/` | datasheet, register map, design review, design notes and plots |

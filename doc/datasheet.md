@@ -2,7 +2,7 @@
 
 runtilesynth multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz for one tile of the accelerator. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a VCO period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C.
 
-This sheet covers what is built so far: the analog core at first-cut transistor level and the divider-clock logic. The sequencer, band search, lock detection, registers and the sign-LMS trim come later, and the core is driven from preset codes until then.
+The IP has two parts: the analog core at schematic level and the loop logic in SystemVerilog. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain, and holds the filter at a stored tap in standby. The charge comparator that gives the trim its error on silicon, the drawn pump and the logic's routed netlist are not built yet, so the trim is so far exercised around the model only.
 
 ## Analog core
 
@@ -12,22 +12,64 @@ The core (`synth_core`, hand SPICE in `netlist/synth_core.spice`) instantiates t
 |---|---|---|
 | ref | in | 50 MHz reference |
 | bias_en | in | starts the bias block |
-| en | in | runs the PFD, the ring and the output buffer |
+| en | in | runs the ring and the output buffer |
+| pfd_en | in | runs the PFD; low holds UP and DN off, so the loop is open |
 | rst | in | holds the divider; the first `div` edge comes with the first ring edge after it falls |
-| pre, tap | in | precharge of the filter to VDD/2 (tap 0) or VDD/2 + VDD/8 (tap 1) |
+| pre | in | connects `vcp` and the R1-C1 node to the tap ladder |
+| tap[7:0] | in | ladder code, V = VDD·(0.3125 + 0.375·k/256), so 128 is VDD/2 and 0 and 255 are the ends of the control window |
 | band[5:0] | in | ring capacitor bank, 0 is the slowest band |
-| icp[4:0] | in | pump current, 3.125 µA a step at the plan's reference |
+| icp[5:0] | in | pump current, 50 µA at code 32 at tt |
 | trim_up[5:0], trim_dn[5:0] | in | DAC gain of the sink and source cells, ±25 % in 64 steps, 32 nominal |
 | mdac4 | in | DAC pulse of 4 ring periods instead of 2 |
 | p[4:0] | in | divide ratio for the next period (8 to 31) |
 | code[6:0], sign | in | DAC cells for the next divider edge: four unary cells of 8 LSB, then 4, 2 and 1 LSB; sign 1 sources |
 | win, clr | in | window and clear of the ring cycle counter |
 | clk_out | out | output clock into 200 fF |
-| div | out | divider output, retimed by the ring, clock of the loop logic |
+| div | out | divider output, retimed by the ring, clock of the divider-domain logic |
 | lead | out | bang-bang sample, high when `ref` leads `div` |
 | vctrl | out | control voltage (for test) |
-| cnt[9:0] | out | ring cycles counted in the window |
+| cnt[11:0] | out | ring cycles counted in the window |
 | vdd, vss | supply | 1.2 V analog supply and ground |
+
+## Loop logic
+
+The logic (`rtl/synth_logic.sv`) runs on two clocks. The reference clocks the APB registers, the sequencer, band search, gain measurement and lock detection. The divider output clocks the modulator, requantizer, DAC encoder, ratio decode and the sign-LMS. Single bits cross through two-flop synchronizers and words through a request and acknowledge handshake.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | in | 50 MHz reference, also the APB clock |
+| rst_n | in | reset, asserted asynchronously and released on the reference clock |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB slave |
+| prdata[31:0], pready, pslverr | out | APB slave; `pready` is tied high |
+| div | in | divider output |
+| count[11:0] | in | ring cycle count from the core |
+| residue | in | sign of a sample cycle's net charge on C2, 1 when `vcp` rose |
+| bias_en, en, pfd_en, pre, tap[7:0], div_rst, win, clr | out | core controls, reference domain |
+| band[5:0], icp[5:0], trim_up[5:0], trim_dn[5:0], mdac4 | out | core codes |
+| p[4:0], code[6:0], sign | out | ratio and DAC code, divider domain |
+| sample | out | the coming reference cycle is a sample cycle of the trim |
+| locked, lock_lost, cal_fail, search_fail | out | status |
+
+The register map, with reset values, is in `doc/registers.md`. DIVIDE takes the integer part (10 to 19) and a signed 16-bit fraction. A ratio outside 10.0 to 19.2, or a reserved bit written as one, is refused with PSLVERR, keeps the old value and sets the sticky `bad_write`.
+
+## Sequences
+
+Times are in reference cycles of 20 ns, from `tb_sequencer` (RTL in Icarus on a behavioural ring) at N = 19.2.
+
+| Step | Cycles | What happens |
+|---|---|---|
+| Power-up | 19 | bias starts |
+| Precharge | 17 | filter driven to tap 128 (VDD/2) |
+| Band search | 159 | six binary steps with the loop open: bits 5 to 2 count the ring over 16 cycles, bits 1 and 0 over 32, each against the same number of cycles times N with its fraction, and the nearer of the last two bands is kept |
+| Gain measurement | 153 | 64-cycle counts at taps 0 and 255, then icp = round(G·N/Δcount), clamped to 1 to 63, into the band's ICP field |
+| Closure | 13 | back to tap 128, precharge released, divider released on a reference edge, PFD on |
+| Lock | 68 | running difference of reference and divider edge counts within ±1 for 64 cycles |
+| Standby entry | 1136 | binary search of the 8-bit tap by 128-cycle counts with the loop open, then ring, divider and pump stop with the filter held at that tap |
+| Wake | | ring restarts, precharge released, divider released on a reference edge; no search |
+
+A DIVIDE write while the loop runs starts again from precharge, so a frequency change closes the loop 342 cycles (6.8 µs) after the write. Lock is lost at a slip of two or more edges. While unlocked the difference restarts whenever it leaves ±1, and a second slip in the same direction within 1024 cycles forces a new search. A ring count above LOCK.overspeed with the loop closed forces a search at once.
+
+The trim updates one reference cycle in 32, chosen by a pseudo-random sequence, and only while the fraction is not zero. Each polarity's trim is the top six bits of a 12-bit integrator, moved by residue·sign(s)·sign(|s| − m), where m is a running median of |s| kept for that polarity and started at 0.29. A trim held at either end for 1024 updates sets `cal_fail` and the loop stays locked.
 
 ## Timing of the cancellation path
 
@@ -46,12 +88,68 @@ The divider period k runs from `div` edge k to edge k+1 with ratio N_k = n_int +
 - c[k+1] is the requantized 32·s[k+1], so the DAC charge at edge k+1 is -c[k+1]·I_CP·T_VCO/32, which cancels the pump's charge I_CP·T_VCO·s[k+1].
 - A positive code means the divider edge comes late, the pump gives UP charge and the DAC sinks.
 
-The RTL (`rtl/cancel_path.sv`), the behavioural development loop and the transistor loop follow this diagram. The model will follow it too.
+The RTL (`rtl/cancel_path.sv`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`), the behavioural development loop and the transistor loop follow this diagram.
 
 ## Loop
 
-| Quantity | Plan | First cut at tt (schematic) |
+| Quantity | Plan | At tt (schematic) |
 |---|---|---|
 | Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 10.80 kΩ, C1 52.8 pF, C2 2.2 pF, R3 17.02 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`) |
-| Pump current | 50 µA at code 16 | 53.6 µA UP and 53.9 µA DN at code 16 (`make loop`, pump measurement) |
-| Ring gain at 960 MHz | 300 MHz/V | 453 MHz/V at band 49 (`make loop`, ring measurement), so the pump code is set to 10 |
+| Pump current | 50 µA at code 32 | 50.9 µA UP and 51.1 µA DN at code 32 (`benches/cpdac_tb.sp`) |
+| Ring gain at 960 MHz | 300 MHz/V | 362 MHz/V at band 51 (`python3 benches/loop.py --corner tt`, ring measurement); 216 and 464 MHz/V at ss_hot and ff_cold |
+| Pump code chosen by the gain measurement | 16 to 63 | 24 to 26 at tt, 19 to 21 at ff_cold over 500 to 960 MHz (model bench, the logic's rule on the measured ring) |
+| Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`) |
+| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices) |
+
+## Results by corner
+
+Ring range at each corner and both temperature ends (`signoff sim signoff/runtilesynth.toml vco --corner ...`, schematic, under the ring's real load):
+
+| Corner | Temp | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
+|---|---|---|---|---|---|
+| tt, 1.2 V | -40 °C | 305 MHz | 1642 MHz | 13.6 % | 10.1 % |
+| tt, 1.2 V | 125 °C | 321 MHz | 1661 MHz | 6.6 % | 13.1 % |
+| ss, 1.14 V, wcs | -40 °C | 217 MHz | 1166 MHz | 12.7 % | 9.9 % |
+| ss, 1.14 V, wcs | 125 °C | 230 MHz | 1177 MHz | 6.6 % | 15.8 % |
+| ff, 1.26 V, bcs | -40 °C | 421 MHz | 2279 MHz | 13.3 % | 9.9 % |
+| ff, 1.26 V, bcs | 125 °C | 435 MHz | 2303 MHz | 6.0 % | 14.8 % |
+
+Loop figures (`signoff sim signoff/runtilesynth.toml model --corner ...`, model with block parameters measured on the schematic at that corner; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
+
+| Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
+|---|---|---|---|---|---|---|
+| tt | 500 MHz | 24 | 24 | 2.35 MHz | 59.9° | 8.76 ps |
+| tt | 730 MHz | 41 | 25 | 1.88 MHz | 60.9° | 6.14 ps |
+| tt | 960 MHz | 51 | 26 | 2.32 MHz | 60.0° | 5.58 ps |
+| ff_cold | 500 MHz | 3 | 19 | 2.08 MHz | 60.9° | 9.27 ps |
+| ff_cold | 730 MHz | 27 | 20 | 2.10 MHz | 60.9° | 6.03 ps |
+| ff_cold | 960 MHz | 40 | 21 | 2.44 MHz | 60.7° | 5.25 ps |
+| ss_hot | worst of the three | | | 1.71 to 2.45 MHz | 59.0° | 7.93 ps |
+
+| Corner | Relock after 1 ms standby | 10 % step with re-search | Fractional spur | Mismatch spectrum error | Requantization spectrum error |
+|---|---|---|---|---|---|
+| tt | 0.50 µs | 8.0 µs | -60.2 dBc | 0.91 dB | 0.20 dB |
+| ss_hot | 0.52 µs | 8.8 µs | -60.0 dBc | 0.92 dB | 0.20 dB |
+| ff_cold | 0.48 µs | 7.98 µs | -57.1 dBc | 0.84 dB | 0.20 dB |
+
+Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim, which the trim bench on transistors has yet to confirm.
+
+## Jitter budget
+
+At tt (`signoff sim ... model --corner tt`, model, estimate from simulated sensitivities and device noise, reference ideal):
+
+| Source | 500 MHz | 730 MHz | 960 MHz |
+|---|---|---|---|
+| Ring | 4.93 ps | 4.67 ps | 4.33 ps |
+| DAC pulse width, M_DAC = 2 | 4.94 | 1.85 | 1.32 |
+| DAC device noise | 3.64 | 2.63 | 2.40 |
+| Modulator residue after cancellation, 5 % gain error | 2.83 | 1.56 | 1.45 |
+| Pump device noise | 1.92 | 1.46 | 1.40 |
+| Requantization | 1.79 | 0.99 | 0.92 |
+| Total (root sum of squares) | 8.76 | 6.14 | 5.58 |
+
+The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
+
+## Power
+
+The analog supply draws 1.89 mW locked at 960 MHz at tt (`python3 benches/loop.py --corner tt`, transistor run, schematic), 1.69 mW at ss_hot and 2.35 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt.
