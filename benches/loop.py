@@ -232,7 +232,8 @@ def next_band(measured):
 def ring_gain(setup):
     """Band whose middle of the control window lies nearest the target, then the gain there from two more points."""
     middle = setup.vdd / 2
-    measured = {band: ring_frequency(setup, band, middle) for band in (0, 63)}
+    # 960 MHz lies in the upper half of the bank at every corner, so the search starts from bands 32 and 63
+    measured = {band: ring_frequency(setup, band, middle) for band in (32, 63)}
     for _ in range(6):
         band = next_band(measured)
         if band in measured:
