@@ -31,9 +31,9 @@ Every figure comes from the schematic (no layout exists yet), with the kit's jun
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 305 / 321 MHz | 217 / 230 MHz | 421 / 435 MHz | 500 MHz at most | `signoff sim ... vco` | schematic |
-| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1642 / 1661 MHz | 1166 / 1177 MHz | 2279 / 2303 MHz | 960 MHz at least | `signoff sim ... vco` | schematic |
-| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.6 / 6.6 % | 12.7 / 6.6 % | 13.3 / 6.0 % | 5 % at least | `signoff sim ... vco` | schematic |
-| Kvco departure over the window at -40 / 125 °C | 10.1 / 13.1 % | 9.9 / 15.8 % | 9.9 / 14.8 % | plan ±10 % | `signoff sim ... vco` | schematic |
+| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1639 / 1667 MHz | 1162 / 1179 MHz | 2276 / 2308 MHz | 960 MHz at least | `signoff sim ... vco` | schematic |
+| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.6 / 6.7 % | 12.9 / 6.7 % | 13.3 / 6.1 % | 5 % at least | `signoff sim ... vco` | schematic |
+| Kvco departure over the window at -40 / 125 °C | 9.5 / 11.8 % | 9.5 / 10.5 % | 8.4 / 12.6 % | plan ±10 % | `signoff sim ... vco` | schematic |
 | Closed-loop bandwidth, lowest to highest of 500, 730, 960 MHz (`bandwidth`) | 1.88 to 2.35 MHz | 1.71 to 2.45 MHz | 2.08 to 2.44 MHz | 1.4 to 2.6 MHz | `signoff sim ... model` | model |
 | Phase margin, lowest (`phase_margin`) | 59.9° | 59.0° | 60.7° | 55° at least | `signoff sim ... model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.76 ps | 7.93 ps | 9.27 ps | 15 ps at most | `signoff sim ... model` | model, estimate |

@@ -107,12 +107,12 @@ Ring range at each corner and both temperature ends (`signoff sim signoff/runtil
 
 | Corner | Temp | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
 |---|---|---|---|---|---|
-| tt, 1.2 V | -40 °C | 305 MHz | 1642 MHz | 13.6 % | 10.1 % |
-| tt, 1.2 V | 125 °C | 321 MHz | 1661 MHz | 6.6 % | 13.1 % |
-| ss, 1.14 V, wcs | -40 °C | 217 MHz | 1166 MHz | 12.7 % | 9.9 % |
-| ss, 1.14 V, wcs | 125 °C | 230 MHz | 1177 MHz | 6.6 % | 15.8 % |
-| ff, 1.26 V, bcs | -40 °C | 421 MHz | 2279 MHz | 13.3 % | 9.9 % |
-| ff, 1.26 V, bcs | 125 °C | 435 MHz | 2303 MHz | 6.0 % | 14.8 % |
+| tt, 1.2 V | -40 °C | 305 MHz | 1639 MHz | 13.6 % | 9.5 % |
+| tt, 1.2 V | 125 °C | 321 MHz | 1667 MHz | 6.7 % | 11.8 % |
+| ss, 1.14 V, wcs | -40 °C | 217 MHz | 1162 MHz | 12.9 % | 9.5 % |
+| ss, 1.14 V, wcs | 125 °C | 230 MHz | 1179 MHz | 6.7 % | 10.5 % |
+| ff, 1.26 V, bcs | -40 °C | 421 MHz | 2276 MHz | 13.3 % | 8.4 % |
+| ff, 1.26 V, bcs | 125 °C | 435 MHz | 2308 MHz | 6.1 % | 12.6 % |
 
 Loop figures (`signoff sim signoff/runtilesynth.toml model --corner ...`, model with block parameters measured on the schematic at that corner; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
 
