@@ -24,7 +24,7 @@ We ran the band 51 kick deck (960 MHz) alone with 20 kicks and read it against t
 | `block_cpu_s` | 460 | 355 |
 | `cpu_s` | 590.6 | 453.1 |
 
-Jitter is an estimate from simulated sensitivities and device noise. The largest change of a total is 0.4 % at 500 MHz, where the ring's part went from 4.93 to 4.86 ps. The ring's part moved by 0.5 % at the other two outputs.
+Jitter is an estimate from simulated sensitivities and device noise. The largest change of a total is 0.4 % at 500 MHz, where the ring's part went from 4.93 to 4.86 ps. The ring's part moved by 0.5 % or less at the other two outputs.
 
 The CPU times of the after run were, by part: ring table 160 s, DAC transient 72 s, kicks 51 s (band 51) and 54 s (band 24), node noise 6 s, the other decks 11 s, the spectra 76 s and the RTL sequences 19 s.
 
