@@ -26,48 +26,48 @@ The analog core is at schematic level and locks in ngspice at the three corners.
 
 ## Results
 
-Every figure comes from the schematic (no layout exists yet), with the kit's junction areas and estimated wire loads, or from the model with parameters measured on the schematic at the same corner. None is an extracted figure. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal.
+The figures of the benches (`vco`, `model`, `loop`, `logic`, `reset`) come from one `.ci/run` on a clean clone, which runs `signoff run signoff/runtilesynth.toml` whole. The ladder, pump and DAC rows come from the block decks named in the table. Every figure comes from the schematic (no layout exists yet), with the kit's junction areas and estimated wire loads, or from the model with parameters measured on the schematic at the same corner. None is an extracted figure. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal.
 
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 305 / 321 MHz | 217 / 230 MHz | 421 / 435 MHz | 500 MHz at most | `signoff sim ... vco` | schematic |
-| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1639 / 1667 MHz | 1162 / 1179 MHz | 2276 / 2308 MHz | 960 MHz at least | `signoff sim ... vco` | schematic |
-| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.6 / 6.7 % | 12.9 / 6.7 % | 13.3 / 6.1 % | 5 % at least | `signoff sim ... vco` | schematic |
-| Kvco departure over the window at -40 / 125 °C | 9.5 / 11.8 % | 9.5 / 10.5 % | 8.4 / 12.6 % | plan ±10 % | `signoff sim ... vco` | schematic |
-| Closed-loop bandwidth, lowest to highest of 500, 730, 960 MHz (`bandwidth`) | 1.88 to 2.35 MHz | 1.71 to 2.45 MHz | 2.08 to 2.44 MHz | 1.4 to 2.6 MHz | `signoff sim ... model` | model |
-| Phase margin, lowest (`phase_margin`) | 59.9° | 59.0° | 60.7° | 55° at least | `signoff sim ... model` | model |
-| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.76 ps | 7.93 ps | 9.27 ps | 15 ps at most | `signoff sim ... model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 0.50 us | 0.52 us | 0.48 us | 2 us at most | `signoff sim ... model` | model and RTL |
-| 10 % frequency step with re-search (`frequency_step`) | 8.0 us | 8.8 us | 7.98 us | 10 us at most | `signoff sim ... model` | model and RTL |
-| Fractional spur (`fractional_spur`, stretch) | -60.2 dBc | -60.0 dBc | -57.1 dBc | -40 dBc at most | `signoff sim ... model` | model |
-| Mismatch spectrum against its closed form (`mismatch_psd`) | 0.91 dB | 0.92 dB | 0.84 dB | 2 dB at most | `signoff sim ... model` | model |
-| Requantization spectrum against its closed form (`requant_psd`) | 0.20 dB | 0.20 dB | 0.20 dB | 2 dB at most | `signoff sim ... model` | model |
-| Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 29 ppm | 42 ppm | 17 ppm | 100 ppm at most | `python3 benches/loop.py --corner ...` | schematic, ring and divider behavioural |
-| Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 10 | 0 of 9 | 0 | `python3 benches/loop.py --corner ...` | schematic |
-| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+7.2 mV) | no (-0.6 mV) | yes (+1.0 mV) | must | `python3 benches/loop.py --corner ...` | schematic |
-| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 13.3 % (2.6 and 13.3) | 35.7 % (2.7 and 35.7) | 28.5 % (3.6 and 28.5) | 20 % at most | `python3 benches/loop.py --corner ...` | model against schematic |
-| Analog supply power locked at 960 MHz (`power`) | 1.89 mW | 1.69 mW | 2.35 mW | 22 mW at tt with the logic | `python3 benches/loop.py --corner ...`, transistor run | schematic, logic not included |
-| Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | `python3 benches/logic.py` | RTL around the model, plan parameters |
-| Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | `signoff sim ... reset` | RTL |
+| Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 305 / 321 MHz | 217 / 230 MHz | 421 / 435 MHz | 500 MHz at most | bench `vco` | schematic |
+| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1639 / 1667 MHz | 1162 / 1179 MHz | 2276 / 2308 MHz | 960 MHz at least | bench `vco` | schematic |
+| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.6 / 6.7 % | 12.9 / 6.7 % | 13.3 / 6.1 % | 5 % at least | bench `vco` | schematic |
+| Kvco departure over the window at -40 / 125 °C | 9.5 / 11.8 % | 9.5 / 10.5 % | 8.4 / 12.6 % | plan ±10 % | bench `vco` | schematic |
+| Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.85 and 2.34 MHz | 2.24 and 2.28 MHz | 2.08 and 2.47 MHz | 1.4 to 2.6 MHz | bench `model` | model |
+| Phase margin, lowest (`phase_margin`) | 59.9° | 59.6° | 60.7° | 55° at least | bench `model` | model |
+| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.63 ps | 8.49 ps | 9.22 ps | 15 ps at most | bench `model` | model, estimate |
+| Relock after 1 ms of standby (`relock`) | 0.54 us | 0.62 us | 0.50 us | 2 us at most | bench `model` | model and RTL |
+| 10 % frequency step with re-search (`frequency_step`) | 7.9 us | 8.7 us | 7.46 us | 10 us at most | bench `model` | model and RTL |
+| Fractional spur (`fractional_spur`, stretch) | -60.2 dBc | -59.6 dBc | -57.2 dBc | -40 dBc at most | bench `model` | model |
+| Mismatch spectrum against its closed form (`mismatch_psd`) | 0.87 dB | 0.92 dB | 1.05 dB | 2 dB at most | bench `model` | model |
+| Requantization spectrum against its closed form (`requant_psd`) | 0.19 dB | 0.20 dB | 0.20 dB | 2 dB at most | bench `model` | model |
+| Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 31 ppm | 38 ppm | 17 ppm | 100 ppm at most | bench `loop` | schematic, ring and divider behavioural |
+| Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 10 | 0 of 9 | 0 | bench `loop` | schematic |
+| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+7.2 mV) | no (-0.6 mV) | yes (+1.0 mV) | must | bench `loop` | schematic |
+| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 13.4 % (2.6 and 13.4) | 35.8 % (2.7 and 35.8) | 28.5 % (3.6 and 28.5) | 20 % at most | bench `loop` | model against schematic |
+| Analog supply power locked at 960 MHz (`power`) | 1.89 mW | 1.69 mW | 2.35 mW | 22 mW at tt with the logic | bench `loop`, transistor run | schematic, logic not included |
+| Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | bench `logic` | RTL around the model, plan parameters |
+| Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Tap ladder step, mean and largest | 1.76 and 3.19 mV | 1.67 and 2.66 mV | 1.85 and 3.62 mV | plan about 2.5 mV, monotonic | `benches/loopfilter_tb.sp`, all 256 codes | schematic |
 | Pump current at code 32, UP and DN | 50.9 and 51.1 uA | 46.9 and 47.4 uA | 63.7 and 63.1 uA | plan 50 uA at tt | `benches/cpdac_tb.sp` | schematic |
 | DAC gain against the pump at trim 32, sinks and sources (8 / 39 LSB) | +3.3 / +4.3 and +3.7 / +2.1 % | -0.1 / +0.9 and +3.4 / +2.0 % | +6.0 / +6.9 and +4.5 / +2.8 % | 5 % after the trim (row not built) | `benches/cpdac_tb.sp` | schematic |
 
 The vco bench runs each corner at -40 and 125 °C. The model bench measures the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby leakage, the ring's impulse sensitivity from 24 charge kicks and the device noise of ring, pump and DAC by `.noise`, all at the corner. It assumes a PFD reset pulse of 300 ps, three equal ring stages, and a DAC gain error of 5 % after the trim. ss_hot and ff_cold figures of the ladder and the pump come from the same decks run with that corner's models, supply and temperature.
 
-Jitter by source at tt (`signoff sim ... model`, model, estimate from simulated sensitivities and device noise):
+Jitter by source at tt (bench `model` in the same run, model, estimate from simulated sensitivities and device noise):
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
-| Ring | 4.93 ps | 4.67 ps | 4.33 ps |
-| DAC pulse width | 4.94 | 1.85 | 1.32 |
-| DAC device noise | 3.64 | 2.63 | 2.40 |
-| Modulator residue after cancellation, 5 % gain error | 2.83 | 1.56 | 1.45 |
-| Pump device noise | 1.92 | 1.46 | 1.40 |
-| Requantization | 1.79 | 0.99 | 0.92 |
-| Total | 8.76 | 6.14 | 5.58 |
+| Ring | 4.92 ps | 4.31 ps | 4.70 ps |
+| DAC pulse width | 4.71 | 2.31 | 1.05 |
+| DAC device noise | 3.73 | 2.88 | 2.18 |
+| Modulator residue after cancellation, 5 % gain error | 2.70 | 1.93 | 1.17 |
+| Pump device noise | 1.97 | 1.60 | 1.28 |
+| Requantization | 1.71 | 1.22 | 0.74 |
+| Total | 8.63 | 6.32 | 5.61 |
 
-Phase noise by source at 960 MHz, tt (`signoff sim ... model`, model, estimate from simulated sensitivities and device noise):
+Phase noise by source at 960 MHz, tt (`signoff sim signoff/runtilesynth.toml model --corner tt`, an earlier run of the same bench before the gain measurement's count was set to 64 cycles, model, estimate from simulated sensitivities and device noise):
 
 ![phase noise](doc/plots/phase_noise_960_tt.png)
 
@@ -75,12 +75,12 @@ Ring tuning at the three corners and both temperature ends (`benches/tuning.py`,
 
 ![tuning](doc/plots/tuning_corners.png)
 
-The loop bench (`benches/loop.py`, bench `loop`) runs in the specification's two-run form, because a single transistor run of 2.6 us would take about two hours a corner (see `doc/notes/loop-run-time.md`). Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 uA and 300 MHz/V (26, 47 and 16 at tt, ss_hot and ff_cold).
+The loop bench (`benches/loop.py`, bench `loop`) runs in the specification's two-run form, because a single transistor run of 2.6 us would take about two hours a corner (see `doc/notes/loop-run-time.md`). Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 uA and 300 MHz/V (26, 47 and 16 at tt, ss_hot and ff_cold). It then runs in 39 to 44 CPU minutes a corner.
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 us (1.14 to 1.30 us to within 50 ps) and is measured over the last 1 us.
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.9 to 1.6 ns late. The two runs go side by side.
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner, and `step_error_pct` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion.
 
-The transistor run misses at ss_hot and ff_cold for one cause. The ring's reference is still settling 100 ns after `en`, so the ring drifts by up to 0.3 % during the run and the loop pulls `vctrl` after it (`doc/notes/vco-reference-settling.md`). The figures in the loop rows come from hand runs of the bench at its present form, each taking 37 to 45 CPU minutes a corner.
+The transistor run misses at ss_hot and ff_cold for one cause. The ring's reference is still settling 100 ns after `en`, so the ring drifts by up to 0.3 % during the run and the loop pulls `vctrl` after it (`doc/notes/vco-reference-settling.md`).
 
 Lock transient at tt (`python3 benches/loop.py --corner tt`, settling run and transistor run, schematic):
 
@@ -105,7 +105,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
+Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. One `.ci/run` on a clean clone took 40 minutes on 8 cores and 210 CPU minutes in all, which is over the 200 that a smaller machine needs to finish within CI's two hours. The loop bench takes 124 of them, and the overrun stands in `signoff/pending`.
 
 Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-At ss_hot the transistor run of the loop bench gave `check_correction_right = 0`: `vctrl` ended 0.6 mV below its preset although the divider's first edge came 0.98 ns late (`python3 benches/loop.py --corner ss_hot`, schematic). The divider edges came back to within ±0.4 ns of the reference in the run, so the loop did correct its phase. The model comparison of the same run gave 35.7 % at ss_hot and 28.5 % at ff_cold (`step_error_check_pct`), against 13.3 % at tt.
+At ss_hot the transistor run of the loop bench gave `check_correction_right = 0`: `vctrl` ended 0.6 mV below its preset although the divider's first edge came 0.98 ns late (`python3 benches/loop.py --corner ss_hot`, schematic). The divider edges came back to within ±0.4 ns of the reference in the run, so the loop did correct its phase. The model comparison of the same run gave 35.7 % at ss_hot and 28.5 % at ff_cold (`step_error_check_pct`), against 13.3 % at tt. The `.ci/run` that followed gave 35.8, 28.5 and 13.4 %.
 
 ## Cause
 
