@@ -6,21 +6,16 @@ The model runs on the plan's parameters (CornerParams.plan()), because no transi
 
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb/cocotb"))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
 import run as cocotb_run  # noqa: E402
 from model.params import CornerParams  # noqa: E402
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -32,7 +27,7 @@ def main():
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build/logicbench/run").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     try:
         misses = cocotb_run.known_misses()
         params = folder / "params.json"
@@ -52,7 +47,7 @@ def main():
     print(f"known_misses = {len(listed)}")
     for name, passed in verdicts.items():
         print(f"case_{name} = {passed}")
-    print(f"cpu_s = {cpu_seconds() - started:.0f}")
+    print(f"cpu_s = {measure.cpu_seconds() - started:.0f}")
     for name in failures:
         print(f"failed: {name} (see {folder / 'sim/test.log'})", file=sys.stderr)
 

@@ -10,7 +10,6 @@ import os
 import re
 import subprocess
 import sys
-import resource
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -532,26 +531,25 @@ COMPARE_STEP = 1e-9
 
 
 def model_params(setup, fit, up, down):
+    # imported here because model.blocks imports this bench
     from model import blocks
+    from model.params import BANDS, CornerParams
 
+    middle = setup.vdd / 2
     try:
-        return model_measured(blocks, setup, fit, up, down)
+        bench = blocks.Bench(setup.corner, setup.folder / "blocks")
+        gains = blocks.dac_gains(bench, middle, up, down, ICP_NOMINAL_CODE)
+        values = blocks.filter_values(bench)
     except blocks.BlockError as error:
         raise BenchError(f"model comparison: {error}") from None
 
-
-def model_measured(blocks, setup, fit, up, down):
-    from model.params import BANDS, CornerParams
-
-    bench = blocks.Bench(setup.corner, setup.folder / "blocks")
-    middle = setup.vdd / 2
     points = middle + np.linspace(-0.2, 0.2, 9)
     row = np.array([fit.frequency(point) for point in points])
     params = CornerParams(corner=setup.corner, vdd=setup.vdd, temp=bench.temp, vctrl_points=points,
                           ring_hz=np.tile(row, (BANDS, 1)))
     params.icp_unit_up, params.icp_unit_dn = up / ICP_NOMINAL_CODE, down / ICP_NOMINAL_CODE
-    params.dac_gain_up, params.dac_gain_dn, params.trim_step = blocks.dac_gains(bench, middle, up, down, ICP_NOMINAL_CODE)
-    for name, value in blocks.filter_values(bench).items():
+    params.dac_gain_up, params.dac_gain_dn, params.trim_step = gains
+    for name, value in values.items():
         setattr(params, name, float(value))
     params.source = {"measured": "ring fit and pump of the loop bench, DAC gains and filter values at the corner",
                      "assumed": "every band takes the preset band's fit; PFD reset width"}
@@ -620,8 +618,7 @@ def main():
     for name, value in each.items():
         print(f"step_error_{name}_pct = {value:.4g}")
     print(f"step_error_pct = {worst:.4g}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(item.ru_utime + item.ru_stime for item in usage):.0f}")
+    print(f"cpu_s = {measure.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

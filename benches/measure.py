@@ -1,6 +1,7 @@
 """Waveform measurements of the closed-loop runs."""
 
 import math
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,13 @@ import numpy as np
 
 class MeasureError(Exception):
     """A waveform that can't give the figure asked of it."""
+
+
+def cpu_seconds():
+    """User and system time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_wrdata(path, names):

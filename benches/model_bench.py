@@ -7,7 +7,6 @@ Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -17,16 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import measure  # noqa: E402
 from model import blocks, noise, spectra  # noqa: E402
 from model.linear import loop_at  # noqa: E402
 
 OUTPUTS = (500e6, 730e6, 960e6)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def report(name, value, digits=4):
@@ -95,21 +89,21 @@ def main():
     report("pm_deg", min(margins))
     report("jitter_ps", max(jitters))
 
-    report("loop_cpu_s", cpu_seconds() - bench.cpu_s, 3)
+    report("loop_cpu_s", measure.cpu_seconds() - bench.cpu_s, 3)
 
     # SPECTRA AGAINST THE CLOSED FORMS
-    started = cpu_seconds()
+    started = measure.cpu_seconds()
     for name, spectrum in (("mismatch", spectra.mismatch_spectra), ("requant", spectra.requant_spectra)):
         error, where, spread = spectra.ensemble_error_db(*spectrum(params))
         report(f"{name}_psd_error_db", abs(error), 3)
         report(f"{name}_psd_error_at_mhz", where / 1e6, 3)
         report(f"{name}_psd_spread_db", spread, 3)
     report("frac_spur_dbc", spectra.frac_spur(params), 4)
-    report("spectra_cpu_s", cpu_seconds() - started, 3)
+    report("spectra_cpu_s", measure.cpu_seconds() - started, 3)
 
     # SEQUENCES IN THE RTL
     if not args.no_sequences:
-        started = cpu_seconds()
+        started = measure.cpu_seconds()
         import sequences
         try:
             figures = sequences.run_sequences(params, bench.folder / "sequences")
@@ -118,9 +112,9 @@ def main():
         for name, value in figures.items():
             # a sequence that never settles gives no time, and says so
             print(f"{name} = {value:.4g}" if math.isfinite(value) else f"{name}_never = 1", flush=True)
-        report("sequences_cpu_s", cpu_seconds() - started, 3)
+        report("sequences_cpu_s", measure.cpu_seconds() - started, 3)
 
-    report("cpu_s", cpu_seconds(), 4)
+    report("cpu_s", measure.cpu_seconds(), 4)
 
 
 if __name__ == "__main__":

@@ -180,3 +180,14 @@ def test_detrended_rms_ignores_a_tail_and_keeps_a_ripple():
 def test_detrended_rms_needs_points():
     with pytest.raises(measure.MeasureError):
         measure.detrended_rms([0.0, 1.0, 2.0], [0.0, 1.0, 2.0])
+
+
+# CPU TIME
+
+def test_cpu_seconds_counts_own_work_and_never_falls():
+    before = measure.cpu_seconds()
+    total = sum(index * index for index in range(2_000_000))
+    after = measure.cpu_seconds()
+    assert total > 0
+    assert after - before > 0.01
+    assert measure.cpu_seconds() >= after
