@@ -174,9 +174,12 @@ def bits(value, width, high="vdd"):
 
 
 # RING GAIN AT THE CORNER
-# ten periods after 25 ns of start-up; band 0 runs below 250 MHz at the slow corner, so it gets longer
+# ten periods after the start-up; band 0 runs below 250 MHz at the slow corner, so it gets longer
+RING_START = 25e-9
+RING_PERIODS = 10
 RING_STOP = 55e-9
 RING_STOP_SLOWEST = 100e-9
+
 
 def ring_deck(setup, band, vctrl, stop=RING_STOP):
     """The ring under its real load: the divider running at the ratio, the output buffer into 200 fF, and the bias."""
@@ -200,19 +203,31 @@ xdivider vco_out rst {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
 .tran {period / 50:.4g} {stop:.4g} 0 {period / 50:.4g}
 .control
 run
-* the ring's starving lines take about 20 ns to settle after en
-meas tran t1 when v(clk_out)={{vdd/2}} rise=1 td=25n
-meas tran t2 when v(clk_out)={{vdd/2}} rise=11 td=25n
-let ring_hz = 10/(t2-t1)
+* the ring's starving lines settle after en
+meas tran t1 when v(clk_out)={{vdd/2}} rise=1 td={RING_START:.4g}
+meas tran t2 when v(clk_out)={{vdd/2}} rise={RING_PERIODS + 1} td={RING_START:.4g}
+let ring_hz = {RING_PERIODS}/(t2-t1)
 print ring_hz
 .endc
 """
 
 
-def ring_frequency(setup, band, vctrl):
-    stop = RING_STOP_SLOWEST if band == 0 else RING_STOP
-    text = run_spice(setup, f"ring_b{band}_{vctrl * 1000:.0f}mv", ring_deck(setup, band, vctrl, stop))
-    return printed(text, "ring_hz")
+def ring_stop(expected):
+    """Start-up, then the measured periods and two more at 80 % of the expected frequency."""
+    return RING_START + (RING_PERIODS + 2) / (0.8 * expected)
+
+
+def ring_frequency(setup, band, vctrl, expected=None):
+    """The ring's frequency, from a run just long enough for the expected frequency where one is known; a run
+    that ends before its last measured edge is made again at the full length."""
+    name = f"ring_b{band}_{vctrl * 1000:.0f}mv"
+    full = RING_STOP_SLOWEST if band == 0 else RING_STOP
+    if expected is not None and ring_stop(expected) < full:
+        try:
+            return printed(run_spice(setup, name, ring_deck(setup, band, vctrl, ring_stop(expected))), "ring_hz")
+        except BenchError:
+            pass
+    return printed(run_spice(setup, name, ring_deck(setup, band, vctrl, full)), "ring_hz")
 
 
 def next_band(measured):
@@ -228,23 +243,34 @@ def next_band(measured):
     return int(min(63, max(0, round(estimate))))
 
 
+def toward_target(measured, band):
+    """The neighbour of band on the target's side, from the direction in which the measured bands move."""
+    low, high = min(measured), max(measured)
+    rising = measured[high] > measured[low]
+    return band + (1 if (measured[band] < F_TARGET) == rising else -1)
+
+
 def ring_gain(setup):
-    """Band whose middle of the control window lies nearest the target, then the gain there from two more points."""
+    """Band whose middle of the control window lies nearest the target, then the gain there from two more points.
+
+    Every band of the search runs near the target, and the range rows hold band 63 above it, so those runs are
+    timed for the target's frequency.
+    """
     middle = setup.vdd / 2
     # 960 MHz lies in the upper half of the bank at every corner, so the search starts from bands 32 and 63
-    measured = {band: ring_frequency(setup, band, middle) for band in (32, 63)}
+    measured = {32: ring_frequency(setup, 32, middle), 63: ring_frequency(setup, 63, middle, F_TARGET)}
     for _ in range(6):
         band = next_band(measured)
         if band in measured:
             break
-        measured[band] = ring_frequency(setup, band, middle)
-    for neighbour in (band - 1, band + 1):
-        if 0 <= neighbour <= 63 and neighbour not in measured:
-            measured[neighbour] = ring_frequency(setup, neighbour, middle)
+        measured[band] = ring_frequency(setup, band, middle, F_TARGET)
+    neighbour = toward_target(measured, band)
+    if 0 <= neighbour <= 63 and neighbour not in measured:
+        measured[neighbour] = ring_frequency(setup, neighbour, middle, F_TARGET)
     band = min(measured, key=lambda code: abs(measured[code] - F_TARGET))
     step = 0.1
-    f_up = ring_frequency(setup, band, middle + step)
-    f_down = ring_frequency(setup, band, middle - step)
+    f_up = ring_frequency(setup, band, middle + step, measured[band])
+    f_down = ring_frequency(setup, band, middle - step, measured[band])
     return band, RingFit(middle, step, f_down, measured[band], f_up)
 
 
@@ -538,7 +564,7 @@ def model_params(setup, fit, up, down):
     middle = setup.vdd / 2
     try:
         bench = blocks.Bench(setup.corner, setup.folder / "blocks")
-        gains = blocks.dac_gains(bench, middle, up, down, ICP_NOMINAL_CODE)
+        gains = blocks.dac_gains(bench, middle, up, down, ICP_NOMINAL_CODE, probe=False)
         values = blocks.filter_values(bench)
     except blocks.BlockError as error:
         raise BenchError(f"model comparison: {error}") from None
@@ -548,7 +574,8 @@ def model_params(setup, fit, up, down):
     params = CornerParams(corner=setup.corner, vdd=setup.vdd, temp=bench.temp, vctrl_points=points,
                           ring_hz=np.tile(row, (BANDS, 1)))
     params.icp_unit_up, params.icp_unit_dn = up / ICP_NOMINAL_CODE, down / ICP_NOMINAL_CODE
-    params.dac_gain_up, params.dac_gain_dn, params.trim_step = gains
+    # both runs hold the trims at mid-scale, where the trim step has no part
+    params.dac_gain_up, params.dac_gain_dn, params.trim_step = gains[0], gains[1], 0.0
     for name, value in values.items():
         setattr(params, name, float(value))
     params.source = {"measured": "ring fit and pump of the loop bench, DAC gains and filter values at the corner",

@@ -221,10 +221,11 @@ print pump_a
 
 # DAC
 
-def dac_deck(bench, vcp, code, period):
+def dac_deck(bench, vcp, code, period, probe=True):
     """One unary cell, latched at the divider edges at 5, 25, 45, 65 and 85 ns: a positive code (sign low, sinks),
     a negative one (sign high, sources) and zero at trim 32, then the same two at trim TRIM_PROBE. Code and sign
-    change 250 ps after the edge that latched the previous ones; the trim changes between the zero and the next."""
+    change 250 ps after the edge that latched the previous ones; the trim changes between the zero and the next.
+    Without the probe the run ends after the zero code."""
     width = 2 * period
     trim = {f"trim_up{bit}": ("vdd" if 32 >> bit & 1 else "vss") for bit in range(6)}
     changed = [bit for bit in range(6) if (32 ^ TRIM_PROBE) >> bit & 1]
@@ -234,6 +235,8 @@ def dac_deck(bench, vcp, code, period):
     trims = "\n".join(f"vtr{bit} tr{bit}_in vss pwl(0 {{vdd*{32 >> bit & 1}}} 50n {{vdd*{32 >> bit & 1}}} "
                       f"50.05n {{vdd*{TRIM_PROBE >> bit & 1}}})\nxbt{bit} tr{bit} tr{bit}_in vdd vss sg13g2_buf_1"
                       for bit in changed)
+    probes = ("meas tran q_positive_probe integ i(vcp) from=65n to=73n\n"
+              "meas tran q_negative_probe integ i(vcp) from=85n to=93n\n") if probe else ""
     return f"""
 .option method=trap
 vcp vcp vss {vcp:.5f}
@@ -254,35 +257,36 @@ xb0 c0 c0_in vdd vss sg13g2_buf_1
 xbs sg sg_in vdd vss sg13g2_buf_1
 xbd div div_in vdd vss sg13g2_buf_2
 xbp pulse pulse_in vdd vss sg13g2_buf_2
-.tran 10p 95n 0 10p
+.tran 10p {95e-9 if probe else 55e-9:.3g} 0 10p
 .control
 run
 meas tran q_positive integ i(vcp) from=5n to=13n
 meas tran q_negative integ i(vcp) from=25n to=33n
 meas tran q_idle integ i(vcp) from=45n to=53n
-meas tran q_positive_probe integ i(vcp) from=65n to=73n
-meas tran q_negative_probe integ i(vcp) from=85n to=93n
-meas tran t_on when v(pulse)={{vdd/2}} rise=1
+{probes}meas tran t_on when v(pulse)={{vdd/2}} rise=1
 meas tran t_off when v(pulse)={{vdd/2}} fall=1
 let width_s = t_off - t_on
-print q_positive q_negative q_idle q_positive_probe q_negative_probe width_s
+print q_positive q_negative q_idle {"q_positive_probe q_negative_probe " if probe else ""}width_s
 .endc
 """
 
 
-def dac_gains(bench, vcp, up, down, code):
-    """Charge of a positive and a negative code's pulse against the pump's charge over the same pulse width.
+def dac_gains(bench, vcp, up, down, code, probe=True):
+    """Charge of a positive and a negative code's pulse against the pump's charge over the same pulse width, and
+    the trim step from the probe pulses (nan without them).
 
     A positive code must sink (take charge out of vcp, which cancels UP), a negative one source; both gains read
     +1 for a right DAC. i(vcp) is the current the holding source takes from vcp, so a sink reads negative.
     """
-    text = bench.parallel([("dac", dac_deck(bench, vcp, code, 1 / 960e6))])[0]
+    text = bench.parallel([("dac", dac_deck(bench, vcp, code, 1 / 960e6, probe))])[0]
     width = printed(text, "width_s")
     idle = printed(text, "q_idle")
     ideal_up = DAC_CODE * up * width / (32 * 2)
     ideal_dn = DAC_CODE * down * width / (32 * 2)
     gain_up = -(printed(text, "q_positive") - idle) / ideal_up
     gain_dn = (printed(text, "q_negative") - idle) / ideal_dn
+    if not probe:
+        return gain_up, gain_dn, math.nan
     probe_up = -(printed(text, "q_positive_probe") - idle) / ideal_up
     probe_dn = (printed(text, "q_negative_probe") - idle) / ideal_dn
     step = ((probe_up / gain_up - 1) + (probe_dn / gain_dn - 1)) / (2 * (TRIM_PROBE - 32))

@@ -12,6 +12,7 @@ from .noise import requant_density, residue_density
 
 SEGMENT = 4096           # reference cycles a Welch segment
 CYCLES = 131072          # reference cycles of a spectrum run
+SHORT_CYCLES = 65536     # requantization and spur runs, whose spread and level hold at half the length
 SETTLE = 1024            # reference cycles dropped at the start of a run
 BETA = 0.05              # cancellation gain error of the mismatch comparison
 BAND = (500e3, 20e6)     # comparison band, see the note on the mismatch band
@@ -141,7 +142,7 @@ def requant_sequence(n_int, fraction, cycles=CYCLES):
     return np.array(error[SETTLE:])
 
 
-def requant_spectra(params, n_int=19, fractions=FRACTIONS, cycles=CYCLES):
+def requant_spectra(params, n_int=19, fractions=FRACTIONS, cycles=SHORT_CYCLES):
     """The requantization error of the bit-exact sequences as output phase through the loop's transfer.
 
     The error charge (s - c/32) I_CP T_VCO enters where the pump's does, so the output phase is
@@ -197,7 +198,7 @@ def spur_offsets(fraction, rate, count=8):
     return offsets
 
 
-def frac_spur(params, n_int=SPUR_INTEGER, fraction=SPUR_FRACTION, cycles=CYCLES):
+def frac_spur(params, n_int=SPUR_INTEGER, fraction=SPUR_FRACTION, cycles=SHORT_CYCLES):
     """Largest fractional spur of the model's output with the measured pump and DAC, trims where the LMS puts them."""
     operating = Operating(params, n_int, fraction)
     trims = [int(np.argmin(np.abs(1 - gain * (1 + params.trim_step * (np.arange(64) - 32)))))

@@ -63,6 +63,22 @@ def test_next_band_works_for_a_falling_code_too():
     assert 55 <= band <= 63
 
 
+def test_neighbour_toward_the_target_with_a_rising_bank():
+    assert loop.toward_target({32: 600e6, 63: 1500e6, 50: 930e6}, 50) == 51
+    assert loop.toward_target({32: 600e6, 63: 1500e6, 50: 990e6}, 50) == 49
+
+
+def test_neighbour_toward_the_target_with_a_falling_bank():
+    assert loop.toward_target({32: 1500e6, 63: 600e6, 40: 930e6}, 40) == 39
+    assert loop.toward_target({32: 1500e6, 63: 600e6, 40: 990e6}, 40) == 41
+
+
+def test_ring_run_covers_the_measured_periods_at_the_expected_frequency():
+    stop = loop.ring_stop(960e6)
+    assert stop - loop.RING_START == pytest.approx((loop.RING_PERIODS + 2) / (0.8 * 960e6))
+    assert loop.ring_stop(480e6) - loop.RING_START == pytest.approx(2 * (stop - loop.RING_START))
+
+
 # CODES
 
 def test_bits_are_lsb_first():
