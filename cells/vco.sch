@@ -466,3 +466,89 @@ C {sg13g2_pr/cap_cpara.sym} 1250 3840 0 0 {name=Cw11 model=cparasitic C=5f spice
 C {devices/lab_pin.sym} 1250 3810 0 0 {name=l269 lab=vco_out}
 C {devices/lab_pin.sym} 1250 3870 0 0 {name=l270 lab=vss}
 T {route to the divider} 1280 3880 0 0 0.25 0.25 {}
+T {PLATE KEEPERS} 0 4120 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4240 0 0 {name=MK03 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4210 0 0 {name=l271 lab=cb03}
+C {devices/lab_pin.sym} -20 4240 0 0 {name=l272 lab=band0}
+C {devices/lab_pin.sym} 20 4270 0 0 {name=l273 lab=n3}
+C {devices/lab_pin.sym} 20 4240 0 0 {name=l274 lab=vss}
+T {minimum, only sets the off plate's DC level} 30 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 4240 0 0 {name=MK13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 4210 0 0 {name=l275 lab=cb13}
+C {devices/lab_pin.sym} 230 4240 0 0 {name=l276 lab=band1}
+C {devices/lab_pin.sym} 270 4270 0 0 {name=l277 lab=n3}
+C {devices/lab_pin.sym} 270 4240 0 0 {name=l278 lab=vss}
+T {as MK03} 280 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4240 0 0 {name=MK21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 4210 0 0 {name=l279 lab=cb21}
+C {devices/lab_pin.sym} 480 4240 0 0 {name=l280 lab=band2}
+C {devices/lab_pin.sym} 520 4270 0 0 {name=l281 lab=n1}
+C {devices/lab_pin.sym} 520 4240 0 0 {name=l282 lab=vss}
+T {as MK03} 530 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 4240 0 0 {name=MK22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 4210 0 0 {name=l283 lab=cb22}
+C {devices/lab_pin.sym} 730 4240 0 0 {name=l284 lab=band2}
+C {devices/lab_pin.sym} 770 4270 0 0 {name=l285 lab=n2}
+C {devices/lab_pin.sym} 770 4240 0 0 {name=l286 lab=vss}
+T {as MK03} 780 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4240 0 0 {name=MK23 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4210 0 0 {name=l287 lab=cb23}
+C {devices/lab_pin.sym} 980 4240 0 0 {name=l288 lab=band2}
+C {devices/lab_pin.sym} 1020 4270 0 0 {name=l289 lab=n3}
+C {devices/lab_pin.sym} 1020 4240 0 0 {name=l290 lab=vss}
+T {as MK03} 1030 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 4240 0 0 {name=MK31 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 4210 0 0 {name=l291 lab=cb31}
+C {devices/lab_pin.sym} 1230 4240 0 0 {name=l292 lab=band3}
+C {devices/lab_pin.sym} 1270 4270 0 0 {name=l293 lab=n1}
+C {devices/lab_pin.sym} 1270 4240 0 0 {name=l294 lab=vss}
+T {as MK03} 1280 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4240 0 0 {name=MK32 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4210 0 0 {name=l295 lab=cb32}
+C {devices/lab_pin.sym} 1480 4240 0 0 {name=l296 lab=band3}
+C {devices/lab_pin.sym} 1520 4270 0 0 {name=l297 lab=n2}
+C {devices/lab_pin.sym} 1520 4240 0 0 {name=l298 lab=vss}
+T {as MK03} 1530 4280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4540 0 0 {name=MK33 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 4510 0 0 {name=l299 lab=cb33}
+C {devices/lab_pin.sym} -20 4540 0 0 {name=l300 lab=band3}
+C {devices/lab_pin.sym} 20 4570 0 0 {name=l301 lab=n3}
+C {devices/lab_pin.sym} 20 4540 0 0 {name=l302 lab=vss}
+T {as MK03} 30 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 4540 0 0 {name=MK41 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 270 4510 0 0 {name=l303 lab=cb41}
+C {devices/lab_pin.sym} 230 4540 0 0 {name=l304 lab=band4}
+C {devices/lab_pin.sym} 270 4570 0 0 {name=l305 lab=n1}
+C {devices/lab_pin.sym} 270 4540 0 0 {name=l306 lab=vss}
+T {as MK03} 280 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4540 0 0 {name=MK42 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 4510 0 0 {name=l307 lab=cb42}
+C {devices/lab_pin.sym} 480 4540 0 0 {name=l308 lab=band4}
+C {devices/lab_pin.sym} 520 4570 0 0 {name=l309 lab=n2}
+C {devices/lab_pin.sym} 520 4540 0 0 {name=l310 lab=vss}
+T {as MK03} 530 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 4540 0 0 {name=MK43 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 4510 0 0 {name=l311 lab=cb43}
+C {devices/lab_pin.sym} 730 4540 0 0 {name=l312 lab=band4}
+C {devices/lab_pin.sym} 770 4570 0 0 {name=l313 lab=n3}
+C {devices/lab_pin.sym} 770 4540 0 0 {name=l314 lab=vss}
+T {as MK03} 780 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4540 0 0 {name=MK51 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 4510 0 0 {name=l315 lab=cb51}
+C {devices/lab_pin.sym} 980 4540 0 0 {name=l316 lab=band5}
+C {devices/lab_pin.sym} 1020 4570 0 0 {name=l317 lab=n1}
+C {devices/lab_pin.sym} 1020 4540 0 0 {name=l318 lab=vss}
+T {as MK03} 1030 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 4540 0 0 {name=MK52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 4510 0 0 {name=l319 lab=cb52}
+C {devices/lab_pin.sym} 1230 4540 0 0 {name=l320 lab=band5}
+C {devices/lab_pin.sym} 1270 4570 0 0 {name=l321 lab=n2}
+C {devices/lab_pin.sym} 1270 4540 0 0 {name=l322 lab=vss}
+T {as MK03} 1280 4580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4540 0 0 {name=MK53 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1520 4510 0 0 {name=l323 lab=cb53}
+C {devices/lab_pin.sym} 1480 4540 0 0 {name=l324 lab=band5}
+C {devices/lab_pin.sym} 1520 4570 0 0 {name=l325 lab=n3}
+C {devices/lab_pin.sym} 1520 4540 0 0 {name=l326 lab=vss}
+T {as MK03} 1530 4580 0 0 0.25 0.25 {}
+T {An off plate is kept at the DC level of its node, so it swings between the rails. Left floating it started up to vdd above its node, and the switch junction clamped it down over hundreds of ns while the ring sped up.} 0 4900 0 0 0.3 0.3 {}
