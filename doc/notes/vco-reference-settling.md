@@ -28,6 +28,8 @@ All figures are from the schematic, with the ring deck above, 400 ns long. Befor
 
 The requirement is 0.05 %. What is left after the fix is measurement granularity at about 0.01 %, with no trend.
 
+We repeated the after case in the loop bench's transistor deck at each corner, with every block on transistors and the logic in cosimulation, but with the loop held. `pfd_en` and `rst` were held so that neither the pump nor the DAC moved `vctrl`, which stayed within 0.05 mV of its preset. From 30 ns to 300 ns the ring stayed within 0.003 % at ss_hot, 0.008 % at tt and 0.012 % at ff_cold of its 290 ns window (951.5, 955.8 and 956.2 MHz). The same deck before the fix, with the loop released at 100 ns, is the run quoted under What failed.
+
 The keepers add junction and overlap capacitance to the ring nodes, so at the same band and `vctrl` the ring is 0.6 % slower at tt and ff_cold and 1.2 % slower at ss_hot. The loop bench finds its band and preset again at each run, so the new presets come from the bench. At tt the ring deck's supply current was 1.255 mA before and 1.253 mA after, at 961 and 956 MHz.
 
 The vco bench (`signoff sim signoff/runtilesynth.toml vco --corner C -j 2`, schematic) before is the `.ci/run` of the README and after is the ring with keepers. Each cell gives fmin and fmax (MHz), then the smallest overlap and the Kvco spread (%).
