@@ -18,7 +18,7 @@ What moved were the bottom plates of the band capacitors whose switch is off. Th
 
 ## Figures
 
-All figures are from the schematic, with the ring deck above, 400 ns long. Before uses the committed ring, after the ring with keepers. The drift is the largest difference of a 10 ns average from the 300 ns window, from 25 ns onward, each average taken over a whole multiple of three periods.
+All figures are from the schematic, with the ring deck above, 400 ns long, and its bias outputs loaded. Before is the ring without keepers, after the ring with keepers. The drift is the largest difference of a 10 ns average from the 300 to 310 ns window, over the windows from 30 ns on, each average taken over a whole multiple of three periods.
 
 | Corner, band, `vctrl` | Before, 30 ns / 300 ns | Before, drift | After, 30 ns / 300 ns | After, drift |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ All figures are from the schematic, with the ring deck above, 400 ns long. Befor
 | tt, 51, 0.6058 V | 959.94 / 961.78 MHz | 0.191 % | 955.66 / 955.75 MHz | 0.020 % |
 | ff_cold, 40, 0.6294 V | 960.00 / 961.26 MHz | 0.131 % | 955.58 / 955.66 MHz | 0.012 % |
 
-The requirement is 0.05 %. What is left after the fix is measurement granularity at about 0.01 %, with no trend.
+The requirement is 0.05 %. What is left after the fix is measurement granularity at about 0.01 %, with no trend, and the windows at 10 and 20 ns are within 0.02 % too.
 
 We repeated the after case in the loop bench's transistor deck at each corner, with every block on transistors and the logic in cosimulation, but with the loop held. `pfd_en` and `rst` were held so that neither the pump nor the DAC moved `vctrl`, which stayed within 0.05 mV of its preset. From 30 ns to 300 ns the ring stayed within 0.003 % at ss_hot, 0.008 % at tt and 0.012 % at ff_cold of its 290 ns window (951.5, 955.8 and 956.2 MHz). The same deck before the fix, with the loop released at 100 ns, is the run quoted under What failed.
 
