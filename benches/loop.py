@@ -39,7 +39,8 @@ KVCO_NOMINAL = 0.31 * F_TARGET
 TAP_MIDDLE = 128
 
 
-T_START = 100e-9
+# the ring holds its frequency to 0.02 % from 10 ns after en, so the runs start soon after
+T_START = 40e-9
 PHASE_ERROR = 2e-9
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
@@ -51,11 +52,19 @@ SETTLED = 50e-12
 # the transistor run starts in lock; the divider's first edge comes with the first ring edge after rst falls,
 # so it is 0.3 ns plus up to one ring period late
 CHECK_CYCLES = 10
+# the cosimulated logic arms on the divider's first edge and takes it in reset, so its first ratio comes one
+# edge later
+LOGIC_RESET_EDGES = 1
 CHECK_DELAY = 0.3e-9
 
 
 class BenchError(Exception):
     pass
+
+
+def deck_time(seconds):
+    """A time as the decks write it, to six digits, so that a window ending at a run's stop lies inside the run."""
+    return float(f"{seconds:.6g}")
 
 
 # SET-UP
@@ -175,7 +184,7 @@ def bits(value, width, high="vdd"):
 
 # RING GAIN AT THE CORNER
 # ten periods after the start-up; band 0 runs below 250 MHz at the slow corner, so it gets longer
-RING_START = 25e-9
+RING_START = 12e-9
 RING_PERIODS = 10
 RING_STOP = 55e-9
 RING_STOP_SLOWEST = 100e-9
@@ -587,7 +596,7 @@ def trajectory(name, data, band, icp, vctrl, late):
     """vctrl from the first reference edge on, on an even grid, with the run's preset."""
     time = np.arange(T_START, data["time"][-1], COMPARE_STEP)
     preset = {"band": band, "icp": icp, "trim_up": 32, "trim_dn": 32, "vctrl": vctrl, "n_int": N_INT,
-              "fraction": FRACTION, "first_reference_s": T_START, "late_s": late}
+              "fraction": FRACTION, "first_reference_s": T_START, "late_s": late, "reset_edges": LOGIC_RESET_EDGES}
     return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
 
 
@@ -611,10 +620,10 @@ def main():
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
 
     # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE
-    settle_stop = T_START + SETTLE + WINDOW
+    settle_stop = deck_time(T_START + SETTLE + WINDOW)
     first, settle = settle_deck(setup, fit, icp, vctrl, settle_stop)
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
-    check_stop = T_START + args.cycles / F_REF
+    check_stop = deck_time(T_START + args.cycles / F_REF)
     compile_logic(setup, "loop_cosim", not args.no_cancel)
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(run_timed, setup, "settle", settle)

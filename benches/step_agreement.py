@@ -26,7 +26,8 @@ class Trajectory:
     """vctrl of one transistor run against time, and the preset it started from.
 
     The preset holds band, icp, trim_up, trim_dn, vctrl (V), n_int, fraction (16-bit code), first_reference_s
-    (the run's first reference edge on its own time axis) and late_s (how late the first divider edge came).
+    (the run's first reference edge on its own time axis) and late_s (how late the first divider edge came), and
+    may hold reset_edges (divider edges the run's logic takes in reset before its first ratio).
     """
 
     name: str
@@ -70,7 +71,8 @@ def model_vctrl(params, trajectory):
     run = time_loop.run(params, cycles, int(preset["band"]), int(preset["icp"]), int(preset["n_int"]),
                         fraction=int(preset["fraction"]), trim_up=int(preset["trim_up"]),
                         trim_dn=int(preset["trim_dn"]), vctrl=float(preset["vctrl"]), late=float(preset["late_s"]),
-                        first_edge=first, dense_times=trajectory.time_s)
+                        first_edge=first, dense_times=trajectory.time_s,
+                        reset_edges=int(preset.get("reset_edges", 0)))
     if run.dense_vctrl is None or len(run.dense_vctrl) != len(trajectory.time_s):
         raise AgreementError(f"{trajectory.name}: the model gave no vctrl at the run's times")
     return np.asarray(run.dense_vctrl, dtype=float)

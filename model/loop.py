@@ -136,6 +136,7 @@ class Loop:
     p: int = 16
     code: int = 0
     sample: bool = False    # this divider edge's comparison is a sample cycle
+    logic_held: int = 0     # divider edges the logic still takes in reset
 
     # state
     t: float = 0.0
@@ -413,12 +414,13 @@ class Run:
 
 
 def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vctrl=None, late=0.0,
-        cancel=True, m_dac=None, dense_times=None, first_edge=None, modulation=True):
+        cancel=True, m_dac=None, dense_times=None, first_edge=None, modulation=True, reset_edges=0):
     """Run `cycles` reference cycles from a preset, with the first divider edge `late` after the first reference edge.
 
     The filter starts at vctrl on every node; the ring's phase is set so that the first divider edge comes `late`
     after the first reference edge (at one reference period) at the starting frequency. Without modulation the
-    divider counts n_int every period and the DAC stays at zero.
+    divider counts n_int every period and the DAC stays at zero. The logic takes its first `reset_edges` divider
+    edges in reset, as logic that leaves reset on the divider's own edges does.
     """
     if cycles < 1:
         raise ValueError("a run needs at least one reference cycle")
@@ -428,6 +430,7 @@ def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vc
         logic.clock(reset=True)
     loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=n_int, code=0)
     loop.nominal_ratio = n_int + (fraction / 65536 if modulation else 0)
+    loop.logic_held = reset_edges
     first = first_edge if first_edge is not None else period
     f0, _ = loop.frequency()
     loop.threshold = n_int
@@ -470,5 +473,7 @@ def _follow(loop, logic, t_end):
             break
         if logic is None:
             continue
-        p, code, sign = logic.clock()
+        held = loop.logic_held > 0
+        loop.logic_held -= held
+        p, code, sign = logic.clock(reset=held)
         loop.p, loop.code = p, code_value(code, sign)

@@ -79,6 +79,16 @@ def test_ring_run_covers_the_measured_periods_at_the_expected_frequency():
     assert loop.ring_stop(480e6) - loop.RING_START == pytest.approx(2 * (stop - loop.RING_START))
 
 
+# RUN TIMES
+
+def test_a_window_ending_at_the_stop_lies_inside_the_run():
+    stop = loop.deck_time(40e-9 + 1.5e-6 + 1e-6)
+    # the run's last time point as wrdata prints it
+    time = np.array([0.0, float("2.540000e-06")])
+    assert loop.measure.phase_frequency(time, time * 960e6, stop - 1e-6, stop) == pytest.approx(960e6)
+    assert loop.deck_time(1.23456789e-7) == 1.23457e-7
+
+
 # CODES
 
 def test_bits_are_lsb_first():
@@ -171,6 +181,6 @@ def test_trajectory_starts_at_the_first_reference_edge_on_an_even_grid():
 
 
 def test_trajectory_of_a_run_too_short_fails():
-    time = np.linspace(0, 105e-9, 50)
+    time = np.linspace(0, loop.T_START + 5e-9, 50)
     with pytest.raises(loop.step_agreement.AgreementError):
         loop.trajectory("check", {"time": time, "vctrl": np.full(50, 0.6)}, 40, 30, 0.6, 1e-9)

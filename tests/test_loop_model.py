@@ -94,6 +94,17 @@ def test_settles_to_the_target_frequency(plan):
     assert abs(mean_hz / (19.2 * params.f_ref) - 1) < 100e-6
 
 
+def test_logic_held_in_reset_counts_the_integer_ratio_one_edge_longer(plan):
+    params, band, vctrl = plan
+    ratio = 19 + 13107 / 65536
+    free = loop.run(params, 4, band, 32, 19, 13107, vctrl=vctrl, late=1e-9)
+    held = loop.run(params, 4, band, 32, 19, 13107, vctrl=vctrl, late=1e-9, reset_edges=1)
+    # s gains p - N at each edge: the held run counts 19 over its first two periods, the free one 20 in its second
+    assert held.s[2] == pytest.approx(2 * (19 - ratio))
+    assert free.s[2] == pytest.approx((19 - ratio) + (20 - ratio))
+    assert held.s[3] - held.s[2] == pytest.approx(free.s[2] - free.s[1])
+
+
 def ring_wander(params, band, vctrl, cancel):
     result = loop.run(params, 300, band, 32, 19, 13107, vctrl=vctrl, late=1e-9, cancel=cancel)
     error = result.phase_error - result.s / TARGET
