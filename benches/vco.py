@@ -26,16 +26,16 @@ POINTS = 3
 # steps are largest. The others are interpolated in 1/f, which the bank makes nearly linear in the code.
 MEASURED = [0, 1, 31, 32, 47, 48, 61, 62, 63]
 
-# Band stepping. A band switch moves the frequency by about 1 % for three periods, 0.1 % for the next three and
-# 0.03 % for three more, and the loads repeat every three periods, so each band waits SETTLE_PERIODS of its own
-# periods after the switch edge and its frequency is taken over whole multiples of PATTERN periods. The ring is
-# enabled at ENABLE and its first band measured from its run's start, when band 47 is within 0.012 % of its
-# final frequency and band 0 within 0.003 %.
+# Band stepping. A band switch moves the frequency by up to 6 % in its first period, and a window that opens three
+# periods after it reads the band as closely as one long after. The loads repeat every three periods, so each band
+# waits SETTLE_PERIODS of its own periods after the switch edge and its frequency is taken over whole multiples of
+# PATTERN periods. The ring is enabled at ENABLE. The first band of each run is measured from START (band 47) or
+# START_SLOW (band 0), when its start-up has settled to 0.02 % at every corner.
 ENABLE = 1e-9
-START = 20e-9
-START_SLOW = 15e-9
+START = 14e-9
+START_SLOW = 14e-9
 SWITCH = 0.3e-9  # band edge through the kit buffer into the bank
-SETTLE_PERIODS = 6
+SETTLE_PERIODS = 3
 PATTERN = 3
 EDGE = 50e-12
 

@@ -50,10 +50,18 @@ def test_bands_keep_the_order_of_their_windows(order):
     assert found == pytest.approx([1e9, 2e9][::order], rel=1e-9)
 
 
+def test_window_after_the_settling_periods_passes():
+    # the window opens 3.6 periods after the switch
+    data = switch_case()
+    found = vco.band_frequencies(data["time"], data["clk"], 0.6, [(21.3e-9, 23.5e-9)], [SECOND[0]])
+    assert found == pytest.approx([2e9], rel=1e-9)
+
+
 def test_window_before_the_settling_periods_fails():
+    # the window opens 2.4 periods after the switch
     data = switch_case()
     with pytest.raises(measure.MeasureError):
-        vco.band_frequencies(data["time"], data["clk"], 0.6, [(22.0e-9, 24.3e-9)], [SECOND[0]])
+        vco.band_frequencies(data["time"], data["clk"], 0.6, [(20.7e-9, 22.3e-9)], [SECOND[0]])
 
 
 def test_garbled_waveform_fails():
@@ -89,8 +97,9 @@ def test_schedule_settles_each_band_on_its_own_period():
     moments, windows = vco.schedule([0, 32, 63], [2e-9, 1e-9, 0.5e-9], start=10e-9)
     assert moments == [None, windows[0][1], windows[1][1]]
     assert windows[0][0] == 10e-9
-    assert windows[1][0] - moments[1] == pytest.approx(vco.SWITCH + vco.SETTLE_PERIODS * 1e-9)
-    assert windows[2][0] - moments[2] == pytest.approx(vco.SWITCH + vco.SETTLE_PERIODS * 0.5e-9)
+    # 0.3 ns for the band buffer and three periods
+    assert windows[1][0] - moments[1] == pytest.approx(3.3e-9)
+    assert windows[2][0] - moments[2] == pytest.approx(1.8e-9)
     assert [stop - start for start, stop in windows] == pytest.approx([8e-9, 4e-9, 2e-9])
 
 
