@@ -366,7 +366,8 @@ def logic_interface(names, supply="vddd"):
     return raw, bridged, buffers
 
 
-LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(7)] + ["sign"]
+DAC_OUTPUTS = [f"code{bit}" for bit in range(7)] + ["sign"]
+LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + DAC_OUTPUTS
 REFERENCE = f"""vref refraw vss pulse(0 {{vdd}} {T_START - 50e-12:.6g} 100p 100p {0.5 / F_REF - 100e-12:.6g} {1 / F_REF:.6g})
 xrefbuf ref refraw vddd vss sg13g2_buf_2"""
 BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p)
@@ -379,7 +380,9 @@ BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_
 
 def settle_deck(setup, fit, icp, vctrl, stop):
     first = math.ceil(fit.frequency(vctrl) * (T_START + PHASE_ERROR))
-    raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
+    raw = logic_interface(LOGIC_OUTPUTS)[0]
+    # the divider here takes its threshold from the logic, so only the DAC's code and sign reach transistors
+    dac_raw, dac_bridged, buffers = logic_interface(DAC_OUTPUTS)
     threshold_bits = [f"k{bit}" for bit in range(14)]
     threshold = " + ".join(f"{2 ** bit}*v({name})" for bit, name in enumerate(threshold_bits))
     filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("vcp", "vctrl", "xfilter.n1"))
@@ -420,7 +423,7 @@ vrstn rstn vss {{vdd}}
 abridge_in [div rstn] [d_div d_rstn] to_logic
 alogic [d_div d_rstn] [{raw} {" ".join("o_" + name for name in threshold_bits)}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=1p
-abridge_out [{raw}] [{bridged}] from_logic
+abridge_out [{dac_raw}] [{dac_bridged}] from_logic
 abridge_threshold [{" ".join("o_" + name for name in threshold_bits)}] [{" ".join(threshold_bits)}] threshold_levels
 .model threshold_levels dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 {BRIDGES}
