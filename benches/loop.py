@@ -40,7 +40,7 @@ TAP_MIDDLE = 128
 
 
 # the ring holds its frequency to 0.02 % from 10 ns after en, so the runs start soon after
-T_START = 40e-9
+T_START = 25e-9
 PHASE_ERROR = 2e-9
 SETTLE = 1.5e-6
 WINDOW = 1.0e-6
@@ -188,6 +188,7 @@ RING_START = 12e-9
 RING_PERIODS = 10
 RING_STOP = 55e-9
 RING_STOP_SLOWEST = 100e-9
+BAND_32_LOWEST = 380e6  # band 32 in the middle of the window, slowest corner and temperature
 
 
 def ring_deck(setup, band, vctrl, stop=RING_STOP):
@@ -267,7 +268,7 @@ def ring_gain(setup):
     """
     middle = setup.vdd / 2
     # 960 MHz lies in the upper half of the bank at every corner, so the search starts from bands 32 and 63
-    measured = {32: ring_frequency(setup, 32, middle), 63: ring_frequency(setup, 63, middle, F_TARGET)}
+    measured = {32: ring_frequency(setup, 32, middle, BAND_32_LOWEST), 63: ring_frequency(setup, 63, middle, F_TARGET)}
     for _ in range(6):
         band = next_band(measured)
         if band in measured:

@@ -17,6 +17,7 @@ SETTLE = 1024            # reference cycles dropped at the start of a run
 BETA = 0.05              # cancellation gain error of the mismatch comparison
 BAND = (500e3, 20e6)     # comparison band, see the note on the mismatch band
 FRACTIONS = (13107, 12452, 11796, 11141)   # 0.20, 0.19, 0.18, 0.17 below the top ratio of 19.2
+MISMATCH_FRACTIONS = FRACTIONS[:3]          # spread of the mean 0.2 to 0.5 dB over three
 SPUR_FRACTION = 1024     # 1/64: spurs at multiples of 781 kHz, inside the loop's bandwidth
 SPUR_INTEGER = 19
 EXCESS_LSB = 2.0 ** -18
@@ -98,7 +99,7 @@ def with_gains(params, up, down):
     return changed
 
 
-def mismatch_spectra(params, n_int=19, fractions=FRACTIONS, beta=BETA, cycles=CYCLES // 4):
+def mismatch_spectra(params, n_int=19, fractions=MISMATCH_FRACTIONS, beta=BETA, cycles=CYCLES // 4):
     """Output phase of the time-domain model with a DAC gain of 1 - beta, less that with a gain of 1.
 
     Both runs see the same modulator sequence, so the difference is the gain error's part alone, which equation
