@@ -44,7 +44,7 @@ First review
      - A square-law V-to-I made Kvco vary by ×0.53 to ×1.34 across the control window.
      - blocks bandwidth
      - An rhigh-degenerated V-to-I, Kvco flat within ±10 % over the window.
-     - The ``vco`` bench prints ``kvco_spread_pct`` at every corner and temperature end. It reaches 12.6 % at ff_cold and 125 °C, so the ±10 % aim is not met and stands in ``signoff/pending``.
+     - The ``vco`` bench prints ``kvco_spread_pct`` at every corner and temperature end. It reaches 11.9 % at ff_cold and 125 °C, so the ±10 % aim is not met and stands in ``signoff/pending``.
    * - DR7
      - A 420 to 1150 MHz typical range left 500 and 960 MHz uncovered at the speed corners.
      - blocks range_high, range_low
@@ -136,8 +136,8 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
    * - DR13
      - Band 63 reached only 784 MHz at ss, 1.14 V, -40 °C, wcs, and band 0 started at 919 MHz at ff, 1.26 V, 125 °C, bcs. The ring's current came from rhigh in the V-to-I and the bias, so the frequency moved 4.6 times over temperature and passives.
      - blocks range_low, range_high
-     - Ring current from rppd (a Vgs over rppd for the fixed part, a wide follower over rppd for the tuning part), stronger starving, bank sized from the temperature ends.
-     - The ``vco`` bench at every corner and at -40 and 125 °C (rows range_low, range_high, band_overlap). All six cases pass: band 0 starts at 217 to 435 MHz and band 63 ends at 1162 to 2308 MHz, with at least 6.1 % overlap.
+     - Ring current from rppd (a Vgs over rppd for the fixed part, a wide follower over rppd for the tuning part), stronger starving, bank sized from the temperature ends, and keepers that hold the plates of the off band capacitors, which otherwise drift for hundreds of nanoseconds after ``en``.
+     - The ``vco`` bench at every corner and at -40 and 125 °C (rows range_low, range_high, band_overlap). All six cases pass: band 0 starts at 216 to 433 MHz and band 63 ends at 1157 to 2263 MHz, with at least 6.4 % overlap.
    * - DR14
      - ``icp`` sat at 6 to 15 for Kvco of 310 to 600 MHz/V, so one step moved the loop gain by up to 17 %.
      - blocks bandwidth
@@ -171,5 +171,5 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
    * - DR20
      - The settling run and the transistor run started from different phase errors and neither could be set against the model.
      - blocks step_agreement
-     - The model runs each run's own preset and first phase error, and the larger RMS difference of the ``vctrl`` trajectories is the figure.
-     - The loop bench's ``step_error_pct`` at every corner.
+     - The model runs each run's own preset and first phase error, with its logic held in reset for the divider's first edge as the cosimulated logic is, and the larger RMS difference of the ``vctrl`` trajectories is the figure.
+     - The loop bench's ``step_error_pct`` at every corner: 4.2, 8.1 and 7.0 % at tt, ss_hot and ff_cold in the ``.ci/run`` of the README.

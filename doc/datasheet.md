@@ -96,8 +96,8 @@ The RTL (`rtl/cancel_path.sv`), the model (`model/loop.py`, with bit-exact copie
 |---|---|---|
 | Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 10.80 kΩ, C1 52.8 pF, C2 2.2 pF, R3 17.02 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`) |
 | Pump current | 50 µA at code 32 | 50.9 µA UP and 51.1 µA DN at code 32 (`benches/cpdac_tb.sp`) |
-| Ring gain at 960 MHz | 300 MHz/V | 362 MHz/V at band 51 (`python3 benches/loop.py --corner tt`, ring measurement); 216 and 464 MHz/V at ss_hot and ff_cold |
-| Pump code chosen by the gain measurement | 16 to 63 | 23 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
+| Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51 (bench `loop` in the `.ci/run` of the README, ring measurement); 268 and 459 MHz/V at ss_hot and ff_cold |
+| Pump code chosen by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
 | Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`) |
 | Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices) |
 
@@ -107,44 +107,42 @@ Ring range at each corner and both temperature ends (bench `vco` in one `.ci/run
 
 | Corner | Temp | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
 |---|---|---|---|---|---|
-| tt, 1.2 V | -40 °C | 305 MHz | 1639 MHz | 13.6 % | 9.5 % |
-| tt, 1.2 V | 125 °C | 321 MHz | 1667 MHz | 6.7 % | 11.8 % |
-| ss, 1.14 V, wcs | -40 °C | 217 MHz | 1162 MHz | 12.9 % | 9.5 % |
-| ss, 1.14 V, wcs | 125 °C | 230 MHz | 1179 MHz | 6.7 % | 10.5 % |
-| ff, 1.26 V, bcs | -40 °C | 421 MHz | 2276 MHz | 13.3 % | 8.4 % |
-| ff, 1.26 V, bcs | 125 °C | 435 MHz | 2308 MHz | 6.1 % | 12.6 % |
+| tt, 1.2 V | -40 °C | 304 MHz | 1625 MHz | 13.8 % | 9.7 % |
+| tt, 1.2 V | 125 °C | 319 MHz | 1639 MHz | 7.0 % | 11.3 % |
+| ss, 1.14 V, wcs | -40 °C | 216 MHz | 1157 MHz | 13.1 % | 9.3 % |
+| ss, 1.14 V, wcs | 125 °C | 229 MHz | 1164 MHz | 7.0 % | 10.7 % |
+| ff, 1.26 V, bcs | -40 °C | 420 MHz | 2250 MHz | 13.6 % | 9.0 % |
+| ff, 1.26 V, bcs | 125 °C | 433 MHz | 2263 MHz | 6.4 % | 11.9 % |
 
 Loop figures (bench `model` in the same run, model with block parameters measured on the schematic at that corner; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
 
 | Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
 |---|---|---|---|---|---|---|
-| tt | 500 MHz | 24 | 23 | 2.24 MHz | 60.2° | 8.63 ps |
-| tt | 730 MHz | 42 | 25 | 2.34 MHz | 59.9° | 6.32 ps |
-| tt | 960 MHz | 51 | 26 | 1.85 MHz | 60.9° | 5.61 ps |
-| ss_hot | 500 MHz | 40 | 34 | 2.24 MHz | 59.7° | 8.49 ps |
-| ss_hot | 730 MHz | 53 | 37 | 2.28 MHz | 59.6° | 6.95 ps |
-| ss_hot | 960 MHz | 60 | 40 | 2.26 MHz | 59.6° | 6.42 ps |
-| ff_cold | 500 MHz | 3 | 19 | 2.08 MHz | 60.9° | 9.22 ps |
-| ff_cold | 730 MHz | 27 | 20 | 2.10 MHz | 60.9° | 6.28 ps |
-| ff_cold | 960 MHz | 40 | 21 | 2.47 MHz | 60.7° | 5.50 ps |
+| tt | 500 MHz | 24 | 24 | 1.95 MHz | 60.8° | 8.15 ps |
+| tt | 730 MHz | 42 | 25 | 2.35 MHz | 59.9° | 6.28 ps |
+| tt | 960 MHz | 51 | 26 | 1.85 MHz | 60.9° | 5.55 ps |
+| ss_hot | 500 MHz | 40 | 34 | 2.24 MHz | 59.7° | 8.50 ps |
+| ss_hot | 730 MHz | 53 | 37 | 2.27 MHz | 59.6° | 6.71 ps |
+| ss_hot | 960 MHz | 60 | 40 | 2.23 MHz | 59.7° | 6.17 ps |
+| ff_cold | 500 MHz | 3 | 19 | 2.07 MHz | 60.9° | 9.20 ps |
+| ff_cold | 730 MHz | 28 | 20 | 2.45 MHz | 60.7° | 6.61 ps |
+| ff_cold | 960 MHz | 40 | 21 | 2.12 MHz | 60.9° | 5.42 ps |
 
 | Corner | Relock after 1 ms standby | 10 % step with re-search | Fractional spur | Mismatch spectrum error | Requantization spectrum error |
 |---|---|---|---|---|---|
-| tt | 0.54 µs | 7.9 µs | -60.2 dBc | 0.87 dB | 0.19 dB |
-| ss_hot | 0.62 µs | 8.7 µs | -59.6 dBc | 0.92 dB | 0.20 dB |
-| ff_cold | 0.50 µs | 7.46 µs | -57.2 dBc | 1.05 dB | 0.20 dB |
+| tt | 1.08 µs | 8.34 µs | -60.2 dBc | 0.90 dB | 0.25 dB |
+| ss_hot | 0.84 µs | 7.42 µs | -59.8 dBc | 0.92 dB | 0.25 dB |
+| ff_cold | 0.98 µs | 7.90 µs | -57.2 dBc | 0.84 dB | 0.25 dB |
 
-Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim, which the trim bench on transistors has yet to confirm.
+Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. Relock rose from 0.50 to 0.62 µs to the figures above when the ring's band plates got their keepers, which has not been traced yet. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim, which the trim bench on transistors has yet to confirm.
 
 Closed loop on transistors at 960 MHz (bench `loop` in the same run, two-run form):
 
 | Corner | Frequency error, settling run | Settling to 50 ps | Wrong divider periods, transistor run | `vctrl` against the lag | Model against transistors |
 |---|---|---|---|---|---|
-| tt | 31 ppm | 1.20 µs | 0 of 9 | yes | 13.4 % |
-| ss_hot | 38 ppm | 1.30 µs | 0 of 10 | no | 35.8 % |
-| ff_cold | 17 ppm | 1.14 µs | 0 of 9 | yes | 28.5 % |
-
-The misses at ss_hot and ff_cold come from the ring's reference, which is still settling when the transistor run closes the loop.
+| tt | 31 ppm | 1.20 µs | 0 of 9 | yes | 4.2 % |
+| ss_hot | 37 ppm | 1.30 µs | 0 of 9 | yes | 8.1 % |
+| ff_cold | 17 ppm | 1.16 µs | 0 of 9 | yes | 7.0 % |
 
 ## Jitter budget
 
@@ -152,16 +150,16 @@ At tt (bench `model` in the same run, model, estimate from simulated sensitiviti
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
-| Ring | 4.92 ps | 4.31 ps | 4.70 ps |
-| DAC pulse width, M_DAC = 2 | 4.71 | 2.31 | 1.05 |
-| DAC device noise | 3.73 | 2.88 | 2.18 |
-| Modulator residue after cancellation, 5 % gain error | 2.70 | 1.93 | 1.17 |
-| Pump device noise | 1.97 | 1.60 | 1.28 |
-| Requantization | 1.71 | 1.22 | 0.74 |
-| Total (root sum of squares) | 8.63 | 6.32 | 5.61 |
+| Ring | 5.24 ps | 4.24 ps | 4.62 ps |
+| DAC pulse width, M_DAC = 2 | 4.09 | 2.31 | 1.05 |
+| DAC device noise | 3.37 | 2.88 | 2.18 |
+| Modulator residue after cancellation, 5 % gain error | 2.36 | 1.93 | 1.17 |
+| Pump device noise | 1.78 | 1.60 | 1.28 |
+| Requantization | 1.49 | 1.22 | 0.74 |
+| Total (root sum of squares) | 8.15 | 6.28 | 5.55 |
 
 The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
 
 ## Power
 
-The analog supply draws 1.89 mW locked at 960 MHz at tt (bench `loop`, transistor run, schematic), 1.69 mW at ss_hot and 2.35 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt.
+The analog supply draws 1.89 mW locked at 960 MHz at tt (bench `loop`, transistor run, schematic), 1.60 mW at ss_hot and 2.35 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt. In standby the ring still draws about 1.4 mA at tt with `en` low (its ring deck, schematic), because its starving mirror and reference keep running, so standby power is not yet low (listed in `signoff/pending`).

@@ -1,0 +1,37 @@
+# CI over its CPU budget
+
+## What failed
+
+Two `.ci/run`s on a clean clone took 207 and 210 CPU minutes (12,392 and 12,586 s of user and system time), against 200. The loop bench took 124 of them (39 to 44 a corner), the vco bench 31, the model bench 27 and its planted DAC fault, which runs the model bench again at every corner, about 27 more.
+
+## Cause
+
+Most of it is ngspice evaluating PSP devices, so the cost follows the devices in a deck and the time points it needs. We looked for time that no figure needs:
+- The ring measurements of the loop bench ran 55 ns each, with 25 ns of start-up, and the band search ran both neighbours of its estimate. The transistor run held the ring for 100 ns before the loop was released. Both waits were there because the ring's frequency drifted for hundreds of nanoseconds after `en`.
+- The loop bench measured the DAC's trim step, which its model comparison does not use.
+- The settling run buffered the five ratio bits into transistors that nothing reads, because its divider is behavioural.
+- The vco bench waited six periods after each band switch and up to 20 ns before the first band.
+- The model's requantization and spur runs were twice as long as their spread and level need.
+
+Options of the settling run (`abstol`, `trtol`, a larger maximum step or `tstep`, trap in place of gear) did not change its iterations or made it slower, and gear made the transistor run slower, so neither run's integration was changed.
+
+## Fix
+
+- The ring keepers (note on the ring's frequency drift) let the ring runs read from 12 ns and both loop runs start at 25 ns. The ring runs are timed for the frequency expected of them, with a rerun at full length if one ends early, and the search measures only the neighbour on the target's side.
+- The loop bench runs the DAC deck without the trim probe (55 ns against 95 ns), with the same gains.
+- The settling run bridges only the DAC's code and sign to transistors.
+- The vco bench waits three periods after a band switch and 14 ns before the first band (note on the vco bench's band settling).
+- The requantization and spur runs are 65,536 cycles long, and the mismatch spectrum is averaged over three fractions. The spread of the mean stays at 0.2 to 0.5 dB.
+
+## Result
+
+One `.ci/run` on a clean clone at 60be851 took 37 minutes on 8 cores and 188 CPU minutes in all (11,268 s). Its benches printed these CPU times.
+
+| Bench | Before (s) | After (s) |
+|---|---|---|
+| `loop`, three corners | 7,452 | 6,411 |
+| `model`, three corners | 1,592 | 1,334 |
+| `vco`, six cases | 1,886 | 1,590 |
+| `logic` | 224 | 187 |
+
+The keepers added 14 devices to the ring, which makes every ring run slower, so part of the cut went to them. The two planted faults took 342 s of wall time before and 397 s after.
