@@ -136,7 +136,6 @@ class Loop:
     p: int = 16
     code: int = 0
     sample: bool = False    # this divider edge's comparison is a sample cycle
-    logic_held: int = 0     # divider edges the logic still takes in reset
 
     # state
     t: float = 0.0
@@ -428,9 +427,10 @@ def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vc
     logic = CancelPath(n_int, fraction, cancel) if modulation else None
     for _ in range(3 if modulation else 0):
         logic.clock(reset=True)
+    if logic is not None and reset_edges:
+        logic = _HeldLogic(logic, reset_edges)
     loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=n_int, code=0)
     loop.nominal_ratio = n_int + (fraction / 65536 if modulation else 0)
-    loop.logic_held = reset_edges
     first = first_edge if first_edge is not None else period
     f0, _ = loop.frequency()
     loop.threshold = n_int
@@ -466,6 +466,18 @@ def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vc
                dense_time=probes if len(probes) else None, dense_vctrl=np.array(probed) if len(probes) else None)
 
 
+class _HeldLogic:
+    """The logic copy, taking its first `edges` clocks in reset."""
+
+    def __init__(self, logic, edges):
+        self.logic, self.edges = logic, edges
+
+    def clock(self):
+        held = self.edges > 0
+        self.edges -= held
+        return self.logic.clock(reset=held)
+
+
 def _follow(loop, logic, t_end):
     """Advance the loop, clocking the logic copy at each divider edge."""
     while loop.t < t_end:
@@ -473,7 +485,5 @@ def _follow(loop, logic, t_end):
             break
         if logic is None:
             continue
-        held = loop.logic_held > 0
-        loop.logic_held -= held
-        p, code, sign = logic.clock(reset=held)
+        p, code, sign = logic.clock()
         loop.p, loop.code = p, code_value(code, sign)
