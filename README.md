@@ -80,7 +80,7 @@ The loop bench (`benches/loop.py`, bench `loop`) runs in the specification's two
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late. The two runs go side by side.
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner, and `step_error_pct` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
-Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. Before the band capacitors' plates got their keepers, the ring drifted by up to 0.35 % over the first 300 ns and the transistor run missed `lock_correction` at ss_hot (`doc/notes/vco-reference-settling.md`).
+Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on (the ring deck of the loop bench run for 400 ns at each corner, schematic). Before the band capacitors' plates got their keepers, the ring drifted by up to 0.35 % over the first 300 ns in the same deck and the transistor run missed `lock_correction` at ss_hot (`doc/notes/vco-reference-settling.md`).
 
 The relock figures rose from 0.50 to 0.62 us to 0.84 to 1.08 us when the ring got its keepers, with the same logic and model. We have not traced why, and they stay within the 2 us limit.
 
