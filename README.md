@@ -107,7 +107,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. One `.ci/run` on a clean clone took 37 minutes on 8 cores and 188 CPU minutes in all (11,268 s of user and system time), within the 200 that a smaller machine needs to finish within CI's two hours. The loop bench takes 107 of them, the model bench 22 and its planted fault about as much again, and the vco bench 27 (`doc/notes/ci-cpu-time.md`).
+Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. One `.ci/run` on a clean clone took 37 minutes on 8 cores and 188 CPU minutes in all (11,268 s of user and system time), within the 200 that a smaller machine needs to finish within CI's two hours. The loop bench takes 107 of them, the model bench 22 and its planted fault about as much again, and the vco bench 27 (`doc/notes/ci-cpu-time.md`). A second run on a clean clone at edb985b, which changed only how the model holds its logic in reset, printed the same figures and took 33 minutes and 175 CPU minutes (10,513 s).
 
 Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 

@@ -34,4 +34,6 @@ One `.ci/run` on a clean clone at 60be851 took 37 minutes on 8 cores and 188 CPU
 | `vco`, six cases | 1,886 | 1,590 |
 | `logic` | 224 | 187 |
 
+A second run on a clean clone at edb985b gave the same figures in 33 minutes and 175 CPU minutes (10,513 s), so the total moves by several percent between runs on the same machine.
+
 The keepers added 14 devices to the ring, which makes every ring run slower, so part of the cut went to them. The two planted faults took 342 s of wall time before and 397 s after.
