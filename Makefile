@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
+.PHONY: all setup build netlist layout rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
 
 all: build
 
@@ -22,7 +22,7 @@ $(BUILD)/.setup: requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-build: setup netlist rtl
+build: setup netlist rtl layout
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)
@@ -33,6 +33,17 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(BUILD)/netlist $< > $(BUILD)/netlist/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/cpdac.gds
+
+$(BUILD)/layout/cpdac.gds: layout/cpdac.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cpdac.tcl > $(BUILD)/layout/cpdac.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/cpdac.log"; exit 1; }
 
 # LOGIC
 rtl: $(BUILD)/rtl/cancel_path.vvp $(BUILD)/rtl/synth_logic.vvp

@@ -1,0 +1,395 @@
+# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/cpdac.tcl
+# Each device row has its gate tracks (Metal3) above it, its source and drain
+# tracks (Metal3) below it, and a tap ring around it. Nets that reach more than
+# one track run on Metal4 columns across the rows.
+
+set out [expr {[info exists env(CPDAC_GDS)] ? $env(CPDAC_GDS) : "build/layout/cpdac.gds"}]
+
+drc off
+snap internal
+cellname rename (UNNAMED) cpdac
+units microns
+
+# GEOMETRY (um)
+set track_pitch 0.8
+set track_width 0.3
+set column_pitch 0.8
+set column_width 0.3
+set unit_gap 0.55
+set ring_width 0.6
+set ring_gap 0.6
+set row_gap 1.5
+
+proc grid {v} {
+    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# DEVICE CELLS
+# One cell for each type and size, drawn by the kit's generator with the
+# gate contact on top only, so that the space below the device is free.
+# On short gates the generator puts the gate pad's Metal2 within 0.21 um of
+# the drain pad's corner, so the gate contact is lifted by 0.15 um there.
+proc gate_lift {l} {
+    return [expr {$l < 0.3 ? 0.15 : 0.0}]
+}
+
+proc devcell {type w l} {
+    set name [string map {. p} "u${type}_${w}_${l}"]
+    if {[lsearch [cellname list allcells] $name] < 0} {
+        load $name
+        set params [dict merge [sg13g2::sg13_lv_${type}mos_defaults] \
+            [dict create w $w l $l nf 1 m 1 guard 0 botc 0 topc 1 \
+                 gate_to_polycont [expr {0.22 + [gate_lift $l]}]]]
+        sg13g2::sg13_lv_${type}mos_draw $params
+        load cpdac
+        units microns
+    }
+    return $name
+}
+
+# UNIT SEQUENCES
+# Spreads the units of a group evenly, mirrored about the middle, so that
+# each device has its centroid at the middle of the array.
+proc spread {counts} {
+    set total 0
+    foreach {name count} $counts { incr total $count }
+    set placed [dict create]
+    foreach {name count} $counts { dict set placed $name 0 }
+    set sequence {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        set most -1e9
+        foreach {name count} $counts {
+            set lack [expr {double($count) * ($slot + 1) / $total - [dict get $placed $name]}]
+            if {$count > [dict get $placed $name] && $lack > $most + 1e-9} {
+                set best $name
+                set most $lack
+            }
+        }
+        lappend sequence $best
+        dict incr placed $best
+    }
+    return $sequence
+}
+
+proc centroid {counts rows per_row} {
+    set total 0
+    foreach {name count} $counts { incr total $count }
+    lappend counts dummy [expr {$rows * $per_row - $total}]
+    set half {}
+    set middle {}
+    foreach {name count} $counts {
+        lappend half $name [expr {$count / 2}]
+        if {$count % 2} { lappend middle $name }
+    }
+    set first [spread $half]
+    set sequence [concat $first $middle [lreverse $first]]
+    set result {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend result [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
+    }
+    return $result
+}
+
+# ROWS
+# A unit is {type w l drain gate source}. Every row is recorded for the
+# columns, which are drawn once all rows are placed.
+set rows {}
+set net_tracks [dict create]
+
+proc add_track {net y x1 x2} {
+    global net_tracks
+    dict lappend net_tracks $net [list $y $x1 $x2]
+}
+
+proc draw_row {units y0} {
+    global track_pitch track_width unit_gap ring_width ring_gap
+    set type [lindex $units 0 0]
+    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
+
+    # tracks below (source, drain, bulk) and above (gates)
+    set low [list $bulk]
+    set high {}
+    foreach unit $units {
+        lassign $unit t w l d g s
+        if {$d eq "dummy"} continue
+        foreach net [list $d $s] {
+            if {[lsearch -exact $low $net] < 0} { lappend low $net }
+        }
+        if {[lsearch -exact $high $g] < 0} { lappend high $g }
+    }
+
+    # vertical plan
+    set low_y [dict create]
+    set y [expr {$y0 + 0.4}]
+    foreach net $low {
+        dict set low_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set ring_bottom [expr {$y - $track_pitch + 0.6}]
+    set wmax 0
+    foreach unit $units { set wmax [expr {max($wmax, [lindex $unit 1])}] }
+    set device_y [expr {$ring_bottom + $ring_width + $ring_gap + $wmax / 2.0 + 0.45}]
+    set ring_top [expr {$device_y + $wmax / 2.0 + 0.3 + $ring_gap}]
+    set high_y [dict create]
+    set y [expr {$ring_top + $ring_width + 0.55}]
+    foreach net $high {
+        dict set high_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set row_top [expr {$y - $track_pitch + 0.4}]
+
+    # units
+    set x_left 0.0
+    set x [expr {$x_left + $ring_width + $ring_gap + 0.3}]
+    set stubs {}
+    foreach unit $units {
+        lassign $unit t w l d g s
+        set width [expr {$l + 0.68}]
+        set xc [expr {$x + $width / 2.0}]
+        getcell [devcell $t $w $l] child 0 0 parent [grid $xc] [grid $device_y]
+        set xd [expr {$xc - $l / 2.0 - 0.19}]
+        set xs [expr {$xc + $l / 2.0 + 0.19}]
+        set ysd [expr {$device_y - 0.095}]
+        set yg [expr {$device_y + $w / 2.0 + 0.125 + [gate_lift $l]}]
+        if {$w < 0.5} {
+            # the contact pads of a narrow device are under Metal1's minimum area
+            foreach xt [list $xd $xs] {
+                rect metal1 [expr {$xt - 0.15}] [expr {$ysd - 0.35}] [expr {$xt + 0.15}] [expr {$ysd + 0.1}]
+            }
+        }
+        if {$d eq "dummy"} {
+            # source, drain and gate on the ring
+            foreach xt [list $xd $xs] {
+                rect metal2 [expr {$xt - 0.1}] [expr {$ring_bottom + 0.15}] [expr {$xt + 0.1}] $ysd
+                via via1 $xt [expr {$ring_bottom + $ring_width / 2.0}]
+            }
+            rect metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$ring_top + 0.45}]
+            via via1 $xc [expr {$ring_top + $ring_width / 2.0}]
+        } else {
+            foreach {xt net} [list $xd $d $xs $s] {
+                set yt [dict get $low_y $net]
+                rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] $ysd
+                via via2 $xt $yt
+            }
+            set yt [dict get $high_y $g]
+            rect metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$yt + 0.15}]
+            via via2 $xc $yt
+        }
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    set x_right [expr {$x - $unit_gap + 0.3 + $ring_gap + $ring_width}]
+
+    # tap ring, tied to the bulk track at its lower left corner
+    set diff [expr {$type eq "n" ? "psd" : "nsd"}]
+    set cont [expr {$type eq "n" ? "psc" : "nsc"}]
+    set inner [expr {($ring_width - 0.2) / 2.0}]
+    foreach {x1 y1 x2 y2} [list \
+        $x_left $ring_bottom $x_right [expr {$ring_bottom + $ring_width}] \
+        $x_left $ring_top $x_right [expr {$ring_top + $ring_width}] \
+        $x_left $ring_bottom [expr {$x_left + $ring_width}] [expr {$ring_top + $ring_width}] \
+        [expr {$x_right - $ring_width}] $ring_bottom $x_right [expr {$ring_top + $ring_width}]] {
+        rect $diff $x1 $y1 $x2 $y2
+        rect metal1 $x1 $y1 $x2 $y2
+        rect $cont [expr {$x1 + $inner}] [expr {$y1 + $inner}] [expr {$x2 - $inner}] [expr {$y2 - $inner}]
+    }
+    if {$type eq "p"} {
+        rect nwell [expr {$x_left - 0.4}] [expr {$ring_bottom - 0.4}] \
+            [expr {$x_right + 0.4}] [expr {$ring_top + $ring_width + 0.4}]
+    }
+    set xt [expr {$x_left + $ring_width / 2.0}]
+    set yt [dict get $low_y $bulk]
+    via via1 $xt [expr {$ring_bottom + $ring_width / 2.0}]
+    rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] [expr {$ring_bottom + 0.45}]
+    via via2 $xt $yt
+
+    # record the tracks; they are painted with the columns
+    dict for {net y} $low_y { add_track $net $y $x_left $x_right }
+    dict for {net y} $high_y { add_track $net $y $x_left $x_right }
+    return [expr {$row_top + 0.4}]
+}
+
+# GROUPS
+proc unit {type w l d g s} { return [list $type $w $l $d $g $s] }
+
+proc array_rows {type w l gate source counts rows per_row} {
+    global row_y row_gap
+    foreach names [centroid $counts $rows $per_row] {
+        set units [list [unit $type $w $l dummy $gate $source]]
+        foreach name $names {
+            if {$name eq "dummy"} {
+                lappend units [unit $type $w $l dummy $gate $source]
+            } else {
+                lappend units [unit $type $w $l $name $gate $source]
+            }
+        }
+        lappend units [unit $type $w $l dummy $gate $source]
+        set row_y [expr {[draw_row $units $row_y] + $row_gap}]
+    }
+}
+
+proc plain_row {units} {
+    global row_y row_gap
+    set row_y [expr {[draw_row $units $row_y] + $row_gap}]
+}
+
+# REPLICA CAPACITOR
+# Four 18 um units in a square below the rows; the top plate is vrep.
+set cap_pitch 22.0
+set cap_plate 9.6
+load ucap
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create w 18 l 18 m 1]]
+load cpdac
+units microns
+set cap_units {}
+foreach {i j} {0 0 1 0 0 1 1 1} {
+    set xc [expr {20.0 + $i * $cap_pitch}]
+    set yc [expr {12.0 + $j * $cap_pitch}]
+    getcell ucap child 0 0 parent [grid $xc] [grid $yc]
+    lappend cap_units [list $xc $yc]
+}
+set row_y [expr {12.0 + $cap_pitch + $cap_plate + 3.0}]
+
+# REPLICA AMPLIFIER
+plain_row [list \
+    [unit n 4 2 dummy ib_amp vss] [unit n 4 2 atn ib_amp vss] [unit n 4 2 apb ib_amp vss] \
+    [unit n 4 2 ib_amp ib_amp vss] [unit n 4 2 apb ib_amp vss] [unit n 4 2 atn ib_amp vss] \
+    [unit n 4 2 dummy ib_amp vss]]
+plain_row [list \
+    [unit n 4 0.5 dummy vss vss] [unit n 4 0.5 ana vcp atn] [unit n 4 0.5 vrep vrep atn] \
+    [unit n 4 0.5 vrep vrep atn] [unit n 4 0.5 ana vcp atn] [unit n 4 0.5 dummy vss vss] \
+    [unit n 2 1 apa apa vss] [unit n 2 1 vrep apa vss]]
+plain_row [list \
+    [unit p 4 2 dummy apb vdd] [unit p 4 2 atp apb vdd] [unit p 4 2 apb apb vdd] \
+    [unit p 4 2 apb apb vdd] [unit p 4 2 atp apb vdd] [unit p 4 2 dummy apb vdd] \
+    [unit p 4 1 ana ana vdd] [unit p 4 1 vrep ana vdd]]
+plain_row [list \
+    [unit p 4 0.5 dummy vdd vdd] \
+    [unit p 4 0.5 apa vcp atp] [unit p 4 0.5 vrep vrep atp] [unit p 4 0.5 apa vcp atp] [unit p 4 0.5 vrep vrep atp] \
+    [unit p 4 0.5 vrep vrep atp] [unit p 4 0.5 apa vcp atp] [unit p 4 0.5 vrep vrep atp] [unit p 4 0.5 apa vcp atp] \
+    [unit p 4 0.5 dummy vdd vdd]]
+
+# PUMP AND DAC SWITCHES
+set units [list [unit p 4 0.13 vcp upb tup] [unit p 4 0.13 vrep up tup]]
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit p 2 0.13 vcp srcb$k tr$k] [unit p 2 0.13 vrep src$k tr$k]
+}
+plain_row $units
+set units {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit p 0.6 0.13 snkb$k snk$k vdd] [unit p 0.6 0.13 srcb$k src$k vdd]
+}
+plain_row $units
+set units {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit n 1 0.13 vcp snk$k tk$k] [unit n 1 0.13 vrep snkb$k tk$k]
+}
+plain_row $units
+set units {}
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit n 0.3 0.13 snkb$k snk$k vss] [unit n 0.3 0.13 srcb$k src$k vss]
+}
+plain_row $units
+set units [list [unit n 2 0.13 vcp dn tdn] [unit n 2 0.13 vrep dnb tdn] \
+    [unit n 2 0.13 nsnk mdac4 n3b] [unit n 2 0.13 p4b mdac4 psrc]]
+for {set k 0} {$k < 6} {incr k} {
+    lappend units [unit n 0.5 0.13 leg$k icp$k nbias]
+}
+plain_row $units
+set units {}
+for {set k 0} {$k < 6} {incr k} {
+    lappend units [unit n 0.5 0.13 cu$k trim_up$k nsnk] [unit n 0.5 0.13 psrc trim_dn$k cd$k]
+}
+plain_row $units
+
+# MIRROR ARRAYS
+# The long trim legs sit in rows of their own between dummies.
+array_rows n 1 4 nsnk vss {nsnk 16 n3b 16 tk0 8 tk1 8 tk2 8 tk3 8 tk4 4 tk5 2 tk6 1} 4 18
+array_rows p 1 2 psrc vdd {psrc 16 p4b 16 tr0 8 tr1 8 tr2 8 tr3 8 tr4 4 tr5 2 tr6 1} 3 24
+plain_row [list [unit p 1 2 dummy pbias vdd] [unit p 1 4 cu2 pbias vdd] [unit p 1 8 cu1 pbias vdd] \
+    [unit p 1 16 cu0 pbias vdd] [unit p 1 2 dummy pbias vdd]]
+array_rows p 1 2 pbias vdd {pbias 16 tup 61 nsnk 11 cu5 4 cu4 2 cu3 1} 4 24
+array_rows n 1 4 nbias vss {nbias 16 tdn 64 pbias 16 psrc 12 cd5 4 cd4 2 cd3 1} 6 20
+plain_row [list [unit n 1 4 dummy nbias vss] [unit n 1 8 cd2 nbias vss] [unit n 1 16 cd1 nbias vss] \
+    [unit n 1 32 cd0 nbias vss] [unit n 1 4 dummy nbias vss]]
+array_rows p 1 2 iref_cp vdd {iref_cp 34 leg0 1 leg1 2 leg2 4 leg3 8 leg4 16 leg5 32} 4 25
+
+# COLUMNS
+# A column for every port and for every net with more than one track. The
+# capacitor's nets reach down to it.
+set ports {vcp vrep icp0 icp1 icp2 icp3 icp4 icp5 trim_up0 trim_up1 trim_up2 trim_up3 trim_up4
+    trim_up5 trim_dn0 trim_dn1 trim_dn2 trim_dn3 trim_dn4 trim_dn5 mdac4 up upb dn dnb src0 src1
+    src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdd vss}
+set columns [dict create]
+set x [expr {1.0}]
+foreach net [lsort [dict keys $net_tracks]] {
+    if {[lsearch -exact $ports $net] >= 0 || [llength [dict get $net_tracks $net]] > 1} {
+        dict set columns $net $x
+        set x [expr {$x + $column_pitch}]
+    }
+}
+set cap_vrep_y -1.5
+foreach net [dict keys $net_tracks] {
+    set ys {}
+    foreach track [dict get $net_tracks $net] {
+        lassign $track y x1 x2
+        if {[dict exists $columns $net]} {
+            set xc [dict get $columns $net]
+            set x1 [expr {min($x1, $xc - 0.3)}]
+            set x2 [expr {max($x2, $xc + 0.3)}]
+            via via3 $xc $y
+            lappend ys $y
+        }
+        rect metal3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+    }
+    if {[dict exists $columns $net]} {
+        set xc [dict get $columns $net]
+        set bottom [tcl::mathfunc::min {*}$ys]
+        set top [tcl::mathfunc::max {*}$ys]
+        if {$net eq "vss"} { set bottom 5.0 }
+        if {$net eq "vrep"} { set bottom $cap_vrep_y }
+        rect metal4 [expr {$xc - $column_width / 2.0}] [expr {$bottom - 0.3}] \
+            [expr {$xc + $column_width / 2.0}] [expr {$top + 0.3}]
+        box values [grid [expr {$xc - 0.15}]] [grid [expr {$top - 0.15}]] \
+            [grid [expr {$xc + 0.15}]] [grid [expr {$top + 0.15}]]
+        if {[lsearch -exact $ports $net] >= 0} {
+            label $net c metal4
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+        }
+    }
+}
+
+# CAPACITOR WIRING
+# Bottom plates (Metal5) are joined and taken to the vss column. Top plates
+# are joined by TopMetal1 and dropped to the vrep column below the capacitor.
+set xv [dict get $columns vss]
+set xr [dict get $columns vrep]
+set x_low [expr {20.0 - $cap_plate}]
+set x_high [expr {20.0 + $cap_pitch + $cap_plate}]
+set y_low [expr {12.0 - $cap_plate}]
+set y_high [expr {12.0 + $cap_pitch + $cap_plate}]
+rect metal5 $x_low $y_low $x_high $y_high
+rect metal5 [expr {min($xv - 0.5, $x_low)}] 4.0 [expr {max($xv + 0.5, $x_high)}] 6.0
+via via4 $xv 5.0
+rect metal5 [expr {$xr - 1.0}] [expr {$cap_vrep_y - 1.0}] [expr {$xr + 1.0}] [expr {$cap_vrep_y + 1.0}]
+via via4 $xr $cap_vrep_y
+rect via5 [expr {$xr - 0.45}] [expr {$cap_vrep_y - 0.45}] [expr {$xr + 0.45}] [expr {$cap_vrep_y + 0.45}]
+set bar 1.5
+rect metal6 [expr {20.0 - $bar}] [expr {$cap_vrep_y - $bar}] [expr {20.0 + $bar}] 12.0
+rect metal6 [expr {20.0 - $bar}] [expr {$cap_vrep_y - $bar}] [expr {$xr + $bar}] [expr {$cap_vrep_y + $bar}]
+rect metal6 20.0 [expr {12.0 - $bar}] [expr {20.0 + $cap_pitch}] [expr {12.0 + $bar}]
+rect metal6 20.0 [expr {12.0 + $cap_pitch - $bar}] [expr {20.0 + $cap_pitch}] [expr {12.0 + $cap_pitch + $bar}]
+rect metal6 [expr {20.0 - $bar}] 12.0 [expr {20.0 + $bar}] [expr {12.0 + $cap_pitch}]
+
+select top cell
+gds write $out
+quit -noprompt
