@@ -13,10 +13,11 @@ class AnalogHalf:
     takes effect at the time it was made.
     """
 
-    def __init__(self, params, vctrl=None, ring_phase=0.25):
+    def __init__(self, params, vctrl=None, ring_phase=0.25, mark_read=3e-9):
         self.params = params
+        self.mark_read = mark_read  # the testbench's divider pulse width, so that the mark read shares its end
         self.loop = Loop(params, band=0, icp=32, vctrl=vctrl, ring_on=False, pump_on=False, pfd_on=False,
-                         divider_held=True)
+                         divider_held=True, marks_given=True)
         self.loop.phase = ring_phase
         self.loop.threshold = math.inf
         self.outputs = {}
@@ -108,11 +109,24 @@ class AnalogHalf:
         return edges[0]
 
     def next_wake(self, horizon=2e-6):
-        """Time of the next divider edge or scheduled change, whichever comes first, or inf."""
+        """Time of the next divider edge, scheduled change or mark read, whichever comes first, or inf.
+
+        After a divider edge the coming comparison's mark is read at the end of the testbench's divider pulse,
+        or (M+1.5) ring periods on where the ring is too fast for that, half a period before iso takes it.
+        """
         if self.wake is None:
+            loop = self.loop
             scheduled = min((item[0] for item in self.scheduled), default=math.inf)
-            reach = min(horizon, scheduled - self.loop.t) if scheduled < math.inf else horizon
-            self.wake = min(self.loop.next_divider_time(reach), scheduled)
+            if loop.sample is None and not loop.divider_held:
+                frequency = loop.frequency()[0]
+                due = loop.iso_due - 0.5 - loop.phase
+                read = loop.t + due / frequency if frequency > 0 and due > 0 else loop.t
+                # the pulse's end is counted in whole picoseconds from the edge, as the testbench counts it
+                shared = (round(loop.divider_edges[-1] * 1e12) + round(self.mark_read * 1e12)) * 1e-12
+                self.wake = min(shared if loop.t <= shared < read else read, scheduled)
+            else:
+                reach = min(horizon, scheduled - loop.t) if scheduled < math.inf else horizon
+                self.wake = min(loop.next_divider_time(reach), scheduled)
         return self.wake
 
     def reference_edge(self):
@@ -147,6 +161,10 @@ class AnalogHalf:
         loop = self.loop
 
         def jump():
+            # A jump past the point where iso takes the coming mark leaves no time to read it, so that
+            # comparison is taken as unmarked.
+            if loop.sample is None and loop.phase + cycles / steps >= loop.iso_due:
+                loop.sample = False
             loop.phase += cycles / steps
 
         for index in range(steps):

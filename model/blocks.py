@@ -298,10 +298,10 @@ def dac_gains(bench, vcp, up, down, code, probe=True):
 def filter_deck(bench):
     taps = bench.width("loopfilter", "tap")
     tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
-    node = resistor_node(bench)
+    node = c1_node(bench)
     return f"""
 vcp vcp vss dc {{vdd/2}} ac 1
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 .control
@@ -312,18 +312,28 @@ wrdata filter_ac.dat real(y) imag(y) real(v(vctrl)) imag(v(vctrl)) real(v(xfilte
 """
 
 
-def resistor_node(bench):
-    """The R1-C1 node: R1 is the filter's first resistor from vcp whose far end is not vctrl."""
+def c1_node(bench):
+    """The R1-C1 node: the top plate of the filter's largest capacitor.
+
+    The plate is taken rather than R1's far end, because an iso switch between R1 and C1 belongs to the zero's
+    resistance, and the fit then counts it in R1.
+    """
     body = re.search(r"(?ims)^\.subckt\s+loopfilter\b(.*?)^\.ends", bench.text)
     if not body:
         raise BlockError("no loopfilter in the netlists")
+    plates = []
     for line in body.group(1).splitlines():
         words = line.split()
-        if len(words) > 4 and words[0].upper().startswith("XR") and "rhigh" in words and "vcp" in words[1:3]:
-            other = words[2] if words[1] == "vcp" else words[1]
-            if other != "vctrl":
-                return other
-    raise BlockError("the loopfilter has no resistor from vcp to an R1-C1 node")
+        if len(words) > 3 and words[0].upper().startswith("XC") and "cap_cmim" in words:
+            size = {key: float(value) for key, value in re.findall(r"\b(w|l|m)=([0-9.eE+-]+)", line)}
+            if {"w", "l"} <= set(size):
+                plates.append((size["w"] * size["l"] * size.get("m", 1), words[1] if words[2] == "vss" else words[2]))
+    if not plates:
+        raise BlockError("the loopfilter has no cap_cmim capacitor")
+    node = max(plates)[1]
+    if node in ("vcp", "vctrl", "vss"):
+        raise BlockError(f"the loopfilter's largest capacitor is on {node}, not on an R1-C1 node")
+    return node
 
 
 def filter_values(bench):
@@ -362,7 +372,8 @@ def ladder_deck(bench, codes):
     sources = "\n".join(f"vt{bit} t{bit} vss 0" for bit in range(8))
     return f"""
 {sources}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', **{f'tap{bit}': f't{bit}' for bit in range(8)})}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', iso='vss',
+                 **{f'tap{bit}': f't{bit}' for bit in range(8)})}
 .control
 {chr(10).join(lines)}
 .endc
@@ -385,7 +396,7 @@ def leak_deck(bench, vcp):
     tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
     return f"""
 vcp vcp vss {vcp:.5f}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vss', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.linalg import expm
 
 from .params import CornerParams
 
@@ -19,6 +20,7 @@ PLAN_ICP = 50e-6
 PLAN_KVCO = 300e6
 PLAN_RATIO = 19.2
 PLAN_CODE = 32
+SAMPLE_SHARE = 1 / 32   # comparisons that the logic marks as sample cycles
 
 
 def gain_target(vdd=1.2, f_ref=50e6, counts=N_COUNT):
@@ -58,16 +60,14 @@ def transimpedance(params, s):
     return (1 / y_vcp) / (1 + s * params.r3 * params.c3)
 
 
-def filter_poles(params):
-    """Numerator and denominator of Zt(s) in powers of s, highest first."""
-    r1, c1, c2, r3, c3 = params.r1, params.c1, params.c2, params.r3, params.c3
-    # Zt = (1 + s r1 c1) / (s * [ (c1 + c2 + c3) + s (...) + s^2 (...) ])
-    numerator = np.array([r1 * c1, 1.0])
-    denominator = np.polymul([1.0, 0.0], np.array([
-        r1 * c1 * c2 * r3 * c3,
-        r1 * c1 * (c2 + c3) + r3 * c3 * (c1 + c2),
-        c1 + c2 + c3]))
-    return numerator, denominator
+def filter_matrix(params, iso, period):
+    """x' = A x for x = (vcp, R1-C1 node, vctrl, integral of vctrl over the period), without inputs."""
+    g1, g3 = (0.0, 0.0) if iso else (1 / params.r1, 1 / params.r3)
+    c1, c2, c3 = params.c1, params.c2, params.c3
+    return np.array([[-(g1 + g3) / c2, g1 / c2, g3 / c2, 0.0],
+                     [g1 / c1, -g1 / c1, 0.0, 0.0],
+                     [g3 / c3, 0.0, -g3 / c3, 0.0],
+                     [0.0, 0.0, 1 / period, 0.0]])
 
 
 # LOOP
@@ -75,10 +75,16 @@ def filter_poles(params):
 class Loop:
     """Phase loop at one band and ratio: the pump samples the phase error once a reference cycle."""
 
-    def __init__(self, params: CornerParams, icp, kvco, ratio):
+    def __init__(self, params: CornerParams, icp, kvco, ratio, sample_share=SAMPLE_SHARE, hold=None):
         self.params, self.icp, self.kvco, self.ratio = params, icp, kvco, ratio
         self.period = 1 / params.f_ref
         self.gain = icp * kvco / ratio
+        if not 0 <= sample_share < 1:
+            raise ValueError(f"a share of {sample_share} sample cycles leaves the loop open")
+        if hold is not None and not 0 <= hold < self.period:
+            raise ValueError(f"iso cannot hold for {hold} s of a {self.period} s reference period")
+        self.sample_share, self.hold = sample_share, hold
+        self._maps = None
 
     def continuous(self, f):
         """Open-loop gain with the sampler taken as its average, Icp Zt Kvco / (N s), phase in cycles."""
@@ -88,30 +94,40 @@ class Loop:
     def sampled(self, f):
         """Open-loop gain of the sampled loop: a charge Icp*T*e at each edge, the divider's phase read at the next.
 
-        Zt(s)/s is split into partial fractions, and each pole p maps to r z/(z - exp(pT)). The double pole at
-        zero (filter's charge and the ring's phase) maps to T z/(z-1)^2 and the next term to z/(z-1).
+        The filter and the ring's phase are stepped exactly over one reference period. A marked comparison holds
+        iso for the whole period from (M+2) ring periods after the edge before it to (M+2) periods after its own
+        edge, and the marks are independent of the loop's state, so the mean response to a charge takes each
+        part of the period as the mix of the isolated and the joined filter. With `hold` set, iso instead holds
+        for that long after every pulse (the plan's picture of iso on every cycle).
         """
-        numerator, denominator = filter_poles(self.params)
-        denominator = np.polymul(denominator, [1.0, 0.0])
-        poles = np.roots(np.polydiv(denominator, [1.0, 0.0, 0.0])[0])
-        leading = denominator[0]
-        z = np.exp(2j * math.pi * np.asarray(f, dtype=float) * self.period)
-        total = np.zeros_like(z)
-
-        # double pole at zero: A/s^2 + B/s
-        rest = np.poly(poles) * leading
-        a = np.polyval(numerator, 0) / np.polyval(rest, 0)
-        derivative = (np.polyval(np.polyder(numerator), 0) * np.polyval(rest, 0)
-                      - np.polyval(numerator, 0) * np.polyval(np.polyder(rest), 0)) / np.polyval(rest, 0) ** 2
-        total += a * self.period * z / (z - 1) ** 2 + derivative * z / (z - 1)
-
-        for index, pole in enumerate(poles):
-            others = np.polymul(np.poly(np.delete(poles, index)) * leading, [1.0, 0.0, 0.0])
-            residue = np.polyval(numerator, pole) / np.polyval(others, pole)
-            total += residue * z / (z - np.exp(pole * self.period))
-
+        z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(f, dtype=float)) * self.period)
+        if self._maps is None:
+            self._maps = self._period_maps()
+        after, before, period = self._maps
+        start = after @ np.array([1 / self.params.c2, 0.0, 0.0, 0.0])
+        resolvent = z[:, None, None] * np.eye(4) - period
+        solved = np.linalg.solve(resolvent, np.broadcast_to(start, (len(z), 4))[..., None])[..., 0]
+        total = self.period * (solved @ before[3])
         # a charge of Icp*T*e moves the divider's phase by Kvco/N times the response to a unit charge
-        return self.icp * self.period * self.kvco / self.ratio * total
+        gain = self.icp * self.period * self.kvco / self.ratio * total
+        return gain if np.ndim(f) else gain[0]
+
+    def _period_maps(self):
+        """State maps from the pulse to the iso boundary, from there to the next pulse, and over a whole period.
+
+        The state is (vcp, R1-C1 node, vctrl, integral of vctrl in units of the reference period).
+        """
+        joined, isolated = (filter_matrix(self.params, iso, self.period) for iso in (False, True))
+        if self.hold is not None:
+            after, before = expm(isolated * self.hold), expm(joined * (self.period - self.hold))
+            return after, before, before @ after
+        share = self.sample_share
+        boundary = (self.params.m_dac + 2) / (self.ratio * self.params.f_ref)
+
+        def mean(duration):
+            return (1 - share) * expm(joined * duration) + share * expm(isolated * duration)
+
+        return mean(boundary), mean(self.period - boundary), mean(self.period)
 
     def open_loop(self, f, sampled=True):
         return self.sampled(f) if sampled else self.continuous(f)

@@ -16,12 +16,13 @@ VCP, NODE_1, VCTRL = 0, 1, 2
 class FilterMode:
     """x' = A x + B u for x = (vcp, R1-C1 node, vctrl) and u = (current into vcp, leakage into C1, tap voltage).
 
+    With iso, R1 and R3 are parted from vcp, so C2 alone takes the current and C1 and C3 hold their charge.
     A is diagonalised once, so a step of any length with constant inputs costs a few vector operations.
     """
 
-    def __init__(self, params, precharge):
+    def __init__(self, params, precharge, iso=False):
         r1, c1, c2, r3, c3 = params.r1, params.c1, params.c2, params.r3, params.c3
-        g1, g3 = 1 / r1, 1 / r3
+        g1, g3 = (0.0, 0.0) if iso else (1 / r1, 1 / r3)
         switch = getattr(params, "pre_switch_ohm", None) or PRECHARGE_TAU / c1
         gs = 1 / switch if precharge else 0.0
         a = np.array([[-(g1 + g3 + gs) / c2, g1 / c2, g3 / c2],
@@ -135,7 +136,8 @@ class Loop:
     divider_held: bool = False
     p: int = 16
     code: int = 0
-    sample: bool = False    # this divider edge's comparison is a sample cycle
+    sample: bool = False    # the coming divider edge's comparison is a sample cycle
+    marks_given: bool = False   # the caller gives each mark between edges, and a mark not given in time fails
 
     # state
     t: float = 0.0
@@ -151,6 +153,8 @@ class Loop:
     pairs: list = field(default_factory=list)
     residue: int = 0
     residue_time: float = -math.inf
+    iso: bool = False
+    iso_due: float = math.inf   # phase at which iso takes the mark of the coming comparison
 
     def __post_init__(self):
         params = self.params
@@ -158,7 +162,8 @@ class Loop:
         if self.vctrl is None:
             self.vctrl = params.vdd / 2
         self.x = [float(self.vctrl)] * 3
-        self.modes = {False: FilterMode(params, False), True: FilterMode(params, True)}
+        self.modes = {(precharge, iso): FilterMode(params, precharge, iso)
+                      for precharge in (False, True) for iso in (False, True)}
         self.ring = Ring(params)
         self.pair = None
         self.dac_pair = None
@@ -199,7 +204,7 @@ class Loop:
 
     def _span(self, t):
         """Filter state, phase advance and charge into vcp after t with the present inputs."""
-        mode = self.modes[self.precharge]
+        mode = self.modes[self.precharge, self.iso]
         u = self.inputs()
         x, area = mode.step(self.x, u, t)
         f0, slope = self.frequency()
@@ -239,6 +244,8 @@ class Loop:
         if self.dac_pair is not None and self.dac_current != 0:
             self.dac_pair.charge += self.dac_current * t
         self.x, self.phase, self.t = x, self.phase + advance, self.t + t
+        if self.phase >= self.iso_due and not (self.sample or self.iso):
+            self._take_mark()
 
     # EVENTS
 
@@ -249,11 +256,14 @@ class Loop:
             events.append((self.threshold, "divider"))
         if self.dac_end < math.inf:
             events.append((self.dac_end, "dac_end"))
+        if self.iso_due < math.inf and (self.sample or self.iso):
+            events.append((self.iso_due, "iso"))
         return min(events) if events else (math.inf, None)
 
     def next_divider_time(self, horizon=1e-6):
         """Time of the next divider edge with the present inputs held, or inf."""
-        saved = self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair
+        saved = (self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair, self.iso,
+                 self.iso_due, self.sample)
         try:
             self.pair = self.dac_pair = None
             end = self.t + horizon
@@ -267,9 +277,13 @@ class Loop:
                 self._move(step)
                 if step > 0:
                     self.phase = target
-                self.dac_current, self.dac_end = 0.0, math.inf
+                if kind == "iso":
+                    self._take_mark()
+                else:
+                    self.dac_current, self.dac_end = 0.0, math.inf
         finally:
-            self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair = saved
+            (self.t, self.x, self.phase, self.dac_current, self.dac_end, self.pair, self.dac_pair, self.iso,
+             self.iso_due, self.sample) = saved
 
     def advance(self, t_end, stop_at_divider=False):
         """Run to t_end, taking the divider edges and DAC pulse ends on the way; returns the divider edge times.
@@ -293,6 +307,8 @@ class Loop:
                 edges.append(self.t)
                 if stop_at_divider:
                     break
+            elif kind == "iso":
+                self._take_mark()
             else:
                 self._dac_end()
         return edges
@@ -313,6 +329,9 @@ class Loop:
         self.dac_pair = pair
         # the divider and the pulse counter count ring cycles from the threshold, even after a phase jump
         edge = self.threshold
+        self.iso_due = edge + self.m_dac + 2
+        if self.marks_given:
+            self.sample = None
         if self.code != 0:
             self.dac_current = self.code * self.dac_lsb(self.code)
             self.dac_end = edge + self.m_dac
@@ -358,8 +377,19 @@ class Loop:
         params = self.params
         charge = self.icp * (params.icp_unit_up - params.icp_unit_dn) * getattr(params, "pump_on_s", 0.0)
         if charge and self.pump_on:
-            self.x = [self.x[VCP] + charge / self.modes[self.precharge].c2, self.x[NODE_1], self.x[VCTRL]]
+            self.x = [self.x[VCP] + charge / self.modes[self.precharge, self.iso].c2, self.x[NODE_1], self.x[VCTRL]]
             self.pair.charge += charge
+
+    def _take_mark(self):
+        """iso follows the mark of the coming comparison, (M+2) ring periods after a divider edge.
+
+        A marked comparison so holds iso from (M+2) periods after the edge before it to (M+2) periods after its
+        own edge, and C2 alone keeps its net charge until the strobe.
+        """
+        if self.sample is None:
+            raise ValueError(f"the mark of the comparison after the divider edge at {self.divider_edges[-1]:.4e} s "
+                             "was not given before iso had to take it")
+        self.iso, self.iso_due = bool(self.sample), math.inf
 
     def _close(self, pair):
         if pair.pulse_done and pair.dac_done and pair.sample:
@@ -376,6 +406,7 @@ class Loop:
     def hold_divider(self):
         self.divider_held = True
         self.threshold = math.inf
+        self.iso, self.iso_due = False, math.inf
         self.dac_current, self.dac_end = 0.0, math.inf
         self.pfd_state = 0
         self.pair = self.dac_pair = None
@@ -413,13 +444,14 @@ class Run:
 
 
 def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vctrl=None, late=0.0,
-        cancel=True, m_dac=None, dense_times=None, first_edge=None, modulation=True, reset_edges=0):
+        cancel=True, m_dac=None, dense_times=None, first_edge=None, modulation=True, reset_edges=0, samples=()):
     """Run `cycles` reference cycles from a preset, with the first divider edge `late` after the first reference edge.
 
     The filter starts at vctrl on every node; the ring's phase is set so that the first divider edge comes `late`
     after the first reference edge (at one reference period) at the starting frequency. Without modulation the
     divider counts n_int every period and the DAC stays at zero. The logic takes its first `reset_edges` divider
-    edges in reset, as logic that leaves reset on the divider's own edges does.
+    edges in reset, as logic that leaves reset on the divider's own edges does. The comparisons whose divider
+    edges are numbered in `samples` (from 0) are sample cycles, marked at the edge before as the logic marks them.
     """
     if cycles < 1:
         raise ValueError("a run needs at least one reference cycle")
@@ -429,7 +461,9 @@ def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vc
         logic.clock(reset=True)
     if logic is not None and reset_edges:
         logic = _HeldLogic(logic, reset_edges)
-    loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=n_int, code=0)
+    samples = frozenset(samples)
+    loop = Loop(params, band, icp, trim_up, trim_dn, vctrl, m_dac, p=n_int, code=0, sample=0 in samples,
+                marks_given=True)
     loop.nominal_ratio = n_int + (fraction / 65536 if modulation else 0)
     first = first_edge if first_edge is not None else period
     f0, _ = loop.frequency()
@@ -444,15 +478,15 @@ def run(params, cycles, band, icp, n_int, fraction=0, trim_up=32, trim_dn=32, vc
         for t_probe in probes[len(probed):]:
             if t_probe > t_ref:
                 break
-            _follow(loop, logic, t_probe)
+            _follow(loop, logic, t_probe, samples)
             probed.append(loop.x[VCTRL])
-        _follow(loop, logic, t_ref)
+        _follow(loop, logic, t_ref, samples)
         f, _ = loop.frequency()
         references.append((loop.t, loop.x[VCTRL], f, loop.phase))
         loop.reference_edge()
-    _follow(loop, logic, first + cycles * period - period / 2)
+    _follow(loop, logic, first + cycles * period - period / 2, samples)
     for t_probe in probes[len(probed):]:
-        _follow(loop, logic, t_probe)
+        _follow(loop, logic, t_probe, samples)
         probed.append(loop.x[VCTRL])
 
     pairs = [pair for pair in loop.pairs if not math.isnan(pair.reference_time) and not math.isnan(pair.divider_time)]
@@ -478,11 +512,12 @@ class _HeldLogic:
         return self.logic.clock(reset=held)
 
 
-def _follow(loop, logic, t_end):
-    """Advance the loop, clocking the logic copy at each divider edge."""
+def _follow(loop, logic, t_end, samples):
+    """Advance the loop, clocking the logic copy and marking the coming comparison at each divider edge."""
     while loop.t < t_end:
         if not loop.advance(t_end, stop_at_divider=True):
             break
+        loop.sample = len(loop.divider_edges) in samples
         if logic is None:
             continue
         p, code, sign = logic.clock()

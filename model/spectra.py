@@ -78,7 +78,8 @@ class Operating:
         self.icp = icp_code(params, self.band, self.ratio)
         self.vctrl = params.vctrl_for(self.band, f_out)
         current = 0.5 * (params.icp(self.icp, True) + params.icp(self.icp, False))
-        self.loop = Loop(params, current, params.kvco(self.band, self.vctrl), self.ratio)
+        # the time-domain runs mark no sample cycles, so neither does their closed form
+        self.loop = Loop(params, current, params.kvco(self.band, self.vctrl), self.ratio, sample_share=0)
 
 
 def output_phase(params, operating, cycles=CYCLES, **options):

@@ -48,9 +48,108 @@ def test_double_pump_current_moves_the_answer():
 def test_sampled_loop_tends_to_continuous_at_high_reference():
     params = CornerParams.plan()
     params.f_ref = 50e9
-    loop = Loop(params, 50e-6, 300e6, 19.2)
+    loop = Loop(params, 50e-6, 300e6, 19.2, sample_share=0)
     assert loop.bandwidth() == pytest.approx(loop.bandwidth(sampled=False), rel=2e-3)
     assert loop.phase_margin() == pytest.approx(loop.phase_margin(sampled=False), abs=0.1)
+
+
+def impulse_invariant(params, icp, kvco, ratio, f):
+    """Sampled open-loop gain from the partial fractions of Zt(s)/s, each pole p taken to r z/(z - exp(pT))."""
+    r1, c1, c2, r3, c3 = params.r1, params.c1, params.c2, params.r3, params.c3
+    period = 1 / params.f_ref
+    numerator = np.array([r1 * c1, 1.0])
+    quadratic = np.array([r1 * c1 * c2 * r3 * c3, r1 * c1 * (c2 + c3) + r3 * c3 * (c1 + c2), c1 + c2 + c3])
+    poles = np.roots(quadratic)
+    z = np.exp(2j * math.pi * np.asarray(f, dtype=float) * period)
+    rest = quadratic[0] * np.poly(poles)
+    a = np.polyval(numerator, 0) / np.polyval(rest, 0)
+    b = (np.polyval(np.polyder(numerator), 0) * np.polyval(rest, 0)
+         - np.polyval(numerator, 0) * np.polyval(np.polyder(rest), 0)) / np.polyval(rest, 0) ** 2
+    total = a * period * z / (z - 1) ** 2 + b * z / (z - 1)
+    for index, pole in enumerate(poles):
+        others = np.polymul(quadratic[0] * np.poly(np.delete(poles, index)), [1.0, 0.0, 0.0])
+        total += np.polyval(numerator, pole) / np.polyval(others, pole) * z / (z - np.exp(pole * period))
+    return icp * period * kvco / ratio * total
+
+
+def test_state_steps_match_partial_fractions_without_sample_cycles():
+    params = CornerParams.plan()
+    f = np.logspace(3, math.log10(24e6), 40)
+    loop = Loop(params, 50e-6, 300e6, 19.2, sample_share=0)
+    assert np.allclose(loop.sampled(f), impulse_invariant(params, 50e-6, 300e6, 19.2, f), rtol=1e-9, atol=0)
+    assert loop.sampled(1e6) == pytest.approx(loop.sampled(np.array([1e6]))[0])
+
+
+# SAMPLE CYCLES
+# While iso holds, the filter stands still and the ring runs on at the held vctrl, so iso for a share p of the
+# time stretches the filter's own time by 1/(1 - p), which is R1 and R3 over (1 - p) in a loop without iso.
+
+def stretched(params, factor):
+    changed = CornerParams.plan()
+    changed.r1, changed.r3 = params.r1 * factor, params.r3 * factor
+    return changed
+
+
+def plan_at(f_out):
+    """Plan loop at f_out: ring gain 0.31 f per volt and the pump current that keeps Icp Kvco / N."""
+    ratio = f_out / 50e6
+    kvco = 0.31 * f_out
+    return 50e-6 * PLAN_GAIN / (kvco / ratio), kvco, ratio
+
+
+PLAN_GAIN = 300e6 / 19.2
+
+
+def test_iso_after_every_pulse_matches_the_plan_estimate():
+    # M_DAC = 2 at 500 MHz holds each pulse's charge on C2 for 4 ring periods, 8 ns of 20
+    params = CornerParams.plan()
+    icp, kvco, ratio = plan_at(500e6)
+    held = Loop(params, icp, kvco, ratio, hold=4 / 500e6)
+    plain = Loop(params, icp, kvco, ratio, sample_share=0)
+    estimate = Loop(stretched(params, 20 / 12), icp, kvco, ratio, sample_share=0)
+
+    # proportional gain up by about 1.6, margin from about 61 to about 47 degrees, bandwidth about 3.2 MHz
+    f = np.array([1e5, 3e5, 1e6, 2e6])
+    assert np.allclose(abs(held.sampled(f)), abs(estimate.sampled(f)), rtol=0.05)
+    assert abs(held.sampled(1e6)) / abs(plain.sampled(1e6)) == pytest.approx(1.6, abs=0.1)
+    assert plain.phase_margin(sampled=False) == pytest.approx(60.8, abs=0.5)
+    assert estimate.phase_margin(sampled=False) == pytest.approx(47, abs=1)
+    assert held.bandwidth() == pytest.approx(estimate.bandwidth(sampled=False), rel=0.03)
+    assert 3.0e6 < held.bandwidth() < 3.5e6
+
+    # the estimate leaves out that vctrl also stands still for 8 ns after each pulse, which costs 5 to 10 degrees
+    # more at a crossover near 1.8 MHz
+    assert estimate.phase_margin() - 10 < held.phase_margin() < estimate.phase_margin() - 5
+
+
+@pytest.mark.parametrize("f_out", [500e6, 960e6])
+def test_one_sample_cycle_in_32_stretches_the_filter(f_out):
+    params = CornerParams.plan()
+    icp, kvco, ratio = plan_at(f_out)
+    marked = Loop(params, icp, kvco, ratio)
+    plain = Loop(params, icp, kvco, ratio, sample_share=0)
+    estimate = Loop(stretched(params, 32 / 31), icp, kvco, ratio, sample_share=0)
+    crossover = plain.crossover()
+    change = abs(marked.sampled(crossover)) / abs(plain.sampled(crossover)) - 1
+    assert change == pytest.approx(1 / 31, abs=0.005)
+    assert marked.bandwidth() == pytest.approx(estimate.bandwidth(), rel=0.01)
+    assert marked.phase_margin() == pytest.approx(estimate.phase_margin(), abs=0.5)
+    assert plain.phase_margin() - 1 < marked.phase_margin() < plain.phase_margin()
+
+
+def test_iso_that_never_ends_fails():
+    params = CornerParams.plan()
+    for options in ({"sample_share": 1.0}, {"sample_share": -0.1}, {"hold": 20e-9}, {"hold": -1e-9}):
+        with pytest.raises(ValueError):
+            Loop(params, 50e-6, 300e6, 19.2, **options)
+
+
+def test_bandwidth_grows_with_the_share_of_sample_cycles():
+    params = CornerParams.plan()
+    icp, kvco, ratio = plan_at(730e6)
+    shares = [Loop(params, icp, kvco, ratio, sample_share=share).bandwidth() for share in (0, 1 / 32, 1 / 16)]
+    assert shares[0] < shares[1] < shares[2]
+    assert shares[2] - shares[0] == pytest.approx(2 * (shares[1] - shares[0]), rel=0.1)
 
 
 def test_plan_loop_gives_plan_figures():

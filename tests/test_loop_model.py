@@ -9,6 +9,7 @@ from scipy.linalg import expm
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import loop  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
 from model.params import CornerParams  # noqa: E402
 
 TARGET = 960e6
@@ -209,3 +210,103 @@ def test_slip_moves_the_divider_count(integer, cycles):
     ahead.advance(400e-9)
     still.advance(400e-9)
     assert len(ahead.divider_edges) - len(still.divider_edges) == round(cycles / 19.2)
+
+
+# SAMPLE CYCLES
+
+def divider_edges(result):
+    return result.time + result.phase_error
+
+
+def test_marked_comparison_holds_the_filter_for_one_divider_cycle(integer):
+    params, band, vctrl = integer
+    period = 1 / params.ring_frequency(band, vctrl)
+    plain = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False)
+    before, own = divider_edges(plain)[4:6]
+    start, end = before + 4 * period, own + 4 * period     # M_DAC = 2
+    probes = [start - 0.3e-9, start + 0.3e-9, own - 1e-9, own + 0.5e-9, end - 0.3e-9, end + 2e-9, end + 20e-9]
+    plain = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False, dense_times=probes)
+    marked = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False, dense_times=probes,
+                      samples={5})
+    held, free = marked.dense_vctrl, plain.dense_vctrl
+    assert held[0] == free[0]
+    assert np.ptp(held[1:5]) < 1e-9
+    assert np.ptp(free[1:5]) > 1e-4
+    assert abs(held[6] - free[6]) > 1e-5
+    # the pulse's charge stays on C2 alone, so the pair's charge is the same as without the mark
+    assert marked.charge[5] == pytest.approx(plain.charge[5], rel=1e-3)
+
+
+def test_unmarked_loop_is_unchanged_by_the_marks_rule(integer):
+    params, band, vctrl = integer
+    plain = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False)
+    marked = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False, samples={40})
+    assert np.array_equal(plain.vctrl, marked.vctrl)
+
+
+def test_mark_not_given_in_time_fails(integer):
+    params, band, vctrl = integer
+    model = loop.Loop(params, band, 32, vctrl=vctrl, p=19, nominal_ratio=19, marks_given=True)
+    model.pfd_on = False
+    model.release_divider()
+    edge = model.advance(1e-6, stop_at_divider=True)[0]
+    with pytest.raises(ValueError, match="mark"):
+        model.advance(edge + 10e-9)
+
+
+@pytest.mark.parametrize("mark, pulse", [(1, 3e-9), (0, 3e-9), (1, 10e-9)])
+def test_analog_half_reads_the_mark_before_iso_takes_it(mark, pulse):
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    analog = AnalogHalf(params, mark_read=pulse)
+    running(analog, pre=0, div_rst=0, clr=0)
+    analog.divider_inputs(16, 0, 0, 0)
+    edge = analog.advance_to_divider(analog.next_wake() + 0.5e-12)
+    period = 1 / analog.frequency
+    read = analog.next_wake()
+    # at the end of the divider pulse, or half a period before iso where the pulse ends later
+    expected = 3e-9 if pulse < 3.5 * period else 3.5 * period
+    assert read - edge == pytest.approx(expected, abs=0.02 * period)
+    analog.advance(read)
+    analog.divider_inputs(16, 0, 0, mark)
+    analog.advance(edge + 4.5 * period)
+    assert analog.loop.iso == bool(mark)
+
+    # the next comparison unmarked: iso ends 4 periods after the marked one's edge
+    edge = analog.advance_to_divider(analog.next_wake() + 0.5e-12)
+    assert analog.loop.iso == bool(mark)
+    analog.advance(analog.next_wake())
+    analog.divider_inputs(16, 0, 0, 0)
+    analog.advance(edge + 4.5 * period)
+    assert not analog.loop.iso
+    with pytest.raises(ValueError, match="mark"):
+        analog.loop.advance(analog.next_wake() + 10 * period)
+
+
+# FILTER NODE
+
+def filter_netlist(text):
+    from types import SimpleNamespace
+    return SimpleNamespace(text=text)
+
+
+def test_c1_node_is_found_behind_the_iso_switch():
+    from model.blocks import c1_node
+    text = (ROOT / "tests/cases/loopfilter_iso.spice").read_text()
+    assert c1_node(filter_netlist(text)) == "n1"
+    joined = text.replace("XR1 vcp r1b", "XR1 vcp n1").replace("XMNS1", "*XMNS1")
+    assert c1_node(filter_netlist(joined)) == "n1"
+    # a filter whose largest plate is on vcp has no R1-C1 node to give
+    swapped = text.replace("m=39", "m=1").replace("XC2 vcp vss cap_cmim w=38.2e-6 l=38.2e-6 m=1",
+                                                  "XC2 vcp vss cap_cmim w=38.2e-6 l=38.2e-6 m=40")
+    with pytest.raises(BlockError, match="vcp"):
+        c1_node(filter_netlist(swapped))
+
+
+def test_c1_node_of_a_missing_filter_fails():
+    from model.blocks import c1_node
+    text = (ROOT / "tests/cases/loopfilter_iso.spice").read_text()
+    with pytest.raises(BlockError):
+        c1_node(filter_netlist(text.replace("loopfilter", "otherfilter")))
+    with pytest.raises(BlockError):
+        c1_node(filter_netlist(text.replace("cap_cmim", "cparasitic")))
