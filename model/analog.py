@@ -117,7 +117,7 @@ class AnalogHalf:
         if self.wake is None:
             loop = self.loop
             scheduled = min((item[0] for item in self.scheduled), default=math.inf)
-            if loop.sample is None and not loop.divider_held:
+            if loop.sample is None and loop.iso_due < math.inf and not loop.divider_held:
                 frequency = loop.frequency()[0]
                 due = loop.iso_due - 0.5 - loop.phase
                 read = loop.t + due / frequency if frequency > 0 and due > 0 else loop.t

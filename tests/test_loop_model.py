@@ -310,3 +310,17 @@ def test_c1_node_of_a_missing_filter_fails():
         c1_node(filter_netlist(text.replace("loopfilter", "otherfilter")))
     with pytest.raises(BlockError):
         c1_node(filter_netlist(text.replace("cap_cmim", "cparasitic")))
+
+
+def test_divider_held_and_released_before_the_mark_still_wakes():
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    analog = AnalogHalf(params)
+    running(analog, pre=0, div_rst=0, clr=0)
+    analog.divider_inputs(16, 0, 0, 0)
+    edge = analog.advance_to_divider(analog.next_wake() + 0.5e-12)
+    analog.advance(edge + 3 / analog.frequency)
+    running(analog, pre=0, div_rst=1, clr=0)
+    running(analog, pre=0, div_rst=0, clr=0)
+    assert analog.loop.sample is None
+    assert analog.next_wake() < analog.loop.t + 20 / analog.frequency
