@@ -1,0 +1,632 @@
+#!/usr/bin/env python3
+"""DAC gain trim on transistors at one corner and mismatch sample: the sign-LMS RTL against the charge comparator,
+then the trimmed DAC charge against the pump, the pump's UP/DN mismatch and the reference spur.
+
+Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here
+(and `--seed N` draws mismatch as a signoff sample does).
+"""
+
+import argparse
+import ctypes
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+F_REF = loop.F_REF
+F_TARGET = loop.F_TARGET
+T_VCO = 1 / F_TARGET
+N_INT, FRACTION = loop.N_INT, loop.FRACTION
+M_DAC = 2
+STEP_SHIFT = 6
+SEED_TRIM = 32
+TAP_MIDDLE = loop.TAP_MIDDLE
+
+# Divider edges of the LMS run: 100 sample cycles, enough to take both trims from 32 to the worst corner's code
+LMS_EDGES = 3200
+
+# time a trim's mirrors get after the trim changes, before the next sample is zeroed
+TRIM_SETTLE = 40e-9
+EDGE = 50e-12  # ramp of the kit buffers' source waveforms
+MAX_STEP = 1e-9
+# quiet time after the operating point, for the bias and the filter's switch nodes to settle
+START_IDLE = 200e-9
+# the comparator's slave latch follows the strobe's falling edge; residue is read this long after it
+RESIDUE_READ = 0.6e-9
+
+# final measurement: pump pulses of s ring periods and DAC pulses of a code, each polarity at two points
+PUMP_POINTS = (0.25, 1.0)
+DAC_POINTS = (8, 32)
+CHARGE_SPACING = 8e-9
+
+# locked reference cycles for the spur; the first is left out of the tone
+SPUR_CYCLES = 7
+
+
+class BenchError(Exception):
+    pass
+
+
+# NGSPICE IN THIS PROCESS
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("name", ctypes.c_char_p), ("type", ctypes.c_int), ("flags", ctypes.c_short),
+                ("real", ctypes.POINTER(ctypes.c_double)), ("complex", ctypes.c_void_p), ("length", ctypes.c_int)]
+
+
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                     r"singular matrix|circuit not parsed|Unable to find definition")
+
+PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+
+
+class Spice:
+    """libngspice, loaded once, so that a circuit and its mismatch draw stay in memory across many transients."""
+
+    def __init__(self, log_path):
+        self.log = open(log_path, "w")
+        self.fresh = []
+        self.exited = None
+        try:
+            self.library = ctypes.CDLL("libngspice.so")
+        except OSError as error:
+            raise BenchError(f"libngspice is not installed: {error}") from None
+        # the callbacks must outlive the library's use of them
+        self.callbacks = (PRINT(self._print), STATUS(lambda *_: 0), EXIT(self._exit))
+        self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
+        self.library.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        for line in self.init_lines():
+            self.command(line)
+
+    @staticmethod
+    def init_lines():
+        """The shared library reads no .spiceinit, so its lines are given here: signoff's where it made one."""
+        folder = os.environ.get("SPICE_USERINIT_DIR")
+        path = Path(folder) / ".spiceinit" if folder else None
+        if path and path.is_file():
+            lines = [line.strip() for line in path.read_text().splitlines()]
+            lines = [line for line in lines if line and not line.startswith("*")]
+        else:
+            lines = ["set ng_nomodcheck", *(f"osdi {path}" for path in sorted(OSDI.glob("*.osdi")))]
+        return ["set num_threads=1", *lines]
+
+    def _print(self, text, ident, user):
+        line = text.decode(errors="replace")
+        for prefix in ("stdout ", "stderr "):
+            if line.startswith(prefix):
+                line = line[len(prefix):]
+        self.log.write(line + "\n")
+        self.fresh.append(line)
+        return 0
+
+    def _exit(self, status, unload, quit_, ident, user):
+        self.exited = status
+        return 0
+
+    def _check(self, what, status):
+        bad = [line for line in self.fresh if FAILURE.search(line)]
+        self.fresh = []
+        if status != 0 or bad or self.exited is not None:
+            self.log.flush()
+            reason = bad[0] if bad else f"status {status}" if status else f"ngspice exited with {self.exited}"
+            raise BenchError(f"ngspice failed on {what}: {reason.strip()}")
+
+    def command(self, text):
+        self.fresh = []
+        self._check(text.split()[0] if text.split() else "an empty command", self.library.ngSpice_Command(text.encode()))
+
+    def circuit(self, text):
+        self.fresh = []
+        lines = [line.encode() for line in text.splitlines()] + [None]
+        self._check("the circuit", self.library.ngSpice_Circ((ctypes.c_char_p * len(lines))(*lines)))
+
+    def vector(self, name):
+        info = self.library.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 1:
+            raise BenchError(f"ngspice holds no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+
+# TESTBENCH
+# Pump, DAC drive, filter, comparator, bias and PFD as transistors. Every timing input comes from a kit buffer,
+# and the code and trim inputs are levels. vmeas is an ammeter between the pump's output and vcp.
+
+STIMULI = ("ref", "div", "dac_pulse", "az", "iso", "strobe")
+SAVED = ["v(vcp)", "v(vctrl)", "i(vmeas)", "v(residue)", "v(up)", "v(dn)"]
+
+
+def level_sources(prefix, count):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} vss dc 0" for bit in range(count))
+
+
+def testbench(setup, icp):
+    bits = loop.bits
+    stimuli = "\n".join(f"v{name} {name}_raw vss pwl(0 0 1 0)\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_2"
+                        for name in STIMULI)
+    codes = "\n".join(f"vcode{bit} code{bit}_raw vss dc 0\nxbcode{bit} code{bit} code{bit}_raw vdd vss sg13g2_buf_1"
+                      for bit in range(7))
+    drive = " ".join(f"src{bit}" for bit in range(7)) + " " + " ".join(f"snk{bit}" for bit in range(7))
+    trims = " ".join(f"tu{bit}" for bit in range(6)) + " " + " ".join(f"td{bit}" for bit in range(6))
+    middle = setup.vdd / 2
+    return f"""* runtilesynth cpdac trim bench at {setup.corner}
+{setup.includes(levels=False)}
+.option method=gear
+vdd vdd 0 {setup.vdd}
+vss vss 0 0
+
+* BIAS AND ITS RING LOAD
+xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+
+* PFD, PUMP AND DAC
+xpfd ref div vdd up upb dn dnb lead vdd vss pfd
+{level_sources("tu", 6)}
+{level_sources("td", 6)}
+xpump pump_out vrep {bits(icp, 6)} {trims} vss up upb dn dnb
++ {drive} iref_cp ib_amp vdd vss cpdac
+vmeas pump_out vcp 0
+xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div {drive} vdd vss dacdrv
+
+* FILTER AND COMPARATOR
+xfilter vcp vctrl vss iso {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
+xcmp vcp az strobe residue ib_cmp vdd vss chargesense
+
+* LOGIC AND DIVIDER OUTPUTS FROM KIT CELLS
+{codes}
+vsign sign_raw vss dc 0
+xbsign sign sign_raw vdd vss sg13g2_buf_1
+{stimuli}
+
+.ic {" ".join(f"v({node})={middle:.4f}" for node in ("vcp", "vctrl", "xfilter.n1"))}
+.end
+"""
+
+
+class Bench:
+    """The testbench loaded once, run as one transient that stops after each stretch of stimuli."""
+
+    def __init__(self, setup, spice, icp):
+        self.setup, self.spice, self.vdd = setup, spice, setup.vdd
+        self.levels = {name: 0 for name in STIMULI}
+        self.trims = None
+        self.now = 0.0
+        deck = setup.folder / "cpdac_bench.sp"
+        deck.write_text(testbench(setup, icp))
+        spice.circuit(deck.read_text())
+        spice.command("save time " + " ".join(SAVED))
+        self.set_trims(SEED_TRIM, SEED_TRIM)
+        self.set_code(0, 0)
+        spice.command("stop when time > 1n")
+        spice.command(f"tran 0.1n 1 0 {MAX_STEP}")
+        self.now = float(spice.vector("time")[-1])
+        self.idle(START_IDLE)
+
+    def set_trims(self, trim_up, trim_dn):
+        if self.trims == (trim_up, trim_dn):
+            return False
+        for bit in range(6):
+            self.spice.command(f"alter vtu{bit} dc={self.vdd * (trim_up >> bit & 1)}")
+            self.spice.command(f"alter vtd{bit} dc={self.vdd * (trim_dn >> bit & 1)}")
+        self.trims = (trim_up, trim_dn)
+        return True
+
+    def set_code(self, code, sign):
+        for bit in range(7):
+            self.spice.command(f"alter vcode{bit} dc={self.vdd * (code >> bit & 1)}")
+        self.spice.command(f"alter vsign dc={self.vdd * sign}")
+
+    def schedule(self, toggles):
+        """Each stimulus toggles at the given times from its present level; the waveform before now is kept flat."""
+        for name in STIMULI:
+            times = sorted(toggles.get(name, []))
+            if times and times[0] - EDGE / 2 <= self.now:
+                raise BenchError(f"{name} toggles at {times[0]:.4g} s, before the transient's time {self.now:.4g} s")
+            level = self.levels[name]
+            points = [0.0, level, self.now, level]
+            for moment in times:
+                points += [moment - EDGE / 2, level]
+                level ^= 1
+                points += [moment + EDGE / 2, level]
+            self.levels[name] = level
+            values = " ".join(f"{value * self.vdd:.6g}" if index % 2 else f"{value:.6g}"
+                              for index, value in enumerate(points))
+            self.spice.command(f"alter @v{name}[pwl] = [ {values} ]")
+
+    def run_to(self, stop):
+        self.spice.command("delete all")
+        self.spice.command(f"stop when time > {stop:.6g}")
+        self.spice.command("resume")
+        time = self.spice.vector("time")
+        if time[-1] < stop:
+            raise BenchError(f"the transient stopped at {time[-1]:.4g} s before {stop:.4g} s")
+        self.now = float(time[-1])
+        return time
+
+    # SAMPLE CYCLE
+
+    def sample(self, s_before, s_edge, code, sign, settle):
+        """One sample comparison: zeroing and iso from the edge before, the pump pulse of s_edge ring periods and
+        the edge's DAC pulse, then the strobe. Gives the comparator's residue."""
+        start = self.now + settle
+        az = start + 0.2e-9
+        edge_before = az - (M_DAC + 1) * T_VCO
+        reference = edge_before - s_before * T_VCO + 1 / F_REF
+        divider = reference + s_edge * T_VCO
+        self.set_code(code, sign)
+        self.schedule({
+            "az": [az, az + 2 * T_VCO],
+            "iso": [az + T_VCO, divider + (M_DAC + 2) * T_VCO],
+            "ref": [reference, reference + 3e-9],
+            "div": [divider, divider + (M_DAC + 1) * T_VCO],
+            "dac_pulse": [divider, divider + M_DAC * T_VCO],
+            "strobe": [divider + (M_DAC + 1) * T_VCO, divider + (M_DAC + 2) * T_VCO],
+        })
+        self.run_to(divider + (M_DAC + 2) * T_VCO + RESIDUE_READ)
+        return logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")
+
+    # CHARGE OF ONE COMPARISON
+
+    def comparison(self, s, code, sign):
+        """A reference edge and a divider edge s ring periods later, with that edge's DAC pulse; gives the charge
+        into vcp from before the first edge until the pump and the DAC are quiet."""
+        reference = self.now + 1e-9 + max(0.0, -s) * T_VCO
+        divider = reference + s * T_VCO
+        first = min(reference, divider)
+        self.set_code(code, sign)
+        self.schedule({
+            "ref": [reference, reference + 3e-9],
+            "div": [divider, divider + (M_DAC + 1) * T_VCO],
+            "dac_pulse": [divider, divider + M_DAC * T_VCO],
+        })
+        stop = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
+        time = self.run_to(stop)
+        current = self.spice.vector("i(vmeas)")
+        return window_charge(time, current, first - 0.5e-9, stop), float(np.interp(first, time, self.spice.vector("v(vcp)")))
+
+    def idle(self, duration):
+        self.schedule({})
+        self.run_to(self.now + duration)
+
+
+def logic_level(value, vdd, name):
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    raise BenchError(f"{name} stands at {value:.3g} V, not a logic level")
+
+
+# MEASUREMENTS
+
+def window_charge(time, current, start, stop):
+    """Charge of a current over [start, stop], from the samples inside and the interpolated ends."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if len(time) != len(current) or len(time) < 2:
+        raise BenchError("a charge needs a time and a current of the same length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"window {start:.4g} to {stop:.4g} s lies outside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, current)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+
+def gain_errors(charges):
+    """DAC gain against the pump for each polarity, in percent, from the charges into vcp keyed by ("pump", s) and
+    ("dac", signed code). Both are increments between the two points, so charge that does not scale (the PFD's
+    reset pulse, switch injection) drops out, as it does from the LMS's median split. A positive code sinks and
+    cancels UP charge."""
+    low_s, high_s = PUMP_POINTS
+    low_code, high_code = DAC_POINTS
+    try:
+        pump_up = charges[("pump", high_s)] - charges[("pump", low_s)]
+        pump_dn = charges[("pump", -low_s)] - charges[("pump", -high_s)]
+        sink = charges[("dac", low_code)] - charges[("dac", high_code)]
+        source = charges[("dac", -high_code)] - charges[("dac", -low_code)]
+    except KeyError as missing:
+        raise BenchError(f"no charge for {missing}") from None
+    scale = (high_code - low_code) / 32 / (high_s - low_s)
+    for name, value in (("UP", pump_up), ("DN", pump_dn), ("sink", sink), ("source", source)):
+        if not value > 0:
+            raise BenchError(f"the {name} charge grows by {value:.3g} C between the two points, not a positive amount")
+    span = (high_s - low_s) * T_VCO
+    return {
+        "sink": 100 * (sink / (scale * pump_up) - 1),
+        "source": 100 * (source / (scale * pump_dn) - 1),
+        "iup": pump_up / span,
+        "idn": pump_dn / span,
+    }
+
+
+def worse(errors):
+    """The polarity whose gain error is larger in magnitude, and that magnitude."""
+    polarity = max(("sink", "source"), key=lambda name: abs(errors[name]))
+    return polarity, abs(errors[polarity])
+
+
+def mismatch_pct(iup, idn):
+    if not (iup > 0 and idn > 0):
+        raise BenchError(f"pump currents {iup:.3g} and {idn:.3g} A are not both positive")
+    return 200 * (iup - idn) / (iup + idn)
+
+
+def tone_amplitude(time, value, frequency, start, periods):
+    """Amplitude of one frequency over a whole number of its periods from start. The drift of the filter is taken
+    as the line through the means of the first and the last period, which a periodic ripple leaves unchanged."""
+    stop = start + periods / frequency
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if periods < 2 or not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise BenchError(f"tone window {start:.4g} to {stop:.4g} s lies outside the run")
+    per_period = 64
+    grid = start + np.arange(per_period * periods) / (per_period * frequency)
+    sampled = np.interp(grid, time, value)
+    first, last = sampled[:per_period].mean(), sampled[-per_period:].mean()
+    sampled = sampled - (last - first) * frequency / (periods - 1) * (grid - start)
+    return float(2 * abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))))
+
+
+def spur_dbc(kvco, amplitude, f_ref):
+    """First sideband of narrowband FM by a tone of the given amplitude on vctrl."""
+    if not (kvco > 0 and amplitude > 0):
+        raise BenchError(f"no spur from Kvco {kvco:.3g} Hz/V and a tone of {amplitude:.3g} V")
+    return 20 * math.log10(kvco * amplitude / (2 * f_ref))
+
+
+# LOGIC
+
+LINE = re.compile(r"^edge (\d+) s (-?\d+) c (-?\d+) p (\d+) code (\d+) sign (\d) sample (\d) used (\d) "
+                  r"trim_up (\d+) trim_dn (\d+) cal_fail (\d)$")
+FIELDS = ("edge", "s", "c", "p", "code", "sign", "sample", "used", "trim_up", "trim_dn", "cal_fail")
+
+
+def parse_edge(line):
+    """One line of the logic wrapper as a dict; s in ring periods."""
+    found = LINE.match(line.strip())
+    if not found:
+        raise BenchError(f"unreadable line from the logic: {line.strip()[:80]!r}")
+    edge = dict(zip(FIELDS, map(int, found.groups())))
+    edge["s"] = edge["s"] / 2 ** 18
+    return edge
+
+
+def code_value(code, sign):
+    """Signed DAC code in LSB from the cell word: four unary cells of 8 and binary cells of 4, 2 and 1."""
+    magnitude = 8 * bin(code & 0xF).count("1") + 4 * (code >> 4 & 1) + 2 * (code >> 5 & 1) + (code >> 6 & 1)
+    return -magnitude if sign else magnitude
+
+
+def unary_word(magnitude):
+    """Cell word of a multiple of 8 from the first unary cells."""
+    if magnitude % 8 or not 0 <= magnitude <= 32:
+        raise BenchError(f"{magnitude} is not a whole number of unary cells")
+    return (1 << magnitude // 8) - 1
+
+
+def compile_logic(setup, edges):
+    out = setup.folder / "cpdac_lms"
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/cpdac_lms.sv"]
+    values = {"N_INT": N_INT, "FRACTION": FRACTION, "STEP_SHIFT": STEP_SHIFT, "SEED_UP": SEED_TRIM,
+              "SEED_DN": SEED_TRIM, "EDGES": edges}
+    command = ["iverilog", "-g2012", "-o", str(out), "-s", "cpdac_lms",
+               *(f"-Pcpdac_lms.{name}={value}" for name, value in values.items()), *map(str, sources)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    if done.returncode != 0:
+        raise BenchError(f"iverilog failed: {done.stderr.strip()[:300]}")
+    return out
+
+
+def trim_run(setup, bench, edges, decide):
+    """Step the logic through its edges; on each sample line ask decide(history) for the residue. Gives every edge
+    line, and the sample cycles with their residue."""
+    program = compile_logic(setup, edges)
+    process = subprocess.Popen(["vvp", "-n", str(program)], cwd=setup.folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    history, samples, residue = [], [], 0
+    try:
+        for line in process.stdout:
+            if line.startswith("done"):
+                break
+            if not line.startswith("edge"):
+                raise BenchError(f"the logic says: {line.strip()[:120]}")
+            edge = parse_edge(line)
+            history.append(edge)
+            if edge["sample"]:
+                residue, record = decide(history, residue)
+                samples.append(record)
+                process.stdin.write(f"{residue}\n")
+                process.stdin.flush()
+    finally:
+        process.stdin.close()
+        status = process.wait()
+    if status != 0:
+        raise BenchError(f"the logic ended with status {status}")
+    if len(history) != edges:
+        raise BenchError(f"the logic gave {len(history)} edges, not {edges}")
+    return history, samples
+
+
+def transistor_decision(bench):
+    """The sample cycle on transistors. Its divider edge's s stands on the line before the sample line (the trim
+    keeps s one edge ahead), and the edge before it on the line before that; the code of the sample line is the one
+    the DAC drive takes at that edge. The trims are those standing at the sample line."""
+    def decide(history, last):
+        chosen = history[-1]
+        if len(history) < 3:
+            raise BenchError("a sample cycle came before the logic had run two edges")
+        if not chosen["used"]:
+            # the logic drops this residue (code and s of opposite sign, or s near the median), so the
+            # comparator's last decision stands, as it would in the loop between strobes
+            return last, dict(chosen, residue=None, simulated=0)
+        changed = bench.set_trims(chosen["trim_up"], chosen["trim_dn"])
+        residue = bench.sample(history[-3]["s"], history[-2]["s"], chosen["code"], chosen["sign"],
+                               TRIM_SETTLE if changed else 1e-9)
+        return residue, dict(chosen, s_edge=history[-2]["s"], residue=residue, simulated=1)
+    return decide
+
+
+def settled_trims(history):
+    last = history[-1]
+    return last["trim_up"], last["trim_dn"]
+
+
+def trajectory(history):
+    """Trim codes at each edge where either changed, as (edge, trim_up, trim_dn)."""
+    points, previous = [], None
+    for edge in history:
+        now = (edge["trim_up"], edge["trim_dn"])
+        if now != previous:
+            points.append((edge["edge"], *now))
+            previous = now
+    return points
+
+
+# FINAL MEASUREMENTS ON THE SAME LOADED CIRCUIT
+
+def measure_gains(bench):
+    charges, levels = {}, []
+    for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
+        charges[("pump", s)], vcp = bench.comparison(s, 0, 0)
+        levels.append(vcp)
+    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
+        charges[("dac", code)], vcp = bench.comparison(0.0, unary_word(abs(code)), int(code < 0))
+        levels.append(vcp)
+    return charges, levels
+
+
+def measure_ripple(bench, history):
+    """Locked reference cycles with the logic's last ratios and codes; gives the 50 MHz amplitude on vctrl.
+
+    Line k gives the s of divider edge k+2 and the code that the DAC drive takes at edge k+1.
+    """
+    last = len(history) - 1
+    edges = [{"s": history[index - 2]["s"], "code": history[index - 1]["code"], "sign": history[index - 1]["sign"]}
+             for index in range(last - SPUR_CYCLES + 1, last + 1)]
+    start = bench.now + 1e-9 + max(0.0, -min(edge["s"] for edge in edges)) * T_VCO
+    toggles = {"ref": [], "div": [], "dac_pulse": []}
+    for index, edge in enumerate(edges):
+        reference = start + index / F_REF
+        divider = reference + edge["s"] * T_VCO
+        toggles["ref"] += [reference, reference + 0.5 / F_REF]
+        toggles["div"] += [divider, divider + (M_DAC + 1) * T_VCO]
+        toggles["dac_pulse"] += [divider, divider + M_DAC * T_VCO]
+    bench.schedule(toggles)
+
+    # each code is set half a reference period before its edge, after the last edge's drive has taken its own
+    for index, edge in enumerate(edges):
+        bench.set_code(edge["code"], edge["sign"])
+        bench.run_to(start + (index + 0.5) / F_REF)
+    time = bench.run_to(start + SPUR_CYCLES / F_REF)
+    return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, SPUR_CYCLES - 1)
+
+
+# SET-UP
+
+def mismatch_header(corner, seed):
+    """The corner's header with the kit's mismatch libraries and a fixed seed, as signoff writes a sample's."""
+    header = loop.own_header(corner)
+    header = re.sub(r"(mos|res|cap|hbt)_(\w+)$", r"\1_\2_mismatch", header, flags=re.M)
+    return header + f".option seed={seed}\n"
+
+
+def make_setup(args):
+    name = f"{args.corner}_seed{args.seed}" if args.seed is not None else args.corner
+    args.dir = args.dir or str(ROOT / "build/cpdac_bench" / name)
+    setup = loop.Setup(args)
+    if args.seed is not None and not os.environ.get("SIGNOFF_DIR"):
+        setup.header.write_text(mismatch_header(loop.corner_from_limits(args.corner), args.seed))
+    return setup
+
+
+def nominal(setup):
+    return not os.environ.get("SIGNOFF_SEED") if os.environ.get("SIGNOFF_DIR") else setup.seed is None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="mismatch sample, by hand")
+    parser.add_argument("--dir")
+    parser.add_argument("--edges", type=int, default=LMS_EDGES, help="divider edges of the LMS run")
+    parser.add_argument("--icp", type=int, help="pump code instead of the one set from the ring's gain")
+    args = parser.parse_args()
+    setup = make_setup(args)
+    setup.seed = args.seed
+    is_nominal = nominal(setup)
+
+    # PUMP CODE AND RING GAIN AT THIS CORNER
+    kvco = None
+    if args.icp is None or is_nominal:
+        band, fit = loop.ring_gain(setup)
+        vctrl = fit.vctrl_for(F_TARGET)
+        kvco = fit.gain(vctrl)
+        print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}", flush=True)
+    icp = args.icp
+    if icp is None:
+        up, down = loop.pump_current(setup, setup.vdd / 2, loop.ICP_NOMINAL_CODE)
+        unit = (up + down) / 2 / loop.ICP_NOMINAL_CODE
+        icp = max(1, min(63, round(loop.ICP_NOMINAL_CODE * (loop.ICP_UNIT / unit) * (loop.KVCO_NOMINAL / kvco))))
+    print(f"icp_code = {icp}", flush=True)
+
+    # TRIM ON TRANSISTORS
+    spice = Spice(setup.folder / "cpdac_bench.log")
+    started = measure.cpu_seconds()
+    bench = Bench(setup, spice, icp)
+    history, samples = trim_run(setup, bench, args.edges, transistor_decision(bench))
+    trim_up, trim_dn = settled_trims(history)
+    simulated = sum(record["simulated"] for record in samples)
+    print(f"sample_cycles = {len(samples)}\nsample_cycles_simulated = {simulated}")
+    print(f"trim_up = {trim_up}\ntrim_dn = {trim_dn}")
+    print(f"cal_fail = {history[-1]['cal_fail']}")
+    with open(setup.folder / "trajectory.txt", "w") as stream:
+        for point in trajectory(history):
+            stream.write(" ".join(map(str, point)) + "\n")
+    with open(setup.folder / "samples.txt", "w") as stream:
+        for record in samples:
+            stream.write(" ".join(f"{key}={value}" for key, value in record.items()) + "\n")
+    print(f"trim_cpu_s = {measure.cpu_seconds() - started:.0f}", flush=True)
+
+    # TRIMMED GAIN AND PUMP MISMATCH
+    bench.set_trims(trim_up, trim_dn)
+    bench.idle(100e-9)
+    charges, levels = measure_gains(bench)
+    errors = gain_errors(charges)
+    polarity, largest = worse(errors)
+    print(f"gain_error_sink_pct = {errors['sink']:.4g}\ngain_error_source_pct = {errors['source']:.4g}")
+    print(f"gain_error_pct = {largest:.4g}")
+    print(f"iup_ua = {errors['iup'] * 1e6:.4g}\nidn_ua = {errors['idn'] * 1e6:.4g}")
+    print(f"updn_mismatch_pct = {mismatch_pct(errors['iup'], errors['idn']):.4g}")
+    print(f"vcp_during_charges_v = {min(levels):.4g}\nvcp_during_charges_v = {max(levels):.4g}", flush=True)
+
+    # REFERENCE SPUR
+    if kvco is not None:
+        bench.idle(20e-9)
+        amplitude = measure_ripple(bench, history)
+        print(f"vctrl_50mhz_uv = {amplitude * 1e6:.4g}")
+        print(f"ref_spur_dbc = {spur_dbc(kvco, amplitude, F_REF):.4g}")
+    print(f"cpu_s = {measure.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, loop.BenchError, measure.MeasureError) as error:
+        print(f"cpdac bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
