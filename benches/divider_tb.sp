@@ -1,4 +1,4 @@
-divider testbench, ratio sequence at 1.40 GHz, corner tt
+divider testbench, ratio sequence and sample cycles at 1.40 GHz, corner tt
 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
@@ -93,12 +93,23 @@ Vp4 p4_src 0 pwl(
 + 356.2143n 1.200 366.8786n 1.200 366.9286n 0.000)
 Xbp4 p4 p4_src vdd vss sg13g2_buf_1
 
+* SAMPLE MARKS
+* Set with the ratio after the edges that open the ratio 8 and the ratio 22 periods.
+Vsample sample_src 0 pwl(
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 76.1643n 0.000
++ 76.2143n 1.200 91.8786n 1.200 91.9286n 0.000)
+Xbsample sample sample_src vdd vss sg13g2_buf_1
+
 * DEVICE UNDER TEST AND LOADS
-Xdut vco_out rst p0 p1 p2 p3 p4 mdac4 div dac_pulse vdd vss divider
+Xdut vco_out rst p0 p1 p2 p3 p4 mdac4 sample div dac_pulse az iso strobe vdd vss divider
 Xpfd_in pfd_div div vdd vss sg13g2_buf_1
 Cdiv div 0 10f
 Xdrv_in drv_pulse dac_pulse vdd vss sg13g2_inv_2
 Cpulse dac_pulse 0 10f
+* comparator and filter switch inputs, estimated
+Caz az 0 6f
+Ciso iso 0 12f
+Cstrobe strobe 0 6f
 
 .control
 set num_threads=1
@@ -166,6 +177,100 @@ let tend = tdiv[nper]
 meas tran idd avg i(Vdd) from=$&trst to=$&tend
 let power_mw = -idd * 1.2 * 1e3
 
+let sample_errors = 0
+let mdac = 2
+* SAMPLE CYCLE EDGES, IN VCO PERIODS AFTER THE MARKED DIVIDER EDGE
+meas tran tclk0 when v(vco_out)=0.6 rise=1
+let marked = vector(2)
+let marked[0] = 0
+let marked[1] = 5
+let late_max = -1
+let k = 0
+while k < 2
+  let n = marked[k] + 1
+  let tedge = -1
+  meas tran tedge when v(div)=0.6 rise=$&n
+  let e0 = floor((tedge - tclk0) / tvco)
+  let n = n + 1
+  let tnext = -1
+  meas tran tnext when v(div)=0.6 rise=$&n
+  let e1 = floor((tnext - tclk0) / tvco)
+  let expected = vector(6)
+  let expected[0] = e0 + mdac + 1
+  let expected[1] = e0 + mdac + 3
+  let expected[2] = e0 + mdac + 2
+  let expected[3] = e1 + mdac + 2
+  let expected[4] = e1 + mdac + 1
+  let expected[5] = e1 + mdac + 2
+  let found = vector(6)
+  let n = k + 1
+  let t = -1
+  meas tran t when v(az)=0.6 rise=$&n
+  let found[0] = t
+  let t = -1
+  meas tran t when v(az)=0.6 fall=$&n
+  let found[1] = t
+  let t = -1
+  meas tran t when v(iso)=0.6 rise=$&n
+  let found[2] = t
+  let t = -1
+  meas tran t when v(iso)=0.6 fall=$&n
+  let found[3] = t
+  let t = -1
+  meas tran t when v(strobe)=0.6 rise=$&n
+  let found[4] = t
+  let t = -1
+  meas tran t when v(strobe)=0.6 fall=$&n
+  let found[5] = t
+  let j = 0
+  while j < 6
+    let edge = floor((found[j] - tclk0) / tvco)
+    let late = found[j] - tclk0 - edge * tvco
+    if found[j] < 0 | edge ne expected[j]
+      let sample_errors = sample_errors + 1
+      let want = expected[j] - e0
+      let got = edge - e0
+      echo "mark $&k output $&j: expected $&want periods after the edge, found $&got"
+    end
+    if late > late_max
+      let late_max = late
+    end
+    let j = j + 1
+  end
+  let ratio_marked = e1 - e0
+  let az_rise = expected[0] - e0
+  let az_fall = expected[1] - e0
+  let iso_rise = expected[2] - e0
+  let iso_fall = expected[3] - e0
+  let strobe_rise = expected[4] - e0
+  let strobe_fall = expected[5] - e0
+  echo "mark $&k: ratio $&ratio_marked, periods after the marked edge: az $&az_rise to $&az_fall, iso $&iso_rise to $&iso_fall, strobe $&strobe_rise to $&strobe_fall"
+  let k = k + 1
+end
+
+* NO EDGES ON UNMARKED CYCLES
+let extra = -1
+meas tran extra when v(az)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "az rose on an unmarked cycle"
+end
+let extra = -1
+meas tran extra when v(iso)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "iso rose on an unmarked cycle"
+end
+let extra = -1
+meas tran extra when v(strobe)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "strobe rose on an unmarked cycle"
+end
+let late_ps = late_max * 1e12
+echo "sample_errors_m2 = $&sample_errors"
+echo "sample_output_delay_m2_max_ps = $&late_ps"
+
 let clock_ghz = 1e-9 / tvco
 echo "clock_ghz = $&clock_ghz"
 echo "periods_checked = $&nper"
@@ -177,7 +282,7 @@ echo "pulse_after_div_ps = $&skew"
 echo "power_mw = $&power_mw"
 
 alter Vm4 dc=1.2
-tran 5p 90.357n
+tran 5p 97.5n
 
 * DAC PULSE, M_DAC = 4
 meas tran tclk1 when v(vco_out)=0.6 rise=20
@@ -205,6 +310,99 @@ while k < 6
 end
 echo "pulse_width_m4_min_periods = $&wmin"
 echo "pulse_width_m4_max_periods = $&wmax"
+let sample_errors = 0
+let mdac = 4
+* SAMPLE CYCLE EDGES, IN VCO PERIODS AFTER THE MARKED DIVIDER EDGE
+meas tran tclk0 when v(vco_out)=0.6 rise=1
+let marked = vector(2)
+let marked[0] = 0
+let marked[1] = 5
+let late_max = -1
+let k = 0
+while k < 2
+  let n = marked[k] + 1
+  let tedge = -1
+  meas tran tedge when v(div)=0.6 rise=$&n
+  let e0 = floor((tedge - tclk0) / tvco)
+  let n = n + 1
+  let tnext = -1
+  meas tran tnext when v(div)=0.6 rise=$&n
+  let e1 = floor((tnext - tclk0) / tvco)
+  let expected = vector(6)
+  let expected[0] = e0 + mdac + 1
+  let expected[1] = e0 + mdac + 3
+  let expected[2] = e0 + mdac + 2
+  let expected[3] = e1 + mdac + 2
+  let expected[4] = e1 + mdac + 1
+  let expected[5] = e1 + mdac + 2
+  let found = vector(6)
+  let n = k + 1
+  let t = -1
+  meas tran t when v(az)=0.6 rise=$&n
+  let found[0] = t
+  let t = -1
+  meas tran t when v(az)=0.6 fall=$&n
+  let found[1] = t
+  let t = -1
+  meas tran t when v(iso)=0.6 rise=$&n
+  let found[2] = t
+  let t = -1
+  meas tran t when v(iso)=0.6 fall=$&n
+  let found[3] = t
+  let t = -1
+  meas tran t when v(strobe)=0.6 rise=$&n
+  let found[4] = t
+  let t = -1
+  meas tran t when v(strobe)=0.6 fall=$&n
+  let found[5] = t
+  let j = 0
+  while j < 6
+    let edge = floor((found[j] - tclk0) / tvco)
+    let late = found[j] - tclk0 - edge * tvco
+    if found[j] < 0 | edge ne expected[j]
+      let sample_errors = sample_errors + 1
+      let want = expected[j] - e0
+      let got = edge - e0
+      echo "mark $&k output $&j: expected $&want periods after the edge, found $&got"
+    end
+    if late > late_max
+      let late_max = late
+    end
+    let j = j + 1
+  end
+  let ratio_marked = e1 - e0
+  let az_rise = expected[0] - e0
+  let az_fall = expected[1] - e0
+  let iso_rise = expected[2] - e0
+  let iso_fall = expected[3] - e0
+  let strobe_rise = expected[4] - e0
+  let strobe_fall = expected[5] - e0
+  echo "mark $&k: ratio $&ratio_marked, periods after the marked edge: az $&az_rise to $&az_fall, iso $&iso_rise to $&iso_fall, strobe $&strobe_rise to $&strobe_fall"
+  let k = k + 1
+end
+
+* NO EDGES ON UNMARKED CYCLES
+let extra = -1
+meas tran extra when v(az)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "az rose on an unmarked cycle"
+end
+let extra = -1
+meas tran extra when v(iso)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "iso rose on an unmarked cycle"
+end
+let extra = -1
+meas tran extra when v(strobe)=0.6 rise=3
+if extra > 0
+  let sample_errors = sample_errors + 1
+  echo "strobe rose on an unmarked cycle"
+end
+let late_ps = late_max * 1e12
+echo "sample_errors_m4 = $&sample_errors"
+echo "sample_output_delay_m4_max_ps = $&late_ps"
 
 .endc
 .end

@@ -1,5 +1,5 @@
-* divider: four TSPC 2/3 cells (8 to 31), p latch, dac_pulse counter
-.subckt divider vco_out rst p0 p1 p2 p3 p4 mdac4 div dac_pulse vdd vss
+* divider: four TSPC 2/3 cells (8 to 31), p latch, dac_pulse counter, sample-cycle timing
+.subckt divider vco_out rst p0 p1 p2 p3 p4 mdac4 sample div dac_pulse az iso strobe vdd vss
 
 * RATIO LATCH
 * Clocked by div itself, so p set by the logic after edge k is used from edge k+1.
@@ -38,4 +38,33 @@ Xnext next_n e2_n f1_n vdd vss sg13g2_or2_1
 Xpulsed pulse_d next_n e1_n z vdd vss sg13g2_nand3_1
 Xpulse vco_out pulse_d rst pulse_q vdd vss tspc_dff
 Xpulsebuf dac_pulse pulse_q vdd vss sg13g2_buf_2
+
+* PULSE END
+* pulse_end is high for the one VCO period after dac_pulse falls, at either M_DAC.
+Xafter vco_out pulse_q rst after_q vdd vss tspc_dff
+Xend pulse_end pulse_q after_q vdd vss sg13g2_nor2b_1
+
+* SAMPLE CYCLE
+* sample is taken on the edge that ends pulse_end, (M+1) periods after the divider edge.
+* az covers that period and the next, iso runs from the period after to the same point
+* of the next divider cycle, and the strobe takes the period before iso falls.
+Xmark_d mark_d pulse_end sample vdd vss sg13g2_and2_1
+Xmark vco_out mark_d rst mark vdd vss tspc_dff
+Xaz_d az_d mark_d mark vdd vss sg13g2_or2_1
+Xaz vco_out az_d rst az_q vdd vss tspc_dff
+Xheld held strobe_q iso_q vdd vss sg13g2_nor2b_1
+Xiso_d iso_d mark held vdd vss sg13g2_or2_1
+Xiso vco_out iso_d rst iso_q vdd vss tspc_dff
+Xstrobe_d strobe_d pulse_end iso_q vdd vss sg13g2_and2_1
+Xstrobe vco_out strobe_d rst strobe_q vdd vss tspc_dff
+Xazbuf az az_q vdd vss sg13g2_buf_2
+Xisobuf iso iso_q vdd vss sg13g2_buf_2
+Xstrobebuf strobe strobe_q vdd vss sg13g2_buf_2
+
+* WIRE LOADS
+* az and the strobe run to the comparator beside the filter, iso to the filter's switches
+XCwaz az vss cparasitic C=8f
+XCwiso iso vss cparasitic C=10f
+XCwstrobe strobe vss cparasitic C=8f
+XCwsample sample vss cparasitic C=6f
 .ends
