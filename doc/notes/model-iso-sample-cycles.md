@@ -1,0 +1,33 @@
+# Sample cycles in the model
+
+The filter's iso switches part R1 and R3 from `vcp` for one divider cycle on each sample cycle, so that C2 alone holds that comparison's net charge until the strobe. The model now follows them in its time-domain loop and, as a mean over the marks, in the sampled loop that gives the bandwidth, the margin and the jitter.
+
+## Time-domain loop
+
+- The filter has a third exact mode besides precharge and normal. While iso is high, C2 alone takes the pump and DAC current, C1 and C3 keep their charge (the standby leakage into C1 still acts), `vctrl` stands still and the ring runs on at the held `vctrl`.
+- M+2 ring periods after every divider edge, counted in ring cycles from the edge as the DAC pulse is, iso takes the mark of the coming comparison. A marked comparison therefore holds iso from E + (M+2)T to E+1 + (M+2)T, as the divider does.
+- The residue is still the sign of the comparison's net charge, which C2 alone holds at the strobe.
+- `loop.run` takes `samples`, the numbers of the divider edges whose comparisons are marked. Without it nothing is marked, and a 300-cycle fractional run on the plan's parameters gives the same result as before, bit for bit.
+- In the logic bench and the model bench's sequences the mark is the RTL's `sample`, which the testbench reads only when it wakes. After each divider edge the model therefore asks for a wake before iso takes the mark. It asks for the end of the testbench's 3 ns divider pulse, which is a wake the testbench already has, or for M+1.5 ring periods after the edge where the ring runs faster than 1.33 GHz at M = 2. A mark that has not been given by then stops the model with an error. A slip that jumps the ring past that point takes the comparison as unmarked, because no wake is left to read it.
+
+## Sampled loop
+
+The marks come from the logic's pseudo-random sequence and do not depend on the loop's state. The mean response of the ring's phase to one pulse's charge is then exact if each part of a reference period is taken as the mix of the two filters, 31/32 joined and 1/32 isolated. The state (`vcp`, R1-C1 node, `vctrl`, ring phase) is stepped by matrix exponentials from the pulse to M+2 ring periods after it, over whole periods, and on to the next reading of the phase. `bw_mhz`, `pm_deg` and the closed-loop transfer of the jitter budget all come from this mean loop. With no marks it gives the former partial-fraction form to within 1e-9 (`tests/test_linear.py`). The spectra keep a loop without marks for their closed forms, because their time-domain runs mark nothing.
+
+With a share p of sample cycles the filter stands still for p of the time while the ring runs on. That is the same as R1 and R3 scaled by 1/(1 - p), so the proportional gain rises by 1/31, 3.2 %. On the plan's loop (model, plan parameters) the open-loop gain at the crossover rises by 2.9 to 3.0 % at 500, 730 and 960 MHz. The bandwidth rises from 2.05 to 2.13 MHz, and the margin falls by 0.5°.
+
+The architecture expected about 1 %. That estimate counts only the M+2 periods after the pulse, and that part alone gives 1.2, 0.8 and 0.6 % at 500, 730 and 960 MHz in the same loop. The part of the cycle before the pulse is not free. Iso starts M+2 periods after the previous pulse, when most of that pulse's charge is still on C2 (R1·C2 is about 24 ns). It then stops the charge moving to C1 and holds `vctrl` where it stands for the rest of the cycle.
+
+Held after every pulse for M+2 periods (500 MHz, M = 2, 8 ns of 20), the same loop gives a proportional gain up by 1.54 at 1 MHz and a bandwidth of 3.21 MHz. The estimate of the architecture, with R1 and R3 scaled by 20/12, gives 1.6 and the same 3.21 MHz. It gives a margin of 46.9° where the model gives 39.2°, because the estimate leaves out that `vctrl` also stands still for 8 ns after each pulse. The tests hold both comparisons.
+
+## Figures at tt
+
+Both runs are `signoff sim signoff/runtilesynth.toml model --corner tt`, model, with the same block parameters measured on the schematic (identical `params.json`). "Before" ran on a copy of 242fe21 and "after" on the same blocks with the model of this change. Jitter is an estimate from simulated sensitivities and device noise.
+
+| Figure | 500 MHz before | after | 730 MHz before | after | 960 MHz before | after |
+|---|---|---|---|---|---|---|
+| Bandwidth (MHz) | 1.947 | 2.027 | 2.345 | 2.438 | 1.846 | 1.920 |
+| Phase margin (°) | 60.76 | 60.31 | 59.91 | 59.18 | 60.89 | 60.50 |
+| Jitter (ps) | 8.151 | 8.116 | 6.275 | 6.272 | 5.545 | 5.530 |
+
+Relock stays at 1.08 us and the frequency step at 8.34 us. The spectra's figures (0.903 and 0.247 dB, -60.23 dBc) do not move. The bandwidth row stays within 1.4 to 2.6 MHz at tt, with 2.438 MHz at 730 MHz its highest. The other corners have not been run with this change.
