@@ -11,9 +11,9 @@ cellname rename (UNNAMED) cpdac
 units microns
 
 # GEOMETRY (um)
-set track_pitch 0.8
+set track_pitch 0.6
 set track_width 0.3
-set column_pitch 0.8
+set column_pitch 0.6
 set column_width 0.3
 set unit_gap 0.55
 set ring_width 0.6
@@ -101,15 +101,9 @@ proc centroid {counts rows per_row} {
 }
 
 # ROWS
-# A unit is {type w l drain gate source}. Every row is recorded for the
-# columns, which are drawn once all rows are placed.
-set rows {}
+# A unit is {type w l drain gate source}. The tracks are recorded with the x
+# of every stub on them, and painted once the columns are placed.
 set net_tracks [dict create]
-
-proc add_track {net y x1 x2} {
-    global net_tracks
-    dict lappend net_tracks $net [list $y $x1 $x2]
-}
 
 proc draw_row {units y0} {
     global track_pitch track_width unit_gap ring_width ring_gap
@@ -151,7 +145,7 @@ proc draw_row {units y0} {
     # units
     set x_left 0.0
     set x [expr {$x_left + $ring_width + $ring_gap + 0.3}]
-    set stubs {}
+    set stubs [dict create]
     foreach unit $units {
         lassign $unit t w l d g s
         set width [expr {$l + 0.68}]
@@ -180,10 +174,12 @@ proc draw_row {units y0} {
                 set yt [dict get $low_y $net]
                 rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] $ysd
                 via via2 $xt $yt
+                dict lappend stubs $yt $xt
             }
             set yt [dict get $high_y $g]
             rect metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$yt + 0.15}]
             via via2 $xc $yt
+            dict lappend stubs $yt $xc
         }
         set x [expr {$x + $width + $unit_gap}]
     }
@@ -211,10 +207,14 @@ proc draw_row {units y0} {
     via via1 $xt [expr {$ring_bottom + $ring_width / 2.0}]
     rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] [expr {$ring_bottom + 0.45}]
     via via2 $xt $yt
+    dict lappend stubs $yt $xt
 
-    # record the tracks; they are painted with the columns
-    dict for {net y} $low_y { add_track $net $y $x_left $x_right }
-    dict for {net y} $high_y { add_track $net $y $x_left $x_right }
+    global net_tracks
+    foreach level [list $low_y $high_y] {
+        dict for {net y} $level {
+            dict lappend net_tracks $net [list $y [dict get $stubs $y]]
+        }
+    }
     return [expr {$row_top + 0.4}]
 }
 
@@ -279,42 +279,35 @@ plain_row [list \
     [unit p 4 0.5 dummy vdd vdd]]
 
 # PUMP AND DAC SWITCHES
-set units [list [unit p 4 0.13 vcp upb tup] [unit p 4 0.13 vrep up tup]]
-for {set k 0} {$k < 7} {incr k} {
-    lappend units [unit p 2 0.13 vcp srcb$k tr$k] [unit p 2 0.13 vrep src$k tr$k]
-}
-plain_row $units
+# Each DAC cell's inverters stand beside its switches, in the same columns of
+# the PMOS and NMOS rows, to keep the inverter outputs short.
 set units {}
-for {set k 0} {$k < 7} {incr k} {
-    lappend units [unit p 0.6 0.13 snkb$k snk$k vdd] [unit p 0.6 0.13 srcb$k src$k vdd]
+for {set k 0} {$k < 6} {incr k} {
+    lappend units [unit n 0.5 0.13 cu$k trim_up$k nsnk] [unit n 0.5 0.13 psrc trim_dn$k cd$k]
 }
 plain_row $units
-set units {}
-for {set k 0} {$k < 7} {incr k} {
-    lappend units [unit n 1 0.13 vcp snk$k tk$k] [unit n 1 0.13 vrep snkb$k tk$k]
-}
-plain_row $units
-set units {}
-for {set k 0} {$k < 7} {incr k} {
-    lappend units [unit n 0.3 0.13 snkb$k snk$k vss] [unit n 0.3 0.13 srcb$k src$k vss]
-}
-plain_row $units
-set units [list [unit n 2 0.13 vcp dn tdn] [unit n 2 0.13 vrep dnb tdn] \
-    [unit n 2 0.13 nsnk mdac4 n3b] [unit n 2 0.13 p4b mdac4 psrc]]
+set units [list [unit n 2 0.13 nsnk mdac4 n3b] [unit n 2 0.13 p4b mdac4 psrc]]
 for {set k 0} {$k < 6} {incr k} {
     lappend units [unit n 0.5 0.13 leg$k icp$k nbias]
 }
 plain_row $units
-set units {}
-for {set k 0} {$k < 6} {incr k} {
-    lappend units [unit n 0.5 0.13 cu$k trim_up$k nsnk] [unit n 0.5 0.13 psrc trim_dn$k cd$k]
+array_rows p 1 2 psrc vdd {psrc 16 p4b 16 tr0 8 tr1 8 tr2 8 tr3 8 tr4 4 tr5 2 tr6 1} 3 24
+set units [list [unit p 4 0.13 vcp upb tup] [unit p 4 0.13 vrep up tup]]
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit p 0.6 0.13 srcb$k src$k vdd] [unit p 2 0.13 vcp srcb$k tr$k] \
+        [unit p 2 0.13 vrep src$k tr$k] [unit p 0.6 0.13 snkb$k snk$k vdd]
+}
+plain_row $units
+set units [list [unit n 2 0.13 vcp dn tdn] [unit n 2 0.13 vrep dnb tdn]]
+for {set k 0} {$k < 7} {incr k} {
+    lappend units [unit n 0.3 0.13 srcb$k src$k vss] [unit n 1 0.13 vcp snk$k tk$k] \
+        [unit n 1 0.13 vrep snkb$k tk$k] [unit n 0.3 0.13 snkb$k snk$k vss]
 }
 plain_row $units
 
 # MIRROR ARRAYS
 # The long trim legs sit in rows of their own between dummies.
 array_rows n 1 4 nsnk vss {nsnk 16 n3b 16 tk0 8 tk1 8 tk2 8 tk3 8 tk4 4 tk5 2 tk6 1} 4 18
-array_rows p 1 2 psrc vdd {psrc 16 p4b 16 tr0 8 tr1 8 tr2 8 tr3 8 tr4 4 tr5 2 tr6 1} 3 24
 plain_row [list [unit p 1 2 dummy pbias vdd] [unit p 1 4 cu2 pbias vdd] [unit p 1 8 cu1 pbias vdd] \
     [unit p 1 16 cu0 pbias vdd] [unit p 1 2 dummy pbias vdd]]
 array_rows p 1 2 pbias vdd {pbias 16 tup 61 nsnk 11 cu5 4 cu4 2 cu3 1} 4 24
@@ -324,47 +317,76 @@ plain_row [list [unit n 1 4 dummy nbias vss] [unit n 1 8 cd2 nbias vss] [unit n 
 array_rows p 1 2 iref_cp vdd {iref_cp 34 leg0 1 leg1 2 leg2 4 leg3 8 leg4 16 leg5 32} 4 25
 
 # COLUMNS
-# A column for every port and for every net with more than one track. The
-# capacitor's nets reach down to it.
+# A column for every port and for every net with more than one track, placed
+# nearest the middle of its stubs. Columns whose spans are apart share an x.
 set ports {vcp vrep icp0 icp1 icp2 icp3 icp4 icp5 trim_up0 trim_up1 trim_up2 trim_up3 trim_up4
     trim_up5 trim_dn0 trim_dn1 trim_dn2 trim_dn3 trim_dn4 trim_dn5 mdac4 up upb dn dnb src0 src1
     src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdd vss}
+set cap_vrep_y -1.5
+set spans {}
+foreach net [dict keys $net_tracks] {
+    set tracks [dict get $net_tracks $net]
+    if {[lsearch -exact $ports $net] < 0 && [llength $tracks] < 2} continue
+    set ys {}
+    set xs {}
+    foreach track $tracks {
+        lassign $track y stubs
+        lappend ys $y
+        lappend xs {*}$stubs
+    }
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {$net eq "vss"} { set bottom 4.7 }
+    if {$net eq "vrep"} { set bottom [expr {$cap_vrep_y - 0.3}] }
+    set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    lappend spans [list $net $bottom $top $middle]
+}
+
 set columns [dict create]
-set x [expr {1.0}]
-foreach net [lsort [dict keys $net_tracks]] {
-    if {[lsearch -exact $ports $net] >= 0 || [llength [dict get $net_tracks $net]] > 1} {
-        dict set columns $net $x
-        set x [expr {$x + $column_pitch}]
+set taken [dict create]
+foreach span [lsort -real -decreasing -command {apply {{a b} {
+        expr {([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]) ? -1 : 1}}}} $spans] {
+    lassign $span net bottom top middle
+    set want [expr {max(0, round(($middle - 1.0) / $column_pitch))}]
+    for {set step 0} {$step < 1000} {incr step} {
+        set slot [expr {$want + (($step % 2) ? -($step + 1) / 2 : $step / 2)}]
+        if {$slot < 0} continue
+        set free 1
+        if {[dict exists $taken $slot]} {
+            foreach used [dict get $taken $slot] {
+                lassign $used b t
+                if {$bottom < $t + 1.0 && $top > $b - 1.0} { set free 0; break }
+            }
+        }
+        if {$free} break
+    }
+    dict lappend taken $slot [list $bottom $top]
+    set xc [expr {1.0 + $slot * $column_pitch}]
+    dict set columns $net $xc
+    rect metal4 [expr {$xc - $column_width / 2.0}] $bottom [expr {$xc + $column_width / 2.0}] $top
+    set index [lsearch -exact $ports $net]
+    if {$index >= 0} {
+        box values [grid [expr {$xc - 0.15}]] [grid [expr {$top - 0.45}]] \
+            [grid [expr {$xc + 0.15}]] [grid [expr {$top - 0.15}]]
+        label $net c metal4
+        port make [expr {$index + 1}]
     }
 }
-set cap_vrep_y -1.5
-foreach net [dict keys $net_tracks] {
-    set ys {}
-    foreach track [dict get $net_tracks $net] {
-        lassign $track y x1 x2
+
+# TRACKS
+# Each track runs from its outermost stub to its column.
+dict for {net tracks} $net_tracks {
+    foreach track $tracks {
+        lassign $track y stubs
+        set x1 [expr {[tcl::mathfunc::min {*}$stubs] - 0.1}]
+        set x2 [expr {[tcl::mathfunc::max {*}$stubs] + 0.1}]
         if {[dict exists $columns $net]} {
             set xc [dict get $columns $net]
             set x1 [expr {min($x1, $xc - 0.3)}]
             set x2 [expr {max($x2, $xc + 0.3)}]
             via via3 $xc $y
-            lappend ys $y
         }
         rect metal3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
-    }
-    if {[dict exists $columns $net]} {
-        set xc [dict get $columns $net]
-        set bottom [tcl::mathfunc::min {*}$ys]
-        set top [tcl::mathfunc::max {*}$ys]
-        if {$net eq "vss"} { set bottom 5.0 }
-        if {$net eq "vrep"} { set bottom $cap_vrep_y }
-        rect metal4 [expr {$xc - $column_width / 2.0}] [expr {$bottom - 0.3}] \
-            [expr {$xc + $column_width / 2.0}] [expr {$top + 0.3}]
-        box values [grid [expr {$xc - 0.15}]] [grid [expr {$top - 0.15}]] \
-            [grid [expr {$xc + 0.15}]] [grid [expr {$top + 0.15}]]
-        if {[lsearch -exact $ports $net] >= 0} {
-            label $net c metal4
-            port make [expr {[lsearch -exact $ports $net] + 1}]
-        }
     }
 }
 
@@ -385,7 +407,7 @@ via via4 $xr $cap_vrep_y
 rect via5 [expr {$xr - 0.45}] [expr {$cap_vrep_y - 0.45}] [expr {$xr + 0.45}] [expr {$cap_vrep_y + 0.45}]
 set bar 1.5
 rect metal6 [expr {20.0 - $bar}] [expr {$cap_vrep_y - $bar}] [expr {20.0 + $bar}] 12.0
-rect metal6 [expr {20.0 - $bar}] [expr {$cap_vrep_y - $bar}] [expr {$xr + $bar}] [expr {$cap_vrep_y + $bar}]
+rect metal6 [expr {min($xr, 20.0) - $bar}] [expr {$cap_vrep_y - $bar}] [expr {max($xr, 20.0) + $bar}] [expr {$cap_vrep_y + $bar}]
 rect metal6 20.0 [expr {12.0 - $bar}] [expr {20.0 + $cap_pitch}] [expr {12.0 + $bar}]
 rect metal6 20.0 [expr {12.0 + $cap_pitch - $bar}] [expr {20.0 + $cap_pitch}] [expr {12.0 + $cap_pitch + $bar}]
 rect metal6 [expr {20.0 - $bar}] 12.0 [expr {20.0 + $bar}] [expr {12.0 + $cap_pitch}]
