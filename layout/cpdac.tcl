@@ -1,7 +1,9 @@
 # Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/cpdac.tcl
 # Each device row has its gate tracks (Metal3) above it, its source and drain
 # tracks (Metal3) below it, and a tap ring around it. Nets that reach more than
-# one track run on Metal4 columns across the rows.
+# one track run on Metal4 columns across the rows. Rows are planned first, the
+# columns placed from the plan, and the tracks of each row then packed so that
+# tracks apart in x share a level.
 
 set out [expr {[info exists env(CPDAC_GDS)] ? $env(CPDAC_GDS) : "build/layout/cpdac.gds"}]
 
@@ -100,56 +102,127 @@ proc centroid {counts rows per_row} {
     return $result
 }
 
-# ROWS
-# A unit is {type w l drain gate source}. The tracks are recorded with the x
-# of every stub on them, and painted once the columns are placed.
-set net_tracks [dict create]
+# ROW PLAN
+# A unit is {type w l drain gate source}. A row's stubs are the x of every
+# terminal, kept by net for the tracks below (low) and above (high).
+set rows {}
 
-proc draw_row {units y0} {
-    global track_pitch track_width unit_gap ring_width ring_gap
-    set type [lindex $units 0 0]
-    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
+proc unit {type w l d g s} { return [list $type $w $l $d $g $s] }
 
-    # tracks below (source, drain, bulk) and above (gates)
-    set low [list $bulk]
-    set high {}
+proc plain_row {units} {
+    global rows
+    lappend rows $units
+}
+
+proc array_rows {type w l gate source counts rows_in_array per_row} {
+    foreach names [centroid $counts $rows_in_array $per_row] {
+        set units [list [unit $type $w $l dummy $gate $source]]
+        foreach name $names {
+            if {$name eq "dummy"} {
+                lappend units [unit $type $w $l dummy $gate $source]
+            } else {
+                lappend units [unit $type $w $l $name $gate $source]
+            }
+        }
+        lappend units [unit $type $w $l dummy $gate $source]
+        plain_row $units
+    }
+}
+
+proc unit_places {units} {
+    global ring_width ring_gap unit_gap
+    set x [expr {$ring_width + $ring_gap + 0.3}]
+    set places {}
     foreach unit $units {
+        set width [expr {[lindex $unit 2] + 0.68}]
+        lappend places [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $unit_gap}]
+    }
+    return [list $places [expr {$x - $unit_gap + 0.3 + $ring_gap + $ring_width}]]
+}
+
+proc row_stubs {units} {
+    global ring_width
+    set bulk [expr {[lindex $units 0 0] eq "n" ? "vss" : "vdd"}]
+    set low [dict create $bulk [list [expr {$ring_width / 2.0}]]]
+    set high [dict create]
+    foreach unit $units xc [lindex [unit_places $units] 0] {
         lassign $unit t w l d g s
         if {$d eq "dummy"} continue
-        foreach net [list $d $s] {
-            if {[lsearch -exact $low $net] < 0} { lappend low $net }
+        dict lappend low $d [expr {$xc - $l / 2.0 - 0.19}]
+        dict lappend low $s [expr {$xc + $l / 2.0 + 0.19}]
+        dict lappend high $g $xc
+    }
+    return [list $low $high]
+}
+
+# Packs tracks into levels, left edge first. Returns net -> level.
+proc pack_tracks {extents} {
+    set levels {}
+    set result [dict create]
+    foreach item [lsort -real -index 1 $extents] {
+        lassign $item net x1 x2
+        set chosen -1
+        for {set i 0} {$i < [llength $levels]} {incr i} {
+            if {[lindex $levels $i] + 0.6 < $x1} { set chosen $i; break }
         }
-        if {[lsearch -exact $high $g] < 0} { lappend high $g }
+        if {$chosen < 0} {
+            set chosen [llength $levels]
+            lappend levels $x2
+        } else {
+            lset levels $chosen $x2
+        }
+        dict set result $net $chosen
+    }
+    return [list $result [llength $levels]]
+}
+
+proc draw_row {units y0 columns} {
+    global track_pitch track_width ring_width ring_gap column_ys
+    set type [lindex $units 0 0]
+    set bulk [expr {$type eq "n" ? "vss" : "vdd"}]
+    lassign [unit_places $units] places x_right
+    set x_left 0.0
+
+    # track extents and levels
+    set level_of [dict create]
+    set count [dict create]
+    foreach side {low high} stubs [row_stubs $units] {
+        set extents {}
+        dict for {net xs} $stubs {
+            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}]
+            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+            if {[dict exists $columns $net]} {
+                set xc [dict get $columns $net]
+                set x1 [expr {min($x1, $xc - 0.3)}]
+                set x2 [expr {max($x2, $xc + 0.3)}]
+            }
+            lappend extents [list $net $x1 $x2]
+        }
+        lassign [pack_tracks $extents] levels n
+        dict set level_of $side $levels
+        dict set count $side $n
+        dict set extent_of $side $extents
     }
 
     # vertical plan
-    set low_y [dict create]
-    set y [expr {$y0 + 0.4}]
-    foreach net $low {
-        dict set low_y $net $y
-        set y [expr {$y + $track_pitch}]
-    }
-    set ring_bottom [expr {$y - $track_pitch + 0.6}]
+    set ring_bottom [expr {$y0 + 0.4 + ([dict get $count low] - 1) * $track_pitch + 0.6}]
     set wmax 0
     foreach unit $units { set wmax [expr {max($wmax, [lindex $unit 1])}] }
     set device_y [expr {$ring_bottom + $ring_width + $ring_gap + $wmax / 2.0 + 0.45}]
     set ring_top [expr {$device_y + $wmax / 2.0 + 0.3 + $ring_gap}]
-    set high_y [dict create]
-    set y [expr {$ring_top + $ring_width + 0.55}]
-    foreach net $high {
-        dict set high_y $net $y
-        set y [expr {$y + $track_pitch}]
+    set high_base [expr {$ring_top + $ring_width + 0.55}]
+    set row_top [expr {$high_base + ([dict get $count high] - 1) * $track_pitch + 0.4}]
+    set track_y [dict create]
+    foreach side {low high} base [list [expr {$y0 + 0.4}] $high_base] {
+        dict for {net level} [dict get $level_of $side] {
+            dict set track_y $side $net [expr {$base + $level * $track_pitch}]
+        }
     }
-    set row_top [expr {$y - $track_pitch + 0.4}]
 
     # units
-    set x_left 0.0
-    set x [expr {$x_left + $ring_width + $ring_gap + 0.3}]
-    set stubs [dict create]
-    foreach unit $units {
+    foreach unit $units xc $places {
         lassign $unit t w l d g s
-        set width [expr {$l + 0.68}]
-        set xc [expr {$x + $width / 2.0}]
         getcell [devcell $t $w $l] child 0 0 parent [grid $xc] [grid $device_y]
         set xd [expr {$xc - $l / 2.0 - 0.19}]
         set xs [expr {$xc + $l / 2.0 + 0.19}]
@@ -171,19 +244,15 @@ proc draw_row {units y0} {
             via via1 $xc [expr {$ring_top + $ring_width / 2.0}]
         } else {
             foreach {xt net} [list $xd $d $xs $s] {
-                set yt [dict get $low_y $net]
+                set yt [dict get $track_y low $net]
                 rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] $ysd
                 via via2 $xt $yt
-                dict lappend stubs $yt $xt
             }
-            set yt [dict get $high_y $g]
+            set yt [dict get $track_y high $g]
             rect metal2 [expr {$xc - 0.1}] $yg [expr {$xc + 0.1}] [expr {$yt + 0.15}]
             via via2 $xc $yt
-            dict lappend stubs $yt $xc
         }
-        set x [expr {$x + $width + $unit_gap}]
     }
-    set x_right [expr {$x - $unit_gap + 0.3 + $ring_gap + $ring_width}]
 
     # tap ring, tied to the bulk track at its lower left corner
     set diff [expr {$type eq "n" ? "psd" : "nsd"}]
@@ -203,43 +272,24 @@ proc draw_row {units y0} {
             [expr {$x_right + 0.4}] [expr {$ring_top + $ring_width + 0.4}]
     }
     set xt [expr {$x_left + $ring_width / 2.0}]
-    set yt [dict get $low_y $bulk]
+    set yt [dict get $track_y low $bulk]
     via via1 $xt [expr {$ring_bottom + $ring_width / 2.0}]
     rect metal2 [expr {$xt - 0.1}] [expr {$yt - 0.15}] [expr {$xt + 0.1}] [expr {$ring_bottom + 0.45}]
     via via2 $xt $yt
-    dict lappend stubs $yt $xt
 
-    global net_tracks
-    foreach level [list $low_y $high_y] {
-        dict for {net y} $level {
-            dict lappend net_tracks $net [list $y [dict get $stubs $y]]
+    # tracks, with their column vias
+    foreach side {low high} {
+        foreach item [dict get $extent_of $side] {
+            lassign $item net x1 x2
+            set y [dict get $track_y $side $net]
+            rect metal3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
+            if {[dict exists $columns $net]} {
+                via via3 [dict get $columns $net] $y
+                dict lappend column_ys $net $y
+            }
         }
     }
     return [expr {$row_top + 0.4}]
-}
-
-# GROUPS
-proc unit {type w l d g s} { return [list $type $w $l $d $g $s] }
-
-proc array_rows {type w l gate source counts rows per_row} {
-    global row_y row_gap
-    foreach names [centroid $counts $rows $per_row] {
-        set units [list [unit $type $w $l dummy $gate $source]]
-        foreach name $names {
-            if {$name eq "dummy"} {
-                lappend units [unit $type $w $l dummy $gate $source]
-            } else {
-                lappend units [unit $type $w $l $name $gate $source]
-            }
-        }
-        lappend units [unit $type $w $l dummy $gate $source]
-        set row_y [expr {[draw_row $units $row_y] + $row_gap}]
-    }
-}
-
-proc plain_row {units} {
-    global row_y row_gap
-    set row_y [expr {[draw_row $units $row_y] + $row_gap}]
 }
 
 # REPLICA CAPACITOR
@@ -257,7 +307,7 @@ foreach {i j} {0 0 1 0 0 1 1 1} {
     getcell ucap child 0 0 parent [grid $xc] [grid $yc]
     lappend cap_units [list $xc $yc]
 }
-set row_y [expr {12.0 + $cap_pitch + $cap_plate + 3.0}]
+set rows_y0 [expr {12.0 + $cap_pitch + $cap_plate + 3.0}]
 
 # REPLICA AMPLIFIER
 plain_row [list \
@@ -318,35 +368,41 @@ array_rows p 1 2 iref_cp vdd {iref_cp 34 leg0 1 leg1 2 leg2 4 leg3 8 leg4 16 leg
 
 # COLUMNS
 # A column for every port and for every net with more than one track, placed
-# nearest the middle of its stubs. Columns whose spans are apart share an x.
+# nearest the middle of its stubs. Columns share an x where their rows are
+# apart. vss and vrep reach down to the capacitor, counted as row -1.
 set ports {vcp vrep icp0 icp1 icp2 icp3 icp4 icp5 trim_up0 trim_up1 trim_up2 trim_up3 trim_up4
     trim_up5 trim_dn0 trim_dn1 trim_dn2 trim_dn3 trim_dn4 trim_dn5 mdac4 up upb dn dnb src0 src1
     src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdd vss}
-set cap_vrep_y -1.5
+set reach [dict create]
+set index 0
+foreach units $rows {
+    foreach side [row_stubs $units] {
+        dict for {net xs} $side {
+            dict lappend reach $net [list $index {*}$xs]
+        }
+    }
+    incr index
+}
 set spans {}
-foreach net [dict keys $net_tracks] {
-    set tracks [dict get $net_tracks $net]
+dict for {net tracks} $reach {
     if {[lsearch -exact $ports $net] < 0 && [llength $tracks] < 2} continue
-    set ys {}
+    set first 1e9
+    set last -1
     set xs {}
     foreach track $tracks {
-        lassign $track y stubs
-        lappend ys $y
-        lappend xs {*}$stubs
+        set first [expr {min($first, [lindex $track 0])}]
+        set last [expr {max($last, [lindex $track 0])}]
+        lappend xs {*}[lrange $track 1 end]
     }
-    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-    if {$net eq "vss"} { set bottom 4.7 }
-    if {$net eq "vrep"} { set bottom [expr {$cap_vrep_y - 0.3}] }
+    if {$net in {vss vrep}} { set first -1 }
     set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    lappend spans [list $net $bottom $top $middle]
+    lappend spans [list $net [expr {$last - $first}] $first $last $middle]
 }
 
 set columns [dict create]
 set taken [dict create]
-foreach span [lsort -real -decreasing -command {apply {{a b} {
-        expr {([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]) ? -1 : 1}}}} $spans] {
-    lassign $span net bottom top middle
+foreach span [lsort -integer -decreasing -index 1 $spans] {
+    lassign $span net length first last middle
     set want [expr {max(0, round(($middle - 1.0) / $column_pitch))}]
     for {set step 0} {$step < 1000} {incr step} {
         set slot [expr {$want + (($step % 2) ? -($step + 1) / 2 : $step / 2)}]
@@ -354,15 +410,30 @@ foreach span [lsort -real -decreasing -command {apply {{a b} {
         set free 1
         if {[dict exists $taken $slot]} {
             foreach used [dict get $taken $slot] {
-                lassign $used b t
-                if {$bottom < $t + 1.0 && $top > $b - 1.0} { set free 0; break }
+                lassign $used a b
+                if {$first <= $b && $last >= $a} { set free 0; break }
             }
         }
         if {$free} break
     }
-    dict lappend taken $slot [list $bottom $top]
-    set xc [expr {1.0 + $slot * $column_pitch}]
-    dict set columns $net $xc
+    dict lappend taken $slot [list $first $last]
+    dict set columns $net [expr {1.0 + $slot * $column_pitch}]
+}
+
+# ROWS
+set column_ys [dict create]
+set row_y $rows_y0
+foreach units $rows {
+    set row_y [expr {[draw_row $units $row_y $columns] + $row_gap}]
+}
+
+set cap_vrep_y -1.5
+dict for {net xc} $columns {
+    set ys [dict get $column_ys $net]
+    set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set top [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    if {$net eq "vss"} { set bottom 4.7 }
+    if {$net eq "vrep"} { set bottom [expr {$cap_vrep_y - 0.3}] }
     rect metal4 [expr {$xc - $column_width / 2.0}] $bottom [expr {$xc + $column_width / 2.0}] $top
     set index [lsearch -exact $ports $net]
     if {$index >= 0} {
@@ -370,23 +441,6 @@ foreach span [lsort -real -decreasing -command {apply {{a b} {
             [grid [expr {$xc + 0.15}]] [grid [expr {$top - 0.15}]]
         label $net c metal4
         port make [expr {$index + 1}]
-    }
-}
-
-# TRACKS
-# Each track runs from its outermost stub to its column.
-dict for {net tracks} $net_tracks {
-    foreach track $tracks {
-        lassign $track y stubs
-        set x1 [expr {[tcl::mathfunc::min {*}$stubs] - 0.1}]
-        set x2 [expr {[tcl::mathfunc::max {*}$stubs] + 0.1}]
-        if {[dict exists $columns $net]} {
-            set xc [dict get $columns $net]
-            set x1 [expr {min($x1, $xc - 0.3)}]
-            set x2 [expr {max($x2, $xc + 0.3)}]
-            via via3 $xc $y
-        }
-        rect metal3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
     }
 }
 
