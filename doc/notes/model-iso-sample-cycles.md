@@ -16,18 +16,27 @@ The marks come from the logic's pseudo-random sequence and do not depend on the 
 
 With a share p of sample cycles the filter stands still for p of the time while the ring runs on. That is the same as R1 and R3 scaled by 1/(1 - p), so the proportional gain rises by 1/31, 3.2 %. On the plan's loop (model, plan parameters) the open-loop gain at the crossover rises by 2.9 to 3.0 % at 500, 730 and 960 MHz. The bandwidth rises from 2.05 to 2.13 MHz, and the margin falls by 0.5°.
 
-The architecture expected about 1 %. That estimate counts only the M+2 periods after the pulse, and that part alone gives 1.2, 0.8 and 0.6 % at 500, 730 and 960 MHz in the same loop. The part of the cycle before the pulse is not free. Iso starts M+2 periods after the previous pulse, when most of that pulse's charge is still on C2 (R1·C2 is about 24 ns). It then stops the charge moving to C1 and holds `vctrl` where it stands for the rest of the cycle.
+An estimate of about 1 % counts only the M+2 periods after the pulse, and that part alone gives 1.2, 0.8 and 0.6 % at 500, 730 and 960 MHz in the same loop. The part of the cycle before the pulse is not free. Iso starts M+2 periods after the previous pulse, when most of that pulse's charge is still on C2 (R1·C2 is about 24 ns). It then stops the charge moving to C1 and holds `vctrl` where it stands for the rest of the cycle.
 
-Held after every pulse for M+2 periods (500 MHz, M = 2, 8 ns of 20), the same loop gives a proportional gain up by 1.54 at 1 MHz and a bandwidth of 3.21 MHz. The estimate of the architecture, with R1 and R3 scaled by 20/12, gives 1.6 and the same 3.21 MHz. It gives a margin of 46.9° where the model gives 39.2°, because the estimate leaves out that `vctrl` also stands still for 8 ns after each pulse. The tests hold both comparisons.
+Held after every pulse for M+2 periods (500 MHz, M = 2, 8 ns of 20), the same loop gives a proportional gain up by 1.54 at 1 MHz and a bandwidth of 3.21 MHz. The estimate of the design review (DR16), with R1 and R3 scaled by 20/12, gives 1.6 and the same 3.21 MHz. It gives a margin of 46.9° where the model gives 39.2°, because the estimate leaves out that `vctrl` also stands still for 8 ns after each pulse. The tests hold both comparisons.
 
-## Figures at tt
+## Figures
 
-Both runs are `signoff sim signoff/runtilesynth.toml model --corner tt`, model, with the same block parameters measured on the schematic (identical `params.json`). "Before" ran on a copy of 242fe21 and "after" on the same blocks with the model of this change. Jitter is an estimate from simulated sensitivities and device noise.
+All runs are `signoff sim signoff/runtilesynth.toml model --corner CORNER`, model. Before and after use the same block parameters measured on the schematic (identical `params.json` at each corner). "Before" ran on a copy of 242fe21 and "after" on the same blocks with the model of this change. Jitter is an estimate from simulated sensitivities and device noise.
 
-| Figure | 500 MHz before | after | 730 MHz before | after | 960 MHz before | after |
-|---|---|---|---|---|---|---|
-| Bandwidth (MHz) | 1.947 | 2.027 | 2.345 | 2.438 | 1.846 | 1.920 |
-| Phase margin (°) | 60.76 | 60.31 | 59.91 | 59.18 | 60.89 | 60.50 |
-| Jitter (ps) | 8.151 | 8.116 | 6.275 | 6.272 | 5.545 | 5.530 |
+| Figure | Corner | 500 MHz before | after | 730 MHz before | after | 960 MHz before | after |
+|---|---|---|---|---|---|---|---|
+| Bandwidth (MHz) | tt | 1.947 | 2.027 | 2.345 | 2.438 | 1.846 | 1.920 |
+| Phase margin (°) | tt | 60.76 | 60.31 | 59.91 | 59.18 | 60.89 | 60.50 |
+| Jitter (ps) | tt | 8.151 | 8.116 | 6.275 | 6.272 | 5.545 | 5.530 |
+| Bandwidth (MHz) | ff_cold | 2.069 | 2.153 | 2.453 | 2.555 | 2.116 | 2.201 |
+| Phase margin (°) | ff_cold | 60.87 | 60.65 | 60.67 | 60.18 | 60.88 | 60.61 |
+| Jitter (ps) | ff_cold | 9.201 | 9.120 | 6.612 | 6.584 | 5.416 | 5.394 |
 
-Relock stays at 1.08 us and the frequency step at 8.34 us. The spectra's figures (0.903 and 0.247 dB, -60.23 dBc) do not move. The bandwidth row stays within 1.4 to 2.6 MHz at tt, with 2.438 MHz at 730 MHz its highest. The other corners have not been run with this change.
+Relock stays at 1.08 us (tt) and 0.98 us (ff_cold), and the frequency step at 8.34 and 7.90 us. The spectra's figures do not move. ss_hot has not been run with this change.
+
+The bandwidth rises by about 4 % at every output, and at ff_cold its highest value, 2.555 MHz at 730 MHz, is within 0.05 MHz of the 2.6 MHz limit. The same run on the filter schematic with its iso switches, before that schematic was committed, measured R1 at 11.1 kΩ and R3 at 18.4 kΩ at tt (the switches in series) and gave 2.521 MHz at tt and 2.619 MHz at ff_cold, both at 730 MHz. The second misses the limit. The fix belongs to the filter. R1 and R3 should be shortened so that each resistance with its switch, scaled by 32/31, comes back to the value the loop was set for. At tt that puts R1 with its switch at about 10.5 kΩ.
+
+## Run time
+
+The testbench's wakes after each divider edge are shared with the end of its divider pulse, so the logic bench wakes the model as often as before. The cocotb profiler over the logic bench's cases `dac_gain_right` and `opposite_trim_errors` counted 52,107 wakes before and 52,115 after, and 38.3 s before and 40.1 s after. The model bench's `sequences_cpu_s` rose from 17.7 to 24.7 s at tt and from 19.5 to 32.3 s at ff_cold, but its unchanged ngspice part varied by up to 40 % between the same runs on the shared machine, so we read no more than a few seconds a corner from them. The sampled loop's matrix exponentials add well under a second a corner.
