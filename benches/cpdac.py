@@ -41,8 +41,12 @@ LMS_EDGES = 3200
 TRIM_SETTLE = 40e-9
 EDGE = 50e-12  # ramp of the kit buffers' source waveforms
 MAX_STEP = 1e-9
-# quiet time after the operating point, for the bias and the filter's switch nodes to settle
-START_IDLE = 200e-9
+# The filter's own precharge puts vcp and the R1-C1 node on the middle tap before the trim and again before the
+# final measurement, because without the ring nothing holds vcp between sample cycles.
+PRECHARGE = 300e-9
+PRECHARGE_RELEASE = 100e-9
+POWER_UP = 10e-9
+POWER_SETTLE = 90e-9
 # the comparator's slave latch follows the strobe's falling edge; residue is read this long after it
 RESIDUE_READ = 0.6e-9
 
@@ -146,7 +150,7 @@ class Spice:
 # Pump, DAC drive, filter, comparator, bias and PFD as transistors. Every timing input comes from a kit buffer,
 # and the code and trim inputs are levels. vmeas is an ammeter between the pump's output and vcp.
 
-STIMULI = ("ref", "div", "dac_pulse", "az", "iso", "strobe")
+STIMULI = ("ref", "div", "dac_pulse", "az", "iso", "strobe", "pre")
 SAVED = ["v(vcp)", "v(vctrl)", "i(vmeas)", "v(residue)", "v(up)", "v(dn)"]
 
 
@@ -165,8 +169,10 @@ def testbench(setup, icp):
     middle = setup.vdd / 2
     return f"""* runtilesynth cpdac trim bench at {setup.corner}
 {setup.includes(levels=False)}
-.option method=gear
-vdd vdd 0 {setup.vdd}
+* A sample cycle's net charge is a few fC, so the charge tolerance must sit well below ngspice's default of 10 fC.
+.option method=gear reltol=1e-4 chgtol=1e-16
+* the supply ramps up from zero, so no operating point of the latches has to be solved
+vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {setup.vdd})
 vss vss 0 0
 
 * BIAS AND ITS RING LOAD
@@ -183,7 +189,7 @@ vmeas pump_out vcp 0
 xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div {drive} vdd vss dacdrv
 
 * FILTER AND COMPARATOR
-xfilter vcp vctrl vss iso {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
+xfilter vcp vctrl pre iso {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
 xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 
 * LOGIC AND DIVIDER OUTPUTS FROM KIT CELLS
@@ -211,10 +217,10 @@ class Bench:
         spice.command("save time " + " ".join(SAVED))
         self.set_trims(SEED_TRIM, SEED_TRIM)
         self.set_code(0, 0)
-        spice.command("stop when time > 1n")
-        spice.command(f"tran 0.1n 1 0 {MAX_STEP}")
+        spice.command(f"stop when time > {POWER_UP + POWER_SETTLE:.4g}")
+        spice.command(f"tran 0.1n 1 0 {MAX_STEP} uic")
         self.now = float(spice.vector("time")[-1])
-        self.idle(START_IDLE)
+        self.precharge()
 
     def set_trims(self, trim_up, trim_dn):
         if self.trims == (trim_up, trim_dn):
@@ -301,6 +307,11 @@ class Bench:
     def idle(self, duration):
         self.schedule({})
         self.run_to(self.now + duration)
+
+    def precharge(self):
+        start = self.now + 1e-9
+        self.schedule({"pre": [start, start + PRECHARGE]})
+        self.run_to(start + PRECHARGE + PRECHARGE_RELEASE)
 
 
 def logic_level(value, vdd, name):
@@ -501,6 +512,8 @@ def trajectory(history):
 # FINAL MEASUREMENTS ON THE SAME LOADED CIRCUIT
 
 def measure_gains(bench):
+    # the first comparison after a quiet stretch reads apart from the rest, so it is left out
+    bench.comparison(0.0, 0, 0)
     charges, levels = {}, []
     for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
         charges[("pump", s)], vcp = bench.comparison(s, 0, 0)
@@ -565,15 +578,16 @@ def main():
     parser.add_argument("--seed", type=int, help="mismatch sample, by hand")
     parser.add_argument("--dir")
     parser.add_argument("--edges", type=int, default=LMS_EDGES, help="divider edges of the LMS run")
-    parser.add_argument("--icp", type=int, help="pump code instead of the one set from the ring's gain")
+    parser.add_argument("--icp", type=int, help="pump code instead of the one set from the ring's gain, by hand")
+    parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
     args = parser.parse_args()
     setup = make_setup(args)
     setup.seed = args.seed
     is_nominal = nominal(setup)
 
     # PUMP CODE AND RING GAIN AT THIS CORNER
-    kvco = None
-    if args.icp is None or is_nominal:
+    kvco = args.kvco * 1e6 if args.kvco else None
+    if kvco is None and (args.icp is None or is_nominal):
         band, fit = loop.ring_gain(setup)
         vctrl = fit.vctrl_for(F_TARGET)
         kvco = fit.gain(vctrl)
@@ -605,7 +619,7 @@ def main():
 
     # TRIMMED GAIN AND PUMP MISMATCH
     bench.set_trims(trim_up, trim_dn)
-    bench.idle(100e-9)
+    bench.precharge()
     charges, levels = measure_gains(bench)
     errors = gain_errors(charges)
     polarity, largest = worse(errors)
