@@ -42,7 +42,7 @@ The long trim legs (MCU2..0, MCD2..0, binary in length) are not interleaved. The
 From `signoff run signoff/cpdac.toml` on the drawn layout:
 
 - DRC clean in the kit's KLayout deck and LVS matched. Area 50,467 µm² (`cpdac.area_um2`).
-- UP against DN current at vcp = VDD/2 and icp = 32 (row `updn_mismatch`, extracted layout, five fixed-seed mismatch samples at each corner): −1.3 to +0.6 % at tt, −2.0 to −0.4 % at ss_hot, −0.3 to +1.8 % at ff_cold. The nominal extracted run at tt gives −0.26 %, the same as the schematic.
+- UP against DN current at vcp = VDD/2 and icp = 32 (row `updn_mismatch`, extracted layout, five fixed-seed mismatch samples at each corner): −1.5 to +0.5 % at tt, −2.1 to −0.6 % at ss_hot, −0.5 to +1.8 % at ff_cold, against the row's ±5 %. The nominal extracted run at tt gives −0.26 %, the same as the schematic.
 
 From `benches/cpdac_tb.sp` at tt, run by hand on the schematic and on Magic's extraction of this layout (`signoff extract`, capacitance only):
 
@@ -52,7 +52,7 @@ From `benches/cpdac_tb.sp` at tt, run by hand on the schematic and on Magic's ex
 | DAC gain, sources 8 / 39 LSB | +3.7 / +2.1 % | +2.8 / +2.4 % |
 | CPU time of the deck | 181 s | 522 s |
 
-The extraction gives 92 fF on vcp, 132 fF on vrep, 256 fF on tdn, 173 fF on tup and 60 to 92 fF on the large cells' tails tk0..3 and tr0..3, where the schematic carried estimates of 3 to 10 fF. A trial on the schematic (under Failures met) shows that the DAC gain hardly depends on its tail capacitance. The extracted netlist has 625 transistors against the schematic's 130 instances, which explains most of the longer run.
+The extraction gives 92 fF on vcp, 132 fF on vrep, 256 fF on tdn, 173 fF on tup and 60 to 92 fF on the large cells' tails tk0..3 and tr0..3, where the schematic carried estimates of 3 to 10 fF. A trial on the schematic (under Failures met) shows that the DAC gain hardly depends on its tail capacitance. The extracted netlist has 625 transistors against the schematic's 130 instances, and that explains most of the longer run. With the parallel units merged back into m (137 transistors, every capacitor kept, a trial by hand) the same deck took 235 s and gave DAC gains within 0.7 points of the flat extraction.
 
 ## Failures met
 
