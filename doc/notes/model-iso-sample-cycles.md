@@ -32,11 +32,14 @@ All runs are `signoff sim signoff/runtilesynth.toml model --corner CORNER`, mode
 | Bandwidth (MHz) | ff_cold | 2.069 | 2.153 | 2.453 | 2.555 | 2.116 | 2.201 |
 | Phase margin (°) | ff_cold | 60.87 | 60.65 | 60.67 | 60.18 | 60.88 | 60.61 |
 | Jitter (ps) | ff_cold | 9.201 | 9.120 | 6.612 | 6.584 | 5.416 | 5.394 |
+| Bandwidth (MHz) | ss_hot | 2.240 | 2.327 | 2.266 | 2.353 | 2.234 | 2.320 |
+| Phase margin (°) | ss_hot | 59.69 | 58.92 | 59.61 | 58.82 | 59.71 | 58.93 |
+| Jitter (ps) | ss_hot | 8.503 | 8.470 | 6.712 | 6.699 | 6.173 | 6.158 |
 
-Relock stays at 1.08 us (tt) and 0.98 us (ff_cold), and the frequency step at 8.34 and 7.90 us. The spectra's figures do not move. ss_hot has not been run with this change.
+Relock stays at 1.08, 0.98 and 0.84 us (tt, ff_cold, ss_hot), and the frequency step at 8.34, 7.90 and 7.42 us. The spectra's figures do not move. The lowest margin is 58.82° (ss_hot, 730 MHz).
 
 The bandwidth rises by about 4 % at every output, and at ff_cold its highest value, 2.555 MHz at 730 MHz, is within 0.05 MHz of the 2.6 MHz limit. The same run on the filter schematic with its iso switches, before that schematic was committed, measured R1 at 11.1 kΩ and R3 at 18.4 kΩ at tt (the switches in series) and gave 2.521 MHz at tt and 2.619 MHz at ff_cold, both at 730 MHz. The second misses the limit. The fix belongs to the filter. R1 and R3 should be shortened so that each resistance with its switch, scaled by 32/31, comes back to the value the loop was set for. At tt that puts R1 with its switch at about 10.5 kΩ.
 
 ## Run time
 
-The testbench's wakes after each divider edge are shared with the end of its divider pulse, so the logic bench wakes the model as often as before. The cocotb profiler over the logic bench's cases `dac_gain_right` and `opposite_trim_errors` counted 52,107 wakes before and 52,115 after, and 38.3 s before and 40.1 s after. The model bench's `sequences_cpu_s` rose from 17.7 to 24.7 s at tt and from 19.5 to 32.3 s at ff_cold, but its unchanged ngspice part varied by up to 40 % between the same runs on the shared machine, so we read no more than a few seconds a corner from them. The sampled loop's matrix exponentials add well under a second a corner.
+The testbench's wakes after each divider edge are shared with the end of its divider pulse, so the logic bench wakes the model as often as before. The cocotb profiler over the logic bench's cases `dac_gain_right` and `opposite_trim_errors` counted 52,107 wakes before and 52,115 after, and 38.3 s before and 40.1 s after. The model bench's `sequences_cpu_s` went from 25.4 to 27.3 s at ss_hot, where before and after ran side by side. The runs at tt and ff_cold did not run side by side, and their unchanged ngspice part varied by up to 40 % between them on the shared machine. The sampled loop's matrix exponentials add well under a second a corner.
