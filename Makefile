@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist layout rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
+.PHONY: all setup build netlist layout extract rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
 
 all: build
 
@@ -22,7 +22,7 @@ $(BUILD)/.setup: requirements.txt
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@touch $@
 
-build: setup netlist rtl layout
+build: setup netlist rtl layout extract
 
 # LEAF NETLISTS
 netlist: $(NETLISTS)
@@ -44,6 +44,16 @@ $(BUILD)/layout/cpdac.gds: layout/cpdac.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cpdac.tcl > $(BUILD)/layout/cpdac.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see $(BUILD)/layout/cpdac.log"; exit 1; }
+
+# EXTRACTION
+# Magic's flat extraction holds every drawn unit; the merged copy is what the benches simulate.
+extract: $(BUILD)/layout/cpdac_extracted.spice
+
+$(BUILD)/layout/cpdac_extracted.spice: $(BUILD)/layout/cpdac.gds $(BUILD)/netlist/cpdac.spice layout/extract.tcl layout/merge_units.py
+	@rm -f $@ $(BUILD)/layout/cpdac_magic.spice
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/layout/extract.log 2>&1 < /dev/null
+	@test -s $(BUILD)/layout/cpdac_magic.spice || { echo "magic wrote no extraction, see $(BUILD)/layout/extract.log"; exit 1; }
+	python3 layout/merge_units.py $(BUILD)/layout/cpdac_magic.spice $@
 
 # LOGIC
 rtl: $(BUILD)/rtl/cancel_path.vvp $(BUILD)/rtl/synth_logic.vvp
