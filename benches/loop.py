@@ -209,7 +209,7 @@ cload clk_out vss 200f
 * the divider is held until the ring runs, so that no TSPC node floats at the operating point
 vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
-xdivider vco_out rst {bits(N_INT, 5)} vss div dac_pulse vdd vss divider
+xdivider vco_out rst {bits(N_INT, 5)} vss vss div dac_pulse az iso strobe vdd vss divider
 .tran {period / 50:.4g} {stop:.4g} 0 {period / 50:.4g}
 .control
 run
@@ -368,7 +368,7 @@ def logic_interface(names, supply="vddd"):
 
 
 DAC_OUTPUTS = [f"code{bit}" for bit in range(7)] + ["sign"]
-LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + DAC_OUTPUTS
+LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + DAC_OUTPUTS + ["sample"]
 REFERENCE = f"""vref refraw vss pulse(0 {{vdd}} {T_START - 50e-12:.6g} 100p 100p {0.5 / F_REF - 100e-12:.6g} {1 / F_REF:.6g})
 xrefbuf ref refraw vddd vss sg13g2_buf_2"""
 BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p)
@@ -407,6 +407,8 @@ bthreshold threshold vss v = {threshold}
 bready ready vss v = 0.5*(1 + tanh((time - 1n)/50p))
 bdiv divraw vss v = {{vdd}}*v(ready)*0.5*(1 + tanh(40*(v(ph) - v(threshold))))
 bpulse pulseraw vss v = {{vdd}}*v(ready)*0.5*(tanh(40*(v(ph) - v(threshold))) - tanh(40*(v(ph) - v(threshold) - {M_DAC})))
+* iso_tick rises M_DAC + 2 ring periods after each divider edge, where the divider clocks iso
+btick iso_tick vss v = {{vdd}}*v(ready)*0.5*(1 + tanh(40*(v(ph) - v(threshold) - {M_DAC + 2})))
 xdivbuf div divraw vddd vss sg13g2_buf_2
 xpulsebuf dac_pulse pulseraw vddd vss sg13g2_buf_2
 
@@ -417,14 +419,15 @@ xpump vcp vrep {bits(icp, 6, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdda vss cpdac
 xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdda vss dacdrv
-xfilter vcp vctrl vss {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
+xfilter vcp vctrl vss iso {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
 
 * LOGIC IN COSIMULATION
 vrstn rstn vss {{vdd}}
-abridge_in [div rstn] [d_div d_rstn] to_logic
-alogic [d_div d_rstn] [{raw} {" ".join("o_" + name for name in threshold_bits)}] logic
+abridge_in [div rstn iso_tick] [d_div d_rstn d_iso_tick] to_logic
+alogic [d_div d_rstn d_iso_tick] [{raw} {" ".join("o_" + name for name in threshold_bits)} o_iso] logic
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=1p
-abridge_out [{dac_raw}] [{dac_bridged}] from_logic
+abridge_out [{dac_raw} o_iso o_sample] [{dac_bridged} d_iso sample] from_logic
+xisobuf iso d_iso vddd vss sg13g2_buf_2
 abridge_threshold [{" ".join("o_" + name for name in threshold_bits)}] [{" ".join(threshold_bits)}] threshold_levels
 .model threshold_levels dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)
 {BRIDGES}
@@ -434,12 +437,12 @@ abridge_threshold [{" ".join("o_" + name for name in threshold_bits)}] [{" ".joi
 .tran 20p {stop:.6g} 0 200p
 .control
 run
-wrdata settle.dat v(ph) v(ref) v(div) v(vctrl)
+wrdata settle.dat v(ph) v(ref) v(div) v(vctrl) v(iso_tick) v(iso) v(sample)
 .endc
 """
 
 
-SETTLE_COLUMNS = ["cycles", "ref", "div", "vctrl"]
+SETTLE_COLUMNS = ["cycles", "ref", "div", "vctrl", "iso_tick", "iso", "sample"]
 
 
 def settle_figures(data, vdd, stop):
@@ -464,6 +467,87 @@ def settle_figures(data, vdd, stop):
         "settle_vctrl_ripple_mv": measure.peak_to_peak(data["time"], data["vctrl"], start, stop) * 1e3,
         "settle_vctrl_v": float(data["vctrl"][window].mean()),
     }
+
+
+def settle_samples(data, vdd):
+    """The settling run's iso against the sample marks, on the ring edges of its phase: sentences for the edges out
+    of place, and the divider edges (from 0) whose comparisons are sample cycles."""
+    level = vdd / 2
+    divider = measure.crossings(data["time"], data["div"], level)
+    marks = sample_marks(data["time"], data["sample"], divider, level)
+    if not marks:
+        raise BenchError("the settling run holds no sample cycle")
+    clock = ring_edges(data["time"], data["cycles"])
+    errors, complete, _ = sample_cycle_errors(data["time"], {"iso": data["iso"]}, clock, divider, marks, level)
+    return errors, [mark + 1 for mark in complete]
+
+
+# SAMPLE CYCLES
+# A marked divider edge E announces a sample comparison at E+1. Each output edge is given as the divider edge it
+# follows (0 for E, 1 for E+1) and the ring periods after that edge's own ring edge.
+
+def sample_edges(m_dac=M_DAC):
+    return {"az": ((0, m_dac + 1), (0, m_dac + 3)),
+            "iso": ((0, m_dac + 2), (1, m_dac + 2)),
+            "strobe": ((1, m_dac + 1), (1, m_dac + 2))}
+
+
+def sample_marks(time, sample, divider, level):
+    """Divider edges E after which the logic marks the coming comparison: sample high just before E+1."""
+    if len(divider) < 2:
+        return []
+    high = np.interp(np.asarray(divider[1:]) - 20e-12, time, sample) > level
+    return [int(index) for index in np.nonzero(high)[0]]
+
+
+def launching_edge(clock, moment):
+    """The ring edge that launched an event: the last one at or before it."""
+    return int(np.searchsorted(clock, moment, side="right")) - 1
+
+
+def sample_cycle_errors(time, signals, clock, divider, marks, level, m_dac=M_DAC):
+    """az, iso and strobe edges (those of `signals`) that are missing, extra, or launched by another ring edge than
+    the sample-cycle timing gives, each as a sentence, and the strobe's rising edge of each complete mark.
+
+    A mark whose last edge would fall after the last ring edge is left out, and so is every edge from its start on.
+    """
+    clock, divider = np.asarray(clock, float), np.asarray(divider, float)
+    if len(clock) < 2:
+        raise BenchError("fewer than two ring edges to time the sample cycles by")
+    period = float(np.median(np.diff(clock)))
+    complete, horizon = [], time[-1]
+    for mark in marks:
+        if mark + 1 >= len(divider):
+            raise BenchError(f"divider edge {mark} is marked but no edge follows it")
+        last = launching_edge(clock, divider[mark + 1]) + m_dac + 3
+        if last >= len(clock):
+            horizon = min(horizon, divider[mark])
+        else:
+            complete.append(mark)
+    errors, strobes = [], {}
+    for name, (rise, fall) in sample_edges(m_dac).items():
+        if name not in signals:
+            continue
+        for rising, (edge, periods) in ((True, rise), (False, fall)):
+            direction = "rise" if rising else "fall"
+            found = [moment for moment in measure.crossings(time, signals[name], level, rising) if moment < horizon]
+            for mark in complete:
+                expected = launching_edge(clock, divider[mark + edge]) + periods
+                hits = [moment for moment in found if clock[expected] <= moment < clock[expected] + period]
+                if hits:
+                    found.remove(hits[0])
+                    if name == "strobe" and rising:
+                        strobes[mark] = hits[0]
+                else:
+                    errors.append(f"{name} does not {direction} {periods} ring periods after divider edge {mark + edge}")
+            errors += [f"{name} makes a {direction} at {moment:.6g} s outside its place in a sample cycle" for moment in found]
+    return errors, complete, strobes
+
+
+def ring_edges(time, cycles):
+    """Times at which the ring's phase in cycles reaches each whole cycle."""
+    whole = np.arange(math.ceil(cycles[0]), math.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles, time)
 
 
 # TRANSISTOR RUN
@@ -494,14 +578,16 @@ xrstbuf rst rstraw vddd vss sg13g2_buf_2
 * CORE
 xcore ref vdda en en rst vss {bits(TAP_MIDDLE, 8, 'vdda')} {bits(band, 6, 'vdda')} {bits(icp, 6, 'vdda')}
 + {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
-+ p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign vss vdda
-+ clk_out div lead vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core
++ p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign sample vss vdda
++ clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core
 cload clk_out vss 200f
+* the logic's input cell on residue
+xresiduein residue_in residue vddd vss sg13g2_buf_1
 
 * LOGIC IN COSIMULATION
 vrstn rstnraw vss pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
-abridge_in [div rstnraw] [d_div d_rstn] to_logic
-alogic [d_div d_rstn] [{raw}] logic
+abridge_in [div rstnraw residue_in] [d_div d_rstn d_residue] to_logic
+alogic [d_div d_rstn d_residue] [{raw}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=1p
 abridge_out [{raw}] [{bridged}] from_logic
 {BRIDGES}
@@ -511,12 +597,13 @@ abridge_out [{raw}] [{bridged}] from_logic
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 run
-wrdata transistors.dat v(xcore.vco_out) v(ref) v(div) v(vctrl) i(vdda) v(p0) v(p1) v(p2) v(p3) v(p4)
+wrdata transistors.dat v(xcore.vco_out) v(ref) v(div) v(vctrl) i(vdda) v(p0) v(p1) v(p2) v(p3) v(p4) v(sample) v(xcore.az) v(xcore.iso) v(xcore.strobe) v(residue)
 .endc
 """
 
 
-TRANSISTOR_COLUMNS = ["vco", "ref", "div", "vctrl", "supply", "p0", "p1", "p2", "p3", "p4"]
+TRANSISTOR_COLUMNS = ["vco", "ref", "div", "vctrl", "supply", "p0", "p1", "p2", "p3", "p4", "sample", "az", "iso", "strobe",
+                      "residue"]
 
 
 def transistor_figures(data, vdd, stop):
@@ -537,7 +624,23 @@ def transistor_figures(data, vdd, stop):
     lag = errors - modulation
     first, last = np.interp(divider[0], time, data["vctrl"]), np.interp(divider[-1], time, data["vctrl"])
     correction = (last - first) * np.sign(lag.mean())
+    level = vdd / 2
+    marks = sample_marks(time, data["sample"], divider, level)
+    if not marks:
+        raise BenchError("the transistor run holds no sample cycle")
+    signals = {name: data[name] for name in ("az", "iso", "strobe")}
+    timing, complete, strobes = sample_cycle_errors(time, signals, clock, divider, marks, level)
+    for sentence in timing:
+        print(f"check_sample_timing: {sentence}")
+    for mark in complete:
+        # the logic takes residue on the divider edge after the sample comparison
+        if mark not in strobes or mark + 2 >= len(divider):
+            continue
+        held = np.interp(divider[mark + 2] - 20e-12, time, data["residue"]) > level
+        print(f"check_sample_residue_edge{mark + 1} = {int(held)}")
     return {
+        "check_sample_cycles": len(complete),
+        "check_sample_timing_errors": len(timing),
         "check_periods": len(counts),
         "check_count_errors": int(np.sum(counts != ratios)),
         "check_phase_error_start_ps": float(errors[0] * 1e12),
@@ -545,6 +648,7 @@ def transistor_figures(data, vdd, stop):
         "check_vctrl_change_mv": float((last - first) * 1e3),
         "check_correction_right": int(correction > 0),
         "power_mw": measure.average_power(time, data["supply"], vdd, T_START, stop) * 1e3,
+        "samples": [mark + 1 for mark in complete],
     }
 
 
@@ -596,11 +700,13 @@ def model_params(setup, fit, up, down):
     return params
 
 
-def trajectory(name, data, band, icp, vctrl, late):
-    """vctrl from the first reference edge on, on an even grid, with the run's preset."""
+def trajectory(name, data, band, icp, vctrl, late, samples):
+    """vctrl from the first reference edge on, on an even grid, with the run's preset and its sample comparisons
+    (numbered from the run's first divider edge)."""
     time = np.arange(T_START, data["time"][-1], COMPARE_STEP)
     preset = {"band": band, "icp": icp, "trim_up": 32, "trim_dn": 32, "vctrl": vctrl, "n_int": N_INT,
-              "fraction": FRACTION, "first_reference_s": T_START, "late_s": late, "reset_edges": LOGIC_RESET_EDGES}
+              "fraction": FRACTION, "first_reference_s": T_START, "late_s": late, "reset_edges": LOGIC_RESET_EDGES,
+              "samples": list(samples)}
     return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
 
 
@@ -636,21 +742,30 @@ def main():
         check_text, check_cpu = check_job.result()
 
     data = read_table(setup, "settle", SETTLE_COLUMNS)
-    runs = [trajectory("settle", data, band, icp, vctrl, first / fit.frequency(vctrl) - T_START)]
+    timing, samples = settle_samples(data, setup.vdd)
+    for sentence in timing:
+        print(f"settle_sample_timing: {sentence}")
+    print(f"settle_sample_cycles = {len(samples)}\nsettle_sample_timing_errors = {len(timing)}")
+    runs = [trajectory("settle", data, band, icp, vctrl, first / fit.frequency(vctrl) - T_START, samples)]
     print(f"settle_cpu_s = {settle_cpu:.0f}")
-    print(f"settle_time_reversals = {reversals(settle_text, measure.crossings(data['time'], data['div'], setup.vdd / 2))}")
+    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2),
+              *measure.crossings(data["time"], data["iso_tick"], setup.vdd / 2)]
+    print(f"settle_time_reversals = {reversals(settle_text, inputs)}")
     for name, value in settle_figures(data, setup.vdd, settle_stop).items():
         # a run that never settles gives no settling time, and says so
         print(f"{name} = {value:.6g}" if math.isfinite(value) else f"{name}_never = 1")
 
     data = read_table(setup, "transistors", TRANSISTOR_COLUMNS)
     print(f"check_cpu_s = {check_cpu:.0f}")
-    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time()]
+    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time(),
+              *measure.crossings(data["time"], data["residue"], setup.vdd / 2),
+              *measure.crossings(data["time"], data["residue"], setup.vdd / 2, rising=False)]
     print(f"check_time_reversals = {reversals(check_text, inputs)}")
     figures = transistor_figures(data, setup.vdd, check_stop)
+    samples = figures.pop("samples")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12))
+    runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12, samples))
 
     # MODEL AGAINST THE TRANSISTORS
     params = model_params(setup, fit, up, down)

@@ -27,7 +27,8 @@ class Trajectory:
 
     The preset holds band, icp, trim_up, trim_dn, vctrl (V), n_int, fraction (16-bit code), first_reference_s
     (the run's first reference edge on its own time axis) and late_s (how late the first divider edge came), and
-    may hold reset_edges (divider edges the run's logic takes in reset before its first ratio).
+    may hold reset_edges (divider edges the run's logic takes in reset before its first ratio) and samples (the
+    divider edges, numbered from the run's first, whose comparisons were sample cycles with iso).
     """
 
     name: str
@@ -72,7 +73,8 @@ def model_vctrl(params, trajectory):
                         fraction=int(preset["fraction"]), trim_up=int(preset["trim_up"]),
                         trim_dn=int(preset["trim_dn"]), vctrl=float(preset["vctrl"]), late=float(preset["late_s"]),
                         first_edge=first, dense_times=trajectory.time_s,
-                        reset_edges=int(preset.get("reset_edges", 0)))
+                        reset_edges=int(preset.get("reset_edges", 0)),
+                        samples=[int(edge) for edge in preset.get("samples", ())])
     if run.dense_vctrl is None or len(run.dense_vctrl) != len(trajectory.time_s):
         raise AgreementError(f"{trajectory.name}: the model gave no vctrl at the run's times")
     return np.asarray(run.dense_vctrl, dtype=float)

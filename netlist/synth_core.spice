@@ -1,14 +1,14 @@
 * runtilesynth analog core
-* The logic (modulators, encoder, ratio decode) sits outside this level and drives p, code and sign.
+* The logic (modulators, encoder, ratio decode, sign-LMS) sits outside this level; it drives p, code, sign
+* and sample, and reads residue.
 .subckt synth_core ref bias_en en pfd_en rst pre tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7
 + band0 band1 band2 band3 band4 band5 icp0 icp1 icp2 icp3 icp4 icp5
 + trim_up0 trim_up1 trim_up2 trim_up3 trim_up4 trim_up5
 + trim_dn0 trim_dn1 trim_dn2 trim_dn3 trim_dn4 trim_dn5 mdac4 p0 p1 p2 p3 p4
-+ code0 code1 code2 code3 code4 code5 code6 sign win clr
-+ clk_out div lead vctrl cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 cnt11 vdd vss
++ code0 code1 code2 code3 code4 code5 code6 sign sample win clr
++ clk_out div lead residue vctrl cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 cnt11 vdd vss
 
 * BIAS
-* ib_cmp feeds the charge comparator, which is not in this level yet
 xbias bias_en iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 
 * PHASE DETECTOR AND PUMP
@@ -23,11 +23,15 @@ xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdd vss dacdrv
 
 * FILTER AND OSCILLATOR
-xfilter vcp vctrl pre tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss loopfilter
+xfilter vcp vctrl pre iso tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss loopfilter
 xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 
+* CHARGE COMPARATOR
+* zeroed on vcp before the sample cycle's pulse, read while iso holds its charge on C2
+xsense vcp az strobe residue ib_cmp vdd vss chargesense
+
 * DIVIDER AND CYCLE COUNTER
-xdivider vco_out rst p0 p1 p2 p3 p4 mdac4 div dac_pulse vdd vss divider
+xdivider vco_out rst p0 p1 p2 p3 p4 mdac4 sample div dac_pulse az iso strobe vdd vss divider
 xcount vco_out win clr cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 cnt6 cnt7 cnt8 cnt9 cnt10 cnt11 vdd vss vcocount
 .ends synth_core

@@ -98,8 +98,14 @@ def test_bits_are_lsb_first():
 
 # TRANSISTOR RUN FIGURES
 
-def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None):
-    """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn."""
+def window(time, start, stop, vdd=1.2):
+    return np.where((time >= start) & (time < stop), vdd, 0.0)
+
+
+def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None, marks=(2,), residue=1, late_output=None,
+                  extra_strobe_at=None):
+    """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn, and the
+    sample-cycle outputs of the divider edges in marks, each 0.15 ns after the ring edge that launches it."""
     step = 5e-12
     time = np.arange(0, 320e-9, step)
     vdd = 1.2
@@ -107,11 +113,13 @@ def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None):
     reference = np.where(time >= loop.T_START, np.where((((time - loop.T_START) * 50e6) % 1.0) < 0.5, vdd, 0.0), 0.0)
     ring_edges = np.arange(1, 400) / 960e6
     start = np.searchsorted(ring_edges, loop.T_START + late)
-    edges, index = [], start
+    edges, launch, index = [], [], start
     for ratio in ratios:
         edges.append(ring_edges[index] + 0.25e-9)
+        launch.append(index)
         index += ratio
     edges.append(ring_edges[index] + 0.25e-9)
+    launch.append(index)
     divider = np.zeros_like(time)
     words = np.full_like(time, ratios[0])
     for k, edge in enumerate(edges):
@@ -123,6 +131,21 @@ def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None):
             "vctrl": 0.6 + vctrl_slope * (time - loop.T_START).clip(0), "supply": np.full_like(time, -1e-3)}
     for bit in range(5):
         data[f"p{bit}"] = ((words.astype(int) >> bit) & 1) * vdd
+
+    # SAMPLE CYCLES, M_DAC = 2
+    def at(edge, periods, name):
+        return ring_edges[launch[edge] + periods + (1 if name == late_output else 0)] + 0.15e-9
+
+    for name in ("sample", "az", "iso", "strobe", "residue"):
+        data[name] = np.zeros_like(time)
+    for mark in marks:
+        data["sample"] += window(time, edges[mark] + 0.2e-9, edges[mark + 1] + 0.2e-9)
+        data["az"] += window(time, at(mark, 3, "az"), at(mark, 5, "az"))
+        data["iso"] += window(time, at(mark, 4, "iso"), at(mark + 1, 4, "iso"))
+        data["strobe"] += window(time, at(mark + 1, 3, "strobe"), at(mark + 1, 4, "strobe"))
+        data["residue"] = np.where(time >= at(mark + 1, 3, "strobe") + 0.1e-9, residue * vdd, data["residue"])
+    if extra_strobe_at is not None:
+        data["strobe"] += window(time, at(extra_strobe_at, 3, None), at(extra_strobe_at, 4, None))
     return data, time[-1]
 
 
@@ -143,6 +166,87 @@ def test_transistor_figures_catch_a_wrong_count():
 def test_transistor_figures_catch_a_correction_of_the_wrong_sign():
     data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], vctrl_slope=-1e5)
     assert loop.transistor_figures(data, 1.2, stop)["check_correction_right"] == 0
+
+
+def test_sample_cycle_in_place_gives_its_residue(capsys):
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19])
+    figures = loop.transistor_figures(data, 1.2, stop)
+    assert figures["check_sample_cycles"] == 1
+    assert figures["check_sample_timing_errors"] == 0
+    # marked at edge 2, so the comparison at edge 3 is the sample cycle
+    assert figures["samples"] == [3]
+    assert "check_sample_residue_edge3 = 1" in capsys.readouterr().out
+
+
+def test_sample_cycle_residue_of_zero(capsys):
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], marks=(4,), residue=0)
+    figures = loop.transistor_figures(data, 1.2, stop)
+    assert figures["samples"] == [5]
+    assert "check_sample_residue_edge5 = 0" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["az", "iso", "strobe"])
+def test_sample_cycle_output_one_period_late_is_caught(name):
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], late_output=name)
+    # both edges missing from their places and both found elsewhere
+    assert loop.transistor_figures(data, 1.2, stop)["check_sample_timing_errors"] == 4
+
+
+def test_strobe_on_an_unmarked_cycle_is_caught():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], extra_strobe_at=6)
+    assert loop.transistor_figures(data, 1.2, stop)["check_sample_timing_errors"] == 2
+
+
+def test_transistor_run_without_a_sample_cycle_fails():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], marks=())
+    with pytest.raises(loop.BenchError):
+        loop.transistor_figures(data, 1.2, stop)
+
+
+def test_sample_marks_read_the_mark_before_the_next_edge():
+    time = np.linspace(0, 100e-9, 10001)
+    divider = np.array([10e-9, 30e-9, 50e-9, 70e-9])
+    sample = window(time, 50.2e-9, 70.2e-9) + window(time, 10.2e-9, 30.2e-9)
+    assert loop.sample_marks(time, sample, divider, 0.6) == [0, 2]
+    assert loop.sample_marks(time, np.zeros_like(time), divider, 0.6) == []
+
+
+def test_mark_on_the_last_divider_edge_fails():
+    time = np.linspace(0, 100e-9, 10001)
+    clock = np.arange(1, 95) * 1e-9
+    with pytest.raises(loop.BenchError):
+        loop.sample_cycle_errors(time, {}, clock, np.array([10.1e-9, 30.1e-9]), [1], 0.6)
+
+
+def phase_run(marks, iso_delay=0.05e-9, period=1 / 960e6, ratio=19):
+    """Settling-run columns: the ring's phase in cycles, divider edges at whole thresholds, iso after the ticks."""
+    time = np.arange(0, 400e-9, 10e-12)
+    cycles = time / period
+    thresholds = 26 + ratio * np.arange(18)
+    edges = thresholds * period + 0.04e-9
+    data = {"time": time, "cycles": cycles, "div": np.zeros_like(time), "sample": np.zeros_like(time),
+            "iso": np.zeros_like(time)}
+    for edge in edges:
+        data["div"] += window(time, edge, edge + 8e-9)
+    for mark in marks:
+        data["sample"] += window(time, edges[mark] + 0.2e-9, edges[mark + 1] + 0.2e-9)
+        data["iso"] += window(time, (thresholds[mark] + 4) * period + iso_delay, (thresholds[mark + 1] + 4) * period + iso_delay)
+    return data
+
+
+def test_settling_run_iso_on_the_ring_phase():
+    errors, samples = loop.settle_samples(phase_run([2, 9]), 1.2)
+    assert errors == [] and samples == [3, 10]
+
+
+def test_settling_run_iso_a_period_late_is_caught():
+    errors, _ = loop.settle_samples(phase_run([2], iso_delay=1.05e-9), 1.2)
+    assert len(errors) == 4
+
+
+def test_settling_run_without_a_mark_fails():
+    with pytest.raises(loop.BenchError):
+        loop.settle_samples(phase_run([]), 1.2)
 
 
 # SETTLING RUN FIGURES
@@ -172,15 +276,16 @@ def test_correction_sign_looks_through_the_modulation():
 def test_trajectory_starts_at_the_first_reference_edge_on_an_even_grid():
     time = np.linspace(0, 400e-9, 4001)
     data = {"time": time, "vctrl": 0.6 + 1e5 * time}
-    run = loop.trajectory("settle", data, 40, 30, 0.6, 2e-9)
+    run = loop.trajectory("settle", data, 40, 30, 0.6, 2e-9, [3, 52])
     assert run.time_s[0] == pytest.approx(loop.T_START)
     assert np.allclose(np.diff(run.time_s), loop.COMPARE_STEP)
     # vctrl is interpolated, not shifted: at 200 ns the ramp reads 0.62 V
     assert run.vctrl[np.argmin(abs(run.time_s - 200e-9))] == pytest.approx(0.62, abs=1e-6)
     assert run.preset["late_s"] == 2e-9 and run.preset["n_int"] == loop.N_INT
+    assert run.preset["samples"] == [3, 52]
 
 
 def test_trajectory_of_a_run_too_short_fails():
     time = np.linspace(0, loop.T_START + 5e-9, 50)
     with pytest.raises(loop.step_agreement.AgreementError):
-        loop.trajectory("check", {"time": time, "vctrl": np.full(50, 0.6)}, 40, 30, 0.6, 1e-9)
+        loop.trajectory("check", {"time": time, "vctrl": np.full(50, 0.6)}, 40, 30, 0.6, 1e-9, [3])

@@ -74,3 +74,18 @@ def test_model_from_the_plan_runs_at_the_runs_times():
     assert model[0] == pytest.approx(item.preset["vctrl"], abs=1e-6)
     # a late first divider edge pulls vctrl up
     assert model.max() > item.preset["vctrl"] + 1e-4
+
+
+def test_sample_cycles_reach_the_model():
+    plan = CornerParams.plan()
+    item = trajectory("a")
+    item.preset["band"] = plan.best_band(960e6)
+    item.preset["vctrl"] = plan.vctrl_for(item.preset["band"], 960e6)
+    plain = step_agreement.model_vctrl(plan, item)
+    item.preset["samples"] = [3]
+    held = step_agreement.model_vctrl(plan, item)
+    # iso holds the third comparison's charge on C2 alone, so vctrl differs from then on only
+    first = item.preset["first_reference_s"]
+    early = item.time_s < first + 2 / plan.f_ref
+    assert np.allclose(held[early], plain[early])
+    assert np.max(np.abs(held - plain)) > 1e-4
