@@ -368,7 +368,7 @@ def logic_interface(names, supply="vddd"):
 
 
 DAC_OUTPUTS = [f"code{bit}" for bit in range(7)] + ["sign"]
-LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + DAC_OUTPUTS + ["sample"]
+LOGIC_OUTPUTS = [f"p{bit}" for bit in range(5)] + DAC_OUTPUTS + ["sample"]  # in the order of the wrapper's ports
 REFERENCE = f"""vref refraw vss pulse(0 {{vdd}} {T_START - 50e-12:.6g} 100p 100p {0.5 / F_REF - 100e-12:.6g} {1 / F_REF:.6g})
 xrefbuf ref refraw vddd vss sg13g2_buf_2"""
 BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1p fall_delay=1p)
@@ -381,7 +381,7 @@ BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_
 
 def settle_deck(setup, fit, icp, vctrl, stop):
     first = math.ceil(fit.frequency(vctrl) * (T_START + PHASE_ERROR))
-    raw = logic_interface(LOGIC_OUTPUTS)[0]
+    raw = logic_interface(LOGIC_OUTPUTS[:-1])[0]
     # the divider here takes its threshold from the logic, so only the DAC's code and sign reach transistors
     dac_raw, dac_bridged, buffers = logic_interface(DAC_OUTPUTS)
     threshold_bits = [f"k{bit}" for bit in range(14)]
@@ -424,7 +424,7 @@ xfilter vcp vctrl vss iso {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
 * LOGIC IN COSIMULATION
 vrstn rstn vss {{vdd}}
 abridge_in [div rstn iso_tick] [d_div d_rstn d_iso_tick] to_logic
-alogic [d_div d_rstn d_iso_tick] [{raw} {" ".join("o_" + name for name in threshold_bits)} o_iso] logic
+alogic [d_div d_rstn d_iso_tick] [{raw} {" ".join("o_" + name for name in threshold_bits)} o_sample o_iso] logic
 .model logic d_cosim simulation="ivlng" sim_args=["settle_cosim"] delay=1p
 abridge_out [{dac_raw} o_iso o_sample] [{dac_bridged} d_iso sample] from_logic
 xisobuf iso d_iso vddd vss sg13g2_buf_2

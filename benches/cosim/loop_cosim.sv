@@ -8,14 +8,17 @@ module loop_cosim #(
     parameter int OUTPUT_DELAY = 150
 ) (
     // Ranges ascend because d_cosim gives the first node of its list to the
-    // leftmost bit. Node lists are then [div rst_n residue] and
+    // leftmost bit, and it takes the ports of each direction in the order
+    // declared. Node lists are then [div rst_n residue] and
     // [p0..p4 code0..code6 sign sample].
-    input  logic [0:2]  in,  // in[0] div, in[1] rst_n, in[2] residue
-    output logic [0:13] out  // out[0:4] p[0..4], out[5:11] code[0..6], out[12] sign, out[13] sample
+    input  logic [0:1]  in,       // in[0] div, in[1] rst_n
+    input  logic        residue,  // comparator, read on sample cycles
+    output logic [0:12] out,      // out[0:4] p[0..4], out[5:11] code[0..6], out[12] sign
+    output logic        sample
 );
     logic div = 1'b0;
     logic rst_n = 1'b0;
-    logic residue = 1'b0;
+    logic residue_level = 1'b0;
     logic armed = 1'b0;
     logic in_reset;
     logic logic_rst_n;
@@ -25,17 +28,17 @@ module loop_cosim #(
     logic [4:0] p;
     logic [6:0] code;
     logic sign;
-    logic sample;
+    logic sample_register;
     logic [5:0] trim_up, trim_dn;
     logic cal_fail;
-    logic [13:0] word;  // word[i] drives out[i]
+    logic [12:0] word;  // word[i] drives out[i]
 
     // INPUT CLEAN-UP
     // adc_bridge drives an unknown level between in_low and in_high, and 0-x-1
     // counts as two rising edges. Hold each input until it reaches a known level.
     always @(in[0]) if (!$isunknown(in[0])) div = in[0];
     always @(in[1]) if (!$isunknown(in[1])) rst_n = in[1];
-    always @(in[2]) if (!$isunknown(in[2])) residue = in[2];
+    always @(residue) if (!$isunknown(residue)) residue_level = residue;
 
     // FIRST EDGE RESET
     // The divider is held while rst is high, so div may not toggle before rst_n
@@ -69,14 +72,16 @@ module loop_cosim #(
     lms_trim trim (
         .div(div), .rst_n(logic_rst_n), .run(1'(LMS_RUN) && 1'(CANCEL_EN)), .fraction_zero(FRACTION == 0),
         .step_shift(4'd4), .seed_up(6'd32), .seed_dn(6'd32), .seed_load(1'b0), .excess(excess), .c(c),
-        .residue(residue), .sample(sample), .trim_up(trim_up), .trim_dn(trim_dn), .cal_fail(cal_fail)
+        .residue(residue_level), .sample(sample_register), .trim_up(trim_up), .trim_dn(trim_dn),
+        .cal_fail(cal_fail)
     );
 
-    assign word = in_reset ? {9'b0, 5'(N_INT)} : {sample, sign, code, p};
+    assign word = in_reset ? {8'b0, 5'(N_INT)} : {sign, code, p};
 
     // OUTPUT DELAY
     // The delay gives the analog latches hold time after the div edge.
-    for (genvar i = 0; i < 14; i++) begin : delay_line
+    for (genvar i = 0; i < 13; i++) begin : delay_line
         assign #(OUTPUT_DELAY) out[i] = word[i];
     end
+    assign #(OUTPUT_DELAY) sample = !in_reset && sample_register;
 endmodule

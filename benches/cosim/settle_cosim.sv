@@ -9,24 +9,26 @@ module settle_cosim #(
     parameter int THRESHOLD_DELAY = 8000
 ) (
     // Ranges ascend because d_cosim gives the first node of its list to the leftmost bit.
-    input  logic [0:2]  in,  // in[0] div, in[1] rst_n, in[2] iso_tick
-    output logic [0:28] out  // out[0:13] as loop_cosim, out[14:27] threshold bits 0 to 13, out[28] iso
+    input  logic [0:1]  in,        // in[0] div, in[1] rst_n
+    input  logic        iso_tick,
+    output logic [0:26] out,       // out[0:12] as loop_cosim, out[13:26] threshold bits 0 to 13
+    output logic        sample,
+    output logic        iso
 );
-    logic [0:13] logic_out;
+    logic [0:12] logic_out;
     logic div = 1'b0;
-    logic iso_tick = 1'b0;
-    logic iso = 1'b0;
+    logic tick = 1'b0;
     logic [13:0] threshold = 14'(FIRST_THRESHOLD);
     logic [4:0] ratio;
 
     // no comparator in this run, so the trim reads a residue of zero
     loop_cosim #(.N_INT(N_INT), .FRACTION(FRACTION), .CANCEL_EN(CANCEL_EN), .LMS_RUN(LMS_RUN)) loop_logic (
-        .in({in[0], in[1], 1'b0}), .out(logic_out)
+        .in(in), .residue(1'b0), .out(logic_out), .sample(sample)
     );
 
     // INPUT CLEAN-UP
     always @(in[0]) if (!$isunknown(in[0])) div = in[0];
-    always @(in[2]) if (!$isunknown(in[2])) iso_tick = in[2];
+    always @(iso_tick) if (!$isunknown(iso_tick)) tick = iso_tick;
 
     // THRESHOLD
     // The divider takes the ratio on its edge; the logic changes it 150 ps later, so the old value is read here.
@@ -38,15 +40,15 @@ module settle_cosim #(
     // ISO
     // iso_tick rises M_DAC + 2 ring periods after every divider edge, where the divider's
     // iso flip-flop is clocked, and iso takes the mark of the coming comparison there.
-    always @(posedge iso_tick) iso <= (logic_out[13] === 1'b1);
+    initial iso = 1'b0;
+    always @(posedge tick) iso <= (sample === 1'b1);
 
     // OUTPUTS
     // The threshold moves only after the DAC pulse has ended, so div stays high for that long.
     logic [13:0] threshold_out = 14'(FIRST_THRESHOLD);
     always @(threshold) threshold_out <= #(THRESHOLD_DELAY) threshold;
-    assign out[0:13] = logic_out;
+    assign out[0:12] = logic_out;
     for (genvar i = 0; i < 14; i++) begin : threshold_bits
-        assign out[14 + i] = threshold_out[i];
+        assign out[13 + i] = threshold_out[i];
     end
-    assign out[28] = iso;
 endmodule
