@@ -34,7 +34,8 @@ STEP_SHIFT = 6
 SEED_TRIM = 32
 TAP_MIDDLE = loop.TAP_MIDDLE
 
-# Divider edges of the LMS run: 100 sample cycles, enough to take both trims from 32 to the worst corner's code
+# Divider edges of the LMS run, 100 sample cycles. With noiseless decisions the trims reach the worst corner's code
+# from 32 in about this many, but at the largest step they keep wandering after it.
 LMS_EDGES = 3200
 
 # time a trim's mirrors get after the trim changes, before the next sample is zeroed
@@ -151,28 +152,44 @@ class Spice:
 # and the code and trim inputs are levels. vmeas is an ammeter between the pump's output and vcp.
 
 STIMULI = ("ref", "div", "dac_pulse", "az", "iso", "strobe", "pre")
+CODES = tuple(f"code{bit}" for bit in range(7)) + ("sign",)
+TRIMS = tuple(f"tu{bit}" for bit in range(6)) + tuple(f"td{bit}" for bit in range(6))
 SAVED = ["v(vcp)", "v(vctrl)", "i(vmeas)", "v(residue)", "v(up)", "v(dn)"]
 
+# Codes and trims change this long after a stop, with the same ramp as the stimuli, because a source stepped
+# at the time the transient stands on left ngspice with a time step too small at the bias nodes.
+LEVEL_DELAY = 0.3e-9
 
-def level_sources(prefix, count):
-    return "\n".join(f"v{prefix}{bit} {prefix}{bit} vss dc 0" for bit in range(count))
+
+def trim_levels(trim_up, trim_dn):
+    return {**{f"tu{bit}": trim_up >> bit & 1 for bit in range(6)}, **{f"td{bit}": trim_dn >> bit & 1 for bit in range(6)}}
 
 
-def testbench(setup, icp):
+def code_levels(code, sign):
+    return {**{f"code{bit}": code >> bit & 1 for bit in range(7)}, "sign": sign}
+
+
+def source(name, node, level, vdd):
+    """A PWL source at its first level; a high level rises with the supply."""
+    return f"v{name} {node} vss pwl(0 0 {POWER_UP:.4g} {level * vdd})"
+
+
+def testbench(setup, icp, levels):
     bits = loop.bits
-    stimuli = "\n".join(f"v{name} {name}_raw vss pwl(0 0 1 0)\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_2"
+    vdd = setup.vdd
+    stimuli = "\n".join(f"{source(name, name + '_raw', 0, vdd)}\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_2"
                         for name in STIMULI)
-    codes = "\n".join(f"vcode{bit} code{bit}_raw vss dc 0\nxbcode{bit} code{bit} code{bit}_raw vdd vss sg13g2_buf_1"
-                      for bit in range(7))
+    codes = "\n".join(f"{source(name, name + '_raw', levels[name], vdd)}\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_1"
+                      for name in CODES)
+    trims = "\n".join(source(name, name, levels[name], vdd) for name in TRIMS)
     drive = " ".join(f"src{bit}" for bit in range(7)) + " " + " ".join(f"snk{bit}" for bit in range(7))
-    trims = " ".join(f"tu{bit}" for bit in range(6)) + " " + " ".join(f"td{bit}" for bit in range(6))
-    middle = setup.vdd / 2
+    middle = vdd / 2
     return f"""* runtilesynth cpdac trim bench at {setup.corner}
 {setup.includes(levels=False)}
 * A sample cycle's net charge is a few fC, so the charge tolerance must sit well below ngspice's default of 10 fC.
 .option method=gear reltol=1e-4 chgtol=1e-16
 * the supply ramps up from zero, so no operating point of the latches has to be solved
-vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {setup.vdd})
+vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd})
 vss vss 0 0
 
 * BIAS AND ITS RING LOAD
@@ -181,12 +198,11 @@ xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 
 * PFD, PUMP AND DAC
 xpfd ref div vdd up upb dn dnb lead vdd vss pfd
-{level_sources("tu", 6)}
-{level_sources("td", 6)}
-xpump pump_out vrep {bits(icp, 6)} {trims} vss up upb dn dnb
+{trims}
+xpump pump_out vrep {bits(icp, 6)} {" ".join(TRIMS)} vss up upb dn dnb
 + {drive} iref_cp ib_amp vdd vss cpdac
 vmeas pump_out vcp 0
-xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div {drive} vdd vss dacdrv
+xdacdrv {" ".join(CODES)} dac_pulse div {drive} vdd vss dacdrv
 
 * FILTER AND COMPARATOR
 xfilter vcp vctrl pre iso {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
@@ -194,8 +210,6 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 
 * LOGIC AND DIVIDER OUTPUTS FROM KIT CELLS
 {codes}
-vsign sign_raw vss dc 0
-xbsign sign sign_raw vdd vss sg13g2_buf_1
 {stimuli}
 
 .ic {" ".join(f"v({node})={middle:.4f}" for node in ("vcp", "vctrl", "xfilter.n1"))}
@@ -208,38 +222,37 @@ class Bench:
 
     def __init__(self, setup, spice, icp):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
-        self.levels = {name: 0 for name in STIMULI}
-        self.trims = None
+        self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(SEED_TRIM, SEED_TRIM)
+        self.trims = (SEED_TRIM, SEED_TRIM)
         self.now = 0.0
         deck = setup.folder / "cpdac_bench.sp"
-        deck.write_text(testbench(setup, icp))
+        deck.write_text(testbench(setup, icp, self.levels))
         spice.circuit(deck.read_text())
         spice.command("save time " + " ".join(SAVED))
-        self.set_trims(SEED_TRIM, SEED_TRIM)
-        self.set_code(0, 0)
         spice.command(f"stop when time > {POWER_UP + POWER_SETTLE:.4g}")
         spice.command(f"tran 0.1n 1 0 {MAX_STEP} uic")
         self.now = float(spice.vector("time")[-1])
         self.precharge()
 
+    def set_levels(self, wanted):
+        """Code or trim inputs, changed by a ramp shortly after now; gives whether any changed."""
+        at = self.now + LEVEL_DELAY
+        toggles = {name: [at] for name, level in wanted.items() if self.levels[name] != level}
+        self.schedule(toggles)
+        return bool(toggles)
+
     def set_trims(self, trim_up, trim_dn):
-        if self.trims == (trim_up, trim_dn):
-            return False
-        for bit in range(6):
-            self.spice.command(f"alter vtu{bit} dc={self.vdd * (trim_up >> bit & 1)}")
-            self.spice.command(f"alter vtd{bit} dc={self.vdd * (trim_dn >> bit & 1)}")
         self.trims = (trim_up, trim_dn)
-        return True
+        return self.set_levels(trim_levels(trim_up, trim_dn))
 
     def set_code(self, code, sign):
-        for bit in range(7):
-            self.spice.command(f"alter vcode{bit} dc={self.vdd * (code >> bit & 1)}")
-        self.spice.command(f"alter vsign dc={self.vdd * sign}")
+        return self.set_levels(code_levels(code, sign))
 
     def schedule(self, toggles):
-        """Each stimulus toggles at the given times from its present level; the waveform before now is kept flat."""
-        for name in STIMULI:
-            times = sorted(toggles.get(name, []))
+        """Each named source toggles at the given times from its present level; before now its waveform is flat.
+        A source is scheduled at most once between two stops."""
+        for name, times in toggles.items():
+            times = sorted(times)
             if times and times[0] - EDGE / 2 <= self.now:
                 raise BenchError(f"{name} toggles at {times[0]:.4g} s, before the transient's time {self.now:.4g} s")
             level = self.levels[name]
@@ -255,7 +268,7 @@ class Bench:
 
     def run_to(self, stop):
         self.spice.command("delete all")
-        self.spice.command(f"stop when time > {stop:.6g}")
+        self.spice.command(f"stop when time > {stop:.12g}")
         self.spice.command("resume")
         time = self.spice.vector("time")
         if time[-1] < stop:
@@ -265,15 +278,16 @@ class Bench:
 
     # SAMPLE CYCLE
 
-    def sample(self, s_before, s_edge, code, sign, settle):
-        """One sample comparison: zeroing and iso from the edge before, the pump pulse of s_edge ring periods and
-        the edge's DAC pulse, then the strobe. Gives the comparator's residue."""
+    def sample(self, s_before, s_edge, code, sign, trims):
+        """One sample comparison at the given trims: zeroing and iso from the edge before, the pump pulse of s_edge
+        ring periods and the edge's DAC pulse, then the strobe. Gives the comparator's residue."""
+        settle = TRIM_SETTLE if self.set_trims(*trims) else 1e-9
+        self.set_code(code, sign)
         start = self.now + settle
         az = start + 0.2e-9
         edge_before = az - (M_DAC + 1) * T_VCO
         reference = edge_before - s_before * T_VCO + 1 / F_REF
         divider = reference + s_edge * T_VCO
-        self.set_code(code, sign)
         self.schedule({
             "az": [az, az + 2 * T_VCO],
             "iso": [az + T_VCO, divider + (M_DAC + 2) * T_VCO],
@@ -305,7 +319,6 @@ class Bench:
         return window_charge(time, current, first - 0.5e-9, stop), float(np.interp(first, time, self.spice.vector("v(vcp)")))
 
     def idle(self, duration):
-        self.schedule({})
         self.run_to(self.now + duration)
 
     def precharge(self):
@@ -486,9 +499,8 @@ def transistor_decision(bench):
             # the logic drops this residue (code and s of opposite sign, or s near the median), so the
             # comparator's last decision stands, as it would in the loop between strobes
             return last, dict(chosen, residue=None, simulated=0)
-        changed = bench.set_trims(chosen["trim_up"], chosen["trim_dn"])
         residue = bench.sample(history[-3]["s"], history[-2]["s"], chosen["code"], chosen["sign"],
-                               TRIM_SETTLE if changed else 1e-9)
+                               (chosen["trim_up"], chosen["trim_dn"]))
         return residue, dict(chosen, s_edge=history[-2]["s"], residue=residue, simulated=1)
     return decide
 
@@ -568,8 +580,11 @@ def make_setup(args):
     return setup
 
 
-def nominal(setup):
-    return not os.environ.get("SIGNOFF_SEED") if os.environ.get("SIGNOFF_DIR") else setup.seed is None
+def nominal(args):
+    """A run without mismatch: signoff sets no seed for it, and by hand none is given."""
+    if os.environ.get("SIGNOFF_DIR"):
+        return not os.environ.get("SIGNOFF_SEED")
+    return args.seed is None
 
 
 def main():
@@ -582,8 +597,7 @@ def main():
     parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
     args = parser.parse_args()
     setup = make_setup(args)
-    setup.seed = args.seed
-    is_nominal = nominal(setup)
+    is_nominal = nominal(args)
 
     # PUMP CODE AND RING GAIN AT THIS CORNER
     kvco = args.kvco * 1e6 if args.kvco else None
@@ -630,7 +644,8 @@ def main():
     print(f"vcp_during_charges_v = {min(levels):.4g}\nvcp_during_charges_v = {max(levels):.4g}", flush=True)
 
     # REFERENCE SPUR
-    if kvco is not None:
+    # the spur's row has no mismatch samples, so only the nominal run measures it
+    if is_nominal:
         bench.idle(20e-9)
         amplitude = measure_ripple(bench, history)
         print(f"vctrl_50mhz_uv = {amplitude * 1e6:.4g}")
