@@ -39,7 +39,7 @@ The long trim legs (MCU2..0, MCD2..0, binary in length) are not interleaved. The
 
 ## Figures
 
-From `signoff run signoff/cpdac.toml` on the drawn layout:
+From `signoff run signoff/cpdac.toml` on the drawn layout, with signoff's own flat extraction (before the merged netlist below took its place):
 
 - DRC clean in the kit's KLayout deck and LVS matched. Area 50,467 µm² (`cpdac.area_um2`).
 - UP against DN current at vcp = VDD/2 and icp = 32 (row `updn_mismatch`, extracted layout, five fixed-seed mismatch samples at each corner): −1.5 to +0.5 % at tt, −2.1 to −0.6 % at ss_hot, −0.5 to +1.8 % at ff_cold, against the row's ±5 %. The nominal extracted run at tt gives −0.26 %, the same as the schematic.
@@ -52,7 +52,34 @@ From `benches/cpdac_tb.sp` at tt, run by hand on the schematic and on Magic's ex
 | DAC gain, sources 8 / 39 LSB | +3.7 / +2.1 % | +2.8 / +2.4 % |
 | CPU time of the deck | 181 s | 522 s |
 
-The extraction gives 92 fF on vcp, 132 fF on vrep, 256 fF on tdn, 173 fF on tup and 60 to 92 fF on the large cells' tails tk0..3 and tr0..3, where the schematic carried estimates of 3 to 10 fF. A trial on the schematic (under Failures met) shows that the DAC gain hardly depends on its tail capacitance. The extracted netlist has 625 transistors against the schematic's 130 instances, and that explains most of the longer run. With the parallel units merged back into m (137 transistors, every capacitor kept, a trial by hand) the same deck took 235 s and gave DAC gains within 0.7 points of the flat extraction.
+The extraction gives 92 fF on vcp, 132 fF on vrep, 256 fF on tdn, 173 fF on tup and 60 to 92 fF on the large cells' tails tk0..3 and tr0..3, where the schematic carried estimates of 3 to 10 fF. A trial on the schematic (under Failures met) shows that the DAC gain hardly depends on its tail capacitance. The extracted netlist has 625 transistors against the schematic's 130 instances, and that explains most of the longer run. The merged extraction below halves it.
+
+## Merged extraction
+
+The cell is signed off on the project's own extraction, which the loop bench can afford. `make extract` runs `layout/extract.tcl`, which reads `build/layout/cpdac.gds`, flattens it with the top cell's labels only, orders the ports as in the schematic's netlist and extracts with capacitance only. `layout/merge_units.py` then writes `build/layout/cpdac_extracted.spice`, the file named by `extracted` in `signoff/cpdac.toml`. It merges the units as follows:
+
+- Transistors with the same model, w, l, gate, bulk and drain and source nets (in either order) become one instance with m equal to the count. Junction areas and perimeters are averaged per unit, with drain and source exchanged where a unit is drawn the other way round.
+- The shorted dummies are kept, merged like the others. They hold no capacitance between two different nets, so dropping them would change nothing, but keeping them leaves the device count plain.
+- The four MIM units become one instance with m=4, top plate first.
+- Capacitors between the same two nets are summed, and the 461 of zero value are left out.
+- Every transistor gets `pre_layout=0`, because the kit's model otherwise adds its own estimate of the overlap and fringe capacitance on top of the extracted wiring. signoff's flat extraction does the same.
+
+The script checks that the units of each model add up and that every net keeps its total capacitance within 1 %. The result has 143 transistor instances (137 active and 6 dummy groups) and 1,453 capacitors, from 625 transistors and 1,914 capacitors. The per-net totals equal those of signoff's flat extraction on every port, 3,707 fF in all.
+
+Two Magic habits matter here. A plain `flatten` keeps the device cells' labels as net names, which `-dotoplabels` avoids. And `extract all` writes its `.ext` files to the working folder, so the script changes into `build/layout/extract` first.
+
+From `signoff run signoff/cpdac.toml --out build/extract/signoff` with the merged netlist (extracted layout): DRC clean, LVS matched (138 devices, 43 ports), 3,707 fF of wiring (`cpdac.wiring_fF`). Row `updn_mismatch` (five fixed-seed samples at each corner) gives −0.62 to +0.61 % at tt, −1.32 to −0.30 % at ss_hot and +0.39 to +1.78 % at ff_cold, against ±5 %. The samples differ from the flat run's because the kit's model draws one threshold offset per instance, scaled by 1/√m, where the flat netlist draws one per unit. The spread is the same in distribution.
+
+`benches/cpdac_tb.sp` at tt, run by hand with the flat extraction (`build/extracted/cpdac.spice`) and with the merged one in place of the leaf netlist, one thread each (runs `build/extract/flat` and `build/extract/merged`, extracted layout):
+
+| Figure | Flat | Merged |
+|---|---|---|
+| Pump current at code 32, UP and DN | 50.93 and 51.07 µA | 50.93 and 51.07 µA |
+| DAC gain, sinks 8 / 39 LSB | +6.52 / +3.76 % | +6.52 / +3.76 % |
+| DAC gain, sources 8 / 39 LSB | +2.84 / +2.37 % | +2.84 / +2.37 % |
+| CPU time of the deck | 531 s | 246 s |
+
+Every printed figure of the deck, at codes 16, 32 and 63 and in the transient, agrees to five or more digits. The flat run's 531 s is its own time in this run, beside the 522 s found earlier.
 
 ## Failures met
 
