@@ -13,11 +13,14 @@ loopfilter testbench: R1 and R3, impedance at vcp, tap ladder, precharge settlin
 .option method=trap
 
 * SUPPLY AND CONTROLS
-* pre and the tap bits come from kit buffers, as from the logic. vstep moves every tap bit at once.
+* pre, iso and the tap bits come from kit buffers, as from the logic. vstep moves every tap bit at once. iso stays
+* low, as outside sample cycles.
 vdd vdd 0 {supply}
 vstep step 0 pwl(0 0 1 0)
 vpre presrc 0 pwl(0 {supply} 1 {supply})
 xbpre pre presrc vdd 0 sg13g2_buf_1
+viso isosrc 0 0
+xbiso iso isosrc vdd 0 sg13g2_buf_1
 vtap0 tapsrc0 step 0
 vtap1 tapsrc1 step 0
 vtap2 tapsrc2 step 0
@@ -40,14 +43,14 @@ xbtap7 tap7 tapsrc7 vdd 0 sg13g2_buf_1
 iin 0 vcp dc 0 ac 0
 cpump vcp 0 50f
 cvco vctrl 0 50f
-xlf vcp vctrl pre tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
+xlf vcp vctrl pre iso tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
 
 * PRECHARGE FROM THE UPPER RAIL
 * A second filter starts with its nodes at the supply and precharges to tap 0 on the same pre edge.
 vddh vddh 0 {supply}
 cpumph vcph 0 50f
 cvcoh vctrlh 0 50f
-xlfh vcph vctrlh pre 0 0 0 0 0 0 0 0 vddh 0 loopfilter
+xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 .ic v(vcph)={supply} v(vctrlh)={supply} v(xlfh.n1)={supply}
 .ic v(vcp)=0 v(vctrl)=0 v(xlf.n1)=0
 
@@ -56,7 +59,7 @@ xlfh vcph vctrlh pre 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 vcpforce vcpr 0 {supply / 2} ac 1
 vctrlforce vctrlr 0 {supply / 2 - 0.1}
 vddr vddr 0 {supply}
-xlfr vcpr vctrlr 0 0 0 0 0 0 0 0 0 vddr 0 loopfilter
+xlfr vcpr vctrlr 0 0 0 0 0 0 0 0 0 0 vddr 0 loopfilter
 
 .control
 set num_threads=1
