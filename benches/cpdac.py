@@ -299,24 +299,34 @@ class Bench:
         self.run_to(divider + (M_DAC + 2) * T_VCO + RESIDUE_READ)
         return logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")
 
-    # CHARGE OF ONE COMPARISON
+    # CHARGE OF COMPARISONS
 
-    def comparison(self, s, code, sign):
-        """A reference edge and a divider edge s ring periods later, with that edge's DAC pulse; gives the charge
-        into vcp from before the first edge until the pump and the DAC are quiet."""
-        reference = self.now + 1e-9 + max(0.0, -s) * T_VCO
-        divider = reference + s * T_VCO
-        first = min(reference, divider)
-        self.set_code(code, sign)
-        self.schedule({
-            "ref": [reference, reference + 3e-9],
-            "div": [divider, divider + (M_DAC + 1) * T_VCO],
-            "dac_pulse": [divider, divider + M_DAC * T_VCO],
-        })
-        stop = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
-        time = self.run_to(stop)
-        current = self.spice.vector("i(vmeas)")
-        return window_charge(time, current, first - 0.5e-9, stop), float(np.interp(first, time, self.spice.vector("v(vcp)")))
+    def comparisons(self, plan):
+        """Comparisons in one stretch of the transient, each a reference edge and a divider edge s ring periods
+        later with that edge's DAC pulse of the given code. Gives the charge into vcp of each, from before its
+        first edge until the pump and the DAC are quiet, and vcp at its first edge. Every resume risks a collapse
+        of the time step at the bias nodes, so the whole plan runs without a stop."""
+        toggles = {name: [] for name in ("ref", "div", "dac_pulse", *CODES)}
+        levels = {name: self.levels[name] for name in CODES}
+        moment = self.now + LEVEL_DELAY
+        windows = []
+        for s, code, sign in plan:
+            for name, level in code_levels(code, sign).items():
+                if levels[name] != level:
+                    toggles[name].append(moment)
+                    levels[name] = level
+            reference = moment + 0.7e-9 + max(0.0, -s) * T_VCO
+            divider = reference + s * T_VCO
+            toggles["ref"] += [reference, reference + 3e-9]
+            toggles["div"] += [divider, divider + (M_DAC + 1) * T_VCO]
+            toggles["dac_pulse"] += [divider, divider + M_DAC * T_VCO]
+            moment = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
+            windows.append((min(reference, divider), moment))
+        self.schedule({name: times for name, times in toggles.items() if times})
+        time = self.run_to(moment)
+        current, vcp = self.spice.vector("i(vmeas)"), self.spice.vector("v(vcp)")
+        return [(window_charge(time, current, first - 0.5e-9, stop), float(np.interp(first, time, vcp)))
+                for first, stop in windows]
 
     def idle(self, duration):
         self.run_to(self.now + duration)
@@ -525,15 +535,12 @@ def trajectory(history):
 
 def measure_gains(bench):
     # the first comparison after a quiet stretch reads apart from the rest, so it is left out
-    bench.comparison(0.0, 0, 0)
-    charges, levels = {}, []
-    for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
-        charges[("pump", s)], vcp = bench.comparison(s, 0, 0)
-        levels.append(vcp)
-    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
-        charges[("dac", code)], vcp = bench.comparison(0.0, unary_word(abs(code)), int(code < 0))
-        levels.append(vcp)
-    return charges, levels
+    keys = [("pump", s) for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])]
+    keys += [("dac", code) for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1])]
+    plan = [(0.0, 0, 0)] + [(value, 0, 0) if kind == "pump" else (0.0, unary_word(abs(value)), int(value < 0))
+                            for kind, value in keys]
+    results = bench.comparisons(plan)[1:]
+    return {key: charge for key, (charge, _) in zip(keys, results)}, [vcp for _, vcp in results]
 
 
 def measure_ripple(bench, history):
@@ -552,12 +559,15 @@ def measure_ripple(bench, history):
         toggles["ref"] += [reference, reference + 0.5 / F_REF]
         toggles["div"] += [divider, divider + (M_DAC + 1) * T_VCO]
         toggles["dac_pulse"] += [divider, divider + M_DAC * T_VCO]
-    bench.schedule(toggles)
-
-    # each code is set half a reference period before its edge, after the last edge's drive has taken its own
+    # each edge's code is set half a reference period before it, after the last edge's drive has taken its own
+    levels = {name: bench.levels[name] for name in CODES}
     for index, edge in enumerate(edges):
-        bench.set_code(edge["code"], edge["sign"])
-        bench.run_to(start + (index + 0.5) / F_REF)
+        moment = start + (index - 0.5) / F_REF if index else bench.now + LEVEL_DELAY
+        for name, level in code_levels(edge["code"], edge["sign"]).items():
+            if levels[name] != level:
+                toggles.setdefault(name, []).append(moment)
+                levels[name] = level
+    bench.schedule(toggles)
     time = bench.run_to(start + SPUR_CYCLES / F_REF)
     return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, SPUR_CYCLES - 1)
 
