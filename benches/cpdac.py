@@ -34,8 +34,8 @@ STEP_SHIFT = 6
 SEED_TRIM = 32
 TAP_MIDDLE = loop.TAP_MIDDLE
 
-# Divider edges of the LMS run, 100 sample cycles. With noiseless decisions the trims reach the worst corner's code
-# from 32 in about this many, but at the largest step they keep wandering after it.
+# Divider edges of the LMS run, 100 sample cycles. This is a count and not a settling point, because at the largest
+# step the trims keep wandering by several codes even with noiseless decisions.
 LMS_EDGES = 3200
 
 # time a trim's mirrors get after the trim changes, before the next sample is zeroed
@@ -471,8 +471,11 @@ def trim_run(setup, bench, edges, decide):
     """Step the logic through its edges; on each sample line ask decide(history) for the residue. Gives every edge
     line, and the sample cycles with their residue."""
     program = compile_logic(setup, edges)
-    process = subprocess.Popen(["vvp", "-n", str(program)], cwd=setup.folder, stdin=subprocess.PIPE,
-                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    try:
+        process = subprocess.Popen(["vvp", "-n", str(program)], cwd=setup.folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+    except FileNotFoundError:
+        raise BenchError("vvp is not installed") from None
     history, samples, residue = [], [], 0
     try:
         for line in process.stdout:
@@ -646,12 +649,12 @@ def main():
     bench.precharge()
     charges, levels = measure_gains(bench)
     errors = gain_errors(charges)
-    polarity, largest = worse(errors)
+    _, largest = worse(errors)
     print(f"gain_error_sink_pct = {errors['sink']:.4g}\ngain_error_source_pct = {errors['source']:.4g}")
     print(f"gain_error_pct = {largest:.4g}")
     print(f"iup_ua = {errors['iup'] * 1e6:.4g}\nidn_ua = {errors['idn'] * 1e6:.4g}")
     print(f"updn_mismatch_pct = {mismatch_pct(errors['iup'], errors['idn']):.4g}")
-    print(f"vcp_during_charges_v = {min(levels):.4g}\nvcp_during_charges_v = {max(levels):.4g}", flush=True)
+    print(f"vcp_lowest_in_comparisons_v = {min(levels):.4g}\nvcp_highest_in_comparisons_v = {max(levels):.4g}", flush=True)
 
     # REFERENCE SPUR
     # the spur's row has no mismatch samples, so only the nominal run measures it
