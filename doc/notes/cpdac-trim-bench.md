@@ -30,7 +30,7 @@ For the spur the bench runs seven reference cycles with the logic's last seven r
 
 ## Figures
 
-Hand runs of `benches/cpdac.py`, schematic, with the comparator netlist as it stood at 23:42 and 320 divider edges (10 sample cycles). Ten sample cycles are far too few to settle, the comparator gave 1 on every simulated cycle but the first at tt and ss_hot and on every one at ff_cold (below), and the charges are not reproducible (below), so these figures show that the bench runs end to end and what it costs. They are not a trimmed result.
+Hand runs of `benches/cpdac.py`, schematic, with 320 divider edges (10 sample cycles) and the comparator netlist of 00:23 at tt and ss_hot and of 23:42 at ff_cold. Ten sample cycles are far too few to settle, the comparator gave 1 on every simulated cycle but the first at tt and ss_hot and on every one at ff_cold, and its sign is wrong (below), and the charges are not reproducible (below), so these figures show that the bench runs end to end and what it costs. They are not a trimmed result.
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -56,7 +56,7 @@ At the tolerances below a sample comparison costs about 55 CPU seconds (554 s fo
 
 **Trap rang in the quiet stretches.** With trap and a 2 ns step limit, `i(vmeas)` swung by ±20 to ±70 nA between the sample's edges and the first sample stopped with a time step too small at `xbias.nb`. The bench uses gear with a 1 ns limit.
 
-**The time step collapsed at the bias nodes after a stop.** Gear runs still stopped with a time step too small at `xbias.nb` or `ib_amp`, at 451 ns and 768 ns into the trim while the bench stepped the code and trim sources with `alter ... dc` at the instant where the transient stood, and once during the final comparisons at tt, 0.7 ns after a resume at 1.447 µs. The codes and trims are now PWL sources that ramp 0.3 ns after a stop, and the final comparisons and the spur cycles each run as one stretch without a stop. A sample cycle still needs one stop, because its trims come from the residue before it.
+**The time step collapsed at the bias nodes after a stop.** Gear runs still stopped with a time step too small at `xbias.nb` or `ib_amp`, at 451 ns and 768 ns into the trim, in runs where the bench stepped the code and trim sources with `alter ... dc` at the instant where the transient stood, and once during the final comparisons at tt, 0.7 ns after a resume at 1.447 µs. The codes and trims are now PWL sources that ramp 0.3 ns after a stop, and the final comparisons and the spur cycles each run as one stretch without a stop. A sample cycle still needs one stop, because its trims come from the residue before it.
 
 **A stop landed short of its time.** `stop when time > T` with T written to six digits stopped the transient just before T, and the bench refused the run (`the transient stopped at 1.021e-06 s before 1.021e-06 s`). Stops are now written to twelve digits.
 
@@ -68,7 +68,12 @@ At the tolerances below a sample comparison costs about 55 CPU seconds (554 s fo
 
 **`vcp` sat off the window's middle.** With the operating point of a mismatch sample (seed 1 at tt), `vcp` started at 0.528 V despite its `.ic`, and ten sample cycles later the pump's UP and DN currents were measured with `vcp` at 0.42 to 0.45 V, where they differ by 22 %. The filter's precharge to the middle tap now runs before the trim and before the final comparisons, and the bench prints `vcp` during them.
 
-**The comparator's decisions do not follow `vcp` at N = 19.** In our deck at tt, with `s` of ±0.6 and no DAC (a step of about ±13 mV on C2), the residue read 0, 1, 1, 1 for +, -, +, - with the netlist of 23:16, and 0, 0, 0, 0 with the netlist of 23:42. With the netlist of 23:16 the last stage (`xcmp.o6`) left its zeroed level within 1.3 ns of `az` falling and stood at a rail (1.19 V) well before the strobe, while the input node `vs` stayed disconnected from `vcp` until the strobe. The hold from `az` to the strobe is 17 ring periods at N = 19 and 960 MHz, against 8 in the comparator's own testbench (N = 10). Until the comparator holds its zero over that time, the trims that this bench reports are not the result of a working trim.
+**The comparator did not give the sign of the charge.** We put sample cycles with `s` of ±0.6 and no DAC code through the deck at tt (trims 32, a step of about ±13 mV on C2) with each comparator netlist we met.
+- Netlist of 23:16: the residue read 0, 1, 1, 1 for +, -, +, - at tt, and 0, 0, 0, 0 in mismatch sample 1. The last stage (`xcmp.o6`) left its zeroed level within 1.3 ns of `az` falling and stood at a rail (1.19 V) well before the strobe, while the input node `vs` stayed parted from `vcp` until the strobe. The hold from `az` to the strobe is 17 ring periods at N = 19 and 960 MHz, against 8 in the comparator's own testbench (N = 10).
+- Netlist of 23:42: the ff_cold figure run read 1 on all nine sample cycles.
+- Netlist of 00:23: `vcp` moved by +17.0, -8.7, +13.2 and -8.7 mV between the end of `az` and the strobe, and the residue read 0, 1, 0, 1. The decisions follow the charge, but with the opposite sign to the comparator's port (1 when `vcp` stands above its zeroed level), so the LMS would drive each trim away from its right code.
+
+Until the comparator gives that sign over the N = 19 hold, the trims that this bench reports are not the result of a working trim.
 
 **The LMS at its largest step wanders.** With a noiseless charge model in place of the transistors (net charge s - g·c/32, each trim step 1/128 of the gain), the RTL stepped by the bench's own `trim_run` does not settle at step shift 6:
 
