@@ -55,6 +55,9 @@ RESIDUE_READ = 0.6e-9
 PUMP_POINTS = (0.25, 1.0)
 DAC_POINTS = (8, 32)
 CHARGE_SPACING = 8e-9
+# R1 and R3 share a comparison's charge out over C1, C2 and C3 within seven times R1·C2; the settled filter's
+# voltage then moves only with the pump's and the DAC's charge, whatever the switching spikes did
+EQUALIZE = 150e-9
 
 # locked reference cycles for the spur; the first is left out of the tone
 SPUR_CYCLES = 7
@@ -303,9 +306,10 @@ class Bench:
 
     def comparisons(self, plan):
         """Comparisons in one stretch of the transient, each a reference edge and a divider edge s ring periods
-        later with that edge's DAC pulse of the given code. Gives the charge into vcp of each, from before its
-        first edge until the pump and the DAC are quiet, and vcp at its first edge. Every resume risks a collapse
-        of the time step at the bias nodes, so the whole plan runs without a stop."""
+        later with that edge's DAC pulse of the given code. Every resume risks a collapse of the time step at the
+        bias nodes, so the whole plan runs without a stop. Gives for each the charge through the ammeter, from
+        before its first edge until the pump and the DAC are quiet, the step of vctrl from the filter settled
+        before it to the filter settled after it, and vcp at its first edge."""
         toggles = {name: [] for name in ("ref", "div", "dac_pulse", *CODES)}
         levels = {name: self.levels[name] for name in CODES}
         moment = self.now + LEVEL_DELAY
@@ -320,13 +324,17 @@ class Bench:
             toggles["ref"] += [reference, reference + 3e-9]
             toggles["div"] += [divider, divider + (M_DAC + 1) * T_VCO]
             toggles["dac_pulse"] += [divider, divider + M_DAC * T_VCO]
-            moment = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
-            windows.append((min(reference, divider), moment))
+            quiet = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
+            windows.append((moment, min(reference, divider), quiet))
+            moment = quiet + EQUALIZE
         self.schedule({name: times for name, times in toggles.items() if times})
         time = self.run_to(moment)
-        current, vcp = self.spice.vector("i(vmeas)"), self.spice.vector("v(vcp)")
-        return [(window_charge(time, current, first - 0.5e-9, stop), float(np.interp(first, time, vcp)))
-                for first, stop in windows]
+        current, vcp, vctrl = (self.spice.vector(name) for name in ("i(vmeas)", "v(vcp)", "v(vctrl)"))
+        ends = [start for start, _, _ in windows][1:] + [moment]
+        return [(window_charge(time, current, first - 0.5e-9, quiet),
+                 float(np.interp(end, time, vctrl) - np.interp(start, time, vctrl)),
+                 float(np.interp(first, time, vcp)))
+                for (start, first, quiet), end in zip(windows, ends)]
 
     def idle(self, duration):
         self.run_to(self.now + duration)
@@ -362,7 +370,7 @@ def window_charge(time, current, start, stop):
 
 def gain_errors(charges):
     """DAC gain against the pump for each polarity, in percent, from the charges into vcp keyed by ("pump", s) and
-    ("dac", signed code). Both are increments between the two points, so charge that does not scale (the PFD's
+    ("dac", signed code), or from anything in proportion to them such as the settled filter's voltage steps. Both are increments between the two points, so charge that does not scale (the PFD's
     reset pulse, switch injection) drops out, as it does from the LMS's median split. A positive code sinks and
     cancels UP charge."""
     low_s, high_s = PUMP_POINTS
@@ -537,13 +545,17 @@ def trajectory(history):
 # FINAL MEASUREMENTS ON THE SAME LOADED CIRCUIT
 
 def measure_gains(bench):
+    """Charges through the ammeter and steps of the settled filter, each keyed by ("pump", s) and ("dac", code),
+    and vcp at each comparison."""
     # the first comparison after a quiet stretch reads apart from the rest, so it is left out
     keys = [("pump", s) for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])]
     keys += [("dac", code) for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1])]
     plan = [(0.0, 0, 0)] + [(value, 0, 0) if kind == "pump" else (0.0, unary_word(abs(value)), int(value < 0))
                             for kind, value in keys]
     results = bench.comparisons(plan)[1:]
-    return {key: charge for key, (charge, _) in zip(keys, results)}, [vcp for _, vcp in results]
+    charges = {key: charge for key, (charge, _, _) in zip(keys, results)}
+    steps = {key: step for key, (_, step, _) in zip(keys, results)}
+    return charges, steps, [vcp for _, _, vcp in results]
 
 
 def measure_ripple(bench, history):
@@ -647,14 +659,16 @@ def main():
     # TRIMMED GAIN AND PUMP MISMATCH
     bench.set_trims(trim_up, trim_dn)
     bench.precharge()
-    charges, levels = measure_gains(bench)
-    errors = gain_errors(charges)
-    _, largest = worse(errors)
-    print(f"gain_error_sink_pct = {errors['sink']:.4g}\ngain_error_source_pct = {errors['source']:.4g}")
-    print(f"gain_error_pct = {largest:.4g}")
-    print(f"iup_ua = {errors['iup'] * 1e6:.4g}\nidn_ua = {errors['idn'] * 1e6:.4g}")
-    print(f"updn_mismatch_pct = {mismatch_pct(errors['iup'], errors['idn']):.4g}")
-    print(f"vcp_lowest_in_comparisons_v = {min(levels):.4g}\nvcp_highest_in_comparisons_v = {max(levels):.4g}", flush=True)
+    charges, steps, levels = measure_gains(bench)
+    settled, ammeter = gain_errors(steps), gain_errors(charges)
+    print(f"gain_error_sink_pct = {settled['sink']:.4g}\ngain_error_source_pct = {settled['source']:.4g}")
+    print(f"gain_error_pct = {worse(settled)[1]:.4g}")
+    print(f"updn_mismatch_pct = {mismatch_pct(settled['iup'], settled['idn']):.4g}")
+    print(f"ammeter_gain_error_sink_pct = {ammeter['sink']:.4g}\nammeter_gain_error_source_pct = {ammeter['source']:.4g}")
+    print(f"ammeter_updn_mismatch_pct = {mismatch_pct(ammeter['iup'], ammeter['idn']):.4g}")
+    print(f"iup_ammeter_ua = {ammeter['iup'] * 1e6:.4g}\nidn_ammeter_ua = {ammeter['idn'] * 1e6:.4g}")
+    print(f"vcp_lowest_in_comparisons_v = {min(levels):.4g}\nvcp_highest_in_comparisons_v = {max(levels):.4g}",
+          flush=True)
 
     # REFERENCE SPUR
     # the spur's row has no mismatch samples, so only the nominal run measures it

@@ -64,6 +64,16 @@ def test_gain_errors_of_an_exact_dac_are_zero_whatever_the_offset():
     assert errors["source"] == pytest.approx(0, abs=1e-9)
 
 
+def test_gain_errors_of_voltage_steps_on_a_filter_match_those_of_charges():
+    table = charges(1.05, 0.97)
+    steps = {key: value / 56e-12 for key, value in table.items()}
+    settled, direct = cpdac.gain_errors(steps), cpdac.gain_errors(table)
+    assert settled["sink"] == pytest.approx(direct["sink"])
+    assert settled["source"] == pytest.approx(direct["source"])
+    assert cpdac.mismatch_pct(settled["iup"], settled["idn"]) == pytest.approx(
+        cpdac.mismatch_pct(direct["iup"], direct["idn"]))
+
+
 def test_dac_of_the_wrong_sign_fails():
     table = charges(1.0, 1.0)
     for code in (8, 32):
