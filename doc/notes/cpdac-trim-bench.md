@@ -4,7 +4,7 @@ The `cpdac` bench (`benches/cpdac.py`) runs the sign-LMS RTL against the charge 
 
 ## Design
 
-The deck holds bias, PFD, pump with DAC, DAC drive, filter (with `iso` and `pre`) and comparator as transistors. `ref`, `div`, `dac_pulse`, `az`, `iso`, `strobe` and `pre` come from `sg13g2_buf_2` cells driven by PWL sources with 50 ps ramps, and the code and sign from `sg13g2_buf_1` cells. The trims and `icp` are levels. A 0 V source between the pump's output and `vcp` is the ammeter for every charge the bench reports.
+The deck holds bias, PFD, pump with DAC, DAC drive, filter (with `iso` and `pre`) and comparator as transistors. `ref`, `div`, `dac_pulse`, `az`, `iso`, `strobe` and `pre` come from `sg13g2_buf_2` cells driven by PWL sources with 50 ps ramps, and the code and sign from `sg13g2_buf_1` cells. The trims and `icp` are levels. A 0 V source between the pump's output and `vcp` serves as an ammeter.
 
 ngspice runs as a shared library inside the bench, so the circuit and its mismatch draw are loaded once. A single transient covers the whole run: it stops after each stretch of stimuli, the bench alters the sources, and the transient resumes. The supply ramps up from zero, so no operating point is solved, and the filter's own precharge puts `vcp` and the R1-C1 node on the middle tap for 300 ns before the trim and again before the final measurement. Nothing else holds `vcp`, because the ring is not in the deck.
 
@@ -22,7 +22,7 @@ A sample comparison on transistors follows the divider's timing (T one ring peri
 
 The residue is read 0.6 ns after the strobe falls, because the comparator's slave latch follows the falling edge. Marked cycles whose residue the logic drops (code and `s` of opposite sign, or `|s|` within the dead zone of the median) are not simulated, and the comparator's last residue stands. After a trim changes, its mirrors get 40 ns before the next sample. The run stops after a fixed number of divider edges.
 
-At the trimmed codes the bench makes nine comparisons in one stretch after a fresh precharge, and leaves out the first (s = 0, code 0), which read apart from the rest in a pass we repeated: pump pulses of s = ±0.25 and ±1.0 periods with code 0, and DAC pulses of codes ±8 and ±32 (one and four unary cells) with s = 0. Each polarity's gain is the increment of DAC charge between the two codes over the increment of pump charge between the two pulse widths, scaled by 24/32 over 0.75, so charge that does not scale with the pulse (the PFD's reset pulse, switch injection) drops out, as it does from the LMS's median split. `gain_error_pct` is the larger magnitude of the two polarities. The pump increments over 0.75 T also give the UP and DN currents for `updn_mismatch_pct`.
+At the trimmed codes the bench makes nine comparisons in one stretch after a fresh precharge, and leaves out the first (s = 0, code 0), which read apart from the rest in a pass we repeated: pump pulses of s = ±0.25 and ±1.0 periods with code 0, and DAC pulses of codes ±8 and ±32 (one and four unary cells) with s = 0. Each comparison is followed by 150 ns of quiet, in which R1 and R3 share its charge out over C1, C2 and C3, and its charge is taken as the step of the settled `vctrl`. Each polarity's gain is the increment of the DAC's step between the two codes over the increment of the pump's step between the two pulse widths, scaled by 24/32 over 0.75, so the filter's capacitance cancels, and charge that does not scale with the pulse (the PFD's reset pulse, switch injection) drops out, as it does from the LMS's median split. `gain_error_pct` is the larger magnitude of the two polarities, and `updn_mismatch_pct` compares the UP and DN increments. The same figures from the ammeter's integral are printed beside them (`ammeter_...`, and the pump currents `iup_ammeter_ua`, `idn_ammeter_ua`).
 
 Under signoff the bench runs once for each corner without mismatch (no `SIGNOFF_SEED`, the corner's plain model libraries) and once for each of the five samples at tt, ss_hot and ff_cold (`SIGNOFF_SEED` 1 to 5, the kit's `_mismatch` libraries and `.option seed`). The spur row has no samples, and signoff judges it from the run without mismatch alone, so only that run measures it (checked with `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 2` on a stand-in script that printed the spur only without a seed). By hand, `--seed N` writes the same mismatch header.
 
@@ -30,7 +30,7 @@ For the spur the bench runs seven reference cycles with the logic's last seven r
 
 ## Figures
 
-Hand runs of `benches/cpdac.py`, schematic, with 320 divider edges (10 sample cycles) and the comparator netlist of 00:23 at tt and ss_hot and of 23:42 at ff_cold. Ten sample cycles are far too few to settle, the comparator gave 1 on every simulated cycle but the first at tt and ss_hot and on every one at ff_cold, and its sign is wrong (below), and the charges are not reproducible (below), so these figures show that the bench runs end to end and what it costs. They are not a trimmed result.
+Hand runs of `benches/cpdac.py`, schematic, with 320 divider edges (10 sample cycles) and the comparator netlist of 00:23 at tt and ss_hot and of 23:42 at ff_cold. Ten sample cycles are far too few to settle, the comparator gave 1 on every simulated cycle but the first at tt and ss_hot and on every one at ff_cold, and its sign is wrong (below), and the charges are not reproducible (below), so these figures show that the bench runs end to end and what it costs. They are not a trimmed result. These runs took the gain and the mismatch from the ammeter, before the settled steps replaced it.
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -62,7 +62,21 @@ At the tolerances below a sample comparison costs about 55 CPU seconds (554 s fo
 
 **The default charge tolerance hid the signal.** ngspice's `chgtol` is 10 fC, larger than a sample cycle's net charge (about 2 fC per 0.04 of a period). Two passes of the eight comparisons on the same loaded circuit at tt gave source gain errors of +16.6 and -11.1 % and DN charges at s = -1 of -37.1 and -42.2 fC. With `chgtol=1e-16` the passes agreed within 0.7 %, and with `reltol=1e-4` as well the pump increments gave 40.9 µA UP and 40.3 µA DN at `icp` 26, against 49 to 51 µA at the default `reltol`. The deck now sets both, at about four times the CPU time. We have not checked convergence beyond `reltol=1e-4`.
 
-**The charges are still not reproducible.** At the same tolerances, the tt figure run (final comparisons in one stretch) gave 47.2 µA UP and 42.4 µA DN from the same pulse increments that gave 40.9 and 40.3 µA in the pass above, and a first pass right after a precharge gave 40.8 and 31.9 µA. We suspect the integration: the ammeter's current is integrated by the trapezoid rule over gear's time points, and the switching spikes of the pump and the DAC carry charges that cancel only if both sides of a spike are resolved alike. We have not traced or fixed this. A measure that does not depend on the spikes would compare the filter's voltage after R1 and R3 have equalized its nodes (about 150 ns, seven times R1·C2), since the total charge on C1, C2 and C3 moves only with the pump's and the DAC's charge, and a gain is a ratio in which the total capacitance cancels. Its resolution would then rest on ngspice's voltage accuracy (steps of about 1 mV on 56 pF). Until the charges repeat, `gain_error_pct` and `updn_mismatch_pct` from this bench are not figures to sign against.
+**The ammeter's charges were not reproducible.** At the same tolerances, the tt figure run (final comparisons in one stretch) gave 47.2 µA UP and 42.4 µA DN from the same pulse increments that gave 40.9 and 40.3 µA in the pass above, and a first pass right after a precharge gave 40.8 and 31.9 µA. We suspected the integration, since the ammeter's current is integrated by the trapezoid rule over gear's time points and the switching spikes of the pump and the DAC carry charges that cancel only if both sides of a spike are resolved alike. The bench now reads each comparison as the step of the settled filter instead, where the total charge on C1, C2 and C3 moves only with the pump's and the DAC's charge.
+
+Two passes of the nine comparisons on one loaded circuit (a hand script on the bench's `Bench` class, schematic, comparator netlist of 00:23) compare the two methods:
+
+| | tt, pass 1 | tt, pass 2 | ff_cold, pass 1 | ff_cold, pass 2 |
+|---|---|---|---|---|
+| Settled step, code +32 and -32 | -815.9, +922.1 µV | -816.1, +922.6 µV | -731.4, +776.4 µV | -731.5, +776.2 µV |
+| Settled step, s = +1.0 and -1.0 | +969.2, -812.2 µV | +963.6, -824.8 µV | +773.2, -695.3 µV | +773.3, -673.9 µV |
+| Settled step, s = -0.25 | -14.8 µV | -10.6 µV | -90.2 µV | -90.8 µV |
+| Gain error sinks, sources (settled) | +6.3, -11.0 % | +7.1, -12.8 % | +13.8, -9.1 % | +13.7, -5.7 % |
+| UP/DN mismatch (settled) | -26.5 % | -29.4 % | -15.5 % | -11.7 % |
+| Gain error sinks, sources (ammeter) | +5.2, +3.7 % | +6.0, -1.2 % | +13.2, -5.1 % | +13.1, -2.5 % |
+| UP/DN mismatch (ammeter), UP current | +0.9 %, 40.9 µA | -4.6 %, 40.6 µA | -7.5 %, 32.4 µA | -4.8 %, 32.4 µA |
+
+The settled steps of the DAC repeat to 0.5 µV and those of UP pulses to 6 µV, but the DN pulses (divider edge first) move by up to 21 µV between passes, and the UP/DN mismatch of the two methods differs by 7 to 27 points. Both see the DN charge change from pass to pass while the UP and DAC charges hold, which points to a state in the pump's DN path that outlasts 150 ns (the DN tail node is steered to `vrep`, whose buffer the comment in `cpdac_tb.sp` says is overdriven while a pump branch is on). We have not traced it. Until the DN charge repeats, `gain_error_pct` (through the sources) and `updn_mismatch_pct` from this bench are not figures to sign against. A pass costs about 270 CPU seconds.
 
 **The operating point failed with a newer comparator.** After the comparator netlist changed (23:42), gmin and source stepping both failed and `xbias.nb` went to NaN. The supply now ramps from zero in 10 ns with `uic`, and the bias starts up by itself within the 90 ns that follow.
 
