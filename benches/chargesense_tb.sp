@@ -116,7 +116,8 @@ let tstop = t0 + ncycle * per
 tran 10p $&tstop 0 10p
 
 * PER CYCLE
-* The signal is vcp at the strobe less vcp just after az fell. The decision is read two periods after the strobe.
+* The signal is vcp at the strobe less vcp just after az fell. The decision is read 8 ns after the strobe falls,
+* before the next az, so that a late decision is still seen. decision_delay_ns below is its timing.
 let sig = vector(ncycle)
 let dec = vector(ncycle)
 let kick_az = vector(ncycle)
@@ -127,7 +128,7 @@ while k < ncycle
   let e = t0 + k * per
   let taz = e + 5 * tv + 0.1e-9
   let tstb = e + (nd + 3) * tv
-  let trd = tstb + tv + 3.5e-9
+  let trd = tstb + tv + 8e-9
   let tazr = e + 3 * tv
   meas tran va find v(vcp) at=$&taz
   meas tran vb find v(vcp) at=$&tstb
@@ -198,6 +199,15 @@ let kmax_stb = maximum(abs(kick_stb[1,23]))
 echo "kickback_az_rise_mv = $&kmax_az"
 echo "kickback_strobe_rise_mv = $&kmax_stb"
 
+* DECISION DELAY
+* From the strobe's fall to the comparator's decision clock, in the second cycle.
+let tdf1 = t0 + per + (nd + 4) * tv - 0.5e-9
+let tdf2 = tdf1 + 8e-9
+meas tran tsf when v(strobe)=0.6 fall=1 from=$&tdf1 to=$&tdf2
+meas tran tdl when v(xdut.sdl)=0.6 fall=1 from=$&tdf1 to=$&tdf2
+let td_ns = (tdl - tsf) * 1e9
+echo "decision_delay_ns = $&td_ns"
+
 * SUPPLY
 * Whole-run mean, the idle level between samples, and the mean over one sample from az to the strobe's end.
 let icmp = i(vcmp)
@@ -216,7 +226,7 @@ let ua_idle = iidle * 1e6
 let ua_act = iact * 1e6
 let ua_bias = ibias * 1e6
 let uw_sample = (iact + ibias) * vsup * 1e6
-let uw_32 = (iidle + ibias + (iact - iidle) * (ndiv + 1) / (32 * ndiv)) * vsup * 1e6
+let uw_32 = (iidle + ibias + (iact - iidle) * (nd + 1) / (32 * nd)) * vsup * 1e6
 echo "supply_ua_mean_one_sample_in_two = $&ua_mean"
 echo "supply_ua_idle = $&ua_idle"
 echo "supply_ua_sample = $&ua_act"
