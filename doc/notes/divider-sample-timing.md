@@ -34,3 +34,7 @@ Note that `vco_out` now clocks five more TSPC cells. The ring's output inverter 
 The ss_hot and ff_cold rows come from copies of the same deck with that corner's models, temperature and supply, cut to the first six periods of the sequence (both marks lie in them). At ss_hot the `p` and `sample` edges are 0.3 ns later (note on the divider bench's corner stimulus). The whole deck took 1,498 CPU seconds at tt, and the shorter copies 711 s at ff_cold and 762 s at ss_hot.
 
 Every run is at 1.40 GHz. The new cells have not been run at the top band plus 10 % of each corner (about 2.5 GHz at ff_cold), where the divider's count already stands on the pending list.
+
+## In the loop
+
+The transistor run of the loop bench at tt (`build/loop_iso/tt2`, schematic, logic in cosimulation) marks the comparison at divider edge 3, as the sign-LMS sequence does from its seed. Its `az`, `iso` and `strobe` edges all came from the ring edges of the table, at M_DAC 2 and ratios of 19 and 20, and the comparator gave a residue of 1 for that comparison, which started 1.56 ns late.
