@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""DAC gain trim on transistors at one corner and mismatch sample: the sign-LMS RTL against the charge comparator,
-then the trimmed DAC charge against the pump, the pump's UP/DN mismatch and the reference spur.
+"""DAC gain trim at one corner and mismatch sample: pump and DAC currents on transistors at DC, the sign-LMS RTL
+converging against those currents, the trimmed DAC gain against the pump and the pump's UP/DN mismatch; in the
+nominal run also the charge gain of short pulses, two comparisons through the comparator and the reference spur.
 
 Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here
 (and `--seed N` draws mismatch as a signoff sample does).
@@ -30,13 +31,14 @@ F_TARGET = loop.F_TARGET
 T_VCO = 1 / F_TARGET
 N_INT, FRACTION = loop.N_INT, loop.FRACTION
 M_DAC = 2
-STEP_SHIFT = 6
+STEP_SHIFT = 4  # the register's default, a quarter of a trim code per update
 SEED_TRIM = 32
 TAP_MIDDLE = loop.TAP_MIDDLE
 
-# Divider edges of the LMS run, 100 sample cycles. This is a count and not a settling point, because at the largest
-# step the trims keep wandering by several codes even with noiseless decisions.
-LMS_EDGES = 3200
+# Divider edges of the LMS run, 1250 sample cycles. The trims drift slowly, because the requantizer's error
+# outweighs the gain term near the median of |s|: from mid-scale a sink 6 % strong stayed within three codes of
+# 32 for 12000 edges and reached its mark after about 30000.
+LMS_EDGES = 40000
 
 # time a trim's mirrors get after the trim changes, before the next sample is zeroed
 TRIM_SETTLE = 40e-9
@@ -60,7 +62,7 @@ CHARGE_SPACING = 8e-9
 EQUALIZE = 150e-9
 
 # locked reference cycles for the spur; the first is left out of the tone
-SPUR_CYCLES = 7
+SPUR_CYCLES = 4
 
 
 class BenchError(Exception):
@@ -223,10 +225,10 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 class Bench:
     """The testbench loaded once, run as one transient that stops after each stretch of stimuli."""
 
-    def __init__(self, setup, spice, icp):
+    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM)):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
-        self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(SEED_TRIM, SEED_TRIM)
-        self.trims = (SEED_TRIM, SEED_TRIM)
+        self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(*trims)
+        self.trims = trims
         self.now = 0.0
         deck = setup.folder / "cpdac_bench.sp"
         deck.write_text(testbench(setup, icp, self.levels))
@@ -351,6 +353,224 @@ def logic_level(value, vdd, name):
     if value < 0.2 * vdd:
         return 0
     raise BenchError(f"{name} stands at {value:.3g} V, not a logic level")
+
+
+# CURRENTS AT DC
+# The pump and DAC with vcp held by a source, whose current is the measurement. Every switch input comes from a
+# kit buffer, so the same circuit also gives the charge of short pulses. Current pushed into vcp reads positive.
+
+SWITCHES = ("up", "upb", "dn", "dnb") + tuple(f"src{bit}" for bit in range(7)) + tuple(f"snk{bit}" for bit in range(7))
+CELL_LSB = (8, 8, 8, 8, 4, 2, 1)  # cell k is driven by code bit k
+TRIM_SCALE = 32
+
+
+def switch_levels(up=0, dn=0, sink=0, source=0):
+    """Switch inputs for the pump's UP or DN and a cell word of the sinks or sources."""
+    levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+    levels |= {f"snk{bit}": sink >> bit & 1 for bit in range(7)}
+    levels |= {f"src{bit}": source >> bit & 1 for bit in range(7)}
+    return levels
+
+
+def current_testbench(setup, icp, levels):
+    vdd = setup.vdd
+    trims = "\n".join(f"v{name} {name} vss pwl(0 {levels[name] * vdd} 1 {levels[name] * vdd})" for name in TRIMS)
+    switches = "\n".join(f"v{name} {name}_raw vss pwl(0 {levels[name] * vdd} 1 {levels[name] * vdd})\n"
+                         f"xb{name} {name} {name}_raw vdd vss sg13g2_buf_{2 if name[0] in 'ud' else 1}"
+                         for name in SWITCHES)
+    cells = " ".join(f"src{bit}" for bit in range(7)) + " " + " ".join(f"snk{bit}" for bit in range(7))
+    return f"""* runtilesynth cpdac current bench at {setup.corner}
+{setup.includes(levels=False)}
+* the pulse charges of the same circuit are a few fC
+.option method=gear reltol=1e-4 chgtol=1e-16
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* BIAS AND ITS LOADS
+xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+xlcmp ib_cmp ib_cmp vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+
+* PUMP AND DAC ON A HELD VCP
+{trims}
+xpump vcp vrep {loop.bits(icp, 6)} {" ".join(TRIMS)} vss up upb dn dnb
++ {cells} iref_cp ib_amp vdd vss cpdac
+vhold vcp vss {vdd / 2:.6g}
+
+* SWITCH INPUTS FROM KIT CELLS
+{switches}
+.end
+"""
+
+
+class Currents:
+    """The current circuit, loaded once; each reading is an operating point after the level sources change."""
+
+    def __init__(self, setup, spice, icp):
+        self.setup, self.spice, self.vdd = setup, spice, setup.vdd
+        self.levels = switch_levels() | trim_levels(SEED_TRIM, SEED_TRIM)
+        deck = setup.folder / "cpdac_currents.sp"
+        deck.write_text(current_testbench(setup, icp, self.levels))
+        spice.circuit(deck.read_text())
+        self.count = 0
+        self.idle = 0.0
+        self.idle = self.read(switch_levels())
+
+    def set(self, wanted):
+        for name, level in wanted.items():
+            if self.levels[name] != level:
+                value = level * self.vdd
+                self.spice.command(f"alter @v{name}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]")
+                self.levels[name] = level
+
+    def read(self, wanted):
+        """Current into vcp, less the idle leakage, with the given switches on."""
+        self.set(switch_levels() | {name: level for name, level in wanted.items()})
+        self.spice.command("op")
+        self.count += 1
+        return float(self.spice.vector("vhold#branch")[0]) - self.idle
+
+    def pump(self):
+        up = self.read(switch_levels(up=1))
+        down = -self.read(switch_levels(dn=1))
+        if not (up > 0 and down > 0):
+            raise BenchError(f"the pump gives {up * 1e6:.3g} uA with UP and {-down * 1e6:.3g} uA with DN, "
+                             "not a source and a sink")
+        return up, down
+
+    def dac(self, trim_up, trim_dn, sink=0, source=0):
+        """Sink current (positive) of a sink word, or source current of a source word, at the given trims."""
+        current = self.read(switch_levels(sink=sink, source=source) | trim_levels(trim_up, trim_dn))
+        return -current if sink else current
+
+    def model(self):
+        """Each cell at the middle trim, and each trim bit's share of the whole polarity, by superposition."""
+        cells = {polarity: [] for polarity in ("sink", "source")}
+        for bit in range(7):
+            cells["sink"].append(self.dac(TRIM_SCALE, TRIM_SCALE, sink=1 << bit))
+            cells["source"].append(self.dac(TRIM_SCALE, TRIM_SCALE, source=1 << bit))
+        full = {}
+        for polarity in ("sink", "source"):
+            word = {polarity: 0x7F}
+            points = [self.dac(0, 0, **word)]
+            for bit in range(6):
+                points.append(self.dac(1 << bit, 1 << bit, **word))
+            full[polarity] = [points[0]] + [point - points[0] for point in points[1:]]
+        return DacModel(cells, full)
+
+
+class DacModel:
+    """DAC current of any word and trim from the cells at the middle trim and the trim bits' shares."""
+
+    def __init__(self, cells, full):
+        for polarity in ("sink", "source"):
+            if len(cells[polarity]) != 7 or len(full[polarity]) != 7:
+                raise BenchError(f"the {polarity} model needs seven cells and a base with six trim bits")
+            if not all(cell > 0 for cell in cells[polarity]):
+                raise BenchError(f"a {polarity} cell gives no current: {cells[polarity]}")
+        self.cells, self.full = cells, full
+        self.middle = {polarity: self.whole(polarity, TRIM_SCALE) for polarity in ("sink", "source")}
+
+    def whole(self, polarity, trim):
+        base, *shares = self.full[polarity]
+        value = base + sum(share for bit, share in enumerate(shares) if trim >> bit & 1)
+        if not value > 0:
+            raise BenchError(f"the {polarity} DAC gives {value:.3g} A at trim {trim}")
+        return value
+
+    def current(self, polarity, word, trim):
+        cells = sum(cell for bit, cell in enumerate(self.cells[polarity]) if word >> bit & 1)
+        return cells * self.whole(polarity, trim) / self.middle[polarity]
+
+
+def net_charge(s, code, sign, trims, pump, model):
+    """Charge left on C2 by a sample cycle: the pump's over s ring periods (UP for s > 0) and the DAC's over its
+    pulse. A positive code sinks with trim_up; a negative code sources with trim_dn."""
+    up, down = pump
+    charge = s * T_VCO * (up if s > 0 else down)
+    if code & 0x7F:
+        if sign:
+            charge += model.current("source", code, trims[1]) * M_DAC * T_VCO
+        else:
+            charge -= model.current("sink", code, trims[0]) * M_DAC * T_VCO
+    return charge
+
+
+def current_decision(pump, model):
+    """The sample cycle decided from measured currents; the divider edge's s is on the line before the sample line,
+    as for transistor_decision."""
+    def decide(history, last):
+        chosen = history[-1]
+        if len(history) < 3:
+            raise BenchError("a sample cycle came before the logic had run two edges")
+        if not chosen["used"]:
+            return last, dict(chosen, residue=None, simulated=0)
+        s = history[-2]["s"]
+        charge = net_charge(s, chosen["code"], chosen["sign"], (chosen["trim_up"], chosen["trim_dn"]), pump, model)
+        residue = int(charge > 0)
+        return residue, dict(chosen, s_edge=s, charge_fc=round(charge * 1e15, 4), residue=residue, simulated=0)
+    return decide
+
+
+def dc_gains(up, down, sink, source):
+    """Gain errors by polarity from DC currents, as gain_errors takes them from charges: sink and source give the
+    DAC's current at each of DAC_POINTS, keyed by code."""
+    missing = [code for code in DAC_POINTS if code not in sink or code not in source]
+    if missing:
+        raise BenchError(f"no DAC current for code {missing[0]}")
+    table = {}
+    for s in PUMP_POINTS:
+        table[("pump", s)] = s * T_VCO * up
+        table[("pump", -s)] = -s * T_VCO * down
+    for code in DAC_POINTS:
+        table[("dac", code)] = -sink[code] * M_DAC * T_VCO
+        table[("dac", -code)] = source[code] * M_DAC * T_VCO
+    return gain_errors(table)
+
+
+# CHARGE OF PULSES ON THE HELD VCP
+
+PULSE_SPACING = 8e-9
+PULSE_START = 2e-9
+
+
+def pulse_plan():
+    """Keys and switch words of the charge pulses, each one pump pulse of s ring periods or one DAC pulse."""
+    plan = []
+    for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
+        plan.append((("pump", s), ("up" if s > 0 else "dn",), abs(s) * T_VCO))
+    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
+        word = unary_word(abs(code))
+        names = tuple(f"{'src' if code < 0 else 'snk'}{bit}" for bit in range(7) if word >> bit & 1)
+        plan.append((("dac", code), names, M_DAC * T_VCO))
+    return plan
+
+
+def pulse_charges(currents):
+    """Charges of the pulses into the held vcp from one transient started at the operating point."""
+    currents.set(switch_levels())
+    plan = pulse_plan()
+    toggles, windows = {}, []
+    for index, (key, names, width) in enumerate(plan):
+        start = PULSE_START + index * PULSE_SPACING
+        for name in names:
+            toggles.setdefault(name, []).append((start, start + width))
+            complement = {"up": "upb", "dn": "dnb"}.get(name)
+            if complement:
+                toggles.setdefault(complement, []).append((start, start + width))
+        windows.append((key, start - 1e-9, start + PULSE_SPACING - 1e-9))
+    for name, pulses in toggles.items():
+        low = currents.levels[name] * currents.vdd
+        high = currents.vdd - low
+        points = [0.0, low]
+        for rise, fall in pulses:
+            points += [rise - EDGE / 2, low, rise + EDGE / 2, high, fall - EDGE / 2, high, fall + EDGE / 2, low]
+        values = " ".join(f"{value:.6g}" for value in points)
+        currents.spice.command(f"alter @v{name}[pwl] = [ {values} ]")
+    stop = PULSE_START + len(plan) * PULSE_SPACING
+    currents.spice.command(f"tran 10p {stop:.6g} 0 20p")
+    time, current = currents.spice.vector("time"), currents.spice.vector("vhold#branch")
+    return {key: window_charge(time, current - currents.idle, start, end) for key, start, end in windows}
 
 
 # MEASUREMENTS
@@ -587,6 +807,32 @@ def measure_ripple(bench, history):
     return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, SPUR_CYCLES - 1)
 
 
+# COMPARATOR AT THE TRIMMED CODES
+# s ring periods of pump and a DAC word, each leaving about a quarter of a period of pump charge on C2
+CHECKS = ((0.5, 8, 0), (-0.5, 8, 1))
+
+
+def comparator_checks(bench, trims, pump, model):
+    """Sample comparisons through the comparator; gives for each the expected charge and the residue."""
+    results = []
+    for s, magnitude, sign in CHECKS:
+        word = unary_word(magnitude)
+        charge = net_charge(s, word, sign, trims, pump, model)
+        residue = bench.sample(0.0, s, word, sign, trims)
+        results.append((charge, residue))
+    return results
+
+
+def agreements(results):
+    """Comparisons whose residue has the sign of the charge; a charge of no sign is refused."""
+    if not results:
+        raise BenchError("no comparator check was run")
+    for charge, residue in results:
+        if charge == 0 or residue not in (0, 1):
+            raise BenchError(f"a check with charge {charge:.3g} C and residue {residue!r} can't be judged")
+    return sum(int(charge > 0) == residue for charge, residue in results)
+
+
 # SET-UP
 
 def mismatch_header(corner, seed):
@@ -600,8 +846,15 @@ def make_setup(args):
     name = f"{args.corner}_seed{args.seed}" if args.seed is not None else args.corner
     args.dir = args.dir or str(ROOT / "build/cpdac_bench" / name)
     setup = loop.Setup(args)
-    if args.seed is not None and not os.environ.get("SIGNOFF_DIR"):
-        setup.header.write_text(mismatch_header(loop.corner_from_limits(args.corner), args.seed))
+    if not os.environ.get("SIGNOFF_DIR"):
+        if args.seed is not None:
+            setup.header.write_text(mismatch_header(loop.corner_from_limits(args.corner), args.seed))
+        # by hand the drawn pump's extraction stands in for its schematic, as the configuration has it
+        extracted = ROOT / "build/layout/cpdac_extracted.spice"
+        if not extracted.is_file():
+            raise BenchError(f"{extracted} is missing; run make build")
+        leaves = [path for path in sorted((ROOT / "build/netlist").glob("*.spice")) if path.name != "cpdac.spice"]
+        setup.netlist.write_text("".join(path.read_text() for path in [*leaves, extracted]))
     return setup
 
 
@@ -612,71 +865,109 @@ def nominal(args):
     return args.seed is None
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--seed", type=int, help="mismatch sample, by hand")
-    parser.add_argument("--dir")
-    parser.add_argument("--edges", type=int, default=LMS_EDGES, help="divider edges of the LMS run")
-    parser.add_argument("--icp", type=int, help="pump code instead of the one set from the ring's gain, by hand")
-    parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
-    args = parser.parse_args()
-    setup = make_setup(args)
-    is_nominal = nominal(args)
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
-    # PUMP CODE AND RING GAIN AT THIS CORNER
-    kvco = args.kvco * 1e6 if args.kvco else None
-    if kvco is None and (args.icp is None or is_nominal):
-        band, fit = loop.ring_gain(setup)
-        vctrl = fit.vctrl_for(F_TARGET)
-        kvco = fit.gain(vctrl)
-        print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}", flush=True)
-    icp = args.icp
-    if icp is None:
-        up, down = loop.pump_current(setup, setup.vdd / 2, loop.ICP_NOMINAL_CODE)
-        unit = (up + down) / 2 / loop.ICP_NOMINAL_CODE
-        icp = max(1, min(63, round(loop.ICP_NOMINAL_CODE * (loop.ICP_UNIT / unit) * (loop.KVCO_NOMINAL / kvco))))
-    print(f"icp_code = {icp}", flush=True)
 
-    # TRIM ON TRANSISTORS
-    spice = Spice(setup.folder / "cpdac_bench.log")
-    started = measure.cpu_seconds()
-    bench = Bench(setup, spice, icp)
-    history, samples = trim_run(setup, bench, args.edges, transistor_decision(bench))
-    trim_up, trim_dn = settled_trims(history)
-    simulated = sum(record["simulated"] for record in samples)
-    print(f"sample_cycles = {len(samples)}\nsample_cycles_simulated = {simulated}")
-    print(f"trim_up = {trim_up}\ntrim_dn = {trim_dn}")
-    print(f"cal_fail = {history[-1]['cal_fail']}")
+def write_records(setup, history, samples):
     with open(setup.folder / "trajectory.txt", "w") as stream:
         for point in trajectory(history):
             stream.write(" ".join(map(str, point)) + "\n")
     with open(setup.folder / "samples.txt", "w") as stream:
         for record in samples:
             stream.write(" ".join(f"{key}={value}" for key, value in record.items()) + "\n")
-    print(f"trim_cpu_s = {measure.cpu_seconds() - started:.0f}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DAC gain trim at one corner and mismatch sample.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="mismatch sample, by hand")
+    parser.add_argument("--dir")
+    parser.add_argument("--edges", type=int, default=LMS_EDGES, help="divider edges of the LMS run")
+    parser.add_argument("--icp", type=int, help="pump code instead of the rule's, by hand")
+    parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
+    parser.add_argument("--transistor-trim", action="store_true",
+                        help="decide every sample cycle through the comparator on transistors (hours a run)")
+    args = parser.parse_args()
+    setup = make_setup(args)
+    is_nominal = nominal(args)
+
+    # PUMP CODE AND RING GAIN
+    # Mismatch runs keep icp at 32, because the gain error is a ratio of currents from the same icp mirror and
+    # the spur, which needs Kvco, is judged from the nominal run alone.
+    kvco = args.kvco * 1e6 if args.kvco else None
+    icp = args.icp
+    if is_nominal:
+        if kvco is None:
+            band, fit = loop.ring_gain(setup)
+            kvco = fit.gain(fit.vctrl_for(F_TARGET))
+            print(f"band = {band}")
+        print(f"kvco_mhz_per_v = {kvco / 1e6:.4g}", flush=True)
+        if icp is None:
+            up, down = loop.pump_current(setup, setup.vdd / 2, loop.ICP_NOMINAL_CODE)
+            unit = (up + down) / 2 / loop.ICP_NOMINAL_CODE
+            icp = max(1, min(63, round(loop.ICP_NOMINAL_CODE * (loop.ICP_UNIT / unit) * (loop.KVCO_NOMINAL / kvco))))
+    elif icp is None:
+        icp = loop.ICP_NOMINAL_CODE
+    print(f"icp_code = {icp}", flush=True)
+
+    # CURRENTS AT DC
+    spice = Spice(setup.folder / "cpdac_bench.log")
+    started = measure.cpu_seconds()
+    currents = Currents(setup, spice, icp)
+    pump = currents.pump()
+    model = currents.model()
+    print_figures({"iup_ua": pump[0] * 1e6, "idn_ua": pump[1] * 1e6,
+                   "sink_lsb_na": model.middle["sink"] / 39 * 1e9, "source_lsb_na": model.middle["source"] / 39 * 1e9})
+
+    # LMS AGAINST THE CURRENTS
+    if args.transistor_trim:
+        print("trim_decisions = transistor sample cycles through the comparator")
+        bench = Bench(setup, spice, icp)
+        history, samples = trim_run(setup, bench, args.edges, transistor_decision(bench))
+    else:
+        print("trim_decisions = sign of the net charge from the measured DC currents, not the comparator")
+        history, samples = trim_run(setup, None, args.edges, current_decision(pump, model))
+    trims = settled_trims(history)
+    write_records(setup, history, samples)
+    changes = trajectory(history)
+    print_figures({"lms_edges": len(history), "sample_cycles": len(samples),
+                   "sample_cycles_used": sum(record["residue"] is not None for record in samples),
+                   "trim_up": trims[0], "trim_dn": trims[1], "last_trim_change_edge": changes[-1][0],
+                   "cal_fail": history[-1]["cal_fail"]})
 
     # TRIMMED GAIN AND PUMP MISMATCH
-    bench.set_trims(trim_up, trim_dn)
-    bench.precharge()
-    charges, steps, levels = measure_gains(bench)
-    settled, ammeter = gain_errors(steps), gain_errors(charges)
-    print(f"gain_error_sink_pct = {settled['sink']:.4g}\ngain_error_source_pct = {settled['source']:.4g}")
-    print(f"gain_error_pct = {worse(settled)[1]:.4g}")
-    print(f"updn_mismatch_pct = {mismatch_pct(settled['iup'], settled['idn']):.4g}")
-    print(f"ammeter_gain_error_sink_pct = {ammeter['sink']:.4g}\nammeter_gain_error_source_pct = {ammeter['source']:.4g}")
-    print(f"ammeter_updn_mismatch_pct = {mismatch_pct(ammeter['iup'], ammeter['idn']):.4g}")
-    print(f"iup_ammeter_ua = {ammeter['iup'] * 1e6:.4g}\nidn_ammeter_ua = {ammeter['idn'] * 1e6:.4g}")
-    print(f"vcp_lowest_in_comparisons_v = {min(levels):.4g}\nvcp_highest_in_comparisons_v = {max(levels):.4g}",
-          flush=True)
+    sink = {code: currents.dac(*trims, sink=unary_word(code)) for code in DAC_POINTS}
+    source = {code: currents.dac(*trims, source=unary_word(code)) for code in DAC_POINTS}
+    errors = dc_gains(*pump, sink, source)
+    predicted = model.current("sink", unary_word(DAC_POINTS[1]), trims[0])
+    print_figures({"gain_error_sink_pct": errors["sink"], "gain_error_source_pct": errors["source"],
+                   "gain_error_pct": worse(errors)[1], "updn_mismatch_pct": mismatch_pct(*pump),
+                   "trim_model_error_pct": 100 * (predicted / sink[DAC_POINTS[1]] - 1),
+                   "operating_points": currents.count, "dc_cpu_s": round(measure.cpu_seconds() - started)})
 
-    # REFERENCE SPUR
-    # the spur's row has no mismatch samples, so only the nominal run measures it
     if is_nominal:
+        # CHARGE GAIN OF SHORT PULSES
+        started = measure.cpu_seconds()
+        charges = gain_errors(pulse_charges(currents))
+        print_figures({"charge_gain_error_sink_pct": charges["sink"], "charge_gain_error_source_pct": charges["source"],
+                       "charge_gain_error_pct": worse(charges)[1],
+                       "charge_updn_mismatch_pct": mismatch_pct(charges["iup"], charges["idn"]),
+                       "charge_cpu_s": round(measure.cpu_seconds() - started)})
+
+        # COMPARATOR AND REFERENCE SPUR ON THE FILTER
+        started = measure.cpu_seconds()
+        bench = Bench(setup, spice, icp, trims)
+        results = comparator_checks(bench, trims, pump, model)
+        for index, (charge, residue) in enumerate(results):
+            print(f"check{index}_charge_fc = {charge * 1e15:.4g}\ncheck{index}_residue = {residue}")
+        print_figures({"comparator_agrees": agreements(results), "comparator_cpu_s": round(measure.cpu_seconds() - started)})
+        started = measure.cpu_seconds()
         bench.idle(20e-9)
         amplitude = measure_ripple(bench, history)
-        print(f"vctrl_50mhz_uv = {amplitude * 1e6:.4g}")
-        print(f"ref_spur_dbc = {spur_dbc(kvco, amplitude, F_REF):.4g}")
+        print_figures({"vctrl_50mhz_uv": amplitude * 1e6, "ref_spur_dbc": spur_dbc(kvco, amplitude, F_REF),
+                       "spur_cpu_s": round(measure.cpu_seconds() - started)})
     print(f"cpu_s = {measure.cpu_seconds():.0f}")
 
 

@@ -196,17 +196,17 @@ def dac_of_gain(gain):
 
 
 def test_logic_strengthens_a_weak_dac(tmp_path):
-    history, samples = cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 1600, dac_of_gain(0.9))
-    assert len(history) == 1600
-    assert 40 <= len(samples) <= 60
+    history, samples = cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 12800, dac_of_gain(0.85))
+    assert len(history) == 12800
+    assert 380 <= len(samples) <= 420
     trim_up, trim_dn = cpdac.settled_trims(history)
     assert trim_up > 36 and trim_dn > 36
 
 
 def test_logic_weakens_a_strong_dac(tmp_path):
-    trim_up, trim_dn = cpdac.settled_trims(cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 1600,
+    trim_up, trim_dn = cpdac.settled_trims(cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 12800,
                                                          dac_of_gain(1.15))[0])
-    assert trim_up < 30 and trim_dn < 30
+    assert trim_up < 28 and trim_dn < 28
 
 
 def test_logic_without_an_answer_fails(tmp_path):
@@ -215,3 +215,143 @@ def test_logic_without_an_answer_fails(tmp_path):
 
     with pytest.raises(cpdac.BenchError):
         cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 320, silent)
+
+
+# CURRENTS AT DC
+
+UP, DOWN = 50e-6, 48e-6
+LSB = UP / 32 / cpdac.M_DAC
+
+
+def dac_model(sink_gain=1.0, source_gain=1.0, trim_share=0.01):
+    """Cells of the encoder's weights at the middle trim; each trim code moves the whole polarity by trim_share."""
+    cells, full = {}, {}
+    for polarity, gain in (("sink", sink_gain), ("source", source_gain)):
+        cells[polarity] = [gain * LSB * weight for weight in cpdac.CELL_LSB]
+        whole = 39 * gain * LSB
+        base = whole * (1 - 32 * trim_share)
+        full[polarity] = [base] + [whole * trim_share * (1 << bit) for bit in range(6)]
+    return cpdac.DacModel(cells, full)
+
+
+def test_switch_levels_keep_the_complements():
+    levels = cpdac.switch_levels(up=1, sink=0b1000001)
+    assert (levels["up"], levels["upb"], levels["dn"], levels["dnb"]) == (1, 0, 0, 1)
+    assert [levels[f"snk{bit}"] for bit in range(7)] == [1, 0, 0, 0, 0, 0, 1]
+    assert not any(levels[f"src{bit}"] for bit in range(7))
+
+
+def test_dac_model_of_known_cells_and_trim():
+    model = dac_model(sink_gain=1.05)
+    assert model.current("sink", cpdac.unary_word(32), 32) == pytest.approx(1.05 * 32 * LSB)
+    assert model.current("source", 0b1110000, 32) == pytest.approx(7 * LSB)
+    assert model.current("sink", cpdac.unary_word(8), 48) == pytest.approx(1.05 * 8 * LSB * 1.16)
+    assert model.current("source", cpdac.unary_word(8), 16) == pytest.approx(8 * LSB * 0.84)
+
+
+def test_dac_model_with_a_dead_cell_or_a_missing_bit_fails():
+    model = dac_model()
+    cells, full = dict(model.cells), dict(model.full)
+    with pytest.raises(cpdac.BenchError):
+        cpdac.DacModel(cells | {"sink": [0.0] + cells["sink"][1:]}, full)
+    with pytest.raises(cpdac.BenchError):
+        cpdac.DacModel(cells, full | {"source": full["source"][:6]})
+
+
+def test_net_charge_of_pump_and_each_polarity():
+    model = dac_model(sink_gain=1.1, source_gain=0.9)
+    pump = (UP, DOWN)
+    assert cpdac.net_charge(0.5, 0, 0, (32, 32), pump, model) == pytest.approx(0.5 * T * UP)
+    assert cpdac.net_charge(-0.5, 0, 1, (32, 32), pump, model) == pytest.approx(-0.5 * T * DOWN)
+    # a sink of 16 LSB against half a period of UP leaves the sink's excess as negative charge
+    word = 0b0000011
+    sink = cpdac.net_charge(0.5, word, 0, (32, 32), pump, model)
+    assert sink == pytest.approx(-0.1 * 0.5 * T * UP)
+    source = cpdac.net_charge(-0.5, word, 1, (32, 32), pump, model)
+    assert source == pytest.approx(0.9 * 0.5 * T * UP - 0.5 * T * DOWN)
+
+
+def test_net_charge_takes_trim_up_for_sinks_and_trim_dn_for_sources():
+    model = dac_model()
+    word = cpdac.unary_word(16)
+    assert cpdac.net_charge(0.5, word, 0, (48, 16), (UP, UP), model) == pytest.approx(-0.16 * 0.5 * T * UP)
+    assert cpdac.net_charge(0.5, word, 0, (16, 48), (UP, UP), model) == pytest.approx(0.16 * 0.5 * T * UP)
+    assert cpdac.net_charge(-0.5, word, 1, (48, 16), (UP, UP), model) == pytest.approx(-0.16 * 0.5 * T * UP)
+    assert cpdac.net_charge(-0.5, word, 1, (16, 48), (UP, UP), model) == pytest.approx(0.16 * 0.5 * T * UP)
+
+
+def sample_history(s, code, sign, used=1, trims=(32, 32)):
+    line = dict(edge=2, s=0.0, c=0, p=19, code=code, sign=sign, sample=1, used=used, trim_up=trims[0],
+                trim_dn=trims[1], cal_fail=0)
+    return [dict(line, edge=0), dict(line, edge=1, s=s), line]
+
+
+def test_current_decision_follows_the_charge():
+    decide = cpdac.current_decision((UP, DOWN), dac_model(sink_gain=1.1))
+    word = cpdac.unary_word(16)
+    assert decide(sample_history(0.5, word, 0), 1)[0] == 0
+    assert decide(sample_history(0.45, 0b0000001, 0), 0)[0] == 1
+    # the source of 16 LSB outweighs half a period of the weaker DN current
+    assert decide(sample_history(-0.5, word, 1), 0)[0] == 1
+    assert decide(sample_history(-0.55, word, 1), 1)[0] == 0
+
+
+def test_current_decision_keeps_the_last_residue_when_unused():
+    decide = cpdac.current_decision((UP, DOWN), dac_model())
+    residue, record = decide(sample_history(0.5, 0b0000011, 0, used=0), 1)
+    assert residue == 1 and record["residue"] is None
+    with pytest.raises(cpdac.BenchError):
+        decide(sample_history(0.5, 3, 0)[1:], 0)
+
+
+def test_dc_gains_of_a_known_dac_in_both_orders():
+    sink = {code: 1.05 * code * UP / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    source = {code: 0.97 * code * DOWN / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    errors = cpdac.dc_gains(UP, DOWN, sink, source)
+    assert errors["sink"] == pytest.approx(5.0, abs=1e-6)
+    assert errors["source"] == pytest.approx(-3.0, abs=1e-6)
+    assert cpdac.worse(errors) == ("sink", pytest.approx(5.0))
+    sink = {code: 0.97 * code * UP / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    source = {code: 1.05 * code * DOWN / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    assert cpdac.worse(cpdac.dc_gains(UP, DOWN, sink, source)) == ("source", pytest.approx(5.0))
+
+
+def test_dc_gains_of_a_swapped_dac_fail():
+    sink = {code: code * UP / 64 for code in cpdac.DAC_POINTS}
+    with pytest.raises(cpdac.BenchError):
+        cpdac.dc_gains(UP, DOWN, sink, {code: -value for code, value in sink.items()})
+    with pytest.raises(cpdac.BenchError):
+        cpdac.dc_gains(UP, DOWN, sink, {8: sink[8]})
+
+
+def test_pulse_plan_drives_sinks_for_positive_codes():
+    plan = dict((key, (names, width)) for key, names, width in cpdac.pulse_plan())
+    assert plan[("dac", 32)] == (("snk0", "snk1", "snk2", "snk3"), pytest.approx(cpdac.M_DAC * T))
+    assert plan[("dac", -8)] == (("src0",), pytest.approx(cpdac.M_DAC * T))
+    assert plan[("pump", -0.25)] == (("dn",), pytest.approx(0.25 * T))
+    assert plan[("pump", 1.0)] == (("up",), pytest.approx(T))
+
+
+# COMPARATOR CHECKS
+
+def test_agreements_count_the_residues_of_the_charge_sign():
+    assert cpdac.agreements([(3e-15, 1), (-3e-15, 0)]) == 2
+    assert cpdac.agreements([(3e-15, 0), (-3e-15, 0)]) == 1
+    assert cpdac.agreements([(3e-15, 0), (-3e-15, 1)]) == 0
+
+
+def test_agreements_without_a_judgeable_check_fail():
+    with pytest.raises(cpdac.BenchError):
+        cpdac.agreements([])
+    with pytest.raises(cpdac.BenchError):
+        cpdac.agreements([(0.0, 1)])
+    with pytest.raises(cpdac.BenchError):
+        cpdac.agreements([(3e-15, None)])
+
+
+def test_checks_leave_charge_of_both_signs():
+    model = dac_model()
+    charges = [cpdac.net_charge(s, cpdac.unary_word(magnitude), sign, (32, 32), (UP, UP), model)
+               for s, magnitude, sign in cpdac.CHECKS]
+    assert charges[0] == pytest.approx(0.25 * T * UP)
+    assert charges[1] == pytest.approx(-0.25 * T * UP)
