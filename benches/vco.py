@@ -386,7 +386,7 @@ cpad clk_out vss {CLOCK_PAD}
 * the divider is held until the clock runs, so that no TSPC node floats at the operating point
 vrst rstraw vss pwl(0 {{vdd}} {CHECK_START:.6g} {{vdd}} {CHECK_START + EDGE:.6g} 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
-{instance(setup, "xdivider", "divider", {**ratio, "mdac4": "vss", "vco_out": "clk"})}
+{instance(setup, "xdivider", "divider", {**ratio, "mdac4": "vss", "sample": "vss", "vco_out": "clk"})}
 vwin winraw vss pwl(0 0 {COUNT_WINDOW[0]:.6g} 0 {COUNT_WINDOW[0] + EDGE:.6g} {{vdd}} {COUNT_WINDOW[1]:.6g} {{vdd}} {COUNT_WINDOW[1] + EDGE:.6g} 0)
 xwin win winraw vdd vss sg13g2_buf_1
 vclr clrraw vss pwl(0 {{vdd}} {CHECK_START:.6g} {{vdd}} {CHECK_START + EDGE:.6g} 0)
