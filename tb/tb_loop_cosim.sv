@@ -13,10 +13,13 @@ module tb_loop_cosim;
     logic [4:0] p;
     logic [6:0] code;
     logic sign;
+    logic sample;
 
     `include "check.svh"
 
-    loop_cosim #(.N_INT(19), .FRACTION(13107), .CANCEL_EN(1)) dut (.in({div_pin, rst_n}), .out(out));
+    loop_cosim #(.N_INT(19), .FRACTION(13107), .CANCEL_EN(1)) dut (
+        .in({div_pin, rst_n}), .residue(1'b0), .out(out), .sample(sample)
+    );
 
     always_comb for (int i = 0; i < 13; i++) word[i] = out[i];
 
