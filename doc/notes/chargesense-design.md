@@ -28,22 +28,24 @@ The decision comes after the strobe rather than on its rising edge, because the 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Decision delay Td after the strobe falls | 3.05 ns | 5.48 ns | (ff) |
-| Threshold (offset), signal at which the decision flips | −0.27 mV | (ss) | (ff) |
-| Largest signal decided wrong (a negative one read as 1) | 0.29 mV | (ss) | (ff) |
-| Band of mixed decisions around the threshold | 0.04 mV | (ss) | (ff) |
-| Kickback on `vcp` when the input switch closes at `az` | 0.15 mV | 0.12 mV | (ff) |
-| Supply current of the cell, between samples | 70.5 uA | 72.6 uA | (ff) |
-| `ib_cmp` | 4.9 uA | 6.4 uA | (ff) |
-| Power with `ib_cmp`, between samples | 90 uW | (ss) | (ff) |
+| Decision delay Td after the strobe falls | 3.05 ns | 5.41 ns | 1.79 ns |
+| Threshold (offset), signal at which the decision flips | −0.27 mV | −0.48 mV | −0.74 mV |
+| Band of mixed decisions around the threshold | 0.04 mV | 0.12 mV | 0.47 mV |
+| Largest signal decided wrong (a negative one read as 1) | 0.29 mV | 0.42 mV | 0.51 mV |
+| Kickback on `vcp` when the input switch closes at `az` | 0.15 mV | 0.12 mV | 0.01 mV |
+| Supply current of the cell between samples | 70.5 uA | 72.3 uA | 109.5 uA |
+| `ib_cmp` | 4.9 uA | 6.4 uA | 4.7 uA |
+| Power between samples, with `ib_cmp` | 90 uW | 90 uW | 144 uW |
 
-At tt every signal above −0.25 mV was read as 1 and every one below −0.29 mV as 0, so the comparator resolves a few hundredths of a millivolt about its threshold, and the bump's polarity moves it within that band. The threshold itself is −0.27 mV, mostly the charge of the first zeroing switch and of the iso switches. The length of the dummy on the first stage's input (0.2 um) sets it, and 0.05 um moves it by about 1 mV, so it will spread over corners and mismatch.
+The tt and ff_cold runs read the residue 5 ns after the strobe falls and the ss_hot run 8 ns after, because Td there is longer than 5 ns. The threshold and the band come from the highest signal read as 0 and the lowest read as 1 among the 23 cycles, so they are as fine as the steps near the threshold (about 0.04 mV).
+
+At tt every signal above −0.25 mV was read as 1 and every one below −0.29 mV as 0, so the comparator resolves a few hundredths of a millivolt about its threshold, and the bump's polarity moves it within that band. The threshold itself is −0.27 mV at tt and −0.74 mV at ff_cold, which we attribute to the charge of the first zeroing switch and of the iso switches (not separated by a run). The length of the dummy on the first stage's input (0.2 um) sets it, and 0.05 um moves it by about 1 mV, so it will spread over corners and mismatch.
 
 Three figures miss their targets:
 
-- Td is 5.5 ns at ss_hot, because `sdl` comes from a weak PMOS charging a capacitor. The budget is (N − M_DAC − 2)T, 4.17 ns at 960 MHz with M_DAC = 4, less the logic's setup.
-- The cell draws 70 uA between samples, 90 uW with `ib_cmp`, against 50 uW. The diodes that let the stages recover from the pump pulse carry most of it.
-- The threshold is −0.27 mV against the aim of ±0.1 mV. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
+- Td is 5.4 ns at ss_hot, because `sdl` comes from a weak PMOS charging a capacitor. The budget is (N − M_DAC − 2)T, 4.17 ns at 960 MHz with M_DAC = 4, less the logic's setup.
+- The cell draws 70 to 110 uA between samples, 90 to 144 uW with `ib_cmp`, against 50 uW. The diodes that let the stages recover from the pump pulse carry most of it.
+- The threshold is −0.27 to −0.74 mV against the aim of ±0.1 mV, and at ff_cold the band of mixed decisions is 0.47 mV wide. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
 
 Random noise is not in these runs. The first stage (about 150 uS) and the 60 fF coupling capacitor give an estimate of 0.2 to 0.3 mV rms at the input, which dithers the sign but does not bias it.
 
