@@ -179,7 +179,14 @@ def source(name, node, level, vdd):
     return f"v{name} {node} vss pwl(0 0 {POWER_UP:.4g} {level * vdd})"
 
 
-def testbench(setup, icp, levels):
+# A sample cycle's net charge is a few fC, so the charge tolerance must sit well below ngspice's default of 10 fC.
+# The nominal run's checks leave several mV on C2 and its spur cycles a ripple of hundreds of uV, so they keep the
+# default reltol, which costs about a quarter of the CPU time.
+TIGHT = "method=gear reltol=1e-4 chgtol=1e-16"
+CHECKED = "method=gear chgtol=1e-16"
+
+
+def testbench(setup, icp, levels, options=TIGHT):
     bits = loop.bits
     vdd = setup.vdd
     stimuli = "\n".join(f"{source(name, name + '_raw', 0, vdd)}\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_2"
@@ -191,8 +198,7 @@ def testbench(setup, icp, levels):
     middle = vdd / 2
     return f"""* runtilesynth cpdac trim bench at {setup.corner}
 {setup.includes(levels=False)}
-* A sample cycle's net charge is a few fC, so the charge tolerance must sit well below ngspice's default of 10 fC.
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option {options}
 * the supply ramps up from zero, so no operating point of the latches has to be solved
 vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd})
 vss vss 0 0
@@ -225,19 +231,20 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 class Bench:
     """The testbench loaded once, run as one transient that stops after each stretch of stimuli."""
 
-    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM)):
+    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM), options=TIGHT, precharge=True):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
         self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(*trims)
         self.trims = trims
         self.now = 0.0
         deck = setup.folder / "cpdac_bench.sp"
-        deck.write_text(testbench(setup, icp, self.levels))
+        deck.write_text(testbench(setup, icp, self.levels, options))
         spice.circuit(deck.read_text())
         spice.command("save time " + " ".join(SAVED))
         spice.command(f"stop when time > {POWER_UP + POWER_SETTLE:.4g}")
         spice.command(f"tran 0.1n 1 0 {MAX_STEP} uic")
         self.now = float(spice.vector("time")[-1])
-        self.precharge()
+        if precharge:
+            self.precharge()
 
     def set_levels(self, wanted):
         """Code or trim inputs, changed by a ramp shortly after now; gives whether any changed."""
@@ -778,14 +785,14 @@ def measure_gains(bench):
     return charges, steps, [vcp for _, _, vcp in results]
 
 
-def measure_ripple(bench, history):
+def measure_ripple(bench, history, cycles=SPUR_CYCLES):
     """Locked reference cycles with the logic's last ratios and codes; gives the 50 MHz amplitude on vctrl.
 
     Line k gives the s of divider edge k+2 and the code that the DAC drive takes at edge k+1.
     """
     last = len(history) - 1
     edges = [{"s": history[index - 2]["s"], "code": history[index - 1]["code"], "sign": history[index - 1]["sign"]}
-             for index in range(last - SPUR_CYCLES + 1, last + 1)]
+             for index in range(last - cycles + 1, last + 1)]
     start = bench.now + 1e-9 + max(0.0, -min(edge["s"] for edge in edges)) * T_VCO
     toggles = {"ref": [], "div": [], "dac_pulse": []}
     for index, edge in enumerate(edges):
@@ -803,8 +810,8 @@ def measure_ripple(bench, history):
                 toggles.setdefault(name, []).append(moment)
                 levels[name] = level
     bench.schedule(toggles)
-    time = bench.run_to(start + SPUR_CYCLES / F_REF)
-    return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, SPUR_CYCLES - 1)
+    time = bench.run_to(start + cycles / F_REF)
+    return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, cycles - 1)
 
 
 # COMPARATOR AT THE TRIMMED CODES
@@ -887,6 +894,8 @@ def main():
     parser.add_argument("--edges", type=int, default=LMS_EDGES, help="divider edges of the LMS run")
     parser.add_argument("--icp", type=int, help="pump code instead of the rule's, by hand")
     parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
+    parser.add_argument("--reference-spur", action="store_true",
+                        help="checks and spur at the trim's tolerance and seven cycles, to judge the nominal run's")
     parser.add_argument("--transistor-trim", action="store_true",
                         help="decide every sample cycle through the comparator on transistors (hours a run)")
     args = parser.parse_args()
@@ -923,11 +932,12 @@ def main():
 
     # LMS AGAINST THE CURRENTS
     if args.transistor_trim:
-        print("trim_decisions = transistor sample cycles through the comparator")
+        print("trim decisions: transistor sample cycles through the comparator")
         bench = Bench(setup, spice, icp)
         history, samples = trim_run(setup, bench, args.edges, transistor_decision(bench))
     else:
-        print("trim_decisions = sign of the net charge from the measured DC currents, not the comparator")
+        print("trim decisions: the sign of the net charge from the transistors' DC currents, not the comparator;"
+              " the logic converges against measured currents")
         history, samples = trim_run(setup, None, args.edges, current_decision(pump, model))
     trims = settled_trims(history)
     write_records(setup, history, samples)
@@ -958,14 +968,16 @@ def main():
 
         # COMPARATOR AND REFERENCE SPUR ON THE FILTER
         started = measure.cpu_seconds()
-        bench = Bench(setup, spice, icp, trims)
+        options, cycles = (TIGHT, 7) if args.reference_spur else (CHECKED, SPUR_CYCLES)
+        bench = Bench(setup, spice, icp, trims, options)
         results = comparator_checks(bench, trims, pump, model)
         for index, (charge, residue) in enumerate(results):
             print(f"check{index}_charge_fc = {charge * 1e15:.4g}\ncheck{index}_residue = {residue}")
+        print(f"check_vcp_v = {bench.spice.vector('v(vcp)')[-1]:.4g}")
         print_figures({"comparator_agrees": agreements(results), "comparator_cpu_s": round(measure.cpu_seconds() - started)})
         started = measure.cpu_seconds()
         bench.idle(20e-9)
-        amplitude = measure_ripple(bench, history)
+        amplitude = measure_ripple(bench, history, cycles)
         print_figures({"vctrl_50mhz_uv": amplitude * 1e6, "ref_spur_dbc": spur_dbc(kvco, amplitude, F_REF),
                        "spur_cpu_s": round(measure.cpu_seconds() - started)})
     print(f"cpu_s = {measure.cpu_seconds():.0f}")
