@@ -865,6 +865,31 @@ def make_setup(args):
     return setup
 
 
+RING_LEAVES = ("vco", "outbuf", "div23", "div23_first", "tspc_dff")
+
+
+def missing_leaves(text, names):
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.M | re.I)}
+    return [name for name in names if name.lower() not in defined]
+
+
+def add_ring_leaves(setup):
+    """The band search runs the ring under its divider and output buffer. Leaves that the run's netlist lacks are
+    taken from the project's schematic netlists, and named in the printout."""
+    text = setup.netlist.read_text()
+    missing = missing_leaves(text, RING_LEAVES)
+    if not missing:
+        return
+    paths = [ROOT / "build/netlist" / f"{name}.spice" for name in missing]
+    absent = [str(path) for path in paths if not path.is_file()]
+    if absent:
+        raise BenchError(f"the band search needs {', '.join(absent)}; run make netlist")
+    combined = setup.folder / "cells_ring.spice"
+    combined.write_text(text + "".join(path.read_text() for path in paths))
+    setup.netlist = combined
+    print(f"ring leaves from the schematic netlists: {', '.join(missing)}")
+
+
 def nominal(args):
     """A run without mismatch: signoff sets no seed for it, and by hand none is given."""
     if os.environ.get("SIGNOFF_DIR"):
@@ -909,6 +934,7 @@ def main():
     icp = args.icp
     if is_nominal:
         if kvco is None:
+            add_ring_leaves(setup)
             band, fit = loop.ring_gain(setup)
             kvco = fit.gain(fit.vctrl_for(F_TARGET))
             print(f"band = {band}")

@@ -355,3 +355,9 @@ def test_checks_leave_charge_of_both_signs():
                for s, magnitude, sign in cpdac.CHECKS]
     assert charges[0] == pytest.approx(0.25 * T * UP)
     assert charges[1] == pytest.approx(-0.25 * T * UP)
+
+
+def test_missing_leaves_are_named():
+    text = ".subckt vco a b\n.ends\n  .SUBCKT outbuf a\n.ends\n* .subckt div23 in a comment\n"
+    assert cpdac.missing_leaves(text, cpdac.RING_LEAVES) == ["div23", "div23_first", "tspc_dff"]
+    assert cpdac.missing_leaves(text, ("outbuf", "vco")) == []
