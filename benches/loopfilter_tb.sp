@@ -57,7 +57,7 @@ xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 * STANDBY COPY
 * A third filter, held in standby, has both ends forced for the resistor and leakage runs.
 vcpforce vcpr 0 {supply / 2} ac 1
-vctrlforce vctrlr 0 {supply / 2 - 0.1}
+vctrlforce vctrlr 0 {supply / 2}
 vddr vddr 0 {supply}
 xlfr vcpr vctrlr 0 0 0 0 0 0 0 0 0 0 vddr 0 loopfilter
 
@@ -71,16 +71,16 @@ let r3n = 17e3
 let vsup = 1.2
 
 * R3 AND R1 IN THE CELL
-* R3 from the DC current between vcp and vctrl. R1 from the real part of the admittance at 20 MHz, where C1 is 0.3 percent of R1.
+* Small-signal values at 20 MHz with both ends at the same bias, as in the loop, where C1 is 0.3 percent of R1.
+* R3 comes from the current that reaches vctrl and R1 from the rest of the real part. R3's switch sits near
+* mid-rail in weak inversion, so a DC drop across the branch would read it well below its small-signal value.
 alter @vpre[pwl] = [ 0 0 1 0 ]
-op
-let r3 = 0.1 / abs(i(vctrlforce))
-let r3k = r3 / 1e3
-echo "r3_kohm = $&r3k"
-set r3ohm = "$&r3"
 ac lin 1 20meg 20meg
 let yin = -i(vcpforce)
-let g1 = real(yin) - 1 / $r3ohm
+let y3 = i(vctrlforce)
+let r3k = 1 / real(y3) / 1e3
+echo "r3_kohm = $&r3k"
+let g1 = real(yin) - real(y3)
 let r1k = 1 / g1 / 1e3
 echo "r1_kohm = $&r1k"
 

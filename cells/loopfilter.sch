@@ -18,22 +18,22 @@ C {devices/ipin.sym} -800 -400 0 0 {name=p10 lab=tap6}
 C {devices/ipin.sym} -800 -380 0 0 {name=p11 lab=tap7}
 C {devices/iopin.sym} -800 -360 0 0 {name=p12 lab=vdd}
 C {devices/iopin.sym} -800 -340 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=7.2e-6 model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=6.9e-6 model=rhigh body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=r1b}
-T {w=1u l=7.2u: 10.8k at tt, same segment as the pump reference} 30 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=n1}
+T {w=1u l=6.9u: 10.37k at tt, with MCB 31/32 of 10.8k for the sample cycles} 30 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=39 spiceprefix=X}
-C {devices/lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {39 x 900 um2: 52.8 pF} 390 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 -30 0 0 {name=l3 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 360 30 0 0 {name=l4 sig_type=std_logic lab=n1}
+T {39 x 900 um2: 52.8 pF, Metal5 plate on n1, MIM top plate switched to vss} 390 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=C2 model=cap_cmim w=38.2e-6 l=38.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l5 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l6 sig_type=std_logic lab=vss}
 T {38.2u square: 2.2 pF} 750 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1080 0 0 0 {name=R3 w=1e-6 l=11.4e-6 model=rhigh body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -30 0 0 {name=l7 sig_type=std_logic lab=vcp}
-C {devices/lab_pin.sym} 1080 30 0 0 {name=l8 sig_type=std_logic lab=r3b}
-T {w=1u l=11.4u: 17k at tt} 1110 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1080 0 0 0 {name=R3 w=1e-6 l=10.1e-6 model=rhigh body=vss b=0 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -30 0 0 {name=l7 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 1080 30 0 0 {name=l8 sig_type=std_logic lab=vctrl}
+T {w=1u l=10.1u: 15.1k, with its switch 31/32 of 17k at tt} 1110 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1440 0 0 0 {name=C3 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l9 sig_type=std_logic lab=vctrl}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 1080 2370 0 0 {name=l318 sig_type=std_logic lab=vss}
 T {PMOS side of the switches, 10f} 1110 2380 0 0 0.2 0.2 {}
 T {Third-order passive loop filter with an 8-bit precharge ladder, V(k) = VDD (0.3125 + 0.375 k/256)} -800 -900 0 0 0.3 0.3 {}
 T {Junction areas are left to the model (as=0, computed from w and ng)} -800 -870 0 0 0.3 0.3 {}
-T {iso high parts R1 from C1 and R3 from vctrl, so C2 alone holds vcp} -800 -840 0 0 0.3 0.3 {}
+T {iso high opens C1 to vss and R3 from vcp, so C2 alone holds vcp and vctrl sees no switch} -800 -840 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l1001 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l1002 sig_type=std_logic lab=isob}
@@ -551,47 +551,75 @@ C {devices/lab_pin.sym} 1100 2630 0 1 {name=l1014 sig_type=std_logic lab=isoi}
 C {devices/lab_pin.sym} 1060 2600 0 0 {name=l1015 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 2600 0 1 {name=l1016 sig_type=std_logic lab=vss}
 T {pass gate with MPI2} 1110 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2600 0 0 {name=MNS1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1460 2570 0 1 {name=l1017 sig_type=std_logic lab=r1b}
-C {devices/lab_pin.sym} 1460 2630 0 1 {name=l1018 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2600 0 0 {name=MCB l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2570 0 1 {name=l1017 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1460 2630 0 1 {name=l1018 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 2600 0 0 {name=l1019 sig_type=std_logic lab=isob}
 C {devices/lab_pin.sym} 1460 2600 0 1 {name=l1020 sig_type=std_logic lab=vss}
-T {R1 iso switch, 0.2 to 0.6k over window and corners} 1470 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2600 0 0 {name=MPS1 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 2570 0 1 {name=l1021 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1820 2630 0 1 {name=l1022 sig_type=std_logic lab=r1b}
-C {devices/lab_pin.sym} 1780 2600 0 0 {name=l1023 sig_type=std_logic lab=isoi}
-C {devices/lab_pin.sym} 1820 2600 0 1 {name=l1024 sig_type=std_logic lab=vdd}
-T {pairs with MNS1, cancels its charge} 1830 2640 0 0 0.2 0.2 {}
+T {C1 iso switch, 67 to 108 Ohm over corners, under 1.1 percent of R1} 1470 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2600 0 0 {name=MCD l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2570 0 1 {name=l1021 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1820 2630 0 1 {name=l1022 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1780 2600 0 0 {name=l1023 sig_type=std_logic lab=isod}
+C {devices/lab_pin.sym} 1820 2600 0 1 {name=l1024 sig_type=std_logic lab=vss}
+T {takes back the part of the MCB charge that lands on cb, sized by the step run} 1830 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2600 0 0 {name=MNS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2180 2570 0 1 {name=l1025 sig_type=std_logic lab=r3b}
-C {devices/lab_pin.sym} 2180 2630 0 1 {name=l1026 sig_type=std_logic lab=vctrl}
+C {devices/lab_pin.sym} 2180 2570 0 1 {name=l1025 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 2180 2630 0 1 {name=l1026 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 2140 2600 0 0 {name=l1027 sig_type=std_logic lab=isob}
 C {devices/lab_pin.sym} 2180 2600 0 1 {name=l1028 sig_type=std_logic lab=vss}
-T {R3 iso switch, small: its charge lands on C3} 2190 2640 0 0 0.2 0.2 {}
+T {R3 iso switch at the vcp end, half its charge lands on C2 while az is high} 2190 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 2600 0 0 {name=MPS3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2540 2570 0 1 {name=l1029 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 2540 2630 0 1 {name=l1030 sig_type=std_logic lab=r3b}
+C {devices/lab_pin.sym} 2540 2570 0 1 {name=l1029 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 2540 2630 0 1 {name=l1030 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 2500 2600 0 0 {name=l1031 sig_type=std_logic lab=isoi}
 C {devices/lab_pin.sym} 2540 2600 0 1 {name=l1032 sig_type=std_logic lab=vdd}
 T {pairs with MNS3} 2550 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2880 2600 0 0 {name=MND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2900 2570 0 1 {name=l1033 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 2900 2630 0 1 {name=l1034 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 2860 2600 0 0 {name=l1035 sig_type=std_logic lab=isoi}
+C {devices/lab_pin.sym} 2900 2570 0 1 {name=l1033 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 2900 2630 0 1 {name=l1034 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 2860 2600 0 0 {name=l1035 sig_type=std_logic lab=isod}
 C {devices/lab_pin.sym} 2900 2600 0 1 {name=l1036 sig_type=std_logic lab=vss}
-T {half-size dummy, takes back the charge MNS3 leaves on vctrl} 2910 2640 0 0 0.2 0.2 {}
+T {half-size dummy on r3a, turns on after MNS3 is off} 2910 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3240 2600 0 0 {name=MPD3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3260 2570 0 1 {name=l1037 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 3260 2630 0 1 {name=l1038 sig_type=std_logic lab=vctrl}
-C {devices/lab_pin.sym} 3220 2600 0 0 {name=l1039 sig_type=std_logic lab=isob}
+C {devices/lab_pin.sym} 3260 2570 0 1 {name=l1037 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 3260 2630 0 1 {name=l1038 sig_type=std_logic lab=r3a}
+C {devices/lab_pin.sym} 3220 2600 0 0 {name=l1039 sig_type=std_logic lab=isodb}
 C {devices/lab_pin.sym} 3260 2600 0 1 {name=l1040 sig_type=std_logic lab=vdd}
-T {half-size dummy for MPS3} 3270 2640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 0 2830 0 0 {name=l1041 sig_type=std_logic lab=r1b}
+T {half-size dummy for MPS3 on r3a} 3270 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=l1041 sig_type=std_logic lab=cb}
 C {devices/lab_pin.sym} 0 2890 0 0 {name=l1042 sig_type=std_logic lab=vss}
-T {R1 to switch, 3f} 30 2900 0 0 0.2 0.2 {}
+T {C1 top plate to switch, 5f} 30 2900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 360 2860 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 360 2830 0 0 {name=l1043 sig_type=std_logic lab=r3b}
+C {devices/lab_pin.sym} 360 2830 0 0 {name=l1043 sig_type=std_logic lab=r3a}
 C {devices/lab_pin.sym} 360 2890 0 0 {name=l1044 sig_type=std_logic lab=vss}
-T {R3 to switch, 3f} 390 2900 0 0 0.2 0.2 {}
+T {switch to R3, 3f} 390 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 720 2860 0 0 {name=CW9 model=cparasitic C=270f spiceprefix=X}
+C {devices/lab_pin.sym} 720 2830 0 0 {name=l1045 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 720 2890 0 0 {name=l1046 sig_type=std_logic lab=vss}
+T {Metal5 plate of C1 to substrate, 38000 um2 at 7.1 aF/um2} 750 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2860 0 0 {name=MPI3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 2830 0 1 {name=l1100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1100 2890 0 1 {name=l1101 sig_type=std_logic lab=isod}
+C {devices/lab_pin.sym} 1060 2860 0 0 {name=l1102 sig_type=std_logic lab=isob}
+C {devices/lab_pin.sym} 1100 2860 0 1 {name=l1103 sig_type=std_logic lab=vdd}
+T {isob inverter: the dummies turn on after the switches are off} 1110 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2860 0 0 {name=MNI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 2830 0 1 {name=l1104 sig_type=std_logic lab=isod}
+C {devices/lab_pin.sym} 1460 2890 0 1 {name=l1105 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 2860 0 0 {name=l1106 sig_type=std_logic lab=isob}
+C {devices/lab_pin.sym} 1460 2860 0 1 {name=l1107 sig_type=std_logic lab=vss}
+T {isob inverter} 1470 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2860 0 0 {name=MPI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2830 0 1 {name=l1108 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 2890 0 1 {name=l1109 sig_type=std_logic lab=isodb}
+C {devices/lab_pin.sym} 1780 2860 0 0 {name=l1110 sig_type=std_logic lab=isoi}
+C {devices/lab_pin.sym} 1820 2860 0 1 {name=l1111 sig_type=std_logic lab=vdd}
+T {isoi inverter for the PMOS dummy} 1830 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2860 0 0 {name=MNI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 2830 0 1 {name=l1112 sig_type=std_logic lab=isodb}
+C {devices/lab_pin.sym} 2180 2890 0 1 {name=l1113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2140 2860 0 0 {name=l1114 sig_type=std_logic lab=isoi}
+C {devices/lab_pin.sym} 2180 2860 0 1 {name=l1115 sig_type=std_logic lab=vss}
+T {isoi inverter} 2190 2900 0 0 0.2 0.2 {}
