@@ -44,8 +44,8 @@ LMS_EDGES = 40000
 TRIM_SETTLE = 40e-9
 EDGE = 50e-12  # ramp of the kit buffers' source waveforms
 MAX_STEP = 1e-9
-# The filter's own precharge puts vcp and the R1-C1 node on the middle tap before the trim and again before the
-# final measurement, because without the ring nothing holds vcp between sample cycles.
+# The filter's own precharge puts vcp and the R1-C1 node on the middle tap after the power-up. The kit's MIM
+# capacitor has a series resistor, so its plate starts from zero whatever the .ic on vcp says.
 PRECHARGE = 300e-9
 PRECHARGE_RELEASE = 100e-9
 POWER_UP = 10e-9
@@ -53,13 +53,9 @@ POWER_SETTLE = 90e-9
 # the comparator's slave latch follows the strobe's falling edge; residue is read this long after it
 RESIDUE_READ = 0.6e-9
 
-# final measurement: pump pulses of s ring periods and DAC pulses of a code, each polarity at two points
+# gain points: pump pulses of s ring periods and DAC pulses of a code, each polarity at two points
 PUMP_POINTS = (0.25, 1.0)
 DAC_POINTS = (8, 32)
-CHARGE_SPACING = 8e-9
-# R1 and R3 share a comparison's charge out over C1, C2 and C3 within seven times R1·C2; the settled filter's
-# voltage then moves only with the pump's and the DAC's charge, whatever the switching spikes did
-EQUALIZE = 150e-9
 
 # locked reference cycles for the spur; the first is left out of the tone
 SPUR_CYCLES = 4
@@ -310,40 +306,6 @@ class Bench:
         })
         self.run_to(divider + (M_DAC + 2) * T_VCO + RESIDUE_READ)
         return logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")
-
-    # CHARGE OF COMPARISONS
-
-    def comparisons(self, plan):
-        """Comparisons in one stretch of the transient, each a reference edge and a divider edge s ring periods
-        later with that edge's DAC pulse of the given code. Every resume risks a collapse of the time step at the
-        bias nodes, so the whole plan runs without a stop. Gives for each the charge through the ammeter, from
-        before its first edge until the pump and the DAC are quiet, the step of vctrl from the filter settled
-        before it to the filter settled after it, and vcp at its first edge."""
-        toggles = {name: [] for name in ("ref", "div", "dac_pulse", *CODES)}
-        levels = {name: self.levels[name] for name in CODES}
-        moment = self.now + LEVEL_DELAY
-        windows = []
-        for s, code, sign in plan:
-            for name, level in code_levels(code, sign).items():
-                if levels[name] != level:
-                    toggles[name].append(moment)
-                    levels[name] = level
-            reference = moment + 0.7e-9 + max(0.0, -s) * T_VCO
-            divider = reference + s * T_VCO
-            toggles["ref"] += [reference, reference + 3e-9]
-            toggles["div"] += [divider, divider + (M_DAC + 1) * T_VCO]
-            toggles["dac_pulse"] += [divider, divider + M_DAC * T_VCO]
-            quiet = max(reference + 3e-9, divider + (M_DAC + 1) * T_VCO) + CHARGE_SPACING
-            windows.append((moment, min(reference, divider), quiet))
-            moment = quiet + EQUALIZE
-        self.schedule({name: times for name, times in toggles.items() if times})
-        time = self.run_to(moment)
-        current, vcp, vctrl = (self.spice.vector(name) for name in ("i(vmeas)", "v(vcp)", "v(vctrl)"))
-        ends = [start for start, _, _ in windows][1:] + [moment]
-        return [(window_charge(time, current, first - 0.5e-9, quiet),
-                 float(np.interp(end, time, vctrl) - np.interp(start, time, vctrl)),
-                 float(np.interp(first, time, vcp)))
-                for (start, first, quiet), end in zip(windows, ends)]
 
     def idle(self, duration):
         self.run_to(self.now + duration)
@@ -597,9 +559,9 @@ def window_charge(time, current, start, stop):
 
 def gain_errors(charges):
     """DAC gain against the pump for each polarity, in percent, from the charges into vcp keyed by ("pump", s) and
-    ("dac", signed code), or from anything in proportion to them such as the settled filter's voltage steps. Both are increments between the two points, so charge that does not scale (the PFD's
-    reset pulse, switch injection) drops out, as it does from the LMS's median split. A positive code sinks and
-    cancels UP charge."""
+    ("dac", signed code), or from anything in proportion to them. Both are increments between the two points, so
+    charge that does not scale (switch injection) drops out, as it does from the LMS's median split. A positive code
+    sinks and cancels UP charge."""
     low_s, high_s = PUMP_POINTS
     low_code, high_code = DAC_POINTS
     try:
@@ -769,21 +731,7 @@ def trajectory(history):
     return points
 
 
-# FINAL MEASUREMENTS ON THE SAME LOADED CIRCUIT
-
-def measure_gains(bench):
-    """Charges through the ammeter and steps of the settled filter, each keyed by ("pump", s) and ("dac", code),
-    and vcp at each comparison."""
-    # the first comparison after a quiet stretch reads apart from the rest, so it is left out
-    keys = [("pump", s) for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])]
-    keys += [("dac", code) for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1])]
-    plan = [(0.0, 0, 0)] + [(value, 0, 0) if kind == "pump" else (0.0, unary_word(abs(value)), int(value < 0))
-                            for kind, value in keys]
-    results = bench.comparisons(plan)[1:]
-    charges = {key: charge for key, (charge, _, _) in zip(keys, results)}
-    steps = {key: step for key, (_, step, _) in zip(keys, results)}
-    return charges, steps, [vcp for _, _, vcp in results]
-
+# REFERENCE SPUR
 
 def measure_ripple(bench, history, cycles=SPUR_CYCLES):
     """Locked reference cycles with the logic's last ratios and codes; gives the 50 MHz amplitude on vctrl.
