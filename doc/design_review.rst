@@ -19,22 +19,22 @@ First review
      - The sign-LMS trim correlated ``lead`` with sign(c). The PFD still sees the divider's timing offset of hundreds of ps, so the product is about +1 whatever the DAC gain, and the trim ran to an end in 40 us.
      - blocks dac_gain_error
      - An auto-zeroed comparator (``chargesense``) gives the sign of each cycle's net charge on ``vcp``, correlated with sign(c) per polarity.
-     - To come with ``chargesense`` and the LMS: logic-bench cases at -20 %, 0 and +20 % gain error, and the ``cpdac`` bench's converged trim.
+     - Around the model, the logic bench's cases at -20 %, 0 and +20 % gain error. On transistors, the ``cpdac`` bench at every corner with five fixed-seed mismatch samples on the extracted block: the LMS RTL converges both trims from mid-scale against the pump and DAC currents measured on that sample, and the gain error of each polarity is measured at the converged codes (row dac_gain_error). The LMS does not yet take the comparator's decision at every sample cycle on transistors, which stands in ``signoff/pending``.
    * - DR2
      - A 64-cycle lock window counts 63, 64 or 65 divider edges in fractional lock, so half the windows failed.
      - blocks relock, frequency_step
      - Lock is a running edge-count difference kept from loop closure, within ±1 for 64 cycles; loss is a slip.
-     - To come with the sequencer: a logic-bench case holding a fractional channel for 1000 windows.
+     - The logic bench's ``fractional_hold`` case (a fractional channel held for 1000 windows) and ``tb_lock_detect``.
    * - DR3
      - In standby the detector saw reference edges against a stopped divider and restarted the search.
      - blocks relock
      - The detector is frozen and cleared in standby and re-armed after wake.
-     - To come with the sequencer: a logic-bench case with 1 ms of standby, and the relock row.
+     - The logic bench's ``standby_and_wake`` case (1 ms of standby) and the model bench's relock row.
    * - DR4
      - Counting divider edges at N_int over 32 cycles could end a search 13 % from the target.
      - blocks frequency_step, lock
      - Count VCO cycles against 32·N with the fraction, keep the nearer of the last two bands, six band bits.
-     - To come with band search: logic-bench and model cases at fractions +0.49 and -0.5 near N = 10 and 19.2.
+     - The logic bench's cases at fractions +0.49 and -0.5 near N = 10 and 19.2 (``fraction_plus_near_10`` and its three neighbours).
    * - DR5
      - A beta-multiplier pump current against R1 moved the loop gain by ×0.6 to ×2.5 over corners and crossings.
      - blocks bandwidth, phase_margin
@@ -54,7 +54,7 @@ First review
      - Sinks mirrored from DN cancelled UP charge, so an UP/DN mismatch left a residue that no single trim removes.
      - erodes jitter
      - Sinks are biased from a copy of UP and sources from a copy of DN, with one trim per polarity.
-     - The ``cpdac`` schematic and its design bench (``benches/cpdac_tb.sp``), which gives the gain of each polarity.
+     - The ``cpdac`` bench prints the trimmed gain error of each polarity and the UP/DN mismatch over five mismatch samples at every corner, and the ``cpdac`` configuration holds the drawn block's UP/DN mismatch within ±5 % over five samples at every corner (row ``updn_mismatch``, extracted).
    * - DR9
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
@@ -64,12 +64,12 @@ First review
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd
      - Exponent 2·3 for a third-order requantizer of the accumulated error.
-     - To come with the model: the requant_psd row.
+     - The model bench's requant_psd row at every corner.
    * - DR11
      - Phase margin was stated without the R3-C3 pole.
      - margin
      - The loop table carries 61° and 2.03 MHz with R3-C3, and the gain budget of DR5.
-     - ``loopfilter`` is built to the loop table. The phase-margin row comes with the model.
+     - ``loopfilter`` is built to the loop table, and the model bench's phase_margin row holds every corner.
    * - DR12
      - The transistor loop may need 13 to 40 minutes a corner.
      - CI time
@@ -97,27 +97,27 @@ Second review
      - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
      - blocks dac_gain_error
      - Switches isolate R1 and R3 from ``vcp`` from before the first PFD edge until the strobe, so C2 holds the net charge.
-     - To come with ``chargesense``: the trim bench includes the comparator and the filter.
+     - ``chargesense`` and the ``iso`` switches of ``loopfilter``. The loop bench's transistor run checks every ``az``, ``iso`` and strobe edge of its sample cycle against the ring edge that launches it and reads the comparator's residue. The ``cpdac`` bench's nominal runs put one positive and one negative net charge through the comparator at the converged codes.
    * - SR3
      - Opposite gain errors of the two trims leave a residue 0.1(|s| - 1/3) that the type-II loop's phase shift hides from both.
      - blocks dac_gain_error
      - Each update is also multiplied by sign(|s| - 0.29), the median of |s|.
-     - To come with the LMS: a closed-loop trim test from opposite errors.
+     - Around the model, the logic bench's ``opposite_trim_errors`` case. On transistors, the ``cpdac`` bench trims each polarity on its own, and its mismatch samples give the two polarities unequal errors.
    * - SR4
      - After a long standby at 125 °C, 1 nA of leakage moves ``vctrl`` by 1.9 % in frequency, which takes longer than 2 us to settle.
      - blocks relock
      - The locked ``vctrl`` is stored as a tap code and the filter is driven to that tap throughout standby.
-     - To come with standby: relock measured after the leakage has reached its final effect.
+     - The logic bench's ``standby_and_wake`` case and the model bench's relock row, with the filter driven to the stored tap through standby.
    * - SR5
      - At a zero fraction ``s`` stays near zero while ``c`` still toggles, so residue·sign(c) is -1 whatever the gain and both trims run to their lower end.
      - blocks dac_gain_error, sets cal_fail on a good part
      - The update's polarity is taken from s instead of c, and both trims hold while the fraction is zero.
-     - To come with the LMS: an integer-to-fractional frequency change in the logic bench.
+     - Around the model, the logic bench's ``integer_then_fraction`` case. Not yet on transistors: the ``cpdac`` bench runs at a fraction of 0.2 only, which stands in ``signoff/pending``.
    * - SR6
      - After a two-cycle slip the running edge-count difference stays at 2, so lock is never declared again.
      - blocks status
      - While unlocked, the difference is reset and the 64-cycle window restarts whenever it leaves ±1; ``lock_lost`` stays sticky.
-     - To come with lock detection: recovery from slips in both directions in the logic bench.
+     - The logic bench's ``slip_ahead`` and ``slip_behind`` cases.
 
 Review of the first loop
 ------------------------
@@ -152,7 +152,7 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
      - ``iso`` on every cycle raises the proportional gain by about 1.6 and takes the margin to about 47° at 500 MHz.
      - blocks bandwidth, phase_margin
      - ``iso`` on one reference cycle in 32, chosen pseudo-randomly; the LMS updates only on those.
-     - The logic drives ``sample`` one cycle in 32 from a pseudo-random sequence (``tb_lms_trim``). The ``iso`` switches and their effect in the model come with ``chargesense``.
+     - The logic drives ``sample`` one cycle in 32 from a pseudo-random sequence (``tb_lms_trim``), and the divider makes ``iso`` from it. The model holds those cycles in its time-domain loop and as a mean in its sampled loop, so the bandwidth and margin rows include them, and ``tests/test_linear.py`` sets ``iso`` on every cycle against the closed-form estimate. One cycle in 32 adds about 3 % of loop gain, not 1 %, because the filter stands still for the whole cycle, so R1 and R3 are drawn at 31/32 of their values.
    * - DR17
      - Kvco counted at taps VDD/8 apart over 32 cycles was uncertain by ±14 %.
      - blocks bandwidth
