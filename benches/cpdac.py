@@ -75,6 +75,8 @@ class VectorInfo(ctypes.Structure):
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
                      r"singular matrix|circuit not parsed|Unable to find definition")
 
+RECOVERED = re.compile(r"^Note: (Dynamic gmin|Source) stepping completed")
+
 PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
 EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
@@ -126,6 +128,10 @@ class Spice:
 
     def _check(self, what, status):
         bad = [line for line in self.fresh if FAILURE.search(line)]
+        # A first Newton pass of an operating point can meet a singular matrix at the bias; ngspice then steps gmin
+        # and its result stands once the stepping completes.
+        if any(RECOVERED.search(line) for line in self.fresh):
+            bad = [line for line in bad if "singular matrix" not in line]
         self.fresh = []
         if status != 0 or bad or self.exited is not None:
             self.log.flush()

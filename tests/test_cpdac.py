@@ -1,3 +1,4 @@
+import io
 import math
 import sys
 from pathlib import Path
@@ -361,3 +362,25 @@ def test_missing_leaves_are_named():
     text = ".subckt vco a b\n.ends\n  .SUBCKT outbuf a\n.ends\n* .subckt div23 in a comment\n"
     assert cpdac.missing_leaves(text, cpdac.RING_LEAVES) == ["div23", "div23_first", "tspc_dff"]
     assert cpdac.missing_leaves(text, ("outbuf", "vco")) == []
+
+
+# NGSPICE MESSAGES
+
+def spice_with(lines):
+    spice = cpdac.Spice.__new__(cpdac.Spice)
+    spice.log, spice.exited, spice.fresh = io.StringIO(), None, list(lines)
+    return spice
+
+
+def test_singular_matrix_recovered_by_gmin_stepping_passes():
+    spice_with(["Warning: singular matrix:  check node xbias.rr1", "Note: Starting dynamic gmin stepping",
+                "Note: Dynamic gmin stepping completed"])._check("op", 0)
+
+
+def test_singular_matrix_without_recovery_fails():
+    with pytest.raises(cpdac.BenchError):
+        spice_with(["Warning: singular matrix:  check node xbias.rr1", "Note: Starting dynamic gmin stepping"])._check("op", 0)
+    with pytest.raises(cpdac.BenchError):
+        spice_with(["Note: Dynamic gmin stepping completed", "Error: unknown subckt: xoutbuf"])._check("op", 0)
+    with pytest.raises(cpdac.BenchError):
+        spice_with([])._check("op", 1)
