@@ -37,7 +37,7 @@ At the converged trims the bench reads codes 8 and 32 of each polarity by `op`. 
 ### Nominal run only
 
 - **Charge gain.** On the current circuit, one transient of 66 ns from the operating point gives eight pulses 8 ns apart: UP and DN pulses of 0.25 and 1.0 ring periods and DAC pulses of two ring periods at codes ±8 and ±32, all through the kit buffers with 50 ps ramps. Each pulse's charge is the integral of the holding source's current over its window, and the gains are formed as at DC (`charge_gain_error_pct`, `charge_gain_error_sink_pct`, `charge_gain_error_source_pct`).
-- **Comparator checks.** A second circuit holds bias, PFD, pump with DAC, DAC drive, filter and comparator, with every timing input from a kit buffer. It powers up from zero in 10 ns with `uic`, and the filter's precharge then puts `vcp` and the R1-C1 node on the middle tap for 300 ns. Two sample cycles follow at the converged trims (s = +0.5 with a sink of 8 LSB, and s = -0.5 with a source of 8 LSB, each leaving about a quarter period of pump charge, ±10.6 fC or about ±5 mV on C2). `comparator_agrees` counts those whose residue has the sign of the charge.
+- **Comparator checks.** A second circuit holds bias, PFD, pump with DAC, DAC drive, filter and comparator, with every timing input from a kit buffer. It powers up from zero in 10 ns with `uic`, and the filter's precharge then puts `vcp` and the R1-C1 node on the middle tap for 300 ns. Two sample cycles follow at the converged trims (s = +0.5 with a sink of 8 LSB, and s = -0.5 with a source of 8 LSB, each leaving about a quarter period of pump charge, ±10.6 fC at tt or about ±5 mV on C2). `comparator_agrees` counts those whose residue has the sign of the charge.
 - **Spur.** On the same circuit, four reference cycles with the logic's last ratios and codes follow, and the 50 MHz amplitude of `vctrl` is taken over the last three after removing the drift as a line. `ref_spur_dbc` is 20·log10(Kvco·V50/(2·f_ref)).
 
 The sample cycle of the checks follows the divider's timing (T one ring period, M_DAC = 2):
@@ -54,27 +54,67 @@ The residue is read 0.6 ns after the strobe falls.
 
 ### Tolerances
 
-The current circuit runs at `reltol=1e-4` and `chgtol=1e-16`, because the pulse charges are tens of fC and their increments decide the charge gain. The second circuit keeps the default `reltol` with `chgtol=1e-16`, because its checks leave several mV on C2 and its ripple is hundreds of µV. At tt the spur from four cycles at that tolerance (214.4 µV, -62.28 dBc) lies within 0.1 dB of four cycles at `reltol=1e-4` (210.9 µV, -62.43 dBc) and REFERENCE of seven cycles at `reltol=1e-4` (`--reference-spur`). These three hand runs used `--icp 26 --kvco 358.6`, extracted cpdac, schematic others.
+The current circuit runs at `reltol=1e-4` and `chgtol=1e-16`, because the pulse charges are tens of fC and their increments decide the charge gain. The second circuit keeps the default `reltol` with `chgtol=1e-16`, because its checks leave several mV on C2 and its ripple is hundreds of µV. At tt the spur from four cycles at that tolerance (214.4 µV on `vctrl`, -62.28 dBc) lies 0.15 dB from four cycles at `reltol=1e-4` (210.9 µV, -62.43 dBc) and 0.74 dB below seven cycles at `reltol=1e-4` (233.5 µV, -61.54 dBc, `--reference-spur`). The count of cycles, not the tolerance, makes the difference. These three were hand runs of `benches/cpdac.py --corner tt --icp 26 --kvco 358.6`, extracted cpdac, schematic others.
 
 ### Transistor trim
 
-`--transistor-trim` keeps the earlier mode for hand runs, in which every used sample cycle is simulated through the comparator on the second circuit at `reltol=1e-4`. It costs about 55 CPU seconds a sample cycle, so hundreds of cycles take hours.
+`--transistor-trim` keeps the earlier mode for hand runs, in which every used sample cycle is simulated through the comparator on the second circuit at `reltol=1e-4`. It costs about 55 CPU seconds a sample cycle, so hundreds of cycles take hours, and in a mismatch run that circuit draws its own mismatch apart from the current circuit. We have not run this mode since the rework.
 
 ## Figures
 
-FIGURES
+Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --out build/cpdac_dc/C -j 2` for C = tt, ss_hot and ff_cold, each the nominal run and mismatch samples 1 and 2. The cpdac is the merged extraction, and bias, PFD, DAC drive, filter and comparator are schematic (comparator netlist of 01:02, filter of 00:36). signoff refuses `--samples 1`, so each corner ran two samples. Samples 3 to 5 were not run.
+
+| Nominal run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, Kvco (MHz/V), `icp` | 51, 358.6, 26 | 60, 267.6, 38 | 40, 458.9, 16 |
+| UP and DN current (µA), `updn_mismatch_pct` | 42.19, 42.07, +0.27 | 54.86, 55.75, -1.61 | 34.00, 33.05, +2.84 |
+| Sink and source LSB at trim 32, mean of 39 LSB (nA) | 703.8, 689.7 | 884.4, 900.5 | 591.6, 554.2 |
+| `trim_up`, `trim_dn` | 28, 29 | 32, 30 | 23, 25 |
+| Gain error after the trim, sinks and sources (DC) | +3.38, +3.73 % | +3.01, +2.98 % | +3.64, +2.29 % |
+| `gain_error_pct` | 3.73 % | 3.01 % | 3.64 % |
+| Charge gain error, sinks and sources | +2.05, +1.71 % | -2.62, +2.24 % | +5.81, -2.25 % |
+| `charge_gain_error_pct` | 2.05 % | 2.62 % | 5.81 % |
+| Checks: charge (fC) and residue | +10.61 → 0, -10.55 → 1 | +13.86 → 0, -14.08 → 0 | +8.53 → 0, -8.41 → 1 |
+| `comparator_agrees` | 0 | 1 | 0 |
+| V50 on `vctrl`, `ref_spur_dbc` | 214.4 µV, -62.28 dBc | 376.1 µV, -59.94 dBc | 116.0 µV, -65.48 dBc |
+
+| Mismatch run (`icp` 32) | tt 1 | tt 2 | ss_hot 1 | ss_hot 2 | ff_cold 1 | ff_cold 2 |
+|---|---|---|---|---|---|---|
+| UP and DN current (µA) | 51.56, 51.49 | 49.63, 49.67 | 47.42, 47.80 | 45.65, 46.10 | 64.49, 63.64 | 62.14, 61.46 |
+| `trim_up`, `trim_dn` | 29, 28 | 31, 29 | 31, 29 | 32, 30 | 27, 28 | 29, 29 |
+| Gain error, sinks and sources | +2.78, +2.52 % | +3.27, +2.66 % | +2.93, +2.97 % | +2.93, +3.06 % | +2.58, +3.44 % | +2.94, +3.38 % |
+| `gain_error_pct` | 2.78 % | 3.27 % | 2.97 % | 3.06 % | 3.44 % | 3.38 % |
+| `updn_mismatch_pct` | +0.13 | -0.08 | -0.81 | -0.99 | +1.33 | +1.11 |
+
+The ff_cold figures are from a second run of the same command. The first run's sample 2 failed on a singular-matrix warning (see the failures below). Its nominal run gave the same DC figures and trims, a charge gain error of 5.813 % against 5.808 %, and V50 of 156.2 µV (-62.89 dBc) against 116.0 µV (-65.48 dBc), so the spur of the four loose cycles moved by 2.6 dB between two runs of the same deck at ff_cold, while at tt the hand run and the signoff run gave the same 214.4 µV. We have not found the cause.
+
+`trim_model_error_pct` lay within 0.1 % in every run, and `cal_fail` was 0. signoff judged `dac_gain_error` met on these samples (largest 3.27, 3.06 and 3.44 % at tt, ss_hot and ff_cold) and `ref_spur` met at all three corners.
+
+Every gain error after the trim is positive and near 3 %, whatever the gain at trim 32 (about +7 % at tt and ff_cold). The trims land between 23 and 32 and move by two to three codes over the last 10000 edges, so the LMS stops short of the balance point by about four codes (see the failures below). The charge gain at ff_cold (sinks +5.8 %) exceeds the 5 % of the specification's row although the DC figure (+3.6 %) meets it. We have not traced that difference between the pulse charge and the DC current of the same cells at the same trims.
+
+The comparator gave the opposite sign at tt and ff_cold, and 0 for both checks at ss_hot. Its one agreement at ss_hot is not a working decision.
 
 ## CPU time
 
-CPU
+| CPU seconds | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Nominal run, whole | 460 | 440 | 469 |
+| of which band search and pump rule | 248 | 242 | 257 |
+| DC readings and LMS (`dc_cpu_s`) | 32 | 25 | 34 |
+| Charge gain (`charge_cpu_s`) | 45 | 43 | 46 |
+| Comparator checks with power-up and precharge (`comparator_cpu_s`) | 74 | 76 | 73 |
+| Spur (`spur_cpu_s`) | 61 | 54 | 59 |
+| Mismatch runs (`cpu_s`) | 34, 29 | 27, 22 | 29, 29 |
+
+The charge gain, checks and spur take 180, 173 and 178 CPU seconds a nominal run. The band search of `loop.ring_gain` and the pump rule's two decks take about 250 more, so a nominal run costs about 7.5 CPU minutes, against the 2 to 3 that CI gives it. The 18 runs of the specification would cost about 3 × 7.5 + 15 × 0.5, or 30 CPU minutes. The mismatch runs fit.
 
 ## Failures met
 
-**The comparator gives the opposite sign.** In every nominal run the check with positive charge read 0 and the one with negative charge read 1 (`comparator_agrees = 0`), with the comparator netlist of 01:02. Earlier netlists gave 1 on every cycle, or decisions that followed the charge with the opposite sign, as here. Until the comparator gives the sign of its port over the N = 19 hold, the trim cannot run against it, which is the reason the logic runs against measured currents.
+**The comparator gives the opposite sign.** With the comparator netlist of 01:02, the check with positive charge read 0 and the one with negative charge read 1 at tt and ff_cold (`comparator_agrees = 0`), and both read 0 at ss_hot. Earlier netlists gave 1 on every cycle, or decisions that followed the charge with the opposite sign, as here. Until the comparator gives the sign of its port over the N = 19 hold, the trim cannot run against it, which is the reason the logic runs against measured currents.
 
 **The `.ic` on `vcp` did not hold.** Without the precharge, `vcp` stood at 26 mV 5 ns into the power-up and at 30 mV after the checks, despite `.ic v(vcp)=0.6`. The kit's MIM capacitor is a subcircuit with a series resistor, so the `.ic` sets the node but not the plate, which starts at zero. We keep the precharge (23 CPU seconds at the checks' tolerance) before the checks.
 
-**The LMS drifts slowly.** With noiseless decisions the requantizer's error (c/32 - s, RMS 0.04 of a period) outweighs the gain term near the median of |s|. In mismatch sample 1 at tt (sinks about 6 % strong at trim 32), `trim_up` stayed between 31 and 35 for 12800 edges (gain error 6.9 % after the trim) and reached 26 to 31 after 28000 to 40000 edges (2.8 %). Even then each trim wanders by about three codes (2.4 %), so the count of 40000 edges is a fixed cost and not a settling point. At step shift 6, as the bench first ran, the trims wandered further.
+**The LMS drifts slowly.** With noiseless decisions the requantizer's error (c/32 - s, RMS 0.04 of a period) outweighs the gain term near the median of |s|. In hand runs of `benches/cpdac.py --corner tt --seed 1` (the draw of signoff's sample 1, sinks about 6 % strong at trim 32, extracted cpdac), `trim_up` stayed between 31 and 35 for 12800 edges (gain error 6.9 % after the trim) and reached 26 to 31 after 28000 to 40000 edges (2.8 %). Even then each trim wanders by about three codes (2.4 %), so the count of 40000 edges is a fixed cost and not a settling point. At step shift 6, as the bench first ran, the trims wandered further.
 
 **One transistor sample cycle cost about 55 CPU seconds.** The deck holds about 650 devices, mostly PSP through OSDI, at about 5 ms of device evaluation a Newton iteration, and the tolerance that fC charges need multiplies the 5 to 10 s of the default tolerance by about four. The hundreds of sample cycles that the trim needs would cost hours a run, against about 30 s that CI can give a mismatch run. This is why the trim now runs against DC currents.
 
@@ -83,5 +123,9 @@ CPU
 **DN charges did not repeat between passes on the filter.** Settled steps of the filter after DN pulses moved by up to 21 µV from pass to pass while UP and DAC steps held, and the ammeter's integral between pump and filter was not reproducible either. We did not trace it. The bench no longer measures charge on the floating filter; the charge gain is taken on a held `vcp`.
 
 **The shared library reads no `.spiceinit`, the time step collapsed after a stop, and a stop landed short of its time.** The bench issues the `.spiceinit` lines as commands, ramps level sources 0.3 ns after a stop instead of stepping them, runs each stretch of stimuli without a stop, and writes stop times to twelve digits.
+
+**A singular matrix voided a mismatch run.** Sample 2 at ff_cold stopped at its first operating point with `Warning: singular matrix: check node xbias.rr1`, although ngspice's gmin stepping completed and the point was sound. The bench now lets that warning stand only when the stepping completes in the same command.
+
+**The band search lacked the ring's neighbours.** Under signoff the cpdac bench's netlist holds bias, PFD, cpdac, DAC drive, comparator, filter and ring, but `loop.ring_gain` runs the ring under its output buffer and divider. The bench adds `outbuf`, `div23`, `div23_first` and `tspc_dff` from the schematic netlists where the run's netlist lacks them, and prints which.
 
 **The operating point failed with the comparator in the circuit.** The second circuit ramps its supply from zero with `uic`, so no operating point of the latches is solved. The current circuit holds no comparator or latch and solves its operating points directly.
