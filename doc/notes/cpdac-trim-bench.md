@@ -86,7 +86,7 @@ Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --ou
 | `gain_error_pct` | 2.78 % | 3.27 % | 2.97 % | 3.06 % | 3.44 % | 3.38 % |
 | `updn_mismatch_pct` | +0.13 | -0.08 | -0.81 | -0.99 | +1.33 | +1.11 |
 
-The ff_cold figures are from a second run of the same command. The first run's sample 2 failed on a singular-matrix warning (see the failures below). Its nominal run gave the same DC figures and trims, a charge gain error of 5.813 % against 5.808 %, and V50 of 156.2 µV (-62.89 dBc) against 116.0 µV (-65.48 dBc), so the spur of the four loose cycles moved by 2.6 dB between two runs of the same deck at ff_cold, while at tt the hand run and the signoff run gave the same 214.4 µV. We have not found the cause.
+The ff_cold figures are from a second run of the same command. The first run's sample 2 failed on a singular-matrix warning (see the failures below). Its nominal run gave the same DC figures and trims, a charge gain error of 5.813 % against 5.808 %, and V50 of 156.2 µV (-62.89 dBc) against 116.0 µV (-65.48 dBc), so the spur of the four loose cycles moved by 2.6 dB between two runs of the same deck at ff_cold, while at tt the hand run and the signoff run gave the same 214.4 µV. We have not found the cause. Both runs alter the PWL sources to waveforms of new lengths between stops, which we suspect, since the DN charges on the filter failed to repeat in the same way (below).
 
 `trim_model_error_pct` lay within 0.1 % in every run, and `cal_fail` was 0. signoff judged `dac_gain_error` met on these samples (largest 3.27, 3.06 and 3.44 % at tt, ss_hot and ff_cold) and `ref_spur` met at all three corners.
 
