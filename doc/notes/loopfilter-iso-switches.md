@@ -30,7 +30,7 @@ R1 and R3 are shortened so that each, with its switch in series, is 31/32 of the
 
 These are the resistance section of `benches/loopfilter_tb.sp`, run at each corner's libraries, supply and temperature (`build/loopfilter_iso/rvals`). The testbench now reads both values small-signal at 20 MHz with `vcp` and `vctrl` at the same bias, as the model's filter fit does. The earlier reading of R3 from a 0.1 V DC drop put the switch's channel in a different state, because at mid-rail both halves of the transmission gate are in weak inversion. With 8 mV across it the switch's small-signal resistance rises from about 1.4 to 2.1 kOhm.
 
-The model's filter fit takes the R1-C1 node at `n1`, so it reads R1 without MCB, about 0.8 % below the series value. The R3 switch sits at mid-rail in weak inversion, so R3 with its switch falls towards the window's ends (by about 1 kOhm), where one half of the gate is fully on.
+The model's filter fit takes the R1-C1 node at `n1`, so it reads R1 without MCB, about 0.8 % below the series value. The R3 switch sits at mid-rail in weak inversion, so R3 with its switch falls towards the window's ends, where one half of the gate is fully on. At tt it reads 15.48 kOhm with both ends at 0.375 V and 16.20 kOhm at 0.825 V, against 16.46 kOhm at 0.6 V.
 
 We have not rerun the model bench with these values, so the bandwidth at ff_cold and 730 MHz is not yet measured.
 
@@ -58,6 +58,23 @@ Still open:
 
 - At ff_cold mid-rail the `vctrl` step is 1.5 mV, above the 1 mV we aimed for. Wider dummies on `r3a` would trade it against the window's ends, where the sign turns.
 - While `iso` is high the 270 fF on `n1` still takes charge from `vcp` through R1. The part of the previous cycle's charge that has not yet left C2 when `iso` rises (R1·C2 is about 23 ns) relaxes into it after `az`. We estimate a few percent of the previous cycle's net charge enters each comparison this way. No run separates it.
+
+## Charge comparator on this cell
+
+`benches/chargesense_tb.sp` at tt (schematic, `build/loopfilter_iso/cs`) puts the comparator on this cell. We ran the same deck on the previous cell (`build/loopfilter_iso/cs_old`) and on this cell without the 270 fF on `n1` (`build/loopfilter_iso/cs_nocp`) to find where the change comes from.
+
+| Figure, tt | Previous cell | This cell | This cell without the plate parasitic |
+|---|---|---|---|
+| Threshold (offset) | −0.27 mV | −1.14 mV | below −0.94 mV |
+| Band of mixed decisions | −0.04 mV (no overlap) | 0.03 mV | not defined |
+| Largest signal decided wrong | 0.29 mV | 1.13 mV | 0.94 mV |
+| Measured signal in the ±1 mV cycles | +0.94, −1.00 mV | +1.81, −2.09 mV | +1.22, −0.94 mV |
+| Decision delay | 3.01 ns | 3.01 ns | 3.01 ns |
+| Kickback at `az` | 0.15 mV | 0.15 mV | 0.14 mV |
+
+With this cell the comparison fails. The signal, `vcp` at the strobe less `vcp` after `az`, carries about ±1 mV that alternates with the bump's polarity, so the known steps of 0.02 to 1 mV are buried in it, and every negative signal above −1.14 mV reads as 1. We take the alternating part to be the bump's charge that flowed through R1 into the 270 fF on `n1` during the bump and is still returning at the strobe, about 1 ns later. Without that capacitance the alternating part falls to about 0.3 mV, but every one of the 22 decisions read is 1, so a second cause moves the comparator's threshold by about −1 mV or more. We have not found it. The comparator decides about 3 ns after the strobe falls, while `iso` falls and MCB and the R3 switch close again, which is where we would look first. The residue of cycle 14 could not be read in any of the three runs (a measurement outside its interval in the testbench).
+
+This cell must not be used for the comparison in the loop until this is settled. A transmission gate between R1 and C1, as in the earlier form, keeps the Metal5 plate on vss and leaves only the switch's junctions on R1's end. Its cost in the settling deck together with the R3 switch at `vcp` has not been measured.
 
 ## Run time
 
