@@ -66,7 +66,7 @@ Still open:
 | Figure, tt | Previous cell | This cell | This cell without the plate parasitic |
 |---|---|---|---|
 | Threshold (offset) | −0.27 mV | −1.14 mV | below −0.94 mV |
-| Band of mixed decisions | −0.04 mV (no overlap) | 0.03 mV | not defined |
+| Lowest signal read as 1 less highest read as 0 | −0.04 mV | +0.03 mV | not defined |
 | Largest signal decided wrong | 0.29 mV | 1.13 mV | 0.94 mV |
 | Measured signal in the ±1 mV cycles | +0.94, −1.00 mV | +1.81, −2.09 mV | +1.22, −0.94 mV |
 | Decision delay | 3.01 ns | 3.01 ns | 3.01 ns |
