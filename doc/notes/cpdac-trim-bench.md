@@ -54,7 +54,7 @@ The residue is read 0.6 ns after the strobe falls.
 
 ### Tolerances
 
-The current circuit runs at `reltol=1e-4` and `chgtol=1e-16`, because the pulse charges are tens of fC and their increments decide the charge gain. The second circuit keeps the default `reltol` with `chgtol=1e-16`, because its checks leave several mV on C2 and its ripple is hundreds of µV. At tt the spur from four cycles at that tolerance (214.4 µV on `vctrl`, -62.28 dBc) lies 0.15 dB from four cycles at `reltol=1e-4` (210.9 µV, -62.43 dBc) and 0.74 dB below seven cycles at `reltol=1e-4` (233.5 µV, -61.54 dBc, `--reference-spur`). The count of cycles, not the tolerance, makes the difference. These three were hand runs of `benches/cpdac.py --corner tt --icp 26 --kvco 358.6`, extracted cpdac, schematic others.
+The current circuit runs at `reltol=1e-4` and `chgtol=1e-16`, because the pulse charges are tens of fC and their increments decide the charge gain. The second circuit keeps the default `reltol` with `chgtol=1e-16`, because its checks leave several mV on C2 and its ripple is hundreds of µV. At tt the spur from four cycles at that tolerance (214.4 µV on `vctrl`, -62.28 dBc) lies 0.15 dB from four cycles at `reltol=1e-4` (210.9 µV, -62.43 dBc) and 0.74 dB below seven cycles at `reltol=1e-4` (233.5 µV, -61.54 dBc, `--reference-spur`). The count of cycles, not the tolerance, makes the difference. These three were hand runs of `benches/cpdac.py --corner tt --icp 26 --kvco 358.6`, extracted cpdac, schematic others with the filter netlist of 00:36.
 
 ### Transistor trim
 
@@ -62,7 +62,7 @@ The current circuit runs at `reltol=1e-4` and `chgtol=1e-16`, because the pulse 
 
 ## Figures
 
-Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --out build/cpdac_dc/C -j 2` for C = tt, ss_hot and ff_cold, each the nominal run and mismatch samples 1 and 2. The cpdac is the merged extraction, and bias, PFD, DAC drive, filter and comparator are schematic (comparator netlist of 01:02, filter of 00:36). signoff refuses `--samples 1`, so each corner ran two samples. Samples 3 to 5 were not run.
+Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --out build/cpdac_dc/C -j 2` for C = tt, ss_hot and ff_cold, each the nominal run and mismatch samples 1 and 2. The cpdac is the merged extraction, and bias, PFD, DAC drive, filter and comparator are schematic (comparator netlist of 01:02, filter netlist of 01:46 with C1 switched at its plate). signoff refuses `--samples 1`, so each corner ran two samples. Samples 3 to 5 were not run.
 
 | Nominal run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -72,11 +72,12 @@ Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --ou
 | `trim_up`, `trim_dn` | 28, 29 | 32, 30 | 23, 25 |
 | Gain error after the trim, sinks and sources (DC) | +3.38, +3.73 % | +3.01, +2.98 % | +3.64, +2.29 % |
 | `gain_error_pct` | 3.73 % | 3.01 % | 3.64 % |
-| Charge gain error, sinks and sources | +2.05, +1.71 % | -2.62, +2.24 % | +5.81, -2.25 % |
-| `charge_gain_error_pct` | 2.05 % | 2.62 % | 5.81 % |
+| Charge gain error, sinks and sources | +2.05, +1.71 % | -2.63, +2.24 % | +5.81, -2.26 % |
+| `charge_gain_error_pct` | 2.05 % | 2.63 % | 5.81 % |
 | Checks: charge (fC) and residue | +10.61 → 0, -10.55 → 1 | +13.86 → 0, -14.08 → 0 | +8.53 → 0, -8.41 → 1 |
+| `vcp` after the checks | 0.611 V | 0.577 V | 0.641 V |
 | `comparator_agrees` | 0 | 1 | 0 |
-| V50 on `vctrl`, `ref_spur_dbc` | 214.4 µV, -62.28 dBc | 376.1 µV, -59.94 dBc | 116.0 µV, -65.48 dBc |
+| V50 on `vctrl`, `ref_spur_dbc` | 225.2 µV, -61.86 dBc | 450.0 µV, -58.39 dBc | 116.0 µV, -65.48 dBc |
 
 | Mismatch run (`icp` 32) | tt 1 | tt 2 | ss_hot 1 | ss_hot 2 | ff_cold 1 | ff_cold 2 |
 |---|---|---|---|---|---|---|
@@ -86,11 +87,11 @@ Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C --samples 2 --ou
 | `gain_error_pct` | 2.78 % | 3.27 % | 2.97 % | 3.06 % | 3.44 % | 3.38 % |
 | `updn_mismatch_pct` | +0.13 | -0.08 | -0.81 | -0.99 | +1.33 | +1.11 |
 
-The ff_cold figures are from a second run of the same command. The first run's sample 2 failed on a singular-matrix warning (see the failures below). Its nominal run gave the same DC figures and trims, a charge gain error of 5.813 % against 5.808 %, and V50 of 156.2 µV (-62.89 dBc) against 116.0 µV (-65.48 dBc), so the spur of the four loose cycles moved by 2.6 dB between two runs of the same deck at ff_cold, while at tt the hand run and the signoff run gave the same 214.4 µV. We have not found the cause. Both runs alter the PWL sources to waveforms of new lengths between stops, which we suspect, since the DN charges on the filter failed to repeat in the same way (below).
+The filter schematic changed while these runs went, and signoff netlists it at the start of each run. The tables hold the last run of each corner, all three on the same filter netlist. Earlier runs of the same command on earlier filters gave the same DC figures and trims, and V50 of 214.4 µV at tt (filter netlist of 00:36), 376.1 µV at ss_hot and 156.2 µV at ff_cold. The charge gain, on a circuit without the filter, differed between runs of the same deck in the third digit (2.050 and 2.046 % at tt, 5.813 and 5.808 % at ff_cold), which we have not explained. The first ff_cold run's sample 2 failed on a singular-matrix warning (see the failures below).
 
 `trim_model_error_pct` lay within 0.1 % in every run, and `cal_fail` was 0. signoff judged `dac_gain_error` met on these samples (largest 3.27, 3.06 and 3.44 % at tt, ss_hot and ff_cold) and `ref_spur` met at all three corners.
 
-Every gain error after the trim is positive and near 3 %, whatever the gain at trim 32 (about +7 % at tt and ff_cold). The trims land between 23 and 32 and move by two to three codes over the last 10000 edges, so the LMS stops short of the balance point by about four codes (see the failures below). The charge gain at ff_cold (sinks +5.8 %) exceeds the 5 % of the specification's row although the DC figure (+3.6 %) meets it. We have not traced that difference between the pulse charge and the DC current of the same cells at the same trims.
+Every gain error after the trim is positive and between 2.3 and 3.7 %, whatever the gain at trim 32 (the mean LSB against I/64 is +3 % at ss_hot, +5 to +7 % at tt and +7 to +11 % at ff_cold). The trims land between 23 and 32 and move by two to three codes over the last 10000 edges, so the LMS stops short of the balance point by about four codes (see the failures below). The charge gain at ff_cold (sinks +5.8 %) exceeds the 5 % of the specification's row although the DC figure (+3.6 %) meets it. We have not traced that difference between the pulse charge and the DC current of the same cells at the same trims.
 
 The comparator gave the opposite sign at tt and ff_cold, and 0 for both checks at ss_hot. Its one agreement at ss_hot is not a working decision.
 
@@ -98,15 +99,15 @@ The comparator gave the opposite sign at tt and ff_cold, and 0 for both checks a
 
 | CPU seconds | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Nominal run, whole | 460 | 440 | 469 |
-| of which band search and pump rule | 248 | 242 | 257 |
-| DC readings and LMS (`dc_cpu_s`) | 32 | 25 | 34 |
-| Charge gain (`charge_cpu_s`) | 45 | 43 | 46 |
-| Comparator checks with power-up and precharge (`comparator_cpu_s`) | 74 | 76 | 73 |
-| Spur (`spur_cpu_s`) | 61 | 54 | 59 |
-| Mismatch runs (`cpu_s`) | 34, 29 | 27, 22 | 29, 29 |
+| Nominal run, whole | 430 | 404 | 469 |
+| of which band search and pump rule | 225 | 236 | 257 |
+| DC readings and LMS (`dc_cpu_s`) | 28 | 23 | 34 |
+| Charge gain (`charge_cpu_s`) | 42 | 43 | 46 |
+| Comparator checks with power-up and precharge (`comparator_cpu_s`) | 79 | 74 | 73 |
+| Spur (`spur_cpu_s`) | 56 | 51 | 59 |
+| Mismatch runs (`cpu_s`) | 35, 32 | 26, 20 | 29, 29 |
 
-The charge gain, checks and spur take 180, 173 and 178 CPU seconds a nominal run. The band search of `loop.ring_gain` and the pump rule's two decks take about 250 more, so a nominal run costs about 7.5 CPU minutes, against the 2 to 3 that CI gives it. The 18 runs of the specification would cost about 3 × 7.5 + 15 × 0.5, or 30 CPU minutes. The mismatch runs fit.
+The charge gain, checks and spur take 177, 168 and 178 CPU seconds a nominal run. The band search of `loop.ring_gain` and the pump rule's two decks take about 240 more, so a nominal run costs about 7 CPU minutes, against the 2 to 3 that CI gives it. The 18 runs of the specification would cost about 3 × 7 + 15 × 0.5, or 29 CPU minutes. The mismatch runs fit.
 
 ## Failures met
 
