@@ -50,8 +50,9 @@ PRECHARGE = 300e-9
 PRECHARGE_RELEASE = 100e-9
 POWER_UP = 10e-9
 POWER_SETTLE = 90e-9
-# the comparator's slave latch follows the strobe's falling edge; residue is read this long after it
-RESIDUE_READ = 0.6e-9
+# The comparator decides 1.8 to 5.4 ns after the strobe falls, so residue is read where the logic reads it, just
+# before the divider edge that follows the sample comparison.
+RESIDUE_READ = 0.2e-9
 
 # gain points: pump pulses of s ring periods and DAC pulses of a code, each polarity at two points
 PUMP_POINTS = (0.25, 1.0)
@@ -310,7 +311,7 @@ class Bench:
             "dac_pulse": [divider, divider + M_DAC * T_VCO],
             "strobe": [divider + (M_DAC + 1) * T_VCO, divider + (M_DAC + 2) * T_VCO],
         })
-        self.run_to(divider + (M_DAC + 2) * T_VCO + RESIDUE_READ)
+        self.run_to(divider + N_INT * T_VCO - RESIDUE_READ)
         return logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")
 
     def idle(self, duration):

@@ -50,7 +50,7 @@ The sample cycle of the checks follows the divider's timing (T one ring period, 
 | `div`, `dac_pulse` | E+1 = ref + s(E+1)·T | `dac_pulse` at E+1 + 2T |
 | `strobe` | E+1 + 3T | E+1 + 4T |
 
-The residue is read 0.6 ns after the strobe falls.
+The residue is read 0.2 ns before the divider edge that follows the comparison, where the logic reads it, because the comparator decides 1.8 to 5.4 ns after the strobe falls (its own note).
 
 ### Tolerances
 
@@ -111,7 +111,7 @@ The charge gain, checks and spur take 177, 168 and 178 CPU seconds a nominal run
 
 ## Failures met
 
-**The comparator gives the opposite sign.** With the comparator netlist of 01:02, the check with positive charge read 0 and the one with negative charge read 1 at tt and ff_cold (`comparator_agrees = 0`), and both read 0 at ss_hot. Earlier netlists gave 1 on every cycle, or decisions that followed the charge with the opposite sign, as here. Until the comparator gives the sign of its port over the N = 19 hold, the trim cannot run against it, which is the reason the logic runs against measured currents.
+**The residue was read before the comparator had decided.** The checks first read `residue` 0.6 ns after the strobe fell, which gave `comparator_agrees` of 0, 1 and 0 at tt, ss_hot and ff_cold with the netlist of 01:02 (the table above), because the comparator decides 1.8 to 5.4 ns after the strobe falls and the read found the previous decision. Read where the logic reads it, just before the next divider edge, the same netlist gave `comparator_agrees = 2` at all three corners, with the residue 1 for the positive charge and 0 for the negative (hand runs of `benches/cpdac.py --corner C --icp I --kvco K` with the band search's icp and Kvco, extracted cpdac, schematic others; trims, gains and charge gains as in the table).
 
 **The `.ic` on `vcp` did not hold.** Without the precharge, `vcp` stood at 26 mV 5 ns into the power-up and at 30 mV after the checks, despite `.ic v(vcp)=0.6`. The kit's MIM capacitor is a subcircuit with a series resistor, so the `.ic` sets the node but not the plate, which starts at zero. We keep the precharge (23 CPU seconds at the checks' tolerance) before the checks.
 
