@@ -141,12 +141,15 @@ def run_timed(setup, name, body):
     log = setup.folder / f"{name}.log"
     deck.write_text(f"* runtilesynth {name} at {setup.corner}\n{setup.includes()}\n{body}\n.end\n")
     environment = os.environ | setup.environment
-    with open(log, "w") as stream:
+    # ngspice's warnings go to stderr unbuffered and can land inside a printed line of stdout, so the two streams
+    # are kept in files of their own and read one after the other
+    errors = setup.folder / f"{name}.err"
+    with open(log, "w") as stream, open(errors, "w") as error_stream:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=setup.folder, env=environment, stdout=stream,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                   stderr=error_stream, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    text = log.read_text(errors="replace")
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open", line)
            and not REVERSAL.search(line)]

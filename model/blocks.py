@@ -81,14 +81,17 @@ class Bench:
         log = self.folder / f"{name}.log"
         deck.write_text(f"* runtilesynth model block {name} at {self.corner}\n{self.includes()}\n"
                         f"vdd vdd 0 {{vdd}}\nvss vss 0 0\n{body}\n.end\n")
-        with open(log, "w") as stream:
+        # ngspice's warnings go to stderr unbuffered and can land inside a printed line of stdout, so the two
+        # streams are kept in files of their own and read one after the other
+        errors = self.folder / f"{name}.err"
+        with open(log, "w") as stream, open(errors, "w") as error_stream:
             done = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=self.folder, env=os.environ | self.environment,
-                                    stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                                    stdout=stream, stderr=error_stream, stdin=subprocess.DEVNULL)
             # wait4 gives this run's own CPU time, which the shared children's total cannot while two decks run
             _, status, usage = os.wait4(done.pid, 0)
             done.returncode = os.waitstatus_to_exitcode(status)
         self.deck_cpu[name] = usage.ru_utime + usage.ru_stime
-        text = log.read_text(errors="replace")
+        text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
         bad = [line for line in text.splitlines()
                if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open"
                             r"|no such vector|failed", line)]
