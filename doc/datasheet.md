@@ -2,7 +2,7 @@
 
 runtilesynth multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz for one tile of the accelerator. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a VCO period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C.
 
-The IP has two parts: the analog core at schematic level and the loop logic in SystemVerilog. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain, and holds the filter at a stored tap in standby. The charge comparator that gives the trim its error on silicon, the drawn pump and the logic's routed netlist are not built yet, so the trim is so far exercised around the model only.
+The IP has two parts: the analog core and the loop logic in SystemVerilog. The pump with the DAC's output stage (`cpdac`) is drawn in Magic and simulated from its extraction, and the other analog leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain against the charge comparator's residue, and holds the filter at a stored tap in standby. The logic's routed netlist is not built yet.
 
 ## Analog core
 
@@ -22,11 +22,13 @@ The core (`synth_core`, hand SPICE in `netlist/synth_core.spice`) instantiates t
 | trim_up[5:0], trim_dn[5:0] | in | DAC gain of the sink and source cells, ±25 % in 64 steps, 32 nominal |
 | mdac4 | in | DAC pulse of 4 ring periods instead of 2 |
 | p[4:0] | in | divide ratio for the next period (8 to 31) |
+| sample | in | the comparison at the next divider edge is a sample cycle of the trim |
 | code[6:0], sign | in | DAC cells for the next divider edge: four unary cells of 8 LSB, then 4, 2 and 1 LSB; sign 1 sources |
 | win, clr | in | window and clear of the ring cycle counter |
 | clk_out | out | output clock into 200 fF |
 | div | out | divider output, retimed by the ring, clock of the divider-domain logic |
 | lead | out | bang-bang sample, high when `ref` leads `div` |
+| residue | out | the charge comparator's decision on the last sample cycle, 1 when it left net positive charge on C2; valid before the next divider edge |
 | vctrl | out | control voltage (for test) |
 | cnt[11:0] | out | ring cycles counted in the window |
 | vdd, vss | supply | 1.2 V analog supply and ground |
@@ -90,12 +92,24 @@ The divider period k runs from `div` edge k to edge k+1 with ratio N_k = n_int +
 
 The RTL (`rtl/cancel_path.sv`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`), the behavioural development loop and the transistor loop follow this diagram.
 
+## Sample cycles of the trim
+
+The logic marks one divider cycle in 32, at a place in each block of 32 chosen by a pseudo-random sequence, by setting `sample` on divider edge E. The comparison at edge E+1 is then a sample cycle, and the divider makes its controls from its own count of ring periods (T one period, M = M_DAC):
+
+| Signal | Rises | Falls | Use |
+|---|---|---|---|
+| `az` | E + (M+1)T | E + (M+3)T | zeroes the charge comparator on `vcp` |
+| `iso` | E + (M+2)T | E+1 + (M+2)T | C1's plate and R3 leave `vcp`, so C2 alone holds the cycle's charge |
+| strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.8 to 5.4 ns after it falls |
+
+The logic reads `residue` at edge E+2 and updates the trim of the cycle's polarity. The filter stands still for one whole cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
+
 ## Loop
 
 | Quantity | Plan | At tt (schematic) |
 |---|---|---|
-| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 10.80 kΩ, C1 52.8 pF, C2 2.2 pF, R3 17.02 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`) |
-| Pump current | 50 µA at code 32 | 50.9 µA UP and 51.1 µA DN at code 32 (`benches/cpdac_tb.sp`) |
+| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`); R1 and R3 are 31/32 of the plan for the sample cycles |
+| Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp` on the merged extraction of the drawn `cpdac`) |
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51 (bench `loop` in the `.ci/run` of the README, ring measurement); 268 and 459 MHz/V at ss_hot and ff_cold |
 | Pump code chosen by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
 | Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`) |
@@ -159,6 +173,22 @@ At tt (bench `model` in the same run, model, estimate from simulated sensitiviti
 | Total (root sum of squares) | 8.15 | 6.28 | 5.55 |
 
 The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
+
+## Pump and DAC layout
+
+`cpdac` is drawn by one Magic script (`layout/cpdac.tcl`, `make layout`) from the kit's device generators, in 118 µm by 428 µm (50,467 µm², the lvs check of `signoff run signoff/cpdac.toml`). Every device is a stack of one-finger units. The UP and DN pump mirrors, the DAC's sink and source cells with their references, the icp legs and the short trim legs each sit in common-centroid rows with dummies at both ends, and the replica amplifier's pairs are interleaved. The long trim legs (MCU2..0, MCD2..0) sit in rows of their own. Each row has its own tap ring.
+
+![cpdac layout](plots/cpdac_layout.png)
+
+The plot is `layout/plot_cpdac.py` run by KLayout on the drawn GDS, turned a quarter to the left. The benches simulate the project's capacitance-only extraction with the drawn units merged back into m (`make extract`), which holds every net's capacitance of Magic's flat extraction (3,707 fF on the ports).
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| Pump current at code 32, UP and DN | 50.9 and 51.1 µA | 50.93 and 51.07 µA |
+| DAC gain at trim 32, sinks at 8 and 39 LSB | +3.3 and +4.3 % | +6.52 and +3.76 % |
+| DAC gain at trim 32, sources at 8 and 39 LSB | +3.7 and +2.1 % | +2.84 and +2.37 % |
+
+These are `benches/cpdac_tb.sp` run by hand on the schematic and on the merged extraction. The single sink cell of 8 LSB reads higher on the layout, because its inverter output carries 17 fF of wire against 9 fF on the others.
 
 ## Power
 

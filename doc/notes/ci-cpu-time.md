@@ -37,3 +37,23 @@ One `.ci/run` on a clean clone at 60be851 took 37 minutes on 8 cores and 188 CPU
 A second run on a clean clone at edb985b gave the same figures in 33 minutes and 175 CPU minutes (10,513 s), so the total moves by several percent between runs on the same machine.
 
 The keepers added 14 devices to the ring, which makes every ring run slower, so part of the cut went to them. The two planted faults took 342 s of wall time before and 397 s after.
+
+## With the drawn pump, the comparator and the sample cycles
+
+One `.ci/run` on a clean clone at 6cc9d32 took 46 minutes on 8 cores and 236 CPU minutes (14,190 s), over the budget again. Its benches printed these CPU times.
+
+| Bench | At edb985b-era runs (s) | At 6cc9d32 (s) |
+|---|---|---|
+| `loop`, three corners | 6,411 | 8,100 |
+| `model`, three corners | 1,334 | 1,613 |
+| `vco`, six cases | 1,590 | 1,919 |
+| `cpdac`, three nominal runs and fifteen samples | | about 1,810 |
+| `logic` | 187 | 223 |
+
+- The loop's transistor run grew from 611 to 857 s a corner to 857 to 1,172 s. It now holds the charge comparator, the divider's five sample-cycle flip-flops and the extracted pump. We have not split that growth by block.
+- The loop's settling run grew from about 1,130 to 1,220 s to 1,368 to 1,420 s. The first form of the filter's iso switches (transmission gates at the far ends of R1 and R3) made it 2.5 times slower; in 300 ns of the tt settling deck the extracted pump alone cost 173 s against 168 s for the schematic, and the present filter (C1 switched at its plate, R3's switch at `vcp`) 162 s against 228 to 240 s with no switches (`doc/notes/loopfilter-iso-switches.md`).
+- The cpdac bench's nominal runs take 430 to 482 s each, about half of it the loop bench's band search that gives Kvco for the spur. A mismatch run takes 20 to 37 s.
+- The planted DAC sign fault now runs the model bench at the typical corner only, through a typical-corner jitter row, which saves two model runs (about 1,000 s).
+- The vco bench grew by 21 % and the model bench by 21 % with no change to their own code. The vco bench's speed check now holds the divider with its sample-cycle cells, and the model bench the new filter and the extracted pump; we have not timed them apart.
+
+Not yet done: a cheaper Kvco for the spur (two ring runs at the loop bench's band instead of a search), and a look at which block of the transistor run costs the most.
