@@ -106,7 +106,7 @@ The logic reads `residue` at edge E+2 and updates the trim of the cycle's polari
 
 ## Loop
 
-| Quantity | Plan | At tt (schematic) |
+| Quantity | Plan | At tt |
 |---|---|---|
 | Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`); R1 and R3 are 31/32 of the plan for the sample cycles |
 | Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp` on the merged extraction of the drawn `cpdac`) |
@@ -117,7 +117,7 @@ The logic reads `residue` at edge E+2 and updates the trim of the cycle's polari
 
 ## Results by corner
 
-Ring range at each corner and both temperature ends (bench `vco` in one `.ci/run` on a clean clone, schematic, under the ring's real load):
+Ring range at each corner and both temperature ends (bench `vco` in the `.ci/run` at 6cc9d32, schematic, under the ring's load, which lacks the divider's new sample-cycle flip-flops):
 
 | Corner | Temp | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
 |---|---|---|---|---|---|
@@ -128,35 +128,35 @@ Ring range at each corner and both temperature ends (bench `vco` in one `.ci/run
 | ff, 1.26 V, bcs | -40 °C | 420 MHz | 2250 MHz | 13.6 % | 9.0 % |
 | ff, 1.26 V, bcs | 125 °C | 433 MHz | 2263 MHz | 6.4 % | 11.9 % |
 
-Loop figures (bench `model` in the same run, model with block parameters measured on the schematic at that corner; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
+Loop figures (bench `model` in the same run, model with block parameters measured at that corner on the extracted `cpdac` and the other leaves' schematics, sample cycles included; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
 
 | Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
 |---|---|---|---|---|---|---|
-| tt | 500 MHz | 24 | 24 | 1.95 MHz | 60.8° | 8.15 ps |
-| tt | 730 MHz | 42 | 25 | 2.35 MHz | 59.9° | 6.28 ps |
-| tt | 960 MHz | 51 | 26 | 1.85 MHz | 60.9° | 5.55 ps |
-| ss_hot | 500 MHz | 40 | 34 | 2.24 MHz | 59.7° | 8.50 ps |
-| ss_hot | 730 MHz | 53 | 37 | 2.27 MHz | 59.6° | 6.71 ps |
-| ss_hot | 960 MHz | 60 | 40 | 2.23 MHz | 59.7° | 6.17 ps |
-| ff_cold | 500 MHz | 3 | 19 | 2.07 MHz | 60.9° | 9.20 ps |
-| ff_cold | 730 MHz | 28 | 20 | 2.45 MHz | 60.7° | 6.61 ps |
-| ff_cold | 960 MHz | 40 | 21 | 2.12 MHz | 60.9° | 5.42 ps |
+| tt | 500 MHz | 24 | 24 | 1.94 MHz | 60.5° | 8.08 ps |
+| tt | 730 MHz | 42 | 25 | 2.33 MHz | 59.7° | 6.24 ps |
+| tt | 960 MHz | 51 | 26 | 1.84 MHz | 60.6° | 5.54 ps |
+| ss_hot | 500 MHz | 40 | 34 | 2.23 MHz | 59.2° | 8.40 ps |
+| ss_hot | 730 MHz | 53 | 37 | 2.26 MHz | 59.2° | 6.69 ps |
+| ss_hot | 960 MHz | 60 | 40 | 2.22 MHz | 59.2° | 6.18 ps |
+| ff_cold | 500 MHz | 3 | 19 | 2.06 MHz | 60.7° | 9.11 ps |
+| ff_cold | 730 MHz | 28 | 20 | 2.44 MHz | 60.5° | 6.56 ps |
+| ff_cold | 960 MHz | 40 | 21 | 2.11 MHz | 60.7° | 5.40 ps |
 
 | Corner | Relock after 1 ms standby | 10 % step with re-search | Fractional spur | Mismatch spectrum error | Requantization spectrum error |
 |---|---|---|---|---|---|
-| tt | 1.08 µs | 8.34 µs | -60.2 dBc | 0.90 dB | 0.25 dB |
-| ss_hot | 0.84 µs | 7.42 µs | -59.8 dBc | 0.92 dB | 0.25 dB |
-| ff_cold | 0.98 µs | 7.90 µs | -57.2 dBc | 0.84 dB | 0.25 dB |
+| tt | 1.16 µs | 8.32 µs | -51.2 dBc | 0.90 dB | 0.25 dB |
+| ss_hot | 0.92 µs | 7.46 µs | -54.9 dBc | 0.91 dB | 0.25 dB |
+| ff_cold | 1.02 µs | 7.90 µs | -48.1 dBc | 0.82 dB | 0.25 dB |
 
-Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. Relock rose from 0.50 to 0.62 µs to the figures above when the ring's band plates got their keepers, which has not been traced yet. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim, which the trim bench on transistors has yet to confirm.
+Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. Relock rose from 0.50 to 0.62 µs to the figures above when the ring's band plates got their keepers, which has not been traced yet. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. The trim bench on transistors gives 2.6 to 3.8 % at DC over five mismatch samples at each corner, and up to 5.8 % in charge at ff_cold (README).
 
 Closed loop on transistors at 960 MHz (bench `loop` in the same run, two-run form):
 
 | Corner | Frequency error, settling run | Settling to 50 ps | Wrong divider periods, transistor run | `vctrl` against the lag | Model against transistors |
 |---|---|---|---|---|---|
-| tt | 31 ppm | 1.20 µs | 0 of 9 | yes | 4.2 % |
-| ss_hot | 37 ppm | 1.30 µs | 0 of 9 | yes | 8.1 % |
-| ff_cold | 17 ppm | 1.16 µs | 0 of 9 | yes | 7.0 % |
+| tt | 34 ppm | 1.06 µs | 0 of 9 | yes | 4.4 % |
+| ss_hot | 36 ppm | 1.10 µs | 0 of 9 | yes | 9.8 % |
+| ff_cold | 22 ppm | 1.04 µs | 0 of 9 | yes | 8.7 % |
 
 ## Jitter budget
 
@@ -164,13 +164,13 @@ At tt (bench `model` in the same run, model, estimate from simulated sensitiviti
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
-| Ring | 5.24 ps | 4.24 ps | 4.62 ps |
-| DAC pulse width, M_DAC = 2 | 4.09 | 2.31 | 1.05 |
-| DAC device noise | 3.37 | 2.88 | 2.18 |
-| Modulator residue after cancellation, 5 % gain error | 2.36 | 1.93 | 1.17 |
-| Pump device noise | 1.78 | 1.60 | 1.28 |
-| Requantization | 1.49 | 1.22 | 0.74 |
-| Total (root sum of squares) | 8.15 | 6.28 | 5.55 |
+| Ring | 5.27 ps | 4.26 ps | 4.65 ps |
+| DAC pulse width, M_DAC = 2 | 3.99 | 2.25 | 1.02 |
+| DAC device noise | 3.33 | 2.85 | 2.16 |
+| Modulator residue after cancellation, 5 % gain error | 2.32 | 1.90 | 1.15 |
+| Pump device noise | 1.76 | 1.58 | 1.26 |
+| Requantization | 1.45 | 1.19 | 0.72 |
+| Total (root sum of squares) | 8.08 | 6.24 | 5.54 |
 
 The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
 
@@ -192,4 +192,4 @@ These are `benches/cpdac_tb.sp` run by hand on the schematic and on the merged e
 
 ## Power
 
-The analog supply draws 1.89 mW locked at 960 MHz at tt (bench `loop`, transistor run, schematic), 1.60 mW at ss_hot and 2.35 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt. In standby the ring still draws about 1.4 mA at tt with `en` low (its ring deck, schematic), because its starving mirror and reference keep running, so standby power is not yet low (listed in `signoff/pending`).
+The analog supply draws 2.03 mW locked at 960 MHz at tt (bench `loop`, transistor run, extracted `cpdac` and schematic others, `.ci/run` at 6cc9d32), 1.72 mW at ss_hot and 2.61 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt. In standby the ring still draws about 1.4 mA at tt with `en` low (its ring deck, schematic), because its starving mirror and reference keep running, so standby power is not yet low (listed in `signoff/pending`).
