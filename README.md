@@ -128,7 +128,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. One `.ci/run` on a clean clone at 6cc9d32 took 46 minutes on 8 cores and 236 CPU minutes in all (14,190 s of user and system time), which is over the 200 that a smaller machine needs to finish within CI's two hours (listed in `signoff/pending`). The loop bench took 135 of them, the vco bench 32, the cpdac bench about 30, the model bench 27 and its planted fault 9 (`doc/notes/ci-cpu-time.md`). That run ended in SIGNOFF FAIL: `signoff/cpdac.toml` passed, and in `signoff/runtilesynth.toml` every failing row was on the pending list, but the planted DAC sign fault was not caught, because the model bench under the fault stopped on a figure that an ngspice warning had split in its log. 3a9ab22 keeps ngspice's stderr apart from the printed figures.
+Both install the Python packages of `requirements.txt` first. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. One `.ci/run` on a clean clone at 6cc9d32 took 46 minutes on 8 cores and 236 CPU minutes in all (14,190 s of user and system time), which is over the 200 that a smaller machine needs to finish within CI's two hours (listed in `signoff/pending`). The loop bench took 135 of them, the vco bench 32, the cpdac bench about 30, the model bench 27 and its planted fault 9 (`doc/notes/ci-cpu-time.md`). That run ended in SIGNOFF FAIL: `signoff/cpdac.toml` passed, and in `signoff/runtilesynth.toml` every failing row was on the pending list, but the planted DAC sign fault was not caught, because the model bench under the fault stopped on a figure that an ngspice warning had split in its log. 3a9ab22 keeps ngspice's stderr apart from the printed figures. A second `.ci/run` on a clean clone at 3a9ab22 ended in SIGNOFF OPEN with exit 0: `signoff/cpdac.toml` passed, 21 of 24 rows of `signoff/runtilesynth.toml` passed with the three logic-flow rows pending, both planted faults were caught, and it took 41 minutes and 202 CPU minutes (12,140 s), still just over the 200.
 
 Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 

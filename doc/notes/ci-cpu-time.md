@@ -57,3 +57,5 @@ One `.ci/run` on a clean clone at 6cc9d32 took 46 minutes on 8 cores and 236 CPU
 - The vco bench grew by 21 % and the model bench by 21 % with no change to their own code. The vco bench's speed check now holds the divider with its sample-cycle cells, and the model bench the new filter and the extracted pump; we have not timed them apart.
 
 Not yet done: a cheaper Kvco for the spur (two ring runs at the loop bench's band instead of a search), and a look at which block of the transistor run costs the most.
+
+A second `.ci/run` on a clean clone at 3a9ab22, whose only change to a bench is where ngspice's stderr goes, took 41 minutes and 202 CPU minutes (12,140 s), so the total moves by about 15 % between runs on this machine.
