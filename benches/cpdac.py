@@ -472,15 +472,25 @@ def net_charge(s, code, sign, trims, pump, model):
     return charge
 
 
+def dropped_sample(history, last):
+    """The answer to a sample line whose residue the logic drops (code and s of opposite sign, or s near the median):
+    the comparator's last decision stands, as it would in the loop between strobes. None for a used sample."""
+    if len(history) < 3:
+        raise BenchError("a sample cycle came before the logic had run two edges")
+    chosen = history[-1]
+    if chosen["used"]:
+        return None
+    return last, dict(chosen, residue=None, simulated=0)
+
+
 def current_decision(pump, model):
     """The sample cycle decided from measured currents; the divider edge's s is on the line before the sample line,
     as for transistor_decision."""
     def decide(history, last):
+        dropped = dropped_sample(history, last)
+        if dropped:
+            return dropped
         chosen = history[-1]
-        if len(history) < 3:
-            raise BenchError("a sample cycle came before the logic had run two edges")
-        if not chosen["used"]:
-            return last, dict(chosen, residue=None, simulated=0)
         s = history[-2]["s"]
         charge = net_charge(s, chosen["code"], chosen["sign"], (chosen["trim_up"], chosen["trim_dn"]), pump, model)
         residue = int(charge > 0)
@@ -709,13 +719,10 @@ def transistor_decision(bench):
     keeps s one edge ahead), and the edge before it on the line before that; the code of the sample line is the one
     the DAC drive takes at that edge. The trims are those standing at the sample line."""
     def decide(history, last):
+        dropped = dropped_sample(history, last)
+        if dropped:
+            return dropped
         chosen = history[-1]
-        if len(history) < 3:
-            raise BenchError("a sample cycle came before the logic had run two edges")
-        if not chosen["used"]:
-            # the logic drops this residue (code and s of opposite sign, or s near the median), so the
-            # comparator's last decision stands, as it would in the loop between strobes
-            return last, dict(chosen, residue=None, simulated=0)
         residue = bench.sample(history[-3]["s"], history[-2]["s"], chosen["code"], chosen["sign"],
                                (chosen["trim_up"], chosen["trim_dn"]))
         return residue, dict(chosen, s_edge=history[-2]["s"], residue=residue, simulated=1)
@@ -828,21 +835,11 @@ def missing_leaves(text, names):
     return [name for name in names if name.lower() not in defined]
 
 
-def add_ring_leaves(setup):
-    """The band search runs the ring under its divider and output buffer. Leaves that the run's netlist lacks are
-    taken from the project's schematic netlists, and named in the printout."""
-    text = setup.netlist.read_text()
-    missing = missing_leaves(text, RING_LEAVES)
-    if not missing:
-        return
-    paths = [ROOT / "build/netlist" / f"{name}.spice" for name in missing]
-    absent = [str(path) for path in paths if not path.is_file()]
-    if absent:
-        raise BenchError(f"the band search needs {', '.join(absent)}; run make netlist")
-    combined = setup.folder / "cells_ring.spice"
-    combined.write_text(text + "".join(path.read_text() for path in paths))
-    setup.netlist = combined
-    print(f"ring leaves from the schematic netlists: {', '.join(missing)}")
+def require_ring_leaves(setup):
+    """The band search runs the ring under its divider and output buffer, so the run's netlist must hold them."""
+    missing = missing_leaves(setup.netlist.read_text(), RING_LEAVES)
+    if missing:
+        raise BenchError(f"the band search needs {', '.join(missing)}, which the run's netlist lacks")
 
 
 def nominal(args):
@@ -889,7 +886,7 @@ def main():
     icp = args.icp
     if is_nominal:
         if kvco is None:
-            add_ring_leaves(setup)
+            require_ring_leaves(setup)
             band, fit = loop.ring_gain(setup)
             kvco = fit.gain(fit.vctrl_for(F_TARGET))
             print(f"band = {band}")
