@@ -64,11 +64,17 @@ def test_missing_or_garbled_input_fails():
         step_agreement.difference_pct(flat, flat.vctrl)
 
 
-def test_model_from_the_plan_runs_at_the_runs_times():
+def plan_run():
+    """The plan's parameters and a run preset at its band and control voltage for 960 MHz."""
     plan = CornerParams.plan()
     item = trajectory("a")
     item.preset["band"] = plan.best_band(960e6)
     item.preset["vctrl"] = plan.vctrl_for(item.preset["band"], 960e6)
+    return plan, item
+
+
+def test_model_from_the_plan_runs_at_the_runs_times():
+    plan, item = plan_run()
     model = step_agreement.model_vctrl(plan, item)
     assert model.shape == item.time_s.shape
     assert model[0] == pytest.approx(item.preset["vctrl"], abs=1e-6)
@@ -77,10 +83,7 @@ def test_model_from_the_plan_runs_at_the_runs_times():
 
 
 def test_sample_cycles_reach_the_model():
-    plan = CornerParams.plan()
-    item = trajectory("a")
-    item.preset["band"] = plan.best_band(960e6)
-    item.preset["vctrl"] = plan.vctrl_for(item.preset["band"], 960e6)
+    plan, item = plan_run()
     plain = step_agreement.model_vctrl(plan, item)
     item.preset["samples"] = [3]
     held = step_agreement.model_vctrl(plan, item)
