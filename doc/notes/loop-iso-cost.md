@@ -26,3 +26,7 @@ The whole loop bench at tt with the present leaves (`python3 benches/loop.py --c
 | Whole bench (`cpu_s`) | about 2,140 a corner | 3,979 |
 
 If the other corners grow alike, the loop bench adds about 90 CPU minutes to CI, which already uses 175 to 188 of its 200. The filter's switches need another look before the next whole run.
+
+## Fix
+
+The filter now switches C1 at its bottom plate to vss and parts R3 at the `vcp` end, so no switch sits on `vctrl` (note on the filter's iso switches). The same 300 ns of the tt settling deck then took 162 s, against 228 to 240 s with no switches. In the `.ci/run` at 6cc9d32 the settling run took 1,368 to 1,420 s a corner with this filter and the extracted pump, and the whole loop bench 2,527 to 2,882 s (note on the CI CPU time).

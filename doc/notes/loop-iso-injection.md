@@ -9,3 +9,7 @@ We read the steps 0.3 ns either side of each `iso` edge. They come with the edge
 ## Open
 
 The loop figures still hold at tt (32 ppm, no count error, correction of the right sign, 4.9 % step agreement). The injection belongs to the filter cell and is not in the model. It must be brought well below a millivolt, or modelled, before the jitter and spur figures can be trusted with the trim running.
+
+## Fix
+
+With R3's switch moved to the `vcp` end and C1 switched at its plate, the step on `vctrl` at the rise of `iso` is -0.19 to -1.49 mV over the corners and taps, and the net over a cycle is within 0.05 mV (note on the filter's iso switches, schematic). In the settling run of the `.ci/run` at 6cc9d32 the `vctrl` ripple at tt is 4.2 mV. The ff_cold step stays over 1 mV and the model still leaves it out, which stands in `signoff/pending` (loop_iso_vctrl_steps).
