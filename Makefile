@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist layout extract rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
+.PHONY: all setup build netlist layout extract rtl rtl-synth test pytest signoff loop loop-nodac power tuning divider-run dev-loop clean
 
 all: build
 
@@ -84,13 +84,22 @@ signoff: build
 
 # CLOSED LOOP BY HAND
 # two-run form: settling run with the ring and divider behavioural, then ten reference cycles on transistors
+# tee opens its file before the bench makes the folder, so the folder is made first, and pipefail
+# keeps a failing bench from passing as tee
 loop: build
-	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).figures
+	@mkdir -p $(BUILD)/loop
+	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).figures
 	python3 benches/plot_loop.py $(BUILD)/loop/$(CORNER) $(BUILD)/loop/lock_$(CORNER).png \
 	  "make loop CORNER=$(CORNER): settling run (ring and divider behavioural) and transistor run, schematic"
 
 loop-nodac: build
-	python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel | tee $(BUILD)/loop/$(CORNER)_nodac.figures
+	@mkdir -p $(BUILD)/loop
+	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER)_nodac --no-cancel | tee $(BUILD)/loop/$(CORNER)_nodac.figures
+
+# supply power of each block of the core, locked at 960 MHz
+power: build
+	@mkdir -p $(BUILD)/power
+	set -o pipefail; python3 benches/power.py --corner $(CORNER) --dir $(BUILD)/power/$(CORNER) | tee $(BUILD)/power/$(CORNER).figures
 
 tuning: build
 	python3 benches/tuning.py --corner $(CORNER) --dir $(BUILD)/tuning/$(CORNER) --plot $(BUILD)/tuning/tuning_$(CORNER).png
