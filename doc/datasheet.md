@@ -1,134 +1,289 @@
 # runtilesynth datasheet
 
-runtilesynth multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz for one tile of the accelerator. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a VCO period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C.
+runtilesynth is the clock synthesizer of one tile of a many-tile accelerator. It multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz from a banded three-stage ring. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a ring period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C.
 
-The IP has two parts: the analog core and the loop logic in SystemVerilog. The pump with the DAC's output stage (`cpdac`) is drawn in Magic and simulated from its extraction, and the other analog leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain against the charge comparator's residue, and holds the filter at a stored tap in standby. The logic's routed netlist is not built yet.
+The IP has two parts, an analog core in SPICE above xschem leaves and the loop logic in SystemVerilog. The pump with the DAC's output stage (`cpdac`) is drawn in Magic and simulated from its extraction. The other analog leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain against the charge comparator's decision and holds the filter at a stored tap in standby.
 
-## Analog core
+```
+ ref ──►┌─────┐ up,dn ┌──────────────────┐ vcp ┌────────────┐ vctrl ┌───────────┐  ┌────────┐
+ 50 MHz │ pfd ├──────►│ cpdac            ├────►│ loopfilter ├──────►│ vco       ├─►│ outbuf ├─► clk_out
+        └──┬──┘       │ pump + replica   │     │ R1 C1 C2   │       │ 3 stages  │  └────────┘   200 fF
+     lead  │  ▲       │ + DAC out stage  │     │ R3 C3, pre │       │ 64 bands  │
+           │  │       └────▲───────▲─────┘     └────────────┘       └─────┬─────┘
+           │  │ div        │src/snk│ icp,trim                             │ vco_out
+           │  │       ┌────┴───┐   │                                      │
+           │  │       │ dacdrv │◄──┼──── dac_pulse (M_DAC ring periods) ◄─┤
+           │  │       └────▲───┘   │                                      │
+           │  └────────────┼───────┼──── divider (4 TSPC 2/3, 8..31) ◄────┤
+           │               │ code  │             ▲ p[4:0]     vcocount ◄──┘
+        ┌──┴───────────────┴───────┴─────────────┴──┐
+        │ logic: modulators, encoder, sequencer,    │◄── APB (ref)
+        │ band search, gain measurement, lock       │
+        │ detect, sign-LMS, registers               │
+        └───────────────────────────────────────────┘
+ bias (beta multiplier, k·VDD/R_ref pump reference) feeds cpdac, vco and chargesense.
+ chargesense (auto-zeroed comparator on vcp) gives the sign-LMS its residue on sample cycles,
+ when the divider's iso parts C1 and R3 from vcp.
+```
 
-The core (`synth_core`, hand SPICE in `netlist/synth_core.spice`) instantiates the xschem leaves in `cells/` and the hand-SPICE divider and cycle counter in `netlist/`.
+## Pins
 
-| Port | Direction | Function |
+Every digital pin swings from vss to vdd (1.2 V ±5 %) and is driven by, or drives, a kit standard cell. The benches drive each core input from an `sg13g2_buf_1` or `sg13g2_buf_2` and load each core output with the next block or a kit input cell. Three clock domains meet at the pins. The reference domain is `ref` (50 MHz). The divider domain is `div`, which is the ring divided by the ratio and retimed by the ring. The ring domain is `vco_out` inside the core.
+
+### Analog core
+
+The core is `synth_core` in `netlist/synth_core.spice`. Its single supply feeds every block.
+
+| Port | Direction | Level | Domain | Function |
+|---|---|---|---|---|
+| ref | in | CMOS | reference | 50 MHz reference into the PFD |
+| bias_en | in | CMOS | reference | starts the bias block |
+| en | in | CMOS | reference | runs the ring and the output buffer |
+| pfd_en | in | CMOS | reference | runs the PFD; low holds UP and DN off, so the loop is open |
+| rst | in | CMOS | reference | holds the divider; the first `div` edge comes with the first ring edge after it falls |
+| pre | in | CMOS | reference | connects `vcp` and the R1-C1 node to the tap ladder |
+| tap[7:0] | in | CMOS | reference | ladder code, V = VDD·(0.3125 + 0.375·k/256), so 128 is VDD/2 and 0 and 255 are the ends of the control window |
+| band[5:0] | in | CMOS | reference | ring capacitor bank, 0 is the slowest band |
+| icp[5:0] | in | CMOS | reference | pump current, 50 µA at code 32 at tt |
+| trim_up[5:0], trim_dn[5:0] | in | CMOS | reference | DAC gain of the sink and source cells, ±25 % in 64 steps, 32 nominal |
+| mdac4 | in | CMOS | reference | DAC pulse of 4 ring periods instead of 2 |
+| p[4:0] | in | CMOS | divider | divide ratio of the next period (8 to 31), latched by the divider on its own edge |
+| code[6:0], sign | in | CMOS | divider | DAC cells for the next divider edge: four unary cells of 8 LSB, then 4, 2 and 1 LSB; sign 1 sources |
+| sample | in | CMOS | divider | the comparison at the next divider edge is a sample cycle of the trim |
+| win, clr | in | CMOS | reference | window and clear of the ring cycle counter |
+| clk_out | out | CMOS into 200 fF | ring | output clock; 195 ps rise and 167 ps fall (10 to 90 %) at 960 MHz (`benches/outbuf_tb.sp`, tt, schematic) |
+| div | out | CMOS | divider | divider output, clock of the divider-domain logic |
+| lead | out | CMOS | reference | bang-bang sample, high when `ref` leads `div`; the logic does not use it |
+| residue | out | CMOS | divider | the comparator's decision on the last sample cycle, 1 when it left net positive charge on C2 |
+| vctrl | out | analog | | control voltage, for test; the control window is VDD/2 ± 0.225 V |
+| cnt[11:0] | out | CMOS | ring | ring cycles counted in the window, stable while `win` is low |
+| vdd, vss | supply | 1.2 V | | analog supply and ground |
+
+### Loop logic
+
+The logic is `synth_logic` in `rtl/synth_logic.sv`. Single bits cross between its two clocks through two-flop synchronizers and words through a request and acknowledge handshake. Its core outputs connect to the core ports of the same name, with `div_rst` on `rst` and `count` on `cnt`.
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| ref_clk | in | reference | 50 MHz reference, also the APB clock |
+| rst_n | in | reference | reset, asserted asynchronously and released through a two-flop synchronizer |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | reference | APB slave |
+| prdata[31:0], pready, pslverr | out | reference | APB slave; `pready` is tied high |
+| div | in | divider | divider output |
+| count[11:0] | in | ring | ring cycle count, read while `win` is low |
+| residue | in | divider | sign of a sample cycle's net charge on C2, read on the second divider edge after the sample mark |
+| bias_en, en, pfd_en, pre, tap[7:0], div_rst, win, clr | out | reference | core controls |
+| band[5:0], icp[5:0], trim_up[5:0], trim_dn[5:0], mdac4 | out | reference | core codes |
+| p[4:0], code[6:0], sign, sample | out | divider | ratio, DAC code and sample mark, registered on the rising edge of `div` |
+| locked, lock_lost, cal_fail, search_fail | out | reference | status |
+
+## Registers
+
+The synthesizer is programmed through a 32-bit APB slave clocked by the reference. `pready` is tied high, so every transfer completes in its access phase. Addresses are byte addresses and words are aligned. The reset values below are those of `rtl/apb_regs.sv` and of the sequencer and trim registers that the read-only fields show.
+
+| Address | Name | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | enable | RW | 0 |
+| | | 1 | standby | RW | 0 |
+| | | 2 | go, starts a search with the present DIVIDE | W, reads 0 | 0 |
+| | | 3 | cancel_en | RW | 1 |
+| | | 4 | lms_en | RW | 1 |
+| | | 5 | mdac4 | RW | 0 |
+| | | 6 | band_manual | RW | 0 |
+| 0x04 | DIVIDE | 20:16 | integer part, 10 to 19 | RW | 19 |
+| | | 15:0 | fraction, signed, alpha = fraction/65536 | RW | 13107 (0.2) |
+| 0x08 | BAND | 5:0 | band for band_manual (write); band in use (read) | RW | 0 |
+| 0x0C | TRIM | 5:0 | trim_up seed (write); trim_up in use (read) | RW | 32 |
+| | | 13:8 | trim_dn seed (write); trim_dn in use (read) | RW | 32 |
+| 0x10 + 4k | ICPk, k = 0 to 15 | 5:0, 13:8, 21:16, 29:24 | pump code of bands 4k, 4k+1, 4k+2, 4k+3 | RW | 32 each |
+| 0x50 | LOCK | 7:0 | lock window, reference cycles | RW | 64 |
+| | | 19:8 | overspeed limit, ring cycles in 32 reference cycles | RW | 800 |
+| 0x54 | LMS | 3:0 | integrator step 2^shift; values above 6 act as 6 | RW | 4 |
+| 0x58 | GAIN | 15:0 | gain target G | RW | 288 |
+| 0x5C | STATUS | 0 | locked | R | 0 |
+| | | 1 | lock_lost, sticky | R, W1C | 0 |
+| | | 2 | cal_fail | R | 0 |
+| | | 3 | search_fail | R | 0 |
+| | | 4 | bad_write, sticky | R, W1C | 0 |
+| | | 11:8 | sequencer state | R | 0 |
+| | | 23:16 | stored standby tap | R | 128 |
+
+Every other bit reads 0. A write is refused with PSLVERR and leaves the register unchanged when it sets a bit outside the fields above, or when it sets a DIVIDE ratio outside 10.0 to 19.2. Either refusal also sets STATUS.bad_write. Writing ones to the read-only fields of STATUS is accepted and has no effect. An unmapped or misaligned address reads zero and answers PSLVERR, for reads and writes alike, and does not touch bad_write.
+
+The DIVIDE ratio N = integer + fraction/65536 must lie in 10.0 to 19 + 13107/65536, which is 655360 to 1258291 in units of 2^-16. The integer field must lie in 10 to 19 as well, so 9 + 0.5 and 20 - 0.5 are refused while 11 - 0.5 is taken.
+
+An overspeed limit of 800 corresponds to 1.25 GHz. It must sit above the fastest ring frequency reached in acquisition at the highest ratio and below the speed at which the divider drops cycles.
+
+The gain measurement writes the code of each band it locks in into that band's ICP field as
+
+    icp = clamp(floor((G * N16 + delta * 32768) / (delta * 65536)), 1, 63)
+
+in integers, where N16 is the DIVIDE ratio in units of 2^-16 and delta is the ring count at tap 255 less the count at tap 0, each over 64 reference cycles. This is G·N/delta rounded half up, and a delta of zero or less gives 63. With the plan's loop gain (50 µA at code 32 into 300 MHz/V at N = 19.2) the count difference is 172.8, so G = 288 gives code 32.
+
+| STATUS[11:8] | State | Core outputs |
 |---|---|---|
-| ref | in | 50 MHz reference |
-| bias_en | in | starts the bias block |
-| en | in | runs the ring and the output buffer |
-| pfd_en | in | runs the PFD; low holds UP and DN off, so the loop is open |
-| rst | in | holds the divider; the first `div` edge comes with the first ring edge after it falls |
-| pre | in | connects `vcp` and the R1-C1 node to the tap ladder |
-| tap[7:0] | in | ladder code, V = VDD·(0.3125 + 0.375·k/256), so 128 is VDD/2 and 0 and 255 are the ends of the control window |
-| band[5:0] | in | ring capacitor bank, 0 is the slowest band |
-| icp[5:0] | in | pump current, 50 µA at code 32 at tt |
-| trim_up[5:0], trim_dn[5:0] | in | DAC gain of the sink and source cells, ±25 % in 64 steps, 32 nominal |
-| mdac4 | in | DAC pulse of 4 ring periods instead of 2 |
-| p[4:0] | in | divide ratio for the next period (8 to 31) |
-| sample | in | the comparison at the next divider edge is a sample cycle of the trim |
-| code[6:0], sign | in | DAC cells for the next divider edge: four unary cells of 8 LSB, then 4, 2 and 1 LSB; sign 1 sources |
-| win, clr | in | window and clear of the ring cycle counter |
-| clk_out | out | output clock into 200 fF |
-| div | out | divider output, retimed by the ring, clock of the divider-domain logic |
-| lead | out | bang-bang sample, high when `ref` leads `div` |
-| residue | out | the charge comparator's decision on the last sample cycle, 1 when it left net positive charge on C2; valid before the next divider edge |
-| vctrl | out | control voltage (for test) |
-| cnt[11:0] | out | ring cycles counted in the window |
-| vdd, vss | supply | 1.2 V analog supply and ground |
+| 0 | off | everything stopped, divider held |
+| 1 | power-up | bias_en high for 16 reference cycles |
+| 2 | precharge | ring running, `pre` high at tap 128 for 16 cycles |
+| 3 | band search | loop open, tap 128 |
+| 4 | gain measurement | loop open, taps 0 and 255 |
+| 5 | close | tap 128 again for 12 cycles, then the loop closes |
+| 6 | closed | loop closed, not yet locked |
+| 7 | locked | loop closed and locked |
+| 8 | standby tap search | loop open, divider held |
+| 9 | standby | ring, pump and divider stopped, `pre` high at the stored tap |
+| 10 | wake | ring running for 4 cycles, then the loop closes |
 
-## Loop logic
+## Operation
 
-The logic (`rtl/synth_logic.sv`) runs on two clocks. The reference clocks the APB registers, the sequencer, band search, gain measurement and lock detection. The divider output clocks the modulator, requantizer, DAC encoder, ratio decode and the sign-LMS. Single bits cross through two-flop synchronizers and words through a request and acknowledge handshake.
+### Start-up
 
-| Port | Direction | Function |
+Setting CTRL.enable starts the bias, precharges the filter, searches the band with the loop open, measures the ring's gain and closes the loop. The band search takes six binary steps. Bits 5 to 2 count the ring over 16 reference cycles and bits 1 and 0 over 32, each against the same number of cycles times N with its fraction, and the nearer of the last two bands is kept. With band_manual set the search is skipped and BAND's value is used, but the gain is still measured. The loop closes by releasing the divider on a reference edge, so the first phase error is a ring period or two.
+
+The times below come from `tb_sequencer` (RTL in Icarus on the testbench's behavioural ring, `make rtl-test`), first search at N = 19.2. A reference cycle is 20 ns.
+
+| Step | Cycles | Time |
 |---|---|---|
-| ref_clk | in | 50 MHz reference, also the APB clock |
-| rst_n | in | reset, asserted asynchronously and released on the reference clock |
-| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | APB slave |
-| prdata[31:0], pready, pslverr | out | APB slave; `pready` is tied high |
-| div | in | divider output |
-| count[11:0] | in | ring cycle count from the core |
-| residue | in | sign of a sample cycle's net charge on C2, 1 when `vcp` rose |
-| bias_en, en, pfd_en, pre, tap[7:0], div_rst, win, clr | out | core controls, reference domain |
-| band[5:0], icp[5:0], trim_up[5:0], trim_dn[5:0], mdac4 | out | core codes |
-| p[4:0], code[6:0], sign | out | ratio and DAC code, divider domain |
-| sample | out | the coming reference cycle is a sample cycle of the trim |
-| locked, lock_lost, cal_fail, search_fail | out | status |
+| Power-up, from the CTRL write | 19 | 0.38 µs |
+| Precharge | 17 | 0.34 µs |
+| Band search, bits 5 to 2, each | 21 | 0.42 µs |
+| Band search, bits 1 and 0, each | 37 | 0.74 µs |
+| Band search in all | 159 | 3.18 µs |
+| Gain measurement, two 64-cycle counts | 153 | 3.06 µs |
+| Return to tap 128 and loop closure | 13 | 0.26 µs |
+| Lock declared after closure, on a loop that locks at once | 68 | 1.36 µs |
 
-The register map, with reset values, is in `doc/registers.md`. DIVIDE takes the integer part (10 to 19) and a signed 16-bit fraction. A ratio outside 10.0 to 19.2, or a reserved bit written as one, is refused with PSLVERR, keeps the old value and sets the sticky `bad_write`.
+In the same run lock was declared 412 reference cycles after the search began in the first searches at N = 10.49 to 19.2, and 410 cycles after a DIVIDE write or `go`. The logic bench (bench `logic`, the RTL around the model through cocotb) starts cold at 500, 730 and 960 MHz and checks the locked frequency in its `cold_start` cases.
 
-## Sequences
+### Frequency change
 
-Times are in reference cycles of 20 ns, from `tb_sequencer` (RTL in Icarus on a behavioural ring) at N = 19.2.
+A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 342 reference cycles (6.84 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 6cc9d32, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
 
-| Step | Cycles | What happens |
-|---|---|---|
-| Power-up | 19 | bias starts |
-| Precharge | 17 | filter driven to tap 128 (VDD/2) |
-| Band search | 159 | six binary steps with the loop open: bits 5 to 2 count the ring over 16 cycles, bits 1 and 0 over 32, each against the same number of cycles times N with its fraction, and the nearer of the last two bands is kept |
-| Gain measurement | 153 | 64-cycle counts at taps 0 and 255, then icp = round(G·N/Δcount), clamped to 1 to 63, into the band's ICP field |
-| Closure | 13 | back to tap 128, precharge released, divider released on a reference edge, PFD on |
-| Lock | 68 | running difference of reference and divider edge counts within ±1 for 64 cycles |
-| Standby entry | 1136 | binary search of the 8-bit tap by 128-cycle counts with the loop open, then ring, divider and pump stop with the filter held at that tap |
-| Wake | | ring restarts, precharge released, divider released on a reference edge; no search |
+### Lock
 
-A DIVIDE write while the loop runs starts again from precharge, so a frequency change closes the loop 342 cycles (6.8 µs) after the write. Lock is lost at a slip of two or more edges. While unlocked the difference restarts whenever it leaves ±1, and a second slip in the same direction within 1024 cycles forces a new search. A ring count above LOCK.overspeed with the loop closed forces a search at once.
+Lock is declared when the running difference of reference and divider edge counts stays within ±1 for LOCK.window cycles. A difference of 2 or more is a slip, which clears `locked` and sets `lock_lost` if lock was declared. While unlocked the difference restarts whenever it leaves ±1, so lock returns after a single slip. A second slip in the same direction within 1024 reference cycles starts a new search, and so does a ring count above LOCK.overspeed with the loop closed.
 
-The trim updates one reference cycle in 32, chosen by a pseudo-random sequence, and only while the fraction is not zero. Each polarity's trim is the top six bits of a 12-bit integrator, moved by residue·sign(s)·sign(|s| − m), where m is a running median of |s| kept for that polarity and started at 0.29. A trim held at either end for 1024 updates sets `cal_fail` and the loop stays locked.
+### DAC gain trim
+
+The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence, and only while the fraction is not zero and the loop is locked with cancel_en and lms_en set. Each polarity's trim is the top six bits of a 12-bit integrator, moved by residue·sign(s)·sign(|s| − m), where m is a running median of |s| kept for that polarity and started at 0.29. A trim held at either end for 1024 updates sets `cal_fail`, and the loop stays locked.
+
+### Standby and wake
+
+Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider, holds UP and DN off and holds the filter at that tap with `pre` high. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
+
+Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.02 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 6cc9d32, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+
+Standby does not save power yet, because the ring keeps drawing current with `en` low and the tap ladder draws while `pre` is high (see Power).
 
 ## Timing of the cancellation path
 
-The divider period k runs from `div` edge k to edge k+1 with ratio N_k = n_int + y_k. The divider latches `p` on its own edge k and uses it for period k. The logic is registered on the rising edge of `div` and its outputs change about 150 ps later, which is the hold margin of the analog latches.
+The divider period k runs from `div` edge k to edge k+1 and has ratio N_k = n_int + y_k. The logic registers its outputs on the rising edge of `div`, and they change about 150 ps later (169 ps from the 0.6 V crossing in the cosimulation, `doc/notes/rtl-cancel-path.md`). That delay is the hold margin of the analog latches. The divider latches `p` and `dacdrv` latches the code on the next edge, so a value set after edge k-1 acts at edge k.
 
 ```
- div edge         k-1                      k                         k+1
-                   |                        |                         |
- logic out  ------X p = N_k, code = c[k] --X p = N_k+1, code = c[k+1]-X
- divider            latches N_k at k ------>|   counts N_k periods --->|
- dacdrv             latches c[k] at k ----->|=== pulse of M_DAC periods starts at k
- pump               UP or DN for the timing error s[k] T_VCO at the PFD, around edge k
+ div edge         k-1                      k                        k+1
+                   |                       |                         |
+ logic outputs   ---X p = N_k, c[k] --------X p = N_k+1, c[k+1] ------X--
+ divider p latch                           latches N_k, then counts N_k T
+ dacdrv latch                              latches c[k] and sign
+ dac_pulse       __/‾‾‾\___________________/‾‾‾\_____________________/‾‾‾\___
+ pump                                  UP or DN for s[k]·T near edge k
 ```
 
 - s[k+1] = s[k] + y_k - u_k is the divider's timing error at edge k+1 in ring periods, with u_k the dithered fraction.
-- c[k+1] is the requantized 32·s[k+1], so the DAC charge at edge k+1 is -c[k+1]·I_CP·T_VCO/32, which cancels the pump's charge I_CP·T_VCO·s[k+1].
+- c[k+1] is the requantized 32·s[k+1], so the DAC charge at edge k+1 is -c[k+1]·I_CP·T/32, which cancels the pump's charge I_CP·T·s[k+1]. The DAC cells carry I_CP/(32·M) for M ring periods.
 - A positive code means the divider edge comes late, the pump gives UP charge and the DAC sinks.
 
-The RTL (`rtl/cancel_path.sv`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`), the behavioural development loop and the transistor loop follow this diagram.
+The logic marks a sample cycle by setting `sample` on divider edge E, and the comparison at edge E+1 is then the sample cycle. The divider takes `sample` at E + (M+1)T and makes the comparator's and the filter's controls from its own count of ring periods (T one period, M = M_DAC, 2 or 4 with mdac4). The diagram shows M = 2 with one character a half period. X marks the comparator's decision and | the logic's read of `residue`.
 
-## Sample cycles of the trim
-
-The logic marks one divider cycle in 32, at a place in each block of 32 chosen by a pseudo-random sequence, by setting `sample` on divider edge E. The comparison at edge E+1 is then a sample cycle, and the divider makes its controls from its own count of ring periods (T one period, M = M_DAC):
+```
+ ring periods after edge  0 1 2 3 4 5 6       0 1 2 3 4 5 6       0 1
+ div edge                 E                   E+1                 E+2
+ sample (logic)          _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ~ ‾\_______________ ~ ____
+ dac_pulse               _/‾‾‾\___________ ~ _/‾‾‾\___________ ~ _/‾‾
+ az                      _______/‾‾‾\_____ ~ _________________ ~ ____
+ iso                     _________/‾‾‾‾‾‾‾ ~ ‾‾‾‾‾‾‾‾‾\_______ ~ ____
+ strobe                  _________________ ~ _______/‾\_______ ~ ____
+ residue                 ================= ~ ==============X== ~ =|=
+```
 
 | Signal | Rises | Falls | Use |
 |---|---|---|---|
 | `az` | E + (M+1)T | E + (M+3)T | zeroes the charge comparator on `vcp` |
 | `iso` | E + (M+2)T | E+1 + (M+2)T | C1's plate and R3 leave `vcp`, so C2 alone holds the cycle's charge |
-| strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.8 to 5.4 ns after it falls |
+| strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.79 to 5.41 ns after it falls |
+| `residue` | decision | next decision | read by the logic at edge E+2 |
 
-The logic reads `residue` at edge E+2 and updates the trim of the cycle's polarity. The filter stands still for one whole cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
+The `sample` line in the diagram is high for one divider cycle, as when a single cycle is marked. The decision times are `benches/chargesense_tb.sp` at tt, ss_hot and ff_cold (schematic, earlier filter). The decision must come before edge E+2, which is (N_k − M − 2)·T after the strobe falls, or 4.17 ns at 960 MHz with N = 10 and M = 4. The filter stands still for one cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
+
+The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/divider.spice`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`) and the transistor loop follow these diagrams. `benches/divider_tb.sp` checks every sample-cycle edge against the table at M = 2 and 4 (1.40 GHz, tt, ss_hot and ff_cold, schematic), and the transistor run of bench `loop` checks them in the closed loop.
 
 ## Loop
 
 | Quantity | Plan | At tt |
 |---|---|---|
-| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`); R1 and R3 are 31/32 of the plan for the sample cycles |
-| Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp` on the merged extraction of the drawn `cpdac`) |
-| Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51 (bench `loop` in the `.ci/run` of the README, ring measurement); 268 and 459 MHz/V at ss_hot and ff_cold |
-| Pump code chosen by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
-| Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`) |
-| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices) |
+| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`, schematic) |
+| Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp`, extracted `cpdac`) |
+| Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic) |
+| Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
+| Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`, schematic) |
+| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
 
-## Results by corner
+## Results
 
-Ring range at each corner and both temperature ends (bench `vco` in the `.ci/run` at 6cc9d32, schematic, under the ring's load, which lacks the divider's new sample-cycle flip-flops):
+Every row of the specification and of the project's configurations is listed below at each corner. The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. A second `.ci/run` on a clean clone at 3a9ab22 changed only where ngspice's stderr goes. It ended in SIGNOFF OPEN with both configurations' rows passing except the pending flow rows, and both planted faults caught. Its figures are not copied here.
 
-| Corner | Temp | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
+The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) and ff_cold (ff, 1.26 V, -40 °C, fast passives). In every bench that holds `cpdac` the pump and DAC are the project's capacitance-only extraction of the drawn layout, and the other leaves are schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise with an ideal reference, because ngspice's transient is noiseless.
+
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
+|---|---|---|---|---|---|---|
+| `range_low`, lowest frequency of band 0 at -40 / 125 °C | 500 MHz at most | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | `vco` | schematic |
+| `range_high`, highest frequency of band 63 at -40 / 125 °C | 960 MHz at least | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | `vco` | schematic |
+| `band_overlap`, smallest overlap at -40 / 125 °C | 5 % at least | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | `vco` | schematic |
+| `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
+| `ref_spur` | -35 dBc at most | -61.3 dBc | -60.0 dBc | -62.3 dBc | `cpdac` | extracted, ring gain measured at the corner |
+| `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
+| `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | `model` | model |
+| `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
+| `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
+| `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
+| `relock`, after 1 ms of standby | 2 µs at most | 1.16 µs | 0.92 µs | 1.02 µs | `model` | model and RTL |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 8.32 µs | 7.46 µs | 7.90 µs | `model` | model and RTL |
+| `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
+| `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
+| `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
+| `lock_typical`, frequency error over the last µs at 960 MHz | 100 ppm at most | 34 ppm | | | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
+| `lock_corners`, the same at every corner | 100 ppm at most | 34 ppm | 36 ppm | 22 ppm | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
+| `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
+| `lock_correction`, `vctrl` against the ring's mean lag | must | yes (+9.5 mV) | yes (+11.3 mV) | yes (+1.9 mV) | `loop`, transistor run | extracted `cpdac`, schematic others |
+| `step_agreement`, model against transistors | 20 % at most | 4.4 % | 9.8 % | 8.7 % | `loop` | model against extracted `cpdac` |
+| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.03 mW | 1.72 mW | 2.61 mW | `loop`, transistor run | extracted `cpdac`, schematic others |
+| `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
+| `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
+| `logic_route`, `logic_setup`, `logic_hold`, `logic_power` | | pending, flow not built | | | | |
+| goal `total_power_mw` | 22 mW | pending, needs the logic's power | | | | |
+
+Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in both runs. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+
+More figures of the same run:
+
+| Figure | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|
-| tt, 1.2 V | -40 °C | 304 MHz | 1625 MHz | 13.8 % | 9.7 % |
-| tt, 1.2 V | 125 °C | 319 MHz | 1639 MHz | 7.0 % | 11.3 % |
-| ss, 1.14 V, wcs | -40 °C | 216 MHz | 1157 MHz | 13.1 % | 9.3 % |
-| ss, 1.14 V, wcs | 125 °C | 229 MHz | 1164 MHz | 7.0 % | 10.7 % |
-| ff, 1.26 V, bcs | -40 °C | 420 MHz | 2250 MHz | 13.6 % | 9.0 % |
-| ff, 1.26 V, bcs | 125 °C | 433 MHz | 2263 MHz | 6.4 % | 11.9 % |
+| Trims reached, nominal run (`trim_up`, `trim_dn`) | 28, 29 | 32, 30 | 23, 25 | `cpdac` | extracted |
+| Charge gain error of short pulses at those trims, nominal run | 2.05 % | 2.62 % | 5.81 % | `cpdac` | extracted |
+| UP against DN at mid-window, nominal run | +0.27 % | -1.61 % | +2.84 % | `cpdac` | extracted |
+| Comparator decisions with the charge's sign, of two | 2 | 2 | 2 | `cpdac` | extracted `cpdac`, schematic comparator and filter |
+| Sample cycle of the transistor run: edges in place, residue | yes, 1 | yes, 0 | yes, 1 | `loop` | extracted `cpdac`, schematic others |
+| Settling to 50 ps, settling run | 1.06 µs | 1.10 µs | 1.04 µs | `loop` | extracted `cpdac`, ring and divider behavioural |
 
-Loop figures (bench `model` in the same run, model with block parameters measured at that corner on the extracted `cpdac` and the other leaves' schematics, sample cycles included; jitter is an estimate from simulated sensitivities and device noise, with an ideal reference):
+The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on the DC current gain at the trims reached. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, so the trim's target is not yet the charge that the loop sees. The trims also settle about 3 % strong at every corner and sample, which is not traced.
+
+### What the benches measure
+
+The vco bench runs each corner at -40 and 125 °C. The model bench measures at the corner the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby leakage, the ring's impulse sensitivity from 20 charge kicks in each of two bands (24 and 51 at tt) and the device noise of ring, pump and DAC by `.noise`. It assumes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half.
+
+### By output frequency
+
+Bench `model` in the same run, model with block parameters measured at each corner:
 
 | Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
 |---|---|---|---|---|---|---|
@@ -142,25 +297,7 @@ Loop figures (bench `model` in the same run, model with block parameters measure
 | ff_cold | 730 MHz | 28 | 20 | 2.44 MHz | 60.5° | 6.56 ps |
 | ff_cold | 960 MHz | 40 | 21 | 2.11 MHz | 60.7° | 5.40 ps |
 
-| Corner | Relock after 1 ms standby | 10 % step with re-search | Fractional spur | Mismatch spectrum error | Requantization spectrum error |
-|---|---|---|---|---|---|
-| tt | 1.16 µs | 8.32 µs | -51.2 dBc | 0.90 dB | 0.25 dB |
-| ss_hot | 0.92 µs | 7.46 µs | -54.9 dBc | 0.91 dB | 0.25 dB |
-| ff_cold | 1.02 µs | 7.90 µs | -48.1 dBc | 0.82 dB | 0.25 dB |
-
-Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half. Relock rose from 0.50 to 0.62 µs to the figures above when the ring's band plates got their keepers, which has not been traced yet. The model takes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. The trim bench on transistors gives 2.6 to 3.8 % at DC over five mismatch samples at each corner, and up to 5.8 % in charge at ff_cold (README).
-
-Closed loop on transistors at 960 MHz (bench `loop` in the same run, two-run form):
-
-| Corner | Frequency error, settling run | Settling to 50 ps | Wrong divider periods, transistor run | `vctrl` against the lag | Model against transistors |
-|---|---|---|---|---|---|
-| tt | 34 ppm | 1.06 µs | 0 of 9 | yes | 4.4 % |
-| ss_hot | 36 ppm | 1.10 µs | 0 of 9 | yes | 9.8 % |
-| ff_cold | 22 ppm | 1.04 µs | 0 of 9 | yes | 8.7 % |
-
-## Jitter budget
-
-At tt (bench `model` in the same run, model, estimate from simulated sensitivities and device noise, reference ideal):
+Jitter by source at tt, from the same bench (model, estimate from simulated sensitivities and device noise, ideal reference):
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
@@ -174,22 +311,115 @@ At tt (bench `model` in the same run, model, estimate from simulated sensitiviti
 
 The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
 
-## Pump and DAC layout
+### Ring range
 
-`cpdac` is drawn by one Magic script (`layout/cpdac.tcl`, `make layout`) from the kit's device generators, in 118 µm by 428 µm (50,467 µm², the lvs check of `signoff run signoff/cpdac.toml`). Every device is a stack of one-finger units. The UP and DN pump mirrors, the DAC's sink and source cells with their references, the icp legs and the short trim legs each sit in common-centroid rows with dummies at both ends, and the replica amplifier's pairs are interleaved. The long trim legs (MCU2..0, MCD2..0) sit in rows of their own. Each row has its own tap ring.
+Bench `vco` in the same run, schematic, with a stand-in load on `vco_out` that lacks the divider's five sample-cycle flip-flops:
+
+| Corner | Temperature | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
+|---|---|---|---|---|---|
+| tt, 1.2 V | -40 °C | 304 MHz | 1625 MHz | 13.8 % | 9.7 % |
+| tt, 1.2 V | 125 °C | 319 MHz | 1639 MHz | 7.0 % | 11.3 % |
+| ss, 1.14 V, slow passives | -40 °C | 216 MHz | 1157 MHz | 13.1 % | 9.3 % |
+| ss, 1.14 V, slow passives | 125 °C | 229 MHz | 1164 MHz | 7.0 % | 10.7 % |
+| ff, 1.26 V, fast passives | -40 °C | 420 MHz | 2250 MHz | 13.6 % | 9.0 % |
+| ff, 1.26 V, fast passives | 125 °C | 433 MHz | 2263 MHz | 6.4 % | 11.9 % |
+
+![ring tuning](plots/tuning_corners.png)
+
+Ring tuning under its real load at the three corners and both temperature ends (`benches/tuning.py` with `--corner tt,ss_hot,ff_cold --temps=-40,125`, on the ring with its plate keepers, schematic). The grey band is 500 to 960 MHz.
+
+### Closed loop on transistors
+
+The loop bench runs in the specification's two-run form, because a single transistor run of 2.6 µs would take about two hours a corner. Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 µA and 300 MHz/V (26, 38 and 16 at tt, ss_hot and ff_cold).
+- The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 µs and is measured over the last 1 µs.
+- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
+- The model then runs from each run's own preset and first phase error, and `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion.
+
+Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The bench takes 32 to 38 CPU minutes a corner.
+
+![lock transient](plots/lock_tt.png)
+
+Lock transient at tt (bench `loop` in the `.ci/run` at 6cc9d32, settling run with the ring and divider behavioural and transistor run, extracted `cpdac` and schematic others, plotted by `benches/plot_loop.py`). The transistor run's `vctrl` follows the settling run's over its ten cycles.
+
+### Cancellation on transistors
+
+`make loop-nodac` runs the same loop with the DAC held at zero (`cancel_en` low in the logic). The runs below are the settling runs of `make loop` and `make loop-nodac` at tt, on the first ring before its current was moved to rppd, and have not been repeated since. They are noiseless, so the figures are the deterministic quantization residue and not random jitter. The ring's time error is taken at each reference edge over the last microsecond, after a quadratic fit has taken out the settling tail.
+
+| Settling run at tt, first ring, schematic | DAC acting | DAC held at zero |
+|---|---|---|
+| Ring time error, RMS about the settling tail | 2.7 ps | 7.7 ps |
+| Change of the ring time error from one reference cycle to the next, RMS | 3.1 ps | 12.6 ps |
+| `vctrl` peak to peak | 3.4 mV | 6.0 mV |
+
+### Phase noise
+
+![phase noise](plots/phase_noise_960_tt.png)
+
+Phase noise by source at 960 MHz, tt (bench `model` in the `.ci/run` at 60be851, before the sample cycles, the comparator and the drawn pump existed; model, estimate from simulated sensitivities and device noise).
+
+## Power
+
+We measured each block's supply in the closed loop at 960 MHz at tt (`benches/power.py --corner tt` at 56bcc19, extracted `cpdac` and schematic others). The bench is the loop bench's transistor run, with its presets (band 51, pump code 26, `vctrl` 0.618 V), the logic in cosimulation and a supply source of its own for each block of the core. It runs three reference cycles and averages the last two (45 to 85 ns), in which the ring ran at 968 MHz while pulling in its first phase error. Unlike the loop bench, it lets the cycle counter count, as the logic does with the loop closed for its overspeed check.
+
+| Block | Power | Rate |
+|---|---|---|
+| Ring (`vco`), with the drive of `vco_out` into the divider, counter and output buffer | 1009 µW | 960 MHz |
+| Output buffer into 200 fF (`outbuf`) | 370 µW | 960 MHz |
+| Pump and DAC output stage with the replica buffer and the pump reference leg (`cpdac`) | 218 µW | static, the pump and DAC currents are steered and never stop |
+| Divider with its ratio latch, DAC pulse and sample-cycle cells | 119 µW | 960 MHz in, 50 MHz out |
+| Charge comparator (`chargesense`) between samples | 93 µW | static |
+| Cycle counter (`vcocount`) counting | 84 µW | 960 MHz |
+| Bias, with the currents it delivers to the pump, ring and comparator | 77 µW | static |
+| PFD | 12 µW | 50 MHz |
+| DAC drive (`dacdrv`) | 12 µW | 50 MHz |
+| Loop filter with the tap ladder off | 0.2 µW | static |
+| Sum | 1.99 mW | |
+
+The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. The logic's power is not included.
+
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 428 µm, 50,467 µm² | drawn, the lvs check of `signoff run signoff/cpdac.toml` |
+| Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (18.2 µm square) | 36,890 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
+
+The filter figure is the MIM plate area alone, without spacing between units, the filter's rhigh resistors, its switches or the tap ladder. At the kit's 1.5 fF/µm² it gives 52.7, 2.19 and 0.50 pF. The other blocks (bias, PFD, DAC drive, comparator, the rest of the filter, ring, output buffer, divider and cycle counter) are not drawn, so no area is given for them.
+
+### Pump and DAC layout
+
+`cpdac` is drawn by one Magic script (`layout/cpdac.tcl`, `make layout`) from the kit's device generators. Every device is a stack of one-finger units. The UP and DN pump mirrors, the DAC's sink and source cells with their references, the icp legs and the short trim legs each sit in common-centroid rows with dummies at both ends, and the replica amplifier's pairs are interleaved. The long trim legs (MCU2..0, MCD2..0) sit in rows of their own. Each row has its own tap ring.
 
 ![cpdac layout](plots/cpdac_layout.png)
 
-The plot is `layout/plot_cpdac.py` run by KLayout on the drawn GDS, turned a quarter to the left. The benches simulate the project's capacitance-only extraction with the drawn units merged back into m (`make extract`), which holds every net's capacitance of Magic's flat extraction (3,707 fF on the ports).
+The plot is `layout/plot_cpdac.py` run by KLayout on the drawn GDS of e15829e, turned a quarter to the left. The benches simulate the project's capacitance-only extraction with the drawn units merged back into m (`make extract`), which holds every net's capacitance of Magic's flat extraction (3,707 fF on the ports).
 
 | Figure at tt | Schematic | Extracted |
 |---|---|---|
 | Pump current at code 32, UP and DN | 50.9 and 51.1 µA | 50.93 and 51.07 µA |
 | DAC gain at trim 32, sinks at 8 and 39 LSB | +3.3 and +4.3 % | +6.52 and +3.76 % |
 | DAC gain at trim 32, sources at 8 and 39 LSB | +3.7 and +2.1 % | +2.84 and +2.37 % |
+| UP against DN at mid-window and code 32, no mismatch | -0.26 % | -0.26 % |
+| Frequency error over the last µs, settling run | 31 ppm | 34 ppm |
+| Model against transistors (`step_agreement`) | 4.2 % | 4.4 % |
+| Analog supply power locked at 960 MHz | 1.89 mW | 2.03 mW |
 
-These are `benches/cpdac_tb.sp` run by hand on the schematic and on the merged extraction. The single sink cell of 8 LSB reads higher on the layout, because its inverter output carries 17 fF of wire against 9 fF on the others.
+The pump and DAC rows are `benches/cpdac_tb.sp` run by hand on the schematic and on the merged extraction, and the mismatch row is `benches/cpdac_row.sp` run by hand without mismatch (`doc/notes/layout-cpdac.md`). The loop rows of the schematic column come from the `.ci/run` at edb985b, before the filter's iso switches, the comparator and the divider's sample-cycle cells existed, and those of the extracted column from the `.ci/run` at 6cc9d32, which has all three, so the loop rows differ by more than the layout. The single sink cell of 8 LSB reads higher on the layout, because its inverter output carries 17 fF of wire against 9 fF on the others.
 
-## Power
+## Known limits
 
-The analog supply draws 2.03 mW locked at 960 MHz at tt (bench `loop`, transistor run, extracted `cpdac` and schematic others, `.ci/run` at 6cc9d32), 1.72 mW at ss_hot and 2.61 mW at ff_cold. The logic's power comes with its routed netlist. The tap ladder draws 0.84 mW while `pre` is high (precharge and standby) at tt. In standby the ring still draws about 1.4 mA at tt with `en` low (its ring deck, schematic), because its starving mirror and reference keep running, so standby power is not yet low (listed in `signoff/pending`).
+These items stand in `signoff/pending` under the keys given, where the runs that found them are named.
+
+| Key | Limit |
+|---|---|
+| `vco_standby_current` | With `en` low and the bias on, the ring keeps its mirror, reference and tuning legs running, so standby saves no power. |
+| `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin. |
+| `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns. |
+| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns. |
+| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual` | The trim on transistors converges against DC currents, its charge gain error reaches 5.81 % at ff_cold, and the trims settle about 3 % strong. |
+| `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10. |
+| `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target. |
+| `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 11.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 %. |
+| `loop_iso_vctrl_steps` | `iso` steps `vctrl` by up to -1.49 mV at ff_cold on its rise, once in 32 cycles. |
