@@ -65,7 +65,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench on the schematic leaves for 32 to 38 CPU minutes. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run`s at 6cc9d32 and 3a9ab22 took 236 and 202 CPU minutes (46 and 41 minutes on 8 cores), against a budget of 200, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`).
+Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 6cc9d32 the loop bench took 8,100 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run`s at 6cc9d32 and 3a9ab22 took 236 and 202 CPU minutes (46 and 41 minutes on 8 cores), against a budget of 200, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`).
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 

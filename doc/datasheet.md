@@ -335,7 +335,7 @@ The loop bench runs in the specification's two-run form, because a single transi
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
 - The model then runs from each run's own preset and first phase error, and `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion.
 
-Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The bench takes 32 to 38 CPU minutes a corner.
+Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The two runs go side by side, and the bench took 8,100 CPU seconds for the three corners in the `.ci/run` at 6cc9d32 (`doc/notes/ci-cpu-time.md`).
 
 ![lock transient](plots/lock_tt.png)
 
