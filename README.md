@@ -56,7 +56,7 @@ The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `sig
 
 A second `.ci/run` on a clean clone at 3a9ab22, whose only change to a bench is where ngspice's stderr goes, ended in SIGNOFF OPEN with exit 0. `signoff/cpdac.toml` passed, 21 of 24 rows of `signoff/runtilesynth.toml` passed with the three rows of the logic's OpenROAD flow pending, and both planted faults were caught. The run at 6cc9d32 had ended in SIGNOFF FAIL, because an ngspice warning split a printed figure of the model bench under the planted DAC sign fault (`doc/notes/model-log-split.md`).
 
-The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on that DC gain. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, and every trim settles about 3 % strong, which is not traced. These items, the logic's routed netlist and the divider's crossing row stand in `signoff/pending` with the other open items.
+The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on that DC gain. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, and every trim settles about 3 % strong, which is not traced. These items stand in `signoff/pending` with the other open items.
 
 ## Getting started
 

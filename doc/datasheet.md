@@ -333,7 +333,7 @@ Ring tuning under its real load at the three corners and both temperature ends (
 The loop bench runs in the specification's two-run form, because a single transistor run of 2.6 µs would take about two hours a corner. Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 µA and 300 MHz/V (26, 38 and 16 at tt, ss_hot and ff_cold).
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 µs and is measured over the last 1 µs.
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
-- The model then runs from each run's own preset and first phase error, and `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion.
+- The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
 Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The two runs go side by side, and the bench took 8,100 CPU seconds for the three corners in the `.ci/run` at 6cc9d32 (`doc/notes/ci-cpu-time.md`).
 
@@ -350,6 +350,8 @@ Lock transient at tt (bench `loop` in the `.ci/run` at 6cc9d32, settling run wit
 | Ring time error, RMS about the settling tail | 2.7 ps | 7.7 ps |
 | Change of the ring time error from one reference cycle to the next, RMS | 3.1 ps | 12.6 ps |
 | `vctrl` peak to peak | 3.4 mV | 6.0 mV |
+
+The frequency error over the last microsecond is set by what is left of the settling tail of the 2 ns start, not by the quantization residue, so it does not improve with the DAC. The transistor runs of the same two make targets count every period right in both cases.
 
 ### Phase noise
 
