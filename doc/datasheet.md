@@ -221,11 +221,11 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 
 | Quantity | Plan | At tt |
 |---|---|---|
-| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp`, schematic) |
+| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp`, extracted `cpdac`) |
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic) |
-| Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model`, the logic's rule on the measured ring) |
-| Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp`, schematic) |
+| Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring) |
+| Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
 
 ## Results
@@ -412,16 +412,16 @@ The pump and DAC rows are `benches/cpdac_tb.sp` run by hand on the schematic and
 
 ## Known limits
 
-These items stand in `signoff/pending` under the keys given, where the runs that found them are named.
+These items stand in `signoff/pending` under the keys given.
 
 | Key | Limit |
 |---|---|
-| `vco_standby_current` | With `en` low and the bias on, the ring keeps its mirror, reference and tuning legs running, so standby saves no power. |
-| `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin. |
-| `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns. |
-| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns. |
-| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual` | The trim on transistors converges against DC currents, its charge gain error reaches 5.81 % at ff_cold, and the trims settle about 3 % strong. |
-| `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10. |
-| `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target. |
-| `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 11.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 %. |
-| `loop_iso_vctrl_steps` | `iso` steps `vctrl` by up to -1.49 mV at ff_cold on its rise, once in 32 cycles. |
+| `vco_standby_current` | With `en` low and the bias on, the ring keeps its mirror, reference and tuning legs running, so standby saves no power (ring deck, schematic). |
+| `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
+| `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
+| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns (`benches/loopfilter_tb.sp`, schematic). |
+| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual` | The trim on transistors converges against DC currents, its charge gain error reaches 5.81 % at ff_cold, and the trims settle about 3 % strong (bench `cpdac`, extracted). |
+| `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
+| `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |
+| `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 11.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 % (bench `vco`, schematic). |
+| `loop_iso_vctrl_steps` | `iso` steps `vctrl` by up to -1.49 mV at ff_cold on its rise, once in 32 cycles, and the model leaves the switches' charge out (the filter's iso step run, schematic). |
