@@ -39,8 +39,8 @@ The core is `synth_core` in `netlist/synth_core.spice`. Its single supply feeds 
 | ref | in | CMOS | reference | 50 MHz reference into the PFD |
 | bias_en | in | CMOS | reference | starts the bias block |
 | en | in | CMOS | reference | runs the ring and the output buffer |
-| pfd_en | in | CMOS | reference | runs the PFD; low holds UP and DN off, so the loop is open |
-| rst | in | CMOS | reference | holds the divider; the first `div` edge comes with the first ring edge after it falls |
+| pfd_en | in | CMOS | reference | runs the PFD, and low holds UP and DN off, so the loop is open |
+| rst | in | CMOS | reference | holds the divider, whose first `div` edge comes with the first ring edge after it falls |
 | pre | in | CMOS | reference | connects `vcp` and the R1-C1 node to the tap ladder |
 | tap[7:0] | in | CMOS | reference | ladder code, V = VDD·(0.3125 + 0.375·k/256), so 128 is VDD/2 and 0 and 255 are the ends of the control window |
 | band[5:0] | in | CMOS | reference | ring capacitor bank, 0 is the slowest band |
@@ -48,14 +48,14 @@ The core is `synth_core` in `netlist/synth_core.spice`. Its single supply feeds 
 | trim_up[5:0], trim_dn[5:0] | in | CMOS | reference | DAC gain of the sink and source cells, ±25 % in 64 steps, 32 nominal |
 | mdac4 | in | CMOS | reference | DAC pulse of 4 ring periods instead of 2 |
 | p[4:0] | in | CMOS | divider | divide ratio of the next period (8 to 31), latched by the divider on its own edge |
-| code[6:0], sign | in | CMOS | divider | DAC cells for the next divider edge: four unary cells of 8 LSB, then 4, 2 and 1 LSB; sign 1 sources |
+| code[6:0], sign | in | CMOS | divider | DAC cells for the next divider edge (four unary cells of 8 LSB, then 4, 2 and 1 LSB), sources when sign is 1 |
 | sample | in | CMOS | divider | the comparison at the next divider edge is a sample cycle of the trim |
 | win, clr | in | CMOS | reference | window and clear of the ring cycle counter |
-| clk_out | out | CMOS into 200 fF | ring | output clock; 195 ps rise and 167 ps fall (10 to 90 %) at 960 MHz (`benches/outbuf_tb.sp`, tt, schematic) |
+| clk_out | out | CMOS into 200 fF | ring | output clock with 195 ps rise and 167 ps fall (10 to 90 %) at 960 MHz (`benches/outbuf_tb.sp`, tt, schematic) |
 | div | out | CMOS | divider | divider output, clock of the divider-domain logic |
-| lead | out | CMOS | reference | bang-bang sample, high when `ref` leads `div`; the logic does not use it |
+| lead | out | CMOS | reference | bang-bang sample, high when `ref` leads `div`, not used by the logic |
 | residue | out | CMOS | divider | the comparator's decision on the last sample cycle, 1 when it left net positive charge on C2 |
-| vctrl | out | analog | | control voltage, for test; the control window is VDD/2 ± 0.225 V |
+| vctrl | out | analog | | control voltage for test, within the control window of VDD/2 ± 0.225 V |
 | cnt[11:0] | out | CMOS | ring | ring cycles counted in the window, stable while `win` is low |
 | vdd, vss | supply | 1.2 V | | analog supply and ground |
 
@@ -68,7 +68,7 @@ The logic is `synth_logic` in `rtl/synth_logic.sv`. Single bits cross between it
 | ref_clk | in | reference | 50 MHz reference, also the APB clock |
 | rst_n | in | reference | reset, asserted asynchronously and released through a two-flop synchronizer |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | reference | APB slave |
-| prdata[31:0], pready, pslverr | out | reference | APB slave; `pready` is tied high |
+| prdata[31:0], pready, pslverr | out | reference | APB slave, `pready` tied high |
 | div | in | divider | divider output |
 | count[11:0] | in | ring | ring cycle count, read while `win` is low |
 | residue | in | divider | sign of a sample cycle's net charge on C2, read on the second divider edge after the sample mark |
@@ -92,13 +92,13 @@ The synthesizer is programmed through a 32-bit APB slave clocked by the referenc
 | | | 6 | band_manual | RW | 0 |
 | 0x04 | DIVIDE | 20:16 | integer part, 10 to 19 | RW | 19 |
 | | | 15:0 | fraction, signed, alpha = fraction/65536 | RW | 13107 (0.2) |
-| 0x08 | BAND | 5:0 | band for band_manual (write); band in use (read) | RW | 0 |
-| 0x0C | TRIM | 5:0 | trim_up seed (write); trim_up in use (read) | RW | 32 |
-| | | 13:8 | trim_dn seed (write); trim_dn in use (read) | RW | 32 |
+| 0x08 | BAND | 5:0 | band for band_manual (write), band in use (read) | RW | 0 |
+| 0x0C | TRIM | 5:0 | trim_up seed (write), trim_up in use (read) | RW | 32 |
+| | | 13:8 | trim_dn seed (write), trim_dn in use (read) | RW | 32 |
 | 0x10 + 4k | ICPk, k = 0 to 15 | 5:0, 13:8, 21:16, 29:24 | pump code of bands 4k, 4k+1, 4k+2, 4k+3 | RW | 32 each |
 | 0x50 | LOCK | 7:0 | lock window, reference cycles | RW | 64 |
 | | | 19:8 | overspeed limit, ring cycles in 32 reference cycles | RW | 800 |
-| 0x54 | LMS | 3:0 | integrator step 2^shift; values above 6 act as 6 | RW | 4 |
+| 0x54 | LMS | 3:0 | integrator step 2^shift, values above 6 acting as 6 | RW | 4 |
 | 0x58 | GAIN | 15:0 | gain target G | RW | 288 |
 | 0x5C | STATUS | 0 | locked | R | 0 |
 | | | 1 | lock_lost, sticky | R, W1C | 0 |
@@ -226,7 +226,7 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic) |
 | Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring) |
 | Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp` at tt, schematic) |
-| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low; with `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
+| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low. With `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
 
 ## Results
 
@@ -357,7 +357,7 @@ The frequency error over the last microsecond is set by what is left of the sett
 
 ![phase noise](plots/phase_noise_960_tt.png)
 
-Phase noise by source at 960 MHz, tt (bench `model` in the `.ci/run` at 60be851, before the sample cycles, the comparator and the drawn pump existed; model, estimate from simulated sensitivities and device noise).
+Phase noise by source at 960 MHz and tt, a model estimate from simulated sensitivities and device noise (bench `model` in the `.ci/run` at 60be851, before the sample cycles, the comparator and the drawn pump existed).
 
 ## Power
 
