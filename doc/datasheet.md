@@ -377,7 +377,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 | Loop filter with the tap ladder off | 0.2 µW | static |
 | Sum | 1.99 mW | |
 
-The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. The logic's power is not included.
+The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
 
