@@ -74,7 +74,7 @@ First review
      - The transistor loop may need 13 to 40 minutes a corner.
      - CI time
      - Time a short slice first and keep the two-run form ready.
-     - ``make loop-slice`` and the recorded CPU time of the full run in the README.
+     - The first 300 ns of the transistor loop were timed at tt (811 CPU s), so the loop bench runs in the two-run form (``doc/notes/loop-run-time.md``), and each run prints its CPU time.
 
 Second review
 -------------
