@@ -59,7 +59,7 @@ First review
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
      - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
-     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there, which stands in ``signoff/pending``.
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts ratios 15 and 16 right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there, which stands in ``signoff/pending``.
    * - DR10
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd
@@ -92,7 +92,7 @@ Second review
      - Ratios 14 to 18 around N = 16: the bypassed fourth 2/3 cell keeps counting, so a 16 that follows a run of 15 can end after 8 VCO periods.
      - blocks lock at 675 to 875 MHz
      - A set input holds the fourth cell at the start of a full cycle while it is bypassed.
-     - ``make divider-run`` at tt and 1.4 GHz: 0 of 32 periods wrong, with 15 to 16 after 1, 2, 3 and 4 bypassed periods. The case as a row of the project's configuration at every corner, and a planted fault that removes the set, come with the divider's corner runs.
+     - Row ``divider_crossing`` (bench ``divider``): 15, 16, 15, 15, 16 on a clock 1.10 times the top band that the bench measures, at every corner and both temperature ends, 0 of 5 periods wrong in all six cases (schematic). The planted fault ``divider_set`` frees the fourth cell and fails the row in all six cases, where the 16 after two bypassed periods counts 8. ``make divider-run`` at tt and 1.4 GHz covers 1 to 4 bypassed periods, with 0 of 32 periods wrong.
    * - SR2
      - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
      - blocks dac_gain_error
