@@ -2,7 +2,7 @@
 
 runtilesynth is the clock synthesizer of one tile of a many-tile accelerator. It is a delta-sigma fractional-N charge-pump PLL on IHP SG13G2 (sg13_lv devices, 1.2 V ±5 %, -40 to 125 °C) that multiplies a 50 MHz reference by 10.0 to 19.2 to give 500 to 960 MHz from a banded three-stage ring. The fractional modulator's accumulated quantization error is requantized to 1/32 of a ring period and cancelled by a segmented current DAC on the pump node, which lets the loop run at 2 MHz bandwidth.
 
-The analog core locks in ngspice at the three corners. The pump with the DAC's output stage (`cpdac`) is drawn in Magic, signed off for DRC and LVS in its own configuration, and simulated from its extraction in every bench that holds it; the other leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock and slips, trims the DAC gain by sign-LMS and holds the filter at a stored tap in standby. On one reference cycle in 32 the filter parts C2 from the rest, and an auto-zeroed comparator (`chargesense`) gives the trim the sign of that cycle's net charge. The sampled model takes its parameters from block simulations at each corner and gives the loop's bandwidth, margin, jitter, relock and frequency-step figures. Still to come, and listed in `signoff/pending`: the trim converging against the comparator on transistors (it converges against measured currents so far), the logic's routed netlist and the divider's crossing row.
+The analog core locks in ngspice at the three corners. The pump with the DAC's output stage (`cpdac`) is drawn in Magic, signed off for DRC and LVS in its own configuration, and simulated from its extraction in every bench that holds it; the other leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock and slips, trims the DAC gain by sign-LMS and holds the filter at a stored tap in standby. On one reference cycle in 32 the filter parts C2 from the rest, and an auto-zeroed comparator (`chargesense`) gives the trim the sign of that cycle's net charge. The sampled model takes its parameters from block simulations at each corner and gives the loop's bandwidth, margin, jitter, relock and frequency-step figures. Still to come, and listed in `signoff/pending`: the trim converging against the comparator on transistors (it converges against measured currents so far) and the logic's routed netlist.
 
 ```
  ref ──►┌─────┐ up,dn ┌──────────────────┐ vcp ┌────────────┐ vctrl ┌───────────┐  ┌────────┐
@@ -152,7 +152,7 @@ The project needs these tools, which this kind of machine carries:
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
 | `rtl/` | loop logic in SystemVerilog: registers, sequencer, ring counts, gain division, lock detection, sign-LMS, modulators, encoder, ratio decode, domain crossings and the top `synth_logic` |
 | `model/` | the sampled loop model in Python: parameters, block measurements, bit-exact modulators, the loop between events, the analog half for cocotb, loop gain, noise and spectra |
-| `benches/` | the benches of the configurations (`vco.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), block testbenches, cosimulation wrappers, the development loop in `dev/` |
+| `benches/` | the benches of the configurations (`vco.py`, `divider.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), block testbenches, cosimulation wrappers, the development loop in `dev/` |
 | `tb/` | self-checking RTL testbenches, and the cocotb bench of the whole logic around the model in `cocotb/` |
 | `tests/` | pytest of the measurements and the model, with inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the configurations (`runtilesynth.toml` of kind models, `cpdac.toml` of kind analog for the drawn block), the locked limits and the pending list |
