@@ -89,7 +89,7 @@ The project needs these tools, which this kind of machine carries:
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
 | `rtl/` | loop logic in SystemVerilog: registers, sequencer, ring counts, gain division, lock detection, sign-LMS, modulators, encoder, ratio decode, domain crossings and the top `synth_logic` |
 | `model/` | the sampled loop model in Python: parameters, block measurements, bit-exact modulators, the loop between events, the analog half for cocotb, loop gain, noise and spectra |
-| `benches/` | the benches of the configurations (`vco.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), the power bench, block testbenches, cosimulation wrappers, the development loop in `dev/` |
+| `benches/` | the benches of the configurations (`vco.py`, `divider.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), the power bench, block testbenches, cosimulation wrappers, the development loop in `dev/` |
 | `tb/` | self-checking RTL testbenches, and the cocotb bench of the whole logic around the model in `cocotb/` |
 | `tests/` | pytest of the measurements and the model, with inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the configurations (`runtilesynth.toml` of kind models, `cpdac.toml` of kind analog for the drawn block), the locked limits and the pending list |
