@@ -243,6 +243,8 @@ xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cpad clk_out vss {CLOCK_PAD}
 {LIGHT_LOAD}
+* optran's pseudo-transient ends before C3 has charged through R3, so C3 starts at its source's level
+.ic v(vctrl)={vctrl:.6g}
 .save {" ".join(f"v({node})" for node in save)}
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control

@@ -22,7 +22,7 @@ We fixed it in two ways:
 - `.ic` starts C3 at its source's level.
 - The bench compares the two halves of its window, so a ring that is still settling fails.
 
-The vco bench's ring deck has the same source, R3, C3 and `optran` line. We have not checked how much its windows, which open from 14 ns, are affected.
+The vco bench's ring deck has the same source, R3, C3 and `optran` line, and now the same `.ic`. With it, `signoff sim signoff/runtilesynth.toml vco --corner ss_hot` gave the figures of the `.ci/run` at 6cc9d32 to the printed digit at both temperature ends (band 0 from 215.96 and 229.39 MHz, band 63 to 1157 and 1163.8 MHz, overlap 13.1 and 6.961 %), so its windows, which open from 14 ns, were not affected at that corner. The other corners were not rerun.
 
 ## Results
 
