@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist layout extract rtl rtl-synth test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
+.PHONY: all setup build netlist layout extract rtl rtl-synth flow test pytest signoff loop loop-nodac tuning divider-run dev-loop clean
 
 all: build
 
@@ -69,6 +69,11 @@ $(BUILD)/rtl/synth_logic.stat: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l $(BUILD)/rtl/synth_logic.yosys.log \
 	  -p "read_slang $(RTL) --top synth_logic; synth -top synth_logic; tee -o $@ stat"
+
+# the logic through the kit's OpenROAD flow, placed and routed, with its figures
+flow:
+	@mkdir -p $(BUILD)/flow
+	python3 flow/run_flow.py --dir $(BUILD)/flow/run | tee $(BUILD)/flow/figures
 
 include tb/Makefile.inc
 

@@ -1,0 +1,45 @@
+export PROJECT_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+
+# DESIGN
+export DESIGN_NAME = synth_logic
+export DESIGN_NICKNAME = synth_logic
+export PLATFORM = ihp-sg13g2
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+export SDC_FILE = $(PROJECT_DIR)/flow/synth_logic.sdc
+
+# SDC_FILE is gone by the clock tree step, so the post-CTS hook reads it under this name
+export LOGIC_SDC = $(SDC_FILE)
+
+# synthesis aims at the divider clock, the faster of the two
+export ABC_CLOCK_PERIOD_IN_PS = 8000
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
+
+# CLOCK TREE
+# Liberty's fanout limit of 8 holds on the tree as well
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
+
+# ROUTING
+export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+
+# decap cells break rule M1.b of the kit's DRC deck
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# RUN
+export OR_SEED = 1
+export NUM_CORES = 3
+export TNS_END_PERCENT = 100

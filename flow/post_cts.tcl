@@ -1,0 +1,5 @@
+# Port and crossing delays are read again on the built tree before timing repair
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+repair_timing_helper
+detailed_placement
