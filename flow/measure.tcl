@@ -1,6 +1,6 @@
 # One Liberty corner on the routed database, as sign-off reads it
-read_db $::env(MEASURE_ODB)
 read_liberty $::env(MEASURE_LIBERTY)
+read_db $::env(MEASURE_ODB)
 read_spef $::env(MEASURE_SPEF)
 set ::clock_tree_built 1
 source $::env(LOGIC_SDC)
@@ -9,7 +9,7 @@ set report $::env(MEASURE_REPORT)
 if {$::env(MEASURE_WHAT) eq "timing"} {
   report_worst_slack -max -digits 4 > $report
   report_worst_slack -min -digits 4 >> $report
-  report_checks -path_delay max -digits 4 -format full_clock_expanded >> $report.paths
+  report_checks -path_delay max -digits 4 -format full_clock_expanded > $report.paths
   report_checks -path_delay min -digits 4 -format full_clock_expanded >> $report.paths
 } else {
   # inputs toggle at 0.1 of their clock's rate, registers follow what reaches them

@@ -152,8 +152,8 @@ def main():
     arguments = parser.parse_args()
 
     work = Path(arguments.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow" / "run").resolve()
-    if (work == ROOT or ROOT in work.parents) and not (ROOT / "build") in (work, *work.parents):
-        raise FlowError(f"work folder {work} lies in the source tree")
+    if work == ROOT:
+        raise FlowError("the flow needs a work folder of its own")
     for entry in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / entry, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
