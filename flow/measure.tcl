@@ -15,5 +15,22 @@ if {$::env(MEASURE_WHAT) eq "timing"} {
   # inputs toggle at 0.1 of their clock's rate, registers follow what reaches them
   set_power_activity -input -activity 0.1
   report_power -digits 6 > $report
-  report_design_area >> $report
+
+  # AREA
+  # Fill cells are left out of the cell count and area.
+  set block [ord::get_db_block]
+  set micron [$block getDbUnitsPerMicron]
+  set cells 0
+  set cell_area 0.0
+  foreach instance [$block getInsts] {
+    set master [$instance getMaster]
+    if {[$master isFiller]} continue
+    incr cells
+    set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
+  }
+  set core [$block getCoreArea]
+  set core_area [expr {double([$core dx]) * [$core dy] / $micron / $micron}]
+  set handle [open $report a]
+  puts $handle [format "Cells %d area %.1f um^2 core %.1f um^2" $cells $cell_area $core_area]
+  close $handle
 }

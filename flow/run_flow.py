@@ -96,11 +96,14 @@ def total_power_mw(text):
 
 
 def design_area(text):
-    """Cell area (um^2) and utilization from report_design_area."""
-    match = re.search(rf"^Design area ({NUMBER}) um\^2 ({NUMBER})% utilization", text, re.MULTILINE)
-    if not match:
-        raise FlowError("no 'Design area' line")
-    return float(match.group(1)), float(match.group(2)) / 100
+    """Cell count, cell area and core area (um^2) that the measure session writes."""
+    matches = re.findall(rf"^Cells (\d+) area ({NUMBER}) um\^2 core ({NUMBER}) um\^2$", text, re.MULTILINE)
+    if len(matches) != 1:
+        raise FlowError(f"power report has {len(matches)} 'Cells' lines")
+    cells, cell_area, core_area = matches[0]
+    if float(core_area) <= 0 or float(cell_area) > float(core_area):
+        raise FlowError("cell area does not fit the core")
+    return int(cells), float(cell_area), float(core_area)
 
 
 # RUNS
@@ -169,7 +172,7 @@ def main():
     for corner in CORNERS:
         setup[corner], hold[corner] = worst_slacks(measure(work, env, "timing", corner))
     power_text = measure(work, env, "power", "typ")
-    cell_area, utilization = design_area(power_text)
+    cells, cell_area, core_area = design_area(power_text)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     for corner in CORNERS:
@@ -181,8 +184,9 @@ def main():
     print(f"setup_slack_ns = {worse_corner(setup)[1]:.4f}")
     print(f"hold_slack_ns = {worse_corner(hold)[1]:.4f}")
     print(f"power_mw = {total_power_mw(power_text):.4f}")
+    print(f"cells = {cells}")
     print(f"cell_area_um2 = {cell_area:.1f}")
-    print(f"core_area_um2 = {cell_area / utilization:.0f}")
+    print(f"core_area_um2 = {core_area:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 

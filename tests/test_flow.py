@@ -89,6 +89,6 @@ def test_power_total_that_is_not_its_sum_fails():
 
 
 def test_design_area():
-    assert run_flow.design_area(case("flow_power.rpt")) == (171198.0, 0.48)
+    assert run_flow.design_area(case("flow_power.rpt")) == (10919, 172389.8, 353512.3)
     with pytest.raises(FlowError):
         run_flow.design_area(case("flow_timing_fast.rpt"))
