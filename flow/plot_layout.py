@@ -6,7 +6,7 @@ import pya
 
 PLATFORM = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/ihp-sg13g2")
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH = 900
+WIDTH = 600
 
 source = globals().get("def", "build/flow/run/results/ihp-sg13g2/synth_logic/base/6_final.def")
 png = globals().get("png", "doc/plots/logic_layout.png")
