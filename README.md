@@ -30,6 +30,8 @@ The IP is an analog core (xschem leaves under hand SPICE) and its loop logic in 
 
 The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. In that run every bench that holds `cpdac` simulated the project's capacitance-only extraction of its drawn layout, and the other leaves their schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from those simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal.
 
+The rows of benches `flow` and `divider` are newer than that run. The flow rows come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc, on the routed layout with OpenRCX parasitics, and the total adds the loop's 2.03 mW. The crossing row comes from `signoff sim signoff/runtilesynth.toml divider` at ba34318 at the three corners, on the schematic, with the divider clocked at 1.10 times the top band that the bench measures itself (1822, 1288 and 2538 MHz at -40 °C).
+
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | 500 MHz at most | bench `vco` | schematic |
@@ -53,6 +55,12 @@ The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `sig
 | Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.61 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
 | Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
+| Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
+| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.685 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.103 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 16.4 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
+| Analog and logic power (goal `total_power_mw`) | 18.5 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
+| 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | 0 | bench `divider` | schematic |
 
 A second `.ci/run` on a clean clone at 3a9ab22, whose only change to a bench is where ngspice's stderr goes, ended in SIGNOFF OPEN with exit 0. `signoff/cpdac.toml` passed, 21 of 24 rows of `signoff/runtilesynth.toml` passed with the three rows of the logic's OpenROAD flow pending, and both planted faults were caught. The run at 6cc9d32 had ended in SIGNOFF FAIL, because an ngspice warning split a printed figure of the model bench under the planted DAC sign fault (`doc/notes/model-log-split.md`).
 

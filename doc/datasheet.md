@@ -259,10 +259,14 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.03 mW | 1.72 mW | 2.61 mW | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
-| `logic_route`, `logic_setup`, `logic_hold`, `logic_power` | | pending, flow not built | | | | |
-| goal `total_power_mw` | 22 mW | pending, needs the logic's power | | | | |
+| `logic_route`, routing, DRC and antenna violations | 0 | 0 | | | `flow` | routed logic |
+| `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.685 ns (slow) | | | `flow` | routed logic with its parasitics |
+| `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.103 ns (fast) | | | `flow` | routed logic with its parasitics |
+| `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 16.4 mW | | | `flow` | routed logic, typical Liberty |
+| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 18.5 mW | | | `loop` and `flow` | as the two rows |
+| `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
 
-Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in both runs. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+The `flow` rows come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc and the `divider_crossing` row from `signoff sim signoff/runtilesynth.toml divider` at ba34318 at the three corners, both newer than the `.ci/run`. Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in both runs. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
