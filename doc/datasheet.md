@@ -381,7 +381,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 | Loop filter with the tap ladder off | 0.2 µW | static |
 | Sum | 1.99 mW | |
 
-The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included.
+The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 16.4 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` at 2168ecc), of which the flip-flops take 6.0 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
 
@@ -391,8 +391,17 @@ Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high
 |---|---|---|
 | `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 428 µm, 50,467 µm² | drawn, the lvs check of `signoff run signoff/cpdac.toml` |
 | Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (18.2 µm square) | 36,890 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
+| Loop logic, 10,919 cells of the kit's standard cells | 172,390 µm² of cells in a core of 353,512 µm² (about 595 µm square) | routed by the kit's OpenROAD flow, bench `flow` at 2168ecc |
 
 The filter figure is the MIM plate area alone, without spacing between units, the filter's rhigh resistors, its switches or the tap ladder. At the kit's 1.5 fF/µm² it gives 52.7, 2.19 and 0.50 pF. The other blocks (bias, PFD, DAC drive, comparator, the rest of the filter, ring, output buffer, divider and cycle counter) are not drawn, so no area is given for them.
+
+### Logic layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow (`flow/`, `make flow`, bench `flow`). It maps to 10,919 cells, of which 1,280 are flip-flops with reset and about 790 are `mux2` cells that stand in for load enables, because the kit has no flip-flop with an enable. With `ref_clk` at 20 ns, `div` at 8 ns and a 5 % derate early and late, the worst setup slack is 0.685 ns at the slow Liberty and 2.691 ns at the fast one, and the worst hold slack 0.177 ns and 0.103 ns. The router leaves no DRC or antenna violation. These figures come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc, timed on the routed layout with OpenRCX parasitics.
+
+![logic layout](plots/logic_layout.png)
+
+The plot is `flow/plot_layout.py` run on the routed DEF of that run. One run of the flow takes about 95 CPU minutes, 80 % of it in detailed routing (`doc/notes/flow-detailed-route-cpu.md`).
 
 ### Pump and DAC layout
 
