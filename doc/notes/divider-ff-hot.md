@@ -4,13 +4,14 @@
 
 With ff devices at 125 °C the divider loses 8 periods on a ratio of 16 or more that follows another period of 16 or more. The crossings run of `benches/divider_tb.sp` at 1.40 GHz had found 5 wrong periods of 12 at 1.14 V (typical passives) and at 1.26 V (wcs passives). ss at both temperature ends and ff at −40 °C passed.
 
-We reproduced it with `benches/dev/divider_short.py`. This is the divider alone, clocked through 200 Ω, `sg13g2_buf_2` and `sg13g2_buf_8`, and stepped through its ratios by the XSPICE stand-in of the divider bench. All runs below are on the schematic at ff, 125 °C.
+We reproduced it with `benches/dev/divider_short.py`. This is the divider alone, clocked through 200 Ω, `sg13g2_buf_2` and `sg13g2_buf_8`, and stepped through its ratios by the XSPICE stand-in of the divider bench. Most runs below were made with an earlier, uncommitted form of the script that built the same deck. All are on the schematic at ff, 125 °C.
 
 | Supply, passives | Clock | Sequence | Wrong periods | CPU |
 |---|---|---|---|---|
 | 1.14 V, typ | 1.40 GHz | 15 15 17 16 15 16 22 15 15 16 | 2 of 10 (the 16 after 17 counted 8, the 22 after 16 counted 14) | 245 s |
 | 1.14 V, typ | 1.40 GHz | 15 17 16 22 | 1 of 4 (the 16 counted 8) | 112 s |
 | 1.14 V, typ | 500 MHz | 15 17 16 22 8 16 | 1 of 6 (the 16 counted 8) | 190 s |
+| 1.14 V, typ | 500 MHz | 15 17 16 22 8 16, repeated with the committed script | 1 of 6 (the 16 counted 8) | 206 s |
 
 ## The failing node
 
@@ -39,11 +40,14 @@ With both keepers, `benches/dev/divider_short.py` at ff, 125 °C (schematic) gav
 
 The held levels were read over each clock-high phase of the fourth cell in which `n1f` stayed below VDD/2, leaving out the first 150 ps.
 
+With `MPKF` alone, the first of these runs again gave 0 of 10 (237 CPU s), with `n2F` held at 1.096 V at least and `n2E` at 1.032 V. The 500 MHz run with `MPKF` alone, made from a scratch copy whose divider deck had the 60 ns pseudo-transient below, also gave 0 of 6 (198 CPU s), with `n2F` held at 1.101 V at least and `n2E` at 1.047 V over clock-high phases of up to 7.97 ns.
+
 The keepers break the ring deck of `benches/divider.py`, which loads the running ring with the divider held in reset:
 
 - With both keepers, `signoff sim signoff/runtilesynth.toml divider --corner tt -j 2` gave 0 wrong periods at 125 °C, but at −40 °C the ring's operating point failed (dynamic gmin, true gmin and source stepping all failed) and ngspice fell back to its transient operating point. That leaves C3 below its `.ic` level, so the ring still sped up through its window (1547.5 to 1605.4 MHz) and the bench stopped. `--corner ss_hot` failed the same way at −40 °C (908.0 to 978.7 MHz).
 - With `MPKF` alone, tt passed at both ends (top band 1656.4 and 1656.5 MHz, 0 of 5 wrong, 151 and 128 CPU s), but ss_hot at −40 °C failed exactly as before. The ring deck of that run, stopped after its operating point, converged without the keeper and failed with it. A shunt of 1 TΩ on every node did not help.
 - The same deck with a 60 ns pseudo-transient in place of 20 ns (`optran 1 1 1 10p 60n 0`) ran the ring at 1154 to 1165 MHz from 7.8 ns to 17.3 ns, steady to 1 %, against 1170.6 MHz without the keeper.
+- With `MPKF` and that 60 ns pseudo-transient in both decks of `benches/divider.py`, the bench at ss_hot, −40 °C gave a top band of 1160.4 MHz (1170.6 MHz without the keeper), a clock of 1276.4 MHz and 0 wrong periods of 5 (283 CPU s). This ran on a scratch copy, not through `signoff`.
 
 We have not found which node makes the operating point fail. A longer pseudo-transient would mend the divider bench, but the vco bench and the loop's transistor deck share the same operating-point path, and neither was rerun with the keeper. The keeper is therefore left out, and the divider still miscounts at ff, 125 °C.
 
