@@ -46,10 +46,10 @@ The keepers break the ring deck of `benches/divider.py`, which loads the running
 
 - With both keepers, `signoff sim signoff/runtilesynth.toml divider --corner tt -j 2` gave 0 wrong periods at 125 °C, but at −40 °C the ring's operating point failed (dynamic gmin, true gmin and source stepping all failed) and ngspice fell back to its transient operating point. That leaves C3 below its `.ic` level, so the ring still sped up through its window (1547.5 to 1605.4 MHz) and the bench stopped. `--corner ss_hot` failed the same way at −40 °C (908.0 to 978.7 MHz).
 - With `MPKF` alone, tt passed at both ends (top band 1656.4 and 1656.5 MHz, 0 of 5 wrong, 151 and 128 CPU s), but ss_hot at −40 °C failed exactly as before. The ring deck of that run, stopped after its operating point, converged without the keeper and failed with it. A shunt of 1 TΩ on every node did not help.
-- The same deck with a 60 ns pseudo-transient in place of 20 ns (`optran 1 1 1 10p 60n 0`) ran the ring at 1154 to 1165 MHz from 7.8 ns to 17.3 ns, steady to 1 %, against 1170.6 MHz without the keeper.
-- With `MPKF` and that 60 ns pseudo-transient in both decks of `benches/divider.py`, the bench at ss_hot, −40 °C gave a top band of 1160.4 MHz (1170.6 MHz without the keeper), a clock of 1276.4 MHz and 0 wrong periods of 5 (283 CPU s). This ran on a scratch copy, not through `signoff`.
+- The same deck with a 60 ns pseudo-transient in place of 20 ns (`optran 1 1 1 10p 60n 0`) ran the ring at 1154 to 1165 MHz from 7.8 ns to 17.3 ns, steady to 1 %. The crossing row's own note gives 1170.6 MHz there without the keeper.
+- With `MPKF` and that 60 ns pseudo-transient in both decks of `benches/divider.py`, the bench at ss_hot, −40 °C gave a top band of 1160.4 MHz, a clock of 1276.4 MHz and 0 wrong periods of 5 (283 CPU s). This ran on a scratch copy, not through `signoff`.
 
-We have not found which node makes the operating point fail. A longer pseudo-transient would mend the divider bench, but the vco bench and the loop's transistor deck share the same operating-point path, and neither was rerun with the keeper. The keeper is therefore left out, and the divider still miscounts at ff, 125 °C.
+We have not found which node makes the operating point fail. A longer pseudo-transient would mend the divider bench, but the vco bench's two ring decks carry the same `optran` line and the same divider cells, and neither they nor the loop's transistor deck were run with the keeper. The keeper is therefore left out, and the divider still miscounts at ff, 125 °C.
 
 ## Next steps
 
