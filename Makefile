@@ -105,6 +105,12 @@ divider-run: build $(BUILD)/spice/.spiceinit
 	cd benches && SPICE_USERINIT_DIR=$(abspath $(BUILD)/spice) ngspice -b divider_tb.sp > $(abspath $(BUILD))/divider_tb.log 2>&1
 	grep -E '^(clock_ghz|periods_checked|period_errors|first_edge|pulse_width|power_mw)' $(BUILD)/divider_tb.log
 
+# CROSSINGS OF THE CORNERS BY HAND
+# each block's shortest bench once at every crossing, two ngspice runs at once; not part of build or test
+.PHONY: crossings
+crossings: build
+	set -o pipefail; python3 benches/crossings.py --jobs 2 | tee $(BUILD)/crossings.figures
+
 DEV_CANCEL ?= 1
 dev-loop: rtl
 	@mkdir -p $(BUILD)/dev/cancel$(DEV_CANCEL)

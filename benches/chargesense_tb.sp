@@ -112,6 +112,7 @@ let nd = 10
 let per = 2 * nd * tv
 let t0 = 5e-9
 let vsup = 1.2
+let half = vsup / 2
 let tstop = t0 + ncycle * per
 tran 10p $&tstop 0 10p
 
@@ -203,8 +204,8 @@ echo "kickback_strobe_rise_mv = $&kmax_stb"
 * From the strobe's fall to the comparator's decision clock, in the second cycle.
 let tdf1 = t0 + per + (nd + 4) * tv - 0.5e-9
 let tdf2 = tdf1 + 8e-9
-meas tran tsf when v(strobe)=0.6 fall=1 from=$&tdf1 to=$&tdf2
-meas tran tdl when v(xdut.sdl)=0.6 fall=1 from=$&tdf1 to=$&tdf2
+meas tran tsf when v(strobe)=$&half fall=1 from=$&tdf1 to=$&tdf2
+meas tran tdl when v(xdut.sdl)=$&half fall=1 from=$&tdf1 to=$&tdf2
 let td_ns = (tdl - tsf) * 1e9
 echo "decision_delay_ns = $&td_ns"
 

@@ -38,7 +38,7 @@ Vdnb dnb 0 {vsup}
 
 * OUTPUT NODE
 * vcp is held by a source so that its current integral is the delivered charge
-Vvcp vcp 0 0.6
+Vvcp vcp 0 {vsup/2}
 
 * DEVICE UNDER TEST
 Xdut vcp vrep icp0 icp1 icp2 icp3 icp4 icp5 0 0 0 0 0 tu5 0 0 0 0 0 td5 mdac4 up upb dn dnb

@@ -8,23 +8,24 @@ vcocount testbench, 150 ns windows at 2.0 to 3.5 GHz and a 1.1 us window at 2.0 
 .include ../netlist/vcocount.spice
 .option method=trap
 .temp 27
+.param supply=1.2
 
 * SUPPLIES
-Vdd vdd 0 1.2
+Vdd vdd 0 {supply}
 Vss vss 0 0
 
 * VCO STAND-IN
 * The control block sets the period; edges stay at 40 ps.
-Vclk clk_src 0 pulse(0 1.2 0 40p 40p 0.31714n 0.714286n)
+Vclk clk_src 0 pulse(0 {supply} 0 40p 40p 0.31714n 0.714286n)
 Rclk clk_src clk_r 200
 Xclk1 clk_b clk_r vdd vss sg13g2_buf_2
 Xclk2 vco_out clk_b vdd vss sg13g2_buf_8
 
 * WINDOW AND CLEAR FROM LOGIC
 * The window opens and closes at times unrelated to the clock phase, as the reference retiming gives.
-Vclr clr_src 0 pwl(0 1.2 3n 1.2 3.05n 0)
+Vclr clr_src 0 pwl(0 {supply} 3n {supply} 3.05n 0)
 Xbclr clr clr_src vdd vss sg13g2_buf_1
-Vwin win_src 0 pwl(0 0 5.13n 0 5.18n 1.2 155.13n 1.2 155.18n 0)
+Vwin win_src 0 pwl(0 0 5.13n 0 5.18n {supply} 155.13n {supply} 155.18n 0)
 Xbwin win win_src vdd vss sg13g2_buf_1
 
 * DEVICE UNDER TEST AND LOADS
@@ -34,6 +35,8 @@ Xl11 l11 c11 vdd vss sg13g2_inv_1
 
 .control
 set num_threads=1
+let vsup = 1.2
+let half = vsup / 2
 
 * SHORT WINDOWS AT RISING FREQUENCY, THEN ONE WINDOW LONG ENOUGH TO CARRY INTO BIT 11
 * The loop counter lives in the constants plot, because every tran opens a plot of its own.
@@ -47,12 +50,12 @@ while run < 5
   let close = 5.13e-9 + windows[run]
   let closed = close + 0.05e-9
   let stop = close + 35e-9
-  alter @Vclk[pulse] = [ 0 1.2 0 40p 40p $&high $&period ]
-  alter @Vwin[pwl] = [ 0 0 5.13n 0 5.18n 1.2 $&close 1.2 $&closed 0 ]
+  alter @Vclk[pulse] = [ 0 $&vsup 0 40p 40p $&high $&period ]
+  alter @Vwin[pwl] = [ 0 0 5.13n 0 5.18n $&vsup $&close $&vsup $&closed 0 ]
   tran 5p $&stop 0 10p
 
   * COUNT AT THE END OF THE WINDOW AND 30 NS LATER
-  meas tran twin when v(win)=0.6 fall=1
+  meas tran twin when v(win)=$&half fall=1
   let count = 0
   let late = 0
   let weight = 1
@@ -62,10 +65,10 @@ while run < 5
   while b < 12
     meas tran bit find v(c$&b) at=$&early_time
     meas tran bitlate find v(c$&b) at=$&late_time
-    if bit > 0.6
+    if bit > half
       let count = count + weight
     end
-    if bitlate > 0.6
+    if bitlate > half
       let late = late + weight
     end
     let weight = weight * 2
@@ -73,8 +76,8 @@ while run < 5
   end
 
   * EDGES INSIDE THE WINDOW
-  meas tran ton when v(win)=0.6 rise=1
-  meas tran tfirst when v(vco_out)=0.6 rise=1 from=ton
+  meas tran ton when v(win)=$&half rise=1
+  meas tran tfirst when v(vco_out)=$&half rise=1 from=ton
   let expected = floor((twin - tfirst) / period) + 1
   let count_error = count - expected
   let moved = late - count

@@ -10,94 +10,97 @@ divider testbench, ratio sequence and sample cycles at 1.40 GHz, corner tt
 .include ../netlist/divider.spice
 .option method=trap
 .temp 27
+.param supply=1.2
+* Runs at other corners delay p and sample by ratio_delay (0.3 ns), so that they change after the later div edge of slow devices.
+.param ratio_delay=0
 
 * SUPPLIES
-Vdd vdd 0 1.2
+Vdd vdd 0 {supply}
 Vss vss 0 0
 
 * VCO STAND-IN
 * The ring is replaced by a square wave through kit buffers sized like its level restorer.
-Vclk clk_src 0 pulse(0 1.2 0.00000n 40p 40p 0.31714n 0.71429n)
+Vclk clk_src 0 pulse(0 {supply} 0.00000n 40p 40p 0.31714n 0.71429n)
 Rclk clk_src clk_r 200
 Xclk1 clk_b clk_r vdd vss sg13g2_buf_2
 Xclk2 vco_out clk_b vdd vss sg13g2_buf_8
 
 * CONTROLS FROM LOGIC
-Vrst rst_src 0 pwl(0 1.2 20.332n 1.2 20.382n 0)
+Vrst rst_src 0 pwl(0 {supply} 20.332n {supply} 20.382n 0)
 Xbrst rst rst_src vdd vss sg13g2_buf_1
 Vm4 m4_src 0 0
 Xbm4 mdac4 m4_src vdd vss sg13g2_buf_1
 Vp0 p0_src 0 pwl(
-+ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
-+ 37.6429n 1.200 49.0214n 1.200 49.0714n 1.200 61.1643n 1.200 61.2143n 0.000 76.1643n 0.000
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
-+ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
-+ 157.6429n 1.200 169.0214n 1.200 169.0714n 0.000 175.4500n 0.000 175.5000n 1.200 182.5929n 1.200
-+ 182.6429n 0.000 190.4500n 0.000 190.5000n 0.000 201.8786n 0.000 201.9286n 1.200 210.4500n 1.200
-+ 210.5000n 0.000 219.7357n 0.000 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
-+ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
++ 0.0000n 0.000 21.1643n 0.000 21.2143n {supply} 26.8786n {supply} 26.9286n 0.000 37.5929n 0.000
++ 37.6429n {supply} 49.0214n {supply} 49.0714n {supply} 61.1643n {supply} 61.2143n 0.000 76.1643n 0.000
++ 76.2143n {supply} 91.8786n {supply} 91.9286n {supply} 114.0214n {supply} 114.0714n 0.000 124.7357n 0.000
++ 124.7857n {supply} 136.1643n {supply} 136.2143n {supply} 146.8786n {supply} 146.9286n 0.000 157.5929n 0.000
++ 157.6429n {supply} 169.0214n {supply} 169.0714n 0.000 175.4500n 0.000 175.5000n {supply} 182.5929n {supply}
++ 182.6429n 0.000 190.4500n 0.000 190.5000n 0.000 201.8786n 0.000 201.9286n {supply} 210.4500n {supply}
++ 210.5000n 0.000 219.7357n 0.000 219.7857n {supply} 228.3071n {supply} 228.3571n 0.000 237.5929n 0.000
++ 237.6429n {supply} 249.0214n {supply} 249.0714n 0.000 271.1643n 0.000 271.2143n {supply} 276.8786n {supply}
 + 276.9286n 0.000 299.0214n 0.000 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
-+ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
-+ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
++ 320.5000n {supply} 334.7357n {supply} 334.7857n {supply} 345.4500n {supply} 345.5000n {supply} 356.1643n {supply}
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000) td={ratio_delay}
 Xbp0 p0 p0_src vdd vss sg13g2_buf_1
 Vp1 p1_src 0 pwl(
-+ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
-+ 37.6429n 0.000 49.0214n 0.000 49.0714n 0.000 61.1643n 0.000 61.2143n 1.200 76.1643n 1.200
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
-+ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
-+ 157.6429n 0.000 169.0214n 0.000 169.0714n 1.200 175.4500n 1.200 175.5000n 1.200 182.5929n 1.200
++ 0.0000n 0.000 21.1643n 0.000 21.2143n {supply} 26.8786n {supply} 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 0.000 49.0214n 0.000 49.0714n 0.000 61.1643n 0.000 61.2143n {supply} 76.1643n {supply}
++ 76.2143n {supply} 91.8786n {supply} 91.9286n {supply} 114.0214n {supply} 114.0714n 0.000 124.7357n 0.000
++ 124.7857n {supply} 136.1643n {supply} 136.2143n {supply} 146.8786n {supply} 146.9286n 0.000 157.5929n 0.000
++ 157.6429n 0.000 169.0214n 0.000 169.0714n {supply} 175.4500n {supply} 175.5000n {supply} 182.5929n {supply}
 + 182.6429n 0.000 190.4500n 0.000 190.5000n 0.000 201.8786n 0.000 201.9286n 0.000 210.4500n 0.000
 + 210.5000n 0.000 219.7357n 0.000 219.7857n 0.000 228.3071n 0.000 228.3571n 0.000 237.5929n 0.000
-+ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
-+ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
-+ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
-+ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
++ 237.6429n {supply} 249.0214n {supply} 249.0714n 0.000 271.1643n 0.000 271.2143n {supply} 276.8786n {supply}
++ 276.9286n {supply} 299.0214n {supply} 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
++ 320.5000n {supply} 334.7357n {supply} 334.7857n {supply} 345.4500n {supply} 345.5000n {supply} 356.1643n {supply}
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000) td={ratio_delay}
 Xbp1 p1 p1_src vdd vss sg13g2_buf_1
 Vp2 p2_src 0 pwl(
-+ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
-+ 37.6429n 0.000 49.0214n 0.000 49.0714n 1.200 61.1643n 1.200 61.2143n 1.200 76.1643n 1.200
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
-+ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
++ 0.0000n 0.000 21.1643n 0.000 21.2143n {supply} 26.8786n {supply} 26.9286n 0.000 37.5929n 0.000
++ 37.6429n 0.000 49.0214n 0.000 49.0714n {supply} 61.1643n {supply} 61.2143n {supply} 76.1643n {supply}
++ 76.2143n {supply} 91.8786n {supply} 91.9286n {supply} 114.0214n {supply} 114.0714n 0.000 124.7357n 0.000
++ 124.7857n {supply} 136.1643n {supply} 136.2143n {supply} 146.8786n {supply} 146.9286n 0.000 157.5929n 0.000
 + 157.6429n 0.000 169.0214n 0.000 169.0714n 0.000 175.4500n 0.000 175.5000n 0.000 182.5929n 0.000
-+ 182.6429n 0.000 190.4500n 0.000 190.5000n 1.200 201.8786n 1.200 201.9286n 1.200 210.4500n 1.200
-+ 210.5000n 1.200 219.7357n 1.200 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
-+ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
-+ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 1.200 320.4500n 1.200
-+ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
-+ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000)
++ 182.6429n 0.000 190.4500n 0.000 190.5000n {supply} 201.8786n {supply} 201.9286n {supply} 210.4500n {supply}
++ 210.5000n {supply} 219.7357n {supply} 219.7857n {supply} 228.3071n {supply} 228.3571n 0.000 237.5929n 0.000
++ 237.6429n {supply} 249.0214n {supply} 249.0714n 0.000 271.1643n 0.000 271.2143n {supply} 276.8786n {supply}
++ 276.9286n {supply} 299.0214n {supply} 299.0714n 0.000 309.0214n 0.000 309.0714n {supply} 320.4500n {supply}
++ 320.5000n {supply} 334.7357n {supply} 334.7857n {supply} 345.4500n {supply} 345.5000n {supply} 356.1643n {supply}
++ 356.2143n 0.000 366.8786n 0.000 366.9286n 0.000) td={ratio_delay}
 Xbp2 p2 p2_src vdd vss sg13g2_buf_1
 Vp3 p3_src 0 pwl(
-+ 0.0000n 1.200 21.1643n 1.200 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 37.5929n 0.000
++ 0.0000n {supply} 21.1643n {supply} 21.2143n {supply} 26.8786n {supply} 26.9286n 0.000 37.5929n 0.000
 + 37.6429n 0.000 49.0214n 0.000 49.0714n 0.000 61.1643n 0.000 61.2143n 0.000 76.1643n 0.000
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 1.200 114.0214n 1.200 114.0714n 0.000 124.7357n 0.000
-+ 124.7857n 1.200 136.1643n 1.200 136.2143n 1.200 146.8786n 1.200 146.9286n 0.000 157.5929n 0.000
-+ 157.6429n 1.200 169.0214n 1.200 169.0714n 1.200 175.4500n 1.200 175.5000n 1.200 182.5929n 1.200
-+ 182.6429n 0.000 190.4500n 0.000 190.5000n 1.200 201.8786n 1.200 201.9286n 1.200 210.4500n 1.200
-+ 210.5000n 1.200 219.7357n 1.200 219.7857n 1.200 228.3071n 1.200 228.3571n 0.000 237.5929n 0.000
-+ 237.6429n 1.200 249.0214n 1.200 249.0714n 1.200 271.1643n 1.200 271.2143n 1.200 276.8786n 1.200
-+ 276.9286n 1.200 299.0214n 1.200 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
-+ 320.5000n 1.200 334.7357n 1.200 334.7857n 1.200 345.4500n 1.200 345.5000n 1.200 356.1643n 1.200
-+ 356.2143n 0.000 366.8786n 0.000 366.9286n 1.200)
++ 76.2143n {supply} 91.8786n {supply} 91.9286n {supply} 114.0214n {supply} 114.0714n 0.000 124.7357n 0.000
++ 124.7857n {supply} 136.1643n {supply} 136.2143n {supply} 146.8786n {supply} 146.9286n 0.000 157.5929n 0.000
++ 157.6429n {supply} 169.0214n {supply} 169.0714n {supply} 175.4500n {supply} 175.5000n {supply} 182.5929n {supply}
++ 182.6429n 0.000 190.4500n 0.000 190.5000n {supply} 201.8786n {supply} 201.9286n {supply} 210.4500n {supply}
++ 210.5000n {supply} 219.7357n {supply} 219.7857n {supply} 228.3071n {supply} 228.3571n 0.000 237.5929n 0.000
++ 237.6429n {supply} 249.0214n {supply} 249.0714n {supply} 271.1643n {supply} 271.2143n {supply} 276.8786n {supply}
++ 276.9286n {supply} 299.0214n {supply} 299.0714n 0.000 309.0214n 0.000 309.0714n 0.000 320.4500n 0.000
++ 320.5000n {supply} 334.7357n {supply} 334.7857n {supply} 345.4500n {supply} 345.5000n {supply} 356.1643n {supply}
++ 356.2143n 0.000 366.8786n 0.000 366.9286n {supply}) td={ratio_delay}
 Xbp3 p3 p3_src vdd vss sg13g2_buf_1
 Vp4 p4_src 0 pwl(
-+ 0.0000n 0.000 21.1643n 0.000 21.2143n 0.000 26.8786n 0.000 26.9286n 1.200 37.5929n 1.200
-+ 37.6429n 1.200 49.0214n 1.200 49.0714n 1.200 61.1643n 1.200 61.2143n 1.200 76.1643n 1.200
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 0.000 114.0214n 0.000 114.0714n 1.200 124.7357n 1.200
-+ 124.7857n 0.000 136.1643n 0.000 136.2143n 0.000 146.8786n 0.000 146.9286n 1.200 157.5929n 1.200
++ 0.0000n 0.000 21.1643n 0.000 21.2143n 0.000 26.8786n 0.000 26.9286n {supply} 37.5929n {supply}
++ 37.6429n {supply} 49.0214n {supply} 49.0714n {supply} 61.1643n {supply} 61.2143n {supply} 76.1643n {supply}
++ 76.2143n {supply} 91.8786n {supply} 91.9286n 0.000 114.0214n 0.000 114.0714n {supply} 124.7357n {supply}
++ 124.7857n 0.000 136.1643n 0.000 136.2143n 0.000 146.8786n 0.000 146.9286n {supply} 157.5929n {supply}
 + 157.6429n 0.000 169.0214n 0.000 169.0714n 0.000 175.4500n 0.000 175.5000n 0.000 182.5929n 0.000
-+ 182.6429n 1.200 190.4500n 1.200 190.5000n 0.000 201.8786n 0.000 201.9286n 0.000 210.4500n 0.000
-+ 210.5000n 0.000 219.7357n 0.000 219.7857n 0.000 228.3071n 0.000 228.3571n 1.200 237.5929n 1.200
-+ 237.6429n 1.200 249.0214n 1.200 249.0714n 0.000 271.1643n 0.000 271.2143n 1.200 276.8786n 1.200
-+ 276.9286n 0.000 299.0214n 0.000 299.0714n 1.200 309.0214n 1.200 309.0714n 1.200 320.4500n 1.200
++ 182.6429n {supply} 190.4500n {supply} 190.5000n 0.000 201.8786n 0.000 201.9286n 0.000 210.4500n 0.000
++ 210.5000n 0.000 219.7357n 0.000 219.7857n 0.000 228.3071n 0.000 228.3571n {supply} 237.5929n {supply}
++ 237.6429n {supply} 249.0214n {supply} 249.0714n 0.000 271.1643n 0.000 271.2143n {supply} 276.8786n {supply}
++ 276.9286n 0.000 299.0214n 0.000 299.0714n {supply} 309.0214n {supply} 309.0714n {supply} 320.4500n {supply}
 + 320.5000n 0.000 334.7357n 0.000 334.7857n 0.000 345.4500n 0.000 345.5000n 0.000 356.1643n 0.000
-+ 356.2143n 1.200 366.8786n 1.200 366.9286n 0.000)
++ 356.2143n {supply} 366.8786n {supply} 366.9286n 0.000) td={ratio_delay}
 Xbp4 p4 p4_src vdd vss sg13g2_buf_1
 
 * SAMPLE MARKS
 * Set with the ratio after the edges that open the ratio 8 and the ratio 22 periods.
 Vsample sample_src 0 pwl(
-+ 0.0000n 0.000 21.1643n 0.000 21.2143n 1.200 26.8786n 1.200 26.9286n 0.000 76.1643n 0.000
-+ 76.2143n 1.200 91.8786n 1.200 91.9286n 0.000)
++ 0.0000n 0.000 21.1643n 0.000 21.2143n {supply} 26.8786n {supply} 26.9286n 0.000 76.1643n 0.000
++ 76.2143n {supply} 91.8786n {supply} 91.9286n 0.000) td={ratio_delay}
 Xbsample sample sample_src vdd vss sg13g2_buf_1
 
 * DEVICE UNDER TEST AND LOADS
@@ -114,13 +117,15 @@ Cstrobe strobe 0 6f
 .control
 set num_threads=1
 set nomoremode
+let vsup = 1.2
+let half = vsup / 2
 tran 5p 386.571n
 compose ratio values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8
 let nper = length(ratio)
 
 * PERIOD OF THE CLOCK AT THE DIVIDER INPUT
-meas tran tclk1 when v(vco_out)=0.6 rise=20
-meas tran tclk2 when v(vco_out)=0.6 rise=60
+meas tran tclk1 when v(vco_out)=$&half rise=20
+meas tran tclk2 when v(vco_out)=$&half rise=60
 let tvco = (tclk2 - tclk1) / 40
 
 * OUTPUT PERIODS IN VCO CYCLES
@@ -129,7 +134,7 @@ let k = 0
 while k < nper + 1
   let n = k + 1
   let tedge = -1
-  meas tran tedge when v(div)=0.6 rise=$&n
+  meas tran tedge when v(div)=$&half rise=$&n
   let tdiv[k] = tedge
   let k = k + 1
 end
@@ -146,8 +151,8 @@ while k < nper
 end
 
 * FIRST EDGE AFTER RESET
-meas tran trst when v(rst)=0.6 fall=1
-meas tran tvco_after when v(vco_out)=0.6 rise=1 from=$&trst
+meas tran trst when v(rst)=$&half fall=1
+meas tran tvco_after when v(vco_out)=$&half rise=1 from=$&trst
 let first = floor((tdiv[0] - tvco_after) / tvco + 0.5) + 1
 
 * DAC PULSE, M_DAC = 2
@@ -157,8 +162,8 @@ let k = 2
 while k < 12
   let tr = -1
   let tf = -1
-  meas tran tr when v(dac_pulse)=0.6 rise=$&k
-  meas tran tf when v(dac_pulse)=0.6 fall=$&k
+  meas tran tr when v(dac_pulse)=$&half rise=$&k
+  meas tran tf when v(dac_pulse)=$&half fall=$&k
   let w = (tf - tr) / tvco
   if tr < 0 | tf < tr
     let w = -1
@@ -171,16 +176,16 @@ while k < 12
   end
   let k = k + 1
 end
-meas tran tpulse3 when v(dac_pulse)=0.6 rise=3
+meas tran tpulse3 when v(dac_pulse)=$&half rise=3
 let skew = (tpulse3 - tdiv[2]) * 1e12
 let tend = tdiv[nper]
 meas tran idd avg i(Vdd) from=$&trst to=$&tend
-let power_mw = -idd * 1.2 * 1e3
+let power_mw = -idd * vsup * 1e3
 
 let sample_errors = 0
 let mdac = 2
 * SAMPLE CYCLE EDGES, IN VCO PERIODS AFTER THE MARKED DIVIDER EDGE
-meas tran tclk0 when v(vco_out)=0.6 rise=1
+meas tran tclk0 when v(vco_out)=$&half rise=1
 let marked = vector(2)
 let marked[0] = 0
 let marked[1] = 5
@@ -189,11 +194,11 @@ let k = 0
 while k < 2
   let n = marked[k] + 1
   let tedge = -1
-  meas tran tedge when v(div)=0.6 rise=$&n
+  meas tran tedge when v(div)=$&half rise=$&n
   let e0 = floor((tedge - tclk0) / tvco)
   let n = n + 1
   let tnext = -1
-  meas tran tnext when v(div)=0.6 rise=$&n
+  meas tran tnext when v(div)=$&half rise=$&n
   let e1 = floor((tnext - tclk0) / tvco)
   let expected = vector(6)
   let expected[0] = e0 + mdac + 1
@@ -205,22 +210,22 @@ while k < 2
   let found = vector(6)
   let n = k + 1
   let t = -1
-  meas tran t when v(az)=0.6 rise=$&n
+  meas tran t when v(az)=$&half rise=$&n
   let found[0] = t
   let t = -1
-  meas tran t when v(az)=0.6 fall=$&n
+  meas tran t when v(az)=$&half fall=$&n
   let found[1] = t
   let t = -1
-  meas tran t when v(iso)=0.6 rise=$&n
+  meas tran t when v(iso)=$&half rise=$&n
   let found[2] = t
   let t = -1
-  meas tran t when v(iso)=0.6 fall=$&n
+  meas tran t when v(iso)=$&half fall=$&n
   let found[3] = t
   let t = -1
-  meas tran t when v(strobe)=0.6 rise=$&n
+  meas tran t when v(strobe)=$&half rise=$&n
   let found[4] = t
   let t = -1
-  meas tran t when v(strobe)=0.6 fall=$&n
+  meas tran t when v(strobe)=$&half fall=$&n
   let found[5] = t
   let j = 0
   while j < 6
@@ -250,19 +255,19 @@ end
 
 * NO EDGES ON UNMARKED CYCLES
 let extra = -1
-meas tran extra when v(az)=0.6 rise=3
+meas tran extra when v(az)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "az rose on an unmarked cycle"
 end
 let extra = -1
-meas tran extra when v(iso)=0.6 rise=3
+meas tran extra when v(iso)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "iso rose on an unmarked cycle"
 end
 let extra = -1
-meas tran extra when v(strobe)=0.6 rise=3
+meas tran extra when v(strobe)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "strobe rose on an unmarked cycle"
@@ -281,12 +286,12 @@ echo "pulse_width_m2_max_periods = $&wmax"
 echo "pulse_after_div_ps = $&skew"
 echo "power_mw = $&power_mw"
 
-alter Vm4 dc=1.2
+alter Vm4 dc=$&vsup
 tran 5p 97.5n
 
 * DAC PULSE, M_DAC = 4
-meas tran tclk1 when v(vco_out)=0.6 rise=20
-meas tran tclk2 when v(vco_out)=0.6 rise=60
+meas tran tclk1 when v(vco_out)=$&half rise=20
+meas tran tclk2 when v(vco_out)=$&half rise=60
 let tvco = (tclk2 - tclk1) / 40
 let wmin = 1e9
 let wmax = -1
@@ -294,8 +299,8 @@ let k = 2
 while k < 6
   let tr = -1
   let tf = -1
-  meas tran tr when v(dac_pulse)=0.6 rise=$&k
-  meas tran tf when v(dac_pulse)=0.6 fall=$&k
+  meas tran tr when v(dac_pulse)=$&half rise=$&k
+  meas tran tf when v(dac_pulse)=$&half fall=$&k
   let w = (tf - tr) / tvco
   if tr < 0 | tf < tr
     let w = -1
@@ -313,7 +318,7 @@ echo "pulse_width_m4_max_periods = $&wmax"
 let sample_errors = 0
 let mdac = 4
 * SAMPLE CYCLE EDGES, IN VCO PERIODS AFTER THE MARKED DIVIDER EDGE
-meas tran tclk0 when v(vco_out)=0.6 rise=1
+meas tran tclk0 when v(vco_out)=$&half rise=1
 let marked = vector(2)
 let marked[0] = 0
 let marked[1] = 5
@@ -322,11 +327,11 @@ let k = 0
 while k < 2
   let n = marked[k] + 1
   let tedge = -1
-  meas tran tedge when v(div)=0.6 rise=$&n
+  meas tran tedge when v(div)=$&half rise=$&n
   let e0 = floor((tedge - tclk0) / tvco)
   let n = n + 1
   let tnext = -1
-  meas tran tnext when v(div)=0.6 rise=$&n
+  meas tran tnext when v(div)=$&half rise=$&n
   let e1 = floor((tnext - tclk0) / tvco)
   let expected = vector(6)
   let expected[0] = e0 + mdac + 1
@@ -338,22 +343,22 @@ while k < 2
   let found = vector(6)
   let n = k + 1
   let t = -1
-  meas tran t when v(az)=0.6 rise=$&n
+  meas tran t when v(az)=$&half rise=$&n
   let found[0] = t
   let t = -1
-  meas tran t when v(az)=0.6 fall=$&n
+  meas tran t when v(az)=$&half fall=$&n
   let found[1] = t
   let t = -1
-  meas tran t when v(iso)=0.6 rise=$&n
+  meas tran t when v(iso)=$&half rise=$&n
   let found[2] = t
   let t = -1
-  meas tran t when v(iso)=0.6 fall=$&n
+  meas tran t when v(iso)=$&half fall=$&n
   let found[3] = t
   let t = -1
-  meas tran t when v(strobe)=0.6 rise=$&n
+  meas tran t when v(strobe)=$&half rise=$&n
   let found[4] = t
   let t = -1
-  meas tran t when v(strobe)=0.6 fall=$&n
+  meas tran t when v(strobe)=$&half fall=$&n
   let found[5] = t
   let j = 0
   while j < 6
@@ -383,19 +388,19 @@ end
 
 * NO EDGES ON UNMARKED CYCLES
 let extra = -1
-meas tran extra when v(az)=0.6 rise=3
+meas tran extra when v(az)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "az rose on an unmarked cycle"
 end
 let extra = -1
-meas tran extra when v(iso)=0.6 rise=3
+meas tran extra when v(iso)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "iso rose on an unmarked cycle"
 end
 let extra = -1
-meas tran extra when v(strobe)=0.6 rise=3
+meas tran extra when v(strobe)=$&half rise=3
 if extra > 0
   let sample_errors = sample_errors + 1
   echo "strobe rose on an unmarked cycle"
