@@ -62,6 +62,48 @@ DECKS = {
 # corners, so every run away from tt moves them by 0.3 ns.
 DECK_PARAMS = {"divider": {"ratio_delay": "0.3n"}}
 
+# SHORT FORMS
+# The crossings' copies of these decks are cut as follows (the signed-off corners run them whole), to keep the
+# whole set within about two hours on two cores. pfd keeps the offsets near lock, chargesense its first 12 cycles
+# (signals down to 0.02 mV), divider its M_DAC = 2 run and divider_count its four 150 ns windows. loopfilter
+# drops its standby section at -40 C, because that section runs at 125 C whatever the deck's temperature.
+SHORTEN = {
+    "pfd": [("foreach step -2000 -1000 -500 -100 -20 -5 0 5 20 100 500 1000 2000",
+             "foreach step -100 -20 -5 0 5 20 100")],
+    "chargesense": [("let ncycle = 24", "let ncycle = 12"), ("kick_az[1,23]", "kick_az[1,11]"),
+                    ("kick_stb[1,23]", "kick_stb[1,11]")],
+    "divider_count": [("values 2000 2500 3000 3500 2000", "values 2000 2500 3000 3500"),
+                      ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9 150e-9 150e-9 150e-9"),
+                      ("while run < 5", "while run < 4")],
+}
+CUT_SECTIONS = {
+    "divider": re.compile(r"^alter Vm4 .*?(?=^\.endc)", re.MULTILINE | re.DOTALL),
+    "loopfilter": re.compile(r"^\* STANDBY AT 125 C\n.*?(?=^\.endc)", re.MULTILINE | re.DOTALL),
+}
+# figures that a short form no longer prints
+CUT_FIGURES = {
+    "divider": ["sample_errors_m4", "pulse_width_m4_min_periods", "pulse_width_m4_max_periods"],
+    "divider_count": ["count_error_4", "count_change_after_30ns_4"],
+}
+
+
+def cut_section(block, corner):
+    return block in CUT_SECTIONS and not (block == "loopfilter" and corner.temp == 125)
+
+
+def shorten(text, block, corner):
+    """The short form of a deck: each cut must match exactly once."""
+    for old, new in SHORTEN.get(block, []):
+        if text.count(old) != 1:
+            raise CrossingError(f"the {block} deck holds {text.count(old)} copies of '{old}', one is needed")
+        text = text.replace(old, new)
+    if cut_section(block, corner):
+        text, count = CUT_SECTIONS[block].subn("", text)
+        if count != 1:
+            raise CrossingError(f"the {block} deck has {count} sections to cut, one is needed")
+    return text
+
+
 # Three control voltages over the window and every band of the vco bench's default set, so range, overlap at the
 # carries and the fast end, and the divider speed check all stay as in sign-off.
 VCO_ARGS = ["--points", "3"]
@@ -267,10 +309,13 @@ def margin(value, low, high):
     return min(value - low if low is not None else float("inf"), high - value if high is not None else float("inf"))
 
 
-def judge(block, figures):
-    """Each limit of the block with the worst of its printed values: (limit, worst value or None, met)."""
+def judge(block, figures, short=False):
+    """Each limit of the block with the worst of its printed values: (limit, worst value or None, met).
+
+    With short, the figures that the block's short form no longer prints are left out where they are missing."""
     results = []
-    for limit in (limit for limit in LIMITS if limit.block == block):
+    cut = [name for name in CUT_FIGURES.get(block, []) if short and not occurrences(figures, name)]
+    for limit in (limit for limit in LIMITS if limit.block == block and limit.figure not in cut):
         values = occurrences(figures, limit.figure)
         if not values:
             results.append((limit, None, False))
@@ -304,12 +349,13 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *(f"osdi {path}" for path in osdi)]) + "\n")
 
 
-def run_deck(block, name, corner, top):
+def run_deck(block, name, corner, top, short):
     folder = top / name / block
     folder.mkdir(parents=True, exist_ok=True)
     deck = BENCHES / DECKS[block]
     params = DECK_PARAMS.get(block, {}) if corner != CORNERS["tt"] else {}
-    (folder / deck.name).write_text(rewrite(deck.read_text(), corner, params, folder=BENCHES))
+    text = shorten(deck.read_text(), block, corner) if short else deck.read_text()
+    (folder / deck.name).write_text(rewrite(text, corner, params, folder=BENCHES))
     spiceinit(folder)
     env = {**os.environ, "SPICE_USERINIT_DIR": str(folder)}
     status, cpu = run_counted(["ngspice", "-b", deck.name], folder, env, folder / "run.log", folder / "run.err")
@@ -343,7 +389,7 @@ def one(task):
         if block == "vco":
             status, cpu, figures = run_vco(name, corner, top)
         else:
-            status, cpu, figures = run_deck(block, name, corner, top)
+            status, cpu, figures = run_deck(block, name, corner, top, short=name in CROSSINGS)
         why = verdict(status, figures)
     except CrossingError as error:
         cpu, figures, why = 0.0, {}, str(error)
@@ -383,15 +429,20 @@ def report(rows):
         judged = {}
         for name in columns:
             figures = {key: float(value) for key, value in runs[(name, block)].items() if key not in ("failed",)}
-            judged[name] = judge(block, figures)
-        for index, (limit, _, _) in enumerate(judged[columns[0]]):
+            judged[name] = {limit: (worst, met) for limit, worst, met in judge(block, figures, short=name in CROSSINGS)}
+        order = [limit for limit in LIMITS if limit.block == block]
+        order += [limit for limit in judged[columns[0]] if limit not in order]
+        for limit in order:
+            if not any(limit in judged[name] for name in columns):
+                continue
             bounds = (f"{limit.low:g} to {limit.high:g}" if limit.low is not None and limit.high is not None
                       else f"max {limit.high:g}" if limit.high is not None
                       else f"min {limit.low:g}" if limit.low is not None else "")
             cells = []
             for name in columns:
-                _, worst, met = judged[name][index]
-                cells.append("not printed" if worst is None else f"{worst:.4g}" + ("" if met else " miss"))
+                worst, met = judged[name].get(limit, (None, True))
+                cells.append("cut" if limit not in judged[name] else "not printed" if worst is None
+                             else f"{worst:.4g}" + ("" if met else " miss"))
             lines.append(f"| {limit.figure} | {bounds} | {limit.kind} | " + " | ".join(cells) + " |")
         failed = [runs[(name, block)].get("failed", "") for name in columns]
         lines.append("| run | | | " + " | ".join("failed: " + why if why else "ran" for why in failed) + " |")
@@ -424,7 +475,7 @@ def main():
         for block, name, cpu, why, figures in pool.map(one, tasks):
             failures += bool(why)
             print(f"{name} {block}: {'failed, ' + why if why else 'ran'} in {cpu:.0f} CPU s", flush=True)
-            for limit, worst, met in judge(block, figures):
+            for limit, worst, met in judge(block, figures, short=name in CROSSINGS):
                 if not met:
                     print(f"  {limit.kind} missed: {limit.figure} = {worst} against {limit.low} to {limit.high}")
 

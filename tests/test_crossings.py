@@ -136,3 +136,43 @@ def test_lead_must_follow_the_sign_of_the_offset():
     swapped = {**right, "lead_bit": 1, "lead_bit#3": 0}
     assert result("pfd", swapped, "lead_bit_beyond_100ps") == (0.0, False)
     assert result("pfd", {}, "lead_bit_beyond_100ps") == (0.0, False)
+
+
+# SHORT FORMS
+
+def test_short_forms_cut_the_committed_decks():
+    hot, cold = crossings.CROSSINGS["ff_1v14_125"], crossings.CROSSINGS["ss_1v14_m40"]
+    pfd = crossings.shorten((crossings.BENCHES / "pfd_tb.sp").read_text(), "pfd", cold)
+    assert "foreach step -100 -20 -5 0 5 20 100\n" in pfd
+    sense = crossings.shorten((crossings.BENCHES / "chargesense_tb.sp").read_text(), "chargesense", cold)
+    assert "let ncycle = 12" in sense and "[1,23]" not in sense
+    filter_text = (crossings.BENCHES / "loopfilter_tb.sp").read_text()
+    assert "STANDBY AT 125 C" in crossings.shorten(filter_text, "loopfilter", hot)
+    cut = crossings.shorten(filter_text, "loopfilter", cold)
+    assert "STANDBY AT 125 C" not in cut and "option temp=125" not in cut and cut.rstrip().endswith(".endc\n.end")
+
+
+def test_a_short_form_that_no_longer_matches_fails():
+    with pytest.raises(crossings.CrossingError, match="foreach step"):
+        crossings.shorten(deck(), "pfd", crossings.CROSSINGS["ss_1v14_m40"])
+    with pytest.raises(crossings.CrossingError, match="sections to cut"):
+        crossings.shorten(deck(), "loopfilter", crossings.CROSSINGS["ss_1v14_m40"])
+
+
+def test_divider_short_forms_keep_the_ratio_sequence():
+    cold = crossings.CROSSINGS["ss_1v14_m40"]
+    divider = crossings.shorten((crossings.BENCHES / "divider_tb.sp").read_text(), "divider", cold)
+    assert "alter Vm4" not in divider and "sample_errors_m2" in divider and "sample_errors_m4" not in divider
+    counter = crossings.shorten((crossings.BENCHES / "divider_count_tb.sp").read_text(), "divider_count", cold)
+    assert "while run < 4" in counter and "1100e-9" not in counter
+
+
+def test_a_figure_cut_by_the_short_form_is_left_out_only_when_missing():
+    printed = {"period_errors": 0, "sample_errors_m2": 0}
+    names = [limit.figure for limit, _, _ in crossings.judge("divider", printed, short=True)]
+    assert "sample_errors_m4" not in names and "period_errors" in names
+    assert result("divider", printed, "sample_errors_m4") == (None, False)
+    full = {**printed, "sample_errors_m4": 3}
+    worst, met = next((worst, met) for limit, worst, met in crossings.judge("divider", full, short=True)
+                      if limit.figure == "sample_errors_m4")
+    assert (worst, met) == (3, False)
