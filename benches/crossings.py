@@ -64,14 +64,19 @@ DECK_PARAMS = {"divider": {"ratio_delay": "0.3n"}}
 
 # SHORT FORMS
 # The crossings' copies of these decks are cut as follows (the signed-off corners run them whole), to keep the
-# whole set within about two hours on two cores. pfd keeps the offsets near lock, chargesense its first 12 cycles
-# (signals down to 0.02 mV), divider its M_DAC = 2 run and divider_count its four 150 ns windows. loopfilter
-# drops its standby section at -40 C, because that section runs at 125 C whatever the deck's temperature.
+# whole set within about two hours on two cores. pfd keeps the offsets near lock and chargesense its first 12
+# cycles (signals down to 0.02 mV). divider keeps the first 12 ratios of its sequence (both marked periods, and 16
+# after one and after two bypassed periods) and its M_DAC = 2 run, at a 10 ps step in place of 5 ps. divider_count
+# keeps its four 150 ns windows. loopfilter drops its standby section at -40 C, because that section runs at 125 C
+# whatever the deck's temperature.
 SHORTEN = {
     "pfd": [("foreach step -2000 -1000 -500 -100 -20 -5 0 5 20 100 500 1000 2000",
              "foreach step -100 -20 -5 0 5 20 100")],
     "chargesense": [("let ncycle = 24", "let ncycle = 12"), ("kick_az[1,23]", "kick_az[1,11]"),
                     ("kick_stb[1,23]", "kick_stb[1,11]")],
+    "divider": [("tran 5p 386.571n", "tran 10p 172n"),
+                ("values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8",
+                 "values 8 15 16 17 21 22 31 15 16 15 15 16")],
     "divider_count": [("values 2000 2500 3000 3500 2000", "values 2000 2500 3000 3500"),
                       ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9 150e-9 150e-9 150e-9"),
                       ("while run < 5", "while run < 4")],

@@ -162,6 +162,7 @@ def test_a_short_form_that_no_longer_matches_fails():
 def test_divider_short_forms_keep_the_ratio_sequence():
     cold = crossings.CROSSINGS["ss_1v14_m40"]
     divider = crossings.shorten((crossings.BENCHES / "divider_tb.sp").read_text(), "divider", cold)
+    assert "tran 10p 172n" in divider and "16 9 10" not in divider
     assert "alter Vm4" not in divider and "sample_errors_m2" in divider and "sample_errors_m4" not in divider
     counter = crossings.shorten((crossings.BENCHES / "divider_count_tb.sp").read_text(), "divider_count", cold)
     assert "while run < 4" in counter and "1100e-9" not in counter
