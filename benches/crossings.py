@@ -66,9 +66,9 @@ DECK_PARAMS = {"divider": {"ratio_delay": "0.3n"}}
 # The crossings' copies of these decks are cut as follows (the signed-off corners run them whole), to keep the
 # whole set within about two hours on two cores. pfd keeps the offsets near lock and chargesense its first 12
 # cycles (signals down to 0.02 mV). divider keeps the first 12 ratios of its sequence (both marked periods, and 16
-# after one and after two bypassed periods) and its M_DAC = 2 run, at a 10 ps step in place of 5 ps. divider_count
-# keeps its four 150 ns windows. loopfilter drops its standby section at -40 C, because that section runs at 125 C
-# whatever the deck's temperature.
+# after one and after two bypassed periods) and its M_DAC = 2 run, at a 10 ps step in place of 5 ps. dacdrv runs
+# at a 4 ps step in place of 2 ps. divider_count keeps its four 150 ns windows. loopfilter drops its tap step run,
+# and its standby section at -40 C, because that section runs at 125 C whatever the deck's temperature.
 SHORTEN = {
     "pfd": [("foreach step -2000 -1000 -500 -100 -20 -5 0 5 20 100 500 1000 2000",
              "foreach step -100 -20 -5 0 5 20 100")],
@@ -77,6 +77,7 @@ SHORTEN = {
     "divider": [("tran 5p 386.571n", "tran 10p 172n"),
                 ("values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8",
                  "values 8 15 16 17 21 22 31 15 16 15 15 16")],
+    "dacdrv": [("tran 2p 80n 0 2p", "tran 4p 80n 0 4p")],
     "divider_count": [("values 2000 2500 3000 3500 2000", "values 2000 2500 3000 3500"),
                       ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9 150e-9 150e-9 150e-9"),
                       ("while run < 5", "while run < 4")],
@@ -85,6 +86,7 @@ CUT_SECTIONS = {
     "divider": re.compile(r"^alter Vm4 .*?(?=^\.endc)", re.MULTILINE | re.DOTALL),
     "loopfilter": re.compile(r"^\* STANDBY AT 125 C\n.*?(?=^\.endc)", re.MULTILINE | re.DOTALL),
 }
+STEP_SECTION = re.compile(r"^\* TAP 0 TO 255 AND BACK WHILE PRECHARGED\n.*?(?=^\* STANDBY AT 125 C)", re.MULTILINE | re.DOTALL)
 # figures that a short form no longer prints
 CUT_FIGURES = {
     "divider": ["sample_errors_m4", "pulse_width_m4_min_periods", "pulse_width_m4_max_periods"],
@@ -102,6 +104,10 @@ def shorten(text, block, corner):
         if text.count(old) != 1:
             raise CrossingError(f"the {block} deck holds {text.count(old)} copies of '{old}', one is needed")
         text = text.replace(old, new)
+    if block == "loopfilter":
+        text, count = STEP_SECTION.subn("", text)
+        if count != 1:
+            raise CrossingError(f"the loopfilter deck has {count} tap step sections, one is needed")
     if cut_section(block, corner):
         text, count = CUT_SECTIONS[block].subn("", text)
         if count != 1:
@@ -398,7 +404,11 @@ def one(task):
         why = verdict(status, figures)
     except CrossingError as error:
         cpu, figures, why = 0.0, {}, str(error)
-    folder = top / name / block
+    record(top / name / block, figures, cpu, why)
+    return block, name, cpu, why, figures
+
+
+def record(folder, figures, cpu, why):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "figures.csv", "w", newline="") as file:
         writer = csv.writer(file)
@@ -406,7 +416,15 @@ def one(task):
         writer.writerows((figure, f"{value:.6g}") for figure, value in figures.items())
         writer.writerow(["cpu_s", f"{cpu:.0f}"])
         writer.writerow(["failed", why])
-    return block, name, cpu, why, figures
+
+
+def gather(folder, cpu):
+    """Record a deck run that finished outside this script, from its log; an empty log fails as any run does."""
+    log = folder / "run.log"
+    figures = figures_from(log.read_text()) if log.is_file() else {}
+    why = verdict(0, figures) if "ngspice-45 done" in (log.read_text() if log.is_file() else "") else "run not finished"
+    record(folder, figures, cpu, why)
+    return why
 
 
 def collect(top):

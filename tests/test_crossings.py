@@ -147,7 +147,10 @@ def test_short_forms_cut_the_committed_decks():
     sense = crossings.shorten((crossings.BENCHES / "chargesense_tb.sp").read_text(), "chargesense", cold)
     assert "let ncycle = 12" in sense and "[1,23]" not in sense
     filter_text = (crossings.BENCHES / "loopfilter_tb.sp").read_text()
-    assert "STANDBY AT 125 C" in crossings.shorten(filter_text, "loopfilter", hot)
+    kept = crossings.shorten(filter_text, "loopfilter", hot)
+    assert "STANDBY AT 125 C" in kept and "TAP 0 TO 255 AND BACK" not in kept and "LADDER, ALL 256 CODES" in kept
+    driver = crossings.shorten((crossings.BENCHES / "dacdrv_tb.sp").read_text(), "dacdrv", cold)
+    assert "tran 4p 80n 0 4p" in driver
     cut = crossings.shorten(filter_text, "loopfilter", cold)
     assert "STANDBY AT 125 C" not in cut and "option temp=125" not in cut and cut.rstrip().endswith(".endc\n.end")
 
@@ -155,7 +158,7 @@ def test_short_forms_cut_the_committed_decks():
 def test_a_short_form_that_no_longer_matches_fails():
     with pytest.raises(crossings.CrossingError, match="foreach step"):
         crossings.shorten(deck(), "pfd", crossings.CROSSINGS["ss_1v14_m40"])
-    with pytest.raises(crossings.CrossingError, match="sections to cut"):
+    with pytest.raises(crossings.CrossingError, match="sections"):
         crossings.shorten(deck(), "loopfilter", crossings.CROSSINGS["ss_1v14_m40"])
 
 
