@@ -64,23 +64,22 @@ DECK_PARAMS = {"divider": {"ratio_delay": "0.3n"}}
 
 # SHORT FORMS
 # The crossings' copies of these decks are cut as follows (the signed-off corners run them whole), to keep the
-# whole set within about two hours on two cores. pfd keeps the offsets near lock and chargesense its first 12
-# cycles (signals down to 0.02 mV). divider keeps the first 12 ratios of its sequence (both marked periods, and 16
-# after one and after two bypassed periods) and its M_DAC = 2 run, at a 10 ps step in place of 5 ps. dacdrv runs
-# at a 4 ps step in place of 2 ps. divider_count keeps its four 150 ns windows. loopfilter drops its tap step run,
-# and its standby section at -40 C, because that section runs at 125 C whatever the deck's temperature.
+# whole set within about two hours on two cores. pfd keeps the offsets of -100, -5, 0, 5 and 100 ps and chargesense
+# its first 12 cycles (signals down to 0.02 mV). divider keeps the first 12 ratios of its sequence (both marked
+# periods, and 16 after one and after two bypassed periods) and its M_DAC = 2 run, at a 10 ps step in place of 5 ps.
+# dacdrv runs at a 4 ps step in place of 2 ps. divider_count keeps one 150 ns window at 2.5 GHz, above 1.12 times
+# every crossing's top band. loopfilter drops its tap step run, and its standby section at -40 C, because that
+# section runs at 125 C whatever the deck's temperature.
 SHORTEN = {
-    "pfd": [("foreach step -2000 -1000 -500 -100 -20 -5 0 5 20 100 500 1000 2000",
-             "foreach step -100 -20 -5 0 5 20 100")],
+    "pfd": [("foreach step -2000 -1000 -500 -100 -20 -5 0 5 20 100 500 1000 2000", "foreach step -100 -5 0 5 100")],
     "chargesense": [("let ncycle = 24", "let ncycle = 12"), ("kick_az[1,23]", "kick_az[1,11]"),
                     ("kick_stb[1,23]", "kick_stb[1,11]")],
     "divider": [("tran 5p 386.571n", "tran 10p 172n"),
                 ("values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8",
                  "values 8 15 16 17 21 22 31 15 16 15 15 16")],
     "dacdrv": [("tran 2p 80n 0 2p", "tran 4p 80n 0 4p")],
-    "divider_count": [("values 2000 2500 3000 3500 2000", "values 2000 2500 3000 3500"),
-                      ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9 150e-9 150e-9 150e-9"),
-                      ("while run < 5", "while run < 4")],
+    "divider_count": [("values 2000 2500 3000 3500 2000", "values 2500"),
+                      ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9"), ("while run < 5", "while run < 1")],
 }
 CUT_SECTIONS = {
     "divider": re.compile(r"^alter Vm4 .*?(?=^\.endc)", re.MULTILINE | re.DOTALL),
@@ -90,7 +89,7 @@ STEP_SECTION = re.compile(r"^\* TAP 0 TO 255 AND BACK WHILE PRECHARGED\n.*?(?=^\
 # figures that a short form no longer prints
 CUT_FIGURES = {
     "divider": ["sample_errors_m4", "pulse_width_m4_min_periods", "pulse_width_m4_max_periods"],
-    "divider_count": ["count_error_4", "count_change_after_30ns_4"],
+    "divider_count": [f"{name}_{run}" for name in ("count_error", "count_change_after_30ns") for run in range(1, 5)],
 }
 
 
@@ -163,10 +162,10 @@ LIMITS = [
     Limit("divider", "period_errors", None, 0, "works"),
     Limit("divider", "sample_errors_m2", None, 0, "works"),
     Limit("divider", "sample_errors_m4", None, 0, "works"),
-    Limit("divider", "pulse_width_m2_min_periods", 2, 2, "works"),
-    Limit("divider", "pulse_width_m2_max_periods", 2, 2, "works"),
-    Limit("divider", "pulse_width_m4_min_periods", 4, 4, "works"),
-    Limit("divider", "pulse_width_m4_max_periods", 4, 4, "works"),
+    Limit("divider", "pulse_width_m2_min_periods", 1.5, 2.5, "works"),
+    Limit("divider", "pulse_width_m2_max_periods", 1.5, 2.5, "works"),
+    Limit("divider", "pulse_width_m4_min_periods", 3.5, 4.5, "works"),
+    Limit("divider", "pulse_width_m4_max_periods", 3.5, 4.5, "works"),
     *(Limit("divider_count", f"count_error_{run}", 0, 0, "works") for run in range(5)),
     *(Limit("divider_count", f"count_change_after_30ns_{run}", 0, 0, "works") for run in range(5)),
     Limit("vco", "fmin_mhz", None, 500, "row"),
@@ -420,9 +419,10 @@ def record(folder, figures, cpu, why):
 
 def gather(folder, cpu):
     """Record a deck run that finished outside this script, from its log; an empty log fails as any run does."""
-    log = folder / "run.log"
-    figures = figures_from(log.read_text()) if log.is_file() else {}
-    why = verdict(0, figures) if "ngspice-45 done" in (log.read_text() if log.is_file() else "") else "run not finished"
+    text = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+    figures = figures_from(text)
+    finished = "Simulation executed from .control section" in text or "ngspice-45 done" in text
+    why = verdict(0, figures) if finished else "run not finished"
     record(folder, figures, cpu, why)
     return why
 

@@ -143,7 +143,7 @@ def test_lead_must_follow_the_sign_of_the_offset():
 def test_short_forms_cut_the_committed_decks():
     hot, cold = crossings.CROSSINGS["ff_1v14_125"], crossings.CROSSINGS["ss_1v14_m40"]
     pfd = crossings.shorten((crossings.BENCHES / "pfd_tb.sp").read_text(), "pfd", cold)
-    assert "foreach step -100 -20 -5 0 5 20 100\n" in pfd
+    assert "foreach step -100 -5 0 5 100\n" in pfd
     sense = crossings.shorten((crossings.BENCHES / "chargesense_tb.sp").read_text(), "chargesense", cold)
     assert "let ncycle = 12" in sense and "[1,23]" not in sense
     filter_text = (crossings.BENCHES / "loopfilter_tb.sp").read_text()
@@ -168,7 +168,7 @@ def test_divider_short_forms_keep_the_ratio_sequence():
     assert "tran 10p 172n" in divider and "16 9 10" not in divider
     assert "alter Vm4" not in divider and "sample_errors_m2" in divider and "sample_errors_m4" not in divider
     counter = crossings.shorten((crossings.BENCHES / "divider_count_tb.sp").read_text(), "divider_count", cold)
-    assert "while run < 4" in counter and "1100e-9" not in counter
+    assert "while run < 1" in counter and "values 2500\n" in counter and "1100e-9" not in counter
 
 
 def test_a_figure_cut_by_the_short_form_is_left_out_only_when_missing():
