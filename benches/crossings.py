@@ -78,8 +78,10 @@ SHORTEN = {
                 ("values 8 15 16 17 21 22 31 15 16 15 15 16 9 10 11 16 12 13 12 13 16 31 8 31 14 16 20 15 15 15 16 8",
                  "values 8 15 16 17 21 22 31 15 16 15 15 16")],
     "dacdrv": [("tran 2p 80n 0 2p", "tran 4p 80n 0 4p")],
-    "divider_count": [("values 2000 2500 3000 3500 2000", "values 2500"),
-                      ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9"), ("while run < 5", "while run < 1")],
+    # a second value keeps each list a vector, which the deck indexes
+    "divider_count": [("values 2000 2500 3000 3500 2000", "values 2500 2000"),
+                      ("values 150e-9 150e-9 150e-9 150e-9 1100e-9", "values 150e-9 150e-9"),
+                      ("while run < 5", "while run < 1")],
 }
 CUT_SECTIONS = {
     "divider": re.compile(r"^alter Vm4 .*?(?=^\.endc)", re.MULTILINE | re.DOTALL),

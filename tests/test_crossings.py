@@ -168,7 +168,7 @@ def test_divider_short_forms_keep_the_ratio_sequence():
     assert "tran 10p 172n" in divider and "16 9 10" not in divider
     assert "alter Vm4" not in divider and "sample_errors_m2" in divider and "sample_errors_m4" not in divider
     counter = crossings.shorten((crossings.BENCHES / "divider_count_tb.sp").read_text(), "divider_count", cold)
-    assert "while run < 1" in counter and "values 2500\n" in counter and "1100e-9" not in counter
+    assert "while run < 1" in counter and "values 2500 2000\n" in counter and "1100e-9" not in counter
 
 
 def test_a_figure_cut_by_the_short_form_is_left_out_only_when_missing():
