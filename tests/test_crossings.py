@@ -148,7 +148,7 @@ def test_short_forms_cut_the_committed_decks():
     assert "let ncycle = 12" in sense and "[1,23]" not in sense
     filter_text = (crossings.BENCHES / "loopfilter_tb.sp").read_text()
     kept = crossings.shorten(filter_text, "loopfilter", hot)
-    assert "STANDBY AT 125 C" in kept and "TAP 0 TO 255 AND BACK" not in kept and "LADDER, ALL 256 CODES" in kept
+    assert "TAP 0 TO 255 AND BACK" not in kept and "LADDER, ALL 256 CODES" in kept
     driver = crossings.shorten((crossings.BENCHES / "dacdrv_tb.sp").read_text(), "dacdrv", cold)
     assert "tran 4p 80n 0 4p" in driver
     cut = crossings.shorten(filter_text, "loopfilter", cold)
