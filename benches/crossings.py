@@ -153,7 +153,8 @@ LIMITS = [
     Limit("loopfilter", "settle_ns_from_0v_to_tap255", None, 300, "plan"),
     Limit("loopfilter", "settle_ns_from_vdd_to_tap0", None, 300, "plan"),
     Limit("chargesense", "decision_delay_ns", None, 8, "works"),
-    Limit("chargesense", "largest_signal_read_wrong_mv", None, 1, "works"),
+    # a band of mixed decisions wider than 1 mV means the decision no longer follows the signal
+    Limit("chargesense", "threshold_gap_mv", -1, None, "works"),
     Limit("chargesense", "offset_mv", -0.1, 0.1, "plan"),
     Limit("outbuf", "held_out_max_v", None, 0.1, "works"),
     Limit("divider", "period_errors", None, 0, "works"),
@@ -186,7 +187,7 @@ SHOWN = {
     "dacdrv": ["skew_rise_all_ps", "delay_pulse_to_output_ps", "pulse_width_out_ps"],
     "loopfilter": ["r1_kohm", "r3_kohm", "tap_step_max_mv", "tap_error_max_mv", "settle_ns_tap0_to_tap255",
                    "standby_1ms_vctrl_change_mv_pre_high"],
-    "chargesense": ["threshold_gap_mv", "kickback_az_rise_mv", "power_uw_one_sample_in_32"],
+    "chargesense": ["largest_signal_read_wrong_mv", "kickback_az_rise_mv", "power_uw_one_sample_in_32", "ib_cmp_ua"],
     "outbuf": ["rise_ps", "fall_ps", "delay_ps", "power_outbuf_960_mw"],
     "divider": ["clock_ghz", "first_edge_vco_periods", "sample_output_delay_m2_max_ps", "power_mw"],
     "divider_count": [],

@@ -1,0 +1,17 @@
+# Charge comparator: decisions at the crossings
+
+## What failed
+
+The short form of `benches/chargesense_tb.sp` (its first 12 cycles, schematic, `make crossings`) gave:
+- At ss, 1.14 V, −40 °C with typical passives the decisions no longer followed the signal. The first five cycles (+1.91, −2.04, +1.32, −1.59, +1.04 mV on `vcp`) all gave `residue` 0 and the next six (−1.31 to +0.92 mV, alternating) all gave 1, so decisions of both signs were mixed over 3.2 mV. `ib_cmp` was 3.5 µA against 4.9 µA at tt.
+- At ff, 1.14 V, 125 °C the decisions followed the signal down to 1.16 mV, and −1.19 mV was read as positive, which puts the threshold at −1.2 mV against −0.27 to −0.74 mV at the signed-off corners and the aim of 0.1 mV.
+
+Each cycle's signal in this deck is about 1 mV larger than its nominal step, and the 12 cycles do not go below about 0.9 mV, so the short form brackets the threshold only to about 1 mV.
+
+## Cause
+
+Not traced. At ss and −40 °C the bias gives the comparator its lowest current of any case we ran, so the likely cause is that the inverter stages do not settle within the two ring periods of `az`, and each decision then follows what the stages kept from the cycle before. The offset at ff and 125 °C has not been looked at.
+
+## Status
+
+Not mended. A comparator that decides at random at slow and cold corners leaves the sign-LMS without an error sign there, and an offset of 1.2 mV referred to C2 biases the trim. The next step is the full deck at these two crossings, then the settling of the stages against `ib_cmp`. Both stand as pending.
