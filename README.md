@@ -132,6 +132,8 @@ Both install the Python packages of `requirements.txt` first. `make signoff` run
 
 Other targets: `make loop-nodac` (DAC held at zero), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
 
+`make crossings` runs each block's bench once at the six crossings of the corners that the signed-off three leave out (slow and cold, fast and hot at 1.14 V, passives against transistors at both temperature ends), outside CI. Its figures and misses are in `doc/crossings.md`.
+
 ## Tools
 
 The project needs these tools, which this kind of machine carries:
