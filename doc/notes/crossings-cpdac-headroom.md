@@ -13,7 +13,7 @@
 
 ## Cause
 
-At 125 °C rhigh is about 35 % lower than at 27 °C, and bcs lowers it by 25 % more, so the pump reference k·VDD/R_ref and every pump current at a given code rise, while 1.14 V leaves the least room above `vcp`. The UP mirror and the replica buffer's output stage then run with less than their saturation voltage at the top of the window. The architecture asks that the replica follow `vcp` over the whole window and gives 0.3 V of headroom at each rail, but sets no number for either, so these are not counted as misses.
+Not traced. At 125 °C rhigh is about 22 % lower than at 27 °C, and bcs lowers it by 25 % more, so the pump reference k·VDD/R_ref and every pump current at a given code rise, while 1.14 V leaves the least room above `vcp`. We expect that the UP mirror and the replica buffer's output stage then run short of their saturation voltage at the top of the window. The architecture asks that the replica follow `vcp` over the whole window and gives 0.3 V of headroom at each rail, but sets no number for either, so these are not counted as misses.
 
 ## Status
 
