@@ -91,6 +91,7 @@ STEP_SECTION = re.compile(r"^\* TAP 0 TO 255 AND BACK WHILE PRECHARGED\n.*?(?=^\
 CUT_FIGURES = {
     "divider": ["sample_errors_m4", "pulse_width_m4_min_periods", "pulse_width_m4_max_periods"],
     "divider_count": [f"{name}_{run}" for name in ("count_error", "count_change_after_30ns") for run in range(1, 5)],
+    "loopfilter": ["settle_ns_tap0_to_tap255", "standby_1ms_vctrl_change_mv_pre_high"],
 }
 
 
