@@ -62,4 +62,6 @@ MISSES
 
 ## CPU
 
+User and system CPU seconds of each run (ngspice alone, or the vco bench with all its ngspice runs), one thread a run, two runs at once. The `divider_count` runs are the failed first copies. Besides these, the whole decks at tt took 6 to 489 s (table above), the divider's diagnostic rerun 408 s, and runs stopped before their end when their forms were cut (about 3,200 s in all, most of it two whole divider decks stopped after about 1,000 s each) are not counted.
+
 CPU
