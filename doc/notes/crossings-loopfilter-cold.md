@@ -6,7 +6,7 @@ At ss, 1.14 V, −40 °C with typical passives, the short form of `benches/loopf
 - precharge from 0 V to tap 255 settled to 2.5 mV in 382 ns, against the plan's 300 ns and the sequencer's hold of 17 reference cycles (340 ns), so the loop can close before `vctrl` has reached its tap,
 - R3 with its switch at 27.0 kΩ small-signal at mid-window, against 16.5 kΩ at tt and 17.1 kΩ at ss_hot.
 
-The ladder stayed monotonic (largest step 2.86 mV) and precharge from the supply to tap 0 settled in 290 ns. With bcs passives at −40 °C the same precharge took 329 ns and R3 read 22.6 kΩ.
+The ladder stayed monotonic (largest step 2.86 mV) and precharge from the supply to tap 0 settled in 290 ns. With bcs passives at −40 °C the same precharge took 329 ns and R3 read 22.6 kΩ, and with ff devices and wcs passives at 1.26 V and −40 °C R3 read 22.7 kΩ.
 
 ## Cause
 
