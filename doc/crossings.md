@@ -60,7 +60,7 @@ The limits are in the tables and in `LIMITS` of the script. Where the plan gives
 
 ## Results
 
-The figures come from `python3 benches/crossings.py`, the body of `make crossings`, run in several parts between 29d9063 and 94bfca8 while the short forms were being settled (the vco bench at 29d9063, the divider at 6b6b663 and bb82f9b, `chargesense` at bb82f9b and 94bfca8, `bias`, `pfd`, `outbuf`, `cpdac` and `dacdrv` at 673fc47, `loopfilter` at 94bfca8). Each block ran in one form at all six crossings, the form described above, and the copy of every deck as it ran is kept in its run folder. The tt column, where there is one, is the whole deck at tt at 29d9063. A miss is marked after its figure, and "cut" marks a figure that the short form does not print.
+The figures come from `python3 benches/crossings.py`, the body of `make crossings`, run in several parts between 29d9063 and 94bfca8 while the short forms were being settled (the vco bench at 29d9063, the divider at 6b6b663 and bb82f9b, `chargesense` at bb82f9b and 94bfca8, `bias`, `pfd`, `outbuf`, `cpdac` and `dacdrv` at 673fc47, `loopfilter` at 94bfca8, and `divider_count` in its final form at `ff_wcs_1v26_125` only, at 5798040). Each block ran in one form at all six crossings, the form described above (except `divider_count`, see the misses), and the copy of every deck as it ran is kept in its run folder. The tt column, where there is one, is the whole deck at tt at 29d9063. A miss is marked after its figure, and "cut" marks a figure that the short form does not print.
 
 ### bias
 
@@ -247,7 +247,11 @@ Close to a limit but within it:
 - The bias block's outputs span a factor of about 4 over the crossings (`ib_amp` 5.4 µA at `ff_wcs_1v26_m40` to 21.8 µA at `ss_bcs_1v14_125`), which the comparator's current and power follow.
 - R1 with its switch runs from 6.3 kΩ (`ss_bcs_1v14_125`) to 15.1 kΩ (`ff_wcs_1v26_m40`). The pump reference follows R1, so the loop gain holds, but the R1–C1 zero moves with R1·C1, by about 1.8 times between `ss_bcs_1v14_125` and tt. The model was not run at the crossings, so bandwidth and phase margin there are not known.
 
-## | Block | `ss_1v14_m40` | `ff_1v14_125` | `ss_bcs_1v14_m40` | `ss_bcs_1v14_125` | `ff_wcs_1v26_m40` | `ff_wcs_1v26_125` | Crossings in all |
+## CPU
+
+User and system CPU seconds of each run (ngspice alone, or the vco bench with all its ngspice runs), one thread a run, two runs at once. The `divider_count` runs of 1 s are the failed first copies. Besides these, the whole decks at tt took 6 to 489 s (table above), the divider's diagnostic rerun 408 s, and runs stopped before their end when their forms were cut (about 3,200 s in all, most of it two whole divider decks stopped after about 1,000 s each) are not counted.
+
+| Block | `ss_1v14_m40` | `ff_1v14_125` | `ss_bcs_1v14_m40` | `ss_bcs_1v14_125` | `ff_wcs_1v26_m40` | `ff_wcs_1v26_125` | Crossings in all |
 |---|---|---|---|---|---|---|---|
 | `vco` | 296 | 335 | 297 | 290 | 338 | 341 | 1897 |
 | `bias` | 7 | 7 | 7 | 7 | 9 | 7 | 44 |
@@ -260,7 +264,3 @@ Close to a limit but within it:
 | `divider` | 421 | 405 | 415 | 419 | 364 | 345 | 2369 |
 | `divider_count` | 1 | 1 | 1 | 1 | 1 | 213 | 218 |
 | all | 1914 | 1868 | 1912 | 1878 | 1828 | 1970 | 11370 |
-
-User and system CPU seconds of each run (ngspice alone, or the vco bench with all its ngspice runs), one thread a run, two runs at once. The `divider_count` runs are the failed first copies. Besides these, the whole decks at tt took 6 to 489 s (table above), the divider's diagnostic rerun 408 s, and runs stopped before their end when their forms were cut (about 3,200 s in all, most of it two whole divider decks stopped after about 1,000 s each) are not counted.
-
-CPU
