@@ -197,8 +197,8 @@ The figures come from `python3 benches/crossings.py`, the body of `make crossing
 | Figure | Limit | Kind | ss_1v14_m40 | ff_1v14_125 | ss_bcs_1v14_m40 | ss_bcs_1v14_125 | ff_wcs_1v26_m40 | ff_wcs_1v26_125 |
 |---|---|---|---|---|---|---|---|---|
 | count_error_0 | 0 to 0 | works | not printed | not printed | not printed | not printed | not printed | 512 miss |
-| count_change_after_30ns_0 | 0 to 0 | works | 0 | 0 | 0 | 0 | 0 | 2048 miss |
-| run | | | failed: ngspice or the bench exited with 1 | failed: ngspice or the bench exited with 1 | failed: ngspice or the bench exited with 1 | failed: ngspice or the bench exited with 1 | failed: ngspice or the bench exited with 1 | ran |
+| count_change_after_30ns_0 | 0 to 0 | works | not measured | not measured | not measured | not measured | not measured | 2048 miss |
+| run | | | failed, deck error of the first short form | failed, same | failed, same | failed, same | failed, same | ran |
 | CPU s | | | 1 | 1 | 1 | 1 | 1 | 213 |
 
 ### vco
