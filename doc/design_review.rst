@@ -39,7 +39,7 @@ First review
      - A beta-multiplier pump current against R1 moved the loop gain by ×0.6 to ×2.5 over corners and crossings.
      - blocks bandwidth, phase_margin
      - Pump reference k·VDD/R_ref with R_ref matched to R1, and a Kvco count after each band search that sets ``icp``.
-     - ``bias`` carries the k·VDD/R_ref reference now. The loop bench measures Kvco and the pump current at its corner and sets ``icp`` the same way. The bandwidth and margin rows come with the model.
+     - ``bias`` carries the k·VDD/R_ref reference now. The loop bench measures Kvco and the pump current at its corner and sets ``icp`` the same way, and the model bench's bandwidth and margin rows hold at every corner. The crossings run (``doc/crossings.md``) ran the block benches at six crossings but not the model, so bandwidth and margin there are not known (listed in ``signoff/pending``).
    * - DR6
      - A square-law V-to-I made Kvco vary by ×0.53 to ×1.34 across the control window.
      - blocks bandwidth
@@ -49,7 +49,7 @@ First review
      - A 420 to 1150 MHz typical range left 500 and 960 MHz uncovered at the speed corners.
      - blocks range_high, range_low
      - Range sized from corner runs of the ring, 390 to 1250 MHz at tt or more, six-bit bank with steps at or below 3.5 %.
-     - The range rows of the ``vco`` bench at every corner and at -40 and 125 °C.
+     - The range rows of the ``vco`` bench at every corner and at -40 and 125 °C, and the vco bench at the six crossings of ``doc/crossings.md`` (band 0 from 249 to 337 MHz, band 63 to 1229 to 1983 MHz, overlap 5.17 % or more on the sampled band pairs).
    * - DR8
      - Sinks mirrored from DN cancelled UP charge, so an UP/DN mismatch left a residue that no single trim removes.
      - erodes jitter
@@ -59,7 +59,7 @@ First review
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
      - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
-     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts ratios 15 and 16 right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there, which stands in ``signoff/pending``.
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts ratios 15 and 16 right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there. The crossings run found it miscounting ratios of 16 and more at 1.40 GHz and 500 MHz at ff and 125 °C as well, from a droop of a second-stage node of ``div23`` in a long clock-high phase (``doc/notes/divider-ff-hot.md``). Both stand in ``signoff/pending``.
    * - DR10
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd
