@@ -75,7 +75,7 @@ Two commands on a fresh machine of this kind do all the set-up:
 
 Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 6cc9d32 the loop bench took 8,100 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run`s at 6cc9d32 and 3a9ab22 took 236 and 202 CPU minutes (46 and 41 minutes on 8 cores), against a budget of 200, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`).
 
-Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make netlist` and `make rtl`.
+Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 
 `make crossings` runs each block's bench once at the six crossings of the corners that the signed-off three leave out (slow and cold, fast and hot at 1.14 V, passives against transistors at both temperature ends), outside CI. Its figures and misses are in `doc/crossings.md`.
 
@@ -87,6 +87,7 @@ The project needs these tools, which this kind of machine carries:
 - xschem with the kit's xschemrc, for the leaf netlists.
 - Icarus Verilog for the RTL testbenches, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed from `requirements.txt`).
 - Yosys for a synthesis check of the logic (`make rtl-synth`).
+- OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD, Yosys (with `read_slang`) and KLayout, which take the logic to a routed layout on the kit's standard cells (`make flow`, bench `flow`).
 - Magic with the kit's tech files, which draws `cpdac` from `layout/cpdac.tcl` and extracts it (`make layout`, `make extract`, both part of `make build`). signoff's DRC runs the kit's KLayout deck and its LVS runs netgen.
 - KLayout, for the layout plot only (`layout/plot_cpdac.py`), which CI does not rebuild.
 
@@ -97,10 +98,11 @@ The project needs these tools, which this kind of machine carries:
 | `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, chargesense, loopfilter, vco, outbuf, div23, div23_first, tspc_dff |
 | `layout/` | the Magic script that draws `cpdac`, its extraction script, the merge of the drawn units back into m, and the plot script |
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
+| `flow/` | the flow's configuration, the logic's constraints, the hooks for tracks, routing layers and the clock tree, the script that runs the flow and reads its reports, and the layout plot |
 | `rtl/` | loop logic in SystemVerilog: registers, sequencer, ring counts, gain division, lock detection, sign-LMS, modulators, encoder, ratio decode, domain crossings and the top `synth_logic` |
 | `model/` | the sampled loop model in Python: parameters, block measurements, bit-exact modulators, the loop between events, the analog half for cocotb, loop gain, noise and spectra |
-| `benches/` | the benches of the configurations (`vco.py`, `divider.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), the power bench, block testbenches, cosimulation wrappers, the development loop in `dev/` |
+| `benches/` | the benches of the configurations (`vco.py`, `divider.py`, `model_bench.py`, `loop.py`, `cpdac.py`, `logic.py`, `reset.py`, `cpdac_row.sp`), the power bench, the crossings run, block testbenches, cosimulation wrappers, the development loop in `dev/` |
 | `tb/` | self-checking RTL testbenches, and the cocotb bench of the whole logic around the model in `cocotb/` |
-| `tests/` | pytest of the measurements and the model, with inputs in `cases/` and the planted faults in `faults/` |
+| `tests/` | pytest of the measurements, the flow's report reading and the model, with inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the configurations (`runtilesynth.toml` of kind models, `cpdac.toml` of kind analog for the drawn block), the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
