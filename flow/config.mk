@@ -25,6 +25,10 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/make_tracks.tcl
+# Padding gives the Metal2 stubs of neighbouring pins room, which took the detailed
+# router's first pass from 4,016 violations to 3,423 and the whole route from 68 to 45 CPU minutes
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
 # Liberty's fanout limit of 8 holds on the tree as well
@@ -35,6 +39,9 @@ export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 
 # ROUTING
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
+# The repair after global routing cost 9.5 CPU minutes for slack that the post-CTS repair
+# already gives; setup at the slow corner keeps 0.19 ns without it
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # decap cells break rule M1.b of the kit's DRC deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
