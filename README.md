@@ -28,9 +28,7 @@ The IP is an analog core (xschem leaves under hand SPICE) and its loop logic in 
 
 ## Results
 
-The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. In that run every bench that holds `cpdac` simulated the project's capacitance-only extraction of its drawn layout, and the other leaves their schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from those simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal.
-
-The rows of benches `flow` and `divider` are newer than that run. The flow rows come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc, on the routed layout with OpenRCX parasitics, and the total adds the loop's 2.03 mW. The crossing row comes from `signoff sim signoff/runtilesynth.toml divider` at ba34318 at the three corners, on the schematic, with the divider clocked at 1.10 times the top band that the bench measures itself (1822, 1288 and 2538 MHz at -40 °C).
+The figures come from one `.ci/run` on a clean clone at 9d838e3, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. In that run every bench that holds `cpdac` simulated the project's capacitance-only extraction of its drawn layout, and the other leaves their schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from those simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal. The flow rows are timed on the routed layout with OpenRCX parasitics. The crossing row clocks the divider at 1.10 times the top band that its bench measures at the same corner and temperature (1822, 1288 and 2538 MHz at -40 °C).
 
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -38,12 +36,12 @@ The rows of benches `flow` and `divider` are newer than that run. The flow rows 
 | Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | 960 MHz at least | bench `vco` | schematic |
 | Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | 5 % at least | bench `vco` | schematic |
 | DAC-to-pump gain error after the trim, five mismatch samples (`dac_gain_error`) | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | 5 % at most | bench `cpdac` | extracted `cpdac`, DC currents, trim against measured currents |
-| Reference spur (`ref_spur`) | -61.3 dBc | -60.0 dBc | -62.3 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
+| Reference spur (`ref_spur`) | -61.1 dBc | -61.3 dBc | -63.7 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 1.16 us | 0.92 us | 1.02 us | 2 us at most | bench `model` | model and RTL |
+| Relock after 1 ms of standby (`relock`) | 1.16 us | 0.92 us | 1.04 us | 2 us at most | bench `model` | model and RTL |
 | 10 % frequency step with re-search (`frequency_step`) | 8.32 us | 7.46 us | 7.90 us | 10 us at most | bench `model` | model and RTL |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
@@ -56,13 +54,13 @@ The rows of benches `flow` and `divider` are newer than that run. The flow rows 
 | Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
-| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.685 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.103 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 16.4 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`) | 18.5 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
+| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.194 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.102 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 17.8 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
+| Analog and logic power (goal `total_power_mw`) | 19.8 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
 | 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | 0 | bench `divider` | schematic |
 
-A second `.ci/run` on a clean clone at 3a9ab22, whose only change to a bench is where ngspice's stderr goes, ended in SIGNOFF OPEN with exit 0. `signoff/cpdac.toml` passed, 21 of 24 rows of `signoff/runtilesynth.toml` passed with the three rows of the logic's OpenROAD flow pending, and both planted faults were caught. The run at 6cc9d32 had ended in SIGNOFF FAIL, because an ngspice warning split a printed figure of the model bench under the planted DAC sign fault (`doc/notes/model-log-split.md`).
+That run ended with exit 0 and SIGNOFF PASS on both configurations. All 25 rows of `signoff/runtilesynth.toml` and both rows of `signoff/cpdac.toml` passed, the goal `total_power_mw` held, and all four planted faults were caught (the DAC sign in `dacdrv`, the fixed-window lock detector, the free bypassed divider cell, and a track of the `cpdac` layout cut short of its column). A SIGNOFF PASS does not mean that the design is done. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
 The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on that DC gain. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, and every trim settles about 3 % strong, which is not traced. These items stand in `signoff/pending` with the other open items.
 
@@ -73,7 +71,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 6cc9d32 the loop bench took 8,100 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run`s at 6cc9d32 and 3a9ab22 took 236 and 202 CPU minutes (46 and 41 minutes on 8 cores), against a budget of 200, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`).
+Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 9d838e3 the loop bench took 8,212 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 9d838e3 took 321 CPU minutes (19,251 s of user and system time) and 54 minutes on 8 cores, against a budget of 200 CPU minutes, which stands in `signoff/pending`. The flow bench took 3,703 s of it and the divider bench with its planted fault about 1,900 s (`doc/notes/ci-cpu-time.md`). In the last 12 of those 54 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long.
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 

@@ -157,7 +157,7 @@ In the same run lock was declared 412 reference cycles after the search began in
 
 ### Frequency change
 
-A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 342 reference cycles (6.84 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 6cc9d32, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
+A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 342 reference cycles (6.84 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 9d838e3, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
 
 ### Lock
 
@@ -171,7 +171,7 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence,
 
 Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider, holds UP and DN off and holds the filter at that tap with `pre` high. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
-Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.02 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 6cc9d32, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.04 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 9d838e3, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
 Standby does not save power yet, because the ring keeps drawing current with `en` low and the tap ladder draws while `pre` is high (see Power).
 
@@ -223,14 +223,14 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 |---|---|---|
 | Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp`, extracted `cpdac`) |
-| Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic) |
-| Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring) |
+| Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic; not read again in the run at 9d838e3) |
+| Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring; not read again in the run at 9d838e3) |
 | Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low. With `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
 
 ## Results
 
-Every row of the specification and of the project's configurations is listed below at each corner. The figures come from one `.ci/run` on a clean clone at 6cc9d32, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. A second `.ci/run` on a clean clone at 3a9ab22 changed only where ngspice's stderr goes. It ended in SIGNOFF OPEN with both configurations' rows passing except the pending flow rows, and both planted faults caught. Its figures are not copied here.
+Every row of the specification and of the project's configurations is listed below at each corner. The figures come from one `.ci/run` on a clean clone at 9d838e3, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. It ended with exit 0 and SIGNOFF PASS on both configurations, with all four planted faults caught. The project's own open items stand in `signoff/pending` and are listed under Known limits.
 
 The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) and ff_cold (ff, 1.26 V, -40 °C, fast passives). In every bench that holds `cpdac` the pump and DAC are the project's capacitance-only extraction of the drawn layout, and the other leaves are schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from block simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise with an ideal reference, because ngspice's transient is noiseless.
 
@@ -240,13 +240,13 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `range_high`, highest frequency of band 63 at -40 / 125 °C | 960 MHz at least | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | `vco` | schematic |
 | `band_overlap`, smallest overlap at -40 / 125 °C | 5 % at least | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | `vco` | schematic |
 | `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
-| `ref_spur` | -35 dBc at most | -61.3 dBc | -60.0 dBc | -62.3 dBc | `cpdac` | extracted, ring gain measured at the corner |
+| `ref_spur` | -35 dBc at most | -61.1 dBc | -61.3 dBc | -63.7 dBc | `cpdac` | extracted, ring gain measured at the corner |
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
 | `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | `model` | model |
 | `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
 | `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 1.16 µs | 0.92 µs | 1.02 µs | `model` | model and RTL |
+| `relock`, after 1 ms of standby | 2 µs at most | 1.16 µs | 0.92 µs | 1.04 µs | `model` | model and RTL |
 | `frequency_step`, 10 % with re-search | 10 µs at most | 8.32 µs | 7.46 µs | 7.90 µs | `model` | model and RTL |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
@@ -260,13 +260,13 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
 | `logic_route`, routing, DRC and antenna violations | 0 | 0 | | | `flow` | routed logic |
-| `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.685 ns (slow) | | | `flow` | routed logic with its parasitics |
-| `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.103 ns (fast) | | | `flow` | routed logic with its parasitics |
-| `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 16.4 mW | | | `flow` | routed logic, typical Liberty |
-| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 18.5 mW | | | `loop` and `flow` | as the two rows |
+| `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.194 ns (slow) | | | `flow` | routed logic with its parasitics |
+| `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.102 ns (fast) | | | `flow` | routed logic with its parasitics |
+| `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
+| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
 
-The `flow` rows come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc and the `divider_crossing` row from `signoff sim signoff/runtilesynth.toml divider` at ba34318 at the three corners, both newer than the `.ci/run`. Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in both runs. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -339,7 +339,7 @@ The loop bench runs in the specification's two-run form, because a single transi
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
-Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The two runs go side by side, and the bench took 8,100 CPU seconds for the three corners in the `.ci/run` at 6cc9d32 (`doc/notes/ci-cpu-time.md`).
+Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
 
 ![lock transient](plots/lock_tt.png)
 
@@ -381,7 +381,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 | Loop filter with the tap ladder off | 0.2 µW | static |
 | Sum | 1.99 mW | |
 
-The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 16.4 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` at 2168ecc), of which the flip-flops take 6.0 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
+The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
 
@@ -391,17 +391,17 @@ Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high
 |---|---|---|
 | `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 428 µm, 50,467 µm² | drawn, the lvs check of `signoff run signoff/cpdac.toml` |
 | Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (18.2 µm square) | 36,890 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
-| Loop logic, 10,919 cells of the kit's standard cells | 172,390 µm² of cells in a core of 353,512 µm² (about 595 µm square) | routed by the kit's OpenROAD flow, bench `flow` at 2168ecc |
+| Loop logic, 11,049 cells of the kit's standard cells | 176,465 µm² of cells in a core of 353,512 µm² (about 595 µm square) | routed by the kit's OpenROAD flow, bench `flow` in the `.ci/run` at 9d838e3 |
 
 The filter figure is the MIM plate area alone, without spacing between units, the filter's rhigh resistors, its switches or the tap ladder. At the kit's 1.5 fF/µm² it gives 52.7, 2.19 and 0.50 pF. The other blocks (bias, PFD, DAC drive, comparator, the rest of the filter, ring, output buffer, divider and cycle counter) are not drawn, so no area is given for them.
 
 ### Logic layout
 
-The logic is placed and routed by the kit's stock OpenROAD flow (`flow/`, `make flow`, bench `flow`). It maps to 10,919 cells, of which 1,280 are flip-flops with reset and about 790 are `mux2` cells that stand in for load enables, because the kit has no flip-flop with an enable. With `ref_clk` at 20 ns, `div` at 8 ns and a 5 % derate early and late, the worst setup slack is 0.685 ns at the slow Liberty and 2.691 ns at the fast one, and the worst hold slack 0.177 ns and 0.103 ns. The router leaves no DRC or antenna violation. These figures come from `signoff sim signoff/runtilesynth.toml flow --corner tt` at 2168ecc, timed on the routed layout with OpenRCX parasitics.
+The logic is placed and routed by the kit's stock OpenROAD flow (`flow/`, `make flow`, bench `flow`). It maps to 11,049 cells, of which 1,280 are flip-flops with reset and about 790 are `mux2` cells that stand in for load enables, because the kit has no flip-flop with an enable. With `ref_clk` at 20 ns, `div` at 8 ns and a 5 % derate early and late, the worst setup slack is 0.194 ns at the slow Liberty and 2.415 ns at the fast one, and the worst hold slack 0.279 ns and 0.102 ns. The router leaves no DRC or antenna violation. These figures come from bench `flow` in the `.ci/run` at 9d838e3, timed on the routed layout with OpenRCX parasitics.
 
 ![logic layout](plots/logic_layout.png)
 
-The plot is `flow/plot_layout.py` run on the routed DEF of that run. One run of the flow takes about 95 CPU minutes, 80 % of it in detailed routing (`doc/notes/flow-detailed-route-cpu.md`).
+The plot is `flow/plot_layout.py` run on the routed DEF of a hand run of the same configuration at 9d838e3, which gave the same cell count, slack and power as the `.ci/run`. One run of the flow takes about 62 CPU minutes (3,703 s in that `.ci/run`, 29 minutes on 3 threads), most of it in detailed routing (`doc/notes/flow-detailed-route-cpu.md`).
 
 ### Pump and DAC layout
 
