@@ -59,3 +59,23 @@ One `.ci/run` on a clean clone at 6cc9d32 took 46 minutes on 8 cores and 236 CPU
 Not yet done: a cheaper Kvco for the spur (two ring runs at the loop bench's band instead of a search), and a look at which block of the transistor run costs the most.
 
 A second `.ci/run` on a clean clone at 3a9ab22, whose only change to a bench is where ngspice's stderr goes, took 41 minutes and 202 CPU minutes (12,140 s), so the total moves by about 15 % between runs on this machine.
+
+## With the logic's flow and the divider's crossing row
+
+One `.ci/run` on a clean clone at 9d838e3 took 54 minutes on 8 cores and 321 CPU minutes (19,251 s of user and system time), far over the budget. It ended in SIGNOFF PASS on both configurations. In its last 12 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long. Its benches printed these CPU times.
+
+| Bench | At 6cc9d32 (s) | At 9d838e3 (s) |
+|---|---|---|
+| `loop`, three corners | 8,100 | 8,212 |
+| `flow` | | 3,703 |
+| `cpdac`, three nominal runs and fifteen samples | about 1,810 | 1,551 |
+| `vco`, six cases | 1,919 | 1,597 |
+| `model`, three corners | 1,613 | 1,236 |
+| `divider`, six cases | | 969 |
+| `logic` | 223 | 188 |
+
+The planted faults took 494 s of wall time. The divider's fault reruns its six cases (about 950 CPU s), the DAC sign fault the model bench at tt (about 420 s) and the lock-window fault the logic bench (about 190 s). Build, pytest and the RTL testbenches took about 3 minutes.
+
+- The flow is the second longest bench, and its detailed routing is most of it (`doc/notes/flow-detailed-route-cpu.md`). Its wall time on 3 threads (29 minutes) runs beside the loop bench's, so it adds to the CPU far more than to the wall time.
+- The divider bench costs about 160 CPU s a case, 60 s of it the ring run that measures the top band and 1.5 s a clock period for the divider (`doc/notes/divider-crossing-row.md`).
+- The loop bench holds about 43 % of the total and the flow 19 %. No bench, row, corner, sample or fault was dropped to save time.
