@@ -80,7 +80,7 @@ Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power 
 ## Tools
 
 The project needs these tools, which this kind of machine carries:
-- `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, which is where the design stands now.
+- `signoff`, the sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The project keeps its own open items in that list too, under keys that signoff does not judge.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`, and d_cosim with Icarus Verilog.
 - xschem with the kit's xschemrc, for the leaf netlists.
 - Icarus Verilog for the RTL testbenches, and Python 3.11 with numpy, scipy, matplotlib, pytest and cocotb (installed from `requirements.txt`).
