@@ -22,7 +22,7 @@ Slow devices run at the low supply and fast devices against worst-case passives 
 
 Relative includes are made absolute. The rewrite refuses a deck that lacks the first three libraries, `.temp` or the supply parameter, or has two of one, a library path outside the kit's ngspice models, a corner name that the library does not hold, and a bare 1.2 or 0.6 left on any line, because such a deck would run partly at 1.2 V. The committed decks are never written. ngspice runs in batch with one thread and the kit's OSDI models, two runs at once, and the script collects every `name = value` line that a deck echoes. A run that exits with an error or prints no figure fails. The figures of every run go to `build/crossings/figures.csv`, and the tables below, with each figure's worst value against its limit, to `build/crossings/limits.md`.
 
-`benches/outbuf_tb.sp`, `benches/divider_tb.sp` and `benches/divider_count_tb.sp` had their supply, their stimulus levels and their mid-rail thresholds as numbers. They now take them from one `supply` parameter and one `vsup` vector, and `benches/chargesense_tb.sp` takes its decision-delay threshold from `vsup`. At tt the outbuf deck gives the same five figures to the last printed digit as before. The divider decks were not rerun whole at tt after the change. `benches/divider_tb.sp` also has a `ratio_delay` parameter, 0 in the deck and 0.3 ns at every crossing, which moves its `p` and `sample` edges after the later `div` edge of slow devices (note on the divider bench's corner stimulus).
+`benches/outbuf_tb.sp`, `benches/divider_tb.sp` and `benches/divider_count_tb.sp` had their supply, their stimulus levels and their mid-rail thresholds as numbers. They now take them from one `supply` parameter and one `vsup` vector, and `benches/chargesense_tb.sp` takes its decision-delay threshold from `vsup`. At tt the outbuf deck gives the same five figures to the last printed digit as before. `make divider-run` at 9d838e3 ran `benches/divider_tb.sp` whole at tt after the change, with 0 of 32 periods wrong at 1.40 GHz and the DAC pulse 1.96 and 3.96 periods long. `benches/divider_count_tb.sp` was not rerun whole at tt. `benches/divider_tb.sp` also has a `ratio_delay` parameter, 0 in the deck and 0.3 ns at every crossing, which moves its `p` and `sample` edges after the later `div` edge of slow devices (note on the divider bench's corner stimulus).
 
 The ring is measured by the vco bench itself, `benches/vco.py --corner ss_hot|ff_cold --temp T --vdd V --passives P --points 3`, with its default nine bands (0, 1, 31, 32, 47, 48, 61, 62, 63) and its speed check of the divider, counter and output buffer at 1.12 times the top band. Every figure here comes from the schematic. `benches/cpdac_tb.sp` includes the schematic netlist of `cpdac`, not its extraction.
 
