@@ -62,6 +62,8 @@ The figures come from one `.ci/run` on a clean clone at 9d838e3, which runs `sig
 
 That run ended with exit 0 and SIGNOFF PASS on both configurations. All 25 rows of `signoff/runtilesynth.toml` and both rows of `signoff/cpdac.toml` passed, the goal `total_power_mw` held, and all four planted faults were caught (the DAC sign in `dacdrv`, the fixed-window lock detector, the free bypassed divider cell, and a track of the `cpdac` layout cut short of its column). A SIGNOFF PASS does not mean that the design is done. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
+`signoff run --release` was run once by hand on each configuration at 9d838e3, after `make build` in the working tree (`-j 2` for `signoff/cpdac.toml`, `-j 4` for `signoff/runtilesynth.toml`). Both ended in SIGNOFF PASS, so it refused nothing. Its release bars judge the open items under the configurations' own keys, and `signoff/pending` holds none of those now. The project's own rows there (plan figures not met, the misses of the crossings run, the CI budget, and the trim on charge and the standby work still to come) are not judged by it, and no release is cut while they stand.
+
 The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on that DC gain. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, and every trim settles about 3 % strong, which is not traced. These items stand in `signoff/pending` with the other open items.
 
 ## Getting started
