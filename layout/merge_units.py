@@ -164,15 +164,18 @@ def merge_devices(units):
     return merged
 
 
+# Magic writes the same coupling capacitors in an order and with a node order that change from run
+# to run, so pairs are sorted and summed in a fixed order. Otherwise each build's matrix differs in
+# rounding and the benches' figures move in their last digits.
 def merge_capacitors(capacitors):
-    sums = {}
+    parts = {}
     for capacitor in capacitors:
         a, b = capacitor["nodes"]
         if a == b:
             continue
-        key = (a, b) if (b, a) not in sums else (b, a)
-        sums[key] = sums.get(key, 0.0) + capacitor["value"]
-    kept = [(key, total) for key, total in sums.items() if total != 0.0]
+        parts.setdefault(tuple(sorted((a, b))), []).append(capacitor["value"])
+    kept = [(key, sum(sorted(values))) for key, values in sorted(parts.items())]
+    kept = [(key, total) for key, total in kept if total != 0.0]
     return [{"name": f"C{index}", "nodes": list(key), "value": total} for index, (key, total) in enumerate(kept)]
 
 

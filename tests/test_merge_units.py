@@ -64,6 +64,12 @@ def test_parallel_capacitors_are_summed(merged):
     assert values == pytest.approx({frozenset(("a", "b")): 3e-15, frozenset(("a", "vss")): 0.5e-15})
 
 
+def test_capacitors_are_written_alike_whatever_order_magic_gives():
+    flat = merge_units.parse(CASES / "cpdac_flat.spice")
+    reordered = dict(flat, capacitors=[dict(c, nodes=c["nodes"][::-1]) for c in reversed(flat["capacitors"])])
+    assert merge_units.render(merge_units.merge(reordered)) == merge_units.render(merge_units.merge(flat))
+
+
 def test_a_lost_capacitance_is_caught():
     with pytest.raises(merge_units.NetlistError):
         merge_units.check_capacitance({"a": 3.5e-15}, {"a": 3.4e-15})
