@@ -4,7 +4,7 @@ module lms_trim (
     input  logic               rst_n,
     input  logic               run,          // locked, lms_en and cancel_en
     input  logic               fraction_zero,
-    input  logic [3:0]         step_shift,   // integrator step 2^shift, at most 2^6
+    input  logic [3:0]         step_shift,   // acquisition step 2^shift, at most 2^6
     input  logic [5:0]         seed_up,
     input  logic [5:0]         seed_dn,
     input  logic               seed_load,    // one cycle, seeds written while running
@@ -16,58 +16,68 @@ module lms_trim (
     output logic [5:0]         trim_dn,
     output logic               cal_fail
 );
-    // |s| in units of 2^-12 VCO periods: the median starts at 0.29, and samples
-    // within 1/256 of it carry no update
-    localparam logic [11:0] MEDIAN_START = 12'd1188;
-    localparam logic [11:0] DEAD_ZONE = 12'd16;
     localparam logic [15:0] LFSR_SEED = 16'hACE1;
     localparam logic [10:0] END_LIMIT = 11'd1024;
+    localparam logic [3:0] TRACK_SHIFT = 4'd1;
+    localparam logic signed [13:0] MEDIAN_START = 14'sd2048;  // 0.5 VCO period
 
-    logic signed [20:0] s;       // the requantizer's accumulated excess, kept here in step
+    logic signed [20:0] s;             // the requantizer's accumulated excess, kept here in step
+    logic signed [20:0] last_error;    // the modulator's quantizer error of the last period
     logic [15:0] lfsr;
-    logic [4:0] phase;           // position in the block of 32 cycles
-    logic [4:0] position;        // sample position in this block
+    logic [4:0] phase;                 // position in the block of 32 cycles
+    logic [4:0] position;              // sample position in this block
     logic [11:0] integrator_up, integrator_dn;
     logic [10:0] end_count_up, end_count_dn;
-    logic [11:0] median_up, median_dn;  // running median of |s| for s > 0 and s < 0
+    logic signed [13:0] median_up, median_dn;
+    logic [7:0] gear_count_up, gear_count_dn;
+    logic [2:0] gear_up, gear_dn;      // steps taken down from the acquisition step
 
-    // sample pipeline: chosen at edge E, charge at edge E+1, residue at edge E+2
-    logic chosen_valid, pending_valid;
-    logic chosen_sink, pending_sink;
-    logic chosen_weight, pending_weight;  // +1 when sign(s) * sign(|s| - median) is positive
+    // sample pipeline: chosen at edge E, charge at E+1, decision after the strobe, residue read at E+3
+    logic chosen_valid, charged_valid, decided_valid;
+    logic chosen_sink, charged_sink, decided_sink;
+    logic chosen_weight, charged_weight, decided_weight;
 
-    logic pick, agree, useful;
-    logic [20:0] magnitude;
-    logic [11:0] size, median;
-    logic above, below;
-    logic weight;
-    logic [11:0] step;
-    logic [3:0] shift;
-    logic increase;
+    logic pick, useful, sink, weight, increase;
+    logic signed [21:0] split_sum;
+    logic signed [13:0] split, median;
+    logic [4:0] drawn;
+    logic [3:0] acquire, track, shift_up, shift_dn;
 
-    // MEDIAN SPLIT
-    // The median of |s| differs by polarity and fraction (0.265 and 0.330 at a fraction
-    // of 0.2, for example), and a fixed split lets a charge common to all cycles pull the
-    // trims. Each polarity therefore tracks its own median, and samples too close to it
-    // (as at fractions like -0.5, where |s| hardly varies) are left out. Cycles whose
-    // code and s differ in sign belong to neither polarity and are left out of both.
-    assign magnitude = s[20] ? 21'(-s) : 21'(s);
-    assign size = magnitude[20:18] != '0 ? 12'hFFF : magnitude[17:6];
-    assign median = s[20] ? median_dn : median_up;
-    assign above = size > median + DEAD_ZONE;
-    assign below = size + DEAD_ZONE < median;
-    assign weight = (s[20] == 1'b0) == above;
+    // REGRESSOR
+    // The loop's phase at a sample cycle follows the pump and DAC pulses of the cycles before,
+    // which depend on the quantizer errors e[n-2], e[n-3] and older, while s = e[n-1] - e[n-2].
+    // Splitting s alone at its median would correlate the weight with that phase and bias the
+    // trims. The weight therefore splits 2 e[n-1] - e[n-2] = s + e[n-1] at its median within the
+    // polarity: with e[n-2] given, its median does not move, so the weight is balanced against
+    // every signal of the earlier cycles and still follows s. Every cycle of a polarity counts,
+    // whatever its code, because keeping only codes of the sign of s keeps requantization errors
+    // of that sign.
+    assign sink = !s[20];
+    assign split_sum = 22'(s) + 22'(last_error);
+    assign split = split_sum[19:6];
+    assign median = sink ? median_up : median_dn;
+    assign weight = split > median;
+    assign useful = split != median;
     assign pick = run && !fraction_zero && phase == position;
-    assign agree = c != '0 && c[6] == s[20];
-    assign useful = agree && (above || below);
-    assign shift = step_shift > 4'd6 ? 4'd6 : step_shift;
-    assign step = 12'd1 << shift;
-    assign increase = residue == pending_weight;
+    assign increase = residue == decided_weight;
+
+    // Positions stay within 0 to 29, so chosen edges of adjacent blocks are at least three apart
+    // and a decision is read before the next sample cycle's auto-zero.
+    assign drawn = lfsr[4:0] >= 5'd30 ? lfsr[4:0] - 5'd16 : lfsr[4:0];
+
+    // STEP
+    // The step falls from 2^step_shift by one shift every 256 updates of a polarity down to
+    // 2^TRACK_SHIFT, which keeps the wander within about half a trim step.
+    assign acquire = step_shift > 4'd6 ? 4'd6 : step_shift;
+    assign track = acquire < TRACK_SHIFT ? acquire : TRACK_SHIFT;
+    assign shift_up = acquire > track + 4'(gear_up) ? acquire - 4'(gear_up) : track;
+    assign shift_dn = acquire > track + 4'(gear_dn) ? acquire - 4'(gear_dn) : track;
 
     // SAMPLE CHOICE
     always_ff @(posedge div) begin
         if (!rst_n) begin
             s <= excess;
+            last_error <= excess;
             lfsr <= LFSR_SEED;
             phase <= '0;
             position <= LFSR_SEED[4:0];
@@ -75,54 +85,63 @@ module lms_trim (
             chosen_valid <= 1'b0;
             chosen_sink <= 1'b0;
             chosen_weight <= 1'b0;
-            pending_valid <= 1'b0;
-            pending_sink <= 1'b0;
-            pending_weight <= 1'b0;
+            charged_valid <= 1'b0;
+            charged_sink <= 1'b0;
+            charged_weight <= 1'b0;
+            decided_valid <= 1'b0;
+            decided_sink <= 1'b0;
+            decided_weight <= 1'b0;
             median_up <= MEDIAN_START;
-            median_dn <= MEDIAN_START;
+            median_dn <= -MEDIAN_START;
         end else begin
             s <= s + excess;
-            if (run && !fraction_zero && agree) begin
-                // The median follows the pattern of the last few hundred cycles, which
-                // balances the samples better than a slow estimate of the whole sequence.
-                if (!s[20]) median_up <= size > median_up ? median_up + 12'd1 : median_up - 12'd1;
-                else        median_dn <= size > median_dn ? median_dn + 12'd1 : median_dn - 12'd1;
+            last_error <= last_error + s + excess;
+            if (run && !fraction_zero) begin
+                if (sink) median_up <= split > median_up ? median_up + 14'sd1 : split < median_up ? median_up - 14'sd1 : median_up;
+                else      median_dn <= split > median_dn ? median_dn + 14'sd1 : split < median_dn ? median_dn - 14'sd1 : median_dn;
             end
             lfsr <= {lfsr[14:0], lfsr[15] ^ lfsr[14] ^ lfsr[12] ^ lfsr[3]};
             phase <= phase + 5'd1;
-            if (phase == 5'd31) position <= lfsr[4:0];
+            if (phase == 5'd31) position <= drawn;
 
             sample <= pick;
             chosen_valid <= pick && useful;
-            chosen_sink <= !c[6];
+            chosen_sink <= sink;
             chosen_weight <= weight;
-            pending_valid <= chosen_valid;
-            pending_sink <= chosen_sink;
-            pending_weight <= chosen_weight;
+            charged_valid <= chosen_valid;
+            charged_sink <= chosen_sink;
+            charged_weight <= chosen_weight;
+            decided_valid <= charged_valid;
+            decided_sink <= charged_sink;
+            decided_weight <= charged_weight;
         end
     end
 
     // INTEGRATORS
-    // A positive code sinks against UP charge. A weak DAC leaves charge of the sign
-    // of s, so residue equal to sign(s) strengthens the cells of that polarity. The
-    // factor sign(|s| - median) takes out a charge that is constant within a polarity.
-    // Every update counts towards the time a trim has spent at an end, whichever
-    // polarity it moved.
+    // A weak DAC leaves charge of the sign of s, growing with |s|, so a residue that follows
+    // the weight strengthens the cells of that polarity. Every update counts towards the time
+    // a trim has spent at an end, whichever polarity it moved.
     always_ff @(posedge div) begin
-        if (!rst_n) begin
+        if (!rst_n || seed_load) begin
             integrator_up <= {seed_up, 6'd32};
             integrator_dn <= {seed_dn, 6'd32};
             end_count_up <= '0;
             end_count_dn <= '0;
-            cal_fail <= 1'b0;
-        end else if (seed_load) begin
-            integrator_up <= {seed_up, 6'd32};
-            integrator_dn <= {seed_dn, 6'd32};
-            end_count_up <= '0;
-            end_count_dn <= '0;
-        end else if (pending_valid && run) begin
-            if (pending_sink) integrator_up <= update(integrator_up, increase, step);
-            else              integrator_dn <= update(integrator_dn, increase, step);
+            gear_count_up <= '0;
+            gear_count_dn <= '0;
+            gear_up <= '0;
+            gear_dn <= '0;
+            if (!rst_n) cal_fail <= 1'b0;
+        end else if (decided_valid && run) begin
+            if (decided_sink) begin
+                integrator_up <= update(integrator_up, increase, 12'd1 << shift_up);
+                gear_count_up <= gear_count_up + 8'd1;
+                if (gear_count_up == 8'hFF && gear_up != 3'd7) gear_up <= gear_up + 3'd1;
+            end else begin
+                integrator_dn <= update(integrator_dn, increase, 12'd1 << shift_dn);
+                gear_count_dn <= gear_count_dn + 8'd1;
+                if (gear_count_dn == 8'hFF && gear_dn != 3'd7) gear_dn <= gear_dn + 3'd1;
+            end
             end_count_up <= tally(end_count_up, at_end(integrator_up));
             end_count_dn <= tally(end_count_dn, at_end(integrator_dn));
             if (end_count_up == END_LIMIT || end_count_dn == END_LIMIT) cal_fail <= 1'b1;
