@@ -153,6 +153,7 @@ class Loop:
     pairs: list = field(default_factory=list)
     residue: int = 0
     residue_time: float = -math.inf
+    read_edge: int = -1         # divider edge, counted from 0, at which the logic reads the held residue
     iso: bool = False
     iso_due: float = math.inf   # phase at which iso takes the mark of the coming comparison
 
@@ -324,6 +325,8 @@ class Loop:
             pair = self.pair
             if math.isnan(pair.divider_time):
                 pair.divider_time, pair.s, pair.code, pair.sample = self.t, self.s, self.code, bool(self.sample)
+                if pair.sample:
+                    self.read_edge = len(self.divider_edges) + 1
             else:
                 pair = None
         self.dac_pair = pair
@@ -389,6 +392,11 @@ class Loop:
         if self.sample is None:
             raise ValueError(f"the mark of the comparison after the divider edge at {self.divider_edges[-1]:.4e} s "
                              "was not given before iso had to take it")
+        # The comparator holds its decision until the second divider edge after its strobe, and a new sample's
+        # iso must not start before that edge.
+        if self.sample and len(self.divider_edges) - 1 < self.read_edge:
+            raise ValueError(f"a sample comparison marked at the divider edge at {self.divider_edges[-1]:.4e} s "
+                             "would start before the last residue was read")
         self.iso, self.iso_due = bool(self.sample), math.inf
 
     def _close(self, pair):

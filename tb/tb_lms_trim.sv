@@ -35,7 +35,8 @@ module tb_lms_trim;
     localparam real TRIM_STEP = 0.008;
 
     // SAMPLE PIPELINE
-    // A cycle chosen at edge E carries its charge at edge E+1; its residue is read at E+2.
+    // A cycle chosen at edge E carries its charge at edge E+1, and its residue is read at E+3. The
+    // comparator holds its decision until then, so residue changes only after a charged edge.
     bit chosen = 1'b0, charged = 1'b0;
     real s_chosen = 0.0, s_charged = 0.0;
 
@@ -54,11 +55,17 @@ module tb_lms_trim;
     // net charge of the sample cycle: the pump's s against the DAC's share of it
     always @(negedge div) begin
         real gain, net;
-        gain = s_charged > 0 ? gain_up * (1.0 + TRIM_STEP * (trim_up - 32.0))
-                             : gain_dn * (1.0 + TRIM_STEP * (trim_dn - 32.0));
-        net = s_charged * (1.0 - gain) + offset + noise * gaussian();
-        residue = net > 0.0;
+        if (charged) begin
+            gain = s_charged >= 0 ? gain_up * (1.0 + TRIM_STEP * (trim_up - 32.0))
+                                  : gain_dn * (1.0 + TRIM_STEP * (trim_dn - 32.0));
+            net = s_charged * (1.0 - gain) + offset + noise * gaussian();
+            residue = net > 0.0;
+        end
     end
+
+    // the trim rebuilds the modulator's last quantizer error from excess alone
+    int error_mismatches = 0;
+    always @(posedge div) if (div_rst_n && dut.trim.last_error != 21'(dut.modulator.error_1)) error_mismatches++;
 
     task automatic restart;
         @(negedge div);
@@ -118,6 +125,9 @@ module tb_lms_trim;
         $display("sample cycles: %0d of 32000, gaps %0d to %0d", sample_count, gap_low, gap_high);
         check(sample_count > 900 && sample_count <= 1000, "about one sample cycle in 32");
         check(gap_high - gap_low > 20, "sample spacing varies");
+        check(gap_low >= 3, "sample cycles at least three edges apart");
+        check(error_mismatches == 0, $sformatf("rebuilt quantizer error off the modulator's on %0d edges",
+                                               error_mismatches));
 
         // OPPOSITE GAIN ERRORS CONVERGE OPPOSITE WAYS, IN BOTH ASSIGNMENTS
         seed_up = 6'd32;

@@ -244,6 +244,18 @@ def test_unmarked_loop_is_unchanged_by_the_marks_rule(integer):
     assert np.array_equal(plain.vctrl, marked.vctrl)
 
 
+@pytest.mark.parametrize("samples, held", [({5, 8}, True), ({5, 7}, False), ({8, 10}, False), ({8, 11}, True)])
+def test_sample_starts_only_after_the_last_residue_was_read(integer, samples, held):
+    # a residue is read at the second divider edge after its strobe, so marked comparisons sit three edges apart
+    params, band, vctrl = integer
+    if held:
+        result = loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False, samples=samples)
+        assert len(result.charge) == 12
+    else:
+        with pytest.raises(ValueError, match="residue was read"):
+            loop.run(params, 12, band, 32, 19, vctrl=vctrl, late=300e-12, modulation=False, samples=samples)
+
+
 def test_mark_not_given_in_time_fails(integer):
     params, band, vctrl = integer
     model = loop.Loop(params, band, 32, vctrl=vctrl, p=19, nominal_ratio=19, marks_given=True)
