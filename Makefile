@@ -125,6 +125,13 @@ divider-run: build $(BUILD)/spice/.spiceinit
 crossings: build
 	set -o pipefail; python3 benches/crossings.py --jobs 2 | tee $(BUILD)/crossings.figures
 
+# KNOWN-ANSWER SWEEP OF THE TRIM BY HAND
+# the bit-exact logic copy around the loop model, two workers; fails while any case misses
+.PHONY: lms-sweep
+lms-sweep:
+	@mkdir -p $(BUILD)/lms_sweep
+	set -o pipefail; python3 benches/lms_sweep.py --jobs 2 --traces $(BUILD)/lms_sweep/traces | tee $(BUILD)/lms_sweep/sweep.txt
+
 DEV_CANCEL ?= 1
 dev-loop: rtl
 	@mkdir -p $(BUILD)/dev/cancel$(DEV_CANCEL)

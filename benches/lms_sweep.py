@@ -99,8 +99,9 @@ def closed_loop(case, cycles, params=None, step_shift=4):
 # FIGURES
 
 def time_constant(trace):
-    """Integrated autocorrelation time of a trim trace in cycles: the sum of its autocorrelation up to the first lag
-    where that falls to zero. inf if it never does within the trace."""
+    """Time constant of a trim trace in cycles: the longer of the lag at which its autocorrelation first falls
+    below 1/e and its integrated autocorrelation time (the sum up to the first zero), which a slow tail lengthens.
+    inf if the autocorrelation never falls below 1/e within the trace."""
     values = np.asarray(trace, dtype=float)
     if values.ndim != 1 or len(values) < 16 or not np.all(np.isfinite(values)):
         raise SweepError("a time constant needs a finite trace of at least 16 cycles")
@@ -111,15 +112,18 @@ def time_constant(trace):
     spectrum = np.fft.rfft(values, size)
     correlation = np.fft.irfft(spectrum * np.conj(spectrum), size)[:len(values)]
     correlation /= correlation[0]
-    below = np.nonzero(correlation <= 0)[0]
+    below = np.nonzero(correlation < math.exp(-1))[0]
     if not len(below):
         return math.inf
-    return float(correlation[:below[0]].sum() - 0.5)
+    zero = np.nonzero(correlation <= 0)[0]
+    integrated = correlation[:zero[0]].sum() - 0.5 if len(zero) else math.inf
+    return float(max(below[0], integrated))
 
 
 def settle_figures(trace, exact, step=0.008, gain=1.0):
     """Mean, spread and time constant of the second half of a trim trace, the standard error of that mean, the
-    gain error left at the mean trim in percent, and the verdict."""
+    gain error left at the mean trim in percent, and the verdict: within when the mean lies inside the span by the
+    margin, passed when it does so in a run of at least ten time constants."""
     trace = np.asarray(trace, dtype=float)
     if trace.ndim != 1 or len(trace) < 32:
         raise SweepError("a settling judgement needs a trace of at least 32 cycles")
@@ -131,51 +135,77 @@ def settle_figures(trace, exact, step=0.008, gain=1.0):
     standard_error = float(batches.std(ddof=1) / math.sqrt(BATCHES))
     long_enough = len(trace) >= RUN_TIME_CONSTANTS * tau
     offset = mean - exact
-    passed = long_enough and abs(offset) + MARGIN * standard_error <= SPAN
+    within = abs(offset) + MARGIN * standard_error <= SPAN
     gain_error = (gain * (1 + step * (mean - UNITY_CODE)) - 1) * 100
     return {"mean": mean, "spread": spread, "tau": tau, "standard_error": standard_error, "offset": offset,
-            "gain_error_pct": gain_error, "long_enough": long_enough, "passed": passed}
+            "gain_error_pct": gain_error, "long_enough": long_enough, "within": within,
+            "passed": within and long_enough}
+
+
+def judge(case, trims):
+    exact = exact_code(case.gain)
+    return {polarity: settle_figures(trims[:, column], exact, gain=case.gain)
+            for column, polarity in enumerate(("up", "dn"))}
 
 
 def run_case(arguments):
-    case, cycles = arguments
+    case, cycles, folder = arguments
     started = time.process_time()
     trims = closed_loop(case, cycles)
-    exact = exact_code(case.gain)
-    figures = {polarity: settle_figures(trims[:, column], exact, gain=case.gain)
-               for column, polarity in enumerate(("up", "dn"))}
-    return case, figures, time.process_time() - started
+    if folder:
+        np.save(Path(folder) / f"{case.name}.npy", trims)
+    return case, judge(case, trims), time.process_time() - started
+
+
+def stored_case(arguments):
+    case, _, folder = arguments
+    path = Path(folder) / f"{case.name}.npy"
+    if not path.is_file():
+        raise SweepError(f"{path} is missing")
+    return case, judge(case, np.load(path)), 0.0
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles a case")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--traces", help="folder that keeps each case's trims")
+    parser.add_argument("--judge", action="store_true", help="judge the trims kept in --traces, without running")
     parser.add_argument("--only", nargs="*", help="case names to run")
     args = parser.parse_args()
     selected = [case for case in cases() if not args.only or case.name in args.only]
-    if not selected:
-        print("lms sweep failed: no case selected", file=sys.stderr)
+    if not selected or (args.judge and not args.traces):
+        print("lms sweep failed: no case selected, or --judge without --traces", file=sys.stderr)
         sys.exit(1)
+    if args.traces:
+        Path(args.traces).mkdir(parents=True, exist_ok=True)
 
+    print(f"{args.cycles} reference cycles a case, trims from 32, step shift 4")
     print("| case | trim | mean | exact | spread | standard error | time constant (cycles) | gain error % | verdict |")
     print("|---|---|---|---|---|---|---|---|---|")
     misses, cpu = [], 0.0
-    with multiprocessing.Pool(args.jobs) as pool:
-        for case, figures, seconds in pool.imap(run_case, [(case, args.cycles) for case in selected]):
-            cpu += seconds
-            for polarity, item in figures.items():
-                verdict = "pass" if item["passed"] else ("miss" if item["long_enough"] else "miss, run too short")
-                if not item["passed"]:
-                    misses.append(f"{case.name}_{polarity}")
-                print(f"| {case.name} | {polarity} | {item['mean']:.2f} | {exact_code(case.gain):.2f} | "
-                      f"{item['spread']:.2f} | {item['standard_error']:.2f} | {item['tau']:.0f} | "
-                      f"{item['gain_error_pct']:+.2f} | {verdict} |", flush=True)
+    work = [(case, args.cycles, args.traces) for case in selected]
+    try:
+        with multiprocessing.Pool(args.jobs) as pool:
+            for case, figures, seconds in pool.imap(stored_case if args.judge else run_case, work):
+                cpu += seconds
+                for polarity, item in figures.items():
+                    verdict = "pass" if item["passed"] else ("miss" if item["long_enough"] else "miss, run too short")
+                    if not item["passed"]:
+                        misses.append(f"{case.name}_{polarity}")
+                    print(f"| {case.name} | {polarity} | {item['mean']:.2f} | {exact_code(case.gain):.2f} | "
+                          f"{item['spread']:.2f} | {item['standard_error']:.2f} | {item['tau']:.0f} | "
+                          f"{item['gain_error_pct']:+.2f} | {verdict} |", flush=True)
+    except SweepError as error:
+        print(f"lms sweep failed: {error}", file=sys.stderr)
+        sys.exit(1)
     print(f"cases = {len(selected)}")
     print(f"misses = {len(misses)}")
     for name in misses:
         print(f"missed: {name}")
     print(f"cpu_s = {cpu:.0f}")
+    if misses:
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,19 @@
+import sys
+from pathlib import Path
+
 import cocotb
-from cocotb.triggers import Timer
+import numpy as np
+from cocotb.triggers import RisingEdge, Timer
 
 from harness import (BAD_WRITE, CAL_FAIL, CANCEL_EN, CTRL, DIVIDE, ENABLE, LMS_EN, LOCK_LOST, LOCKED, REF_PS,
                      STANDBY, STATUS, TRIM, Bench, CaseFailure, divide_word, params_for_bench)
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import lms_sweep  # noqa: E402
+
 LOCK_LIMIT = 2500             # reference cycles from enable or a DIVIDE write to lock: search, gain, closure
 HOLD_WINDOWS = 1000
+CALIBRATION_CYCLES = 80000    # from lock; the step reaches its tracking value after about 50,000
 
 
 def check(condition, message):
@@ -204,38 +212,46 @@ async def ring_held_off(dut):
 
 # DAC GAIN ERRORS
 
-async def gain_case(dut, gain, cycles=5000):
-    ratio = 19.2
-    bench = await locked_bench(dut, ratio, params_with(dac_gain_up=gain, dac_gain_dn=gain))
-    start = await trims(bench)
-    await bench.cycles(cycles)
-    end = await trims(bench)
-    check(int(dut.locked.value), f"lock lost while calibrating at gain {gain}")
-    bench.log.info(f"gain {gain}: trims {start} -> {end}")
-    return start, end
-
-
-# A trim step is 0.8 % of gain, so the specification's 5 % after trim is about 6 codes.
-NEAR = 6
-MOVED = 3
+async def settled_case(dut, gain, cycles=CALIBRATION_CYCLES):
+    """Trims at every reference cycle from lock at N = 19.2, judged on their mean over the second half."""
+    bench = await locked_bench(dut, 19.2, params_with(dac_gain_up=gain, dac_gain_dn=gain))
+    trace = np.empty((cycles, 2))
+    for index in range(cycles):
+        await RisingEdge(dut.ref_clk)
+        trace[index] = int(dut.trim_up.value), int(dut.trim_dn.value)
+    check(int(dut.locked.value) and not int(dut.lock_lost.value), f"lock lost while calibrating at gain {gain}")
+    exact = lms_sweep.exact_code(gain)
+    misses = []
+    for column, polarity in enumerate(("up", "dn")):
+        figures = lms_sweep.settle_figures(trace[:, column], exact, gain=gain)
+        bench.log.info(f"gain {gain}, trim_{polarity}: mean {figures['mean']:.2f} against {exact:.2f}, spread "
+                       f"{figures['spread']:.2f}, standard error {figures['standard_error']:.2f}, time constant "
+                       f"{figures['tau']:.0f} cycles ({cycles / figures['tau']:.1f} in the run), gain error "
+                       f"{figures['gain_error_pct']:+.2f} %")
+        if not figures["within"]:
+            misses.append(f"trim_{polarity} mean {figures['mean']:.2f} against {exact:.2f} "
+                          f"(standard error {figures['standard_error']:.2f})")
+    check(not misses, f"gain {gain}: " + ", ".join(misses))
 
 
 @cocotb.test()
 async def dac_gain_low(dut):
-    start, end = await gain_case(dut, 0.8)
-    check(all(after >= before + MOVED for before, after in zip(start, end)), f"trims {start} -> {end}, not up")
+    await settled_case(dut, 0.85)
 
 
 @cocotb.test()
 async def dac_gain_right(dut):
-    start, end = await gain_case(dut, 1.0)
-    check(all(abs(after - 32) <= NEAR for after in end), f"trims {end} left the seed 32 at the right gain")
+    await settled_case(dut, 1.0)
 
 
 @cocotb.test()
 async def dac_gain_high(dut):
-    start, end = await gain_case(dut, 1.2)
-    check(all(after <= before - MOVED for before, after in zip(start, end)), f"trims {start} -> {end}, not down")
+    await settled_case(dut, 1.15)
+
+
+# Convergence from far seeds and calibration after an integer ratio are judged on direction only.
+NEAR = 6
+MOVED = 3
 
 
 @cocotb.test()
@@ -267,12 +283,12 @@ async def integer_then_fraction(dut):
 
 @cocotb.test()
 async def gain_beyond_reach(dut):
-    """DAC 30 % weak, beyond the trim's +25 %, with the trims seeded near their end.
+    """DAC 20 % weak, which needs code 63.25, beyond the trim's end, with the trims seeded near it.
 
     cal_fail needs 1024 updates at the end and a polarity gets one update in about 64 cycles, so the case needs
     some 70,000 cycles at the least.
     """
-    bench = await locked_bench(dut, 19.2, params_with(dac_gain_up=0.7, dac_gain_dn=0.7), seeds=(60, 60))
+    bench = await locked_bench(dut, 19.2, params_with(dac_gain_up=0.8, dac_gain_dn=0.8), seeds=(60, 60))
     for _ in range(110):
         await bench.cycles(1000)
         check(int(dut.locked.value), "lock lost while the trim sits at its end")
@@ -285,6 +301,8 @@ async def gain_beyond_reach(dut):
     status = await bench.read(STATUS)
     check(status & CAL_FAIL and status & LOCKED and not status & LOCK_LOST, f"status 0x{status:x} after cal_fail")
     up, down = await trims(bench)
+    bench.log.info(f"gain 0.8: cal_fail with trims {up} and {down}, gain error "
+                   f"{(0.8 * (1 + 0.008 * (up - 32)) - 1) * 100:+.2f} and {(0.8 * (1 + 0.008 * (down - 32)) - 1) * 100:+.2f} %")
     check(up == 63 or down == 63, f"trims {up} and {down}, neither at its end")
 
 
