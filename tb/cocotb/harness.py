@@ -132,6 +132,7 @@ class Bench:
             await Timer(target - now_ps, unit="ps")
 
             now_ps = target
+            driven = False
             if now_ps == self.div_fall_ps:
                 dut.div.value = 0
                 self.div_fall_ps = None
@@ -147,6 +148,7 @@ class Bench:
                     if self.div_fall_ps is not None:
                         raise CaseFailure("two divider edges within one divider pulse")
                     dut.div.value = 1
+                    driven = True
                     self.edges += 1
                     self.div_fall_ps = now_ps + DIV_HIGH_PS
             if now_ps == next_read:
@@ -155,9 +157,11 @@ class Bench:
                 missed += analog.advance(now_ps * 1e-12)
                 if missed:
                     raise CaseFailure(f"the model gave a divider edge at {missed[0] * 1e6:.4f} us that was not driven")
-                # the divider's first period after a release takes the ratio that stands then
+                # The divider's first period after a release takes the ratio that stands then. A divider edge
+                # driven in this same step has not reached the logic yet, so its outputs are still those of the
+                # edge before and are left for the mark read.
                 latched = dut.p.value, dut.code.value, dut.sign.value, dut.sample.value
-                if all(value.is_resolvable for value in latched):
+                if not driven and all(value.is_resolvable for value in latched):
                     analog.divider_inputs(*latched)
                 analog.apply(self.outputs())
                 self.references += 1

@@ -265,8 +265,7 @@ async def opposite_trim_errors(dut):
 
 @cocotb.test()
 async def integer_then_fraction(dut):
-    """Trims hold at N = 15.0 and calibrate at 15.3; a dyadic fraction such as 0.25 gives |s| too few values to
-    split at its median, and the trims are meant to hold there."""
+    """Trims hold at N = 15.0 and calibrate at 15.3."""
     bench = await locked_bench(dut, 15.0, params_with(dac_gain_up=0.85, dac_gain_dn=0.85))
     await bench.cycles(3000)
     held = await trims(bench)

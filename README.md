@@ -77,6 +77,8 @@ Both install the Python packages of `requirements.txt` first (`make setup`). `ma
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 
+`make lms-sweep` runs the known-answer sweep of the trim: the bit-exact Python copy of the logic around the loop model at both ends of the ratio range, four fractions, both `M_DAC` settings and DAC gains of 0.85 to 1.15, outside CI (`benches/lms_sweep.py`, `doc/notes/lms-bias-trace.md`).
+
 `make crossings` runs each block's bench once at the six crossings of the corners that the signed-off three leave out (slow and cold, fast and hot at 1.14 V, passives against transistors at both temperature ends), outside CI. Its figures and misses are in `doc/crossings.md`.
 
 ## Tools

@@ -71,7 +71,7 @@ The logic is `synth_logic` in `rtl/synth_logic.sv`. Single bits cross between it
 | prdata[31:0], pready, pslverr | out | reference | APB slave, `pready` tied high |
 | div | in | divider | divider output |
 | count[11:0] | in | ring | ring cycle count, read while `win` is low |
-| residue | in | divider | sign of a sample cycle's net charge on C2, read on the second divider edge after the sample mark |
+| residue | in | divider | sign of a sample cycle's net charge on C2, read on the third divider edge after the sample mark, the second after the strobe |
 | bias_en, en, pfd_en, pre, tap[7:0], div_rst, win, clr | out | reference | core controls |
 | band[5:0], icp[5:0], trim_up[5:0], trim_dn[5:0], mdac4 | out | reference | core codes |
 | p[4:0], code[6:0], sign, sample | out | divider | ratio, DAC code and sample mark, registered on the rising edge of `div` |
@@ -165,7 +165,7 @@ Lock is declared when the running difference of reference and divider edge count
 
 ### DAC gain trim
 
-The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence, and only while the fraction is not zero and the loop is locked with cancel_en and lms_en set. Each polarity's trim is the top six bits of a 12-bit integrator, moved by residue·sign(s)·sign(|s| − m), where m is a running median of |s| kept for that polarity and started at 0.29. A trim held at either end for 1024 updates sets `cal_fail`, and the loop stays locked.
+The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence alone, and only while the fraction is not zero and the loop is locked with cancel_en and lms_en set. The chosen cycle sits at one of the first 30 positions of its block of 32, so two chosen edges are at least three edges apart. Each polarity's trim is the top six bits of a 12-bit integrator. The polarity is the sign of s, and every cycle counts, whatever its code. The integrator moves by residue·sign(v − m), where v = s + e[n−1] = 2e[n−1] − e[n−2] is built from the modulator's last two quantizer errors and m is a running median of v kept for that polarity and started at ±0.5 ring periods. The step is 2^LMS.step for the first 256 updates of a polarity and then falls by one shift every 256 updates down to 2^1, so the wander stays within about half a trim step. A trim held at either end for 1024 updates sets `cal_fail`, and the loop stays locked. The reasons for this weight, and the traces that ruled out the earlier one, are in `doc/notes/lms-bias-trace.md`.
 
 ### Standby and wake
 
@@ -196,14 +196,14 @@ The divider period k runs from `div` edge k to edge k+1 and has ratio N_k = n_in
 The logic marks a sample cycle by setting `sample` on divider edge E, and the comparison at edge E+1 is then the sample cycle. The divider takes `sample` at E + (M+1)T and makes the comparator's and the filter's controls from its own count of ring periods (T one period, M = M_DAC, 2 or 4 with mdac4). The diagram shows M = 2 with one character a half period. X marks the comparator's decision and | the logic's read of `residue`.
 
 ```
- ring periods after edge  0 1 2 3 4 5 6       0 1 2 3 4 5 6       0 1
- div edge                 E                   E+1                 E+2
- sample (logic)          _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ~ ‾\_______________ ~ ____
- dac_pulse               _/‾‾‾\___________ ~ _/‾‾‾\___________ ~ _/‾‾
- az                      _______/‾‾‾\_____ ~ _________________ ~ ____
- iso                     _________/‾‾‾‾‾‾‾ ~ ‾‾‾‾‾‾‾‾‾\_______ ~ ____
- strobe                  _________________ ~ _______/‾\_______ ~ ____
- residue                 ================= ~ ==============X== ~ =|=
+ ring periods after edge  0 1 2 3 4 5 6       0 1 2 3 4 5 6       0 1       0 1
+ div edge                 E                   E+1                 E+2       E+3
+ sample (logic)          _/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ~ ‾\_______________ ~ ____ ~ ____
+ dac_pulse               _/‾‾‾\___________ ~ _/‾‾‾\___________ ~ _/‾‾ ~ _/‾‾
+ az                      _______/‾‾‾\_____ ~ _________________ ~ ____ ~ ____
+ iso                     _________/‾‾‾‾‾‾‾ ~ ‾‾‾‾‾‾‾‾‾\_______ ~ ____ ~ ____
+ strobe                  _________________ ~ _______/‾\_______ ~ ____ ~ ____
+ residue                 ================= ~ ==============X== ~ ==== ~ =|=
 ```
 
 | Signal | Rises | Falls | Use |
@@ -211,9 +211,9 @@ The logic marks a sample cycle by setting `sample` on divider edge E, and the co
 | `az` | E + (M+1)T | E + (M+3)T | zeroes the charge comparator on `vcp` |
 | `iso` | E + (M+2)T | E+1 + (M+2)T | C1's plate and R3 leave `vcp`, so C2 alone holds the cycle's charge |
 | strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.79 to 5.41 ns after it falls |
-| `residue` | decision | next decision | read by the logic at edge E+2 |
+| `residue` | decision | next decision | read by the logic at edge E+3 |
 
-The `sample` line in the diagram is high for one divider cycle, as when a single cycle is marked. The decision times are `benches/chargesense_tb.sp` at tt, ss_hot and ff_cold (schematic, earlier filter). The decision must come before edge E+2, which is (N_k − M − 2)·T after the strobe falls, or 4.17 ns at 960 MHz with N = 10 and M = 4. The filter stands still for one cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
+The `sample` line in the diagram is high for one divider cycle, as when a single cycle is marked. The decision times are `benches/chargesense_tb.sp` at tt, ss_hot and ff_cold (schematic, earlier filter). The logic reads the decision at edge E+3, which is (N_k + N_k+1 − M − 2)·T after the strobe falls, at least 12 ring periods with M = 4 and two periods of ratio 9, the shortest in lock. The comparator must hold its decision until then, and the next sample's `az` starts no earlier than that edge because chosen edges are three apart. The filter stands still for one cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
 
 The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/divider.spice`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`) and the transistor loop follow these diagrams. `benches/divider_tb.sp` checks every sample-cycle edge against the table at M = 2 and 4 (1.40 GHz, tt, ss_hot and ff_cold, schematic), and the transistor run of bench `loop` checks them in the closed loop.
 
