@@ -67,7 +67,7 @@ module lms_trim (
 
     // STEP
     // The step falls from 2^step_shift by one shift every 256 updates of a polarity down to
-    // 2^TRACK_SHIFT, which keeps the wander within about half a trim step.
+    // 2^TRACK_SHIFT. At 2^1 the trim wanders by 0.5 to 1 step RMS around the model.
     assign acquire = step_shift > 4'd6 ? 4'd6 : step_shift;
     assign track = acquire < TRACK_SHIFT ? acquire : TRACK_SHIFT;
     assign shift_up = acquire > track + 4'(gear_up) ? acquire - 4'(gear_up) : track;

@@ -274,7 +274,7 @@ async def integer_then_fraction(dut):
     bench.analog.loop.nominal_ratio = 15.3
     await bench.wait_for(lambda: researching(dut), 20, "re-search after the DIVIDE write")
     await bench.wait_for(lambda: int(dut.locked.value), LOCK_LIMIT, "lock at N = 15.3")
-    await bench.cycles(8000)
+    await bench.cycles(16000)
     moved = await trims(bench)
     bench.log.info(f"trims {held} at N = 15, {moved} at N = 15.3")
     check(all(after >= 32 + MOVED for after in moved), f"trims {moved} did not calibrate up at N = 15.3")

@@ -165,7 +165,7 @@ Lock is declared when the running difference of reference and divider edge count
 
 ### DAC gain trim
 
-The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence alone, and only while the fraction is not zero and the loop is locked with cancel_en and lms_en set. The chosen cycle sits at one of the first 30 positions of its block of 32, so two chosen edges are at least three edges apart. Each polarity's trim is the top six bits of a 12-bit integrator. The polarity is the sign of s, and every cycle counts, whatever its code. The integrator moves by residue·sign(v − m), where v = s + e[n−1] = 2e[n−1] − e[n−2] is built from the modulator's last two quantizer errors and m is a running median of v kept for that polarity and started at ±0.5 ring periods. The step is 2^LMS.step for the first 256 updates of a polarity and then falls by one shift every 256 updates down to 2^1, so the wander stays within about half a trim step. A trim held at either end for 1024 updates sets `cal_fail`, and the loop stays locked. The reasons for this weight, and the traces that ruled out the earlier one, are in `doc/notes/lms-bias-trace.md`.
+The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence alone, and only while the fraction is not zero and the loop is locked with cancel_en and lms_en set. The chosen cycle sits at one of the first 30 positions of its block of 32, so two chosen edges are at least three edges apart. Each polarity's trim is the top six bits of a 12-bit integrator. The polarity is the sign of s, and every cycle counts, whatever its code. The integrator moves by residue·sign(v − m), where v = s + e[n−1] = 2e[n−1] − e[n−2] is built from the modulator's last two quantizer errors and m is a running median of v kept for that polarity and started at ±0.5 ring periods. The step is 2^LMS.step for the first 256 updates of a polarity and then falls by one shift every 256 updates down to 2^1, where the trim wanders by 0.5 to 1 step RMS around the model. From trims of 32 the trims come within one step of the exact code only after 200,000 to 300,000 reference cycles around the model (`make lms-sweep`). A trim held at either end for 1024 updates sets `cal_fail`, and the loop stays locked. The reasons for this weight, and the traces that ruled out the earlier one, are in `doc/notes/lms-bias-trace.md`.
 
 ### Standby and wake
 

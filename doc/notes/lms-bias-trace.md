@@ -19,7 +19,7 @@ In `rtl/lms_trim.sv`:
 
 - The trim rebuilds e[n−1] from `excess` (e[n] = e[n−1] + s + excess, reset to `excess`), so its ports did not change. `tb_lms_trim` checks it against the modulator's own register on every edge.
 - Every cycle of a polarity counts, whatever its code, and the polarity is the sign of s. The median of v is tracked per polarity by one step of 2⁻¹² ring periods a cycle. A cycle whose v equals the median carries no update, and there is no dead zone, because a dead zone around a median leaves the counts above and below unequal and lets a constant charge through.
-- The step is 2^LMS.step for 256 updates of a polarity and falls by one shift every 256 updates down to 2¹. At step shift 4 the wander was 1.2 to 1.6 steps RMS, at 2 it was 0.6 to 0.75, and at 1 it was 0.35 to 0.6, so the trim tracks at 2¹. From LMS.step = 4 the tracking step is reached after 768 updates of a polarity, about 49,000 cycles.
+- The step is 2^LMS.step for 256 updates of a polarity and falls by one shift every 256 updates down to 2¹. At step shift 4 the wander was 1.2 to 1.6 steps RMS, at 2 it was 0.6 to 0.75, and at 1 it was 0.35 to 0.6 in runs of 400,000 cycles, so the trim tracks at 2¹. The sweep's second halves, which hold the slow part of the wander, show 0.47 to 1.00 steps RMS. From LMS.step = 4 the tracking step is reached after 768 updates of a polarity, about 49,000 cycles.
 - Sample positions are drawn from the first 30 of each block of 32, so two chosen edges are at least three apart, and the residue is read at edge E+3.
 
 ## What the mean can show
@@ -89,3 +89,9 @@ The run below is `benches/lms_sweep.py --jobs 2 --traces build/lms_sweep/traces`
 Every case at the eight ratios off 19.2 passes, with means within 0.51 steps of the exact code, and so does every gain case at N = 10.26, M_DAC = 4. Ten of the twelve trims at N = 19.2 miss: they sit 0.40 to 0.85 steps strong at every gain and both M_DAC settings, and the case at 1.15 also runs short of ten time constants. These cases share one modulator and one sample sequence, so their wander is nearly the same trace. We ran the exact case at N = 19.2, M_DAC = 2 for 1,400,000 cycles (`--cycles 1400000`, same commit, 259 CPU s): its second half averaged 31.54 and 32.27 (spread 0.60 and 0.52, standard error 0.13 and 0.09, time constants 24,195 and 11,997 cycles) and passes. The mean over 350,000 cycles thus moved by 1.3 steps between the two runs. A fraction of 0.19999695 sits 0.2/65536 below 1/5, and the modulator's one-LSB dither barely stirs it, so its pattern drifts over some 300,000 cycles. The batch means of a 350,000-cycle half do not see that drift, and near such fractions the standard error understates the wander. The misses stay listed.
 
 Around the model every exact-DAC trim sits within 0.51 steps (0.41 %) in the passing cases, against 2 to 5 steps for the first LMS, and the wander is 0.5 to 1.0 steps RMS at the tracking step.
+
+## Acquisition and the logic bench
+
+The traces of the sweep show how slowly the trims arrive. From 32 at a gain of 0.85 (N = 10.26, M_DAC = 4) the trims averaged 36.8 and 39.0 over the first 25,000 cycles, 48.3 and 49.6 over cycles 75,000 to 100,000, and reached 54 only after some 250,000. At the exact DAC the 25,000-cycle means strayed up to 3 steps from 32 over the first 200,000 cycles (N = 10.26, M_DAC = 2). The median split keeps only the difference between the two halves of a polarity, and when the gain error is large both halves leave charge of one sign, so a decision carries little drift. The gear leaves the acquisition step after 256 updates, long before the trim arrives.
+
+The logic bench's dac_gain cases run 80,000 cycles from lock at N = 19.2 (`signoff sim signoff/runtilesynth.toml logic`, RTL in Icarus with the model). There the second half averaged 53.22 and 53.75 at a gain of 0.85 (exact 54.06), 34.17 and 33.67 at 1.0 and 18.50 and 17.92 at 1.15 (exact 15.70). The sweep's driver at 80,000 cycles gave 34.44 and 33.85 at 1.0 and 18.41 and 18.43 at 1.15, so the bench and the Python copy agree, and both show trims still on their way. These three cases stay in the bench as listed misses. Ten tracking time constants of 100,000 cycles or more do not fit the bench's budget of about six CPU minutes.
