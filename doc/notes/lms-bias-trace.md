@@ -32,6 +32,7 @@ Without the loop (the open-loop charge 32s − g·c as the residue) the frozen d
 
 The run below is `benches/lms_sweep.py --jobs 2 --traces build/lms_sweep/traces` at 9685ef7 (the same as `make lms-sweep`), on the model with the Python copy of the logic, 3,162 CPU seconds for the 26 cases. Case names give the ratio, M_DAC and the DAC gain of both polarities. The time constant is the longer of the 1/e lag and the integrated autocorrelation time of the second half.
 
+| case | trim | mean | exact | spread | standard error | time constant (cycles) | gain error % | verdict |
 |---|---|---|---|---|---|---|---|---|
 | n10.01_m2_g1.00 | up | 31.94 | 32.00 | 0.79 | 0.26 | 33489 | -0.05 | pass |
 | n10.01_m2_g1.00 | dn | 32.10 | 32.00 | 0.58 | 0.18 | 20621 | +0.08 | pass |
