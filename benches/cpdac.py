@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""DAC gain trim at one corner and mismatch sample: pump and DAC currents on transistors at DC, the sign-LMS RTL
-converging against those currents, the trimmed DAC gain against the pump and the pump's UP/DN mismatch; in the
-nominal run also the charge gain of short pulses, two comparisons through the comparator and the reference spur.
-
-Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here
-(and `--seed N` draws mismatch as a signoff sample does).
-"""
-
 import argparse
 import ctypes
 import math
@@ -40,6 +32,10 @@ TAP_MIDDLE = loop.TAP_MIDDLE
 # 32 for 12000 edges and reached its mark after about 30000.
 LMS_EDGES = 40000
 
+# zero fraction: the integer ratio and the edges of the run in which both trims must hold
+INTEGER_RATIO = 15
+INTEGER_EDGES = 4000
+
 # time a trim's mirrors get after the trim changes, before the next sample is zeroed
 TRIM_SETTLE = 40e-9
 EDGE = 50e-12  # ramp of the kit buffers' source waveforms
@@ -61,6 +57,9 @@ DAC_POINTS = (8, 32)
 # locked reference cycles for the spur; the first is left out of the tone
 SPUR_CYCLES = 4
 
+# comparator agreement: trim offsets around the converged trims, each with the last sink and source sample
+CHECK_STEPS = (-2, 0, 2)
+
 
 class BenchError(Exception):
     pass
@@ -74,7 +73,7 @@ class VectorInfo(ctypes.Structure):
 
 
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
-                     r"singular matrix|circuit not parsed|Unable to find definition")
+                     r"singular matrix|circuit not parsed|Unable to find definition|Too (few|many) parameters")
 
 RECOVERED = re.compile(r"^Note: (Dynamic gmin|Source) stepping completed")
 
@@ -90,6 +89,7 @@ class Spice:
         self.log = open(log_path, "w")
         self.fresh = []
         self.exited = None
+        self.loaded = 0
         try:
             self.library = ctypes.CDLL("libngspice.so")
         except OSError as error:
@@ -144,9 +144,16 @@ class Spice:
         self._check(text.split()[0] if text.split() else "an empty command", self.library.ngSpice_Command(text.encode()))
 
     def circuit(self, text):
+        """Loads a circuit, which becomes the current one; gives its handle for select."""
         self.fresh = []
         lines = [line.encode() for line in text.splitlines()] + [None]
         self._check("the circuit", self.library.ngSpice_Circ((ctypes.c_char_p * len(lines))(*lines)))
+        self.loaded += 1
+        return self.loaded
+
+    def select(self, handle):
+        # ngspice numbers its circuits from the newest
+        self.command(f"setcirc {self.loaded - handle + 1}")
 
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
@@ -187,6 +194,8 @@ def source(name, node, level, vdd):
 # default reltol, which costs about a quarter of the CPU time.
 TIGHT = "method=gear reltol=1e-4 chgtol=1e-16"
 CHECKED = "method=gear chgtol=1e-16"
+# The comparator's checks near the converged trims leave well under a millivolt on C2.
+CHECK_OPTIONS = TIGHT
 
 
 def testbench(setup, icp, levels, options=TIGHT):
@@ -234,15 +243,23 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 class Bench:
     """The testbench loaded once, run as one transient that stops after each stretch of stimuli."""
 
-    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM), options=TIGHT, precharge=True):
+    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM), options=TIGHT, precharge=True,
+                 kind="bench"):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
         self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(*trims)
         self.trims = trims
         self.now = 0.0
-        deck = setup.folder / "cpdac_bench.sp"
-        deck.write_text(testbench(setup, icp, self.levels, options))
+        self.injected = 0.0
+        self.steps = []
+        deck = setup.folder / f"cpdac_{kind}.sp"
+        if kind == "bench":
+            deck.write_text(testbench(setup, icp, self.levels, options))
+            saved = SAVED
+        else:
+            deck.write_text(threshold_testbench(setup, icp, self.levels, options))
+            saved = THRESHOLD_SAVED
         spice.circuit(deck.read_text())
-        spice.command("save time " + " ".join(SAVED))
+        spice.command("save time " + " ".join(saved))
         spice.command(f"stop when time > {POWER_UP + POWER_SETTLE:.4g}")
         spice.command(f"tran 0.1n 1 0 {MAX_STEP} uic")
         self.now = float(spice.vector("time")[-1])
@@ -314,6 +331,27 @@ class Bench:
         self.run_to(divider + N_INT * T_VCO - RESIDUE_READ)
         return logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")
 
+    def inject(self, step):
+        """A sample comparison with no pump or DAC pulse, in which the injector steps by the given voltage just
+        after the zeroing. Gives the charge it put on vcp up to the strobe, and the residue."""
+        start = self.now + 1e-9
+        az = start + 0.2e-9
+        divider = az - (M_DAC + 1) * T_VCO + 1 / F_REF
+        strobe = divider + (M_DAC + 1) * T_VCO
+        inject = az + 2 * T_VCO + 0.5e-9
+        # the last step comes back first, while iso is low and the filter takes its charge
+        back = self.now + LEVEL_DELAY
+        points = [0.0, self.injected, self.now, self.injected, back, 0.0, inject, 0.0, inject + INJECTOR_RAMP, step]
+        self.spice.command("alter @vinj[pwl] = [ " + " ".join(f"{value:.6g}" for value in points) + " ]")
+        self.injected = step
+        self.schedule({"az": [az, az + 2 * T_VCO], "iso": [az + T_VCO, divider + (M_DAC + 2) * T_VCO],
+                       "strobe": [strobe, strobe + T_VCO]})
+        time = self.run_to(strobe + T_VCO + DECISION_WAIT)
+        # current out of the source's positive node reads negative
+        charge = -window_charge(time, self.spice.vector("i(vinj)"), inject - EDGE, strobe)
+        self.steps.append((step, charge, logic_level(self.spice.vector("v(residue)")[-1], self.vdd, "residue")))
+        return self.steps[-1][1:]
+
     def idle(self, duration):
         self.run_to(self.now + duration)
 
@@ -321,6 +359,89 @@ class Bench:
         start = self.now + 1e-9
         self.schedule({"pre": [start, start + PRECHARGE]})
         self.run_to(start + PRECHARGE + PRECHARGE_RELEASE)
+
+
+# COMPARATOR THRESHOLD
+# Bias, the idle pump and DAC, filter and comparator, with a known charge put on vcp through a kit capacitor from a
+# source behind a resistor. The threshold is the charge at which the residue turns to 1, so the comparator's offset
+# referred to C2 is minus that charge.
+
+THRESHOLD_SAVED = ["v(vcp)", "v(residue)", "i(vinj)"]
+THRESHOLD_STEPS = 5
+THRESHOLD_RANGE = 0.3  # V on the injector, about 6 fC
+INJECTOR = "w=3.65u l=3.65u"  # 20 fF
+# The injector's step ramps over a nanosecond, so that the transient's steps follow its current closely, and
+# the charge is complete long before the strobe. The decision is read this long after the strobe falls, beyond
+# the comparator's slowest decision at the three corners.
+INJECTOR_RAMP = 1e-9
+DECISION_WAIT = 7e-9
+
+
+def threshold_testbench(setup, icp, levels, options=TIGHT):
+    bits = loop.bits
+    vdd = setup.vdd
+    stimuli = "\n".join(f"{source(name, name + '_raw', 0, vdd)}\nxb{name} {name} {name}_raw vdd vss sg13g2_buf_2"
+                        for name in ("az", "iso", "strobe", "pre"))
+    trims = "\n".join(source(name, name, levels[name], vdd) for name in TRIMS)
+    idle = " ".join(["vss", "vss vdd vss vdd"] + ["vss"] * 14)
+    middle = vdd / 2
+    return f"""* runtilesynth cpdac comparator threshold at {setup.corner}
+{setup.includes(levels=False)}
+.option {options}
+vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd})
+vss vss 0 0
+
+* BIAS AND ITS RING LOAD
+xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+
+* IDLE PUMP AND DAC
+{trims}
+xpump vcp vrep {bits(icp, 6)} {" ".join(TRIMS)} {idle} iref_cp ib_amp vdd vss cpdac
+
+* FILTER AND COMPARATOR
+xfilter vcp vctrl pre iso {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
+xcmp vcp az strobe residue ib_cmp vdd vss chargesense
+
+* INJECTOR
+vinj inj vss pwl(0 0 1 0)
+rinj inj injr 1k
+xcinj vcp injr cap_cmim {INJECTOR}
+
+* SAMPLE TIMING FROM KIT CELLS
+{stimuli}
+
+.ic {" ".join(f"v({node})={middle:.4f}" for node in ("vcp", "vctrl", "xfilter.n1"))}
+.end
+"""
+
+
+def comparator_offset(bench, steps=THRESHOLD_STEPS, span=THRESHOLD_RANGE):
+    """Bisection of the injector's step; gives the offset charge (minus the threshold) and the comparisons."""
+    low, high = -span, span
+    for _ in range(steps):
+        step = (low + high) / 2
+        _, residue = bench.inject(step)
+        if residue:
+            high = step
+        else:
+            low = step
+    return -threshold_charge(bench.steps), bench.steps
+
+
+def threshold_charge(results):
+    """Midway between the charges of the highest step read as 0 and the lowest read as 1. Every step's charge must
+    follow its sign, and the search must have seen both decisions."""
+    for step, charge, residue in results:
+        if step and (charge > 0) != (step > 0):
+            raise BenchError(f"a step of {step:.3g} V put {charge:.3g} C on vcp, not a charge of its sign")
+        if residue not in (0, 1):
+            raise BenchError(f"residue {residue!r} is not a decision")
+    zeros = [(step, charge) for step, charge, residue in results if residue == 0]
+    ones = [(step, charge) for step, charge, residue in results if residue == 1]
+    if not zeros or not ones:
+        raise BenchError("the comparator gave one decision over the whole search, so its threshold lies outside it")
+    return (max(zeros)[1] + min(ones)[1]) / 2
 
 
 def logic_level(value, vdd, name):
@@ -331,13 +452,15 @@ def logic_level(value, vdd, name):
     raise BenchError(f"{name} stands at {value:.3g} V, not a logic level")
 
 
-# CURRENTS AT DC
-# The pump and DAC with vcp held by a source, whose current is the measurement. Every switch input comes from a
-# kit buffer, so the same circuit also gives the charge of short pulses. Current pushed into vcp reads positive.
+# PUMP AND DAC ON A HELD VCP
+# vcp is held by a source, whose current is the measurement, and every switch input comes from a kit buffer.
+# Operating points give the currents of the DC cross-check, and transients from an operating point the charges.
+# Current pushed into vcp reads positive.
 
 SWITCHES = ("up", "upb", "dn", "dnb") + tuple(f"src{bit}" for bit in range(7)) + tuple(f"snk{bit}" for bit in range(7))
 CELL_LSB = (8, 8, 8, 8, 4, 2, 1)  # cell k is driven by code bit k
 TRIM_SCALE = 32
+POLARITIES = ("sink", "source")
 
 
 def switch_levels(up=0, dn=0, sink=0, source=0):
@@ -355,9 +478,9 @@ def current_testbench(setup, icp, levels):
                          f"xb{name} {name} {name}_raw vdd vss sg13g2_buf_{2 if name[0] in 'ud' else 1}"
                          for name in SWITCHES)
     cells = " ".join(f"src{bit}" for bit in range(7)) + " " + " ".join(f"snk{bit}" for bit in range(7))
-    return f"""* runtilesynth cpdac current bench at {setup.corner}
+    return f"""* runtilesynth cpdac charge bench at {setup.corner}
 {setup.includes(levels=False)}
-* the pulse charges of the same circuit are a few fC
+* a sample cycle's net charge is a few fC
 .option method=gear reltol=1e-4 chgtol=1e-16
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -379,22 +502,31 @@ vhold vcp vss {vdd / 2:.6g}
 """
 
 
+# Pulses follow one another this far apart, each counted from half a nanosecond before its start, which takes in
+# all but 0.2 % of a DAC pulse's tail.
+PULSE_SLOT = 6e-9
+PULSE_LEAD = 0.5e-9
+PULSE_FIRST = 1.5e-9
+PULSE_STEP, PULSE_MAX_STEP = 20e-12, 100e-12
+
+
 class Currents:
-    """The current circuit, loaded once; each reading is an operating point after the level sources change."""
+    """The held-vcp circuit, loaded once: operating points after the level sources change, or pulse transients."""
 
     def __init__(self, setup, spice, icp):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
         self.levels = switch_levels() | trim_levels(SEED_TRIM, SEED_TRIM)
-        deck = setup.folder / "cpdac_currents.sp"
+        deck = setup.folder / "cpdac_charges.sp"
         deck.write_text(current_testbench(setup, icp, self.levels))
         spice.circuit(deck.read_text())
         self.count = 0
+        self.pulses = 0
         self.idle = 0.0
         self.idle = self.read(switch_levels())
 
-    def set(self, wanted):
+    def set(self, wanted, force=False):
         for name, level in wanted.items():
-            if self.levels[name] != level:
+            if force or self.levels[name] != level:
                 value = level * self.vdd
                 self.spice.command(f"alter @v{name}[pwl] = [ 0 {value:.6g} 1 {value:.6g} ]")
                 self.levels[name] = level
@@ -419,83 +551,154 @@ class Currents:
         current = self.read(switch_levels(sink=sink, source=source) | trim_levels(trim_up, trim_dn))
         return -current if sink else current
 
-    def model(self):
-        """Each cell at the middle trim, and each trim bit's share of the whole polarity, by superposition."""
-        cells = {polarity: [] for polarity in ("sink", "source")}
+    def charges(self, plan, trims):
+        """One transient from the operating point at the given trims with every switch off, then the plan's
+        pulses one slot apart. Gives each pulse's charge into vcp, less the operating point's current."""
+        self.set(switch_levels() | trim_levels(*trims))
+        toggles, windows = {}, []
+        for index, (key, names, width) in enumerate(plan):
+            start = PULSE_FIRST + index * PULSE_SLOT
+            for name in names:
+                toggles.setdefault(name, []).append((start, start + width))
+                complement = {"up": "upb", "dn": "dnb"}.get(name)
+                if complement:
+                    toggles.setdefault(complement, []).append((start, start + width))
+            windows.append((key, start - PULSE_LEAD, start + PULSE_SLOT - PULSE_LEAD))
+        for name, pulses in toggles.items():
+            low = self.levels[name] * self.vdd
+            high = self.vdd - low
+            points = [0.0, low]
+            for rise, fall in pulses:
+                points += [rise - EDGE / 2, low, rise + EDGE / 2, high, fall - EDGE / 2, high, fall + EDGE / 2, low]
+            self.spice.command("alter @v" + name + "[pwl] = [ " + " ".join(f"{value:.6g}" for value in points) + " ]")
+        stop = PULSE_FIRST + len(plan) * PULSE_SLOT
+        self.spice.command("delete all")
+        self.spice.command(f"tran {PULSE_STEP:.3g} {stop:.6g} 0 {PULSE_MAX_STEP:.3g}")
+        self.pulses += len(plan)
+        self.set({name: self.levels[name] for name in toggles}, force=True)
+        time, current = self.spice.vector("time"), self.spice.vector("vhold#branch")
+        if len(time) < 2 or time[0] != 0:
+            raise BenchError("the pulse transient gave no waveform from its operating point")
+        return {key: window_charge(time, current - current[0], start, end) for key, start, end in windows}
+
+
+def cell_names(polarity, word):
+    prefix = "snk" if polarity == "sink" else "src"
+    return tuple(f"{prefix}{bit}" for bit in range(7) if word >> bit & 1)
+
+
+def pump_plan():
+    return [(("pump", s), ("up" if s > 0 else "dn",), abs(s) * T_VCO)
+            for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])]
+
+
+def model_plan():
+    """The pump at two widths a polarity and every cell alone, at the middle trim."""
+    plan = pump_plan()
+    for polarity in POLARITIES:
         for bit in range(7):
-            cells["sink"].append(self.dac(TRIM_SCALE, TRIM_SCALE, sink=1 << bit))
-            cells["source"].append(self.dac(TRIM_SCALE, TRIM_SCALE, source=1 << bit))
-        full = {}
-        for polarity in ("sink", "source"):
-            word = {polarity: 0x7F}
-            points = [self.dac(0, 0, **word)]
-            for bit in range(6):
-                points.append(self.dac(1 << bit, 1 << bit, **word))
-            full[polarity] = [points[0]] + [point - points[0] for point in points[1:]]
-        return DacModel(cells, full)
+            plan.append(((polarity, bit), cell_names(polarity, 1 << bit), M_DAC * T_VCO))
+    return plan
 
 
-class DacModel:
-    """DAC current of any word and trim from the cells at the middle trim and the trim bits' shares."""
+def whole_plan():
+    return [((polarity, "whole"), cell_names(polarity, 0x7F), M_DAC * T_VCO) for polarity in POLARITIES]
 
-    def __init__(self, cells, full):
-        for polarity in ("sink", "source"):
-            if len(cells[polarity]) != 7 or len(full[polarity]) != 7:
+
+def gain_plan():
+    """The pump at its two widths and the DAC at two codes a polarity, a positive code sinking."""
+    plan = pump_plan()
+    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
+        polarity = "sink" if code > 0 else "source"
+        plan.append((("dac", code), cell_names(polarity, unary_word(abs(code))), M_DAC * T_VCO))
+    return plan
+
+
+def measure_model(currents):
+    """The charge model from the pulses of one transient at the middle trim, and of one at trim 0 and at each
+    single trim bit. The whole polarity's pulses of every trim point open a transient of their own, so that each
+    follows the same history."""
+    middle = currents.charges(model_plan(), (TRIM_SCALE, TRIM_SCALE))
+    pump = {s: middle[("pump", s)] for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])}
+    cells = {polarity: [middle[(polarity, bit)] for bit in range(7)] for polarity in POLARITIES}
+    wholes = {polarity: {} for polarity in POLARITIES}
+    for trim in (0, 1, 2, 4, 8, 16, 32):
+        charges = currents.charges(whole_plan(), (trim, trim))
+        for polarity in POLARITIES:
+            wholes[polarity][trim] = charges[(polarity, "whole")]
+    shares = {polarity: [wholes[polarity][0]] + [wholes[polarity][1 << bit] - wholes[polarity][0] for bit in range(6)]
+              for polarity in POLARITIES}
+    return ChargeModel(pump, cells, shares)
+
+
+class ChargeModel:
+    """Charge into vcp of a pump pulse of any width and a DAC pulse of any word and trim, built by superposition:
+    the pump from its two widths, the word from its cells at the middle trim, and the trim from the whole
+    polarity's charge at trim 0 and each bit's share of it."""
+
+    def __init__(self, pump, cells, shares):
+        for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
+            if s not in pump:
+                raise BenchError(f"the model has no pump pulse of {s} periods")
+        up = pump[PUMP_POINTS[1]] - pump[PUMP_POINTS[0]]
+        down = pump[-PUMP_POINTS[0]] - pump[-PUMP_POINTS[1]]
+        if not (up > 0 and down > 0):
+            raise BenchError(f"the pump's charge grows by {up:.3g} C with UP and {down:.3g} C with DN, "
+                             "not a source and a sink")
+        span = PUMP_POINTS[1] - PUMP_POINTS[0]
+        self.slope = {1: up / span, -1: down / span}  # charge a period of timing error
+        self.fixed = {1: pump[PUMP_POINTS[0]] - PUMP_POINTS[0] * self.slope[1],
+                      -1: pump[-PUMP_POINTS[0]] + PUMP_POINTS[0] * self.slope[-1]}
+        for polarity, sign in (("sink", -1), ("source", 1)):
+            if len(cells.get(polarity, ())) != 7 or len(shares.get(polarity, ())) != 7:
                 raise BenchError(f"the {polarity} model needs seven cells and a base with six trim bits")
-            if not all(cell > 0 for cell in cells[polarity]):
-                raise BenchError(f"a {polarity} cell gives no current: {cells[polarity]}")
-        self.cells, self.full = cells, full
-        self.middle = {polarity: self.whole(polarity, TRIM_SCALE) for polarity in ("sink", "source")}
+            if not all(sign * cell > 0 for cell in cells[polarity]):
+                raise BenchError(f"a {polarity} cell gives no charge of its sign: {cells[polarity]}")
+        self.cells, self.shares = cells, shares
+        self.middle = {polarity: self.whole(polarity, TRIM_SCALE) for polarity in POLARITIES}
 
     def whole(self, polarity, trim):
-        base, *shares = self.full[polarity]
+        base, *shares = self.shares[polarity]
         value = base + sum(share for bit, share in enumerate(shares) if trim >> bit & 1)
-        if not value > 0:
-            raise BenchError(f"the {polarity} DAC gives {value:.3g} A at trim {trim}")
+        sign = -1 if polarity == "sink" else 1
+        if not sign * value > 0:
+            raise BenchError(f"the {polarity} DAC gives {value:.3g} C at trim {trim}")
         return value
 
-    def current(self, polarity, word, trim):
+    def pump(self, s):
+        """UP for s > 0, DN for s < 0, each the fixed edge charge of its switch plus the slope."""
+        if s == 0:
+            return 0.0
+        direction = 1 if s > 0 else -1
+        return self.fixed[direction] + s * self.slope[direction]
+
+    def dac(self, word, sign, trims):
+        """A word of the encoder; sign 1 sources with trim_dn, sign 0 sinks with trim_up."""
+        polarity = "source" if sign else "sink"
+        trim = trims[1] if sign else trims[0]
         cells = sum(cell for bit, cell in enumerate(self.cells[polarity]) if word >> bit & 1)
         return cells * self.whole(polarity, trim) / self.middle[polarity]
 
-
-def net_charge(s, code, sign, trims, pump, model):
-    """Charge left on C2 by a sample cycle: the pump's over s ring periods (UP for s > 0) and the DAC's over its
-    pulse. A positive code sinks with trim_up; a negative code sources with trim_dn."""
-    up, down = pump
-    charge = s * T_VCO * (up if s > 0 else down)
-    if code & 0x7F:
-        if sign:
-            charge += model.current("source", code, trims[1]) * M_DAC * T_VCO
-        else:
-            charge -= model.current("sink", code, trims[0]) * M_DAC * T_VCO
-    return charge
+    def net(self, s, word, sign, trims):
+        return self.pump(s) + self.dac(word, sign, trims)
 
 
-def dropped_sample(history, last):
-    """The answer to a sample line whose residue the logic drops (code and s of opposite sign, or s near the median):
-    the comparator's last decision stands, as it would in the loop between strobes. None for a used sample."""
-    if len(history) < 3:
-        raise BenchError("a sample cycle came before the logic had run two edges")
-    chosen = history[-1]
-    if chosen["used"]:
-        return None
-    return last, dict(chosen, residue=None, simulated=0)
+def superposition_errors(direct, model, trims):
+    """Direct minus built charge of the gain plan's DAC pulses, in percent of the built charge."""
+    errors = {}
+    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
+        if ("dac", code) not in direct:
+            raise BenchError(f"no direct charge for code {code}")
+        built = model.dac(unary_word(abs(code)), int(code < 0), trims)
+        errors[code] = 100 * (direct[("dac", code)] / built - 1)
+    return errors
 
 
-def current_decision(pump, model):
-    """The sample cycle decided from measured currents; the divider edge's s is on the line before the sample line,
-    as for transistor_decision."""
-    def decide(history, last):
-        dropped = dropped_sample(history, last)
-        if dropped:
-            return dropped
-        chosen = history[-1]
-        s = history[-2]["s"]
-        charge = net_charge(s, chosen["code"], chosen["sign"], (chosen["trim_up"], chosen["trim_dn"]), pump, model)
-        residue = int(charge > 0)
-        return residue, dict(chosen, s_edge=s, charge_fc=round(charge * 1e15, 4), residue=residue, simulated=0)
-    return decide
+def largest(errors):
+    """The value of largest magnitude, keeping its sign."""
+    if not errors:
+        raise BenchError("no error to judge")
+    return max(errors.values(), key=abs)
 
 
 def dc_gains(up, down, sink, source):
@@ -514,49 +717,44 @@ def dc_gains(up, down, sink, source):
     return gain_errors(table)
 
 
-# CHARGE OF PULSES ON THE HELD VCP
+# DECISIONS
 
-PULSE_SPACING = 8e-9
-PULSE_START = 2e-9
+def sample_cycle(history):
+    """The sample cycle of the last line, a sample line. The logic chose it at the edge before that line, from
+    the s and c standing on the line before, and the DAC drive takes the sample line's word at the next edge,
+    so the cycle's pump pulse is that s and its DAC pulse that word. The word must carry c."""
+    if len(history) < 3:
+        raise BenchError("a sample cycle came before the logic had run two edges")
+    before, chosen, line = history[-3], history[-2], history[-1]
+    value = code_value(line["code"], line["sign"])
+    if value != max(-39, min(39, chosen["c"])):
+        raise BenchError(f"the word of edge {line['edge']} gives {value} LSB, not the code {chosen['c']} of the edge "
+                         "before, so the lines do not pair as the bench reads them")
+    if abs(32 * chosen["s"] - chosen["c"]) > REQUANTIZATION_LIMIT:
+        raise BenchError(f"code {chosen['c']} lies {chosen['c'] - 32 * chosen['s']:.3g} LSB from s = {chosen['s']:.4g} "
+                         f"at edge {chosen['edge']}, beyond the requantizer's reach")
+    return {"s_before": before["s"], "s": chosen["s"], "c": chosen["c"], "code": line["code"], "sign": line["sign"],
+            "trims": (line["trim_up"], line["trim_dn"]), "used": line["used"], "edge": line["edge"]}
 
 
-def pulse_plan():
-    """Keys and switch words of the charge pulses, each one pump pulse of s ring periods or one DAC pulse."""
-    plan = []
-    for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
-        plan.append((("pump", s), ("up" if s > 0 else "dn",), abs(s) * T_VCO))
-    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
-        word = unary_word(abs(code))
-        names = tuple(f"{'src' if code < 0 else 'snk'}{bit}" for bit in range(7) if word >> bit & 1)
-        plan.append((("dac", code), names, M_DAC * T_VCO))
-    return plan
+# A third-order MASH moves its code at most 4 LSB from 32 s.
+REQUANTIZATION_LIMIT = 4
 
 
-def pulse_charges(currents):
-    """Charges of the pulses into the held vcp from one transient started at the operating point."""
-    currents.set(switch_levels())
-    plan = pulse_plan()
-    toggles, windows = {}, []
-    for index, (key, names, width) in enumerate(plan):
-        start = PULSE_START + index * PULSE_SPACING
-        for name in names:
-            toggles.setdefault(name, []).append((start, start + width))
-            complement = {"up": "upb", "dn": "dnb"}.get(name)
-            if complement:
-                toggles.setdefault(complement, []).append((start, start + width))
-        windows.append((key, start - 1e-9, start + PULSE_SPACING - 1e-9))
-    for name, pulses in toggles.items():
-        low = currents.levels[name] * currents.vdd
-        high = currents.vdd - low
-        points = [0.0, low]
-        for rise, fall in pulses:
-            points += [rise - EDGE / 2, low, rise + EDGE / 2, high, fall - EDGE / 2, high, fall + EDGE / 2, low]
-        values = " ".join(f"{value:.6g}" for value in points)
-        currents.spice.command(f"alter @v{name}[pwl] = [ {values} ]")
-    stop = PULSE_START + len(plan) * PULSE_SPACING
-    currents.spice.command(f"tran 10p {stop:.6g} 0 20p")
-    time, current = currents.spice.vector("time"), currents.spice.vector("vhold#branch")
-    return {key: window_charge(time, current - currents.idle, start, end) for key, start, end in windows}
+def charge_decision(model, offset):
+    """Every sample cycle is answered with the sign of the net charge it leaves on C2: the pump's and the DAC's
+    from the charge model at the trims standing on the sample line, plus the comparator's offset."""
+    def decide(history, last):
+        cycle = sample_cycle(history)
+        charge = model.net(cycle["s"], cycle["code"], cycle["sign"], cycle["trims"]) + offset
+        if charge == 0:
+            raise BenchError(f"the sample cycle of edge {cycle['edge']} leaves no charge of either sign")
+        residue = int(charge > 0)
+        record = {key: cycle[key] for key in ("edge", "s_before", "s", "c", "code", "sign", "used")} | {
+            "trim_up": cycle["trims"][0], "trim_dn": cycle["trims"][1], "charge_fc": round(charge * 1e15, 4),
+            "residue": residue}
+        return residue, record
+    return decide
 
 
 # MEASUREMENTS
@@ -665,11 +863,11 @@ def unary_word(magnitude):
     return (1 << magnitude // 8) - 1
 
 
-def compile_logic(setup, edges):
-    out = setup.folder / "cpdac_lms"
+def compile_logic(setup, edges, ratio=N_INT, fraction=FRACTION, seeds=(SEED_TRIM, SEED_TRIM)):
+    out = setup.folder / f"cpdac_lms_{ratio}_{fraction}"
     sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/cosim/cpdac_lms.sv"]
-    values = {"N_INT": N_INT, "FRACTION": FRACTION, "STEP_SHIFT": STEP_SHIFT, "SEED_UP": SEED_TRIM,
-              "SEED_DN": SEED_TRIM, "EDGES": edges}
+    values = {"N_INT": ratio, "FRACTION": fraction, "STEP_SHIFT": STEP_SHIFT, "SEED_UP": seeds[0],
+              "SEED_DN": seeds[1], "EDGES": edges}
     command = ["iverilog", "-g2012", "-o", str(out), "-s", "cpdac_lms",
                *(f"-Pcpdac_lms.{name}={value}" for name, value in values.items()), *map(str, sources)]
     try:
@@ -681,10 +879,10 @@ def compile_logic(setup, edges):
     return out
 
 
-def trim_run(setup, bench, edges, decide):
-    """Step the logic through its edges; on each sample line ask decide(history) for the residue. Gives every edge
-    line, and the sample cycles with their residue."""
-    program = compile_logic(setup, edges)
+def trim_run(setup, edges, decide, **logic):
+    """Step the logic through its edges; on each sample line ask decide(history, last residue) for the residue.
+    Gives every edge line, and the sample cycles with their records."""
+    program = compile_logic(setup, edges, **logic)
     try:
         process = subprocess.Popen(["vvp", "-n", str(program)], cwd=setup.folder, stdin=subprocess.PIPE,
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -704,9 +902,13 @@ def trim_run(setup, bench, edges, decide):
                 samples.append(record)
                 process.stdin.write(f"{residue}\n")
                 process.stdin.flush()
-    finally:
-        process.stdin.close()
-        status = process.wait()
+    except BaseException:
+        # the logic may be blocked on a full pipe, so it is stopped rather than waited for
+        process.kill()
+        process.wait()
+        raise
+    process.stdin.close()
+    status = process.wait()
     if status != 0:
         raise BenchError(f"the logic ended with status {status}")
     if len(history) != edges:
@@ -714,19 +916,11 @@ def trim_run(setup, bench, edges, decide):
     return history, samples
 
 
-def transistor_decision(bench):
-    """The sample cycle on transistors. Its divider edge's s stands on the line before the sample line (the trim
-    keeps s one edge ahead), and the edge before it on the line before that; the code of the sample line is the one
-    the DAC drive takes at that edge. The trims are those standing at the sample line."""
-    def decide(history, last):
-        dropped = dropped_sample(history, last)
-        if dropped:
-            return dropped
-        chosen = history[-1]
-        residue = bench.sample(history[-3]["s"], history[-2]["s"], chosen["code"], chosen["sign"],
-                               (chosen["trim_up"], chosen["trim_dn"]))
-        return residue, dict(chosen, s_edge=history[-2]["s"], residue=residue, simulated=1)
-    return decide
+def held(history, seeds):
+    """1 when the trims stand at their seeds on every edge."""
+    if not history:
+        raise BenchError("the logic gave no edge")
+    return int(all((edge["trim_up"], edge["trim_dn"]) == tuple(seeds) for edge in history))
 
 
 def settled_trims(history):
@@ -776,19 +970,33 @@ def measure_ripple(bench, history, cycles=SPUR_CYCLES):
     return tone_amplitude(time, bench.spice.vector("v(vctrl)"), F_REF, start + 1 / F_REF, cycles - 1)
 
 
-# COMPARATOR AT THE TRIMMED CODES
-# s ring periods of pump and a DAC word, each leaving about a quarter of a period of pump charge on C2
-CHECKS = ((0.5, 8, 0), (-0.5, 8, 1))
+# COMPARATOR AGREEMENT
+
+def check_cycles(samples):
+    """The last used sink sample and the last used source sample of the run."""
+    cycles = []
+    for sign in (0, 1):
+        used = [record for record in samples if record["used"] and record["sign"] == sign and record["code"]]
+        if not used:
+            raise BenchError(f"the run used no {'source' if sign else 'sink'} sample to check")
+        cycles.append(used[-1])
+    return cycles
 
 
-def comparator_checks(bench, trims, pump, model):
-    """Sample comparisons through the comparator; gives for each the expected charge and the residue."""
+def step_trims(trims, step):
+    return tuple(max(0, min(63, trim + step)) for trim in trims)
+
+
+def comparator_decisions(bench, cycles, model, offset, trims):
+    """The cycles through the comparator on transistors at the converged trims and steps either side; gives for
+    each the charge that the decisions are built from and the residue."""
     results = []
-    for s, magnitude, sign in CHECKS:
-        word = unary_word(magnitude)
-        charge = net_charge(s, word, sign, trims, pump, model)
-        residue = bench.sample(0.0, s, word, sign, trims)
-        results.append((charge, residue))
+    for step in CHECK_STEPS:
+        checked = step_trims(trims, step)
+        for cycle in cycles:
+            charge = model.net(cycle["s"], cycle["code"], cycle["sign"], checked) + offset
+            residue = bench.sample(cycle["s_before"], cycle["s"], cycle["code"], cycle["sign"], checked)
+            results.append((step, charge, residue))
     return results
 
 
@@ -796,10 +1004,10 @@ def agreements(results):
     """Comparisons whose residue has the sign of the charge; a charge of no sign is refused."""
     if not results:
         raise BenchError("no comparator check was run")
-    for charge, residue in results:
+    for _, charge, residue in results:
         if charge == 0 or residue not in (0, 1):
             raise BenchError(f"a check with charge {charge:.3g} C and residue {residue!r} can't be judged")
-    return sum(int(charge > 0) == residue for charge, residue in results)
+    return sum(int(charge > 0) == residue for _, charge, residue in results)
 
 
 # SET-UP
@@ -854,6 +1062,17 @@ def print_figures(figures):
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
+def write_model(setup, model):
+    with open(setup.folder / "model.txt", "w") as stream:
+        for direction, name in ((1, "up"), (-1, "dn")):
+            stream.write(f"pump_{name} fixed_fc={model.fixed[direction] * 1e15:.5g} "
+                         f"per_period_fc={model.slope[direction] * 1e15:.5g}\n")
+        for polarity in POLARITIES:
+            stream.write(f"{polarity} cells_fc=" + ",".join(f"{cell * 1e15:.5g}" for cell in model.cells[polarity])
+                         + " trim0_and_shares_fc=" + ",".join(f"{share * 1e15:.5g}" for share in model.shares[polarity])
+                         + "\n")
+
+
 def write_records(setup, history, samples):
     with open(setup.folder / "trajectory.txt", "w") as stream:
         for point in trajectory(history):
@@ -861,6 +1080,13 @@ def write_records(setup, history, samples):
     with open(setup.folder / "samples.txt", "w") as stream:
         for record in samples:
             stream.write(" ".join(f"{key}={value}" for key, value in record.items()) + "\n")
+
+
+def code_alignment(samples):
+    """RMS of c - 32 s over the sample cycles, in LSB."""
+    if not samples:
+        raise BenchError("the logic chose no sample cycle")
+    return float(np.sqrt(np.mean([(record["c"] - 32 * record["s"]) ** 2 for record in samples])))
 
 
 def main():
@@ -872,15 +1098,13 @@ def main():
     parser.add_argument("--icp", type=int, help="pump code instead of the rule's, by hand")
     parser.add_argument("--kvco", type=float, help="ring gain in MHz/V instead of the band search, by hand")
     parser.add_argument("--reference-spur", action="store_true",
-                        help="checks and spur at the trim's tolerance and seven cycles, to judge the nominal run's")
-    parser.add_argument("--transistor-trim", action="store_true",
-                        help="decide every sample cycle through the comparator on transistors (hours a run)")
+                        help="spur at the trim's tolerance and seven cycles, to judge the nominal run's")
     args = parser.parse_args()
     setup = make_setup(args)
     is_nominal = nominal(args)
 
     # PUMP CODE AND RING GAIN
-    # Mismatch runs keep icp at 32, because the gain error is a ratio of currents from the same icp mirror and
+    # Mismatch runs keep icp at 32, because the gain error is a ratio of charges from the same icp mirror and
     # the spur, which needs Kvco, is judged from the nominal run alone.
     kvco = args.kvco * 1e6 if args.kvco else None
     icp = args.icp
@@ -898,67 +1122,103 @@ def main():
     elif icp is None:
         icp = loop.ICP_NOMINAL_CODE
     print(f"icp_code = {icp}", flush=True)
-
-    # CURRENTS AT DC
     spice = Spice(setup.folder / "cpdac_bench.log")
+
+    # CHARGE MODEL
     started = measure.cpu_seconds()
     currents = Currents(setup, spice, icp)
-    pump = currents.pump()
-    model = currents.model()
-    print_figures({"iup_ua": pump[0] * 1e6, "idn_ua": pump[1] * 1e6,
-                   "sink_lsb_na": model.middle["sink"] / 39 * 1e9, "source_lsb_na": model.middle["source"] / 39 * 1e9})
+    held_circuit = spice.loaded
+    model = measure_model(currents)
+    write_model(setup, model)
+    print_figures({"pump_up_fc_per_period": model.slope[1] * 1e15, "pump_dn_fc_per_period": model.slope[-1] * 1e15,
+                   "pump_up_fixed_fc": model.fixed[1] * 1e15, "pump_dn_fixed_fc": model.fixed[-1] * 1e15,
+                   "sink_lsb_fc": -model.middle["sink"] / 39 * 1e15, "source_lsb_fc": model.middle["source"] / 39 * 1e15,
+                   "model_pulses": currents.pulses, "model_cpu_s": round(measure.cpu_seconds() - started)})
 
-    # LMS AGAINST THE CURRENTS
-    if args.transistor_trim:
-        print("trim decisions: transistor sample cycles through the comparator")
-        bench = Bench(setup, spice, icp)
-        history, samples = trim_run(setup, bench, args.edges, transistor_decision(bench))
-    else:
-        print("trim decisions: the sign of the net charge from the transistors' DC currents, not the comparator;"
-              " the logic converges against measured currents")
-        history, samples = trim_run(setup, None, args.edges, current_decision(pump, model))
+    # COMPARATOR OFFSET
+    started = measure.cpu_seconds()
+    threshold = Bench(setup, spice, icp, kind="threshold")
+    try:
+        offset, steps = comparator_offset(threshold)
+    finally:
+        with open(setup.folder / "threshold.txt", "w") as stream:
+            for step, charge, residue in threshold.steps:
+                stream.write(f"step_v={step:.6g} charge_fc={charge * 1e15:.5g} residue={residue}\n")
+    print_figures({"offset_fc": offset * 1e15, "offset_cpu_s": round(measure.cpu_seconds() - started)})
+
+    # LMS AGAINST THE CHARGE
+    started = measure.cpu_seconds()
+    print("trim decisions: the sign of each sample cycle's net charge, built from this sample's pump and DAC pulse "
+          "charges on transistors and the comparator's offset")
+    history, samples = trim_run(setup, args.edges, charge_decision(model, offset))
     trims = settled_trims(history)
     write_records(setup, history, samples)
-    changes = trajectory(history)
     print_figures({"lms_edges": len(history), "sample_cycles": len(samples),
-                   "sample_cycles_used": sum(record["residue"] is not None for record in samples),
-                   "trim_up": trims[0], "trim_dn": trims[1], "last_trim_change_edge": changes[-1][0],
-                   "cal_fail": history[-1]["cal_fail"]})
+                   "sample_cycles_used": sum(record["used"] for record in samples),
+                   "code_alignment_rms_lsb": code_alignment(samples),
+                   "trim_up": trims[0], "trim_dn": trims[1], "last_trim_change_edge": trajectory(history)[-1][0],
+                   "cal_fail": history[-1]["cal_fail"], "lms_cpu_s": round(measure.cpu_seconds() - started)})
 
-    # TRIMMED GAIN AND PUMP MISMATCH
+    # ZERO FRACTION
+    # The converged trims seed a run at an integer ratio, in which neither may move.
+    started = measure.cpu_seconds()
+    integer, integer_samples = trim_run(setup, INTEGER_EDGES, charge_decision(model, offset), ratio=INTEGER_RATIO,
+                                        fraction=0, seeds=trims)
+    print_figures({"integer_trims_held": held(integer, trims), "integer_sample_cycles": len(integer_samples),
+                   "integer_cpu_s": round(measure.cpu_seconds() - started)})
+
+    # CHARGE GAIN AT THE CONVERGED TRIMS
+    started = measure.cpu_seconds()
+    spice.select(held_circuit)
+    direct = currents.charges(gain_plan(), trims)
+    errors = gain_errors(direct)
+    built = gain_errors(built_charges(model, trims))
+    superposition = superposition_errors(direct, model, trims)
+    print_figures({"gain_error_up_pct": errors["sink"], "gain_error_dn_pct": errors["source"],
+                   "gain_error_pct": worse(errors)[1],
+                   "built_gain_error_up_pct": built["sink"], "built_gain_error_dn_pct": built["source"],
+                   "superposition_error_pct": largest(superposition),
+                   "charge_updn_mismatch_pct": mismatch_pct(errors["iup"], errors["idn"]),
+                   "gain_cpu_s": round(measure.cpu_seconds() - started)})
+
+    # DC CROSS-CHECK
+    started = measure.cpu_seconds()
+    pump = currents.pump()
     sink = {code: currents.dac(*trims, sink=unary_word(code)) for code in DAC_POINTS}
     source = {code: currents.dac(*trims, source=unary_word(code)) for code in DAC_POINTS}
-    errors = dc_gains(*pump, sink, source)
-    predicted = model.current("sink", unary_word(DAC_POINTS[1]), trims[0])
-    print_figures({"gain_error_sink_pct": errors["sink"], "gain_error_source_pct": errors["source"],
-                   "gain_error_pct": worse(errors)[1], "updn_mismatch_pct": mismatch_pct(*pump),
-                   "trim_model_error_pct": 100 * (predicted / sink[DAC_POINTS[1]] - 1),
-                   "operating_points": currents.count, "dc_cpu_s": round(measure.cpu_seconds() - started)})
+    dc = dc_gains(*pump, sink, source)
+    print_figures({"iup_ua": pump[0] * 1e6, "idn_ua": pump[1] * 1e6, "updn_mismatch_pct": mismatch_pct(*pump),
+                   "dc_gain_error_up_pct": dc["sink"], "dc_gain_error_dn_pct": dc["source"],
+                   "dc_cpu_s": round(measure.cpu_seconds() - started)})
 
     if is_nominal:
-        # CHARGE GAIN OF SHORT PULSES
-        started = measure.cpu_seconds()
-        charges = gain_errors(pulse_charges(currents))
-        print_figures({"charge_gain_error_sink_pct": charges["sink"], "charge_gain_error_source_pct": charges["source"],
-                       "charge_gain_error_pct": worse(charges)[1],
-                       "charge_updn_mismatch_pct": mismatch_pct(charges["iup"], charges["idn"]),
-                       "charge_cpu_s": round(measure.cpu_seconds() - started)})
-
-        # COMPARATOR AND REFERENCE SPUR ON THE FILTER
+        # COMPARATOR ON TRANSISTORS
         started = measure.cpu_seconds()
         options, cycles = (TIGHT, 7) if args.reference_spur else (CHECKED, SPUR_CYCLES)
-        bench = Bench(setup, spice, icp, trims, options)
-        results = comparator_checks(bench, trims, pump, model)
-        for index, (charge, residue) in enumerate(results):
-            print(f"check{index}_charge_fc = {charge * 1e15:.4g}\ncheck{index}_residue = {residue}")
-        print(f"check_vcp_v = {bench.spice.vector('v(vcp)')[-1]:.4g}")
-        print_figures({"comparator_agrees": agreements(results), "comparator_cpu_s": round(measure.cpu_seconds() - started)})
+        bench = Bench(setup, spice, icp, trims, CHECK_OPTIONS)
+        results = comparator_decisions(bench, check_cycles(samples), model, offset, trims)
+        with open(setup.folder / "checks.txt", "w") as stream:
+            for step, charge, residue in results:
+                stream.write(f"trim_step={step} charge_fc={charge * 1e15:.5g} residue={residue}\n")
+        print_figures({"comparator_decisions": len(results), "comparator_agrees": agreements(results),
+                       "comparator_cpu_s": round(measure.cpu_seconds() - started)})
+
+        # REFERENCE SPUR
         started = measure.cpu_seconds()
-        bench.idle(20e-9)
-        amplitude = measure_ripple(bench, history, cycles)
+        spur = Bench(setup, spice, icp, trims, options)
+        spur.idle(20e-9)
+        amplitude = measure_ripple(spur, history, cycles)
         print_figures({"vctrl_50mhz_uv": amplitude * 1e6, "ref_spur_dbc": spur_dbc(kvco, amplitude, F_REF),
                        "spur_cpu_s": round(measure.cpu_seconds() - started)})
     print(f"cpu_s = {measure.cpu_seconds():.0f}")
+
+
+def built_charges(model, trims):
+    """The gain plan's charges as the model builds them."""
+    table = {("pump", s): model.pump(s) for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])}
+    for code in (-DAC_POINTS[1], -DAC_POINTS[0], DAC_POINTS[0], DAC_POINTS[1]):
+        table[("dac", code)] = model.dac(unary_word(abs(code)), int(code < 0), trims)
+    return table
 
 
 if __name__ == "__main__":

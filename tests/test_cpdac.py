@@ -186,18 +186,15 @@ def test_mismatch_header_draws_a_sample():
 def dac_of_gain(gain):
     """A DAC of the given gain in both polarities, each trim step 1/128 of it, judged without noise."""
     def decide(history, last):
-        chosen = history[-1]
-        if not chosen["used"]:
-            return last, dict(chosen, simulated=0)
-        s = history[-2]["s"]
-        c = cpdac.code_value(chosen["code"], chosen["sign"])
-        trim = chosen["trim_up"] if c > 0 else chosen["trim_dn"]
-        return int(s - gain * (1 + (trim - 32) / 128) * c / 32 > 0), dict(chosen, simulated=1)
+        cycle = cpdac.sample_cycle(history)
+        trim = cycle["trims"][1] if cycle["sign"] else cycle["trims"][0]
+        c = cpdac.code_value(cycle["code"], cycle["sign"])
+        return int(cycle["s"] - gain * (1 + (trim - 32) / 128) * c / 32 > 0), {"used": cycle["used"]}
     return decide
 
 
 def test_logic_strengthens_a_weak_dac(tmp_path):
-    history, samples = cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 12800, dac_of_gain(0.85))
+    history, samples = cpdac.trim_run(SimpleNamespace(folder=tmp_path), 12800, dac_of_gain(0.85))
     assert len(history) == 12800
     assert 380 <= len(samples) <= 420
     trim_up, trim_dn = cpdac.settled_trims(history)
@@ -205,7 +202,7 @@ def test_logic_strengthens_a_weak_dac(tmp_path):
 
 
 def test_logic_weakens_a_strong_dac(tmp_path):
-    trim_up, trim_dn = cpdac.settled_trims(cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 12800,
+    trim_up, trim_dn = cpdac.settled_trims(cpdac.trim_run(SimpleNamespace(folder=tmp_path), 12800,
                                                          dac_of_gain(1.15))[0])
     assert trim_up < 28 and trim_dn < 28
 
@@ -215,147 +212,255 @@ def test_logic_without_an_answer_fails(tmp_path):
         raise cpdac.BenchError("no comparator")
 
     with pytest.raises(cpdac.BenchError):
-        cpdac.trim_run(SimpleNamespace(folder=tmp_path), None, 320, silent)
+        cpdac.trim_run(SimpleNamespace(folder=tmp_path), 320, silent)
 
 
-# CURRENTS AT DC
+def test_logic_at_an_integer_ratio_holds_its_seeds(tmp_path):
+    history, samples = cpdac.trim_run(SimpleNamespace(folder=tmp_path), 640, dac_of_gain(1.15), ratio=15,
+                                      fraction=0, seeds=(29, 35))
+    assert cpdac.held(history, (29, 35)) == 1
+    assert cpdac.held(history, (29, 34)) == 0
+
+
+def test_held_trims_of_known_histories():
+    history = [dict(trim_up=30, trim_dn=31), dict(trim_up=30, trim_dn=31)]
+    assert cpdac.held(history, (30, 31)) == 1
+    assert cpdac.held(history + [dict(trim_up=30, trim_dn=32)], (30, 31)) == 0
+    assert cpdac.held(history + [dict(trim_up=29, trim_dn=31)], (30, 31)) == 0
+    with pytest.raises(cpdac.BenchError):
+        cpdac.held([], (30, 31))
+
+
+# CHARGE MODEL
 
 UP, DOWN = 50e-6, 48e-6
-LSB = UP / 32 / cpdac.M_DAC
+LSB = {"sink": UP * T / 32, "source": DOWN * T / 32}  # one LSB pulse of M_DAC periods against its pump current
 
 
-def dac_model(sink_gain=1.0, source_gain=1.0, trim_share=0.01):
-    """Cells of the encoder's weights at the middle trim; each trim code moves the whole polarity by trim_share."""
-    cells, full = {}, {}
-    for polarity, gain in (("sink", sink_gain), ("source", source_gain)):
-        cells[polarity] = [gain * LSB * weight for weight in cpdac.CELL_LSB]
-        whole = 39 * gain * LSB
-        base = whole * (1 - 32 * trim_share)
-        full[polarity] = [base] + [whole * trim_share * (1 << bit) for bit in range(6)]
-    return cpdac.DacModel(cells, full)
+def charge_model(sink_gain=1.0, source_gain=1.0, trim_share=0.01, fixed_up=-1.5e-15, fixed_dn=0.5e-15):
+    """Pump pulses with fixed edge charges, cells of the encoder's weights at the middle trim, and each trim code
+    moving the whole polarity by trim_share. Sinks take charge out of vcp."""
+    pump = {}
+    for s in (0.25, 1.0):
+        pump[s] = fixed_up + s * T * UP
+        pump[-s] = fixed_dn - s * T * DOWN
+    cells, shares = {}, {}
+    for polarity, gain, sign in (("sink", sink_gain, -1), ("source", source_gain, 1)):
+        cells[polarity] = [sign * gain * LSB[polarity] * weight for weight in cpdac.CELL_LSB]
+        whole = sign * 39 * gain * LSB[polarity]
+        shares[polarity] = [whole * (1 - 32 * trim_share)] + [whole * trim_share * (1 << bit) for bit in range(6)]
+    return cpdac.ChargeModel(pump, cells, shares)
 
 
-def test_switch_levels_keep_the_complements():
-    levels = cpdac.switch_levels(up=1, sink=0b1000001)
-    assert (levels["up"], levels["upb"], levels["dn"], levels["dnb"]) == (1, 0, 0, 1)
-    assert [levels[f"snk{bit}"] for bit in range(7)] == [1, 0, 0, 0, 0, 0, 1]
-    assert not any(levels[f"src{bit}"] for bit in range(7))
+def test_pump_charge_from_two_widths():
+    model = charge_model()
+    assert model.slope[1] == pytest.approx(T * UP)
+    assert model.slope[-1] == pytest.approx(T * DOWN)
+    assert model.fixed[1] == pytest.approx(-1.5e-15)
+    assert model.fixed[-1] == pytest.approx(0.5e-15)
+    assert model.pump(0.5) == pytest.approx(-1.5e-15 + 0.5 * T * UP)
+    assert model.pump(-0.5) == pytest.approx(0.5e-15 - 0.5 * T * DOWN)
+    assert model.pump(0.0) == 0.0
 
 
-def test_dac_model_of_known_cells_and_trim():
-    model = dac_model(sink_gain=1.05)
-    assert model.current("sink", cpdac.unary_word(32), 32) == pytest.approx(1.05 * 32 * LSB)
-    assert model.current("source", 0b1110000, 32) == pytest.approx(7 * LSB)
-    assert model.current("sink", cpdac.unary_word(8), 48) == pytest.approx(1.05 * 8 * LSB * 1.16)
-    assert model.current("source", cpdac.unary_word(8), 16) == pytest.approx(8 * LSB * 0.84)
-
-
-def test_dac_model_with_a_dead_cell_or_a_missing_bit_fails():
-    model = dac_model()
-    cells, full = dict(model.cells), dict(model.full)
-    with pytest.raises(cpdac.BenchError):
-        cpdac.DacModel(cells | {"sink": [0.0] + cells["sink"][1:]}, full)
-    with pytest.raises(cpdac.BenchError):
-        cpdac.DacModel(cells, full | {"source": full["source"][:6]})
-
-
-def test_net_charge_of_pump_and_each_polarity():
-    model = dac_model(sink_gain=1.1, source_gain=0.9)
-    pump = (UP, DOWN)
-    assert cpdac.net_charge(0.5, 0, 0, (32, 32), pump, model) == pytest.approx(0.5 * T * UP)
-    assert cpdac.net_charge(-0.5, 0, 1, (32, 32), pump, model) == pytest.approx(-0.5 * T * DOWN)
-    # a sink of 16 LSB against half a period of UP leaves the sink's excess as negative charge
-    word = 0b0000011
-    sink = cpdac.net_charge(0.5, word, 0, (32, 32), pump, model)
-    assert sink == pytest.approx(-0.1 * 0.5 * T * UP)
-    source = cpdac.net_charge(-0.5, word, 1, (32, 32), pump, model)
-    assert source == pytest.approx(0.9 * 0.5 * T * UP - 0.5 * T * DOWN)
+def test_dac_charge_of_words_and_trims():
+    model = charge_model(sink_gain=1.05)
+    assert model.dac(cpdac.unary_word(32), 0, (32, 32)) == pytest.approx(-1.05 * 32 * LSB["sink"])
+    assert model.dac(0b1110000, 1, (32, 32)) == pytest.approx(7 * LSB["source"])
+    assert model.dac(cpdac.unary_word(8), 0, (48, 16)) == pytest.approx(-1.05 * 8 * LSB["sink"] * 1.16)
+    assert model.dac(cpdac.unary_word(8), 1, (48, 16)) == pytest.approx(8 * LSB["source"] * 0.84)
+    assert model.dac(0, 1, (48, 16)) == 0
 
 
 def test_net_charge_takes_trim_up_for_sinks_and_trim_dn_for_sources():
-    model = dac_model()
+    model = charge_model(fixed_up=0.0, fixed_dn=0.0)
     word = cpdac.unary_word(16)
-    assert cpdac.net_charge(0.5, word, 0, (48, 16), (UP, UP), model) == pytest.approx(-0.16 * 0.5 * T * UP)
-    assert cpdac.net_charge(0.5, word, 0, (16, 48), (UP, UP), model) == pytest.approx(0.16 * 0.5 * T * UP)
-    assert cpdac.net_charge(-0.5, word, 1, (48, 16), (UP, UP), model) == pytest.approx(-0.16 * 0.5 * T * UP)
-    assert cpdac.net_charge(-0.5, word, 1, (16, 48), (UP, UP), model) == pytest.approx(0.16 * 0.5 * T * UP)
+    pump = 0.5 * T * UP
+    assert model.net(0.5, word, 0, (48, 16)) == pytest.approx(-0.16 * pump)
+    assert model.net(0.5, word, 0, (16, 48)) == pytest.approx(0.16 * pump)
+    assert model.net(-0.5, word, 1, (48, 16)) == pytest.approx(-0.16 * 0.5 * T * DOWN)
+    assert model.net(-0.5, word, 1, (16, 48)) == pytest.approx(0.16 * 0.5 * T * DOWN)
 
 
-def sample_history(s, code, sign, used=1, trims=(32, 32)):
-    line = dict(edge=2, s=0.0, c=0, p=19, code=code, sign=sign, sample=1, used=used, trim_up=trims[0],
-                trim_dn=trims[1], cal_fail=0)
-    return [dict(line, edge=0), dict(line, edge=1, s=s), line]
-
-
-def test_current_decision_follows_the_charge():
-    decide = cpdac.current_decision((UP, DOWN), dac_model(sink_gain=1.1))
-    word = cpdac.unary_word(16)
-    assert decide(sample_history(0.5, word, 0), 1)[0] == 0
-    assert decide(sample_history(0.45, 0b0000001, 0), 0)[0] == 1
-    # the source of 16 LSB outweighs half a period of the weaker DN current
-    assert decide(sample_history(-0.5, word, 1), 0)[0] == 1
-    assert decide(sample_history(-0.55, word, 1), 1)[0] == 0
-
-
-def test_current_decision_keeps_the_last_residue_when_unused():
-    decide = cpdac.current_decision((UP, DOWN), dac_model())
-    residue, record = decide(sample_history(0.5, 0b0000011, 0, used=0), 1)
-    assert residue == 1 and record["residue"] is None
+def test_charge_model_with_a_missing_or_swapped_part_fails():
+    model = charge_model()
+    pump = {s: model.pump(s) for s in (-1.0, -0.25, 0.25, 1.0)}
     with pytest.raises(cpdac.BenchError):
-        decide(sample_history(0.5, 3, 0)[1:], 0)
-
-
-def test_dc_gains_of_a_known_dac_in_both_orders():
-    sink = {code: 1.05 * code * UP / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
-    source = {code: 0.97 * code * DOWN / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
-    errors = cpdac.dc_gains(UP, DOWN, sink, source)
-    assert errors["sink"] == pytest.approx(5.0, abs=1e-6)
-    assert errors["source"] == pytest.approx(-3.0, abs=1e-6)
-    assert cpdac.worse(errors) == ("sink", pytest.approx(5.0))
-    sink = {code: 0.97 * code * UP / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
-    source = {code: 1.05 * code * DOWN / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
-    assert cpdac.worse(cpdac.dc_gains(UP, DOWN, sink, source)) == ("source", pytest.approx(5.0))
-
-
-def test_dc_gains_of_a_swapped_dac_fail():
-    sink = {code: code * UP / 64 for code in cpdac.DAC_POINTS}
+        cpdac.ChargeModel({s: q for s, q in pump.items() if s != -0.25}, model.cells, model.shares)
     with pytest.raises(cpdac.BenchError):
-        cpdac.dc_gains(UP, DOWN, sink, {code: -value for code, value in sink.items()})
+        cpdac.ChargeModel({s: -q for s, q in pump.items()}, model.cells, model.shares)
     with pytest.raises(cpdac.BenchError):
-        cpdac.dc_gains(UP, DOWN, sink, {8: sink[8]})
+        cpdac.ChargeModel(pump, model.cells | {"sink": [-q for q in model.cells["sink"]]}, model.shares)
+    with pytest.raises(cpdac.BenchError):
+        cpdac.ChargeModel(pump, model.cells, model.shares | {"source": model.shares["source"][:6]})
 
 
-def test_pulse_plan_drives_sinks_for_positive_codes():
-    plan = dict((key, (names, width)) for key, names, width in cpdac.pulse_plan())
+def test_built_charges_give_the_model_gain():
+    errors = cpdac.gain_errors(cpdac.built_charges(charge_model(sink_gain=1.04, source_gain=0.98), (32, 32)))
+    assert errors["sink"] == pytest.approx(4.0)
+    assert errors["source"] == pytest.approx(-2.0)
+
+
+def test_superposition_error_of_a_known_direct_run():
+    model = charge_model()
+    direct = cpdac.built_charges(model, (30, 34))
+    direct[("dac", 32)] *= 1.02
+    direct[("dac", -8)] *= 0.97
+    errors = cpdac.superposition_errors(direct, model, (30, 34))
+    assert errors[32] == pytest.approx(2.0)
+    assert errors[-8] == pytest.approx(-3.0)
+    assert errors[8] == pytest.approx(0.0)
+    assert cpdac.largest(errors) == pytest.approx(-3.0)
+    del direct[("dac", -32)]
+    with pytest.raises(cpdac.BenchError):
+        cpdac.superposition_errors(direct, model, (30, 34))
+
+
+def test_largest_keeps_the_sign_in_both_orders():
+    assert cpdac.largest({8: 1.0, 32: -2.0}) == -2.0
+    assert cpdac.largest({8: -2.0, 32: 1.0}) == -2.0
+    assert cpdac.largest({8: 2.0, 32: -1.0}) == 2.0
+    with pytest.raises(cpdac.BenchError):
+        cpdac.largest({})
+
+
+def test_plans_drive_sinks_for_positive_codes():
+    plan = dict((key, (names, width)) for key, names, width in cpdac.gain_plan())
     assert plan[("dac", 32)] == (("snk0", "snk1", "snk2", "snk3"), pytest.approx(cpdac.M_DAC * T))
     assert plan[("dac", -8)] == (("src0",), pytest.approx(cpdac.M_DAC * T))
     assert plan[("pump", -0.25)] == (("dn",), pytest.approx(0.25 * T))
     assert plan[("pump", 1.0)] == (("up",), pytest.approx(T))
+    model = dict((key, names) for key, names, _ in cpdac.model_plan())
+    assert model[("sink", 6)] == ("snk6",)
+    assert model[("source", 0)] == ("src0",)
+    assert dict((key, names) for key, names, _ in cpdac.whole_plan())[("source", "whole")] == tuple(
+        f"src{bit}" for bit in range(7))
 
 
-# COMPARATOR CHECKS
+# DECISIONS
+
+def lines(s_before, s, c, code, sign, used=1, trims=(30, 34)):
+    line = dict(edge=2, s=0.0, c=0, p=19, code=code, sign=sign, sample=1, used=used, trim_up=trims[0],
+                trim_dn=trims[1], cal_fail=0)
+    return [dict(line, edge=0, s=s_before, sample=0), dict(line, edge=1, s=s, c=c, sample=0), line]
+
+
+def test_sample_cycle_pairs_s_and_c_with_the_next_word():
+    cycle = cpdac.sample_cycle(lines(-0.1, 0.3, 9, 0b1000001, 0))
+    assert (cycle["s_before"], cycle["s"], cycle["c"], cycle["trims"]) == (-0.1, 0.3, 9, (30, 34))
+    cycle = cpdac.sample_cycle(lines(0.1, -1.3, -42, 0b1111111, 1))
+    assert cycle["c"] == -42 and cpdac.code_value(cycle["code"], cycle["sign"]) == -39
+
+
+def test_sample_cycle_of_lines_that_do_not_pair_fails():
+    with pytest.raises(cpdac.BenchError):
+        cpdac.sample_cycle(lines(0.0, 0.3, 9, 0b1000001, 1))
+    with pytest.raises(cpdac.BenchError):
+        cpdac.sample_cycle(lines(0.0, 0.3, 9, 0b0000011, 0))
+    with pytest.raises(cpdac.BenchError):
+        cpdac.sample_cycle(lines(0.0, 0.6, 9, 0b1000001, 0))
+    with pytest.raises(cpdac.BenchError):
+        cpdac.sample_cycle(lines(0.0, 0.3, 9, 0b1000001, 0)[1:])
+
+
+def test_charge_decision_follows_the_charge_and_the_offset():
+    model = charge_model(sink_gain=1.1, source_gain=1.04, fixed_up=0.0, fixed_dn=0.0)
+    middle = (32, 32)
+    # 16 LSB of a sink 10 % strong against half a period of UP leaves -2.6 fC
+    decide = cpdac.charge_decision(model, 0.0)
+    residue, record = decide(lines(0.0, 0.5, 16, 0b0000011, 0, trims=middle), 1)
+    assert residue == 0 and record["charge_fc"] == pytest.approx(-0.1 * 0.5 * T * UP * 1e15, abs=1e-4)
+    assert cpdac.charge_decision(model, 3e-15)(lines(0.0, 0.5, 16, 0b0000011, 0, trims=middle), 0)[0] == 1
+    # a source 4 % strong leaves +1.0 fC against half a period of DN, unless the offset is below it
+    assert decide(lines(0.0, -0.5, -16, 0b0000011, 1, trims=middle), 0)[0] == 1
+    assert cpdac.charge_decision(model, -1.5e-15)(lines(0.0, -0.5, -16, 0b0000011, 1, trims=middle), 1)[0] == 0
+
+
+def test_charge_decision_answers_unused_samples_too():
+    decide = cpdac.charge_decision(charge_model(fixed_up=0.0, fixed_dn=0.0), 0.0)
+    residue, record = decide(lines(0.0, 0.45, 14, 0b0110001, 0, used=0), 0)
+    assert residue == 1 and record["used"] == 0
+
+
+def test_code_alignment_of_known_samples():
+    samples = [dict(c=9, s=0.25), dict(c=-3, s=0.0)]
+    assert cpdac.code_alignment(samples) == pytest.approx(math.sqrt(5))
+    with pytest.raises(cpdac.BenchError):
+        cpdac.code_alignment([])
+
+
+# COMPARATOR THRESHOLD AND CHECKS
+
+def test_threshold_lies_between_the_nearest_decisions():
+    results = [(0.0, 0.0, 1), (-0.125, -2.5e-15, 0), (-0.0625, -1.25e-15, 1), (-0.09375, -1.9e-15, 0)]
+    assert cpdac.threshold_charge(results) == pytest.approx(-1.575e-15)
+    flipped = [(step, charge, 1 - residue) for step, charge, residue in results]
+    assert cpdac.threshold_charge(flipped) == pytest.approx(-0.625e-15)
+
+
+def test_threshold_outside_the_search_or_of_a_wrong_charge_fails():
+    with pytest.raises(cpdac.BenchError):
+        cpdac.threshold_charge([(0.0, 0.0, 1), (-0.125, -2.5e-15, 1)])
+    with pytest.raises(cpdac.BenchError):
+        cpdac.threshold_charge([(0.0, 0.0, 1), (-0.125, 2.5e-15, 0)])
+    with pytest.raises(cpdac.BenchError):
+        cpdac.threshold_charge([(0.0, 0.0, 1), (-0.125, -2.5e-15, None)])
+    with pytest.raises(cpdac.BenchError):
+        cpdac.threshold_charge([])
+
 
 def test_agreements_count_the_residues_of_the_charge_sign():
-    assert cpdac.agreements([(3e-15, 1), (-3e-15, 0)]) == 2
-    assert cpdac.agreements([(3e-15, 0), (-3e-15, 0)]) == 1
-    assert cpdac.agreements([(3e-15, 0), (-3e-15, 1)]) == 0
+    assert cpdac.agreements([(0, 3e-15, 1), (2, -3e-15, 0)]) == 2
+    assert cpdac.agreements([(0, 3e-15, 0), (2, -3e-15, 0)]) == 1
+    assert cpdac.agreements([(0, 3e-15, 0), (2, -3e-15, 1)]) == 0
 
 
 def test_agreements_without_a_judgeable_check_fail():
     with pytest.raises(cpdac.BenchError):
         cpdac.agreements([])
     with pytest.raises(cpdac.BenchError):
-        cpdac.agreements([(0.0, 1)])
+        cpdac.agreements([(0, 0.0, 1)])
     with pytest.raises(cpdac.BenchError):
-        cpdac.agreements([(3e-15, None)])
+        cpdac.agreements([(0, 3e-15, None)])
 
 
-def test_checks_leave_charge_of_both_signs():
-    model = dac_model()
-    charges = [cpdac.net_charge(s, cpdac.unary_word(magnitude), sign, (32, 32), (UP, UP), model)
-               for s, magnitude, sign in cpdac.CHECKS]
-    assert charges[0] == pytest.approx(0.25 * T * UP)
-    assert charges[1] == pytest.approx(-0.25 * T * UP)
+def test_check_cycles_take_the_last_used_of_each_polarity():
+    samples = [dict(edge=edge, used=used, sign=sign, code=code) for edge, used, sign, code in
+               [(1, 1, 0, 3), (2, 1, 1, 3), (3, 0, 0, 3), (4, 1, 0, 1), (5, 1, 1, 0), (6, 0, 1, 2)]]
+    assert [cycle["edge"] for cycle in cpdac.check_cycles(samples)] == [4, 2]
+    with pytest.raises(cpdac.BenchError):
+        cpdac.check_cycles([record for record in samples if record["sign"] == 0])
+
+
+def test_step_trims_stay_in_range():
+    assert cpdac.step_trims((30, 34), 2) == (32, 36)
+    assert cpdac.step_trims((1, 62), -2) == (0, 60)
+    assert cpdac.step_trims((1, 62), 2) == (3, 63)
+
+
+# DC CROSS-CHECK
+
+UP_DC, DOWN_DC = 50e-6, 48e-6
+
+
+def test_dc_gains_of_a_known_dac_in_both_orders():
+    sink = {code: 1.05 * code * UP_DC / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    source = {code: 0.97 * code * DOWN_DC / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    errors = cpdac.dc_gains(UP_DC, DOWN_DC, sink, source)
+    assert errors["sink"] == pytest.approx(5.0, abs=1e-6)
+    assert errors["source"] == pytest.approx(-3.0, abs=1e-6)
+    assert cpdac.worse(errors) == ("sink", pytest.approx(5.0))
+    sink = {code: 0.97 * code * UP_DC / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    source = {code: 1.05 * code * DOWN_DC / 32 / cpdac.M_DAC for code in cpdac.DAC_POINTS}
+    assert cpdac.worse(cpdac.dc_gains(UP_DC, DOWN_DC, sink, source)) == ("source", pytest.approx(5.0))
+
+
+def test_dc_gains_of_a_swapped_dac_fail():
+    sink = {code: code * UP_DC / 64 for code in cpdac.DAC_POINTS}
+    with pytest.raises(cpdac.BenchError):
+        cpdac.dc_gains(UP_DC, DOWN_DC, sink, {code: -value for code, value in sink.items()})
+    with pytest.raises(cpdac.BenchError):
+        cpdac.dc_gains(UP_DC, DOWN_DC, sink, {8: sink[8]})
 
 
 def test_missing_leaves_are_named():
