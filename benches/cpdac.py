@@ -40,10 +40,11 @@ INTEGER_EDGES = 4000
 TRIM_SETTLE = 40e-9
 EDGE = 50e-12  # ramp of the kit buffers' source waveforms
 MAX_STEP = 1e-9
-# The filter's own precharge puts vcp and the R1-C1 node on the middle tap after the power-up. The kit's MIM
-# capacitor has a series resistor, so its plate starts from zero whatever the .ic on vcp says.
-PRECHARGE = 300e-9
-PRECHARGE_RELEASE = 100e-9
+# The filter starts on the middle of the window from initial conditions in place of its 300 ns precharge. The
+# kit's MIM capacitor has a series resistor, so the node inside it gets its own condition, or its plate starts
+# from zero whatever the condition on vcp says.
+FILTER_START = ("vcp", "vctrl", "xfilter.n1", "xfilter.xc2.1", "xfilter.xc3.1")
+START_TOLERANCE = 0.05
 POWER_UP = 10e-9
 POWER_SETTLE = 90e-9
 # The comparator decides 1.8 to 5.4 ns after the strobe falls, so residue is read where the logic reads it, just
@@ -235,7 +236,7 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 {codes}
 {stimuli}
 
-.ic {" ".join(f"v({node})={middle:.4f}" for node in ("vcp", "vctrl", "xfilter.n1"))}
+.ic {" ".join(f"v({node})={middle:.4f}" for node in FILTER_START)}
 .end
 """
 
@@ -243,8 +244,7 @@ xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 class Bench:
     """The testbench loaded once, run as one transient that stops after each stretch of stimuli."""
 
-    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM), options=TIGHT, precharge=True,
-                 kind="bench"):
+    def __init__(self, setup, spice, icp, trims=(SEED_TRIM, SEED_TRIM), options=TIGHT, kind="bench"):
         self.setup, self.spice, self.vdd = setup, spice, setup.vdd
         self.levels = {name: 0 for name in STIMULI} | code_levels(0, 0) | trim_levels(*trims)
         self.trims = trims
@@ -261,10 +261,12 @@ class Bench:
         spice.circuit(deck.read_text())
         spice.command("save time " + " ".join(saved))
         spice.command(f"stop when time > {POWER_UP + POWER_SETTLE:.4g}")
-        spice.command(f"tran 0.1n 1 0 {MAX_STEP} uic")
+        spice.command(f"tran 0.1n 1 0 {MAX_STEP if kind == 'bench' else THRESHOLD_MAX_STEP} uic")
         self.now = float(spice.vector("time")[-1])
-        if precharge:
-            self.precharge()
+        start = float(spice.vector("v(vcp)")[-1])
+        if abs(start - self.vdd / 2) > START_TOLERANCE:
+            raise BenchError(f"vcp stands at {start:.3g} V after the power-up, not near the window's middle; "
+                             "the filter's initial conditions did not take")
 
     def set_levels(self, wanted):
         """Code or trim inputs, changed by a ramp shortly after now; gives whether any changed."""
@@ -341,7 +343,8 @@ class Bench:
         inject = az + 2 * T_VCO + 0.5e-9
         # the last step comes back first, while iso is low and the filter takes its charge
         back = self.now + LEVEL_DELAY
-        points = [0.0, self.injected, self.now, self.injected, back, 0.0, inject, 0.0, inject + INJECTOR_RAMP, step]
+        points = [0.0, self.injected, back, self.injected, back + INJECTOR_RAMP, 0.0, inject, 0.0,
+                  inject + INJECTOR_RAMP, step]
         self.spice.command("alter @vinj[pwl] = [ " + " ".join(f"{value:.6g}" for value in points) + " ]")
         self.injected = step
         self.schedule({"az": [az, az + 2 * T_VCO], "iso": [az + T_VCO, divider + (M_DAC + 2) * T_VCO],
@@ -355,11 +358,6 @@ class Bench:
     def idle(self, duration):
         self.run_to(self.now + duration)
 
-    def precharge(self):
-        start = self.now + 1e-9
-        self.schedule({"pre": [start, start + PRECHARGE]})
-        self.run_to(start + PRECHARGE + PRECHARGE_RELEASE)
-
 
 # COMPARATOR THRESHOLD
 # Bias, the idle pump and DAC, filter and comparator, with a known charge put on vcp through a kit capacitor from a
@@ -368,7 +366,10 @@ class Bench:
 
 THRESHOLD_SAVED = ["v(vcp)", "v(residue)", "i(vinj)"]
 THRESHOLD_STEPS = 5
-THRESHOLD_RANGE = 0.3  # V on the injector, about 6 fC
+THRESHOLD_RANGE = 0.6  # V on the injector, about 12 fC
+# With the transient's default 1 ns step limit this circuit stopped on a time step too small at the bias's
+# start-up node near a strobe, repeatably for one mismatch draw; a 0.2 ns limit ran through.
+THRESHOLD_MAX_STEP = 0.2e-9
 INJECTOR = "w=3.65u l=3.65u"  # 20 fF
 # The injector's step ramps over a nanosecond, so that the transient's steps follow its current closely, and
 # the charge is complete long before the strobe. The decision is read this long after the strobe falls, beyond
@@ -411,7 +412,7 @@ xcinj vcp injr cap_cmim {INJECTOR}
 * SAMPLE TIMING FROM KIT CELLS
 {stimuli}
 
-.ic {" ".join(f"v({node})={middle:.4f}" for node in ("vcp", "vctrl", "xfilter.n1"))}
+.ic {" ".join(f"v({node})={middle:.4f}" for node in FILTER_START)}
 .end
 """
 
@@ -601,8 +602,8 @@ def model_plan():
     return plan
 
 
-def whole_plan():
-    return [((polarity, "whole"), cell_names(polarity, 0x7F), M_DAC * T_VCO) for polarity in POLARITIES]
+def whole_plan(polarity):
+    return [((polarity, "whole"), cell_names(polarity, 0x7F), M_DAC * T_VCO)]
 
 
 def gain_plan():
@@ -615,28 +616,38 @@ def gain_plan():
 
 
 def measure_model(currents):
-    """The charge model from the pulses of one transient at the middle trim, and of one at trim 0 and at each
-    single trim bit. The whole polarity's pulses of every trim point open a transient of their own, so that each
-    follows the same history."""
+    """The charge model from the pulses of one transient at the middle trim, one transient for each polarity at
+    its trim 0 and at each single trim bit with the other trim in the middle, and one at each end of the other
+    trim. Each whole polarity's pulse opens a transient of its own, so that all follow the same history."""
     middle = currents.charges(model_plan(), (TRIM_SCALE, TRIM_SCALE))
     pump = {s: middle[("pump", s)] for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1])}
     cells = {polarity: [middle[(polarity, bit)] for bit in range(7)] for polarity in POLARITIES}
     wholes = {polarity: {} for polarity in POLARITIES}
-    for trim in (0, 1, 2, 4, 8, 16, 32):
-        charges = currents.charges(whole_plan(), (trim, trim))
-        for polarity in POLARITIES:
-            wholes[polarity][trim] = charges[(polarity, "whole")]
+    cross = {polarity: {} for polarity in POLARITIES}
+    for polarity in POLARITIES:
+        for trim in (0, 1, 2, 4, 8, 16, 32):
+            trims = (trim, TRIM_SCALE) if polarity == "sink" else (TRIM_SCALE, trim)
+            wholes[polarity][trim] = currents.charges(whole_plan(polarity), trims)[(polarity, "whole")]
+        cross[polarity][TRIM_SCALE] = wholes[polarity][TRIM_SCALE]
+        for other in CROSS_POINTS:
+            trims = (TRIM_SCALE, other) if polarity == "sink" else (other, TRIM_SCALE)
+            cross[polarity][other] = currents.charges(whole_plan(polarity), trims)[(polarity, "whole")]
     shares = {polarity: [wholes[polarity][0]] + [wholes[polarity][1 << bit] - wholes[polarity][0] for bit in range(6)]
               for polarity in POLARITIES}
-    return ChargeModel(pump, cells, shares)
+    return ChargeModel(pump, cells, shares, cross)
+
+
+# The other polarity's trim moves a polarity's charge through the replica's offset, which follows the parked
+# cells' current. It is taken as linear between the middle and each end.
+CROSS_POINTS = (0, 63)
 
 
 class ChargeModel:
-    """Charge into vcp of a pump pulse of any width and a DAC pulse of any word and trim, built by superposition:
-    the pump from its two widths, the word from its cells at the middle trim, and the trim from the whole
-    polarity's charge at trim 0 and each bit's share of it."""
+    """Charge into vcp of a pump pulse of any width and a DAC pulse of any word and trims, built by superposition:
+    the pump from its two widths, the word from its cells at the middle trims, the own trim from the whole
+    polarity's charge at trim 0 and each bit's share of it, and the other trim from the whole polarity at its ends."""
 
-    def __init__(self, pump, cells, shares):
+    def __init__(self, pump, cells, shares, cross):
         for s in (-PUMP_POINTS[1], -PUMP_POINTS[0], PUMP_POINTS[0], PUMP_POINTS[1]):
             if s not in pump:
                 raise BenchError(f"the model has no pump pulse of {s} periods")
@@ -654,7 +665,10 @@ class ChargeModel:
                 raise BenchError(f"the {polarity} model needs seven cells and a base with six trim bits")
             if not all(sign * cell > 0 for cell in cells[polarity]):
                 raise BenchError(f"a {polarity} cell gives no charge of its sign: {cells[polarity]}")
-        self.cells, self.shares = cells, shares
+            points = cross.get(polarity, {})
+            if sorted(points) != sorted((TRIM_SCALE, *CROSS_POINTS)) or not all(sign * point > 0 for point in points.values()):
+                raise BenchError(f"the {polarity} model needs a charge of its sign at the other trim's ends and middle")
+        self.cells, self.shares, self.cross = cells, shares, cross
         self.middle = {polarity: self.whole(polarity, TRIM_SCALE) for polarity in POLARITIES}
 
     def whole(self, polarity, trim):
@@ -664,6 +678,13 @@ class ChargeModel:
         if not sign * value > 0:
             raise BenchError(f"the {polarity} DAC gives {value:.3g} C at trim {trim}")
         return value
+
+    def other(self, polarity, trim):
+        """Factor on a polarity's charge from the other polarity's trim."""
+        points = self.cross[polarity]
+        low, high = (CROSS_POINTS[0], TRIM_SCALE) if trim <= TRIM_SCALE else (TRIM_SCALE, CROSS_POINTS[1])
+        value = points[low] + (points[high] - points[low]) * (trim - low) / (high - low)
+        return value / points[TRIM_SCALE]
 
     def pump(self, s):
         """UP for s > 0, DN for s < 0, each the fixed edge charge of its switch plus the slope."""
@@ -675,9 +696,9 @@ class ChargeModel:
     def dac(self, word, sign, trims):
         """A word of the encoder; sign 1 sources with trim_dn, sign 0 sinks with trim_up."""
         polarity = "source" if sign else "sink"
-        trim = trims[1] if sign else trims[0]
+        trim, other = (trims[1], trims[0]) if sign else (trims[0], trims[1])
         cells = sum(cell for bit, cell in enumerate(self.cells[polarity]) if word >> bit & 1)
-        return cells * self.whole(polarity, trim) / self.middle[polarity]
+        return cells * self.whole(polarity, trim) / self.middle[polarity] * self.other(polarity, other)
 
     def net(self, s, word, sign, trims):
         return self.pump(s) + self.dac(word, sign, trims)
@@ -1070,7 +1091,8 @@ def write_model(setup, model):
         for polarity in POLARITIES:
             stream.write(f"{polarity} cells_fc=" + ",".join(f"{cell * 1e15:.5g}" for cell in model.cells[polarity])
                          + " trim0_and_shares_fc=" + ",".join(f"{share * 1e15:.5g}" for share in model.shares[polarity])
-                         + "\n")
+                         + " other_trim_fc=" + ",".join(f"{trim}:{model.cross[polarity][trim] * 1e15:.5g}"
+                                                        for trim in sorted(model.cross[polarity])) + "\n")
 
 
 def write_records(setup, history, samples):
@@ -1178,6 +1200,8 @@ def main():
                    "gain_error_pct": worse(errors)[1],
                    "built_gain_error_up_pct": built["sink"], "built_gain_error_dn_pct": built["source"],
                    "superposition_error_pct": largest(superposition),
+                   **{f"superposition_error_{'sink' if code > 0 else 'source'}{abs(code)}_pct": error
+                      for code, error in superposition.items()},
                    "charge_updn_mismatch_pct": mismatch_pct(errors["iup"], errors["idn"]),
                    "gain_cpu_s": round(measure.cpu_seconds() - started)})
 

@@ -237,19 +237,20 @@ UP, DOWN = 50e-6, 48e-6
 LSB = {"sink": UP * T / 32, "source": DOWN * T / 32}  # one LSB pulse of M_DAC periods against its pump current
 
 
-def charge_model(sink_gain=1.0, source_gain=1.0, trim_share=0.01, fixed_up=-1.5e-15, fixed_dn=0.5e-15):
-    """Pump pulses with fixed edge charges, cells of the encoder's weights at the middle trim, and each trim code
-    moving the whole polarity by trim_share. Sinks take charge out of vcp."""
+def charge_model(sink_gain=1.0, source_gain=1.0, trim_share=0.01, fixed_up=-1.5e-15, fixed_dn=0.5e-15, cross=0.0):
+    """Pump pulses with fixed edge charges, cells of the encoder's weights at the middle trim, each trim code
+    moving its whole polarity by trim_share and the other polarity by cross. Sinks take charge out of vcp."""
     pump = {}
     for s in (0.25, 1.0):
         pump[s] = fixed_up + s * T * UP
         pump[-s] = fixed_dn - s * T * DOWN
-    cells, shares = {}, {}
+    cells, shares, others = {}, {}, {}
     for polarity, gain, sign in (("sink", sink_gain, -1), ("source", source_gain, 1)):
         cells[polarity] = [sign * gain * LSB[polarity] * weight for weight in cpdac.CELL_LSB]
         whole = sign * 39 * gain * LSB[polarity]
         shares[polarity] = [whole * (1 - 32 * trim_share)] + [whole * trim_share * (1 << bit) for bit in range(6)]
-    return cpdac.ChargeModel(pump, cells, shares)
+        others[polarity] = {trim: whole * (1 + cross * (trim - 32)) for trim in (0, 32, 63)}
+    return cpdac.ChargeModel(pump, cells, shares, others)
 
 
 def test_pump_charge_from_two_widths():
@@ -282,17 +283,29 @@ def test_net_charge_takes_trim_up_for_sinks_and_trim_dn_for_sources():
     assert model.net(-0.5, word, 1, (16, 48)) == pytest.approx(0.16 * 0.5 * T * DOWN)
 
 
+def test_other_trim_moves_a_polarity_linearly_from_the_middle():
+    model = charge_model(cross=0.002, fixed_up=0.0, fixed_dn=0.0)
+    word = cpdac.unary_word(8)
+    assert model.dac(word, 0, (32, 22)) == pytest.approx(-8 * LSB["sink"] * 0.98)
+    assert model.dac(word, 0, (32, 42)) == pytest.approx(-8 * LSB["sink"] * 1.02)
+    assert model.dac(word, 1, (22, 32)) == pytest.approx(8 * LSB["source"] * 0.98)
+    assert model.dac(word, 1, (42, 52)) == pytest.approx(8 * LSB["source"] * 1.02 * 1.2)
+
+
 def test_charge_model_with_a_missing_or_swapped_part_fails():
     model = charge_model()
     pump = {s: model.pump(s) for s in (-1.0, -0.25, 0.25, 1.0)}
+    parts = (model.cells, model.shares, model.cross)
     with pytest.raises(cpdac.BenchError):
-        cpdac.ChargeModel({s: q for s, q in pump.items() if s != -0.25}, model.cells, model.shares)
+        cpdac.ChargeModel({s: q for s, q in pump.items() if s != -0.25}, *parts)
     with pytest.raises(cpdac.BenchError):
-        cpdac.ChargeModel({s: -q for s, q in pump.items()}, model.cells, model.shares)
+        cpdac.ChargeModel({s: -q for s, q in pump.items()}, *parts)
     with pytest.raises(cpdac.BenchError):
-        cpdac.ChargeModel(pump, model.cells | {"sink": [-q for q in model.cells["sink"]]}, model.shares)
+        cpdac.ChargeModel(pump, model.cells | {"sink": [-q for q in model.cells["sink"]]}, model.shares, model.cross)
     with pytest.raises(cpdac.BenchError):
-        cpdac.ChargeModel(pump, model.cells, model.shares | {"source": model.shares["source"][:6]})
+        cpdac.ChargeModel(pump, model.cells, model.shares | {"source": model.shares["source"][:6]}, model.cross)
+    with pytest.raises(cpdac.BenchError):
+        cpdac.ChargeModel(pump, model.cells, model.shares, model.cross | {"sink": {0: -1e-15, 32: -1e-15}})
 
 
 def test_built_charges_give_the_model_gain():
@@ -333,7 +346,7 @@ def test_plans_drive_sinks_for_positive_codes():
     model = dict((key, names) for key, names, _ in cpdac.model_plan())
     assert model[("sink", 6)] == ("snk6",)
     assert model[("source", 0)] == ("src0",)
-    assert dict((key, names) for key, names, _ in cpdac.whole_plan())[("source", "whole")] == tuple(
+    assert dict((key, names) for key, names, _ in cpdac.whole_plan("source"))[("source", "whole")] == tuple(
         f"src{bit}" for bit in range(7))
 
 
