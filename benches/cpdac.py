@@ -937,6 +937,18 @@ def trim_run(setup, edges, decide, **logic):
     return history, samples
 
 
+def wander(history):
+    """Mean, lowest and highest of each trim over the second half of the edges."""
+    half = history[len(history) // 2:]
+    if not half:
+        raise BenchError("the logic gave no edge")
+    figures = {}
+    for name in ("trim_up", "trim_dn"):
+        values = [edge[name] for edge in half]
+        figures |= {f"{name}_mean": float(np.mean(values)), f"{name}_low": min(values), f"{name}_high": max(values)}
+    return figures
+
+
 def held(history, seeds):
     """1 when the trims stand at their seeds on every edge."""
     if not history:
@@ -1179,6 +1191,7 @@ def main():
                    "sample_cycles_used": sum(record["used"] for record in samples),
                    "code_alignment_rms_lsb": code_alignment(samples),
                    "trim_up": trims[0], "trim_dn": trims[1], "last_trim_change_edge": trajectory(history)[-1][0],
+                   **wander(history),
                    "cal_fail": history[-1]["cal_fail"], "lms_cpu_s": round(measure.cpu_seconds() - started)})
 
     # ZERO FRACTION

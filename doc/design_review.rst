@@ -19,7 +19,7 @@ First review
      - The sign-LMS trim correlated ``lead`` with sign(c). The PFD still sees the divider's timing offset of hundreds of ps, so the product is about +1 whatever the DAC gain, and the trim ran to an end in 40 us.
      - blocks dac_gain_error
      - An auto-zeroed comparator (``chargesense``) gives the sign of each cycle's net charge on ``vcp``, correlated with sign(c) per polarity.
-     - Around the model, the logic bench's cases at -20 %, 0 and +20 % gain error. On transistors, the ``cpdac`` bench at every corner with five fixed-seed mismatch samples on the extracted block: the LMS RTL converges both trims from mid-scale against the pump and DAC currents measured on that sample, and the gain error of each polarity is measured at the converged codes (row dac_gain_error). The LMS does not yet take the comparator's decision at every sample cycle on transistors, which stands in ``signoff/pending``.
+     - Around the model, the logic bench's cases at -20 %, 0 and +20 % gain error. On transistors, the ``cpdac`` bench at every corner with five fixed-seed mismatch samples on the extracted block: the LMS RTL converges both trims from mid-scale against the sign of each sample cycle's net charge, built from that sample's pulse charges and its comparator's offset, and the charge gain of each polarity is measured at the converged codes (row dac_gain_error). The comparator itself decides six cycles around the converged trims on the nominal run; it does not decide every sample cycle, which stands in ``signoff/pending``.
    * - DR2
      - A 64-cycle lock window counts 63, 64 or 65 divider edges in fractional lock, so half the windows failed.
      - blocks relock, frequency_step
@@ -112,7 +112,7 @@ Second review
      - At a zero fraction ``s`` stays near zero while ``c`` still toggles, so residue·sign(c) is -1 whatever the gain and both trims run to their lower end.
      - blocks dac_gain_error, sets cal_fail on a good part
      - The update's polarity is taken from s instead of c, and both trims hold while the fraction is zero.
-     - Around the model, the logic bench's ``integer_then_fraction`` case. Not yet on transistors: the ``cpdac`` bench runs at a fraction of 0.2 only, which stands in ``signoff/pending``.
+     - Around the model, the logic bench's ``integer_then_fraction`` case. On transistors, the ``cpdac`` bench runs the LMS RTL at N = 15.0 from the converged trims with decisions built from each sample's pulse charges, and ``integer_trims_held`` shows that both trims hold.
    * - SR6
      - After a two-cycle slip the running edge-count difference stays at 2, so lock is never declared again.
      - blocks status

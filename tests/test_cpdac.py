@@ -222,6 +222,17 @@ def test_logic_at_an_integer_ratio_holds_its_seeds(tmp_path):
     assert cpdac.held(history, (29, 34)) == 0
 
 
+def test_wander_over_the_second_half():
+    history = [dict(trim_up=up, trim_dn=dn) for up, dn in [(40, 20), (33, 31), (31, 30), (32, 34), (33, 32)]]
+    figures = cpdac.wander(history)
+    assert figures["trim_up_mean"] == pytest.approx(32.0)
+    assert (figures["trim_up_low"], figures["trim_up_high"]) == (31, 33)
+    assert figures["trim_dn_mean"] == pytest.approx(32.0)
+    assert (figures["trim_dn_low"], figures["trim_dn_high"]) == (30, 34)
+    with pytest.raises(cpdac.BenchError):
+        cpdac.wander([])
+
+
 def test_held_trims_of_known_histories():
     history = [dict(trim_up=30, trim_dn=31), dict(trim_up=30, trim_dn=31)]
     assert cpdac.held(history, (30, 31)) == 1

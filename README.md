@@ -64,7 +64,7 @@ That run ended with exit 0 and SIGNOFF PASS on both configurations. All 25 rows 
 
 `signoff run --release` was run once by hand on each configuration at 9d838e3, after `make build` in the working tree (`-j 2` for `signoff/cpdac.toml`, `-j 4` for `signoff/runtilesynth.toml`). Both ended in SIGNOFF PASS, so it refused nothing. Its release bars judge the open items under the configurations' own keys, and `signoff/pending` holds none of those now. The project's own rows there (plan figures not met, the misses of the crossings run, the CI budget, and the trim on charge and the standby work still to come) are not judged by it, and no release is cut while they stand.
 
-The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on that DC gain. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, and every trim settles about 3 % strong, which is not traced. These items stand in `signoff/pending` with the other open items.
+The `dac_gain_error` figures above come from the bench's earlier form, which trimmed and judged on DC currents. The `cpdac` bench now converges the trims against decisions built from each sample's transistor pulse charges and its comparator's offset, and judges the charge gain of M_DAC-period pulses at the trims reached. In `signoff sim` runs of that form at the three corners (extracted cpdac, schematic others), the row misses 5 % at 7 of 15 samples, up to 9.26 % at ss_hot, because the trims wander over up to 9 codes and the comparator's offset reaches 7.1 fC at some samples. The figures are in the trim bench's note, and these items stand in `signoff/pending` with the other open items.
 
 ## Getting started
 

@@ -279,7 +279,7 @@ More figures of the same run:
 | Sample cycle of the transistor run: edges in place, residue | yes, 1 | yes, 0 | yes, 1 | `loop` | extracted `cpdac`, schematic others |
 | Settling to 50 ps, settling run | 1.06 µs | 1.10 µs | 1.04 µs | `loop` | extracted `cpdac`, ring and divider behavioural |
 
-The `cpdac` bench converges the trims against the pump and DAC currents that it measures at DC on each sample's transistors, not against the comparator at every sample cycle, because one sample cycle through the comparator costs about 55 CPU seconds and the trims need about 900 of them. `dac_gain_error` is judged on the DC current gain at the trims reached. The charge gain of short pulses at the same trims reaches 5.81 % at ff_cold, so the trim's target is not yet the charge that the loop sees. The trims also settle about 3 % strong at every corner and sample, which is not traced.
+These `cpdac` figures come from the bench's earlier form, which trimmed and judged on DC currents. The bench now converges the trims against decisions built from each sample's transistor pulse charges and its comparator's offset, and `dac_gain_error` is the charge gain of M_DAC-period pulses at the trims reached. In `signoff sim` runs of that form (extracted cpdac, schematic others) the row misses 5 % at 7 of 15 samples, up to 9.26 % at ss_hot, because the trims wander over up to 9 codes and the comparator's offset reaches 7.1 fC at some samples. The trim bench's note holds those runs' figures.
 
 ### What the benches measure
 
@@ -433,7 +433,7 @@ These items stand in `signoff/pending` under the keys given.
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
 | `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns (`benches/loopfilter_tb.sp`, schematic). |
-| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual` | The trim on transistors converges against DC currents, its charge gain error reaches 5.81 % at ff_cold, and the trims settle about 3 % strong (bench `cpdac`, extracted). |
+| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
 | `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |
 | `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 11.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 % (bench `vco`, schematic). |
