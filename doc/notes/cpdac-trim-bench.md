@@ -51,3 +51,78 @@ A second run of the logic at N = 15.0, seeded with the converged trims, runs 4,0
 ### Tolerances
 
 The charge and offset circuits and the comparator checks run at `reltol=1e-4` and `chgtol=1e-16`, because a sample cycle's net charge is a few fC. The spur keeps the default `reltol` with `chgtol=1e-16`.
+
+## Figures
+
+Runs of `signoff sim signoff/runtilesynth.toml cpdac --corner C -j 1 --out build/signoff_cpdac/C` for C = tt, ss_hot and ff_cold, each the nominal run and mismatch samples 1 to 5, at commit ffbbfca (samples 3 to 5 and the nominal runs with the trim wander printed, cb68b7e). The cpdac is the merged extraction, and bias, PFD, DAC drive, filter and comparator are schematic. "Second half" is the lowest and highest of each trim over the second half of the 40,000 edges, which samples 1 and 2 ran before it was printed. The built gain is the model's at the same trims.
+
+| Run | `offset_fc` | `trim_up`, `trim_dn` | Second half, up / dn | Gain error up, dn (%) | `gain_error_pct` | Built up, dn (%) | Superposition (%) | `cpu_s` |
+|---|---|---|---|---|---|---|---|---|
+| tt nominal | +1.90 | 29, 27 | 24-30 / 24-29 | +3.44, -0.93 | 3.44 | +3.35, +0.95 | -1.72 | 876 |
+| tt 1 | +3.46 | 25, 27 | not printed | -1.08, -1.52 | 1.52 | +0.91, -0.13 | -1.36 | 250 |
+| tt 2 | -0.38 | 23, 28 | not printed | -2.03, +1.46 | 2.03 | -1.86, +2.34 | -1.15 | 230 |
+| tt 3 | -0.38 | 20, 27 | 19-28 / 25-29 | -6.29, +1.81 | 6.29 | -5.16, +2.54 | -1.14 | 219 |
+| tt 4 | +6.48 | 36, 21 | 32-39 / 21-28 | +6.81, -8.06 | 8.06 | +4.80, -6.75 | -2.17 | 231 |
+| tt 5 | +3.44 | 29, 30 | 24-32 / 28-34 | +1.20, -1.36 | 1.36 | +2.70, -0.23 | -1.17 | 227 |
+| ss_hot nominal | +1.26 | 35, 30 | 34-40 / 26-31 | +0.55, +1.53 | 1.53 | -0.31, +2.56 | -0.69 | 859 |
+| ss_hot 1 | -0.42 | 25, 30 | not printed | -5.52, +1.38 | 5.52 | -4.37, +1.84 | -0.78 | 206 |
+| ss_hot 2 | +0.42 | 29, 29 | not printed | +0.91, +2.51 | 2.51 | +1.11, +2.48 | -0.64 | 234 |
+| ss_hot 3 | -0.42 | 26, 29 | 25-34 / 26-30 | -5.22, +3.36 | 5.22 | -4.64, +3.10 | -0.35 | 198 |
+| ss_hot 4 | +7.10 | 41, 21 | 36-42 / 21-28 | +7.11, -9.26 | 9.26 | +4.06, -9.04 | -1.76 | 227 |
+| ss_hot 5 | +3.79 | 32, 30 | 27-36 / 28-34 | -0.79, -2.58 | 2.58 | +0.55, -2.56 | -0.95 | 203 |
+| ff_cold nominal | +3.10 | 21, 22 | 17-24 / 20-27 | +5.41, -4.49 | 5.41 | +5.49, -2.25 | -2.20 | 930 |
+| ff_cold 1 | +5.93 | 26, 22 | not printed | +2.54, -5.30 | 5.30 | +3.83, -3.81 | -1.25 | 241 |
+| ff_cold 2 | +0.35 | 24, 28 | not printed | +1.28, +0.75 | 1.28 | +2.27, +1.79 | -1.17 | 226 |
+| ff_cold 3 | +1.03 | 23, 28 | 21-28 / 23-31 | -1.12, +1.70 | 1.70 | -0.57, +2.60 | -1.13 | 238 |
+| ff_cold 4 | +6.55 | 32, 22 | 27-33 / 21-28 | +7.16, -5.80 | 7.16 | +6.41, -3.99 | -1.98 | 253 |
+| ff_cold 5 | +5.92 | 25, 25 | 23-31 / 24-29 | +2.15, -4.73 | 4.73 | +4.07, -3.52 | -1.33 | 231 |
+
+`dac_gain_error` misses at 7 of 15 samples (tt 3 and 4, ss_hot 1, 3 and 4, ff_cold 1 and 4), and the nominal run at ff_cold gives 5.41 %. The causes and what we tried are in the note on the gain miss. `integer_trims_held` was 1 in all 18 runs, `cal_fail` 0, and `code_alignment_rms_lsb` 1.3 in every run.
+
+| Nominal run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, Kvco (MHz/V), `icp` | 51, 358.6, 26 | 60, 267.6, 38 | 40, 458.9, 16 |
+| Pump charge a period, UP and DN (fC) | 43.75, 43.63 | 57.29, 58.07 | 34.98, 34.43 |
+| Pump edge charge, UP and DN (fC) | −0.83, +0.25 | −1.47, +0.65 | −0.40, +0.26 |
+| LSB at the middle trims, sinks and sources (fC) | 1.503, 1.370 | 1.806, 1.839 | 1.317, 1.069 |
+| `comparator_agrees`, of six | 5 | 5 | 5 |
+| Built charge of the disagreeing check, residue | −0.66 fC, 1 | −0.75 fC, 1 | −0.003 fC, 1 |
+| V50 on `vctrl`, `ref_spur_dbc` | 93.4 µV, −69.5 dBc | 46.2 µV, −78.2 dBc | 18.4 µV, −81.5 dBc |
+
+Every residue of the comparator checks was 1, because the offsets of the nominal runs (1.3 to 3.1 fC) outweigh most cycles' charge at the converged trims. The check whose built charge was negative lay within about 0.75 fC of the threshold, which is the bisection's resolution. The spur is lower than the −61 to −64 dBc of the bench's DC form, at other trims and from a filter started by initial conditions, and we have not separated the two.
+
+| CPU seconds | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Nominal run, whole | 876 | 859 | 930 |
+| of which band search and pump rule | 194 | 192 | 215 |
+| Pulse model (`model_cpu_s`) | 114 | 109 | 125 |
+| Comparator threshold (`offset_cpu_s`) | 98 | 97 | 105 |
+| LMS and zero fraction | 4 | 6 | 5 |
+| Gain at the converged trims and DC cross-check | 31 | 24 | 31 |
+| Comparator checks (`comparator_cpu_s`) | 375 | 367 | 376 |
+| Spur (`spur_cpu_s`) | 60 | 64 | 73 |
+| Mismatch runs (`cpu_s`) | 219 to 250 | 198 to 234 | 226 to 253 |
+
+A mismatch run costs about 3.8 CPU minutes against the 2 that CI aims at, and a nominal run about 15 against 9. The pulse model and the threshold search take nearly all of a mismatch run, and the six comparator cycles at `reltol=1e-4` (about 60 s each) most of a nominal run. The 18 runs of the specification cost about 3 × 15 + 15 × 3.8, or 102 CPU minutes.
+
+## Failures met earlier
+
+**The residue was read before the comparator had decided.** The checks first read `residue` 0.6 ns after the strobe fell, and the read found the previous decision, because the comparator decides 1.8 to 5.4 ns after the strobe falls. The checks read it where the logic reads it, just before the next divider edge, and the threshold search 7 ns after the strobe falls.
+
+**The `.ic` on `vcp` did not hold.** The kit's MIM capacitor is a subcircuit with a series resistor, so an `.ic` on `vcp` sets the node but not the plate, which starts at zero. The bench first ran the filter's precharge for this and now sets the node inside the capacitor too (note on the charge model).
+
+**The LMS drifts slowly.** With noiseless decisions the requantizer's error (c − 32·s, RMS 1.3 LSB) outweighs the gain term near the median of |s|, so the count of 40,000 edges is a fixed cost and not a settling point.
+
+**One transistor sample cycle cost about 55 CPU seconds.** The hundreds of sample cycles that the trim needs would cost hours a run, which is why the decisions are built from measured charges and the comparator decides six cycles only.
+
+**The default charge tolerance hid the signal.** ngspice's `chgtol` of 10 fC is larger than a sample cycle's net charge, and two passes on one circuit gave source gain errors of +16.6 and −11.1 %. Every circuit of the bench sets `chgtol=1e-16`.
+
+**DN charges did not repeat between passes on the filter.** Settled steps of the filter after DN pulses moved by up to 21 µV from pass to pass. We did not trace it, and the charges are taken on a held `vcp`.
+
+**The shared library reads no `.spiceinit`, the time step collapsed after a stop, and a stop landed short of its time.** The bench issues the `.spiceinit` lines as commands, ramps level sources 0.3 ns after a stop instead of stepping them, and writes stop times to twelve digits.
+
+**A singular matrix voided a mismatch run.** ngspice's gmin stepping completed and the point was sound, so the bench lets that warning stand only when the stepping completes in the same command.
+
+**The band search lacked the ring's neighbours.** `loop.ring_gain` runs the ring under its output buffer and divider, so the nominal run stops if the run's netlist lacks them.
+
+**The operating point failed with the comparator in the circuit.** The circuits that hold the comparator ramp their supply from zero with `uic`, so no operating point of the latches is solved.

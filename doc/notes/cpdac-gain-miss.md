@@ -1,0 +1,27 @@
+# cpdac: dac_gain_error missed on charge
+
+## What failed
+
+With the trim converged on charge and the gain judged on charge, `dac_gain_error` misses 5 % at 7 of 15 samples: tt samples 3 and 4 (6.29 and 8.06 %), ss_hot samples 1, 3 and 4 (5.52, 5.22 and 9.26 %) and ff_cold samples 1 and 4 (5.31 and 7.16 %). The nominal run at ff_cold gives 5.41 %. These are the `signoff sim` runs of the trim bench's note (extracted cpdac, schematic others).
+
+## Cause
+
+Two causes show in the runs, and neither is the model.
+
+- **The trims wander.** At step shift 4 each trim moves over 4 to 9 codes (3.2 to 7.2 %) in the second half of the 40,000 edges, so the last trims can land several codes from the balance. At tt sample 3 `trim_up` ran between 19 and 28 and stopped at 20, where the built gain error is −5.2 % and the direct one −6.3 %. The samples whose offset is small (tt 3, ss_hot 1 and 3) miss this way.
+- **The comparator's offset outweighs the cycle's charge.** Samples 4 (6.5 to 7.1 fC) and ff_cold sample 1 (5.9 fC) have offsets beyond the spread of a cycle's net charge at the balance (requantization, RMS 1.3 LSB or about 2 fC), so nearly every residue is 1. The median split then no longer cancels the offset, and `trim_dn` drifts low at every corner (21 or 22 at samples 4).
+
+The model's own error (`superposition_error_pct`, −2.2 to −0.35 %) adds to both. At six of the seven missed samples the built gain error at the last trims already exceeds 4.3 % in magnitude. At ff_cold sample 1 it is −3.8 % against −5.3 % direct, so there the model's error carries the sample over the limit.
+
+## What we tried
+
+1. **A charge model that follows the direct charge.** Taking each trim point's whole charge in a transient of its own, and each polarity's own trim apart from the other trim's effect (note on the charge model), brought the superposition error from −5.0 % (tt sample 1) and −3.6 % (nominal tt) to the present −2.2 to −0.35 %. The nominal tt run went from 5.89 to 3.44 %, but the misses above remained.
+2. **A longer LMS run.** In hand runs that called the bench's own functions from a script not kept in the project (tt samples 3 and 4, one pulse model and offset each, 80,000 edges at step shift 4), sample 3 stopped at (28, 27) with gain errors of +1.30 and +0.33 %, but `trim_up` still ran over 20 to 28. Sample 4 grew worse, with `trim_dn` at 15 and −11.4 %.
+3. **A smaller step.** In the same hand runs at step shift 3 (40,000 and 80,000 edges) and 2 (80,000 edges), sample 3's wander fell to 3 to 5 codes and its gain errors to −1.90 and +1.77 % (shift 3, 40,000), −0.67 and +0.71 % (shift 3, 80,000) and +1.50 and +1.01 % (shift 2). Sample 4 still missed, with `trim_dn` drifting low: −2.29 % at shift 3 and 40,000 edges but −11.95 % at 80,000, and −5.66 % at shift 2.
+
+The bench keeps the register's default step shift of 4 and 40,000 edges, because the row judges the logic as it stands.
+
+## Next
+
+- A tracking step that keeps the wander within ±1 code, as the plan asks, would clear the samples of small offset. That belongs to the LMS RTL.
+- The samples of large offset need a comparator whose offset stays well inside a cycle's charge spread (under about 1 fC, 0.4 mV on C2), or an error sign that an offset saturating the decisions cannot bias.
