@@ -105,6 +105,8 @@ Every residue of the comparator checks was 1, because the offsets of the nominal
 
 A mismatch run costs about 3.8 CPU minutes against the 2 that CI aims at, and a nominal run about 15 against 9. The pulse model and the threshold search take nearly all of a mismatch run, and the six comparator cycles at `reltol=1e-4` (about 60 s each) most of a nominal run. The 18 runs of the specification cost about 3 × 15 + 15 × 3.8, or 102 CPU minutes.
 
+A hand run at tt, seed 1 with `reltol=3e-4` in the charge circuit took 101 CPU seconds for the pulse model against 133 at `reltol=1e-4` in a run beside it, and moved the direct gain errors at (25, 27) by 0.03 and 0.12 points and the built ones by 0.02 and 0.09 points. The runs above keep `reltol=1e-4`.
+
 ## Failures met earlier
 
 **The residue was read before the comparator had decided.** The checks first read `residue` 0.6 ns after the strobe fell, and the read found the previous decision, because the comparator decides 1.8 to 5.4 ns after the strobe falls. The checks read it where the logic reads it, just before the next divider edge, and the threshold search 7 ns after the strobe falls.
