@@ -25,3 +25,18 @@ The bench keeps the register's default step shift of 4 and 40,000 edges, because
 
 - A tracking step that keeps the wander within ±1 code, as the plan asks, would clear the samples of small offset. That belongs to the LMS RTL.
 - The samples of large offset need a comparator whose offset stays well inside a cycle's charge spread (under about 1 fC, 0.4 mV on C2), or an error sign that an offset saturating the decisions cannot bias.
+
+## With the unbiased LMS
+
+After the LMS with the balanced weight and the stepped-down tracking step was merged, the tt corner was rerun once with the same bench (`signoff sim signoff/runtilesynth.toml cpdac --corner tt -j 3`, nominal and samples 1 to 5, 40,000 edges from trims of 32 at step shift 4, extracted cpdac, schematic others, comparator before its MPX change). The misses stayed where the offset is large or the trim has not arrived.
+
+| run | trim_up, trim_dn (mean of second half) | up, dn error (%) | gain_error_pct |
+|---|---|---|---|
+| nominal | 25, 25 (24.81, 24.55) | +0.37, −2.79 | 2.79 |
+| sample 1 | 25, 25 (24.45, 25.76) | −0.62, −3.98 | 3.98 |
+| sample 2 | 23, 25 (23.47, 26.19) | −1.87, −1.71 | 1.87 |
+| sample 3 | 21, 27 (22.63, 27.61) | −5.20, +1.62 | **5.20** |
+| sample 4 | 35, 24 (34.33, 26.33) | +5.65, −6.24 | **6.24** |
+| sample 5 | 28, 29 (28.16, 29.49) | +0.12, −2.17 | 2.17 |
+
+The new LMS needs 200,000 to 300,000 reference cycles around the model to come within a step of its code from 32 (note on the LMS bias trace), so 40,000 edges (about 600 updates a polarity, the step down from 2^4 to 2^2) can end before the trims have settled. Sample 4, whose comparator offset is 6.5 fC, again splits up strong and down weak. A saturating offset makes the decisions' difference between the two halves of the weight depend on the tails of the charge's spread, and those differ between the halves, so the offset gets through even where the weight is balanced.
