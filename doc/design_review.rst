@@ -173,3 +173,48 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
      - blocks step_agreement
      - The model runs each run's own preset and first phase error, with its logic held in reset for the divider's first edge as the cosimulated logic is, and the larger RMS difference of the ``vctrl`` trajectories is the figure.
      - The loop bench's ``step_error_pct`` at every corner: 4.2, 8.1 and 7.0 % at tt, ss_hot and ff_cold in the ``.ci/run`` of the README.
+
+Review of the calibration
+-------------------------
+
+The landed design was rerun on a clean clone, and the sign-LMS was run around the model against an exact DAC, where the answer is known. The plan was then changed so that the trim converges on charge, without bias, and reads the comparator in time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - ``dac_gain_error`` was judged on DC currents. At the trims that the LMS reached against DC currents, the charge gain error of short pulses was 5.81 % at ff_cold while the row showed 3.64 %.
+     - the row passed on a figure it does not name
+     - The row's figure is the charge gain of M_DAC-period pulses against pump pulses, measured directly at trims converged against decisions built from each sample's transistor pulse charges and its comparator offset.
+     - The ``cpdac`` bench at every corner with its five samples (row dac_gain_error). It misses 5 % at some samples, which stands in ``signoff/pending`` with three recorded attempts.
+   * - DR22
+     - Around the model with an exact DAC the first LMS settled 5 and 2 steps strong and wandered about ±2 steps.
+     - eats dac_gain_error and the residue line of the jitter budget
+     - The bias came from the cycles kept where c and s shared a sign and from the loop's phase response to earlier pulses. The weight now splits 2e[n−1] − e[n−2] at its median within the polarity of s, every cycle of a polarity counts, and the step falls from the acquisition step to 2^1 for tracking.
+     - ``make lms-sweep`` on the bit-exact Python copy around the loop model (exact DAC at fractions near 0, 0.25, 0.5 and −0.5 at both ends of the ratio range and both M_DAC settings, gains of 0.85 to 1.15), and the logic bench's gain cases. The cases at N = 19.2 and the logic bench's gain cases miss, which stands in ``signoff/pending``.
+   * - DR23
+     - The residue was read at the next divider edge, and the comparator decided 5.41 ns after the strobe at ss_hot, which left under 0.6 ns at M_DAC = 4 and a ratio of 9.
+     - wrong residues at low ratios, biasing the trim
+     - The comparator holds its decision, and the logic reads it at the second divider edge after the strobe (E+3 for a sample chosen at edge E).
+     - The ``chargesense`` bench at every corner, at M_DAC = 4 with a ratio of 9 near 500 MHz and at the top band (rows comparator_read_margin, comparator_pulse_margin, comparator_decisions and comparator_hold), ``tb_lms_trim`` and the loop bench's residue check at E+3.
+   * - DR24
+     - Skipping a sample on its following ratio selects on s and would leave ``trim_up`` about 5 % weak with a comparator offset of 0.4 LSB.
+     - blocks dac_gain_error
+     - Sample positions come from the pseudo-random sequence alone, drawn from the first 30 of each block of 32, so chosen edges are at least three apart and no sample is skipped.
+     - ``tb_lms_trim`` (spacing and the positions' source) and the sweep's cases at M_DAC = 4.
+   * - DR25
+     - One decision is dithered by about 1.3 LSB of requantization error, so a short case seeded at the exact code could pass a 3-step bias.
+     - the cases could pass a biased LMS
+     - Each case runs at least ten of its measured time constants and is judged on the mean trim over its second half, within one step by two batch standard errors. Long sweeps run on a Python copy that equals the RTL edge by edge.
+     - ``tests/test_lms.py`` (Icarus against the Python copy at every edge, through the step's gears and into ``cal_fail``) and ``make lms-sweep``.
+   * - DR26
+     - A DAC 20 % weak needs code 63.25, beyond the trim's range.
+     - a known-answer case there would fail or accept ``cal_fail``
+     - Known-answer gains of 0.85 and 1.15. The 0.8 case checks only that both trims run to their end and ``cal_fail`` is set with the loop still locked.
+     - The logic bench's ``gain_beyond_reach`` case and the sweep's gain cases.
