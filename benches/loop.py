@@ -636,10 +636,10 @@ def transistor_figures(data, vdd, stop):
     for sentence in timing:
         print(f"check_sample_timing: {sentence}")
     for mark in complete:
-        # the logic takes residue on the divider edge after the sample comparison
-        if mark not in strobes or mark + 2 >= len(divider):
+        # the logic takes residue at the second divider edge after the strobe, E+3 for a mark at E
+        if mark not in strobes or mark + 3 >= len(divider):
             continue
-        held = np.interp(divider[mark + 2] - 20e-12, time, data["residue"]) > level
+        held = np.interp(divider[mark + 3] - 20e-12, time, data["residue"]) > level
         print(f"check_sample_residue_edge{mark + 1} = {int(held)}")
     return {
         "check_sample_cycles": len(complete),

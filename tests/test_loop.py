@@ -103,7 +103,7 @@ def window(time, start, stop, vdd=1.2):
 
 
 def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None, marks=(2,), residue=1, late_output=None,
-                  extra_strobe_at=None):
+                  extra_strobe_at=None, decided_at=None):
     """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn, and the
     sample-cycle outputs of the divider edges in marks, each 0.15 ns after the ring edge that launches it."""
     step = 5e-12
@@ -143,7 +143,8 @@ def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None, mar
         data["az"] += window(time, at(mark, 3, "az"), at(mark, 5, "az"))
         data["iso"] += window(time, at(mark, 4, "iso"), at(mark + 1, 4, "iso"))
         data["strobe"] += window(time, at(mark + 1, 3, "strobe"), at(mark + 1, 4, "strobe"))
-        data["residue"] = np.where(time >= at(mark + 1, 3, "strobe") + 0.1e-9, residue * vdd, data["residue"])
+        decision = at(mark + 1, 3, "strobe") + 0.1e-9 if decided_at is None else edges[mark + decided_at[0]] + decided_at[1]
+        data["residue"] = np.where(time >= decision, residue * vdd, data["residue"])
     if extra_strobe_at is not None:
         data["strobe"] += window(time, at(extra_strobe_at, 3, None), at(extra_strobe_at, 4, None))
     return data, time[-1]
@@ -183,6 +184,17 @@ def test_sample_cycle_residue_of_zero(capsys):
     figures = loop.transistor_figures(data, 1.2, stop)
     assert figures["samples"] == [5]
     assert "check_sample_residue_edge5 = 0" in capsys.readouterr().out
+
+
+def test_residue_is_read_at_the_second_edge_after_the_strobe(capsys):
+    ratios = [19, 19, 20, 19, 19, 20, 19, 19, 20, 19]
+    # marked at edge 2: a decision after edge 4 is still read at edge 5, one after edge 5 is not
+    data, stop = synthetic_run(ratios, decided_at=(2, 1e-9))
+    loop.transistor_figures(data, 1.2, stop)
+    assert "check_sample_residue_edge3 = 1" in capsys.readouterr().out
+    data, stop = synthetic_run(ratios, decided_at=(3, 1e-9))
+    loop.transistor_figures(data, 1.2, stop)
+    assert "check_sample_residue_edge3 = 0" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("name", ["az", "iso", "strobe"])
