@@ -25,6 +25,9 @@ M_DAC = 4
 LOW_FREQUENCY = 500e6
 LOW_RATIO = 9
 TOP_RATIO = 17
+# A divider edge that comes late by s periods starts the pump at the reference edge, s periods early. In lock |s|
+# stays within the requantizer's 36 LSB of 1/32 period.
+PUMP_LEAD = 36 / 32
 
 # SAMPLE CYCLES
 # Marks every third divider edge, the closest the logic allows, so the next az follows the read at once. The known
@@ -50,9 +53,9 @@ def window(ratio, period, m_dac=M_DAC):
     return (2 * ratio - m_dac - 2) * period
 
 
-def next_pulse(ratio, period, m_dac=M_DAC):
-    """Time from the strobe's fall to the next divider edge, whose pump and DAC pulses reach vcp."""
-    return (ratio - m_dac - 2) * period
+def next_pulse(ratio, period, m_dac=M_DAC, lead=PUMP_LEAD):
+    """Time from the strobe's fall to the earliest pump pulse of the next divider edge."""
+    return (ratio - m_dac - 2 - lead) * period
 
 
 def schedule(ratio, period, samples=SAMPLES, m_dac=M_DAC):
@@ -104,10 +107,11 @@ def pulses_pwl(intervals, high, low=0.0, edge=EDGE):
 def deck(setup, ratio, period, name):
     edges, sample = schedule(ratio, period)
     vdd = setup.vdd
-    pulse = M_DAC * period + 0.3e-9  # the DAC pulse and a pump pulse that outlasts it
+    # a pump pulse from PUMP_LEAD before the edge and the DAC pulse after it, which the pump outlasts
+    early, late = PUMP_LEAD * period, M_DAC * period + 0.3e-9
     polarity = bump_polarity(len(edges) - 1)
-    up = [(edge, edge + pulse) for edge, sign in zip(edges, polarity) if sign > 0]
-    down = [(edge, edge + pulse) for edge, sign in zip(edges, polarity) if sign < 0]
+    up = [(edge - early, edge + late) for edge, sign in zip(edges, polarity) if sign > 0]
+    down = [(edge - early, edge + late) for edge, sign in zip(edges, polarity) if sign < 0]
     charge = [(cycle["charge"], sign * SIGNAL * STEP_VOLTS_PER_VOLT) for cycle, sign in zip(sample, signs())]
     step_points = [(0.0, 0.0)]
     for (start, stop), level in charge:
@@ -151,9 +155,9 @@ xresiduein residue_in residue vdd vss sg13g2_buf_1
 vwin win vss {{vdd / 2}}
 ranc win vcp 1g
 
-* PUMP AND DAC PULSES AT EVERY DIVIDER EDGE
+* PUMP AND DAC PULSES AROUND EVERY DIVIDER EDGE
 * A kit buffer drives 37.5 fF onto vcp, about 20 mV on C2, against the sample's charge at the compared edge and at
-* the edge before the read. Each returns the charge it gave.
+* the edge before the read, from the earliest start of the pump. Each returns the charge it gave.
 vbmpa bmpasrc vss pwl({pulses_pwl(up, vdd)})
 vbmpb bmpbsrc vss pwl({pulses_pwl(down, 0.0, vdd)})
 xbbmpa bmpa bmpasrc vdd vss sg13g2_buf_1

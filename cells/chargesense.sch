@@ -33,12 +33,12 @@ C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CPB model=cap_cmim w=10e-6 l=10e-6 m
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l13 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l14 sig_type=std_logic lab=vdd}
 T {150 fF: holds pb against the kick of the load drains} 1110 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPX l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPX l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l16 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l17 sig_type=std_logic lab=strobe}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {weak and long: with CX sets Td, about 3 ns at tt} 1470 40 0 0 0.2 0.2 {}
+T {weak: with CX sets Td, about 1.3 ns at tt, short so the decision comes before the next edge's pump at 500 MHz} 1470 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNX l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l19 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l20 sig_type=std_logic lab=vss}

@@ -154,8 +154,9 @@ def test_bumps_push_against_the_charge_at_both_edges_before_the_read():
 
 
 def test_next_pulse_known_answer():
-    assert chargesense.next_pulse(9, 2e-9) == pytest.approx(6e-9)
-    assert chargesense.next_pulse(17, 1e-9, m_dac=2) == pytest.approx(13e-9)
+    assert chargesense.next_pulse(9, 2e-9, lead=0) == pytest.approx(6e-9)
+    assert chargesense.next_pulse(9, 2e-9) == pytest.approx(3.75e-9)
+    assert chargesense.next_pulse(17, 1e-9, m_dac=2, lead=1) == pytest.approx(12e-9)
 
 
 def test_signal_is_vcp_before_the_strobe_falls_less_vcp_after_az():

@@ -1,0 +1,17 @@
+# Charge comparator: the read at E+3 and the next edge's pulses
+
+The logic now reads `residue` at the second divider edge after the strobe, E+3 for a sample marked at E, and sample marks are at least three edges apart. The comparator's master-slave flop is clocked only by `sdl`, which moves only with the strobe, so `residue` holds from one decision to the next, and the next strobe comes after E+4. The new comparator bench (`benches/chargesense.py`) checks this hold at every corner.
+
+## What failed
+
+The input switch stays closed from `az` until the decision, so the comparator listens to `vcp` until Td after the strobe falls. The pump and DAC pulses of the next divider edge (E+2) reach `vcp` (N − M_DAC − 2)T after the strobe falls, and the pump starts up to 36/32 of a period earlier when that edge comes late. At M_DAC = 4 and a ratio of 9 near 500 MHz this leaves 3.75 ns. The later read does not change this limit.
+
+The first form of the bench started each pump-sized bump at its divider edge. With the comparator as it stood (MPX 1.5 µm long), decisions came 3.35, 6.00 and 2.00 ns after the strobe fell at tt, ss_hot and ff_cold (schematic), so at ss_hot the decision came 4 ps before the edge E+2. With the ratio of 8 at the top band, where E+2 comes 2T after the strobe, the bump of E+2 turned three of four decisions at tt.
+
+## What we tried
+
+We opened the input switch when the strobe rose, so that the comparator would hold `vcp` from the strobe on (a NOR of `qb` and `arm` in place of `q` at the switch's gate logic). The switch's charge on the floating coupling node moved it by −45 mV at tt, and `benches/chargesense_tb.sp` read 0 for every signal. A single switch onto the 60 fF coupling capacitor cannot hold `vcp` to a tenth of a millivolt. Two matched sampling capacitors, one taken at `az` and one at the strobe, would cancel that charge to first order, which is the front end proposed in the design note.
+
+## Fix
+
+Td is shortened, so that the decision comes before the earliest pulse of E+2 at every corner while the chain still has 2T + Td after the DAC pulse to recover. MPX is now 0.6 µm long in place of 1.5 µm. The bench puts the bumps of E+1 and E+2 against the sample's charge and starts them at the pump's earliest start.
