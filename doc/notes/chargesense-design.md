@@ -20,35 +20,49 @@
 | Decision | closed | open | falling edge of the internal clock `sdl`, Td after the strobe falls |
 | After the decision | opens | close | |
 
-The decision comes after the strobe rather than on its rising edge, because the chain cannot recover from the pump pulse within one period. The reasons and the ways we tried are in the note on the decision time. The residue is therefore valid Td plus one flop delay after the strobe falls, and the logic must read it no earlier, at the next divider edge.
+The decision comes after the strobe rather than on its rising edge, because the chain cannot recover from the pump pulse within one period. The reasons and the ways we tried are in the note on the decision time. The residue is therefore valid Td plus one flop delay after the strobe falls. The flop holds it until the next decision, and the logic reads it at the second divider edge after the strobe (E+3 for a sample marked at E).
+
+The input switch is still closed until the decision, so the decision must come before the pump and DAC pulses of the next divider edge reach `vcp`. That edge comes (N − M_DAC − 2)T after the strobe falls, and its pump can start up to 36/32 of a period earlier, which leaves 3.75 ns at M_DAC = 4 and a ratio of 9 near 500 MHz. The note on the read at E+3 gives the figures.
 
 ## Results
 
-`benches/chargesense_tb.sp` on the schematic: the comparator on the filter's `vcp`, the bias block through its real port, `az`, `iso` and the strobe from kit buffers at 960 MHz with N = 10 and M_DAC = 2, one sample every second divider cycle. Each cycle puts a 20 mV bump of 2T + 0.3 ns on C2 through a kit buffer and 37.5 fF, alternately up and down, and a known step through 10.6 fF. The signal is `vcp` at the strobe less `vcp` at the fall of `az`. A second filter without the comparator, driven the same way, gives the kickback. ss_hot and ff_cold are the same deck with that corner's libraries, supply and temperature.
+Bench `chargesense` (`benches/chargesense.py`, `signoff sim signoff/runtilesynth.toml chargesense --corner C`, schematic) runs the comparator on the filter's `vcp` at M_DAC = 4, with `az`, `iso` and the strobe from kit buffers and `residue` into the logic's input cell. It runs two cases, a ratio of 9 at 500 MHz and a ratio of 17 at the ring's top band, which it measures as the divider bench does. Sample marks are three divider edges apart, and each sample puts a 2 mV step on C2 of alternating sign. Pump-sized bumps of about 20 mV come at every divider edge, from 36/32 of a period before it, and those of E+1 and E+2 push against the sample's charge.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Decision delay Td after the strobe falls | 3.05 ns | 5.41 ns | 1.79 ns |
-| Threshold (offset), signal at which the decision flips | −0.27 mV | −0.48 mV | −0.74 mV |
-| Band of mixed decisions around the threshold | 0.04 mV | 0.12 mV | 0.47 mV |
-| Largest signal decided wrong (a negative one read as 1) | 0.29 mV | 0.42 mV | 0.51 mV |
-| Kickback on `vcp` when the input switch closes at `az` | 0.15 mV | 0.12 mV | 0.01 mV |
-| Supply current of the cell between samples | 70.5 uA | 72.3 uA | 109.5 uA |
+| Ring's top band | 1657 MHz | 1172 MHz | 2308 MHz |
+| Decision after the strobe falls, latest (`decision_ns`) | 1.61 ns | 2.80 ns | 1.00 ns |
+| Window to the read at E+3, shortest (`window_ns`) | 16.9 ns | 23.9 ns | 12.1 ns |
+| Margin (`margin_ns`) | 15.3 ns | 21.1 ns | 11.1 ns |
+| Earliest pump pulse of E+2 after the strobe falls (`next_pulse_ns`) | 3.75 ns | 3.75 ns | 3.75 ns |
+| Margin to that pulse (`pulse_margin_ns`) | 2.14 ns | 0.95 ns | 2.75 ns |
+| Decisions against the charge's sign, of eight | 0 | 0 | 0 |
+| Samples in which `residue` moved before the read, of eight | 0 | 0 | 0 |
+| Power between samples, with `ib_cmp` (`power_uw_idle`) | 88.8 uW | 71.5 uW | 143.2 uW |
+| CPU of the bench, with its ring run | 213 s | 185 s | 215 s |
+
+`benches/chargesense_tb.sp` on the schematic, run by hand: the comparator on the filter's `vcp`, the bias block through its real port, `az`, `iso` and the strobe from kit buffers at 960 MHz with N = 10 and M_DAC = 2, one sample every second divider cycle. Each cycle puts a 20 mV bump of 2T + 0.3 ns on C2 through a kit buffer and 37.5 fF, alternately up and down, and a known step through 10.6 fF. The signal is `vcp` at the strobe less `vcp` at the fall of `az`. A second filter without the comparator, driven the same way, gives the kickback. ss_hot and ff_cold are copies of the deck with that corner's libraries, supply and temperature.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Decision delay Td after the strobe falls | 1.32 ns | 2.34 ns | 0.81 ns |
+| Threshold (offset), signal at which the decision flips | −1.26 mV | −0.91 mV | −1.59 mV |
+| Band of mixed decisions around the threshold | 0.10 mV | 0.16 mV | 0.24 mV |
+| Largest signal decided wrong (a negative one read as 1) | 1.21 mV | 0.83 mV | 1.47 mV |
+| Kickback on `vcp` when the input switch closes at `az` | 0.15 mV | 0.09 mV | 0.04 mV |
+| Supply current of the cell between samples | 69.2 uA | 56.0 uA | 109.0 uA |
 | `ib_cmp` | 4.9 uA | 6.4 uA | 4.7 uA |
-| Power between samples, with `ib_cmp` | 90 uW | 90 uW | 144 uW |
+| Power, one sample in 32, with `ib_cmp` | 89 uW | 72 uW | 144 uW |
 
-The tt and ff_cold runs read the residue 5 ns after the strobe falls and the ss_hot run 8 ns after, because Td there is longer than 5 ns. The threshold and the band come from the highest signal read as 0 and the lowest read as 1 among the 23 cycles, so they are as fine as the steps near the threshold (about 0.04 mV).
+With the present filter the signals of this deck are all about 1 mV or more, because `vcp` at the strobe still carries about 1 mV of the bump, of the bump's sign, and the reference filter carries the same. The threshold and the band therefore come from signals near ±1 mV and are as fine as those steps allow. The same deck with MPX at its former 1.5 µm gave −1.14 mV at tt, so the shorter Td moved the threshold by about 0.1 mV there. We attribute the threshold to the charge of the first zeroing switch and of the iso switches (not separated by a run). The length of the dummy on the first stage's input (0.2 um) sets it, and 0.05 um moves it by about 1 mV, so it will spread over corners and mismatch.
 
-At tt every signal above −0.25 mV was read as 1 and every one below −0.29 mV as 0, so the comparator resolves a few hundredths of a millivolt about its threshold, and the bump's polarity moves it within that band. The threshold itself is −0.27 mV at tt and −0.74 mV at ff_cold, which we attribute to the charge of the first zeroing switch and of the iso switches (not separated by a run). The length of the dummy on the first stage's input (0.2 um) sets it, and 0.05 um moves it by about 1 mV, so it will spread over corners and mismatch.
+Two figures miss their targets:
 
-Three figures miss their targets:
-
-- Td is 5.4 ns at ss_hot, because `sdl` comes from a weak PMOS charging a capacitor. The budget is (N − M_DAC − 2)T, 4.17 ns at 960 MHz with M_DAC = 4, less the logic's setup.
-- The cell draws 70 to 110 uA between samples, 90 to 144 uW with `ib_cmp`, against 50 uW. The diodes that let the stages recover from the pump pulse carry most of it.
-- The threshold is −0.27 to −0.74 mV against the aim of ±0.1 mV, and at ff_cold the band of mixed decisions is 0.47 mV wide. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
+- The cell draws 56 to 109 uA between samples, 72 to 144 uW with `ib_cmp`, against 50 uW. The diodes that let the stages recover from the pump pulse carry most of it.
+- The threshold is −0.91 to −1.59 mV against the aim of ±0.1 mV. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
 
 Random noise is not in these runs. The first stage (about 150 uS) and the 60 fF coupling capacitor give an estimate of 0.2 to 0.3 mV rms at the input, which dithers the sign but does not bias it.
 
 ## Next
 
-A front end that samples `vcp` at `az` and after the pulse on two matched capacitors, compared by a differential stage, would cancel the switch charges to first order and keep the chain out of saturation. It would also free the decision from the recovery time, so Td and the diode currents could come down.
+A front end that samples `vcp` at `az` and after the pulse on two matched capacitors, compared by a differential stage, would cancel the switch charges to first order and keep the chain out of saturation. It would also free the decision from the recovery time, so Td and the diode currents could come down, and it would hold `vcp` from the strobe on, so the decision could use the whole window to the read at E+3 instead of the time to the next edge's pump pulse.
