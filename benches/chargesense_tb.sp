@@ -113,7 +113,8 @@ let per = 2 * nd * tv
 let t0 = 5e-9
 let vsup = 1.2
 let half = vsup / 2
-let tstop = t0 + ncycle * per
+* the last cycle's decision is read 8 ns after its strobe, past the end of its period
+let tstop = t0 + ncycle * per + 4e-9
 tran 10p $&tstop 0 10p
 
 * PER CYCLE
