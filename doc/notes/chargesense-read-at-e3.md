@@ -15,3 +15,17 @@ We opened the input switch when the strobe rose, so that the comparator would ho
 ## Fix
 
 Td is shortened, so that the decision comes before the earliest pulse of E+2 at every corner while the chain still has 2T + Td after the DAC pulse to recover. MPX is now 0.6 µm long in place of 1.5 µm. The bench puts the bumps of E+1 and E+2 against the sample's charge and starts them at the pump's earliest start.
+
+| Bench `chargesense`, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Decision after the strobe falls, MPX 1.5 µm (bumps from the edge) | 3.35 ns | 6.00 ns | 2.00 ns |
+| Decision after the strobe falls, MPX 0.9 µm (bumps from the edge) | 2.19 ns | 3.87 ns | 1.33 ns |
+| Decision after the strobe falls, MPX 0.6 µm | 1.61 ns | 2.80 ns | 1.00 ns |
+| Earliest pump pulse of E+2, ratio 9 at 500 MHz | 3.75 ns | 3.75 ns | 3.75 ns |
+| Window to the read at E+3, shortest of both cases | 16.9 ns | 23.9 ns | 12.1 ns |
+
+Every decision followed the charge and `residue` held to the read in all three corners at 0.6 µm. In `benches/chargesense_tb.sp` at tt the shorter Td moved the threshold from −1.14 to −1.26 mV.
+
+## Power
+
+We tried the stage diodes at 1 µm in place of 0.5 µm. The cell drew 69 µW at tt in place of 89 µW, but three of four decisions at the top band went wrong, because the stages no longer recover from the pulse within 2T + Td at 1657 MHz. The diodes stay at 0.5 µm.
