@@ -167,3 +167,18 @@ def test_signal_is_vcp_before_the_strobe_falls_less_vcp_after_az():
     figures = chargesense.sample_figures(data, sample, signs, VDD)
     assert figures[1]["signal"] == pytest.approx(1e-3, abs=1e-6)
     assert figures[2]["signal"] == pytest.approx(0, abs=1e-6)
+
+
+def test_idle_power_known_answer_and_short_run():
+    data, sample, signs = run()
+    time = data["time"]
+    data["supply"] = np.full(len(time), 70e-6)
+    data["bias"] = np.full(len(time), 5e-6)
+    # a sample's draw before the idle span does not count
+    data["supply"][time < sample[-2]["read"] - 1e-9] = 1e-3
+    supply, bias = chargesense.idle_power(data, sample, VDD)
+    assert supply == pytest.approx(84e-6, rel=1e-3)
+    assert bias == pytest.approx(6e-6, rel=1e-3)
+    short = {key: value[time < sample[-2]["read"]] for key, value in data.items()}
+    with pytest.raises(measure.MeasureError):
+        chargesense.idle_power(short, sample, VDD)
