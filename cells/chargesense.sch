@@ -317,12 +317,12 @@ C {devices/lab_pin.sym} 380 1330 0 1 {name=l200 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 340 1300 0 0 {name=l201 sig_type=std_logic lab=zn}
 C {devices/lab_pin.sym} 380 1300 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {zeroing switch, small for charge; g1 near 0.5 V gives it 0.7 V of drive} 390 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MZD1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MZD1 l=0.15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 1270 0 1 {name=l203 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 740 1330 0 1 {name=l204 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 700 1300 0 0 {name=l205 sig_type=std_logic lab=zd}
 C {devices/lab_pin.sym} 740 1300 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {dummy, length set so its charge cancels MZ1's on g1 at tt} 750 1340 0 0 0.2 0.2 {}
+T {dummy of MZ1; 0.15u, since 0.2u left the threshold at -1.3 mV at tt with the present filter} 750 1340 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1080 1300 0 0 {name=CC2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 1270 0 0 {name=l207 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1080 1330 0 0 {name=l208 sig_type=std_logic lab=o1}

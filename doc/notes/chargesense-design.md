@@ -46,20 +46,22 @@ Bench `chargesense` (`benches/chargesense.py`, `signoff sim signoff/runtilesynth
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Decision delay Td after the strobe falls | 1.32 ns | 2.34 ns | 0.81 ns |
-| Threshold (offset), signal at which the decision flips | −1.26 mV | −0.91 mV | −1.59 mV |
-| Band of mixed decisions around the threshold | 0.10 mV | 0.16 mV | 0.24 mV |
-| Largest signal decided wrong (a negative one read as 1) | 1.21 mV | 0.83 mV | 1.47 mV |
-| Kickback on `vcp` when the input switch closes at `az` | 0.15 mV | 0.09 mV | 0.04 mV |
-| Supply current of the cell between samples | 69.2 uA | 56.0 uA | 109.0 uA |
+| Highest signal read as 0 | −0.89 mV | −0.84 mV | −1.04 mV |
+| Lowest signal read as 1 | +0.79 mV | +0.56 mV | +0.94 mV |
+| Signals decided against their sign | 0 | 0 | 0 |
+| Kickback on `vcp` when the input switch closes at `az` | 0.16 mV | 0.09 mV | 0.05 mV |
+| Supply current of the cell between samples | 69.2 uA | 56.0 uA | 108.9 uA |
 | `ib_cmp` | 4.9 uA | 6.4 uA | 4.7 uA |
 | Power, one sample in 32, with `ib_cmp` | 89 uW | 72 uW | 144 uW |
 
-With the present filter the signals of this deck are all about 1 mV or more, because `vcp` at the strobe still carries about 1 mV of the bump, of the bump's sign, and the reference filter carries the same. The threshold and the band therefore come from signals near ±1 mV and are as fine as those steps allow. The same deck with MPX at its former 1.5 µm gave −1.14 mV at tt, so the shorter Td moved the threshold by about 0.1 mV there. We attribute the threshold to the charge of the first zeroing switch and of the iso switches (not separated by a run). The length of the dummy on the first stage's input (0.2 um) sets it, and 0.05 um moves it by about 1 mV, so it will spread over corners and mismatch.
+With the present filter the signals of this deck are all about 0.6 mV or more, because `vcp` at the strobe still carries about 1 mV of the bump, of the bump's sign, and the reference filter carries the same. Every decision followed the sign of its signal at all three corners, so the threshold lies between the two rows above and is not resolved more finely.
+
+We attribute the threshold to the charge of the first zeroing switch and of the iso switches (not separated by a run), which the dummy on the first stage's input (MZD1) cancels in part. With MZD1 at 0.2 µm the same deck put the threshold at −1.26, −0.91 and −1.59 mV (tt, ss_hot, ff_cold), and at 0.15 µm it moved inside the brackets above. About 0.05 µm of the dummy moves the threshold by 1 mV, so it will spread over corners and mismatch.
 
 Two figures miss their targets:
 
 - The cell draws 56 to 109 uA between samples, 72 to 144 uW with `ib_cmp`, against 50 uW. The diodes that let the stages recover from the pump pulse carry most of it.
-- The threshold is −0.91 to −1.59 mV against the aim of ±0.1 mV. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
+- The threshold is known only to lie within about ±1 mV, against the aim of ±0.1 mV. A constant offset is taken up by the LMS only while it stays within the spread of the cycle's charge.
 
 Random noise is not in these runs. The first stage (about 150 uS) and the 60 fF coupling capacitor give an estimate of 0.2 to 0.3 mV rms at the input, which dithers the sign but does not bias it.
 

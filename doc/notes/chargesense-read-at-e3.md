@@ -29,3 +29,7 @@ Every decision followed the charge and `residue` held to the read in all three c
 ## Power
 
 We tried the stage diodes at 1 µm in place of 0.5 µm. The cell drew 69 µW at tt in place of 89 µW, but three of four decisions at the top band went wrong, because the stages no longer recover from the pulse within 2T + Td at 1657 MHz. The diodes stay at 0.5 µm.
+
+## Offset
+
+With MPX at 0.6 µm, `benches/chargesense_tb.sp` put the threshold at −1.26, −0.91 and −1.59 mV at tt, ss_hot and ff_cold. We shortened the dummy MZD1 from 0.2 to 0.15 µm, and every decision of the same deck then followed the sign of its signal at all three corners, down to the smallest signals of about 0.6 to 0.9 mV. The deck cannot place the threshold more finely than that. The decision times and the bench's rows did not change.
