@@ -26,20 +26,20 @@ The input switch is still closed until the decision, so the decision must come b
 
 ## Results
 
-Bench `chargesense` (`benches/chargesense.py`, `signoff sim signoff/runtilesynth.toml chargesense --corner C`, schematic) runs the comparator on the filter's `vcp` at M_DAC = 4, with `az`, `iso` and the strobe from kit buffers and `residue` into the logic's input cell. It runs two cases, a ratio of 9 at 500 MHz and a ratio of 17 at the ring's top band, which it measures as the divider bench does. Sample marks are three divider edges apart, and each sample puts a 2 mV step on C2 of alternating sign. Pump-sized bumps of about 20 mV come at every divider edge, from 36/32 of a period before it, and those of E+1 and E+2 push against the sample's charge.
+Bench `chargesense` (`benches/chargesense.py`, `signoff sim signoff/runtilesynth.toml chargesense --corner C` at e7f0b18, schematic) runs the comparator on the filter's `vcp` at M_DAC = 4, with `az`, `iso` and the strobe from kit buffers and `residue` into the logic's input cell. It runs two cases, a ratio of 9 at 500 MHz and a ratio of 17 at the ring's top band, which it measures as the divider bench does. Sample marks are three divider edges apart, and each sample puts a 2 mV step on C2 of alternating sign. Pump-sized bumps of about 20 mV come at every divider edge, from 36/32 of a period before it, and those of E+1 and E+2 push against the sample's charge.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Ring's top band | 1657 MHz | 1172 MHz | 2308 MHz |
-| Decision after the strobe falls, latest (`decision_ns`) | 1.61 ns | 2.80 ns | 1.00 ns |
+| Decision after the strobe falls, latest (`decision_ns`) | 1.62 ns | 2.80 ns | 1.00 ns |
 | Window to the read at E+3, shortest (`window_ns`) | 16.9 ns | 23.9 ns | 12.1 ns |
 | Margin (`margin_ns`) | 15.3 ns | 21.1 ns | 11.1 ns |
 | Earliest pump pulse of E+2 after the strobe falls (`next_pulse_ns`) | 3.75 ns | 3.75 ns | 3.75 ns |
-| Margin to that pulse (`pulse_margin_ns`) | 2.14 ns | 0.95 ns | 2.75 ns |
+| Margin to that pulse (`pulse_margin_ns`) | 2.13 ns | 0.95 ns | 2.75 ns |
 | Decisions against the charge's sign, of eight | 0 | 0 | 0 |
 | Samples in which `residue` moved before the read, of eight | 0 | 0 | 0 |
 | Power between samples, with `ib_cmp` (`power_uw_idle`) | 88.8 uW | 71.5 uW | 143.2 uW |
-| CPU of the bench, with its ring run | 213 s | 185 s | 215 s |
+| CPU of the bench, with its ring run | 192 s | 181 s | 215 s |
 
 `benches/chargesense_tb.sp` on the schematic, run by hand: the comparator on the filter's `vcp`, the bias block through its real port, `az`, `iso` and the strobe from kit buffers at 960 MHz with N = 10 and M_DAC = 2, one sample every second divider cycle. Each cycle puts a 20 mV bump of 2T + 0.3 ns on C2 through a kit buffer and 37.5 fF, alternately up and down, and a known step through 10.6 fF. The signal is `vcp` at the strobe less `vcp` at the fall of `az`. A second filter without the comparator, driven the same way, gives the kickback. ss_hot and ff_cold are copies of the deck with that corner's libraries, supply and temperature.
 
