@@ -165,18 +165,18 @@ The figures come from `python3 benches/crossings.py`, the body of `make crossing
 | run | | | ran | ran | ran | ran | ran | ran |
 | CPU s | | | 337 | 297 | 325 | 291 | 264 | 269 |
 
-The comparator was rerun at all six crossings after MPX was shortened to 0.6 µm and the deck was made to run 4 ns past its last period, so that the last cycle's decision is read inside the run (`python3 benches/crossings.py --blocks chargesense --jobs 1`, schematic).
+The comparator was rerun at all six crossings after MPX was shortened to 0.6 µm and MZD1 to 0.15 µm, and after the deck was made to run 4 ns past its last period, so that the last cycle's decision is read inside the run (`python3 benches/crossings.py --blocks chargesense --jobs 2` at ec27e2d, schematic).
 
 | Figure | Limit | Kind | ss_1v14_m40 | ff_1v14_125 | ss_bcs_1v14_m40 | ss_bcs_1v14_125 | ff_wcs_1v26_m40 | ff_wcs_1v26_125 |
 |---|---|---|---|---|---|---|---|---|
 | decision_delay_ns | max 8 | works | 1.571 | 1.434 | 1.455 | 2.019 | 0.9374 | 1.34 |
-| threshold_gap_mv | min -1 | works | -3.231 miss | 2.324 | -3.58 miss | 2.576 | 0.0554 | 2.255 |
-| offset_mv | -0.1 to 0.1 | plan | 0.3029 miss | -0.02375 | 0.3484 miss | -0.00525 | -1.025 miss | -0.04805 |
-| largest_signal_read_wrong_mv |  | figure | 1.918 | 0 | 2.138 | 0 | 0.9973 | 0 |
-| power_uw_one_sample_in_32 |  | figure | 45.42 | 138.8 | 53.05 | 92.44 | 132.1 | 188.3 |
-| CPU s | | | 253 | 225 | 232 | 282 | 288 | 251 |
+| threshold_gap_mv | min -1 | works | -3.228 miss | 2.324 | -3.577 miss | 2.576 | 1.833 | 2.255 |
+| offset_mv | -0.1 to 0.1 | plan | 0.3001 miss | -0.03885 | 0.3455 miss | -0.01215 | -0.09415 | -0.06455 |
+| largest_signal_read_wrong_mv |  | figure | 1.914 | 0 | 2.134 | 0 | 0 | 0 |
+| power_uw_one_sample_in_32 |  | figure | 45.53 | 138.8 | 53.16 | 92.42 | 132.1 | 188.4 |
+| CPU s | | | 336 | 311 | 317 | 305 | 238 | 249 |
 
-Where every decision followed the sign (gap above 2 mV), the threshold lies only somewhere within the gap, so those offsets meet the plan's limit in name alone.
+At the four crossings where every decision followed the sign (gap above 1.8 mV), the threshold lies only somewhere within the gap, so those offsets meet the plan's limit in name alone. With MZD1 still at 0.2 µm, ff_wcs_1v26_m40 had put the threshold at −1.03 mV, and the other five crossings gave the same pattern as above.
 
 ### outbuf
 
