@@ -210,10 +210,10 @@ The logic marks a sample cycle by setting `sample` on divider edge E, and the co
 |---|---|---|---|
 | `az` | E + (M+1)T | E + (M+3)T | zeroes the charge comparator on `vcp` |
 | `iso` | E + (M+2)T | E+1 + (M+2)T | C1's plate and R3 leave `vcp`, so C2 alone holds the cycle's charge |
-| strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.79 to 5.41 ns after it falls |
+| strobe | E+1 + (M+1)T | E+1 + (M+2)T | the comparator decides 1.00 to 2.80 ns after it falls |
 | `residue` | decision | next decision | read by the logic at edge E+3 |
 
-The `sample` line in the diagram is high for one divider cycle, as when a single cycle is marked. The decision times are `benches/chargesense_tb.sp` at tt, ss_hot and ff_cold (schematic, earlier filter). The logic reads the decision at edge E+3, which is (N_k + N_k+1 − M − 2)·T after the strobe falls, at least 12 ring periods with M = 4 and two periods of ratio 9, the shortest in lock. The comparator must hold its decision until then, and the next sample's `az` starts no earlier than that edge because chosen edges are three apart. The filter stands still for one cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
+The `sample` line in the diagram is high for one divider cycle, as when a single cycle is marked. The decision times are those of bench `chargesense` at M = 4 (ff_cold, tt and ss_hot, schematic, `signoff sim` runs at e7f0b18 of the comparator with its 0.6 um MPX). The logic reads the decision at edge E+3, which is (N_k + N_k+1 − M − 2)·T after the strobe falls, at least 12 ring periods with M = 4 and two periods of ratio 9, the shortest in lock. The comparator holds its decision until then, and the next sample's `az` starts no earlier than that edge because chosen edges are three apart. Its input still listens to `vcp` until it decides, so the decision must come before the pump pulse of edge E+2, (N − M − 2 − 36/32)·T after the strobe falls, 3.75 ns at 500 MHz with a ratio of 9 and M = 4 (rows comparator_read_margin and comparator_pulse_margin). The filter stands still for one cycle in 32, which adds about 3 % to the loop gain, so R1 and R3 are drawn at 31/32 of the loop table's values.
 
 The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/divider.spice`), the model (`model/loop.py`, with bit-exact copies of the modulators in `model/modulators.py`) and the transistor loop follow these diagrams. `benches/divider_tb.sp` checks every sample-cycle edge against the table at M = 2 and 4 (1.40 GHz, tt, ss_hot and ff_cold, schematic), and the transistor run of bench `loop` checks them in the closed loop.
 
