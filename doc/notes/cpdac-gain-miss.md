@@ -40,3 +40,7 @@ After the LMS with the balanced weight and the stepped-down tracking step was me
 | sample 5 | 28, 29 (28.16, 29.49) | +0.12, −2.17 | 2.17 |
 
 The new LMS needs 200,000 to 300,000 reference cycles around the model to come within a step of its code from 32 (note on the LMS bias trace), so 40,000 edges (about 600 updates a polarity, the step down from 2^4 to 2^2) can end before the trims have settled. Sample 4, whose comparator offset is 6.5 fC, again splits up strong and down weak. A saturating offset makes the decisions' difference between the two halves of the weight depend on the tails of the charge's spread, and those differ between the halves, so the offset gets through even where the weight is balanced.
+
+## In the .ci/run at 48786b8
+
+With the comparator's shorter delay (MPX 0.6 µm) and the unbiased LMS, the row missed at 8 of 15 samples: tt 6.09, 5.20, 6.24 and 5.21 % (samples 1, 3, 4, 5), ss_hot 6.51 and 5.53 % (1, 5) and ff_cold 8.18 % (4). The thresholds now lie within 0.5 fC of zero at most samples, and at those `trim_up` settles 5 to 6.5 % weak with the charge built from the same pulses showing the same sign, so the sink trim's bias is in the decisions that the bench builds, not in the model's error. The samples 4 keep thresholds of 3.8 to 6.5 fC and split up strong and down weak as before.
