@@ -39,7 +39,9 @@ INTEGER_EDGES = 4000
 # time a trim's mirrors get after the trim changes, before the next sample is zeroed
 TRIM_SETTLE = 40e-9
 EDGE = 50e-12  # ramp of the kit buffers' source waveforms
-MAX_STEP = 1e-9
+# The comparator's cycles stopped on a time step too small at the bias's node pb at tt with a 1 ns step
+# limit, as the threshold circuit had at its start-up node, so both run at 0.2 ns.
+MAX_STEP = 0.2e-9
 # The filter starts on the middle of the window from initial conditions in place of its 300 ns precharge. The
 # kit's MIM capacitor has a series resistor, so the node inside it gets its own condition, or its plate starts
 # from zero whatever the condition on vcp says.
