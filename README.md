@@ -28,15 +28,15 @@ The IP is an analog core (xschem leaves under hand SPICE) and its loop logic in 
 
 ## Results
 
-The figures come from one `.ci/run` on a clean clone at 9d838e3, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`. In that run every bench that holds `cpdac` simulated the project's capacitance-only extraction of its drawn layout, and the other leaves their schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from those simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal. The flow rows are timed on the routed layout with OpenRCX parasitics. The crossing row clocks the divider at 1.10 times the top band that its bench measures at the same corner and temperature (1822, 1288 and 2538 MHz at -40 °C).
+The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `signoff run` whole on `signoff/cpdac.toml` and `signoff/runtilesynth.toml`, except where a row says otherwise. In that run every bench that holds `cpdac` simulated the project's capacitance-only extraction of its drawn layout, and the other leaves their schematics with the kit's junction areas and estimated wire loads. Model figures take their parameters from those simulations at the same corner. Jitter is an estimate from simulated sensitivities and device noise, with the reference taken as ideal. The flow rows are timed on the routed layout with OpenRCX parasitics. The crossing row clocks the divider at 1.10 times the top band that its bench measures at the same corner and temperature (1822, 1288 and 2538 MHz at -40 °C). The worst and least figures of the ring, model and divider rows were the same as in the run at 9d838e3.
 
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
 | Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | 500 MHz at most | bench `vco` | schematic |
 | Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | 960 MHz at least | bench `vco` | schematic |
 | Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | 5 % at least | bench `vco` | schematic |
-| DAC-to-pump gain error after the trim, five mismatch samples (`dac_gain_error`) | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | 5 % at most | bench `cpdac` | extracted `cpdac`, DC currents, trim against measured currents |
-| Reference spur (`ref_spur`) | -61.1 dBc | -61.3 dBc | -63.7 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
+| DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 8 of 15 samples |
+| Reference spur (`ref_spur`) | see below | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
@@ -46,25 +46,27 @@ The figures come from one `.ci/run` on a clean clone at 9d838e3, which runs `sig
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
-| Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 34 ppm | 36 ppm | 22 ppm | 100 ppm at most | bench `loop` | extracted `cpdac`, ring and divider behavioural |
+| Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 35 ppm | 34 ppm | 22 ppm | 100 ppm at most | bench `loop` | extracted `cpdac`, ring and divider behavioural |
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
-| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+9.5 mV) | yes (+11.3 mV) | yes (+1.9 mV) | must | bench `loop` | extracted `cpdac`, schematic others |
-| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.8 % | 8.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
-| Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.61 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
-| Failing cases of the logic bench (`logic_bench`) | 0 of 20 | | | 0 | bench `logic` | RTL around the model, plan parameters |
+| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+9.5 mV) | yes (+11.3 mV) | yes (+1.8 mV) | must | bench `loop` | extracted `cpdac`, schematic others |
+| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.7 % | 5.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
+| Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.55 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
+| Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
-| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.194 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.102 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 17.8 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`) | 19.8 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
+| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.343 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.094 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
+| Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
 | 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | 0 | bench `divider` | schematic |
+| Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
+| Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
+| Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
+| Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
 
-That run ended with exit 0 and SIGNOFF PASS on both configurations. All 25 rows of `signoff/runtilesynth.toml` and both rows of `signoff/cpdac.toml` passed, the goal `total_power_mw` held, and all four planted faults were caught (the DAC sign in `dacdrv`, the fixed-window lock detector, the free bypassed divider cell, and a track of the `cpdac` layout cut short of its column). A SIGNOFF PASS does not mean that the design is done. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
+In that run the nominal run of the `cpdac` bench at tt stopped on a time step too small at the bias's `pb` node in the comparator's cycles, so `ref_spur` had no tt value and `signoff/runtilesynth.toml` ended in SIGNOFF ERROR. The comparator's cycles now run at the 0.2 ns step limit of its threshold circuit (a3aff83). `dac_gain_error` misses 5 % at 8 of 15 samples and stands in `signoff/pending` with three recorded attempts (`doc/notes/cpdac-gain-miss.md`). The trims wander over 2 to 5 codes at the end of the bench's 40,000 edges, the samples whose comparator threshold lies 3.8 to 6.5 fC from zero split up strong and down weak, and at the other samples `trim_up` settles 5 to 6.5 % weak. On the same nominal runs the comparator itself read 1 on all six of its transistor cycles at each corner and agreed with the built charge on 1, 0 and 1 of them, which also stands in `signoff/pending`. The other rows were met, and the faults' stage did not run. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
 `signoff run --release` was run once by hand on each configuration at 9d838e3, after `make build` in the working tree (`-j 2` for `signoff/cpdac.toml`, `-j 4` for `signoff/runtilesynth.toml`). Both ended in SIGNOFF PASS, so it refused nothing. Its release bars judge the open items under the configurations' own keys, and `signoff/pending` holds none of those now. The project's own rows there (plan figures not met, the misses of the crossings run, the CI budget, and the trim on charge and the standby work still to come) are not judged by it, and no release is cut while they stand.
-
-The `dac_gain_error` figures above come from the bench's earlier form, which trimmed and judged on DC currents. The `cpdac` bench now converges the trims against decisions built from each sample's transistor pulse charges and its comparator's offset, and judges the charge gain of M_DAC-period pulses at the trims reached. In `signoff sim` runs of that form at the three corners (extracted cpdac, schematic others), the row misses 5 % at 7 of 15 samples, up to 9.26 % at ss_hot, because the trims wander over up to 9 codes and the comparator's offset reaches 7.1 fC at some samples. The figures are in the trim bench's note, and these items stand in `signoff/pending` with the other open items.
 
 ## Getting started
 
