@@ -35,7 +35,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | 500 MHz at most | bench `vco` | schematic |
 | Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | 960 MHz at least | bench `vco` | schematic |
 | Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | 5 % at least | bench `vco` | schematic |
-| DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 8 of 15 samples |
+| DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 7 of 15 samples |
 | Reference spur (`ref_spur`) | -69.4 dBc (a3aff83) | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
@@ -64,7 +64,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
 | Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
 
-In that run the nominal run of the `cpdac` bench at tt stopped on a time step too small at the bias's `pb` node in the comparator's cycles, so `ref_spur` had no tt value and `signoff/runtilesynth.toml` ended in SIGNOFF ERROR. The comparator's cycles now run at the 0.2 ns step limit of its threshold circuit (a3aff83), and `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 0` at a3aff83 then ran through with `ref_spur` at -69.4 dBc, `gain_error_pct` 3.32 % and 725 CPU s. `dac_gain_error` misses 5 % at 8 of 15 samples and stands in `signoff/pending` with three recorded attempts (`doc/notes/cpdac-gain-miss.md`). The trims wander over 2 to 5 codes at the end of the bench's 40,000 edges, the samples whose comparator threshold lies 3.8 to 6.5 fC from zero split up strong and down weak, and at the other samples `trim_up` settles 5 to 6.5 % weak. On the same nominal runs the comparator itself read 1 on all six of its transistor cycles at each corner and agreed with the built charge on 1, 0 and 1 of them (0 of 6 at tt in the run at a3aff83), which also stands in `signoff/pending`. The other rows were met, and the faults' stage did not run. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
+In that run the nominal run of the `cpdac` bench at tt stopped on a time step too small at the bias's `pb` node in the comparator's cycles, so `ref_spur` had no tt value and `signoff/runtilesynth.toml` ended in SIGNOFF ERROR. The comparator's cycles now run at the 0.2 ns step limit of its threshold circuit (a3aff83), and `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 0` at a3aff83 then ran through with `ref_spur` at -69.4 dBc, `gain_error_pct` 3.32 % and 725 CPU s. `dac_gain_error` misses 5 % at 7 of 15 samples and stands in `signoff/pending` with three recorded attempts (`doc/notes/cpdac-gain-miss.md`). The trims wander over 2 to 5 codes at the end of the bench's 40,000 edges, the samples whose comparator threshold lies 3.8 to 6.5 fC from zero split up strong and down weak, and at the other samples `trim_up` settles 5 to 6.5 % weak. On the same nominal runs the comparator itself read 1 on all six of its transistor cycles at each corner and agreed with the built charge on 1, 0 and 1 of them (0 of 6 at tt in the run at a3aff83), which also stands in `signoff/pending`. The other rows were met, and the faults' stage did not run. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
 `signoff run --release` was run once by hand on each configuration at 9d838e3, after `make build` in the working tree (`-j 2` for `signoff/cpdac.toml`, `-j 4` for `signoff/runtilesynth.toml`). Both ended in SIGNOFF PASS, so it refused nothing. Its release bars judge the open items under the configurations' own keys, and `signoff/pending` holds none of those now. The project's own rows there (plan figures not met, the misses of the crossings run, the CI budget, and the trim on charge and the standby work still to come) are not judged by it, and no release is cut while they stand.
 

@@ -43,4 +43,4 @@ The new LMS needs 200,000 to 300,000 reference cycles around the model to come w
 
 ## In the .ci/run at 48786b8
 
-With the comparator's shorter delay (MPX 0.6 µm) and the unbiased LMS, the row missed at 8 of 15 samples: tt 6.09, 5.20, 6.24 and 5.21 % (samples 1, 3, 4, 5), ss_hot 6.51 and 5.53 % (1, 5) and ff_cold 8.18 % (4). The thresholds now lie within 0.5 fC of zero at most samples, and at those `trim_up` settles 5 to 6.5 % weak with the charge built from the same pulses showing the same sign, so the sink trim's bias is in the decisions that the bench builds, not in the model's error. The samples 4 keep thresholds of 3.8 to 6.5 fC and split up strong and down weak as before.
+With the comparator's shorter delay (MPX 0.6 µm) and the unbiased LMS, the row missed at 7 of 15 samples: tt 6.09, 5.20, 6.24 and 5.21 % (samples 1, 3, 4, 5), ss_hot 6.51 and 5.53 % (1, 5) and ff_cold 8.18 % (4). The thresholds now lie within 0.5 fC of zero at most samples, and at those `trim_up` settles 5 to 6.5 % weak with the charge built from the same pulses showing the same sign, so the sink trim's bias is in the decisions that the bench builds, not in the model's error. The samples 4 keep thresholds of 3.8 to 6.5 fC and split up strong and down weak as before.
