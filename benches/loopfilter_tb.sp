@@ -39,27 +39,30 @@ xbtap6 tap6 tapsrc6 vdd 0 sg13g2_buf_1
 xbtap7 tap7 tapsrc7 vdd 0 sg13g2_buf_1
 
 * FILTER UNDER TEST
-* The pump output is a current source with 50 fF. vctrl sees the VCO input (50 fF).
+* The pump output is a current source with 50 fF. vctrl sees the VCO input (50 fF). pfd_en stays low, as from
+* precharge to standby, so the holder takes over wherever pre falls, except in the impedance run.
+vpfd pfden 0 0
 iin 0 vcp dc 0 ac 0
 cpump vcp 0 50f
 cvco vctrl 0 50f
-xlf vcp vctrl pre iso tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
+xlf vcp vctrl pre iso pfden tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
 
 * PRECHARGE FROM THE UPPER RAIL
 * A second filter starts with its nodes at the supply and precharges to tap 0 on the same pre edge.
 vddh vddh 0 {supply}
 cpumph vcph 0 50f
 cvcoh vctrlh 0 50f
-xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 vddh 0 loopfilter
+xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 .ic v(vcph)={supply} v(vctrlh)={supply} v(xlfh.n1)={supply}
 .ic v(vcp)=0 v(vctrl)=0 v(xlf.n1)=0
 
-* STANDBY COPY
-* A third filter, held in standby, has both ends forced for the resistor and leakage runs.
+* CLOSED-LOOP COPY
+* A third filter with pre low and pfd_en high, as in the closed loop, has both ends forced for the resistor and
+* leakage runs.
 vcpforce vcpr 0 {supply / 2} ac 1
 vctrlforce vctrlr 0 {supply / 2}
 vddr vddr 0 {supply}
-xlfr vcpr vctrlr 0 0 0 0 0 0 0 0 0 0 vddr 0 loopfilter
+xlfr vcpr vctrlr 0 0 vddr 0 0 0 0 0 0 0 0 vddr 0 loopfilter
 
 .control
 set num_threads=1
@@ -86,6 +89,7 @@ echo "r1_kohm = $&r1k"
 
 * IMPEDANCE AT VCP
 alter iin ac = 1
+alter vpfd dc = $&vsup
 ac dec 20 10k 100meg
 let zmag = abs(v(vcp))
 let w = 2 * pi * frequency
@@ -113,6 +117,7 @@ echo "z_over_ideal_100khz = $&rat100k"
 echo "z_over_ideal_1mhz = $&rat1m"
 echo "z_over_ideal_10mhz = $&rat10m"
 alter iin ac = 0
+alter vpfd dc = 0
 
 * LADDER, ALL 256 CODES
 * With pre high the filter holds every node at the ladder output, so vctrl is the tap voltage.
@@ -201,9 +206,10 @@ echo "settle_ns_tap0_to_tap255 = $&step_up"
 echo "settle_ns_tap255_to_tap0 = $&step_down"
 
 * STANDBY AT 125 C
-* Forced ends with pre low give the leakage into the filter, positive where it raises vctrl. Then 1 ms of
-* standby at tap 128, once with pre held high and once with pre falling at 3 us, gives what the leakage does
-* to vctrl. Each run precharges from the .ic state first, so the 1 ms counts from 3 us.
+* Forced ends with pre low and the holder off give the closed loop's leakage into the filter, positive where it
+* raises vctrl. Then 1 ms of standby at tap 128, once with pre held high and once with pre falling at 3 us so
+* that the holder keeps the tap, gives what the leakage does to vctrl. Each run precharges from the .ic state
+* first, so the 1 ms counts from 3 us.
 option temp=125
 alter vcpforce ac = 0
 foreach mv 375 600 825
