@@ -56,7 +56,7 @@ module sequencer (
 
     // reference cycles
     localparam logic [4:0] BIAS_CYCLES = 5'd16;      // bias start-up, about 0.1 us
-    localparam logic [4:0] PRECHARGE_CYCLES = 5'd16; // 0.3 us ladder settling to VDD/2
+    localparam logic [4:0] PRECHARGE_CYCLES = 5'd24; // 0.5 us, the slowest settling from a rail and 20 %
     localparam logic [4:0] WAKE_CYCLES = 5'd4;       // ring restart, under 10 ns
     localparam logic [4:0] RETURN_CYCLES = 5'd12;    // tap 255 back to 128
     localparam logic [3:0] BAND_SETTLE = 4'd3;
@@ -311,12 +311,16 @@ module sequencer (
                                 standby_tap <= chosen;
                                 tap <= chosen;
                                 en <= 1'b0;
+                                timer <= 5'(TAP_SETTLE);
                                 state <= STANDBY;
                             end else next_trial(1'b1);
                         end
                     end
 
+                    // The strong ladder first takes the filter to the chosen tap, and the holder keeps it there.
                     STANDBY: begin
+                        if (timer != '0) timer <= timer - 5'd1;
+                        else pre <= 1'b0;
                         if (!standby) begin
                             en <= 1'b1;
                             if (retarget) begin

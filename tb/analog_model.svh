@@ -21,6 +21,7 @@ module analog_model (
     real scale = 1.0;         // ring held off by this factor
     real ratio = 19.2;        // N of the loop when closed
     real tau = 50.0;          // ladder settling, ns
+    real hold_tau = 3000.0;   // weak holder against C1, ns
     real dither = 1.6;        // divider edge offset spread in lock, ns peak
     real v_filter = 0.6;
     real phase = 0.0;         // divider lag behind the reference, ns
@@ -59,6 +60,7 @@ module analog_model (
     always @(posedge ref_clk) begin
         if (pre) v_filter = v_filter + (tap_voltage(tap) - v_filter) * (1.0 - $exp(-T_REF / tau));
         else if (pfd_en && en) v_filter = locking_voltage();
+        else if (!pfd_en) v_filter = v_filter + (tap_voltage(tap) - v_filter) * (1.0 - $exp(-T_REF / hold_tau));
     end
 
     // COUNTER

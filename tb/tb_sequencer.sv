@@ -84,7 +84,7 @@ module tb_sequencer;
         $display("timing: power-up %0d cycles", cycles);
         wait_state(S_SEARCH, 100, cycles);
         $display("timing: precharge %0d cycles", cycles);
-        check(cycles >= 15, "precharge at least 300 ns");
+        check(cycles >= 25, "precharge at least 500 ns");
         mark = $rtoi($realtime / 20.0);
         wait_state(S_GAIN, 1000, cycles);
         $display("timing: band search %0d cycles", cycles);
@@ -167,6 +167,7 @@ module tb_sequencer;
         check(value[11:8] == S_STANDBY, "STATUS reads standby");
         repeat (50000) @(posedge ref_clk);
         check(!locked && !lock_lost, "no lock loss through 1 ms of standby");
+        check(!pre && !pfd_en, "the holder keeps the tap through standby, strong ladder off");
 
         search_seen = 0;
         write_register(CTRL, RUN);

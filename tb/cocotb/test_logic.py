@@ -127,6 +127,7 @@ async def standby_and_wake(dut):
     band = int(dut.band.value)
     await bench.cycles(50000)
     check(int(dut.band.value) == band, "band changed in standby")
+    check(not int(dut.pre.value) and not int(dut.pfd_en.value), "the strong ladder still on in standby")
     await bench.write(CTRL, ENABLE | CANCEL_EN | LMS_EN)
     woken = bench.now()
     await bench.wait_for(lambda: int(dut.locked.value), 500, "lock after wake")
