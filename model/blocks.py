@@ -31,6 +31,7 @@ LOAD_RATIO = 19          # the divider runs under the ring at this ratio
 
 DAC_CODE = 8             # one unary cell
 TRIM_PROBE = 40          # trim code of the second DAC run, for the step
+HOLD_PUSH_A = 100e-9     # into vcp, a few mV across the holder
 KICKS = 20
 KICK_CHARGE = 1e-15
 KICK_SPACING = 8         # ring periods between kicks
@@ -304,7 +305,7 @@ def filter_deck(bench):
     node = c1_node(bench)
     return f"""
 vcp vcp vss dc {{vdd/2}} ac 1
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 .control
@@ -375,7 +376,29 @@ def ladder_deck(bench, codes):
     sources = "\n".join(f"vt{bit} t{bit} vss 0" for bit in range(8))
     return f"""
 {sources}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', iso='vss',
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', iso='vss', pfd_en='vss',
+                 **{f'tap{bit}': f't{bit}' for bit in range(8)})}
+.control
+{chr(10).join(lines)}
+.endc
+"""
+
+
+def hold_deck(bench, codes, push_code, push_a):
+    """The R1-C1 node held by the weak holder (pre and pfd_en low) at the corner's leakage, and once more with
+    push_a into vcp for the holder's resistance."""
+    lines = []
+    for code in codes:
+        lines += [f"alter vt{bit} dc={bench.vdd if code >> bit & 1 else 0}" for bit in range(8)]
+        lines += ["op", f"let held{code} = v(xfilter.{c1_node(bench)})", f"print held{code}"]
+    lines += [f"alter vt{bit} dc={bench.vdd if push_code >> bit & 1 else 0}" for bit in range(8)]
+    lines += [f"alter ipush dc={push_a}", "op", f"let pushed = v(xfilter.{c1_node(bench)})", "print pushed"]
+    sources = "\n".join(f"vt{bit} t{bit} vss 0" for bit in range(8))
+    return f"""
+{sources}
+ipush vss vcp 0
+cvcp vcp vss 50f
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vss',
                  **{f'tap{bit}': f't{bit}' for bit in range(8)})}
 .control
 {chr(10).join(lines)}
@@ -393,13 +416,25 @@ def ladder(bench):
     return np.interp(np.arange(TAPS), codes, [printed(text, f"tap{code}") for code in codes])
 
 
+def holder(bench):
+    """The weak holder's voltage on the R1-C1 node at the ladder's codes, interpolated as the ladder is, and its
+    Thevenin resistance from HOLD_PUSH_A into vcp at the middle code."""
+    codes = [*range(0, TAPS, 16), TAPS - 1]
+    text = bench.parallel([("holder", hold_deck(bench, codes, TAPS // 2, HOLD_PUSH_A))])[0]
+    held = [printed(text, f"held{code}") for code in codes]
+    resistance = (printed(text, "pushed") - held[codes.index(TAPS // 2)]) / HOLD_PUSH_A
+    if not 0 < resistance < math.inf:
+        raise BlockError(f"the holder reads {resistance:.4g} Ohm")
+    return np.interp(np.arange(TAPS), codes, held), resistance
+
+
 def leak_deck(bench, vcp):
-    """Pump idle, PFD off and pre low: what the R1-C1 node loses with the loop held open."""
+    """Pump idle, pre low and the holder off, as in the closed loop between pulses: what the R1-C1 node loses."""
     taps = bench.width("loopfilter", "tap")
     tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
     return f"""
 vcp vcp vss {vcp:.5f}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vss', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
@@ -677,8 +712,11 @@ def measure(corner=None, folder=None, progress=print):
         setattr(params, name, float(value))
     params.taps = ladder(bench)
     params.leak_a = printed(bench.parallel([("leak", leak_deck(bench, middle))])[0], "leak_a")
+    params.hold_taps, params.hold_ohm = holder(bench)
     progress(f"filter R1 {params.r1:.4g} C1 {params.c1:.4g} C2 {params.c2:.4g} R3 {params.r3:.4g} C3 {params.c3:.4g}, "
-             f"taps {params.taps[0]:.4f} to {params.taps[-1]:.4f} V, leakage {params.leak_a:.3g} A")
+             f"taps {params.taps[0]:.4f} to {params.taps[-1]:.4f} V, leakage {params.leak_a:.3g} A, holder "
+             f"{params.hold_ohm / 1e3:.4g} kOhm, {np.max(np.abs(params.hold_taps - params.taps)) * 1e3:.3g} mV "
+             f"from the ladder at most")
 
     ring_body(bench)
     targets = []
@@ -696,7 +734,7 @@ def measure(corner=None, folder=None, progress=print):
              f"both branches")
     params.source = {
         "measured": "ring table, pump currents, DAC gains and trim step, filter values with the ring's input, tap "
-                    "ladder, leakage, ring impulse sensitivity, node, pump and DAC current noise",
+                    "ladder, leakage, standby holder, ring impulse sensitivity, node, pump and DAC current noise",
         "assumed": "ideal reference; three equal ring stages; PFD reset width",
     }
     bench.cpu_s += time.process_time() - started

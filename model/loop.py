@@ -16,20 +16,24 @@ VCP, NODE_1, VCTRL = 0, 1, 2
 class FilterMode:
     """x' = A x + B u for x = (vcp, R1-C1 node, vctrl) and u = (current into vcp, leakage into C1, tap voltage).
 
+    The tap voltage is the strong ladder's with precharge and the weak holder's Thevenin voltage with hold.
+
     With iso, R1 and R3 are parted from vcp, so C2 alone takes the current and C1 and C3 hold their charge.
     A is diagonalised once, so a step of any length with constant inputs costs a few vector operations.
     """
 
-    def __init__(self, params, precharge, iso=False):
+    def __init__(self, params, precharge, iso=False, hold=False):
         r1, c1, c2, r3, c3 = params.r1, params.c1, params.c2, params.r3, params.c3
         g1, g3 = (0.0, 0.0) if iso else (1 / r1, 1 / r3)
         switch = getattr(params, "pre_switch_ohm", None) or PRECHARGE_TAU / c1
         gs = 1 / switch if precharge else 0.0
+        # the weak holder drives the R1-C1 node alone, and only with the strong ladder off
+        gh = 1 / params.hold_ohm if hold and not precharge else 0.0
         a = np.array([[-(g1 + g3 + gs) / c2, g1 / c2, g3 / c2],
-                      [g1 / c1, -(g1 + gs) / c1, 0.0],
+                      [g1 / c1, -(g1 + gs + gh) / c1, 0.0],
                       [g3 / c3, 0.0, -g3 / c3]])
         b = np.array([[1 / c2, 0.0, gs / c2],
-                      [0.0, 1 / c1, gs / c1],
+                      [0.0, 1 / c1, (gs + gh) / c1],
                       [0.0, 0.0, 0.0]])
         self.c2 = c2
         self.lam, self.v = np.linalg.eig(a)
@@ -132,6 +136,7 @@ class Loop:
     pump_on: bool = True
     pfd_on: bool = True
     precharge: bool = False
+    hold: bool = False      # pre and pfd_en both low: the weak holder keeps the R1-C1 node at its tap
     tap: int = 128
     divider_held: bool = False
     p: int = 16
@@ -163,8 +168,8 @@ class Loop:
         if self.vctrl is None:
             self.vctrl = params.vdd / 2
         self.x = [float(self.vctrl)] * 3
-        self.modes = {(precharge, iso): FilterMode(params, precharge, iso)
-                      for precharge in (False, True) for iso in (False, True)}
+        self.modes = {(precharge, iso, hold): FilterMode(params, precharge, iso, hold)
+                      for precharge in (False, True) for iso in (False, True) for hold in (False, True)}
         self.ring = Ring(params)
         self.pair = None
         self.dac_pair = None
@@ -194,7 +199,14 @@ class Loop:
         vcp = self.x[VCP]
         if (current > 0 and vcp >= self.params.vdd - PUMP_HEADROOM) or (current < 0 and vcp <= PUMP_HEADROOM):
             current = 0.0
-        return current, self.params.leak_a, float(self.params.taps[self.tap])
+        if self.precharge:
+            return current, self.params.leak_a, float(self.params.taps[self.tap])
+        # The held taps were read with the leakage of standby flowing, so its drop across the holder comes off.
+        params = self.params
+        return current, params.leak_a, float(params.hold_taps[self.tap]) - params.leak_a * params.hold_ohm
+
+    def mode(self):
+        return self.modes[self.precharge, self.iso, self.hold]
 
     # TIME AND PHASE
 
@@ -205,7 +217,7 @@ class Loop:
 
     def _span(self, t):
         """Filter state, phase advance and charge into vcp after t with the present inputs."""
-        mode = self.modes[self.precharge, self.iso]
+        mode = self.mode()
         u = self.inputs()
         x, area = mode.step(self.x, u, t)
         f0, slope = self.frequency()
@@ -380,7 +392,7 @@ class Loop:
         params = self.params
         charge = self.icp * (params.icp_unit_up - params.icp_unit_dn) * getattr(params, "pump_on_s", 0.0)
         if charge and self.pump_on:
-            self.x = [self.x[VCP] + charge / self.modes[self.precharge, self.iso].c2, self.x[NODE_1], self.x[VCTRL]]
+            self.x = [self.x[VCP] + charge / self.mode().c2, self.x[NODE_1], self.x[VCTRL]]
             self.pair.charge += charge
 
     def _take_mark(self):

@@ -61,7 +61,9 @@ class CornerParams:
     r3: float = 17e3
     c3: float = 0.55e-12
     taps: np.ndarray = None
-    leak_a: float = 0.0                       # standby leakage into the R1-C1 node, positive raises vctrl
+    leak_a: float = 0.0                       # leakage into the R1-C1 node with pre low and the holder off
+    hold_taps: np.ndarray = None              # R1-C1 node held by the weak holder in standby, leakage flowing
+    hold_ohm: float = 60e3                    # the holder's Thevenin resistance at the R1-C1 node
 
     # noise
     ring_noise: list = field(default_factory=list)    # RingNoise by band
@@ -78,6 +80,7 @@ class CornerParams:
             if getattr(self, name) is not None:
                 setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         self.taps = ladder(self.vdd) if self.taps is None else np.asarray(self.taps, dtype=float)
+        self.hold_taps = self.taps.copy() if self.hold_taps is None else np.asarray(self.hold_taps, dtype=float)
         self.ring_noise = [item if isinstance(item, RingNoise) else RingNoise(**item) for item in self.ring_noise]
 
     # RING TABLE

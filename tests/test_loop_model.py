@@ -336,3 +336,43 @@ def test_divider_held_and_released_before_the_mark_still_wakes():
     running(analog, pre=0, div_rst=0, clr=0)
     assert analog.loop.sample is None
     assert analog.next_wake() < analog.loop.t + 20 / analog.frequency
+
+
+# STANDBY HOLDER
+
+def test_holder_takes_the_filter_to_its_tap_with_its_time_constant():
+    params = CornerParams.plan()
+    params.hold_ohm = 60e3
+    params.hold_taps = params.taps + 1e-3
+    params.leak_a = 2e-9
+    model = loop.Loop(params, band=10, icp=32, vctrl=0.5, ring_on=False, pump_on=False, pfd_on=False, tap=200)
+    model.hold = True
+    target = params.hold_taps[200]
+    tau = params.hold_ohm * (params.c1 + params.c2 + params.c3)
+    model.advance(tau)
+    assert (target - model.x[loop.NODE_1]) / (target - 0.5) == pytest.approx(np.exp(-1), abs=0.02)
+    model.advance(40 * tau)
+    # the held taps carry the leakage already, so the node ends on them and not a leakage drop away
+    assert model.x[loop.NODE_1] == pytest.approx(target, abs=1e-6)
+    assert model.x[loop.VCTRL] == pytest.approx(target, abs=1e-6)
+
+
+def test_precharge_wins_over_the_holder():
+    params = CornerParams.plan()
+    params.hold_taps = params.taps + 10e-3
+    model = loop.Loop(params, band=10, icp=32, vctrl=0.5, ring_on=False, pump_on=False, pfd_on=False, tap=64)
+    model.hold = True
+    model.precharge = True
+    model.advance(2e-6)
+    assert model.x[loop.NODE_1] == pytest.approx(params.taps[64], abs=1e-5)
+
+
+def test_analog_half_holds_with_pre_and_pfd_en_low():
+    from model.analog import AnalogHalf
+    analog = AnalogHalf(CornerParams.plan(), vctrl=0.6)
+    analog.apply({"bias_en": 1, "en": 0, "pfd_en": 0, "pre": 0, "tap": 100})
+    assert analog.loop.hold and not analog.loop.precharge
+    analog.apply({"pfd_en": 1})
+    assert not analog.loop.hold
+    analog.apply({"pfd_en": 0, "pre": 1})
+    assert not analog.loop.hold
