@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from collections import namedtuple
 from dataclasses import dataclass
@@ -14,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+sys.path.insert(0, str(BENCHES))
+import filter as filter_bench  # noqa: E402
 
 
 class CrossingError(Exception):
@@ -125,6 +128,17 @@ VCO_ARGS = ["--points", "3"]
 # architecture's block table or budgets. Every printing of a repeated figure is held to the limit. The power
 # budgets hold at the typical corner only, so the crossings show power and supply current without a limit.
 Limit = namedtuple("Limit", "block figure low high kind")
+
+
+def precharge_within_ns():
+    """The sequencer's precharge hold less the margin that the filter's row asks of it."""
+    config = tomllib.loads((ROOT / "signoff/runtilesynth.toml").read_text())
+    margin = next(spec["min"] for spec in config["spec"] if spec["name"] == "precharge_margin")
+    hold = filter_bench.hold_seconds(filter_bench.precharge_cycles(filter_bench.SEQUENCER.read_text()))
+    return round(hold / (1 + margin / 100) * 1e9, 1)
+
+
+SETTLE_WITHIN_NS = precharge_within_ns()
 LIMITS = [
     Limit("bias", "startup_to_90pct_us", None, 15, "works"),
     Limit("bias", "restart_to_90pct_us", None, 0.38, "works"),
@@ -149,8 +163,9 @@ LIMITS = [
     Limit("dacdrv", "unselected_src6_max_v", None, 0.1, "works"),
     Limit("dacdrv", "unselected_snk6_max_v", None, 0.1, "works"),
     Limit("loopfilter", "tap_nonmonotonic_steps", None, 0, "works"),
-    Limit("loopfilter", "settle_ns_from_0v_to_tap255", None, 340, "works"),
-    Limit("loopfilter", "settle_ns_from_vdd_to_tap0", None, 340, "works"),
+    # the sequencer's precharge hold with the margin that bench filter asks of it
+    Limit("loopfilter", "settle_ns_from_0v_to_tap255", None, SETTLE_WITHIN_NS, "works"),
+    Limit("loopfilter", "settle_ns_from_vdd_to_tap0", None, SETTLE_WITHIN_NS, "works"),
     Limit("loopfilter", "settle_ns_from_0v_to_tap255", None, 300, "plan"),
     Limit("loopfilter", "settle_ns_from_vdd_to_tap0", None, 300, "plan"),
     Limit("chargesense", "decision_delay_ns", None, 8, "works"),

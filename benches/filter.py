@@ -27,7 +27,6 @@ REFERENCE_HZ = CornerParams.__dataclass_fields__["f_ref"].default
 PRE_RISE = 20e-9
 PRECHARGE_STOP = 1.5e-6
 SETTLE_BAND = 2.5e-3
-PRECHARGE_MARGIN = 0.2
 
 # STANDBY
 # The error in frequency is the voltage error times the ring's gain at the fastest corner, 0.63 of f_out per volt.

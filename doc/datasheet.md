@@ -124,14 +124,14 @@ in integers, where N16 is the DIVIDE ratio in units of 2^-16 and delta is the ri
 |---|---|---|
 | 0 | off | everything stopped, divider held |
 | 1 | power-up | bias_en high for 16 reference cycles |
-| 2 | precharge | ring running, `pre` high at tap 128 for 16 cycles |
+| 2 | precharge | ring running, `pre` high at tap 128 for 25 cycles |
 | 3 | band search | loop open, tap 128 |
 | 4 | gain measurement | loop open, taps 0 and 255 |
 | 5 | close | tap 128 again for 12 cycles, then the loop closes |
 | 6 | closed | loop closed, not yet locked |
 | 7 | locked | loop closed and locked |
 | 8 | standby tap search | loop open, divider held |
-| 9 | standby | ring, pump and divider stopped, `pre` high at the stored tap |
+| 9 | standby | ring, pump and divider stopped, `pre` high at the stored tap for 13 cycles, then the weak holder at that tap |
 | 10 | wake | ring running for 4 cycles, then the loop closes |
 
 ## Operation
@@ -145,7 +145,7 @@ The times below come from `tb_sequencer` (RTL in Icarus on the testbench's behav
 | Step | Cycles | Time |
 |---|---|---|
 | Power-up, from the CTRL write | 19 | 0.38 µs |
-| Precharge | 17 | 0.34 µs |
+| Precharge | 25 | 0.50 µs |
 | Band search, bits 5 to 2, each | 21 | 0.42 µs |
 | Band search, bits 1 and 0, each | 37 | 0.74 µs |
 | Band search in all | 159 | 3.18 µs |
@@ -153,11 +153,11 @@ The times below come from `tb_sequencer` (RTL in Icarus on the testbench's behav
 | Return to tap 128 and loop closure | 13 | 0.26 µs |
 | Lock declared after closure, on a loop that locks at once | 68 | 1.36 µs |
 
-In the same run lock was declared 412 reference cycles after the search began in the first searches at N = 10.49 to 19.2, and 410 cycles after a DIVIDE write or `go`. The logic bench (bench `logic`, the RTL around the model through cocotb) starts cold at 500, 730 and 960 MHz and checks the locked frequency in its `cold_start` cases.
+In the same run lock was declared 420 reference cycles after the search began in the first searches at N = 10.49 to 19.2, and 418 cycles after a DIVIDE write or `go`. The logic bench (bench `logic`, the RTL around the model through cocotb) starts cold at 500, 730 and 960 MHz and checks the locked frequency in its `cold_start` cases.
 
 ### Frequency change
 
-A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 342 reference cycles (6.84 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 9d838e3, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
+A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 350 reference cycles (7.00 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 9d838e3, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
 
 ### Lock
 
@@ -169,11 +169,13 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 ### Standby and wake
 
-Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider, holds UP and DN off and holds the filter at that tap with `pre` high. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
+Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
 Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.04 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 9d838e3, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
-Standby does not save power yet, because the ring keeps drawing current with `en` low and the tap ladder draws while `pre` is high (see Power).
+After 1 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, run by hand at 4817546). The holder's resistance at the R1–C1 node is 51 to 73 kΩ, so the filter takes about 3 to 4 µs to follow it.
+
+Standby does not save power yet, because the ring keeps drawing current with `en` low (see Power). The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, by hand at 4817546).
 
 ## Timing of the cancellation path
 
@@ -226,7 +228,7 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic; not read again in the run at 9d838e3) |
 | Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring; not read again in the run at 9d838e3) |
 | Tap ladder | steps of about 2.5 mV | 1.76 mV mean, 3.19 mV largest, monotonic over 256 codes (`benches/loopfilter_tb.sp` at tt, schematic) |
-| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low. With `pre` high at the tap, `vctrl` moves by less than 0.01 mV in 1 ms (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic) |
+| Standby leakage into the filter at 125 °C | | 0.7 to 2.3 nA with `pre` low and the holder off (`benches/loopfilter_tb.sp`, tt, ss and ff devices, schematic). The held tap moves by about 0.15 mV through the holder (bench `filter`, ff, 1.26 V, 125 °C, schematic) |
 
 ## Results
 
@@ -265,8 +267,11 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
+| `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, by hand at 4817546 |
+| `standby_tap_error`, held tap after 1 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, by hand at 4817546 |
+| `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, by hand at 4817546 |
 
-Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit. The rows of bench `filter` are not in that run and come from `python3 benches/filter.py` by hand. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -383,7 +388,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 
 The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
-Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
 
 ## Area
 
@@ -432,7 +437,7 @@ These items stand in `signoff/pending` under the keys given.
 | `vco_standby_current` | With `en` low and the bias on, the ring keeps its mirror, reference and tuning legs running, so standby saves no power (ring deck, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
-| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns (`benches/loopfilter_tb.sp`, schematic). |
+| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against the plan's 300 ns. The sequencer's hold of 500 ns covers it with 36.8 % margin (bench `filter`, schematic). |
 | `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
 | `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |

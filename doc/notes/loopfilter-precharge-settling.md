@@ -11,3 +11,7 @@ The divider was a string of about 2.4 kOhm. At the upper tap its Thevenin resist
 ## Fix
 
 Every string resistor now has twice as many unit segments in parallel (string about 1.2 kOhm), and the switches that carry the string current are twice as wide. The divider draws about 1 mW while `pre` is high and nothing while it is low. We did not widen the pass gates because their leakage holds `vctrl` in standby.
+
+## Hold of the sequencer
+
+With the ladder and the iso switches the precharge settled to 2.5 mV in 366 ns at ss_hot and 382 ns at ss, 1.14 V, −40 °C, against a hold of 17 reference cycles (340 ns). PRECHARGE_CYCLES is now 24, a hold of 25 cycles (500 ns), 31 % over the slowest settling. Bench `filter` reads the constant from the RTL and gives 36.8 % at ss_hot, 86.9 % at tt and 158 % at ff_cold, and 30.8 % at ss, 1.14 V, −40 °C by hand (schematic, `python3 benches/filter.py` by hand at 4817546).
