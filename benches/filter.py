@@ -141,7 +141,7 @@ def static_deck(vdd):
                   "alter vpres dc=0", "op", f"let held_{code} = v(vctrls)", f"print held_{code}",
                   f"let supply_{code} = -i(vdds)", f"print supply_{code}"]
     lines += [f"alter vts{bit} dc={vdd if THEVENIN_CODE >> bit & 1 else 0}" for bit in range(8)]
-    lines += [f"alter iins dc={THEVENIN_CURRENT}", "op", "let held_pushed = v(vctrls)", "print held_pushed"]
+    lines += [f"alter iins dc={THEVENIN_CURRENT}", "op", "let held_pushed = v(xlfs.n1)", "print held_pushed"]
     sources = "\n".join(f"vts{bit} ts{bit} vss 0" for bit in range(8))
     return f"""
 * pfd_en stays low, as from precharge to standby
