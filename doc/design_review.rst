@@ -222,4 +222,4 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - At ss_hot the filter's precharge settled to 2.5 mV of tap 255 from 0 V in 366 ns, and at ss, 1.14 V, −40 °C in 382 ns, while the sequencer held precharge for 17 reference cycles (340 ns).
      - the loop can close before the filter reaches its tap, which lengthens acquisition
      - The sequencer holds precharge for 25 reference cycles (500 ns), 31 % over the slowest settling found.
-     - The ``filter`` bench at every corner, which reads the hold from the RTL constant and judges it against the slower of the settling from 0 V to tap 255 and from vdd to tap 0 (row precharge_margin, 20 % at least), and ``make crossings``, whose loopfilter limit is the same hold less 20 %. In runs of the bench by hand at 4817546 (schematic) the margin was 86.9 %, 36.8 % and 158 % at tt, ss_hot and ff_cold, and 30.8 % at ss, 1.14 V, −40 °C.
+     - The ``filter`` bench at every corner, which reads the hold from the RTL constant and judges it against the slower of the settling from 0 V to tap 255 and from vdd to tap 0 (row precharge_margin, 20 % at least), and ``make crossings``, whose loopfilter limit is the same hold less 20 %. In ``signoff sim`` of the bench at 84898c8, and by hand for the crossing (schematic), the margin was 86.9 %, 36.8 % and 158 % at tt, ss_hot and ff_cold, and 30.8 % at ss, 1.14 V, −40 °C.

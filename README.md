@@ -41,8 +41,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 1.16 us | 0.92 us | 1.04 us | 2 us at most | bench `model` | model and RTL |
-| 10 % frequency step with re-search (`frequency_step`) | 8.32 us | 7.46 us | 7.90 us | 10 us at most | bench `model` | model and RTL |
+| Relock after 1 ms of standby (`relock`) | 1.10 us | 0.84 us | 1.04 us | 2 us at most | bench `model` | model and RTL, standby on the filter's holder, `signoff sim` at f5bd522 |
+| 10 % frequency step with re-search (`frequency_step`) | 8.42 us | 8.14 us | 8.18 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at f5bd522 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
@@ -59,6 +59,9 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
 | Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
 | 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | 0 | bench `divider` | schematic |
+| Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 86.9 % | 36.8 % | 158 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 84898c8 |
+| Held tap after 1 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.068 % | 0.042 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
+| Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |

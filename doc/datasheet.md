@@ -157,7 +157,7 @@ In the same run lock was declared 420 reference cycles after the search began in
 
 ### Frequency change
 
-A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 350 reference cycles (7.00 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.32 µs at tt, 7.46 µs at ss_hot and 7.90 µs at ff_cold (row `frequency_step`, bench `model` in the `.ci/run` at 9d838e3, RTL in Icarus with the model as its analog half). That leaves 1.7 µs of the specification's 10 µs at tt.
+A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 350 reference cycles (7.00 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.42 µs at tt, 8.14 µs at ss_hot and 8.18 µs at ff_cold (row `frequency_step`, `signoff sim` of bench `model` at f5bd522, RTL in Icarus with the model as its analog half), with the precharge hold of 500 ns. That leaves 1.6 µs of the specification's 10 µs at tt. In the `.ci/run` at 9d838e3, with a hold of 340 ns, the figures were 8.32, 7.46 and 7.90 µs. The longer hold closes the loop 0.16 µs later. The project has changed in other parts since that run as well, and we have not separated their shares.
 
 ### Lock
 
@@ -171,11 +171,11 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
-Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.04 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 9d838e3, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
-After 1 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, run by hand at 4817546). The holder's resistance at the R1–C1 node is 51 to 73 kΩ, so the filter takes about 3 to 4 µs to follow it.
+After 1 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
-Standby does not save power yet, because the ring keeps drawing current with `en` low (see Power). The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, by hand at 4817546).
+Standby does not save power yet, because the ring keeps drawing current with `en` low (see Power). The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic).
 
 ## Timing of the cancellation path
 
@@ -248,8 +248,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
 | `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 1.16 µs | 0.92 µs | 1.04 µs | `model` | model and RTL |
-| `frequency_step`, 10 % with re-search | 10 µs at most | 8.32 µs | 7.46 µs | 7.90 µs | `model` | model and RTL |
+| `relock`, after 1 ms of standby | 2 µs at most | 1.10 µs | 0.84 µs | 1.04 µs | `model` | model and RTL, `signoff sim` at f5bd522 |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 8.42 µs | 8.14 µs | 8.18 µs | `model` | model and RTL, `signoff sim` at f5bd522 |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
 | `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
@@ -267,11 +267,11 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
-| `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, by hand at 4817546 |
-| `standby_tap_error`, held tap after 1 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, by hand at 4817546 |
-| `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, by hand at 4817546 |
+| `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, `signoff sim` at 84898c8 |
+| `standby_tap_error`, held tap after 1 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
+| `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 84898c8 |
 
-Every figure in the table meets its limit. The rows of bench `filter` are not in that run and come from `python3 benches/filter.py` by hand. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit. The rows of bench `filter` are not in that run and come from `signoff sim` of that bench at 84898c8. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -288,7 +288,7 @@ These `cpdac` figures come from the bench's earlier form, which trimmed and judg
 
 ### What the benches measure
 
-The vco bench runs each corner at -40 and 125 °C. The model bench measures at the corner the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby leakage, the ring's impulse sensitivity from 20 charge kicks in each of two bands (24 and 51 at tt) and the device noise of ring, pump and DAC by `.noise`. It assumes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half.
+The vco bench runs each corner at -40 and 125 °C. The model bench measures at the corner the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby holder's voltage and resistance, the closed loop's leakage, the ring's impulse sensitivity from 20 charge kicks in each of two bands (24 and 51 at tt) and the device noise of ring, pump and DAC by `.noise`. It assumes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half.
 
 ### By output frequency
 

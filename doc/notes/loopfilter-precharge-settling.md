@@ -14,4 +14,4 @@ Every string resistor now has twice as many unit segments in parallel (string ab
 
 ## Hold of the sequencer
 
-With the ladder and the iso switches the precharge settled to 2.5 mV in 366 ns at ss_hot and 382 ns at ss, 1.14 V, −40 °C, against a hold of 17 reference cycles (340 ns). PRECHARGE_CYCLES is now 24, a hold of 25 cycles (500 ns), 31 % over the slowest settling. Bench `filter` reads the constant from the RTL and gives 36.8 % at ss_hot, 86.9 % at tt and 158 % at ff_cold, and 30.8 % at ss, 1.14 V, −40 °C by hand (schematic, `python3 benches/filter.py` by hand at 4817546).
+With the ladder and the iso switches the precharge settled to 2.5 mV in 366 ns at ss_hot and 382 ns at ss, 1.14 V, −40 °C, against a hold of 17 reference cycles (340 ns). PRECHARGE_CYCLES is now 24, a hold of 25 cycles (500 ns), 31 % over the slowest settling. Bench `filter` reads the constant from the RTL and gives 36.8 % at ss_hot, 86.9 % at tt and 158 % at ff_cold, and 30.8 % at ss, 1.14 V, −40 °C by hand (schematic, `signoff sim` at 84898c8 and `python3 benches/filter.py` by hand for the crossing).

@@ -6,7 +6,7 @@ The strong tap ladder draws about 0.7 mA while `pre` is high, as much as the rin
 
 The holder runs when `pre` and `pfd_en` are both low, from a NOR of the two inside the cell. Every instance of `loopfilter` now has the port `pfd_en` after `iso`, and `synth_core` wires its own `pfd_en` to it. With the holder off, its drivers put every leg at vss and its upper offset resistor is cut, so it draws nothing and its output sits at 0 V behind the switch.
 
-The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the tap search, so that the strong ladder moves the filter to the chosen tap, and then drops it for the rest of standby. The holder's time constant against C1 is about 3 to 4 us, too slow to move a tap step quickly.
+The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the tap search, so that the strong ladder moves the filter to the chosen tap, and then drops it for the rest of standby. The holder's time constant against the filter's capacitance is about 2 to 4 us, too slow to move a tap step quickly.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -20,17 +20,17 @@ The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the ta
 
 ## Figures
 
-Bench `filter` (`python3 benches/filter.py --corner C`, schematic, run by hand at 4817546, with `--temp` and `--passives` for the two crossings). The held tap and the strong tap are DC operating points of one filter at 19 codes (both sides of every carry of the upper five bits and the window's ends) with `pre` high and then low, at the corner's temperature, so the held value carries the corner's leakage through the holder. The standby run precharges taps 0 and 255, drops `pre` at 3 us and reads `vctrl` 1 ms later.
+Bench `filter` at 84898c8, schematic: `signoff sim signoff/runtilesynth.toml filter` for the three corners, and `python3 benches/filter.py` by hand with `--temp` and `--passives` for the two crossings. The held tap and the strong tap are DC operating points of one filter at 19 codes (both sides of every carry of the upper five bits and the window's ends) with `pre` high and then low, at the corner's temperature, so the held value carries the corner's leakage through the holder. The standby run precharges taps 0 and 255, drops `pre` at 3 us and reads `vctrl` 1 ms later.
 
 | Figure | tt | ss_hot | ff_cold | ff, 1.26 V, 125 °C, wcs | ss, 1.14 V, −40 °C |
 |---|---|---|---|---|---|
 | Held less strong tap, worst code | +0.21 mV (192) | +1.09 mV (255) | −0.67 mV (255) | +0.55 mV (255) | +0.63 mV (31) |
-| The same after 1 ms of standby, taps 0 and 255 | +0.17 mV | +1.09 mV | −0.67 mV | +0.55 mV | +0.61 mV |
+| The same after 1 ms of standby, worse of taps 0 and 255 | +0.17 mV | +1.09 mV | −0.67 mV | +0.55 mV | +0.61 mV |
 | Frequency error at 0.63 f_out per volt | 0.013 % | 0.068 % | 0.042 % | 0.035 % | 0.040 % |
-| Holder resistance at `n1`, code 128 | 60.8 kOhm | 73.0 kOhm | 51.0 kOhm | 65.4 kOhm | 66.2 kOhm |
+| Holder resistance at `n1`, code 128 | 50.5 kOhm | 62.7 kOhm | 41.9 kOhm | 55.0 kOhm | 54.2 kOhm |
 | Filter supply current in standby, worst code | 13.2 uA | 11.4 uA | 15.6 uA | 20.0 uA | 12.6 uA |
 
-The limit is 0.15 % (about 2.4 mV). Most of the error is the copy's difference from the strong ladder. The leakage at ff, 125 °C (1 to 2.3 nA with `pre` low) moves the held tap by only about 0.15 mV through the holder's resistance, and a leakage of 14 nA would still move it by less than 1 mV. The supply current depends on the code, from 6 uA at code 0 to its largest near the middle of the window, and at ff, 125 °C it includes the leakage of the strong ladder's wide drivers.
+The limit is 0.15 % (about 2.4 mV). Most of the error is the copy's difference from the strong ladder. The leakage at ff, 125 °C (1 to 2.3 nA with `pre` low) moves the held tap by only about 0.15 mV through the holder's resistance, and a leakage of 14 nA would still move it by less than 0.9 mV. The supply current depends on the code, from 6 uA at code 0 to its largest near the middle of the window, and at ff, 125 °C it includes the leakage of the strong ladder's wide drivers.
 
 ## Not done
 

@@ -20,4 +20,4 @@ The leakage comes from the PMOS half of the n1 pass gate. With its gate at vdd a
 
 The tap ladder closed this. Standby now keeps `pre` high, so the ladder holds the filter at the stored tap and the leakage only moves `vctrl` by its product with the ladder's source resistance. With `pre` low, as in closed-loop operation, the pass devices reach the ladder through nodes of their own that are pulled to the rails, and the PMOS pass devices are smaller. The figures are in the note on the tap ladder.
 
-The ladder at 0.7 mA through standby saved no power, so standby now runs on a weak copy of the ladder with `pre` low (note Loop filter standby holder). The leakage then moves the held tap by its product with the holder's 51 to 73 kOhm, about 0.15 mV at ff, 125 °C.
+The ladder at 0.7 mA through standby saved no power, so standby now runs on a weak copy of the ladder with `pre` low (note Loop filter standby holder). The leakage then moves the held tap by its product with the holder's 42 to 63 kOhm, about 0.15 mV at ff, 125 °C.
