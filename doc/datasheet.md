@@ -173,7 +173,7 @@ Standby is entered from the closed loop by setting CTRL.standby. The logic opens
 
 Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
-After 1 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
+After 2 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
 Standby does not save power yet, because the ring keeps drawing current with `en` low (see Power). The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic).
 
@@ -268,7 +268,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, `signoff sim` at 84898c8 |
-| `standby_tap_error`, held tap after 1 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
+| `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 84898c8 |
 
 Every figure in the table meets its limit. The rows of bench `filter` are not in that run and come from `signoff sim` of that bench at 84898c8. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.

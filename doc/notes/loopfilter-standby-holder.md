@@ -20,12 +20,12 @@ The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the ta
 
 ## Figures
 
-Bench `filter` at 84898c8, schematic: `signoff sim signoff/runtilesynth.toml filter` for the three corners, and `python3 benches/filter.py` by hand with `--temp` and `--passives` for the two crossings. The held tap and the strong tap are DC operating points of one filter at 19 codes (both sides of every carry of the upper five bits and the window's ends) with `pre` high and then low, at the corner's temperature, so the held value carries the corner's leakage through the holder. The standby run precharges taps 0 and 255, drops `pre` at 3 us and reads `vctrl` 1 ms later.
+Bench `filter` at 84898c8, schematic: `signoff sim signoff/runtilesynth.toml filter` for the three corners, and `python3 benches/filter.py` by hand with `--temp` and `--passives` for the two crossings. The held tap and the strong tap are DC operating points of one filter at 19 codes (both sides of every carry of the upper five bits and the window's ends) with `pre` high and then low, at the corner's temperature, so the held value carries the corner's leakage through the holder. The standby run precharges taps 0 and 255, drops `pre` at 3 us and reads `vctrl` 2 ms later.
 
 | Figure | tt | ss_hot | ff_cold | ff, 1.26 V, 125 °C, wcs | ss, 1.14 V, −40 °C |
 |---|---|---|---|---|---|
 | Held less strong tap, worst code | +0.21 mV (192) | +1.09 mV (255) | −0.67 mV (255) | +0.55 mV (255) | +0.63 mV (31) |
-| The same after 1 ms of standby, worse of taps 0 and 255 | +0.17 mV | +1.09 mV | −0.67 mV | +0.55 mV | +0.61 mV |
+| The same after 2 ms of standby, worse of taps 0 and 255 | +0.17 mV | +1.09 mV | −0.67 mV | +0.55 mV | +0.61 mV |
 | Frequency error at 0.63 f_out per volt | 0.013 % | 0.068 % | 0.042 % | 0.035 % | 0.040 % |
 | Holder resistance at `n1`, code 128 | 50.5 kOhm | 62.7 kOhm | 41.9 kOhm | 55.0 kOhm | 54.2 kOhm |
 | Filter supply current in standby, worst code | 13.2 uA | 11.4 uA | 15.6 uA | 20.0 uA | 12.6 uA |
