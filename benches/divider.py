@@ -12,14 +12,16 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
 
-DESCRIPTION = ("The divider across the 15/16 crossing at 1.10 times the ring's top band, with the top band measured "
-               "by a short run of the ring at this corner and temperature.")
+DESCRIPTION = ("The divider through every ratio from 8 to 22 and across the 15/16 crossing at 1.10 times the ring's "
+               "top band, with the top band measured by a short run of the ring at this corner and temperature.")
 
 # RATIO SEQUENCE
 # A run of one and a run of two bypassed periods of 15, each followed by a 16. The first run starts from reset,
 # the second from the end of a full period. A fourth cell left free while bypassed turns the 16 after the run
-# of two into 8 periods at tt.
-SEQUENCE = [15, 16, 15, 15, 16]
+# of two into 8 periods at tt. The remaining ratios follow, the long ones first, so that each of 17 to 22 comes
+# after another long period and 8 comes after the longest.
+CROSSINGS = [15, 16, 15, 15, 16]
+SEQUENCE = CROSSINGS + list(range(17, 23)) + list(range(8, 15))
 BITS = 5
 
 # TOP BAND

@@ -175,12 +175,12 @@ C {devices/lab_pin.sym} 660 810 0 0 {name=l106 lab=vss}
 C {devices/lab_pin.sym} 620 780 0 0 {name=l107 lab=rst}
 C {devices/lab_pin.sym} 660 780 0 0 {name=l108 lab=vss}
 T {overrides the 3-high PMOS stack} 620 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MRF2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MRF2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 750 0 0 {name=l109 lab=clkout}
 C {devices/lab_pin.sym} 980 810 0 0 {name=l110 lab=vss}
 C {devices/lab_pin.sym} 940 780 0 0 {name=l111 lab=rst}
 C {devices/lab_pin.sym} 980 780 0 0 {name=l112 lab=vss}
-T {holds output low with the clock stopped} 940 830 0 0 0.2 0.2 {}
+T {holds output low with the clock stopped, and against MPF4 so that MPKF holds n2F in reset} 940 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=MRE1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 750 0 0 {name=l113 lab=n1e}
 C {devices/lab_pin.sym} 1300 810 0 0 {name=l114 lab=vss}
@@ -209,5 +209,11 @@ C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=Cw4 model=cparasitic C=0.5f spice
 C {devices/lab_pin.sym} 320 1010 0 0 {name=l127 lab=n1f}
 C {devices/lab_pin.sym} 320 1070 0 0 {name=l128 lab=vss}
 T {local node} 300 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MPKF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 660 1010 0 0 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 660 1070 0 0 {name=l130 lab=n2F}
+C {devices/lab_pin.sym} 620 1040 0 0 {name=l131 lab=clkout}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l132 lab=vdd}
+T {keeper, holds n2F through long clock-high phases} 620 1090 0 0 0.2 0.2 {}
 T {Junction areas are left to the kit model (as=0), which computes them from w and ng.} -400 -800 0 0 0.3 0.3 {}
 T {TSPC 2/3 cell. rst high forces the start-of-cycle state clkout = 0, modout = 1.} -400 -760 0 0 0.3 0.3 {}
