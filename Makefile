@@ -119,6 +119,18 @@ divider-run: build $(BUILD)/spice/.spiceinit
 	cd benches && SPICE_USERINIT_DIR=$(abspath $(BUILD)/spice) ngspice -b divider_tb.sp > $(abspath $(BUILD))/divider_tb.log 2>&1
 	grep -E '^(clock_ghz|periods_checked|period_errors|first_edge|pulse_width|power_mw)' $(BUILD)/divider_tb.log
 
+# OVERSPEED PATH ON TRANSISTORS BY HAND
+# the count run and the precharge run, side by side with make -j 2; ff_cold unless OVERSPEED_CORNER is given;
+# about an hour and a half of CPU for the count run, not part of build or test
+OVERSPEED_CORNER ?= ff_cold
+.PHONY: overspeed overspeed-count overspeed-precharge
+overspeed: overspeed-count overspeed-precharge
+
+overspeed-count overspeed-precharge: overspeed-%: build
+	@mkdir -p $(BUILD)/overspeed
+	set -o pipefail; python3 benches/overspeed.py --corner $(OVERSPEED_CORNER) --run $* \
+	  --dir $(BUILD)/overspeed/$(OVERSPEED_CORNER)_$* | tee $(BUILD)/overspeed/$(OVERSPEED_CORNER)_$*.figures
+
 # CROSSINGS OF THE CORNERS BY HAND
 # each block's shortest bench once at every crossing, two ngspice runs at once; not part of build or test
 .PHONY: crossings

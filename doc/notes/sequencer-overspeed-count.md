@@ -1,0 +1,17 @@
+# Sequencer: a count left running after the overspeed check opens the loop
+
+## What we found
+
+When a count in CLOSED reads above LOCK.overspeed, `rtl/sequencer.sv` calls `open_and_precharge()` on the edge that sees `count_done`. On that same edge `count_start` is still high, because CLOSED asks for a new count whenever the count engine is idle, and `count_abort` does not include this transition. The count engine therefore starts another count while the filter is precharged at the old band. Its window takes the length asked for when it opens, which in PRECHARGE is the coarse search's 16 cycles.
+
+The precharge lasts 16 cycles, so that count is still running when BAND_SEARCH begins. The search's first request is ignored because the engine is busy, and the first `count_done` it sees is the stray count, made at the band that tripped the check. The first trial, band 32, is therefore judged fast without being counted, and its bit is cleared.
+
+We saw this in Icarus with `rtl/sequencer.sv` alone, preset in CLOSED at band 63 with a count input of 1500 at band 63 and 20·band + 200 elsewhere. After the check tripped, `win` rose again one cycle into PRECHARGE, band 32 was never counted, and the search went on from band 16. The overspeed run on transistors (`benches/overspeed.py --run precharge`) shows the same second window in its `win` trace.
+
+## Effect
+
+Where the right band is 32 or more, the search ends one bit low, at band 31 or below, and the loop cannot reach the target. Lock then fails until slips force another search, which starts clean because that path aborts the count. The search after an overspeed trip is therefore not the ordinary acquisition when the target band is 32 or more. At ff_cold the target bands lie well below 32, so there the first trial would be judged fast anyway.
+
+## Fix
+
+Not made here. Adding the overspeed condition to `count_abort` (`state == CLOSED && count_done && count_value > overspeed`) stops the engine on the edge that opens the loop, as the restart and research paths already do. A logic-bench case with an overspeed trip at a band of 32 or more should cover it.
