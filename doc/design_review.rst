@@ -59,7 +59,7 @@ First review
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
      - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
-     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts ratios 15 and 16 right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C. At ratio 19 the divider miscounts at 2.3 GHz at ff, 1.26 V, 125 °C, below the top band there. The crossings run found it miscounting ratios of 16 and more at 1.40 GHz and 500 MHz at ff and 125 °C as well, from a droop of a second-stage node of ``div23`` in a long clock-high phase (``doc/notes/divider-ff-hot.md``). Both stand in ``signoff/pending``.
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts every ratio from 8 to 22 and the 15/16 crossing right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C and 2523 MHz at 125 °C, since a keeper holds the second-stage node of ``div23`` that drooped in long clock-high phases at ff and 125 °C (note Divider: second-stage droop at ff, 125 °C). The overspeed path ran on transistors at ff_cold by hand (note Overspeed path on transistors).
    * - DR10
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd
@@ -92,7 +92,7 @@ Second review
      - Ratios 14 to 18 around N = 16: the bypassed fourth 2/3 cell keeps counting, so a 16 that follows a run of 15 can end after 8 VCO periods.
      - blocks lock at 675 to 875 MHz
      - A set input holds the fourth cell at the start of a full cycle while it is bypassed.
-     - Row ``divider_crossing`` (bench ``divider``): 15, 16, 15, 15, 16 on a clock 1.10 times the top band that the bench measures, at every corner and both temperature ends, 0 of 5 periods wrong in all six cases (schematic). The planted fault ``divider_set`` frees the fourth cell and fails the row in all six cases, where the 16 after two bypassed periods counts 8. ``make divider-run`` at tt and 1.4 GHz covers 1 to 4 bypassed periods, with 0 of 32 periods wrong.
+     - Row ``divider_crossing`` (bench ``divider``): 15, 16, 15, 15, 16, then 17 to 22 and 8 to 14, on a clock 1.10 times the top band that the bench measures, at every corner and both temperature ends, 0 of 18 periods wrong in all six cases (schematic, ``signoff sim`` at 75395c6). The planted fault ``divider_set`` frees the fourth cell and fails the row, with 1 of 18 periods wrong at tt at both ends (six of six cases failed with the earlier five-period sequence). ``make divider-run`` at tt and 1.4 GHz covers 1 to 4 bypassed periods, with 0 of 32 periods wrong.
    * - SR2
      - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
      - blocks dac_gain_error

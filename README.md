@@ -58,7 +58,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.094 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
 | Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
-| 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | 0 | bench `divider` | schematic |
+| Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
@@ -77,7 +77,7 @@ Two commands on a fresh machine of this kind do all the set-up:
 
 Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 9d838e3 the loop bench took 8,212 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 9d838e3 took 321 CPU minutes (19,251 s of user and system time) and 54 minutes on 8 cores, against a budget of 200 CPU minutes, which stands in `signoff/pending`. The flow bench took 3,703 s of it and the divider bench with its planted fault about 1,900 s (`doc/notes/ci-cpu-time.md`). In the last 12 of those 54 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long.
 
-Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
+Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make -j 2 overspeed` (the overspeed check on transistors at ff_cold, described in the note Overspeed path on transistors), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 
 `make lms-sweep` runs the known-answer sweep of the trim: the bit-exact Python copy of the logic around the loop model at both ends of the ratio range, four fractions, both `M_DAC` settings and DAC gains of 0.85 to 1.15, outside CI (`benches/lms_sweep.py`, `doc/notes/lms-bias-trace.md`).
 

@@ -264,7 +264,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.102 ns (fast) | | | `flow` | routed logic with its parasitics |
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
-| `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
+| `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
 
 Every figure in the table meets its limit. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 

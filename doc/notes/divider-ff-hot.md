@@ -25,33 +25,63 @@ The E half of the cell (`n1e`, `n2E`, `modout_n`) has the same structure. Its `n
 
 The fault is neither specific to the fourth cell nor to the bypass hold. The fourth cell simply has the longest clock-high phases of the chain.
 
-## Candidate fix and why it is not in
+## Fix
 
-A minimum PMOS keeper from VDD to `n2F`, with its gate on `clkout` (`MPKF`, 0.15 µm / 0.13 µm, in `cells/div23.sch`), holds `n2F` statically while `clkout` is low. When `n2F` is discharged, it fights the evaluate stack only until `clkout` rises. It adds one device to each of the three `div23` cells. A second keeper on `n2E` with its gate on `modout_n` was tried with it.
+A minimum PMOS keeper from VDD to `n2F`, with its gate on `clkout` (`MPKF`, 0.15 µm / 0.13 µm, in `cells/div23.sch`), holds `n2F` statically while `clkout` is low. When `n2F` is discharged, it fights the evaluate stack only until `clkout` rises. It adds one device to each of the three `div23` cells. The first cell (`div23_first`) is clocked by the ring itself, so its clock-high phases last half a ring period, and it has no keeper.
 
-With both keepers, `benches/dev/divider_short.py` at ff, 125 °C (schematic) gave:
+The reset device on `clkout` (`MRF2`) grew from 0.6 µm to 1.5 µm with it, for the reason given in the next section.
+
+With the keeper (and `MRF2` still at 0.6 µm), `benches/dev/divider_short.py` at ff, 125 °C (schematic) gave:
 
 | Supply, passives | Clock | Sequence | Wrong periods | Lowest held `n2F` | CPU |
 |---|---|---|---|---|---|
 | 1.14 V, typ | 1.40 GHz | 15 15 17 16 15 16 22 15 15 16 | 0 of 10 | 1.096 V | 237 s |
-| 1.14 V, typ | 500 MHz | 15 17 16 22 8 16 | 0 of 6 | 1.103 V (clock high up to 7.97 ns) | 206 s |
-| 1.26 V, wcs | 1.40 GHz | 15 15 17 16 15 16 22 15 15 16 | 0 of 10 | not saved | 220 s |
-| 1.26 V, wcs | 500 MHz | 15 17 16 22 8 16 | 0 of 6 | not saved | 194 s |
+| 1.14 V, typ | 500 MHz | 15 17 16 22 8 16 | 0 of 6 | 1.101 V (clock high up to 7.97 ns) | 198 s |
 
-The held levels were read over each clock-high phase of the fourth cell in which `n1f` stayed below VDD/2, leaving out the first 150 ps.
+The held levels were read over each clock-high phase of the fourth cell in which `n1f` stayed below VDD/2, leaving out the first 150 ps. A second keeper on `n2E`, tried with the first, made no difference to the counts and is not used.
 
-With `MPKF` alone, the first of these runs again gave 0 of 10 (237 CPU s), with `n2F` held at 1.096 V at least and `n2E` at 1.032 V. The 500 MHz run with `MPKF` alone, made from a scratch copy whose divider deck had the 60 ns pseudo-transient below, also gave 0 of 6 (198 CPU s), with `n2F` held at 1.101 V at least and `n2E` at 1.047 V over clock-high phases of up to 7.97 ns.
+## Operating point with the keeper
 
-The keepers break the ring deck of `benches/divider.py`, which loads the running ring with the divider held in reset:
+With the keeper in, the ring deck of `benches/divider.py` found no operating point at ss, 1.14 V, −40 °C. Dynamic gmin, true gmin and source stepping failed, and ngspice fell back to its 20 ns pseudo-transient, which leaves C3 below its `.ic` level, so the ring was still speeding up through its window (908.0 to 978.7 MHz) and the bench stopped. Without the keeper, direct iteration fails in the same deck too, and dynamic gmin stepping finds the point.
 
-- With both keepers, `signoff sim signoff/runtilesynth.toml divider --corner tt -j 2` gave 0 wrong periods at 125 °C, but at −40 °C the ring's operating point failed (dynamic gmin, true gmin and source stepping all failed) and ngspice fell back to its transient operating point. That leaves C3 below its `.ic` level, so the ring still sped up through its window (1547.5 to 1605.4 MHz) and the bench stopped. `--corner ss_hot` failed the same way at −40 °C (908.0 to 978.7 MHz).
-- With `MPKF` alone, tt passed at both ends (top band 1656.4 and 1656.5 MHz, 0 of 5 wrong, 151 and 128 CPU s), but ss_hot at −40 °C failed exactly as before. The ring deck of that run, stopped after its operating point, converged without the keeper and failed with it. A shunt of 1 TΩ on every node did not help.
-- The same deck with a 60 ns pseudo-transient in place of 20 ns (`optran 1 1 1 10p 60n 0`) ran the ring at 1154 to 1165 MHz from 7.8 ns to 17.3 ns, steady to 1 %. The crossing row's own note gives 1170.6 MHz there without the keeper.
-- With `MPKF` and that 60 ns pseudo-transient in both decks of `benches/divider.py`, the bench at ss_hot, −40 °C gave a top band of 1160.4 MHz, a clock of 1276.4 MHz and 0 wrong periods of 5 (283 CPU s). This ran on a scratch copy, not through `signoff`.
+We traced it to the second cell. Its clock is the first cell's output `f1`, which reset holds high, so while `rst` is high the second cell sits in its evaluate phase with `n1f` held low by reset. `n2F` then has no path but the keeper, and the loop from `n2F` through `MPF4` to `clkout` and back through the keeper has two solutions. With `n2F` high, `clkout` is low and the keeper holds `n2F`. With `n2F` low, `MPF4` pulls `clkout` up against the 0.6 µm reset device, the keeper is off and `n2F` is held low by leakage alone. With the keeper only in the second cell the operating point failed, and with it only in the third and fourth cells it converged.
 
-We have not found which node makes the operating point fail. A longer pseudo-transient would mend the divider bench, but the vco bench's two ring decks carry the same `optran` line and the same divider cells, and neither they nor the loop's transistor deck were run with the keeper. The keeper is therefore left out, and the divider still miscounts at ff, 125 °C.
+The reset device must therefore win against `MPF4`, so that reset defines the cell whatever its clock does. With `n2F` at 0 V (`MPF4` fully on) and `clk` and `rst` high, a DC run of the output stage gave `clkout` at:
 
-## Next steps
+| Devices, temperature | `MRF2` 0.6 µm | 1.5 µm | 2 µm |
+|---|---|---|---|
+| ss, 1.14 V, −40 °C | 0.839 V | 0.148 V | 0.097 V |
+| tt, 1.2 V, 27 °C | 0.830 V | 0.183 V | 0.124 V |
+| ff, 1.26 V, −40 °C | 0.893 V | 0.237 V | 0.161 V |
+| ff, 1.26 V, 125 °C | 0.912 V | 0.294 V | 0.200 V |
 
-- Find the operating-point failure with `MPKF` in (likely the keeper's loop through `clkout` in a cell whose clock sits at mid-rail while the ring is at its operating point), or make the ring decks of the divider, vco and loop benches settle C3 when they fall back to the transient operating point.
-- Then rerun `divider` at tt, ss_hot and ff_cold, `divider_set` at tt, the vco bench and the loop bench with the keeper in.
+At 1.5 µm the keeper's gate is at most 0.29 V, so the keeper is fully on and the only solution is `n2F` high. The ring deck at ss, −40 °C then converged by dynamic gmin stepping, as it did without the keeper. `MRF2` adds about 1 fF to `clkout` of the second to fourth cells, which run at half the ring frequency or less.
+
+This was also a fault of the design, not only of the simulator. A cell whose clock is high during reset kept whatever `n2F` held before, so reset did not define its `clkout` until its clock fell.
+
+## Results with the keeper and the 1.5 µm reset device
+
+The divider bench now runs every ratio from 8 to 22 in one transient per temperature: 15, 16, 15, 15, 16 as before, then 17 to 22 and 8 to 14. Each of 17 to 22 follows another long period, which is where the droop struck. Runs of `signoff sim signoff/runtilesynth.toml divider --corner C -j 2` at 75395c6, schematic:
+
+| Corner | Temp | Top band | Clock | Wrong periods | CPU |
+|---|---|---|---|---|---|
+| tt, 1.2 V | −40 °C | 1656.4 MHz | 1822.1 MHz | 0 of 18 | 298 s |
+| tt, 1.2 V | 125 °C | 1656.5 MHz | 1822.2 MHz | 0 of 18 | 263 s |
+| ss, 1.14 V, wcs | −40 °C | 1170.6 MHz | 1287.6 MHz | 0 of 18 | 301 s |
+| ss, 1.14 V, wcs | 125 °C | 1171.6 MHz | 1288.8 MHz | 0 of 18 | 265 s |
+| ff, 1.26 V, bcs | −40 °C | 2307.5 MHz | 2538.3 MHz | 0 of 18 | 260 s |
+| ff, 1.26 V, bcs | 125 °C | 2293.8 MHz | 2523.2 MHz | 0 of 18 | 252 s |
+
+The top bands are those of the five-period runs before the keeper to the printed digit at tt and ss_hot, and within 0.3 MHz at ff_cold, so the ring decks start from the same operating point as before. Ratio 19, which had miscounted 4 of 7 periods on 2.3 GHz at ff, 1.26 V, 125 °C, now counts right on 2.52 GHz there. The longer sequence costs about 100 CPU seconds more in each case, from 153 to 193 s to 252 to 301 s, so about 640 s more for the six cases of the row and as much again for its planted fault.
+
+The planted fault `divider_set`, applied to a copy of the project, failed the row at tt with 1 of 18 periods wrong at both ends (340 and 329 CPU s).
+
+Runs by hand, schematic:
+
+- `benches/dev/divider_short.py` with the sequence of `benches/divider_tb.sp` (8 15 16 17 21 22 31 15 16 15 15 16) at ff, 1.26 V, 125 °C, bcs on 2523 MHz: 0 of 12 wrong (174 CPU s).
+- The sample-cycle flip-flops (`az`, `iso`, `strobe`): `benches/dev/divider_tb_at.py --clock 2.5232e9` (`benches/divider_tb.sp` with its netlist times scaled to the clock, at ff, 1.26 V, 125 °C, bcs). For the first marked edge every output rose and fell on the ring period that the timing table gives, at M_DAC = 2 (`az` 3 to 5, `iso` 4 to 12, `strobe` 11 to 12 periods after the edge) and at M_DAC = 4 (5 to 7, 6 to 14, 13 to 14). `dac_pulse` was 1.96 and 3.96 periods wide, and the outputs came at most 163 ps after their ring edge. The deck's second period, a 15 after the 8 from reset, counted 8, which put the second marked edge and all later periods out of step with the deck's fixed ratio words. Its ratio words are timed for 1.40 GHz and scaled, so they no longer follow the divider's own edges, and the same sequence driven from the divider's edges (the run above) counted right. We did not trace it further.
+- The cycle counter at the same corner and clock failed as at the crossings (note Cycle counter: high bits change on their own with fast devices at 125 °C).
+
+The vco bench's ring decks carry the same `optran` line and the divider cells. `signoff sim signoff/runtilesynth.toml vco --corner ss_hot -j 1` (at 75395c6, schematic) gave the figures of the run before the keeper to the printed digit at both temperature ends (band 0 from 215.96 and 229.39 MHz, band 63 to 1157 and 1163.8 MHz, overlap 13.1 and 6.961 %), with no divider or counter error in its speed check (176 and 182 CPU s). tt and ff_cold were not run. The loop bench's transistor deck, stopped 3 ns in, found its operating point by direct iteration with the keeper at tt, ss_hot and ff_cold (band 51, `vctrl` 0.6 to 0.618 V).
+
+With the 1.5 µm reset device the two cases that had failed at ff, 1.14 V, 125 °C with typical passives count right: 15 17 16 22 8 16 on 500 MHz gave 0 of 6 wrong (166 CPU s) and 15 15 17 16 15 16 22 15 15 16 on 1.40 GHz gave 0 of 10 (176 CPU s), both by `benches/dev/divider_short.py`.

@@ -6,11 +6,11 @@ When a count in CLOSED reads above LOCK.overspeed, `rtl/sequencer.sv` calls `ope
 
 The precharge lasts 16 cycles, so that count is still running when BAND_SEARCH begins. The search's first request is ignored because the engine is busy, and the first `count_done` it sees is the stray count, made at the band that tripped the check. The first trial, band 32, is therefore judged fast without being counted, and its bit is cleared.
 
-We saw this in Icarus with `rtl/sequencer.sv` alone, preset in CLOSED at band 63 with a count input of 1500 at band 63 and 20·band + 200 elsewhere. After the check tripped, `win` rose again one cycle into PRECHARGE, band 32 was never counted, and the search went on from band 16. The overspeed run on transistors (`benches/overspeed.py --run precharge`) shows the same second window in its `win` trace.
+We saw this in Icarus with `rtl/sequencer.sv` alone, preset in CLOSED at band 63 with a count input of 1500 at band 63 and 20·band + 200 elsewhere. After the check tripped, `win` rose again one cycle into PRECHARGE, band 32 was never counted, and the search went on from band 16. The precharge run of the overspeed bench shows the same second window on `win` (note Overspeed path on transistors).
 
 ## Effect
 
-Where the right band is 32 or more, the search ends one bit low, at band 31 or below, and the loop cannot reach the target. Lock then fails until slips force another search, which starts clean because that path aborts the count. The search after an overspeed trip is therefore not the ordinary acquisition when the target band is 32 or more. At ff_cold the target bands lie well below 32, so there the first trial would be judged fast anyway.
+Where the right band is 32 or more, the search ends one bit low, at band 31 or below, and the loop cannot reach the target. 960 MHz lies at band 51 at tt (the power bench's presets), so this is the usual case. The loop then rails `vctrl` and slips, and a second slip in the same direction starts another search, which starts clean because that path aborts the count. The search after an overspeed trip is therefore not the ordinary acquisition, and lock comes one search later.
 
 ## Fix
 
