@@ -49,7 +49,7 @@ COLUMNS = ["vco", "ref", "div", "vctrl", "win", "pre", *(f"band{bit}" for bit in
 # MEASUREMENT
 
 def window(time, win, level):
-    """The count window, from the rising to the falling edge of win; there must be exactly one."""
+    """The first count window, from the first rising edge of win to the falling edge after it."""
     rises = measure.crossings(time, win, level)
     falls = measure.crossings(time, win, level, rising=False)
     if len(rises) < 1 or len(falls) < 1 or falls[-1] < rises[0]:
@@ -135,6 +135,7 @@ def precharge_figures(data, vdd):
         "tap_v": target,
         "tap_settle_ns": tap_settling(time, data["vctrl"], opened, target, TAP_STEP * vdd) * 1e9,
         "hold_ns": (searched - opened) * 1e9,
+        "windows_after_open": int(np.count_nonzero(measure.crossings(time, data["win"], level) > opened)),
         "band_end": int(measure.levels_at(time, bands, [time[-1]], level)[0]),
     }
 

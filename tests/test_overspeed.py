@@ -89,6 +89,13 @@ def test_band_at_the_end_and_the_hold():
     assert precharge_figures(run(band_end=16))["band_end"] == 16
 
 
+def test_count_windows_after_the_opening():
+    assert precharge_figures(run())["windows_after_open"] == 0
+    data = run()
+    data["win"] = np.where((data["time"] > 805e-9) & (data["time"] < 1125e-9), VDD, data["win"])
+    assert precharge_figures(data)["windows_after_open"] == 1
+
+
 def test_band_that_never_changes_gives_no_hold_end():
     assert math.isinf(precharge_figures(run(band_end=63))["hold_ns"])
 
