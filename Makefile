@@ -121,7 +121,7 @@ divider-run: build $(BUILD)/spice/.spiceinit
 
 # OVERSPEED PATH ON TRANSISTORS BY HAND
 # the count run and the precharge run, side by side with make -j 2; ff_cold unless OVERSPEED_CORNER is given;
-# about an hour and a half of CPU for the count run, not part of build or test
+# the count run needs more than 85 CPU minutes at ff_cold (stopped there unfinished); not part of build or test
 OVERSPEED_CORNER ?= ff_cold
 .PHONY: overspeed overspeed-count overspeed-precharge
 overspeed: overspeed-count overspeed-precharge

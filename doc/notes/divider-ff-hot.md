@@ -82,6 +82,6 @@ Runs by hand, schematic:
 - The sample-cycle flip-flops (`az`, `iso`, `strobe`): `benches/dev/divider_tb_at.py --clock 2.5232e9` (`benches/divider_tb.sp` with its netlist times scaled to the clock, at ff, 1.26 V, 125 °C, bcs). For the first marked edge every output rose and fell on the ring period that the timing table gives, at M_DAC = 2 (`az` 3 to 5, `iso` 4 to 12, `strobe` 11 to 12 periods after the edge) and at M_DAC = 4 (5 to 7, 6 to 14, 13 to 14). `dac_pulse` was 1.96 and 3.96 periods wide, and the outputs came at most 163 ps after their ring edge. The deck's second period, a 15 after the 8 from reset, counted 8, which put the second marked edge and all later periods out of step with the deck's fixed ratio words. Its ratio words are timed for 1.40 GHz and scaled, so they no longer follow the divider's own edges, and the same sequence driven from the divider's edges (the run above) counted right. We did not trace it further.
 - The cycle counter at the same corner and clock failed as at the crossings (note Cycle counter: high bits change on their own with fast devices at 125 °C).
 
-The vco bench's ring decks carry the same `optran` line and the divider cells. `signoff sim signoff/runtilesynth.toml vco --corner ss_hot -j 1` (at 75395c6, schematic) gave the figures of the run before the keeper to the printed digit at both temperature ends (band 0 from 215.96 and 229.39 MHz, band 63 to 1157 and 1163.8 MHz, overlap 13.1 and 6.961 %), with no divider or counter error in its speed check (176 and 182 CPU s). tt and ff_cold were not run. The loop bench's transistor deck, stopped 3 ns in, found its operating point by direct iteration with the keeper at tt, ss_hot and ff_cold (band 51, `vctrl` 0.6 to 0.618 V).
+The vco bench's ring decks carry the same `optran` line and the divider cells. `signoff sim signoff/runtilesynth.toml vco --corner ss_hot -j 1` (at 75395c6, schematic) gave the figures of the run before the keeper to the printed digit at both temperature ends (band 0 from 215.96 and 229.39 MHz, band 63 to 1157 and 1163.8 MHz, overlap 13.1 and 6.961 %), with no divider or counter error in its speed check (176 and 182 CPU s). The same command at ff_cold gave band 63 to 2250 and 2262.7 MHz and a speed check without error at 2520 and 2534 MHz (239 and 222 CPU s). tt was not run. The loop bench's transistor deck, stopped 3 ns in, found its operating point by direct iteration with the keeper at tt, ss_hot and ff_cold (band 51, `vctrl` 0.6 to 0.618 V).
 
 With the 1.5 µm reset device the two cases that had failed at ff, 1.14 V, 125 °C with typical passives count right: 15 17 16 22 8 16 on 500 MHz gave 0 of 6 wrong (166 CPU s) and 15 15 17 16 15 16 22 15 15 16 on 1.40 GHz gave 0 of 10 (176 CPU s), both by `benches/dev/divider_short.py`.
