@@ -59,7 +59,7 @@ First review
      - The divider was sized for 960 MHz, but acquisition drives the ring faster and a 2/3 cell that drops cycles rails ``vctrl``.
      - blocks lock_corners
      - Every divider cell works to the ring's top frequency plus 10 %; the divider restarts on a reference edge; an overspeed check forces a re-search.
-     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts every ratio from 8 to 22 and the 15/16 crossing right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C and 2523 MHz at 125 °C, since a keeper holds the second-stage node of ``div23`` that drooped in long clock-high phases at ff and 125 °C (note Divider: second-stage droop at ff, 125 °C). The overspeed path ran on transistors at ff_cold by hand (note Overspeed path on transistors).
+     - The short divider run at 1.4 GHz at tt (``benches/divider_tb.sp``), the ``vco`` bench's speed check at 1.12 times the top band at ratio 11 at every corner and temperature end, and the logic bench's overspeed case. The ``divider`` bench's crossing row counts every ratio from 8 to 22 and the 15/16 crossing right at 1.10 times the top band at band 63 and VDD − 0.3 V, up to 2538 MHz at ff, 1.26 V, −40 °C and 2523 MHz at 125 °C, since a keeper holds the second-stage node of ``div23`` that drooped in long clock-high phases at ff and 125 °C (note Divider: second-stage droop at ff, 125 °C). A transistor run of the overspeed path at ff_cold was built but did not finish (note Overspeed path on transistors).
    * - DR10
      - The requantization closed form used the exponent of the other arrangement, 18 dB off at 1 MHz.
      - blocks requant_psd

@@ -6,7 +6,7 @@ When a count in CLOSED reads above LOCK.overspeed, `rtl/sequencer.sv` calls `ope
 
 The precharge lasts 16 cycles, so that count is still running when BAND_SEARCH begins. The search's first request is ignored because the engine is busy, and the first `count_done` it sees is the stray count, made at the band that tripped the check. The first trial, band 32, is therefore judged fast without being counted, and its bit is cleared.
 
-We saw this in Icarus with `rtl/sequencer.sv` alone, preset in CLOSED at band 63 with a count input of 1500 at band 63 and 20·band + 200 elsewhere. After the check tripped, `win` rose again one cycle into PRECHARGE, band 32 was never counted, and the search went on from band 16. The precharge run of the overspeed bench shows the same second window on `win` (note Overspeed path on transistors).
+We saw this in Icarus with `rtl/sequencer.sv` alone, preset in CLOSED at band 63 with a count input of 1500 at band 63 and 20·band + 200 elsewhere. After the check tripped, `win` rose again one cycle into PRECHARGE, band 32 was never counted, and the search went on from band 16.
 
 ## Effect
 

@@ -1,0 +1,31 @@
+# Overspeed path on transistors
+
+A loop that runs away to the ring's top band is brought back by the sequencer's overspeed check alone. With the loop closed the logic counts the ring over 32 reference cycles again and again, and a count above LOCK.overspeed (800, which is 1.25 GHz) opens the loop, precharges the filter to tap 128 for 16 cycles and starts a new band search. `benches/overspeed.py` runs that path on transistors at ff_cold, where the top band is fastest (2308 MHz at VDD − 0.3 V, divider bench).
+
+## Deck
+
+- Bias, ring, output buffer into its pad, loop filter with its tap ladder, divider and cycle counter are transistors (schematic leaves), wired as in the core. The PFD, the pump with the DAC, the DAC drive and the comparator are left out, and their inputs are loaded by kit cells and the comparator's wire capacitance. Without the pump `vctrl` stays where the runaway left it until the loop opens, which is the case the check exists for. With the pump, the divider's fast edges would pull `vctrl` down and lower the count.
+- `rtl/sequencer.sv` and the divider-clock logic of the loop bench (`benches/cosim/loop_cosim.sv`) run in Icarus through d_cosim, in `benches/cosim/overspeed_cosim.sv`. The sequencer reads the counter's twelve bits through kit input buffers and drives `bias_en`, `en`, `pre`, `tap`, `band`, `div_rst`, `win` and `clr` through kit buffers. d_cosim gives every output 0 at the operating point, so `bias_en`, `div_rst` and `clr` leave the logic inverted and pass through kit inverters, which keeps the bias on and the divider and counter held there.
+- The logic is preset at the end of CLOSE with the ring at band 63 and `vctrl`, `vcp` and the R1–C1 node at VDD − 0.3 V, the pump's upper compliance. The search and gain count that lead there are left out, as the loop bench starts its transistor run in lock.
+- The path is run in two parts side by side, because one run of 1.1 µs at a 7.7 ps step would take several hours of CPU. The count run starts at the end of CLOSE and runs through the first overspeed window to the edge that opens the loop. The precharge run starts in CLOSED with a count above the limit just read, so that its first reference edge opens the loop, and runs until the band search has begun. Since `vctrl` holds still until the loop opens, the precharge run starts where the count run ends.
+
+`make -j 2 overspeed` runs both (`OVERSPEED_CORNER` picks another corner).
+
+## Results
+
+Neither run finished, so there are no transistor figures for the path yet. Both ran at ff_cold on the schematic leaves with the bench at a3065e2, one core each. The count run (755 ns) was stopped after 85 CPU minutes and the precharge run (375 ns) after 105 CPU minutes, so the deck costs more than 14 CPU seconds a nanosecond at this corner, against about 3 for the loop bench's full core at 960 MHz. The count run needs three hours of CPU or more and the precharge run more than an hour and a half.
+
+What did run:
+
+- The deck's operating point converged by direct iteration at ff_cold and tt. In a first form the logic drove `bias_en`, `div_rst` and `clr` directly, d_cosim held them at 0 at the operating point, and with the divider and counter released there the run ended in NaN at ff_cold.
+- The wrapper around `rtl/sequencer.sv` and the divider-clock logic, in Icarus alone with a count of 1500 on its inputs: the first reference edge closed the loop, the window ran over 32 cycles from the third edge, and the loop opened with `pre` high, `pfd_en` low and the divider held on the 37th edge. The band search began 16 cycles later at band 32.
+- The pieces on transistors at the same corner: the divider counts every ratio from 8 to 22 on 2538 MHz (divider bench), and the vco bench's speed check counts the counter and the divider right at 2520 MHz, over 16 ns only. The ladder's precharge settling is in the note Loop filter precharge settling.
+
+The path is therefore shown in parts and in the logic, not yet as one transistor run. A cheaper deck would hold the divider, whose edges reach nothing without the pump, and take the counter's upper bits at a coarser step.
+
+## What the runs do not show
+
+The search and lock that follow are the ordinary acquisition of the model and loop benches, which start from the precharge tap as this run leaves it. Two things keep that from being exact:
+
+- A count that the sequencer leaves running after the check trips takes the place of the first trial of the search (note Sequencer: a count left running after the overspeed check opens the loop). Where the right band is 32 or more, as at 960 MHz, that search ends one bit low and lock waits for the search that slips start.
+- At ff and 125 °C the cycle counter miscounts over long windows (note Cycle counter: high bits change on their own with fast devices at 125 °C), so these runs hold only at −40 °C.
