@@ -266,12 +266,12 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.102 ns (fast) | | | `flow` | routed logic with its parasitics |
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
-| `divider_crossing`, wrong periods across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 5 | 0 / 0 of 5 | 0 / 0 of 5 | `divider` | schematic |
+| `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, `signoff sim` at 84898c8 |
 | `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 84898c8 |
 
-Every figure in the table meets its limit. The rows of bench `filter` are not in that run and come from `signoff sim` of that bench at 84898c8. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 84898c8 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
