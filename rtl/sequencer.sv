@@ -88,6 +88,7 @@ module sequencer (
 
     // count engine; a step that follows another starts in the cycle its count is done
     logic count_abort, count_start, count_busy, count_done;
+    logic overspeed_trip;        // a closed-loop count above the limit; the count engine stops with it
     logic [3:0] count_settle;
     logic [2:0] count_length;
     logic [11:0] count_value;
@@ -121,8 +122,9 @@ module sequencer (
     assign running = state == PRECHARGE || state == BAND_SEARCH || state == GAIN
                   || state == CLOSE || state == CLOSED || state == WAKE;
     assign held = state == TAP_SEARCH || state == STANDBY;
+    assign overspeed_trip = state == CLOSED && count_done && count_value > overspeed;
     assign count_abort = leave || (restart && running) || (research && state == CLOSED)
-                      || (standby && state == CLOSED);
+                      || (standby && state == CLOSED) || overspeed_trip;
     assign delta = signed'(count_value - low_count);
 
     // END OF A SEARCH
@@ -291,7 +293,7 @@ module sequencer (
                     end
 
                     CLOSED: begin
-                        if (count_done && count_value > overspeed) open_and_precharge();
+                        if (overspeed_trip) open_and_precharge();
                         else if (standby) begin
                             state <= TAP_SEARCH;
                             armed <= 1'b0;

@@ -66,6 +66,7 @@ module tb_sequencer;
 
     initial begin
         int cycles, mark, band_locked, previous_state, search_seen;
+        bit stray_count;
         longint ratio_sum;
         int samples;
         logic error;
@@ -232,6 +233,25 @@ module tb_sequencer;
         check(dut.state_code == S_PRECHARGE, "overspeed re-search within 100 cycles");
         core.scale = 1.0;
         search_and_lock(12, 0, "after overspeed");
+
+        // OVERSPEED AT A HIGH BAND
+        // The count that trips the check must not run on into the search, or band 32 is judged without a count.
+        core.f_band0 = 250e6;
+        set_ratio(19, 13107);
+        search_and_lock(19, 13107, "N = 19.2 before overspeed");
+        check(band >= 6'd32, $sformatf("N = 19.2 locks at band %0d, 32 or more", band));
+        core.scale = 2.0;
+        for (cycles = 0; cycles < 100 && dut.state_code != S_PRECHARGE; cycles++) @(posedge ref_clk);
+        check(dut.state_code == S_PRECHARGE, "overspeed at N = 19.2 re-searches within 100 cycles");
+        core.scale = 1.0;
+        stray_count = 1'b0;
+        while (dut.state_code == S_PRECHARGE) begin
+            stray_count |= win;
+            @(posedge ref_clk);
+        end
+        check(!stray_count, "no count window opens in the precharge after an overspeed trip");
+        search_and_lock(19, 13107, "N = 19.2 after overspeed");
+        core.f_band0 = 400e6;
 
         // DISABLE
         write_register(CTRL, 32'h0000_0018);

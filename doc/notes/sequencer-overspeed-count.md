@@ -14,4 +14,4 @@ Where the right band is 32 or more, the search ends one bit low, at band 31 or b
 
 ## Fix
 
-Not made here. Adding the overspeed condition to `count_abort` (`state == CLOSED && count_done && count_value > overspeed`) stops the engine on the edge that opens the loop, as the restart and research paths already do. A logic-bench case with an overspeed trip at a band of 32 or more should cover it.
+The overspeed condition in CLOSED is now `overspeed_trip`, and `count_abort` includes it, so the count engine stops on the edge that opens the loop, as on the restart and research paths. With the precharge hold of 25 cycles the stray count ended inside the precharge in `tb/tb_sequencer.sv`, so the search was not misled there, but a count window still opened during the precharge. The bench's case "overspeed at a high band" locks at N = 19.2 on band 46, trips the check and requires that no count window opens during the precharge that follows. It failed before the fix and passes with it (`make rtl-test`), and the search after the trip finds band 46 again.
