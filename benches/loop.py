@@ -655,6 +655,72 @@ def transistor_figures(data, vdd, stop):
     }
 
 
+# STANDBY RUN
+# The whole core on transistors as the logic holds it in standby: bias on, ring and output buffer off, pump held,
+# divider reset with the reset word on p, DAC code and sample low, counter cleared, each block on a supply of its
+# own. The reference keeps running, since it clocks the logic.
+
+STANDBY_SKIPPED = 1
+STANDBY_CYCLES = 4
+STANDBY_STEP = 50e-12
+
+
+def standby_window():
+    start = T_START + STANDBY_SKIPPED / F_REF
+    return start, deck_time(start + STANDBY_CYCLES / F_REF)
+
+
+def standby_deck(setup, band, icp, vctrl):
+    # imported here because power imports this bench
+    import power
+
+    core, instances = power.split_supplies((ROOT / "netlist/synth_core.spice").read_text())
+    stop = standby_window()[1]
+    supplies = " ".join(f"vdd_{instance}" for instance in instances)
+    sources = "\n".join(f"v_{instance} vdd_{instance} 0 {{vdd}}" for instance in instances)
+    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("xcore.vcp", "vctrl", "xcore.xfilter.n1"))
+    currents = " ".join(f"i(v_{instance})" for instance in instances)
+    return instances, f"""
+.option method=trap
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+{core}
+* BLOCK SUPPLIES
+{sources}
+
+* STIMULI WITH REAL EDGES
+{REFERENCE}
+
+* CORE
+* bias_en high, en, pfd_en and pre low, rst high, p at the reset word N_INT, code, sign and sample low, win low, clr high
+xcore ref vddd vss vss vddd vss {bits(TAP_MIDDLE, 8, 'vddd')} {bits(band, 6, 'vddd')} {bits(icp, 6, 'vddd')}
++ {bits(32, 6, 'vddd')} {bits(32, 6, 'vddd')} vss
++ {bits(N_INT, 5, 'vddd')} {bits(0, 7, 'vddd')} vss vss vss vddd
++ clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} {supplies} vss {power.CORE}_split
+cload clk_out vss 200f
+xresiduein residue_in residue vddd vss sg13g2_buf_1
+
+.ic {filter_nodes}
+.tran {STANDBY_STEP:.4g} {stop:.6g} 0 {STANDBY_STEP:.4g}
+.control
+run
+wrdata standby.dat {currents}
+.endc
+"""
+
+
+def standby_figures(data, instances, locked_power, vdd, start, stop):
+    """Each block's standby current and their sum in amperes, and the sum over the locked current."""
+    missing = [instance for instance in instances if instance not in data]
+    if missing:
+        raise BenchError(f"the standby run gives no current of {', '.join(missing)}")
+    if not locked_power > 0:
+        raise BenchError(f"a locked power of {locked_power:.3g} W gives no standby fraction")
+    blocks = {instance: measure.average_current(data["time"], data[instance], start, stop) for instance in instances}
+    total = sum(blocks.values())
+    return blocks, total, total / (locked_power / vdd)
+
+
 def read_table(setup, name, columns):
     """ngspice's wrdata repeats time before each vector; keep the first time column and the values."""
     raw = setup.folder / f"{name}.dat"
@@ -738,11 +804,14 @@ def main():
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
     check_stop = deck_time(T_START + args.cycles / F_REF)
     compile_logic(setup, "loop_cosim", not args.no_cancel)
+    instances, standby = standby_deck(setup, band, icp, vctrl)
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(run_timed, setup, "settle", settle)
         check_job = pool.submit(run_timed, setup, "transistors", transistor_deck(setup, band, icp, vctrl, check_stop))
+        standby_job = pool.submit(run_timed, setup, "standby", standby)
         settle_text, settle_cpu = settle_job.result()
         check_text, check_cpu = check_job.result()
+        _, standby_cpu = standby_job.result()
 
     data = read_table(setup, "settle", SETTLE_COLUMNS)
     timing, samples = settle_samples(data, setup.vdd)
@@ -769,6 +838,14 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12, samples))
+
+    # STANDBY AGAINST LOCK
+    data = read_table(setup, "standby", instances)
+    print(f"standby_cpu_s = {standby_cpu:.0f}")
+    blocks, total, fraction = standby_figures(data, instances, figures["power_mw"] * 1e-3, setup.vdd, *standby_window())
+    for instance, current in blocks.items():
+        print(f"standby_{instance.removeprefix('x')}_ua = {current * 1e6:.4g}")
+    print(f"standby_current_ua = {total * 1e6:.4g}\nstandby_fraction = {fraction:.4g}")
 
     # MODEL AGAINST THE TRANSISTORS
     params = model_params(setup, fit, up, down)

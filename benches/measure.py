@@ -89,6 +89,12 @@ def average_power(time, current, volts, start, stop):
     return volts * float(np.trapezoid(drawn, grid) if hasattr(np, "trapezoid") else np.trapz(drawn, grid)) / (stop - start)
 
 
+def average_current(time, current, start, stop):
+    """Mean current drawn from a supply over [start, stop], positive when drawn; ngspice gives a source's current
+    into its + node."""
+    return average_power(time, current, 1.0, start, stop)
+
+
 def peak_to_peak(time, value, start, stop):
     window = (time >= start) & (time <= stop)
     if window.sum() < 2:

@@ -70,6 +70,14 @@ CHECK_START = 2e-9
 CHECK_STOP = 28e-9
 COUNT_WINDOW = (8e-9, 24e-9)
 
+# wake: the ring stopped from the operating point, en through a kit buffer at WAKE_ENABLE, and the ring's
+# frequency over each PATTERN periods against its mean over the last third of the run
+WAKE_BANDS = (0, 63)
+WAKE_ENABLE = 10e-9
+WAKE_STOP = {0: 110e-9, 63: 50e-9}
+WAKE_TOLERANCES = (1e-3, 2e-4)
+STANDBY_WINDOW = (2e-9, 9.5e-9)
+
 
 class Setup(loop.Setup):
     """loop's set-up, with the temperature of the run given by hand as well, and without the core."""
@@ -426,6 +434,102 @@ def speed_check(setup, fmax):
             "outbuf_missed": missed_edges(clock, buffered, CHECK_START + 1e-9, CHECK_STOP - 2e-9)}
 
 
+def wake_deck(setup, band, vctrl, stop):
+    """The ring on a supply of its own, stopped until en rises at WAKE_ENABLE, under the load of ring_deck."""
+    step = 1 / ((SLOW_CEILING if band < SPLIT else F_CEILING) * STEPS)
+    save = ["en", "vco_out"]
+    return save, f"""
+.option method=trap
+vdd vdd 0 {{vdd}}
+vring vddring 0 {{vdd}}
+vss vss 0 0
+vsrc vcsrc vss {vctrl:.6g}
+rr3 vcsrc vctrl {VCTRL_R}
+cc3 vctrl vss {VCTRL_C}
+ven enraw vss pwl(0 0 {WAKE_ENABLE:.6g} 0 {WAKE_ENABLE + EDGE:.6g} {{vdd}})
+xen en enraw vdd vss sg13g2_buf_2
+{chr(10).join(f"xbandbuf{bit} band{bit} {'vdd' if band >> bit & 1 else 'vss'} vdd vss sg13g2_buf_1" for bit in range(6))}
+* the pump's reference leg is replaced by the supply, which bias sinks from directly
+xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
+xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vddring vss vco
+xoutbuf vco_out en clk_out vdd vss outbuf
+cpad clk_out vss {CLOCK_PAD}
+{LIGHT_LOAD}
+.ic v(vctrl)={vctrl:.6g}
+.save {" ".join(f"v({node})" for node in save)} i(vring)
+.tran {step:.4g} {stop:.6g} 0 {step:.4g}
+.control
+optran 1 1 1 10p 20n 0
+run
+wrdata {{name}}.dat {" ".join(f"v({node})" for node in save)} i(vring)
+.endc
+"""
+
+
+def wake_times(edges, enable, tolerances=WAKE_TOLERANCES):
+    """Time from enable until the ring stays within each tolerance of its settled frequency, in seconds.
+
+    The frequency is taken over each run of PATTERN periods from every rising edge, and the settled frequency over
+    the whole multiples of PATTERN periods in the last third of the edges. A tolerance is met from the first edge
+    after which every run of periods stays inside it; the last third must itself stay inside the tightest one.
+    """
+    edges = np.asarray(edges, float)
+    edges = edges[edges > enable]
+    if len(edges) < 6 * PATTERN + 1 or np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError(f"{len(edges)} rising edges after enable, too few to find the ring's wake")
+    last = edges[len(edges) - (len(edges) // 3) // PATTERN * PATTERN - 1:]
+    settled = (len(last) - 1) / (last[-1] - last[0])
+    runs = PATTERN / (edges[PATTERN:] - edges[:-PATTERN]) / settled - 1
+    tail = runs[len(edges) - len(last):]
+    if np.any(np.abs(tail) > min(tolerances)):
+        raise measure.MeasureError(f"the ring still moves by {np.abs(tail).max() * 100:.3g} % in the last third "
+                                   "of the run, so it has not settled")
+    times = []
+    for tolerance in tolerances:
+        outside = np.nonzero(np.abs(runs) > tolerance)[0]
+        first = outside[-1] + 1 if len(outside) else 0
+        times.append(float(edges[first] - enable))
+    return times, settled
+
+
+def wake_check(setup, vctrl, jobs=1):
+    """Wake time of each WAKE_BANDS at each tolerance, and the ring's own supply current while stopped."""
+    def one(band):
+        save, deck = wake_deck(setup, band, vctrl, WAKE_STOP[band])
+        return run_ring(setup, f"wake_b{band}", deck, [*save, "supply"])
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 2))) as pool:
+        runs = list(pool.map(one, WAKE_BANDS))
+    level = setup.vdd / 2
+    results = {}
+    for band, data in zip(WAKE_BANDS, runs):
+        enable = measure.crossings(data["time"], data["en"], level)
+        if len(enable) != 1:
+            raise measure.MeasureError(f"en crosses {len(enable)} times in the wake run of band {band}")
+        times, settled = wake_times(measure.crossings(data["time"], data["vco_out"], level), enable[0])
+        current = measure.average_current(data["time"], data["supply"], *STANDBY_WINDOW)
+        results[band] = (times, settled, current)
+    return wake_figures(results)
+
+
+def wake_figures(results):
+    """Figures of the wake runs, from each band's wake times at WAKE_TOLERANCES, settled frequency and stopped
+    current; wake_ns is the slowest band's time to the tightest tolerance."""
+    figures = {}
+    for band, (times, settled, current) in results.items():
+        if len(times) != len(WAKE_TOLERANCES):
+            raise measure.MeasureError(f"band {band} has {len(times)} wake times for {len(WAKE_TOLERANCES)} tolerances")
+        for tolerance, moment in zip(WAKE_TOLERANCES, times):
+            figures[f"wake_b{band}_{tolerance * 100:g}pct_ns".replace(".", "p")] = moment * 1e9
+        figures[f"wake_b{band}_mhz"] = settled / 1e6
+        figures[f"ring_standby_b{band}_ua"] = current * 1e6
+    if not results:
+        raise measure.MeasureError("no wake run")
+    tightest = int(np.argmin(WAKE_TOLERANCES))
+    figures["wake_ns"] = max(times[tightest] for times, _, _ in results.values()) * 1e9
+    return figures
+
+
 def missed_edges(clock, buffered, start, stop):
     """Clock edges in [start, stop] that the buffered copy lacks. The buffer's delay is the median time from a clock
     edge to the next buffered edge, and each copy is looked for within half a period of that delay."""
@@ -458,11 +562,19 @@ def main():
     parser.add_argument("--bands", help="band codes to measure, comma-separated, default MEASURED")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--no-speed", action="store_true", help="leave out the divider and counter check")
+    parser.add_argument("--no-wake", action="store_true", help="leave out the wake runs")
+    parser.add_argument("--wake-only", action="store_true", help="the wake runs alone")
     args = parser.parse_args()
     if args.dir is None and not os.environ.get("SIGNOFF_DIR"):
         args.dir = str(ROOT / "build/vco" / f"{args.corner}_{args.temp if args.temp is not None else 'own'}")
     setup = Setup(args)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    if args.wake_only:
+        for name, value in wake_check(setup, setup.vdd / 2, args.jobs).items():
+            print(f"{name} = {value:.5g}")
+        print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.0f}")
+        return
 
     points = window_points(setup.vdd, args.points)
     codes = sorted(set(int(word) for word in args.bands.split(","))) if args.bands else MEASURED
@@ -482,6 +594,9 @@ def main():
     print(f"kvco_960_mhz_per_v = {(high[top] - low[top]) / (points[-1] - points[0]) / 1e6:.4g}")
     if not args.no_speed:
         for name, value in speed_check(setup, measured.max()).items():
+            print(f"{name} = {value:.5g}")
+    if not args.no_wake:
+        for name, value in wake_check(setup, setup.vdd / 2, args.jobs).items():
             print(f"{name} = {value:.5g}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started:.0f}")
 

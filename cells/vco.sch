@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 250 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l64 lab=vdd}
 T {sums the fixed and the tuning current, wide for M1 headroom} 30 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 280 0 0 {name=MP2 l=0.5u w=10u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 270 310 0 0 {name=l65 lab=vbn}
+C {devices/lab_pin.sym} 270 310 0 0 {name=l65 lab=p2d}
 C {devices/lab_pin.sym} 230 280 0 0 {name=l66 lab=vbp0}
 C {devices/lab_pin.sym} 270 250 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 270 280 0 0 {name=l68 lab=vdd}
@@ -193,7 +193,13 @@ C {devices/lab_pin.sym} 980 980 0 0 {name=l104 lab=enb}
 C {devices/lab_pin.sym} 1020 1010 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1020 980 0 0 {name=l106 lab=vss}
 T {holds n1 low while stopped} 1030 1020 0 0 0.25 0.25 {}
-T {vbp0 stays biased while en=0, so the ring restarts as soon as vbn and vbp settle.} 0 1140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 980 0 0 {name=MSW l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 1010 0 0 {name=l327 lab=vbn}
+C {devices/lab_pin.sym} 1230 980 0 0 {name=l328 lab=enb}
+C {devices/lab_pin.sym} 1270 950 0 0 {name=l329 lab=p2d}
+C {devices/lab_pin.sym} 1270 980 0 0 {name=l330 lab=vdd}
+T {opens MP2 while stopped, so MOFFN carries no current; wide, its drop costs MP2 headroom} 1280 1020 0 0 0.25 0.25 {}
+T {vbp0 stays biased while en=0, so the ring restarts as soon as vbn and vbp settle. Opening the V-to-I or the fixed current instead moves vctrl or og when they restart, and the ring then takes 20 to 40 ns to settle.} 0 1140 0 0 0.3 0.3 {}
 T {RING} 0 1340 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.5u w=5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1490 0 0 {name=l107 lab=tp1}

@@ -301,3 +301,57 @@ def test_trajectory_of_a_run_too_short_fails():
     time = np.linspace(0, loop.T_START + 5e-9, 50)
     with pytest.raises(loop.step_agreement.AgreementError):
         loop.trajectory("check", {"time": time, "vctrl": np.full(50, 0.6)}, 40, 30, 0.6, 1e-9, [3])
+
+
+# STANDBY RUN
+
+def standby_run(currents):
+    time = np.linspace(0, 150e-9, 1501)
+    return {"time": time, **{name: np.full_like(time, -value) for name, value in currents.items()}}
+
+
+def test_standby_figures_sum_the_blocks_against_the_locked_current():
+    # 150 uA in standby against 1.2 mW locked at 1.2 V, which is 1 mA
+    data = standby_run({"xbias": 100e-6, "xvco": 50e-6})
+    blocks, total, fraction = loop.standby_figures(data, ["xbias", "xvco"], 1.2e-3, 1.2, 50e-9, 130e-9)
+    assert blocks == pytest.approx({"xbias": 100e-6, "xvco": 50e-6}, rel=1e-6)
+    assert total == pytest.approx(150e-6, rel=1e-6)
+    assert fraction == pytest.approx(0.15, rel=1e-6)
+    # at 1.0 V the same power is 1.2 mA
+    assert loop.standby_figures(data, ["xbias", "xvco"], 1.2e-3, 1.0, 50e-9, 130e-9)[2] == pytest.approx(0.125, rel=1e-6)
+
+
+def test_standby_without_a_block_or_a_locked_power_fails():
+    data = standby_run({"xbias": 100e-6})
+    with pytest.raises(loop.BenchError):
+        loop.standby_figures(data, ["xbias", "xvco"], 1.2e-3, 1.2, 50e-9, 130e-9)
+    for power in (0.0, -1e-3, float("nan")):
+        with pytest.raises(loop.BenchError):
+            loop.standby_figures(data, ["xbias"], power, 1.2, 50e-9, 130e-9)
+
+
+def test_standby_window_is_whole_reference_cycles_after_the_first():
+    start, stop = loop.standby_window()
+    assert start == pytest.approx(loop.T_START + 1 / loop.F_REF)
+    assert (stop - start) * loop.F_REF == pytest.approx(loop.STANDBY_CYCLES)
+
+
+def test_standby_deck_holds_the_core_as_the_logic_does_in_standby():
+    instances, deck = loop.standby_deck(None, 51, 26, 0.6)
+    lines = deck.splitlines()
+    header = next(line for line in lines if line.startswith(".subckt synth_core_split")).split()[2:]
+    start = next(index for index, line in enumerate(lines) if line.startswith("xcore "))
+    nodes = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        nodes += line[1:].split()
+    assert nodes[-1] == "synth_core_split"
+    ports = dict(zip(header, nodes[:-1]))
+    assert len(nodes) - 1 == len(header)
+    assert [ports[name] for name in ("bias_en", "en", "pfd_en", "rst", "pre")] == ["vddd", "vss", "vss", "vddd", "vss"]
+    assert [ports[name] for name in ("sign", "sample", "win", "clr", "mdac4")] == ["vss", "vss", "vss", "vddd", "vss"]
+    assert [ports[f"p{bit}"] for bit in range(5)] == loop.bits(loop.N_INT, 5, "vddd").split()
+    assert [ports[f"band{bit}"] for bit in range(6)] == loop.bits(51, 6, "vddd").split()
+    assert all(ports[f"code{bit}"] == "vss" for bit in range(7))
+    assert all(ports[f"vdd_{instance}"] == f"vdd_{instance}" for instance in instances)

@@ -82,6 +82,20 @@ def test_power_window_outside_the_run_fails():
         measure.average_power(time, -np.ones(11), 1.2, 0.5e-6, 2e-6)
 
 
+def test_current_drawn_reads_positive_and_in_amperes():
+    # ngspice reads a source that delivers 50 uA as -50 uA, and a 20 uA step lies half in the window
+    time = np.linspace(0, 2e-6, 2001)
+    current = np.where(time < 1.5e-6, -50e-6, -70e-6)
+    assert measure.average_current(time, current, 1e-6, 2e-6) == pytest.approx(60e-6, rel=1e-3)
+    assert measure.average_current(time, -current, 1e-6, 2e-6) == pytest.approx(-60e-6, rel=1e-3)
+
+
+def test_current_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_current(time, -np.ones(11), 0.5e-6, 2e-6)
+
+
 # RIPPLE AND SETTLING
 
 def test_peak_to_peak_picks_both_extremes_in_either_order():

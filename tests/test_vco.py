@@ -263,3 +263,66 @@ def test_step_without_adjacent_codes_fails():
 
 def test_tuning_known_answer():
     assert vco.tuning_pct([100, 200], [115, 226]) == pytest.approx(13.0)
+
+
+# WAKE
+
+PERIOD = 1e-9
+ENABLE = 10e-9
+
+
+def ring_edges(periods, start=3e-9):
+    """Rising edges of a ring that starts `start` after ENABLE, with the given periods in units of PERIOD."""
+    return ENABLE + start + np.concatenate([[0.0], np.cumsum(periods)]) * PERIOD
+
+
+def test_wake_times_of_a_ring_that_settles_in_two_steps():
+    # three periods 2 % long, three 0.05 % long, then settled: the run of periods from edge 3 is within 0.1 %,
+    # and the one from edge 5 (0.05 % over one of its three periods) within 0.02 %
+    edges = ring_edges([1.02] * 3 + [1.0005] * 3 + [1.0] * 40)
+    times, settled = vco.wake_times(edges, ENABLE)
+    assert times == pytest.approx([edges[3] - ENABLE, edges[5] - ENABLE], rel=1e-9)
+    assert settled == pytest.approx(1 / PERIOD, rel=1e-9)
+
+
+def test_wake_times_count_from_enable_and_ignore_edges_before_it():
+    edges = ring_edges([1.02] * 3 + [1.0] * 40)
+    early = np.concatenate([[ENABLE - 2e-9, ENABLE - 1e-9], edges])
+    times, _ = vco.wake_times(early, ENABLE)
+    assert times[0] == pytest.approx(edges[3] - ENABLE, rel=1e-9)
+    later, _ = vco.wake_times(edges + 2e-9, ENABLE)
+    assert later[0] - times[0] == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_a_fast_start_counts_as_outside_too():
+    edges = ring_edges([0.98] * 3 + [1.0] * 40)
+    times, _ = vco.wake_times(edges, ENABLE)
+    assert times[0] == pytest.approx(edges[3] - ENABLE, rel=1e-9)
+
+
+def test_a_ring_still_drifting_at_the_end_fails():
+    with pytest.raises(measure.MeasureError):
+        vco.wake_times(ring_edges(1 + 1e-4 * np.arange(46)), ENABLE)
+
+
+def test_a_wake_run_with_too_few_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        vco.wake_times(ring_edges([1.0] * 10), ENABLE)
+
+
+def test_wake_figure_is_the_slowest_band_in_either_order():
+    slow = ([8e-9, 12e-9], 350e6, 90e-6)
+    fast = ([5e-9, 6e-9], 1.5e9, 91e-6)
+    for order in ([(0, slow), (63, fast)], [(63, fast), (0, slow)]):
+        figures = vco.wake_figures(dict(order))
+        assert figures["wake_ns"] == pytest.approx(12.0)
+        assert figures["wake_b0_0p02pct_ns"] == pytest.approx(12.0)
+        assert figures["wake_b63_0p1pct_ns"] == pytest.approx(5.0)
+        assert figures["ring_standby_b0_ua"] == pytest.approx(90.0)
+
+
+def test_wake_figures_without_runs_or_with_a_missing_time_fail():
+    with pytest.raises(measure.MeasureError):
+        vco.wake_figures({})
+    with pytest.raises(measure.MeasureError):
+        vco.wake_figures({0: ([8e-9], 350e6, 90e-6)})
