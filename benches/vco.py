@@ -251,13 +251,14 @@ xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cpad clk_out vss {CLOCK_PAD}
 {LIGHT_LOAD}
-* optran's pseudo-transient ends before C3 has charged through R3, so C3 starts at its source's level
+* C3 starts at its source's level, which a short pseudo-transient would not reach through R3
 .ic v(vctrl)={vctrl:.6g}
 .save {" ".join(f"v({node})" for node in save)}
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
-* a transient of 10 ps steps finds the operating point where Newton's steps fail (ss at -40 C)
-optran 1 1 1 10p 20n 0
+* Where Newton's steps fail (ss at -40 C) a pseudo-transient finds the operating point. It runs 5 us, because
+* the bias's start-up takes longer than 20 ns, and a shorter one can end with the bias still dead.
+optran 1 1 1 1n 5u 0
 run
 wrdata {{name}}.dat {" ".join(f"v({node})" for node in save)}
 .endc
@@ -459,7 +460,7 @@ cpad clk_out vss {CLOCK_PAD}
 .save {" ".join(f"v({node})" for node in save)} i(vring)
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
-optran 1 1 1 10p 20n 0
+optran 1 1 1 1n 5u 0
 run
 wrdata {{name}}.dat {" ".join(f"v({node})" for node in save)} i(vring)
 .endc

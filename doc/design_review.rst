@@ -218,3 +218,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - a known-answer case there would fail or accept ``cal_fail``
      - Known-answer gains of 0.85 and 1.15. The 0.8 case checks only that both trims run to their end and ``cal_fail`` is set with the loop still locked.
      - The logic bench's ``gain_beyond_reach`` case and the sweep's gain cases.
+   * - DR27
+     - With ``en`` low the ring still drew 263 µA at tt, 230 µA at ss_hot and 305 µA at ff_cold on its own supply, because MP2 kept mirroring twice the V-to-I and fixed currents into MOFFN, and those legs kept running.
+     - standby saves no power
+     - A PMOS switch in MP2's drain (MSW) opens with ``en`` low, so the ring draws 94, 84 and 108 µA. The V-to-I, fixed current and reference amplifier stay on, because opening any of them made the ring settle 2 to 6 times more slowly after ``en``. The ring now reaches 0.02 % sooner in its slowest band at every corner.
+     - The vco bench's wake runs at every corner (``ring_standby_b0_ua`` and ``wake_ns``), and the loop bench's standby run of the whole core at every corner (row standby_current). That row misses, because the divider and cycle counter draw about 1.15 mA in reset and the pump, comparator and bias stay on, which stands in ``signoff/pending``.

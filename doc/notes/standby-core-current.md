@@ -1,0 +1,31 @@
+# Core: current in standby
+
+## What failed
+
+In standby the core must draw less than a tenth of its locked current. The loop bench's standby run gives 1577 µA at tt against 1689 µA locked, a fraction of 0.93 (`signoff sim signoff/runtilesynth.toml loop --corner tt -j 2`, extracted `cpdac`, schematic others, with MSW in the ring).
+
+## Cause
+
+The run holds the core as the logic does in standby: `bias_en` high, `en`, `pfd_en` and `pre` low, `rst` high with the reset word (N = 19) on `p`, the DAC code, `sign` and `sample` low, `win` low and `clr` high, the reference running. Each block has a supply of its own, and the currents are averaged over four reference cycles from 45 ns.
+
+| Block | tt |
+|---|---|
+| Divider (`divider`) | 1054 µA |
+| Pump and DAC output stage (`cpdac`) | 182.6 µA |
+| Cycle counter (`vcocount`) | 97.5 µA |
+| Ring (`vco`) | 96.5 µA |
+| Charge comparator (`chargesense`) | 69.0 µA |
+| Bias with the currents it delivers | 63.9 µA |
+| DAC drive (`dacdrv`) | 14.3 µA |
+| PFD, filter, output buffer | under 0.04 µA together |
+| Sum | 1577 µA |
+
+- Every `tspc_dff` whose clock is low and whose D is high draws about 96 µA while its reset is high. The first stage's pull-up (MP1 and MP2, on while the clock is low) fights MR1 on n1. We checked one cell alone at tt with an operating point. The divider's 1054 µA is about eleven times that, and we did not split it by cell. The counter's 97 µA is bit 0, on a low gated clock with `clr` high and its D high.
+- The pump's currents are steered and never stop, the comparator stays biased, and the bias delivers its currents to them, with `pfd_en` and `en` low.
+- The tap ladder draws nothing with `pre` low. The logic still keeps `pre` high through standby, which would add the ladder's 0.7 mA.
+
+Without the divider and the counter the core would draw 425 µA, a fraction of 0.25, and 0.20 even with the ring at zero.
+
+## Fix
+
+Not made here. The reset of `tspc_dff` needs a path that does not fight its first stage (a cell shared by the divider and the counter, whose speed sets the divider's top band), and the pump, comparator and bias outputs need a standby input, which `bias` and `cpdac` do not have. The `standby_current` row stays failing and is listed in `signoff/pending`.
