@@ -173,7 +173,16 @@ Standby is entered from the closed loop by setting CTRL.standby. The logic opens
 
 Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.16 µs at tt, 0.92 µs at ss_hot and 1.04 µs at ff_cold (row `relock`, bench `model` in the `.ci/run` at 9d838e3, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
-Standby does not save power yet, because the ring keeps drawing current with `en` low and the tap ladder draws while `pre` is high (see Power).
+The ring restarts within a few ring periods of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The 4 reference cycles of the wake state leave ample margin.
+
+| Ring | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Wake at -40 / 125 °C | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns |
+| Current with `en` low at -40 / 125 °C | 89.8 / 102.0 µA | 76.4 / 84.4 µA | 107.6 / 127.2 µA |
+
+Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` (schematic), where the ring alone is on its own supply. Before the ring's mirror was opened in standby, the ring drew 263, 230 and 305 µA with `en` low at the corners' own temperatures, and woke in 9.55, 12.53 and 7.26 ns.
+
+Standby does not meet its current yet. The whole core draws 1577 µA at tt and 1214 µA at ss_hot, 0.93 and 0.80 of the locked current, against a tenth (bench `loop`, standby run, extracted `cpdac`, schematic others). Most of it is the divider and the cycle counter in reset, and the tap ladder would add 0.7 mA while the logic keeps `pre` high through standby (see Power).
 
 ## Timing of the cancellation path
 
@@ -383,7 +392,24 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 
 The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
-Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). With `en` low and the bias on, the ring's deck (bias, ring, output buffer and divider on one supply) still draws 1.39 mA at tt against 1.25 mA running (schematic), so standby draws more than the locked core.
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through standby (`benches/loopfilter_tb.sp`, schematic). In standby, with `pre` low as it will be, the core draws the currents below (standby run of bench `loop`, `signoff sim signoff/runtilesynth.toml loop --corner C -j 2`, extracted `cpdac`, schematic others, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block.
+
+| Block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Divider (`divider`), in reset | 1054 µA | 705 µA | 1626 µA |
+| Pump and DAC output stage (`cpdac`) | 182.6 µA | 224.2 µA | 213.4 µA |
+| Cycle counter (`vcocount`), cleared | 97.5 µA | 64.8 µA | 207.9 µA |
+| Ring (`vco`), `en` low | 96.5 µA | 82.0 µA | 107.6 µA |
+| Charge comparator (`chargesense`) | 69.0 µA | 56.3 µA | 108.9 µA |
+| Bias, with the currents it delivers | 63.9 µA | 81.4 µA | 62.5 µA |
+| DAC drive (`dacdrv`) | 14.3 µA | 0.02 µA | 62.5 µA |
+| PFD, filter and output buffer | 0.03 µA | 0.27 µA | 0.04 µA |
+| Sum | 1577 µA | 1214 µA | 2389 µA |
+| Over the locked current of the same run | 0.93 | 0.80 | not run |
+
+The ff_cold column is the loop bench's standby deck run alone (band 40, pump code 26, schematic `cpdac`), without the loop bench's presets or its locked run. The standby run takes 88 to 93 CPU seconds at a corner, beside the bench's settling and transistor runs.
+
+Every `tspc_dff` with its reset high, its clock low and D high draws about 96 µA through its first stage, so the divider and the cycle counter in reset draw most of the total. The pump, comparator and bias have no standby input and stay on. The ring draws 94 µA at tt with `en` low, because its V-to-I, fixed current and reference amplifier stay on so that it restarts within the times under Standby and wake (note Ring: current with en low).
 
 ## Area
 
@@ -429,7 +455,7 @@ These items stand in `signoff/pending` under the keys given.
 
 | Key | Limit |
 |---|---|
-| `vco_standby_current` | With `en` low and the bias on, the ring keeps its mirror, reference and tuning legs running, so standby saves no power (ring deck, schematic). |
+| `standby_current`, `vco_standby_current`, `tspc_reset_crowbar` | In standby the core draws 0.93 of its locked current at tt and 0.80 at ss_hot, against a tenth. Most of it is the divider's and counter's flip-flops in reset (about 96 µA each) and the pump, comparator and bias, which stay on. The ring keeps its V-to-I, fixed current and amplifier on (76 to 127 µA) so that it restarts within 13 ns (benches `loop` and `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
 | `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against a hold of 340 ns (`benches/loopfilter_tb.sp`, schematic). |
