@@ -43,7 +43,7 @@ The wake runs are part of the vco bench (`python3 benches/vco.py --corner C --wa
 
 The slowest band reaches 0.02 % sooner at every corner (`wake_ns`, 9.55 to 6.36 ns at tt, 12.53 to 7.80 ns at ss_hot, 7.26 to 6.62 ns at ff_cold). One figure is later, band 63 at ff_cold to 0.02 %, by 0.23 ns or half a ring period. MP2's drain falls from vdd at the wake and kicks vbp0 through MP2's gate-drain capacitance. The ring then starts 0.7 % fast and comes back from +0.03 % over about 3 ns, while before the fix it came up from -0.03 %. With MSW 4 µm wide that figure was 6.27 ns, but the ring ran 2 to 3 % slower, and we kept the wide switch.
 
-The ring is still well inside the vco bench's START (13 ns after `en`) and the 24 ns that the loop bench's transistor run gives it before the first reference edge.
+The ring still settles before the vco bench's START (13 ns after `en`), with 12.37 ns at ss, -40 °C the closest (see below), and well within the 24 ns that the loop bench's transistor run gives it before the first reference edge.
 
 ## Operating point at ss, -40 °C
 
