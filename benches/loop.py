@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed loop at 960 MHz at one corner, in the two-run form: a settling run and ten reference cycles on transistors.
+"""Closed loop at 960 MHz at one corner, in the two-run form: a settling run and ten reference cycles on transistors,
+and the core on transistors in standby.
 
 Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here.
 """
