@@ -53,6 +53,8 @@ With MSW in place, Newton's steps no longer found the operating point of the vco
 - An NMOS MSW (gate on `en`) converged by Newton's steps, but at ss, -40 °C it has too little gate drive above vbn and starved MP2, and the ring ran 23 % slow. We kept the PMOS.
 - The divider bench's ring decks use the same 20 ns pseudo-transient and also hold the ring and the bias at ss, -40 °C. We have not run them with MSW.
 
+The loop bench's transistor run at ff_cold failed in the same way with MSW in place (`signoff sim signoff/runtilesynth.toml loop --corner ff_cold -j 2`). Newton's steps, gmin and source stepping failed, and ngspice's own pseudo-transient stopped with a time step too small, so the run gave no figure. Its runs at tt and ss_hot found their operating points. That deck has no pseudo-transient of its own, and we have not yet tried one there or a nodeset on MP2's drain.
+
 With the longer pseudo-transient, the wake at ss, -40 °C takes 7.96 / 7.96 ns in band 0 and 5.77 / 12.37 ns in band 63, against 12.70 ns for the slower band before the fix, and the stopped ring draws 76.4 µA against 223.8 µA.
 
 ## Still open
