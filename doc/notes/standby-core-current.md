@@ -22,10 +22,15 @@ The run holds the core as the logic does in standby: `bias_en` high, `en`, `pfd_
 
 - Every `tspc_dff` whose clock is low and whose D is high draws about 96 µA while its reset is high. The first stage's pull-up (MP1 and MP2, on while the clock is low) fights MR1 on n1. We checked one cell alone at tt with an operating point. The divider's 1054 µA is about eleven times that, and we did not split it by cell. The counter's 97 µA is bit 0, on a low gated clock with `clr` high and its D high.
 - The pump's currents are steered and never stop, the comparator stays biased, and the bias delivers its currents to them, with `pfd_en` and `en` low.
-- The tap ladder draws nothing with `pre` low. The logic still keeps `pre` high through standby, which would add the ladder's 0.7 mA.
+- The tap ladder draws nothing with `pre` low. The sequencer now drops `pre` in standby once the strong ladder has set the tap, and the weak holder then draws 11 to 16 µA (bench `filter`).
 
 Without the divider and the counter the core would draw 425 µA at tt and 444 µA at ss_hot, fractions of 0.25 and 0.29, and 0.20 and 0.24 even with the ring at zero.
 
+## Attempts
+
+1. Built: MSW opens the ring's MP2 with `en` low (note Ring: current with en low). The core's fractions above are with it.
+2. Tried and not built: the loop bench's standby deck run by hand at tt with `rst` and `clr` tied low, as a sequencer that releases the divider and the counter while the ring is stopped would hold them, and with the weak holder in the filter. Over the same four reference cycles the core drew 561 µA, and at its operating point, where the nodes left floating sit at their leakage balance, 628 µA. The divider still drew 80 to 112 µA and the counter 76 to 92 µA with their clocks stopped low, the pump 173 to 204 µA, the comparator 72 µA, the ring 75 to 84 µA, the bias 64 µA and the filter 11 to 12 µA. That is about 0.33 to 0.37 of the locked current, so releasing the resets alone cannot meet a tenth, and we did not build it.
+
 ## Fix
 
-Not made here. The reset of `tspc_dff` needs a path that does not fight its first stage (a cell shared by the divider and the counter, whose speed sets the divider's top band), and the pump, comparator and bias outputs need a standby input, which `bias` and `cpdac` do not have. The `standby_current` row stays failing and is listed in `signoff/pending`.
+Not made yet. Besides the divider's and counter's resets, the core needs all of these. The reset of `tspc_dff` needs a path that does not fight its first stage (a cell shared by the divider and the counter, whose speed sets the divider's top band), and the pump, comparator and bias outputs need a standby input, which `bias` and `cpdac` do not have. The `standby_current` row stays failing and is listed in `signoff/pending`.
