@@ -1,6 +1,6 @@
 # Overspeed path on transistors
 
-A loop that runs away to the ring's top band is brought back by the sequencer's overspeed check alone. With the loop closed the logic counts the ring over 32 reference cycles again and again, and a count above LOCK.overspeed (800, which is 1.25 GHz) opens the loop, precharges the filter to tap 128 for 16 cycles and starts a new band search. `benches/overspeed.py` runs that path on transistors at ff_cold, where the top band is fastest (2308 MHz at VDD − 0.3 V, divider bench).
+A loop that runs away to the ring's top band is brought back by the sequencer's overspeed check alone. With the loop closed the logic counts the ring over 32 reference cycles again and again, and a count above LOCK.overspeed (800, which is 1.25 GHz) opens the loop, precharges the filter to tap 128 for 25 cycles and starts a new band search. `benches/overspeed.py` runs that path on transistors at ff_cold, where the top band is fastest (2308 MHz at VDD − 0.3 V, divider bench).
 
 ## Deck
 
@@ -18,7 +18,7 @@ Neither run finished, so there are no transistor figures for the path yet. Both 
 What did run:
 
 - The deck's operating point converged by direct iteration at ff_cold and tt. In a first form the logic drove `bias_en`, `div_rst` and `clr` directly, d_cosim held them at 0 at the operating point, and with the divider and counter released there the run ended in NaN at ff_cold.
-- The wrapper around `rtl/sequencer.sv` and the divider-clock logic, in Icarus alone with a count of 1500 on its inputs: the first reference edge closed the loop, the window ran over 32 cycles from the third edge, and the loop opened with `pre` high, `pfd_en` low and the divider held on the 37th edge. The band search began 16 cycles later at band 32.
+- The wrapper around `rtl/sequencer.sv` and the divider-clock logic, in Icarus alone with a count of 1500 on its inputs: the first reference edge closed the loop, the window ran over 32 cycles from the third edge, and the loop opened with `pre` high, `pfd_en` low and the divider held on the 37th edge. The band search began 16 cycles later at band 32, with the precharge hold of 16 cycles that the sequencer had at that commit.
 - The pieces on transistors at the same corner: the divider counts every ratio from 8 to 22 on 2538 MHz (divider bench), and the vco bench's speed check counts the counter and the divider right at 2520 MHz, over 16 ns only. The ladder's precharge settling is in the note Loop filter precharge settling.
 
 The path is therefore shown in parts and in the logic, not yet as one transistor run. A cheaper deck would hold the divider, whose edges reach nothing without the pump, and take the counter's upper bits at a coarser step.
@@ -27,5 +27,5 @@ The path is therefore shown in parts and in the logic, not yet as one transistor
 
 The search and lock that follow are the ordinary acquisition of the model and loop benches, which start from the precharge tap as this run leaves it. Two things keep that from being exact:
 
-- A count that the sequencer leaves running after the check trips takes the place of the first trial of the search (note Sequencer: a count left running after the overspeed check opens the loop). Where the right band is 32 or more, as at 960 MHz, that search ends one bit low and lock waits for the search that slips start.
+- A count that the sequencer left running after the check tripped took the place of the first trial of the search (note Sequencer: a count left running after the overspeed check opens the loop). The count engine now stops on the edge that opens the loop, and `tb/tb_sequencer.sv` checks it at band 46.
 - At ff and 125 °C the cycle counter miscounts over long windows (note Cycle counter: high bits change on their own with fast devices at 125 °C), so these runs hold only at −40 °C.
