@@ -154,6 +154,9 @@ xdut vcp az strobe residue ib_c vddc vss chargesense
 xresiduein residue_in residue vdd vss sg13g2_buf_1
 vwin win vss {{vdd / 2}}
 ranc win vcp 1g
+* The holder's switch leaks into the R1-C1 node at 125 C, which alone would set the filter's operating point
+* through 1 GOhm, so the filter starts at mid-window as in lock.
+.ic v(vcp)={vdd / 2:.5f} v(xlf.n1)={vdd / 2:.5f} v(vctrl)={vdd / 2:.5f}
 
 * PUMP AND DAC PULSES AROUND EVERY DIVIDER EDGE
 * A kit buffer drives 37.5 fF onto vcp, about 20 mV on C2, against the sample's charge at the compared edge and at

@@ -186,7 +186,7 @@ The ring restarts within a few ring periods of `en`. The table gives the time fr
 
 Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` (schematic), where the ring alone is on its own supply. Before the ring's mirror was opened in standby, the ring drew 263, 230 and 305 µA with `en` low at the corners' own temperatures, and woke in 9.55, 12.53 and 7.26 ns.
 
-Standby does not meet its current yet. The whole core draws 1577 µA at tt and 1214 µA at ss_hot, 0.93 and 0.80 of the locked current, against a tenth (bench `loop`, standby run, extracted `cpdac`, schematic others). Most of it is the divider and the cycle counter in reset (see Power). The standby run was made before the weak holder was in, with the ladder idle, and the holder adds its filter current above.
+Standby does not meet its current yet. The whole core draws 1584, 1221 and 2339 µA at tt, ss_hot and ff_cold, 0.94, 0.81 and 1.14 of the locked current, against a tenth (bench `loop`, standby run, in the `.ci/run` at 613f34d, extracted `cpdac`, schematic others). Most of it is the divider and the cycle counter in reset (see Power).
 
 ## Timing of the cancellation path
 
@@ -399,22 +399,23 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 
 The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
-Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop`, `signoff sim signoff/runtilesynth.toml loop --corner C -j 2`, extracted `cpdac`, schematic others, averaged over four reference cycles, made before the holder was in). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block.
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop` in the `.ci/run` at 613f34d, extracted `cpdac`, schematic others, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block.
 
 | Block | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Divider (`divider`), in reset | 1054 µA | 705 µA | 1626 µA |
-| Pump and DAC output stage (`cpdac`) | 182.6 µA | 224.2 µA | 213.4 µA |
+| Divider (`divider`), in reset | 1053 µA | 705 µA | 1618 µA |
+| Pump and DAC output stage (`cpdac`) | 182.7 µA | 224.2 µA | 163.9 µA |
 | Cycle counter (`vcocount`), cleared | 97.5 µA | 64.8 µA | 207.9 µA |
-| Ring (`vco`), `en` low | 96.5 µA | 82.0 µA | 107.6 µA |
+| Ring (`vco`), `en` low | 96.4 µA | 82.0 µA | 106.8 µA |
 | Charge comparator (`chargesense`) | 69.0 µA | 56.3 µA | 108.9 µA |
 | Bias, with the currents it delivers | 63.9 µA | 81.4 µA | 62.5 µA |
 | DAC drive (`dacdrv`) | 14.3 µA | 0.02 µA | 62.5 µA |
-| PFD, filter and output buffer | 0.03 µA | 0.27 µA | 0.04 µA |
-| Sum | 1577 µA | 1214 µA | 2389 µA |
-| Over the locked current of the same run | 0.93 | 0.80 | not run |
+| Filter with its holder | 6.9 µA | 6.8 µA | 8.8 µA |
+| PFD and output buffer | under 0.01 µA | 0.01 µA | under 0.01 µA |
+| Sum | 1584 µA | 1221 µA | 2339 µA |
+| Over the locked current of the same run | 0.94 | 0.81 | 1.14 |
 
-The ff_cold column is the loop bench's standby deck run alone (band 40, pump code 26, schematic `cpdac`), without the loop bench's presets or its locked run. The standby run takes 88 to 93 CPU seconds at a corner, beside the bench's settling and transistor runs.
+The standby run takes 84 to 95 CPU seconds at a corner, beside the bench's settling and transistor runs.
 
 Every `tspc_dff` with its reset high, its clock low and D high draws about 96 µA through its first stage, so the divider and the cycle counter in reset draw most of the total. The pump, comparator and bias have no standby input and stay on. The ring draws 94 µA at tt with `en` low, because its V-to-I, fixed current and reference amplifier stay on so that it restarts within the times under Standby and wake (note Ring: current with en low).
 
