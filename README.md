@@ -69,6 +69,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
 | Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
 
+A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there (note Chargesense: a wrong decision at ss_hot's top band; they now stand on the pending list), and the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
+
 In that run the nominal run of the `cpdac` bench at tt stopped on a time step too small at the bias's `pb` node in the comparator's cycles, so `ref_spur` had no tt value and `signoff/runtilesynth.toml` ended in SIGNOFF ERROR. The comparator's cycles now run at the 0.2 ns step limit of its threshold circuit (a3aff83), and `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 0` at a3aff83 then ran through with `ref_spur` at -69.4 dBc, `gain_error_pct` 3.32 % and 725 CPU s. `dac_gain_error` misses 5 % at 7 of 15 samples and stands in `signoff/pending` with three recorded attempts (`doc/notes/cpdac-gain-miss.md`). The trims wander over 2 to 5 codes at the end of the bench's 40,000 edges, the samples whose comparator threshold lies 3.8 to 6.5 fC from zero split up strong and down weak, and at the other samples `trim_up` settles 5 to 6.5 % weak. On the same nominal runs the comparator itself read 1 on all six of its transistor cycles at each corner and agreed with the built charge on 1, 0 and 1 of them (0 of 6 at tt in the run at a3aff83), which also stands in `signoff/pending`. The other rows were met, and the faults' stage did not run. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
 `signoff run --release` was run once by hand on each configuration at 9d838e3, after `make build` in the working tree (`-j 2` for `signoff/cpdac.toml`, `-j 4` for `signoff/runtilesynth.toml`). Both ended in SIGNOFF PASS, so it refused nothing. Its release bars judge the open items under the configurations' own keys, and `signoff/pending` holds none of those now. The project's own rows there (plan figures not met, the misses of the crossings run, the CI budget, and the trim on charge and the standby work still to come) are not judged by it, and no release is cut while they stand.
