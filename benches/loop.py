@@ -561,11 +561,19 @@ def release_time():
     return T_START + CHECK_DELAY
 
 
+def core_start(vctrl):
+    """Operating-point lines of the decks that hold the whole core: the filter at vctrl and MP2's drain at vdd."""
+    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("xcore.vcp", "vctrl", "xcore.xfilter.n1"))
+    return f"""* With en low at the operating point, the ring's MSW leaves MP2's drain without a DC path, where Newton's steps
+* fail at ff_cold; the node sits at vdd in standby.
+.nodeset v(xcore.xvco.p2d)={{vdd}}
+.ic {filter_nodes}"""
+
+
 def transistor_deck(setup, band, icp, vctrl, stop):
     period = 1 / F_TARGET
     release = release_time()
     raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
-    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("xcore.vcp", "vctrl", "xcore.xfilter.n1"))
     return f"""
 .option method=trap
 vdda vdda 0 {{vdd}}
@@ -597,10 +605,7 @@ abridge_out [{raw}] [{bridged}] from_logic
 {BRIDGES}
 {buffers}
 
-* With en low at the operating point, the ring's MSW leaves MP2's drain without a DC path, where Newton's steps
-* fail at ff_cold; the node sits at vdd in standby.
-.nodeset v(xcore.xvco.p2d)={{vdd}}
-.ic {filter_nodes}
+{core_start(vctrl)}
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 run
@@ -682,7 +687,6 @@ def standby_deck(setup, band, icp, vctrl):
     stop = standby_window()[1]
     supplies = " ".join(f"vdd_{instance}" for instance in instances)
     sources = "\n".join(f"v_{instance} vdd_{instance} 0 {{vdd}}" for instance in instances)
-    filter_nodes = " ".join(f"v({node})={vctrl:.5f}" for node in ("xcore.vcp", "vctrl", "xcore.xfilter.n1"))
     currents = " ".join(f"i(v_{instance})" for instance in instances)
     return instances, f"""
 .option method=trap
@@ -704,8 +708,7 @@ xcore ref vddd vss vss vddd vss {bits(TAP_MIDDLE, 8, 'vddd')} {bits(band, 6, 'vd
 cload clk_out vss 200f
 xresiduein residue_in residue vddd vss sg13g2_buf_1
 
-.nodeset v(xcore.xvco.p2d)={{vdd}}
-.ic {filter_nodes}
+{core_start(vctrl)}
 .tran {STANDBY_STEP:.4g} {stop:.6g} 0 {STANDBY_STEP:.4g}
 .control
 run
