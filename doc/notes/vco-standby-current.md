@@ -51,7 +51,8 @@ With MSW in place, Newton's steps no longer found the operating point of the vco
 
 - The vco bench's ring and wake decks now run the pseudo-transient for 5 µs in 1 ns steps, which reaches the live bias (about 20 CPU s a deck, paid only where Newton's steps fail).
 - An NMOS MSW (gate on `en`) converged by Newton's steps, but at ss, -40 °C it has too little gate drive above vbn and starved MP2, and the ring ran 23 % slow. We kept the PMOS.
-- The divider bench's ring decks use the same 20 ns pseudo-transient and also hold the ring and the bias at ss, -40 °C. We have not run them with MSW.
+- The divider bench's ring deck used the same 20 ns pseudo-transient. With MSW it failed at ss, -40 °C in the same way (`signoff sim signoff/runtilesynth.toml divider --corner ss_hot`: the ring moved from 892.7 to 962.7 MHz over its window and the bench stopped). It now runs the 5 µs pseudo-transient too, and the same run gave a top band of 1156.1 MHz and 0 of 18 wrong periods at -40 °C.
+- The loop bench's transistor run at ff_cold found no operating point with MSW (Newton's steps, gmin and source stepping failed, then its transient start-up stopped on a time step too small). Its transistor and standby decks now set `.nodeset v(xcore.xvco.p2d)` at vdd, where the node sits with `en` low, and the bench at ff_cold then met every row but standby_current (`signoff sim ... loop --corner ff_cold` at e8f9e4c, and the `.ci/run` at 613f34d).
 
 The loop bench's transistor run at ff_cold failed in the same way with MSW in place (`signoff sim signoff/runtilesynth.toml loop --corner ff_cold -j 2`). Newton's steps, gmin and source stepping failed, and ngspice's own pseudo-transient stopped with a time step too small, so the run gave no figure. Its runs at tt and ss_hot found their operating points. That deck has no pseudo-transient of its own, and we have not yet tried one there or a nodeset on MP2's drain.
 
