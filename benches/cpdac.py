@@ -1085,6 +1085,28 @@ def require_ring_leaves(setup):
         raise BenchError(f"the band search needs {', '.join(missing)}, which the run's netlist lacks")
 
 
+# RING GAIN
+# Bands that the loop bench's search picks at the corners. The nominal run takes Kvco from the loop bench's three
+# runs at that band alone, and searches only where the band does not reach the target within the fit's span.
+LOOP_BANDS = {"tt": 51, "ss_hot": 60, "ff_cold": 41}
+FIT_STEP = 0.1
+
+
+def ring_gain(setup):
+    """Band and ring fit as the loop bench's search gives them, from three ring runs where the corner's band is known."""
+    band = LOOP_BANDS.get(setup.corner)
+    if band is not None:
+        middle = setup.vdd / 2
+        f_middle = loop.ring_frequency(setup, band, middle, F_TARGET)
+        f_up = loop.ring_frequency(setup, band, middle + FIT_STEP, f_middle)
+        f_down = loop.ring_frequency(setup, band, middle - FIT_STEP, f_middle)
+        if f_down <= F_TARGET <= f_up:
+            return band, loop.RingFit(middle, FIT_STEP, f_down, f_middle, f_up)
+        print(f"band {band} spans {f_down / 1e6:.5g} to {f_up / 1e6:.5g} MHz and misses the target, so the band "
+              "is searched", flush=True)
+    return loop.ring_gain(setup)
+
+
 def nominal(args):
     """A run without mismatch: signoff sets no seed for it, and by hand none is given."""
     if os.environ.get("SIGNOFF_DIR"):
@@ -1147,7 +1169,7 @@ def main():
     if is_nominal:
         if kvco is None:
             require_ring_leaves(setup)
-            band, fit = loop.ring_gain(setup)
+            band, fit = ring_gain(setup)
             kvco = fit.gain(fit.vctrl_for(F_TARGET))
             print(f"band = {band}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.4g}", flush=True)

@@ -493,6 +493,45 @@ def test_missing_leaves_are_named():
     assert cpdac.missing_leaves(text, ("outbuf", "vco")) == []
 
 
+# RING GAIN AT THE LOOP BENCH'S BAND
+
+def linear_ring(runs, f_middle=950e6, gain=300e6, bend=0.0):
+    """A ring whose frequency at every band is f_middle + gain x offset + bend x offset^2 around 0.6 V."""
+    def frequency(setup, band, vctrl, expected=None):
+        runs.append((band, round(vctrl, 3)))
+        return f_middle + gain * (vctrl - 0.6) + bend * (vctrl - 0.6) ** 2
+    return frequency
+
+
+def test_ring_gain_of_the_known_band_takes_three_runs(monkeypatch):
+    runs = []
+    monkeypatch.setattr(cpdac.loop, "ring_frequency", linear_ring(runs, bend=2e8))
+    monkeypatch.setattr(cpdac.loop, "ring_gain", lambda setup: pytest.fail("searched"))
+    band, fit = cpdac.ring_gain(SimpleNamespace(corner="tt", vdd=1.2))
+    assert band == cpdac.LOOP_BANDS["tt"]
+    assert sorted(runs) == [(band, 0.5), (band, 0.6), (band, 0.7)]
+    assert fit.k1 == pytest.approx(300e6)
+    assert fit.k2 == pytest.approx(2e8)
+    assert fit.gain(fit.vctrl_for(cpdac.F_TARGET)) == pytest.approx(300e6 + 2 * 2e8 * 0.0333, rel=1e-3)
+
+
+def test_ring_gain_searches_where_the_band_misses_the_target(monkeypatch):
+    for f_middle in (850e6, 1100e6):
+        runs = []
+        monkeypatch.setattr(cpdac.loop, "ring_frequency", linear_ring(runs, f_middle))
+        monkeypatch.setattr(cpdac.loop, "ring_gain", lambda setup: ("searched", None))
+        assert cpdac.ring_gain(SimpleNamespace(corner="tt", vdd=1.2)) == ("searched", None)
+        assert len(runs) == 3
+
+
+def test_ring_gain_searches_at_an_unknown_corner(monkeypatch):
+    runs = []
+    monkeypatch.setattr(cpdac.loop, "ring_frequency", linear_ring(runs))
+    monkeypatch.setattr(cpdac.loop, "ring_gain", lambda setup: ("searched", None))
+    assert cpdac.ring_gain(SimpleNamespace(corner="nocorner", vdd=1.2)) == ("searched", None)
+    assert runs == []
+
+
 # NGSPICE MESSAGES
 
 def spice_with(lines):
