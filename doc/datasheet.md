@@ -278,6 +278,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
+| `divider_crossing_typical`, the same at tt alone, for the planted divider fault | 0 | 0 / 0 of 18 | | | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, `signoff sim` at 84898c8 |
 | `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 84898c8 |
