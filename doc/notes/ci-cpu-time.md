@@ -79,3 +79,64 @@ The planted faults took 494 s of wall time. The divider's fault reruns its six c
 - The flow is the second longest bench, and its detailed routing is most of it (`doc/notes/flow-detailed-route-cpu.md`). Its wall time on 3 threads (29 minutes) runs beside the loop bench's, so it adds to the CPU far more than to the wall time.
 - The divider bench costs about 160 CPU s a case, 60 s of it the ring run that measures the top band and 1.5 s a clock period for the divider (`doc/notes/divider-crossing-row.md`).
 - The loop bench holds about 43 % of the total and the flow 19 %. No bench, row, corner, sample or fault was dropped to save time.
+
+## At 613f34d: the order of the runs, the faults and the cpdac bench's band search
+
+A `.ci/run` on a clean clone at 613f34d took 63 minutes on 8 cores and 377 CPU minutes. Its log gives 2,781 s to the `spec` check of `signoff/runtilesynth.toml` and 909 s to its faults, and build, tests and `signoff/cpdac.toml` took the remaining minute or two. The benches took these CPU times: loop 6,969 s (three corners), cpdac 4,893 s (three nominal runs and fifteen mismatch samples), flow 2,854 s, divider 1,705 s, vco 1,506 s, model 962 s, chargesense 463 s, logic 270 s and filter 110 s.
+
+### Where the wall time goes
+
+signoff runs every bench at every corner, temperature and sample as one job, one job a core, in the order of the `[[spec]]` rows, and the rows of the locked limits file come first. The vco, cpdac and model rows stand ahead of the loop rows, so the loop bench's three corners are jobs 28 to 30 of 45 and start only once 20 to 22 jobs ahead of them have ended. Each loop corner is a chain: the band search of six or seven ring runs one after another, the settling run beside the transistor run, the standby run after the first of those two ends, and the model comparison. We replayed that order on 8 workers with each job's CPU time from the run as its length. With a chain of 1,900 s (32 minutes) a loop corner the replay ends after 2,719 s, against the 2,781 s measured, and starts the loop corners 583 to 819 s into the check. So the loop chain sets the check's wall time and the 27 jobs ahead of it set its start.
+
+signoff has no key for the order of the runs or for the cores of a command bench (`signoff help settings`, `signoff help spec`). `-j` sets the number of workers only. The loop bench runs two ngspice processes and the flow three threads on the one core that signoff counts for each.
+
+Each planted fault runs its row in a copy of the project with `-j` of 8 cores over 4 faults, so 2 cores. The divider fault runs its row's six cases (three corners at both temperature ends) in three rounds of about 280 s, which matches the 909 s of the faults. The other three faults run one bench each (the model bench at tt, the logic bench, and the filter bench at three corners), about 40 to 330 s a run, and their cores are not lent to the divider fault.
+
+### Changes
+
+- The divider fault is judged by a new row, `divider_crossing_typical`: the same figure and limit at tt, at both temperature ends. Its two cases run side by side on the fault's two cores. The fault fails it with 1 of 18 periods wrong at each end (see the table), as the design review gives for the full row at tt. The clean check runs no more than before, because the new row's two cases are the full row's, and `divider_crossing` still holds every corner. This is the pattern of the DAC sign fault's `jitter_typical` row.
+- The cpdac bench's nominal run takes Kvco from the three ring runs that the loop bench's search ends with (the band at vdd/2 and 0.1 V either side), at the band that search picks at the corner (51 at tt, 60 at ss_hot, 41 at ff_cold), and runs the search only where that band does not reach 960 MHz between its two outer runs. The decks are the loop bench's own, so the fit is the search's to the last digit where the band is right.
+
+### Before and after
+
+| Figure | Before | After | Run |
+|---|---|---|---|
+| cpdac band, tt / ss_hot / ff_cold | 51 / 60 / 41 | 51 / 60 / 41 | `loop.ring_gain` and `cpdac.ring_gain` by hand, schematic ring |
+| Kvco at the target, MHz/V, tt / ss_hot / ff_cold | 351.7 / 263.5 / 475.4 | 351.7 / 263.5 / 475.4 | same |
+| CPU of the band and fit runs, ss_hot / ff_cold | 212 / 227 s | 84 / 90 s | same |
+| The nominal run's 46 figures at tt up to its comparator step, among them `icp_code`, `offset_fc`, `trim_up`, `trim_dn` and `gain_error_pct` | 27, -0.3818 fC, 23, 26, 2.692 % | the same, all 46 | `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 0`, extracted `cpdac` |
+| `ref_spur` at tt | | -77.02 dBc | `benches/cpdac.py --corner tt` by hand, extracted `cpdac` |
+| Nominal run at tt, `cpu_s` | | 694 s (comparator 307 s, spur 72 s) | same |
+| `divider.crossing_errors` with the divider fault, tt at -40 / 125 °C | | 1 / 1 of 18 (381 and 295 CPU s) | `benches/divider.py --corner tt --temp T` by hand on a copy with the patch applied, schematic |
+
+Both `signoff sim` runs of the cpdac bench were stopped in the comparator step by the bench's 45-minute limit, on a machine that carried 15 to 24 runnable processes on 8 cores, so `ref_spur` comes from a run by hand of the changed bench, and the comparator and spur steps take the same Kvco, pump code and trims as before. The fit parameters at ss_hot and ff_cold (f0, k1 and k2 of the parabola) agreed to all printed digits, so the rest of the nominal run is the same there as well.
+
+With that load the CPU seconds here read high against the `.ci/run`, and only the pairs in one row compare.
+
+### Tried and not taken
+
+- A 1 ns step limit on the loop bench's settling run in place of 200 ps. Over its first 400 ns at tt (the bench's deck, run alone) the time points fell from 5,929 to 4,775 but the CPU went from 230 to 236 s. More than half of the time points (3,228) are shorter than 20 ps and lie in the first half of each reference cycle, at the reference's edges and the PFD, pump and DAC pulses, where the transistors set the step. The limit binds only where nothing switches, mostly from 10.5 to 19 ns of the 20 ns cycle, and the fewer, longer steps there saved no CPU. The ring's phase at 400 ns moved by 0.011 cycles. The settling run keeps its 200 ps.
+- A coarser pseudo-transient step in the divider bench's ring deck (10 ns in place of 1 ns over its 5 us): 43.6 against 45.8 s at tt, within the noise.
+- 25 steps a clock period in place of 50 in the divider run: 56.3 against 72.5 s over its first 60 periods at tt. The row is a timing margin at 1.10 times the top band, and the tool notes' 50 steps a period stay for it.
+
+### Expected CI after these changes
+
+| Bench | At 613f34d (s) | Expected (s) |
+|---|---|---|
+| `loop`, three corners | 6,969 | 6,969 |
+| `cpdac`, three nominal runs and fifteen samples | 4,893 | about 4,500 |
+| `flow` | 2,854 | 2,854 |
+| `divider`, six cases | 1,705 | 1,705 |
+| `divider` under its fault | about 1,700 (six cases) | about 570 (two cases) |
+| `vco`, six cases | 1,506 | 1,506 |
+| `model`, three corners | 962 | 962 |
+| `chargesense`, three corners | 463 | 463 |
+| `logic` | 270 | 270 |
+| `filter`, three corners | 110 | 110 |
+| Faults, wall time | 909 | about 400 |
+
+The cpdac nominal runs lose about 130 s each and the divider fault four of its six cases (about 280 s each), so the CPU falls by about 1,500 s to about 350 CPU minutes, still far over 200. The faults' wall time falls to that of the longest remaining fault, the DAC sign fault's `make netlist` and model bench at tt (about 6 minutes), so the run should end after about 55 minutes against 63. The loop chain and its late start are unchanged, because the loop bench's search, the order of its runs and the row order are not part of these changes.
+
+What more it would take:
+- In the loop bench, the same band table for its own search (three ring runs in place of six or seven, about 130 s off each corner's chain) and the standby run beside the other two rather than after one of them.
+- A look at the flow (2,854 s) and at the cpdac mismatch runs (about 166 s each), which we did not make. In the nominal run at tt the charge model's 36 pulses took 102 to 109 s and the comparator's threshold search 99 to 103 s, and a mismatch run holds both.
