@@ -92,7 +92,7 @@ Second review
      - Ratios 14 to 18 around N = 16: the bypassed fourth 2/3 cell keeps counting, so a 16 that follows a run of 15 can end after 8 VCO periods.
      - blocks lock at 675 to 875 MHz
      - A set input holds the fourth cell at the start of a full cycle while it is bypassed.
-     - Row ``divider_crossing`` (bench ``divider``): 15, 16, 15, 15, 16, then 17 to 22 and 8 to 14, on a clock 1.10 times the top band that the bench measures, at every corner and both temperature ends, 0 of 18 periods wrong in all six cases (schematic, ``signoff sim`` at 75395c6). The planted fault ``divider_set`` frees the fourth cell and fails the row, with 1 of 18 periods wrong at tt at both ends (six of six cases failed with the earlier five-period sequence). ``make divider-run`` at tt and 1.4 GHz covers 1 to 4 bypassed periods, with 0 of 32 periods wrong.
+     - Row ``divider_crossing`` (bench ``divider``): 15, 16, 15, 15, 16, then 17 to 22 and 8 to 14, on a clock 1.10 times the top band that the bench measures, at every corner and both temperature ends, 0 of 18 periods wrong in all six cases (schematic, ``signoff sim`` at 75395c6). The planted fault ``divider_set`` frees the fourth cell and fails the row and its typical-corner copy ``divider_crossing_typical``, by which the sign-off judges it, with 1 of 18 periods wrong at tt at both ends (six of six cases failed with the earlier five-period sequence). ``make divider-run`` at tt and 1.4 GHz covers 1 to 4 bypassed periods, with 0 of 32 periods wrong.
    * - SR2
      - ``residue`` is read from ``vcp`` while C2 discharges through R1 and R3, so UP charge and DAC charge decay by different amounts before the strobe, and the trim settles 8 to 13 % off.
      - blocks dac_gain_error
