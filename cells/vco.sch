@@ -24,7 +24,7 @@ C {devices/lab_pin.sym} 0 -1230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -1170 0 0 {name=l2 lab=vk}
 T {about 5 uA into MVT, ratio free} 30 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1200 0 0 {name=MVT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 270 -1230 0 0 {name=l3 lab=vk}
+C {devices/lab_pin.sym} 270 -1230 0 0 {name=l3 lab=mvd}
 C {devices/lab_pin.sym} 230 -1200 0 0 {name=l4 lab=vk}
 C {devices/lab_pin.sym} 270 -1170 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 270 -1200 0 0 {name=l6 lab=vss}
@@ -44,7 +44,7 @@ T {quarter of ib_vco for the tail} 780 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1200 0 0 {name=MTP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1170 0 0 {name=l15 lab=tl}
 C {devices/lab_pin.sym} 980 -1200 0 0 {name=l16 lab=tl}
-C {devices/lab_pin.sym} 1020 -1230 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 1020 -1230 0 0 {name=l17 lab=mtps}
 C {devices/lab_pin.sym} 1020 -1200 0 0 {name=l18 lab=vdd}
 T {P diode of the tail mirror} 1030 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -1200 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -57,43 +57,43 @@ C {sg13g2_pr/rhigh.sym} 1500 -1200 0 0 {name=RTA w=0.5u l=32u model=rhigh body=v
 C {devices/lab_pin.sym} 1500 -1230 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1500 -1170 0 0 {name=l24 lab=ta}
 T {keeps the tail alive, about 2 uA, without ib_vco} 1530 -1160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MA l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l25 lab=oa}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l26 lab=vk}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l27 lab=ta}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l28 lab=vdd}
-T {P pair, its input at a Vth of 0.2 to 0.4 V, long for gain} 30 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -900 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P pair, its input at a Vth of 0.2 to 0.4 V; 1 um, so it restarts within a few ns} 30 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -900 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -870 0 0 {name=l29 lab=og}
 C {devices/lab_pin.sym} 230 -900 0 0 {name=l30 lab=nref}
 C {devices/lab_pin.sym} 270 -930 0 0 {name=l31 lab=ta}
 C {devices/lab_pin.sym} 270 -900 0 0 {name=l32 lab=vdd}
 T {as MA} 280 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -900 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -900 0 0 {name=MLA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -930 0 0 {name=l33 lab=oa}
 C {devices/lab_pin.sym} 480 -900 0 0 {name=l34 lab=oa}
 C {devices/lab_pin.sym} 520 -870 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 520 -900 0 0 {name=l36 lab=vss}
-T {mirror load, long for gain} 530 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -900 0 0 {name=MLB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, short as the pair} 530 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -900 0 0 {name=MLB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -930 0 0 {name=l37 lab=og}
 C {devices/lab_pin.sym} 730 -900 0 0 {name=l38 lab=oa}
 C {devices/lab_pin.sym} 770 -870 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 770 -900 0 0 {name=l40 lab=vss}
 T {as MLA} 780 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -900 0 0 {name=CC model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -900 0 0 {name=CC model=cap_cmim w=5.41u l=5.41u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -930 0 0 {name=l41 lab=og}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l42 lab=vss}
-T {dominant pole of the loop} 1030 -860 0 0 0.25 0.25 {}
+T {dominant pole of the loop, with CKO} 1030 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -900 0 0 {name=MF l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -930 0 0 {name=l43 lab=vbp0}
 C {devices/lab_pin.sym} 1230 -900 0 0 {name=l44 lab=og}
 C {devices/lab_pin.sym} 1270 -870 0 0 {name=l45 lab=nref}
 C {devices/lab_pin.sym} 1270 -900 0 0 {name=l46 lab=vss}
 T {carries the fixed current} 1280 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=RF w=1u l=34u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=RF w=1u l=33.58u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -930 0 0 {name=l47 lab=nref}
-C {devices/lab_pin.sym} 1500 -870 0 0 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 1500 -870 0 0 {name=l48 lab=rfb}
 T {sets the fixed current, +170 ppm/K} 1530 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -600 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l49 lab=nref}
@@ -103,6 +103,34 @@ C {sg13g2_pr/cap_cpara.sym} 250 -600 0 0 {name=Cw2 model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 250 -630 0 0 {name=l51 lab=og}
 C {devices/lab_pin.sym} 250 -570 0 0 {name=l52 lab=vss}
 T {estimated route} 280 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -600 0 0 {name=MSVT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -630 0 0 {name=l331 lab=vk}
+C {devices/lab_pin.sym} 480 -600 0 0 {name=l332 lab=en}
+C {devices/lab_pin.sym} 520 -570 0 0 {name=l333 lab=mvd}
+C {devices/lab_pin.sym} 520 -600 0 0 {name=l334 lab=vss}
+T {stops MVT; in its drain, so vk keeps its level} 530 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -600 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 -570 0 0 {name=l335 lab=mtps}
+C {devices/lab_pin.sym} 730 -600 0 0 {name=l336 lab=enb}
+C {devices/lab_pin.sym} 770 -630 0 0 {name=l337 lab=vdd}
+C {devices/lab_pin.sym} 770 -600 0 0 {name=l338 lab=vdd}
+T {stops the tail mirror} 780 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MSRF l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l339 lab=rfb}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l340 lab=en}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=l341 lab=vss}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l342 lab=vss}
+T {stops the fixed current} 1030 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MPOG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 -570 0 0 {name=l343 lab=og}
+C {devices/lab_pin.sym} 1230 -600 0 0 {name=l344 lab=en}
+C {devices/lab_pin.sym} 1270 -630 0 0 {name=l345 lab=vdd}
+C {devices/lab_pin.sym} 1270 -600 0 0 {name=l346 lab=vdd}
+T {parks og at vdd while stopped} 1280 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 -630 0 0 {name=l347 lab=og}
+C {devices/lab_pin.sym} 1500 -570 0 0 {name=l348 lab=enb}
+T {kicks og down to its level on wake; a pole with CC} 1530 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,14 +139,24 @@ C {devices/lab_pin.sym} -20 -120 0 0 {name=l54 lab=vctrl}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 lab=src1}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 lab=vss}
 T {wide, so Vgs stays low at the bottom of the window} 30 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=23.84u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l57 lab=src1}
-C {devices/lab_pin.sym} 250 -90 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 250 -90 0 0 {name=l58 lab=rvb}
 T {sets Kvco near 0.31 f per volt} 280 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 500 -150 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l60 lab=vss}
 T {estimated route} 530 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -120 0 0 {name=MSRV l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 770 -150 0 0 {name=l353 lab=rvb}
+C {devices/lab_pin.sym} 730 -120 0 0 {name=l354 lab=en}
+C {devices/lab_pin.sym} 770 -90 0 0 {name=l355 lab=vss}
+C {devices/lab_pin.sym} 770 -120 0 0 {name=l356 lab=vss}
+T {stops the tuning current} 780 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CKV model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -150 0 0 {name=l357 lab=vctrl}
+C {devices/lab_pin.sym} 1000 -90 0 0 {name=l358 lab=en}
+T {returns the charge M1 takes from vctrl on wake} 1030 -80 0 0 0.25 0.25 {}
 T {STARVING BIAS} 0 160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPD l=0.5u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l61 lab=vbp0}
@@ -162,6 +200,12 @@ C {sg13g2_pr/cap_cpara.sym} 0 580 0 0 {name=Cw6 model=cparasitic C=2f spiceprefi
 C {devices/lab_pin.sym} 0 550 0 0 {name=l85 lab=vbp0}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l86 lab=vss}
 T {estimated route} 30 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 580 0 0 {name=MPV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1270 610 0 0 {name=l349 lab=vbp0}
+C {devices/lab_pin.sym} 1230 580 0 0 {name=l350 lab=en}
+C {devices/lab_pin.sym} 1270 550 0 0 {name=l351 lab=vdd}
+C {devices/lab_pin.sym} 1270 580 0 0 {name=l352 lab=vdd}
+T {parks vbp0 at vdd while stopped} 1280 620 0 0 0.25 0.25 {}
 T {ENABLE} 0 860 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l87 lab=enb}
@@ -199,7 +243,7 @@ C {devices/lab_pin.sym} 1230 980 0 0 {name=l328 lab=enb}
 C {devices/lab_pin.sym} 1270 950 0 0 {name=l329 lab=p2d}
 C {devices/lab_pin.sym} 1270 980 0 0 {name=l330 lab=vdd}
 T {opens MP2 while stopped, so MOFFN carries no current; wide, its drop costs MP2 headroom} 1280 1020 0 0 0.25 0.25 {}
-T {vbp0 stays biased while en=0, so the ring restarts as soon as vbn and vbp settle. Opening the V-to-I or the fixed current instead moves vctrl or og when they restart, and the ring then takes 20 to 40 ns to settle.} 0 1140 0 0 0.3 0.3 {}
+T {With en=0 every leg is open and the ring draws only leakage. vk, og and vbp0 are parked at vdd and tl at vss, so each restarts from a known level. On wake CKO kicks og down towards its level, and CKV returns the charge that M1 draws from vctrl through R3.} 0 1140 0 0 0.3 0.3 {}
 T {RING} 0 1340 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.5u w=5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1490 0 0 {name=l107 lab=tp1}
