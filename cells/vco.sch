@@ -44,7 +44,7 @@ T {quarter of ib_vco for the tail} 780 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -1200 0 0 {name=MTP l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -1170 0 0 {name=l15 lab=tl}
 C {devices/lab_pin.sym} 980 -1200 0 0 {name=l16 lab=tl}
-C {devices/lab_pin.sym} 1020 -1230 0 0 {name=l17 lab=mtps}
+C {devices/lab_pin.sym} 1020 -1230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1020 -1200 0 0 {name=l18 lab=vdd}
 T {P diode of the tail mirror} 1030 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -1200 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -109,27 +109,21 @@ C {devices/lab_pin.sym} 480 -600 0 0 {name=l332 lab=en}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l333 lab=mvd}
 C {devices/lab_pin.sym} 520 -600 0 0 {name=l334 lab=vss}
 T {stops MVT; in its drain, so vk keeps its level} 530 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 750 -600 0 0 {name=MSTP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 770 -570 0 0 {name=l335 lab=mtps}
-C {devices/lab_pin.sym} 730 -600 0 0 {name=l336 lab=enb}
-C {devices/lab_pin.sym} 770 -630 0 0 {name=l337 lab=vdd}
-C {devices/lab_pin.sym} 770 -600 0 0 {name=l338 lab=vdd}
-T {stops the tail mirror} 780 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MSRF l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -630 0 0 {name=l339 lab=rfb}
-C {devices/lab_pin.sym} 980 -600 0 0 {name=l340 lab=en}
-C {devices/lab_pin.sym} 1020 -570 0 0 {name=l341 lab=vss}
-C {devices/lab_pin.sym} 1020 -600 0 0 {name=l342 lab=vss}
+C {devices/lab_pin.sym} 1020 -630 0 0 {name=l335 lab=rfb}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=l336 lab=en}
+C {devices/lab_pin.sym} 1020 -570 0 0 {name=l337 lab=vss}
+C {devices/lab_pin.sym} 1020 -600 0 0 {name=l338 lab=vss}
 T {stops the fixed current} 1030 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -600 0 0 {name=MPOG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1270 -570 0 0 {name=l343 lab=og}
-C {devices/lab_pin.sym} 1230 -600 0 0 {name=l344 lab=en}
-C {devices/lab_pin.sym} 1270 -630 0 0 {name=l345 lab=vdd}
-C {devices/lab_pin.sym} 1270 -600 0 0 {name=l346 lab=vdd}
+C {devices/lab_pin.sym} 1270 -570 0 0 {name=l339 lab=og}
+C {devices/lab_pin.sym} 1230 -600 0 0 {name=l340 lab=en}
+C {devices/lab_pin.sym} 1270 -630 0 0 {name=l341 lab=vdd}
+C {devices/lab_pin.sym} 1270 -600 0 0 {name=l342 lab=vdd}
 T {parks og at vdd while stopped} 1280 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -630 0 0 {name=l347 lab=og}
-C {devices/lab_pin.sym} 1500 -570 0 0 {name=l348 lab=enb}
+C {devices/lab_pin.sym} 1500 -630 0 0 {name=l343 lab=og}
+C {devices/lab_pin.sym} 1500 -570 0 0 {name=l344 lab=enb}
 T {kicks og down to its level on wake; a pole with CC} 1530 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
@@ -148,14 +142,14 @@ C {devices/lab_pin.sym} 500 -150 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l60 lab=vss}
 T {estimated route} 530 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 -120 0 0 {name=MSRV l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 770 -150 0 0 {name=l353 lab=rvb}
-C {devices/lab_pin.sym} 730 -120 0 0 {name=l354 lab=en}
-C {devices/lab_pin.sym} 770 -90 0 0 {name=l355 lab=vss}
-C {devices/lab_pin.sym} 770 -120 0 0 {name=l356 lab=vss}
+C {devices/lab_pin.sym} 770 -150 0 0 {name=l349 lab=rvb}
+C {devices/lab_pin.sym} 730 -120 0 0 {name=l350 lab=en}
+C {devices/lab_pin.sym} 770 -90 0 0 {name=l351 lab=vss}
+C {devices/lab_pin.sym} 770 -120 0 0 {name=l352 lab=vss}
 T {stops the tuning current} 780 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CKV model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -150 0 0 {name=l357 lab=vctrl}
-C {devices/lab_pin.sym} 1000 -90 0 0 {name=l358 lab=en}
+C {devices/lab_pin.sym} 1000 -150 0 0 {name=l353 lab=vctrl}
+C {devices/lab_pin.sym} 1000 -90 0 0 {name=l354 lab=en}
 T {returns the charge M1 takes from vctrl on wake} 1030 -80 0 0 0.25 0.25 {}
 T {STARVING BIAS} 0 160 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPD l=0.5u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
@@ -201,10 +195,10 @@ C {devices/lab_pin.sym} 0 550 0 0 {name=l85 lab=vbp0}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l86 lab=vss}
 T {estimated route} 30 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 580 0 0 {name=MPV l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1270 610 0 0 {name=l349 lab=vbp0}
-C {devices/lab_pin.sym} 1230 580 0 0 {name=l350 lab=en}
-C {devices/lab_pin.sym} 1270 550 0 0 {name=l351 lab=vdd}
-C {devices/lab_pin.sym} 1270 580 0 0 {name=l352 lab=vdd}
+C {devices/lab_pin.sym} 1270 610 0 0 {name=l345 lab=vbp0}
+C {devices/lab_pin.sym} 1230 580 0 0 {name=l346 lab=en}
+C {devices/lab_pin.sym} 1270 550 0 0 {name=l347 lab=vdd}
+C {devices/lab_pin.sym} 1270 580 0 0 {name=l348 lab=vdd}
 T {parks vbp0 at vdd while stopped} 1280 620 0 0 0.25 0.25 {}
 T {ENABLE} 0 860 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 980 0 0 {name=MEP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -243,7 +237,7 @@ C {devices/lab_pin.sym} 1230 980 0 0 {name=l328 lab=enb}
 C {devices/lab_pin.sym} 1270 950 0 0 {name=l329 lab=p2d}
 C {devices/lab_pin.sym} 1270 980 0 0 {name=l330 lab=vdd}
 T {opens MP2 while stopped, so MOFFN carries no current; wide, its drop costs MP2 headroom} 1280 1020 0 0 0.25 0.25 {}
-T {With en=0 every leg is open and the ring draws only leakage. vk, og and vbp0 are parked at vdd and tl at vss, so each restarts from a known level. On wake CKO kicks og down towards its level, and CKV returns the charge that M1 draws from vctrl through R3.} 0 1140 0 0 0.3 0.3 {}
+T {With en=0 every leg but the tail mirror is open, and the ring draws that and leakage. vk, og and vbp0 are parked at vdd, so each restarts from a known level. On wake CKO kicks og down towards its level, and CKV returns the charge that M1 draws from vctrl through R3.} 0 1140 0 0 0.3 0.3 {}
 T {RING} 0 1340 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.5u w=5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1490 0 0 {name=l107 lab=tp1}
