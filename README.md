@@ -63,7 +63,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.068 % | 0.042 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
 | Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
-| Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns | | bench `vco`, `.ci/run` at 613f34d | schematic |
+| Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
+| Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |

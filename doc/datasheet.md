@@ -177,14 +177,14 @@ After 2 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the str
 
 The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic).
 
-The ring restarts within a few ring periods of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The 4 reference cycles of the wake state leave ample margin.
+The ring restarts within about 20 ns of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The 4 reference cycles (80 ns) of the wake state leave margin.
 
 | Ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Wake at -40 / 125 °C | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns |
-| Current with `en` low at -40 / 125 °C | 89.8 / 102.0 µA | 76.4 / 84.4 µA | 107.6 / 127.2 µA |
+| Wake at -40 / 125 °C | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns |
+| Current with `en` low at -40 / 125 °C | 2.31 / 8.04 µA | 2.09 / 5.31 µA | 3.89 / 13.35 µA |
 
-Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` (schematic), where the ring alone is on its own supply. Before the ring's mirror was opened in standby, the ring drew 263, 230 and 305 µA with `en` low at the corners' own temperatures, and woke in 9.55, 12.53 and 7.26 ns.
+Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` at 39c6d5d (schematic), where the ring alone is on its own supply. With `en` low every leg of the ring is open but its amplifier's tail mirror, which carries a quarter of ib_vco, and the rest is leakage. Before, with only the mirror into vbn opened, the ring drew 89.8 / 102.0, 76.4 / 84.4 and 107.6 / 127.2 µA and woke in 5.91 / 6.25, 12.37 / 7.80 and 6.62 / 6.71 ns (note Ring: current with en low).
 
 Standby does not meet its current yet. The whole core draws 1584, 1221 and 2339 µA at tt, ss_hot and ff_cold, 0.94, 0.81 and 1.14 of the locked current, against a tenth (bench `loop`, standby run, in the `.ci/run` at 613f34d, extracted `cpdac`, schematic others). Most of it is the divider and the cycle counter in reset (see Power).
 
@@ -417,7 +417,7 @@ Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high
 
 The standby run takes 84 to 95 CPU seconds at a corner, beside the bench's settling and transistor runs.
 
-Every `tspc_dff` with its reset high, its clock low and D high draws about 96 µA through its first stage, so the divider and the cycle counter in reset draw most of the total. The pump, comparator and bias have no standby input and stay on. The ring draws 94 µA at tt with `en` low, because its V-to-I, fixed current and reference amplifier stay on so that it restarts within the times under Standby and wake (note Ring: current with en low).
+Every `tspc_dff` with its reset high, its clock low and D high draws about 96 µA through its first stage, so the divider and the cycle counter in reset draw most of the total. The pump, comparator and bias have no standby input and stay on. The figures above are from before the ring's legs were opened in standby. The ring now draws 2 to 13 µA with `en` low (see Standby and wake), and the core's standby run has not been repeated with it.
 
 ## Area
 
