@@ -463,7 +463,8 @@ These items stand in `signoff/pending` under the keys given.
 
 | Key | Limit |
 |---|---|
-| `standby_current`, `vco_standby_current`, `tspc_reset_crowbar` | In standby the core draws 0.93 of its locked current at tt and 0.80 at ss_hot, against a tenth. Most of it is the divider's and counter's flip-flops in reset (about 96 µA each) and the pump, comparator and bias, which stay on. The ring keeps its V-to-I, fixed current and amplifier on (76 to 127 µA) so that it restarts within 13 ns (benches `loop` and `vco`, schematic). |
+| `standby_current`, `tspc_reset_crowbar` | In standby the core draws 0.93 of its locked current at tt and 0.80 at ss_hot, against a tenth. Most of it is the divider's and counter's flip-flops in reset (about 96 µA each) and the pump, comparator and bias, which stay on. (benches `loop` and `vco`, schematic). |
+| `vco_wake_time` | With every leg of the ring open in standby (2.1 to 13.4 µA) the ring wakes to 0.02 % in 11.4 to 20.1 ns against 5.9 to 12.4 ns with its legs on, inside the 80 ns wake state (bench `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
 | `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against the plan's 300 ns. The sequencer's hold of 500 ns covers it with 36.8 % margin (bench `filter`, schematic). |

@@ -62,7 +62,7 @@ Capacitances are the MIM areas at 1.5 fF/µm². Each line is a pair of wake runs
 | M1's drain opened instead of RV, RV to ground, no CKV | 0.01 µA | 38.8 / 53.3 ns | not settled in 40 ns |
 | Chosen: CKO of 6 fF with CC at 44 fF, vbp0 parked, tail mirror running | 3.97 µA | 11.1 / 14.0 ns | 11.9 / 15.8 ns |
 
-With M1's drain opened, `vctrl` rose by 96 mV on wake and the ring started 1.8 % fast (band 0 taken from the run's last third, which still moved by 0.08 %). The slowest corner decided between the last lines. At ss, −40 °C, where og runs at 1.03 V, the trimmed line with CKO of 12 fF woke in 23.8 ns, with CKO of 6 fF in 20.3 ns, with vbp0 parked as well in 23.6 ns, and with the tail mirror running in 16.4 ns, against 12.37 ns before.
+With M1's drain opened, `vctrl` rose by 96 mV on wake and the ring started 1.8 % fast (band 0 taken from the run's last third, which still moved by 0.08 %). The slowest corner decided between the last lines. At ss, −40 °C, where og runs at 1.03 V, the trimmed line with CKO of 12 fF woke in 23.8 ns, with CKO of 6 fF in 20.3 ns, with vbp0 parked as well in 23.6 ns, and with the tail mirror running in 16.4 ns, against 12.37 ns before. A tail twice as wide on the chosen line woke in 16.5 ns at tt, 125 °C but in 19.5 ns at ss, −40 °C, against 19.3 and 16.4 ns, and moved the ring by 0.2 to 0.3 %, so we kept the tail.
 
 ## Figures
 
@@ -77,6 +77,7 @@ The vco bench at each corner and temperature end (`signoff sim signoff/runtilesy
 - Most of the stopped current is the tail mirror, ib_vco / 4. At ff, 125 °C the same deck without it drew 1.5 µA, so the rest is leakage.
 - The rows range_low, range_high and band_overlap are met at every corner and temperature, with band 0 from 212.4 to 429.6 MHz, band 63 from 1143.8 to 2254.4 MHz and at least 6.51 % overlap. The Kvco departure is 8.8 to 11.9 %, against 9.0 to 11.9 % in the datasheet's run, and the least tuning 10.95 %. The speed check saw no divider, counter or buffer error.
 - The bench took 590, 616 and 684 CPU seconds for the two temperatures at tt, ss_hot and ff_cold.
+- The divider bench, whose ring deck holds this ring, met divider_crossing at tt with 0 of 18 wrong periods at −40 and 125 °C and a top band of 1641.1 and 1652.1 MHz (`signoff sim signoff/runtilesynth.toml divider --corner tt` at 39c6d5d, 634 CPU seconds).
 - With `vctrl` at the window's ends (tt, 27 °C, 0.375 and 0.825 V) the ring woke in 19.4 and 12.9 ns, against 15.8 ns at VDD/2. CKV returns a fixed charge, while M1's draw grows toward the bottom of the window.
 
 ## Operating point at ss, -40 °C
