@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 520 -630 0 0 {name=l331 lab=vk}
 C {devices/lab_pin.sym} 480 -600 0 0 {name=l332 lab=en}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l333 lab=mvd}
 C {devices/lab_pin.sym} 520 -600 0 0 {name=l334 lab=vss}
-T {stops MVT; in its drain, so vk keeps its level} 530 -560 0 0 0.25 0.25 {}
+T {stops MVT; in its drain, so its drop leaves vk alone} 530 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=MSRF l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 0 {name=l335 lab=rfb}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=l336 lab=en}
@@ -124,7 +124,7 @@ T {parks og at vdd while stopped} 1280 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 0 {name=l343 lab=og}
 C {devices/lab_pin.sym} 1500 -570 0 0 {name=l344 lab=enb}
-T {kicks og down to its level on wake; a pole with CC} 1530 -560 0 0 0.25 0.25 {}
+T {kicks og down towards its level on wake; a pole with CC} 1530 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
