@@ -78,7 +78,7 @@ The vco bench at each corner and temperature end (`signoff sim signoff/runtilesy
 - The rows range_low, range_high and band_overlap are met at every corner and temperature, with band 0 from 212.4 to 429.6 MHz, band 63 from 1143.8 to 2254.4 MHz and at least 6.51 % overlap. The Kvco departure is 8.8 to 11.9 %, against 9.0 to 11.9 % in the datasheet's run, and the least tuning 10.95 %. The speed check saw no divider, counter or buffer error.
 - The bench took 590, 616 and 684 CPU seconds for the two temperatures at tt, ss_hot and ff_cold.
 - The divider bench, whose ring deck holds this ring, met divider_crossing at tt with 0 of 18 wrong periods at −40 and 125 °C and a top band of 1641.1 and 1652.1 MHz (`signoff sim signoff/runtilesynth.toml divider --corner tt` at 39c6d5d, 634 CPU seconds).
-- The loop bench's standby deck, run alone at tt and ff_cold (`standby_deck` of `benches/loop.py` called by a script in the build folder, band 40, pump code 26 and 16, schematic with extracted `cpdac`), found its operating point with this ring. The ring drew 3.97 and 3.89 µA of the core's 1489 and 2236 µA, against 96.5 and 107.6 µA before (about 95 CPU seconds each).
+- The loop bench's standby deck, run alone at tt and ff_cold (`standby_deck` of `benches/loop.py` called by a script in the build folder, band 40, pump code 26 and 16, schematic), found its operating point with this ring. The ring drew 3.97 and 3.89 µA of the core's 1489 and 2236 µA, against 96.5 and 107.6 µA before (about 95 CPU seconds each).
 - With `vctrl` at the window's ends (tt, 27 °C, 0.375 and 0.825 V) the ring woke in 19.4 and 12.9 ns, against 15.8 ns at VDD/2. CKV returns a fixed charge, while M1's draw grows toward the bottom of the window.
 
 ## Operating point at ss, -40 °C
