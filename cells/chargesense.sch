@@ -609,5 +609,9 @@ C {sg13g2_pr/cap_cpara.sym} 1080 2600 0 0 {name=CW7 model=cparasitic C=3f spicep
 C {devices/lab_pin.sym} 1080 2570 0 0 {name=l389 sig_type=std_logic lab=az}
 C {devices/lab_pin.sym} 1080 2630 0 0 {name=l390 sig_type=std_logic lab=vss}
 T {wire} 1110 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1440 2600 0 0 {name=RK w=0.5e-6 l=34e-6 model=rhigh body=vss b=9 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1440 2570 0 0 {name=l391 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1440 2630 0 0 {name=l392 sig_type=std_logic lab=vs}
+T {keeper, about 1 MOhm: holds vs at vcp's mean while the input switch is open, because a floating vs drifted to 1 V at 125 C and az could not zero the step in two periods} 1470 2640 0 0 0.2 0.2 {}
 T {Auto-zeroed comparator on vcp, zeroed while az is high, decided on the falling edge of sdl, Td after the strobe falls} -800 -900 0 0 0.3 0.3 {}
 T {Junction areas are left to the model (as=0, computed from w and ng)} -800 -870 0 0 0.3 0.3 {}
