@@ -10,8 +10,12 @@ Each cycle's signal in this deck is about 1 mV larger than its nominal step, and
 
 ## Cause
 
-Not traced. Both failing cases have slow devices at −40 °C, while ff at −40 °C decides cleanly on less current (2.7 µA, threshold −1.1 mV). We expect that the slow inverter stages do not settle within the two ring periods of `az`, so each decision follows what the stages kept from the cycle before. The thresholds of 1.1 to 1.3 mV at the other crossings have not been looked at.
+The first part of this note's expectation holds, and the stages that fail to settle are 2 to 4. After the keeper on `vs` went in (49d9618, note Chargesense: a wrong decision at ss_hot's top band) we reran the short form at both crossings (`python3 benches/crossings.py --crossings ss_1v14_m40,ss_bcs_1v14_m40 --blocks chargesense`, schematic). Every one of the 11 decisions now went against its signal, 0.99 to 2.03 mV and 1.22 to 2.16 mV in size, so `threshold_gap_mv` read −3.90 and −4.24 mV. Each cycle's bump runs against its charge in this deck, so the decisions follow the bump.
+
+A run of the same deck that also wrote the stages' nodes (ss_1v14_m40, first two cycles) shows why. The trip point of stages 2 to 6 is 580 mV at the operating point, and that of stage 1 is 559 mV. Seven ns after the zero switches closed again, just before the next `az`, `g2`, `g3` and `g4` still stood 16, 13 and 60 mV away from their outputs, and `o4` moved by 7 mV in the last 1.7 ns. The zero switches MZ2 to MZ4 (NMOS, 0.3 µm, gate at VDD) pass the trip point with about 0.56 V of gate drive, close to their threshold with the body effect at ss and −40 °C, so they conduct only weakly (the devices' operating point was not printed). Stage 1, with its lower trip point and twice the current, settled (`g1` within 0.3 mV of `o1`).
+
+We tried a PMOS in parallel with each of MZ2 to MZ4 (0.3 µm, gate on `hold`), in a copy of the netlist, not built. The decisions at ss_1v14_m40 were unchanged, and at tt every decision read 0, because the PMOS charge moved the stages' zeros. The thresholds of 1.1 to 1.3 mV at the other crossings have not been looked at.
 
 ## Status
 
-Not mended. A comparator that decides at random at slow and cold corners leaves the sign-LMS without an error sign there, and an offset of 1.2 mV referred to C2 biases the trim. The next step is the full deck at these two crossings, then the settling of the stages against `ib_cmp`. Both stand as pending.
+Not mended. A comparator that follows the bump rather than the charge at slow and cold corners leaves the sign-LMS without an error sign there, and an offset of 1.2 mV referred to C2 biases the trim. The next step is zero switches that conduct at the stages' trip point at ss and −40 °C without moving their zeros, for example with a lower trip point or a boosted gate. Both stand as pending.
