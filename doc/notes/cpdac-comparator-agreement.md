@@ -10,6 +10,10 @@ Before the comparator's delay element MPX was shortened from 1.5 to 0.6 µm (and
 
 MPX sets how long after the strobe the comparator's latch is armed. With the shorter delay the decision comes 1.0 to 2.8 ns after the strobe falls, so that it lands before the next divider edge's pump pulse (note on the read at E+3). On a trim bench's sample cycle the filter is still settling from the cycle's own pump and DAC pulses and from the iso switches' charge, which the `chargesense` bench's 2 mV steps do not carry. A decision that comes that early may see the settling tail as a positive charge. We have not run the cycle with both delays side by side.
 
+## With the keeper on `vs`
+
+The keeper that holds the comparator's coupling node at `vcp` between samples (note Chargesense: a wrong decision at ss_hot's top band) does not change this. A nominal run at tt with it (`python3 benches/cpdac.py --corner tt` by hand at 49d9618, extracted cpdac, schematic others, 854 CPU s) read 1 on all six cycles, whose built charges were −0.51 to −3.12 fC, so it agreed on 0 of 6. The threshold run gave −0.38 fC, the gain error 2.69 % and the reference spur −79.0 dBc.
+
 ## Status
 
 Not mended. The trim bench builds its decisions from charge, so the `dac_gain_error` row does not see this, but a trim on silicon would take the comparator's decisions. The item stands in `signoff/pending` as `cpdac_comparator_agreement`.
