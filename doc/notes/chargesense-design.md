@@ -1,6 +1,6 @@
 # Charge comparator design
 
-`chargesense` gives the sign-LMS the sign of the net charge that a sample cycle leaves on C2. It senses `vcp` through an input switch and a 60 fF coupling capacitor into six NMOS common-source stages. Each stage has a PMOS current source and a PMOS diode in parallel as its load, for a gain of about 6 and a swing that the diode clamps. Stages 1 to 4 are coupled by capacitors and zeroed by a switch from output to input, and stages 5 and 6 are DC copies of stage 4, so their threshold sits at stage 4's zero. A master-slave flop holds `residue`. The coupling node `vs` between the input switch and the coupling capacitor is tied to `vcp` by a keeper of about 1 MΩ (rhigh), so that it follows the mean of `vcp` while the switch is open and `az` starts from a step of a few millivolts. Without it `vs` floated to its leakage level, 1.03 V at ss_hot, and two ring periods of `az` at the top band did not zero the step (note Chargesense: a wrong decision at ss_hot's top band).
+`chargesense` gives the sign-LMS the sign of the net charge that a sample cycle leaves on C2. It senses `vcp` through an input switch and a 60 fF coupling capacitor into six NMOS common-source stages. Each stage has a PMOS current source and a PMOS diode in parallel as its load, for a gain of about 6 and a swing that the diode clamps. Stages 1 to 4 are coupled by capacitors and zeroed by a switch from output to input, and stages 5 and 6 are DC copies of stage 4, so their threshold sits at stage 4's zero. A master-slave flop holds `residue`. The coupling node `vs` between the input switch and the coupling capacitor is tied to `vcp` by a keeper of about 1 MΩ (rhigh), so that it follows the mean of `vcp` while the switch is open and `az` starts from a step of under 10 mV in the chargesense bench. Without it `vs` floated to its leakage level, 1.03 V at ss_hot, and two ring periods of `az` at the top band did not zero the step (note Chargesense: a wrong decision at ss_hot's top band).
 
 | Port | Direction | Function |
 |---|---|---|

@@ -26,7 +26,7 @@ In the top case with `vcp` at 0.57 V, `g1` ended `az` at 370.8, 469.6, 495.6 and
 
 ## Fix
 
-A keeper RK, rhigh 0.5 µm wide and 34 µm long with nine bends (about 1 MΩ at tt), now ties `vs` to `vcp`. With CC1 this gives a time constant of about 60 ns, so `vs` follows the mean of `vcp` between samples and lets the pump-sized bumps pass. The input switch shorts it from `az` to the decision. It draws no DC current.
+A keeper RK, rhigh 0.5 µm wide and 34 µm long with nine bends (about 1 MΩ at tt), now ties `vs` to `vcp`. With CC1 this gives a time constant of about 65 ns at tt, so `vs` follows the mean of `vcp` between samples and lets the pump-sized bumps pass. The input switch shorts it from `az` to the decision. It draws no DC current.
 
 With the keeper, `vs` starts each `az` within 8 mV of `vcp` in the top case, and `g1` ends `az` within 1.8 mV of its zero (run at 49d9618, schematic). Every decision in both cases was right at ss_hot with the nominal charge at 2 mV and, in copies of the cases run by hand with the bench's `SIGNAL` changed, at 0.5 mV (signals ±1.26 to ±1.44 mV at the top band and ±0.83 to ±0.96 mV near 500 MHz) and at zero, where only the bumps' remainder is left (+0.84 and −1.02 mV at the top band). The threshold at the top band's timing therefore lies between −1.02 and +0.84 mV, where the second sample had needed more than +2.35 mV before.
 
