@@ -66,6 +66,10 @@ xlfr vcpr vctrlr pre isor vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
 vwin win 0 {supply / 2}
 ranc win vcp 1g
 rancr win vcpr 1g
+* The weak holder leaks into the R1-C1 node at 125 C, which alone would pull the filters far out of the control
+* window through 1 GOhm (vcp at 0.13 V at ff, 1.14 V), so both start at mid-window as in lock.
+.ic v(vcp)={supply / 2} v(xlf.n1)={supply / 2} v(vctrl)={supply / 2}
+.ic v(vcpr)={supply / 2} v(xlfr.n1)={supply / 2} v(vctrlr)={supply / 2}
 
 * PUMP-SIZED BUMP
 * A kit buffer drives 37.5 fF onto vcp for 2T + 0.3 ns from the divider edge, about 20 mV on C2, upwards on
