@@ -14,7 +14,19 @@ The first part of this note's expectation holds, and the stages that fail to set
 
 A run of the same deck that also wrote the stages' nodes (ss_1v14_m40, first two cycles) shows why. The trip point of stages 2 to 6 is 580 mV at the operating point, and that of stage 1 is 559 mV. Seven ns after the zero switches closed again, just before the next `az`, `g2`, `g3` and `g4` still stood 16, 13 and 60 mV away from their outputs, and `o4` moved by 7 mV in the last 1.7 ns. The zero switches MZ2 to MZ4 (NMOS, 0.3 µm, gate at VDD) pass the trip point with about 0.56 V of gate drive, close to their threshold with the body effect at ss and −40 °C, so they conduct only weakly (the devices' operating point was not printed). Stage 1, with its lower trip point and twice the current, settled (`g1` within 0.3 mV of `o1`).
 
-We tried a PMOS in parallel with each of MZ2 to MZ4 (0.3 µm, gate on `hold`), in a copy of the netlist, not built. The decisions at ss_1v14_m40 were unchanged, and at tt every decision read 0, because the PMOS charge moved the stages' zeros. The thresholds of 1.1 to 1.3 mV at the other crossings have not been looked at.
+We tried a PMOS in parallel with each of MZ2 to MZ4 (0.3 µm, gate on `hold`), in a copy of the netlist, not built. The decisions at ss_1v14_m40 were unchanged, and at tt every decision read 0, because the PMOS charge moved the stages' zeros. 
+## The hot crossings
+
+The deck anchored both filters at mid-window through 1 GΩ only. With the filter's weak holder in, its leakage at 125 °C pulled `vcp` to 0.13 V at ff, 1.14 V (run at 49d9618), outside the control window, and there the short form read −1.22 mV and smaller negative signals as 1 at ff_1v14_125 and ff_wcs_1v26_125 (thresholds −1.35 and −1.34 mV). The same deck without the keeper gave −1.40 mV, so the keeper did not cause it. The deck now starts both filters at mid-window by `.ic`, as the chargesense bench does (70b990e).
+
+| Short form at 70b990e, schematic | ss_1v14_m40 | ff_1v14_125 | ss_bcs_1v14_m40 | ss_bcs_1v14_125 | ff_wcs_1v26_m40 | ff_wcs_1v26_125 |
+|---|---|---|---|---|---|---|
+| `threshold_gap_mv` (at least −1) | −3.90 | 2.27 | −4.25 | 2.54 | 1.79 | 2.20 |
+| Largest signal read against its sign | 2.04 mV | 0 | 2.17 mV | 0 | 0 | 0 |
+| `decision_delay_ns` | 1.57 | 1.43 | 1.46 | 2.02 | 0.94 | 1.34 |
+| CPU | 406 s | 346 s | 396 s | 278 s | 263 s | 320 s |
+
+At the four crossings other than ss at −40 °C every decision followed its sign, so the threshold lies within the gap around zero there, whose edges are the smallest signals of about ±1 mV that this deck gives.
 
 ## Status
 
