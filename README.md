@@ -65,12 +65,12 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
-| Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
-| Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
-| Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
-| Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense` | schematic |
+| Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.4 ns to spare (decision 1.61 ns) | 21.2 ns (2.80 ns) | 11.24 ns (1.00 ns) | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
+| Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.14 ns | 0.96 ns | 2.75 ns | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
+| Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
+| Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 
-A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there (note Chargesense: a wrong decision at ss_hot's top band; they now stand on the pending list), and the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
+A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there. The comparator's coupling node floated between samples, and a 1 MOhm keeper to `vcp` mends it (note Chargesense: a wrong decision at ss_hot's top band). In that run the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
 
 In that run the nominal run of the `cpdac` bench at tt stopped on a time step too small at the bias's `pb` node in the comparator's cycles, so `ref_spur` had no tt value and `signoff/runtilesynth.toml` ended in SIGNOFF ERROR. The comparator's cycles now run at the 0.2 ns step limit of its threshold circuit (a3aff83), and `signoff sim signoff/runtilesynth.toml cpdac --corner tt --samples 0` at a3aff83 then ran through with `ref_spur` at -69.4 dBc, `gain_error_pct` 3.32 % and 725 CPU s. `dac_gain_error` misses 5 % at 7 of 15 samples and stands in `signoff/pending` with three recorded attempts (`doc/notes/cpdac-gain-miss.md`). The trims wander over 2 to 5 codes at the end of the bench's 40,000 edges, the samples whose comparator threshold lies 3.8 to 6.5 fC from zero split up strong and down weak, and at the other samples `trim_up` settles 5 to 6.5 % weak. On the same nominal runs the comparator itself read 1 on all six of its transistor cycles at each corner and agreed with the built charge on 1, 0 and 1 of them (0 of 6 at tt in the run at a3aff83), which also stands in `signoff/pending`. The other rows were met, and the faults' stage did not run. The project's own open items, plan figures and crossing misses stand in `signoff/pending`, which CI prints.
 
