@@ -148,7 +148,7 @@ xbtap tap lowsrc vdd vss sg13g2_buf_1
 * vcp carries the pump's output (50 fF) and vctrl the VCO input (50 fF)
 cpump vcp vss 50f
 cvco vctrl vss 50f
-xlf vcp vctrl pre iso vdd tap tap tap tap tap tap tap tap vdd vss loopfilter
+xlf vcp vctrl pre iso vdd vdd tap tap tap tap tap tap tap tap vdd vss loopfilter
 xdut vcp az strobe residue ib_c vddc vss chargesense
 * the logic's input cell on residue
 xresiduein residue_in residue vdd vss sg13g2_buf_1

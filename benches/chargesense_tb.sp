@@ -53,7 +53,7 @@ xbtap tap lowsrc vdd 0 sg13g2_buf_1
 * vcp carries the pump's output (50 fF) and vctrl the VCO input (50 fF), as in the filter's own testbench.
 cpump vcp 0 50f
 cvco vctrl 0 50f
-xlf vcp vctrl pre iso vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
+xlf vcp vctrl pre iso vdd vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
 xdut vcp az strobe residue ib_c vddc 0 chargesense
 cres residue 0 5f
 
@@ -61,7 +61,7 @@ cres residue 0 5f
 * Same controls and charges, so v(vcp) - v(vcpr) is what the comparator does to vcp.
 cpumpr vcpr 0 50f
 cvcor vctrlr 0 50f
-xlfr vcpr vctrlr pre isor vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
+xlfr vcpr vctrlr pre isor vdd vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
 * 1 GOhm from the window's middle holds the filters' DC level, and its 0.6 pA per 0.6 mV is negligible.
 vwin win 0 {supply / 2}
 ranc win vcp 1g

@@ -231,7 +231,7 @@ vmeas pump_out vcp 0
 xdacdrv {" ".join(CODES)} dac_pulse div {drive} vdd vss dacdrv
 
 * FILTER AND COMPARATOR
-xfilter vcp vctrl pre iso vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
+xfilter vcp vctrl pre iso vdd vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
 xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 
 * LOGIC AND DIVIDER OUTPUTS FROM KIT CELLS
@@ -403,7 +403,7 @@ xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 xpump vcp vrep {bits(icp, 6)} {" ".join(TRIMS)} {idle} iref_cp ib_amp vdd vss cpdac
 
 * FILTER AND COMPARATOR
-xfilter vcp vctrl pre iso vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
+xfilter vcp vctrl pre iso vdd vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
 xcmp vcp az strobe residue ib_cmp vdd vss chargesense
 
 * INJECTOR

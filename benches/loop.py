@@ -423,7 +423,7 @@ xpump vcp vrep {bits(icp, 6, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdda vss cpdac
 xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdda vss dacdrv
-xfilter vcp vctrl vss iso vdda {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
+xfilter vcp vctrl vss iso vdda vdda {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
 
 * LOGIC IN COSIMULATION
 vrstn rstn vss {{vdd}}

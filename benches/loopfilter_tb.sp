@@ -45,14 +45,14 @@ vpfd pfden 0 0
 iin 0 vcp dc 0 ac 0
 cpump vcp 0 50f
 cvco vctrl 0 50f
-xlf vcp vctrl pre iso pfden tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
+xlf vcp vctrl pre iso pfden vdd tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd 0 loopfilter
 
 * PRECHARGE FROM THE UPPER RAIL
 * A second filter starts with its nodes at the supply and precharges to tap 0 on the same pre edge.
 vddh vddh 0 {supply}
 cpumph vcph 0 50f
 cvcoh vctrlh 0 50f
-xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 0 vddh 0 loopfilter
+xlfh vcph vctrlh pre iso 0 vddh 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 .ic v(vcph)={supply} v(vctrlh)={supply} v(xlfh.n1)={supply}
 .ic v(vcp)=0 v(vctrl)=0 v(xlf.n1)=0
 
@@ -62,7 +62,7 @@ xlfh vcph vctrlh pre iso 0 0 0 0 0 0 0 0 0 vddh 0 loopfilter
 vcpforce vcpr 0 {supply / 2} ac 1
 vctrlforce vctrlr 0 {supply / 2}
 vddr vddr 0 {supply}
-xlfr vcpr vctrlr 0 0 vddr 0 0 0 0 0 0 0 0 vddr 0 loopfilter
+xlfr vcpr vctrlr 0 0 vddr vddr 0 0 0 0 0 0 0 0 vddr 0 loopfilter
 
 .control
 set num_threads=1

@@ -45,7 +45,7 @@ class AnalogHalf:
             loop.pair = None
         loop.pfd_on = pfd
         loop.precharge = bool(now.get("pre", 0))
-        loop.hold = not now.get("pre", 0) and not now.get("pfd_en", 0)
+        loop.hold = bias and not now.get("pre", 0) and not now.get("pfd_en", 0)
         loop.tap = int(now.get("tap", 128))
         loop.band = int(now.get("band", 0))
         loop.icp = int(now.get("icp", 32))

@@ -305,7 +305,7 @@ def filter_deck(bench):
     node = c1_node(bench)
     return f"""
 vcp vcp vss dc {{vdd/2}} ac 1
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', bias_en='vdd', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 .control
@@ -376,7 +376,7 @@ def ladder_deck(bench, codes):
     sources = "\n".join(f"vt{bit} t{bit} vss 0" for bit in range(8))
     return f"""
 {sources}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', iso='vss', pfd_en='vss',
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vdd', iso='vss', pfd_en='vss', bias_en='vdd',
                  **{f'tap{bit}': f't{bit}' for bit in range(8)})}
 .control
 {chr(10).join(lines)}
@@ -398,7 +398,7 @@ def hold_deck(bench, codes, push_code, push_a):
 {sources}
 ipush vss vcp 0
 cvcp vcp vss 50f
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vss',
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vss', bias_en='vdd',
                  **{f'tap{bit}': f't{bit}' for bit in range(8)})}
 .control
 {chr(10).join(lines)}
@@ -434,7 +434,7 @@ def leak_deck(bench, vcp):
     tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
     return f"""
 vcp vcp vss {vcp:.5f}
-{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
+{bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', bias_en='vdd', **tap)}
 {bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vss', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),

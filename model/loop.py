@@ -136,7 +136,7 @@ class Loop:
     pump_on: bool = True
     pfd_on: bool = True
     precharge: bool = False
-    hold: bool = False      # pre and pfd_en both low: the weak holder keeps the R1-C1 node at its tap
+    hold: bool = False      # bias_en high, pre and pfd_en low: the weak holder keeps the R1-C1 node at its tap
     tap: int = 128
     divider_held: bool = False
     p: int = 16

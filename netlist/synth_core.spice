@@ -24,7 +24,7 @@ xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
 
 * FILTER AND OSCILLATOR
 * with pre and pfd_en both low, as in standby, the filter's weak holder keeps the stored tap
-xfilter vcp vctrl pre iso pfd_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss loopfilter
+xfilter vcp vctrl pre iso pfd_en bias_en tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vdd vss loopfilter
 xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 

@@ -376,3 +376,5 @@ def test_analog_half_holds_with_pre_and_pfd_en_low():
     assert not analog.loop.hold
     analog.apply({"pfd_en": 0, "pre": 1})
     assert not analog.loop.hold
+    analog.apply({"pre": 0, "bias_en": 0})
+    assert not analog.loop.hold
