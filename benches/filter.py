@@ -132,28 +132,43 @@ def taps(code, high):
     return " ".join(high if code >> bit & 1 else "vss" for bit in range(8))
 
 
-def static_deck(vdd):
-    """Every code with pre high, then low: the strong ladder's tap and the holder's, with the corner's leakage."""
+def static_deck(vdd, sample=False):
+    """Every code with pre high, then low: the strong ladder's tap and the holder's, with the corner's leakage.
+    Then every code once more with bias_en low as well, for the current of the filter switched off. A mismatch
+    sample stops after the taps."""
     lines = []
     for code in CODES:
         lines += [f"alter vts{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(8)]
         lines += [f"alter vpres dc={vdd}", "op", f"let strong_{code} = v(vctrls)", f"print strong_{code}",
                   "alter vpres dc=0", "op", f"let held_{code} = v(vctrls)", f"print held_{code}",
                   f"let supply_{code} = -i(vdds)", f"print supply_{code}"]
+    if sample:
+        return static_text(vdd, lines)
     lines += [f"alter vts{bit} dc={vdd if THEVENIN_CODE >> bit & 1 else 0}" for bit in range(8)]
-    lines += [f"alter iins dc={THEVENIN_CURRENT}", "op", "let held_pushed = v(xlfs.n1)", "print held_pushed"]
+    lines += [f"alter iins dc={THEVENIN_CURRENT}", "op", "let held_pushed = v(xlfs.n1)", "print held_pushed",
+              "alter iins dc=0", "alter vbiass dc=0"]
+    for code in CODES:
+        lines += [f"alter vts{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(8)]
+        lines += ["op", f"let off_{code} = -i(vdds)", f"print off_{code}"]
+    return static_text(vdd, lines)
+
+
+def static_text(vdd, lines):
     sources = "\n".join(f"vts{bit} ts{bit} vss 0" for bit in range(8))
     return f"""
-* pfd_en stays low, as from precharge to standby
+* pfd_en stays low, as from precharge to standby, and bias_en falls for the last pass over the codes
 vss vss 0 0
 vdds vdds vss {vdd}
 vpres pres vss 0
+vbiass biass vss {vdd}
 {sources}
 iins vss vcps 0
-xlfs vcps vctrls pres vss vss {" ".join(f"ts{bit}" for bit in range(8))} vdds vss loopfilter
+xlfs vcps vctrls pres vss vss biass {" ".join(f"ts{bit}" for bit in range(8))} vdds vss loopfilter
 
 .control
 set num_threads=1
+* Every operating point but the first needs gmin stepping, which is reached sooner without the first direct try.
+option noopiter
 {chr(10).join(lines)}
 .endc
 """
@@ -174,10 +189,10 @@ xbpre pre presrc vdd vss sg13g2_buf_1
 * ring's input load vcp and vctrl.
 cpump vcp vss 50f
 cvco vctrl vss 50f
-xlf vcp vctrl pre vss vss {taps(255, 'vdd')} vdd vss loopfilter
+xlf vcp vctrl pre vss vss vdd {taps(255, 'vdd')} vdd vss loopfilter
 cpumph vcph vss 50f
 cvcoh vctrlh vss 50f
-xlfh vcph vctrlh pre vss vss {taps(0, 'vdd')} vdd vss loopfilter
+xlfh vcph vctrlh pre vss vss vdd {taps(0, 'vdd')} vdd vss loopfilter
 .ic v(vcp)=0 v(vctrl)=0 v(xlf.n1)=0
 .ic v(vcph)={vdd} v(vctrlh)={vdd} v(xlfh.n1)={vdd}
 
@@ -194,19 +209,64 @@ meas tran standby_0 find v(vctrlh) at={stop}
 """
 
 
+def mismatch_header(text, seed):
+    """A corner's header with the kit's mismatch libraries and a fixed seed, as signoff writes a sample's."""
+    header, count = re.subn(r"^(\.lib\s.*\s(mos|res|cap|hbt)_[a-z]+)$", r"\1_mismatch", text, flags=re.M)
+    if count != 5:
+        raise measure.MeasureError(f"{count} of the header's five MOS, resistor, capacitor and HBT libraries were "
+                                   "found for the mismatch sample")
+    return header + f".option seed={seed}\n"
+
+
+def sample_seed(args):
+    """The mismatch sample's seed, from signoff or by hand; None on a nominal run."""
+    if os.environ.get("SIGNOFF_DIR"):
+        seed = os.environ.get("SIGNOFF_SEED")
+        return int(seed) if seed else None
+    return args.seed
+
+
+def held_taps(text, codes=CODES):
+    strong = {code: printed_value(text, f"strong_{code}") for code in codes}
+    held = {code: printed_value(text, f"held_{code}") for code in codes}
+    return strong, held
+
+
+def off_current(text, codes=CODES):
+    """The largest supply current of the filter with bias_en low, over the codes."""
+    return max(printed_value(text, f"off_{code}") for code in codes)
+
+
+def run_sample(setup):
+    """A mismatch sample: the held tap against the strong ladder's of the same draw, without the transient."""
+    text, cpu = loop.run_timed(setup, "sample", static_deck(setup.vdd, sample=True))
+    error, code = worst_error(*held_taps(text))
+    print(f"held_error_mv = {error * 1e3:.4g}\nheld_error_code = {code}")
+    print(f"held_error_pct = {frequency_pct(error):.4g}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, help="temperature by hand, in place of the corner's")
     parser.add_argument("--vdd", type=float, help="supply by hand, in place of the corner's")
     parser.add_argument("--passives", choices=["typ", "bcs", "wcs"], help="resistor and capacitor corner by hand")
+    parser.add_argument("--seed", type=int, help="mismatch sample, by hand")
     parser.add_argument("--dir")
     args = parser.parse_args()
+    seed = sample_seed(args)
     if args.dir is None and not os.environ.get("SIGNOFF_DIR"):
-        args.dir = str(ROOT / "build/filter" / args.corner)
+        args.dir = str(ROOT / "build/filter" / (args.corner if seed is None else f"{args.corner}_seed{seed}"))
     setup = vco.Setup(args)
 
     setup.levels = []
+    if seed is not None:
+        if not os.environ.get("SIGNOFF_DIR"):
+            setup.header.write_text(mismatch_header(setup.header.read_text(), seed))
+        run_sample(setup)
+        return
+
     cycles = precharge_cycles(SEQUENCER.read_text())
     hold = hold_seconds(cycles)
     with ThreadPoolExecutor(2) as pool:
@@ -222,13 +282,14 @@ def main():
     print(f"precharge_cycles = {cycles}\nhold_ns = {hold * 1e9:.4g}")
     print(f"precharge_margin_ns = {margin * 1e9:.4g}\nprecharge_margin_pct = {fraction * 100:.4g}")
 
-    strong = {code: printed_value(text, f"strong_{code}") for code in CODES}
-    held = {code: printed_value(text, f"held_{code}") for code in CODES}
+    strong, held = held_taps(text)
     supply = max(printed_value(text, f"supply_{code}") for code in CODES)
     error, code = worst_error(strong, held)
     thevenin = (printed_value(text, "held_pushed") - held[THEVENIN_CODE]) / THEVENIN_CURRENT
     print(f"held_error_mv = {error * 1e3:.4g}\nheld_error_code = {code}")
+    print(f"held_error_pct = {frequency_pct(error):.4g}")
     print(f"holder_kohm = {thevenin / 1e3:.4g}\nholder_ua = {supply * 1e6:.4g}")
+    print(f"off_ua = {off_current(text) * 1e6:.4g}")
 
     after = {255: printed_value(moving, "standby_255"), 0: printed_value(moving, "standby_0")}
     drift, drift_code = worst_error({key: strong[key] for key in after}, after)

@@ -141,3 +141,62 @@ def test_a_missing_or_garbled_print_fails(name):
     text = (CASES / "filter_static.log").read_text()
     with pytest.raises(measure.MeasureError):
         bench.printed_value(text, name)
+
+
+# SWITCHED OFF
+
+@pytest.mark.parametrize("codes, largest", [((0, 255), 8.1e-6), ((255, 0), 8.1e-6), ((2, 1, 3), 2.0e-5),
+                                            ((1, 2, 3), 2.0e-5)])
+def test_off_current_is_the_largest_over_the_codes(codes, largest):
+    text = (CASES / "filter_off.log").read_text()
+    assert bench.off_current(text, codes) == pytest.approx(largest)
+
+
+@pytest.mark.parametrize("codes", [(0, 255, 128), (0, 9)])
+def test_a_missing_or_garbled_off_current_fails(codes):
+    text = (CASES / "filter_off.log").read_text()
+    with pytest.raises(measure.MeasureError):
+        bench.off_current(text, codes)
+
+
+# MISMATCH SAMPLE
+
+def test_mismatch_header_takes_the_mismatch_libraries_and_the_seed():
+    header = bench.mismatch_header((CASES / "filter_header.spice").read_text(), 7)
+    libraries = [line.split()[-1] for line in header.splitlines() if line.startswith(".lib")]
+    assert libraries == ["mos_ss_mismatch", "mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch",
+                         "hbt_wcs_mismatch", "dio_ss"]
+    assert header.splitlines()[-1] == ".option seed=7"
+    assert ".temp 125" in header and ".param vdd=1.14" in header
+
+
+def test_a_header_without_its_libraries_fails():
+    text = (CASES / "filter_header.spice").read_text()
+    with pytest.raises(measure.MeasureError):
+        bench.mismatch_header(text.replace("res_wcs", "nokit_wcs"), 7)
+    with pytest.raises(measure.MeasureError):
+        bench.mismatch_header("", 7)
+
+
+def test_seed_from_signoff_or_by_hand(monkeypatch):
+    args = type("Args", (), {"seed": 3})()
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.sample_seed(args) == 3
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert bench.sample_seed(args) is None
+    monkeypatch.setenv("SIGNOFF_SEED", "12")
+    assert bench.sample_seed(args) == 12
+
+
+@pytest.mark.parametrize("held_0, held_255, error, code", [(0.3775, 0.8220, 3.1e-3, 0), (0.3745, 0.8189, -3.1e-3, 255)])
+def test_held_taps_of_a_sample(held_0, held_255, error, code):
+    text = f"strong_0 = 0.3744\nheld_0 = {held_0}\nstrong_255 = 0.8220\nheld_255 = {held_255}\n"
+    found, where = bench.worst_error(*bench.held_taps(text, (0, 255)))
+    assert found == pytest.approx(error, abs=1e-6)
+    assert where == code
+
+
+def test_a_sample_without_a_held_tap_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.held_taps("strong_0 = 0.3744\nstrong_255 = 0.8220\nheld_255 = 0.8220\n", (0, 255))
