@@ -4,7 +4,7 @@
 
 The strong tap ladder draws about 0.7 mA while `pre` is high, as much as the ring, so it no longer holds the filter in standby. A weak copy of it does. The copy is the same R-2R ladder with its offset and scale resistors, every resistor 100 times the strong one's and every driver a hundredth of its width, so it draws about a hundredth of the current and its voltage for a code follows the strong ladder's across the corners. Its output reaches the R1–C1 node (`n1`) through a long-channel transmission gate. `vcp` and `vctrl` follow through R1 and R3, because the pump and the ring's input take no DC current in standby.
 
-The holder runs when `pre` and `pfd_en` are both low, from a NOR of the two inside the cell. Every instance of `loopfilter` now has the port `pfd_en` after `iso`, and `synth_core` wires its own `pfd_en` to it. With the holder off, its drivers put every leg at vss and its upper offset resistor is cut, so it draws nothing and its output sits at 0 V behind the switch.
+The holder runs when `pre` and `pfd_en` are both low and `bias_en` is high (note Loop filter holder: current with the synthesizer off). Every instance of `loopfilter` now has the port `pfd_en` after `iso`, and `synth_core` wires its own `pfd_en` to it. With the holder off, its drivers put every leg at vss and its upper offset resistor is cut, so it draws nothing and its output sits at 0 V behind the switch.
 
 The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the tap search, so that the strong ladder moves the filter to the chosen tap, and then drops it for the rest of standby. The holder's time constant against the filter's capacitance is about 2 to 4 us, too slow to move a tap step quickly.
 
@@ -16,7 +16,7 @@ The sequencer keeps `pre` high for TAP_SETTLE (12) reference cycles after the ta
 | MHP0..7, MHPP | PMOS 0.64 um | MDP and MPP / 100 |
 | MHN0..7, MHT, MHNQ | NMOS 0.3 um | MDN / 80; at 0.24 um the copy read 0.75 to 1.0 mV high at tt |
 | MHA..MHD | 0.5 um | NAND of the tap bit and `hold`, least size for the driver gates |
-| MHNS, MHPS | 1 um / 1 um | long, so that the switch leaks little into `n1` in the closed loop, and its PMOS junction on `n1` is a twentieth of MP6's |
+| MHNS, MHPS | 1 um / 1 um | long, so that the switch leaks little into `n1` in the closed loop, and its PMOS junction on `n1` is a sixtieth of MP6's |
 
 ## Figures
 
@@ -34,5 +34,5 @@ The limit is 0.15 % (about 2.4 mV). Most of the error is the copy's difference f
 
 ## Not done
 
-- The copy's resistors are not matched against the strong ladder's by a mismatch run. A random error between the two ladders adds to the figures above.
-- The current with `bias_en` low (`OFF`) is the same as in standby, since the holder follows only `pre` and `pfd_en`.
+- The mismatch between the copy and the strong ladder is in the note Loop filter holder: mismatch against the strong ladder.
+- The figures above are from before the wider precharge pass devices. Those of bench `filter` with them are in the note Loop filter precharge settling.
