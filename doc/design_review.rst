@@ -228,3 +228,13 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - the loop can close before the filter reaches its tap, which lengthens acquisition
      - The sequencer holds precharge for 25 reference cycles (500 ns), 31 % over the slowest settling found.
      - The ``filter`` bench at every corner, which reads the hold from the RTL constant and judges it against the slower of the settling from 0 V to tap 255 and from vdd to tap 0 (row precharge_margin, 20 % at least), and ``make crossings``, whose loopfilter limit is the same hold less 20 %. In ``signoff sim`` of the bench at 84898c8, and by hand for the crossing (schematic), the margin was 86.9 %, 36.8 % and 158 % at tt, ss_hot and ff_cold, and 30.8 % at ss, 1.14 V, −40 °C.
+   * - DR29
+     - With the hold of 500 ns the precharge still took 366 ns at ss_hot and 382 ns at ss, 1.14 V, −40 °C, against the plan's 300 ns. The PMOS pass devices finished the upper taps alone and made 45 % of the source resistance on C1.
+     - misses the plan's precharge time
+     - The pass devices are wider (MP6 and MN6 60 µm, MPB 120 µm, MNA, MPA and MNB 40 µm), with the ladder and its current unchanged. The precharge settles in 277 ns at ss_hot and 264 ns at ss, 1.14 V, −40 °C.
+     - The ``filter`` bench at every corner (row precharge_margin) and ``make crossings`` for the loopfilter, whose plan limit is 300 ns.
+   * - DR30
+     - With the kit's mismatch the strong ladder's single-unit offset resistors RP and RQ moved every tap by 2.6 mV rms, so the weak holder's tap missed the strong one by up to 5.7 mV.
+     - blocks standby_tap_error
+     - RP and RQ are four units of 1 x 20.62 µm. The spread is now about 1.1 mV rms, and one of fifteen samples still misses 0.15 %.
+     - Row holder_mismatch, five fixed-seed samples of the ``filter`` bench at each corner.

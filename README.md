@@ -59,9 +59,10 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
 | Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
-| Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 86.9 % | 36.8 % | 158 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 84898c8 |
-| Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.068 % | 0.042 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
-| Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
+| Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns | | bench `vco`, `.ci/run` at 613f34d | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |

@@ -169,13 +169,13 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 ### Standby and wake
 
-Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
+Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low and `bias_en` is high. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
 Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
-After 2 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
+After 2 ms of standby the held tap lies within 0.21, 1.16 and 0.52 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.073 and 0.033 % of frequency, and within 0.92 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 3569763 and by hand for the crossing). With the kit's mismatch the difference spreads by about 1.1 mV rms at a code, and the worst code of a sample reached 2.27, 2.85 and 2.43 mV in ten samples at tt, ss_hot and ff_cold (bench `filter` by hand, schematic). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
-The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic).
+The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.4 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic). With `bias_en` low it draws 0.034, 0.30 and 0.040 µA, and 8.1 µA at ff, 1.26 V, 125 °C, the leakage of the strong ladder's drivers.
 
 The ring restarts within a few ring periods of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The 4 reference cycles of the wake state leave ample margin.
 
@@ -278,11 +278,12 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
 | goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
 | `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
-| `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 86.9 % | 36.8 % | 158 % | `filter` | schematic, `signoff sim` at 84898c8 |
-| `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.068 % | 0.042 % | `filter` | schematic, `signoff sim` at 84898c8 |
-| `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 84898c8 |
+| `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 136.2 % | 80.5 % | 209.8 % | `filter` | schematic, `signoff sim` at 3569763 |
+| `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.073 % | 0.033 % | `filter` | schematic, `signoff sim` at 3569763 |
+| `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 3569763 |
+| `holder_mismatch`, held against strong tap in one mismatch draw, worst of five samples | 0.15 % at most | 0.129 % | 0.134 % | 0.153 %, missed | `filter` | schematic, `signoff sim` at 3569763 |
 
-Every figure in the table meets its limit. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 84898c8 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit, except `holder_mismatch` at ff_cold. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -466,7 +467,7 @@ These items stand in `signoff/pending` under the keys given.
 | `standby_current`, `vco_standby_current`, `tspc_reset_crowbar` | In standby the core draws 0.93 of its locked current at tt and 0.80 at ss_hot, against a tenth. Most of it is the divider's and counter's flip-flops in reset (about 96 µA each) and the pump, comparator and bias, which stay on. The ring keeps its V-to-I, fixed current and amplifier on (76 to 127 µA) so that it restarts within 13 ns (benches `loop` and `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
-| `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against the plan's 300 ns. The sequencer's hold of 500 ns covers it with 36.8 % margin (bench `filter`, schematic). |
+| `holder_mismatch` | With the kit's mismatch the weak holder's tap differs from the strong ladder's by about 1.1 mV rms at a code, and one of five samples at ff_cold reached 2.43 mV (0.153 %) against 0.15 % (bench `filter`, schematic). |
 | `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
 | `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |
