@@ -56,7 +56,7 @@ Bench `filter` with attempt 4 and RP and RQ as redrawn for matching (note Loop f
 | Held less strong tap, worst code | +0.21 mV | +1.16 mV | −0.52 mV | +0.92 mV | +0.77 mV |
 | `standby_tap_error` | 0.013 % | 0.073 % | 0.033 % | 0.058 % | 0.048 % |
 
-Before RP and RQ were redrawn, attempt 4 alone moved the held tap by +0.10 mV at ss_hot and at ff, 1.26 V, 125 °C, which is the larger MP6 junction leaking into `n1` through the holder. The short form of `benches/loopfilter_tb.sp` through `python3 benches/crossings.py --blocks loopfilter` (schematic, attempt 4 with RP and RQ in the four-stage form that was later dropped, same resistance) settled in 263.9 and 232.3 ns at ss, 1.14 V, −40 °C and in 222.2 and 194.0 ns with bcs passives, with the ladder monotonic at both. At ff, 1.26 V, 125 °C, wcs it settled in 233.5 and 227.7 ns, but its ladder sweep counted 11 falling steps with that form. The same sweep by hand with the built form found none (largest step 3.61 mV). The crossing run itself was not repeated with the built form.
+Before RP and RQ were redrawn, attempt 4 alone moved the held tap by +0.10 mV at ss_hot and at ff, 1.26 V, 125 °C, which is the larger MP6 junction leaking into `n1` through the holder. The short form of `benches/loopfilter_tb.sp` through `python3 benches/crossings.py --blocks loopfilter` (schematic, attempt 4 with RP and RQ in the four-stage form that was later dropped, same resistance) settled in 263.9 and 232.3 ns at ss, 1.14 V, −40 °C and in 222.2 and 194.0 ns with bcs passives, with the ladder monotonic at both. At ff, 1.26 V, 125 °C, wcs it settled in 233.5 and 227.7 ns, but its ladder sweep counted 11 falling steps with that form. With the built form the crossing run at ff, 1.26 V, 125 °C, wcs (at 5b6bce2, 523 CPU s) settled in 234.4 and 228.5 ns and found the ladder monotonic (steps 1.80 to 3.61 mV). The two crossings at −40 °C were not repeated with it.
 
 ## Charge at the fall of `pre`
 
