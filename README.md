@@ -59,9 +59,10 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
 | Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
-| Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 86.9 % | 36.8 % | 158 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 84898c8 |
-| Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.068 % | 0.042 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
-| Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
+| Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
+| Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
