@@ -99,7 +99,8 @@ cpad clk_out vss {vco.CLOCK_PAD}
 * the divider is held until the ring runs, so that no TSPC node floats at the operating point
 vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.05n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
-{vco.instance(setup, "xdivider", "divider", {**ratio_nets(ratio), "mdac4": "vss", "sample": "vss"})}
+{vco.instance(setup, "xdivider", "divider", {**ratio_nets(ratio), "mdac4": "vss", "sample": "vss", "vdd": "vsw"})}
+xrail en vsw vdd vss railswitch
 cdiv div vss 10f
 * the counter meets vco_out only at its clock gate, which is shut between counts
 xcountgate gclk vco_out vss vdd vss sg13g2_lgcp_1"""
@@ -125,7 +126,7 @@ cc3 vctrl vss {vco.VCTRL_C}
 ven enraw vss pwl(0 0 {vco.ENABLE:.6g} 0 {vco.ENABLE + vco.EDGE:.6g} {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
-xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
 xvco vctrl en {loop.bits(TOP_BAND, 6)} ib_vco vco_out vdd vss vco
 {core_load(setup, RING_RATIO)}
 * optran's pseudo-transient ends before C3 has charged through R3 (0.73 V of 0.84 V at ss, -40 C), so C3 starts
@@ -196,7 +197,9 @@ abridge_out [{raw}] [{bridged}] from_logic
 {buffers}
 
 * DIVIDER AND ITS LOADS
-{vco.instance(setup, "xdivider", "divider", {"vco_out": "clk", "mdac4": "vss", "sample": "vss"})}
+* on the core's switched rail, whose header's drop costs speed at the top band
+xrail vdd vsw vdd vss railswitch
+{vco.instance(setup, "xdivider", "divider", {"vco_out": "clk", "mdac4": "vss", "sample": "vss", "vdd": "vsw"})}
 xpfd_in pfd_div div vdd vss sg13g2_buf_1
 cdiv div vss 10f
 xdrv_in drv_pulse dac_pulse vdd vss sg13g2_inv_2

@@ -39,9 +39,13 @@ def joined_lines(text):
     return lines
 
 
-def split_supplies(text, name=CORE, supply="vdd"):
+def split_supplies(text, name=CORE, supply="vdd", switched=("vsw",)):
     """The subcircuit `name` with a supply port of its own for each instance (vdd_INSTANCE), in place of its one
-    supply port, and the instance names in port order."""
+    supply port, and the instance names in port order.
+
+    An instance on a switched rail (one of `switched`) and not on the supply stays as it is, since its current comes
+    through the instance that switches the rail.
+    """
     lines = joined_lines(text)
     headers = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(name)}\s", line)]
     if len(headers) != 1:
@@ -59,7 +63,10 @@ def split_supplies(text, name=CORE, supply="vdd"):
         words = line.split()
         if words[0][0].lower() == "x":
             if supply not in words[1:-1]:
-                raise PowerError(f"{words[0]} in {name} does not connect to {supply}")
+                if not set(switched) & set(words[1:-1]):
+                    raise PowerError(f"{words[0]} in {name} does not connect to {supply}")
+                body.append(" ".join(words))
+                continue
             own = f"{supply}_{words[0].lower()}"
             words = [words[0]] + [own if word == supply else word for word in words[1:-1]] + [words[-1]]
             instances.append(words[0].lower())
@@ -89,7 +96,7 @@ def power_deck(setup, band, icp, vctrl, stop, core, instances):
     release = loop.release_time()
     deck = loop.transistor_deck(setup, band, icp, vctrl, stop)
     supplies = " ".join(f"vdd_{instance}" for instance in instances)
-    deck = replace_once(deck, f"vdda vss {CORE}\n", f"{supplies} vss {CORE}_split\n")
+    deck = replace_once(deck, f"vdda vss {CORE}_locked\n", f"{supplies} vss {CORE}_locked_split\n")
     deck = replace_once(deck, "sign sample vss vdda\n", "sign sample win clr\n")
     sources = "\n".join(f"v_{instance} vdd_{instance} 0 {{vdd}}" for instance in instances)
     counter = f"""vwin winraw vss pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
@@ -132,7 +139,7 @@ def main():
     print(f"band = {band}\nvctrl_preset = {vctrl:.4f}\nicp_code = {icp}")
 
     # TRANSISTOR RUN
-    core, instances = split_supplies((ROOT / "netlist/synth_core.spice").read_text())
+    core, instances = split_supplies(loop.locked_core((ROOT / "netlist/synth_core.spice").read_text()), f"{CORE}_locked")
     stop = loop.deck_time(loop.T_START + CYCLES / loop.F_REF)
     loop.compile_logic(setup, "loop_cosim", True)
     _, cpu = loop.run_timed(setup, "power", power_deck(setup, band, icp, vctrl, stop, core, instances))

@@ -220,15 +220,16 @@ def band_pwl(bit, codes, moments):
     return f"vband{bit} braw{bit} vss pwl({text})\nxbandbuf{bit} band{bit} braw{bit} vdd vss sg13g2_buf_1"
 
 
-LIGHT_LOAD = """* the divider's and counter's cells on vco_out, running, with their other inputs held
+LIGHT_LOAD = """* the divider's and counter's cells on vco_out, running, with their other inputs held, on the core's switched rail
 * they are reset until the ring runs, so that no TSPC node floats at the operating point
 vrst rstraw vss pwl(0 {vdd} 3n {vdd} 3.05n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
-xload1 vco_out vss vss rst f1 f1_n e1 e1_n vdd vss div23_first
-xload2 vco_out e1 rst s1 vdd vss tspc_dff
-xload3 vco_out s1 rst s2 vdd vss tspc_dff
-xload4 vco_out s2 rst s3 vdd vss tspc_dff
-xload5 gclk vco_out vss vdd vss sg13g2_lgcp_1"""
+xrail en vsw vdd vss railswitch
+xload1 vco_out vss vss rst f1 f1_n e1 e1_n vsw vss div23_first
+xload2 vco_out e1 rst s1 vsw vss tspc_dff
+xload3 vco_out s1 rst s2 vsw vss tspc_dff
+xload4 vco_out s2 rst s3 vsw vss tspc_dff
+xload5 gclk vco_out vss vsw vss sg13g2_lgcp_1"""
 
 
 def ring_deck(setup, vctrl, codes, moments, stop, top, save=("clk_out",)):
@@ -246,7 +247,7 @@ ven enraw vss pwl(0 0 {ENABLE:.6g} 0 {ENABLE + EDGE:.6g} {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 {chr(10).join(band_pwl(bit, codes, moments) for bit in range(6))}
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
-xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
 xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cpad clk_out vss {CLOCK_PAD}
@@ -451,7 +452,7 @@ ven enraw vss pwl(0 0 {WAKE_ENABLE:.6g} 0 {WAKE_ENABLE + EDGE:.6g} {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 {chr(10).join(f"xbandbuf{bit} band{bit} {'vdd' if band >> bit & 1 else 'vss'} vdd vss sg13g2_buf_1" for bit in range(6))}
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
-xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
 xvco vctrl en band0 band1 band2 band3 band4 band5 ib_vco vco_out vddring vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cpad clk_out vss {CLOCK_PAD}

@@ -31,11 +31,23 @@ def test_each_instance_gets_its_own_supply_in_port_order():
     assert lines[-1] == ".ends core_split"
 
 
-def test_the_core_of_the_project_splits_into_its_ten_blocks():
+def test_the_core_of_the_project_splits_into_its_eight_supplies():
     text, instances = power.split_supplies((Path(__file__).resolve().parents[1] / "netlist/synth_core.spice").read_text())
-    assert len(instances) == 10
-    assert {"xvco", "xpump", "xdivider", "xcount"} <= set(instances)
+    assert len(instances) == 8
+    assert {"xvco", "xpump", "xrail"} <= set(instances)
+    # the divider, the counter and the DAC drive draw through the rail switch
+    assert not {"xdivider", "xcount", "xdacdrv"} & set(instances)
     assert " vdd " not in text
+    assert "xrail en vsw vdd_xrail vss railswitch" in text.splitlines()
+
+
+def test_an_instance_on_the_switched_rail_stays_on_it():
+    switched = CORE.replace("+ vdd vss buffer", "+ vsw vss buffer").replace("cload out vss 1f", "xrail in vsw vdd vss railswitch")
+    text, instances = power.split_supplies(switched, "core")
+    assert instances == ["xone", "xrail"]
+    assert "xtwo mid out vsw vss buffer" in text.splitlines()
+    with pytest.raises(power.PowerError, match="xtwo"):
+        power.split_supplies(switched, "core", switched=("other",))
 
 
 def test_an_instance_off_the_supply_fails():
