@@ -22,7 +22,7 @@ Rdrv enin enbuf 2k
 Xbuf en enbuf vdd 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-Xdut en iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
+Xdut en en iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 
 * CONSUMER DIODES
 Viref vdd iref_top 0

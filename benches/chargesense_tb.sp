@@ -30,7 +30,7 @@ vcmp vdd vddc 0
 
 * BIAS NEIGHBOUR
 * The other three outputs go into diodes like their consumers'.
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 xpref iref_cp iref_cp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=16
 xnamp ib_amp ib_amp 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
 xnvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
@@ -54,7 +54,7 @@ xbtap tap lowsrc vdd 0 sg13g2_buf_1
 cpump vcp 0 50f
 cvco vctrl 0 50f
 xlf vcp vctrl pre iso vdd tap tap tap tap tap tap tap tap vdd 0 loopfilter
-xdut vcp az strobe residue ib_c vddc 0 chargesense
+xdut vcp az strobe residue ib_c vddc vddc 0 chargesense
 cres residue 0 5f
 
 * REFERENCE FILTER WITHOUT THE COMPARATOR

@@ -219,7 +219,7 @@ vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd})
 vss vss 0 0
 
 * BIAS AND ITS RING LOAD
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 
 * PFD, PUMP AND DAC
@@ -232,7 +232,7 @@ xdacdrv {" ".join(CODES)} dac_pulse div {drive} vdd vss dacdrv
 
 * FILTER AND COMPARATOR
 xfilter vcp vctrl pre iso vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
-xcmp vcp az strobe residue ib_cmp vdd vss chargesense
+xcmp vcp az strobe residue ib_cmp vdd vdd vss chargesense
 
 * LOGIC AND DIVIDER OUTPUTS FROM KIT CELLS
 {codes}
@@ -395,7 +395,7 @@ vdd vdd 0 pwl(0 0 {POWER_UP:.4g} {vdd})
 vss vss 0 0
 
 * BIAS AND ITS RING LOAD
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 
 * IDLE PUMP AND DAC
@@ -404,7 +404,7 @@ xpump vcp vrep {bits(icp, 6)} {" ".join(TRIMS)} {idle} iref_cp ib_amp vdd vss cp
 
 * FILTER AND COMPARATOR
 xfilter vcp vctrl pre iso vdd {bits(TAP_MIDDLE, 8)} vdd vss loopfilter
-xcmp vcp az strobe residue ib_cmp vdd vss chargesense
+xcmp vcp az strobe residue ib_cmp vdd vdd vss chargesense
 
 * INJECTOR
 vinj inj vss pwl(0 0 1 0)
@@ -489,7 +489,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * BIAS AND ITS LOADS
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 xlcmp ib_cmp ib_cmp vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
 

@@ -2,7 +2,7 @@ cpdac_row: UP and DN pump currents at mid-window, pump code 32
 
 * SUPPLY AND BIAS NEIGHBOUR
 Vsup vdd 0 {vdd}
-Xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
+Xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 Xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 

@@ -16,7 +16,7 @@ cpdac_tb: pump currents over the control window and DAC charge per pulse against
 Vsup vdd 0 {vsup}
 
 * BIAS NEIGHBOUR
-Xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
+Xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 Xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 

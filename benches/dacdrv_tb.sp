@@ -16,7 +16,7 @@ dacdrv_tb: code latching, pulse gating and output skew into cpdac
 Vsup vdd 0 {vsup}
 
 * LOAD: CPDAC WITH ITS BIAS, ICP=32, TRIM 32
-Xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
+Xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd 0 bias
 Xlvco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=4
 Xlcmp ib_cmp ib_cmp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 Vvcp vcp 0 {vsup/2}

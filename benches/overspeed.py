@@ -179,7 +179,7 @@ vss vss 0 0
 
 * RING, FILTER, DIVIDER AND COUNTER
 * as in the core, with the pump's reference leg replaced by the supply, which bias sinks from directly
-xbias bias_en vdda ib_amp ib_vco ib_cmp vdda vss bias
+xbias bias_en bias_en vdda ib_amp ib_vco ib_cmp vdda vss bias
 xfilter vcp vctrl pre iso {" ".join(f"tap{bit}" for bit in range(8))} vdda vss loopfilter
 xvco vctrl en {" ".join(f"band{bit}" for bit in range(6))} ib_vco vco_out vdda vss vco
 xoutbuf vco_out en clk_out vdda vss outbuf

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=en}
+C {devices/ipin.sym} -400 15 0 0 {name=p8 lab=out_en}
 C {devices/opin.sym} -400 30 0 0 {name=p2 lab=iref_cp}
 C {devices/opin.sym} -400 60 0 0 {name=p3 lab=ib_amp}
 C {devices/opin.sym} -400 90 0 0 {name=p4 lab=ib_vco}
@@ -89,7 +90,7 @@ C {devices/lab_pin.sym} 1460 260 0 1 {name=l50 sig_type=std_logic lab=vss}
 T {off: nb to vss} 1490 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MOA l=2u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 230 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1820 290 0 1 {name=l52 sig_type=std_logic lab=ib_amp}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l52 sig_type=std_logic lab=amp_leg}
 C {devices/lab_pin.sym} 1780 260 0 0 {name=l53 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l54 sig_type=std_logic lab=vdd}
 T {m=2: 10 uA} 1850 300 0 0 0.2 0.2 {}
@@ -101,14 +102,14 @@ C {devices/lab_pin.sym} 2180 260 0 1 {name=l58 sig_type=std_logic lab=vdd}
 T {m=4: 20 uA} 2210 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 260 0 0 {name=MOC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2540 230 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2540 290 0 1 {name=l60 sig_type=std_logic lab=ib_cmp}
+C {devices/lab_pin.sym} 2540 290 0 1 {name=l60 sig_type=std_logic lab=cmp_leg}
 C {devices/lab_pin.sym} 2500 260 0 0 {name=l61 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2540 260 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {m=1: 5 uA} 2570 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MSW l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l64 sig_type=std_logic lab=vtop}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l65 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l65 sig_type=std_logic lab=out_off}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l66 sig_type=std_logic lab=vdd}
 T {wide: Ron under 0.1 % of divider} 50 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 360 520 0 0 {name=RT w=0.5u l=42.5u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -158,9 +159,9 @@ T {follower, current set by R_ref} 50 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=MOFF3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 750 0 1 {name=l95 sig_type=std_logic lab=og}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 780 0 0 {name=l97 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 340 780 0 0 {name=l97 sig_type=std_logic lab=out_off}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {off: follower gate low} 410 820 0 0 0.2 0.2 {}
+T {off or outputs stopped: follower gate low} 410 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 720 780 0 0 {name=RR1 w=1u l=7.2u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 750 0 0 {name=l99 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 720 810 0 0 {name=l100 sig_type=std_logic lab=rr1}
@@ -197,6 +198,43 @@ C {sg13g2_pr/cap_cpara.sym} 720 1040 0 0 {name=CW4 model=cparasitic C=3f spicepr
 C {devices/lab_pin.sym} 720 1010 0 0 {name=l115 sig_type=std_logic lab=ib_cmp}
 C {devices/lab_pin.sym} 720 1070 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {wire load estimate} 770 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MNA1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l118 sig_type=std_logic lab=out_off}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l119 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l120 sig_type=std_logic lab=vdd}
+T {out_off: NAND of en and out_en} 50 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1300 0 0 {name=MNA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 380 1270 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 1330 0 1 {name=l122 sig_type=std_logic lab=out_off}
+C {devices/lab_pin.sym} 340 1300 0 0 {name=l123 sig_type=std_logic lab=out_en}
+C {devices/lab_pin.sym} 380 1300 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {out_off: NAND of en and out_en} 410 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 1270 0 1 {name=l125 sig_type=std_logic lab=out_off}
+C {devices/lab_pin.sym} 740 1330 0 1 {name=l126 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 700 1300 0 0 {name=l127 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 740 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {out_off: NAND of en and out_en} 770 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1300 0 0 {name=MNA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1270 0 1 {name=l129 sig_type=std_logic lab=nand_mid}
+C {devices/lab_pin.sym} 1100 1330 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1300 0 0 {name=l131 sig_type=std_logic lab=out_en}
+C {devices/lab_pin.sym} 1100 1300 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {out_off: NAND of en and out_en} 1130 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1300 0 0 {name=MSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1270 0 1 {name=l133 sig_type=std_logic lab=amp_leg}
+C {devices/lab_pin.sym} 1460 1330 0 1 {name=l134 sig_type=std_logic lab=ib_amp}
+C {devices/lab_pin.sym} 1420 1300 0 0 {name=l135 sig_type=std_logic lab=out_off}
+C {devices/lab_pin.sym} 1460 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {stops ib_amp with out_off high} 1490 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MSC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 0 1 {name=l137 sig_type=std_logic lab=cmp_leg}
+C {devices/lab_pin.sym} 1820 1330 0 1 {name=l138 sig_type=std_logic lab=ib_cmp}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l139 sig_type=std_logic lab=out_off}
+C {devices/lab_pin.sym} 1820 1300 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {stops ib_cmp with out_off high} 1850 1340 0 0 0.2 0.2 {}
 T {Junction areas and perimeters are left to the kit model, which derives them from w and ng.} 0 1360 0 0 0.3 0.3 {}
 T {Outputs ib_amp, ib_vco and ib_cmp source current into an NMOS diode in the consumer.} 0 1400 0 0 0.3 0.3 {}
+T {With out_en low (standby) iref_cp, ib_amp and ib_cmp stop, while the core and ib_vco stay on.} 0 1480 0 0 0.3 0.3 {}
 T {iref_cp sinks k VDD / R_ref from a PMOS diode in cpdac. k is set by RT and RK.} 0 1440 0 0 0.3 0.3 {}
