@@ -128,7 +128,7 @@ vcmp vdd vddc 0
 vib ib_cmp ib_c 0
 
 * BIAS NEIGHBOUR
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 xpref iref_cp iref_cp vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=16
 xnamp ib_amp ib_amp vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 xnvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
@@ -149,7 +149,7 @@ xbtap tap lowsrc vdd vss sg13g2_buf_1
 cpump vcp vss 50f
 cvco vctrl vss 50f
 xlf vcp vctrl pre iso vdd tap tap tap tap tap tap tap tap vdd vss loopfilter
-xdut vcp az strobe residue ib_c vddc vss chargesense
+xdut vcp az strobe residue ib_c vddc vddc vss chargesense
 * the logic's input cell on residue
 xresiduein residue_in residue vdd vss sg13g2_buf_1
 vwin win vss {{vdd / 2}}
