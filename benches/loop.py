@@ -206,14 +206,15 @@ vctl vctrl vss {vctrl}
 ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
 * the pump's reference leg is replaced by the supply, which bias sinks from directly
-xbias vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd vdd ib_amp ib_vco ib_cmp vdd vss bias
 xvco vctrl en {bits(band, 6)} ib_vco vco_out vdd vss vco
 xoutbuf vco_out en clk_out vdd vss outbuf
 cload clk_out vss 200f
 * the divider is held until the ring runs, so that no TSPC node floats at the operating point
 vrst rstraw vss pwl(0 {{vdd}} 3n {{vdd}} 3.1n 0)
 xrst rst rstraw vdd vss sg13g2_buf_2
-xdivider vco_out rst {bits(N_INT, 5)} vss vss div dac_pulse az iso strobe vdd vss divider
+xdivider vco_out rst {bits(N_INT, 5)} vss vss div dac_pulse az iso strobe vsw vss divider
+xrail en vsw vdd vss railswitch
 .tran {period / 50:.4g} {stop:.4g} 0 {period / 50:.4g}
 .control
 run
@@ -325,7 +326,7 @@ def pump_deck(setup, vcp, code, up):
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 vcp vcp vss {vcp}
-xbias vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xbias vdd vdd iref_cp ib_amp ib_vco ib_cmp vdd vss bias
 xpump vcp vrep {bits(code, 6)} {bits(32, 6)} {bits(32, 6)} vss {switched}
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss iref_cp ib_amp vdd vss cpdac
 .control
@@ -417,12 +418,13 @@ xdivbuf div divraw vddd vss sg13g2_buf_2
 xpulsebuf dac_pulse pulseraw vddd vss sg13g2_buf_2
 
 * TRANSISTOR BLOCKS
-xbias vdda iref_cp ib_amp ib_vco ib_cmp vdda vss bias
+xbias vdda vdda iref_cp ib_amp ib_vco ib_cmp vdda vss bias
 xpfd ref div vdda up upb dn dnb lead vdda vss pfd
 xpump vcp vrep {bits(icp, 6, 'vdda')} {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss up upb dn dnb
 + src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 iref_cp ib_amp vdda vss cpdac
 xdacdrv code0 code1 code2 code3 code4 code5 code6 sign dac_pulse div
-+ src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vdda vss dacdrv
++ src0 src1 src2 src3 src4 src5 src6 snk0 snk1 snk2 snk3 snk4 snk5 snk6 vsw vss dacdrv
+xrail vdda vsw vdda vss railswitch
 xfilter vcp vctrl vss iso vdda {bits(TAP_MIDDLE, 8, 'vdda')} vdda vss loopfilter
 
 * LOGIC IN COSIMULATION
@@ -570,6 +572,24 @@ def core_start(vctrl):
 .ic {filter_nodes}"""
 
 
+def locked_core(text, name="synth_core"):
+    """The core as it runs in lock, as a subcircuit NAME_locked: the bias's output enable on bias_en, where the core
+    has en.
+
+    The transistor run starts the ring with en at 1 ns, but in lock the pump has been biased since the wake. Its
+    mirrors take far longer than the run's first 24 ns to come back from standby (the wake run times them).
+    """
+    pattern = re.compile(rf"(?im)^(\.subckt\s+){re.escape(name)}(\s)")
+    if len(pattern.findall(text)) != 1:
+        raise BenchError(f"the netlist holds {len(pattern.findall(text))} definitions of {name}, expected one")
+    bias = re.compile(r"(?im)^(xbias\s+bias_en\s+)en(\s)")
+    if len(bias.findall(text)) != 1:
+        raise BenchError("the core's bias does not take its output enable from en")
+    text = pattern.sub(rf"\g<1>{name}_locked\g<2>", text)
+    text = re.sub(rf"(?im)^(\.ends)\s+{re.escape(name)}\s*$", rf"\1 {name}_locked", text)
+    return bias.sub(r"\g<1>bias_en\g<2>", text)
+
+
 def transistor_deck(setup, band, icp, vctrl, stop):
     period = 1 / F_TARGET
     release = release_time()
@@ -588,10 +608,11 @@ vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrstbuf rst rstraw vddd vss sg13g2_buf_2
 
 * CORE
+{locked_core((ROOT / "netlist/synth_core.spice").read_text())}
 xcore ref vdda en en rst vss {bits(TAP_MIDDLE, 8, 'vdda')} {bits(band, 6, 'vdda')} {bits(icp, 6, 'vdda')}
 + {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
 + p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign sample vss vdda
-+ clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core
++ clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core_locked
 cload clk_out vss 200f
 * the logic's input cell on residue
 xresiduein residue_in residue vddd vss sg13g2_buf_1
@@ -729,6 +750,76 @@ def standby_figures(data, instances, locked_power, vdd, start, stop):
     return blocks, total, total / (locked_power / vdd)
 
 
+# WAKE RUN
+# The pump's UP and DN currents and the comparator's bias current after en rises, each pump from a bias of its own,
+# with vcp held at the control voltage. The sequencer closes the loop WAKE_CYCLES reference cycles after en.
+
+WAKE_EN = 20e-9
+WAKE_RUN = 400e-9
+WAKE_FINAL = 50e-9  # the last stretch of the run, whose mean is the settled current
+WAKE_TOLERANCE = 0.01
+WAKE_CYCLES = 4
+WAKE_COLUMNS = ["up", "down", "comparator"]
+
+
+def wake_deck(setup, icp, vctrl):
+    stop = WAKE_EN + WAKE_RUN
+    copies = []
+    for name, switched in (("up", "vddd vss vss vddd"), ("down", "vss vddd vddd vss")):
+        copies.append(f"""vcp_{name} vcp_{name} vss {vctrl:.5f}
+xbias_{name} vddd en iref_{name} amp_{name} vco_{name} cmp_{name} vddd vss bias
+xpump_{name} vcp_{name} vrep_{name} {bits(icp, 6, 'vddd')} {bits(32, 6, 'vddd')} {bits(32, 6, 'vddd')} vss {switched}
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss iref_{name} amp_{name} vddd vss cpdac""")
+    return f"""
+* gear, because trap rings from step to step in the current through an ammeter into a diode
+.option method=gear
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+ven enraw vss pwl(0 0 {WAKE_EN - 50e-12:.6g} 0 {WAKE_EN + 50e-12:.6g} {{vdd}})
+xenbuf en enraw vddd vss sg13g2_buf_2
+
+* PUMP
+{chr(10).join(copies)}
+
+* COMPARATOR ON THE UP COPY'S BIAS
+* its stages take their levels at the first sample cycle's zeroing, after lock, so the wake is that of ib_cmp
+v_cmp cmp_up cmp_in 0
+xsense vcp_up vss vss residue cmp_in en vddd vss chargesense
+xresiduein residue_in residue vddd vss sg13g2_buf_1
+
+.tran 50p {stop:.6g} 0 50p
+.control
+run
+wrdata wake.dat i(vcp_up) i(vcp_down) i(v_cmp) v(en)
+.endc
+"""
+
+
+def wake_figures(data, vdd):
+    """Time from en crossing VDD/2 to the last moment each current lies more than WAKE_TOLERANCE of its settled value
+    away from it, in seconds by column, and the settled values."""
+    missing = [name for name in (*WAKE_COLUMNS, "en") if name not in data]
+    if missing:
+        raise BenchError(f"the wake run gives no {', '.join(missing)}")
+    time = data["time"]
+    rising = measure.crossings(time, data["en"], vdd / 2)
+    if len(rising) != 1:
+        raise BenchError(f"en crosses VDD/2 {len(rising)} times in the wake run, not once")
+    times, settled = {}, {}
+    for name in WAKE_COLUMNS:
+        tail = time >= time[-1] - WAKE_FINAL
+        final = float(data[name][tail].mean())
+        if not abs(final) > 0:
+            raise BenchError(f"{name} settles at no current")
+        drift = float(np.ptp(data[name][tail])) / abs(final)
+        if drift > WAKE_TOLERANCE:
+            raise BenchError(f"{name} still moves by {drift * 100:.3g} % over the last {WAKE_FINAL * 1e9:.0f} ns")
+        after = time >= rising[0]
+        moment = measure.settled_time(time[after], data[name][after] / final - 1, WAKE_TOLERANCE)
+        times[name], settled[name] = moment - rising[0], final
+    return times, settled
+
+
 def read_table(setup, name, columns):
     """ngspice's wrdata repeats time before each vector; keep the first time column and the values."""
     raw = setup.folder / f"{name}.dat"
@@ -787,12 +878,43 @@ def trajectory(name, data, band, icp, vctrl, late, samples):
     return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
 
 
+def standby_part(setup, band, icp, vctrl, locked_power):
+    """The standby and wake runs side by side, and their figures; the fraction only against a locked power."""
+    instances, standby = standby_deck(setup, band, icp, vctrl)
+    with ThreadPoolExecutor(2) as pool:
+        standby_job = pool.submit(run_timed, setup, "standby", standby)
+        wake_job = pool.submit(run_timed, setup, "wake", wake_deck(setup, icp, vctrl))
+        _, standby_cpu = standby_job.result()
+        _, wake_cpu = wake_job.result()
+
+    data = read_table(setup, "standby", instances)
+    print(f"standby_cpu_s = {standby_cpu:.0f}")
+    start, stop = standby_window()
+    if locked_power is None:
+        blocks = {instance: measure.average_current(data["time"], data[instance], start, stop) for instance in instances}
+    else:
+        blocks, total, fraction = standby_figures(data, instances, locked_power, setup.vdd, start, stop)
+    for instance, current in blocks.items():
+        print(f"standby_{instance.removeprefix('x')}_ua = {current * 1e6:.4g}")
+    print(f"standby_current_ua = {sum(blocks.values()) * 1e6:.4g}")
+    if locked_power is not None:
+        print(f"standby_fraction = {fraction:.4g}")
+
+    data = read_table(setup, "wake", [*WAKE_COLUMNS, "en"])
+    print(f"wake_cpu_s = {wake_cpu:.0f}")
+    times, settled = wake_figures(data, setup.vdd)
+    for name in WAKE_COLUMNS:
+        print(f"wake_{name}_ns = {times[name] * 1e9:.4g}\nwake_{name}_ua = {abs(settled[name]) * 1e6:.4g}")
+    print(f"wake_margin_ns = {(WAKE_CYCLES / F_REF - max(times.values())) * 1e9:.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--no-cancel", action="store_true", help="hold the DAC at zero")
     parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the transistor run")
+    parser.add_argument("--standby-only", action="store_true", help="the standby and wake runs alone, without a fraction")
     args = parser.parse_args()
     setup = Setup(args)
 
@@ -805,6 +927,9 @@ def main():
     icp = max(1, min(63, round(ICP_NOMINAL_CODE * (ICP_UNIT / unit) * (KVCO_NOMINAL / kvco))))
     print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}\nvctrl_preset = {vctrl:.4f}")
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
+    if args.standby_only:
+        standby_part(setup, band, icp, vctrl, None)
+        return
 
     # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE
     settle_stop = deck_time(T_START + SETTLE + WINDOW)
@@ -812,14 +937,11 @@ def main():
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
     check_stop = deck_time(T_START + args.cycles / F_REF)
     compile_logic(setup, "loop_cosim", not args.no_cancel)
-    instances, standby = standby_deck(setup, band, icp, vctrl)
     with ThreadPoolExecutor(2) as pool:
         settle_job = pool.submit(run_timed, setup, "settle", settle)
         check_job = pool.submit(run_timed, setup, "transistors", transistor_deck(setup, band, icp, vctrl, check_stop))
-        standby_job = pool.submit(run_timed, setup, "standby", standby)
         settle_text, settle_cpu = settle_job.result()
         check_text, check_cpu = check_job.result()
-        _, standby_cpu = standby_job.result()
 
     data = read_table(setup, "settle", SETTLE_COLUMNS)
     timing, samples = settle_samples(data, setup.vdd)
@@ -848,12 +970,7 @@ def main():
     runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12, samples))
 
     # STANDBY AGAINST LOCK
-    data = read_table(setup, "standby", instances)
-    print(f"standby_cpu_s = {standby_cpu:.0f}")
-    blocks, total, fraction = standby_figures(data, instances, figures["power_mw"] * 1e-3, setup.vdd, *standby_window())
-    for instance, current in blocks.items():
-        print(f"standby_{instance.removeprefix('x')}_ua = {current * 1e6:.4g}")
-    print(f"standby_current_ua = {total * 1e6:.4g}\nstandby_fraction = {fraction:.4g}")
+    standby_part(setup, band, icp, vctrl, figures["power_mw"] * 1e-3)
 
     # MODEL AGAINST THE TRANSISTORS
     params = model_params(setup, fit, up, down)

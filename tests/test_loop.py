@@ -355,3 +355,95 @@ def test_standby_deck_holds_the_core_as_the_logic_does_in_standby():
     assert [ports[f"band{bit}"] for bit in range(6)] == loop.bits(51, 6, "vddd").split()
     assert all(ports[f"code{bit}"] == "vss" for bit in range(7))
     assert all(ports[f"vdd_{instance}"] == f"vdd_{instance}" for instance in instances)
+
+
+# WAKE RUN
+
+def wake_run(tau_up=5e-9, tau_down=20e-9, tau_comparator=10e-9, en_at=20e-9):
+    time = np.linspace(0, 420e-9, 42001)
+    after = np.clip(time - en_at, 0, None)
+    return {"time": time,
+            "up": 50e-6 * (1 - np.exp(-after / tau_up)),
+            "down": -48e-6 * (1 - np.exp(-after / tau_down)),
+            "comparator": -30e-6 * (1 - np.exp(-after / tau_comparator)),
+            "en": np.where(time < en_at, 0.0, 1.2)}
+
+
+def test_wake_time_is_where_each_current_stays_within_one_percent():
+    times, settled = loop.wake_figures(wake_run(), 1.2)
+    # an exponential comes within 1 % after ln(100) time constants
+    assert times["up"] == pytest.approx(5e-9 * np.log(100), abs=0.02e-9)
+    assert times["down"] == pytest.approx(20e-9 * np.log(100), abs=0.02e-9)
+    assert times["comparator"] == pytest.approx(10e-9 * np.log(100), abs=0.02e-9)
+    assert settled["up"] == pytest.approx(50e-6, rel=1e-6)
+    assert settled["down"] == pytest.approx(-48e-6, rel=1e-6)
+
+
+def test_wake_times_follow_their_own_columns_either_way():
+    times = loop.wake_figures(wake_run(tau_up=20e-9, tau_down=5e-9), 1.2)[0]
+    assert times["up"] > times["down"]
+    assert times["up"] == pytest.approx(20e-9 * np.log(100), abs=0.02e-9)
+
+
+def test_wake_time_counts_from_en():
+    early = loop.wake_figures(wake_run(en_at=20e-9), 1.2)[0]["up"]
+    late = loop.wake_figures(wake_run(en_at=60e-9), 1.2)[0]["up"]
+    assert late == pytest.approx(early, abs=0.02e-9)
+
+
+def test_wake_current_still_moving_or_missing_fails():
+    with pytest.raises(loop.BenchError, match="down"):
+        loop.wake_figures(wake_run(tau_down=200e-9), 1.2)
+    data = wake_run()
+    del data["comparator"]
+    with pytest.raises(loop.BenchError, match="comparator"):
+        loop.wake_figures(data, 1.2)
+    data = wake_run()
+    data["en"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.BenchError, match="en"):
+        loop.wake_figures(data, 1.2)
+    data = wake_run()
+    data["up"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.BenchError, match="up"):
+        loop.wake_figures(data, 1.2)
+
+
+def test_wake_deck_gates_the_bias_outputs_with_en():
+    deck = loop.wake_deck(None, 26, 0.6)
+    biases = [line.split() for line in deck.splitlines() if line.startswith("xbias_")]
+    assert len(biases) == 2
+    assert all(words[1:3] == ["vddd", "en"] for words in biases)
+    assert "xsense vcp_up vss vss residue cmp_in en vddd vss chargesense" in deck
+    assert "v_cmp cmp_up cmp_in 0" in deck
+
+
+# LOCKED CORE
+
+CORE_TEXT = """.subckt synth_core ref bias_en en vdd vss
+xbias bias_en en iref_cp ib_amp ib_vco ib_cmp vdd vss bias
+xvco vctrl en ib_vco vco_out vdd vss vco
+.ends synth_core
+"""
+
+
+def test_locked_core_takes_the_bias_output_enable_from_bias_en():
+    text = loop.locked_core(CORE_TEXT)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt synth_core_locked ref bias_en en vdd vss"
+    assert "xbias bias_en bias_en iref_cp ib_amp ib_vco ib_cmp vdd vss bias" in lines
+    # the ring keeps en
+    assert "xvco vctrl en ib_vco vco_out vdd vss vco" in lines
+    assert lines[-1] == ".ends synth_core_locked"
+
+
+def test_locked_core_of_the_project():
+    text = loop.locked_core((Path(__file__).resolve().parents[1] / "netlist/synth_core.spice").read_text())
+    assert ".subckt synth_core_locked " in text
+    assert "xbias bias_en bias_en iref_cp" in text
+
+
+def test_locked_core_without_its_bias_or_subcircuit_fails():
+    with pytest.raises(loop.BenchError):
+        loop.locked_core(CORE_TEXT.replace("xbias bias_en en", "xbias bias_en bias_en"))
+    with pytest.raises(loop.BenchError):
+        loop.locked_core(CORE_TEXT, "other")
