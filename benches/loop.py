@@ -758,8 +758,23 @@ WAKE_EN = 20e-9
 WAKE_RUN = 400e-9
 WAKE_FINAL = 50e-9  # the last stretch of the run, whose mean is the settled current
 WAKE_TOLERANCE = 0.01
-WAKE_CYCLES = 4
 WAKE_COLUMNS = ["up", "down", "comparator"]
+
+
+def wake_cycles(text):
+    """WAKE_CYCLES of the sequencer's source."""
+    found = re.findall(r"localparam\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*WAKE_CYCLES\s*=\s*(\d+)'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError(f"the sequencer gives WAKE_CYCLES {len(found)} times in a form read here")
+    high, width, value = (int(word) for word in found[0])
+    if width != high + 1 or value >= 1 << width:
+        raise BenchError(f"WAKE_CYCLES does not fit its {high + 1} bits")
+    return value
+
+
+def wake_window(cycles):
+    """The WAKE state counts its timer down from cycles to zero, so the loop closes cycles + 1 edges after en."""
+    return (cycles + 1) / F_REF
 
 
 def wake_deck(setup, icp, vctrl):
@@ -905,7 +920,8 @@ def standby_part(setup, band, icp, vctrl, locked_power):
     times, settled = wake_figures(data, setup.vdd)
     for name in WAKE_COLUMNS:
         print(f"wake_{name}_ns = {times[name] * 1e9:.4g}\nwake_{name}_ua = {abs(settled[name]) * 1e6:.4g}")
-    print(f"wake_margin_ns = {(WAKE_CYCLES / F_REF - max(times.values())) * 1e9:.4g}")
+    window = wake_window(wake_cycles((ROOT / "rtl/sequencer.sv").read_text()))
+    print(f"wake_window_ns = {window * 1e9:.4g}\nwake_margin_ns = {(window - max(times.values())) * 1e9:.4g}")
 
 
 def main():

@@ -57,7 +57,7 @@ module sequencer (
     // reference cycles
     localparam logic [4:0] BIAS_CYCLES = 5'd16;      // bias start-up, about 0.1 us
     localparam logic [4:0] PRECHARGE_CYCLES = 5'd24; // 0.5 us, the slowest settling from a rail and 20 %
-    localparam logic [4:0] WAKE_CYCLES = 5'd4;       // ring restart, under 10 ns
+    localparam logic [4:0] WAKE_CYCLES = 5'd20;      // pump mirrors back from standby, 0.30 us at ss_hot
     localparam logic [4:0] RETURN_CYCLES = 5'd12;    // tap 255 back to 128
     localparam logic [3:0] BAND_SETTLE = 4'd3;
     localparam logic [3:0] GAIN_SETTLE = 4'd10;      // 0.45 V ladder step to within 2 mV

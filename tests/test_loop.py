@@ -447,3 +447,18 @@ def test_locked_core_without_its_bias_or_subcircuit_fails():
         loop.locked_core(CORE_TEXT.replace("xbias bias_en en", "xbias bias_en bias_en"))
     with pytest.raises(loop.BenchError):
         loop.locked_core(CORE_TEXT, "other")
+
+
+def test_wake_window_from_the_sequencer_constant():
+    text = (Path(__file__).resolve().parents[1] / "rtl/sequencer.sv").read_text()
+    assert loop.wake_cycles(text) == 20
+    # the loop closes on the edge after the timer reaches zero
+    assert loop.wake_window(4) == pytest.approx(100e-9)
+    assert loop.wake_cycles("localparam logic [4:0] WAKE_CYCLES = 5'd7;") == 7
+
+
+def test_wake_constant_garbled_or_missing_fails():
+    for text in ("", "localparam logic [4:0] WAKE_CYCLES = 5'd40;", "localparam logic [4:0] WAKE_CYCLES = 4'd4;",
+                 "localparam logic [4:0] WAKE_CYCLES = 5'd4;\nlocalparam logic [4:0] WAKE_CYCLES = 5'd4;"):
+        with pytest.raises(loop.BenchError):
+            loop.wake_cycles(text)
