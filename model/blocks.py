@@ -210,7 +210,7 @@ def pump_deck(bench, vcp, code, up):
     on, off = ("vdd", "vss")
     return f"""
 vcp vcp vss {vcp:.5f}
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(code, 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
                 mdac4='vss', up=on if up else off, upb=off if up else on, dn=off if up else on, dnb=on if up else off,
@@ -244,7 +244,7 @@ def dac_deck(bench, vcp, code, period, probe=True):
     return f"""
 .option method=trap
 vcp vcp vss {vcp:.5f}
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(code, 'vdd'), **trim, mdac4='vss', up='vss',
                 upb='vdd', dn='vss', dnb='vdd', **{f'src{bit}': f'src{bit}' for bit in range(7)},
@@ -306,7 +306,7 @@ def filter_deck(bench):
     return f"""
 vcp vcp vss dc {{vdd/2}} ac 1
 {bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 .control
 ac lin 20 1e5 2e6
@@ -435,7 +435,7 @@ def leak_deck(bench, vcp):
     return f"""
 vcp vcp vss {vcp:.5f}
 {bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', **tap)}
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='vss', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
                 mdac4='vss', up='vss', upb='vdd', dn='vss', dnb='vdd', src=(0, 'vdd'), snk=(0, 'vdd'),
@@ -478,7 +478,7 @@ def kick_deck(bench, band, vctrl, period, name):
 vctl vctrl vss {vctrl:.5f}
 ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
 xen en enraw vdd vss sg13g2_buf_2
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 {bench.instance('xvco', 'vco', vctrl='vctrl', en='en', band=(band, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
 {bench.instance('xoutbuf', 'outbuf', **{'in': 'vco_out'}, en='en', out='clk_out')}
 cload clk_out vss 200f
@@ -583,7 +583,7 @@ def node_noise_deck(bench, band, vctrl, points, name):
     return f"""
 {opened_ring(bench)}
 vctl vctrl vss {vctrl:.5f}
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 xvco g1 n1 {' '.join(wiring)} vco_opened
 vg g1 vss 0 ac 1
 vpin hold vss 0
@@ -663,7 +663,7 @@ def current_noise_deck(bench, vcp, side, name):
 vcp hold vss {vcp:.5f} ac 1
 vsense hold vcp 0
 hsense sense vss vsense 1
-{bench.instance('xbias', 'bias', en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
 {bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(pump_code(bench), 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
                 mdac4='vss', up='vdd' if up else 'vss', upb='vss' if up else 'vdd', dn='vdd' if down else 'vss',
