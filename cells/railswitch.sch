@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {240 um: under 10 mV average at the divider's top band plus 10 %} 50 40 0 0 0.2 0.2 {}
+T {240 um: 1.8 mV average, 11 mV peak under the divider at ff_cold, 2.5 GHz} 50 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MCL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 1 {name=l5 sig_type=std_logic lab=vsw}
 C {devices/lab_pin.sym} 380 30 0 1 {name=l6 sig_type=std_logic lab=vss}
