@@ -222,7 +222,7 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - With ``en`` low the ring still drew 263 µA at tt, 230 µA at ss_hot and 305 µA at ff_cold on its own supply, because MP2 kept mirroring twice the V-to-I and fixed currents into MOFFN, and those legs kept running.
      - standby saves no power
      - A PMOS switch in MP2's drain (MSW) opens with ``en`` low, so the ring draws 94, 84 and 108 µA. The V-to-I, fixed current and reference amplifier stay on, because opening any of them made the ring settle 2 to 6 times more slowly after ``en``. The ring now reaches 0.02 % sooner in its slowest band at every corner. The strong tap ladder runs only while ``pre`` is high (precharge, band search, the gain counts and the standby tap search), and in standby a copy of the ladder at a hundredth of its current holds the R1–C1 node while ``pre`` and ``pfd_en`` are both low, at 11 to 16 µA in place of 0.7 mA.
-     - The vco bench's wake runs at every corner (``ring_standby_b0_ua`` and ``wake_ns``), and the loop bench's standby run of the whole core at every corner (row standby_current), the ``filter`` bench at every corner (rows standby_tap_error and holder_current: the held tap within 1.1 mV, 0.068 % of frequency, of the strong ladder's tap after 2 ms), and the model bench's relock row with the holder's measured resistance and voltage. The standby_current row misses, because the divider and cycle counter draw about 1.15 mA in reset and the pump, comparator and bias stay on, which stands in ``signoff/pending``.
+     - The vco bench's wake runs at every corner (``ring_standby_b0_ua`` and ``wake_ns``), and the loop bench's standby run of the whole core at every corner (row standby_current), the ``filter`` bench at every corner (rows standby_tap_error and holder_current: the held tap within 1.1 mV, 0.068 % of frequency, of the strong ladder's tap after 2 ms), and the model bench's relock row with the holder's measured resistance and voltage. The loop bench's standby and wake runs by hand (schematic) give the core 0.085, 0.094 and 0.075 of its locked current at tt, ss_hot and ff_cold (row standby_current), with the divider, counter and DAC drive on the switched rail of ``railswitch`` and the pump's and comparator's currents stopped with ``en``, and the pump back within 1 % in 300 ns at most, inside the 420 ns of the wake state.
    * - DR28
      - At ss_hot the filter's precharge settled to 2.5 mV of tap 255 from 0 V in 366 ns, and at ss, 1.14 V, −40 °C in 382 ns, while the sequencer held precharge for 17 reference cycles (340 ns).
      - the loop can close before the filter reaches its tap, which lengthens acquisition

@@ -62,7 +62,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 86.9 % | 36.8 % | 158 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 84898c8 |
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.068 % | 0.042 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 84898c8 |
-| Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
+| Core's standby current over the locked current (`standby_current`) | 0.085 (143.1 uA) | 0.094 (142.2 uA) | 0.075 (153.7 uA) | 0.1 at most | bench `loop`, standby run by hand (`--standby-only`), against the locked current of the `.ci/run` at 613f34d | schematic |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns | | bench `vco`, `.ci/run` at 613f34d | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.3 ns to spare (decision 1.62 ns) | 21.1 ns (2.80 ns) | 11.1 ns (1.00 ns) | 0 at least | bench `chargesense` | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.13 ns | 0.95 ns | 2.75 ns | 0 at least | bench `chargesense` | schematic |
@@ -106,7 +106,7 @@ The project needs these tools, which this kind of machine carries:
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, chargesense, loopfilter, vco, outbuf, div23, div23_first, tspc_dff |
+| `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, chargesense, loopfilter, vco, outbuf, div23, div23_first, tspc_dff, railswitch |
 | `layout/` | the Magic script that draws `cpdac`, its extraction script, the merge of the drawn units back into m, and the plot script |
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
 | `flow/` | the flow's configuration, the logic's constraints, the hooks for tracks, routing layers and the clock tree, the script that runs the flow and reads its reports, and the layout plot |

@@ -171,22 +171,24 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
-Clearing standby restarts the ring, waits 4 reference cycles and closes the loop without a search. After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+Clearing standby raises `en`, which restarts the ring, powers the divider's rail and turns the pump's and comparator's currents back on. The logic waits 20 reference cycles and closes the loop without a search, 420 ns after `en`, because the pump's mirrors take up to 0.30 µs to come back within 1 % (see the table below). After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
 After 2 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
 The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.0 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic).
 
-The ring restarts within a few ring periods of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The 4 reference cycles of the wake state leave ample margin.
+The ring restarts within a few ring periods of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The pump sets the wake state's length, and the table also gives the time from `en` crossing VDD/2 to the last moment the UP or DN current, or the comparator's bias current, lies more than 1 % from its settled value (wake run of bench `loop`, `python3 benches/loop.py --corner C --standby-only`, schematic).
 
 | Ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Wake at -40 / 125 °C | 5.91 / 6.25 ns | 12.37 / 7.80 ns | 6.62 / 6.71 ns |
 | Current with `en` low at -40 / 125 °C | 89.8 / 102.0 µA | 76.4 / 84.4 µA | 107.6 / 127.2 µA |
+| Pump UP / DN within 1 % | 274.7 / 230.7 ns | 299.6 / 239.0 ns | 271.5 / 231.0 ns |
+| Comparator bias within 1 % | 41.9 ns | 42.3 ns | 39.4 ns |
 
 Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` (schematic), where the ring alone is on its own supply. Before the ring's mirror was opened in standby, the ring drew 263, 230 and 305 µA with `en` low at the corners' own temperatures, and woke in 9.55, 12.53 and 7.26 ns.
 
-Standby does not meet its current yet. The whole core draws 1584, 1221 and 2339 µA at tt, ss_hot and ff_cold, 0.94, 0.81 and 1.14 of the locked current, against a tenth (bench `loop`, standby run, in the `.ci/run` at 613f34d, extracted `cpdac`, schematic others). Most of it is the divider and the cycle counter in reset (see Power).
+In standby the whole core draws 143.1, 142.2 and 153.7 µA at tt, ss_hot and ff_cold, 0.085, 0.094 and 0.075 of the locked current of the `.ci/run` at 613f34d, against a tenth (standby run of bench `loop` by hand, schematic). The ring is most of it (see Power).
 
 ## Timing of the cancellation path
 
@@ -399,25 +401,23 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 
 The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
-Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop` in the `.ci/run` at 613f34d, extracted `cpdac`, schematic others, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block.
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
 
 | Block | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Divider (`divider`), in reset | 1053 µA | 705 µA | 1618 µA |
-| Pump and DAC output stage (`cpdac`) | 182.7 µA | 224.2 µA | 163.9 µA |
-| Cycle counter (`vcocount`), cleared | 97.5 µA | 64.8 µA | 207.9 µA |
-| Ring (`vco`), `en` low | 96.4 µA | 82.0 µA | 106.8 µA |
-| Charge comparator (`chargesense`) | 69.0 µA | 56.3 µA | 108.9 µA |
-| Bias, with the currents it delivers | 63.9 µA | 81.4 µA | 62.5 µA |
-| DAC drive (`dacdrv`) | 14.3 µA | 0.02 µA | 62.5 µA |
+| Ring (`vco`), `en` low | 96.4 µA | 82.0 µA | 106.9 µA |
+| Bias, with ib_vco | 39.6 µA | 51.6 µA | 38.0 µA |
 | Filter with its holder | 6.9 µA | 6.8 µA | 8.8 µA |
+| Pump and DAC output stage (`cpdac`) | 0.12 µA | 1.69 µA | 0.01 µA |
+| Divider, counter and DAC drive on the switched rail | 0.01 µA | 0.10 µA | under 0.01 µA |
+| Charge comparator (`chargesense`) | under 0.01 µA | 0.01 µA | under 0.01 µA |
 | PFD and output buffer | under 0.01 µA | 0.01 µA | under 0.01 µA |
-| Sum | 1584 µA | 1221 µA | 2339 µA |
-| Over the locked current of the same run | 0.94 | 0.81 | 1.14 |
+| Sum | 143.1 µA | 142.2 µA | 153.7 µA |
+| Over the locked current of the `.ci/run` at 613f34d | 0.085 | 0.094 | 0.075 |
 
-The standby run takes 84 to 95 CPU seconds at a corner, beside the bench's settling and transistor runs.
+The standby run takes 88 to 90 CPU seconds at a corner and the wake run 79 to 83.
 
-Every `tspc_dff` with its reset high, its clock low and D high draws about 96 µA through its first stage, so the divider and the cycle counter in reset draw most of the total. The pump, comparator and bias have no standby input and stay on. The ring draws 94 µA at tt with `en` low, because its V-to-I, fixed current and reference amplifier stay on so that it restarts within the times under Standby and wake (note Ring: current with en low).
+Before the switched rail, every `tspc_dff` of the divider and the counter drew about 96 µA in reset through its first stage, 1.15 mA at tt in all, and the pump, comparator and bias drew 316 µA (`.ci/run` at 613f34d). The ring draws 94 µA at tt with `en` low, because its V-to-I, fixed current and reference amplifier stay on so that it restarts within the times under Standby and wake (note Ring: current with en low).
 
 ## Area
 
@@ -463,7 +463,7 @@ These items stand in `signoff/pending` under the keys given.
 
 | Key | Limit |
 |---|---|
-| `standby_current`, `vco_standby_current`, `tspc_reset_crowbar` | In standby the core draws 0.93 of its locked current at tt and 0.80 at ss_hot, against a tenth. Most of it is the divider's and counter's flip-flops in reset (about 96 µA each) and the pump, comparator and bias, which stay on. The ring keeps its V-to-I, fixed current and amplifier on (76 to 127 µA) so that it restarts within 13 ns (benches `loop` and `vco`, schematic). |
+| `vco_standby_current`, `standby_current_signoff` | In standby the core draws 0.085 to 0.094 of its locked current, against a tenth, in runs by hand (bench `loop`, schematic). Most of it is the ring, which keeps its V-to-I, fixed current and amplifier on (76 to 127 µA) so that it restarts within 13 ns (bench `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
 | `precharge_settling` | At ss_hot the filter's precharge from 0 V to tap 255 settles to 2.5 mV in 366 ns, against the plan's 300 ns. The sequencer's hold of 500 ns covers it with 36.8 % margin (bench `filter`, schematic). |
