@@ -7,6 +7,7 @@ divider testbench, ratio sequence and sample cycles at 1.40 GHz, corner tt
 .include ../build/netlist/tspc_dff.spice
 .include ../build/netlist/div23.spice
 .include ../build/netlist/div23_first.spice
+.include ../build/netlist/railswitch.spice
 .include ../netlist/divider.spice
 .option method=trap
 .temp 27
@@ -104,7 +105,9 @@ Vsample sample_src 0 pwl(
 Xbsample sample sample_src vdd vss sg13g2_buf_1
 
 * DEVICE UNDER TEST AND LOADS
-Xdut vco_out rst p0 p1 p2 p3 p4 mdac4 sample div dac_pulse az iso strobe vdd vss divider
+* on the core's switched rail, on throughout
+Xrail vdd vsw vdd vss railswitch
+Xdut vco_out rst p0 p1 p2 p3 p4 mdac4 sample div dac_pulse az iso strobe vsw vss divider
 Xpfd_in pfd_div div vdd vss sg13g2_buf_1
 Cdiv div 0 10f
 Xdrv_in drv_pulse dac_pulse vdd vss sg13g2_inv_2
