@@ -37,7 +37,7 @@ Without the divider and the counter the core would draw 425 µA at tt and 444 µ
 
 - A new leaf, `railswitch`, powers `divider`, `vcocount` and `dacdrv` from `vsw`. Its PMOS header MH (240 µm in 96 fingers of 2.5 µm) is on while `en` is high, and an NMOS clamp MCL holds `vsw` and every output of the domain at ground while `en` is low. A 2 pF MIM decap sits on `vsw`. The domain's outputs drive only gates in the powered blocks (the PFD, the filter's iso switches, the comparator's logic, the DAC switches' inverters in `cpdac` and the logic), so they draw nothing when held low. The divider's n-wells sit on `vsw`.
 - `bias` has a new input `out_en`, tied to `en` in `synth_core`. A NAND of `bias_en` and `out_en` drives MSW (the reference divider's switch) and MOFF3 (the follower's gate), and two PMOS switches (MSA, MSC) open the ib_amp and ib_cmp legs. The core and ib_vco stay on. With the follower's gate low no current is sunk from `iref_cp`, so every mirror of `cpdac` stops.
-- Stopping ib_cmp alone left the comparator at 51 µA at tt. Its stages hold their zeroed input levels on the coupling capacitors, and each input device kept its current through the stage's diode load. Each stage now has an NMOS footer (MF1 to MF6, 4 µm) on a new `en` input of `chargesense`.
+- Stopping ib_cmp alone left the comparator at 51 µA at tt. Its stages hold their zeroed input levels on the coupling capacitors, and each input device kept its current through the stage's diode load. Each stage now has an NMOS footer (MF1 to MF6, 16 µm) on a new `en` input of `chargesense`. At 4 µm the footers moved the comparator's threshold enough to misread a sample at tt (note Chargesense: 4 um footers moved the threshold at tt).
 - The pump's mirrors take far longer than the old wake state to come back, so WAKE_CYCLES rose from 4 to 20 (the loop closes 21 reference cycles, 420 ns, after `en`).
 
 The header's drop is 1.8 mV on average and 11 mV at its peak under the divider at ff_cold (2517 MHz, the divider bench's clock at 1.10 times the top band), by hand on a copy of that bench's deck. The divider bench powers the divider through `railswitch`, and so do the vco bench's stand-in load and the loop bench's ring decks.
