@@ -41,7 +41,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 1.10 us | 0.84 us | 1.04 us | 2 us at most | bench `model` | model and RTL, standby on the filter's holder, `signoff sim` at f5bd522 |
+| Relock after 1 ms of standby (`relock`) | 1.48 us | 1.30 us | 1.20 us | 2 us at most | bench `model` | model and RTL, wake state of 20 reference cycles, `python3 benches/model_bench.py --corner C` by hand, schematic |
 | 10 % frequency step with re-search (`frequency_step`) | 8.42 us | 8.14 us | 8.18 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at f5bd522 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |

@@ -171,7 +171,7 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
-Clearing standby raises `en`, which restarts the ring, powers the divider's rail and turns the pump's and comparator's currents back on. The logic waits 20 reference cycles and closes the loop without a search, 420 ns after `en`, because the pump's mirrors take up to 0.30 µs to come back within 1 % (see the table below). After 1 ms of standby the loop is back within 100 ppm in 1.10 µs at tt, 0.84 µs at ss_hot and 1.04 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at f5bd522, RTL with the model). In the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and the figures were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+Clearing standby raises `en`, which restarts the ring, powers the divider's rail and turns the pump's and comparator's currents back on. The logic waits 20 reference cycles and closes the loop without a search, 420 ns after `en`, because the pump's mirrors take up to 0.30 µs to come back within 1 % (see the table below). After 1 ms of standby the loop is back within 100 ppm in 1.48 µs at tt, 1.30 µs at ss_hot and 1.20 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, bench `model` by hand, schematic, RTL with the model). With the wake state of 4 cycles the figures were 1.10, 0.84 and 1.04 µs (`signoff sim` at f5bd522), and in the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and they were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
 
 After 2 ms of standby the held tap lies within 0.21, 1.09 and 0.67 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.068 and 0.042 % of frequency, and within 0.55 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 84898c8 and by hand for the crossing). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
@@ -261,7 +261,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
 | `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 1.10 µs | 0.84 µs | 1.04 µs | `model` | model and RTL, `signoff sim` at f5bd522 |
+| `relock`, after 1 ms of standby | 2 µs at most | 1.48 µs | 1.30 µs | 1.20 µs | `model` | model and RTL, wake state of 20 cycles, by hand, schematic |
 | `frequency_step`, 10 % with re-search | 10 µs at most | 8.42 µs | 8.14 µs | 8.18 µs | `model` | model and RTL, `signoff sim` at f5bd522 |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
