@@ -72,7 +72,8 @@ The wake run gives each pump copy its own bias, holds `vcp` at the control volta
 
 ## Runs after the change
 
-- `signoff sim signoff/runtilesynth.toml loop --corner tt -j 2` (extracted `cpdac`, schematic others, footers at 4 µm) met every row: lock 33.9 ppm, no count error, the correction right, step_agreement 15.36 %, power 2.69 mW and standby_current 0.0638. The standby run gave the same 143.1 µA as by hand. Against 4.4 % and 2.03 mW in the `.ci/run` at 613f34d, step_agreement and the locked power both rose, and we have not traced why. The power bench by hand at tt (`python3 benches/power.py --corner tt`, schematic, counter running) gave 1.99 mW by blocks, as before, with 212 µW on the switched rail. Against 2.03 mW locked the fraction would be 0.085.
+- `signoff sim signoff/runtilesynth.toml loop --corner tt -j 2` with the final cells (extracted `cpdac`, schematic others, footers at 16 µm) met every row: lock 33.9 ppm, no count error, the correction right, step_agreement 13.35 %, power 2.70 mW and standby_current 0.0637. Its wake run, on the extracted pump, gave UP 300.1 ns, DN 270.1 ns and ib_cmp 42.0 ns, 119.9 ns inside the wake state's 420 ns. It took 2204 CPU s, of which the standby run 79 s and the wake run 76 s.
+- The same run with 4 µm footers also met every row: lock 33.9 ppm, no count error, the correction right, step_agreement 15.36 %, power 2.69 mW and standby_current 0.0638. The standby run gave the same 143.1 µA as by hand. Against 4.4 % and 2.03 mW in the `.ci/run` at 613f34d, step_agreement and the locked power both rose, and we have not traced why. The power bench by hand at tt (`python3 benches/power.py --corner tt`, schematic, counter running) gave 1.99 mW by blocks, as before, with 212 µW on the switched rail. Against 2.03 mW locked the fraction would be 0.085.
 - The divider bench by hand (`python3 benches/divider.py --corner C --temp T`, schematic) counted every ratio from 8 to 22 and across 15/16 right at 1.10 times the top band at both temperature ends of every corner: tt 1803.8 and 1815.5 MHz, ss_hot 1271.7 and 1282.8 MHz, ff_cold 2517.4 and 2516.3 MHz (at -40 and 125 °C). `signoff sim` of the same bench at tt stopped at its 15-minute limit on the loaded machine, so it gave no figure.
 - The model bench by hand (`python3 benches/model_bench.py --corner C`, schematic) gave relock in 1.48, 1.30 and 1.20 µs at tt, ss_hot and ff_cold against 2 µs, with the wake state of 20 cycles, and the frequency step in 8.84, 8.54 and 8.40 µs.
 - The chargesense bench by hand with 16 µm footers decided every sample right at tt (margin 15.4 ns, pulse margin 2.14 ns). At ss_hot it read the top band's +2.35 mV sample wrong, as it did before the footers (listed as pending).
