@@ -41,7 +41,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 1.10 us | 0.84 us | 1.04 us | 2 us at most | bench `model` | model and RTL, standby on the filter's holder, `signoff sim` at f5bd522 |
+| Relock after 1 ms of standby (`relock`) | 1.48 us | 1.30 us | 1.20 us | 2 us at most | bench `model` | model and RTL, wake state of 20 reference cycles, `python3 benches/model_bench.py --corner C` by hand, schematic |
 | 10 % frequency step with re-search (`frequency_step`) | 8.42 us | 8.14 us | 8.18 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at f5bd522 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
@@ -63,7 +63,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
-| Core's standby current over the locked current (`standby_current`, unmet, pending) | 0.94 (1584 uA) | 0.81 (1221 uA) | 1.14 (2339 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 613f34d | extracted `cpdac`, schematic others |
+| Core's standby current over the locked current (`standby_current`), ring's legs still on | 0.085 (143.1 uA) | 0.094 (142.2 uA) | 0.075 (153.7 uA) | 0.1 at most | bench `loop`, standby run by hand (`--standby-only`), against the locked current of the `.ci/run` at 613f34d | schematic |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.4 ns to spare (decision 1.61 ns) | 21.2 ns (2.80 ns) | 11.24 ns (1.00 ns) | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
@@ -108,7 +108,7 @@ The project needs these tools, which this kind of machine carries:
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, chargesense, loopfilter, vco, outbuf, div23, div23_first, tspc_dff |
+| `cells/` | xschem leaves: bias, pfd, cpdac, dacdrv, chargesense, loopfilter, vco, outbuf, div23, div23_first, tspc_dff, railswitch |
 | `layout/` | the Magic script that draws `cpdac`, its extraction script, the merge of the drawn units back into m, and the plot script |
 | `netlist/` | hand SPICE above the leaves: the divider, the cycle counter and the core |
 | `flow/` | the flow's configuration, the logic's constraints, the hooks for tracks, routing layers and the clock tree, the script that runs the flow and reads its reports, and the layout plot |
