@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
+import filter as ladder  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import vco  # noqa: E402
@@ -28,12 +29,11 @@ FRACTION = round((loop.RATIO - N_INT) * 65536)
 # The count run starts at the end of CLOSE. Counting reference edges from T_START, the first closes the loop, the
 # second starts the count, whose 32-cycle window opens on the third and closes on the 35th. The count is read on the
 # 36th and the loop opens on the 37th. The precharge run starts in CLOSED with a count above the limit just read, so
-# its first edge opens the loop, and the band search starts after the 16-cycle precharge, on the 18th edge.
+# its first edge opens the loop, and the band search starts after the precharge hold, PRECHARGE_CYCLES + 1 edges later.
 # Without the pump vctrl holds its preset until the loop opens, so the two runs meet there and run side by side.
 COUNT_CYCLES = 36.5
-PRECHARGE_CYCLES = 17.5
 READ_COUNT = OVERSPEED + 1  # any count above the limit opens the loop alike
-STEPS = vco.STEPS
+STEPS = 20  # the count needs the ring's edges, not its period to 0.1 %
 FASTEST = 2.6e9  # above the top band of every corner
 TAP_VOLTS = 0.5  # tap 128, times vdd
 TAP_STEP = 0.375 / 256  # ladder step, times vdd
@@ -180,11 +180,13 @@ vss vss 0 0
 * RING, FILTER, DIVIDER AND COUNTER
 * as in the core, with the pump's reference leg replaced by the supply, which bias sinks from directly
 xbias bias_en vdda ib_amp ib_vco ib_cmp vdda vss bias
-xfilter vcp vctrl pre iso {" ".join(f"tap{bit}" for bit in range(8))} vdda vss loopfilter
+xfilter vcp vctrl pre iso pfd_en {" ".join(f"tap{bit}" for bit in range(8))} vdda vss loopfilter
 xvco vctrl en {" ".join(f"band{bit}" for bit in range(6))} ib_vco vco_out vdda vss vco
 xoutbuf vco_out en clk_out vdda vss outbuf
 cpad clk_out vss {vco.CLOCK_PAD}
-{vco.instance(setup, "xdivider", "divider", {"vdd": "vdda", "mdac4": "vss"})}
+* held in reset, since without the pump its edges reach nothing, which saves its switching at the top band
+xdivhold div_hold vdda vss sg13g2_tiehi
+{vco.instance(setup, "xdivider", "divider", {"vdd": "vdda", "mdac4": "vss", "rst": "div_hold"})}
 xcount vco_out win clr {counts} vdda vss vcocount
 
 * LOADS OF THE BLOCKS LEFT OUT
@@ -226,7 +228,8 @@ def main():
 
     counting = args.run == "count"
     vctrl = setup.vdd - divider.COMPLIANCE
-    stop = loop.deck_time(loop.T_START + (COUNT_CYCLES if counting else PRECHARGE_CYCLES) / loop.F_REF)
+    precharge_cycles = ladder.precharge_cycles((ROOT / "rtl/sequencer.sv").read_text()) + 2.5
+    stop = loop.deck_time(loop.T_START + (COUNT_CYCLES if counting else precharge_cycles) / loop.F_REF)
     compile_logic(setup, 0 if counting else READ_COUNT)
     text, cpu = loop.run_timed(setup, "overspeed", deck(setup, vctrl, stop))
     data = loop.read_table(setup, "overspeed", COLUMNS)
