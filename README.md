@@ -63,7 +63,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
-| Core's standby current over the locked current (`standby_current`), ring's legs still on | 0.085 (143.1 uA) | 0.094 (142.2 uA) | 0.075 (153.7 uA) | 0.1 at most | bench `loop`, standby run by hand (`--standby-only`), against the locked current of the `.ci/run` at 613f34d | schematic |
+| Core's standby current over the locked current (`standby_current`) | 0.023 (50.7 uA) | 0.035 (65.6 uA) | 0.018 (50.7 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 2470764 | extracted `cpdac`, schematic others |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.4 ns to spare (decision 1.61 ns) | 21.2 ns (2.80 ns) | 11.24 ns (1.00 ns) | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |

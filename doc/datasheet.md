@@ -419,7 +419,7 @@ Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high
 
 The standby run takes 88 to 90 CPU seconds at a corner and the wake run 79 to 83.
 
-Before the switched rail, every `tspc_dff` of the divider and the counter drew about 96 µA in reset through its first stage, 1.15 mA at tt in all, and the pump, comparator and bias drew 316 µA (`.ci/run` at 613f34d). The block figures above were taken with the ring's legs still on (96 µA at tt with `en` low). The ring now draws 2 to 13 µA with `en` low (see Standby and wake).
+Before the switched rail, every `tspc_dff` of the divider and the counter drew about 96 µA in reset through its first stage, 1.15 mA at tt in all, and the pump, comparator and bias drew 316 µA (`.ci/run` at 613f34d). The block figures above were taken with the ring's legs still on (96 µA at tt with `en` low). The ring now draws 2 to 13 µA with `en` low (see Standby and wake). With its legs open, the loop bench's standby run in the `.ci/run` at 2470764 gives the core 50.7, 65.6 and 50.7 µA at tt, ss_hot and ff_cold, 0.023, 0.035 and 0.018 of its locked current (extracted `cpdac`, schematic others).
 
 ## Area
 
