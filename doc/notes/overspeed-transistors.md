@@ -21,7 +21,13 @@ What did run:
 - The wrapper around `rtl/sequencer.sv` and the divider-clock logic, in Icarus alone with a count of 1500 on its inputs: the first reference edge closed the loop, the window ran over 32 cycles from the third edge, and the loop opened with `pre` high, `pfd_en` low and the divider held on the 37th edge. The band search began 16 cycles later at band 32, with the precharge hold of 16 cycles that the sequencer had at that commit.
 - The pieces on transistors at the same corner: the divider counts every ratio from 8 to 22 on 2538 MHz (divider bench), and the vco bench's speed check counts the counter and the divider right at 2520 MHz, over 16 ns only. The ladder's precharge settling is in the note Loop filter precharge settling.
 
-The path is therefore shown in parts and in the logic, not yet as one transistor run. A cheaper deck would hold the divider, whose edges reach nothing without the pump, and take the counter's upper bits at a coarser step.
+The path is therefore shown in parts and in the logic, not yet as one transistor run.
+
+### Second try, a cheaper deck
+
+The deck now holds the divider in reset through a kit tie cell, since without the pump its edges reach nothing, runs at 20 steps of the fastest ring period in place of 50, and takes the precharge run's length from the sequencer's `PRECHARGE_CYCLES` (24, so the run covers 26.5 reference cycles). The filter also has its `pfd_en` port, which the deck had lacked since the weak holder was added, and after the switched rail was merged the divider and counter sit on `railswitch` as in the core.
+
+Both runs started at ff_cold on the leaves of 21210f7 (before the ring's open legs, the switched rail and the wider precharge pass devices) with that deck, one core each. Neither finished. After 3 h 35 min of CPU each they were stopped to free the machine for a `.ci/run`, and they gave no figure. A probe of the count deck stopped at 65 ns had not ended after 15 CPU minutes either, so holding the divider and the coarser step did not bring the cost below about 14 CPU seconds a nanosecond, and the divider is not where most of it goes. We have not split the rest (ring with its output buffer, counter at 2.3 GHz, filter ladder, cosimulation) by block.
 
 ## What the runs do not show
 
