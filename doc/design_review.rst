@@ -177,7 +177,7 @@ The first loop was rerun on a clean clone at its three corners and its ring deck
 Review of the calibration
 -------------------------
 
-The landed design was rerun on a clean clone, and the sign-LMS was run around the model against an exact DAC, where the answer is known. The plan was then changed so that the trim converges on charge, without bias, and reads the comparator in time.
+The landed design was rerun on a clean clone, and the sign-LMS was run around the model against an exact DAC, where the answer is known. The plan was then changed so that the trim converges on charge, without bias, and reads the comparator in time. Findings of our own runs that follow from a review finding carry its number with a letter (DR27a, DR28a).
 
 .. list-table::
    :header-rows: 1
@@ -223,18 +223,18 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - standby saves no power
      - A PMOS switch in MP2's drain (MSW) opens with ``en`` low, and the V-to-I, the fixed current and the Vth reference open at their ends as well. vk, og and vbp0 are parked at vdd, a small capacitor from ``enb`` kicks og near its level on wake, one from ``en`` returns the charge that M1 draws from ``vctrl``, and only the amplifier's tail mirror runs, so the ring draws 2.1 to 13.4 µA. It wakes to 0.02 % in 11.4 to 20.1 ns against 5.9 to 12.4 ns with the legs on, inside the wake state (``vco_wake_time`` in ``signoff/pending``). The strong tap ladder runs only while ``pre`` is high (precharge, band search, the gain counts and the standby tap search), and in standby a copy of the ladder at a hundredth of its current holds the R1–C1 node while ``pre`` and ``pfd_en`` are both low, at 11 to 16 µA in place of 0.7 mA.
      - The vco bench's wake runs at every corner (``ring_standby_b0_ua`` and ``wake_ns``), and the loop bench's standby run of the whole core at every corner (row standby_current), the ``filter`` bench at every corner (rows standby_tap_error and holder_current: the held tap within 1.1 mV, 0.068 % of frequency, of the strong ladder's tap after 2 ms), and the model bench's relock row with the holder's measured resistance and voltage. The loop bench's standby and wake runs by hand (schematic) give the core 0.085, 0.094 and 0.075 of its locked current at tt, ss_hot and ff_cold with the ring's legs still on (row standby_current), with the divider, counter and DAC drive on the switched rail of ``railswitch`` and the pump's and comparator's currents stopped with ``en``, and the pump back within 1 % in 300 ns at most, inside the 420 ns of the wake state.
+   * - DR27a
+     - With the kit's mismatch the strong ladder's single-unit offset resistors RP and RQ moved every tap by 2.6 mV rms, so the weak holder's tap missed the strong one by up to 5.7 mV.
+     - blocks standby_tap_error
+     - RP and RQ are four units of 1 x 20.62 µm. The spread is now about 1.1 mV rms, and one of fifteen samples still misses 0.15 %.
+     - Row holder_mismatch, five fixed-seed samples of the ``filter`` bench at each corner.
    * - DR28
      - At ss_hot the filter's precharge settled to 2.5 mV of tap 255 from 0 V in 366 ns, and at ss, 1.14 V, −40 °C in 382 ns, while the sequencer held precharge for 17 reference cycles (340 ns).
      - the loop can close before the filter reaches its tap, which lengthens acquisition
      - The sequencer holds precharge for 25 reference cycles (500 ns), 31 % over the slowest settling found.
      - The ``filter`` bench at every corner, which reads the hold from the RTL constant and judges it against the slower of the settling from 0 V to tap 255 and from vdd to tap 0 (row precharge_margin, 20 % at least), and ``make crossings``, whose loopfilter limit is the same hold less 20 %. In ``signoff sim`` of the bench at 84898c8, and by hand for the crossing (schematic), the margin was 86.9 %, 36.8 % and 158 % at tt, ss_hot and ff_cold, and 30.8 % at ss, 1.14 V, −40 °C.
-   * - DR29
+   * - DR28a
      - With the hold of 500 ns the precharge still took 366 ns at ss_hot and 382 ns at ss, 1.14 V, −40 °C, against the plan's 300 ns. The PMOS pass devices finished the upper taps alone and made 45 % of the source resistance on C1.
      - misses the plan's precharge time
      - The pass devices are wider (MP6 and MN6 60 µm, MPB 120 µm, MNA, MPA and MNB 40 µm), with the ladder and its current unchanged. The precharge settles in 277 ns at ss_hot and 264 ns at ss, 1.14 V, −40 °C.
      - The ``filter`` bench at every corner (row precharge_margin) and ``make crossings`` for the loopfilter, whose plan limit is 300 ns.
-   * - DR30
-     - With the kit's mismatch the strong ladder's single-unit offset resistors RP and RQ moved every tap by 2.6 mV rms, so the weak holder's tap missed the strong one by up to 5.7 mV.
-     - blocks standby_tap_error
-     - RP and RQ are four units of 1 x 20.62 µm. The spread is now about 1.1 mV rms, and one of fifteen samples still misses 0.15 %.
-     - Row holder_mismatch, five fixed-seed samples of the ``filter`` bench at each corner.
