@@ -35,6 +35,10 @@ RING_PERIODS = 8
 RING_SLOWEST = 1.0e9  # band 63 at the compliance, below any corner's
 RING_STEPS = vco.STEPS
 RING_DRIFT = 0.01  # largest change between the window's halves
+# The ring run is stepped for the top band expected at its corner, at either temperature end with 4 % to spare,
+# and for the fastest ring of any corner elsewhere. A ring that comes out faster runs again at a finer step.
+TOP_BOUNDS = {"tt": 1.72e9, "ss_hot": 1.22e9}
+RERUN_MARGIN = 1.05
 
 # DIVIDER RUN
 MARGIN = 1.10
@@ -144,15 +148,36 @@ wrdata ring.dat v(vco_out)
 """
 
 
-def top_frequency(setup):
-    loop.run_spice(setup, "ring", ring_deck(setup, setup.vdd - COMPLIANCE))
-    data = loop.read_table(setup, "ring", ["vco_out"])
-    edges = measure.crossings(data["time"], data["vco_out"], setup.vdd / 2)
+def ring_bound(corner):
+    return TOP_BOUNDS.get(corner, vco.F_CEILING)
+
+
+def window_frequency(edges):
+    """Mean frequency over the ring's window; a ring whose halves differ by more than RING_DRIFT fails."""
     middle = (RING_START + ring_stop()) / 2
     early, late = measure.mean_frequency(edges, RING_START, middle), measure.mean_frequency(edges, middle, ring_stop())
     if abs(late / early - 1) > RING_DRIFT:
         raise measure.MeasureError(f"the ring moves from {early / 1e6:.5g} to {late / 1e6:.5g} MHz over its window")
     return measure.mean_frequency(edges, RING_START, ring_stop())
+
+
+def next_bound(top, fastest):
+    """None when the run was stepped for a ring at least as fast as top, else the bound to run again with."""
+    return None if top <= fastest else RERUN_MARGIN * top
+
+
+def top_frequency(setup):
+    fastest = ring_bound(setup.corner)
+    for _ in range(2):
+        loop.run_spice(setup, "ring", ring_deck(setup, setup.vdd - COMPLIANCE, fastest))
+        data = loop.read_table(setup, "ring", ["vco_out"])
+        top = window_frequency(measure.crossings(data["time"], data["vco_out"], setup.vdd / 2))
+        bound = next_bound(top, fastest)
+        if bound is None:
+            return top
+        fastest = bound
+    raise loop.BenchError(f"the top band ran at {top / 1e6:.5g} MHz, faster than the {fastest / 1e6:.5g} MHz "
+                          "that its second run was stepped for")
 
 
 def logic_states(sequence):

@@ -120,3 +120,39 @@ def test_run_file_gives_its_known_answer():
 def test_garbled_run_file_fails(name):
     with pytest.raises(measure.MeasureError):
         divider.read_run(CASES / name)
+
+
+# TOP BAND RUN
+
+def ring_edges(frequency, drift=0.0):
+    """Rising edges of a ring from 0 to the run's stop, its frequency changing by drift over the window."""
+    edges, moment = [], 0.0
+    while moment < divider.ring_stop() + 1e-9:
+        edges.append(moment)
+        share = min(max((moment - divider.RING_START) / (divider.ring_stop() - divider.RING_START), 0.0), 1.0)
+        moment += 1 / (frequency * (1 + drift * share))
+    return np.array(edges)
+
+
+def test_window_frequency_known_answer():
+    assert divider.window_frequency(ring_edges(1.5e9)) == pytest.approx(1.5e9, rel=1e-3)
+
+
+def test_ring_still_settling_fails():
+    with pytest.raises(measure.MeasureError):
+        divider.window_frequency(ring_edges(1.5e9, drift=0.04))
+
+
+def test_corner_without_a_bound_takes_the_ceiling():
+    assert divider.ring_bound("crossing") == divider.vco.F_CEILING
+    assert divider.ring_bound("ss_hot") < divider.ring_bound("tt") < divider.vco.F_CEILING
+
+
+def test_ring_within_its_bound_is_not_run_again():
+    assert divider.next_bound(1.64e9, 1.72e9) is None
+    assert divider.next_bound(1.72e9, 1.72e9) is None
+
+
+def test_ring_faster_than_its_bound_runs_again_finer():
+    assert divider.next_bound(1.80e9, 1.72e9) == pytest.approx(divider.RERUN_MARGIN * 1.80e9)
+    assert divider.next_bound(1.80e9, 1.72e9) > 1.80e9
