@@ -283,6 +283,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `divider_crossing_typical`, the same at tt alone, for the planted divider fault | 0 | 0 / 0 of 18 | | | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 136.2 % | 80.5 % | 209.8 % | `filter` | schematic, `signoff sim` at 3569763 |
 | `standby_tap_error`, held tap after 2 ms against the strong tap | 0.15 % at most | 0.013 % | 0.073 % | 0.033 % | `filter` | schematic, `signoff sim` at 3569763 |
+| `standby_tap_error_typical`, the same at tt alone, for the planted holder fault | 0.15 % at most | 0.013 % | | | `filter`, `signoff sim` at 30ca41e | schematic |
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 3569763 |
 | `holder_mismatch`, held against strong tap in one mismatch draw, worst of five samples | 0.15 % at most | 0.129 % | 0.134 % | 0.153 %, missed | `filter` | schematic, `signoff sim` at 3569763 |
 
