@@ -140,3 +140,81 @@ The cpdac nominal runs lose about 130 s each and the divider fault four of its s
 What more it would take:
 - In the loop bench, the same band table for its own search (three ring runs in place of six or seven, about 130 s off each corner's chain) and the standby run beside the other two rather than after one of them.
 - A look at the flow (2,854 s) and at the cpdac mismatch runs (about 166 s each), which we did not make. In the nominal run at tt the charge model's 36 pulses took 102 to 109 s and the comparator's threshold search 99 to 103 s, and a mismatch run holds both.
+
+## At 48c10e6: time points of the cpdac, divider, vco and chargesense benches, and the faults
+
+The `.ci/run` at 613f34d gave about 4,900 CPU s to the cpdac bench, 1,700 s to the divider bench and 570 s more to its fault, 1,500 s to the vco bench, 960 s to the model bench and 420 s more to the DAC sign fault, 460 s to the chargesense bench, and 110 s to the filter bench and again to the holder fault. We looked in each of these for time points, step limits, tolerances and set-ups that no figure needs, with ngspice's `rusage all` after each run for time points, rejected points and Newton iterations. The runs below were made by hand on a machine that carried 7 to 8 runnable processes on 8 cores, and the charge model's transient of 18 pulses read 40.9 to 56.5 CPU s in four runs in one process, so only large changes show in CPU seconds and we give the time points beside them. Every run is on the schematics, with the extracted `cpdac` where a bench holds it.
+
+### cpdac
+
+Runs of `python3 benches/cpdac.py --corner tt` and `--corner tt --seed 1` at 48c10e6 gave these CPU seconds by step.
+
+| Step | Nominal run | Seed 1 |
+|---|---|---|
+| Band, Kvco and pump rule (the loop bench's decks) | 106 | |
+| Charge model, 36 pulses (`model_cpu_s`) | 133 | 129 |
+| Comparator threshold (`offset_cpu_s`) | 135 | 135 |
+| LMS and zero fraction | 5 | 5 |
+| Gain and DC cross-check | 25 | 28 |
+| Comparator on transistors (`comparator_cpu_s`) | 436 | |
+| Spur (`spur_cpu_s`) | 79 | |
+| `cpu_s` | 919 | 297 |
+
+Nearly all of this goes to switching events, at which the transistors set the time step at `reltol=1e-4` and `chgtol=1e-16`, and not to the step limits:
+- The charge model's transient of 18 pulses took 4,859 time points (865 of them rejected) and 14,246 Newton iterations. About 90 points fall within 0.5 ns of each pulse edge, and the 100 ps limit binds only in the tails, at 10 points a ns. A transient of one whole-polarity pulse took about 330 points and 1,170 iterations, 178 of them its operating point.
+- A step of the threshold search (29 ns) took about 1,160 points, 380 of them in the 3 ns of the zeroing and 360 at the strobe and decision. The 0.2 ns limit binds on about 120 points. The power-up (100 ns) took 914 points and 15 CPU s.
+- On the nominal circuit, a comparator cycle took 2,200 to 3,400 points and 51 to 58 CPU s (az about 370 points, the divider edge with its pump and DAC pulses about 460, strobe and decision about 600), and the power-up 946 points and 27 CPU s. The 40 ns that the trims get after they change cost about 200 points each, three times in the six cycles.
+
+The LMS answers 1,250 sample cycles with the sign of each one's net charge, built from the model's charges and the threshold. A net charge came within 0.0026 fC of zero in the nominal run at tt, so a change of the model's charges or of the threshold by 1e-5 of their size can turn a decision, and the trims at the last edge, which wander over 2 to 5 codes, then move the judged `gain_error_pct` by whole steps. So the charge model and the threshold must stay as they are to their last digits. We tried:
+- A 1 ns step limit on the pulses in place of 100 ps: the charges moved by 0.005 to 0.3 % (the source cell of 1 LSB from 1.0143 to 1.0177 fC) and the transient took 45.6 against 44.2 CPU s. Not taken.
+- `noopiter` on the charge circuit, which skips the direct Newton pass that fails after 100 iterations before gmin stepping finds each operating point: the charges moved by up to 6e-5 (a source cell from 14.1688 to 14.1697 fC). Not taken.
+- Saving only `time` and the held source's current in the charge circuit: the charges were the same to 12 digits, and the CPU could not be told apart from the load's spread. Not taken.
+
+The comparator's cycles and the spur run after the LMS, and their figures are decisions and a spur. Starting the comparator's circuit at the first check's trims would save one of the three trim settlings, about 3 % of that step, and these steps will be reworked with the comparator's new front end, so we left them alone. The cpdac bench is unchanged.
+
+### divider and chargesense: the top band's ring run
+
+The ring run that measures the top band (band 63 at VDD - 0.3 V, under the core's load) was stepped for 2.4 GHz, the fastest ring of any corner, which is 73 steps a period at tt and 104 at ss_hot against the 50 that the tool notes ask for. It is now stepped for the top band expected at its corner with 4 % to spare, 1.72 GHz at tt and 1.22 GHz at ss_hot, and for 2.4 GHz at ff_cold and any other corner. A ring that comes out faster than its bound runs again at 1.05 times its frequency. The chargesense bench measures its top band with the same function.
+
+How finely the top band is read, from the tt, −40 °C deck run by hand at three steps: 1640.27 MHz at 50 steps a period, 1641.11 at 73 and 1641.44 at 146. So 50 steps read 0.07 % low, and we take 0.1 % as the top band's resolution.
+
+| Case | Ring run before | Ring run after | Bench before | Bench after |
+|---|---|---|---|---|
+| divider, tt, −40 °C | 2,180 points, 46.7 s, 1641.1 MHz | 1,567 points, 41.5 s, 1640.4 MHz | 375 s, clock 1805.2 MHz, 0 of 18 wrong | 357 s, clock 1804.4 MHz, 0 of 18 wrong |
+| divider, ss_hot, −40 °C | 2,180 points, 137.0 s, 1154.5 MHz | 1,118 points, 99.7 s, 1153.9 MHz | | 452 s, clock 1269.3 MHz, 0 of 18 wrong |
+| divider, ss_hot, 125 °C | 2,180 points, 41.7 s, 1166.1 MHz | 1,118 points, 28.7 s, 1165.3 MHz | | 345 s, clock 1281.8 MHz, 0 of 18 wrong |
+| divider with the `divider_set` fault, tt, −40 °C | | 1,567 points, 30.0 s, 1640.4 MHz | | 304 s, 1 of 18 wrong |
+| divider with the `divider_set` fault, tt, 125 °C | | 1,567 points, 36.6 s, 1651.3 MHz | | 350 s, 1 of 18 wrong |
+| chargesense, tt | 2,180 points, 1646.6 MHz | 1,567 points, 1645.8 MHz | 236 s | 280 s |
+
+The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C two thirds of the ring run's iterations go to finding its operating point (gmin and source stepping fail before the pseudo-transient succeeds), and that part is unchanged.
+
+In the chargesense bench every judged figure kept its printed digits at tt (`decision_ns` 1.609, `margin_ns` 15.4, `pulse_margin_ns` 2.141, no wrong decision or hold error). The top case runs at the slightly slower top band, so `top_window_ns` went from 17 to 17.01, `top_next_pulse_ns` from 5.997 to 6 and `top_decision_ns` from 1.607 to 1.608, within the top band's 0.1 % and the 2 ps to which a decision time is resolved (below).
+
+### Tried and not taken
+
+- The chargesense bench's low case (a ratio of 9 at 500 MHz) runs at its 20 ps step limit, 100 steps a ring period. At 40 ps (50 steps) it took 7,526 time points and 77.6 CPU s against 13,603 and 111.8 s at tt (`chargesense.deck` by hand at 48c10e6). Against a run at 10 ps, the decision times at 20 ps were off by 1.2 to 2.3 ps and at 40 ps by up to 4.3 ps. `low_decision_ns` kept 1.609 at tt but went from 2.795 to 2.8 ns at ss_hot, and at ss_hot the low case's decision sets `pulse_margin_ns`, so the step stays at 20 ps.
+- The vco bench's wake runs are stepped for 0.8 GHz (band 0) and 2.4 GHz (band 63), 118 and 80 steps a period at tt, −40 °C. Stepped for 1.05 times the bands' frequencies from the same bench's sweep, they took 23.8 and 31.9 CPU s against 35.8 and 52.8 s, but `wake_b0_0p02pct_ns` went from 14.2 to 26.0 ns, because at about 50 steps a period the periods scatter by more than the 0.02 % to which the wake is timed (`python3 benches/vco.py --corner tt --temp -40` at 48c10e6 against a changed `vco.wake_check` by hand). In the same vco run the band sweep took 153 s, the speed check 96 s and the wake runs 89 s of 337 s.
+- The ring decks' `optran` tries gmin and source stepping before its pseudo-transient. At ss_hot, −40 °C both fail and take about 13,900 of the ring run's 20,400 Newton iterations, but with both skipped the pseudo-transient itself failed on a time step too small.
+
+### Faults
+
+The holder fault (`holder_switch`) ran the filter bench at all three corners for `standby_tap_error`. It is now judged by a new row, `standby_tap_error_typical`, the same figure and limit at tt, as the DAC sign and divider faults are. With the fault applied to a copy of the project, `python3 benches/filter.py --corner tt` gave `standby_tap_error_pct` 17.45 % against 0.15 % in 39 CPU s, so the fault still fails. The clean check runs nothing more, because the new row's run is the tt run of `standby_tap_error`, and that row still holds every corner. The fault's reruns fall from three filter runs to one, about 80 CPU s less.
+
+The divider fault gains the ring's cut at tt (1 of 18 wrong at −40 °C after the change, see above). The DAC sign fault reruns the model bench at tt and the lock-window fault the logic bench, and neither bench changed.
+
+### Expected CI after these changes
+
+| Bench | At 613f34d (s) | Change (s) |
+|---|---|---|
+| `cpdac`, three nominal runs and fifteen samples | 4,893 | none |
+| `divider`, six cases | 1,705 | about −70 (tt about −10 a case, ss_hot −13 and −37, ff_cold none) |
+| `divider` under its fault, two cases at tt | about 570 | about −20 |
+| `vco`, six cases | 1,506 | none |
+| `model`, three corners, and under the DAC sign fault | 962 and about 420 | none |
+| `chargesense`, three corners | 463 | about −25 (the ring run at tt and ss_hot) |
+| `filter` under the holder fault | about 110 | about −75 (two of its three runs) |
+
+So these changes take about 190 CPU s, about 3 CPU minutes, off a run of about 426, and the cpdac, vco and model benches are where they were. The time in those three benches goes to switching events that the figures need at their present tolerances, and to the operating points of the ring decks at ss_hot, −40 °C. What is left to try:
+- An operating point for the ring decks at ss_hot, −40 °C that does not pass through failing gmin and source stepping, for example a `.nodeset` of the bias, checked against the figures of the present decks.
+- Fewer comparator cycles or one trim settling fewer, once the comparator's new front end is in.
