@@ -140,8 +140,9 @@ xvco vctrl en {loop.bits(TOP_BAND, 6)} ib_vco vco_out vdd vss vco
 .tran {step:.4g} {ring_stop():.6g} 0 {step:.4g}
 .control
 * as in the vco bench's ring decks: where Newton's steps fail (ss at -40 C) the pseudo-transient must outlast the
-* bias's start-up, or it ends with the bias still dead
-optran 1 1 1 1n 5u 0
+* bias's start-up, or it ends with the bias still dead. Its 10 ns steps read the same top band there as 1 ns steps
+* (1153.87 MHz) with a third of the iterations.
+optran 1 1 1 10n 5u 0
 run
 wrdata ring.dat v(vco_out)
 .endc
