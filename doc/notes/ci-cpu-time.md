@@ -182,12 +182,15 @@ How finely the top band is read, from the tt, −40 °C deck run by hand at thre
 |---|---|---|---|---|
 | divider, tt, −40 °C | 2,180 points, 46.7 s, 1641.1 MHz | 1,567 points, 41.5 s, 1640.4 MHz | 375 s, clock 1805.2 MHz, 0 of 18 wrong | 357 s, clock 1804.4 MHz, 0 of 18 wrong |
 | divider, ss_hot, −40 °C | 2,180 points, 137.0 s, 1154.5 MHz | 1,118 points, 99.7 s, 1153.9 MHz | | 452 s, clock 1269.3 MHz, 0 of 18 wrong |
+| divider, ss_hot, −40 °C, pseudo-transient at 10 ns | | 1,118 points, 56.9 s, 1153.9 MHz | | 385 s, clock 1269.3 MHz, 0 of 18 wrong |
 | divider, ss_hot, 125 °C | 2,180 points, 41.7 s, 1166.1 MHz | 1,118 points, 28.7 s, 1165.3 MHz | | 345 s, clock 1281.8 MHz, 0 of 18 wrong |
 | divider with the `divider_set` fault, tt, −40 °C | | 1,567 points, 30.0 s, 1640.4 MHz | | 304 s, 1 of 18 wrong |
 | divider with the `divider_set` fault, tt, 125 °C | | 1,567 points, 36.6 s, 1651.3 MHz | | 350 s, 1 of 18 wrong |
 | chargesense, tt | 2,180 points, 1646.6 MHz | 1,567 points, 1645.8 MHz | 236 s | 280 s |
 
-The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C two thirds of the ring run's iterations go to finding its operating point (gmin and source stepping fail before the pseudo-transient succeeds), and that part is unchanged.
+The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78, and the row with the 10 ns pseudo-transient at 00a9099, whose divider deck was the same as at 34bbb78 to every character). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C most of the ring run went to its operating point, which the next paragraph takes up.
+
+The ring deck finds its operating point with `optran`. Where dynamic gmin stepping finds it (tt at −40 °C and ss_hot at 125 °C, about 350 iterations) the pseudo-transient does not run. At ss_hot, −40 °C gmin and source stepping fail, and the pseudo-transient then runs its 5 µs, which at 1 ns steps took about 10,000 of the ring run's 17,700 iterations. It now takes 10 ns steps. Run alone with ngspice at the new transient step, the ring run took 8,540 iterations and 44.5 CPU s against 17,683 and 116.5 s, and read 1153.872 MHz against 1153.870 MHz. At tt, −40 °C the ring's waveform stayed the same to every digit.
 
 In the chargesense bench every judged figure kept its printed digits at tt (`decision_ns` 1.609, `margin_ns` 15.4, `pulse_margin_ns` 2.141, no wrong decision or hold error). The top case runs at the slightly slower top band, so `top_window_ns` went from 17 to 17.01, `top_next_pulse_ns` from 5.997 to 6 and `top_decision_ns` from 1.607 to 1.608, within the top band's 0.1 % and the 2 ps to which a decision time is resolved (below).
 
@@ -195,7 +198,7 @@ In the chargesense bench every judged figure kept its printed digits at tt (`dec
 
 - The chargesense bench's low case (a ratio of 9 at 500 MHz) runs at its 20 ps step limit, 100 steps a ring period. At 40 ps (50 steps) it took 7,526 time points and 77.6 CPU s against 13,603 and 111.8 s at tt (`chargesense.deck` by hand at 48c10e6). Against a run at 10 ps, the decision times at 20 ps were off by 1.2 to 2.3 ps and at 40 ps by up to 4.3 ps. `low_decision_ns` kept 1.609 at tt but went from 2.795 to 2.8 ns at ss_hot, and at ss_hot the low case's decision sets `pulse_margin_ns`, so the step stays at 20 ps.
 - The vco bench's wake runs are stepped for 0.8 GHz (band 0) and 2.4 GHz (band 63), 118 and 80 steps a period at tt, −40 °C. Stepped for 1.05 times the bands' frequencies from the same bench's sweep, they took 23.8 and 31.9 CPU s against 35.8 and 52.8 s, but `wake_b0_0p02pct_ns` went from 14.2 to 26.0 ns, because at about 50 steps a period the periods scatter by more than the 0.02 % to which the wake is timed (`python3 benches/vco.py --corner tt --temp -40` at 48c10e6 against a changed `vco.wake_check` by hand). In the same vco run the band sweep took 153 s, the speed check 96 s and the wake runs 89 s of 337 s.
-- The ring decks' `optran` tries gmin and source stepping before its pseudo-transient. At ss_hot, −40 °C both fail and take about 13,900 of the ring run's 20,400 Newton iterations, but with both skipped the pseudo-transient itself failed on a time step too small.
+- The divider's ring deck's `optran` tries gmin and source stepping before its pseudo-transient. With both skipped at ss_hot, −40 °C, the pseudo-transient itself failed on a time step too small. A vco bench ring deck at the same corner and temperature (bands 0, 1, 31 and 32 at the window's bottom, run by hand) found its operating point by dynamic gmin stepping in 240 iterations, so the divider's deck alone meets this.
 
 ### Faults
 
@@ -208,13 +211,13 @@ The divider fault gains the ring's cut at tt (1 of 18 wrong at −40 °C after t
 | Bench | At 613f34d (s) | Change (s) |
 |---|---|---|
 | `cpdac`, three nominal runs and fifteen samples | 4,893 | none |
-| `divider`, six cases | 1,705 | about −70 (tt about −10 a case, ss_hot −13 and −37, ff_cold none) |
+| `divider`, six cases | 1,705 | about −115 (tt about −10 a case, ss_hot −13 at 125 °C and about −80 at −40 °C, ff_cold none) |
 | `divider` under its fault, two cases at tt | about 570 | about −20 |
 | `vco`, six cases | 1,506 | none |
 | `model`, three corners, and under the DAC sign fault | 962 and about 420 | none |
 | `chargesense`, three corners | 463 | about −25 (the ring run at tt and ss_hot) |
 | `filter` under the holder fault | about 110 | about −75 (two of its three runs) |
 
-So these changes take about 190 CPU s, about 3 CPU minutes, off a run of about 426, and the cpdac, vco and model benches are where they were. The time in those three benches goes to switching events that the figures need at their present tolerances, and to the operating points of the ring decks at ss_hot, −40 °C. What is left to try:
-- An operating point for the ring decks at ss_hot, −40 °C that does not pass through failing gmin and source stepping, for example a `.nodeset` of the bias, checked against the figures of the present decks.
+So these changes take about 235 CPU s, about 4 CPU minutes, off a run of about 426, and the cpdac, vco and model benches are where they were. The time in those three benches goes to switching events that the figures need at their present tolerances. What is left to try:
+- An operating point for the divider's ring deck at ss_hot, −40 °C that does not pass through failing gmin and source stepping, which still take about 3,500 iterations there.
 - Fewer comparator cycles or one trim settling fewer, once the comparator's new front end is in.
