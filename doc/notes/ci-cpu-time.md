@@ -188,7 +188,7 @@ How finely the top band is read, from the tt, −40 °C deck run by hand at thre
 | divider with the `divider_set` fault, tt, 125 °C | | 1,567 points, 36.6 s, 1651.3 MHz | | 350 s, 1 of 18 wrong |
 | chargesense, tt | 2,180 points, 1646.6 MHz | 1,567 points, 1645.8 MHz | 236 s | 280 s |
 
-The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78, and the row with the 10 ns pseudo-transient at 00a9099, whose divider deck was the same as at 34bbb78 to every character). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C most of the ring run went to its operating point, which the next paragraph takes up.
+The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78, and the row with the 10 ns pseudo-transient at 00a9099, whose divider deck differed from that at 34bbb78 only in the clock's period, 0.787861 against 0.787863 ns). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C most of the ring run went to its operating point, which the next paragraph takes up.
 
 The ring deck finds its operating point with `optran`. Where dynamic gmin stepping finds it (tt at −40 °C and ss_hot at 125 °C, about 350 iterations) the pseudo-transient does not run. At ss_hot, −40 °C gmin and source stepping fail, and the pseudo-transient then runs its 5 µs, which at 1 ns steps took about 10,000 of the ring run's 17,700 iterations. It now takes 10 ns steps. Run alone with ngspice at the new transient step, the ring run took 8,540 iterations and 44.5 CPU s against 17,683 and 116.5 s, and read 1153.872 MHz against 1153.870 MHz. At tt, −40 °C the ring's waveform stayed the same to every digit.
 
