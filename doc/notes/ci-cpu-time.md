@@ -190,7 +190,7 @@ How finely the top band is read, from the tt, −40 °C deck run by hand at thre
 
 The divider rows are `python3 benches/divider.py --corner C --temp T` (before at 48c10e6, after at 34bbb78, and the row with the 10 ns pseudo-transient at 00a9099, whose divider deck differed from that at 34bbb78 only in the clock's period, 0.787861 against 0.787863 ns). The ring runs before are decks run alone with ngspice: the before run's own deck at tt, and the after run's deck at the old step at ss_hot. The fault's row is the same command on a copy of the project with `tests/faults/divider_set.patch` applied. The chargesense rows are `python3 benches/chargesense.py --corner tt`, whose CPU seconds are within the load's spread of each other. At ss_hot, −40 °C most of the ring run went to its operating point, which the next paragraph takes up.
 
-The ring deck finds its operating point with `optran`. Where dynamic gmin stepping finds it (tt at −40 °C and ss_hot at 125 °C, about 350 iterations) the pseudo-transient does not run. At ss_hot, −40 °C gmin and source stepping fail, and the pseudo-transient then runs its 5 µs, which at 1 ns steps took about 10,000 of the ring run's 17,700 iterations. It now takes 10 ns steps. Run alone with ngspice at the new transient step, the ring run took 8,540 iterations and 44.5 CPU s against 17,683 and 116.5 s, and read 1153.872 MHz against 1153.870 MHz. At tt, −40 °C the ring's waveform stayed the same to every digit.
+The ring deck finds its operating point with `optran`. Where dynamic gmin stepping finds it (tt at −40 °C and ss_hot at 125 °C, about 350 iterations) the pseudo-transient does not run. At ss_hot, −40 °C gmin and source stepping fail, and the pseudo-transient then runs its 5 µs, which at 1 ns steps took about 10,000 of the ring run's 17,700 iterations. It now takes 10 ns steps. Run alone with ngspice at the new transient step, the ring run took 8,540 iterations and 44.5 CPU s against 17,683 and 116.5 s, and read 1153.872 MHz against 1153.870 MHz. At tt, −40 °C the ring's waveform stayed the same to every digit. The deck's operating point alone, run by hand at 00a9099, came from dynamic gmin stepping at tt, 125 °C and at both ends of ff_cold, so the pseudo-transient runs at ss_hot, −40 °C alone, and the ff_cold cases, whose ring keeps its 2.4 GHz step, are unchanged.
 
 In the chargesense bench every judged figure kept its printed digits at tt (`decision_ns` 1.609, `margin_ns` 15.4, `pulse_margin_ns` 2.141, no wrong decision or hold error). The top case runs at the slightly slower top band, so `top_window_ns` went from 17 to 17.01, `top_next_pulse_ns` from 5.997 to 6 and `top_decision_ns` from 1.607 to 1.608, within the top band's 0.1 % and the 2 ps to which a decision time is resolved (below).
 
