@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 CORNER ?= tt
 
-.PHONY: all setup build netlist layout extract rtl rtl-synth flow test pytest signoff loop loop-nodac power tuning divider-run dev-loop clean
+.PHONY: all setup build netlist layout extract rtl rtl-synth flow test pytest signoff loop loop-check loop-ratios loop-nodac power tuning divider-run dev-loop clean
 
 all: build
 
@@ -96,6 +96,26 @@ loop: build
 	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --dir $(BUILD)/loop/$(CORNER) | tee $(BUILD)/loop/$(CORNER).figures
 	python3 benches/plot_loop.py $(BUILD)/loop/$(CORNER) $(BUILD)/loop/lock_$(CORNER).png \
 	  "make loop CORNER=$(CORNER): settling run (ring and divider behavioural) and transistor run, schematic"
+
+# the presets and the transistor run alone, at any ratio of the range, on the drawn pump's extraction
+RATIO ?= 19.2
+LOOP_RATIOS := 10.25 12.68 15.31 17.63 19.2
+
+loop-check: build
+	@mkdir -p $(BUILD)/loop_check
+	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --ratio $(RATIO) --check-only \
+	  --dir $(BUILD)/loop_check/$(CORNER)_$(RATIO) | tee $(BUILD)/loop_check/$(CORNER)_$(RATIO).figures
+
+# five ratios across the range, three at a time, outside CI; a ratio that fails keeps its log and the others run on
+loop-ratios: build
+	-$(MAKE) -k -j3 $(LOOP_RATIOS:%=loop-ratio-%)
+	python3 benches/loop_ratios.py $(LOOP_RATIOS:%=$(BUILD)/loop_ratios/$(CORNER)_%) > $(BUILD)/loop_ratios/$(CORNER).md
+	cat $(BUILD)/loop_ratios/$(CORNER).md
+
+loop-ratio-%:
+	@mkdir -p $(BUILD)/loop_ratios
+	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --ratio $* --check-only \
+	  --dir $(BUILD)/loop_ratios/$(CORNER)_$* > $(BUILD)/loop_ratios/$(CORNER)_$*.figures 2>&1
 
 loop-nodac: build
 	@mkdir -p $(BUILD)/loop

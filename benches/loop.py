@@ -30,11 +30,13 @@ F_REF = 50e6
 RATIO = 19.2
 F_TARGET = F_REF * RATIO
 N_INT, FRACTION = 19, round(0.2 * 65536)
+RATIO_RANGE = (10.0, 19.2)  # the DIVIDE register refuses any other
 
 # nominal loop gain of the plan: 50 uA into 300 MHz/V
 ICP_UNIT = 50e-6 / 32
 ICP_NOMINAL_CODE = 32
-KVCO_NOMINAL = 0.31 * F_TARGET
+KVCO_GAIN = 0.31  # of f_out per volt
+KVCO_NOMINAL = KVCO_GAIN * F_TARGET
 
 # the filter's ladder code while pre is low; any code serves, the ladder is idle then
 TAP_MIDDLE = 128
@@ -61,6 +63,27 @@ CHECK_DELAY = 0.3e-9
 
 class BenchError(Exception):
     pass
+
+
+def ratio_words(ratio):
+    """The modulator's integer and signed 16-bit fraction for a ratio, the fraction in [-0.5, 0.5)."""
+    if not (isinstance(ratio, (int, float)) and RATIO_RANGE[0] <= ratio <= RATIO_RANGE[1]):
+        raise BenchError(f"ratio {ratio} lies outside {RATIO_RANGE[0]} to {RATIO_RANGE[1]}")
+    whole = math.floor(ratio + 0.5)
+    return whole, round((ratio - whole) * 65536)
+
+
+def set_ratio(ratio):
+    """Run the bench at another ratio: the target, the logic's words and the nominal gain follow it.
+
+    Every function here reads these names when it runs, so the decks, the band search and the figures all take the
+    new ratio; benches that copied the names at import keep 19.2.
+    """
+    global RATIO, F_TARGET, N_INT, FRACTION, KVCO_NOMINAL
+    N_INT, FRACTION = ratio_words(ratio)
+    RATIO = ratio
+    F_TARGET = F_REF * RATIO
+    KVCO_NOMINAL = KVCO_GAIN * F_TARGET
 
 
 def deck_time(seconds):
@@ -630,13 +653,72 @@ abridge_out [{raw}] [{bridged}] from_logic
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 run
-wrdata transistors.dat v(xcore.vco_out) v(ref) v(div) v(vctrl) i(vdda) v(p0) v(p1) v(p2) v(p3) v(p4) v(sample) v(xcore.az) v(xcore.iso) v(xcore.strobe) v(residue)
+wrdata transistors.dat v(xcore.vco_out) v(ref) v(div) v(vctrl) i(vdda) v(p0) v(p1) v(p2) v(p3) v(p4) v(sample) v(xcore.az) v(xcore.iso) v(xcore.strobe) v(residue) v(xcore.xfilter.n1) v(xcore.xfilter.cb)
 .endc
 """
 
 
 TRANSISTOR_COLUMNS = ["vco", "ref", "div", "vctrl", "supply", "p0", "p1", "p2", "p3", "p4", "sample", "az", "iso", "strobe",
-                      "residue"]
+                      "residue", "n1", "c1_bottom"]
+
+
+# CORRECTION
+# The R1-C1 node integrates the pump's net charge, which has the sign of the ring's lag on every cycle, so a loop that
+# corrects raises it while the ring lags and lowers it while the ring leads, whether or not the lag is already
+# shrinking. vctrl carries the pump and DAC pulses and a proportional part R1*i that falls with the lag, so neither
+# two samples of it nor the trend of its cycle means give the sign of the correction. C1's bottom plate floats on
+# sample cycles, so its voltage is read across both plates.
+
+CORRECTION_FLOOR = 0.2e-3  # V on C1; a sample cycle's switch charge leaves under 0.05 mV
+
+
+def cycle_means(time, value, edges):
+    """Mean of a waveform over each interval between consecutive edges."""
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, area)) / np.diff(edges)
+
+
+def slope(values):
+    """Least-squares slope of values against their index."""
+    index = np.arange(len(values), dtype=float)
+    return float(np.polyfit(index, values, 1)[0])
+
+
+def correction(time, vctrl, integrator, edges, lag):
+    """The loop's correction over the divider cycles between edges: the change of the integrating node's cycle means
+    from the first cycle to the last, the slope of vctrl's cycle means, and the ring's mean lag and its trend (seconds
+    at each edge, positive when the ring is late).
+
+    A loop corrects when the node moves with the sign of the mean lag by at least CORRECTION_FLOOR and the lag's
+    trend does not carry it away from zero.
+    """
+    try:
+        time, vctrl, integrator, edges, lag = (np.asarray(values, dtype=float) for values in (time, vctrl, integrator, edges, lag))
+    except (TypeError, ValueError):
+        raise BenchError("the correction is read from numbers only") from None
+    if time.ndim != 1 or len(time) < 2 or vctrl.shape != time.shape or integrator.shape != time.shape:
+        raise BenchError("vctrl and the integrating node need one value at each time point")
+    if edges.ndim != 1 or len(edges) < 3 or lag.shape != edges.shape:
+        raise BenchError(f"the correction needs a lag at each of three divider edges or more, not {lag.size} at {edges.size}")
+    if not all(np.isfinite(values).all() for values in (time, vctrl, integrator, edges, lag)):
+        raise BenchError("the correction's input holds a value that is not finite")
+    if np.any(np.diff(time) <= 0) or np.any(np.diff(edges) <= 0):
+        raise BenchError("the run's time points or its divider edges do not increase")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise BenchError("a divider edge lies outside the run")
+
+    node = cycle_means(time, integrator, edges)
+    change = float(node[-1] - node[0])
+    trend = slope(lag)
+    direction = np.sign(lag.mean())
+    right = direction != 0 and change * direction >= CORRECTION_FLOOR and trend * direction <= 0
+    return {
+        "check_ring_lag_mean_ps": float(lag.mean() * 1e12),
+        "check_lag_trend_ps_per_cycle": trend * 1e12,
+        "check_integrator_change_mv": change * 1e3,
+        "check_vctrl_mean_slope_mv_per_cycle": slope(cycle_means(time, vctrl, edges)) * 1e3,
+        "check_correction_right": int(right),
+    }
 
 
 def transistor_figures(data, vdd, stop):
@@ -652,11 +734,14 @@ def transistor_figures(data, vdd, stop):
     errors = measure.phase_errors(reference, divider)
 
     # The modulator moves each divider edge by s[k] ring periods, which the DAC cancels at the pump, so the ring's
-    # own error is what the loop corrects: a ring that lags on average must raise vctrl.
+    # own error is what the loop corrects.
     modulation = np.concatenate([[0.0], np.cumsum(counts - RATIO)]) / F_TARGET
     lag = errors - modulation
+    # The logic takes the first edge in reset, and that edge comes about 250 ps later after its ring edge than the
+    # others do, so the reading starts at the next one.
+    reading = correction(time, data["vctrl"], data["n1"] - data["c1_bottom"], divider[LOGIC_RESET_EDGES:],
+                         lag[LOGIC_RESET_EDGES:])
     first, last = np.interp(divider[0], time, data["vctrl"]), np.interp(divider[-1], time, data["vctrl"])
-    correction = (last - first) * np.sign(lag.mean())
     level = vdd / 2
     marks = sample_marks(time, data["sample"], divider, level)
     if not marks:
@@ -677,9 +762,8 @@ def transistor_figures(data, vdd, stop):
         "check_periods": len(counts),
         "check_count_errors": int(np.sum(counts != ratios)),
         "check_phase_error_start_ps": float(errors[0] * 1e12),
-        "check_ring_lag_mean_ps": float(lag.mean() * 1e12),
         "check_vctrl_change_mv": float((last - first) * 1e3),
-        "check_correction_right": int(correction > 0),
+        **reading,
         "power_mw": measure.average_power(time, data["supply"], vdd, T_START, stop) * 1e3,
         "samples": [mark + 1 for mark in complete],
     }
@@ -924,6 +1008,33 @@ def standby_part(setup, band, icp, vctrl, locked_power):
     print(f"wake_window_ns = {window * 1e9:.4g}\nwake_margin_ns = {(window - max(times.values())) * 1e9:.4g}")
 
 
+def use_extracted_cpdac(setup):
+    """The drawn pump's extraction in place of its schematic, as the configuration has it."""
+    extracted = ROOT / "build/layout/cpdac_extracted.spice"
+    if not extracted.is_file():
+        raise BenchError(f"{extracted} is missing; run make extract")
+    leaves = [path for path in sorted((ROOT / "build/netlist").glob("*.spice")) if path.name != "cpdac.spice"]
+    setup.netlist.write_text("".join(path.read_text() for path in [*leaves, extracted]))
+
+
+def check_part(setup, band, icp, vctrl, args):
+    """The transistor run alone and its figures."""
+    stop = deck_time(T_START + args.cycles / F_REF)
+    compile_logic(setup, "loop_cosim", not args.no_cancel)
+    text, cpu = run_timed(setup, "transistors", transistor_deck(setup, band, icp, vctrl, stop))
+    data = read_table(setup, "transistors", TRANSISTOR_COLUMNS)
+    print(f"ratio = {RATIO:.6g}\nn_int = {N_INT}\nfraction = {FRACTION}\ncheck_cpu_s = {cpu:.0f}")
+    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), release_time(),
+              *measure.crossings(data["time"], data["residue"], setup.vdd / 2),
+              *measure.crossings(data["time"], data["residue"], setup.vdd / 2, rising=False)]
+    print(f"check_time_reversals = {reversals(text, inputs)}")
+    figures = transistor_figures(data, setup.vdd, stop)
+    figures.pop("samples")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {measure.cpu_seconds():.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -931,8 +1042,14 @@ def main():
     parser.add_argument("--no-cancel", action="store_true", help="hold the DAC at zero")
     parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the transistor run")
     parser.add_argument("--standby-only", action="store_true", help="the standby and wake runs alone, without a fraction")
+    parser.add_argument("--ratio", type=float, default=RATIO, help="divide ratio, 10.0 to 19.2")
+    parser.add_argument("--check-only", action="store_true",
+                        help="the presets and the transistor run alone; by hand on the drawn pump's extraction")
     args = parser.parse_args()
+    set_ratio(args.ratio)
     setup = Setup(args)
+    if args.check_only and not os.environ.get("SIGNOFF_DIR"):
+        use_extracted_cpdac(setup)
 
     # PRESETS MEASURED AT THIS CORNER
     band, fit = ring_gain(setup)
@@ -945,6 +1062,9 @@ def main():
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
     if args.standby_only:
         standby_part(setup, band, icp, vctrl, None)
+        return
+    if args.check_only:
+        check_part(setup, band, icp, vctrl, args)
         return
 
     # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE
