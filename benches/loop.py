@@ -670,6 +670,7 @@ TRANSISTOR_COLUMNS = ["vco", "ref", "div", "vctrl", "supply", "p0", "p1", "p2", 
 # sample cycles, so its voltage is read across both plates.
 
 CORRECTION_FLOOR = 0.2e-3  # V on C1; a sample cycle's switch charge leaves under 0.05 mV
+LAG_TREND_TOLERANCE = 2e-12  # s a cycle, the resolution of the edges at 50 steps a ring period
 
 
 def cycle_means(time, value, edges):
@@ -690,7 +691,7 @@ def correction(time, vctrl, integrator, edges, lag):
     at each edge, positive when the ring is late).
 
     A loop corrects when the node moves with the sign of the mean lag by at least CORRECTION_FLOOR and the lag's
-    trend does not carry it away from zero.
+    trend does not carry it away from zero by more than LAG_TREND_TOLERANCE a cycle.
     """
     try:
         time, vctrl, integrator, edges, lag = (np.asarray(values, dtype=float) for values in (time, vctrl, integrator, edges, lag))
@@ -711,7 +712,7 @@ def correction(time, vctrl, integrator, edges, lag):
     change = float(node[-1] - node[0])
     trend = slope(lag)
     direction = np.sign(lag.mean())
-    right = direction != 0 and change * direction >= CORRECTION_FLOOR and trend * direction <= 0
+    right = direction != 0 and change * direction >= CORRECTION_FLOOR and trend * direction <= LAG_TREND_TOLERANCE
     return {
         "check_ring_lag_mean_ps": float(lag.mean() * 1e12),
         "check_lag_trend_ps_per_cycle": trend * 1e12,
@@ -722,11 +723,18 @@ def correction(time, vctrl, integrator, edges, lag):
 
 
 def transistor_figures(data, vdd, stop):
+    missing = [name for name in TRANSISTOR_COLUMNS if name not in data]
+    if missing:
+        raise BenchError(f"the transistor run gives no {', '.join(missing)}")
     time = data["time"]
     clock = measure.crossings(time, data["vco"], vdd / 2)
     reference = measure.crossings(time, data["ref"], vdd / 2)
     divider = measure.crossings(time, data["div"], vdd / 2)
-    divider = divider[divider >= T_START - 1e-9]
+    if len(reference) < 2:
+        raise BenchError(f"the transistor run gave {len(reference)} reference edges")
+    # The modulator can bring the last divider edge up to two ring periods ahead of a reference edge that falls at
+    # the run's stop, where it would pair with the reference edge before.
+    divider = divider[(divider >= T_START - 1e-9) & (divider < reference[-1] + 0.5 / F_REF)]
     if len(divider) < CHECK_CYCLES - 1:
         raise BenchError(f"the transistor run gave {len(divider)} divider edges for {CHECK_CYCLES} reference cycles")
     counts = measure.period_counts(clock, divider)

@@ -104,8 +104,9 @@ def window(time, start, stop, vdd=1.2):
 
 def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None, marks=(2,), residue=1, late_output=None,
                   extra_strobe_at=None, decided_at=None):
-    """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn, and the
-    sample-cycle outputs of the divider edges in marks, each 0.15 ns after the ring edge that launches it."""
+    """Ring at 960 MHz, divider edges after the given ratios, reference at 50 MHz from 100 ns, 1 mA drawn, vctrl and
+    the R1-C1 node on the same ramp, and the sample-cycle outputs of the divider edges in marks, each 0.15 ns after
+    the ring edge that launches it."""
     step = 5e-12
     time = np.arange(0, 320e-9, step)
     vdd = 1.2
@@ -128,7 +129,8 @@ def synthetic_run(ratios, late=0.5e-9, vctrl_slope=1e5, wrong_ratio_at=None, mar
             word = ratios[k + 1] + (1 if wrong_ratio_at == k + 1 else 0)
             words[time >= edge + 0.2e-9] = word
     data = {"time": time, "vco": ring, "ref": reference, "div": divider,
-            "vctrl": 0.6 + vctrl_slope * (time - loop.T_START).clip(0), "supply": np.full_like(time, -1e-3)}
+            "vctrl": 0.6 + vctrl_slope * (time - loop.T_START).clip(0), "supply": np.full_like(time, -1e-3),
+            "n1": 0.6 + vctrl_slope * (time - loop.T_START).clip(0), "c1_bottom": np.zeros_like(time)}
     for bit in range(5):
         data[f"p{bit}"] = ((words.astype(int) >> bit) & 1) * vdd
 
@@ -281,6 +283,178 @@ def test_correction_sign_looks_through_the_modulation():
     figures = loop.transistor_figures(data, 1.2, stop)
     assert figures["check_ring_lag_mean_ps"] > 0
     assert figures["check_correction_right"] == 1
+
+
+def test_divider_edge_ahead_of_a_reference_edge_beyond_the_stop_is_left_out():
+    # short ratios bring the last divider edge to 223.2 ns, ahead of the reference edge at 225 ns
+    data, _ = synthetic_run([19, 19, 19, 19, 19, 19, 19, 19, 19, 18])
+    inside = data["time"] < 224.9e-9
+    data = {name: values[inside] for name, values in data.items()}
+    figures = loop.transistor_figures(data, 1.2, data["time"][-1])
+    assert figures["check_periods"] == 9
+    assert 0 < figures["check_ring_lag_mean_ps"] < 2000
+
+
+def test_correction_is_read_across_both_plates_of_c1():
+    # C1's bottom plate floats on a sample cycle and takes n1 up with it; only the difference integrates
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19], vctrl_slope=-1e5)
+    lift = np.where((data["time"] > 80e-9) & (data["time"] < 100e-9), 0.05, 0.0) + 0.2 * (data["time"] > 100e-9)
+    data["n1"] = 0.6 + 2e4 * (data["time"] - loop.T_START).clip(0) + lift
+    data["c1_bottom"] = lift
+    figures = loop.transistor_figures(data, 1.2, stop)
+    assert figures["check_integrator_change_mv"] == pytest.approx(2e4 * 8 * 20e-9 * 1e3, rel=0.02)
+    assert figures["check_vctrl_mean_slope_mv_per_cycle"] < 0
+    assert figures["check_correction_right"] == 1
+
+
+# CORRECTION READING
+# Ten divider cycles near 960 MHz, scaled from the transistor run at tt. The R1-C1 node takes a step of `gain` per
+# second of lag after each edge, and vctrl adds a proportional bump of `proportional` per second of lag and pump and
+# DAC pulses of `ripple` that start 1 ns before each divider edge, of the sign given for that edge.
+
+TAU = 20e-9  # R1 C2
+
+
+def trajectory(lags, gain=0.4e6, proportional=15e6, ripple=6e-3, signs=None):
+    lags = np.asarray(lags, dtype=float)
+    time = np.arange(0, 240e-9, 10e-12)
+    edges = loop.T_START + 20e-9 * np.arange(len(lags)) + lags
+    signs = np.resize([1, -1], len(lags)) if signs is None else np.asarray(signs)
+    node = np.full_like(time, 0.6)
+    vctrl = node.copy()
+    for edge, lag, sign in zip(edges, lags, signs):
+        after = (time - edge).clip(0)
+        decay = np.where(time >= edge, np.exp(-after / TAU), 0.0)
+        node += gain * lag * np.where(time >= edge, 1 - decay, 0.0)
+        vctrl += proportional * lag * decay
+        start = edge - 1e-9
+        vctrl += sign * ripple * np.where(time >= start, np.exp(-(time - start).clip(0) / 2e-9), 0.0)
+    return time, vctrl + node - 0.6, node, edges, lags
+
+
+def two_instants(time, vctrl, edges, lags):
+    """The reading that the row used before: vctrl at the last divider edge less the first, times the lag's sign."""
+    return (np.interp(edges[-1], time, vctrl) - np.interp(edges[0], time, vctrl)) * np.sign(lags.mean())
+
+
+SHRINKING = np.linspace(1.0e-9, 0.3e-9, 10)
+GROWING = np.linspace(0.5e-9, 1.0e-9, 10)
+SMALL_GROWING = np.linspace(0.1e-9, 0.2e-9, 10)
+
+
+def test_correcting_loop_with_a_shrinking_lag_passes_though_vctrl_falls():
+    time, vctrl, node, edges, lags = trajectory(SHRINKING, signs=[1] + [-1, 1] * 4 + [-1])
+    reading = loop.correction(time, vctrl, node, edges, lags)
+    assert reading["check_correction_right"] == 1
+    assert reading["check_integrator_change_mv"] == pytest.approx(0.4e6 * SHRINKING[:-1].sum() * 1e3, rel=0.15)
+    assert reading["check_lag_trend_ps_per_cycle"] == pytest.approx(-700 / 9, rel=1e-3)
+    assert reading["check_ring_lag_mean_ps"] == pytest.approx(650, rel=1e-3)
+    # the proportional part falls with the lag faster than the node rises, and the ripple reverses the old reading
+    assert reading["check_vctrl_mean_slope_mv_per_cycle"] < 0
+    assert two_instants(time, vctrl, edges, lags) < 0
+
+
+def test_correcting_loop_with_a_leading_ring_passes():
+    time, vctrl, node, edges, lags = trajectory(-SHRINKING)
+    reading = loop.correction(time, vctrl, node, edges, lags)
+    assert reading["check_correction_right"] == 1
+    assert reading["check_integrator_change_mv"] < -1
+    assert reading["check_lag_trend_ps_per_cycle"] > 0
+
+
+def test_pump_of_the_wrong_sign_fails_though_the_old_reading_passes_it():
+    for sign in (1, -1):
+        lags = sign * SMALL_GROWING
+        time, vctrl, node, edges, _ = trajectory(lags, gain=-0.4e6, proportional=-15e6, signs=[-sign] + [1, -1] * 4 + [sign])
+        reading = loop.correction(time, vctrl, node, edges, lags)
+        assert reading["check_correction_right"] == 0
+        assert reading["check_integrator_change_mv"] * sign < -0.3
+        assert two_instants(time, vctrl, edges, lags) > 0
+
+
+def test_shrinking_lag_with_a_still_node_fails():
+    # a ring that starts fast closes its lag with no help from the pump
+    for sign in (1, -1):
+        time, vctrl, node, edges, lags = trajectory(sign * SHRINKING, gain=0.0, proportional=0.0)
+        reading = loop.correction(time, vctrl, node, edges, lags)
+        assert abs(reading["check_integrator_change_mv"]) < 1e-9
+        assert reading["check_correction_right"] == 0
+
+
+def test_node_moving_right_while_the_lag_runs_away_fails():
+    for sign in (1, -1):
+        time, vctrl, node, edges, lags = trajectory(sign * GROWING)
+        reading = loop.correction(time, vctrl, node, edges, lags)
+        assert reading["check_integrator_change_mv"] * sign > 1
+        assert reading["check_correction_right"] == 0
+
+
+def test_node_move_below_the_floor_fails():
+    lags = np.full(10, 0.3e-9)
+    gain = 0.5 * loop.CORRECTION_FLOOR / lags[:-1].sum()
+    time, vctrl, node, edges, _ = trajectory(lags, gain=gain)
+    assert loop.correction(time, vctrl, node, edges, lags)["check_correction_right"] == 0
+    time, vctrl, node, edges, _ = trajectory(lags, gain=4 * gain)
+    assert loop.correction(time, vctrl, node, edges, lags)["check_correction_right"] == 1
+
+
+def test_missing_or_garbled_correction_input_fails():
+    time, vctrl, node, edges, lags = trajectory(SHRINKING)
+    cases = [
+        (time, vctrl[:-1], node, edges, lags),
+        (time, vctrl, node, edges, lags[:-1]),
+        (time, vctrl, node, edges[:2], lags[:2]),
+        (time, vctrl, node, [], []),
+        (time, np.where(time > 100e-9, np.nan, vctrl), node, edges, lags),
+        (time, vctrl, node, edges, np.where(np.arange(10) == 4, np.inf, lags)),
+        (time, vctrl, node, edges[::-1], lags),
+        (time[::-1], vctrl, node, edges, lags),
+        (time, vctrl, node, edges + 50e-9, lags),
+        (time, vctrl, ["high"] * len(time), edges, lags),
+        (time, vctrl, None, edges, lags),
+    ]
+    for case in cases:
+        with pytest.raises(loop.BenchError):
+            loop.correction(*case)
+
+
+def test_transistor_run_without_the_integrating_node_fails():
+    data, stop = synthetic_run([19, 19, 20, 19, 19, 20, 19, 19, 20, 19])
+    del data["c1_bottom"]
+    with pytest.raises(loop.BenchError, match="c1_bottom"):
+        loop.transistor_figures(data, 1.2, stop)
+
+
+# RATIO
+
+def test_ratio_words_keep_the_fraction_within_half_a_period():
+    assert loop.ratio_words(19.2) == (loop.N_INT, loop.FRACTION)
+    assert loop.ratio_words(10.25) == (10, 16384)
+    assert loop.ratio_words(17.63) == (18, round(-0.37 * 65536))
+    assert loop.ratio_words(12.5) == (13, -32768)
+    for ratio in (9.99, 19.21, float("nan"), "15"):
+        with pytest.raises(loop.BenchError):
+            loop.ratio_words(ratio)
+
+
+def test_set_ratio_moves_the_target_and_back():
+    defaults = (loop.RATIO, loop.N_INT, loop.FRACTION, loop.F_TARGET, loop.KVCO_NOMINAL)
+    try:
+        loop.set_ratio(12.68)
+        assert (loop.N_INT, loop.FRACTION) == (13, round(-0.32 * 65536))
+        assert loop.F_TARGET == pytest.approx(634e6)
+        assert loop.KVCO_NOMINAL == pytest.approx(0.31 * 634e6)
+        assert "p0 p1 p2 p3 p4" in loop.transistor_deck(None, 40, 20, 0.6, 225e-9)
+    finally:
+        loop.set_ratio(19.2)
+    assert (loop.RATIO, loop.N_INT, loop.FRACTION, loop.F_TARGET, loop.KVCO_NOMINAL) == defaults
+
+
+def test_transistor_deck_saves_both_plates_of_c1():
+    deck = loop.transistor_deck(None, 40, 20, 0.6, 225e-9)
+    saved = next(line for line in deck.splitlines() if line.startswith("wrdata transistors.dat")).split()[2:]
+    assert len(saved) == len(loop.TRANSISTOR_COLUMNS)
+    assert saved[-2:] == ["v(xcore.xfilter.n1)", "v(xcore.xfilter.cb)"]
 
 
 # MODEL COMPARISON INPUT
