@@ -100,22 +100,24 @@ loop: build
 # the presets and the transistor run alone, at any ratio of the range, on the drawn pump's extraction
 RATIO ?= 19.2
 LOOP_RATIOS := 10.25 12.68 15.31 17.63 19.2
+LOOP_JOBS ?= 3
 
 loop-check: build
 	@mkdir -p $(BUILD)/loop_check
 	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --ratio $(RATIO) --check-only \
 	  --dir $(BUILD)/loop_check/$(CORNER)_$(RATIO) | tee $(BUILD)/loop_check/$(CORNER)_$(RATIO).figures
 
-# five ratios across the range, three at a time, outside CI; a ratio that fails keeps its log and the others run on
+# five ratios across the range, LOOP_JOBS at a time, outside CI; a ratio that fails keeps its log and the others run on
 loop-ratios: build
-	-$(MAKE) -k -j3 $(LOOP_RATIOS:%=loop-ratio-%)
+	-$(MAKE) -k -j$(LOOP_JOBS) $(LOOP_RATIOS:%=loop-ratio-%)
 	python3 benches/loop_ratios.py $(LOOP_RATIOS:%=$(BUILD)/loop_ratios/$(CORNER)_%) > $(BUILD)/loop_ratios/$(CORNER).md
 	cat $(BUILD)/loop_ratios/$(CORNER).md
 
 loop-ratio-%:
 	@mkdir -p $(BUILD)/loop_ratios
-	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --ratio $* --check-only \
-	  --dir $(BUILD)/loop_ratios/$(CORNER)_$* > $(BUILD)/loop_ratios/$(CORNER)_$*.figures 2>&1
+	echo "commit = $$(git describe --always --dirty)" > $(BUILD)/loop_ratios/$(CORNER)_$*.figures
+	python3 benches/loop.py --corner $(CORNER) --ratio $* --check-only \
+	  --dir $(BUILD)/loop_ratios/$(CORNER)_$* >> $(BUILD)/loop_ratios/$(CORNER)_$*.figures 2>&1
 
 loop-nodac: build
 	@mkdir -p $(BUILD)/loop

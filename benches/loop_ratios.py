@@ -2,11 +2,9 @@
 """Figures of the loop bench's transistor runs at several ratios, side by side as a Markdown table."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$")
 
 
@@ -17,7 +15,7 @@ def read_figures(path):
         found = FIGURE.match(line)
         if found:
             figures[found.group(1)] = found.group(2)
-        elif "failed" in line or line.startswith("check_sample_timing:"):
+        elif "failed" in line or "Error" in line or line.startswith("check_sample_timing:"):
             remarks.append(line.strip())
     return figures, remarks
 
@@ -33,14 +31,11 @@ def table(runs):
 
 
 def main(folders):
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
     runs = {}
     for folder in map(Path, folders):
         path = folder.with_name(folder.name + ".figures")
         runs[folder.name] = read_figures(path) if path.is_file() else ({}, [f"{path} is missing"])
-    print(f"Commit {commit}{' with local changes' if dirty else ''}; extracted cpdac, schematic others.\n")
+    print("Extracted cpdac, schematic others.\n")
     print("\n".join(table(runs)))
     for name, (_, remarks) in runs.items():
         for remark in remarks:

@@ -90,6 +90,8 @@ Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power 
 
 `make lms-sweep` runs the known-answer sweep of the trim: the bit-exact Python copy of the logic around the loop model at both ends of the ratio range, four fractions, both `M_DAC` settings and DAC gains of 0.85 to 1.15, outside CI (`benches/lms_sweep.py`, `doc/notes/lms-bias-trace.md`).
 
+`make loop-ratios` runs the loop bench's transistor run alone (`--check-only`: the band search, the pump current and ten reference cycles on transistors, on the drawn pump's extraction) at ratios 10.25, 12.68, 15.31, 17.63 and 19.2 at tt, three at a time, outside CI. Its figures and misses are in `doc/loop-ratios.md`. `make loop-check CORNER=ss_hot RATIO=15.31` runs one such check.
+
 `make crossings` runs each block's bench once at the six crossings of the corners that the signed-off three leave out (slow and cold, fast and hot at 1.14 V, passives against transistors at both temperature ends), outside CI. Its figures and misses are in `doc/crossings.md`.
 
 ## Tools
