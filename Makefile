@@ -104,8 +104,9 @@ LOOP_JOBS ?= 3
 
 loop-check: build
 	@mkdir -p $(BUILD)/loop_check
+	echo "commit = $$(git describe --always --dirty)" | tee $(BUILD)/loop_check/$(CORNER)_$(RATIO).figures
 	set -o pipefail; python3 benches/loop.py --corner $(CORNER) --ratio $(RATIO) --check-only \
-	  --dir $(BUILD)/loop_check/$(CORNER)_$(RATIO) | tee $(BUILD)/loop_check/$(CORNER)_$(RATIO).figures
+	  --dir $(BUILD)/loop_check/$(CORNER)_$(RATIO) | tee -a $(BUILD)/loop_check/$(CORNER)_$(RATIO).figures
 
 # five ratios across the range, LOOP_JOBS at a time, outside CI; a ratio that fails keeps its log and the others run on
 loop-ratios: build

@@ -308,7 +308,7 @@ def test_correction_is_read_across_both_plates_of_c1():
 
 
 # CORRECTION READING
-# Ten divider cycles near 960 MHz, scaled from the transistor run at tt. The R1-C1 node takes a step of `gain` per
+# Ten divider edges near 960 MHz, scaled from the transistor run at tt. The R1-C1 node takes a step of `gain` per
 # second of lag after each edge, and vctrl adds a proportional bump of `proportional` per second of lag and pump and
 # DAC pulses of `ripple` that start 1 ns before each divider edge, of the sign given for that edge.
 
