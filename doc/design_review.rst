@@ -238,3 +238,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - misses the plan's precharge time
      - The pass devices are wider (MP6 and MN6 60 µm, MPB 120 µm, MNA, MPA and MNB 40 µm), with the ladder and its current unchanged. The precharge settles in 277 ns at ss_hot and 264 ns at ss, 1.14 V, −40 °C.
      - The ``filter`` bench at every corner (row precharge_margin) and ``make crossings`` for the loopfilter, whose plan limit is 300 ns.
+   * - DR30
+     - ``check_correction_right`` compared ``vctrl`` at the first and last divider edges. At tt and a fraction off the CI point it read −0.24 mV while the ring's lag fell from 964 to 343 ps over nine cycles, because ``vctrl`` carries 4 to 9 mV of pump and DAC ripple against a correction of a few mV.
+     - ``lock_correction`` could fail a loop that corrects, or pass one that does not
+     - The row reads C1 of the loop filter across both plates, as cycle means over the divider cycles from the second edge, and passes only when C1 moves by at least 0.2 mV in the sign of the ring's mean lag and the lag's least-squares trend does not grow by more than 2 ps a cycle. The last divider edge is read only against a reference edge inside the run.
+     - ``correction()`` in ``benches/loop.py`` with its known-answer tests in ``tests/test_loop.py`` (a correcting and a non-correcting loop under 6 mV of ripple, both signs of lag, a shrinking lag with a still C1, and a case the old reading got wrong), the ``loop`` bench's transistor run at every corner (row lock_correction), and ``make loop-ratios`` at 10.25, 12.68, 15.31, 17.63 and 19.2 at tt, every one met (``doc/loop-ratios.md``).
