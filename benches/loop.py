@@ -59,6 +59,10 @@ LOGIC_RESET_EDGES = 1
 CHECK_DELAY = 0.3e-9
 
 
+# ngspice processes at a time: the settling, transistor, standby and wake runs side by side
+JOBS = 4
+
+
 class BenchError(Exception):
     pass
 
@@ -121,6 +125,7 @@ class Setup:
             self.netlist.write_text("".join(path.read_text() for path in leaves))
             self.corner, self.vdd = args.corner, float(corner["vdd"])
             self.environment = own_spiceinit(self.folder)
+        self.jobs = getattr(args, "jobs", None) or JOBS
         self.levels = [ROOT / "netlist" / f"{name}.spice" for name in LEVELS]
         for path in [self.header, self.netlist, *self.levels, STDCELLS]:
             if not path.is_file():
@@ -265,6 +270,24 @@ def toward_target(measured, band):
     return band + (1 if (measured[band] < F_TARGET) == rising else -1)
 
 
+# The bands that the search found at the corners of the specification's table. A run starts from its corner's band
+# and its neighbours, and searches from 32 and 63 only where those three do not bracket the target.
+CORNER_BANDS = {"tt": 51, "ss_hot": 60, "ff_cold": 41}
+
+
+def ring_frequencies(setup, points):
+    """ring_frequency of each (band, vctrl, expected), run side by side."""
+    with ThreadPoolExecutor(min(setup.jobs, len(points))) as pool:
+        return list(pool.map(lambda point: ring_frequency(setup, *point), points))
+
+
+def brackets(measured, band):
+    """Whether the target lies between band's measured neighbours, so that no other band can lie nearer it."""
+    if band - 1 not in measured or band + 1 not in measured:
+        return False
+    return min(measured[band - 1], measured[band + 1]) <= F_TARGET <= max(measured[band - 1], measured[band + 1])
+
+
 def ring_gain(setup):
     """Band whose middle of the control window lies nearest the target, then the gain there from two more points.
 
@@ -272,20 +295,26 @@ def ring_gain(setup):
     timed for the target's frequency.
     """
     middle = setup.vdd / 2
-    # 960 MHz lies in the upper half of the bank at every corner, so the search starts from bands 32 and 63
-    measured = {32: ring_frequency(setup, 32, middle, BAND_32_LOWEST), 63: ring_frequency(setup, 63, middle, F_TARGET)}
-    for _ in range(6):
-        band = next_band(measured)
-        if band in measured:
-            break
-        measured[band] = ring_frequency(setup, band, middle, F_TARGET)
-    neighbour = toward_target(measured, band)
-    if 0 <= neighbour <= 63 and neighbour not in measured:
-        measured[neighbour] = ring_frequency(setup, neighbour, middle, F_TARGET)
+    measured = {}
+    start = CORNER_BANDS.get(setup.corner)
+    if start is not None:
+        bands = [band for band in (start - 1, start, start + 1) if 0 <= band <= 63]
+        measured = dict(zip(bands, ring_frequencies(setup, [(band, middle, F_TARGET) for band in bands])))
+    if start is None or not brackets(measured, start):
+        # 960 MHz lies in the upper half of the bank at every corner, so the search starts from bands 32 and 63
+        points = [(band, middle, F_TARGET if band == 63 else BAND_32_LOWEST) for band in (32, 63) if band not in measured]
+        measured.update(zip([point[0] for point in points], ring_frequencies(setup, points)))
+        for _ in range(6):
+            band = next_band(measured)
+            if band in measured:
+                break
+            measured[band] = ring_frequency(setup, band, middle, F_TARGET)
+        neighbour = toward_target(measured, band)
+        if 0 <= neighbour <= 63 and neighbour not in measured:
+            measured[neighbour] = ring_frequency(setup, neighbour, middle, F_TARGET)
     band = min(measured, key=lambda code: abs(measured[code] - F_TARGET))
     step = 0.1
-    f_up = ring_frequency(setup, band, middle + step, measured[band])
-    f_down = ring_frequency(setup, band, middle - step, measured[band])
+    f_up, f_down = ring_frequencies(setup, [(band, middle + step, measured[band]), (band, middle - step, measured[band])])
     return band, RingFit(middle, step, f_down, measured[band], f_up)
 
 
@@ -693,6 +722,8 @@ def transistor_figures(data, vdd, stop):
 STANDBY_SKIPPED = 1
 STANDBY_CYCLES = 4
 STANDBY_STEP = 50e-12
+# the ring is stopped, so only the reference's edges need short steps, and the truncation error control finds them
+STANDBY_MAX_STEP = 200e-12
 
 
 def standby_window():
@@ -730,7 +761,7 @@ cload clk_out vss 200f
 xresiduein residue_in residue vddd vss sg13g2_buf_1
 
 {core_start(vctrl)}
-.tran {STANDBY_STEP:.4g} {stop:.6g} 0 {STANDBY_STEP:.4g}
+.tran {STANDBY_STEP:.4g} {stop:.6g} 0 {STANDBY_MAX_STEP:.4g}
 .control
 run
 wrdata standby.dat {currents}
@@ -759,6 +790,7 @@ WAKE_RUN = 400e-9
 WAKE_FINAL = 50e-9  # the last stretch of the run, whose mean is the settled current
 WAKE_TOLERANCE = 0.01
 WAKE_COLUMNS = ["up", "down", "comparator"]
+WAKE_MAX_STEP = 200e-12  # the currents settle over tens of nanoseconds
 
 
 def wake_cycles(text):
@@ -802,7 +834,7 @@ v_cmp cmp_up cmp_in 0
 xsense vcp_up vss vss residue cmp_in en vddd vss chargesense
 xresiduein residue_in residue vddd vss sg13g2_buf_1
 
-.tran 50p {stop:.6g} 0 50p
+.tran 50p {stop:.6g} 0 {WAKE_MAX_STEP:.4g}
 .control
 run
 wrdata wake.dat i(vcp_up) i(vcp_down) i(v_cmp) v(en)
@@ -893,15 +925,15 @@ def trajectory(name, data, band, icp, vctrl, late, samples):
     return step_agreement.Trajectory(name, time, np.interp(time, data["time"], data["vctrl"]), preset)
 
 
-def standby_part(setup, band, icp, vctrl, locked_power):
-    """The standby and wake runs side by side, and their figures; the fraction only against a locked power."""
+def standby_runs(setup, band, icp, vctrl, pool):
+    """The standby and wake runs, submitted to pool: the standby run's block names and both runs' futures."""
     instances, standby = standby_deck(setup, band, icp, vctrl)
-    with ThreadPoolExecutor(2) as pool:
-        standby_job = pool.submit(run_timed, setup, "standby", standby)
-        wake_job = pool.submit(run_timed, setup, "wake", wake_deck(setup, icp, vctrl))
-        _, standby_cpu = standby_job.result()
-        _, wake_cpu = wake_job.result()
+    return instances, pool.submit(run_timed, setup, "standby", standby), pool.submit(run_timed, setup, "wake",
+                                                                                    wake_deck(setup, icp, vctrl))
 
+
+def standby_part(setup, instances, standby_cpu, wake_cpu, locked_power):
+    """The standby and wake runs' figures; the fraction only against a locked power."""
     data = read_table(setup, "standby", instances)
     print(f"standby_cpu_s = {standby_cpu:.0f}")
     start, stop = standby_window()
@@ -931,6 +963,7 @@ def main():
     parser.add_argument("--no-cancel", action="store_true", help="hold the DAC at zero")
     parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the transistor run")
     parser.add_argument("--standby-only", action="store_true", help="the standby and wake runs alone, without a fraction")
+    parser.add_argument("--jobs", type=int, help=f"ngspice processes at a time (default {JOBS})")
     args = parser.parse_args()
     setup = Setup(args)
 
@@ -944,18 +977,23 @@ def main():
     print(f"band = {band}\nkvco_mhz_per_v = {kvco / 1e6:.4g}\nvctrl_preset = {vctrl:.4f}")
     print(f"icp_up_ua = {up * 1e6:.4g}\nicp_dn_ua = {down * 1e6:.4g}\nicp_code = {icp}")
     if args.standby_only:
-        standby_part(setup, band, icp, vctrl, None)
+        with ThreadPoolExecutor(min(setup.jobs, 2)) as pool:
+            instances, standby_job, wake_job = standby_runs(setup, band, icp, vctrl, pool)
+        standby_part(setup, instances, standby_job.result()[1], wake_job.result()[1], None)
         return
 
-    # SETTLING RUN AND TRANSISTOR RUN, SIDE BY SIDE
+    # SETTLING, TRANSISTOR, STANDBY AND WAKE RUNS, SIDE BY SIDE
+    # The model's block decks take the first place to come free, so the chain is as long as the settling run.
     settle_stop = deck_time(T_START + SETTLE + WINDOW)
     first, settle = settle_deck(setup, fit, icp, vctrl, settle_stop)
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
     check_stop = deck_time(T_START + args.cycles / F_REF)
     compile_logic(setup, "loop_cosim", not args.no_cancel)
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(setup.jobs) as pool:
         settle_job = pool.submit(run_timed, setup, "settle", settle)
         check_job = pool.submit(run_timed, setup, "transistors", transistor_deck(setup, band, icp, vctrl, check_stop))
+        instances, standby_job, wake_job = standby_runs(setup, band, icp, vctrl, pool)
+        params_job = pool.submit(model_params, setup, fit, up, down)
         settle_text, settle_cpu = settle_job.result()
         check_text, check_cpu = check_job.result()
 
@@ -986,10 +1024,10 @@ def main():
     runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12, samples))
 
     # STANDBY AGAINST LOCK
-    standby_part(setup, band, icp, vctrl, figures["power_mw"] * 1e-3)
+    standby_part(setup, instances, standby_job.result()[1], wake_job.result()[1], figures["power_mw"] * 1e-3)
 
     # MODEL AGAINST THE TRANSISTORS
-    params = model_params(setup, fit, up, down)
+    params = params_job.result()
     worst, each = step_agreement.step_error_pct(params, runs)
     for name, value in each.items():
         print(f"step_error_{name}_pct = {value:.4g}")

@@ -1,5 +1,7 @@
 import sys
+import threading
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -71,6 +73,69 @@ def test_neighbour_toward_the_target_with_a_rising_bank():
 def test_neighbour_toward_the_target_with_a_falling_bank():
     assert loop.toward_target({32: 1500e6, 63: 600e6, 40: 930e6}, 40) == 39
     assert loop.toward_target({32: 1500e6, 63: 600e6, 40: 990e6}, 40) == 41
+
+
+def bank(runs, f_top=1500e6, gain=300e6):
+    """A ring whose period grows linearly from band 63 down to band 0 (twice the top's period), and whose frequency
+    rises by gain per volt around 0.6 V; each run is recorded."""
+    lock = threading.Lock()
+
+    def frequency(setup, band, vctrl, expected=None):
+        with lock:
+            runs.append((band, round(vctrl, 3)))
+        return f_top / (1 + (63 - band) / 63) + gain * (vctrl - 0.6)
+    return frequency
+
+
+def nearest_band(f_top):
+    return min(range(64), key=lambda band: abs(f_top / (1 + (63 - band) / 63) - 960e6))
+
+
+def test_ring_gain_from_the_corner_band_and_its_neighbours(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "ring_frequency", bank(runs, f_top=1500e6))
+    band = nearest_band(1500e6)
+    monkeypatch.setitem(loop.CORNER_BANDS, "tt", band)
+    found, fit = loop.ring_gain(SimpleNamespace(corner="tt", vdd=1.2, jobs=4))
+    assert found == band
+    assert sorted(runs) == [(band - 1, 0.6), (band, 0.5), (band, 0.6), (band, 0.7), (band + 1, 0.6)]
+    assert fit.k1 == pytest.approx(300e6)
+
+
+def test_ring_gain_takes_a_neighbour_of_the_corner_band_that_lies_nearer(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "ring_frequency", bank(runs, f_top=1500e6))
+    band = nearest_band(1500e6)
+    for start, step in ((band + 1, -1), (band - 1, 1)):
+        runs.clear()
+        monkeypatch.setitem(loop.CORNER_BANDS, "tt", start)
+        assert loop.ring_gain(SimpleNamespace(corner="tt", vdd=1.2, jobs=2))[0] == band
+        assert (band, 0.5) in runs and (start, 0.5) not in runs
+
+
+def test_ring_gain_searches_where_the_corner_band_misses_the_target(monkeypatch):
+    for f_top in (1300e6, 1800e6):
+        runs = []
+        monkeypatch.setattr(loop, "ring_frequency", bank(runs, f_top=f_top))
+        monkeypatch.setitem(loop.CORNER_BANDS, "tt", 20)
+        band, _ = loop.ring_gain(SimpleNamespace(corner="tt", vdd=1.2, jobs=4))
+        assert band == nearest_band(f_top) != 20
+        assert {(32, 0.6), (63, 0.6)} <= set(runs)
+
+
+def test_ring_gain_searches_at_a_corner_without_a_band(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "ring_frequency", bank(runs))
+    band, _ = loop.ring_gain(SimpleNamespace(corner="nocorner", vdd=1.2, jobs=1))
+    assert band == nearest_band(1500e6)
+    assert runs[:2] == [(32, 0.6), (63, 0.6)]
+
+
+def test_brackets_needs_both_neighbours_around_the_target():
+    assert loop.brackets({50: 950e6, 51: 962e6, 52: 975e6}, 51)
+    assert loop.brackets({50: 975e6, 51: 962e6, 52: 950e6}, 51)
+    assert not loop.brackets({50: 935e6, 51: 945e6, 52: 955e6}, 51)
+    assert not loop.brackets({51: 962e6, 52: 975e6}, 51)
 
 
 def test_ring_run_covers_the_measured_periods_at_the_expected_frequency():
