@@ -59,7 +59,7 @@ LOGIC_RESET_EDGES = 1
 CHECK_DELAY = 0.3e-9
 
 
-# ngspice processes at a time: the settling, transistor, standby and wake runs side by side
+# ngspice processes at a time, for the settling, transistor, standby and wake runs side by side
 JOBS = 4
 
 
@@ -930,8 +930,9 @@ def trajectory(name, data, band, icp, vctrl, late, samples):
 def standby_runs(setup, band, icp, vctrl, pool):
     """The standby and wake runs, submitted to pool: the standby run's block names and both runs' futures."""
     instances, standby = standby_deck(setup, band, icp, vctrl)
-    return instances, pool.submit(run_timed, setup, "standby", standby), pool.submit(run_timed, setup, "wake",
-                                                                                    wake_deck(setup, icp, vctrl))
+    standby_job = pool.submit(run_timed, setup, "standby", standby)
+    wake_job = pool.submit(run_timed, setup, "wake", wake_deck(setup, icp, vctrl))
+    return instances, standby_job, wake_job
 
 
 def standby_part(setup, instances, standby_cpu, wake_cpu, locked_power):

@@ -84,7 +84,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with its two runs side by side on two cores. In the `.ci/run` at 9d838e3 the loop bench took 8,212 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 9d838e3 took 321 CPU minutes (19,251 s of user and system time) and 54 minutes on 8 cores, against a budget of 200 CPU minutes, which stands in `signoff/pending`. The flow bench took 3,703 s of it and the divider bench with its planted fault about 1,900 s (`doc/notes/ci-cpu-time.md`). In the last 12 of those 54 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long.
+Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with up to four ngspice runs side by side (`--jobs`). In the `.ci/run` at 9d838e3 the loop bench took 8,212 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 9d838e3 took 321 CPU minutes (19,251 s of user and system time) and 54 minutes on 8 cores, against a budget of 200 CPU minutes, which stands in `signoff/pending`. The flow bench took 3,703 s of it and the divider bench with its planted fault about 1,900 s (`doc/notes/ci-cpu-time.md`). In the last 12 of those 54 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long.
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make -j 2 overspeed` (the overspeed check on transistors at ff_cold, several CPU hours, note Overspeed path on transistors), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 

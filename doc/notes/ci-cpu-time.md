@@ -140,3 +140,78 @@ The cpdac nominal runs lose about 130 s each and the divider fault four of its s
 What more it would take:
 - In the loop bench, the same band table for its own search (three ring runs in place of six or seven, about 130 s off each corner's chain) and the standby run beside the other two rather than after one of them.
 - A look at the flow (2,854 s) and at the cpdac mismatch runs (about 166 s each), which we did not make. In the nominal run at tt the charge model's 36 pulses took 102 to 109 s and the comparator's threshold search 99 to 103 s, and a mismatch run holds both.
+
+## At 5a32140: the loop bench's chain, its band search and its quiet runs
+
+A loop corner ran as a chain: the band search of six or seven ring runs one after another, the pump current, the settling run beside the transistor run, the standby and wake runs side by side, and the model's DAC and filter decks. At tt the bench by hand at 48c10e6 took 1,799 s from start to end, of which 195 s went to the search and the pump, 1,450 s to the settling run, 105 s to the standby and wake runs and 48 s to the block decks. The settling run sets the length of the chain, and everything after it waited for it.
+
+### Changes
+
+- The search starts from the band that it found before at the corner (51 at tt, 60 at ss_hot, 41 at ff_cold) and runs that band and both its neighbours side by side. Where the target lies between the two neighbours, no other band can lie nearer it, so the search ends there. Elsewhere, at another corner or once the ring's bands move, it searches from bands 32 and 63 as before, with those two side by side. The two fit runs at 0.1 V either side also go side by side. That is five ring runs in two rounds in place of six or seven in a row. Each ring deck is the one the search ran before, so the band and the fit come out the same to the last digit.
+- The standby and wake runs start beside the settling and transistor runs, since only the standby fraction needs the locked power and it is taken once both are done. The model's DAC and filter decks take the first place that comes free. A corner's chain is then the search, the pump current and the settling run.
+- The bench runs at most four ngspice processes at a time (`--jobs`, 4 unless given): three in the search's first round, four while the standby and wake runs go beside the two loop runs (about a minute), then three while the block decks run, and two or one after that.
+- The standby and wake runs have a step limit of 200 ps in place of 50 ps. The ring is stopped in standby, and the wake currents settle over tens of nanoseconds. The truncation error control still shortens the steps at the edges of the reference and `en`.
+- XSPICE lowers ngspice's `trtol` from 7 to 1 in every deck that holds an A device, whatever the deck sets, so the `trtol` tried in the settling run before had no effect. The transistor run now sets `xtrtol=7`, which gives the default back. Its step stays at 50 steps a ring period, and that limit, not `trtol`, sets its error (see below).
+
+### The transistor run's `trtol`
+
+Over the first 45 ns of the transistor deck at tt (the bench's deck, by hand), `xtrtol=7` cut the Newton iterations from 9,609 to 7,707 and the rejected time points from 342 to 2. Against the same deck at 100 steps a ring period, the ring's edges lay 30.5 ps late at 45 ns with `trtol` 1 and 30.1 ps with 7, and the two differed from each other by at most 1.3 ps, with `vctrl` within 0.015 mV and the supply current within 0.004 %. The 50 steps a period of the tool notes set that error, and `trtol` moves it by far less.
+
+### Figures and CPU at tt
+
+Both runs are `python3 benches/loop.py --corner tt --dir ... --jobs 2` by hand with the schematic leaves (`cpdac` as schematic), before at 48c10e6 (the bench as on 7328d0e) and after at 5a32140, on the shared machine. Both settling decks were the same to the byte, and so were their figures.
+
+| Figure | Before | After |
+|---|---|---|
+| `band`, `kvco_mhz_per_v`, `vctrl_preset`, `icp_code` | 51, 350.9, 0.6426, 27 | 51, 350.9, 0.6426, 27 |
+| `lock_ppm` | 26.1538 | 26.1538 |
+| `settle_us` | 1.06007 | 1.06007 |
+| `check_count_errors` | 0 of 9 | 0 of 9 |
+| `check_correction_right` (`check_vctrl_change_mv`) | 1 (+11.4918 mV) | 1 (+11.574 mV) |
+| `check_phase_error_start_ps` | 1224.84 | 1223.5 |
+| `check_ring_lag_mean_ps` | 784.173 | 785.856 |
+| `check_time_reversals` | 27 | 0 |
+| `power_mw` | 2.69152 | 2.69159 |
+| `standby_current_ua` | 50.67 | 50.67 |
+| `standby_fraction` | 0.02259 | 0.02259 |
+| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns` | 276.2, 230.7, 41.97 | 276.2, 230.6, 42.02 |
+| `step_error_settle_pct` | 1.366 | 1.366 |
+| `step_error_check_pct`, `step_error_pct` | 13.79 | 13.93 |
+
+Every block's standby current agreed to the four printed digits, except the PFD's 0.002935 against 0.002938 µA. The settled wake currents moved by 0.01 µA in 43.4 µA.
+
+| Run | Before, CPU (s) | After, CPU (s) |
+|---|---|---|
+| Band search and pump current (wall) | 195 (six ring runs in a row) | 86 (five, two at a time) |
+| Settling run (`settle_cpu_s`) | 1,426 | 1,350 |
+| Transistor run (`check_cpu_s`) | 939 | 676 |
+| Standby run (`standby_cpu_s`) | 104 | 40 |
+| Wake run (`wake_cpu_s`) | 103 | 23 |
+| DAC and filter decks of the model (wall) | 48 | 44 |
+| Whole bench (`cpu_s`) | 2,816 | 2,278 |
+| Start to end (wall) | 1,799 | 1,450 |
+
+The settling decks were the same, so their 76 s apart shows how much the shared machine moves a run's CPU time. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, the search takes two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,450 s at tt against 1,800 s before.
+
+### Tried and not taken
+
+All three were timed on the bench's own decks at tt, over the settling run's first 200 ns (started from the same preset) or the whole DAC deck.
+
+| Change | Newton iterations | Rejected points | Against the reference |
+|---|---|---|---|
+| Settling run as it is (`trtol` 1) | 16,944 | 811 | ring phase within 0.0017 cycles, cycle means of `vctrl` within 0.09 mV |
+| `xtrtol=2` | 14,128 | 572 | 0.0097 cycles, 0.36 mV |
+| `xtrtol=3` | 12,983 | 465 | 0.0040 cycles, 0.11 mV |
+| `xtrtol=7` | 10,475 | 235 | 0.031 cycles, 1.08 mV |
+| Logic and threshold bridges with 200 ps edges | 17,901 | 812 | 0.0020 cycles, 0.17 mV |
+
+The reference is the same 200 ns at `reltol=1e-4` (37,189 iterations). In the settling run the truncation error, not the 200 ps limit, sets the steps, so `trtol` sets the error, and every value above 1 drifted further from the reference than the run as it is. The settling run keeps `trtol` 1 and its 20 and 200 ps steps.
+
+- A step limit of 50 ps in place of 10 ps in the model's DAC deck (43 against 14 CPU s) moved its pulse charges by 0.6 to 1.8 %, so the deck keeps 10 ps.
+- A step limit of 500 ps in the standby run dropped the PFD's standby current from 0.0029 to 0.0006 µA, and in the wake run moved the wake times by 0.4 ns, so both runs take 200 ps.
+
+Not changed: the 25 ns before release in both loop runs and the transistor run's length, which belong to what those runs show.
+
+### Expected CI after these changes
+
+At tt the bench's CPU fell from 2,816 to 2,278 s. The transistor run gave 263 s of it (its iterations fell by a fifth, the rest is load), the standby and wake runs 144 s and the search one ring run, about 30 s, and the unchanged settling run 76 s of load. If the other corners fall alike, the loop bench takes about 1,200 to 1,500 s less in all, and its chain at each corner about 300 s (5 minutes) less, so the check should end about 5 minutes earlier. The settling run, at 1,350 to 1,530 s a corner, is still the chain.
