@@ -1088,7 +1088,7 @@ def require_ring_leaves(setup):
 # RING GAIN
 # Bands that the loop bench's search picks at the corners. The nominal run takes Kvco from the loop bench's three
 # runs at that band alone, and searches only where the band does not reach the target within the fit's span.
-LOOP_BANDS = {"tt": 51, "ss_hot": 60, "ff_cold": 41}
+LOOP_BANDS = loop.CORNER_BANDS
 FIT_STEP = 0.1
 
 

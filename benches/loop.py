@@ -125,7 +125,8 @@ class Setup:
             self.netlist.write_text("".join(path.read_text() for path in leaves))
             self.corner, self.vdd = args.corner, float(corner["vdd"])
             self.environment = own_spiceinit(self.folder)
-        self.jobs = getattr(args, "jobs", None) or JOBS
+        # the other benches that share this set-up run their ring decks one at a time
+        self.jobs = getattr(args, "jobs", None) or 1
         self.levels = [ROOT / "netlist" / f"{name}.spice" for name in LEVELS]
         for path in [self.header, self.netlist, *self.levels, STDCELLS]:
             if not path.is_file():
@@ -966,7 +967,7 @@ def main():
     parser.add_argument("--no-cancel", action="store_true", help="hold the DAC at zero")
     parser.add_argument("--cycles", type=int, default=CHECK_CYCLES, help="reference cycles of the transistor run")
     parser.add_argument("--standby-only", action="store_true", help="the standby and wake runs alone, without a fraction")
-    parser.add_argument("--jobs", type=int, help=f"ngspice processes at a time (default {JOBS})")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at a time")
     args = parser.parse_args()
     setup = Setup(args)
 

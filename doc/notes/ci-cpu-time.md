@@ -191,11 +191,11 @@ Every block's standby current agreed to the four printed digits, except the PFD'
 | Whole bench (`cpu_s`) | 2,816 | 2,278 |
 | Start to end (wall) | 1,799 | 1,450 |
 
-The settling decks were the same, so their 76 s apart shows how much the shared machine moves a run's CPU time. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, the search takes two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,450 s at tt against 1,800 s before.
+The settling decks were the same, so their 76 s apart shows how much the shared machine moves a run's CPU time. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, which we did not run, the search should take two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,450 s at tt against 1,800 s before.
 
 ### Tried and not taken
 
-All three were timed on the bench's own decks at tt, over the settling run's first 200 ns (started from the same preset) or the whole DAC deck.
+Each was tried on the bench's own decks at tt, by hand with the schematic leaves: the settling deck over its first 200 ns from the run's preset, and the DAC, standby and wake decks whole.
 
 | Change | Newton iterations | Rejected points | Against the reference |
 |---|---|---|---|
