@@ -625,9 +625,7 @@ def transistor_deck(setup, band, icp, vctrl, stop):
     release = release_time()
     raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
     return f"""
-* XSPICE lowers trtol from 7 to 1 in a deck with A devices. Here the 50 steps a ring period set the error, and
-* trtol 1 only adds rejected steps, so xtrtol gives the default back.
-.option method=trap xtrtol=7
+.option method=trap
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vss vss 0 0
