@@ -141,66 +141,76 @@ What more it would take:
 - In the loop bench, the same band table for its own search (three ring runs in place of six or seven, about 130 s off each corner's chain) and the standby run beside the other two rather than after one of them.
 - A look at the flow (2,854 s) and at the cpdac mismatch runs (about 166 s each), which we did not make. In the nominal run at tt the charge model's 36 pulses took 102 to 109 s and the comparator's threshold search 99 to 103 s, and a mismatch run holds both.
 
-## At 5a32140: the loop bench's chain, its band search and its quiet runs
+## At c7bf0f0: the loop bench's chain, its band search and its quiet runs
 
 A loop corner ran as a chain: the band search of six or seven ring runs one after another, the pump current, the settling run beside the transistor run, the standby and wake runs side by side, and the model's DAC and filter decks. At tt the bench by hand at 48c10e6 took 1,799 s from start to end, of which 195 s went to the search and the pump, 1,450 s to the settling run, 105 s to the standby and wake runs and 48 s to the block decks. The settling run sets the length of the chain, and everything after it waited for it.
 
 ### Changes
 
-- The search starts from the band that it found before at the corner (51 at tt, 60 at ss_hot, 41 at ff_cold) and runs that band and both its neighbours side by side. Where the target lies between the two neighbours, no other band can lie nearer it, so the search ends there. Elsewhere, at another corner or once the ring's bands move, it searches from bands 32 and 63 as before, with those two side by side. The two fit runs at 0.1 V either side also go side by side. That is five ring runs in two rounds in place of six or seven in a row. Each ring deck is the one the search ran before, so the band and the fit come out the same to the last digit.
+- The search starts from the band that it found before at the corner (51 at tt, 60 at ss_hot, 41 at ff_cold) and runs that band and both its neighbours side by side. Where the target lies between the two neighbours, no other band can lie nearer it, so the search ends there. Elsewhere, at another corner or once the ring's bands move, it searches from bands 32 and 63 as before, with those two side by side. The two fit runs at 0.1 V either side also go side by side. That is five ring runs in two rounds in place of six or seven in a row. Each ring deck is the one the search ran before, so the band and the fit come out the same to the last digit. The cpdac bench takes the same table of bands.
 - The standby and wake runs start beside the settling and transistor runs, since only the standby fraction needs the locked power and it is taken once both are done. The model's DAC and filter decks take the first place that comes free. A corner's chain is then the search, the pump current and the settling run.
-- The bench runs at most four ngspice processes at a time (`--jobs`, 4 unless given): three in the search's first round, four while the standby and wake runs go beside the two loop runs (about a minute), then three while the block decks run, and two or one after that.
+- The bench runs at most four ngspice processes at a time (`--jobs`, 4 unless given): three in the search's first round, four while the standby and wake runs go beside the two loop runs (about a minute), then three while the block decks run, and two or one after that. The cpdac and power benches, which call the same search, keep one ring run at a time.
 - The standby and wake runs have a step limit of 200 ps in place of 50 ps. The ring is stopped in standby, and the wake currents settle over tens of nanoseconds. The truncation error control still shortens the steps at the edges of the reference and `en`.
-- XSPICE lowers ngspice's `trtol` from 7 to 1 in every deck that holds an A device, whatever the deck sets, so the `trtol` tried in the settling run before had no effect. The transistor run now sets `xtrtol=7`, which gives the default back. Its step stays at 50 steps a ring period, and that limit, not `trtol`, sets its error (see below).
 
-### The transistor run's `trtol`
-
-Over the first 45 ns of the transistor deck at tt (the bench's deck, by hand), `xtrtol=7` cut the Newton iterations from 9,609 to 7,707 and the rejected time points from 342 to 2. Against the same deck at 100 steps a ring period, the ring's edges lay 30.5 ps late at 45 ns with `trtol` 1 and 30.1 ps with 7, and the two differed from each other by at most 1.3 ps, with `vctrl` within 0.015 mV and the supply current within 0.004 %. The 50 steps a period of the tool notes set that error, and `trtol` moves it by far less.
+The settling and transistor decks are unchanged, so every figure they give stays as it was.
 
 ### Figures and CPU by corner
 
-Every run here is `python3 benches/loop.py --corner C --dir ... --jobs 2` by hand with the schematic leaves (`cpdac` as schematic), on the shared machine. Before is the bench at 48c10e6 (as on 7328d0e), after is 5a32140 at tt and ss_hot and 79b1d38 at ff_cold, whose bench differs from 5a32140 only in the default of `--jobs` for other benches. At tt the whole bench ran before and after. At ss_hot and ff_cold only the after bench ran whole, and before is its transistor deck with the option line of 48c10e6, run by hand in a copy of the run folder and read by the bench's own functions. The settling decks at ss_hot and ff_cold were the same to the byte as the ones that 48c10e6 writes from the same ring runs, and at tt both settling runs gave the same figures to the last digit, so the settling figures stand for both.
+Every run here is `python3 benches/loop.py --corner C --dir ... --jobs 2` by hand with the schematic leaves (`cpdac` as schematic), on the shared machine. At tt the whole bench ran before, at 48c10e6 (the bench as on 7328d0e), and after, at c7bf0f0. At ss_hot and ff_cold the bench ran whole at 5a32140 and 79b1d38, which held the changes above and a transistor run with `xtrtol=7` (see below). Their search, settling, standby and wake runs are those of c7bf0f0, and their settling decks were the same to the byte as the ones that 48c10e6 writes from the same ring runs. The transistor deck of 48c10e6 and c7bf0f0 was then run by hand in a copy of each run folder and read by the bench's own functions. The standby and wake runs with the 50 ps step ran at tt only.
 
-| Figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| `band`, `icp_code` | 51, 27 | 51, 27 | | 60, 39 | | 41, 16 |
-| `lock_ppm` | 26.1538 | 26.1538 | | 31.5239 | | 9.21192 |
-| `settle_us` | 1.06007 | 1.06007 | | 1.12009 | | 1.04006 |
-| `check_count_errors` | 0 of 9 | 0 of 9 | 0 of 9 | 0 of 9 | FFB_COUNT | 0 of 9 |
-| `check_correction_right` (`check_vctrl_change_mv`) | 1 (+11.4918) | 1 (+11.574) | 1 (+18.6372) | 1 (+18.8611) | FFB_CORR | 1 (+7.30599) |
-| `check_phase_error_start_ps` | 1224.84 | 1223.5 | 1361.21 | 1360.89 | FFB_PHASE | 1258.24 |
-| `check_ring_lag_mean_ps` | 784.173 | 785.856 | 890.152 | 895.471 | FFB_LAG | 804.731 |
-| `check_time_reversals` | 27 | 0 | 11 | 0 | FFB_REV | 0 |
-| `power_mw` | 2.69152 | 2.69159 | 2.11617 | 2.11619 | FFB_POWER | 3.57837 |
-| `standby_current_ua` | 50.67 | 50.67 | | 65.65 | | 50.69 |
-| `standby_fraction` | 0.02259 | 0.02259 | | 0.03536 | | 0.01785 |
-| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns` | 276.2, 230.7, 41.97 | 276.2, 230.6, 42.02 | | 302.2, 237.2, 42.38 | | 272.5, 230.9, 39.53 |
-| `step_error_settle_pct` | 1.366 | 1.366 | | 1.707 | | 1.659 |
-| `step_error_check_pct` | 13.79 | 13.93 | 12.81 | 13.15 | FFB_CHECK_ERR | 15.34 |
-| `step_error_pct` | 13.79 | 13.93 | 12.81 | 13.15 | FFB_ERR | 15.34 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `band`, `icp_code` | 51, 27 | 60, 39 | 41, 16 |
+| `lock_ppm` | 26.1538 | 31.5239 | 9.21192 |
+| `settle_us` | 1.06007 | 1.12009 | 1.04006 |
+| `check_count_errors` | 0 of 9 | 0 of 9 | 0 of 9 |
+| `check_correction_right` (`check_vctrl_change_mv`) | 1 (+11.4918) | 1 (+18.6372) | 1 (+6.66235) |
+| `power_mw` | 2.69152 | 2.11617 | 3.57776 |
+| `step_error_settle_pct` | 1.366 | 1.707 | 1.659 |
+| `step_error_check_pct`, `step_error_pct` | 13.79 | 12.81 | 15.05 |
+| `standby_current_ua`, 50 ps step | 50.67 | | |
+| `standby_current_ua`, 200 ps step | 50.67 | 65.65 | 50.69 |
+| `standby_fraction`, 50 ps step | 0.02259 | | |
+| `standby_fraction`, 200 ps step | 0.02259 | 0.03536 | 0.01785 |
+| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns`, 50 ps step | 276.2, 230.7, 41.97 | | |
+| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns`, 200 ps step | 276.2, 230.6, 42.02 | 302.2, 237.2, 42.38 | 272.5, 230.9, 39.53 |
 
-At tt every block's standby current agreed to the four printed digits, except the PFD's 0.002935 against 0.002938 µA, and the settled wake currents moved by 0.01 µA in 43.4 µA. Every row is met at every corner, before and after. The transistor run's `trtol` moves `check_vctrl_change_mv` by 0.1 to 0.2 mV, against the 8.5 mV of ripple on `vctrl`, and `step_error_check_pct` by 0.1 to 0.3 points.
+The figures from the settling and transistor runs are the same before and after, and every row is met at every corner. At ss_hot and ff_cold the standby fraction is taken against the locked power of the `xtrtol=7` run (2.11619 and 3.57837 mW), which differs from the figure above in the fifth digit. At tt every block's standby current agreed to the four printed digits with both steps, except the PFD's 0.002935 against 0.002938 µA, and the settled wake currents moved by 0.01 µA in 43.4 µA.
 
-| Run, CPU s | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| Band search and pump current (wall) | 195 (six ring runs in a row) | 86 (five, two at a time) | | 97 | | 111 |
-| Settling run (`settle_cpu_s`) | 1,426 | 1,350 | | 1,232 | | 1,209 |
-| Transistor run (`check_cpu_s`) | 939 | 676 | 824 | 633 | FFB_CHECK_CPU | 627 |
-| Standby run (`standby_cpu_s`) | 104 | 40 | | 56 | | 30 |
-| Wake run (`wake_cpu_s`) | 103 | 23 | | 27 | | 18 |
-| DAC and filter decks of the model (wall) | 48 | 44 | | 54 | | 38 |
-| Whole bench (`cpu_s`) | 2,816 | 2,278 | | 2,161 | | 2,102 |
-| Start to end (wall) | 1,799 | 1,450 | | 1,358 | | 1,325 |
+| Run, CPU s | tt before | tt after | ss_hot after | ff_cold after |
+|---|---|---|---|---|
+| Band search and pump current (wall) | 195 (six ring runs in a row) | 63 (five, two at a time) | 97 | 111 |
+| Settling run (`settle_cpu_s`) | 1,426 | 1,331 | 1,232 | 1,209 |
+| Transistor run (`check_cpu_s`) | 939 | 899 | 824 | 895 |
+| Standby run (`standby_cpu_s`) | 104 | 43 | 56 | 30 |
+| Wake run (`wake_cpu_s`) | 103 | 21 | 27 | 18 |
+| DAC and filter decks of the model (wall) | 48 | 32 | 54 | 38 |
+| Whole bench (`cpu_s`) | 2,816 | 2,432 | | |
+| Start to end (wall) | 1,799 | 1,399 | | |
 
-The settling decks at tt were the same, so their 76 s apart shows how much the shared machine moves a run's CPU time. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, which we did not run, the search should take two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,450 s at tt against 1,800 s before.
+The transistor runs at ss_hot and ff_cold are the runs by hand. At tt the unchanged settling and transistor runs took 95 and 40 s less after than before, which is the machine's load, so about 240 of the 384 CPU s saved there come from the machine rather than the change. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, which we did not run, the search should take two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,300 to 1,500 s a corner against about 1,800 s before.
 
 ### Tried and not taken
 
-Each was tried on the bench's own decks at tt, by hand with the schematic leaves: the settling deck over its first 200 ns from the run's preset, and the DAC, standby and wake decks whole.
+XSPICE lowers ngspice's `trtol` from 7 to 1 in every deck that holds an A device, whatever the deck sets, so the `trtol` tried in the settling run before had no effect. `xtrtol` sets the value that XSPICE uses.
 
-| Change | Newton iterations | Rejected points | Against the reference |
+In the transistor run, over its first 45 ns at tt, `xtrtol=7` cut the Newton iterations from 9,609 to 7,707 and the rejected time points from 342 to 2. Against the same deck at 100 steps a ring period, the ring's edges lay 30.5 ps late at 45 ns with `trtol` 1 and 30.1 ps with 7, within 1.3 ps of each other. Whole, it cut `check_cpu_s` from 939 to 676 s at tt, from 824 to 633 s at ss_hot and from 895 to 627 s at ff_cold. But its figures moved:
+
+| Figure, `trtol` 1 / 7 | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Settling run as it is (`trtol` 1) | 16,944 | 811 | ring phase within 0.0017 cycles, cycle means of `vctrl` within 0.09 mV |
+| `check_ring_lag_mean_ps` | 784.173 / 785.856 | 890.152 / 895.471 | 771.447 / 804.731 |
+| `check_phase_error_start_ps` | 1224.84 / 1223.5 | 1361.21 / 1360.89 | 1250.05 / 1258.24 |
+| `check_vctrl_change_mv` | 11.4918 / 11.574 | 18.6372 / 18.8611 | 6.66235 / 7.30599 |
+| `step_error_check_pct` | 13.79 / 13.93 | 12.81 / 13.15 | 15.05 / 15.34 |
+| `power_mw` | 2.69152 / 2.69159 | 2.11617 / 2.11619 | 3.57776 / 3.57837 |
+
+At ff_cold the ring's mean lag moved by 33 ps, as much as the 50 steps a period leave at tt, and the agreement with the model fell at every corner. We have no reference at ff_cold to say which is nearer, so the transistor run keeps `trtol` 1.
+
+The other attempts were made on the bench's own decks at tt, by hand with the schematic leaves: the settling deck over its first 200 ns from the run's preset, and the DAC, standby and wake decks whole.
+
+| Settling run | Newton iterations | Rejected points | Against the reference |
+|---|---|---|---|
+| As it is (`trtol` 1) | 16,944 | 811 | ring phase within 0.0017 cycles, cycle means of `vctrl` within 0.09 mV |
 | `xtrtol=2` | 14,128 | 572 | 0.0097 cycles, 0.36 mV |
 | `xtrtol=3` | 12,983 | 465 | 0.0040 cycles, 0.11 mV |
 | `xtrtol=7` | 10,475 | 235 | 0.031 cycles, 1.08 mV |
@@ -215,4 +225,4 @@ Not changed: the 25 ns before release in both loop runs and the transistor run's
 
 ### Expected CI after these changes
 
-At tt the bench's CPU fell from 2,816 to 2,278 s. The transistor run gave 263 s of it (its iterations fell by a fifth, the rest is load), the standby and wake runs 144 s and the search one ring run, about 30 s, and the unchanged settling run 76 s of load. If the other corners fall alike, the loop bench takes about 1,200 to 1,500 s less in all, and its chain at each corner about 300 s (5 minutes) less, so the check should end about 5 minutes earlier. The settling run, at 1,350 to 1,530 s a corner, is still the chain.
+The standby and wake runs lose about 60 to 80 s each a corner and the search one ring run (about 30 s), so the loop bench takes about 500 CPU s less in all. Each corner's chain loses about 300 s (5 minutes), the search's rounds and the standby, wake and block runs that followed the settling run, so the check should end about 5 minutes earlier. The settling run, at 1,200 to 1,530 s a corner, is still the chain, and the loop bench still holds about 6,500 to 7,500 CPU s of CI.
