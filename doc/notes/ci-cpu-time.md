@@ -156,7 +156,7 @@ The settling and transistor decks are unchanged, so every figure they give stays
 
 ### Figures and CPU by corner
 
-Every run here is `python3 benches/loop.py --corner C --dir ... --jobs 2` by hand with the schematic leaves (`cpdac` as schematic), on the shared machine. At tt the whole bench ran before, at 48c10e6 (the bench as on 7328d0e), and after, at c7bf0f0. At ss_hot and ff_cold the bench ran whole at 5a32140 and 79b1d38, which held the changes above and a transistor run with `xtrtol=7` (see below). Their search, settling, standby and wake runs are those of c7bf0f0, and their settling decks were the same to the byte as the ones that 48c10e6 writes from the same ring runs. The transistor deck of 48c10e6 and c7bf0f0 was then run by hand in a copy of each run folder and read by the bench's own functions. The standby and wake runs with the 50 ps step ran at tt only.
+Every whole run here is `python3 benches/loop.py --corner C --dir ...` by hand with the schematic leaves (`cpdac` as schematic), on the shared machine, with `--jobs 2` after the change (the bench before it ran two processes at a time). At tt the whole bench ran before, at 48c10e6 (the bench as on 7328d0e), and after, at c7bf0f0. At ss_hot and ff_cold the bench ran whole at 5a32140 and 79b1d38, which held the changes above and a transistor run with `xtrtol=7` (see below). Their search, settling, standby and wake runs are those of c7bf0f0, and their settling decks were the same to the byte as the ones that 48c10e6 writes from the same ring runs. The transistor deck of 48c10e6 and c7bf0f0 was then run by hand in a copy of each run folder and read by the bench's own functions. The standby and wake runs with the 50 ps step ran at tt only.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
