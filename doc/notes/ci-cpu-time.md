@@ -221,3 +221,89 @@ The divider fault gains the ring's cut at tt (1 of 18 wrong at −40 °C after t
 So these changes take about 235 CPU s, about 4 CPU minutes, off a run of about 426, and the cpdac, vco and model benches are where they were. The time in those three benches goes to switching events that the figures need at their present tolerances. What is left to try:
 - An operating point for the divider's ring deck at ss_hot, −40 °C that does not pass through failing gmin and source stepping, which still take about 3,500 iterations there.
 - Fewer comparator cycles or one trim settling fewer, once the comparator's new front end is in.
+
+## At c7bf0f0: the loop bench's chain, its band search and its quiet runs
+
+A loop corner ran as a chain: the band search of six or seven ring runs one after another, the pump current, the settling run beside the transistor run, the standby and wake runs side by side, and the model's DAC and filter decks. At tt the bench by hand at 48c10e6 took 1,799 s from start to end, of which 195 s went to the search and the pump, 1,450 s to the settling run, 105 s to the standby and wake runs and 48 s to the block decks. The settling run sets the length of the chain, and everything after it waited for it.
+
+### Changes
+
+- The search starts from the band that it found before at the corner (51 at tt, 60 at ss_hot, 41 at ff_cold) and runs that band and both its neighbours side by side. Where the target lies between the two neighbours, no other band can lie nearer it, so the search ends there. Elsewhere, at another corner or once the ring's bands move, it searches from bands 32 and 63 as before, with those two side by side. The two fit runs at 0.1 V either side also go side by side. That is five ring runs in two rounds in place of six or seven in a row. Each ring deck is the one the search ran before, so the band and the fit come out the same to the last digit. The cpdac bench takes the same table of bands.
+- The standby and wake runs start beside the settling and transistor runs, since only the standby fraction needs the locked power and it is taken once both are done. The model's DAC and filter decks take the first place that comes free. A corner's chain is then the search, the pump current and the settling run.
+- The bench runs at most four ngspice processes at a time (`--jobs`, 4 unless given): three in the search's first round, four while the standby and wake runs go beside the two loop runs (about a minute), then three while the block decks run, and two or one after that. The cpdac and power benches, which call the same search, keep one ring run at a time.
+- The standby and wake runs have a step limit of 200 ps in place of 50 ps. The ring is stopped in standby, and the wake currents settle over tens of nanoseconds. The truncation error control still shortens the steps at the edges of the reference and `en`.
+
+The settling and transistor decks are unchanged, so every figure they give stays as it was.
+
+### Figures and CPU by corner
+
+Every whole run here is `python3 benches/loop.py --corner C --dir ...` by hand with the schematic leaves (`cpdac` as schematic), on the shared machine, with `--jobs 2` after the change (the bench before it ran two processes at a time). At tt the whole bench ran before, at 48c10e6 (the bench as on 7328d0e), and after, at c7bf0f0. At ss_hot and ff_cold the bench ran whole at 5a32140 and 79b1d38, which held the changes above and a transistor run with `xtrtol=7` (see below). Their search, settling, standby and wake runs are those of c7bf0f0, and their settling decks were the same to the byte as the ones that 48c10e6 writes from the same ring runs. The transistor deck of 48c10e6 and c7bf0f0 was then run by hand in a copy of each run folder and read by the bench's own functions. The standby and wake runs with the 50 ps step ran at tt only.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `band`, `icp_code` | 51, 27 | 60, 39 | 41, 16 |
+| `lock_ppm` | 26.1538 | 31.5239 | 9.21192 |
+| `settle_us` | 1.06007 | 1.12009 | 1.04006 |
+| `check_count_errors` | 0 of 9 | 0 of 9 | 0 of 9 |
+| `check_correction_right` (`check_vctrl_change_mv`) | 1 (+11.4918) | 1 (+18.6372) | 1 (+6.66235) |
+| `power_mw` | 2.69152 | 2.11617 | 3.57776 |
+| `step_error_settle_pct` | 1.366 | 1.707 | 1.659 |
+| `step_error_check_pct`, `step_error_pct` | 13.79 | 12.81 | 15.05 |
+| `standby_current_ua`, 50 ps step | 50.67 | | |
+| `standby_current_ua`, 200 ps step | 50.67 | 65.65 | 50.69 |
+| `standby_fraction`, 50 ps step | 0.02259 | | |
+| `standby_fraction`, 200 ps step | 0.02259 | 0.03536 | 0.01785 |
+| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns`, 50 ps step | 276.2, 230.7, 41.97 | | |
+| `wake_up_ns`, `wake_down_ns`, `wake_comparator_ns`, 200 ps step | 276.2, 230.6, 42.02 | 302.2, 237.2, 42.38 | 272.5, 230.9, 39.53 |
+
+The figures from the settling and transistor runs are the same before and after, and every row is met at every corner. At ss_hot and ff_cold the standby fraction is taken against the locked power of the `xtrtol=7` run (2.11619 and 3.57837 mW), which differs from the figure above in the fifth digit. At tt every block's standby current agreed to the four printed digits with both steps, except the PFD's 0.002935 against 0.002938 µA, and the settled wake currents moved by 0.01 µA in 43.4 µA.
+
+| Run, CPU s | tt before | tt after | ss_hot after | ff_cold after |
+|---|---|---|---|---|
+| Band search and pump current (wall) | 195 (six ring runs in a row) | 63 (five, two at a time) | 97 | 111 |
+| Settling run (`settle_cpu_s`) | 1,426 | 1,331 | 1,232 | 1,209 |
+| Transistor run (`check_cpu_s`) | 939 | 899 | 824 | 895 |
+| Standby run (`standby_cpu_s`) | 104 | 43 | 56 | 30 |
+| Wake run (`wake_cpu_s`) | 103 | 21 | 27 | 18 |
+| DAC and filter decks of the model (wall) | 48 | 32 | 54 | 38 |
+| Whole bench (`cpu_s`) | 2,816 | 2,432 | | |
+| Start to end (wall) | 1,799 | 1,399 | | |
+
+The transistor runs at ss_hot and ff_cold are the runs by hand. At tt the unchanged settling and transistor runs took 95 and 40 s less after than before, which is the machine's load, so about 240 of the 384 CPU s saved there come from the machine rather than the change. With `--jobs 2` the standby, wake and block runs waited for the transistor run's place. With the four places that the bench takes under signoff, which we did not run, the search should take two rounds of about 30 s, and the chain is the search, the pump and the settling run, about 1,300 to 1,500 s a corner against about 1,800 s before.
+
+### Tried and not taken
+
+XSPICE lowers ngspice's `trtol` from 7 to 1 in every deck that holds an A device, whatever the deck sets, so the `trtol` tried in the settling run before had no effect. `xtrtol` sets the value that XSPICE uses.
+
+In the transistor run, over its first 45 ns at tt, `xtrtol=7` cut the Newton iterations from 9,609 to 7,707 and the rejected time points from 342 to 2. Against the same deck at 100 steps a ring period, the ring's edges lay 30.5 ps late at 45 ns with `trtol` 1 and 30.1 ps with 7, within 1.3 ps of each other. Whole, it cut `check_cpu_s` from 939 to 676 s at tt, from 824 to 633 s at ss_hot and from 895 to 627 s at ff_cold. But its figures moved:
+
+| Figure, `trtol` 1 / 7 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| `check_ring_lag_mean_ps` | 784.173 / 785.856 | 890.152 / 895.471 | 771.447 / 804.731 |
+| `check_phase_error_start_ps` | 1224.84 / 1223.5 | 1361.21 / 1360.89 | 1250.05 / 1258.24 |
+| `check_vctrl_change_mv` | 11.4918 / 11.574 | 18.6372 / 18.8611 | 6.66235 / 7.30599 |
+| `step_error_check_pct` | 13.79 / 13.93 | 12.81 / 13.15 | 15.05 / 15.34 |
+| `power_mw` | 2.69152 / 2.69159 | 2.11617 / 2.11619 | 3.57776 / 3.57837 |
+
+At ff_cold the ring's mean lag moved by 33 ps, as much as the 50 steps a period leave at tt, and the agreement with the model fell at every corner. We have no reference at ff_cold to say which is nearer, so the transistor run keeps `trtol` 1.
+
+The other attempts were made on the bench's own decks at tt, by hand with the schematic leaves: the settling deck over its first 200 ns from the run's preset, and the DAC, standby and wake decks whole.
+
+| Settling run | Newton iterations | Rejected points | Against the reference |
+|---|---|---|---|
+| As it is (`trtol` 1) | 16,944 | 811 | ring phase within 0.0017 cycles, cycle means of `vctrl` within 0.09 mV |
+| `xtrtol=2` | 14,128 | 572 | 0.0097 cycles, 0.36 mV |
+| `xtrtol=3` | 12,983 | 465 | 0.0040 cycles, 0.11 mV |
+| `xtrtol=7` | 10,475 | 235 | 0.031 cycles, 1.08 mV |
+| Logic and threshold bridges with 200 ps edges | 17,901 | 812 | 0.0020 cycles, 0.17 mV |
+
+The reference is the same 200 ns at `reltol=1e-4` (37,189 iterations). In the settling run the truncation error, not the 200 ps limit, sets the steps, so `trtol` sets the error, and every value above 1 drifted further from the reference than the run as it is. The settling run keeps `trtol` 1 and its 20 and 200 ps steps.
+
+- A step limit of 50 ps in place of 10 ps in the model's DAC deck (43 against 14 CPU s) moved its pulse charges by 0.6 to 1.8 %, so the deck keeps 10 ps.
+- A step limit of 500 ps in the standby run dropped the PFD's standby current from 0.0029 to 0.0006 µA, and in the wake run moved the wake times by 0.4 ns, so both runs take 200 ps.
+
+Not changed: the 25 ns before release in both loop runs and the transistor run's length, which belong to what those runs show.
+
+### Expected CI after these changes
+
+The standby and wake runs lose about 60 to 80 s each a corner and the search one ring run (about 30 s), so the loop bench takes about 500 CPU s less in all. Each corner's chain loses about 300 s (5 minutes), the search's rounds and the standby, wake and block runs that followed the settling run, so the check should end about 5 minutes earlier. The settling run, at 1,200 to 1,530 s a corner, is still the chain, and the loop bench still holds about 6,500 to 7,500 CPU s of CI.
