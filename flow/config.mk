@@ -43,10 +43,16 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/fastroute.tcl
 # already gives; setup at the slow corner keeps 0.19 ns without it
 export SKIP_INCREMENTAL_REPAIR = 1
 
+# REPORTS
+# No row reads the stage reports or the IR drop analysis
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
+
 # decap cells break rule M1.b of the kit's DRC deck
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # RUN
 export OR_SEED = 1
-export NUM_CORES = 3
+export NUM_CORES = 1
 export TNS_END_PERCENT = 100
