@@ -54,5 +54,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # RUN
 export OR_SEED = 1
+# signoff counts one core for a command bench
 export NUM_CORES = 1
 export TNS_END_PERCENT = 100

@@ -33,6 +33,52 @@ We ran the flow once more by hand (`make -f $FLOW_HOME/Makefile` with `flow/conf
 
 The slack and power of the second column were read by `flow/run_flow.py`'s own measurement sessions on that run's database. A second spreading of the cells (`PLACE_DENSITY_LB_ADDON = 0.1`, no padding) left 3,907 violations after the first pass, so it was stopped there. Without the late repair the setup slack at the slow corner falls to 0.19 ns, which still meets the row. The flow is still about 67 CPU minutes, far over the aim, and stands in `signoff/pending`.
 
-Not tried yet, each needing a full run:
+## Routing layers
 
-- a larger layer adjustment on Metal2 alone, to move routes to Metal4 and Metal5
+Global routing put nearly every route on Metal2 and Metal3, the layers that also carry the pin-access stubs and vias, and left Metal4 and Metal5 almost empty. We now hold back most of the capacity of the two lower layers in global routing (layer adjustment 0.9 on Metal2 and 0.7 on Metal3, 0.3 on Metal4 and Metal5, in `flow/fastroute.tcl`), so the longer runs go up. The first detailed pass then leaves 1,826 violations in place of 3,404, each of the first three passes is cheaper, and the router is clean after six passes. The stage reports (`SKIP_REPORT_METRICS = 1`) and the IR drop analysis of the final report (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty) are off as well, because no row reads them. With the reports off, a run gave databases identical to the last bit (same SHA-1 of every `.odb` up to global routing) to a run with them on. The flow runs on one thread (`NUM_CORES = 1`), as signoff counts one core for each command bench.
+
+The trials below ran by hand at 48c10e6, two at a time on one thread each. Each ran `make -f $FLOW_HOME/Makefile` in a folder of its own with a configuration that includes `flow/config.mk` and adds the trial's settings, and then the measurement sessions of `flow/run_flow.py` on that folder. The machine carried other work throughout, so CPU seconds of separate runs differ by up to about 20 % for the same work (the same steps of the bench run and of trial E, which have the same settings, differ that much).
+
+| Trial | Settings added to the configuration at 48c10e6 | Violations after the first pass | First pass CPU | Outcome |
+|---|---|---|---|---|
+| Baseline | none | 3,404 | 713 s | see the table below |
+| A | `CORE_UTILIZATION = 30`, `PLACE_DENSITY = 0.45` | 3,390 | 619 s | stopped after the first pass, no gain for a 50 % larger core |
+| B | Metal2 adjustment 0.7 | 2,180 | 553 s | stopped in the second pass |
+| C | Metal2 0.8, Metal3 0.5 | 1,846 | 396 s | complete, all rows met |
+| D | B with the stage reports and IR drop analysis off | | | stopped after global routing, databases identical to B |
+| E | Metal2 0.9, Metal3 0.7, reports and IR drop analysis off | 1,826 | 351 s | complete, all rows met, now in `flow/config.mk` |
+
+Trial A's 30 % utilization gave a 784 um die in place of 646 um and longer wires (538,791 um after the first pass against 455,190 um in B), which cancelled the extra room. A run meant as a second baseline read the new `flow/fastroute.tcl`, which was edited into the worktree while it was in synthesis, because the flow reads its configuration again at every step. Its first pass matched trial E exactly (1,826 violations), and it was stopped there.
+
+The bench run is `signoff sim signoff/runtilesynth.toml flow --corner tt` at f500e10, which holds the settings of trial E. CPU is user and system time on one thread, from the step logs of each run.
+
+| Step | Trial C | Trial E | Bench run at f500e10 |
+|---|---|---|---|
+| Synthesis | 50 s | 53 s | 51 s |
+| Floorplan | 35 s | 25 s | 21 s |
+| Placement | 140 s | 104 s | 113 s |
+| Clock tree | 38 s | 19 s | 21 s |
+| Global route, with its pin access and antenna repair | 131 s | 107 s | 135 s |
+| Detailed route, pin access | 34 s | 35 s | 37 s |
+| Detailed route, passes (violations after each) | 396 s (1,846), 443 s (200), 292 s (155), 96 s (0) | 351 s (1,826), 412 s (129), 179 s (57), 87 s for three more (1, 1, 0) | 416 s (1,826), 307 s (129), 124 s (57), 92 s for three more (1, 1, 0) |
+| Detailed route, second routing after the antenna repair (1 diode), with its pin access | 366 s | 416 s | 360 s |
+| Detailed route, whole step | 1,686 s | 1,544 s | 1,397 s |
+| Fill and final report with extraction | 57 s | 28 s | 24 s |
+| Measurement sessions | 46 s | 61 s | 56 s |
+| Whole bench, `cpu_s` | 2,183 s | 1,941 s | 1,817 s |
+| Wall time, one thread | 36 min | 32 min | 30 min |
+| Setup slack, slow / fast Liberty | 0.3052 / 2.3720 ns | 0.3213 / 2.3850 ns | 0.3213 / 2.3850 ns |
+| Hold slack, slow / fast Liberty | 0.2944 / 0.0921 ns | 0.2997 / 0.0933 ns | 0.2997 / 0.0933 ns |
+| Routing and antenna violations | 0 | 0 | 0 |
+| Power at the typical Liberty | 20.09 mW | 19.85 mW | 19.85 mW |
+| Cells, cell area, core area | 12,184, 183,906 um², 371,867 um² | 12,202, 183,928 um², 371,867 um² | 12,202, 183,927 um², 371,867 um² |
+
+Trial E and the bench run gave the same violations after every pass, the same slack, power, cell count and area, so the settings are deterministic. `/usr/bin/time` on the whole `signoff sim` command gave 1,823 CPU s and 30 min 21 s.
+
+The baseline is `flow/config.mk` at 48c10e6 (every layer at 0.3, stage reports on) on one thread, run the same way as the trials. Up to and with global routing it took 417 CPU s against 308 s in trial E, and its detailed router left 3,404 violations after the first pass (713 s) and 1,173 after the second (655 s). It was still routing when this note was written, so its later passes, slack and power are not given here.
+
+The bench is about half of its last CI figure (3,703 s on three threads at 9d838e3, 2,854 s at 613f34d) but still far over the aim of well under 1,000 s. What is left:
+
+- The first three passes each take 2 to 7 CPU minutes even with few violations, and the second routing after the antenna repair costs 360 to 420 s for one diode, because its first pass again covers the whole die. A margin on the antenna repair after global routing might avoid that diode, but the kit's global route script has no setting for it, and we did not try it.
+- The routed logic draws 19.85 mW against 18.1 mW in the README's run at 48786b8, which is still inside the 22 mW of `logic_power`. The baseline run gave no power figure, so whether the rise comes from the routing layers or from the sequencer changes since 48786b8 is open.
+- CPU on one thread against three threads was not compared on the same settings.
