@@ -77,7 +77,7 @@ Trial E and the bench run gave the same violations after every pass, the same sl
 
 The baseline is `flow/config.mk` at 48c10e6 (every layer at 0.3, stage reports on) on one thread, run the same way as the trials. Up to and with global routing it took 417 CPU s against 308 s in trial E, and its detailed router left 3,404 violations after the first pass (713 s) and 1,173 after the second (655 s). It was still routing when this note was written, so its later passes, slack and power are not given here.
 
-The bench is about half of its last CI figure (3,703 s on three threads at 9d838e3, 2,854 s at 613f34d) but still far over the aim of well under 1,000 s. What is left:
+The bench now takes about half the CPU of the `.ci/run` at 9d838e3 (3,703 s on three threads) and two thirds of that at 613f34d (2,854 s), but it is still far over the aim of well under 1,000 s. What is left:
 
 - The first three passes each take 2 to 7 CPU minutes even with few violations, and the second routing after the antenna repair costs 360 to 420 s for one diode, because its first pass again covers the whole die. A margin on the antenna repair after global routing might avoid that diode, but the kit's global route script has no setting for it, and we did not try it.
 - The routed logic draws 19.85 mW against 18.1 mW in the README's run at 48786b8, which is still inside the 22 mW of `logic_power`. The baseline run gave no power figure, so whether the rise comes from the routing layers or from the sequencer changes since 48786b8 is open.
