@@ -50,35 +50,35 @@ The trials below ran by hand at 48c10e6, two at a time on one thread each. Each 
 
 Trial A's 30 % utilization gave a 784 um die in place of 646 um and longer wires (538,791 um after the first pass against 455,190 um in B), which cancelled the extra room. A run meant as a second baseline read the new `flow/fastroute.tcl`, which was edited into the worktree while it was in synthesis, because the flow reads its configuration again at every step. Its first pass matched trial E exactly (1,826 violations), and it was stopped there.
 
-The bench run is `signoff sim signoff/runtilesynth.toml flow --corner tt` at f500e10, which holds the settings of trial E. CPU is user and system time on one thread, from the step logs of each run.
+The baseline column is `flow/config.mk` at 48c10e6 (every layer at 0.3, stage reports on) on one thread, run the same way as the trials. The bench run is `signoff sim signoff/runtilesynth.toml flow --corner tt` at f500e10, which holds the settings of trial E. CPU is user and system time on one thread, from the step logs of each run.
 
-| Step | Trial C | Trial E | Bench run at f500e10 |
-|---|---|---|---|
-| Synthesis | 50 s | 53 s | 51 s |
-| Floorplan | 35 s | 25 s | 21 s |
-| Placement | 140 s | 104 s | 113 s |
-| Clock tree | 38 s | 19 s | 21 s |
-| Global route, with its pin access and antenna repair | 131 s | 107 s | 135 s |
-| Detailed route, pin access | 34 s | 35 s | 37 s |
-| Detailed route, passes (violations after each) | 396 s (1,846), 443 s (200), 292 s (155), 96 s (0) | 351 s (1,826), 412 s (129), 179 s (57), 87 s for three more (1, 1, 0) | 416 s (1,826), 307 s (129), 124 s (57), 92 s for three more (1, 1, 0) |
-| Detailed route, second routing after the antenna repair (1 diode), with its pin access | 366 s | 416 s | 360 s |
-| Detailed route, whole step | 1,686 s | 1,544 s | 1,397 s |
-| Fill and final report with extraction | 57 s | 28 s | 24 s |
-| Measurement sessions | 46 s | 61 s | 56 s |
-| Whole bench, `cpu_s` | 2,183 s | 1,941 s | 1,817 s |
-| Wall time, one thread | 36 min | 32 min | 30 min |
-| Setup slack, slow / fast Liberty | 0.3052 / 2.3720 ns | 0.3213 / 2.3850 ns | 0.3213 / 2.3850 ns |
-| Hold slack, slow / fast Liberty | 0.2944 / 0.0921 ns | 0.2997 / 0.0933 ns | 0.2997 / 0.0933 ns |
-| Routing and antenna violations | 0 | 0 | 0 |
-| Power at the typical Liberty | 20.09 mW | 19.85 mW | 19.85 mW |
-| Cells, cell area, core area | 12,184, 183,906 um², 371,867 um² | 12,202, 183,928 um², 371,867 um² | 12,202, 183,927 um², 371,867 um² |
+| Step | Baseline | Trial C | Trial E | Bench run at f500e10 |
+|---|---|---|---|---|
+| Synthesis | 52 s | 50 s | 53 s | 51 s |
+| Floorplan | 34 s | 35 s | 25 s | 21 s |
+| Placement | 137 s | 140 s | 104 s | 113 s |
+| Clock tree | 52 s | 38 s | 19 s | 21 s |
+| Global route, with its pin access and antenna repair | 142 s | 131 s | 107 s | 135 s |
+| Detailed route, pin access | 38 s | 34 s | 35 s | 37 s |
+| Detailed route, passes (violations after each) | 713 s (3,404), 655 s (1,173), 540 s (1,074), 233 s (46), 7 s (0) | 396 s (1,846), 443 s (200), 292 s (155), 96 s (0) | 351 s (1,826), 412 s (129), 179 s (57), 87 s for three more (1, 1, 0) | 416 s (1,826), 307 s (129), 124 s (57), 92 s for three more (1, 1, 0) |
+| Detailed route, second routing after the antenna repair (1 diode), with its pin access | none, no diode | 366 s | 416 s | 360 s |
+| Detailed route, whole step | 2,253 s | 1,686 s | 1,544 s | 1,397 s |
+| Fill and final report with extraction | 85 s | 57 s | 28 s | 24 s |
+| Measurement sessions | 58 s | 46 s | 61 s | 56 s |
+| Whole bench, `cpu_s` | 2,812 s | 2,183 s | 1,941 s | 1,817 s |
+| Wall time, one thread | 46 min | 36 min | 32 min | 30 min |
+| Setup slack, slow / fast Liberty | 0.1811 / 2.4012 ns | 0.3052 / 2.3720 ns | 0.3213 / 2.3850 ns | 0.3213 / 2.3850 ns |
+| Hold slack, slow / fast Liberty | 0.2877 / 0.0900 ns | 0.2944 / 0.0921 ns | 0.2997 / 0.0933 ns | 0.2997 / 0.0933 ns |
+| Routing and antenna violations | 0 | 0 | 0 | 0 |
+| Power at the typical Liberty | 19.13 mW | 20.09 mW | 19.85 mW | 19.85 mW |
+| Cells, cell area, core area | 12,105, 181,389 um², 371,867 um² | 12,184, 183,906 um², 371,867 um² | 12,202, 183,928 um², 371,867 um² | 12,202, 183,927 um², 371,867 um² |
 
 Trial E and the bench run gave the same violations after every pass, the same slack, power, cell count and area, so the settings are deterministic. `/usr/bin/time` on the whole `signoff sim` command gave 1,823 CPU s and 30 min 21 s.
 
-The baseline is `flow/config.mk` at 48c10e6 (every layer at 0.3, stage reports on) on one thread, run the same way as the trials. Up to and with global routing it took 417 CPU s against 308 s in trial E, and its detailed router left 3,404 violations after the first pass (713 s) and 1,173 after the second (655 s). It was still routing when this note was written, so its later passes, slack and power are not given here.
+Against the baseline on one thread, the bench takes 35 % less CPU (1,817 against 2,812 s) and 30 min of wall time against 46. The setup slack at the slow corner rises from 0.18 to 0.32 ns, the hold slack stays at 0.09 ns, and the wires that go up add 0.7 mW (19.13 to 19.85 mW). The baseline needed no antenna diode after detailed routing, so it had no second routing.
 
 The bench now takes about half the CPU of the `.ci/run` at 9d838e3 (3,703 s on three threads) and two thirds of that at 613f34d (2,854 s), but it is still far over the aim of well under 1,000 s. What is left:
 
 - The first three passes each take 2 to 7 CPU minutes even with few violations, and the second routing after the antenna repair costs 360 to 420 s for one diode, because its first pass again covers the whole die. A margin on the antenna repair after global routing might avoid that diode, but the kit's global route script has no setting for it, and we did not try it.
-- The routed logic draws 19.85 mW against 18.1 mW in the README's run at 48786b8, which is still inside the 22 mW of `logic_power`. The baseline run gave no power figure, so whether the rise comes from the routing layers or from the sequencer changes since 48786b8 is open.
+- The routed logic draws 19.85 mW, 0.7 mW more than the baseline, against 18.1 mW in the README's run at 48786b8 (the sequencer has changed since). That is inside the 22 mW of `logic_power`, but with the analog core's 2.1 mW of that run the sum reaches 21.95 mW against the 22 mW goal.
 - CPU on one thread against three threads was not compared on the same settings.
