@@ -35,7 +35,7 @@ The slack and power of the second column were read by `flow/run_flow.py`'s own m
 
 ## Routing layers
 
-Global routing put nearly every route on Metal2 and Metal3, the layers that also carry the pin-access stubs and vias, and left Metal4 and Metal5 almost empty. We now hold back most of the capacity of the two lower layers in global routing (layer adjustment 0.9 on Metal2 and 0.7 on Metal3, 0.3 on Metal4 and Metal5, in `flow/fastroute.tcl`), so the longer runs go up. The first detailed pass then leaves 1,826 violations in place of 3,404, each of the first three passes is cheaper, and the router is clean after six passes. The stage reports (`SKIP_REPORT_METRICS = 1`) and the IR drop analysis of the final report (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty) are off as well, because no row reads them. With the reports off, a run gave databases identical to the last bit (same SHA-1 of every `.odb` up to global routing) to a run with them on. The flow runs on one thread (`NUM_CORES = 1`), as signoff counts one core for each command bench.
+Global routing put nearly every route on Metal2 and Metal3, the layers that also carry the pin-access stubs and vias, and left Metal4 and Metal5 almost empty. We tried holding back capacity of the two lower layers in global routing (`flow/fastroute.tcl`), so that the longer runs go up, and the first detailed pass leaves fewer violations. The stage reports (`SKIP_REPORT_METRICS = 1`) and the IR drop analysis of the final report (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty) are now off, because no row reads them. With the reports off, a run gave databases identical to the last bit (same SHA-1 of every `.odb` up to global routing) to a run with them on. The settings taken, Metal2 alone at 0.7 on three threads, are in the section on power and threads below.
 
 The trials below ran by hand at 48c10e6, two at a time on one thread each. Each ran `make -f $FLOW_HOME/Makefile` in a folder of its own with a configuration that includes `flow/config.mk` and adds the trial's settings, and then the measurement sessions of `flow/run_flow.py` on that folder. The machine carried other work throughout, so CPU seconds of separate runs differ by up to about 20 % for the same work (the same steps of the bench run and of trial E, which have the same settings, differ that much).
 
@@ -46,7 +46,7 @@ The trials below ran by hand at 48c10e6, two at a time on one thread each. Each 
 | B | Metal2 adjustment 0.7 | 2,180 | 553 s | stopped in the second pass |
 | C | Metal2 0.8, Metal3 0.5 | 1,846 | 396 s | complete, all rows met |
 | D | B with the stage reports and IR drop analysis off | | | stopped after global routing, databases identical to B |
-| E | Metal2 0.9, Metal3 0.7, reports and IR drop analysis off | 1,826 | 351 s | complete, all rows met, now in `flow/config.mk` |
+| E | Metal2 0.9, Metal3 0.7, reports and IR drop analysis off | 1,826 | 351 s | complete, all rows met, 0.7 mW more power |
 
 Trial A's 30 % utilization gave a 784 um die in place of 646 um and longer wires (538,791 um after the first pass against 455,190 um in B), which cancelled the extra room. A run meant as a second baseline read the new `flow/fastroute.tcl`, which was edited into the worktree while it was in synthesis, because the flow reads its configuration again at every step. Its first pass matched trial E exactly (1,826 violations), and it was stopped there.
 
@@ -81,4 +81,22 @@ The bench now takes about half the CPU of the `.ci/run` at 9d838e3 (3,703 s on t
 
 - The first three passes each take 2 to 7 CPU minutes even with few violations, and the second routing after the antenna repair costs 360 to 420 s for one diode, because its first pass again covers the whole die. A margin on the antenna repair after global routing might avoid that diode, but the kit's global route script has no setting for it, and we did not try it.
 - The routed logic draws 19.85 mW, 0.7 mW more than the baseline, against 18.1 mW in the README's run at 48786b8 (the sequencer has changed since). That is inside the 22 mW of `logic_power`, but with the analog core's 2.1 mW of that run the sum reaches 21.95 mW against the 22 mW goal.
-- CPU on one thread against three threads was not compared on the same settings.
+
+## Power and threads
+
+Trial E adds 0.7 mW of wire power to the logic. With the analog core's 2.69 mW at tt in the loop bench (the `.ci/run` at df85584 and the bench by hand at 48c10e6), the total-power goal would read 22.54 mW against 22 mW, where the baseline's 19.13 mW gives 21.82 mW. So we ran trial B (Metal2 alone at 0.7) to its end with the reports off, and E and the baseline again, each on three threads, to compare threads on the same settings. The three ran by hand at 21d885f from the same trial configuration as above plus `NUM_CORES = 3`, E and the baseline side by side and B beside the baseline's second half, on a machine that carried other work.
+
+| Figure | Baseline, three threads | Trial B, three threads | Trial E, three threads |
+|---|---|---|---|
+| Violations after the first pass | 3,404 | 2,180 | 1,826 |
+| Whole flow and measurements, CPU | 3,279 s | 2,282 s | 1,952 s |
+| Wall time | 21 min | 16 min | 13 min |
+| Setup slack, slow / fast Liberty | 0.1811 / 2.4012 ns | 0.2395 / 2.4123 ns | 0.3213 / 2.3850 ns |
+| Hold slack, slow / fast Liberty | 0.2877 / 0.0900 ns | 0.2902 / 0.0952 ns | 0.2997 / 0.0933 ns |
+| Routing and antenna violations | 0 | 0 | 0 |
+| Power at the typical Liberty | 19.13 mW | 19.03 mW | 19.85 mW |
+| Cells, cell area | 12,105, 181,389 um² | 12,108, 181,406 um² | 12,202, 183,928 um² |
+
+E on three threads gave the same slack, power and cells as on one thread, at 1,952 against 1,941 and 1,817 CPU s, so the threads cost a few percent of CPU. The baseline took 3,279 CPU s on three threads against 2,812 s on one.
+
+We take trial B's Metal2 adjustment of 0.7 with the reports off, on three threads (`NUM_CORES = 3`, as before). It cuts the flow's CPU by about 30 % against the baseline on the same threads and keeps the power at 19.03 mW, so the goal stays at about 21.7 mW. One thread would save a few percent of CPU, but the flow is one of the last runs that the sign-off starts, and 30 minutes of wall time there would set the end of CI.
