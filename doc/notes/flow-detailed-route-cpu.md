@@ -84,9 +84,9 @@ The bench now takes about half the CPU of the `.ci/run` at 9d838e3 (3,703 s on t
 
 ## Power and threads
 
-Trial E adds 0.7 mW of wire power to the logic. With the analog core's 2.69 mW at tt in the loop bench (the `.ci/run` at df85584 and the bench by hand at 48c10e6), the total-power goal would read 22.54 mW against 22 mW, where the baseline's 19.13 mW gives 21.82 mW. So we ran trial B (Metal2 alone at 0.7) to its end with the reports off, and E and the baseline again, each on three threads, to compare threads on the same settings. The three ran by hand at 21d885f from the same trial configuration as above plus `NUM_CORES = 3`, E and the baseline side by side and B beside the baseline's second half, on a machine that carried other work.
+Trial E adds 0.7 mW of wire power to the logic. With the analog core's 2.69 mW at tt in the loop bench (the `.ci/run` at df85584 and the bench by hand at 48c10e6), the total-power goal would read 22.54 mW against 22 mW, where the baseline's 19.13 mW gives 21.82 mW. So we ran trial B (Metal2 alone at 0.7) to its end with the reports off, and E and the baseline again, each on three threads, to compare threads on the same settings. The three ran by hand on the flow configuration at a2ce8ff (reports off, Metal2 and Metal3 as E) with the trial's `flow/fastroute.tcl` and `NUM_CORES = 3`, the baseline and B with their own `FASTROUTE_TCL`, E and the baseline side by side and B beside the baseline's second half, on a machine that carried other work.
 
-| Figure | Baseline, three threads | Trial B, three threads | Trial E, three threads |
+| Figure | Baseline layers, reports off, three threads | Trial B, three threads | Trial E, three threads |
 |---|---|---|---|
 | Violations after the first pass | 3,404 | 2,180 | 1,826 |
 | Whole flow and measurements, CPU | 3,279 s | 2,282 s | 1,952 s |
