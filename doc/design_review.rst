@@ -238,6 +238,11 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - misses the plan's precharge time
      - The pass devices are wider (MP6 and MN6 60 µm, MPB 120 µm, MNA, MPA and MNB 40 µm), with the ladder and its current unchanged. The precharge settles in 277 ns at ss_hot and 264 ns at ss, 1.14 V, −40 °C.
      - The ``filter`` bench at every corner (row precharge_margin) and ``make crossings`` for the loopfilter, whose plan limit is 300 ns.
+   * - DR29
+     - Clean-clone runs took 202 to 236 CPU minutes and 41 to 46 minutes on 8 cores before the flow and the charge trim went in, and 426 CPU minutes and 66 minutes at df85584 after them and standby, against 200 CPU minutes and 60 minutes. The settling run alone took 1,368 to 1,420 CPU s a corner.
+     - CI time
+     - Time that no figure needs is cut, with every bench, row, corner, sample and fault kept. The loop bench searches from the corner's band with its neighbours and fit points side by side, runs the standby, wake and model block decks beside the settling and transistor runs, and steps the standby and wake runs at 200 ps, so a corner's chain is its search and settling run. The divider's top-band ring run is stepped for its corner's top band, and the holder fault is judged by a typical-corner row as the divider and DAC sign faults are. The flow holds back Metal2 in global routing and skips the reports that no row reads. The settling run's step limit and ``trtol``, and ``trtol`` in the transistor run, were tried and not taken, because they moved the ring's phase beyond the runs' resolution.
+     - The project's ``ci_cpu_minutes`` row in ``signoff/pending``, with the CPU by bench of each clean-clone ``.ci/run`` and the trials in the CI CPU note and the flow's CPU note.
    * - DR30
      - ``check_correction_right`` compared ``vctrl`` at the first and last divider edges. At tt and a fraction off the CI point it read −0.24 mV while the ring's lag fell from 964 to 343 ps over nine cycles, because ``vctrl`` carries 4 to 9 mV of pump and DAC ripple against a correction of a few mV.
      - ``lock_correction`` could fail a loop that corrects, or pass one that does not
