@@ -307,3 +307,39 @@ Not changed: the 25 ns before release in both loop runs and the transistor run's
 ### Expected CI after these changes
 
 The standby and wake runs lose about 60 to 80 s each a corner and the search one ring run (about 30 s), so the loop bench takes about 500 CPU s less in all. Each corner's chain loses about 300 s (5 minutes), the search's rounds and the standby, wake and block runs that followed the settling run, so the check should end about 5 minutes earlier. The settling run, at 1,200 to 1,530 s a corner, is still the chain, and the loop bench still holds about 6,500 to 7,500 CPU s of CI.
+
+## The clean-clone run at adc328f
+
+One `.ci/run` on a clean clone at adc328f (the loop bench's chain and search, the correction read on C1, the divider's ring step, the holder fault's row and the flow's Metal2 adjustment on three threads), with `CI=true` and an empty HOME, ended with exit 0 after 66 minutes on 8 cores and 439 CPU minutes (26,180 s user and 140 s system time). `signoff/cpdac.toml` gave SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` and `holder_mismatch` failing as listed in `signoff/pending`. The spec check took 3,438 s and the faults 386 s (4 of 4 caught).
+
+| Bench | At 613f34d (s) | At adc328f (s) |
+|---|---|---|
+| `loop`, three corners | 6,969 | 8,078 |
+| `cpdac`, three nominal runs and fifteen samples | 4,893 | 6,951 |
+| `vco`, six cases | 1,506 | 2,684 |
+| `divider`, six cases | 1,705 | 2,133 |
+| `flow` | 2,854 | 1,968 |
+| `model`, three corners | 962 | 1,381 |
+| `chargesense`, three corners | 463 | 709 |
+| `logic` | 270 | 393 |
+| `filter`, three corners and fifteen samples | 110 | 237 |
+| Faults: divider, DAC sign, lock window, holder | 909 s of wall time | 652, 490, 303 and 45 |
+
+The loop bench's runs printed these CPU seconds.
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Settling run | 1,448 | 1,378 | 1,455 |
+| Transistor run | 1,146 | 829 | 969 |
+| Standby run | 48 | 41 | 46 |
+| Wake run | 33 | 28 | 32 |
+| Whole bench | 2,701 | 2,474 | 2,903 |
+
+- The flow fell by about 900 s, and the standby and wake runs by about 60 s each a corner, as the runs by hand gave.
+- The vco, cpdac, model and chargesense benches run the same decks as at 613f34d, yet took 40 to 80 % more CPU. The machine carried 11 to 13 runnable processes on 8 cores for most of the check, since the loop bench runs four ngspice processes and the flow three threads in one place each. We take the rise to come from that load and from this machine, and have not separated the two.
+- The loop corners started about 15 minutes into the check, after the vco, cpdac and model runs that the order of the locked rows puts first, and their settling runs set the end of the check. So the wall time stayed at 66 minutes against 60.
+
+This is the third recorded attempt at the budget since the drawn pump, the comparator and the flow went in, and `ci_cpu_minutes` and `ci_wall_minutes` stand in `signoff/pending` with these figures. What is left, with its expected gain:
+- `trtol` 7 in the transistor run, 190 to 270 s a corner, once a run at 100 steps a ring period at ff_cold shows which setting is nearer.
+- The cpdac mismatch runs' charge model and threshold search, about 260 s each, with the comparator's new front end.
+- A load that matches the cores: the loop bench's four processes and the flow's threads against signoff's one place each.
