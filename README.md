@@ -48,16 +48,16 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
 | Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 35 ppm | 34 ppm | 22 ppm | 100 ppm at most | bench `loop` | extracted `cpdac`, ring and divider behavioural |
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
-| `vctrl` moves against the ring's mean lag in the transistor run (`lock_correction`) | yes (+9.5 mV) | yes (+11.3 mV) | yes (+1.8 mV) | must | bench `loop` | extracted `cpdac`, schematic others |
+| C1 of the filter moves with the ring's mean lag and the lag does not grow, transistor run (`lock_correction`), `.ci/run` at adc328f | yes (C1 +3.25 mV, lag 746 ps falling 113 ps a cycle) | yes (+5.02 mV, 833 ps, −131 ps) | yes (+2.45 mV, 734 ps, −112 ps) | must | bench `loop` | extracted `cpdac`, schematic others |
 | Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.7 % | 5.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
 | Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.55 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
 | Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
-| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`) | 0.343 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`) | 0.094 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch) | 18.1 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`) | 20.2 mW | | | 22 mW at most | benches `loop` and `flow` | sum of the two rows above |
+| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`), `.ci/run` at adc328f | 0.240 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`), `.ci/run` at adc328f | 0.095 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch), `.ci/run` at adc328f | 19.03 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
+| Analog and logic power (goal `total_power_mw`), `.ci/run` at adc328f | 21.72 mW (2.69 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
 | Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
@@ -70,6 +70,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.14 ns | 0.96 ns | 2.75 ns | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 | Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
+
+The latest `.ci/run` on a clean clone, at adc328f (the correction read on C1, the loop bench's chain, the flow's Metal2 adjustment), ended with exit 0: `signoff/cpdac.toml` SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` (7 of 15 samples over 5 %, worst 6.07 % at ss_hot sample 1) and `holder_mismatch` (0.1531 % at ff_cold sample 3) failing as listed in `signoff/pending`, every other row met, the goal at 21.72 mW and the four faults caught. It took 66 minutes on 8 cores and 439 CPU minutes, over the budget of 60 minutes and 200 CPU minutes, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`, by bench). Its loop rows gave `lock_ppm` 35.3, 35.0 and 21.1, `step_error_pct` 15.35, 13.9 and 17.28 %, 0 of 9 periods wrong and the power at 2.69 mW at tt, and its flow rows are in the table.
 
 A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there. The comparator's coupling node floated between samples, and a 1 MOhm keeper to `vcp` mends it (note Chargesense: a wrong decision at ss_hot's top band). In that run the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
 
@@ -84,7 +86,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with up to four ngspice runs side by side (`--jobs`). In the `.ci/run` at 9d838e3 the loop bench took 8,212 CPU seconds for its three corners. `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 9d838e3 took 321 CPU minutes (19,251 s of user and system time) and 54 minutes on 8 cores, against a budget of 200 CPU minutes, which stands in `signoff/pending`. The flow bench took 3,703 s of it and the divider bench with its planted fault about 1,900 s (`doc/notes/ci-cpu-time.md`). In the last 12 of those 54 minutes the machine also ran a `signoff run --release` started by hand, so the wall time reads somewhat long.
+Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with up to four ngspice runs side by side (`--jobs`). `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at adc328f took 439 CPU minutes (26,320 s of user and system time) and 66 minutes on 8 cores, against a budget of 200 CPU minutes and 60 minutes, which stands in `signoff/pending`. The loop bench took 8,078 s of it, the cpdac bench 6,951 s and the flow 1,968 s (`doc/notes/ci-cpu-time.md`).
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make -j 2 overspeed` (the overspeed check on transistors at ff_cold, several CPU hours, note Overspeed path on transistors), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 

@@ -269,7 +269,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `lock_typical`, frequency error over the last µs at 960 MHz | 100 ppm at most | 34 ppm | | | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
 | `lock_corners`, the same at every corner | 100 ppm at most | 34 ppm | 36 ppm | 22 ppm | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
 | `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
-| `lock_correction`, `vctrl` against the ring's mean lag | must | yes (+9.5 mV) | yes (+11.3 mV) | yes (+1.9 mV) | `loop`, transistor run | extracted `cpdac`, schematic others |
+| `lock_correction`, C1 with the ring's mean lag and the lag not growing | must | yes (C1 +3.25 mV) | yes (+5.02 mV) | yes (+2.45 mV) | `loop`, transistor run, `.ci/run` at adc328f | extracted `cpdac`, schematic others |
 | `step_agreement`, model against transistors | 20 % at most | 4.4 % | 9.8 % | 8.7 % | `loop` | model against extracted `cpdac` |
 | `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.03 mW | 1.72 mW | 2.61 mW | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
