@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the loop bench's transistor runs at several ratios, side by side as a Markdown table."""
-
 import re
 import sys
 from pathlib import Path

@@ -54,7 +54,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # RUN
 export OR_SEED = 1
-# One thread took about 7 % less CPU on the same settings, but 30 minutes of wall time
-# against 13, and the flow starts late in the sign-off's order of runs
+# On one routing setting tried, one thread took about 7 % less CPU but 30 minutes of wall
+# time against 13, and the flow starts late in the sign-off's order of runs
 export NUM_CORES = 3
 export TNS_END_PERCENT = 100
