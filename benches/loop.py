@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop at 960 MHz at one corner, in the two-run form: a settling run and ten reference cycles on transistors,
-and the core on transistors in standby.
+the loop closed on transistors as the sequencer closes it, and the core on transistors in standby.
 
 Under signoff the corner, models and leaf netlists come from $SIGNOFF_*; by hand, `--corner NAME` builds them here.
 """
@@ -1050,6 +1050,37 @@ def standby_part(setup, instances, standby_cpu, wake_cpu, locked_power):
     print(f"wake_window_ns = {window * 1e9:.4g}\nwake_margin_ns = {(window - max(times.values())) * 1e9:.4g}")
 
 
+def closure_schedule(setup):
+    """The logic's start-up closure, with the PFD's lead on the divider's release at the wake printed."""
+    # imported here because closure imports this bench
+    import closure
+
+    found = closure.closures(closure.run_schedule(setup))
+    if len(found) != 2:
+        raise BenchError(f"the closure schedule holds {len(found)} closures, not a start-up and a wake")
+    print(f"closure_wake_pfd_lead_edges = {closure.pfd_lead(found[1])}")
+    return found[0]
+
+
+def closure_run(setup, band, icp, startup):
+    import closure
+
+    return run_timed(setup, "closure", closure.closure_deck(setup, band, icp, startup))
+
+
+def closure_part(setup, startup, text, cpu):
+    """The closure run's figures, with the start-up closure replayed."""
+    import closure
+
+    data = read_table(setup, "closure", closure.COLUMNS)
+    print(f"closure_cpu_s = {cpu:.0f}")
+    _, changes = closure.replay(startup)
+    inputs = [*measure.crossings(data["time"], data["div"], setup.vdd / 2), closure.release_time(changes) + CHECK_DELAY]
+    print(f"closure_time_reversals = {reversals(text, inputs)}")
+    for name, value in closure.closure_figures(data, setup.vdd, startup).items():
+        print(f"{name} = {value:.6g}")
+
+
 def use_extracted_cpdac(setup):
     """The drawn pump's extraction in place of its schematic, as the configuration has it."""
     extracted = ROOT / "build/layout/cpdac_extracted.spice"
@@ -1087,11 +1118,13 @@ def main():
     parser.add_argument("--ratio", type=float, default=RATIO, help="divide ratio, 10.0 to 19.2")
     parser.add_argument("--check-only", action="store_true",
                         help="the presets and the transistor run alone; by hand on the drawn pump's extraction")
+    parser.add_argument("--closure-only", action="store_true",
+                        help="the presets and the closure run alone, with the logic's own closure schedule")
     parser.add_argument("--jobs", type=int, default=JOBS, help="ngspice processes at a time")
     args = parser.parse_args()
     set_ratio(args.ratio)
     setup = Setup(args)
-    if args.check_only and not os.environ.get("SIGNOFF_DIR"):
+    if (args.check_only or args.closure_only) and not os.environ.get("SIGNOFF_DIR"):
         use_extracted_cpdac(setup)
 
     # PRESETS MEASURED AT THIS CORNER
@@ -1111,6 +1144,12 @@ def main():
     if args.check_only:
         check_part(setup, band, icp, vctrl, args)
         return
+    startup = closure_schedule(setup)
+    if args.closure_only:
+        compile_logic(setup, "loop_cosim", not args.no_cancel)
+        closure_part(setup, startup, *closure_run(setup, band, icp, startup))
+        print(f"cpu_s = {measure.cpu_seconds():.0f}")
+        return
 
     # SETTLING, TRANSISTOR, STANDBY AND WAKE RUNS, SIDE BY SIDE
     # The model's block decks take the first place to come free, so the chain is as long as the settling run.
@@ -1124,6 +1163,7 @@ def main():
         check_job = pool.submit(run_timed, setup, "transistors", transistor_deck(setup, band, icp, vctrl, check_stop))
         instances, standby_job, wake_job = standby_runs(setup, band, icp, vctrl, pool)
         params_job = pool.submit(model_params, setup, fit, up, down)
+        closure_job = pool.submit(closure_run, setup, band, icp, startup)
         settle_text, settle_cpu = settle_job.result()
         check_text, check_cpu = check_job.result()
 
@@ -1153,6 +1193,8 @@ def main():
         print(f"{name} = {value:.6g}")
     runs.append(trajectory("check", data, band, icp, vctrl, figures["check_phase_error_start_ps"] * 1e-12, samples))
 
+    closure_part(setup, startup, *closure_job.result())
+
     # STANDBY AGAINST LOCK
     standby_part(setup, instances, standby_job.result()[1], wake_job.result()[1], figures["power_mw"] * 1e-3)
 
@@ -1166,8 +1208,10 @@ def main():
 
 
 if __name__ == "__main__":
+    # The closure run's module imports this bench as loop, a second copy with a BenchError of its own.
+    import closure
     try:
         main()
-    except (BenchError, measure.MeasureError, step_agreement.AgreementError) as error:
+    except (BenchError, closure.loop.BenchError, measure.MeasureError, step_agreement.AgreementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

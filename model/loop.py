@@ -418,10 +418,10 @@ class Loop:
 
     # CONTROLS
 
-    def release_divider(self, first_ratio=None):
-        """Divider leaves reset: its first edge comes a whole ratio of ring cycles later."""
+    def release_divider(self):
+        """Divider leaves reset: its first edge comes with the ring's next edge, as the transistor divider's does."""
         self.divider_held = False
-        self.threshold = math.floor(self.phase) + 1 + (first_ratio or self.p)
+        self.threshold = math.floor(self.phase) + 1
 
     def hold_divider(self):
         self.divider_held = True

@@ -196,6 +196,55 @@ def test_precharge_takes_the_filter_to_the_tap():
     assert analog.vctrl == pytest.approx(params.taps[255], abs=1e-3)
 
 
+@pytest.mark.parametrize("phase", [3.2, 3.9])
+def test_released_divider_gives_its_first_edge_with_the_next_ring_edge(integer, phase):
+    params, band, vctrl = integer
+    model = loop.Loop(params, band, 32, vctrl=vctrl, p=19, nominal_ratio=19, divider_held=True)
+    model.pfd_on = False
+    model.phase = phase
+    model.release_divider()
+    period = 1 / model.frequency()[0]
+    edges = model.advance(60e-9)
+    assert edges[0] == pytest.approx((4 - phase) * period, rel=1e-3)
+    assert edges[1] - edges[0] == pytest.approx(19 * period, rel=1e-3)
+
+
+def closing_half(pfd_lead):
+    """The analog half closed as the sequencer closes it, with pfd_en raised `pfd_lead` reference edges before the
+    divider's release, and the net pump charge of its first comparison."""
+    from model.analog import AnalogHalf
+    params = CornerParams.plan()
+    band = params.best_band(960e6)
+    analog = AnalogHalf(params, vctrl=params.vctrl_for(band, 960e6))
+    period = 1 / params.f_ref
+    running(analog, pre=0, band=band)
+    analog.divider_inputs(19, 0, 0, 0)
+    for edge in range(1, 4):
+        analog.advance(edge * period)
+        analog.reference_edge()
+        pfd = edge >= 3 - pfd_lead
+        running(analog, pre=0, band=band, pfd_en=int(pfd), div_rst=int(edge < 3))
+    for stop in (4 * period, 4.5 * period):
+        while analog.advance_to_divider(stop) is not None:
+            analog.divider_inputs(19, 0, 0, 0)
+        if stop == 4 * period:
+            analog.reference_edge()
+    first = analog.loop.pairs[0]
+    return first.charge / (32 * params.icp_unit_up), first
+
+
+def test_pfd_armed_before_the_release_pairs_the_releasing_edge():
+    net, first = closing_half(1)
+    assert first.reference_time < first.divider_time
+    assert 0 < net < 1.5 / 960e6
+
+
+def test_pfd_armed_with_the_release_gives_a_lone_divider_edge():
+    net, first = closing_half(0)
+    assert first.divider_time < first.reference_time
+    assert net < -15e-9
+
+
 @pytest.mark.parametrize("cycles", [38.4, -38.4])
 def test_slip_moves_the_divider_count(integer, cycles):
     params, band, vctrl = integer
