@@ -51,7 +51,8 @@ module sequencer (
         LOCKED = 4'd7,          // reported only, CLOSED with lock
         TAP_SEARCH = 4'd8,
         STANDBY = 4'd9,
-        WAKE = 4'd10
+        WAKE = 4'd10,
+        ARM = 4'd11             // PFD running, divider still held
     } state_t;
 
     // reference cycles
@@ -120,7 +121,7 @@ module sequencer (
     assign restart = go || divide_written;
     assign leave = !enable;
     assign running = state == PRECHARGE || state == BAND_SEARCH || state == GAIN
-                  || state == CLOSE || state == CLOSED || state == WAKE;
+                  || state == CLOSE || state == ARM || state == CLOSED || state == WAKE;
     assign held = state == TAP_SEARCH || state == STANDBY;
     assign overspeed_trip = state == CLOSED && count_done && count_value > overspeed;
     assign count_abort = leave || (restart && running) || (research && state == CLOSED)
@@ -288,8 +289,16 @@ module sequencer (
                         if (timer != '0) timer <= timer - 5'd1;
                         else if (code_ready) begin
                             code_ready <= 1'b0;
-                            close_loop();
+                            arm_pfd();
                         end
+                    end
+
+                    // The PFD takes the reference edge that releases the divider, so the first comparison pairs
+                    // that edge with the divider's first edge, which follows within a ring period or two.
+                    ARM: begin
+                        state <= CLOSED;
+                        div_rst <= 1'b0;
+                        armed <= 1'b1;
                     end
 
                     CLOSED: begin
@@ -337,7 +346,7 @@ module sequencer (
 
                     WAKE: begin
                         if (timer != '0) timer <= timer - 5'd1;
-                        else close_loop();
+                        else arm_pfd();
                     end
 
                     default: state <= OFF;
@@ -408,12 +417,10 @@ module sequencer (
         measuring <= 1'b0;
     endtask
 
-    task automatic close_loop;
-        state <= CLOSED;
+    task automatic arm_pfd;
+        state <= ARM;
         pre <= 1'b0;
         pfd_en <= 1'b1;
-        div_rst <= 1'b0;
-        armed <= 1'b1;
     endtask
 
     assign state_code = (state == CLOSED && locked) ? LOCKED : state;

@@ -64,6 +64,12 @@ def test_garbled_or_failing_schedule_fails(change, message):
         closure.closures(change(ARMED))
 
 
+def test_logic_raises_pfd_en_one_edge_before_each_release(tmp_path):
+    startup, wake = closure.closures(closure.run_schedule(SimpleNamespace(folder=tmp_path)))
+    assert closure.pfd_lead(startup) == 1 and closure.pfd_lead(wake) == 1
+    assert startup["tap"] == 128
+
+
 # FIRST COMPARISON
 
 def pulses(stop, *spans):
