@@ -876,7 +876,7 @@ def standby_figures(data, instances, locked_power, vdd, start, stop):
 
 # WAKE RUN
 # The pump's UP and DN currents and the comparator's bias current after en rises, each pump from a bias of its own,
-# with vcp held at the control voltage. The sequencer closes the loop WAKE_CYCLES reference cycles after en.
+# with vcp held at the control voltage. The sequencer starts the PFD WAKE_CYCLES + 1 reference cycles after en.
 
 WAKE_EN = 20e-9
 WAKE_RUN = 400e-9
@@ -898,8 +898,9 @@ def wake_cycles(text):
 
 
 def wake_window(cycles):
-    """The WAKE state counts its timer down from cycles to zero, so the loop closes cycles + 1 edges after en."""
-    return (cycles + 1) / F_REF
+    """The WAKE state counts its timer down from cycles to zero and ARM starts the PFD on the next edge, so the PFD's
+    first pump pulse comes on the reference edge cycles + 2 edges after en."""
+    return (cycles + 2) / F_REF
 
 
 def wake_deck(setup, icp, vctrl):

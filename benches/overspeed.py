@@ -26,7 +26,7 @@ N_INT = 19
 FRACTION = round((loop.RATIO - N_INT) * 65536)
 
 # RUNS
-# The count run starts at the end of CLOSE. Counting reference edges from T_START, the first closes the loop, the
+# The count run starts in ARM. Counting reference edges from T_START, the first closes the loop, the
 # second starts the count, whose 32-cycle window opens on the third and closes on the 35th. The count is read on the
 # 36th and the loop opens on the 37th. The precharge run starts in CLOSED with a count above the limit just read, so
 # its first edge opens the loop, and the band search starts after the precharge hold, PRECHARGE_CYCLES + 1 edges later.

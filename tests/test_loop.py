@@ -691,8 +691,8 @@ def test_locked_core_without_its_bias_or_subcircuit_fails():
 def test_wake_window_from_the_sequencer_constant():
     text = (Path(__file__).resolve().parents[1] / "rtl/sequencer.sv").read_text()
     assert loop.wake_cycles(text) == 20
-    # the loop closes on the edge after the timer reaches zero
-    assert loop.wake_window(4) == pytest.approx(100e-9)
+    # the PFD starts on the edge after the timer reaches zero and pumps from the edge after that
+    assert loop.wake_window(4) == pytest.approx(120e-9)
     assert loop.wake_cycles("localparam logic [4:0] WAKE_CYCLES = 5'd7;") == 7
 
 

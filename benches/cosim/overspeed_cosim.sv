@@ -53,7 +53,7 @@ module overspeed_cosim #(
     );
 
     // PRESET
-    // The run starts at the end of CLOSE with the pump code written and the ring at
+    // The run starts in ARM with the pump code written, the PFD running and the ring at
     // BAND, so the first reference edge closes the loop. The band search and gain
     // count that lead there are left out, as the loop bench starts its run in lock.
     // With READ_COUNT set it starts later, in CLOSED with the loop closed and the
@@ -63,9 +63,8 @@ module overspeed_cosim #(
         #1 rst_n = 1'b1;
         #(RING_START - 1);
         if (READ_COUNT == 0) begin
-            control.state = control.CLOSE;
-            control.timer = '0;
-            control.code_ready = 1'b1;
+            control.state = control.ARM;
+            control.pfd_en = 1'b1;
         end else begin
             control.state = control.CLOSED;
             control.pfd_en = 1'b1;
