@@ -248,3 +248,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - ``lock_correction`` could fail a loop that corrects, or pass one that does not
      - The row reads C1 of the loop filter across both plates, as cycle means over the divider cycles from the second edge, and passes only when C1 moves by at least 0.2 mV in the sign of the ring's mean lag and the lag's least-squares trend does not grow by more than 2 ps a cycle. The last divider edge is read only against a reference edge inside the run.
      - ``correction()`` in ``benches/loop.py`` with its known-answer tests in ``tests/test_loop.py`` (a correcting and a non-correcting loop under 6 mV of ripple, both signs of lag, a shrinking lag with a still C1, and a case the old reading got wrong), the ``loop`` bench's transistor run at every corner (row lock_correction), and ``make loop-ratios`` at 10.25, 12.68, 15.31, 17.63 and 19.2 at tt, every one met (``doc/loop-ratios.md``).
+   * - DR31
+     - The sequencer raised ``pfd_en`` with the divider's release, so the PFD missed that reference edge and the lone first divider edge drove DN for about 19 ns.
+     - relock
+     - ``pfd_en`` rises one edge earlier (state ARM).
+     - Row closure_first_error.

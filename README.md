@@ -41,14 +41,15 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 1.48 us | 1.30 us | 1.20 us | 2 us at most | bench `model` | model and RTL, wake state of 20 reference cycles, `python3 benches/model_bench.py --corner C` by hand, schematic |
-| 10 % frequency step with re-search (`frequency_step`) | 8.42 us | 8.14 us | 8.18 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at f5bd522 |
+| Relock after 1 ms of standby (`relock`) | 0.94 us | 1.44 us | 1.00 us | 2 us at most | bench `model` | model and RTL, `signoff sim` at a776b42 |
+| 10 % frequency step with re-search (`frequency_step`) | 8.84 us | 8.42 us | 8.40 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at a776b42 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
 | Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 35 ppm | 34 ppm | 22 ppm | 100 ppm at most | bench `loop` | extracted `cpdac`, ring and divider behavioural |
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
 | C1 of the filter moves with the ring's mean lag and the lag does not grow, transistor run (`lock_correction`), `.ci/run` at adc328f | yes (C1 +3.25 mV, lag 746 ps falling 113 ps a cycle) | yes (+5.02 mV, 833 ps, −131 ps) | yes (+2.45 mV, 734 ps, −112 ps) | must | bench `loop` | extracted `cpdac`, schematic others |
+| Net pump time of the first comparison after the sequencer closes the loop, UP less DN (`closure_first_error`) | 0.73 ring periods (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | 2 ring periods at most | bench `loop`, closure run, `python3 benches/loop.py --corner C --closure-only` at a776b42 | extracted `cpdac`, schematic others |
 | Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.7 % | 5.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
 | Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.55 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
 | Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |

@@ -127,18 +127,19 @@ in integers, where N16 is the DIVIDE ratio in units of 2^-16 and delta is the ri
 | 2 | precharge | ring running, `pre` high at tap 128 for 25 cycles |
 | 3 | band search | loop open, tap 128 |
 | 4 | gain measurement | loop open, taps 0 and 255 |
-| 5 | close | tap 128 again for 12 cycles, then the loop closes |
+| 5 | close | tap 128 again for 12 cycles, then the PFD starts |
 | 6 | closed | loop closed, not yet locked |
 | 7 | locked | loop closed and locked |
 | 8 | standby tap search | loop open, divider held |
 | 9 | standby | ring, pump and divider stopped, `pre` high at the stored tap for 13 cycles, then the weak holder at that tap |
-| 10 | wake | ring running for 4 cycles, then the loop closes |
+| 10 | wake | ring running for 20 cycles, then the PFD starts |
+| 11 | arm | PFD running and `pre` low for one cycle with the divider held, then the divider is released |
 
 ## Operation
 
 ### Start-up
 
-Setting CTRL.enable starts the bias, precharges the filter, searches the band with the loop open, measures the ring's gain and closes the loop. The band search takes six binary steps. Bits 5 to 2 count the ring over 16 reference cycles and bits 1 and 0 over 32, each against the same number of cycles times N with its fraction, and the nearer of the last two bands is kept. With band_manual set the search is skipped and BAND's value is used, but the gain is still measured. The loop closes by releasing the divider on a reference edge, so the first phase error is a ring period or two.
+Setting CTRL.enable starts the bias, precharges the filter, searches the band with the loop open, measures the ring's gain and closes the loop. The band search takes six binary steps. Bits 5 to 2 count the ring over 16 reference cycles and bits 1 and 0 over 32, each against the same number of cycles times N with its fraction, and the nearer of the last two bands is kept. With band_manual set the search is skipped and BAND's value is used, but the gain is still measured. The PFD starts one reference cycle before the divider is released, so it takes the releasing reference edge and pairs it with the divider's first edge, which comes with the first ring edge after `rst` falls. The first phase error is then 0.76, 1.68 and 0.87 ns at tt, ss_hot and ff_cold, 0.73 to 1.62 ring periods at 960 MHz (row `closure_first_error`, closure run of bench `loop`, `python3 benches/loop.py --corner C --closure-only` by hand at a776b42, extracted `cpdac`, schematic others).
 
 The times below come from `tb_sequencer` (RTL in Icarus on the testbench's behavioural ring, `make rtl-test`), first search at N = 19.2. A reference cycle is 20 ns.
 
@@ -150,14 +151,15 @@ The times below come from `tb_sequencer` (RTL in Icarus on the testbench's behav
 | Band search, bits 1 and 0, each | 37 | 0.74 µs |
 | Band search in all | 159 | 3.18 µs |
 | Gain measurement, two 64-cycle counts | 153 | 3.06 µs |
-| Return to tap 128 and loop closure | 13 | 0.26 µs |
+| Return to tap 128 and PFD start | 13 | 0.26 µs |
+| Divider release | 1 | 0.02 µs |
 | Lock declared after closure, on a loop that locks at once | 68 | 1.36 µs |
 
-In the same run lock was declared 420 reference cycles after the search began in the first searches at N = 10.49 to 19.2, and 418 cycles after a DIVIDE write or `go`. The logic bench (bench `logic`, the RTL around the model through cocotb) starts cold at 500, 730 and 960 MHz and checks the locked frequency in its `cold_start` cases.
+In the same run lock was declared 421 reference cycles after the search began in the first searches at N = 10.49 to 19.2, and 419 cycles after a DIVIDE write or `go`. The logic bench (bench `logic`, the RTL around the model through cocotb) starts cold at 500, 730 and 960 MHz and checks the locked frequency in its `cold_start` cases.
 
 ### Frequency change
 
-A DIVIDE write or `go` while the logic runs starts again from precharge, so the loop closes 350 reference cycles (7.00 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.42 µs at tt, 8.14 µs at ss_hot and 8.18 µs at ff_cold (row `frequency_step`, `signoff sim` of bench `model` at f5bd522, RTL in Icarus with the model as its analog half), with the precharge hold of 500 ns. That leaves 1.6 µs of the specification's 10 µs at tt. In the `.ci/run` at 9d838e3, with a hold of 340 ns, the figures were 8.32, 7.46 and 7.90 µs. The longer hold closes the loop 0.16 µs later. The project has changed in other parts since that run as well, and we have not separated their shares.
+A DIVIDE write or `go` while the logic runs starts again from precharge, so the divider is released 351 reference cycles (7.02 µs) after the write (`tb_sequencer`). A 10 % step with its band search settles within 100 ppm in 8.84 µs at tt, 8.42 µs at ss_hot and 8.40 µs at ff_cold (row `frequency_step`, `signoff sim` of bench `model` at a776b42, RTL in Icarus with the model as its analog half), with the precharge hold of 500 ns. That leaves 1.2 µs of the specification's 10 µs at tt.
 
 ### Lock
 
@@ -171,13 +173,13 @@ The trim updates on one divider cycle in 32, chosen by a pseudo-random sequence 
 
 Standby is entered from the closed loop by setting CTRL.standby. The logic opens the loop and searches the 8-bit tap whose ladder voltage gives the locked frequency, by eight binary steps of 128-cycle counts (1136 reference cycles, 22.7 µs, `tb_sequencer`). It then stops the ring and the divider and holds UP and DN off. The strong ladder takes the filter to that tap with `pre` high for 13 reference cycles, and then `pre` falls and the filter's weak holder keeps the tap for the rest of standby. The holder is a copy of the ladder at a hundredth of its current, which runs whenever `pre` and `pfd_en` are both low and `bias_en` is high. In `tb_sequencer` the stored tap (131, 0.6053 V) lay within 0.2 mV of the locked `vctrl`. Band, pump codes and trims are kept.
 
-Clearing standby raises `en`, which restarts the ring, powers the divider's rail and turns the pump's and comparator's currents back on. The logic waits 20 reference cycles and closes the loop without a search, 420 ns after `en`, because the pump's mirrors take up to 0.30 µs to come back within 1 % (see the table below). After 1 ms of standby the loop is back within 100 ppm in 1.48 µs at tt, 1.30 µs at ss_hot and 1.20 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, bench `model` by hand, schematic, RTL with the model). With the wake state of 4 cycles the figures were 1.10, 0.84 and 1.04 µs (`signoff sim` at f5bd522), and in the `.ci/run` at 9d838e3, before the holder, `pre` held the filter and they were 1.16, 0.92 and 1.04 µs. If DIVIDE or `go` was written in standby, a full search follows the wake instead. The relock figures rose from 0.50 to 0.62 µs to 0.84 to 1.08 µs when the ring's band plates got their keepers, with the same logic and model, and we have not traced why.
+Clearing standby raises `en`, which restarts the ring, powers the divider's rail and turns the pump's and comparator's currents back on. The logic waits 20 reference cycles, because the pump's mirrors take up to 0.30 µs to come back within 1 % (see the table below). It then starts the PFD and releases the divider one cycle later without a search, so the PFD's first pulse comes 440 ns after `en`. After 1 ms of standby the loop is back within 100 ppm in 0.94 µs at tt, 1.44 µs at ss_hot and 1.00 µs at ff_cold, with the model's filter held by the holder's resistance and voltage measured at the corner (row `relock`, `signoff sim` of bench `model` at a776b42, extracted `cpdac`, schematic others, RTL with the model). If DIVIDE or `go` was written in standby, a full search follows the wake instead.
 
 After 2 ms of standby the held tap lies within 0.21, 1.16 and 0.52 mV of the strong ladder's tap of the same code at tt, ss_hot and ff_cold, which is 0.013, 0.073 and 0.033 % of frequency, and within 0.92 mV at ff, 1.26 V, 125 °C, where the leakage is largest (bench `filter`, schematic, `signoff sim` at 3569763 and by hand for the crossing). With the kit's mismatch the difference spreads by about 1.1 mV rms at a code, and the worst code of a sample reached 2.27, 2.85 and 2.43 mV in ten samples at tt, ss_hot and ff_cold (bench `filter` by hand, schematic). The holder's resistance at the R1–C1 node is 42 to 63 kΩ, so the filter takes about 2 to 4 µs to follow it.
 
 The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.4 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic). With `bias_en` low it draws 0.034, 0.30 and 0.040 µA, and 8.1 µA at ff, 1.26 V, 125 °C, the leakage of the strong ladder's drivers.
 
-The ring restarts within about 20 ns of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The pump sets the wake state's length, 20 reference cycles (420 ns), and the table also gives the time from `en` crossing VDD/2 to the last moment the UP or DN current, or the comparator's bias current, lies more than 1 % from its settled value (wake run of bench `loop`, `python3 benches/loop.py --corner C --standby-only`, schematic).
+The ring restarts within about 20 ns of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The pump sets the wake state's length, 20 reference cycles before the PFD starts, and the table also gives the time from `en` crossing VDD/2 to the last moment the UP or DN current, or the comparator's bias current, lies more than 1 % from its settled value (wake run of bench `loop`, `python3 benches/loop.py --corner C --standby-only`, schematic).
 
 | Ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -261,8 +263,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
 | `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 1.48 µs | 1.30 µs | 1.20 µs | `model` | model and RTL, wake state of 20 cycles, by hand, schematic |
-| `frequency_step`, 10 % with re-search | 10 µs at most | 8.42 µs | 8.14 µs | 8.18 µs | `model` | model and RTL, `signoff sim` at f5bd522 |
+| `relock`, after 1 ms of standby | 2 µs at most | 0.94 µs | 1.44 µs | 1.00 µs | `model`, `signoff sim` at a776b42 | model and RTL, extracted `cpdac`, schematic others |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 8.84 µs | 8.42 µs | 8.40 µs | `model`, `signoff sim` at a776b42 | model and RTL, extracted `cpdac`, schematic others |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
 | `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
@@ -270,6 +272,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `lock_corners`, the same at every corner | 100 ppm at most | 34 ppm | 36 ppm | 22 ppm | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
 | `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `lock_correction`, C1 with the ring's mean lag and the lag not growing | must | yes (C1 +3.25 mV) | yes (+5.02 mV) | yes (+2.45 mV) | `loop`, transistor run, `.ci/run` at adc328f | extracted `cpdac`, schematic others |
+| `closure_first_error`, net pump time of the first comparison after the sequencer closes the loop | 2 ring periods at most | 0.73 (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | `loop`, closure run, by hand at a776b42 | extracted `cpdac`, schematic others |
 | `step_agreement`, model against transistors | 20 % at most | 4.4 % | 9.8 % | 8.7 % | `loop` | model against extracted `cpdac` |
 | `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.03 mW | 1.72 mW | 2.61 mW | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
@@ -358,6 +361,7 @@ Ring tuning under its real load at the three corners and both temperature ends (
 The loop bench runs in the specification's two-run form, because a single transistor run of 2.6 µs would take about two hours a corner. Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 µA and 300 MHz/V (26, 38 and 16 at tt, ss_hot and ff_cold).
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 µs and is measured over the last 1 µs.
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
+- The closure run holds every block as transistors as the sequencer leaves them in CLOSE, with the filter at tap 128 on the strong ladder, and switches `pfd_en`, `pre` and `rst` through kit buffers after the reference edges at which the whole logic, run in Icarus through a cold start and a wake, changes them. It runs for two reference cycles after the release. The first comparison's net pump time is UP less DN, so the PFD's reset carries no weight in it. Over those two cycles the ring stays within −1.50, +1.47 and +0.72 % of 960 MHz at tt, ss_hot and ff_cold, of which −1.64, +1.28 and +0.46 % is the band's own error at tap 128 with the loop open (by hand at a776b42).
 - The transistor run's correction is read on C1 of the loop filter, across both plates, because `vctrl` swings by 4 to 14 mV within a cycle with the pump and DAC pulses against a correction of a few millivolts. C1's cycle means must move with the sign of the ring's mean lag by 0.2 mV at least, and the lag's trend must not carry it away from zero (`doc/loop-ratios.md`, with the transistor run at five ratios from 10.25 to 19.2).
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
@@ -470,7 +474,7 @@ These items stand in `signoff/pending` under the keys given.
 | `standby_current_signoff` | In standby the core draws 0.085 to 0.094 of its locked current in runs by hand with the ring's legs still on (bench `loop`, schematic). The ring's legs now open in standby as well (2 to 13 µA, bench `vco`). |
 | `vco_wake_time` | With every leg of the ring open in standby (2.1 to 13.4 µA) the ring wakes to 0.02 % in 11.4 to 20.1 ns against 5.9 to 12.4 ns with its legs on, inside the 80 ns wake state (bench `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
-| `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). |
+| `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). In the closure runs, released at 25 and 45 ns, it came 0.68 to 1.62 ns after the releasing reference edge at every corner. |
 | `holder_mismatch` | With the kit's mismatch the weak holder's tap differs from the strong ladder's by about 1.1 mV rms at a code, and one of five samples at ff_cold reached 2.43 mV (0.153 %) against 0.15 % (bench `filter`, schematic). |
 | `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
