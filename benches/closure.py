@@ -135,7 +135,6 @@ def closure_deck(setup, band, icp, closure):
                         for name in PINS)
     # the divider-domain logic's reset follows div_rst, as in the logic
     release = release_time(changes) + loop.CHECK_DELAY
-    raw, bridged, buffers = loop.logic_interface(loop.LOGIC_OUTPUTS)
     tap = closure["tap"]
     tap_voltage = setup.vdd * (0.3125 + 0.375 * tap / 256)
     return f"""
@@ -150,23 +149,7 @@ ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
 xenbuf en enraw vddd vss sg13g2_buf_2
 {sources}
 
-* CORE
-{loop.locked_core((ROOT / "netlist/synth_core.spice").read_text())}
-xcore ref vdda en pfd_en div_rst pre {loop.bits(tap, 8, 'vdda')} {loop.bits(band, 6, 'vdda')} {loop.bits(icp, 6, 'vdda')}
-+ {loop.bits(32, 6, 'vdda')} {loop.bits(32, 6, 'vdda')} vss
-+ p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign sample vss vdda
-+ clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core_locked
-cload clk_out vss 200f
-xresiduein residue_in residue vddd vss sg13g2_buf_1
-
-* LOGIC IN COSIMULATION
-vrstn rstnraw vss pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {{vdd}})
-abridge_in [div rstnraw residue_in] [d_div d_rstn d_residue] to_logic
-alogic [d_div d_rstn d_residue] [{raw}] logic
-.model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=1p
-abridge_out [{raw}] [{bridged}] from_logic
-{loop.BRIDGES}
-{buffers}
+{loop.core_with_logic("en pfd_en div_rst pre", tap, band, icp, release)}
 
 {loop.core_start(tap_voltage)}
 .tran {period / 50:.4g} {closure_stop(changes):.6g} 0 {period / 50:.4g}

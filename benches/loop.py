@@ -643,26 +643,13 @@ def locked_core(text, name="synth_core"):
     return bias.sub(r"\g<1>bias_en\g<2>", text)
 
 
-def transistor_deck(setup, band, icp, vctrl, stop):
-    period = 1 / F_TARGET
-    release = release_time()
+def core_with_logic(controls, tap, band, icp, release):
+    """The core as it runs in lock with its controls on the nets named (en, pfd_en, rst, pre), loaded as in the IP,
+    and the divider-domain logic in d_cosim, which leaves reset at release."""
     raw, bridged, buffers = logic_interface(LOGIC_OUTPUTS)
-    return f"""
-.option method=trap
-vdda vdda 0 {{vdd}}
-vddd vddd 0 {{vdd}}
-vss vss 0 0
-
-* STIMULI WITH REAL EDGES
-{REFERENCE}
-ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
-xenbuf en enraw vddd vss sg13g2_buf_2
-vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
-xrstbuf rst rstraw vddd vss sg13g2_buf_2
-
-* CORE
+    return f"""* CORE
 {locked_core((ROOT / "netlist/synth_core.spice").read_text())}
-xcore ref vdda en en rst vss {bits(TAP_MIDDLE, 8, 'vdda')} {bits(band, 6, 'vdda')} {bits(icp, 6, 'vdda')}
+xcore ref vdda {controls} {bits(tap, 8, 'vdda')} {bits(band, 6, 'vdda')} {bits(icp, 6, 'vdda')}
 + {bits(32, 6, 'vdda')} {bits(32, 6, 'vdda')} vss
 + p0 p1 p2 p3 p4 code0 code1 code2 code3 code4 code5 code6 sign sample vss vdda
 + clk_out div lead residue vctrl {" ".join(f"cnt{bit}" for bit in range(12))} vdda vss synth_core_locked
@@ -677,7 +664,26 @@ alogic [d_div d_rstn d_residue] [{raw}] logic
 .model logic d_cosim simulation="ivlng" sim_args=["loop_cosim"] delay=1p
 abridge_out [{raw}] [{bridged}] from_logic
 {BRIDGES}
-{buffers}
+{buffers}"""
+
+
+def transistor_deck(setup, band, icp, vctrl, stop):
+    period = 1 / F_TARGET
+    release = release_time()
+    return f"""
+.option method=trap
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+
+* STIMULI WITH REAL EDGES
+{REFERENCE}
+ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
+xenbuf en enraw vddd vss sg13g2_buf_2
+vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
+xrstbuf rst rstraw vddd vss sg13g2_buf_2
+
+{core_with_logic("en en rst vss", TAP_MIDDLE, band, icp, release)}
 
 {core_start(vctrl)}
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
