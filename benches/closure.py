@@ -49,7 +49,7 @@ def closures(text):
         line = line.strip()
         edge = EDGE_LINE.match(line)
         if edge:
-            number, state, pfd_en, pre, div_rst, tap = (int(word) for word in edge.groups())
+            number, _, pfd_en, pre, div_rst, tap = (int(word) for word in edge.groups())
             records.append((number, {"pfd_en": pfd_en, "pre": pre, "div_rst": div_rst}, tap))
         elif RESULT_LINE.match(line):
             result = [int(word) for word in RESULT_LINE.match(line).groups()]
@@ -107,15 +107,16 @@ def replay(closure):
 # the tap by the strong ladder, divider reset. pfd_en, pre and rst then switch through kit buffers after the same
 # reference edges as in the logic's record, and the divider-domain logic leaves reset with rst.
 
-def pin_source(name, initial, changes, vdd_name="{vdd}"):
+def pin_source(name, initial, changes):
     """A PWL source for one control, switching CHECK_DELAY after each reference edge where its level changes."""
-    points = [f"0 {vdd_name if initial else 0}"]
+    volts = {0: "0", 1: "{vdd}"}
+    points = [f"0 {volts[initial]}"]
     level = initial
     for edge, value in changes:
         if value == level:
             continue
         moment = loop.T_START + edge / loop.F_REF + loop.CHECK_DELAY
-        points += [f"{moment:.6g} {vdd_name if level else 0}", f"{moment + 50e-12:.6g} {vdd_name if value else 0}"]
+        points += [f"{moment:.6g} {volts[level]}", f"{moment + 50e-12:.6g} {volts[value]}"]
         level = value
     return f"v{name} {name}raw vss pwl({' '.join(points)})\nx{name}buf {name} {name}raw vddd vss sg13g2_buf_2"
 
