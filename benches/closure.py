@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # reference edges before the release that the run replays; the controls must stand open at the first of them
 LOOKBACK = 3
-# reference cycles after the release, enough for a first comparison that lasts until the next reference edge
+# reference cycles after the release, enough for a first comparison that lasts until the next reference edge; the
+# excursion is read over those whose end edge lies inside the run
 CLOSURE_CYCLES = 2
 # the ring's frequency before the first replayed edge, while the loop is still open
 OPEN_WINDOW = 10e-9

@@ -361,7 +361,7 @@ Ring tuning under its real load at the three corners and both temperature ends (
 The loop bench runs in the specification's two-run form, because a single transistor run of 2.6 µs would take about two hours a corner. Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 µA and 300 MHz/V (26, 38 and 16 at tt, ss_hot and ff_cold).
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 µs and is measured over the last 1 µs.
 - The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
-- The closure run holds every block as transistors as the sequencer leaves them in CLOSE, with the filter at tap 128 on the strong ladder, and switches `pfd_en`, `pre` and `rst` through kit buffers after the reference edges at which the whole logic, run in Icarus through a cold start and a wake, changes them. It runs for two reference cycles after the release. The first comparison's net pump time is UP less DN, so the PFD's reset carries no weight in it. Over those two cycles the ring stays within −1.50, +1.47 and +0.72 % of 960 MHz at tt, ss_hot and ff_cold, of which −1.64, +1.28 and +0.46 % is the band's own error at tap 128 with the loop open (by hand at a776b42).
+- The closure run holds every block as transistors as the sequencer leaves them in CLOSE, with the filter at tap 128 on the strong ladder, and switches `pfd_en`, `pre` and `rst` through kit buffers after the reference edges at which the whole logic, run in Icarus through a cold start and a wake, changes them. It runs for two reference cycles after the release. The first comparison's net pump time is UP less DN, so the PFD's reset carries no weight in it. Over the reference cycle after the release the ring's mean frequency stays within −1.50, +1.47 and +0.72 % of 960 MHz at tt, ss_hot and ff_cold, of which −1.64, +1.28 and +0.46 % is the band's own error at tap 128 with the loop open (by hand at a776b42).
 - The transistor run's correction is read on C1 of the loop filter, across both plates, because `vctrl` swings by 4 to 14 mV within a cycle with the pump and DAC pulses against a correction of a few millivolts. C1's cycle means must move with the sign of the ring's mean lag by 0.2 mV at least, and the lag's trend must not carry it away from zero (`doc/loop-ratios.md`, with the transistor run at five ratios from 10.25 to 19.2).
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
