@@ -41,24 +41,24 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 0.94 us | 1.44 us | 1.00 us | 2 us at most | bench `model` | model and RTL, `signoff sim` at a776b42 |
-| 10 % frequency step with re-search (`frequency_step`) | 8.84 us | 8.42 us | 8.40 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at a776b42 |
+| Relock after 1 ms of standby (`relock`) | 0.94 us | 1.44 us | 1.00 us | 2 us at most | bench `model` | model and RTL, `.ci/run` at 65269c9 |
+| 10 % frequency step with re-search (`frequency_step`) | 8.84 us | 8.42 us | 8.40 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `.ci/run` at 65269c9 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
 | Frequency error over the last us at 960 MHz, settling run (`lock_typical`, `lock_corners`) | 35 ppm | 34 ppm | 22 ppm | 100 ppm at most | bench `loop` | extracted `cpdac`, ring and divider behavioural |
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
 | C1 of the filter moves with the ring's mean lag and the lag does not grow, transistor run (`lock_correction`), `.ci/run` at adc328f | yes (C1 +3.25 mV, lag 746 ps falling 113 ps a cycle) | yes (+5.02 mV, 833 ps, −131 ps) | yes (+2.45 mV, 734 ps, −112 ps) | must | bench `loop` | extracted `cpdac`, schematic others |
-| Net pump time of the first comparison after the sequencer closes the loop, UP less DN (`closure_first_error`) | 0.73 ring periods (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | 2 ring periods at most | bench `loop`, closure run, `python3 benches/loop.py --corner C --closure-only` at a776b42 | extracted `cpdac`, schematic others |
+| Net pump time of the first comparison after the sequencer closes the loop, UP less DN (`closure_first_error`) | 0.73 ring periods (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | 2 ring periods at most | bench `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
 | Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.7 % | 5.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
 | Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.55 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
 | Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
-| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`), `.ci/run` at adc328f | 0.240 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`), `.ci/run` at adc328f | 0.095 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
-| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch), `.ci/run` at adc328f | 19.03 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`), `.ci/run` at adc328f | 21.72 mW (2.69 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
+| Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`), `.ci/run` at 65269c9 | 0.227 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`), `.ci/run` at 65269c9 | 0.101 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
+| Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch), `.ci/run` at 65269c9 | 17.09 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
+| Analog and logic power (goal `total_power_mw`), `.ci/run` at 65269c9 | 19.78 mW (2.69 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
 | Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
@@ -72,7 +72,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 | Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 
-The latest `.ci/run` on a clean clone, at adc328f (the correction read on C1, the loop bench's chain, the flow's Metal2 adjustment), ended with exit 0: `signoff/cpdac.toml` SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` (7 of 15 samples over 5 %, worst 6.07 % at ss_hot sample 1) and `holder_mismatch` (0.1531 % at ff_cold sample 3) failing as listed in `signoff/pending`, every other row met, the goal at 21.72 mW and the four faults caught. It took 66 minutes on 8 cores and 439 CPU minutes, over the budget of 60 minutes and 200 CPU minutes, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`, by bench). Its loop rows gave `lock_ppm` 35.3, 35.0 and 21.1, `step_error_pct` 15.35, 13.9 and 17.28 %, 0 of 9 periods wrong and the power at 2.69 mW at tt, and its flow rows are in the table.
+The latest `.ci/run` on a clean clone, at 65269c9 (the loop closed through the sequencer's ARM state, and the loop bench's closure run), ended with exit 0: `signoff/cpdac.toml` SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` (7 of 15 samples over 5 %, worst 6.07 % at ss_hot sample 1) and `holder_mismatch` (0.1531 % at ff_cold sample 3) failing as listed in `signoff/pending`, every other row met, the goal at 19.78 mW and the four faults caught. It took 58 minutes on 8 cores, inside the 60 minutes, and 389 CPU minutes, over the budget of 200 CPU minutes, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`, by bench). The run at adc328f took 66 minutes, so two minutes of margin is less than the spread between runs. Its loop rows gave `lock_ppm` 35.3, 35.0 and 21.1, `step_error_pct` 15.35, 13.9 and 17.28 %, 0 of 9 periods wrong and the power at 2.69 mW at tt, as at adc328f, and its closure, relock, step and flow rows are in the table. HEAD differs from 65269c9 in the closure bench's code without a change to its decks, in a comment and in documents.
 
 A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there. The comparator's coupling node floated between samples, and a 1 MOhm keeper to `vcp` mends it (note Chargesense: a wrong decision at ss_hot's top band). In that run the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
 
@@ -87,7 +87,7 @@ Two commands on a fresh machine of this kind do all the set-up:
     make loop       # the tt loop in the two-run form, with the lock-transient plot in build/loop/lock_tt.png
     make test       # the project's tests: pytest of the bench measurements, and the RTL testbenches in Icarus
 
-Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with up to four ngspice runs side by side (`--jobs`). `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at adc328f took 439 CPU minutes (26,320 s of user and system time) and 66 minutes on 8 cores, against a budget of 200 CPU minutes and 60 minutes, which stands in `signoff/pending`. The loop bench took 8,078 s of it, the cpdac bench 6,951 s and the flow 1,968 s (`doc/notes/ci-cpu-time.md`).
+Both install the Python packages of `requirements.txt` first (`make setup`). `make loop` builds the leaf netlists, the logic and the drawn `cpdac` with its extraction, then runs the loop bench at tt on the schematic leaves, with up to four ngspice runs side by side (`--jobs`). `make signoff` runs the sign-off, and `.ci/run` does what CI does: build, test, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`. The `.ci/run` at 65269c9 took 389 CPU minutes (23,350 s of user and system time) and 58 minutes on 8 cores, against a budget of 200 CPU minutes and 60 minutes, and its CPU stands in `signoff/pending`. The loop bench took 8,429 s of it, the cpdac bench 5,202 s and the flow 1,799 s (`doc/notes/ci-cpu-time.md`).
 
 Other targets: `make loop-nodac` (DAC held at zero), `make power` (supply power of each block of the core at 960 MHz, `benches/power.py`), `make tuning` (tuning curves at one corner, `CORNER=ss_hot` for another), `make divider-run` (the divider's ratio sequence across 15/16 at 1.4 GHz), `make -j 2 overspeed` (the overspeed check on transistors at ff_cold, several CPU hours, note Overspeed path on transistors), `make dev-loop` (the behavioural development loop, not part of the IP), `make flow` (the logic through the kit's OpenROAD flow, as bench `flow` runs it), `make netlist` and `make rtl`.
 

@@ -263,8 +263,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
 | `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 0.94 µs | 1.44 µs | 1.00 µs | `model`, `signoff sim` at a776b42 | model and RTL, extracted `cpdac`, schematic others |
-| `frequency_step`, 10 % with re-search | 10 µs at most | 8.84 µs | 8.42 µs | 8.40 µs | `model`, `signoff sim` at a776b42 | model and RTL, extracted `cpdac`, schematic others |
+| `relock`, after 1 ms of standby | 2 µs at most | 0.94 µs | 1.44 µs | 1.00 µs | `model`, `.ci/run` at 65269c9 | model and RTL, extracted `cpdac`, schematic others |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 8.84 µs | 8.42 µs | 8.40 µs | `model`, `.ci/run` at 65269c9 | model and RTL, extracted `cpdac`, schematic others |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
 | `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
@@ -272,16 +272,16 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `lock_corners`, the same at every corner | 100 ppm at most | 34 ppm | 36 ppm | 22 ppm | `loop`, settling run | extracted `cpdac`, ring and divider behavioural |
 | `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `lock_correction`, C1 with the ring's mean lag and the lag not growing | must | yes (C1 +3.25 mV) | yes (+5.02 mV) | yes (+2.45 mV) | `loop`, transistor run, `.ci/run` at adc328f | extracted `cpdac`, schematic others |
-| `closure_first_error`, net pump time of the first comparison after the sequencer closes the loop | 2 ring periods at most | 0.73 (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | `loop`, closure run, by hand at a776b42 | extracted `cpdac`, schematic others |
+| `closure_first_error`, net pump time of the first comparison after the sequencer closes the loop | 2 ring periods at most | 0.73 (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
 | `step_agreement`, model against transistors | 20 % at most | 4.4 % | 9.8 % | 8.7 % | `loop` | model against extracted `cpdac` |
-| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.03 mW | 1.72 mW | 2.61 mW | `loop`, transistor run | extracted `cpdac`, schematic others |
+| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.69 mW | 2.12 mW | 3.58 mW | `loop`, transistor run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
 | `logic_route`, routing, DRC and antenna violations | 0 | 0 | | | `flow` | routed logic |
-| `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.194 ns (slow) | | | `flow` | routed logic with its parasitics |
-| `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.102 ns (fast) | | | `flow` | routed logic with its parasitics |
-| `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.8 mW | | | `flow` | routed logic, typical Liberty |
-| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW | | | `loop` and `flow` | as the two rows |
+| `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.227 ns (slow) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
+| `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.101 ns (fast) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
+| `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.1 mW | | | `flow`, `.ci/run` at 65269c9 | routed logic, typical Liberty |
+| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW (2.69 mW analog) | | | `loop` and `flow`, `.ci/run` at 65269c9 | as the two rows |
 | `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
 | `divider_crossing_typical`, the same at tt alone, for the planted divider fault | 0 | 0 / 0 of 18 | | | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 136.2 % | 80.5 % | 209.8 % | `filter` | schematic, `signoff sim` at 3569763 |

@@ -343,3 +343,31 @@ This is the third recorded attempt at the budget since the drawn pump, the compa
 - `trtol` 7 in the transistor run, 190 to 270 s a corner, once a run at 100 steps a ring period at ff_cold shows which setting is nearer.
 - The cpdac mismatch runs' charge model and threshold search, about 260 s each, with the comparator's new front end.
 - A load that matches the cores: the loop bench's four processes and the flow's threads against signoff's one place each.
+
+## The run at 65269c9
+
+The loop bench gained the closure run, which replays the sequencer's closure on the whole core for two reference cycles after the release. It runs beside the settling run in the bench's pool, so it adds CPU and no wall time. The `.ci/run` on a clean clone at 65269c9 took 58 minutes on 8 cores and 389 CPU minutes (23,350 s), with no other simulation of ours running beside it. Its benches printed these CPU times.
+
+| Bench | CPU (s) |
+|---|---|
+| `loop`, three corners | 8,429 |
+| `cpdac`, three nominal runs and fifteen samples | 5,202 |
+| `divider`, six cases | 1,987 |
+| `vco`, six cases | 1,914 |
+| `flow` | 1,799 |
+| `model`, three corners | 1,221 |
+| `chargesense`, three corners | 768 |
+| `logic` | 305 |
+| `filter`, three corners and fifteen samples | 202 |
+| Faults: divider, DAC sign, lock window, holder | 592, 406, 268 and 42 |
+
+| Loop run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Settling run | 1,369 | 1,300 | 1,364 |
+| Transistor run | 862 | 746 | 1,084 |
+| Closure run | 325 | 271 | 333 |
+| Standby run | 43 | 40 | 41 |
+| Wake run | 29 | 27 | 27 |
+
+The cpdac and vco benches took 25 and 29 % less than at adc328f with the same decks, the model bench 12 % less, and the whole run 50 CPU minutes less, so the load of the machine moves these figures by more than the closure run adds. The wall time met its 60 minutes here, after 66 minutes at adc328f.
+
