@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,9 @@ import loop
 import measure
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model.params import ladder  # noqa: E402
 
 # reference edges before the release that the run replays; the controls must stand open at the first of them
 LOOKBACK = 3
@@ -138,7 +142,6 @@ def closure_deck(setup, band, icp, closure):
     # the divider-domain logic's reset follows div_rst, as in the logic
     release = release_time(changes) + loop.CHECK_DELAY
     tap = closure["tap"]
-    tap_voltage = setup.vdd * (0.3125 + 0.375 * tap / 256)
     return f"""
 .option method=trap
 vdda vdda 0 {{vdd}}
@@ -153,7 +156,7 @@ xenbuf en enraw vddd vss sg13g2_buf_2
 
 {loop.core_with_logic("en pfd_en div_rst pre", tap, band, icp, release)}
 
-{loop.core_start(tap_voltage)}
+{loop.core_start(float(ladder(setup.vdd)[tap]))}
 .tran {period / 50:.4g} {closure_stop(changes):.6g} 0 {period / 50:.4g}
 .control
 run

@@ -10,12 +10,11 @@ module tb_sequencer;
     localparam logic [3:0] S_ARM = 4'd11;
 
     // The PFD must run for the reference edge that releases the divider, so pfd_en rises one edge ahead.
-    task automatic check_closure(input string what);
-        int cycles;
+    task automatic check_closure(input string what, output int cycles);
         wait_state(S_ARM, 1000, cycles);
         check(cycles >= 0 && pfd_en && !pre && div_rst, {what, ": PFD running with the divider held"});
         @(posedge ref_clk);
-        #1 check(dut.state_code == S_CLOSED && pfd_en && !div_rst, {what, ": divider released one edge later"});
+        #1 check(dut.state_code == S_CLOSED && pfd_en && !pre && !div_rst, {what, ": divider released one edge later"});
     endtask
 
     function automatic int nearest_band(input real target);
@@ -102,12 +101,8 @@ module tb_sequencer;
         check(cycles > 0 && cycles <= 215, "band search within 4.3 us");
         wait_state(S_CLOSE, 1000, cycles);
         $display("timing: gain measurement %0d cycles", cycles);
-        wait_state(S_ARM, 1000, cycles);
-        $display("timing: return to tap 128 and PFD start %0d cycles", cycles);
-        check(cycles >= 0 && pfd_en && !pre && div_rst, "cold start: PFD running with the divider held");
-        wait_state(S_CLOSED, 1000, cycles);
-        $display("timing: divider release %0d cycles", cycles);
-        check(!pre && pfd_en && !div_rst, "closed-loop outputs");
+        check_closure("cold start", cycles);
+        $display("timing: return to tap 128 and PFD start %0d cycles, divider release 1 cycle", cycles);
         wait_locked(1000, cycles);
         $display("timing: lock %0d cycles after closure", cycles);
         check(cycles >= 64, "lock needs the whole window");
@@ -185,7 +180,7 @@ module tb_sequencer;
 
         search_seen = 0;
         write_register(CTRL, RUN);
-        check_closure("wake");
+        check_closure("wake", cycles);
         previous_state = dut.state_code;
         for (int i = 0; i < 200 && !locked; i++) begin
             @(posedge ref_clk);
