@@ -64,7 +64,7 @@ def main():
     report("block_cpu_s", bench.cpu_s, 3)
 
     # LOOP AND JITTER AT EACH OUTPUT
-    bandwidths, margins, jitters = [], [], []
+    bandwidths, margins, jitters, rings = [], [], [], []
     for f_out in OUTPUTS:
         tag = f"{f_out / 1e6:.0f}"
         loop, band, code = loop_at(params, f_out)
@@ -72,6 +72,8 @@ def main():
         bandwidths.append(loop.bandwidth() / 1e6)
         margins.append(loop.phase_margin())
         jitters.append(parts["total"] * 1e12)
+        # the stages' own noise and the control path's, which moves them together
+        rings.append(math.hypot(parts["ring"], parts["ring_control"]) * 1e12)
         print(f"band_{tag} = {band}\nicp_{tag} = {code}")
         report(f"bw_mhz_{tag}", bandwidths[-1])
         report(f"pm_deg_{tag}", margins[-1])
@@ -80,6 +82,9 @@ def main():
             if source != "total":
                 report(f"jitter_{source}_ps_{tag}", value * 1e12, 3)
     report("cancel_gain_error_pct", 100 * info["beta"], 3)
+    for item in params.control_noise:
+        report(f"control_vctrl_nv_1mhz_b{item.band}", math.sqrt(np.interp(1e6, item.f, item.vctrl_psd)) * 1e9, 4)
+        report(f"control_hz_1mhz_b{item.band}", math.sqrt(np.interp(1e6, item.f, item.freq_psd)), 4)
     run = "signoff sim model" if os.environ.get("SIGNOFF_DIR") else f"benches/model_bench.py --corner {args.corner}"
     plot_phase_noise(params, 960e6, bench.folder / f"phase_noise_960_{params.corner}.png", run)
 
@@ -88,6 +93,7 @@ def main():
     report("bw_mhz", max(bandwidths))
     report("pm_deg", min(margins))
     report("jitter_ps", max(jitters))
+    report("ring_jitter_ps", max(rings))
 
     report("loop_cpu_s", measure.cpu_seconds() - bench.cpu_s, 3)
 

@@ -13,7 +13,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from .params import BANDS, TAPS, WINDOW_HALF, CornerParams, RingNoise
+from .params import BANDS, TAPS, WINDOW_HALF, ControlNoise, CornerParams, RingNoise
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -39,6 +39,11 @@ KICK_LEAD = 24           # ring periods before the first
 GOLDEN = (math.sqrt(5) - 1) / 2
 MAX_GAP = 0.2            # of a cycle, between the phases of neighbouring kicks
 NOISE_POINTS = 5         # bias points of the pinned-node .noise over the swing
+CONTROL_STEP = 2e-3      # V on a starving line, for the ring's frequency per volt on it
+CONTROL_SETTLE = 30      # ring periods after START before the frequency is read
+CONTROL_PERIODS = 60     # ring periods read
+KVCO_AGREEMENT = 0.25    # the starving lines' gain from vctrl against the ring table's
+CELL_OUTPUTS = (500e6, 960e6)  # outputs whose ring period sets the cell run's pulse
 
 
 class BlockError(Exception):
@@ -297,6 +302,91 @@ def dac_gains(bench, vcp, up, down, code, probe=True):
     return gain_up, gain_dn, step
 
 
+CELL_SPACING = 10e-9      # between the divider edges of the cell run
+CELL_LSB = [8, 8, 8, 8, 4, 2, 1]   # nominal LSB of each code bit of dacdrv
+
+
+def dac_cells_deck(bench, vcp, code, period):
+    """Each cell of the DAC alone at trim 32, sinking and then sourcing, one 2-period pulse at a divider edge every
+    CELL_SPACING; each code and sign is set 250 ps after the edge before the one that latches it, as the logic
+    sets them. A last edge latches code 0."""
+    width = 2 * period
+    edges = [5e-9 + index * CELL_SPACING for index in range(2 * len(CELL_LSB) + 1)]
+    levels = {bit: [] for bit in range(len(CELL_LSB))}
+    signs = []
+    for index in range(len(edges)):
+        cell, sourcing = divmod(index, 2)
+        for bit in levels:
+            levels[bit].append(1 if bit == cell else 0)
+        signs.append(sourcing)
+    sources = []
+    for name, values in [*((f"c{bit}", values) for bit, values in levels.items()), ("sg", signs)]:
+        points, level = ["0 0"], 0
+        for edge, value in zip(edges, values):
+            moment = edge - CELL_SPACING + 0.25e-9 if edge > edges[0] else 1e-9
+            if value != level:
+                points += [f"{moment:.6g} {{vdd*{level}}}", f"{moment + 50e-12:.6g} {{vdd*{value}}}"]
+                level = value
+        sources.append(f"v{name} {name}_in vss pwl({' '.join(points)})\nxb{name} {name} {name}_in vdd vss sg13g2_buf_1")
+    measures = []
+    for index, edge in enumerate(edges[:-1]):
+        measures.append(f"meas tran q_cell{index} integ i(vcp) from={edge:.6g} to={edge + 8e-9:.6g}")
+    measures.append(f"meas tran q_idle integ i(vcp) from={edges[-1]:.6g} to={edges[-1] + 8e-9:.6g}")
+    return f"""
+.option method=trap
+vcp vcp vss {vcp:.5f}
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='iref_cp', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xlvco ib_vco ib_vco vss vss sg13_lv_nmos w=2u l=1u ng=1 m=4
+{bench.instance('xpump', 'cpdac', vcp='vcp', vrep='vrep', icp=(code, 'vdd'), trim_up=(32, 'vdd'), trim_dn=(32, 'vdd'),
+                mdac4='vss', up='vss', upb='vdd', dn='vss', dnb='vdd', **{f'src{bit}': f'src{bit}' for bit in range(7)},
+                **{f'snk{bit}': f'snk{bit}' for bit in range(7)}, iref_cp='iref_cp', ib_amp='ib_amp')}
+{bench.instance('xdrv', 'dacdrv', **{f'code{bit}': f'c{bit}' for bit in range(7)},
+                sign='sg', dac_pulse='pulse', div='div', **{f'src{bit}': f'src{bit}' for bit in range(7)},
+                **{f'snk{bit}': f'snk{bit}' for bit in range(7)})}
+{chr(10).join(sources)}
+vdiv div_in vss pulse(0 {{vdd}} {edges[0]:.6g} 30p 30p {CELL_SPACING / 2:.6g} {CELL_SPACING:.6g})
+vpul pulse_in vss pulse(0 {{vdd}} {edges[0] + 20e-12:.6g} 30p 30p {width - 30e-12:.5g} {CELL_SPACING:.6g})
+xbd div div_in vdd vss sg13g2_buf_2
+xbp pulse pulse_in vdd vss sg13g2_buf_2
+.tran 10p {edges[-1] + 9e-9:.4g} 0 10p
+.control
+run
+{chr(10).join(measures)}
+meas tran t_on when v(pulse)={{vdd/2}} rise=1
+meas tran t_off when v(pulse)={{vdd/2}} fall=1
+let width_s = t_off - t_on
+print {' '.join(f'q_cell{index}' for index in range(len(edges) - 1))} q_idle width_s
+.endc
+"""
+
+
+def dac_cells(bench, vcp, up, down, code):
+    """Charge of each cell's pulse in LSB of its polarity, [sinks, sources] in code-bit order, with the pulses of
+    each of CELL_OUTPUTS.
+
+    An LSB is the pump's charge over the pulse width (the other branch's current for sources) over 32 M_DAC with
+    M_DAC = 2; a sink takes charge out of vcp, so both polarities of a right cell read its nominal LSB. A cell's
+    switching charge does not grow with the pulse, so its error in LSB falls with the period."""
+    names = [f"dac_cells_{f_out / 1e6:.0f}" for f_out in CELL_OUTPUTS]
+    texts = bench.parallel([(name, dac_cells_deck(bench, vcp, code, 1 / f_out))
+                            for name, f_out in zip(names, CELL_OUTPUTS)])
+    return [cell_charges(text, up, down) for text in texts]
+
+
+def cell_charges(text, up, down):
+    width, idle = printed(text, "width_s"), printed(text, "q_idle")
+    if not width > 0:
+        raise BlockError(f"the DAC pulse is {width * 1e9:.3g} ns wide")
+    sinks, sources = [], []
+    for bit in range(len(CELL_LSB)):
+        sinks.append(-(printed(text, f"q_cell{2 * bit}") - idle) / (up * width / (32 * 2)))
+        sources.append((printed(text, f"q_cell{2 * bit + 1}") - idle) / (down * width / (32 * 2)))
+    for side in (sinks, sources):
+        if not all(0 < value < 2 * lsb for value, lsb in zip(side, CELL_LSB)):
+            raise BlockError(f"a DAC cell delivers {side} LSB against {CELL_LSB}")
+    return [sinks, sources]
+
+
 # FILTER
 
 def filter_deck(bench):
@@ -543,9 +633,12 @@ def cycle_mean(phase, values):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * widths))
 
 
-def opened_ring(bench):
+def opened_ring(bench, quiet=False):
     """The vco with the gates of the stage that drives n1 brought out as g1 and n1 as a port, which breaks the
-    ring, so that .noise can read n1's short-circuit current at a bias point of the cycle."""
+    ring, so that .noise can read n1's short-circuit current at a bias point of the cycle.
+
+    quiet holds each starving line on a 1 F capacitor of the deck, which leaves the bias point and takes the
+    control path's noise out of the stage's; that noise moves every stage together and is counted on its own."""
     text = ring_body(bench)
     lines, opened = [], 0
     for line in text.splitlines():
@@ -559,10 +652,12 @@ def opened_ring(bench):
         raise BlockError("no stage of the vco drives n1 from n3")
     header = re.match(r"(?i)\.subckt\s+vco\b", lines[0])
     lines[0] = ".subckt vco_opened g1 n1" + lines[0][header.end():]
+    if quiet:
+        lines[-1:-1] = [f"cquiet_{net} {net} vss 1" for net in sorted(starving_lines(text))]
     return "\n".join(lines)
 
 
-def node_noise_deck(bench, band, vctrl, points, name):
+def node_noise_deck(bench, band, vctrl, points, name, quiet=False):
     """n1 held through a sense source at each bias point, with g1 at that point's stage input; a noiseless
     CCVS turns the sense current into the output voltage."""
     wiring = []
@@ -581,7 +676,7 @@ def node_noise_deck(bench, band, vctrl, points, name):
                  "noise v(sense) vg dec 5 1e3 1e10", "setplot noise1",
                  f"wrdata {name}_{index}.dat onoise_spectrum", "destroy all"]
     return f"""
-{opened_ring(bench)}
+{opened_ring(bench, quiet)}
 vctl vctrl vss {vctrl:.5f}
 {bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
 xvco g1 n1 {' '.join(wiring)} vco_opened
@@ -635,23 +730,174 @@ def ring_noise(bench, targets):
         for index in again:
             responses[index] = kick_response(bench, names[index], 1 / targets[index][2], bench.vdd)
 
+    # the white density at the ring frequency from the whole deck; the flicker from the deck with the starving
+    # lines quiet, since the control path's flicker moves the three stages together and is counted on its own
     jobs = []
     for (band, vctrl, f_hz), (sensitivity, _, output, stage_input, _) in zip(targets, responses):
-        jobs.append((f"node_noise_b{band}", node_noise_deck(bench, band, vctrl, list(zip(output, stage_input)),
-                                                            f"node_noise_b{band}")))
+        for quiet, tag in ((False, ""), (True, "_quiet")):
+            name = f"node_noise_b{band}{tag}"
+            jobs.append((name, node_noise_deck(bench, band, vctrl, list(zip(output, stage_input)), name, quiet)))
     bench.parallel(jobs)
 
     noise = []
     for (band, vctrl, f_hz), (sensitivity, phase, output, stage_input, measured) in zip(targets, responses):
-        fits = np.array([white_and_flicker(*spectrum(bench, f"node_noise_b{band}_{index}"), measured)
-                         for index in range(len(sensitivity))])
-        white, flicker = fits[:, 0], fits[:, 1]
+        white = np.array([white_and_flicker(*spectrum(bench, f"node_noise_b{band}_{index}"), measured)[0]
+                          for index in range(len(sensitivity))])
+        flicker = np.array([white_and_flicker(*spectrum(bench, f"node_noise_b{band}_quiet_{index}"), measured)[1]
+                            for index in range(len(sensitivity))])
         noise.append(RingNoise(band=band, f_hz=float(measured),
                                isf_rms=math.sqrt(cycle_mean(phase, sensitivity ** 2)),
                                isf_dc=cycle_mean(phase, sensitivity),
                                white=cycle_mean(phase, sensitivity ** 2 * white),
                                flicker=cycle_mean(phase, sensitivity * np.sqrt(flicker)) ** 2, measured=True))
     return noise
+
+
+# RING CONTROL PATH
+
+def starving_lines(body):
+    """Gate nets of the devices that starve the stages, each with the devices it drives and its polarity.
+
+    An inverter device has its drain on a stage node and its gate on another; a starving device has its drain on
+    an inverter device's source and its source on a rail.
+    """
+    devices = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].upper().startswith("XM"):
+            devices.append((words[0], words[1], words[2], words[3], words[5]))
+    stages = {"n1", "n2", "n3", "g1"}
+    sources = {source for _, drain, gate, source, _ in devices if drain in stages and gate in stages}
+    lines = {}
+    for name, drain, gate, source, model in devices:
+        if drain in sources and source in ("vdd", "vss"):
+            polarity = "p" if "pmos" in model else "n"
+            kind, names = lines.setdefault(gate, (polarity, []))
+            if kind != polarity:
+                raise BlockError(f"the starving line {gate} drives both polarities")
+            names.append(name)
+    if not any(kind == "n" for kind, _ in lines.values()) or not any(kind == "p" for kind, _ in lines.values()):
+        raise BlockError(f"the vco's stages are not starved from both rails: lines {sorted(lines)}")
+    return {gate: (kind, sorted(names)) for gate, (kind, names) in lines.items()}
+
+
+def shifted_ring(bench, shifts):
+    """The vco as vco_shifted, each starving line's gates moved by shifts[line] volts through a source of its own."""
+    body = ring_body(bench)
+    lines = starving_lines(body)
+    unknown = set(shifts) - set(lines)
+    if unknown:
+        raise BlockError(f"no starving line {sorted(unknown)} in the vco")
+    out = []
+    for line in body.splitlines():
+        words = line.split()
+        if len(words) > 5 and any(words[0] in lines[net][1] and words[2] == net for net in shifts):
+            words[2] += "_shift"
+            line = " ".join(words)
+        out.append(line)
+    sources = [f"vshift_{net} {net}_shift {net} dc {value:.6g}" for net, value in shifts.items()]
+    out = out[:-1] + sources + out[-1:]
+    out[0] = re.sub(r"(?i)^\.subckt\s+vco\b", ".subckt vco_shifted", out[0])
+    return "\n".join(out)
+
+
+def ring_rate_deck(bench, band, vctrl, period, shifts, name):
+    """The ring free-running under its load, its starving lines shifted, and n1 written after it settles."""
+    stop = START + CONTROL_SETTLE * period + CONTROL_PERIODS * period
+    step = period / 100
+    return f"""
+.option method=trap
+{shifted_ring(bench, shifts)}
+vctl vctrl vss {vctrl:.5f}
+ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
+xen en enraw vdd vss sg13g2_buf_2
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+{bench.instance('xvco', 'vco', vctrl='vctrl', en='en', band=(band, 'vdd'), ib_vco='ib_vco', vco_out='vco_out').rsplit(' ', 1)[0]} vco_shifted
+{bench.instance('xoutbuf', 'outbuf', **{'in': 'vco_out'}, en='en', out='clk_out')}
+cload clk_out vss 200f
+.save v(xvco.n1)
+.tran {step:.4g} {stop:.4g} {START + CONTROL_SETTLE * period:.4g} {step:.4g}
+.control
+run
+wrdata {name}.dat v(xvco.n1)
+.endc
+"""
+
+
+def rate(bench, name):
+    """The ring's frequency over the whole periods of a written run."""
+    data = bench.table(name)
+    edges = crossings(data[:, 0], data[:, 1], bench.vdd / 2)
+    if len(edges) < CONTROL_PERIODS // 2:
+        raise BlockError(f"{name}: {len(edges)} ring edges, too few for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def line_sensitivities(bench, band, vctrl, f_hz):
+    """The ring's frequency and its change per volt on each starving line (Hz/V), each line raised by CONTROL_STEP
+    in a run of its own."""
+    lines = sorted(starving_lines(ring_body(bench)))
+    names = [f"rate_b{band}", *(f"rate_b{band}_{net}" for net in lines)]
+    shifts = [{}, *({net: CONTROL_STEP} for net in lines)]
+    bench.parallel([(name, ring_rate_deck(bench, band, vctrl, 1 / f_hz, shift, name))
+                    for name, shift in zip(names, shifts)])
+    nominal = rate(bench, names[0])
+    return nominal, {net: (rate(bench, name) - nominal) / CONTROL_STEP for net, name in zip(lines, names[1:])}
+
+
+def control_noise_deck(bench, band, vctrl, sensitivities, name):
+    """The opened ring held still, its starving lines summed by their frequency sensitivities in noiseless
+    controlled sources, so that the output is the ring's frequency noise (Hz/rtHz) from the control path, and the
+    input noise is that referred to vctrl."""
+    wiring = []
+    for port in bench.ports("vco"):
+        bus = re.fullmatch(r"band(\d)", port)
+        known = {"en": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "vco_out": "vco_out", "vdd": "vdd", "vss": "vss"}
+        if port in known:
+            wiring.append(known[port])
+        elif bus:
+            wiring.append("vdd" if band >> int(bus.group(1)) & 1 else "vss")
+        else:
+            raise BlockError(f"port {port} of the vco is not wired by the control noise deck")
+    sums, previous = [], "vss"
+    for index, (net, gain) in enumerate(sorted(sensitivities.items())):
+        sums.append(f"esum{index} sum{index} {previous} xvco.{net} vss {gain:.6g}")
+        previous = f"sum{index}"
+    return f"""
+{opened_ring(bench)}
+vctl vctrl vss dc {vctrl:.5f} ac 1
+{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
+xvco g1 n1 {' '.join(wiring)} vco_opened
+vg g1 vss 0
+{chr(10).join(sums)}
+.control
+noise v({previous}) vctl dec 10 1e3 1e9
+setplot noise1
+wrdata {name}.dat onoise_spectrum inoise_spectrum
+.endc
+"""
+
+
+def control_noise(bench, targets, kvco):
+    """The control path's frequency noise at each target (band, vctrl, f_hz). kvco(band, vctrl) is the ring table's
+    gain, which the lines' sum per volt of vctrl must come near, or the sensitivities are not the ring's."""
+    found = []
+    for band, vctrl, f_hz in targets:
+        measured, gains = line_sensitivities(bench, band, vctrl, f_hz)
+        name = f"control_noise_b{band}"
+        bench.parallel([(name, control_noise_deck(bench, band, vctrl, gains, name))])
+        data = bench.table(name)
+        f, out, referred = data[:, 0], data[:, 1], data[:, 2]
+        if np.any(out <= 0) or np.any(referred <= 0):
+            raise BlockError(f"{name}: the control path gives no noise")
+        gain, table = float(out[0] / referred[0]), kvco(band, vctrl)
+        if not abs(gain / table - 1) < KVCO_AGREEMENT:
+            raise BlockError(f"{name}: the starving lines give {gain / 1e6:.4g} MHz/V from vctrl against the ring "
+                             f"table's {table / 1e6:.4g}")
+        found.append(ControlNoise(band=band, f_hz=float(measured), vctrl=float(vctrl), sensitivity=gains,
+                                  kvco=gain, f=f.tolist(), freq_psd=(out ** 2).tolist(),
+                                  vctrl_psd=(referred ** 2).tolist()))
+    return found
 
 
 # PUMP AND DAC NOISE
@@ -705,6 +951,11 @@ def measure(corner=None, folder=None, progress=print):
     params.icp_unit_up, params.icp_unit_dn = up / code, down / code
 
     params.dac_gain_up, params.dac_gain_dn, params.trim_step = dac_gains(bench, middle, up, down, code)
+    params.dac_cell_f = list(CELL_OUTPUTS)
+    params.dac_cells = dac_cells(bench, middle, up, down, code)
+    progress("DAC cells in LSB, sinks and sources, at " + "; ".join(
+        f"{f_out / 1e6:.0f} MHz: {' '.join(f'{value:.3g}' for value in cells[0])} / "
+        f"{' '.join(f'{value:.3g}' for value in cells[1])}" for f_out, cells in zip(CELL_OUTPUTS, params.dac_cells)))
     progress(f"pump {up * 1e6:.2f} and {down * 1e6:.2f} uA at code {code}, DAC gain {params.dac_gain_up:.4f} "
              f"sinks and {params.dac_gain_dn:.4f} sources, trim step {params.trim_step:.5f}")
 
@@ -725,6 +976,12 @@ def measure(corner=None, folder=None, progress=print):
         targets.append((band, params.vctrl_for(band, f_out) if np.all(np.diff(params.ring_hz[band]) > 0) else middle,
                         f_out))
     params.ring_noise = ring_noise(bench, targets)
+    params.control_noise = control_noise(bench, targets, params.kvco)
+    for item in params.control_noise:
+        progress(f"ring control path at band {item.band}, {item.f_hz / 1e6:.1f} MHz: lines "
+                 + ", ".join(f"{net} {gain / 1e6:.4g} MHz/V" for net, gain in item.sensitivity.items())
+                 + f", {np.sqrt(np.interp(1e6, item.f, item.vctrl_psd)) * 1e9:.4g} nV/rtHz at vctrl and "
+                   f"{np.sqrt(np.interp(1e6, item.f, item.freq_psd)):.4g} Hz/rtHz at 1 MHz")
     currents = output_noise(bench, middle)
     params.noise_f = currents["up"][0]
     params.pump_in2 = currents["up"][1] + currents["dn"][1]
@@ -733,8 +990,9 @@ def measure(corner=None, folder=None, progress=print):
     progress(f"ring noise at bands {[item.band for item in params.ring_noise]}, pump {at_1mhz:.3g} A^2/Hz at 1 MHz "
              f"both branches")
     params.source = {
-        "measured": "ring table, pump currents, DAC gains and trim step, filter values with the ring's input, tap "
-                    "ladder, leakage, standby holder, ring impulse sensitivity, node, pump and DAC current noise",
+        "measured": "ring table, pump currents, DAC gains and trim step, DAC cell charges, filter values with the "
+                    "ring's input, tap ladder, leakage, standby holder, ring impulse sensitivity, node noise, the "
+                    "ring's control path, pump and DAC current noise",
         "assumed": "ideal reference; three equal ring stages; PFD reset width",
     }
     bench.cpu_s += time.process_time() - started

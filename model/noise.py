@@ -22,6 +22,9 @@ GAIN_ERROR = 0.05        # cancellation gain error left after the trim
 EXCESS_LSB = 2.0 ** -18  # the modulator's excess in ring periods
 SEQUENCE = 4096
 UNARY_LSB = 8
+CELL_EDGES = 1 << 15     # divider edges of the cell-error sequence
+CELL_SEGMENT = 4096      # edges a periodogram segment, Hann-windowed and half-overlapped
+NOMINAL_CELLS = [8, 8, 8, 8, 4, 2, 1]  # LSB of each code bit of the DAC
 
 
 # INTEGRATION
@@ -90,6 +93,69 @@ def sequence_statistics(n_int, fraction, edges=SEQUENCE):
     return float(np.mean(np.abs(excess))), float(np.mean(np.abs(codes)))
 
 
+def cell_errors(n_int, fraction, cells, edges=CELL_EDGES):
+    """Charge each edge's cells deliver less the code, in ring periods, from the bit-exact copy of the logic.
+
+    cells holds [sinks, sources], each cell's charge in LSB in code-bit order. Each polarity is first scaled by
+    its own least-squares gain, which the trim takes out, so what is left is the cells' error against one another.
+    """
+    sinks, sources = (np.asarray(side, dtype=float) for side in cells)
+    if sinks.shape != (7,) or sources.shape != (7,) or not np.all(np.isfinite([sinks, sources])):
+        raise ValueError("cell charges need seven finite values a polarity")
+    path = CancelPath(n_int, fraction)
+    for _ in range(3):
+        path.clock(reset=True)
+    bits = []
+    for _ in range(edges):
+        _, word, sign = path.clock()
+        bits.append([word >> bit & 1 for bit in range(7)] + [sign])
+    bits = np.array(bits)
+    on, negative = bits[:, :7].astype(float), bits[:, 7].astype(bool)
+    code = on @ np.array(NOMINAL_CELLS, dtype=float)
+    charge = np.where(negative, on @ sources, on @ sinks)
+    error = np.zeros(edges)
+    for side in (negative, ~negative & (code > 0)):
+        if np.any(side):
+            gain = np.sum(charge[side] * code[side]) / np.sum(code[side] ** 2)
+            error[side] = charge[side] / gain - code[side]
+    return np.where(negative, -error, error) / 32
+
+
+def sequence_density(f, f_ref, errors, segment=CELL_SEGMENT):
+    """Two-sided density (unit^2/Hz) of a sequence at f_ref, by Hann-windowed periodograms averaged over
+    half-overlapped segments, at the frequencies f."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < 2 * segment:
+        raise ValueError(f"a density needs at least {2 * segment} samples, not {len(errors)}")
+    window = np.hanning(segment)
+    starts = range(0, len(errors) - segment + 1, segment // 2)
+    power = np.mean([np.abs(np.fft.rfft((errors[i:i + segment] - np.mean(errors[i:i + segment])) * window)) ** 2
+                     for i in starts], axis=0) / (np.sum(window ** 2) * f_ref)
+    grid = np.fft.rfftfreq(segment, 1 / f_ref)
+    return np.interp(f, grid[1:], power[1:])
+
+
+def cells_at(params, f_out):
+    """Cell charges at f_out, linear in f_out between the runs' outputs (a switching charge's error in LSB goes
+    as 1/period) and held beyond them."""
+    if params.dac_cells is None or params.dac_cell_f is None or len(params.dac_cells) != len(params.dac_cell_f):
+        raise ValueError("no cell charges of the DAC in the parameters")
+    order = np.argsort(params.dac_cell_f)
+    outputs = np.asarray(params.dac_cell_f, dtype=float)[order]
+    cells = np.asarray(params.dac_cells, dtype=float)[order]
+    if cells.shape[1:] != (2, 7):
+        raise ValueError(f"cell charges of shape {cells.shape[1:]}, not two polarities of seven cells")
+    if len(outputs) == 1:
+        return cells[0]
+    weight = np.clip((f_out - outputs[0]) / (outputs[-1] - outputs[0]), 0.0, 1.0)
+    return (1 - weight) * cells[0] + weight * cells[-1]
+
+
+def cell_density(f, f_ref, transfer, n_int, fraction, cells):
+    """The cells' error is a timing error at the divider, which reaches the output as the residue does."""
+    return 2 * (2 * np.pi) ** 2 * sequence_density(f, f_ref, cell_errors(n_int, fraction, cells)) * np.abs(transfer) ** 2
+
+
 # SOURCES
 
 def ring_density(params, f_out, f):
@@ -97,6 +163,18 @@ def ring_density(params, f_out, f):
     if not params.ring_noise:
         raise ValueError("no ring noise in the parameters")
     nearest = min(params.ring_noise, key=lambda item: abs(math.log(item.f_hz / f_out)))
+    return nearest.phase_psd(f) * (f_out / nearest.f_hz) ** 2
+
+
+def control_density(params, f_out, f):
+    """The ring's control path from the measured band nearest in frequency; its relative frequency noise holds
+    with the band, so the frequency noise scales as f_out^2."""
+    measured = any(item.measured for item in params.ring_noise)
+    if not params.control_noise:
+        if measured:
+            raise ValueError("ring noise measured without the ring's control path")
+        return np.zeros_like(np.asarray(f, dtype=float))
+    nearest = min(params.control_noise, key=lambda item: abs(math.log(item.f_hz / f_out)))
     return nearest.phase_psd(f) * (f_out / nearest.f_hz) ** 2
 
 
@@ -125,6 +203,7 @@ def budget(params, f_out, fraction=0.2, cancel_gain_error=None):
     n_int = int(math.floor(ratio + 0.5 - 1e-9))
     alpha = ratio - n_int if abs(ratio - round(ratio)) > 1e-9 else fraction
     mean_s, mean_c = sequence_statistics(n_int, round(alpha * 65536))
+    cells = cells_at(params, f_out)
 
     f = GRID
     transfer = loop.closed_loop(f)
@@ -136,11 +215,13 @@ def budget(params, f_out, fraction=0.2, cancel_gain_error=None):
     dac_duty = params.m_dac * period_out * params.f_ref
     densities = {
         "ring": ring_density(params, f_out, f) * np.abs(1 - transfer) ** 2,
+        "ring_control": control_density(params, f_out, f) * np.abs(1 - transfer) ** 2,
         "pump": pulsed_current(f, params.noise_f, params.pump_in2, pump_duty) * to_output,
         "dac": dac_current(f, params.noise_f, params.dac_in2, dac_duty, mean_c) * to_output,
         "residue": residue_density(f, params.f_ref, transfer, beta),
         "requantization": requant_density(f, params.f_ref, transfer),
         "pulse_width": width_density(f, params.f_ref, transfer, params.m_dac * period_out),
+        "dac_cells": cell_density(f, params.f_ref, transfer, n_int, round(alpha * 65536), cells),
     }
     info = dict(band=band, icp=code, beta=beta, mean_s=mean_s, mean_c=mean_c, loop=loop)
     return f, densities, info

@@ -35,6 +35,26 @@ class RingNoise:
 
 
 @dataclass
+class ControlNoise:
+    """The ring's control path at one band: the starving lines' noise moves every stage together, so it is read as
+    the whole ring's frequency noise, one-sided, and turns into phase noise as freq_psd / f^2."""
+
+    band: int
+    f_hz: float
+    vctrl: float
+    sensitivity: dict       # frequency per volt on each starving line (Hz/V)
+    kvco: float             # the lines' sum per volt of vctrl at the lowest frequency (Hz/V)
+    f: list
+    freq_psd: list          # Hz^2/Hz
+    vctrl_psd: list         # the same referred to vctrl (V^2/Hz)
+
+    def phase_psd(self, f):
+        f = np.asarray(f, dtype=float)
+        density = np.exp(np.interp(np.log(f), np.log(self.f), np.log(self.freq_psd)))
+        return density / f ** 2
+
+
+@dataclass
 class CornerParams:
     corner: str
     vdd: float
@@ -67,9 +87,12 @@ class CornerParams:
 
     # noise
     ring_noise: list = field(default_factory=list)    # RingNoise by band
+    control_noise: list = field(default_factory=list)  # ControlNoise by band
     noise_f: np.ndarray = None                # frequencies of the current noise spectra below
     pump_in2: np.ndarray = None               # UP and DN branches together, while on (A^2/Hz, one-sided)
     dac_in2: np.ndarray = None                # one unary cell of the DAC (8 LSB) while on (A^2/Hz)
+    dac_cell_f: list = None                   # outputs whose ring period set the cell runs' pulses
+    dac_cells: list = None                    # at each: [sinks, sources], each cell's charge in LSB, code-bit order
     pump_on_s: float = 300e-12                # reset pulse of the PFD, both branches on
     source: dict = field(default_factory=dict)   # what was measured and what was assumed
 
@@ -82,6 +105,8 @@ class CornerParams:
         self.taps = ladder(self.vdd) if self.taps is None else np.asarray(self.taps, dtype=float)
         self.hold_taps = self.taps.copy() if self.hold_taps is None else np.asarray(self.hold_taps, dtype=float)
         self.ring_noise = [item if isinstance(item, RingNoise) else RingNoise(**item) for item in self.ring_noise]
+        self.control_noise = [item if isinstance(item, ControlNoise) else ControlNoise(**item)
+                              for item in self.control_noise]
 
     # RING TABLE
 
@@ -117,7 +142,7 @@ class CornerParams:
     @classmethod
     def plan(cls, corner="plan", vdd=1.2, temp=27.0):
         """The plan's values: filter, 50 uA at code 32, ring gain 0.31 f per volt, bands 3.5 % apart at most, ring
-        noise of -95 dBc/Hz at 1 MHz with its 1/f^3 corner at 1 MHz."""
+        noise of -95 dBc/Hz at 1 MHz with its 1/f^3 corner at 1 MHz, control path included, and exact DAC cells."""
         middle = vdd / 2
         points = np.array([middle - WINDOW_HALF, middle, middle + WINDOW_HALF])
         centre = 440e6 * (1060e6 / 440e6) ** (np.arange(BANDS) / (BANDS - 1))
@@ -126,7 +151,7 @@ class CornerParams:
                  for band in (5, 58)]
         return cls(corner=corner, vdd=vdd, temp=temp, vctrl_points=points, ring_hz=ring, leak_a=-1e-9,
                    ring_noise=noise, noise_f=np.logspace(3, 10, 36), pump_in2=np.full(36, 2e-23),
-                   dac_in2=np.full(36, 1.6e-24), source={"all": "plan"})
+                   dac_in2=np.full(36, 1.6e-24), dac_cell_f=[500e6, 960e6], dac_cells=[[[8, 8, 8, 8, 4, 2, 1]] * 2] * 2, source={"all": "plan"})
 
     # JSON
 

@@ -116,3 +116,86 @@ def test_filter_fit_of_a_dead_node_fails():
     current, vctrl, node = filter_response(10.8e3, 53e-12, 2.2e-12, 17e3, 0.55e-12, f)
     with pytest.raises(blocks.BlockError):
         blocks.filter_fit(f, -current, vctrl, node)
+
+
+# RING CONTROL PATH
+
+RING = """.subckt vco vctrl vdd vss
+XMSP1 tp1 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u m=9
+XMIP1 n1 n3 tp1 vdd sg13_lv_pmos w=6u l=0.13u m=1
+XMIN1 n1 n3 tn1 vss sg13_lv_nmos w=3u l=0.13u m=1
+XMSN1 tn1 vbn vss vss sg13_lv_nmos w=2u l=0.5u m=9
+XMSP2 tp2 vbp vdd vdd sg13_lv_pmos w=5u l=0.5u m=9
+XMIP2 n2 n1 tp2 vdd sg13_lv_pmos w=6u l=0.13u m=1
+XMIN2 n2 n1 tn2 vss sg13_lv_nmos w=3u l=0.13u m=1
+XMSN2 tn2 vbn vss vss sg13_lv_nmos w=2u l=0.5u m=9
+XMND vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u m=4
+.ends"""
+
+
+class RingText:
+    def __init__(self, text):
+        self.text = text
+
+
+def test_starving_lines_of_a_known_ring():
+    lines = blocks.starving_lines(RING)
+    assert lines == {"vbn": ("n", ["XMSN1", "XMSN2"]), "vbp": ("p", ["XMSP1", "XMSP2"])}
+
+
+def test_starving_lines_need_both_rails():
+    one_sided = "\n".join(line for line in RING.splitlines() if "XMSP" not in line)
+    with pytest.raises(blocks.BlockError):
+        blocks.starving_lines(one_sided)
+
+
+def test_shifted_ring_moves_only_the_starving_gates():
+    text = blocks.shifted_ring(RingText(RING), {"vbn": 2e-3})
+    assert text.splitlines()[0].startswith(".subckt vco_shifted")
+    assert "vshift_vbn vbn_shift vbn dc 0.002" in text
+    assert "XMSN1 tn1 vbn_shift vss" in text and "XMSN2 tn2 vbn_shift vss" in text
+    # the diode keeps its own gate, so the shift moves the stages and not the line
+    assert "XMND vbn vbn vss" in text
+    with pytest.raises(blocks.BlockError):
+        blocks.shifted_ring(RingText(RING), {"nothere": 1e-3})
+
+
+class Table:
+    def __init__(self, data, vdd=1.2):
+        self.data, self.vdd = data, vdd
+
+    def table(self, name):
+        return self.data
+
+
+def test_rate_of_a_known_wave():
+    t = np.linspace(0, 200e-9, 200001)
+    wave = 0.6 + 0.6 * np.sin(2 * np.pi * 497e6 * t)
+    assert blocks.rate(Table(np.stack([t, wave], axis=1)), "x") == pytest.approx(497e6, rel=1e-5)
+
+
+def test_rate_fails_without_edges():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(blocks.BlockError):
+        blocks.rate(Table(np.stack([t, np.full_like(t, 0.1)], axis=1)), "x")
+
+
+def cell_text(sinks, sources, up=50e-6, down=50e-6, width=2e-9, idle=1e-16):
+    lines = [f"q_idle = {idle}", f"width_s = {width}"]
+    for bit, (sink, source) in enumerate(zip(sinks, sources)):
+        lines.append(f"q_cell{2 * bit} = {idle - sink * up * width / 64}")
+        lines.append(f"q_cell{2 * bit + 1} = {idle + source * down * width / 64}")
+    return "\n".join(lines)
+
+
+def test_cell_charges_read_known_cells_of_both_polarities():
+    sinks, sources = [8, 8, 8, 8, 4, 2, 1.3], [8.2, 8, 8, 8, 4, 2, 0.55]
+    found = blocks.cell_charges(cell_text(sinks, sources), 50e-6, 50e-6)
+    assert found[0] == pytest.approx(sinks) and found[1] == pytest.approx(sources)
+
+
+def test_cell_charges_fail_on_a_cell_of_the_wrong_sign():
+    with pytest.raises(blocks.BlockError):
+        blocks.cell_charges(cell_text([8, 8, 8, 8, 4, 2, -1], [8, 8, 8, 8, 4, 2, 1]), 50e-6, 50e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.cell_charges("q_idle = 0\nwidth_s = 2e-9", 50e-6, 50e-6)

@@ -109,3 +109,77 @@ def test_dac_slow_noise_adds_in_amplitude_and_fast_in_power():
     assert noise.dac_current(f, grid, slow_only, 0.1, 16) == pytest.approx(4 * one, rel=1e-6)
     one = noise.dac_current(f, grid, fast_only, 0.1, 8) - 0.01 * 1e-22
     assert noise.dac_current(f, grid, fast_only, 0.1, 16) - 0.04 * 1e-22 == pytest.approx(2 * one, rel=1e-6)
+
+
+# DAC CELLS
+
+EXACT = [[8, 8, 8, 8, 4, 2, 1]] * 2
+
+
+def test_exact_cells_leave_no_error():
+    assert np.abs(noise.cell_errors(12, 13107, EXACT, edges=4096)).max() < 1e-12
+
+
+def test_a_binary_cell_error_shows_on_its_polarity_alone():
+    strong_sink = [[8, 8, 8, 8, 4, 2, 1.5], [8, 8, 8, 8, 4, 2, 1]]
+    strong_source = [[8, 8, 8, 8, 4, 2, 1], [8, 8, 8, 8, 4, 2, 1.5]]
+    path = noise.CancelPath(12, 13107)
+    _, codes = path.run(4096)
+    codes = np.array(codes)
+    sink = noise.cell_errors(12, 13107, strong_sink, edges=4096)
+    source = noise.cell_errors(12, 13107, strong_source, edges=4096)
+    # the error lands on the edges whose polarity holds the strong cell, with the sign that the polarity gives
+    assert np.abs(sink[codes < 0]).max() < 1e-12 and np.abs(sink[codes > 0]).max() > 0.005
+    assert np.abs(source[codes > 0]).max() < 1e-12 and np.abs(source[codes < 0]).max() > 0.005
+    assert np.mean(sink[codes > 0] * (np.abs(codes[codes > 0]) % 2 * 2 - 1)) > 0
+    assert np.mean(source[codes < 0] * (np.abs(codes[codes < 0]) % 2 * 2 - 1)) < 0
+
+
+def test_a_cell_gain_alone_is_trimmed_out():
+    scaled = [[9, 9, 9, 9, 4.5, 2.25, 1.125], [7, 7, 7, 7, 3.5, 1.75, 0.875]]
+    assert np.abs(noise.cell_errors(12, 13107, scaled, edges=4096)).max() < 1e-12
+
+
+def test_garbled_cells_fail():
+    with pytest.raises(ValueError):
+        noise.cell_errors(12, 13107, [[8, 8, 8, 8, 4, 2]] * 2, edges=64)
+
+
+def test_white_sequence_density_is_its_variance_over_the_rate():
+    values = np.random.default_rng(7).normal(0, 0.01, 1 << 16)
+    density = noise.sequence_density(np.array([1e6, 5e6, 20e6]), 50e6, values)
+    assert density == pytest.approx(np.full(3, 1e-4 / 50e6), rel=0.15)
+    with pytest.raises(ValueError):
+        noise.sequence_density(np.array([1e6]), 50e6, values[:100])
+
+
+def test_cells_between_outputs_are_linear_in_frequency():
+    plan = CornerParams.plan()
+    plan.dac_cell_f = [960e6, 500e6]
+    plan.dac_cells = [[[8, 8, 8, 8, 4, 2, 1.4]] * 2, [[8, 8, 8, 8, 4, 2, 1.2]] * 2]
+    assert noise.cells_at(plan, 730e6)[0][6] == pytest.approx(1.3)
+    assert noise.cells_at(plan, 400e6)[1][6] == pytest.approx(1.2)
+    assert noise.cells_at(plan, 1100e6)[1][6] == pytest.approx(1.4)
+    plan.dac_cells = None
+    with pytest.raises(ValueError):
+        noise.cells_at(plan, 730e6)
+
+
+# RING CONTROL PATH
+
+def test_control_noise_turns_frequency_noise_into_phase_noise():
+    from model.params import ControlNoise
+    item = ControlNoise(band=5, f_hz=500e6, vctrl=0.6, sensitivity={"vbn": 1e9}, kvco=2e8, f=[1e3, 1e9],
+                        freq_psd=[400.0, 400.0], vctrl_psd=[1e-14, 1e-14])
+    plan = CornerParams.plan()
+    plan.control_noise = [item]
+    f = np.array([1e6, 4e6])
+    assert noise.control_density(plan, 500e6, f) == pytest.approx(400.0 / f ** 2)
+    assert noise.control_density(plan, 1000e6, f) == pytest.approx(1600.0 / f ** 2)
+
+
+def test_measured_ring_without_its_control_path_fails():
+    plan = CornerParams.plan()
+    plan.ring_noise[0].measured = True
+    with pytest.raises(ValueError):
+        noise.budget(plan, 960e6)
