@@ -86,7 +86,8 @@ def main():
         report(f"control_vctrl_nv_1mhz_b{item.band}", math.sqrt(np.interp(1e6, item.f, item.vctrl_psd)) * 1e9, 4)
         report(f"control_hz_1mhz_b{item.band}", math.sqrt(np.interp(1e6, item.f, item.freq_psd)), 4)
     run = "signoff sim model" if os.environ.get("SIGNOFF_DIR") else f"benches/model_bench.py --corner {args.corner}"
-    plot_phase_noise(params, 960e6, bench.folder / f"phase_noise_960_{params.corner}.png", run)
+    for f_out in (500e6, 960e6):
+        plot_phase_noise(params, f_out, bench.folder / f"phase_noise_{f_out / 1e6:.0f}_{params.corner}.png", run)
 
     # the bandwidth row has both limits, so the lowest and the highest are both judged
     report("bw_mhz", min(bandwidths))

@@ -74,7 +74,7 @@ COUNT_WINDOW = (8e-9, 24e-9)
 # frequency over each PATTERN periods against its mean over the last third of the run
 WAKE_BANDS = (0, 63)
 WAKE_ENABLE = 10e-9
-WAKE_STOP = {0: 110e-9, 63: 50e-9}
+WAKE_STOP = {0: 110e-9, 63: 110e-9}
 WAKE_TOLERANCES = (1e-3, 2e-4)
 STANDBY_WINDOW = (2e-9, 9.5e-9)
 

@@ -19,16 +19,16 @@ C {devices/iopin.sym} -600 -960 0 0 {name=p12 lab=vss}
 T {Three current-starved stages with a 6-bit binary cap bank. Band code 0 is the slowest band and 63 the fastest.} -600 -1560 0 0 0.4 0.4 {}
 T {Junction areas come from the kit model (as=0 lets it compute them from w and ng). Cw* are estimated wire loads.} -600 -1510 0 0 0.3 0.3 {}
 T {REFERENCE} 0 -1320 0 0 0.5 0.5 {}
-C {sg13g2_pr/rhigh.sym} 0 -1200 0 0 {name=RT w=0.5u l=45u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 -1200 0 0 {name=RT w=0.5u l=11.25u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -1230 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -1170 0 0 {name=l2 lab=vk}
-T {about 5 uA into MVT, ratio free} 30 -1160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1200 0 0 {name=MVT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 19 uA into MVT, ratio free; four times the current of a 1 um MVT, so its noise halves} 30 -1160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -1200 0 0 {name=MVT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -1230 0 0 {name=l3 lab=mvd}
 C {devices/lab_pin.sym} 230 -1200 0 0 {name=l4 lab=vk}
 C {devices/lab_pin.sym} 270 -1170 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 270 -1200 0 0 {name=l6 lab=vss}
-T {Vgs near Vth, at the inverters' own length} 280 -1160 0 0 0.25 0.25 {}
+T {Vgs near Vth, at the inverters' own length; four units for RT's current} 280 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -1200 0 0 {name=MIB l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -1230 0 0 {name=l7 lab=ib_vco}
 C {devices/lab_pin.sym} 480 -1200 0 0 {name=l8 lab=ib_vco}
@@ -47,54 +47,54 @@ C {devices/lab_pin.sym} 980 -1200 0 0 {name=l16 lab=tl}
 C {devices/lab_pin.sym} 1020 -1230 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1020 -1200 0 0 {name=l18 lab=vdd}
 T {P diode of the tail mirror} 1030 -1160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -1200 0 0 {name=MT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -1200 0 0 {name=MT l=1u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -1170 0 0 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 1230 -1200 0 0 {name=l20 lab=tl}
 C {devices/lab_pin.sym} 1270 -1230 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1270 -1200 0 0 {name=l22 lab=vdd}
-T {tail, about 5 uA} 1280 -1160 0 0 0.25 0.25 {}
+T {tail, about 40 uA: the amplifier's noise is in the fixed current, and falls with its gm} 1280 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1500 -1200 0 0 {name=RTA w=0.5u l=32u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -1230 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1500 -1170 0 0 {name=l24 lab=ta}
 T {keeps the tail alive, about 2 uA, without ib_vco} 1530 -1160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MA l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MA l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -870 0 0 {name=l25 lab=oa}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l26 lab=vk}
 C {devices/lab_pin.sym} 20 -930 0 0 {name=l27 lab=ta}
 C {devices/lab_pin.sym} 20 -900 0 0 {name=l28 lab=vdd}
-T {P pair, its input at a Vth of 0.2 to 0.4 V; 1 um, so it restarts within a few ns} 30 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -900 0 0 {name=MB l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {P pair in weak inversion, its input at a Vth of 0.2 to 0.4 V; wide, for gm and low noise} 30 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -900 0 0 {name=MB l=1u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -870 0 0 {name=l29 lab=og}
 C {devices/lab_pin.sym} 230 -900 0 0 {name=l30 lab=nref}
 C {devices/lab_pin.sym} 270 -930 0 0 {name=l31 lab=ta}
 C {devices/lab_pin.sym} 270 -900 0 0 {name=l32 lab=vdd}
 T {as MA} 280 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -900 0 0 {name=MLA l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -900 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -930 0 0 {name=l33 lab=oa}
 C {devices/lab_pin.sym} 480 -900 0 0 {name=l34 lab=oa}
 C {devices/lab_pin.sym} 520 -870 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 520 -900 0 0 {name=l36 lab=vss}
-T {mirror load, short as the pair} 530 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 -900 0 0 {name=MLB l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, long, so its gm and its noise stay a fifth of the pair's} 530 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 -900 0 0 {name=MLB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 -930 0 0 {name=l37 lab=og}
 C {devices/lab_pin.sym} 730 -900 0 0 {name=l38 lab=oa}
 C {devices/lab_pin.sym} 770 -870 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 770 -900 0 0 {name=l40 lab=vss}
 T {as MLA} 780 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -900 0 0 {name=CC model=cap_cmim w=5.41u l=5.41u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -900 0 0 {name=CC model=cap_cmim w=17.1u l=17.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -930 0 0 {name=l41 lab=og}
 C {devices/lab_pin.sym} 1000 -870 0 0 {name=l42 lab=vss}
-T {dominant pole of the loop, with CKO} 1030 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -900 0 0 {name=MF l=0.5u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dominant pole of the loop, with CKO; ten times the area for the faster pair} 1030 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 -900 0 0 {name=MF l=0.5u w=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 -930 0 0 {name=l43 lab=vbp0}
 C {devices/lab_pin.sym} 1230 -900 0 0 {name=l44 lab=og}
 C {devices/lab_pin.sym} 1270 -870 0 0 {name=l45 lab=nref}
 C {devices/lab_pin.sym} 1270 -900 0 0 {name=l46 lab=vss}
-T {carries the fixed current} 1280 -860 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=RF w=1u l=33.58u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {carries the fixed current, eight times, in weak inversion} 1280 -860 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1500 -900 0 0 {name=RF w=1u l=4.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 -930 0 0 {name=l47 lab=nref}
 C {devices/lab_pin.sym} 1500 -870 0 0 {name=l48 lab=rfb}
-T {sets the fixed current, +170 ppm/K} 1530 -860 0 0 0.25 0.25 {}
+T {sets the fixed current, +170 ppm/K; an eighth of the length, so the chain runs at eight times its current} 1530 -860 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 0 -600 0 0 {name=Cw1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l49 lab=nref}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l50 lab=vss}
@@ -103,7 +103,7 @@ C {sg13g2_pr/cap_cpara.sym} 250 -600 0 0 {name=Cw2 model=cparasitic C=2f spicepr
 C {devices/lab_pin.sym} 250 -630 0 0 {name=l51 lab=og}
 C {devices/lab_pin.sym} 250 -570 0 0 {name=l52 lab=vss}
 T {estimated route} 280 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -600 0 0 {name=MSVT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -600 0 0 {name=MSVT l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 -630 0 0 {name=l331 lab=vk}
 C {devices/lab_pin.sym} 480 -600 0 0 {name=l332 lab=en}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l333 lab=mvd}
@@ -121,22 +121,22 @@ C {devices/lab_pin.sym} 1230 -600 0 0 {name=l340 lab=en}
 C {devices/lab_pin.sym} 1270 -630 0 0 {name=l341 lab=vdd}
 C {devices/lab_pin.sym} 1270 -600 0 0 {name=l342 lab=vdd}
 T {parks og at vdd while stopped} 1280 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 0 {name=l343 lab=og}
 C {devices/lab_pin.sym} 1500 -570 0 0 {name=l344 lab=enb}
-T {kicks og down towards its level on wake; a pole with CC} 1530 -560 0 0 0.25 0.25 {}
+T {kicks og down towards its level on wake; a tenth of CC as before} 1530 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=120u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l53 lab=vbp0}
 C {devices/lab_pin.sym} -20 -120 0 0 {name=l54 lab=vctrl}
 C {devices/lab_pin.sym} 20 -90 0 0 {name=l55 lab=src1}
 C {devices/lab_pin.sym} 20 -120 0 0 {name=l56 lab=vss}
-T {wide, so Vgs stays low at the bottom of the window} 30 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=23.84u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {wide, so Vgs stays low at the bottom of the window; four times the width at seven times the current, whose gate loads vctrl} 30 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=RV w=0.5u l=2.98u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 250 -150 0 0 {name=l57 lab=src1}
 C {devices/lab_pin.sym} 250 -90 0 0 {name=l58 lab=rvb}
-T {sets Kvco near 0.31 f per volt} 280 -80 0 0 0.25 0.25 {}
+T {sets Kvco near 0.31 f per volt; an eighth of the length, with RF} 280 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 -120 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 500 -150 0 0 {name=l59 lab=vctrl}
 C {devices/lab_pin.sym} 500 -90 0 0 {name=l60 lab=vss}
@@ -147,41 +147,41 @@ C {devices/lab_pin.sym} 730 -120 0 0 {name=l350 lab=en}
 C {devices/lab_pin.sym} 770 -90 0 0 {name=l351 lab=vss}
 C {devices/lab_pin.sym} 770 -120 0 0 {name=l352 lab=vss}
 T {stops the tuning current} 780 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CKV model=cap_cmim w=3.05u l=3.05u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -120 0 0 {name=CKV model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -150 0 0 {name=l353 lab=vctrl}
 C {devices/lab_pin.sym} 1000 -90 0 0 {name=l354 lab=en}
-T {returns the charge M1 takes from vctrl on wake} 1030 -80 0 0 0.25 0.25 {}
+T {returns the charge M1 takes from vctrl on wake, four times with M1's gate} 1030 -80 0 0 0.25 0.25 {}
 T {STARVING BIAS} 0 160 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPD l=0.5u w=10u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 280 0 0 {name=MPD l=0.5u w=10u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l61 lab=vbp0}
 C {devices/lab_pin.sym} -20 280 0 0 {name=l62 lab=vbp0}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 20 280 0 0 {name=l64 lab=vdd}
-T {sums the fixed and the tuning current, wide for M1 headroom} 30 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 280 0 0 {name=MP2 l=0.5u w=10u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {sums the fixed and the tuning current at the chain's full 630 uA, wide for M1 headroom} 30 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 280 0 0 {name=MP2 l=0.5u w=10u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 310 0 0 {name=l65 lab=p2d}
 C {devices/lab_pin.sym} 230 280 0 0 {name=l66 lab=vbp0}
 C {devices/lab_pin.sym} 270 250 0 0 {name=l67 lab=vdd}
 C {devices/lab_pin.sym} 270 280 0 0 {name=l68 lab=vdd}
-T {sets the starving current with MSP and MSN} 280 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MND l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {copies MPD one to one into MND; its and MPD's noise fall with the chain's current} 280 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 280 0 0 {name=MND l=0.5u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 520 250 0 0 {name=l69 lab=vbn}
 C {devices/lab_pin.sym} 480 280 0 0 {name=l70 lab=vbn}
 C {devices/lab_pin.sym} 520 310 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 520 280 0 0 {name=l72 lab=vss}
-T {unit of the N starving mirror} 530 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 280 0 0 {name=MN3 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {N starving diode at 630 uA; MSN takes 9/16 of it} 530 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 280 0 0 {name=MN3 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 770 250 0 0 {name=l73 lab=vbp}
 C {devices/lab_pin.sym} 730 280 0 0 {name=l74 lab=vbn}
 C {devices/lab_pin.sym} 770 310 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 770 280 0 0 {name=l76 lab=vss}
-T {copies the current to MPD2} 780 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 280 0 0 {name=MPD2 l=0.5u w=5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {copies half of MND's current to MPD2} 780 320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 280 0 0 {name=MPD2 l=0.5u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 310 0 0 {name=l77 lab=vbp}
 C {devices/lab_pin.sym} 980 280 0 0 {name=l78 lab=vbp}
 C {devices/lab_pin.sym} 1020 250 0 0 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 1020 280 0 0 {name=l80 lab=vdd}
-T {unit of the P starving mirror} 1030 320 0 0 0.25 0.25 {}
+T {P starving diode at 315 uA; MSP takes 9/8 of it} 1030 320 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 280 0 0 {name=Cw4 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1250 250 0 0 {name=l81 lab=vbp}
 C {devices/lab_pin.sym} 1250 310 0 0 {name=l82 lab=vss}
@@ -231,12 +231,12 @@ C {devices/lab_pin.sym} 980 980 0 0 {name=l104 lab=enb}
 C {devices/lab_pin.sym} 1020 1010 0 0 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 1020 980 0 0 {name=l106 lab=vss}
 T {holds n1 low while stopped} 1030 1020 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 980 0 0 {name=MSW l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 980 0 0 {name=MSW l=0.13u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1270 1010 0 0 {name=l327 lab=vbn}
 C {devices/lab_pin.sym} 1230 980 0 0 {name=l328 lab=enb}
 C {devices/lab_pin.sym} 1270 950 0 0 {name=l329 lab=p2d}
 C {devices/lab_pin.sym} 1270 980 0 0 {name=l330 lab=vdd}
-T {opens MP2 while stopped, so MOFFN carries no current; wide, its drop costs MP2 headroom} 1280 1020 0 0 0.25 0.25 {}
+T {opens MP2 while stopped, so MOFFN carries no current; wide, its drop at 630 uA costs MP2 headroom} 1280 1020 0 0 0.25 0.25 {}
 T {With en=0 every leg but the tail mirror is open, and the ring draws that and leakage. vk, og and vbp0 are parked at vdd, so each restarts from a known level. On wake CKO kicks og down towards its level, and CKV returns the charge that M1 draws from vctrl through R3.} 0 1140 0 0 0.3 0.3 {}
 T {RING} 0 1340 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=MSP1 l=0.5u w=5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}

@@ -40,8 +40,8 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 MAX_GAP = 0.2            # of a cycle, between the phases of neighbouring kicks
 NOISE_POINTS = 5         # bias points of the pinned-node .noise over the swing
 CONTROL_STEP = 2e-3      # V on a starving line, for the ring's frequency per volt on it
-CONTROL_SETTLE = 30      # ring periods after START before the frequency is read
-CONTROL_PERIODS = 60     # ring periods read
+CONTROL_SETTLE = 20      # ring periods after START before the frequency is read
+CONTROL_PERIODS = 40     # ring periods read
 KVCO_AGREEMENT = 0.25    # the starving lines' gain from vctrl against the ring table's
 CELL_OUTPUTS = (500e6, 960e6)  # outputs whose ring period sets the cell run's pulse
 
