@@ -121,10 +121,10 @@ C {devices/lab_pin.sym} 1230 -600 0 0 {name=l340 lab=en}
 C {devices/lab_pin.sym} 1270 -630 0 0 {name=l341 lab=vdd}
 C {devices/lab_pin.sym} 1270 -600 0 0 {name=l342 lab=vdd}
 T {parks og at vdd while stopped} 1280 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -600 0 0 {name=CKO model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -630 0 0 {name=l343 lab=og}
 C {devices/lab_pin.sym} 1500 -570 0 0 {name=l344 lab=enb}
-T {kicks og down towards its level on wake; a tenth of CC as before} 1530 -560 0 0 0.25 0.25 {}
+T {kicks og down towards its level on wake; a pole with CC, sized on the wake runs at each corner and temperature end, slowest at ss and -40 C} 1530 -560 0 0 0.25 0.25 {}
 T {The fixed current is the Vgs of MVT over rppd. A starved stage switches when its input crosses about Vth, so its delay goes as C Vth / I and the frequency as 1/RC. ib_vco only biases the amplifier, and RTA keeps it working without ib_vco.} 0 -440 0 0 0.3 0.3 {}
 T {V-TO-I} 0 -240 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -120 0 0 {name=M1 l=0.5u w=120u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -253,3 +253,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - relock
      - ``pfd_en`` rises one edge earlier (state ARM).
      - Row closure_first_error.
+   * - DR32
+     - The starving chain's mirrors and amplifier ran at 2 to 160 µA; their noise on ``vbn`` and ``vbp`` moved all three stages together, and the ring term left it out.
+     - jitter
+     - Seven times the chain's current.
+     - Row ring_jitter.

@@ -657,9 +657,8 @@ def opened_ring(bench, quiet=False):
     return "\n".join(lines)
 
 
-def node_noise_deck(bench, band, vctrl, points, name, quiet=False):
-    """n1 held through a sense source at each bias point, with g1 at that point's stage input; a noiseless
-    CCVS turns the sense current into the output voltage."""
+def opened_wiring(bench, band):
+    """The nets of the opened ring's vco ports, running, in the band."""
     wiring = []
     for port in bench.ports("vco"):
         bus = re.fullmatch(r"band(\d)", port)
@@ -669,7 +668,14 @@ def node_noise_deck(bench, band, vctrl, points, name, quiet=False):
         elif bus:
             wiring.append("vdd" if band >> int(bus.group(1)) & 1 else "vss")
         else:
-            raise BlockError(f"port {port} of the vco is not wired by the noise deck")
+            raise BlockError(f"port {port} of the vco is not wired by the noise decks")
+    return wiring
+
+
+def node_noise_deck(bench, band, vctrl, points, name, quiet=False):
+    """n1 held through a sense source at each bias point, with g1 at that point's stage input; a noiseless
+    CCVS turns the sense current into the output voltage."""
+    wiring = opened_wiring(bench, band)
     runs = []
     for index, (output, stage_input) in enumerate(points):
         runs += [f"alter vg dc={stage_input:.5f}", f"alter vpin dc={output:.5f}",
@@ -849,16 +855,7 @@ def control_noise_deck(bench, band, vctrl, sensitivities, name):
     """The opened ring held still, its starving lines summed by their frequency sensitivities in noiseless
     controlled sources, so that the output is the ring's frequency noise (Hz/rtHz) from the control path, and the
     input noise is that referred to vctrl."""
-    wiring = []
-    for port in bench.ports("vco"):
-        bus = re.fullmatch(r"band(\d)", port)
-        known = {"en": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "vco_out": "vco_out", "vdd": "vdd", "vss": "vss"}
-        if port in known:
-            wiring.append(known[port])
-        elif bus:
-            wiring.append("vdd" if band >> int(bus.group(1)) & 1 else "vss")
-        else:
-            raise BlockError(f"port {port} of the vco is not wired by the control noise deck")
+    wiring = opened_wiring(bench, band)
     sums, previous = [], "vss"
     for index, (net, gain) in enumerate(sorted(sensitivities.items())):
         sums.append(f"esum{index} sum{index} {previous} xvco.{net} vss {gain:.6g}")

@@ -38,11 +38,12 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 7 of 15 samples |
 | Reference spur (`ref_spur`) | -69.4 dBc (a3aff83) | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
-| Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`) | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
-| Phase margin, lowest (`phase_margin`) | 59.7° | 59.2° | 60.5° | 55° at least | bench `model` | model |
-| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`) | 8.08 ps | 8.40 ps | 9.11 ps | 15 ps at most | bench `model` | model, estimate |
-| Relock after 1 ms of standby (`relock`) | 0.94 us | 1.44 us | 1.00 us | 2 us at most | bench `model` | model and RTL, `.ci/run` at 65269c9 |
-| 10 % frequency step with re-search (`frequency_step`) | 8.84 us | 8.42 us | 8.40 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `.ci/run` at 65269c9 |
+| Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`), `signoff sim` at 4c9ac92 | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
+| Phase margin, lowest (`phase_margin`), `signoff sim` at 4c9ac92 | 58.6° | 57.0° | 58.6° | 55° at least | bench `model` | model |
+| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`), `signoff sim` at 4c9ac92 | 12.52 ps | 11.87 ps | 12.08 ps | 15 ps at most | bench `model` | model, estimate, with the ring's control path and the DAC cells' own charges |
+| The ring with its control path, worst output (`ring_jitter`), `signoff sim` at 4c9ac92 | 10.54 ps, missed | 9.48 ps, missed | 9.40 ps, missed | 7.6 ps at most, the ring's line of the plan's jitter budget | bench `model` | model, estimate, listed in `signoff/pending` |
+| Relock after 1 ms of standby (`relock`) | 0.92 us | 1.28 us | 1.40 us | 2 us at most | bench `model` | model and RTL, `signoff sim` at 4c9ac92 |
+| 10 % frequency step with re-search (`frequency_step`) | 8.20 us | 8.70 us | 8.34 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at 4c9ac92 |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |

@@ -259,12 +259,13 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
 | `ref_spur` | -35 dBc at most | -61.1 dBc | -61.3 dBc | -63.7 dBc | `cpdac` | extracted, ring gain measured at the corner |
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
-| `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.84 and 2.33 MHz | 2.22 and 2.26 MHz | 2.06 and 2.44 MHz | `model` | model |
-| `phase_margin`, lowest | 55° at least | 59.7° | 59.2° | 60.5° | `model` | model |
-| `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 8.08 ps | 8.40 ps | 9.11 ps | `model` | model, estimate |
-| `jitter_typical` | 15 ps at most | 8.08 ps | | | `model` | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 0.94 µs | 1.44 µs | 1.00 µs | `model`, `.ci/run` at 65269c9 | model and RTL, extracted `cpdac`, schematic others |
-| `frequency_step`, 10 % with re-search | 10 µs at most | 8.84 µs | 8.42 µs | 8.40 µs | `model`, `.ci/run` at 65269c9 | model and RTL, extracted `cpdac`, schematic others |
+| `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | `model`, `signoff sim` at 4c9ac92 | model |
+| `phase_margin`, lowest | 55° at least | 58.6° | 57.0° | 58.6° | `model`, `signoff sim` at 4c9ac92 | model |
+| `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 12.52 ps | 11.87 ps | 12.08 ps | `model`, `signoff sim` at 4c9ac92 | model, estimate |
+| `jitter_typical` | 15 ps at most | 12.52 ps | | | `model`, `signoff sim` at 4c9ac92 | model, estimate |
+| `ring_jitter`, the ring with its control path, worst output | 7.6 ps at most | 10.54 ps, missed | 9.48 ps, missed | 9.40 ps, missed | `model`, `signoff sim` at 4c9ac92 | model, estimate |
+| `relock`, after 1 ms of standby | 2 µs at most | 0.92 µs | 1.28 µs | 1.40 µs | `model`, `signoff sim` at 4c9ac92 | model and RTL, extracted `cpdac`, schematic others |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 8.20 µs | 8.70 µs | 8.34 µs | `model`, `signoff sim` at 4c9ac92 | model and RTL, extracted `cpdac`, schematic others |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
 | `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
@@ -307,37 +308,41 @@ These `cpdac` figures come from the bench's earlier form, which trimmed and judg
 
 ### What the benches measure
 
-The vco bench runs each corner at -40 and 125 °C. The model bench measures at the corner the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby holder's voltage and resistance, the closed loop's leakage, the ring's impulse sensitivity from 20 charge kicks in each of two bands (24 and 51 at tt) and the device noise of ring, pump and DAC by `.noise`. It assumes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half.
+The vco bench runs each corner at -40 and 125 °C. The model bench measures at the corner the ring (bands 0, 16, 32, 48 and 63 at three control voltages, the others interpolated in 1/f), the pump, the DAC gain by polarity and its trim step, the filter, the tap ladder, the standby holder's voltage and resistance, the closed loop's leakage, the ring's impulse sensitivity from 20 charge kicks in each of two bands (28 and 53 at tt) and the device noise of ring, pump and DAC by `.noise`. The stages' own noise is read with the starving lines held quiet. The ring's control path is measured on its own: the ring's frequency per volt on each starving line, from free-running runs with the line shifted by 2 mV, weights the lines in a `.noise` of the opened ring, so its output is the whole ring's frequency noise, whose low-frequency gain from `vctrl` must come within 25 % of the ring table's Kvco. Each DAC cell's charge is measured alone, sinking and sourcing, with the 2-period pulses of 500 and 960 MHz, and the model runs the cells that the bit-exact logic picks over 32,768 edges, with each polarity's gain taken out as the trim does, and turns what is left into a timing error at the divider. It assumes a PFD reset pulse of 300 ps, three equal ring stages and a DAC gain error of 5 % after the trim. Relock and the frequency step run the RTL in Icarus through cocotb with the model as its analog half.
 
 ### By output frequency
 
-Bench `model` in the same run, model with block parameters measured at each corner:
+Bench `model`, `signoff sim signoff/runtilesynth.toml model --corner tt,ss_hot,ff_cold` at 4c9ac92, model with block parameters measured at each corner (extracted `cpdac`, schematic others):
 
 | Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
 |---|---|---|---|---|---|---|
-| tt | 500 MHz | 24 | 24 | 1.94 MHz | 60.5° | 8.08 ps |
-| tt | 730 MHz | 42 | 25 | 2.33 MHz | 59.7° | 6.24 ps |
-| tt | 960 MHz | 51 | 26 | 1.84 MHz | 60.6° | 5.54 ps |
-| ss_hot | 500 MHz | 40 | 34 | 2.23 MHz | 59.2° | 8.40 ps |
-| ss_hot | 730 MHz | 53 | 37 | 2.26 MHz | 59.2° | 6.69 ps |
-| ss_hot | 960 MHz | 60 | 40 | 2.22 MHz | 59.2° | 6.18 ps |
-| ff_cold | 500 MHz | 3 | 19 | 2.06 MHz | 60.7° | 9.11 ps |
-| ff_cold | 730 MHz | 28 | 20 | 2.44 MHz | 60.5° | 6.56 ps |
-| ff_cold | 960 MHz | 40 | 21 | 2.11 MHz | 60.7° | 5.40 ps |
+| tt | 500 MHz | 28 | 22 | 1.96 MHz | 58.6° | 12.52 ps |
+| tt | 730 MHz | 44 | 24 | 1.97 MHz | 58.6° | 10.56 ps |
+| tt | 960 MHz | 53 | 25 | 1.91 MHz | 58.7° | 10.32 ps |
+| ss_hot | 500 MHz | 42 | 32 | 2.25 MHz | 57.0° | 11.87 ps |
+| ss_hot | 730 MHz | 54 | 35 | 1.82 MHz | 58.4° | 10.49 ps |
+| ss_hot | 960 MHz | 61 | 38 | 2.25 MHz | 57.0° | 9.70 ps |
+| ff_cold | 500 MHz | 10 | 19 | 2.18 MHz | 58.8° | 12.08 ps |
+| ff_cold | 730 MHz | 32 | 19 | 2.37 MHz | 58.6° | 9.96 ps |
+| ff_cold | 960 MHz | 43 | 20 | 2.11 MHz | 58.9° | 9.71 ps |
 
-Jitter by source at tt, from the same bench (model, estimate from simulated sensitivities and device noise, ideal reference):
+Jitter by source at tt, from the same runs (model, estimate from simulated sensitivities and device noise, ideal reference):
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
-| Ring | 5.27 ps | 4.26 ps | 4.65 ps |
-| DAC pulse width, M_DAC = 2 | 3.99 | 2.25 | 1.02 |
-| DAC device noise | 3.33 | 2.85 | 2.16 |
-| Modulator residue after cancellation, 5 % gain error | 2.32 | 1.90 | 1.15 |
-| Pump device noise | 1.76 | 1.58 | 1.26 |
-| Requantization | 1.45 | 1.19 | 0.72 |
-| Total (root sum of squares) | 8.08 | 6.24 | 5.54 |
+| Ring's control path, the starving lines' noise moving all three stages | 8.88 ps | 7.53 ps | 7.67 ps |
+| Ring stages' own noise | 5.68 | 5.20 | 5.26 |
+| DAC device noise | 3.64 | 2.76 | 2.27 |
+| DAC pulse width, M_DAC = 2 | 3.37 | 1.59 | 0.89 |
+| DAC cells' own charges against the code | 3.33 | 3.51 | 3.26 |
+| Modulator residue after cancellation, 5 % gain error | 2.19 | 1.51 | 1.11 |
+| Pump device noise | 1.93 | 1.53 | 1.33 |
+| Requantization | 1.18 | 0.81 | 0.60 |
+| Total (root sum of squares) | 12.52 | 10.56 | 10.32 |
 
-The bias block's noise is counted inside the ring, pump and DAC lines, because those noise decks include it.
+The ring's control path, referred to `vctrl`, is 89, 103 and 79 nV/√Hz at 1 MHz in the 500 MHz bands of tt, ss_hot and ff_cold (`control_vctrl_nv_1mhz_b*` of the same runs). The ring with its control path gives 10.54, 9.48 and 9.40 ps at the worst output, against the 7.6 ps of the ring's line of the plan's jitter budget (row `ring_jitter`, listed in `signoff/pending`). At tt the 1-LSB cell of the DAC delivers 1.19 LSB sinking and 0.79 LSB sourcing with the 4 ns pulses of 500 MHz, and 1.31 and 0.57 with the 2 ns pulses of 960 MHz; the unary cells deliver 7.15 to 8.68 LSB over the corners and both pulses.
+
+The bias block's noise is counted inside the ring's control path and the pump and DAC lines, because those noise decks include it.
 
 ### Ring range
 
@@ -385,9 +390,11 @@ The frequency error over the last microsecond is set by what is left of the sett
 
 ### Phase noise
 
-![phase noise](plots/phase_noise_960_tt.png)
+![phase noise at 500 MHz](plots/phase_noise_500_tt.png)
 
-Phase noise by source at 960 MHz and tt, a model estimate from simulated sensitivities and device noise (bench `model` in the `.ci/run` at 60be851, before the sample cycles, the comparator and the drawn pump existed).
+![phase noise at 960 MHz](plots/phase_noise_960_tt.png)
+
+Phase noise by source at 500 and 960 MHz at tt, a model estimate from simulated sensitivities and device noise (bench `model`, `signoff sim` at 4c9ac92, extracted `cpdac`, schematic others, plotted by the bench).
 
 ## Power
 
