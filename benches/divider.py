@@ -29,8 +29,9 @@ BITS = 5
 TOP_BAND = 63
 COMPLIANCE = 0.3  # below vdd
 RING_RATIO = 19
-# the ring holds its frequency to 0.2 % from 7 ns at tt, ample against the 10 % margin; a ring still settling fails
-RING_START = 8e-9
+# the ring holds its frequency to 0.1 % from about 25 ns after en, ample against the 10 % margin; a ring still
+# settling fails
+RING_START = 30e-9
 RING_PERIODS = 8
 RING_SLOWEST = 1.0e9  # band 63 at the compliance, below any corner's
 RING_STEPS = vco.STEPS

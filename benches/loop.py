@@ -216,8 +216,9 @@ def bits(value, width, high="vdd"):
 
 
 # RING GAIN AT THE CORNER
-# ten periods after the start-up; band 0 runs below 250 MHz at the slow corner, so it gets longer
-RING_START = 12e-9
+# ten periods after the start-up, which holds the ring within 0.03 % from 20 ns at tt with vctrl held; band 0 runs
+# below 250 MHz at the slow corner, so it gets longer
+RING_START = 20e-9
 RING_PERIODS = 10
 RING_STOP = 55e-9
 RING_STOP_SLOWEST = 100e-9

@@ -30,10 +30,11 @@ MEASURED = [0, 1, 31, 32, 47, 48, 61, 62, 63]
 # periods after it reads the band as closely as one long after. The loads repeat every three periods, so each band
 # waits SETTLE_PERIODS of its own periods after the switch edge and its frequency is taken over whole multiples of
 # PATTERN periods. The ring is enabled at ENABLE. The first band of each run is measured from START (band 47) or
-# START_SLOW (band 0), when its start-up has settled to 0.02 % at every corner.
+# START_SLOW (band 0), when its start-up has settled to 0.02 % at every corner: on wake the ring's vctrl dips by
+# about 10 mV and comes back through R3, which takes the ring to 0.02 % 29 to 46 ns after en.
 ENABLE = 1e-9
-START = 14e-9
-START_SLOW = 14e-9
+START = 50e-9
+START_SLOW = 50e-9
 SWITCH = 0.3e-9  # band edge through the kit buffer into the bank
 SETTLE_PERIODS = 3
 PATTERN = 3

@@ -370,7 +370,7 @@ The loop bench runs in the specification's two-run form, because a single transi
 - The transistor run's correction is read on C1 of the loop filter, across both plates, because `vctrl` swings by 4 to 14 mV within a cycle with the pump and DAC pulses against a correction of a few millivolts. C1's cycle means must move with the sign of the ring's mean lag by 0.2 mV at least, and the lag's trend must not carry it away from zero (`doc/loop-ratios.md`, with the transistor run at five ratios from 10.25 to 19.2).
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
-Both runs start 25 ns after `en`, because the ring holds its frequency to 0.02 % from about 10 ns on. The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
+Both runs start 25 ns after `en`. On wake the ring's `vctrl` dips by about 10 mV and comes back through R3, so the ring is then still about 0.1 % off its frequency, which the loop takes up with its first phase error; it is within 0.02 % 29 to 46 ns after `en` (see Standby and wake). The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
 
 ![lock transient](plots/lock_tt.png)
 
@@ -398,23 +398,21 @@ Phase noise by source at 500 and 960 MHz at tt, a model estimate from simulated 
 
 ## Power
 
-We measured each block's supply in the closed loop at 960 MHz at tt (`benches/power.py --corner tt` at 56bcc19, extracted `cpdac` and schematic others). The bench is the loop bench's transistor run, with its presets (band 51, pump code 26, `vctrl` 0.618 V), the logic in cosimulation and a supply source of its own for each block of the core. It runs three reference cycles and averages the last two (45 to 85 ns), in which the ring ran at 968 MHz while pulling in its first phase error. Unlike the loop bench, it lets the cycle counter count, as the logic does with the loop closed for its overspeed check.
+We measured each block's supply in the closed loop at 960 MHz at tt (`benches/power.py --corner tt` by hand at 4c9ac92, extracted `cpdac` and schematic others). The bench is the loop bench's transistor run, with its presets (band 53, pump code 24, `vctrl` 0.591 V), the logic in cosimulation and a supply source of its own for each block of the core. It runs three reference cycles and averages the last two (45 to 85 ns). Unlike the loop bench, it lets the cycle counter count, as the logic does with the loop closed for its overspeed check; the bench reports the divider, the counter and the DAC drive together on the switched rail.
 
 | Block | Power | Rate |
 |---|---|---|
-| Ring (`vco`), with the drive of `vco_out` into the divider, counter and output buffer | 1009 µW | 960 MHz |
-| Output buffer into 200 fF (`outbuf`) | 370 µW | 960 MHz |
-| Pump and DAC output stage with the replica buffer and the pump reference leg (`cpdac`) | 218 µW | static, the pump and DAC currents are steered and never stop |
-| Divider with its ratio latch, DAC pulse and sample-cycle cells | 119 µW | 960 MHz in, 50 MHz out |
-| Charge comparator (`chargesense`) between samples | 93 µW | static |
-| Cycle counter (`vcocount`) counting | 84 µW | 960 MHz |
-| Bias, with the currents it delivers to the pump, ring and comparator | 77 µW | static |
+| Ring (`vco`), with the drive of `vco_out` into the divider, counter and output buffer | 2394 µW | 960 MHz |
+| Output buffer into 200 fF (`outbuf`) | 380 µW | 960 MHz |
+| Divider with its ratio latch, DAC pulse and sample-cycle cells, cycle counter counting and DAC drive, on the switched rail | 217 µW | 960 MHz in, 50 MHz out |
+| Pump and DAC output stage with the replica buffer and the pump reference leg (`cpdac`) | 217 µW | static, the pump and DAC currents are steered and never stop |
+| Charge comparator (`chargesense`) between samples | 87 µW | static |
+| Bias, with the currents it delivers to the pump, ring and comparator | 76 µW | static |
 | PFD | 12 µW | 50 MHz |
-| DAC drive (`dacdrv`) | 12 µW | 50 MHz |
-| Loop filter with the tap ladder off | 0.2 µW | static |
-| Sum | 1.99 mW | |
+| Loop filter with the tap ladder off | 0.1 µW | static |
+| Sum | 3.38 mW | |
 
-The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (2.03 mW at tt) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 392 CPU seconds for its transistor run and about 11 CPU minutes in all, with the ring and pump measurements before it. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.8 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 9d838e3). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
+The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (4.12 mW at tt, `signoff sim` of bench `loop` at 4c9ac92) averages the loop bench's whole transistor run of ten cycles with the counter held, in which the ring also pulls in a first phase error of 9 ns, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
 
