@@ -381,8 +381,11 @@ def cell_charges(text, up, down):
     for bit in range(len(CELL_LSB)):
         sinks.append(-(printed(text, f"q_cell{2 * bit}") - idle) / (up * width / (32 * 2)))
         sources.append((printed(text, f"q_cell{2 * bit + 1}") - idle) / (down * width / (32 * 2)))
+    # a polarity of the wrong sign is a DAC the model must judge (its residue grows), so only cells that disagree
+    # in sign within a polarity, or stray beyond twice their LSB, stop the bench
     for side in (sinks, sources):
-        if not all(0 < value < 2 * lsb for value, lsb in zip(side, CELL_LSB)):
+        signs = {math.copysign(1, value) for value in side}
+        if len(signs) != 1 or not all(0 < abs(value) < 2 * lsb for value, lsb in zip(side, CELL_LSB)):
             raise BlockError(f"a DAC cell delivers {side} LSB against {CELL_LSB}")
     return [sinks, sources]
 

@@ -194,8 +194,15 @@ def test_cell_charges_read_known_cells_of_both_polarities():
     assert found[0] == pytest.approx(sinks) and found[1] == pytest.approx(sources)
 
 
-def test_cell_charges_fail_on_a_cell_of_the_wrong_sign():
+def test_cell_charges_keep_a_polarity_of_the_wrong_sign():
+    found = blocks.cell_charges(cell_text([-8, -8, -8, -8, -4, -2, -1], [8, 8, 8, 8, 4, 2, 1]), 50e-6, 50e-6)
+    assert found[0] == pytest.approx([-8, -8, -8, -8, -4, -2, -1]) and found[1] == pytest.approx([8, 8, 8, 8, 4, 2, 1])
+
+
+def test_cell_charges_fail_on_a_cell_against_its_polarity():
     with pytest.raises(blocks.BlockError):
         blocks.cell_charges(cell_text([8, 8, 8, 8, 4, 2, -1], [8, 8, 8, 8, 4, 2, 1]), 50e-6, 50e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.cell_charges(cell_text([8, 8, 8, 8, 4, 2, 2.5], [8, 8, 8, 8, 4, 2, 1]), 50e-6, 50e-6)
     with pytest.raises(blocks.BlockError):
         blocks.cell_charges("q_idle = 0\nwidth_s = 2e-9", 50e-6, 50e-6)

@@ -140,6 +140,11 @@ def test_a_cell_gain_alone_is_trimmed_out():
     assert np.abs(noise.cell_errors(12, 13107, scaled, edges=4096)).max() < 1e-12
 
 
+def test_cells_of_the_wrong_sign_leave_the_gain_to_the_residue():
+    flipped = [[-8, -8, -8, -8, -4, -2, -1], [8, 8, 8, 8, 4, 2, 1]]
+    assert np.abs(noise.cell_errors(12, 13107, flipped, edges=4096)).max() < 1e-12
+
+
 def test_garbled_cells_fail():
     with pytest.raises(ValueError):
         noise.cell_errors(12, 13107, [[8, 8, 8, 8, 4, 2]] * 2, edges=64)

@@ -32,9 +32,9 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 
 | Figure (row) | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | 500 MHz at most | bench `vco` | schematic |
-| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | 960 MHz at least | bench `vco` | schematic |
-| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | 5 % at least | bench `vco` | schematic |
+| Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 280 / 296 MHz | 203 / 215 MHz | 382 / 397 MHz | 500 MHz at most | bench `vco`, `.ci/run` at f2b3829 | schematic |
+| Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1541 / 1577 MHz | 1110 / 1123 MHz | 2121 / 2178 MHz | 960 MHz at least | bench `vco`, `.ci/run` at f2b3829 | schematic |
+| Smallest band overlap at -40 / 125 °C (`band_overlap`) | 14.8 / 8.0 % | 13.7 / 7.7 % | 14.4 / 7.4 % | 5 % at least | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 7 of 15 samples |
 | Reference spur (`ref_spur`) | -69.4 dBc (a3aff83) | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
@@ -66,8 +66,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Core's standby current over the locked current (`standby_current`) | 0.023 (50.7 uA) | 0.035 (65.6 uA) | 0.018 (50.7 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 2470764 | extracted `cpdac`, schematic others |
-| Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
-| Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.04 uA | 2.09 / 5.31 uA | 3.89 / 13.35 uA | | bench `vco`, `signoff sim` at 39c6d5d | schematic |
+| Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 44.3 / 36.4 ns | 44.3 / 29.6 ns | 46.0 / 40.4 ns | | bench `vco`, `.ci/run` at f2b3829 | schematic |
+| Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.24 uA | 2.09 / 5.37 uA | 3.89 / 13.99 uA | | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.4 ns to spare (decision 1.61 ns) | 21.2 ns (2.80 ns) | 11.24 ns (1.00 ns) | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |
 | Comparator decision against the next edge's pump pulse (`comparator_pulse_margin`) | 2.14 ns | 0.96 ns | 2.75 ns | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |

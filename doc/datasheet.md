@@ -179,16 +179,16 @@ After 2 ms of standby the held tap lies within 0.21, 1.16 and 0.52 mV of the str
 
 The filter draws at most 13.2, 11.4 and 15.6 µA in standby at tt, ss_hot and ff_cold, and 20.4 µA at ff, 1.26 V, 125 °C (bench `filter`, schematic). With `bias_en` low it draws 0.034, 0.30 and 0.040 µA, and 8.1 µA at ff, 1.26 V, 125 °C, the leakage of the strong ladder's drivers.
 
-The ring restarts within about 20 ns of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The pump sets the wake state's length, 20 reference cycles before the PFD starts, and the table also gives the time from `en` crossing VDD/2 to the last moment the UP or DN current, or the comparator's bias current, lies more than 1 % from its settled value (wake run of bench `loop`, `python3 benches/loop.py --corner C --standby-only`, schematic).
+The ring restarts within about 50 ns of `en`. The table gives the time from `en` to the first ring edge after which every three periods stay within 0.02 % of the settled frequency, in the slower of bands 0 and 63 with `vctrl` at VDD/2 (`wake_ns` of the vco bench's wake runs, schematic). The pump sets the wake state's length, 20 reference cycles before the PFD starts, and the table also gives the time from `en` crossing VDD/2 to the last moment the UP or DN current, or the comparator's bias current, lies more than 1 % from its settled value (wake run of bench `loop`, `python3 benches/loop.py --corner C --standby-only`, schematic).
 
 | Ring | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Wake at -40 / 125 °C | 13.5 / 19.3 ns | 16.4 / 20.1 ns | 11.4 / 16.6 ns |
-| Current with `en` low at -40 / 125 °C | 2.31 / 8.04 µA | 2.09 / 5.31 µA | 3.89 / 13.35 µA |
+| Wake at -40 / 125 °C | 44.3 / 36.4 ns | 44.3 / 29.6 ns | 46.0 / 40.4 ns |
+| Current with `en` low at -40 / 125 °C | 2.31 / 8.24 µA | 2.09 / 5.37 µA | 3.89 / 13.99 µA |
 | Pump UP / DN within 1 % | 274.7 / 230.7 ns | 299.6 / 239.0 ns | 271.5 / 231.0 ns |
 | Comparator bias within 1 % | 41.9 ns | 42.3 ns | 39.4 ns |
 
-Both rows come from `signoff sim signoff/runtilesynth.toml vco --corner C -j 2` at 39c6d5d (schematic), where the ring alone is on its own supply. With `en` low every leg of the ring is open but its amplifier's tail mirror, which carries a quarter of ib_vco, and the rest is leakage. Before, with only the mirror into vbn opened, the ring drew 89.8 / 102.0, 76.4 / 84.4 and 107.6 / 127.2 µA and woke in 5.91 / 6.25, 12.37 / 7.80 and 6.62 / 6.71 ns (note Ring: current with en low).
+The ring's two rows come from bench `vco` in the `.ci/run` at f2b3829 (schematic), where the ring alone is on its own supply; the pump and comparator rows from the loop bench's wake run at 39c6d5d. With `en` low every leg of the ring is open but its amplifier's tail mirror, which carries a quarter of ib_vco, and the rest is leakage. On wake `vctrl` dips by about 10 mV, through M1's gate, and comes back through R3, and the fixed-current amplifier's output adds a tail of about 20 ns, so the ring takes 29 to 46 ns to come within 0.02 % (note Ring: control-path noise).
 
 In standby the whole core draws 143.1, 142.2 and 153.7 µA at tt, ss_hot and ff_cold, 0.085, 0.094 and 0.075 of the locked current of the `.ci/run` at 613f34d, against a tenth (standby run of bench `loop` by hand, schematic). The ring is most of it (see Power).
 
@@ -253,9 +253,9 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Source |
 |---|---|---|---|---|---|---|
-| `range_low`, lowest frequency of band 0 at -40 / 125 °C | 500 MHz at most | 304 / 319 MHz | 216 / 229 MHz | 420 / 433 MHz | `vco` | schematic |
-| `range_high`, highest frequency of band 63 at -40 / 125 °C | 960 MHz at least | 1625 / 1639 MHz | 1157 / 1164 MHz | 2250 / 2263 MHz | `vco` | schematic |
-| `band_overlap`, smallest overlap at -40 / 125 °C | 5 % at least | 13.8 / 7.0 % | 13.1 / 7.0 % | 13.6 / 6.4 % | `vco` | schematic |
+| `range_low`, lowest frequency of band 0 at -40 / 125 °C | 500 MHz at most | 280 / 296 MHz | 203 / 215 MHz | 382 / 397 MHz | `vco`, `.ci/run` at f2b3829 | schematic |
+| `range_high`, highest frequency of band 63 at -40 / 125 °C | 960 MHz at least | 1541 / 1577 MHz | 1110 / 1123 MHz | 2121 / 2178 MHz | `vco`, `.ci/run` at f2b3829 | schematic |
+| `band_overlap`, smallest overlap at -40 / 125 °C | 5 % at least | 14.8 / 8.0 % | 13.7 / 7.7 % | 14.4 / 7.4 % | `vco`, `.ci/run` at f2b3829 | schematic |
 | `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
 | `ref_spur` | -35 dBc at most | -61.1 dBc | -61.3 dBc | -63.7 dBc | `cpdac` | extracted, ring gain measured at the corner |
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
@@ -346,16 +346,16 @@ The bias block's noise is counted inside the ring's control path and the pump an
 
 ### Ring range
 
-Bench `vco` in the same run, schematic, with a stand-in load on `vco_out` that lacks the divider's five sample-cycle flip-flops:
+Bench `vco` in the `.ci/run` at f2b3829, schematic, with a stand-in load on `vco_out` that lacks the divider's five sample-cycle flip-flops:
 
 | Corner | Temperature | Band 0 low end | Band 63 high end | Least overlap | Kvco departure over the window |
 |---|---|---|---|---|---|
-| tt, 1.2 V | -40 °C | 304 MHz | 1625 MHz | 13.8 % | 9.7 % |
-| tt, 1.2 V | 125 °C | 319 MHz | 1639 MHz | 7.0 % | 11.3 % |
-| ss, 1.14 V, slow passives | -40 °C | 216 MHz | 1157 MHz | 13.1 % | 9.3 % |
-| ss, 1.14 V, slow passives | 125 °C | 229 MHz | 1164 MHz | 7.0 % | 10.7 % |
-| ff, 1.26 V, fast passives | -40 °C | 420 MHz | 2250 MHz | 13.6 % | 9.0 % |
-| ff, 1.26 V, fast passives | 125 °C | 433 MHz | 2263 MHz | 6.4 % | 11.9 % |
+| tt, 1.2 V | -40 °C | 280 MHz | 1541 MHz | 14.8 % | 7.7 % |
+| tt, 1.2 V | 125 °C | 296 MHz | 1577 MHz | 8.0 % | 10.6 % |
+| ss, 1.14 V, slow passives | -40 °C | 203 MHz | 1110 MHz | 13.7 % | 8.2 % |
+| ss, 1.14 V, slow passives | 125 °C | 215 MHz | 1123 MHz | 7.7 % | 10.1 % |
+| ff, 1.26 V, fast passives | -40 °C | 382 MHz | 2121 MHz | 14.4 % | 7.0 % |
+| ff, 1.26 V, fast passives | 125 °C | 397 MHz | 2178 MHz | 7.4 % | 10.8 % |
 
 ![ring tuning](plots/tuning_corners.png)
 
