@@ -661,18 +661,9 @@ def opened_ring(bench, quiet=False):
 
 
 def opened_wiring(bench, band):
-    """The nets of the opened ring's vco ports, running, in the band."""
-    wiring = []
-    for port in bench.ports("vco"):
-        bus = re.fullmatch(r"band(\d)", port)
-        known = {"en": "vdd", "vctrl": "vctrl", "ib_vco": "ib_vco", "vco_out": "vco_out", "vdd": "vdd", "vss": "vss"}
-        if port in known:
-            wiring.append(known[port])
-        elif bus:
-            wiring.append("vdd" if band >> int(bus.group(1)) & 1 else "vss")
-        else:
-            raise BlockError(f"port {port} of the vco is not wired by the noise decks")
-    return wiring
+    """The nets of the opened ring's vco ports, running, in the band, as the bench wires an instance."""
+    return bench.instance("xvco", "vco", vctrl="vctrl", en="vdd", band=(band, "vdd"), ib_vco="ib_vco",
+                          vco_out="vco_out").split()[1:-1]
 
 
 def node_noise_deck(bench, band, vctrl, points, name, quiet=False):
