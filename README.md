@@ -51,15 +51,15 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
 | C1 of the filter moves with the ring's mean lag and the lag does not grow, transistor run (`lock_correction`), `.ci/run` at adc328f | yes (C1 +3.25 mV, lag 746 ps falling 113 ps a cycle) | yes (+5.02 mV, 833 ps, −131 ps) | yes (+2.45 mV, 734 ps, −112 ps) | must | bench `loop` | extracted `cpdac`, schematic others |
 | Net pump time of the first comparison after the sequencer closes the loop, UP less DN (`closure_first_error`) | 0.73 ring periods (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | 2 ring periods at most | bench `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
-| Model against transistors, larger of settling run and transistor run (`step_agreement`) | 4.4 % | 9.7 % | 5.7 % | 20 % at most | bench `loop` | model against extracted `cpdac` |
-| Analog supply power locked at 960 MHz (`power`) | 2.03 mW | 1.72 mW | 2.55 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, logic not included |
+| Model against transistors, larger of settling run and transistor run (`step_agreement`), `.ci/run` at f2b3829 | 14.16 % | 19.22 % | 43.08 %, missed (pump code 15) | 20 % at most | bench `loop` | model against extracted `cpdac`, listed in `signoff/pending` |
+| Analog supply power locked at 960 MHz (`power`), `.ci/run` at f2b3829 | 3.96 mW | 3.15 mW | 5.06 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, schematic others, logic not included |
 | Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
 | Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`), `.ci/run` at 65269c9 | 0.227 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
 | Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`), `.ci/run` at 65269c9 | 0.101 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch), `.ci/run` at 65269c9 | 17.09 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`), `.ci/run` at 65269c9 | 19.78 mW (2.69 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
+| Analog and logic power (goal `total_power_mw`), `.ci/run` at f2b3829 | 21.05 mW (3.96 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
 | Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |

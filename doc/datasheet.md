@@ -274,15 +274,15 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `lock_correction`, C1 with the ring's mean lag and the lag not growing | must | yes (C1 +3.25 mV) | yes (+5.02 mV) | yes (+2.45 mV) | `loop`, transistor run, `.ci/run` at adc328f | extracted `cpdac`, schematic others |
 | `closure_first_error`, net pump time of the first comparison after the sequencer closes the loop | 2 ring periods at most | 0.73 (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
-| `step_agreement`, model against transistors | 20 % at most | 4.4 % | 9.8 % | 8.7 % | `loop` | model against extracted `cpdac` |
-| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 2.69 mW | 2.12 mW | 3.58 mW | `loop`, transistor run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
+| `step_agreement`, model against transistors | 20 % at most | 14.16 % | 19.22 % | 43.08 %, missed | `loop`, `.ci/run` at f2b3829 | model against extracted `cpdac`, schematic others |
+| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 3.96 mW | 3.15 mW | 5.06 mW | `loop`, transistor run, `.ci/run` at f2b3829 | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
 | `logic_route`, routing, DRC and antenna violations | 0 | 0 | | | `flow` | routed logic |
 | `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.227 ns (slow) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
 | `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.101 ns (fast) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.1 mW | | | `flow`, `.ci/run` at 65269c9 | routed logic, typical Liberty |
-| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 19.8 mW (2.69 mW analog) | | | `loop` and `flow`, `.ci/run` at 65269c9 | as the two rows |
+| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 21.05 mW (3.96 mW analog) | | | `loop` and `flow`, `.ci/run` at f2b3829 | as the two rows |
 | `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
 | `divider_crossing_typical`, the same at tt alone, for the planted divider fault | 0 | 0 / 0 of 18 | | | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 136.2 % | 80.5 % | 209.8 % | `filter` | schematic, `signoff sim` at 3569763 |
@@ -291,7 +291,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 3569763 |
 | `holder_mismatch`, held against strong tap in one mismatch draw, worst of five samples | 0.15 % at most | 0.129 % | 0.134 % | 0.153 %, missed | `filter` | schematic, `signoff sim` at 3569763 |
 
-Every figure in the table meets its limit, except `holder_mismatch` at ff_cold. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit, except `holder_mismatch` at ff_cold, `ring_jitter` at every corner and `step_agreement` at ff_cold (the `.ci/run` at f2b3829, where the gain measurement set pump code 15 at ff_cold; not traced). The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -412,7 +412,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 | Loop filter with the tap ladder off | 0.1 µW | static |
 | Sum | 3.38 mW | |
 
-The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (4.12 mW at tt, `signoff sim` of bench `loop` at 4c9ac92) averages the loop bench's whole transistor run of ten cycles with the counter held, in which the ring also pulls in a first phase error of 9 ns, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
+The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (3.96 mW at tt in the `.ci/run` at f2b3829, 4.12 mW in `signoff sim` of bench `loop` at 4c9ac92) averages the loop bench's whole transistor run of ten cycles with the counter held, in which the ring also pulls in a first phase error of 9 ns, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
 

@@ -19,3 +19,9 @@ The chain runs at about seven times its current and the amplifier at eight times
 In `signoff sim` of bench `model` at every corner on the mended ring (schematic `vco`, extracted `cpdac`, the runs the commit of the fix names), the control path is 89, 103 and 79 nV/√Hz at 1 MHz referred to `vctrl` at the 500 MHz bands of tt, ss_hot and ff_cold, and gives 8.88, 7.22 and 8.16 ps at 500 MHz. The jitter is 12.52, 11.87 and 12.08 ps at the worst output, against 15 ps, with the cells' error at 2.82 to 4.24 ps. Bandwidth (1.815 to 2.37 MHz), phase margin (57.01 to 58.62°), relock (0.92 to 1.40 µs) and the step (8.2 to 8.7 µs) hold. The ring with its control path, 9.40 to 10.54 ps, still misses the 7.6 ps of the ring's line of the plan's jitter budget (row `ring_jitter`); the next halving of the chain's noise would take another 1.5 mA.
 
 The wake is slower: the ring comes within 0.02 % of its frequency about 45 ns after `en` in band 63 at tt and -40 °C, against 13.5 ns before, because the larger M1 couples `vctrl` down by about 10 mV on wake, which returns through the filter's R3. The vco bench's wake run of band 63 now lasts 110 ns, as band 0's does.
+
+## Found after the fix
+
+- The slower start broke the benches that read the ring early. The chargesense bench's top-band run, which reads the divider bench's window from 8 ns, saw the ring move from 1606.1 to 1583 MHz and failed at tt (`signoff sim chargesense` at 56d6d73). The divider's window now opens at 30 ns, the vco bench's first band at 50 ns, and the loop bench's ring gain runs, whose `vctrl` is held, at 20 ns (f2b3829).
+- The planted DAC sign fault stopped the model bench instead of failing its jitter row, because the cell run refused cells of the wrong sign (`.ci/run` at f2b3829). A polarity whose cells share one sign is now kept (13dbaa8).
+- `step_agreement` missed at ff_cold in the same run (43.08 %, pump code 15 from a ring gain of 493 MHz/V at 960 MHz). Not traced; it stands in `signoff/pending`.
