@@ -258,3 +258,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - jitter
      - Seven times the chain's current.
      - Row ring_jitter.
+   * - DR33
+     - At ``mdac4`` = 1 the NMOS switch MSM2 barely conducted at the ``psrc`` diode, so the source cells carried 1.58 times their charge.
+     - gain error at M_DAC = 4
+     - A transmission gate.
+     - Row mdac4_source_ratio.

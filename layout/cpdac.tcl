@@ -336,13 +336,14 @@ for {set k 0} {$k < 6} {incr k} {
     lappend units [unit n 0.5 0.13 cu$k trim_up$k nsnk] [unit n 0.5 0.13 psrc trim_dn$k cd$k]
 }
 plain_row $units
-set units [list [unit n 2 0.13 nsnk mdac4 n3b] [unit n 2 0.13 p4b mdac4 psrc]]
+set units [list [unit n 2 0.13 nsnk mdac4 n3b] [unit n 2 0.13 p4b mdac4 psrc] [unit n 0.3 0.13 mdac4b mdac4 vss]]
 for {set k 0} {$k < 6} {incr k} {
     lappend units [unit n 0.5 0.13 leg$k icp$k nbias]
 }
 plain_row $units
 array_rows p 1 2 psrc vdd {psrc 16 p4b 16 tr0 8 tr1 8 tr2 8 tr3 8 tr4 4 tr5 2 tr6 1} 3 24
-set units [list [unit p 4 0.13 vcp upb tup] [unit p 4 0.13 vrep up tup]]
+set units [list [unit p 0.6 0.13 mdac4b mdac4 vdd] [unit p 4 0.13 p4b mdac4b psrc] \
+    [unit p 4 0.13 vcp upb tup] [unit p 4 0.13 vrep up tup]]
 for {set k 0} {$k < 7} {incr k} {
     lappend units [unit p 0.6 0.13 srcb$k src$k vdd] [unit p 2 0.13 vcp srcb$k tr$k] \
         [unit p 2 0.13 vrep src$k tr$k] [unit p 0.6 0.13 snkb$k snk$k vdd]
