@@ -38,6 +38,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 7 of 15 samples |
 | Reference spur (`ref_spur`) | -69.4 dBc (a3aff83) | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
+| Source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 (`mdac4_source_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 0.994 | 0.983 | 1.004 | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac` |
+| The same for the sink cells (`mdac4_sink_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 1.080, missed | 1.115, missed | 1.060, missed | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac`, listed in `signoff/pending` |
 | Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`), `signoff sim` at 4c9ac92 | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
 | Phase margin, lowest (`phase_margin`), `signoff sim` at 4c9ac92 | 58.6° | 57.0° | 58.6° | 55° at least | bench `model` | model |
 | Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`), `signoff sim` at 4c9ac92 | 12.52 ps | 11.87 ps | 12.08 ps | 15 ps at most | bench `model` | model, estimate, with the ring's control path and the DAC cells' own charges |

@@ -259,6 +259,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
 | `ref_spur` | -35 dBc at most | -61.1 dBc | -61.3 dBc | -63.7 dBc | `cpdac` | extracted, ring gain measured at the corner |
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
+| `mdac4_source_ratio` (configuration `cpdac`), source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 | 0.95 to 1.05 | 0.994 | 0.983 | 1.004 | `mdac4`, `signoff sim` at 45cfcfb | extracted |
+| `mdac4_sink_ratio` (configuration `cpdac`), the same for the sink cells | 0.95 to 1.05 | 1.080, missed | 1.115, missed | 1.060, missed | `mdac4`, `signoff sim` at 45cfcfb | extracted, listed in `signoff/pending` |
 | `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | `model`, `signoff sim` at 4c9ac92 | model |
 | `phase_margin`, lowest | 55° at least | 58.6° | 57.0° | 58.6° | `model`, `signoff sim` at 4c9ac92 | model |
 | `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 12.52 ps | 11.87 ps | 12.08 ps | `model`, `signoff sim` at 4c9ac92 | model, estimate |
@@ -436,7 +438,7 @@ Before the switched rail, every `tspc_dff` of the divider and the counter drew a
 
 | Block | Area | Source |
 |---|---|---|
-| `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 428 µm, 50,467 µm² | drawn, the lvs check of `signoff run signoff/cpdac.toml` |
+| `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 429 µm, 50,608 µm² | drawn, the drc and lvs checks of `signoff run signoff/cpdac.toml --only drc,lvs` at 45cfcfb |
 | Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (18.2 µm square) | 36,890 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
 | Loop logic, 11,049 cells of the kit's standard cells | 176,465 µm² of cells in a core of 353,512 µm² (about 595 µm square) | routed by the kit's OpenROAD flow, bench `flow` in the `.ci/run` at 9d838e3 |
 
@@ -480,6 +482,7 @@ These items stand in `signoff/pending` under the keys given.
 | `vco_wake_time` | With every leg of the ring open in standby (2.1 to 13.4 µA) the ring wakes to 0.02 % in 11.4 to 20.1 ns against 5.9 to 12.4 ns with its legs on, inside the 80 ns wake state (bench `vco`, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). In the closure runs, released at 25 and 45 ns, it came 0.68 to 1.62 ns after the releasing reference edge at every corner. |
+| `cpdac:spec:mdac4_sink_ratio` | At `mdac4` = 1 the sink cells deliver 1.06 to 1.12 times the charge per code of `mdac4` = 0, because the weakly inverted sink mirror's gate falls by about 50 mV when its diode doubles (bench `mdac4` of `signoff/cpdac.toml`, extracted). The LMS trim, whose reach is ±25 %, has to take this up; no bench runs the trim at `mdac4` = 1. |
 | `holder_mismatch` | With the kit's mismatch the weak holder's tap differs from the strong ladder's by about 1.1 mV rms at a code, and one of five samples at ff_cold reached 2.43 mV (0.153 %) against 0.15 % (bench `filter`, schematic). |
 | `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
