@@ -1,6 +1,6 @@
 # runtilesynth datasheet
 
-runtilesynth is the clock synthesizer of one tile of a many-tile accelerator. It multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz from a banded three-stage ring. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a ring period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C.
+runtilesynth is the clock synthesizer of one tile of a many-tile accelerator. It multiplies a 50 MHz reference by N = 10.0 to 19.2 to give 500 to 960 MHz from a banded three-stage ring. It is a charge-pump PLL with a second-order, five-level fractional modulator. The modulator's accumulated quantization error is requantized to 1/32 of a ring period and cancelled by a segmented current DAC on the pump node, so the loop can be closed at 2 MHz. The design is on IHP SG13G2 with sg13_lv devices at 1.2 V ±5 % from -40 to 125 °C, except that with fast devices at 125 °C the ring's cycle counter fails, so the overspeed check can reopen a locked loop (see Known limits).
 
 The IP has two parts, an analog core in SPICE above xschem leaves and the loop logic in SystemVerilog. The pump with the DAC's output stage (`cpdac`) is drawn in Magic and simulated from its extraction. The other analog leaves are schematics. The logic searches the band, measures the ring's gain and sets the pump code, closes the loop, detects lock, trims the DAC gain against the charge comparator's decision and holds the filter at a stored tap in standby.
 
@@ -190,7 +190,7 @@ The ring restarts within about 50 ns of `en`. The table gives the time from `en`
 
 The ring's two rows come from bench `vco` in the `.ci/run` at f2b3829 (schematic), where the ring alone is on its own supply; the pump and comparator rows from the loop bench's wake run at 39c6d5d. With `en` low every leg of the ring is open but its amplifier's tail mirror, which carries a quarter of ib_vco, and the rest is leakage. On wake `vctrl` dips by about 10 mV, through M1's gate, and comes back through R3, and the fixed-current amplifier's output adds a tail of about 20 ns, so the ring takes 29 to 46 ns to come within 0.02 % (note Ring: control-path noise).
 
-In standby the whole core draws 143.1, 142.2 and 153.7 µA at tt, ss_hot and ff_cold, 0.085, 0.094 and 0.075 of the locked current of the `.ci/run` at 613f34d, against a tenth (standby run of bench `loop` by hand, schematic). The ring is most of it (see Power).
+In standby the whole core draws 50.7, 65.6 and 50.7 µA at tt, ss_hot and ff_cold, 0.023, 0.035 and 0.018 of its locked current, against a tenth (row `standby_current`, standby run of bench `loop` in the `.ci/run` at 2470764, extracted `cpdac`, schematic others). The run stores tap 128. The holder's share moves with the stored tap: 6.9 µA at tap 128 at tt in the standby run by block (see Power), and up to 13.2 µA at tt at the holder's worst code (row `holder_current`, bench `filter`, schematic).
 
 ## Timing of the cancellation path
 
@@ -416,11 +416,11 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 
 The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (3.96 mW at tt in the `.ci/run` at f2b3829, 4.12 mW in `signoff sim` of bench `loop` at 4c9ac92) averages the loop bench's whole transistor run of ten cycles with the counter held, in which the ring also pulls in a first phase error of 9 ns, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
-Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core then draws the currents below (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
+Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core's standby current is given under Standby and wake. The table below is by block from an earlier run with the ring's legs still on in standby, which they no longer are (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles, tap 128 stored). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
 
-| Block | tt | ss_hot | ff_cold |
+| Block, ring's legs on in standby | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Ring (`vco`), `en` low | 96.4 µA | 82.0 µA | 106.9 µA |
+| Ring (`vco`), `en` low, legs on | 96.4 µA | 82.0 µA | 106.9 µA |
 | Bias, with ib_vco | 39.6 µA | 51.6 µA | 38.0 µA |
 | Filter with its holder | 6.9 µA | 6.8 µA | 8.8 µA |
 | Pump and DAC output stage (`cpdac`) | 0.12 µA | 1.69 µA | 0.01 µA |
@@ -432,7 +432,7 @@ Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high
 
 The standby run takes 88 to 90 CPU seconds at a corner and the wake run 79 to 83.
 
-Before the switched rail, every `tspc_dff` of the divider and the counter drew about 96 µA in reset through its first stage, 1.15 mA at tt in all, and the pump, comparator and bias drew 316 µA (`.ci/run` at 613f34d). The block figures above were taken with the ring's legs still on (96 µA at tt with `en` low). The ring now draws 2 to 13 µA with `en` low (see Standby and wake). With its legs open, the loop bench's standby run in the `.ci/run` at 2470764 gives the core 50.7, 65.6 and 50.7 µA at tt, ss_hot and ff_cold, 0.023, 0.035 and 0.018 of its locked current (extracted `cpdac`, schematic others).
+Before the switched rail, every `tspc_dff` of the divider and the counter drew about 96 µA in reset through its first stage, 1.15 mA at tt in all, and the pump, comparator and bias drew 316 µA (`.ci/run` at 613f34d). With its legs open the ring draws 2 to 13 µA with `en` low (see Standby and wake).
 
 ## Area
 
@@ -478,8 +478,8 @@ These items stand in `signoff/pending` under the keys given.
 
 | Key | Limit |
 |---|---|
-| `standby_current_signoff` | In standby the core draws 0.085 to 0.094 of its locked current in runs by hand with the ring's legs still on (bench `loop`, schematic). The ring's legs now open in standby as well (2 to 13 µA, bench `vco`). |
-| `vco_wake_time` | With every leg of the ring open in standby (2.1 to 13.4 µA) the ring wakes to 0.02 % in 11.4 to 20.1 ns against 5.9 to 12.4 ns with its legs on, inside the 80 ns wake state (bench `vco`, schematic). |
+| `crossing_counter_ff_hot` | At ff and 125 °C the cycle counter's high bits change on their own, so the overspeed check can reopen a locked loop (`make crossings` at ff, 1.26 V, 125 °C with slow passives, and by hand with fast passives, schematic). The counter also fails at ff, 1.14 V, 125 °C with slow passives, a crossing that the project's crossings run leaves out. |
+| `vco_wake_time` | The ring wakes to 0.02 % in 29 to 46 ns at every corner and both temperature ends, inside the wake state's 400 ns (bench `vco`, `.ci/run` at f2b3829, schematic). |
 | `divider_top_band` | At ff, 1.26 V, 125 °C the divider miscounts at ratio 19 on a 2.3 GHz clock, below the ring's top band there (2263 MHz), so it does not follow the top band with 10 % margin (bench `vco`, schematic). |
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). In the closure runs, released at 25 and 45 ns, it came 0.68 to 1.62 ns after the releasing reference edge at every corner. |
 | `cpdac:spec:mdac4_sink_ratio` | At `mdac4` = 1 the sink cells deliver 1.06 to 1.12 times the charge per code of `mdac4` = 0, because the weakly inverted sink mirror's gate falls by about 50 mV when its diode doubles (bench `mdac4` of `signoff/cpdac.toml`, extracted). The LMS trim, whose reach is ±25 %, has to take this up; no bench runs the trim at `mdac4` = 1. |
@@ -487,5 +487,5 @@ These items stand in `signoff/pending` under the keys given.
 | `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
 | `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |
-| `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 11.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 % (bench `vco`, schematic). |
+| `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 10.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 % (bench `vco`, `.ci/run` at f2b3829 for Kvco and at 60be851 for the steps, schematic). |
 | `loop_iso_vctrl_steps` | `iso` steps `vctrl` by up to -1.49 mV at ff_cold on its rise, once in 32 cycles, and the model leaves the switches' charge out (the filter's iso step run, schematic). |
