@@ -56,7 +56,30 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--dir")
     parser.add_argument("--no-sequences", action="store_true", help="leave out relock and frequency step")
+    parser.add_argument("--loop-only", action="store_true",
+                        help="measure only the ring, pump, filter and ladder, and give bandwidth and phase margin")
     args = parser.parse_args()
+
+    if args.loop_only:
+        params, bench = blocks.measure_loop(args.corner, args.dir, progress=lambda text: print(text, file=sys.stderr))
+        params.save(bench.folder / "params.json")
+        report("block_cpu_s", bench.cpu_s, 3)
+        bandwidths, margins = [], []
+        for f_out in OUTPUTS:
+            tag = f"{f_out / 1e6:.0f}"
+            loop, band, code = loop_at(params, f_out)
+            bandwidths.append(loop.bandwidth() / 1e6)
+            margins.append(loop.phase_margin())
+            print(f"band_{tag} = {band}\nicp_{tag} = {code}")
+            report(f"kvco_mhz_v_{tag}", loop.kvco / 1e6)
+            report(f"icp_ua_{tag}", loop.icp * 1e6)
+            report(f"bw_mhz_{tag}", bandwidths[-1])
+            report(f"pm_deg_{tag}", margins[-1])
+        report("bw_mhz", min(bandwidths))
+        report("bw_mhz", max(bandwidths))
+        report("pm_deg", min(margins))
+        report("cpu_s", measure.cpu_seconds(), 4)
+        return
 
     # BLOCKS AT THE CORNER
     params, bench = blocks.measure(args.corner, args.dir, progress=lambda text: print(text, file=sys.stderr))

@@ -922,6 +922,30 @@ def output_noise(bench, vcp):
 
 # ALL
 
+def measure_loop(corner=None, folder=None, progress=print):
+    """The blocks that set the loop's gain and poles: the ring table, the pump, the filter and the tap ladder
+    (for the gain measurement's code)."""
+    bench = Bench(corner, folder)
+    started = time.process_time()
+    params = CornerParams(corner=bench.corner, vdd=bench.vdd, temp=bench.temp)
+    params.vctrl_points, params.ring_hz = ring_table(bench)
+    params.ring_measured_bands = list(SWEPT_BANDS)
+    code = pump_code(bench)
+    texts = bench.parallel([("pump_up", pump_deck(bench, bench.vdd / 2, code, True)),
+                            ("pump_dn", pump_deck(bench, bench.vdd / 2, code, False))])
+    up, down = printed(texts[0], "pump_a"), -printed(texts[1], "pump_a")
+    if up <= 0 or down <= 0:
+        raise BlockError(f"the pump gives {up * 1e6:.3g} uA with UP and {-down * 1e6:.3g} uA with DN")
+    params.icp_unit_up, params.icp_unit_dn = up / code, down / code
+    for name, value in filter_values(bench).items():
+        setattr(params, name, float(value))
+    params.taps = ladder(bench)
+    progress(f"pump {up * 1e6:.2f} and {down * 1e6:.2f} uA at code {code}; filter R1 {params.r1:.4g} C1 "
+             f"{params.c1:.4g} C2 {params.c2:.4g} R3 {params.r3:.4g} C3 {params.c3:.4g}")
+    bench.cpu_s += time.process_time() - started
+    return params, bench
+
+
 def measure(corner=None, folder=None, progress=print):
     bench = Bench(corner, folder)
     started = time.process_time()
