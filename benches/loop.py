@@ -42,7 +42,7 @@ KVCO_NOMINAL = KVCO_GAIN * F_TARGET
 TAP_MIDDLE = 128
 
 
-# the ring holds its frequency to 0.02 % from 10 ns after en, so the runs start soon after
+# the first reference edge of the runs; the transistor run's core is awake from its operating point
 T_START = 25e-9
 PHASE_ERROR = 2e-9
 SETTLE = 1.5e-6
@@ -438,7 +438,7 @@ BRIDGES = """.model to_logic adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_
 # Ring and divider are behavioural in the phase domain, fitted to the ring at this corner; the divider counts exactly.
 # Bias, PFD, pump with DAC, DAC drive and filter are transistors.
 
-def settle_deck(setup, fit, icp, vctrl, stop):
+def settle_deck(setup, fit, icp, vctrl, stop, ring_c):
     first = math.ceil(fit.frequency(vctrl) * (T_START + PHASE_ERROR))
     raw = logic_interface(LOGIC_OUTPUTS[:-1])[0]
     # the divider here takes its threshold from the logic, so only the DAC's code and sign reach transistors
@@ -460,7 +460,8 @@ vss vss 0 0
 * v(ph) counts ring cycles; the divider edge comes where it reaches the threshold that the logic accumulates
 cph ph vss 1
 bph vss ph i = {fit.expression("vctrl")}
-cvco_in vctrl vss 50f
+* the ring's input capacitance on vctrl, measured at the corner
+cvco_in vctrl vss {ring_c:.4g}
 bthreshold threshold vss v = {threshold}
 * both are held low for the first nanosecond, until the threshold from the logic is valid
 bready ready vss v = 0.5*(1 + tanh((time - 1n)/50p))
@@ -612,6 +613,9 @@ def ring_edges(time, cycles):
 
 # TRANSISTOR RUN
 # Every analog block as transistors, started in lock with the divider's first edge a little late, for ten reference cycles.
+# In lock the core has been awake since the wake state's 400 ns, so en is high at the operating point and the ring
+# starts from n1 held low there. Started from en, M1's gate charge, less CKV's step, left vctrl 4 mV low at the first
+# reference edge at ff_cold, and the ring takes 29 to 46 ns to come within 0.02 %; a locked loop holds neither.
 
 def release_time():
     return T_START + CHECK_DELAY
@@ -630,8 +634,8 @@ def locked_core(text, name="synth_core"):
     """The core as it runs in lock, as a subcircuit NAME_locked: the bias's output enable on bias_en, where the core
     has en.
 
-    The transistor run starts the ring with en at 1 ns, but in lock the pump has been biased since the wake. Its
-    mirrors take far longer than the run's first 24 ns to come back from standby (the wake run times them).
+    In lock the pump has been biased since the wake. Its mirrors take far longer than the transistor run's first
+    24 ns to come back from standby (the wake run times them).
     """
     pattern = re.compile(rf"(?im)^(\.subckt\s+){re.escape(name)}(\s)")
     if len(pattern.findall(text)) != 1:
@@ -679,7 +683,7 @@ vss vss 0 0
 
 * STIMULI WITH REAL EDGES
 {REFERENCE}
-ven enraw vss pwl(0 0 1n 0 1.1n {{vdd}})
+ven enraw vss {{vdd}}
 xenbuf en enraw vddd vss sg13g2_buf_2
 vrst rstraw vss pwl(0 {{vdd}} {release:.6g} {{vdd}} {release + 50e-12:.6g} 0)
 xrstbuf rst rstraw vddd vss sg13g2_buf_2
@@ -687,6 +691,7 @@ xrstbuf rst rstraw vddd vss sg13g2_buf_2
 {core_with_logic("en en rst vss", TAP_MIDDLE, band, icp, release)}
 
 {core_start(vctrl)}
+.ic v(xcore.xvco.n1)=0
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 run
@@ -1162,7 +1167,14 @@ def main():
     # SETTLING, TRANSISTOR, STANDBY AND WAKE RUNS, SIDE BY SIDE
     # The model's block decks take the first place to come free, so the chain is as long as the settling run.
     settle_stop = deck_time(T_START + SETTLE + WINDOW)
-    first, settle = settle_deck(setup, fit, icp, vctrl, settle_stop)
+    # imported here because model.blocks imports this bench
+    from model import blocks
+    try:
+        ring_c = blocks.ring_input(blocks.Bench(setup.corner, setup.folder / "blocks"))
+    except blocks.BlockError as error:
+        raise BenchError(f"ring input: {error}") from None
+    print(f"ring_input_ff = {ring_c * 1e15:.4g}")
+    first, settle = settle_deck(setup, fit, icp, vctrl, settle_stop, ring_c)
     compile_logic(setup, "settle_cosim", not args.no_cancel, FIRST_THRESHOLD=first)
     check_stop = deck_time(T_START + args.cycles / F_REF)
     compile_logic(setup, "loop_cosim", not args.no_cancel)

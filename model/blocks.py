@@ -392,19 +392,22 @@ def cell_charges(text, up, down):
 
 # FILTER
 
-def filter_deck(bench):
+def filter_deck(bench, ring=True, name="filter_ac"):
+    """The filter driven at vcp, loaded on vctrl by the ring's input (biased from the bias block) or by nothing."""
     taps = bench.width("loopfilter", "tap")
     tap = {"tap": (0, "vdd")} if taps else {"tap": "vss"}
     node = c1_node(bench)
+    load = (f"{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}\n"
+            f"{bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}"
+            if ring else "* vctrl unloaded")
     return f"""
 vcp vcp vss dc {{vdd/2}} ac 1
 {bench.instance('xfilter', 'loopfilter', vcp='vcp', vctrl='vctrl', pre='vss', iso='vss', pfd_en='vdd', bias_en='vdd', **tap)}
-{bench.instance('xbias', 'bias', en='vdd', out_en='vdd', iref_cp='vdd', ib_amp='ib_amp', ib_vco='ib_vco', ib_cmp='ib_cmp')}
-{bench.instance('xvco', 'vco', vctrl='vctrl', en='vdd', band=(32, 'vdd'), ib_vco='ib_vco', vco_out='vco_out')}
+{load}
 .control
 ac lin 20 1e5 2e6
 let y = -i(vcp)
-wrdata filter_ac.dat real(y) imag(y) real(v(vctrl)) imag(v(vctrl)) real(v(xfilter.{node})) imag(v(xfilter.{node}))
+wrdata {name}.dat real(y) imag(y) real(v(vctrl)) imag(v(vctrl)) real(v(xfilter.{node})) imag(v(xfilter.{node}))
 .endc
 """
 
@@ -445,8 +448,27 @@ def filter_values(bench):
                       data[:, 5] + 1j * data[:, 6])
 
 
+def ring_input(bench):
+    """The ring's input capacitance on vctrl: the filter's C3 with the ring's input less its C3 alone."""
+    bench.parallel([("filter_ac", filter_deck(bench)), ("filter_bare", filter_deck(bench, False, "filter_bare"))])
+    return added_c3(bench.table("filter_ac"), bench.table("filter_bare"))
+
+
+def added_c3(loaded, bare):
+    """C3 of the filter's AC table with the ring's input less that of the table without it (columns as filter_deck
+    writes them)."""
+    fits = [filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4],
+                       data[:, 5] + 1j * data[:, 6]) for data in (loaded, bare)]
+    capacitance = fits[0]["c3"] - fits[1]["c3"]
+    if not capacitance > 0:
+        raise BlockError(f"the ring's input adds {capacitance * 1e15:.3g} fF to C3")
+    return capacitance
+
+
 def filter_fit(f, current, vctrl, node):
     """R1, C1, C2, R3, C3 from the current into vcp at 1 V and the voltages of vctrl and the R1-C1 node."""
+    if not all(np.all(np.isfinite(values)) for values in (f, current, vctrl, node)):
+        raise BlockError("the filter's AC table holds a value that is not finite")
     s = 2j * np.pi * f
     columns = np.stack([s, 1 - node, 1 - vctrl], axis=1)
     matrix = np.concatenate([columns.real, columns.imag])

@@ -111,6 +111,28 @@ def test_filter_fit_tells_r1_from_r3():
     assert fitted["r1"] == pytest.approx(17e3, rel=1e-6) and fitted["r3"] == pytest.approx(10.8e3, rel=1e-6)
 
 
+def ac_table(r3, c3):
+    f = np.linspace(1e5, 2e6, 20)
+    current, vctrl, node = filter_response(10.8e3, 53e-12, 2.2e-12, r3, c3, f)
+    return np.stack([f, current.real, current.imag, vctrl.real, vctrl.imag, node.real, node.imag], axis=1)
+
+
+def test_added_c3_is_the_ring_input():
+    assert blocks.added_c3(ac_table(17e3, 0.43e-12), ac_table(17e3, 0.19e-12)) == pytest.approx(0.24e-12, rel=1e-6)
+
+
+def test_added_c3_in_the_wrong_order_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.added_c3(ac_table(17e3, 0.19e-12), ac_table(17e3, 0.43e-12))
+
+
+def test_added_c3_of_a_garbled_table_fails():
+    garbled = ac_table(17e3, 0.43e-12)
+    garbled[:, 3:5] = np.nan
+    with pytest.raises(blocks.BlockError):
+        blocks.added_c3(garbled, ac_table(17e3, 0.19e-12))
+
+
 def test_filter_fit_of_a_dead_node_fails():
     f = np.linspace(1e5, 2e6, 20)
     current, vctrl, node = filter_response(10.8e3, 53e-12, 2.2e-12, 17e3, 0.55e-12, f)
