@@ -263,3 +263,8 @@ The landed design was rerun on a clean clone, and the sign-LMS was run around th
      - gain error at M_DAC = 4
      - A transmission gate.
      - Row mdac4_source_ratio.
+   * - DR34
+     - M1's wider gate added 0.25 pF to C3: 50.7° at ss, −40 °C. The transistor run woke the core from ``en``, leaving ``vctrl`` 4 mV low.
+     - margin; step agreement
+     - C3 11.2 µm square; the run starts awake.
+     - Rows phase_margin_temperature_ends, step_agreement.

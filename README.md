@@ -40,12 +40,14 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
 | Source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 (`mdac4_source_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 0.994 | 0.983 | 1.004 | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac` |
 | The same for the sink cells (`mdac4_sink_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 1.080, missed | 1.115, missed | 1.060, missed | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac`, listed in `signoff/pending` |
-| Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`), `signoff sim` at 4c9ac92 | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
-| Phase margin, lowest (`phase_margin`), `signoff sim` at 4c9ac92 | 58.6° | 57.0° | 58.6° | 55° at least | bench `model` | model |
-| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`), `signoff sim` at 4c9ac92 | 12.52 ps | 11.87 ps | 12.08 ps | 15 ps at most | bench `model` | model, estimate, with the ring's control path and the DAC cells' own charges |
-| The ring with its control path, worst output (`ring_jitter`), `signoff sim` at 4c9ac92 | 10.54 ps, missed | 9.48 ps, missed | 9.40 ps, missed | 7.6 ps at most, the ring's line of the plan's jitter budget | bench `model` | model, estimate, listed in `signoff/pending` |
-| Relock after 1 ms of standby (`relock`) | 0.92 us | 1.28 us | 1.40 us | 2 us at most | bench `model` | model and RTL, `signoff sim` at 4c9ac92 |
-| 10 % frequency step with re-search (`frequency_step`) | 8.20 us | 8.70 us | 8.34 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at 4c9ac92 |
+| Closed-loop bandwidth, lowest and highest of 500, 730, 960 MHz (`bandwidth`), `signoff sim` at 24f380d | 1.88 and 1.93 MHz | 1.79 and 2.20 MHz | 2.07 and 2.30 MHz | 1.4 to 2.6 MHz | bench `model` | model, sample cycles included |
+| Phase margin, lowest (`phase_margin`), `signoff sim` at 24f380d | 61.8° | 61.0° | 61.7° | 55° at least | bench `model` | model |
+| Bandwidth at -40 / 125 °C, lowest and highest of the three outputs (`bandwidth_temperature_ends`), `signoff sim` at 24f380d | 2.19 to 2.24 / 1.83 to 1.86 MHz | 1.91 to 2.21 / 1.79 to 2.20 MHz | 2.07 to 2.30 / 2.35 to 2.42 MHz | 1.4 to 2.6 MHz | bench `model_loop` | model on blocks measured at each end |
+| Phase margin at -40 / 125 °C, lowest (`phase_margin_temperature_ends`), `signoff sim` at 24f380d | 60.4° / 61.5° | 56.3° / 61.0° | 61.7° / 60.4° | 55° at least | bench `model_loop` | model on blocks measured at each end |
+| Integrated jitter 10 kHz to 25 MHz, worst of the three outputs (`jitter`), `signoff sim` at 24f380d | 12.44 ps | 11.76 ps | 12.68 ps | 15 ps at most | bench `model` | model, estimate, with the ring's control path and the DAC cells' own charges |
+| The ring with its control path, worst output (`ring_jitter`), `signoff sim` at 24f380d | 10.10 ps, missed | 8.97 ps, missed | 9.05 ps, missed | 7.6 ps at most, the ring's line of the plan's jitter budget | bench `model` | model, estimate, listed in `signoff/pending` |
+| Relock after 1 ms of standby (`relock`) | 1.44 us | 0.90 us | 0.92 us | 2 us at most | bench `model` | model and RTL, `signoff sim` at 24f380d |
+| 10 % frequency step with re-search (`frequency_step`) | 7.90 us | 8.62 us | 8.42 us | 10 us at most | bench `model` | model and RTL, precharge hold of 500 ns, `signoff sim` at 24f380d |
 | Fractional spur (`fractional_spur`, stretch) | -51.2 dBc | -54.9 dBc | -48.1 dBc | -40 dBc at most | bench `model` | model |
 | Mismatch spectrum against its closed form (`mismatch_psd`) | 0.90 dB | 0.91 dB | 0.82 dB | 2 dB at most | bench `model` | model |
 | Requantization spectrum against its closed form (`requant_psd`) | 0.25 dB | 0.25 dB | 0.25 dB | 2 dB at most | bench `model` | model |
@@ -53,8 +55,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Divider periods of the transistor run that differ from the issued ratio (`lock_count`) | 0 of 9 | 0 of 9 | 0 of 9 | 0 | bench `loop` | extracted `cpdac`, schematic others |
 | C1 of the filter moves with the ring's mean lag and the lag does not grow, transistor run (`lock_correction`), `.ci/run` at adc328f | yes (C1 +3.25 mV, lag 746 ps falling 113 ps a cycle) | yes (+5.02 mV, 833 ps, −131 ps) | yes (+2.45 mV, 734 ps, −112 ps) | must | bench `loop` | extracted `cpdac`, schematic others |
 | Net pump time of the first comparison after the sequencer closes the loop, UP less DN (`closure_first_error`) | 0.73 ring periods (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | 2 ring periods at most | bench `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
-| Model against transistors, larger of settling run and transistor run (`step_agreement`), `.ci/run` at f2b3829 | 14.16 % | 19.22 % | 43.08 %, missed (pump code 15) | 20 % at most | bench `loop` | model against extracted `cpdac`, listed in `signoff/pending` |
-| Analog supply power locked at 960 MHz (`power`), `.ci/run` at f2b3829 | 3.96 mW | 3.15 mW | 5.06 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, schematic others, logic not included |
+| Model against transistors, larger of settling run and transistor run (`step_agreement`), `signoff sim` at 24f380d | 5.38 % | 6.83 % | 7.89 % | 20 % at most | bench `loop` | model against extracted `cpdac`, schematic others |
+| Analog supply power locked at 960 MHz (`power`), `signoff sim` at 24f380d | 3.30 mW | 2.92 mW | 4.03 mW | 22 mW at tt with the logic | bench `loop`, transistor run | extracted `cpdac`, schematic others, logic not included |
 | Failing cases of the logic bench not listed as known misses (`logic_bench`) | 0 (3 listed misses) | | | 0 | bench `logic` | RTL around the model, plan parameters |
 | Logic outputs unknown after reset (`logic_reset`) | 0 | | | 0 | bench `reset` | RTL |
 | Routing, DRC and antenna violations of the routed logic (`logic_route`) | 0 | | | 0 | bench `flow` | routed logic, kit's OpenROAD flow |
@@ -67,7 +69,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Filter supply current in standby, worst code (`holder_current`) | 13.2 uA | 11.4 uA | 15.6 uA | 16 uA at most | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap against the strong ladder's tap in the same mismatch draw, worst of five samples (`holder_mismatch`) | 0.129 % | 0.134 % | 0.153 %, missed | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
-| Core's standby current over the locked current (`standby_current`) | 0.023 (50.7 uA) | 0.035 (65.6 uA) | 0.018 (50.7 uA) | 0.1 at most | bench `loop`, standby run, `.ci/run` at 2470764 | extracted `cpdac`, schematic others |
+| Core's standby current over the locked current (`standby_current`) | 0.019 (51.1 uA) | 0.026 (65.8 uA) | 0.016 (50.9 uA) | 0.1 at most | bench `loop`, standby run, `signoff sim` at 24f380d | extracted `cpdac`, schematic others |
 | Ring's wake to 0.02 %, slower of bands 0 and 63, -40 / 125 °C (`wake_ns`, no row) | 44.3 / 36.4 ns | 44.3 / 29.6 ns | 46.0 / 40.4 ns | | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | Ring's current with `en` low, -40 / 125 °C (`ring_standby_b0_ua`, `ring_standby_b63_ua`, no row) | 2.31 / 8.24 uA | 2.09 / 5.37 uA | 3.89 / 13.99 uA | | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | Comparator decision after the strobe against the read at the second divider edge after it (`comparator_read_margin`) | 15.4 ns to spare (decision 1.61 ns) | 21.2 ns (2.80 ns) | 11.24 ns (1.00 ns) | 0 at least | bench `chargesense`, `signoff sim` at 49d9618 | schematic, M_DAC = 4, ratio 9 near 500 MHz and the top band |

@@ -190,7 +190,7 @@ The ring restarts within about 50 ns of `en`. The table gives the time from `en`
 
 The ring's two rows come from bench `vco` in the `.ci/run` at f2b3829 (schematic), where the ring alone is on its own supply; the pump and comparator rows from the loop bench's wake run at 39c6d5d. With `en` low every leg of the ring is open but its amplifier's tail mirror, which carries a quarter of ib_vco, and the rest is leakage. On wake `vctrl` dips by about 10 mV, through M1's gate, and comes back through R3, and the fixed-current amplifier's output adds a tail of about 20 ns, so the ring takes 29 to 46 ns to come within 0.02 % (note Ring: control-path noise).
 
-In standby the whole core draws 50.7, 65.6 and 50.7 µA at tt, ss_hot and ff_cold, 0.023, 0.035 and 0.018 of its locked current, against a tenth (row `standby_current`, standby run of bench `loop` in the `.ci/run` at 2470764, extracted `cpdac`, schematic others). The run stores tap 128. The holder's share moves with the stored tap: 6.9 µA at tap 128 at tt in the standby run by block (see Power), and up to 13.2 µA at tt at the holder's worst code (row `holder_current`, bench `filter`, schematic).
+In standby the whole core draws 51.1, 65.8 and 50.9 µA at tt, ss_hot and ff_cold, 0.019, 0.026 and 0.016 of its locked current, against a tenth (row `standby_current`, standby run of bench `loop` in `signoff sim` at 24f380d, extracted `cpdac`, schematic others). The run stores tap 128. The holder's share moves with the stored tap: 6.9 µA at tap 128 at tt in the standby run by block (see Power), and up to 13.2 µA at tt at the holder's worst code (row `holder_current`, bench `filter`, schematic).
 
 ## Timing of the cancellation path
 
@@ -238,7 +238,7 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 
 | Quantity | Plan | At tt |
 |---|---|---|
-| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.50 pF plus the ring's input (`benches/loopfilter_tb.sp` at tt, schematic) |
+| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.19 pF plus the ring's input (0.22 to 0.24 pF, `ring_input_ff` of bench `loop`) (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp`, extracted `cpdac`) |
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic; not read again in the run at 9d838e3) |
 | Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring; not read again in the run at 9d838e3) |
@@ -261,13 +261,15 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
 | `mdac4_source_ratio` (configuration `cpdac`), source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 | 0.95 to 1.05 | 0.994 | 0.983 | 1.004 | `mdac4`, `signoff sim` at 45cfcfb | extracted |
 | `mdac4_sink_ratio` (configuration `cpdac`), the same for the sink cells | 0.95 to 1.05 | 1.080, missed | 1.115, missed | 1.060, missed | `mdac4`, `signoff sim` at 45cfcfb | extracted, listed in `signoff/pending` |
-| `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.91 and 1.97 MHz | 1.82 and 2.25 MHz | 2.11 and 2.37 MHz | `model`, `signoff sim` at 4c9ac92 | model |
-| `phase_margin`, lowest | 55° at least | 58.6° | 57.0° | 58.6° | `model`, `signoff sim` at 4c9ac92 | model |
-| `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 12.52 ps | 11.87 ps | 12.08 ps | `model`, `signoff sim` at 4c9ac92 | model, estimate |
-| `jitter_typical` | 15 ps at most | 12.52 ps | | | `model`, `signoff sim` at 4c9ac92 | model, estimate |
-| `ring_jitter`, the ring with its control path, worst output | 7.6 ps at most | 10.54 ps, missed | 9.48 ps, missed | 9.40 ps, missed | `model`, `signoff sim` at 4c9ac92 | model, estimate |
-| `relock`, after 1 ms of standby | 2 µs at most | 0.92 µs | 1.28 µs | 1.40 µs | `model`, `signoff sim` at 4c9ac92 | model and RTL, extracted `cpdac`, schematic others |
-| `frequency_step`, 10 % with re-search | 10 µs at most | 8.20 µs | 8.70 µs | 8.34 µs | `model`, `signoff sim` at 4c9ac92 | model and RTL, extracted `cpdac`, schematic others |
+| `bandwidth`, lowest and highest of 500, 730, 960 MHz | 1.4 to 2.6 MHz | 1.88 and 1.93 MHz | 1.79 and 2.20 MHz | 2.07 and 2.30 MHz | `model`, `signoff sim` at 24f380d | model |
+| `phase_margin`, lowest | 55° at least | 61.8° | 61.0° | 61.7° | `model`, `signoff sim` at 24f380d | model |
+| `bandwidth_temperature_ends`, at -40 / 125 °C, lowest and highest | 1.4 to 2.6 MHz | 2.19 to 2.24 / 1.83 to 1.86 MHz | 1.91 to 2.21 / 1.79 to 2.20 MHz | 2.07 to 2.30 / 2.35 to 2.42 MHz | `model_loop`, `signoff sim` at 24f380d | model on blocks measured at each end |
+| `phase_margin_temperature_ends`, at -40 / 125 °C, lowest | 55° at least | 60.4° / 61.5° | 56.3° / 61.0° | 61.7° / 60.4° | `model_loop`, `signoff sim` at 24f380d | model on blocks measured at each end |
+| `jitter`, 10 kHz to 25 MHz, worst output | 15 ps at most | 12.44 ps | 11.76 ps | 12.68 ps | `model`, `signoff sim` at 24f380d | model, estimate |
+| `jitter_typical` | 15 ps at most | 12.44 ps | | | `model`, `signoff sim` at 24f380d | model, estimate |
+| `ring_jitter`, the ring with its control path, worst output | 7.6 ps at most | 10.10 ps, missed | 8.97 ps, missed | 9.05 ps, missed | `model`, `signoff sim` at 24f380d | model, estimate |
+| `relock`, after 1 ms of standby | 2 µs at most | 1.44 µs | 0.90 µs | 0.92 µs | `model`, `signoff sim` at 24f380d | model and RTL, extracted `cpdac`, schematic others |
+| `frequency_step`, 10 % with re-search | 10 µs at most | 7.90 µs | 8.62 µs | 8.42 µs | `model`, `signoff sim` at 24f380d | model and RTL, extracted `cpdac`, schematic others |
 | `fractional_spur` (stretch) | -40 dBc at most | -51.2 dBc | -54.9 dBc | -48.1 dBc | `model` | model |
 | `mismatch_psd`, against the closed form | 2 dB at most | 0.90 dB | 0.91 dB | 0.82 dB | `model` | model |
 | `requant_psd`, against the closed form | 2 dB at most | 0.25 dB | 0.25 dB | 0.25 dB | `model` | model |
@@ -276,8 +278,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `lock_count`, divider periods off the issued ratio | 0 | 0 of 9 | 0 of 9 | 0 of 9 | `loop`, transistor run | extracted `cpdac`, schematic others |
 | `lock_correction`, C1 with the ring's mean lag and the lag not growing | must | yes (C1 +3.25 mV) | yes (+5.02 mV) | yes (+2.45 mV) | `loop`, transistor run, `.ci/run` at adc328f | extracted `cpdac`, schematic others |
 | `closure_first_error`, net pump time of the first comparison after the sequencer closes the loop | 2 ring periods at most | 0.73 (0.76 ns) | 1.62 (1.68 ns) | 0.84 (0.87 ns) | `loop`, closure run, `.ci/run` at 65269c9 | extracted `cpdac`, schematic others |
-| `step_agreement`, model against transistors | 20 % at most | 14.16 % | 19.22 % | 43.08 %, missed | `loop`, `.ci/run` at f2b3829 | model against extracted `cpdac`, schematic others |
-| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 3.96 mW | 3.15 mW | 5.06 mW | `loop`, transistor run, `.ci/run` at f2b3829 | extracted `cpdac`, schematic others |
+| `step_agreement`, model against transistors | 20 % at most | 5.38 % | 6.83 % | 7.89 % | `loop`, `signoff sim` at 24f380d | model against extracted `cpdac`, schematic others |
+| `power`, analog supply locked at 960 MHz | 22 mW at tt with the logic | 3.30 mW | 2.92 mW | 4.03 mW | `loop`, transistor run, `signoff sim` at 24f380d | extracted `cpdac`, schematic others |
 | `logic_bench`, failing cases | 0 | 0 of 20 | | | `logic` | RTL around the model |
 | `logic_reset`, outputs unknown after reset | 0 | 0 | | | `reset` | RTL |
 | `logic_route`, routing, DRC and antenna violations | 0 | 0 | | | `flow` | routed logic |
@@ -293,7 +295,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 3569763 |
 | `holder_mismatch`, held against strong tap in one mismatch draw, worst of five samples | 0.15 % at most | 0.129 % | 0.134 % | 0.153 %, missed | `filter` | schematic, `signoff sim` at 3569763 |
 
-Every figure in the table meets its limit, except `holder_mismatch` at ff_cold, `ring_jitter` at every corner and `step_agreement` at ff_cold (the `.ci/run` at f2b3829, where the gain measurement set pump code 15 at ff_cold; not traced). The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit, except `holder_mismatch` at ff_cold, `ring_jitter` at every corner. `step_agreement`, `power`, the margin, bandwidth, jitter, relock and step rows come from `signoff sim` of benches `loop`, `model` and `model_loop` at 24f380d, after C3 shrank and the transistor run began awake. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -314,35 +316,35 @@ The vco bench runs each corner at -40 and 125 °C. The model bench measures at t
 
 ### By output frequency
 
-Bench `model`, `signoff sim signoff/runtilesynth.toml model --corner tt,ss_hot,ff_cold` at 4c9ac92, model with block parameters measured at each corner (extracted `cpdac`, schematic others):
+Bench `model`, `signoff sim signoff/runtilesynth.toml model --corner tt,ss_hot,ff_cold` at 24f380d, model with block parameters measured at each corner (extracted `cpdac`, schematic others):
 
 | Corner | Output | Band | icp | Bandwidth | Phase margin | Jitter, 10 kHz to 25 MHz |
 |---|---|---|---|---|---|---|
-| tt | 500 MHz | 28 | 22 | 1.96 MHz | 58.6° | 12.52 ps |
-| tt | 730 MHz | 44 | 24 | 1.97 MHz | 58.6° | 10.56 ps |
-| tt | 960 MHz | 53 | 25 | 1.91 MHz | 58.7° | 10.32 ps |
-| ss_hot | 500 MHz | 42 | 32 | 2.25 MHz | 57.0° | 11.87 ps |
-| ss_hot | 730 MHz | 54 | 35 | 1.82 MHz | 58.4° | 10.49 ps |
-| ss_hot | 960 MHz | 61 | 38 | 2.25 MHz | 57.0° | 9.70 ps |
-| ff_cold | 500 MHz | 10 | 19 | 2.18 MHz | 58.8° | 12.08 ps |
-| ff_cold | 730 MHz | 32 | 19 | 2.37 MHz | 58.6° | 9.96 ps |
-| ff_cold | 960 MHz | 43 | 20 | 2.11 MHz | 58.9° | 9.71 ps |
+| tt | 500 MHz | 28 | 22 | 1.90 MHz | 61.9° | 12.44 ps |
+| tt | 730 MHz | 44 | 24 | 1.93 MHz | 61.8° | 10.21 ps |
+| tt | 960 MHz | 53 | 25 | 1.88 MHz | 61.9° | 9.91 ps |
+| ss_hot | 500 MHz | 42 | 32 | 2.20 MHz | 61.0° | 11.76 ps |
+| ss_hot | 730 MHz | 54 | 35 | 1.79 MHz | 61.8° | 10.11 ps |
+| ss_hot | 960 MHz | 61 | 38 | 2.19 MHz | 61.0° | 9.37 ps |
+| ff_cold | 500 MHz | 10 | 19 | 2.14 MHz | 61.7° | 12.68 ps |
+| ff_cold | 730 MHz | 32 | 19 | 2.30 MHz | 61.7° | 9.94 ps |
+| ff_cold | 960 MHz | 43 | 20 | 2.07 MHz | 61.7° | 9.46 ps |
 
 Jitter by source at tt, from the same runs (model, estimate from simulated sensitivities and device noise, ideal reference):
 
 | Source | 500 MHz | 730 MHz | 960 MHz |
 |---|---|---|---|
-| Ring's control path, the starving lines' noise moving all three stages | 8.88 ps | 7.53 ps | 7.67 ps |
-| Ring stages' own noise | 5.68 | 5.20 | 5.26 |
-| DAC device noise | 3.64 | 2.76 | 2.27 |
-| DAC pulse width, M_DAC = 2 | 3.37 | 1.59 | 0.89 |
-| DAC cells' own charges against the code | 3.33 | 3.51 | 3.26 |
-| Modulator residue after cancellation, 5 % gain error | 2.19 | 1.51 | 1.11 |
-| Pump device noise | 1.93 | 1.53 | 1.33 |
-| Requantization | 1.18 | 0.81 | 0.60 |
-| Total (root sum of squares) | 12.52 | 10.56 | 10.32 |
+| Ring's control path, the starving lines' noise moving all three stages | 8.59 ps | 7.21 ps | 7.33 ps |
+| Ring stages' own noise | 5.31 | 5.01 | 5.06 |
+| DAC device noise | 3.60 | 2.74 | 2.27 |
+| DAC pulse width, M_DAC = 2 | 4.49 | 2.15 | 1.21 |
+| DAC cells' own charges against the code | 2.74 | 2.91 | 2.89 |
+| Modulator residue after cancellation, 5 % gain error | 2.40 | 1.68 | 1.24 |
+| Pump device noise | 1.91 | 1.53 | 1.33 |
+| Requantization | 1.68 | 1.17 | 0.87 |
+| Total (root sum of squares) | 12.44 | 10.21 | 9.91 |
 
-The ring's control path, referred to `vctrl`, is 89, 103 and 79 nV/√Hz at 1 MHz in the 500 MHz bands of tt, ss_hot and ff_cold (`control_vctrl_nv_1mhz_b*` of the same runs). The ring with its control path gives 10.54, 9.48 and 9.40 ps at the worst output, against the 7.6 ps of the ring's line of the plan's jitter budget (row `ring_jitter`, listed in `signoff/pending`). At tt the 1-LSB cell of the DAC delivers 1.19 LSB sinking and 0.79 LSB sourcing with the 4 ns pulses of 500 MHz, and 1.31 and 0.57 with the 2 ns pulses of 960 MHz; the unary cells deliver 7.15 to 8.68 LSB over the corners and both pulses.
+The ring's control path, referred to `vctrl`, is 89, 103 and 79 nV/√Hz at 1 MHz in the 500 MHz bands of tt, ss_hot and ff_cold (`control_vctrl_nv_1mhz_b*` of the same runs). The ring with its control path gives 10.10, 8.97 and 9.05 ps at the worst output, against the 7.6 ps of the ring's line of the plan's jitter budget (row `ring_jitter`, listed in `signoff/pending`). At tt the 1-LSB cell of the DAC delivers 1.19 LSB sinking and 0.79 LSB sourcing with the 4 ns pulses of 500 MHz, and 1.31 and 0.57 with the 2 ns pulses of 960 MHz; the unary cells deliver 7.15 to 8.68 LSB over the corners and both pulses.
 
 The bias block's noise is counted inside the ring's control path and the pump and DAC lines, because those noise decks include it.
 
@@ -367,12 +369,12 @@ Ring tuning under its real load at the three corners and both temperature ends (
 
 The loop bench runs in the specification's two-run form, because a single transistor run of 2.6 µs would take about two hours a corner. Before either run it finds the band nearest 960 MHz in the middle of the control window, measures the ring's gain there and the pump current at code 32, and sets the pump code so that Icp·Kvco/N matches the plan's 50 µA and 300 MHz/V (26, 38 and 16 at tt, ss_hot and ff_cold).
 - The settling run keeps bias, PFD, pump with DAC, DAC drive and filter as transistors, with the ring and the divider behavioural in the phase domain (a parabola fitted to three transistor runs of the ring at the preset band). It starts with the divider's first edge 2.1 ns late, settles for 1.5 µs and is measured over the last 1 µs.
-- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock with the divider's first edge 0.96 to 1.54 ns late.
+- The transistor run holds every block as transistors, with the logic in d_cosim, for ten reference cycles, started in lock: `en` is high at the operating point, as after the wake state, and the ring starts from `n1` held low there. The divider's first edge came 1.51 to 1.60 ns late at tt and ff_cold and 9.09 ns late at ss_hot (`check_phase_error_start_ps`).
 - The closure run holds every block as transistors as the sequencer leaves them in CLOSE, with the filter at tap 128 on the strong ladder, and switches `pfd_en`, `pre` and `rst` through kit buffers after the reference edges at which the whole logic, run in Icarus through a cold start and a wake, changes them. It runs for two reference cycles after the release. The first comparison's net pump time is UP less DN, so the PFD's reset carries no weight in it. Over the reference cycle after the release the ring's mean frequency stays within −1.50, +1.47 and +0.72 % of 960 MHz at tt, ss_hot and ff_cold, of which −1.64, +1.28 and +0.46 % is the band's own error at tap 128 with the loop open (by hand at a776b42).
 - The transistor run's correction is read on C1 of the loop filter, across both plates, because `vctrl` swings by 4 to 14 mV within a cycle with the pump and DAC pulses against a correction of a few millivolts. C1's cycle means must move with the sign of the ring's mean lag by 0.2 mV at least, and the lag's trend must not carry it away from zero (`doc/loop-ratios.md`, with the transistor run at five ratios from 10.25 to 19.2).
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
-Both runs start 25 ns after `en`. On wake the ring's `vctrl` dips by about 10 mV and comes back through R3, so the ring is then still about 0.1 % off its frequency, which the loop takes up with its first phase error; it is within 0.02 % 29 to 46 ns after `en` (see Standby and wake). The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
+Both runs meet their first reference edge at 25 ns. The settling run's stand-in for the ring's input on `vctrl` is the capacitance that the ring's input adds to C3 at the corner (223 to 241 fF, `ring_input_ff`). The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
 
 ![lock transient](plots/lock_tt.png)
 
@@ -396,7 +398,7 @@ The frequency error over the last microsecond is set by what is left of the sett
 
 ![phase noise at 960 MHz](plots/phase_noise_960_tt.png)
 
-Phase noise by source at 500 and 960 MHz at tt, a model estimate from simulated sensitivities and device noise (bench `model`, `signoff sim` at 4c9ac92, extracted `cpdac`, schematic others, plotted by the bench).
+Phase noise by source at 500 and 960 MHz at tt, a model estimate from simulated sensitivities and device noise (bench `model`, `signoff sim` at 24f380d, extracted `cpdac`, schematic others, plotted by the bench).
 
 ## Power
 
@@ -414,7 +416,7 @@ We measured each block's supply in the closed loop at 960 MHz at tt (`benches/po
 | Loop filter with the tap ladder off | 0.1 µW | static |
 | Sum | 3.38 mW | |
 
-The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (3.96 mW at tt in the `.ci/run` at f2b3829, 4.12 mW in `signoff sim` of bench `loop` at 4c9ac92) averages the loop bench's whole transistor run of ten cycles with the counter held, in which the ring also pulls in a first phase error of 9 ns, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
+The ring's share is its stages and the starving chain, which runs at about seven times the current it had before its noise was taken down (1009 µW in the same bench at 56bcc19), against the 2.0 mW of the plan's power budget for the ring. The ring, the output buffer, the divider and the counter are clocked by the ring, so their power is that of 960 MHz and scales with the output frequency. The `power` row (3.30 mW at tt in `signoff sim` of bench `loop` at 24f380d) averages the loop bench's whole transistor run of ten cycles with the counter held, so the two figures do not compare exactly. The power bench took 305 CPU seconds for its transistor run. It has been run at tt only and is not part of CI. The logic's power is not included. The routed logic draws 17.09 mW at the typical Liberty with `ref_clk` at 50 MHz, `div` at 125 MHz and its inputs toggling at 0.1 of their clock's rate (bench `flow` in the `.ci/run` at 65269c9). In an earlier run of 10,919 cells, without cell padding, the flip-flops took 6.0 mW of 16.4 mW and the clock tree 4.0 mW. The netlist has no clock gates, and the power budget of the plan gave the logic 1.0 mW.
 
 Outside the locked state, the tap ladder draws 0.84 mW at tt while `pre` is high, which is from precharge until the loop closes and through the standby tap search (`benches/loopfilter_tb.sp`, schematic). In standby the weak holder takes over at 13.2 µA or less at tt (bench `filter`, schematic). The core's standby current is given under Standby and wake. The table below is by block from an earlier run with the ring's legs still on in standby, which they no longer are (standby run of bench `loop`, `python3 benches/loop.py --corner C --standby-only` by hand, schematic, averaged over four reference cycles, tap 128 stored). The run holds the inputs as the logic does in standby, with the reference running and a supply source for each block. The divider, the cycle counter and the DAC drive share the switched rail of `railswitch`, which is off with `en` low, so they appear as one.
 
@@ -439,10 +441,10 @@ Before the switched rail, every `tspc_dff` of the divider and the counter drew a
 | Block | Area | Source |
 |---|---|---|
 | `cpdac`, pump with the DAC's output stage and the replica capacitor | 118 µm by 429 µm, 50,608 µm² | drawn, the drc and lvs checks of `signoff run signoff/cpdac.toml --only drc,lvs` at 45cfcfb |
-| Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (18.2 µm square) | 36,890 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
+| Loop filter MIM, C1 (39 units of 30 µm by 30 µm), C2 (38.2 µm square) and C3 (11.2 µm square) | 36,685 µm² of capacitor plate | schematic values of `cells/loopfilter.sch` |
 | Loop logic, 11,049 cells of the kit's standard cells | 176,465 µm² of cells in a core of 353,512 µm² (about 595 µm square) | routed by the kit's OpenROAD flow, bench `flow` in the `.ci/run` at 9d838e3 |
 
-The filter figure is the MIM plate area alone, without spacing between units, the filter's rhigh resistors, its switches or the tap ladder. At the kit's 1.5 fF/µm² it gives 52.7, 2.19 and 0.50 pF. The other blocks (bias, PFD, DAC drive, comparator, the rest of the filter, ring, output buffer, divider and cycle counter) are not drawn, so no area is given for them.
+The filter figure is the MIM plate area alone, without spacing between units, the filter's rhigh resistors, its switches or the tap ladder. At the kit's 1.5 fF/µm² it gives 52.7, 2.19 and 0.19 pF. The other blocks (bias, PFD, DAC drive, comparator, the rest of the filter, ring, output buffer, divider and cycle counter) are not drawn, so no area is given for them.
 
 ### Logic layout
 
