@@ -35,8 +35,8 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Lowest frequency of band 0 at -40 / 125 °C (`range_low`) | 280 / 296 MHz | 203 / 215 MHz | 382 / 397 MHz | 500 MHz at most | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | Highest frequency of band 63 at -40 / 125 °C (`range_high`) | 1541 / 1577 MHz | 1110 / 1123 MHz | 2121 / 2178 MHz | 960 MHz at least | bench `vco`, `.ci/run` at f2b3829 | schematic |
 | Smallest band overlap at -40 / 125 °C (`band_overlap`) | 14.8 / 8.0 % | 13.7 / 7.7 % | 14.4 / 7.4 % | 5 % at least | bench `vco`, `.ci/run` at f2b3829 | schematic |
-| DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`) | 4.21 to 6.24 % | 0.80 to 6.51 % | 1.37 to 8.18 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges, misses at 7 of 15 samples |
-| Reference spur (`ref_spur`) | -69.4 dBc (a3aff83) | -77.3 dBc | -82.9 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
+| DAC-to-pump charge gain error after the trim, worse polarity, five mismatch samples (`dac_gain_error`), `.ci/run` at a28b2a0 | 0.38 to 2.36 % | 0.56 to 4.69 % | 0.88 to 3.11 % | 5 % at most | bench `cpdac` | extracted `cpdac`, trim on decisions built from each sample's pulse charges; 7 of 15 samples missed in the runs at 48786b8 to f2b3829 |
+| Reference spur (`ref_spur`), `.ci/run` at a28b2a0 | -64.8 dBc | -73.1 dBc | -64.2 dBc | -35 dBc at most | bench `cpdac` | extracted `cpdac`, ring gain measured at the corner |
 | UP against DN at mid-window and code 32, five samples (`updn_mismatch`, configuration `cpdac`) | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | ±5 % | `signoff run signoff/cpdac.toml` | extracted `cpdac` |
 | Source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 (`mdac4_source_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 0.994 | 0.983 | 1.004 | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac` |
 | The same for the sink cells (`mdac4_sink_ratio`, configuration `cpdac`), `signoff sim` at 45cfcfb | 1.080, missed | 1.115, missed | 1.060, missed | 0.95 to 1.05 | bench `mdac4` | extracted `cpdac`, listed in `signoff/pending` |
@@ -63,7 +63,7 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Worst setup slack at the slow and fast Liberty, 5 % derate (`logic_setup`), `.ci/run` at 65269c9 | 0.227 ns (slow) | | | 0 at least | bench `flow` | routed logic with its parasitics |
 | Worst hold slack at the slow and fast Liberty, 5 % derate (`logic_hold`), `.ci/run` at 65269c9 | 0.101 ns (fast) | | | 0 at least | bench `flow` | routed logic with its parasitics |
 | Logic power at 50 MHz, `div` at 125 MHz (`logic_power`, stretch), `.ci/run` at 65269c9 | 17.09 mW | | | 22 mW at most | bench `flow` | routed logic, typical Liberty, inputs at 0.1 of their clock |
-| Analog and logic power (goal `total_power_mw`), `.ci/run` at f2b3829 | 21.05 mW (3.96 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
+| Analog and logic power (goal `total_power_mw`), `.ci/run` at a28b2a0 | 20.39 mW (3.30 mW analog) | | | 22 mW at most | benches `loop` and `flow` | sum of the loop bench's power at tt and the logic power |
 | Every ratio from 8 to 22 and the 15/16 crossing after one and two bypassed periods at 1.10 times the top band, -40 / 125 °C (`divider_crossing`) | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | 0 | bench `divider`, `signoff sim` at 75395c6 | schematic |
 | Precharge hold of 500 ns less the filter's slower settling from a rail, over that settling (`precharge_margin`) | 136.2 % | 80.5 % | 209.8 % | 20 % at least | bench `filter` | schematic, `signoff sim` at 3569763 |
 | Held tap after 2 ms of standby against the strong ladder's tap, in frequency (`standby_tap_error`) | 0.013 % | 0.073 % | 0.033 % | 0.15 % at most | bench `filter` | schematic, `signoff sim` at 3569763 |
@@ -77,7 +77,9 @@ The figures come from one `.ci/run` on a clean clone at 48786b8, which runs `sig
 | Wrong decisions, 2 mV charges with the next edges' bumps against them (`comparator_decisions`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 | Residue not held from the decision to the read (`comparator_hold`) | 0 | 0 | 0 | 0 | bench `chargesense`, `signoff sim` at 49d9618 | schematic |
 
-The latest `.ci/run` on a clean clone, at 65269c9 (the loop closed through the sequencer's ARM state, and the loop bench's closure run), ended with exit 0: `signoff/cpdac.toml` SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` (7 of 15 samples over 5 %, worst 6.07 % at ss_hot sample 1) and `holder_mismatch` (0.1531 % at ff_cold sample 3) failing as listed in `signoff/pending`, every other row met, the goal at 19.78 mW and the four faults caught. It took 58 minutes on 8 cores, inside the 60 minutes, and 389 CPU minutes, over the budget of 200 CPU minutes, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`, by bench). The run at adc328f took 66 minutes, so two minutes of margin is less than the spread between runs. Its loop rows gave `lock_ppm` 35.3, 35.0 and 21.1, `step_error_pct` 15.35, 13.9 and 17.28 %, 0 of 9 periods wrong and the power at 2.69 mW at tt, as at adc328f, and its closure, relock, step and flow rows are in the table. HEAD differs from 65269c9 in the closure bench's code without a change to its decks, in a comment and in documents.
+The latest `.ci/run` on a clean clone, at a28b2a0 (the DAC's source switch mended, C3 at 11.2 µm and the transistor run started awake), ran for 85.9 minutes on 8 cores and 571 CPU minutes and ended with exit 1: `signoff/cpdac.toml` SIGNOFF OPEN (`mdac4_sink_ratio` failing as listed in `signoff/pending`, DRC, LVS and its fault passed) and `signoff/runtilesynth.toml` SIGNOFF FAIL, whose one unlisted failure was the `dac_gain_error` row of `signoff/pending`, under which nothing failed (all 15 samples within 5 %). That row has since been removed, and no whole run was made after. `ring_jitter` and `holder_mismatch` failed as listed, every other row was met, the goal was 20.39 mW and the four planted faults were caught.
+
+An earlier `.ci/run` on a clean clone, at 65269c9 (the loop closed through the sequencer's ARM state, and the loop bench's closure run), ended with exit 0: `signoff/cpdac.toml` SIGNOFF PASS and `signoff/runtilesynth.toml` SIGNOFF OPEN, with `dac_gain_error` (7 of 15 samples over 5 %, worst 6.07 % at ss_hot sample 1) and `holder_mismatch` (0.1531 % at ff_cold sample 3) failing as listed in `signoff/pending`, every other row met, the goal at 19.78 mW and the four faults caught. It took 58 minutes on 8 cores, inside the 60 minutes, and 389 CPU minutes, over the budget of 200 CPU minutes, which stands in `signoff/pending` (`doc/notes/ci-cpu-time.md`, by bench). The run at adc328f took 66 minutes, so two minutes of margin is less than the spread between runs. Its loop rows gave `lock_ppm` 35.3, 35.0 and 21.1, `step_error_pct` 15.35, 13.9 and 17.28 %, 0 of 9 periods wrong and the power at 2.69 mW at tt, as at adc328f, and its closure, relock, step and flow rows are in the table. HEAD differs from 65269c9 in the closure bench's code without a change to its decks, in a comment and in documents.
 
 A later `.ci/run` on a clean clone at 613f34d, with the filter's weak holder, the ring's standby switch and the divider's keeper in, ended in SIGNOFF FAIL on `signoff/runtilesynth.toml` (`signoff/cpdac.toml` passed). At ss_hot the chargesense bench's top band case read one sample wrong, so its four rows had no value there. The comparator's coupling node floated between samples, and a 1 MOhm keeper to `vcp` mends it (note Chargesense: a wrong decision at ss_hot's top band). In that run the rows `dac_gain_error` and `standby_current` missed as listed there. Every other row was met. That run took 63 minutes on 8 cores and 377 CPU minutes, and no whole run was made after it.
 

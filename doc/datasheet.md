@@ -256,8 +256,8 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `range_low`, lowest frequency of band 0 at -40 / 125 °C | 500 MHz at most | 280 / 296 MHz | 203 / 215 MHz | 382 / 397 MHz | `vco`, `.ci/run` at f2b3829 | schematic |
 | `range_high`, highest frequency of band 63 at -40 / 125 °C | 960 MHz at least | 1541 / 1577 MHz | 1110 / 1123 MHz | 2121 / 2178 MHz | `vco`, `.ci/run` at f2b3829 | schematic |
 | `band_overlap`, smallest overlap at -40 / 125 °C | 5 % at least | 14.8 / 8.0 % | 13.7 / 7.7 % | 14.4 / 7.4 % | `vco`, `.ci/run` at f2b3829 | schematic |
-| `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 2.61 to 3.62 % | 2.73 to 3.77 % | 2.58 to 3.62 % | `cpdac` | extracted, DC currents |
-| `ref_spur` | -35 dBc at most | -61.1 dBc | -61.3 dBc | -63.7 dBc | `cpdac` | extracted, ring gain measured at the corner |
+| `dac_gain_error`, after the trim, five mismatch samples | 5 % at most | 0.38 to 2.36 % | 0.56 to 4.69 % | 0.88 to 3.11 % | `cpdac`, `.ci/run` at a28b2a0 | extracted, trim on charge |
+| `ref_spur` | -35 dBc at most | -64.8 dBc | -73.1 dBc | -64.2 dBc | `cpdac`, `.ci/run` at a28b2a0 | extracted, ring gain measured at the corner |
 | `updn_mismatch` (configuration `cpdac`), code 32 at mid-window, five samples | ±5 % | -0.62 to +0.61 % | -1.32 to -0.30 % | +0.39 to +1.78 % | `row` | extracted |
 | `mdac4_source_ratio` (configuration `cpdac`), source cells' charge in an M_DAC = 4 pulse at `mdac4` = 1 over an M_DAC = 2 pulse at `mdac4` = 0 | 0.95 to 1.05 | 0.994 | 0.983 | 1.004 | `mdac4`, `signoff sim` at 45cfcfb | extracted |
 | `mdac4_sink_ratio` (configuration `cpdac`), the same for the sink cells | 0.95 to 1.05 | 1.080, missed | 1.115, missed | 1.060, missed | `mdac4`, `signoff sim` at 45cfcfb | extracted, listed in `signoff/pending` |
@@ -286,7 +286,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `logic_setup`, worst of slow and fast, 5 % derate | 0 at least | 0.227 ns (slow) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
 | `logic_hold`, worst of slow and fast, 5 % derate | 0 at least | 0.101 ns (fast) | | | `flow`, `.ci/run` at 65269c9 | routed logic with its parasitics |
 | `logic_power` (stretch), 50 MHz and `div` at 125 MHz | 22 mW at most | 17.1 mW | | | `flow`, `.ci/run` at 65269c9 | routed logic, typical Liberty |
-| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 21.05 mW (3.96 mW analog) | | | `loop` and `flow`, `.ci/run` at f2b3829 | as the two rows |
+| goal `total_power_mw`, `power` plus `logic_power` | 22 mW at most | 20.39 mW (3.30 mW analog) | | | `loop` and `flow`, `.ci/run` at a28b2a0 | as the two rows |
 | `divider_crossing`, wrong periods over every ratio from 8 to 22 and across 15/16 at 1.10 times the top band, -40 / 125 °C | 0 | 0 / 0 of 18 | 0 / 0 of 18 | 0 / 0 of 18 | `divider`, `signoff sim` at 75395c6 | schematic |
 | `divider_crossing_typical`, the same at tt alone, for the planted divider fault | 0 | 0 / 0 of 18 | | | `divider`, `signoff sim` at 75395c6 | schematic |
 | `precharge_margin`, hold of 500 ns less the slower settling, over it | 20 % at least | 136.2 % | 80.5 % | 209.8 % | `filter` | schematic, `signoff sim` at 3569763 |
@@ -295,7 +295,7 @@ The corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, slow passives) 
 | `holder_current`, filter in standby, worst code | 16 µA at most | 13.2 µA | 11.4 µA | 15.6 µA | `filter` | schematic, `signoff sim` at 3569763 |
 | `holder_mismatch`, held against strong tap in one mismatch draw, worst of five samples | 0.15 % at most | 0.129 % | 0.134 % | 0.153 %, missed | `filter` | schematic, `signoff sim` at 3569763 |
 
-Every figure in the table meets its limit, except `holder_mismatch` at ff_cold, `ring_jitter` at every corner. `step_agreement`, `power`, the margin, bandwidth, jitter, relock and step rows come from `signoff sim` of benches `loop`, `model` and `model_loop` at 24f380d, after C3 shrank and the transistor run began awake. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
+Every figure in the table meets its limit, except `holder_mismatch` at ff_cold, and `ring_jitter` and `mdac4_sink_ratio` at every corner. `step_agreement`, `power`, the margin, bandwidth, jitter, relock and step rows come from `signoff sim` of benches `loop`, `model` and `model_loop` at 24f380d, after C3 shrank and the transistor run began awake. The rows of bench `filter` and the divider row over every ratio are not in that run and come from `signoff sim` of their benches at 3569763 and 75395c6. The `cpdac` configuration's DRC (the kit's KLayout deck) and LVS (netgen) passed in that run. `power` is judged at tt only, and the ss_hot and ff_cold figures are printed by the same bench.
 
 More figures of the same run:
 
@@ -308,7 +308,7 @@ More figures of the same run:
 | Sample cycle of the transistor run: edges in place, residue | yes, 1 | yes, 0 | yes, 1 | `loop` | extracted `cpdac`, schematic others |
 | Settling to 50 ps, settling run | 1.06 µs | 1.10 µs | 1.04 µs | `loop` | extracted `cpdac`, ring and divider behavioural |
 
-These `cpdac` figures come from the bench's earlier form, which trimmed and judged on DC currents. The bench now converges the trims against decisions built from each sample's transistor pulse charges and its comparator's offset, and `dac_gain_error` is the charge gain of M_DAC-period pulses at the trims reached. In `signoff sim` runs of that form (extracted cpdac, schematic others) the row misses 5 % at 7 of 15 samples, up to 9.26 % at ss_hot, because the trims wander over up to 9 codes and the comparator's offset reaches 7.1 fC at some samples. The trim bench's note holds those runs' figures.
+The `cpdac` bench converges the trims against decisions built from each sample's transistor pulse charges and its comparator's offset, and `dac_gain_error` is the charge gain of M_DAC-period pulses at the trims reached. In the `.ci/run` at a28b2a0 it met 5 % at all 15 samples (worst 4.69 % at ss_hot sample 4). In the runs at 48786b8, a3aff83, 613f34d and f2b3829 it missed at 7 of 15 samples, up to 9.26 % at ss_hot, with the misses moving between samples as devices were added to the core; why it now meets is not traced, and the trims still wander over several codes (the trim bench's note).
 
 ### What the benches measure
 
@@ -486,7 +486,7 @@ These items stand in `signoff/pending` under the keys given.
 | `divider_first_edge` | The divider's first edge after reset came 8.5 ring periods after `rst` fell in one ff_cold run released at 40 ns (`signoff sim` of bench `loop`, schematic). In the closure runs, released at 25 and 45 ns, it came 0.68 to 1.62 ns after the releasing reference edge at every corner. |
 | `cpdac:spec:mdac4_sink_ratio` | At `mdac4` = 1 the sink cells deliver 1.06 to 1.12 times the charge per code of `mdac4` = 0, because the weakly inverted sink mirror's gate falls by about 50 mV when its diode doubles (bench `mdac4` of `signoff/cpdac.toml`, extracted). The LMS trim, whose reach is ±25 %, has to take this up; no bench runs the trim at `mdac4` = 1. |
 | `holder_mismatch` | With the kit's mismatch the weak holder's tap differs from the strong ladder's by about 1.1 mV rms at a code, and one of five samples at ff_cold reached 2.43 mV (0.153 %) against 0.15 % (bench `filter`, schematic). |
-| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim misses 5 % at 7 of 15 samples (up to 9.26 %), its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
+| `cpdac_trim_decisions`, `cpdac_charge_gain`, `cpdac_trim_residual`, `cpdac_comparator_offset` | On charge the trim missed 5 % at 7 of 15 samples (up to 9.26 %) in the runs before the `.ci/run` at a28b2a0, where it met at all 15; its trims wander over up to 9 codes, and the comparator's offset reaches 7.1 fC; the comparator decides only six cycles on transistors a corner (bench `cpdac`, extracted). |
 | `chargesense_figures` | The comparator draws 90 to 144 µW, its offset is -0.27 to -0.74 mV, and it decides 5.41 ns after the strobe at ss_hot, beyond the 4.17 ns that M_DAC = 4 leaves at 960 MHz with N = 10 (`benches/chargesense_tb.sp`, schematic). |
 | `icp_linearity` | The pump current per code is 5.6 to 5.8 % high at code 16 and 4.6 to 5.3 % low at code 63 against code 32, so the loop gain can land up to about 6 % off target (`benches/cpdac_tb.sp`, schematic). |
 | `vco_kvco_flatness`, `vco_band_step` | Kvco departs from its band mean by up to 10.8 % over the window at ff_cold, 125 °C, against ±10 %, and band steps reach 4.4 to 4.8 % at the fast end against 3.5 % (bench `vco`, `.ci/run` at f2b3829 for Kvco and at 60be851 for the steps, schematic). |
