@@ -51,6 +51,17 @@ def plot_phase_noise(params, f_out, path, run):
     plt.close(figure)
 
 
+def loop_figures(params, f_out):
+    """The loop at an output: its band, pump code, bandwidth (MHz) and phase margin, printed and given back."""
+    tag = f"{f_out / 1e6:.0f}"
+    loop, band, code = loop_at(params, f_out)
+    bandwidth, margin = loop.bandwidth() / 1e6, loop.phase_margin()
+    print(f"band_{tag} = {band}\nicp_{tag} = {code}")
+    report(f"bw_mhz_{tag}", bandwidth)
+    report(f"pm_deg_{tag}", margin)
+    return loop, bandwidth, margin
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -67,14 +78,11 @@ def main():
         bandwidths, margins = [], []
         for f_out in OUTPUTS:
             tag = f"{f_out / 1e6:.0f}"
-            loop, band, code = loop_at(params, f_out)
-            bandwidths.append(loop.bandwidth() / 1e6)
-            margins.append(loop.phase_margin())
-            print(f"band_{tag} = {band}\nicp_{tag} = {code}")
+            loop, bandwidth, margin = loop_figures(params, f_out)
+            bandwidths.append(bandwidth)
+            margins.append(margin)
             report(f"kvco_mhz_v_{tag}", loop.kvco / 1e6)
             report(f"icp_ua_{tag}", loop.icp * 1e6)
-            report(f"bw_mhz_{tag}", bandwidths[-1])
-            report(f"pm_deg_{tag}", margins[-1])
         report("bw_mhz", min(bandwidths))
         report("bw_mhz", max(bandwidths))
         report("pm_deg", min(margins))
@@ -90,16 +98,13 @@ def main():
     bandwidths, margins, jitters, rings = [], [], [], []
     for f_out in OUTPUTS:
         tag = f"{f_out / 1e6:.0f}"
-        loop, band, code = loop_at(params, f_out)
+        _, bandwidth, margin = loop_figures(params, f_out)
         parts, info = noise.jitter_by_source(params, f_out)
-        bandwidths.append(loop.bandwidth() / 1e6)
-        margins.append(loop.phase_margin())
+        bandwidths.append(bandwidth)
+        margins.append(margin)
         jitters.append(parts["total"] * 1e12)
         # the stages' own noise and the control path's, which moves them together
         rings.append(math.hypot(parts["ring"], parts["ring_control"]) * 1e12)
-        print(f"band_{tag} = {band}\nicp_{tag} = {code}")
-        report(f"bw_mhz_{tag}", bandwidths[-1])
-        report(f"pm_deg_{tag}", margins[-1])
         report(f"jitter_ps_{tag}", jitters[-1])
         for source, value in parts.items():
             if source != "total":

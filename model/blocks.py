@@ -443,7 +443,11 @@ def filter_values(bench):
     far node gives its RC product; C3 carries the ring's input.
     """
     bench.parallel([("filter_ac", filter_deck(bench))])
-    data = bench.table("filter_ac")
+    return table_fit(bench.table("filter_ac"))
+
+
+def table_fit(data):
+    """filter_fit of an AC table as filter_deck writes it."""
     return filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4],
                       data[:, 5] + 1j * data[:, 6])
 
@@ -457,9 +461,7 @@ def ring_input(bench):
 def added_c3(loaded, bare):
     """C3 of the filter's AC table with the ring's input less that of the table without it (columns as filter_deck
     writes them)."""
-    fits = [filter_fit(data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4],
-                       data[:, 5] + 1j * data[:, 6]) for data in (loaded, bare)]
-    capacitance = fits[0]["c3"] - fits[1]["c3"]
+    capacitance = table_fit(loaded)["c3"] - table_fit(bare)["c3"]
     if not capacitance > 0:
         raise BlockError(f"the ring's input adds {capacitance * 1e15:.3g} fF to C3")
     return capacitance
@@ -944,14 +946,14 @@ def output_noise(bench, vcp):
 
 # ALL
 
-def measure_loop(corner=None, folder=None, progress=print):
-    """The blocks that set the loop's gain and poles: the ring table, the pump, the filter and the tap ladder
-    (for the gain measurement's code)."""
-    bench = Bench(corner, folder)
-    started = time.process_time()
-    params = CornerParams(corner=bench.corner, vdd=bench.vdd, temp=bench.temp)
+def loop_blocks(bench, params, progress):
+    """The blocks that set the loop's gain and poles, into params: the ring table, the pump at its middle code, the
+    filter with the ring's input and the tap ladder (for the gain measurement's code). Gives the code and the UP and
+    DN currents."""
     params.vctrl_points, params.ring_hz = ring_table(bench)
     params.ring_measured_bands = list(SWEPT_BANDS)
+    progress(f"ring table: bands {SWEPT_BANDS} at {len(params.vctrl_points)} vctrl points, "
+             f"{params.ring_hz.min() / 1e6:.0f} to {params.ring_hz.max() / 1e6:.0f} MHz")
     code = pump_code(bench)
     texts = bench.parallel([("pump_up", pump_deck(bench, bench.vdd / 2, code, True)),
                             ("pump_dn", pump_deck(bench, bench.vdd / 2, code, False))])
@@ -964,6 +966,15 @@ def measure_loop(corner=None, folder=None, progress=print):
     params.taps = ladder(bench)
     progress(f"pump {up * 1e6:.2f} and {down * 1e6:.2f} uA at code {code}; filter R1 {params.r1:.4g} C1 "
              f"{params.c1:.4g} C2 {params.c2:.4g} R3 {params.r3:.4g} C3 {params.c3:.4g}")
+    return code, up, down
+
+
+def measure_loop(corner=None, folder=None, progress=print):
+    """The loop's blocks alone (loop_blocks) at the corner."""
+    bench = Bench(corner, folder)
+    started = time.process_time()
+    params = CornerParams(corner=bench.corner, vdd=bench.vdd, temp=bench.temp)
+    loop_blocks(bench, params, progress)
     bench.cpu_s += time.process_time() - started
     return params, bench
 
@@ -974,18 +985,7 @@ def measure(corner=None, folder=None, progress=print):
     params = CornerParams(corner=bench.corner, vdd=bench.vdd, temp=bench.temp)
     middle = bench.vdd / 2
 
-    params.vctrl_points, params.ring_hz = ring_table(bench)
-    params.ring_measured_bands = list(SWEPT_BANDS)
-    progress(f"ring table: bands {SWEPT_BANDS} at {len(params.vctrl_points)} vctrl points, "
-             f"{params.ring_hz.min() / 1e6:.0f} to {params.ring_hz.max() / 1e6:.0f} MHz")
-
-    code = pump_code(bench)
-    texts = bench.parallel([("pump_up", pump_deck(bench, middle, code, True)),
-                            ("pump_dn", pump_deck(bench, middle, code, False))])
-    up, down = printed(texts[0], "pump_a"), -printed(texts[1], "pump_a")
-    if up <= 0 or down <= 0:
-        raise BlockError(f"the pump gives {up * 1e6:.3g} uA with UP and {-down * 1e6:.3g} uA with DN")
-    params.icp_unit_up, params.icp_unit_dn = up / code, down / code
+    code, up, down = loop_blocks(bench, params, progress)
 
     params.dac_gain_up, params.dac_gain_dn, params.trim_step = dac_gains(bench, middle, up, down, code)
     params.dac_cell_f = list(CELL_OUTPUTS)
@@ -996,9 +996,6 @@ def measure(corner=None, folder=None, progress=print):
     progress(f"pump {up * 1e6:.2f} and {down * 1e6:.2f} uA at code {code}, DAC gain {params.dac_gain_up:.4f} "
              f"sinks and {params.dac_gain_dn:.4f} sources, trim step {params.trim_step:.5f}")
 
-    for name, value in filter_values(bench).items():
-        setattr(params, name, float(value))
-    params.taps = ladder(bench)
     params.leak_a = printed(bench.parallel([("leak", leak_deck(bench, middle))])[0], "leak_a")
     params.hold_taps, params.hold_ohm = holder(bench)
     progress(f"filter R1 {params.r1:.4g} C1 {params.c1:.4g} C2 {params.c2:.4g} R3 {params.r3:.4g} C3 {params.c3:.4g}, "

@@ -238,7 +238,7 @@ The RTL (`rtl/cancel_path.sv`, `rtl/divider_logic.sv`), the divider (`netlist/di
 
 | Quantity | Plan | At tt |
 |---|---|---|
-| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.19 pF plus the ring's input (0.22 to 0.24 pF, `ring_input_ff` of bench `loop`) (`benches/loopfilter_tb.sp` at tt, schematic) |
+| Filter | R1 10.8 kΩ, C1 53 pF, C2 2.2 pF, R3 17 kΩ, C3 0.55 pF | R1 with its switch 10.44 kΩ, C1 52.8 pF, C2 2.2 pF, R3 with its switch 16.46 kΩ, C3 0.19 pF plus the ring's input (0.22 to 0.24 pF, `ring_input_ff` of bench `loop`, `signoff sim` at 24f380d, schematic) (`benches/loopfilter_tb.sp` at tt, schematic) |
 | Pump current | 50 µA at code 32 | 50.93 µA UP and 51.07 µA DN at code 32 (`benches/cpdac_tb.sp`, extracted `cpdac`) |
 | Ring gain at 960 MHz | 300 MHz/V | 358 MHz/V at band 51, and 268 and 459 MHz/V at ss_hot and ff_cold (bench `loop` in the `.ci/run` at 6cc9d32, ring measurement, schematic; not read again in the run at 9d838e3) |
 | Pump code set by the gain measurement | 16 to 63 | 24 to 26 at tt, 34 to 40 at ss_hot, 19 to 21 at ff_cold over 500 to 960 MHz (bench `model` in the `.ci/run` at 6cc9d32, the logic's rule on the schematic ring; not read again in the run at 9d838e3) |
@@ -374,7 +374,7 @@ The loop bench runs in the specification's two-run form, because a single transi
 - The transistor run's correction is read on C1 of the loop filter, across both plates, because `vctrl` swings by 4 to 14 mV within a cycle with the pump and DAC pulses against a correction of a few millivolts. C1's cycle means must move with the sign of the ring's mean lag by 0.2 mV at least, and the lag's trend must not carry it away from zero (`doc/loop-ratios.md`, with the transistor run at five ratios from 10.25 to 19.2).
 - The model then runs from each run's own preset and first phase error, with the ring fit and pump of the bench and the DAC gains and filter values measured at the corner. `step_agreement` is the larger RMS difference of the `vctrl` trajectories in percent of the run's peak excursion. The model holds its logic in reset for the divider's first edge, as the cosimulated logic does (`doc/notes/loop-model-start.md`).
 
-Both runs meet their first reference edge at 25 ns. The settling run's stand-in for the ring's input on `vctrl` is the capacitance that the ring's input adds to C3 at the corner (223 to 241 fF, `ring_input_ff`). The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
+Both runs meet their first reference edge at 25 ns. The settling run's stand-in for the ring's input on `vctrl` is the capacitance that the ring's input adds to C3 at the corner (223 to 241 fF, `ring_input_ff` in `signoff sim` of bench `loop` at 24f380d, schematic `vco` and `loopfilter`). The two runs go side by side, and the bench took 8,212 CPU seconds for the three corners in the `.ci/run` at 9d838e3 (`doc/notes/ci-cpu-time.md`).
 
 ![lock transient](plots/lock_tt.png)
 
